@@ -1,0 +1,49 @@
+# akitap — set-up, the lane at the typical corner, and the tests that CI runs.
+# `make lane` runs the whole transistor lane at tt and prints its figures.
+# `make test` is the README's test command: own tests, then the whole sign-off.
+
+SHELL   := /bin/bash
+CONFIG  := signoff/akitap.toml
+PY      := .venv/bin/python
+CORNER  ?= tt
+
+.PHONY: all venv lane test unit signoff bench plots clean
+
+all: test
+
+# Python packages the project imports (the benches' post-processing and plots), in a local venv.
+venv: $(PY)
+$(PY): requirements.txt
+	python3 -m venv .venv
+	$(PY) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $(PY)
+
+# The whole transistor lane at one corner (default tt): PRBS7 through the channel.
+lane: venv
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# One registered bench at one corner: make bench B=ctle CORNER=ss
+bench: venv
+	signoff sim $(CONFIG) $(B) --corner $(CORNER)
+
+# The project's own tests (PRBS7 generator and checker, bit recovery).
+unit: venv
+	$(PY) -m unittest discover -s tests -v
+
+# The whole sign-off; its last line is the verdict. Fails on SIGNOFF FAIL or ERROR.
+signoff: venv
+	@set -o pipefail; start=$$(date +%s); mkdir -p build; \
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; rc=$$?; \
+	echo "== CPU seconds of each bench run (report.json)"; \
+	$(PY) bench/cpu_ledger.py build/signoff/akitap/report.json || rc=1; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== wall time $$(( $$(date +%s) - start )) s"; \
+	exit $$rc
+
+test: unit signoff
+
+plots: venv
+	$(PY) bench/plot_channel.py build/signoff/akitap.sim.channel/spec/channel/tt
+
+clean:
+	rm -rf build

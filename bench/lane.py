@@ -1,0 +1,339 @@
+"""The lane bench: PRBS7 from the far-end driver through the channel into the whole receiver lane.
+
+A command bench (signoff/akitap.toml, bench "lane"), run once a corner from the project root with signoff's
+environment. In the run folder ($SIGNOFF_DIR) it:
+ 1. writes the lane deck: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, spice/rx_slice.sp, spice/rx_lane.sp, the channel
+    (bench/channel_trace.sp), the far-end driver (PRBS7 x^7+x^6+1 from PRBS7_SEED, 900 mVppd: each leg
+    +-450 mV behind 50 ohm, 20 ps linear edges, AC-coupled by ideal 100 nF), the bench clocks ck0..ck270
+    (ideal 0..vdd squares at gbps/2 GHz, 10 ps edges), rstb, vcm (0.55 V), the bias reference at iref, the
+    ideal threshold sources at the summer's output common mode, and the code ties. Only the driver, channel,
+    clocks, references and threshold sources are ideal;
+ 2. runs bench/aperture.sp (same header and cells) for the delay from the ideal ck0's mid-swing to the
+    slicer's effective sampling instant, and places ck0's rising edge at (eye centre - aperture);
+ 3. runs ngspice once on the lane: training, then N_CHECK checked bits, then the deserialiser's latency;
+ 4. recovers the bits of the demultiplexed words at the ck2g rising edges of each divider, stamps each with
+    its sampling clock edge (bench/lane_recover.py: demux4's word timing), and interleaves even and odd;
+ 5. counts bits and errors after training with a checker that behaves like the logic's prbs7_chk
+    (bench/prbs.py); every bit after training that it did not check while locked counts as an error;
+ 6. measures the sampling margin at each of the four speculative slicers over the bits whose decision it
+    made (the mux took it: the +h1 slicer after a 1): the least distance between the summer's differential
+    output at its sampling instant (its buffered clock edge + aperture_ps - clkbuf_ps of bench/aperture.sp)
+    and the slicer's threshold, signed by the driver's bit, and negative for a wrong decision (a recovered
+    bit unlike the driver's) whichever side of the threshold the input was on;
+ 7. energy: the average power of every source but the far-end driver over the checked bits, over the bit rate;
+ 8. prints errors, bits, locked, margin_mv (and the four slicers'), energy_pj and cpu_s.
+LANE_BEHAV (development only; a comma list of leaf cells, or "all") puts bench/behav/<cell>.sp in place of
+those cells; then every figure is printed with the prefix behav_, so no behavioural figure is read as the
+lane's. It exits non-zero when a simulation fails or does not reach its end, or a figure cannot be computed.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import lane_recover as lr  # noqa: E402
+import lane_sim as ls  # noqa: E402
+import prbs  # noqa: E402
+
+# --- The lane's operating point: codes and eye centre, chosen at tt -----------------------------------
+# Chosen by bench/lane_pulse.py at tt (run through a configuration whose bench is
+#     command = ".venv/bin/python bench/lane_pulse.py", cell = ["rx_term", "ctle_stage", "summer", "bias"]):
+# for every CTLE code, PRBS7 from this bench's driver through channel + rx_term + CTLE x2 + summer; at each
+# sampling phase the cursors fitted by least squares to the summer's output at the bit instants, the h2 code
+# nearest to the fitted h2 on the measured tap, and the run's own worst margin against thresholds +-h1; the
+# code and phase of the largest margin, with dLev = h0. Its single-bit pulse responses (printed as pulse_*)
+# are not used: at the lane's swing the CTLE and summer compress, and the small pulse misstates h1 by tens of
+# mV (doc/design-notes.md, "lane: the isolated pulse response misstates the cursors the slicers see").
+# eye_ps is the time from the driver's bit boundary (the middle of its edge) to the sampling instant at the
+# summer's output. The specification wants the model's adapted codes and eye centre here once it exists.
+#   "transistor": from the transistor blocks (the lane's figures);
+#   "behavioural": from bench/behav (used only when the CTLE or summer is behavioural: figures are behav_).
+OPERATING_POINT = {
+    "transistor": {
+        # `signoff sim build/dev/lane.toml lane_pulse --corner tt`, 2026-12-19 (blocks of 22:56): the fitted
+        # margin is flat over codes 0..7 (195-197 mV) and falls to 160 mV at code 15; code 5 fits h1 -3.6 mV,
+        # h2 -2.4 mV (below the tap's reach: code 0), h0 216.4 mV; margin 196.6 mV at 327.7 ps.
+        16: dict(ctle_code=5, h2_code=0, h1_mv=-3.6, dlev_mv=216.4, eye_ps=327.7),
+        # the same at --at gbps=20 (the stretch row): code 9, h1 -0.5 mV, h2 -10.5 mV, h0 205.0 mV; fitted
+        # margin 165.6 mV at 319.5 ps
+        20: dict(ctle_code=9, h2_code=0, h1_mv=-0.5, dlev_mv=205.0, eye_ps=319.5),
+    },
+    "behavioural": {
+        # bench/lane_pulse.py at tt with LANE_BEHAV=all (passes 1-2 only), 2026-12-19
+        16: dict(ctle_code=15, h2_code=0, h1_mv=10.4, dlev_mv=235.6, eye_ps=320.0),
+    },
+}
+
+# --- Run length ---------------------------------------------------------------------------------------
+T_DRIVER = 100e-12      # the driver's first bit boundary
+T_RSTB = 0.70e-9        # rstb released (power-on reset: the even divider sees >= 5 falling retime edges low)
+J_TRAIN = 168           # bits before the check window: the odd divider starts two words after the even one
+                        # (about bit 16 of the driven sequence), then 7 seed and 127 lock bits, and margin
+N_CHECK = 512           # checked bits: four PRBS7 periods and four bits (the row asks for 508 or more)
+LATENCY_UI = 14         # from the last checked bit's sample to its word read at ck2g rising (<= 12.5 UI)
+CLOCK_EDGE = 10e-12     # bench clocks: 10 ps edges (0-100 %)
+VCM = 0.55              # rx_term's common-mode reference
+VREF = 0.30             # the bias block's reference at iref: a voltage of 0.30 V that draws no current
+                        # (spice/bias.sp's header)
+PRBS7_SEED = prbs.PRBS7_SEED
+
+THRESHOLDS = ["thpp_e", "thnp_e", "thpm_e", "thnm_e", "thpp_o", "thnp_o", "thpm_o", "thnm_o", "thp_x", "thn_x"]
+SLICERS = ["even_p", "even_m", "odd_p", "odd_m"]     # the speculative slicers: phase, +h1 (p) or -h1 (m)
+# every source of the lane deck but the far-end driver: (source, its + node; the - node is ground)
+SOURCES = ([("vdd", "vdd"), ("vck0", "ck0"), ("vck90", "ck90"), ("vck180", "ck180"), ("vck270", "ck270"),
+            ("vrstb", "rstb"), ("vvcm", "vcm"), ("viref", "irefs")] + [("v" + n, n) for n in THRESHOLDS])
+
+
+def operating_point(corner, behav):
+    kind = "behavioural" if ("ctle_stage" in behav or "summer" in behav) else "transistor"
+    gb = int(round(corner.gbps))
+    op = OPERATING_POINT[kind].get(gb) if abs(corner.gbps - gb) < 1e-9 else None
+    if op is None or any(v is None for v in op.values()):
+        raise ls.BenchError("no %s operating point chosen for %g Gb/s (run bench/lane_pulse.py and fill "
+                            "OPERATING_POINT in bench/lane.py)" % (kind, corner.gbps))
+    return kind, op
+
+
+def measure_aperture(corner, cells):
+    """Run bench/aperture.sp with the lane's header and cells. Returns (aperture, clkbuf) in seconds: the
+    ideal ck0's mid-swing to the slicer's effective sampling instant, and to the buffered clock's."""
+    path = os.path.join(ls.ROOT, "bench", "aperture.sp")
+    if not os.path.isfile(path):
+        raise ls.BenchError("bench/aperture.sp missing: the clock cannot be placed (DR2)")
+    with open(path) as f:
+        lines = f.read().splitlines()
+    deck = "%s\n.include \"%s\"\n%s%s\n" % (lines[0], corner.header, cells, "\n".join(lines[1:]))
+    text = ls.run_ngspice(corner.dir, "aperture.sp", deck, expect_end=False)
+    figs = ls.figures(text)
+    for name in ("aperture_ps", "clkbuf_ps", "aperture_fails"):
+        if name not in figs:
+            raise ls.BenchError("bench/aperture.sp printed no %s" % name)
+    if figs["aperture_fails"] != 0:
+        raise ls.BenchError("bench/aperture.sp says aperture_fails = %g" % figs["aperture_fails"])
+    ap, cb = figs["aperture_ps"], figs["clkbuf_ps"]
+    if not (0 < ap < 2e12 * corner.ui and 0 < cb < 2e12 * corner.ui):
+        raise ls.BenchError("aperture_ps = %g and clkbuf_ps = %g are not delays within two UI" % (ap, cb))
+    return ap * 1e-12, cb * 1e-12
+
+
+def lane_deck(corner, cells, op, ap, seq_symbols):
+    ui = corner.ui
+    tck = 2 * ui
+    first_edge = T_DRIVER + op["eye_ps"] * 1e-12 - ap           # the ideal ck edge that samples bit 0
+    r0 = first_edge - np.floor((first_edge - 10e-12) / tck) * tck  # first ck0 rising mid-swing >= 10 ps
+    j_last = J_TRAIN + N_CHECK - 1
+    tstop = first_edge + (j_last + LATENCY_UI) * ui + 100e-12
+    h1 = op["h1_mv"] * 1e-3
+    dlev = op["dlev_mv"] * 1e-3
+    thr = {"p": h1, "m": -h1, "x": h1 + dlev}
+    code_nets = (["vdd" if (op["ctle_code"] >> i) & 1 else "0" for i in range(4)] +
+                 ["vdd" if (op["h2_code"] >> i) & 1 else "0" for i in range(6)])
+    d = ["akitap lane: PRBS7 through the channel, %s Gb/s" % corner.gbps,
+         '.include "%s"' % corner.header, cells.rstrip("\n"),
+         '.include "%s"' % os.path.join(ls.ROOT, "spice", "rx_slice.sp"),
+         '.include "%s"' % os.path.join(ls.ROOT, "spice", "rx_lane.sp"),
+         '.include "%s"' % os.path.join(ls.ROOT, "bench", "channel_trace.sp"),
+         "* far-end driver: PRBS7 from seed %s, AC-coupled" % bin(PRBS7_SEED),
+         ls.driver_lines(seq_symbols, T_DRIVER, ui, "chp", "chn").rstrip("\n"),
+         "Xch chp chn padp padn channel",
+         "* supply and references",
+         "Vdd vdd 0 {vdd}",
+         "Vvcm vcm 0 %g" % VCM,
+         "Viref irefs 0 %g" % VREF,
+         "Riref irefs iref 1k      $ the bias reference drives only gates: 1 kohm keeps its branch well posed",
+         "Vrstb rstb 0 PWL(0 0 %g 0 %g {vdd})" % (T_RSTB, T_RSTB + CLOCK_EDGE),
+         "* bench clocks at gbps/2: ck0 rising mid-swing at %.3f ps, then every %.3f ps" % (r0 * 1e12,
+                                                                                           tck * 1e12)]
+    for name, frac in (("ck0", 0.0), ("ck90", 0.25), ("ck180", 0.5), ("ck270", 0.75)):
+        td = r0 + frac * tck - CLOCK_EDGE / 2
+        d.append("V%s %s 0 PULSE(0 {vdd} %.6g %g %g %.6g %.6g)" % (name, name, td, CLOCK_EDGE, CLOCK_EDGE,
+                                                                   tck / 2 - CLOCK_EDGE, tck))
+    d.append("* thresholds: ideal, at the summer's output common mode (set after the operating point)")
+    for n in THRESHOLDS:
+        d.append("V%s %s 0 0" % (n, n))
+    d.append("Xlane padp padn vcm 0 iref ck0 ck90 ck180 ck270 rstb %s %s de0 de1 de2 de3 do0 do1 do2 do3 "
+             "er0 er1 er2 er3 ck2ge ck2go vdd 0 rx_lane" % (" ".join(code_nets), " ".join(THRESHOLDS)))
+    nodes = (["de%d" % i for i in range(4)] + ["do%d" % i for i in range(4)] + ["er%d" % i for i in range(4)] +
+             ["ck2ge", "ck2go", "xlane.sp", "xlane.sn", "xlane.cke", "xlane.cko"] + [n for _, n in SOURCES])
+    d.append(".save " + " ".join("v(%s)" % n for n in nodes) + " " + " ".join("i(%s)" % s for s, _ in SOURCES))
+    # KLU, and 1 Gohm from every node to ground (rshunt): without it no operating point is found (the
+    # demux and divider flops hold dynamic nodes behind off pass gates; gmin and source stepping fail).
+    # 1 Gohm moves a 1 fF dynamic node by under 1 mV over a 2 GHz word; a CML node (~200 ohm) not at all.
+    d.append(".options noinit klu rshunt=1e9")
+    # Largest step 2 ps: against 1 ps the summer output moved by at most 4.8 mV (1.0 mV rms) and every
+    # demux output matched, for 56 % of the CPU time (doc/design-notes.md, "lane: 1 ps steps ...").
+    d.append(".tran 1p %.6g 0 2p" % tstop)
+    ctl = [".control", "set filetype=binary", "op", "let vcs = (v(xlane.sp) + v(xlane.sn))/2", "print vcs"]
+    for n in THRESHOLDS:
+        th = thr["x"] if n.endswith("_x") else thr[n[3]]    # th<p|n><p|m>_<e|o>: side, slicer
+        sgn = 0.5 if n.startswith("thp") else -0.5
+        ctl.append("alter v%s dc = vcs + %.9g" % (n, sgn * th))
+    ctl += ["run", "write lane.raw", "echo %s" % ls.END_MARK, ".endc", ".end"]
+    return "\n".join(d + ctl) + "\n", first_edge, r0, tstop, thr
+
+
+def get(data, node):
+    """A node voltage from the raw file."""
+    for key in ("v(%s)" % node, node):
+        if key in data:
+            return data[key]
+    raise ls.BenchError("voltage of %s not in the lane's raw file" % node)
+
+
+def current(data, src):
+    """A voltage source's branch current from the raw file (positive into its + node from the circuit)."""
+    for key in ("i(%s)" % src, "%s#branch" % src):
+        if key in data:
+            return data[key]
+    raise ls.BenchError("current of %s not in the lane's raw file" % src)
+
+
+def main():
+    corner = ls.Corner()
+    ls.write_spiceinit(corner.dir)
+    cells, behav = ls.cell_includes(corner, ls.LANE_CELLS)
+    prefix = "behav_" if behav else ""
+    if behav:
+        print("lane: behavioural cells (development only, figures prefixed behav_): %s" % ", ".join(behav))
+    kind, op = operating_point(corner, behav)
+    ui = corner.ui
+    tck = 2 * ui
+
+    ap, cb = measure_aperture(corner, cells)
+    print("lane: aperture %.2f ps, its clock buffer %.2f ps (bench/aperture.sp at %s)" % (
+        ap * 1e12, cb * 1e12, corner.name))
+
+    n_bits = J_TRAIN + N_CHECK + LATENCY_UI + 16
+    sent = prbs.prbs7(n_bits, PRBS7_SEED)
+    deck, first_edge, r0, tstop, thr = lane_deck(corner, cells, op, ap, [2 * b - 1 for b in sent])
+    print("lane: %s operating point: CTLE %d, h2 %d, h1 %.1f mV, dLev %.1f mV, eye %.1f ps; ck0 at %.2f ps; "
+          "%.2f ns simulated (%d UI)" % (kind, op["ctle_code"], op["h2_code"], op["h1_mv"], op["dlev_mv"],
+                                          op["eye_ps"], r0 * 1e12, tstop * 1e9, round(tstop / ui)))
+    log = ls.run_ngspice(corner.dir, "lane.sp", deck)
+    figs = ls.figures(log)
+    if "vcs" not in figs:
+        raise ls.BenchError("the summer's output common mode was not printed")
+    print("lane: summer output common mode %.4f V" % figs["vcs"])
+    data, complete = lr.read_raw(os.path.join(corner.dir, "lane.raw"))
+    t = data["time"]
+    if not complete or t[-1] < tstop * (1 - 1e-6):
+        raise ls.BenchError("the lane run stopped at %.4g s of %.4g s" % (t[-1], tstop))
+
+    # --- 4. bits from the words -----------------------------------------------------------------------
+    vdd = corner.vdd
+    even, de = lr.recover_phase(t, [get(data, "de%d" % i) for i in range(4)], get(data, "ck2ge"), vdd,
+                                r0 + 1.25 * tck, tck, ui)          # even retime ck270 falls at r0 + 1.25 T
+    odd, do = lr.recover_phase(t, [get(data, "do%d" % i) for i in range(4)], get(data, "ck2go"), vdd,
+                               r0 + 0.75 * tck, tck, ui)           # odd retime ck90 falls at r0 + 0.75 T
+    err, _ = lr.recover_phase(t, [get(data, "er%d" % i) for i in range(4)], get(data, "ck2ge"), vdd,
+                              r0 + 1.25 * tck, tck, ui)
+    print("lane: ck2g falls %.1f ps (even) and %.1f ps (odd) after the retime clock's falling edge" % (
+        de * 1e12, do * 1e12))
+    if not even or not odd:
+        raise ls.BenchError("a divider made no words (even %d, odd %d bits)" % (len(even), len(odd)))
+    t_from = max(even[0][0], odd[0][0])
+    merged = lr.interleave(even, odd, ui, t_from)
+    idx = lr.sent_index([m[0] for m in merged], first_edge, ui)
+    pos = {int(j): k for k, j in enumerate(idx)}
+    if J_TRAIN not in pos or J_TRAIN + N_CHECK - 1 not in pos:
+        raise ls.BenchError("the recovered bits (driver bits %d..%d) do not cover the check window %d..%d"
+                            % (idx[0], idx[-1], J_TRAIN, J_TRAIN + N_CHECK - 1))
+    k0, k1 = pos[J_TRAIN], pos[J_TRAIN + N_CHECK - 1] + 1
+    stream = [m[1] for m in merged[:k1]]
+
+    # --- 5. PRBS7 check -------------------------------------------------------------------------------
+    chk = prbs.check_stream(stream, k0)
+    flags = list(chk["flags"])
+    bad_level = 0
+    for k in range(k0, k1):
+        if not merged[k][2] and not flags[k - k0]:
+            flags[k - k0] = True
+            bad_level += 1
+    errors = sum(flags)
+    bits = k1 - k0
+    judged = merged[k0:k1]
+    wrong = lr.compare_to_sent([m[1] for m in judged], idx[k0:k1], sent)
+    print("lane: checker seeds %d, locks %d, drops %d, unchecked %d; word bits read near vdd/2 %d; bits unlike the "
+          "driver's at their time %d" % (chk["seeds"], chk["locks"], chk["drops"], chk["unchecked"], bad_level,
+                                         wrong))
+    if wrong > errors:
+        raise ls.BenchError("%d recovered bits differ from the driver's bit at their time stamp but the "
+                            "checker counts %d errors: the time stamps are wrong, no margin can be read"
+                            % (wrong, errors))
+
+    # --- 6. sampling margin at the four speculative slicers ------------------------------------------
+    # each slicer samples at its own buffered clock edge (cke even, cko odd, measured here) plus the
+    # aperture deck's buffered-clock-to-sampling-instant delay (aperture_ps - clkbuf_ps)
+    vdiff = get(data, "xlane.sp") - get(data, "xlane.sn")
+    buf_edges = [lr.crossings(t, get(data, "xlane.cke"), 0.5 * vdd, True),
+                 lr.crossings(t, get(data, "xlane.cko"), 0.5 * vdd, True)]
+    buf_delay = [[], []]
+    t_sample = {}
+    for k in range(k0, k1):
+        edge, _, _, phase = merged[k]
+        after = buf_edges[phase][(buf_edges[phase] > edge) & (buf_edges[phase] < edge + ui)]
+        if after.size != 1:
+            raise ls.BenchError("no buffered %s clock edge within a UI after the bench edge at %.2f ps"
+                                % ("even" if phase == 0 else "odd", edge * 1e12))
+        buf_delay[phase].append(after[0] - edge)
+        t_sample[k] = after[0] + (ap - cb)
+    worst = lr.slicer_margins(merged, k0, k1, idx, sent,
+                              lambda k: float(np.interp(t_sample[k], t, vdiff)), thr)
+    print("lane: buffered clock delay in the lane %.2f ps (even), %.2f ps (odd); %.2f ps in bench/aperture.sp"
+          % (np.mean(buf_delay[0]) * 1e12, np.mean(buf_delay[1]) * 1e12, cb * 1e12))
+
+    # error slicer: its decisions after a previous 1 (recorded, not judged)
+    err_at = {round(e / ui): b for e, b, _ in err}
+    hits = {0: [0, 0], 1: [0, 0]}
+    for k in range(k0, k1):
+        edge, bit, _, phase = merged[k]
+        if phase == 0 and merged[k - 1][1] == 1 and round(edge / ui) in err_at:
+            hits[bit][0] += err_at[round(edge / ui)]
+            hits[bit][1] += 1
+    print("lane: error slicer (h1 + dLev) after a 1: above on %d of %d ones, %d of %d zeros" % (
+        hits[1][0], hits[1][1], hits[0][0], hits[0][1]))
+
+    # --- 7. energy over the checked bits --------------------------------------------------------------
+    w0 = judged[0][0]
+    w1 = w0 + (bits // 8) * 8 * ui                         # whole words
+    sel = (t >= w0) & (t <= w1)
+    if sel.sum() < 100:
+        raise ls.BenchError("too few time points in the energy window")
+    power = {}
+    for src, node in SOURCES:
+        p = -get(data, node) * current(data, src)   # delivered: the branch current flows in at its + node
+        power[src] = float(np.trapezoid(p[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+    ptot = sum(power.values())
+    energy = ptot / corner.gbps / 1e9
+    print("lane: average power %.3f mW (supply %.3f mW, clock sources %.4f mW, references and thresholds "
+          "%.4f mW) over %.2f ns" % (ptot * 1e3, power["vdd"] * 1e3,
+                                     sum(power[s] for s in ("vck0", "vck90", "vck180", "vck270")) * 1e3,
+                                     sum(power[s] for s in power if s not in
+                                         ("vdd", "vck0", "vck90", "vck180", "vck270")) * 1e3, (w1 - w0) * 1e9))
+
+    # --- 8. figures -----------------------------------------------------------------------------------
+    print("%serrors = %d" % (prefix, errors))
+    print("%sbits = %d" % (prefix, bits))
+    print("%slocked = %d" % (prefix, chk["locked"]))
+    worst = {k: v * 1e3 for k, v in worst.items()}
+    if len(worst) == 4:
+        print("%smargin_mv = %.2f" % (prefix, min(worst.values())))
+    for k in SLICERS:
+        if k in worst:
+            print("%smargin_%s_mv = %.2f" % (prefix, k, worst[k]))
+    print("%senergy_pj = %.4f" % (prefix, energy * 1e12))
+    print("%scpu_s = %.1f" % (prefix, ls.cpu_seconds()))
+    if len(worst) != 4:
+        raise ls.BenchError("no sampling margin: the slicers %s made no checked decision"
+                            % ", ".join(k for k in SLICERS if k not in worst))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ls.BenchError, lr.RecoveryError) as exc:
+        print("lane: FAILED: %s" % exc)
+        sys.exit(1)

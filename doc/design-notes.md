@@ -1,0 +1,300 @@
+# akitap — design notes
+
+Each design failure met while building the lane: what failed, the cause, the fix, and the run that showed
+it (command, corner, date). Newest at the end of each block's notes.
+
+
+### channel: loss lumped every few sections made a stop band near 10 GHz
+- What failed: a first ladder with the skin and dielectric branches placed once every five 10 ps LC sections gave a
+  flat insertion loss from 8 to 12 GHz (11.5 dB at both) and 16 dB return loss at 8 GHz.
+- Cause: loss elements repeated every 50 ps load the line periodically; their reflections add in phase near
+  1/(2 x 50 ps) = 10 GHz, inside the band that sets the pulse response.
+- Fix: the loss is distributed in every 8 ps section (bench/channel_trace.sp: one skin R-L pole in each half of a
+  two-section cell, both dielectric R-C branches at its middle node); return loss is 24 dB or better from 1 to 16 GHz.
+- Shown by: an ABCD (cascade-matrix) calculation of the ladder in NumPy, not a simulation run, 2026-12-19; the final
+  ladder then ran as `signoff sim signoff/akitap.toml channel --corner tt` (2026-12-19): loss_db = 16.251,
+  pulse_error_pct = 0.0848.
+
+### strongarm: trim gated by the threshold pair moves with the threshold
+- What failed: trim devices gated half by thp and half by thn (the least bit by the far side's threshold
+  alone) in series with a switch to the tail. At thp - thn = +270 mV the same code shifted the threshold
+  by up to 21 % more than at 0 mV, and at code 0 the threshold read 277.7 mV for 270 mV set (2.8 %).
+- Cause: the two halves' currents are a square-law function of thp and thn, not of their mean; the
+  one-fin bit on one threshold made the two sides unequal even when off (its floating node charged to
+  different levels).
+- Fix: every trim gate is driven from cmt = (thp + thn)/2 (a 2 x 500 kohm divider inside the strongarm).
+- Run: `signoff sim build/dev/slicer.toml sa_trim --corner tt` (bench/sa_trim.sp, first form), 2026-12-19.
+
+### strongarm: undecoupled mid-point gave the trim no effect
+- What failed: with the trim gates on cmt (500 kohm divider alone), code 31 moved the threshold by less
+  than 10 mV (the decision at vin = 0 ... 60 mV did not change).
+- Cause: each evaluation kicks cmt down through the trim devices' gate capacitance (the integration
+  nodes and the tail fall by ~0.6 V); with 250 kohm behind it cmt never recovers within a cycle.
+- Fix: 20 fF on cmt (RC = 10 ns): the kick averages out and cmt stays at the threshold's mid-point.
+- Run: `signoff sim build/dev/dbg.toml dbg --corner tt` (build/dev/dbg.sp, codes 0/31 at vin steps), 2026-12-19.
+
+### strongarm: switches in series with the trim devices make the trim non-binary or non-monotonic
+- What failed: switch below the trim device (lvt): 3.2 / 9.0 / 20.8 / 49.6 / 82.3 mV at codes
+  1 / 2 / 4 / 16 / 31; switch above it: -1.5 / -3.2 / -1.5 / 6.2 / 15.5 / -10.3 mV at 1 / 2 / 4 / 8 / 16 / 31.
+- Cause: the node between switch and trim device (0.15 fF wire plus junctions, the same for every bit)
+  either floats on the integration node or joins it when the bit turns on: a capacitance step that does
+  not scale with the bit's fins and, with the switch on top, outweighs the current it adds.
+- Fix: nothing in series with the integration node: each trim device goes straight from xn/xp to the
+  tail, and its gate is switched between cmt and vss.
+- Runs: `signoff sim build/dev/slicer.toml trimq --corner tt` (build/dev/sa_trim_quick.sp), 2026-12-19.
+
+### strongarm: a weak gate driver compresses the larger trim bits
+- What failed: gate-switched rvt trim devices, gate driven from cmt by a one-fin pmos: 5.6 / 8.5 / 9.7 /
+  9.1 / 13.8 / 43.7 mV at codes 1 / 2 / 4 / 8 / 16 / 31, against 7.3 / 14.4 / 28.4 / 50.7 / 89.4 / 146 mV
+  with ideal gate sources (build/dev/sa_trim_ideal.sp).
+- Cause: the falling tail and integration node kick each trim gate down through its gate capacitance;
+  the larger a bit, the larger its share of its gate node's capacitance, so the more it loses.
+- Fix: a decoupling capacitor on each trim gate, 0.4 fF a fin (about 8 times its gate), so every bit
+  loses the same small share.
+- Run: `signoff sim build/dev/slicer.toml trimq --corner tt` and `... trimi --corner tt`, 2026-12-19.
+
+### strongarm: stacked trim devices with both gates off leave a floating node
+- What failed: to halve the least step, each trim branch was two stacked rvt devices on one switched
+  gate; the operating point failed ("Transient op failed, timestep too small") at code 0.
+- Cause: with both gates at vss the node between the two devices has no DC path.
+- Fix: single trim devices; the least step is made smaller instead by 6-fin input and threshold pairs
+  (tail 12 fins).
+- Run: `signoff sim build/dev/dbg.toml dbg --corner tt` (operating point of one strongarm), 2026-12-19.
+
+### clk_buf: first cut too weak for the assumed StrongARM pins
+- What failed: a two-stage buffer with a 14p/12n-fin output stage, into the 16 fF first assumed for cke
+  (three StrongARM clk pins at 4 fF, a hold latch at 1.5 fF), gave 20-80 % edges of 24.5 ps (rise) and
+  21.1 ps (fall) at ss, against 10 ps.
+- Cause: an slvt fin gives only ~28-34 uA at ss; 16 fF needed ~40-48 fins in the output stage.
+- Fix: sized from a sweep (24/20 ... 48/40 fins); once the StrongARM existed its clk pin proved to be
+  14 fins (~1 fF), so cke carries ~5 fF and the final stage is 24p/20n fins (8.1 ps rise into 8 fF at
+  ss), with a 8p/7n first stage.
+- Run: `signoff sim build/dev/dig_scratch.toml cbtest --corner ss` (build/dev/dig/cbtest.sp), 2026-12-19.
+
+### h2_ser: tap passed straight from the hold latches would move inside the next aperture
+- What failed (found while writing the unit bench's stimulus, before any run): the plain mux
+  hp = ck0 ? doh : deh selects deh until ckd rises, 15-30 ps after cke rises; but the even hold latch
+  reopens on that same cke edge, and its output may show a wrong bit (the mux re-selected with the new
+  odd bit) a latch delay later, which would reach the summer inside the next even sample's aperture.
+- Cause: a held bit is valid only until its latch reopens 2 UI after its sample, while the tap needs it
+  until 2 UI plus the h2 delay.
+- Fix: each data input is caught by a dynamic latch (a transmission gate into the mux's tristate
+  gates) that is closed for the whole time its side is selected, clocked two inverters after ckd.
+  bench/dig_h2ser.sp drives the complement of each held bit from 2 UI after its sample and checks the
+  tap at every sample and 14 ps after it.
+
+### h2_ser: tristate inverters driving the summer directly settle too late
+- What failed: 2-fin tristate inverters driving hp/hn (2 fF each) directly: at tt the tap was 95 %
+  settled only 72 ps after the edge (next sample at 62.5 ps), and read 0.57 V of 0.63 V at the sample.
+- Cause: a stacked 2-fin tristate into 2.2 fF is a ~30 ps edge.
+- Fix: the tristates drive internal nodes hpb/hnb (8p/5n-fin stacks), each followed by a 7p/6n inverter
+  into the summer; the delay chain was then trimmed so the tap starts to move 16.1 ps after cke at ff.
+- Run: `signoff sim build/dev/dig.toml dig_h2ser --corner tt` (first form of bench/dig_h2ser.sp),
+  2026-12-19.
+
+### div4: dividers that each synchronise the power-on reset lose the even/odd interleave
+- What failed: two div4 each synchronising the bench's rstb on its own clock (ckre, ckro): the odd
+  ck2g fell 62.5 ps before the even one for a release in one half of the retime period and 62.5 ps
+  after it for the other half (alone_skew_k_ps = -62.5 for k = 0..3, +62.5 for k = 4..7).
+- Cause: ckro's edges sit half a period from ckre's, so which one first sees the release depends on
+  when it comes; no single design with ports ck rstb ck2g can decide it alone.
+- Fix: the odd divider's rstb is the even ck2g (rx_lane); its counter (a' = not b and rs) treats that
+  periodic "reset" as a load of the even count, sampled half a period away from its transitions. The
+  odd ck2g then falls 63.6 ps before the even one for all 8 release times (skew_k_ps).
+- Run: `signoff sim build/dev/dig.toml dig_div4 --corner tt` (bench/dig_div4.sp, pairs 8..15 for the
+  contrast), 2026-12-19.
+
+### sr_latch: the NAND form's reset edge was slow at ss
+- What failed: first spath run at ss: 19 held-bit checks failed (all on bits that are 0), and the
+  reset path of the NAND latch (r falls, qb rises, q falls) took 16.5 ps after the strongarm's output at
+  ss (sa_delay: clk to q 28.9 ps falling, 20.8 ps rising); the latch's q fell over ~28 ps (10-90 %), the
+  mux output and the hold latch followed it, and qe reached 20 % of the rail only ~1 ps before the
+  check then placed 3 ps after the hold latch closed.
+- Cause: the strongarm's output falls slowly once the integration node is low; in a NAND latch each
+  input edge first fights the other gate's stack (q's or qb's pull-down holds until the input is below
+  the nmos threshold), so the slow tail sets the delay and the edge.
+- Fix: the set-reset latch is rebuilt with the same pins and function: each input pulls its own side up
+  directly and, through an inverter skewed to trip early, pulls the other side down; weak keepers hold
+  it through precharge. At ss: 9.96 ps after r, 9.54 ps after s (clk to q 22.5 / 22.1 ps). The spath
+  held-bit check moved from 3 ps after the latch closes to 15 ps after it, the earliest use of the held
+  bit (h2_ser switches 15 ps after that edge); the retime and before-reopen checks are unchanged.
+- Runs: `signoff sim build/dev/slicer.toml spath_dev --corner ss` (bench/spath.sp), `... sadv --corner ss`
+  (bench/sa_delay.sp with each latch), 2026-12-19.
+
+### hold_latch: 2-fin pass gate gave 9 ps of setup at tt
+- What failed: setup (10 % push-out and held to reopening) 6.8 ps rising, 9.0 ps falling at tt
+  (budget 6 ps).
+- Cause: the input pass gate and forward inverter (2 fins each) charge n1 and the output buffer's gates
+  slowly, so a late edge is still crossing when the feedback closes.
+- Fix: 3-fin pass gate and forward inverter: 6.0 / 7.6 ps at tt with the old sr_latch's edge.
+- Run: `signoff sim build/dev/slicer.toml setupv --corner tt` (the setup part of bench/spath.sp), 2026-12-19.
+
+### lane: no operating point for the lane deck with transistor slicers and flops
+- What failed: the lane deck found no operating point once the transistor strongarm and sr_latch were in
+  (dynamic and true gmin stepping, then source stepping failed: "singular matrix: check nodes
+  xlane.xbro.mid and vck90#branch"; ngspice exited 1). The all-transistor deck failed the same way with
+  SPARSE and with KLU, and .nodeset on the latch outputs helped only in one mix.
+- Cause: nodes held only by off pass gates (the TG master-slave flops of demux4 and div4, the slaves'
+  and latches' storage nodes with their clocks low at t = 0) and the bistable SR latches at balance leave
+  the DC matrix nearly singular.
+- Fix: the lane deck (bench/lane.py) runs with `.options klu rshunt=1e9`: 1 Gohm from every node to
+  ground defines the stored nodes (source stepping then converges, about 20 CPU-s); it moves a 1 fF
+  dynamic node by 0.35 mV over a 500 ps word and a 200 ohm CML node not at all.
+- Run: `LANE_BEHAV=sel_mux,hold_latch,h2_ser,demux4,div4 .venv/bin/python bench/lane.py` with signoff's
+  tt environment by hand (a scratch tree, before bench/aperture.sp existed), and op-only copies of that
+  deck, 2026-12-19; the fixed deck: `signoff sim build/dev/lane.toml lane_dev --corner tt` (a private
+  configuration whose bench runs bench/lane.py), 2026-12-19: errors = 0, bits = 512, margin_mv = 140.56.
+
+### lane: the isolated pulse response misstates the cursors the slicers see
+- What failed: the operating point read from single-bit pulses (bench/lane_pulse.py, one bit from an
+  idle line) at tt chose CTLE code 15 with h1 = -62.1 mV, h2 = -33.8 mV, h0 = 174.9 mV and predicted a
+  PRBS7 margin of 102 mV by superposition; the lane, run at that point, read 140.6 mV, and a least-squares
+  fit of the lane's own summer output at its bit instants gave h0 = 201.5, h1 = -23.2, h2 = -14.4 mV
+  (8.5 mV rms left over). The +h1 and -h1 thresholds were about 39 mV from the h1 the slicers see.
+- Cause: the pulse is small (one bit from idle), while PRBS7's long runs drive the CTLE stages and the
+  summer (linear to about +-120 mV at its input) into compression, which flattens the over-equalised
+  post-cursors. Superposition of small-signal pulses does not hold at the lane's swing. The same holds
+  for any model built on such pulses (the agreement row).
+- Fix: bench/lane_pulse.py gained a third pass: PRBS7 from the lane's driver through channel + rx_term +
+  CTLE x2 + summer at every CTLE code, cursors fitted by least squares at each phase, the margin read
+  from the run itself; the lane's operating point comes from it. The model will need pulse responses at
+  the lane's swing (or such a fit) to agree with the transistor lane within 20 %.
+- Run: `signoff sim build/dev/lane.toml lane_pulse --corner tt` (passes 1-2) and `signoff sim
+  build/dev/lane.toml lane_dev --corner tt`, 2026-12-19; the fit was first made on the lane's raw file
+  (/tmp scratch script), then on the third pass's raw file.
+
+### lane_pulse: time step too small at the bias reference with several front-end copies
+- What failed: the third pass (five copies of the front end, each with its own bias block, on one ideal
+  0.30 V source at iref) aborted at 8.565 ns: "Timestep too small ... trouble with node viref#branch",
+  with SPARSE and with KLU.
+- Cause: an ideal voltage source whose only load is MOS gates has a branch current of picoamps that the
+  convergence test cannot settle.
+- Fix: the reference drives iref through 1 kohm (bench/lane_pulse.py and bench/lane.py); the gates draw
+  no DC, so iref stays at 0.30 V. The same deck then ran to its end (26475 points).
+- Run: `signoff sim build/dev/lane.toml lane_pulse --corner tt`, 2026-12-19, and the copy of its
+  prbsfit.sp with the resistor, run by hand.
+- Note: that cause is inferred from ngspice's message and from the resistor curing it; it was not isolated
+  further.
+
+### ctle_stage: first cut peaked only 9.4 dB at ss_rlow
+- What failed: the first cut (input pairs of 200 fins at about 4.2 uA a fin, Rs 280 ohm, Cs 220 fF)
+  gave a cascade peaking at code 15 of 12.6 dB at tt, 12.5 dB at ss and 9.4 dB at ss_rlow (row: 11 dB).
+- Cause: at ss_rlow the constant-swing tails carry 1.25 times the current into loads of 0.8 times the
+  resistance, so the pairs run denser (about 6.5 uA a fin at 125 C, gm/Id near 10/V): gm*RL (the
+  high-frequency gain, fixed at (gm/Id)*0.15 V by the 0.15 V drop) and 1 + gm*Rs/2 (the peaking ratio)
+  both fall, to about 1.4 and 2.2 a stage.
+- Fix: 400-fin pairs (about 2.1 uA a fin at tt, gm/Id near 16/V at ss), Rs 320 ohm, Cs 280 fF:
+  17.6 / 16.8 / 14.05 / 16.2 dB at tt / ss / ss_rlow / ff. The lower density also lowers Vgs to about
+  0.22 V, which is what keeps the tails' headroom (below).
+- Run: `signoff sim build/dev/fe.toml fe_op --corner ss_rlow` (a first operating-point/ac dev deck, not
+  kept; the same figures now print as ctle_c15_dc_db / ctle_c15_8g_db from bench/fe_sweep.sp), 2026-12-19.
+
+### ctle_stage / rx_term: stage-1 headroom at ss, and the input level
+- Checked first, by reading and by run: the plan's 0.55 - 0.18 - 0.37 = 0 V assumed Vgs 0.37 V (10 uA a
+  fin). With the 400-fin pairs Vgs is about 0.22 V at ss and falls further on the side that the peak
+  turns off. With a plain 50 ohm termination (no attenuator) and +-218 mV a side on the pads at ss
+  (R+20 %), stage 1's least tail Vds was 191 mV: no collapse.
+- What failed instead: the level. Without an attenuator the front end overdrives its 0.3 V differential
+  CML full scale: at a +-200 mV-a-side long run, code 15, stage 1 compressed 26 % (tt) / 31 % (ss) and
+  the summer 52 % / 48 % (bench/fe_lin.sp); a linear estimate (front-end ac through the project's trace,
+  one-bit pulse) put the main cursor at the slicer near 340-400 mV at tt.
+- Cause: the CTLE's high-frequency gain is gm*RL per stage and varies 2-3x over the corners (gm/Id with
+  temperature and density), so a chain sized for ss_rlow is two to three times too hot at tt and ff.
+- Fix: rx_term legs split 20 + 30 ohm (still 50 ohm to the centre tap; the CTLE sees 0.6 of the pads).
+  At code 15 the long-run compression is now 10-17 % in stage 1 and 22-29 % at the summer (tt, ss,
+  ss_rlow), the main cursor estimate is about 140-165 mV at ss_rlow, and every tail keeps >= 162 mV.
+  The compression that remains (41-60 % at code 0) is reported to the lane and model.
+- Runs: `signoff sim build/dev/fe.toml ctle --corner ss` with rx_term at 0/50 ohm (a copy under
+  build/dev/alt), `signoff sim build/dev/fe.toml fe_lin --corner tt|ss|ss_rlow`, 2026-12-19.
+
+### summer: gain below 0 dB at ss and ss_rlow
+- What failed: with Rdeg 190 ohm the summer's DC gain was +0.6 dB at tt, -0.6 dB at ss and -0.76 dB at
+  ss_rlow (budget >= 0 dB).
+- Cause: 1/gm of the 360-fin main pair is 90-100 ohm (gm/Id 11-15/V in place, lower than the device
+  table suggested), as large as Rdeg/2.
+- Fix: Rdeg 100 ohm: +3.35 dB tt, +1.83 dB ss, +1.44 dB ss_rlow, +4.25 dB ff.
+- Run: `signoff sim build/dev/fe.toml fe_sweep --corner ss_rlow` (sum_gain_db), 2026-12-19.
+
+### bias: 2 pF compensation slewed the start-up past 40 ns
+- What failed: from a 2 ns supply ramp (uic), vbn_c1 was still 30 mV at 40 ns at ss.
+- Cause: Cc (2 pF, g to vdd) follows the supply up and holds the replica PMOS off; the OTA's 8 uA
+  slews it at 4 mV/ns. The 5 kohm / 1 pF vbn filters added a further 12 ns time constant.
+- Fix: Cc 100 fF (loop unity gain near 0.5 GHz, a decade under the replica node's pole), filters
+  2 kohm / 0.5 pF: vbn_c1 within 2 mV of final 41 ns after the ramp starts at ss (21 ns at ff), no ringing.
+- Run: `signoff sim build/dev/fe.toml fe_start --corner ss` (bench/fe_start.sp), 2026-12-19.
+
+### front-end benches: the StrongARM loads fail the operating point
+- What failed: with five spice/strongarm.sp instances (clock low, trims at code 0) on the summer,
+  the operating point failed at ff (gmin and source stepping both fail; ctle bench at ff gave no
+  figures), and at tt in bench/fe_sweep.sp; one instance alone fails at ff too, and 4 (not 3 or 5)
+  identical instances fail at tt.
+- Cause (by reading, in the StrongARM): at trim code 0 its decode leaves nodes between two off
+  NMOS (the nand stacks' middle nodes o<k>n, between gates t<k> = 0 and t5 = 0), which only leakage
+  defines; the kit's models at -40 C leave them nearly singular.
+- Fix in these benches: `.option rshunt=1e10` (10 Gohm from every node to ground, negligible beside
+  the front end's nodes, all under 1 Mohm): ctle runs at all four corners, fe_sweep too. The
+  StrongARM itself is not this block's file; the lane deck will meet the same operating point.
+- Runs: `signoff sim build/dev/fe.toml ctle --corner ff`, `... fe_sweep --corner tt`, 2026-12-19.
+- Cause confirmed by run: one StrongARM alone at ff, trims t4..t0 = 1 and t5 = 0 (every stack node
+  driven), converges; at code 0 it fails (ngspice on the ctle bench's own run folder, 2026-12-19).
+
+### spath: the setup search ran past its own end at wscale = 2
+- What failed: `signoff sim signoff/akitap.toml spath --corner ss_rlow` printed delay_ps = 35.68 ps, but
+  its wscale = 2 run stopped on "the measure qz found nothing".
+- Cause: the hold check of the setup search reads q 60 ps after the clock falls; with doubled wire
+  loads the buffered clock falls later and that instant lay beyond the 285 ps run.
+- Fix: the setup runs last 300 ps (rising d) and 425 ps (falling d).
+- Run: `signoff sim signoff/akitap.toml spath --corner ss_rlow --out build/signoff/sa-off-x`, 2026-12-19.
+
+### spath: held-bit checks at three instants missed the transparent hold latch at wscale = 2
+- What failed: with tests/faults/hold_transparent.patch on a copy, the tt run counted 18 wrong held bits,
+  but the tt wscale = 2 run counted none (only the setup search, which cannot bracket a latch that never
+  holds, stopped delay_ps).
+- Cause: with a transparent latch the held bit is re-selected when the other phase's bit lands, about
+  T(k) + 1 UI + 50 ps plus the mux and latch; with doubled wire loads that lands just before the latch
+  would reopen, between the retime instant and the last instant checked (1 ps before reopening), and
+  was seen only as q moving at the window's very end.
+- Fix: the held bit is checked over its whole hold (from 15 ps after the latch closes to 1 ps before
+  it reopens, the retime instant inside), by its least and largest value, not at three instants.
+- Run: `signoff sim build/dev/f.toml spdbg --corner tt --at wscale=2` on the patched copy (waveforms of
+  k = 36..38), 2026-12-19.
+
+### strongarm: no operating point at ff without a shunt
+- What failed: bench/sa_cin.sp (one strongarm, clk = 0, .ac) at ff: "Transient op failed, timestep too
+  small"; tt and ss converged.
+- Cause: in precharge the tail and the trim decode's stacked nmos nodes (both gates low) float; at
+  -40 C their leakage is too small to define them.
+- Fix: none in the cell (every CMOS stack has such nodes); the deck sets `.options rshunt=1e9`, as the
+  lane deck does. The transient benches start from `uic` with the latches' states given.
+- Run: `signoff sim build/dev/slicer.toml sa_cin --corner ff`, 2026-12-19.
+
+### strongarm: trim as built (tt)
+- Gate-switched rvt trim devices of 1, 2, 4, 8 and 17 fins a side (17: one over binary, because the
+  largest bit compresses; with 16 the step from code 15 to 16 was 1 mV), 5-fin pairs, gate decoupling
+  0.4 fF a fin, cmt from a 2 x 500 kohm divider with 20 fF (250 kohm x 20 fF = 5 ns; "RC = 10 ns" in the
+  note above is wrong).
+- bench/sa_trim.sp at tt: code 0 -1.31 mV, +31 +97.5 mV, -31 -100.8 mV; 3.19 / 3.21 mV a code; least
+  step 1.53 mV (monotonic over all 63 codes); at thp - thn = 270 mV the trim's shift grows by 5.8 %
+  (code +31) / 3.1 % (code -31) of 270 mV.
+- Run: `signoff sim build/dev/slicer.toml sa_trim --corner tt`, 2026-12-19.
+
+### sr_latch: its state moved the strongarm's threshold
+- What failed: the threshold at trim code 0 read -1.31 mV (tt) and -2.47 mV (ss) in bench/sa_trim.sp;
+  started with the latch at q = 1 instead of q = 0 it read +2.69 mV at ss (-2.69 mV with q = 0).
+- Cause: the set and reset pull-ups take their gates straight from the strongarm's outputs; a pmos's
+  gate capacitance as it turns on depends on its drain (in triode with q at vdd, in saturation with q at
+  0), so each output's load, and the decision, leaned on the previous decision.
+- Fix: a one-fin pmos on each input with drain and source on the other output balances the two loads:
+  +1.04 / -0.79 mV at ss for q = 0 / 1 (three fins overshot to +5.9 / -6.3 mV).
+- Runs: `signoff sim build/dev/slicer.toml trimq0 --corner ss` and `... trimq1 --corner ss` (bench/sa_trim.sp
+  at code 0, latch started at q = 0 or q = 1, with build/dev/srv2.sp's variant), 2026-12-19.
+
+### lane: 1 ps steps cost 2.4 CPU-s a bit, against the plan's ledger of about 1
+- What failed: the transistor lane at tt (701 UI, ~950 devices) took 1666 CPU-s with a 1 ps largest step
+  (`signoff sim signoff/akitap.toml lane --corner tt`, 2026-12-19): six lane runs would take ~10,000 CPU-s
+  against the plan's ~4,000.
+- Cause: the largest step, not the solver, sets the number of time points; BSIM-CMG evaluation dominates.
+- Fix: largest step 2 ps in bench/lane.py. The same deck rerun by hand with `.tran 1p T 0 2p` took 937 CPU-s;
+  against the 1 ps run its summer output differed by at most 4.8 mV (1.0 mV rms) from 5 ns to the end, and
+  every demux output and ck2g matched within 43 mV of the rails (same bits). `reltol=2e-3` at 1 ps took
+  1364 CPU-s and was not taken. (Hand runs in /tmp of the lane deck of that run, 2026-12-20.)
