@@ -34,16 +34,18 @@ unit: venv
 signoff: venv
 	@set -o pipefail; start=$$(date +%s); mkdir -p build; \
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; rc=$$?; \
-	echo "== CPU seconds of each bench run (report.json)"; \
-	$(PY) bench/cpu_ledger.py build/signoff/akitap/report.json || rc=1; \
+	echo "== CPU seconds of each bench run"; \
+	$(PY) bench/cpu_ledger.py build/signoff/akitap || rc=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== wall time $$(( $$(date +%s) - start )) s"; \
 	exit $$rc
 
 test: unit signoff
 
+# The committed plots, from the run folders of the last `make test` (the sign-off run).
 plots: venv
-	$(PY) bench/plot_channel.py build/signoff/akitap.sim.channel/spec/channel/tt
+	$(PY) bench/plot_channel.py build/signoff/akitap/spec/channel/tt
+	$(PY) bench/plot_eye.py build/signoff/akitap/spec/lane/tt --command "signoff run signoff/akitap.toml"
 
 clean:
 	rm -rf build

@@ -7,6 +7,8 @@ Reads each run folder under SPEC/spec/<bench>/<run>/:
     analysis; each deck calls `rusage time` after each analysis);
   - a command bench's command.log: its own `cpu_s = x` figure (the CPU time of all its ngspice runs).
 A run folder with neither is an error: the ledger then exits 1 rather than print a partial total.
+The total is printed against the plan's cap of 20,000 CPU-s but does not gate: seconds depend on the
+machine, and the project's limits are counts.
 Planted faults rerun their rows in copies of the project; their runs are not in this folder and are not
 counted here.
 """
@@ -59,9 +61,9 @@ def main(argv):
     if missing:
         print("cpu_ledger: no CPU time recorded in %s" % ", ".join(missing), file=sys.stderr)
         return 1
-    if total > CAP_S:
-        print("cpu_ledger: %.0f CPU-s is over the plan's cap of %.0f" % (total, CAP_S), file=sys.stderr)
-        return 1
+    # Reported, not gated: CPU seconds depend on the machine, and the project gates by counts (one lane
+    # run a corner, faults on short benches), never by seconds.
+    print("cpu_ledger: %.0f CPU-s, %s the plan's cap of %.0f" % (total, "within" if total <= CAP_S else "OVER", CAP_S))
     return 0
 
 

@@ -212,15 +212,12 @@ def main():
     print("lane: %s operating point: CTLE %d, h2 %d, h1 %.1f mV, dLev %.1f mV, eye %.1f ps; ck0 at %.2f ps; "
           "%.2f ns simulated (%d UI)" % (kind, op["ctle_code"], op["h2_code"], op["h1_mv"], op["dlev_mv"],
                                           op["eye_ps"], r0 * 1e12, tstop * 1e9, round(tstop / ui)))
-    log = ls.run_ngspice(corner.dir, "lane.sp", deck)
+    data, log = ls.run_tran(corner.dir, "lane", deck, tstop, "the lane run")
     figs = ls.figures(log)
     if "vcs" not in figs:
         raise ls.BenchError("the summer's output common mode was not printed")
     print("lane: summer output common mode %.4f V" % figs["vcs"])
-    data, complete = lr.read_raw(os.path.join(corner.dir, "lane.raw"))
     t = data["time"]
-    if not complete or t[-1] < tstop * (1 - 1e-6):
-        raise ls.BenchError("the lane run stopped at %.4g s of %.4g s" % (t[-1], tstop))
 
     # --- 4. bits from the words -----------------------------------------------------------------------
     vdd = corner.vdd

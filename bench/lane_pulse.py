@@ -109,10 +109,7 @@ def run_pulses(corner, ui):
     text += ".save %s\n" % " ".join(saves)
     text += ".options noinit\n.tran 1p %g 0 1p\n" % T_END
     text += ".control\nset filetype=binary\nrun\nwrite pulses.raw\necho %s\n.endc\n.end\n" % ls.END_MARK
-    ls.run_ngspice(corner.dir, "pulses.sp", text)
-    data, complete = lr.read_raw(os.path.join(corner.dir, "pulses.raw"))
-    if not complete or data["time"][-1] < T_END * (1 - 1e-6):
-        raise ls.BenchError("the pulse run did not reach %g s" % T_END)
+    data, _ = ls.run_tran(corner.dir, "pulses", text, T_END, "the pulse run")
     return data, behav
 
 
@@ -163,10 +160,7 @@ def run_h2_tap(corner, code, candidates):
     text += ".save %s\n" % " ".join(saves)
     text += ".options noinit\n.tran 1p %g 0 1p\n" % PASS2_END
     text += ".control\nset filetype=binary\nrun\nwrite h2tap.raw\necho %s\n.endc\n.end\n" % ls.END_MARK
-    ls.run_ngspice(corner.dir, "h2tap.sp", text)
-    data, complete = lr.read_raw(os.path.join(corner.dir, "h2tap.raw"))
-    if not complete or data["time"][-1] < PASS2_END * (1 - 1e-6):
-        raise ls.BenchError("the h2 tap run did not reach %g s" % PASS2_END)
+    data, _ = ls.run_tran(corner.dir, "h2tap", text, PASS2_END, "the h2 tap run")
     t = data["time"]
     out = {}
     for h in candidates:
@@ -193,10 +187,7 @@ def run_prbs(corner, ui, codes):
     text += ".save %s\n" % " ".join(saves)
     text += ".options noinit\n.tran 1p %g 0 1p\n" % t_end
     text += ".control\nset filetype=binary\nrun\nwrite prbsfit.raw\necho %s\n.endc\n.end\n" % ls.END_MARK
-    ls.run_ngspice(corner.dir, "prbsfit.sp", text)
-    data, complete = lr.read_raw(os.path.join(corner.dir, "prbsfit.raw"))
-    if not complete or data["time"][-1] < t_end * (1 - 1e-6):
-        raise ls.BenchError("the PRBS run did not reach %g s" % t_end)
+    data, _ = ls.run_tran(corner.dir, "prbsfit", text, t_end, "the PRBS run")
     return data, sent, behav
 
 

@@ -7,6 +7,8 @@ import re
 import resource
 import subprocess
 
+import lane_recover as lr
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 LANE_CELLS = ["rx_term", "ctle_stage", "summer", "h2_ser", "strongarm", "sr_latch", "sel_mux",
@@ -141,6 +143,16 @@ def run_ngspice(folder, deck_name, deck_text, expect_end=True):
     if expect_end and END_MARK not in text:
         raise BenchError("ngspice did not reach the end of %s (log %s)" % (deck_name, log))
     return text
+
+
+def run_tran(folder, name, deck_text, t_end, what):
+    """Run the transient deck <name>.sp, which writes <name>.raw. Returns (its vectors, the log text);
+    raises BenchError unless the raw file is complete and reaches t_end."""
+    log = run_ngspice(folder, name + ".sp", deck_text)
+    data, complete = lr.read_raw(os.path.join(folder, name + ".raw"))
+    if not complete or data["time"][-1] < t_end * (1 - 1e-6):
+        raise BenchError("%s stopped at %.4g s of %.4g s" % (what, data["time"][-1], t_end))
+    return data, log
 
 
 def figures(text):

@@ -19,8 +19,16 @@ the same gate. The logic bench gets a case that starts with a closed eye. Pendin
 2. First CTLE stage tail headroom at the signal's peak
 ------------------------------------------------------
 By reading: at ss, vcm 0.55 V − 0.18 V peak − Vgs 0.37 V leaves about 0 mV for the first stage's tail
-against the plan's 80 mV rule, and an ac bench cannot show it. Status and the run that checked it:
-see the entry below, filled from the ``ctle`` bench's full-swing transient (``tail_vds_min_mv``).
+against the plan's 80 mV rule, and an ac bench cannot show it.
+
+Run: the ``ctle`` bench has a full-swing transient after its ac analysis: rx_term driven from 50 Ω a leg
+with long runs (up to ±243 mV a side on the pads at ss), printing ``tail_vds_min_mv``, the least tail Vds of
+every CML stage (``signoff sim signoff/akitap.toml ctle --corner C``, 2026-12-19): 206 mV at tt, 198 at ss,
+162 at ss_rlow, 220 at ff. The case does not hold for the stages as built: their input pairs run at about
+2 µA a fin, so Vgs is about 0.22 V, not 0.37 V, and even without attenuation the first stage kept 191 mV
+at ss. rx_term does pass 0.6 of the pad voltage (a 20 + 30 Ω split of each leg), but for signal level:
+without it the stages compressed by 26–50 %. The rule stays guarded by the project's own row ``tail_headroom``
+(``ctle.tail_vds_min_mv`` ≥ 80 at every corner, in ``signoff/akitap.toml``).
 
 3. The second calibration needs an idle far end that nothing requests
 ---------------------------------------------------------------------

@@ -1,0 +1,161 @@
+"""The netlist rules of the leaf blocks (doc/interfaces.md, "Netlist rules"), which the sign-off's kind
+models does not check: one subcircuit a file, named as the file, vdd and vss its last ports; every
+resistor with {rscale}, every capacitor with {cscale}; every node, ports included, with a wire load
+0.15 fF * {wscale} * {cscale} to vss; transistors as single N instances with nfin, no multiplier; a
+comment beside each transistor (on its line, or a comment line heading the run of element lines it
+stands in; a blank line ends a run). The
+parents only instantiate.
+
+Each rule has a planted case that must fail it (a bad copy of a good block, made in memory).
+"""
+import os
+import re
+import unittest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+LEAVES = ["rx_term", "ctle_stage", "summer", "h2_ser", "strongarm", "sr_latch", "sel_mux", "hold_latch",
+          "demux4", "div4", "clk_buf", "bias"]
+PARENTS = ["rx_slice", "rx_lane"]
+WIRE = "{0.15f*wscale*cscale}"
+
+
+def logical_lines(text):
+    """SPICE lines with continuations joined and full-line comments dropped; each as (code, comment)."""
+    out = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and out:
+            code, comment = out[-1]
+            body = raw[1:]
+            c2 = ""
+            if "$" in body:
+                body, c2 = body.split("$", 1)
+            out[-1] = (code + " " + body.strip(), (comment + " " + c2.strip()).strip())
+            continue
+        if not raw.strip():
+            out.append(("", ""))                          # a blank line: ends a run of elements
+            continue
+        if raw.lstrip().startswith("*"):
+            out.append(("", raw.lstrip()[1:].strip()))      # a comment line: heads what follows
+            continue
+        code, comment = raw, ""
+        if "$" in raw:
+            code, comment = raw.split("$", 1)
+        out.append((code.strip(), comment.strip()))
+    return out
+
+
+def check_leaf(name, text):
+    """Return the list of rule violations of one leaf block's file text."""
+    bad = []
+    lines = logical_lines(text)
+    subckts = [c for c, _ in lines if c.lower().startswith(".subckt")]
+    if len(subckts) != 1:
+        return ["%s: %d top-level .subckt lines, one wanted" % (name, len(subckts))]
+    head = subckts[0].split()
+    if head[1] != name:
+        bad.append("%s: the subcircuit is named %s" % (name, head[1]))
+    ports = head[2:]
+    if ports[-2:] != ["vdd", "vss"]:
+        bad.append("%s: vdd and vss are not the last ports" % name)
+    nodes = set(p for p in ports if p not in ("vdd", "vss"))
+    wired = set()
+    headed = False          # a comment line heads the run of element lines below it
+    for code, comment in lines:
+        if not code:
+            headed = bool(comment)
+            continue
+        if code.startswith("."):
+            headed = False
+            continue
+        f = code.split()
+        kind = f[0][0].upper()
+        if kind == "N":
+            nodes.update(n for n in f[1:5] if n not in ("vdd", "vss"))
+            params = " ".join(f[5:]).lower()
+            if "nfin=" not in params:
+                bad.append("%s: %s has no nfin" % (name, f[0]))
+            if re.search(r"\bm\s*=", params):
+                bad.append("%s: %s uses a multiplier (a transistor is one instance line)" % (name, f[0]))
+            if not comment and not headed:
+                bad.append("%s: %s has no comment giving the reason for its size" % (name, f[0]))
+        elif kind == "R":
+            nodes.update(n for n in f[1:3] if n not in ("vdd", "vss"))
+            if "rscale" not in code:
+                bad.append("%s: %s is not written with {rscale}" % (name, f[0]))
+        elif kind == "C":
+            a, b = f[1], f[2]
+            if f[0].lower().startswith("cw_"):
+                if b != "vss" or f[3] != WIRE:
+                    bad.append("%s: wire load %s is not %s to vss" % (name, f[0], WIRE))
+                wired.add(a)
+            else:
+                nodes.update(n for n in (a, b) if n not in ("vdd", "vss"))
+                if "cscale" not in code:
+                    bad.append("%s: %s is not written with {cscale}" % (name, f[0]))
+        elif kind == "X":
+            nodes.update(n for n in f[1:-1] if n not in ("vdd", "vss"))
+        else:
+            bad.append("%s: element %s is neither a transistor, resistor, capacitor nor subcircuit" % (name, f[0]))
+    for n in sorted(nodes - wired):
+        bad.append("%s: node %s carries no wire load" % (name, n))
+    return bad
+
+
+def check_parent(name, text):
+    """A parent defines only its own subcircuit and only instantiates."""
+    bad = []
+    lines = logical_lines(text)
+    subckts = [c for c, _ in lines if c.lower().startswith(".subckt")]
+    if len(subckts) != 1 or subckts[0].split()[1] != name:
+        bad.append("%s: must define exactly its own subcircuit" % name)
+    for code, _ in lines:
+        if code and not code.startswith(".") and code[0].upper() != "X":
+            bad.append("%s: %s is not an instance" % (name, code.split()[0]))
+    return bad
+
+
+def read(name):
+    with open(os.path.join(ROOT, "spice", name + ".sp")) as f:
+        return f.read()
+
+
+class NetlistRules(unittest.TestCase):
+    def test_leaf_blocks_keep_the_rules(self):
+        for name in LEAVES:
+            with self.subTest(block=name):
+                self.assertEqual(check_leaf(name, read(name)), [])
+
+    def test_parents_only_instantiate(self):
+        for name in PARENTS:
+            with self.subTest(parent=name):
+                self.assertEqual(check_parent(name, read(name)), [])
+
+    # planted cases: each bad copy must be caught
+    def test_resistor_without_rscale_fails(self):
+        text = read("rx_term")
+        bad = re.sub(r"\{([0-9.]+)\*rscale\}", r"\1", text, count=1)
+        self.assertNotEqual(bad, text)
+        self.assertTrue(any("rscale" in m for m in check_leaf("rx_term", bad)))
+
+    def test_missing_wire_load_fails(self):
+        text = read("sel_mux")
+        bad = "\n".join(l for l in text.splitlines() if not l.startswith("Cw_selb"))
+        self.assertIn("sel_mux: node selb carries no wire load", check_leaf("sel_mux", bad))
+
+    def test_multiplier_fails(self):
+        text = read("sel_mux")
+        bad = text.replace("nfin=3 ", "nfin=1 m=3 ", 1)
+        self.assertTrue(any("multiplier" in m for m in check_leaf("sel_mux", bad)))
+
+    def test_uncommented_device_fails(self):
+        text = read("sel_mux")
+        bad = text.replace(".ends sel_mux", "\nNbad y dp vss vss nmos_slvt nfin=2\n.ends sel_mux", 1)
+        self.assertIn("sel_mux: Nbad has no comment giving the reason for its size", check_leaf("sel_mux", bad))
+
+    def test_parent_with_a_device_fails(self):
+        bad = read("rx_slice").replace(".ends rx_slice", "Rbad q vss 1k\n.ends rx_slice")
+        self.assertTrue(any("not an instance" in m for m in check_parent("rx_slice", bad)))
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -298,3 +298,24 @@ it (command, corner, date). Newest at the end of each block's notes.
   against the 1 ps run its summer output differed by at most 4.8 mV (1.0 mV rms) from 5 ns to the end, and
   every demux output and ck2g matched within 43 mV of the rails (same bits). `reltol=2e-3` at 1 ps took
   1364 CPU-s and was not taken. (Hand runs in /tmp of the lane deck of that run, 2026-12-20.)
+
+### sign-off: loop_delay errored at several corners, and the headroom goal saw no figure
+- What failed: the rehearsal CI run (`signoff run signoff/akitap.toml` in a clean clone, 2026-12-19)
+  ended SIGNOFF FAIL: `loop_delay` errored "clk_buf has no schematic" (a deck bench run at more than one
+  corner, whose row names a cell, needs the cells' schematics), the goal `ctle.tail_vds_min_mv` "measured
+  no figure" (goals see only the figures that rows record), and the planted fault `hold_transparent`
+  could catch nothing because `loop_delay` failed without it.
+- Cause: configuration, not circuit: `[library]` named the netlists but no schematics; a goal cannot read a
+  bench figure that no row uses.
+- Fix: `schematic = "spice/{cell}.sp"` in `[library]` (the hand-written subcircuits are the schematics until
+  a layout exists); the headroom rule is the project's own row `tail_headroom` (ctle.tail_vds_min_mv ≥ 80
+  mV, every corner) in place of the goal. A copy of the project with a one-line spath deck showed the
+  schematic error with the old `[library]` and none with the new one (`signoff run ... --only spec`,
+  2026-12-20).
+
+### lane: CPU seconds depend on the machine
+- The same tt lane deck took 933 CPU-s in the rehearsal CI run (2026-12-19) and 1,594 CPU-s on this
+  session's machine, a 2.0 GHz KVM Xeon (`signoff sim signoff/akitap.toml lane --corner tt`, 2026-12-20),
+  with the same figures (margin 191.01 mV, energy 0.2572 pJ/bit). The CPU ledger is therefore printed against
+  the plan's cap but does not gate CI; what the plan fixes by count (one lane run a corner, faults on short
+  benches) is what the configuration holds.
