@@ -69,9 +69,9 @@ def main():
     ax.set_title("Lane eye at the slicers' input, %s, %g Gb/s, %d bits" % (corner, gbps, len(instants)),
                  fontsize=9)
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(os.path.join(args.folder, "lane.raw")))
-    fig.text(0.01, 0.01, "run: %s (corner %s, %s); dashed: thresholds +-h1" % (
+    fig.text(0.01, 0.01, "run: %s\n(corner %s, %s); dashed: thresholds +-h1" % (
         args.command, corner, stamp.strftime("%Y-%m-%d %H:%M")), fontsize=6)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.tight_layout(rect=(0, 0.07, 1, 1))
     fig.savefig(args.out)
     Image.open(args.out).convert("RGB").quantize(colors=48).save(args.out, optimize=True)  # a small PNG
     print("plot_eye: wrote %s from %d sampling instants" % (args.out, len(instants)))

@@ -24,7 +24,42 @@ built yet (`signoff/pending`).
 The rows of the specification, as `signoff run signoff/akitap.toml` judged them in the CI run named below
 the table. "Pending" rows are in `signoff/pending` with their reason.
 
-RESULTS_TABLE
+| Row | Limit | Figure, worst corner first | Status |
+|---|---|---|---|
+| `prbs16_tt` PRBS7 errors, 16 Gb/s, tt | ≤ 0 | 0 (tt) | met |
+| `prbs16` PRBS7 errors, 16 Gb/s | ≤ 0 | 0 at tt, ss, ss_rlow, ff | met |
+| `bits16` bits checked after training | ≥ 508 | 512 at every corner | met |
+| `margin` sampling margin, worst slicer | ≥ 25 mV | 88.19 (ss_rlow); 135.36 ss, 188.01 ff, 191.01 tt | met |
+| `agreement` model against transistors | ≤ 20 % | none: the model is not built | pending |
+| `energy` analog energy per bit | ≤ 0.8 pJ/bit | 0.2572 (tt) | met |
+| `peaking` CTLE peaking, code 15 | ≥ 11 dB | 14.05 (ss_rlow); 16.80 ss | met |
+| `loop_delay` h1 loop, held, 25 mV | ≤ 62.5 ps | 36.46 (ss, ss_rlow); 26.26 tt, 19.84 ff | met |
+| `offset` slicer offset after trim | ≤ 12 mV | none: the offset bench is not built | pending |
+| `trim_range` trim reach each way | ≥ 50 mV | none: the offset bench is not built (unit deck: ±99 mV tt, ±66 ff) | pending |
+| `channel_loss` trace loss at 8 GHz | 16.0–16.5 dB | 16.251 (tt) | met |
+| `channel_pulse` pulse against IFFT of S21 | ≤ 5 % | 0.0848 (tt) | met |
+| `timing_margin` at BER 1e-12, model | ≥ 0.2 UI | none: the model is not built | pending |
+| `adaptation` words to settle, model | ≤ 20000 | none: the model is not built | pending |
+| `logic_failures` logic bench fails | ≤ 0 | none: the logic is not built | pending |
+| `logic_cases` logic bench cases | ≥ 12 | none: the logic is not built | pending |
+| `flow_setup` setup slack, slow | ≥ 0 ns | none: the flow is not built | pending |
+| `flow_hold` hold slack, fast | ≥ 0 ns | none: the flow is not built | pending |
+| `flow_drc` DRC violations | ≤ 0 | none: the flow is not built | pending |
+| `prbs20_tt` (stretch) errors at 20 Gb/s, tt | ≤ 0 | 0 (tt, 20 Gb/s) | met |
+| `margin_wire2x` (stretch) margin, wires ×2, ss | ≥ 25 mV | 136.17 (ss, wscale 2) | met |
+| `loop_delay_wire2x` (stretch) h1 loop, wires ×2, ss | ≤ 62.5 ps | 48.29 (ss, wscale 2) | met |
+| `timing_margin_wire2x` (stretch) model, wires ×2 | ≥ 0.2 UI | none: the model is not built | not measured |
+| `tail_headroom` (the project's own) least CTLE tail Vds | ≥ 80 mV | 162.49 (ss_rlow); 197.62 ss, 206.15 tt, 220.05 ff | met |
+
+Run: the CI run of commit 474beca (`.ci/run` → `make test` → `signoff run signoff/akitap.toml`, clean clone, 2026-12-20); verdict SIGNOFF OPEN, every open row on `signoff/pending`. The three planted faults (`no_skin`,
+`no_ctle_cs`, `hold_transparent`) each turned their row from passing to failing in the same run. The
+energy of 0.2572 pJ/bit at tt is 4.11 mW at 16 Gb/s (doc/datasheet.md).
+
+Plots, from the same run's tt folders: ![channel loss](doc/plots/channel_loss.png) `doc/plots/channel_loss.png`
+(bench/plot_channel.py: the trace's loss and its pulse, transient against the IFFT of S21) and
+![tt eye](doc/plots/eye_tt.png) `doc/plots/eye_tt.png` (bench/plot_eye.py: the summer's differential output,
+the slicers' input, folded on the sampling instants of the 512 checked bits). `make plots` remakes both from
+the folders of the last `make test`.
 
 ## Set-up
 
@@ -35,7 +70,8 @@ make lane    # the whole transistor lane at tt: PRBS7 through the channel; print
 make test    # what CI runs: the project's own tests, then the whole sign-off, the CPU ledger and signoff/pending
 ```
 
-Both make a Python venv (`.venv`, `requirements.txt`) first. `make bench B=ctle CORNER=ss` runs one bench at
+Both make a Python venv (`.venv`, `requirements.txt`) first. `make lane` exits 1 while a row that the lane
+feeds has no figure: `agreement`, until the model prints `agree_pct`. `make bench B=ctle CORNER=ss` runs one bench at
 one corner; `.ci/run` installs the system packages (after `apt-get update`) and runs `make test`.
 
 ## Sign-off
@@ -77,9 +113,25 @@ of 20,000 CPU-s for a whole sign-off run. CI prints the CPU seconds of every ben
 the cap. The total is reported, not gated: CPU seconds depend on the machine (the same tt lane run took
 933 CPU-s on one machine and 1,594 on another), and the project's limits are counts. CI fails only when a
 run records no CPU time.
-The lane costs about 1.3 CPU-s a bit at tt (2 ps largest step; doc/design-notes.md), twice that at ff.
+The lane's largest step is 2 ps (doc/design-notes.md).
 
-CPU_LEDGER
+CPU seconds of each bench run in the CI run named above (`bench/cpu_ledger.py`, as CI printed them, on a
+2.0 GHz KVM Xeon with 8 cores; wall time of the whole `make test` 3,513 s):
+
+| bench | tt | ss | ss_rlow | ff | ss, wires ×2 | tt, 20 Gb/s | all runs |
+|---|---|---|---|---|---|---|---|
+| channel | 1.7 | | | | | | 1.7 |
+| ctle | 184.6 | 195.4 | 187.2 | 168.1 | | | 735.3 |
+| spath | 797.2 | 834.2 | 832.0 | 805.4 | 655.9 | | 3,924.8 |
+| lane | 1,476.4 | 1,404.9 | 1,394.6 | 2,494.1 | 1,134.3 | 1,036.5 | 8,940.8 |
+| all | | | | | | | 13,602.6 |
+
+Against the plan's ledger (six lane runs about 4,000 CPU-s, the rest about 500): the lane takes 2.2 times
+its share (about 2 CPU-s a bit, 3.6 at ff) and the spath bench eight times the rest's. The planted faults
+rerun their rows in copies (the fault check took 1,006 s of wall time: spath at four corners, ctle at two,
+channel at one); their CPU seconds are not in this folder and not in the total. Counted at the base runs'
+figures they add about 3,700, so the whole run is about 17,300 CPU-s (an estimate, not a measurement),
+within the cap of 20,000.
 
 ## Repository
 
