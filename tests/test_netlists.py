@@ -10,11 +10,12 @@ Each rule has a planted case that must fail it (a bad copy of a good block, made
 """
 import os
 import re
+import tomllib
 import unittest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-LEAVES = ["rx_term", "ctle_stage", "summer", "h2_ser", "strongarm", "sr_latch", "sel_mux", "hold_latch",
-          "demux4", "div4", "clk_buf", "bias"]
+with open(os.path.join(ROOT, "signoff", "akitap.toml"), "rb") as _f:
+    LEAVES = tomllib.load(_f)["library"]["cells"]      # the leaf blocks, as the sign-off knows them
 PARENTS = ["rx_slice", "rx_lane"]
 WIRE = "{0.15f*wscale*cscale}"
 
