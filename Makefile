@@ -7,7 +7,7 @@ CONFIG  := signoff/akitap.toml
 PY      := .venv/bin/python
 CORNER  ?= tt
 
-.PHONY: all venv lane test unit signoff bench plots clean
+.PHONY: all venv lane test unit logic signoff bench plots clean
 
 all: test
 
@@ -26,9 +26,13 @@ lane: venv
 bench: venv
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
 
-# The project's own tests (PRBS7 generator and checker, bit recovery).
+# The project's own tests (PRBS7 generator and checker, bit recovery, netlist rules, the model's adaptation core).
 unit: venv
 	$(PY) -m unittest discover -s tests -v
+
+# The logic bench alone (rtl/ against a behavioural lane and model/adapt.py; Verilator): failures, cases.
+logic: venv
+	$(PY) tb/run_logic.py
 
 # The whole sign-off; its last line is the verdict. Fails on SIGNOFF FAIL or ERROR.
 signoff: venv

@@ -1,0 +1,190 @@
+// offset_cal — the SAR offset calibration, on wclk, run by the sequencer with cal = 1 and the far end idle.
+//
+// Order (DR14): the summer's path-offset DAC po first (M = 6 magnitude bits), then the trims of the error
+// slicer, even +h1, even -h1, odd +h1, odd -h1 (M = 5 each). Every code restarts from 0 at start. A
+// speculative slicer is seen through its mux by parking the other phase's pair of thresholds (architecture,
+// "Logic"): -127 makes the other phase decide 1 so the mux selects +h1, +127 makes it decide 0 (-h1).
+//   step    observed samples a word                   thresholds (all others 0)
+//   path    each slicer in turn, as in its own step   as in that slicer's own step
+//   er      err[15:0] (16)                            all 0
+//   ep/em   the even bits data[2i+1] (16)             th_op = th_om = -127 / +127
+//   op/om   the odd bits data[2i] (16)                th_ep = th_em = -127 / +127
+// The path step pools the five slicers, each seen alone: a path test is five sub-windows (er, ep, em, op, om,
+// each with the parking of its own step, each with its own wait and count), and high = 2*ones > samples over
+// all five. The path code so settles where most of the five read 1 and most read 0: at the median of their
+// offsets (with the path's), which one slicer out of its trim's reach cannot drag along. Reading the data bits
+// with every threshold at 0 would not do: through the muxes, whose selects are the other phase's decisions, a
+// phase whose two slicers' offsets differ latches or toggles over that difference (seen in the logic bench,
+// case cal_offsets); nor would the error slicer alone, whose own offset would then land in every other trim.
+// A test: set the code, wait cal_wait words (the trim's mid-point settles, DR15; the wait also covers the
+// words already in flight through deser, captured under the old code), then count the ones over cal_avg
+// words; high = 2*ones > samples. Each trim test takes exactly cal_wait + cal_avg words, each path test five times
+// that.
+// SAR of a sign-and-magnitude value: test 0, sign = high ? + : -; then for each bit b from M-1 down to 0,
+// test sign*(mag | 2^b) and keep the bit when high = (sign is +). Code = sign*mag (magnitude 0 has sign bit
+// 0); a magnitude of 2^M - 1 sets that code's saturation flag (sticky until flag_clr). The rule for every
+// code: if the slicer reads 1 too often, the value goes up.
+// The code under test is written into its own output register at the start of each test, so the lane sees
+// each code from one flop and the found codes stay held after done (and after an abort).
+module offset_cal (
+  input  logic              clk,        // wclk
+  input  logic              rst_n,
+  input  logic              start,      // restart the calibration from its first step (every code to 0)
+  input  logic              en,         // the sequencer is in a CAL step; 0 stops it, codes held
+  input  logic              flag_clr,   // clears the saturation flags (run 0 -> 1)
+  input  logic [31:0]       data,
+  input  logic [15:0]       err,
+  input  logic [7:0]        cal_wait,   // CALCFG[7:0], >= 1
+  input  logic [7:0]        cal_avg,    // CALCFG[15:8], >= 1
+  output logic              done,       // one-cycle pulse after the last code is found
+  output logic [6:0]        po,         // path offset, [6] the sign
+  output logic [5:0]        tr_er, tr_ep, tr_em, tr_op, tr_om,   // trims, [5] the sign
+  output logic signed [7:0] th_ep, th_em, th_op, th_om, th_er,   // thresholds while calibrating
+  output logic [5:0]        sat         // [0] path [1] er [2] ep [3] em [4] op [5] om
+);
+  import rx_pkg::*;
+
+  logic        busy;
+  logic [2:0]  step;     // CAL_PATH .. CAL_OM
+  logic [2:0]  ti;       // test within the code: 0 the sign test, then t tests bit M - t
+  logic        sgn;      // 1 = negative
+  logic [5:0]  mag;      // magnitude found so far
+  logic [8:0]  wcnt;     // words of this test (or path sub-window) so far
+  logic [2:0]  sub;      // path step: the sub-window, 0..4 = er, ep, em, op, om
+  logic [14:0] ones;     // ones counted in this test (<= 5 * 255 * 16)
+  logic [2:0]  obs;      // the slicer observed now
+
+  // ---- this word's observed ones and the test's sample count ----
+  logic [5:0]  ones_e, ones_ev, ones_od;
+  logic [5:0]  ones_w;
+  logic [14:0] samples;
+  logic [2:0]  m_bits;
+  always_comb begin
+    obs = (step == CAL_PATH) ? (CAL_ER + sub) : step;
+    ones_e = '0; ones_ev = '0; ones_od = '0;
+    for (int i = 0; i < 16; i++) begin
+      ones_e  = ones_e  + 6'(err[i]);
+      ones_ev = ones_ev + 6'(data[2*i+1]);
+      ones_od = ones_od + 6'(data[2*i]);
+    end
+    case (obs)
+      CAL_ER:         ones_w = ones_e;
+      CAL_EP, CAL_EM: ones_w = ones_ev;
+      default:        ones_w = ones_od;
+    endcase
+    samples = (step == CAL_PATH) ? (15'(cal_avg) * 15'd80) : (15'(cal_avg) * 15'd16);
+    m_bits  = (step == CAL_PATH) ? 3'd6 : 3'd5;
+  end
+
+  // ---- the end of a test and the SAR decision ----
+  logic        counting, last, high, keep;
+  logic [14:0] ones_tot;
+  logic [15:0] twice;
+  logic        sub_end;      // the end of a path sub-window that is not the test's last
+  logic        sgn_n;
+  logic [5:0]  mag_n, trial_n;
+  logic        code_end, cal_end;
+  logic [2:0]  bit_n;        // the bit the next test tries
+  logic [6:0]  code_next;    // the next code written for the current step (sign at [6]; trims use [5:0])
+  always_comb begin
+    counting = {1'b0, wcnt} >= 10'(cal_wait);
+    last     = ({1'b0, wcnt} + 10'd1) >= (10'(cal_wait) + 10'(cal_avg));
+    sub_end  = (step == CAL_PATH) && (sub != 3'd4);
+    ones_tot = ones + (counting ? 15'(ones_w) : 15'd0);
+    twice    = {ones_tot, 1'b0};
+    high     = twice > {1'b0, samples};
+    keep     = 1'b0;
+    if (ti == 3'd0) begin
+      sgn_n = ~high;                              // reads 1 too often: the value goes up (+)
+      mag_n = '0;
+    end else begin
+      sgn_n = sgn;
+      keep  = (high == ~sgn);                     // still on the same side: keep the bit
+      mag_n = keep ? (mag | (6'd1 << (m_bits - ti))) : mag;
+    end
+    code_end = (ti == m_bits);
+    cal_end  = code_end && (step == CAL_OM);
+    bit_n    = m_bits - ti - 3'd1;                // valid when not code_end
+    trial_n  = mag_n | (6'd1 << bit_n);
+    if (code_end) code_next = {sgn_n & (mag_n != 6'd0), mag_n};
+    else          code_next = {sgn_n, trial_n};
+  end
+
+  // Write a code into the step's own register (the path code has a 6-bit magnitude, a trim 5 bits).
+  task automatic put_code(input logic [2:0] st, input logic [6:0] c);
+    case (st)
+      CAL_PATH: po    <= c;
+      CAL_ER:   tr_er <= {c[6], c[4:0]};
+      CAL_EP:   tr_ep <= {c[6], c[4:0]};
+      CAL_EM:   tr_em <= {c[6], c[4:0]};
+      CAL_OP:   tr_op <= {c[6], c[4:0]};
+      default:  tr_om <= {c[6], c[4:0]};
+    endcase
+  endtask
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      busy <= 1'b0; step <= CAL_PATH; ti <= '0; sgn <= 1'b0; mag <= '0; wcnt <= '0; ones <= '0;
+      sub <= '0;
+      done <= 1'b0;
+      po <= '0; tr_er <= '0; tr_ep <= '0; tr_em <= '0; tr_op <= '0; tr_om <= '0;
+      sat <= '0;
+    end else begin
+      done <= 1'b0;
+      if (flag_clr) sat <= '0;
+      if (start) begin
+        // every code from 0; the first test of the path step (value 0) starts now
+        busy <= 1'b1; step <= CAL_PATH; ti <= '0; sgn <= 1'b0; mag <= '0; wcnt <= '0; ones <= '0;
+        sub <= '0;
+        po <= '0; tr_er <= '0; tr_ep <= '0; tr_em <= '0; tr_op <= '0; tr_om <= '0;
+      end else if (!en) begin
+        busy <= 1'b0;                              // stopped by the sequencer: codes held
+      end else if (busy) begin
+        if (!last) begin
+          wcnt <= wcnt + 9'd1;
+          ones <= ones_tot;
+        end else if (sub_end) begin
+          wcnt <= '0;                              // the next slicer's sub-window: wait, then count on
+          ones <= ones_tot;
+          sub  <= sub + 3'd1;
+        end else begin
+          wcnt <= '0;
+          ones <= '0;
+          sub  <= '0;
+          put_code(step, code_next);
+          if (code_end) begin
+            if (mag_n == ((step == CAL_PATH) ? 6'd63 : 6'd31)) sat[step] <= 1'b1;   // 2^M - 1
+            sgn <= 1'b0;
+            mag <= '0;
+            ti  <= '0;
+            if (cal_end) begin
+              busy <= 1'b0;
+              done <= 1'b1;
+            end else begin
+              step <= step + 3'd1;                 // the next code's first test is 0: already 0
+            end
+          end else begin
+            sgn <= sgn_n;
+            mag <= mag_n;
+            ti  <= ti + 3'd1;
+          end
+        end
+      end
+    end
+  end
+
+  // Thresholds while calibrating: the slicer observed at 0, the other phase parked (table above).
+  always_comb begin
+    th_ep = 8'sd0; th_em = 8'sd0; th_op = 8'sd0; th_om = 8'sd0; th_er = 8'sd0;
+    if (busy) begin
+      case (obs)
+        CAL_EP: begin th_op = -8'sd127; th_om = -8'sd127; end
+        CAL_EM: begin th_op =  8'sd127; th_om =  8'sd127; end
+        CAL_OP: begin th_ep = -8'sd127; th_em = -8'sd127; end
+        CAL_OM: begin th_ep =  8'sd127; th_em =  8'sd127; end
+        default: ;
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,165 @@
+// rx_logic — the logic of the akitap lane: the top, with the lane's ports.
+//
+// deser makes the word clock (ck2g / 4, reset by rst_n only: DR8) and the 32-bit data and 16-bit error words;
+// everything else runs on wclk: loss of signal, the PRBS7 checker (DR9), the SS-LMS adaptation core (DR3,
+// DR13), the offset calibration (DR14, DR15), the sequencer (DR4, DR8, DR9; second review, cases 1 and 3)
+// and the register block. This file only connects them and chooses what reaches the lane:
+//  - during a calibration (cal = 1) the thresholds come from offset_cal (0 for the slicer under test, the
+//    other phase parked at +-127); otherwise from adapt: th_ep = th_op = +h1, th_em = th_om = -h1, th_er;
+//  - the h2 output is forced to code 0 while cal = 1 and adapt's h2 counter keeps its value, so h2 comes
+//    back unchanged after the calibration (second review, case 4);
+//  - the CTLE code always comes from adapt (DR4: the second calibration runs at the adapted code).
+// adapt's freeze is the loss-of-signal flag as it stands after the previous word (one word behind).
+// rst_n: power-on reset, active low, asserted asynchronously and released synchronously to ck2g. wclk does
+// not run while rst_n is low (the divider is held), so the wclk flops are reset by rst_n's asynchronous
+// assertion alone: a simulation must give rst_n a falling edge (a signal that starts at 0 has none).
+module rx_logic (
+  input  logic        ck2g,
+  input  logic        rst_n,
+  input  logic [3:0]  de_i,
+  input  logic [3:0]  do_i,
+  input  logic [3:0]  er_i,
+  output logic        wclk,
+  // APB on wclk
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+  // codes to the lane
+  output logic [3:0]  ctle,
+  output logic [5:0]  h2_mag,
+  output logic        h2_sgn,
+  output logic [7:0]  th_ep,
+  output logic [7:0]  th_em,
+  output logic [7:0]  th_op,
+  output logic [7:0]  th_om,
+  output logic [7:0]  th_er,
+  output logic [5:0]  tr_ep,
+  output logic [5:0]  tr_em,
+  output logic [5:0]  tr_op,
+  output logic [5:0]  tr_om,
+  output logic [5:0]  tr_er,
+  output logic [6:0]  po,
+  output logic        cal,
+  // status
+  output logic        req_idle,
+  output logic        req_prbs,
+  output logic        ready,
+  output logic        failed,
+  output logic        los,
+  output logic        locked
+);
+
+  // ---- words ----
+  logic [31:0] data;
+  logic [15:0] err;
+
+  deser u_deser (
+    .ck2g, .rst_n, .de_i, .do_i, .er_i,
+    .wclk, .data, .err
+  );
+
+  // ---- registers ----
+  logic        ctrl_run, ack_p, clr_p;
+  logic [23:0] to_req, to_cal, to_adapt, to_check;
+  logic [3:0]  max_retries;
+  logic [7:0]  cal_wait, cal_avg;
+  logic [19:0] adapt_len;
+  logic [3:0]  blk_log2, blank_words;
+  logic [2:0]  sh_tap;
+  logic [3:0]  sh_ct;
+  logic [3:0]  rc_ctle;
+  logic signed [7:0] rc_h1, rc_h2;
+  logic [7:0]  rc_dl;
+  logic [5:0]  los_min;
+  logic [7:0]  los_words;
+  logic [23:0] check_words;
+  logic [7:0]  check_errs;
+
+  // ---- status ----
+  logic [3:0]  state, fail_state, retries;
+  logic        to_req_seen, to_cal_seen, to_adapt_seen, to_check_seen;
+  logic        load, cal_start, chk_clr, adapt_run, cal_done;
+  logic [31:0] chk_bits, chk_errs;
+  logic [5:0]  sat;
+  logic        clamp_h1, clamp_dl, clamp_h2, clamp_ct;
+
+  // ---- codes ----
+  logic signed [7:0] a_h1, a_h2, a_th_er;
+  logic [7:0]        a_dl;
+  logic signed [7:0] c_th_ep, c_th_em, c_th_op, c_th_om, c_th_er;
+
+  los_det u_los (
+    .clk(wclk), .rst_n, .data, .los_min, .los_words, .los
+  );
+
+  prbs7_chk u_chk (
+    .clk(wclk), .rst_n, .clear(chk_clr | clr_p), .data,
+    .locked, .bits(chk_bits), .errors(chk_errs)
+  );
+
+  adapt u_adapt (
+    .clk(wclk), .rst_n, .load, .run(adapt_run), .freeze(los), .data, .err,
+    .blk_log2, .blank_words, .sh_tap, .sh_ct, .rc_ctle, .rc_h1, .rc_dl, .rc_h2,
+    .h1(a_h1), .dl(a_dl), .h2(a_h2), .ctle, .th_er(a_th_er),
+    .clamp_h1, .clamp_dl, .clamp_h2, .clamp_ct
+  );
+
+  offset_cal u_cal (
+    .clk(wclk), .rst_n, .start(cal_start), .en(cal), .flag_clr(load), .data, .err,
+    .cal_wait, .cal_avg, .done(cal_done),
+    .po, .tr_er, .tr_ep, .tr_em, .tr_op, .tr_om,
+    .th_ep(c_th_ep), .th_em(c_th_em), .th_op(c_th_op), .th_om(c_th_om), .th_er(c_th_er),
+    .sat
+  );
+
+  seq u_seq (
+    .clk(wclk), .rst_n, .ctrl_run, .ack(ack_p), .los, .chk_locked(locked), .chk_bits, .chk_errs,
+    .cal_done, .to_req, .to_cal, .to_adapt, .to_check, .max_retries, .adapt_len, .check_words,
+    .check_errs,
+    .state, .load, .cal_start, .chk_clr, .cal, .adapt_run, .req_idle, .req_prbs, .ready, .failed,
+    .fail_state, .to_req_seen, .to_cal_seen, .to_adapt_seen, .to_check_seen, .retries
+  );
+
+  // ---- what reaches the lane ----
+  // Thresholds: offset_cal's during a calibration, else the adapted ones (h1 >= -127, so -h1 fits).
+  assign th_ep = cal ? c_th_ep : a_h1;
+  assign th_em = cal ? c_th_em : -a_h1;
+  assign th_op = cal ? c_th_op : a_h1;
+  assign th_om = cal ? c_th_om : -a_h1;
+  assign th_er = cal ? c_th_er : a_th_er;
+
+  // h2 (second review, case 4): THE one place where the h2 output is forced to code 0 during a
+  // calibration. Only the output is forced; adapt's h2 counter keeps its value and returns after.
+  logic signed [7:0] h2_out;
+  assign h2_out = cal ? 8'sd0 : a_h2;
+
+  // Sign and magnitude for the lane (DR13): h2_sgn = 1 inverts d(k-2) in h2_ser; 0 has sign bit 0.
+  // adapt clamps h2 to -63..63, so the magnitude fits six bits and bits [7:6] of it are always 0.
+  /* verilator lint_off UNUSEDSIGNAL */   // bits [7:6] are 0 by adapt's h2 clamp
+  logic [7:0] h2_abs;
+  /* verilator lint_on UNUSEDSIGNAL */
+  assign h2_abs = h2_out[7] ? 8'(-h2_out) : 8'(h2_out);
+  assign h2_sgn = h2_out[7];
+  assign h2_mag = h2_abs[5:0];
+
+  regs u_regs (
+    .clk(wclk), .rst_n,
+    .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+    .ctrl_run, .ack_p, .clr_p, .to_req, .to_cal, .to_adapt, .to_check, .max_retries,
+    .cal_wait, .cal_avg, .adapt_len, .blk_log2, .blank_words, .sh_tap, .sh_ct,
+    .rc_ctle, .rc_h1, .rc_dl, .rc_h2, .los_min, .los_words, .check_words, .check_errs,
+    .st_state(state), .st_req_idle(req_idle), .st_req_prbs(req_prbs), .st_ready(ready),
+    .st_failed(failed), .st_los(los), .st_locked(locked), .st_cal(cal), .st_fail_state(fail_state),
+    .st_to({to_check_seen, to_adapt_seen, to_cal_seen, to_req_seen}), .st_retries(retries),
+    .sat, .clamp({clamp_ct, clamp_h2, clamp_dl, clamp_h1}),
+    .code_ctle(ctle), .code_h1(a_h1), .code_dl(a_dl), .code_h2(a_h2),
+    .chk_bits, .chk_errs, .po, .tr_er, .tr_ep, .tr_em, .tr_op, .tr_om,
+    .th_ep, .th_em, .th_op, .th_om, .th_er
+  );
+
+endmodule

@@ -1,0 +1,222 @@
+// lane_model — a behavioural akitap lane for the logic bench: far-end driver, channel and front end as a
+// pulse response, the summer with its path-offset DAC and h2 tap, five strongarms with their own offsets,
+// thresholds and trims, the one-tap look-ahead, and the demux outputs as the logic sees them.
+//
+// Bit level, one loop a ck2g period: on each falling edge of ck2g it decides the next eight bits in time order
+// (do[0] de[0] do[1] de[1] do[2] de[2] do[3] de[3], doc/logic.md "Word format": the odd bit one UI ahead) with
+// the codes that the logic drives at that moment, and drives de, do_q, er 50 ps later (the demux outputs
+// change 0–100 ps after ck2g falls; the logic samples them on ck2g rising).
+//
+// The lane, at the slicer input (mV), for bit k with far-end symbol a(k) in {-1, 0, +1} (0: idle):
+//
+//   v(k) = [cal ? 0 : sum_{j=-1..3} h_j(ctle) a(k-j)] + path_off - 2 mV * po - 1.1 mV * h2 * d±(k-2)
+//
+// po and h2 as signed values of their sign-magnitude codes (a positive po lowers the summer's output; the
+// summer subtracts h2 * LSB * d±(k-2), d(k-2) the lane's own held decision two bits back); cal shunts the
+// pair, so the input terms go and every offset stays. A slicer x decides
+//
+//   d = v(k) + os_x + n > 2.5 mV * th_x + 3.2 mV * tr_x          (n: Gaussian, noise_mv rms, per decision)
+//
+// with th_x the two's complement threshold code and tr_x the signed trim (positive raises the threshold), so
+// a slicer's input-referred offset after calibration is  os_x + (path_off - 2 po) - 3.2 tr_x.
+// Look-ahead: each phase's bit is the +h1 slicer's decision when the previous bit (the other phase's held
+// bit) is 1, else the -h1 slicer's; the error slicer samples every even bit at th_er.
+//
+// Numbers (a 16 Gb/s lane of this kind after 16 dB of board loss, the two-stage CTLE and the summer; c is the
+// CTLE code 0..15). The default lane, kind 0:
+//   h0(c)  = 200 - 1.5 c   mV   188 at the reset code 8, 184 at 11: the main cursor at the slicer
+//   h1(c)  = 110 - 4 c     mV   78 at 8, 66 at 11: 0.36..0.41 h0, the look-ahead's job
+//   h2(c)  = 26 - 5.4 c    mV   -17 at 8, -33 at 11: negative past the CTLE's overshoot, as every fit of
+//                               the lane has been; the tap (1.1 mV a code) adapts to about -29 codes
+//   h3(c)  = 5 (11 - c)    mV   15 at 8, 0 at 11: the post-cursor the CTLE code is adapted against (its
+//                               counter votes on d(k-3)), so the CTLE counter has a target: it settles at 11
+//   h-1(c) = 3 + 0.3 c     mV   5.4 at 8: the pre-cursor nothing cancels; it bounds the residuals of h2, h3
+//   path offset +35 mV (rx_term + two CTLE stages + summer, referred to the slicer; the DAC reaches +-126);
+//   slicer offsets ep +21, em -14, op +9, om -26, er +17 mV (sigma about 17 mV; the trims reach +-99 mV);
+//   noise 1.0 mV rms per decision.
+// With the registers' defaults this lane trains to ctle 11, h1 28 (70 mV), dLev 73 (183 mV), h2 -29.
+// Kind 1, a lane with a large h1 cursor (a longer trace, the CTLE less able): h0(c) = 190 - 2.5 c,
+// h1(c) = 190 - 6 c (142 at 8: 0.84 h0), the others as kind 0. With the reset h1 code 0 its eye is shut at
+// the slicer (170 - 142 - 5.4 - 17 - 15 = -10 mV for the worst pattern) until h1 is adapted; it trains to
+// ctle 11, h1 51, dLev 65 (h1 + dLev = 116 <= 127).
+// An idle far end (a = 0) leaves each slicer at its residual offset against its threshold: with h1 adapted,
+// the +h1 slicer decides 0 and the -h1 slicer 1, so the look-ahead turns an idle input into 1010... (a
+// property of the loop-unrolled DFE itself: nothing in this model adds it).
+// The bench sets the knobs below through hierarchical references (far_prbs, kind, path_off_mv, os_mv,
+// noise_mv, seeds, inj_*); the outputs de, do_q, er go to the logic through the bench's source mux.
+`timescale 1ps/1ps
+module lane_model (
+  output logic        ck2g,
+  output logic [3:0]  de,      // even data bits q0..q3 (q0 the oldest)
+  output logic [3:0]  do_q,    // odd data bits
+  output logic [3:0]  er,      // error slicer samples of the even bits
+  input  logic [3:0]  ctle,
+  input  logic [5:0]  h2_mag,
+  input  logic        h2_sgn,
+  input  logic [7:0]  th_ep, th_em, th_op, th_om, th_er,
+  input  logic [5:0]  tr_ep, tr_em, tr_op, tr_om, tr_er,
+  input  logic [6:0]  po,
+  input  logic        cal
+);
+
+  // ---- knobs (set by the bench) -------------------------------------------------------------------------
+  bit        far_prbs = 1'b0;      // far end: 1 sends PRBS7, 0 is idle (differential 0)
+  int        kind = 0;             // 0 the default lane, 1 the lane with a large h1 cursor
+  real       path_off_mv = 35.0;
+  real       os_mv [5] = '{21.0, -14.0, 9.0, -26.0, 17.0};   // ep, em, op, om, er
+  real       noise_mv = 1.0;
+  bit [31:0] noise_state = 32'h1234_5678;  // xorshift32 state of the noise (never 0)
+  bit [6:0]  prbs_state = 7'h7F;           // the far end's PRBS7 register (never 0)
+  // Errors injected at the demux outputs (the logic sees them; the lane's own feedback does not).
+  real       inj_rate = 0.0;
+  bit [31:0] inj_state = 32'h9E37_79B9;
+  longint    inj_count = 0;               // errors injected so far
+
+  localparam int EP = 0, EM = 1, OP = 2, OM = 3, ER = 4;
+  localparam real TH_LSB = 2.5, TRIM_LSB = 3.2, PO_LSB = 2.0, H2_LSB = 1.1;
+
+  // +lane_seed=N moves the noise and injection streams (to look at a case's spread; the bench runs N = 0).
+  initial begin
+    int unsigned sd;
+    if ($value$plusargs("lane_seed=%d", sd) && sd != 0) begin
+      noise_state = noise_state ^ (sd * 32'h9E37_79B9);
+      inj_state = inj_state ^ (sd * 32'h85EB_CA6B);
+      if (noise_state == 0) noise_state = 32'h1;
+      if (inj_state == 0) inj_state = 32'h1;
+    end
+  end
+
+  // ---- clock: the even divider's ck2g, 2 GHz, never stopped ----------------------------------------------
+  initial ck2g = 1'b0;
+  always #250 ck2g = ~ck2g;
+
+  // ---- random numbers -------------------------------------------------------------------------------------
+  function automatic bit [31:0] xorshift32(input bit [31:0] x);
+    x ^= x << 13;
+    x ^= x >> 17;
+    x ^= x << 5;
+    return x;
+  endfunction
+
+  real gauss_spare;
+  bit  gauss_have = 1'b0;
+
+  // Standard normal by Box-Muller on the xorshift32 stream.
+  function automatic real gauss();
+    real u1, u2, r;
+    if (gauss_have) begin
+      gauss_have = 1'b0;
+      return gauss_spare;
+    end
+    noise_state = xorshift32(noise_state);
+    u1 = (real'(noise_state) + 1.0) / 4294967297.0;
+    noise_state = xorshift32(noise_state);
+    u2 = real'(noise_state) / 4294967296.0;
+    r = $sqrt(-2.0 * $ln(u1));
+    gauss_spare = r * $sin(6.283185307179586 * u2);
+    gauss_have = 1'b1;
+    return r * $cos(6.283185307179586 * u2);
+  endfunction
+
+  function automatic bit inject();
+    if (inj_rate <= 0.0) return 1'b0;
+    inj_state = xorshift32(inj_state);
+    if ((real'(inj_state) / 4294967296.0) < inj_rate) begin
+      inj_count++;
+      return 1'b1;
+    end
+    return 1'b0;
+  endfunction
+
+  // ---- code decoding ----------------------------------------------------------------------------------------
+  function automatic real th_mv(input logic [7:0] c);
+    return TH_LSB * real'($signed(c));
+  endfunction
+  function automatic real tr_mv(input logic [5:0] c);
+    return (c[5] ? -TRIM_LSB : TRIM_LSB) * real'(c[4:0]);
+  endfunction
+  function automatic real po_mv(input logic [6:0] c);
+    return (c[6] ? -PO_LSB : PO_LSB) * real'(c[5:0]);
+  endfunction
+  function automatic real h2_mv(input logic [5:0] m, input logic s);
+    return (s ? -H2_LSB : H2_LSB) * real'(m);
+  endfunction
+
+  // ---- pulse response at CTLE code c (mV at the slicer input) -----------------------------------------------
+  function automatic real cursor(input int j, input int c);
+    real x;
+    x = real'(c);
+    case (j)
+      -1: return 3.0 + 0.3 * x;
+       0: return (kind == 1) ? 190.0 - 2.5 * x : 200.0 - 1.5 * x;
+       1: return (kind == 1) ? 190.0 - 6.0 * x : 110.0 - 4.0 * x;
+       2: return 26.0 - 5.4 * x;
+       3: return 5.0 * (11.0 - x);
+      default: return 0.0;
+    endcase
+  endfunction
+
+  // ---- far end ----------------------------------------------------------------------------------------------
+  // a_hist[0] = a(k+1) (the next symbol, for the pre-cursor), a_hist[1] = a(k), ..., a_hist[4] = a(k-3).
+  int a_hist [5] = '{0, 0, 0, 0, 0};
+
+  function automatic int far_symbol();
+    bit b;
+    if (!far_prbs) return 0;
+    b = prbs_state[5] ^ prbs_state[6];         // b[n] = b[n-6] xor b[n-7]; prbs_state[0] = b[n-1]
+    prbs_state = {prbs_state[5:0], b};
+    return b ? 1 : -1;
+  endfunction
+
+  // ---- the lane's own decisions ----------------------------------------------------------------------------
+  bit d1 = 1'b0;   // d(k-1): the previous bit, the other phase's held bit (the mux select)
+  bit d2 = 1'b0;   // d(k-2): this phase's held bit, the h2 tap's input
+
+  // One bit: returns the data decision and, for even bits, the error slicer's decision.
+  task automatic one_bit(input bit even, output bit d, output bit e);
+    real v, thr, osx;
+    int  c, sx;
+    c = int'(ctle);
+    // the far end moves on by one symbol
+    for (int j = 4; j > 0; j--) a_hist[j] = a_hist[j-1];
+    a_hist[0] = far_symbol();
+    v = 0.0;
+    if (!cal)
+      for (int j = -1; j <= 3; j++) v += cursor(j, c) * real'(a_hist[j+1]);
+    v += path_off_mv - po_mv(po);
+    v -= h2_mv(h2_mag, h2_sgn) * (d2 ? 1.0 : -1.0);
+    // the look-ahead: the other phase's held bit selects the +h1 or the -h1 slicer
+    if (even) begin
+      sx  = d1 ? EP : EM;
+      thr = d1 ? th_mv(th_ep) + tr_mv(tr_ep) : th_mv(th_em) + tr_mv(tr_em);
+    end else begin
+      sx  = d1 ? OP : OM;
+      thr = d1 ? th_mv(th_op) + tr_mv(tr_op) : th_mv(th_om) + tr_mv(tr_om);
+    end
+    osx = os_mv[sx];
+    d = (v + osx + noise_mv * gauss()) > thr;
+    e = 1'b0;
+    if (even)
+      e = (v + os_mv[ER] + noise_mv * gauss()) > th_mv(th_er) + tr_mv(tr_er);
+    d2 = d1;
+    d1 = d;
+  endtask
+
+  // ---- one capture a ck2g period ------------------------------------------------------------------------------
+  logic [3:0] de_n, do_n, er_n;
+  always @(negedge ck2g) begin
+    bit d, e;
+    for (int j = 0; j < 4; j++) begin
+      one_bit(1'b0, d, e);               // odd bit first: do[j]
+      do_n[j] = d ^ inject();
+      one_bit(1'b1, d, e);               // then the even bit de[j] and its error sample er[j]
+      de_n[j] = d ^ inject();
+      er_n[j] = e;
+    end
+    #50;
+    de   <= de_n;
+    do_q <= do_n;
+    er   <= er_n;
+  end
+
+endmodule

@@ -1,0 +1,187 @@
+"""The logic bench: builds tb/tb_logic.sv with rtl/ (Verilator), writes the model's bit-exact vectors and runs
+every case of doc/logic.md's bench as a run of the one binary.
+
+    .venv/bin/python tb/run_logic.py
+
+Works in $SIGNOFF_DIR (build/logic/ when unset): obj/ (the build), vectors/ (model/vectors.py's files) and
+cases/NAME/ (each case's log). Prints one line a case, `case NAME: PASS` or `case NAME: FAIL <why>`, then
+
+    failures = N
+    cases = N
+
+Exit status: 0 when the bench ran (whatever the cases gave); non-zero only when the bench itself could not
+run (Verilator missing, the build failed, the vector generator crashed). A case that crashes, reaches its
+cycle limit, prints no result or asserts nothing is a failed case. Cases run in parallel, up to
+min(nproc, 4) processes (LOGIC_JOBS lowers it), one thread each, with a fixed Verilator seed.
+"""
+
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# The cases, in the order of the bench's brief; each is a +case=NAME run of the one binary.
+CASES = [
+    "power_reset",      # DR8
+    "registers",        # register map
+    "deser_order",      # word format
+    "checker_prbs",     # DR9
+    "checker_dead",     # DR9
+    "cal_offsets",      # offset calibration, DR14
+    "cal_h2_live",      # second review, case 4
+    "obey_requests",    # second review, case 3
+    "sequence_dr4",     # DR4
+    "closed_eye",       # second review, case 1
+    "timeouts",         # DR8, DR9
+    "los_freeze",       # second review, case 1
+    "adapt_bitexact",   # DR3
+]
+
+SEED = 7                 # +verilator+seed: fixes the random initial values of the unreset flops
+WALL_BACKSTOP_S = 100    # only against a hung process; every case has its own cycle limit in the bench
+
+
+class BenchError(Exception):
+    """The bench itself could not run."""
+
+
+def rtl_files():
+    flist = os.path.join(ROOT, "rtl", "files.f")
+    if not os.path.isfile(flist):
+        raise BenchError("rtl/files.f is missing")
+    files = []
+    with open(flist) as f:
+        for line in f:
+            line = line.split("//")[0].split("#")[0].strip()
+            if not line:
+                continue
+            for cand in (os.path.join(ROOT, line), os.path.join(ROOT, "rtl", line)):
+                if os.path.isfile(cand):
+                    files.append(cand)
+                    break
+            else:
+                raise BenchError("rtl/files.f names %s, which is missing" % line)
+    return files
+
+
+def build(out):
+    verilator = shutil.which("verilator")
+    if verilator is None:
+        raise BenchError("verilator is not on PATH")
+    obj = os.path.join(out, "obj")
+    os.makedirs(obj, exist_ok=True)
+    cmd = [verilator, "--binary", "--timing", "-j", "2", "--top-module", "tb_logic",
+           "-Wno-fatal", "-Wno-lint", "-Wno-style", "--timescale", "1ps/1ps",
+           "--x-assign", "unique", "--x-initial", "unique",
+           "-CFLAGS", "-O1", "--Mdir", obj, "-o", "tb_logic",
+           "-I" + os.path.join(ROOT, "tb")]
+    cmd += rtl_files()
+    cmd += [os.path.join(ROOT, "tb", "lane_model.sv"), os.path.join(ROOT, "tb", "tb_logic.sv")]
+    log = os.path.join(out, "build.log")
+    with open(log, "w") as f:
+        r = subprocess.run(cmd, cwd=out, stdout=f, stderr=subprocess.STDOUT)
+    binary = os.path.join(obj, "tb_logic")
+    if r.returncode != 0 or not os.path.isfile(binary):
+        with open(log) as f:
+            tail = f.read()[-3000:]
+        raise BenchError("the Verilator build failed (%s):\n%s" % (log, tail))
+    return binary
+
+
+def vectors(out):
+    vdir = os.path.join(out, "vectors")
+    if os.path.isdir(vdir):
+        shutil.rmtree(vdir)
+    os.makedirs(vdir)
+    log = os.path.join(out, "vectors.log")
+    with open(log, "w") as f:
+        r = subprocess.run([sys.executable, "-m", "model.vectors", vdir], cwd=ROOT, stdout=f,
+                           stderr=subprocess.STDOUT)
+    if r.returncode != 0:
+        with open(log) as f:
+            tail = f.read()[-2000:]
+        raise BenchError("python -m model.vectors failed (%s):\n%s" % (log, tail))
+    files = sorted(n for n in os.listdir(vdir) if n.startswith("adapt_") and n.endswith(".vec"))
+    lst = os.path.join(vdir, "vectors.lst")
+    with open(lst, "w") as f:
+        for n in files:
+            f.write(os.path.join(vdir, n) + "\n")
+    return lst, len(files)
+
+
+def run_case(binary, out, name, veclist):
+    cdir = os.path.join(out, "cases", name)
+    os.makedirs(cdir, exist_ok=True)
+    cmd = [binary, "+case=" + name, "+verilator+seed+%d" % SEED, "+verilator+rand+reset+2",
+           "+veclist=" + veclist]
+    log = os.path.join(cdir, "run.log")
+    try:
+        with open(log, "w") as f:
+            r = subprocess.run(cmd, cwd=cdir, stdout=f, stderr=subprocess.STDOUT, timeout=WALL_BACKSTOP_S)
+        rc = r.returncode
+    except subprocess.TimeoutExpired:
+        rc = None
+    with open(log, errors="replace") as f:
+        text = f.read()
+    return judge(name, text, rc)
+
+
+def judge(name, text, rc):
+    """PASS only for a clean exit with one RESULT PASS line that counted at least one check."""
+    fails = [l[len("FAIL: "):].strip() for l in text.splitlines() if l.startswith("FAIL: ")]
+    results = re.findall(r"^RESULT (PASS|FAIL) checks=(\d+)", text, re.M)
+    if rc is None:
+        return False, "hung: no end after %d s of wall (backstop)" % WALL_BACKSTOP_S
+    if not results:
+        why = "no result line (exit status %d)" % rc
+        return False, why + ("; " + fails[0] if fails else "")
+    verdict, nchk = results[-1]
+    if rc != 0:
+        return False, "exit status %d" % rc
+    if verdict == "PASS" and int(nchk) > 0 and not fails:
+        return True, ""
+    if not fails:
+        fails = ["asserted nothing" if int(nchk) == 0 else "failed without a reason"]
+    why = "; ".join(fails[:3])
+    if len(fails) > 3:
+        why += "; and %d more" % (len(fails) - 3)
+    return False, why
+
+
+def main():
+    out = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
+    out = os.path.abspath(out)
+    os.makedirs(out, exist_ok=True)
+    try:
+        binary = build(out)
+        veclist, nvec = vectors(out)
+        if nvec == 0:
+            raise BenchError("model.vectors wrote no adapt_*.vec file")
+    except BenchError as e:
+        print("logic bench: could not run: %s" % e, file=sys.stderr)
+        return 2
+    jobs = min(os.cpu_count() or 1, 4)
+    if os.environ.get("LOGIC_JOBS"):
+        jobs = max(1, min(jobs, int(os.environ["LOGIC_JOBS"])))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futs = {name: pool.submit(run_case, binary, out, name, veclist) for name in CASES}
+        results = {name: futs[name].result() for name in CASES}
+    failures = 0
+    for name in CASES:
+        ok, why = results[name]
+        if ok:
+            print("case %s: PASS" % name)
+        else:
+            failures += 1
+            print("case %s: FAIL %s" % (name, why))
+    print("failures = %d" % failures)
+    print("cases = %d" % len(CASES))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1018 @@
+// tb_cases.svh — the cases of the logic bench, included in tb_logic's module body (they use its signals,
+// tasks and monitors). One task a case; each says which review item it shows.
+
+  // ------------------------------------------------------------------------------------------------------
+  // Helpers shared by the cases.
+
+  // The codes the lane sees now must be what the register block reports.
+  task automatic codes_match_ports(input string tag);
+    logic [31:0] c, th, et;
+    rd(A_CODES, c);
+    rd(A_THRESH, th);
+    rd(A_ERRTH, et);
+    chk(th == {th_om, th_op, th_em, th_ep} && et[7:0] == th_er,
+        $sformatf("%s: THRESH/ERRTH (%08h/%02h) equal the threshold ports", tag, th, et[7:0]));
+    chk(c[3:0] == ctle && (cal || (s8(c[15:8]) == s8(th_ep) && s8(c[15:8]) == -s8(th_em))) &&
+        (cal || s8(c[31:24]) == h2_signed(h2_mag, h2_sgn)),
+        $sformatf("%s: CODES %08h agrees with ctle %0d, th_ep %0d, th_em %0d, h2 %0d", tag, c, ctle,
+                  s8(th_ep), s8(th_em), h2_signed(h2_mag, h2_sgn)));
+  endtask
+
+  // The outputs that doc/logic.md fixes at reset: no request, not ready, not failed, los = 1 from reset,
+  // not locked, cal off, every offset code 0 (no trim), h2 code 0.
+  task automatic outputs_at_reset(input string tag);
+    chk(!req_idle && !req_prbs && !ready && !failed && !locked && !cal && los,
+        $sformatf("%s: req_idle %0b req_prbs %0b ready %0b failed %0b locked %0b cal %0b los %0b (0 0 0 0 0 0 1)",
+                  tag, req_idle, req_prbs, ready, failed, locked, cal, los));
+    chk(po == 0 && tr_ep == 0 && tr_em == 0 && tr_op == 0 && tr_om == 0 && tr_er == 0,
+        $sformatf("%s: po %0h and trims %0h %0h %0h %0h %0h at code 0", tag, po, tr_ep, tr_em, tr_op, tr_om,
+                  tr_er));
+    chk(h2_mag == 0 && h2_sgn == 0, $sformatf("%s: h2 at code 0 (mag %0d sgn %0b)", tag, h2_mag, h2_sgn));
+    // Thresholds follow the codes: th_ep = th_op = h1, th_em = th_om = -h1 (doc/logic.md, "Adaptation core").
+    chk(th_ep == th_op && s8(th_em) == -s8(th_ep) && th_om == th_em,
+        $sformatf("%s: thresholds follow one h1 (%0d %0d %0d %0d)", tag, s8(th_ep), s8(th_em), s8(th_op),
+                  s8(th_om)));
+  endtask
+
+  // wclk keeps running: exactly n ck2g periods make n/4 wclk periods.
+  task automatic wclk_runs(input string tag);
+    longint w0;
+    @(negedge ck2g);
+    w0 = wcnt;
+    repeat (400) @(negedge ck2g);
+    chk(wcnt - w0 == 100, $sformatf("%s: wclk ran 100 periods in 400 ck2g periods (%0d)", tag, wcnt - w0));
+  endtask
+
+  // The word alignment: the capture index (mod 4) that starts a word, read from deser's word while the
+  // pattern source sends captures that carry their own index.
+  function automatic int word_caps(input logic [31:0] d, input logic [15:0] e, input int j);
+    logic [3:0] dov, dev, erv;
+    for (int m = 0; m < 4; m++) begin
+      dov[m] = d[8*j + 2*m];
+      dev[m] = d[8*j + 2*m + 1];
+      erv[m] = e[4*j + m];
+    end
+    return int'({erv, dev, dov});
+  endfunction
+
+  task automatic find_alignment(output int align);
+    int k;
+    k = pat_kind;
+    pat_kind = PK_COUNT;
+    wait_words(4);
+    @(posedge wclk);
+    #10;
+    align = word_caps(`DESER_DATA, `DESER_ERR, 0) % 4;
+    pat_kind = k;
+    info($sformatf("words start at captures %0d mod 4", align));
+  endtask
+
+  // The next capture index >= pcap + ahead that starts a word.
+  function automatic longint next_word_cap(input int align, input int ahead);
+    longint c;
+    c = pcap + ahead;
+    while (c % 4 != align) c++;
+    return c;
+  endfunction
+
+  // Wait until the pattern source has switched, then up to max_w words for locked; returns the words from
+  // the switch to the first wclk edge that shows locked (or -1).
+  task automatic wait_lock_after_switch(input int max_w, output int delay);
+    longint c;
+    c = sw_cap;
+    while (pcap <= c) @(negedge ck2g);
+    delay = -1;
+    for (int i = 0; i < max_w; i++) begin
+      @(posedge wclk);
+      #10;
+      if (locked) begin
+        delay = int'(wcnt - sw_wcnt);
+        break;
+      end
+    end
+  endtask
+
+  // ------------------------------------------------------------------------------------------------------
+  // 1 power_reset (DR8): from power-up, wclk runs once rst_n is released and never stops after; every output
+  // at its reset value; a soft restart (CTRL.run 1 -> 0 -> 1) and SAFE never stop wclk.
+  task automatic c_power_reset();
+    logic [31:0] v;
+    longint c0;
+    max_ck2g = 60000;
+    use_pat = 1'b1;
+    pat_kind = PK_ZERO;
+    #2;
+    rst_n = 1'b0;
+    wait_ck(40);
+    // ck2g (the lane's) runs during reset; deser's divider is held by rst_n, its only reset (doc/logic.md,
+    // "Clocks and reset"), so wclk starts at the release.
+    chk(ck_cnt >= 39, $sformatf("ck2g runs during reset (%0d edges)", ck_cnt));
+    info($sformatf("wclk rising edges while rst_n was low: %0d", wclk_in_reset));
+    outputs_at_reset("in reset");
+    chk(pready == 1'b1 && pslverr == 1'b0, "in reset: pready 1, pslverr 0");
+    @(negedge ck2g);
+    #100 rst_n = 1'b1;
+    c0 = ck_cnt;
+    @(posedge wclk);
+    chk(ck_cnt - c0 <= 4, $sformatf("wclk rises within 4 ck2g periods of the release (%0d)", ck_cnt - c0));
+    wclk_runs("after release");
+    outputs_at_reset("after release");
+    codes_match_ports("after release");
+    rd(A_STATUS, v);
+    chk(v == 32'h0000_0100, $sformatf("after release: STATUS %08h = 00000100 (IDLE, los)", v));
+    // Soft restart: run 1 -> 0 -> 1, in REQ_IDLE1 and in CAL1.
+    wr(A_CTRL, CTRL_RUN);
+    wait_words(3);
+    chk(req_idle && !cal, "run = 1: REQ_IDLE1 (req_idle)");
+    wclk_runs("in REQ_IDLE1");
+    wr(A_CTRL, CTRL_RUN | CTRL_ACK);
+    wait_words(3);
+    chk(cal && !req_idle, "ack: CAL1 (cal)");
+    wclk_runs("in CAL1");
+    wr(A_CTRL, 32'h0);
+    wait_words(3);
+    rd(A_STATUS, v);
+    chk(v[3:0] == 4'(S_IDLE) && !cal && !req_idle && !req_prbs,
+        $sformatf("run = 0 in CAL1: IDLE, cal and requests off (STATUS %08h)", v));
+    wclk_runs("after run 1 -> 0");
+    wr(A_TO_REQ, 32'd24);
+    wr(A_CTRL, CTRL_RUN);
+    wait_words(3);
+    chk(req_idle, "run 0 -> 1: REQ_IDLE1 again");
+    // No acknowledgement: REQ_IDLE1 times out (3 x 24 words) and the sequencer goes to SAFE.
+    wait_words(100);
+    rd(A_STATUS, v);
+    chk(v[3:0] == 4'(S_SAFE) && failed && !cal && !req_idle && !req_prbs,
+        $sformatf("no ack: SAFE, failed, cal and requests off (STATUS %08h)", v));
+    wclk_runs("in SAFE");
+    wr(A_CTRL, 32'h0);
+    wait_words(3);
+    chk(!failed, "run = 0 leaves SAFE");
+    wclk_runs("after SAFE");
+    wr(A_CTRL, CTRL_RUN);
+    wait_words(3);
+    chk(req_idle, "run 0 -> 1 after SAFE: REQ_IDLE1");
+    wclk_runs("after the restart");
+    wr(A_CTRL, 32'h0);
+    chk(wclk_bad == 0, $sformatf("every wclk period since the release was 4 ck2g periods, no stall (%0d bad)",
+                                 wclk_bad));
+    chk(apb_notready == 0, "pready was 1 in every access phase");
+  endtask
+
+  // ------------------------------------------------------------------------------------------------------
+  // 2 registers (doc/registers.md): reset values and access; RW read back after a pattern (with the clamps);
+  // RO not written and answering pslverr; unlisted and unaligned addresses answer pslverr and write nothing.
+  typedef struct {
+    logic [7:0]  a;
+    logic [31:0] rst;
+  } rw_reg_t;
+
+  task automatic c_registers();
+    logic [31:0] v, v2;
+    bit se;
+    rw_reg_t rw [12];
+    logic [7:0] ro_a [10];
+    logic [31:0] wpat [$], wexp [$];
+    logic [7:0]  waddr [$];
+    logic [7:0]  bad_a [16];
+    max_ck2g = 60000;
+    use_pat = 1'b1;
+    pat_kind = PK_ZERO;
+    power_on(20);
+    wait_words(4);
+    rw = '{'{A_CTRL, 32'h0}, '{A_TO_REQ, 32'h00FF_FFFF}, '{A_TO_CAL, 32'h0000_4000},
+           '{A_TO_ADAPT, 32'h0004_0000}, '{A_TO_CHECK, 32'h0000_1000}, '{A_SEQCFG, 32'h2},
+           '{A_CALCFG, 32'h0000_1010}, '{A_ADCFG, 32'h0240_2000}, '{A_ADGAIN, 32'h0},
+           '{A_RSTCODES, 32'h0028_0008}, '{A_LOSCFG, 32'h0000_0404}, '{A_CHKCFG, 32'h0000_0040}};
+    ro_a = '{A_ID, A_STATUS, A_FLAGS, A_CODES, A_CHK_BITS, A_CHK_ERRS, A_TRIM0, A_TRIM1, A_THRESH, A_ERRTH};
+    // reset values
+    foreach (rw[i]) begin
+      rd(rw[i].a, v);
+      chk(v == rw[i].rst, $sformatf("reset value of 0x%02h: %08h (%08h)", rw[i].a, v, rw[i].rst));
+    end
+    rd(A_ID, v);
+    chk(v == 32'h414B_5401, $sformatf("ID %08h", v));
+    rd(A_STATUS, v);
+    chk(v == 32'h0000_0100, $sformatf("STATUS at reset %08h (00000100: IDLE, los)", v));
+    rd(A_FLAGS, v);
+    chk(v == 32'h0, $sformatf("FLAGS at reset %08h", v));
+    rd(A_CHK_BITS, v);
+    rd(A_CHK_ERRS, v2);
+    chk(v == 0 && v2 == 0, $sformatf("CHK_BITS %0d, CHK_ERRS %0d at reset", v, v2));
+    rd(A_TRIM0, v);
+    rd(A_TRIM1, v2);
+    chk(v == 0 && v2 == 0, $sformatf("TRIM0 %08h, TRIM1 %08h at reset (no trim)", v, v2));
+    codes_match_ports("at reset");
+    // RW: patterns and their read-back (unlisted bits read 0; clamped fields clamp).
+    waddr = '{A_TO_REQ, A_TO_REQ, A_TO_REQ, A_TO_CAL, A_TO_CAL, A_TO_ADAPT, A_TO_ADAPT, A_TO_CHECK, A_TO_CHECK,
+              A_SEQCFG, A_SEQCFG, A_CALCFG, A_CALCFG, A_CALCFG,
+              A_ADCFG, A_ADCFG, A_ADCFG, A_ADGAIN, A_ADGAIN,
+              A_RSTCODES, A_RSTCODES, A_RSTCODES, A_RSTCODES,
+              A_LOSCFG, A_LOSCFG, A_LOSCFG, A_CHKCFG, A_CHKCFG, A_CTRL};
+    wpat  = '{32'hFFFF_FFFF, 32'h00A5_A5A5, 32'h1234_5678, 32'hFFFF_FFFF, 32'h005A_5A5A, 32'hFFFF_FFFF,
+              32'h0012_3456, 32'hFFFF_FFFF, 32'h0065_4321,
+              32'hFFFF_FFFF, 32'h0000_0005, 32'hFFFF_FFFF, 32'h0000_0000, 32'h0000_A55A,
+              32'hFFFF_FFFF, 32'h0000_0000, 32'h0A35_A5A5, 32'hFFFF_FFFF, 32'h0000_0503,
+              32'hFFFF_FFFF, 32'h8080_8080, 32'h7F50_7F05, 32'h2114_0A03,
+              32'hFFFF_FFFF, 32'h0000_0000, 32'h0000_123A, 32'hFFFF_FFFF, 32'h1234_5678, 32'hFFFF_FFFE};
+    wexp  = '{32'h00FF_FFFF, 32'h00A5_A5A5, 32'h0034_5678, 32'h00FF_FFFF, 32'h005A_5A5A, 32'h00FF_FFFF,
+              32'h0012_3456, 32'h00FF_FFFF, 32'h0065_4321,
+              32'h0000_000F, 32'h0000_0005, 32'h0000_FFFF, 32'h0000_0101, 32'h0000_A55A,
+              // blk_log2 15 -> 8, blank 15; blk_log2 0 -> 1
+              32'h0F8F_FFFF, 32'h0010_0000, 32'h0A35_A5A5,
+              // sh_tap 7 -> 6, sh_ct 15 -> 9
+              32'h0000_0906, 32'h0000_0503,
+              // ctle 15, h1 -1, dLev 255 -> 127, h2 -1 | h1 -128 -> -127, dLev 128 -> 127, h2 -128 -> -63 |
+              // h2 127 -> 63 | in range
+              32'hFF7F_FF0F, 32'hC17F_8100, 32'h3F50_7F05, 32'h2114_0A03,
+              // los_words 0 -> 1
+              32'h0000_FF3F, 32'h0000_0100, 32'h0000_123A, 32'hFFFF_FFFF, 32'h1234_5678,
+              // CTRL: run 0, ack and clr read 0
+              32'h0000_0000};
+    foreach (waddr[i]) begin
+      apb(1'b1, waddr[i], wpat[i], v2, se);
+      chk(!se, $sformatf("write 0x%02h <- %08h answers no error", waddr[i], wpat[i]));
+      rd(waddr[i], v);
+      chk(v == wexp[i], $sformatf("0x%02h <- %08h reads %08h (%08h)", waddr[i], wpat[i], v, wexp[i]));
+    end
+    // CTRL.run reads back and starts the sequence; 0 returns it to IDLE.
+    wr(A_CTRL, 32'hFFFF_FFFF);
+    rd(A_CTRL, v);
+    chk(v == 32'h1, $sformatf("CTRL <- ffffffff reads %08h (00000001)", v));
+    wait_words(2);
+    rd(A_STATUS, v2);
+    chk(v2[3:0] == 4'(S_REQ_IDLE1), $sformatf("CTRL.run = 1 started the sequence (state %0d)", v2[3:0]));
+    wr(A_CTRL, 32'h0);
+    rd(A_CTRL, v);
+    chk(v == 32'h0, $sformatf("CTRL <- 0 reads %08h", v));
+    // back to the reset values
+    foreach (rw[i]) wr(rw[i].a, rw[i].rst);
+    foreach (rw[i]) begin
+      rd(rw[i].a, v);
+      chk(v == rw[i].rst, $sformatf("0x%02h restored to %08h (%08h)", rw[i].a, v, rw[i].rst));
+    end
+    // RO: a write answers pslverr and changes nothing.
+    foreach (ro_a[i]) begin
+      logic [31:0] v_before;
+      rd(ro_a[i], v_before);
+      apb(1'b1, ro_a[i], ~v_before, v2, se);
+      rd(ro_a[i], v);
+      chk(se && v == v_before, $sformatf("RO 0x%02h: write answers pslverr %0b, reads %08h (%08h)", ro_a[i], se,
+                                       v, v_before));
+    end
+    // Bad addresses: unaligned and unlisted. Reads answer pslverr and 0; writes answer pslverr and write nothing.
+    bad_a = '{8'h01, 8'h02, 8'h03, 8'h05, 8'h06, 8'h07, 8'h11, 8'h2A, 8'h31, 8'h3F, 8'h58, 8'h5C, 8'h60, 8'h80,
+              8'hA4, 8'hFC};
+    foreach (bad_a[i]) begin
+      apb(1'b0, bad_a[i], 32'h0, v, se);
+      chk(se && v == 0, $sformatf("read of bad address 0x%02h: pslverr %0b, prdata %08h", bad_a[i], se, v));
+      apb(1'b1, bad_a[i], 32'hFFFF_FFFF, v, se);
+      chk(se, $sformatf("write of bad address 0x%02h: pslverr %0b", bad_a[i], se));
+      apb(1'b1, bad_a[i], 32'h0000_0000, v, se);
+      chk(se, $sformatf("write of 0 to bad address 0x%02h: pslverr %0b", bad_a[i], se));
+    end
+    foreach (rw[i]) begin
+      rd(rw[i].a, v);
+      chk(v == rw[i].rst, $sformatf("after the bad writes 0x%02h still %08h (%08h)", rw[i].a, v, rw[i].rst));
+    end
+    rd(A_STATUS, v);
+    chk(v[3:0] == 4'(S_IDLE), $sformatf("after the bad writes the sequencer is still IDLE (%0d)", v[3:0]));
+    chk(apb_notready == 0, "pready was 1 in every access phase");
+  endtask
+
+  // ------------------------------------------------------------------------------------------------------
+  // 3 deser_order (doc/logic.md, "Word format"): captures that carry their own index; each word read from
+  // deser's output holds four consecutive captures, oldest first, with data[8c+2j] = do[j],
+  // data[8c+2j+1] = de[j], err[4c+j] = er[j]; the next word goes on from the next capture; the alignment
+  // never changes; the word is held for the whole wclk cycle.
+  task automatic c_deser_order();
+    logic [31:0] d, d_late;
+    logic [15:0] e, e_late;
+    int n0, n0_prev, align0, bad_seq, bad_next, bad_hold, bad_lat, words;
+    max_ck2g = 20000;
+    use_pat = 1'b1;
+    pat_kind = PK_COUNT;
+    power_on(20);
+    wait_words(6);
+    n0_prev = -1;
+    align0 = -1;
+    bad_seq = 0; bad_next = 0; bad_hold = 0; bad_lat = 0; words = 0;
+    for (int w = 0; w < 200; w++) begin
+      @(posedge wclk);
+      #10;
+      d = `DESER_DATA;
+      e = `DESER_ERR;
+      n0 = word_caps(d, e, 0);
+      for (int j = 1; j < 4; j++)
+        if (word_caps(d, e, j) != (n0 + j) % 4096) bad_seq++;
+      if (n0_prev >= 0 && n0 != (n0_prev + 4) % 4096) bad_next++;
+      if (align0 < 0) align0 = n0 % 4;
+      // latency: the word's newest capture is a few captures behind the source
+      if (((int'(pcap % 4096) - word_caps(d, e, 3) + 4096) % 4096) > 12) bad_lat++;
+      n0_prev = n0;
+      words++;
+      #(4 * CK2G_PS - 30);          // just v_before the next wclk rising edge
+      d_late = `DESER_DATA;
+      e_late = `DESER_ERR;
+      if (d_late != d || e_late != e) bad_hold++;
+    end
+    chk(words == 200, $sformatf("%0d words read", words));
+    chk(bad_seq == 0, $sformatf("every word holds four consecutive captures in the documented order (%0d bad)",
+                                bad_seq));
+    chk(bad_next == 0, $sformatf("each word follows the previous one by four captures (%0d bad)", bad_next));
+    chk(bad_lat == 0, $sformatf("the words are at most 12 captures behind the source (%0d bad)", bad_lat));
+    chk(bad_hold == 0, $sformatf("each word is held for the whole wclk cycle (%0d bad)", bad_hold));
+    // one known word: only do[0] of the word's first capture is 1 -> data = 1 (the oldest bit)
+    begin
+      int align;
+      longint c;
+      find_alignment(align);
+      chk(align == align0, $sformatf("the alignment is fixed (%0d, %0d)", align, align0));
+      pat_kind = PK_ZERO;
+      wait_words(3);
+      c = next_word_cap(align, 8);
+      flip_at = c * 8;                   // the first bit in time order of the word starting at capture c
+      sw_cap = -1;
+      while (pcap <= c + 4) @(negedge ck2g);
+      for (int w = 0; w < 4; w++) begin
+        @(posedge wclk);
+        #10;
+        if (`DESER_DATA != 0) break;
+      end
+      chk(`DESER_DATA == 32'h0000_0001 && `DESER_ERR == 16'h0,
+          $sformatf("a 1 in the first bit of a word is data[0]: word %08h err %04h", `DESER_DATA, `DESER_ERR));
+      // the last bit of a word (de[3] of its fourth capture) is data[31]
+      wait_words(2);
+      c = next_word_cap(align, 8);
+      flip_at = c * 8 + 31;
+      while (pcap <= c + 4) @(negedge ck2g);
+      for (int w = 0; w < 4; w++) begin
+        @(posedge wclk);
+        #10;
+        if (`DESER_DATA != 0) break;
+      end
+      chk(`DESER_DATA == 32'h8000_0000, $sformatf("the last bit of a word is data[31]: word %08h", `DESER_DATA));
+    end
+  endtask
+
+  // ------------------------------------------------------------------------------------------------------
+  // 4 checker_prbs (DR9): PRBS7 from any phase (seed and bit offset) locks within a few words, counts
+  // 32 bits a word and no error; then errors at 1e-2: the error count equals the injected count exactly
+  // while locked.
+  task automatic c_checker_prbs();
+    logic [31:0] b, e;
+    int delay, maxd;
+    bit [6:0] seeds [8];
+    int falls0;
+    longint inj0, n_inj, w0;
+    max_ck2g = 200000;
+    use_pat = 1'b1;
+    pat_kind = PK_ZERO;
+    power_on(20);
+    wait_words(6);
+    seeds = '{7'h7F, 7'h01, 7'h40, 7'h55, 7'h2A, 7'h13, 7'h6C, 7'h3E};
+    maxd = 0;
+    for (int ph = 0; ph < 8; ph++) begin
+      pat_kind = PK_ZERO;
+      wait_words(16);
+      chk(!locked, $sformatf("phase %0d: not locked on zeros before the start", ph));
+      // start at capture offset ph (any position against the word), with ph leading zero bits as well
+      sw_kind = PK_PRBS;
+      sw_prbs = seeds[ph];
+      sw_cap = pcap + 2 + ph;
+      pre_zero_bits = ph;
+      wait_lock_after_switch(12, delay);
+      chk(delay > 0 && delay <= 8, $sformatf("phase %0d (seed %02h, %0d captures, %0d bits in): locked after %0d words",
+                                     ph, seeds[ph], 2 + ph, ph, delay));
+      if (delay > maxd) maxd = delay;
+      wr(A_CTRL, CTRL_CLR);
+      w0 = wcnt;
+      wait_words(50);
+      rd(A_CHK_BITS, b);
+      rd(A_CHK_ERRS, e);
+      chk(e == 0 && b % 32 == 0 && b >= 32 * 48 && b <= 32 * 56,
+          $sformatf("phase %0d: %0d bits (%0d words) and %0d errors counted after clr", ph, b, b / 32, e));
+    end
+    info($sformatf("slowest lock: %0d words", maxd));
+    // Errors at 1e-2, while locked.
+    wr(A_CTRL, CTRL_CLR);
+    wait_words(4);
+    falls0 = lock_falls;
+    inj0 = pinj_count;
+    pinj_rate = 0.01;
+    wait_words(3000);
+    pinj_rate = 0.0;
+    n_inj = pinj_count - inj0;
+    wait_words(6);
+    rd(A_CHK_ERRS, e);
+    rd(A_CHK_BITS, b);
+    chk(n_inj > 500, $sformatf("%0d errors injected in 3000 words (about 1e-2)", n_inj));
+    chk(longint'(e) == n_inj, $sformatf("CHK_ERRS %0d equals the injected count %0d", e, n_inj));
+    chk(lock_falls == falls0 && locked, $sformatf("locked throughout (%0d drops)", lock_falls - falls0));
+    chk(b % 32 == 0 && b >= 32 * 3000, $sformatf("CHK_BITS %0d counts whole words while locked", b));
+  endtask
+
+  // ------------------------------------------------------------------------------------------------------
+  // 5 checker_dead (DR9): all 0, all 1 and 1010 never lock and count no bit; PRBS7 whose seed window holds
+  // one bad bit re-seeds and then locks correctly, one word later than a clean start, with no error.
+  task automatic c_checker_dead();
+    logic [31:0] b, e;
+    int kinds [3];
+    string kname [3];
+    int align, d_clean, d_bad, falls0;
+    longint c;
+    max_ck2g = 60000;
+    use_pat = 1'b1;
+    pat_kind = PK_ZERO;
+    power_on(20);
+    wait_words(6);
+    wr(A_CTRL, CTRL_CLR);
+    kinds = '{PK_ZERO, PK_ONE, PK_ALT};
+    kname = '{"all 0", "all 1", "1010"};
+    for (int k = 0; k < 3; k++) begin
+      bit ever;
+      pat_kind = kinds[k];
+      ever = 1'b0;
+      for (int w = 0; w < 400; w++) begin
+        @(posedge wclk);
+        if (locked) ever = 1'b1;
+      end
+      rd(A_CHK_BITS, b);
+      rd(A_CHK_ERRS, e);
+      chk(!ever, $sformatf("%s: never locked in 400 words", kname[k]));
+      chk(b == 0 && e == 0, $sformatf("%s: no bit counted (CHK_BITS %0d, CHK_ERRS %0d)", kname[k], b, e));
+    end
+    find_alignment(align);
+    // a clean start at a word boundary
+    pat_kind = PK_ZERO;
+    wait_words(16);
+    sw_kind = PK_PRBS;
+    sw_prbs = 7'h5B;
+    sw_cap = next_word_cap(align, 8);
+    wait_lock_after_switch(16, d_clean);
+    chk(d_clean > 0, $sformatf("clean start at a word boundary: locked after %0d words", d_clean));
+    // the same start with bit 28 of the first word (a seed bit, data[31:25]) flipped
+    pat_kind = PK_ZERO;
+    wait_words(16);
+    chk(!locked, "zeros: the lock is dropped before the second start");
+    sw_kind = PK_PRBS;
+    sw_prbs = 7'h5B;
+    sw_cap = next_word_cap(align, 8);
+    flip_at = sw_cap * 8 + 28;
+    wait_lock_after_switch(16, d_bad);
+    chk(d_bad == d_clean + 1, $sformatf("one bad seed bit: re-seeded and locked after %0d words (clean %0d + 1)",
+                                        d_bad, d_clean));
+    wr(A_CTRL, CTRL_CLR);
+    falls0 = lock_falls;
+    wait_words(100);
+    rd(A_CHK_BITS, b);
+    rd(A_CHK_ERRS, e);
+    chk(e == 0 && b >= 32 * 98 && lock_falls == falls0 && locked,
+        $sformatf("after the re-seed the lock is right: %0d bits, %0d errors, %0d drops", b, e,
+                  lock_falls - falls0));
+  endtask
+
+  // ------------------------------------------------------------------------------------------------------
+  // 6 cal_offsets (doc/logic.md, "Offset calibration"; DR14): offsets across the trim's reach each give every
+  // residual (slicer offset + path share - trim) within one trim LSB plus noise and no saturation flag; an
+  // offset beyond the reach sets that code's saturation flag, and only it.
+  task automatic cal_scenario(input string tag, input real path, input real ep, input real em, input real op,
+                              input real om, input real er, input int sat_expect);
+    int last;
+    bit to;
+    lane.path_off_mv = path;
+    lane.os_mv = '{ep, em, op, om, er};
+    start_seq();
+    run_user(1 << S_REQ_PRBS1 | 1 << S_SAFE, 4000, last, to);
+    chk(last == S_REQ_PRBS1 && !to, $sformatf("%s: CAL1 ran to its end (state %0d)", tag, last));
+    cal_residuals(tag, sat_expect, 1'b0);
+    wr(A_CTRL, 32'h0);
+  endtask
+
+  task automatic c_cal_offsets();
+    max_ck2g = 200000;
+    lane.far_prbs = 1'b0;
+    power_on(20);
+    wait_words(4);
+    //           tag              path    ep     em     op     om     er     flag (-1 none; 0 path 1 er 2 ep 3 em 4 op 5 om)
+    cal_scenario("default lane",   35.0,  21.0, -14.0,   9.0, -26.0,  17.0, -1);
+    // trims near both ends of the reach, each look-ahead pair's two offsets close together
+    cal_scenario("reach +even -odd", 40.0, 88.0,  84.0, -84.0, -88.0,   5.0, -1);
+    // each pair's two offsets far apart: a path step that read the data bits with every threshold at 0 let
+    // such a phase latch or toggle through its mux and left trims saturated; the path step that pools the
+    // five slicers, each seen alone, puts the path code at their median and every trim within reach
+    cal_scenario("pairs apart",     30.0, 60.0, -55.0, -50.0,  58.0,   5.0, -1);
+    cal_scenario("pairs far apart", 40.0, 88.0, -86.0, -84.0,  82.0,   5.0, -1);
+    cal_scenario("reach -even +odd", -60.0, -88.0, -80.0, 80.0,  85.0, -10.0, -1);
+    cal_scenario("path reach",    110.0,  -5.0,   4.0,  12.0,  -9.0,   2.0, -1);
+    cal_scenario("er beyond",      35.0,  21.0, -14.0,   9.0, -26.0, 140.0,  1);
+    cal_scenario("om beyond",      35.0,  21.0, -14.0,   9.0, -150.0, 17.0,  5);
+    cal_scenario("ep beyond",     -20.0, -145.0, 10.0,  -8.0,  15.0,  -3.0,  2);
+    cal_scenario("path beyond",   175.0,  21.0, -14.0,   9.0, -26.0,  17.0,  0);
+  endtask
+
+  // ------------------------------------------------------------------------------------------------------
+  // 7 cal_h2_live (second review, case 4): with a non-zero h2 (the reset h2 code -20 v_before the first
+  // calibration, the adapted one v_before the second), h2_mag is 0 throughout every calibration and h2 is
+  // restored after; both calibrations' residuals within the bound of case 6. The lane's h2 loop is live: if
+  // h2 were not forced to 0, the slicer's own decisions through the h2 tap (about 22 mV of positive
+  // feedback) would hold it on one side and spoil the SAR.
+  task automatic c_cal_h2_live();
+    int last;
+    bit to;
+    max_ck2g = 200000;
+    lane.far_prbs = 1'b0;
+    power_on(20);
+    wait_words(4);
+    wr(A_RSTCODES, 32'hEC28_0008);                 // h2 -20, dLev 40, h1 0, ctle 8
+    wr(A_ADCFG, 32'h0240_0000 | 32'd4000);          // adapt_len 4000 words (the defaults otherwise)
+    start_seq();
+    run_user(1 << S_REQ_PRBS1 | 1 << S_SAFE, 4000, last, to);
+    chk(last == S_REQ_PRBS1, $sformatf("CAL1 ran to its end (state %0d)", last));
+    chk(cal_h2_first[0] == -20, $sformatf("h2 before CAL1 is the reset code -20 (%0d)", cal_h2_first[0]));
+    chk(after_cal_h2[0] == cal_h2_first[0], $sformatf("h2 restored after CAL1: %0d (%0d)", after_cal_h2[0],
+                                                       cal_h2_first[0]));
+    cal_residuals("CAL1 (h2 -20)", -1, 1'b1);
+    run_user(1 << S_REQ_PRBS2 | 1 << S_SAFE, 20000, last, to);
+    chk(last == S_REQ_PRBS2, $sformatf("CAL2 ran to its end (state %0d)", last));
+    chk(iabs(cal_h2_first[1]) >= 15, $sformatf("the adapted h2 before CAL2 is %0d (|h2| >= 15)",
+                                               cal_h2_first[1]));
+    chk(after_cal_h2[1] == cal_h2_first[1], $sformatf("h2 restored after CAL2: %0d (%0d)", after_cal_h2[1],
+                                                       cal_h2_first[1]));
+    chk(cal_episodes == 2, $sformatf("two calibrations (%0d)", cal_episodes));
+    chk(cal_h2_bad == 0, $sformatf("h2_mag = 0 in every cycle of every calibration (%0d of %0d cycles not)",
+                                   cal_h2_bad, cal_cycles));
+    cal_residuals("CAL2 (adapted h2)", -1, 1'b1);
+    wr(A_CTRL, 32'h0);
+  endtask
+
+  // ------------------------------------------------------------------------------------------------------
+  // 8 obey_requests (second review, case 3): the far end (sending PRBS7 at the start) goes idle only when
+  // req_idle is acknowledged and sends PRBS7 only when req_prbs is; the bench acknowledges only after
+  // switching. With every register at its default the sequence reaches READY, checker locked, 0 errors.
+  int far_in_cal = 0, far_in_adapt = 0;
+  always @(posedge wclk) begin
+    if (cal && lane.far_prbs && !use_pat) far_in_cal++;
+    if ((`SEQ_STATE == 4'(S_ADAPT1) || `SEQ_STATE == 4'(S_ADAPT2) || `SEQ_STATE == 4'(S_CHECK)) && !lane.far_prbs
+        && !use_pat) far_in_adapt++;
+  end
+
+  task automatic c_obey_requests();
+    int last;
+    bit to;
+    logic [31:0] b, e, b2, e2;
+    int falls0;
+    max_ck2g = 400000;
+    lane.far_prbs = 1'b1;
+    power_on(20);
+    wait_words(4);
+    start_seq();
+    run_user(1 << S_READY | 1 << S_SAFE, 60000, last, to);
+    chk(last == S_READY, $sformatf("the sequence reached READY (state %0d; visited %s)", last, st_list()));
+    chk(acks_idle == 2 && acks_prbs == 2, $sformatf("two idle and two PRBS requests answered (%0d, %0d)",
+                                                    acks_idle, acks_prbs));
+    chk(!ack_premature, "no request ended before its acknowledgement");
+    chk(!u_misorder, "the far end was as asked at every acknowledgement");
+    chk(req_both == 0, "req_idle and req_prbs never both 1");
+    chk(far_in_cal == 0, $sformatf("the far end was idle in every calibration cycle (%0d cycles not)", far_in_cal));
+    chk(far_in_adapt == 0, $sformatf("the far end sent PRBS7 in every adapt and check cycle (%0d not)",
+                                     far_in_adapt));
+    rd(A_CHK_BITS, b);
+    rd(A_CHK_ERRS, e);
+    falls0 = lock_falls;
+    chk(locked && ready && e == 0 && b > 0, $sformatf("READY: locked %0b, ready %0b, %0d bits, %0d errors",
+                                                      locked, ready, b, e));
+    wait_words(500);
+    rd(A_CHK_BITS, b2);
+    rd(A_CHK_ERRS, e2);
+    chk(e2 == 0 && b2 >= b + 32 * 500 && lock_falls == falls0,
+        $sformatf("500 words later: %0d bits, %0d errors, %0d drops", b2, e2, lock_falls - falls0));
+    codes_match_ports("READY");
+  endtask
+
+  // ------------------------------------------------------------------------------------------------------
+  // 9 sequence_dr4 (DR4): the states visited (every word, from the sequencer's state) are exactly IDLE ->
+  // REQ_IDLE1 -> CAL1 -> REQ_PRBS1 -> ADAPT1 -> REQ_IDLE2 -> CAL2 -> REQ_PRBS2 -> ADAPT2 -> CHECK -> READY,
+  // and the CTLE code during CAL2 is the adapted one (the code at the end of ADAPT1, held through CAL2).
+  int     hs_log [$];
+  int     hs_ctle [$];                 // ctle at each state change
+  longint hs_time [$];
+  logic [3:0] hs_q = 4'hF;
+  bit     hs_on = 1'b0;
+  always @(posedge wclk) begin
+    #1;
+    if (hs_on && `SEQ_STATE != hs_q) begin
+      hs_log.push_back(int'(`SEQ_STATE));
+      hs_ctle.push_back(int'(ctle));
+      hs_time.push_back(wcnt);
+    end
+    hs_q = hs_on ? `SEQ_STATE : 4'hF;
+  end
+
+  function automatic string hs_list();
+    string s;
+    s = "";
+    foreach (hs_log[i]) s = {s, $sformatf("%0d ", hs_log[i])};
+    return s;
+  endfunction
+
+  task automatic c_sequence_dr4();
+    int last;
+    bit to;
+    int exp_states [11];
+    bit same;
+    int ctle_end_adapt1;
+    max_ck2g = 400000;
+    lane.far_prbs = 1'b0;
+    power_on(20);
+    wait_words(4);
+    hs_on = 1'b1;
+    wait_words(2);
+    start_seq();
+    run_user(1 << S_READY | 1 << S_SAFE, 60000, last, to);
+    wait_words(2);
+    exp_states = '{S_IDLE, S_REQ_IDLE1, S_CAL1, S_REQ_PRBS1, S_ADAPT1, S_REQ_IDLE2, S_CAL2, S_REQ_PRBS2, S_ADAPT2,
+                   S_CHECK, S_READY};
+    same = (hs_log.size() == 11);
+    if (same) foreach (exp_states[i]) if (hs_log[i] != exp_states[i]) same = 1'b0;
+    chk(same, $sformatf("states visited: %s(0 1 2 3 4 5 6 7 8 9 10)", hs_list()));
+    chk(cal_episodes == 2, $sformatf("two calibrations (%0d)", cal_episodes));
+    ctle_end_adapt1 = -1;
+    foreach (hs_log[i]) if (hs_log[i] == S_REQ_IDLE2) ctle_end_adapt1 = hs_ctle[i];
+    chk(cal_ctle_first[0] == 8 && !cal_ctle_moved[0],
+        $sformatf("CAL1 at the reset CTLE code 8 (%0d, moved %0b)", cal_ctle_first[0], cal_ctle_moved[0]));
+    chk(cal_ctle_first[1] == ctle_end_adapt1 && !cal_ctle_moved[1],
+        $sformatf("CAL2 at the CTLE code adapted in ADAPT1 (%0d; end of ADAPT1 %0d; moved %0b)",
+                  cal_ctle_first[1], ctle_end_adapt1, cal_ctle_moved[1]));
+    chk(ctle_end_adapt1 != 8, $sformatf("ADAPT1 moved the CTLE code off its reset value (%0d): CAL2's code tells the adapted code from the reset one",
+                                        ctle_end_adapt1));
+  endtask
+
+  // ------------------------------------------------------------------------------------------------------
+  // 10 closed_eye (second review, case 1): the lane with a large h1 cursor and the reset h1 code 0: the eye
+  // is shut, the checker cannot lock v_before adaptation (PRBS7 at the reset codes, after CAL1), and the
+  // sequence still reaches READY (adaptation is gated by loss of signal only).
+  task automatic c_closed_eye();
+    int last;
+    bit to, ever;
+    logic [31:0] b, e, c;
+    max_ck2g = 400000;
+    lane.kind = 1;
+    lane.far_prbs = 1'b0;
+    power_on(20);
+    wait_words(4);
+    start_seq();
+    run_user(1 << S_REQ_PRBS1 | 1 << S_SAFE, 4000, last, to);
+    chk(last == S_REQ_PRBS1, $sformatf("CAL1 ran to its end (state %0d)", last));
+    lane.far_prbs = 1'b1;                            // the far end sends PRBS7; not acknowledged yet
+    ever = 1'b0;
+    for (int w = 0; w < 600; w++) begin
+      @(posedge wclk);
+      if (locked) ever = 1'b1;
+    end
+    rd(A_CODES, c);
+    chk(s8(c[15:8]) == 0 && s8(th_ep) == 0, $sformatf("h1 at its reset code 0 (CODES %08h)", c));
+    chk(!ever, "the eye is shut at the reset codes: the checker does not lock in 600 words of PRBS7");
+    run_user(1 << S_READY | 1 << S_SAFE, 60000, last, to);
+    chk(last == S_READY, $sformatf("the sequence reached READY from the closed eye (state %0d; visited %s)", last,
+                                   st_list()));
+    rd(A_CHK_BITS, b);
+    rd(A_CHK_ERRS, e);
+    rd(A_CODES, c);
+    chk(locked && e == 0 && b > 0, $sformatf("READY: locked %0b, %0d bits, %0d errors", locked, b, e));
+    info($sformatf("adapted codes: ctle %0d h1 %0d dLev %0d h2 %0d", c[3:0], s8(c[15:8]), c[23:16],
+                   s8(c[31:24])));
+  endtask
+
+  // ------------------------------------------------------------------------------------------------------
+  // 11 timeouts (DR8, DR9): each step's time-out sets its status bit, retries the step exactly max_retries
+  // times, then SAFE with fail_state naming the step, cal off, requests off, codes held, wclk running.
+  task automatic safe_checks(input string tag, input int step, input int to_bit, input int retries,
+                             input longint step_words, input longint to_words);
+    logic [31:0] v, c1, c2;
+    int nre;
+    rd(A_STATUS, v);
+    chk(v[3:0] == 4'(S_SAFE) && int'(v[15:12]) == step,
+        $sformatf("%s: SAFE with fail_state %0d (STATUS %08h)", tag, step, v));
+    chk(v[19:16] == 4'(1 << to_bit), $sformatf("%s: the step's time-out bit alone (STATUS[19:16] %04b)", tag,
+                                              v[19:16]));
+    chk(failed && !ready && !cal && !req_idle && !req_prbs,
+        $sformatf("%s: failed 1, ready %0b cal %0b req_idle %0b req_prbs %0b", tag, ready, cal, req_idle,
+                  req_prbs));
+    // re-entries: STATUS.retries counted 0, 1, .., max_retries in the step
+    nre = 0;
+    foreach (retries_seen[i]) if (i > 0 && retries_seen[i] == retries_seen[i-1] + 1) nre++;
+    chk(nre == retries, $sformatf("%s: %0d retries seen in STATUS.retries (%0d)", tag, nre, retries));
+    chk(step_words >= (retries + 1) * to_words - 2 && step_words <= (retries + 1) * to_words + 8,
+        $sformatf("%s: %0d words in the step = (%0d + 1) x %0d", tag, step_words, retries, to_words));
+    rd(A_CODES, c1);
+    wclk_runs({tag, ": in SAFE"});
+    rd(A_CODES, c2);
+    chk(c1 == c2, $sformatf("%s: codes held in SAFE (%08h, %08h)", tag, c1, c2));
+    wr(A_CTRL, 32'h0);
+    wait_words(3);
+    chk(!failed, {tag, ": run = 0 leaves SAFE"});
+  endtask
+
+  // CHECK starts (and restarts): the sequencer clears the checker's counters on the first word of each.
+  int check_entries = 0;
+  always @(posedge wclk) begin
+    #1;
+    if (`SEQ_STATE == 4'(S_CHECK) && dut.u_seq.timer == 24'd0 && dut.u_seq.ctrl_run) check_entries++;
+  end
+
+  function automatic longint step_span(input int step);
+    longint t0, t1;
+    t0 = -1;
+    t1 = -1;
+    foreach (hs_log[i]) begin
+      if (hs_log[i] == step && t0 < 0) t0 = hs_time[i];
+      else if (t0 >= 0 && t1 < 0 && hs_log[i] != step) t1 = hs_time[i];
+    end
+    return (t0 < 0 || t1 < 0) ? -1 : t1 - t0;
+  endfunction
+
+  task automatic c_timeouts();
+    int last;
+    bit to;
+    max_ck2g = 400000;
+    lane.far_prbs = 1'b0;
+    power_on(20);
+    wait_words(4);
+    hs_on = 1'b1;
+    // (a) REQ_IDLE1 without an acknowledgement; max_retries 2 (default)
+    wr(A_TO_REQ, 32'd40);
+    u_ack_idle = 1'b0;
+    hs_log.delete(); hs_time.delete();
+    start_seq();
+    run_user(1 << S_SAFE, 1000, last, to);
+    safe_checks("request", S_REQ_IDLE1, 0, 2, step_span(S_REQ_IDLE1), 40);
+    wr(A_TO_REQ, 32'h00FF_FFFF);
+    u_ack_idle = 1'b1;
+    // (b) CAL1 with a time-out below what a calibration needs (37 x 32 = 1184 words); max_retries 3
+    wr(A_TO_CAL, 32'd500);
+    wr(A_SEQCFG, 32'd3);
+    hs_log.delete(); hs_time.delete();
+    po_restarts = 0;
+    start_seq();
+    run_user(1 << S_SAFE, 4000, last, to);
+    safe_checks("calibration", S_CAL1, 1, 3, step_span(S_CAL1), 500);
+    chk(po_restarts == 3, $sformatf("calibration: po went back to code 0 at each of 3 restarts (%0d)",
+                                    po_restarts));
+    wr(A_TO_CAL, 32'h0000_4000);
+    wr(A_SEQCFG, 32'd2);
+    // (c) ADAPT1 with the far end idle (acknowledged, never switched): loss of signal
+    wr(A_ADCFG, 32'h0240_0000 | 32'd1000);
+    wr(A_TO_ADAPT, 32'd2500);
+    u_switch_prbs = 1'b0;
+    hs_log.delete(); hs_time.delete();
+    start_seq();
+    run_user(1 << S_SAFE | 1 << S_REQ_IDLE2, 12000, last, to);
+    chk(last == S_SAFE, $sformatf("far end idle in ADAPT1: the step never ends (state %0d; visited %s)", last,
+                                  st_list()));
+    if (last == S_SAFE)
+      safe_checks("adapt with the far end idle", S_ADAPT1, 2, 2, step_span(S_ADAPT1), 2500);
+    else wr(A_CTRL, 32'h0);
+    u_switch_prbs = 1'b1;
+    wr(A_TO_ADAPT, 32'h0004_0000);
+    // (d) CHECK with errors injected by the lane (2e-2) from the moment CHECK starts
+    wr(A_ADCFG, 32'h0240_0000 | 32'd2000);
+    lane.far_prbs = 1'b0;
+    u_inj_check = 0.02;
+    hs_log.delete(); hs_time.delete();
+    start_seq();
+    run_user(1 << S_SAFE | 1 << S_READY, 30000, last, to);
+    chk(last == S_SAFE, $sformatf("check with errors: SAFE (state %0d; visited %s)", last, st_list()));
+    if (last == S_SAFE) begin
+      logic [31:0] v;
+      rd(A_STATUS, v);
+      chk(v[3:0] == 4'(S_SAFE) && v[15:12] == 4'(S_CHECK) && v[19:16] == 4'b1000,
+          $sformatf("check with errors: fail_state CHECK and to_check alone (STATUS %08h)", v));
+      begin
+        int nre;
+        nre = 0;
+        foreach (retries_seen[i]) if (i > 0 && retries_seen[i] == retries_seen[i-1] + 1) nre++;
+        // a failed check retries at once; the polling may miss a retry count, so count the CHECK re-entries
+        // in the sequencer's retries as well
+        info($sformatf("check: retries seen %0d", nre));
+      end
+      chk(check_entries == 3, $sformatf("check with errors: CHECK started 3 times (1 + 2 retries): %0d",
+                                        check_entries));
+      chk(failed && !cal && !req_idle && !req_prbs && !ready, "check with errors: failed, cal and requests off");
+      wclk_runs("check with errors: in SAFE");
+    end
+    lane.inj_rate = 0.0;
+    u_inj_check = 0.0;
+    wr(A_CTRL, 32'h0);
+    chk(wclk_bad == 0, $sformatf("wclk never stopped (%0d bad periods)", wclk_bad));
+  endtask
+
+  // ------------------------------------------------------------------------------------------------------
+  // 12 los_freeze (second review, case 1; DR9): during an adapt step the far end goes idle: los rises within
+  // a few words and the codes do not move while it lasts; when data returns los falls and adaptation resumes
+  // (the codes move again, and the step ends only after adapt_len words without loss of signal).
+  task automatic c_los_freeze();
+    int last;
+    bit to;
+    logic [31:0] c_at, c_now, c_prev;
+    longint t_idle, t_rise, t_back, t_fall;
+    int moved_in_los, moved_after, frozen_checks, idle_len;
+    string idle_word;
+    max_ck2g = 400000;
+    lane.far_prbs = 1'b0;
+    power_on(20);
+    wait_words(4);
+    hs_on = 1'b1;
+    wr(A_ADCFG, 32'h0240_0000 | 32'd3000);           // adapt_len 3000
+    start_seq();
+    run_user(1 << S_ADAPT1 | 1 << S_SAFE, 4000, last, to);
+    chk(last == S_ADAPT1, $sformatf("ADAPT1 reached (state %0d)", last));
+    wait_words(150);                                  // the codes are on their way
+    // the far end goes idle for idle_len words (no request: a link partner that stops)
+    idle_len = 400;
+    lane.far_prbs = 1'b0;
+    t_idle = wcnt;
+    t_rise = -1;
+    moved_in_los = 0;
+    frozen_checks = 0;
+    idle_word = "";
+    for (int w = 0; w < idle_len; w++) begin
+      @(posedge wclk);
+      #10;
+      if (w == 20) begin
+        logic [31:0] dw;
+        int ntr;
+        dw = `DESER_DATA;
+        ntr = 0;
+        for (int i = 1; i < 32; i++) ntr += int'(dw[i] != dw[i-1]);
+        idle_word = $sformatf("the idle far end reads as words like %08h, %0d transitions, at h1 %0d (%.1f mV)", dw,
+                              ntr, s8(th_ep), 2.5 * real'(s8(th_ep)));
+        info(idle_word);
+      end
+      if (los && t_rise < 0) begin
+        t_rise = wcnt;
+        wait_words(2);                               // freeze applies from the word after los
+        w += 2;
+        rd(A_CODES, c_at);
+        w += 2;
+      end else if (los && t_rise >= 0 && (w % 16) == 0) begin
+        rd(A_CODES, c_now);
+        w += 2;
+        frozen_checks++;
+        if (c_now != c_at) moved_in_los++;
+      end
+    end
+    if (t_rise >= 0)
+      chk(t_rise - t_idle <= 4 + 4, $sformatf("far end idle: los rose after %0d words (los_words 4)", t_rise - t_idle));
+    else
+      chk(1'b0, $sformatf("far end idle: los never rose in %0d words (%s)", idle_len, idle_word));
+    if (t_rise >= 0)
+      chk(frozen_checks > 5 && moved_in_los == 0,
+          $sformatf("codes held while los = 1 (%0d of %0d reads moved)", moved_in_los, frozen_checks));
+    else
+      chk(1'b0, "codes held while los = 1: not shown, los never rose");
+    rd(A_STATUS, c_now);
+    chk(c_now[3:0] == 4'(S_ADAPT1), $sformatf("still in ADAPT1 while the far end is idle (state %0d)", c_now[3:0]));
+    // data returns
+    lane.far_prbs = 1'b1;
+    t_back = wcnt;
+    t_fall = -1;
+    rd(A_CODES, c_prev);
+    moved_after = 0;
+    for (int w = 0; w < 300; w++) begin
+      @(posedge wclk);
+      #10;
+      if (!los && t_fall < 0) t_fall = wcnt;
+      if ((w % 16) == 0) begin
+        rd(A_CODES, c_now);
+        w += 2;
+        if (c_now != c_prev) moved_after++;
+        c_prev = c_now;
+      end
+    end
+    chk(t_fall >= 0 && t_fall - t_back <= 8, $sformatf("data back: los is 0 after %0d words",
+                                                       t_fall < 0 ? -1 : t_fall - t_back));
+    chk(moved_after > 0, $sformatf("adaptation resumed: the codes moved in %0d of the reads after", moved_after));
+    run_user(1 << S_REQ_IDLE2 | 1 << S_SAFE, 8000, last, to);
+    chk(last == S_REQ_IDLE2, $sformatf("ADAPT1 ended (state %0d)", last));
+    // the idle words are not words without loss of signal: the step needs adapt_len more
+    chk(step_span(S_ADAPT1) >= 3000 + idle_len - 8,
+        $sformatf("ADAPT1 took %0d words: adapt_len 3000 plus the %0d words of idle far end (>= %0d)",
+                  step_span(S_ADAPT1), idle_len, 3000 + idle_len - 8));
+    wr(A_CTRL, 32'h0);
+  endtask
+
+  // ------------------------------------------------------------------------------------------------------
+  // 13 adapt_bitexact (DR3): rtl/adapt.sv driven with every adapt_*.vec file of model/vectors.py; every
+  // output (h1, dLev, h2, ctle, th_er, the clamp flags) equal to the file's after every word.
+  logic        bx_rst_n = 1'b0, bx_load = 1'b0, bx_run = 1'b0, bx_freeze = 1'b0;
+  logic [31:0] bx_data = '0;
+  logic [15:0] bx_err = '0;
+  logic [3:0]  bx_blk = 4'd4, bx_blank = 4'd2, bx_sh_ct = 4'd0, bx_rc_ctle = 4'd8;
+  logic [2:0]  bx_sh_tap = 3'd0;
+  logic signed [7:0] bx_rc_h1 = 8'sd0, bx_rc_h2 = 8'sd0;
+  logic [7:0]  bx_rc_dl = 8'd40;
+  wire signed [7:0] bx_h1, bx_h2, bx_th_er;
+  wire [7:0]   bx_dl;
+  wire [3:0]   bx_ctle;
+  wire         bx_f_h1, bx_f_dl, bx_f_h2, bx_f_ct;
+
+  adapt u_bx (
+    .clk(wclk), .rst_n(bx_rst_n), .load(bx_load), .run(bx_run), .freeze(bx_freeze), .data(bx_data),
+    .err(bx_err), .blk_log2(bx_blk), .blank_words(bx_blank), .sh_tap(bx_sh_tap), .sh_ct(bx_sh_ct),
+    .rc_ctle(bx_rc_ctle), .rc_h1(bx_rc_h1), .rc_dl(bx_rc_dl), .rc_h2(bx_rc_h2),
+    .h1(bx_h1), .dl(bx_dl), .h2(bx_h2), .ctle(bx_ctle), .th_er(bx_th_er),
+    .clamp_h1(bx_f_h1), .clamp_dl(bx_f_dl), .clamp_h2(bx_f_h2), .clamp_ct(bx_f_ct));
+
+  task automatic bx_file(input string path, output int nwords, output int nbad, output string first_bad);
+    int fd, r, blk, blank, sht, shc, rctle, rh1, rdl, rh2, run, frz, eh1, edl, eh2, ectle, eth;
+    logic [31:0] d;
+    logic [15:0] e;
+    logic [3:0] ef;
+    int n;
+    nwords = 0;
+    nbad = 0;
+    first_bad = "";
+    fd = $fopen(path, "r");
+    if (fd == 0) begin
+      nbad = -1;
+      first_bad = {"cannot open ", path};
+      return;
+    end
+    r = $fscanf(fd, "%d %d %d %d %d %d %d %d", blk, blank, sht, shc, rctle, rh1, rdl, rh2);
+    if (r != 8) begin
+      nbad = -1;
+      first_bad = "bad header";
+      $fclose(fd);
+      return;
+    end
+    r = $fscanf(fd, "%d", n);
+    bx_blk = 4'(blk); bx_blank = 4'(blank); bx_sh_tap = 3'(sht); bx_sh_ct = 4'(shc);
+    bx_rc_ctle = 4'(rctle); bx_rc_h1 = 8'(rh1); bx_rc_dl = 8'(rdl); bx_rc_h2 = 8'(rh2);
+    // reset (p = 0), then one load word (its data 0, so p stays 0), then the file's words
+    @(posedge wclk);
+    #1;
+    bx_rst_n = 1'b0;
+    bx_load = 1'b0; bx_run = 1'b0; bx_freeze = 1'b0; bx_data = '0; bx_err = '0;
+    @(posedge wclk);
+    #1;
+    bx_rst_n = 1'b1;
+    @(posedge wclk);
+    #1;
+    bx_load = 1'b1;
+    @(posedge wclk);
+    #1;
+    bx_load = 1'b0;
+    for (int i = 0; i < n; i++) begin
+      r = $fscanf(fd, "%h %h %d %d %d %d %d %d %d %h", d, e, run, frz, eh1, edl, eh2, ectle, eth, ef);
+      if (r != 10) begin
+        nbad++;
+        if (first_bad == "") first_bad = $sformatf("line of word %0d unreadable", i);
+        break;
+      end
+      bx_data = d; bx_err = e; bx_run = run[0]; bx_freeze = frz[0];
+      @(posedge wclk);                 // the word is taken here
+      #1;                              // its update shows until the next edge
+      nwords++;
+      if (int'(bx_h1) != eh1 || int'(bx_dl) != edl || int'(bx_h2) != eh2 || int'(bx_ctle) != ectle ||
+          int'(bx_th_er) != eth || {bx_f_ct, bx_f_h2, bx_f_dl, bx_f_h1} != ef) begin
+        nbad++;
+        if (first_bad == "")
+          first_bad = $sformatf("word %0d: rtl h1 %0d dl %0d h2 %0d ctle %0d th_er %0d flags %h, model %0d %0d %0d %0d %0d %h",
+                                i, bx_h1, bx_dl, bx_h2, bx_ctle, bx_th_er, {bx_f_ct, bx_f_h2, bx_f_dl, bx_f_h1},
+                                eh1, edl, eh2, ectle, eth, ef);
+      end
+    end
+    $fclose(fd);
+    if (nwords != n && first_bad == "") first_bad = $sformatf("%0d of %0d words read", nwords, n);
+    if (nwords != n) nbad++;
+  endtask
+
+  task automatic c_adapt_bitexact();
+    string lst, path;
+    int fd, r, nfiles, nw, nb, total;
+    string fb;
+    max_ck2g = 2000000;
+    use_pat = 1'b1;
+    power_on(20);
+    wait_words(4);
+    if (!$value$plusargs("veclist=%s", lst)) begin
+      chk(1'b0, "no +veclist=FILE");
+      return;
+    end
+    fd = $fopen(lst, "r");
+    chk(fd != 0, $sformatf("vector list %s opened", lst));
+    if (fd == 0) return;
+    nfiles = 0;
+    total = 0;
+    while (!$feof(fd)) begin
+      r = $fscanf(fd, "%s", path);
+      if (r != 1) break;
+      bx_file(path, nw, nb, fb);
+      nfiles++;
+      total += nw;
+      chk(nb == 0 && nw > 0, $sformatf("%s: %0d words, %0d differ%s", path, nw, nb, fb == "" ? "" : {"; first ", fb}));
+    end
+    $fclose(fd);
+    chk(nfiles > 0, $sformatf("%0d vector files, %0d words", nfiles, total));
+  endtask

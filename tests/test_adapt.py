@@ -1,0 +1,406 @@
+"""Tests of model/adapt.py (doc/logic.md, "Adaptation core"), model/synth_lane.py and model/vectors.py.
+
+Hand-worked words (their valid samples and votes counted by hand below), each gate (run, freeze, blanking,
+d(k-1) = 1, d(k) = the block's level), each clamp, the floor of negative counters, dLev's clamp against the
+new h1, the block counter and th_er; a case that must fail (a hand word with one error bit flipped); and the
+design review's case for alternating error thresholds: from two reset splits of h1 and dLev the codes meet on
+the synthetic lane, while a single threshold at h1 + dLev leaves them apart.
+"""
+
+import importlib.util
+import os
+import re
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, ROOT)
+
+from model import vectors  # noqa: E402
+from model.adapt import Adapt, AdaptConfig, votes  # noqa: E402
+from model.synth_lane import Pulse, SynthLane, prbs7_bits  # noqa: E402
+
+ONES = 0xFFFFFFFF
+ALT = 0x55555555          # data[2i] = 1, data[2i+1] = 0: every sample of block 1 valid
+
+# The hand word. p = 0b110: p[2] = 1, p[1] = 1, p[0] = 0. data bits 0, 1, 2, 6, 7 set (0xC7).
+#   i = 0 (k = 1): d(k-1) = data[0] = 1, d(k) = data[1] = 1, d(k-2) = p[2] = 1, d(k-3) = p[1] = 1  -> block 0
+#   i = 1 (k = 3): d(k-1) = data[2] = 1, d(k) = data[3] = 0, d(k-2) = data[1] = 1, d(k-3) = data[0] = 1 -> block 1
+#   i = 2 (k = 5): d(k-1) = data[4] = 0                                                          -> never
+#   i = 3 (k = 7): d(k-1) = data[6] = 1, d(k) = data[7] = 1, d(k-2) = data[5] = 0, d(k-3) = data[4] = 0 -> block 0
+#   i >= 4: d(k-1) = data[2i] = 0                                                                -> never
+# err = 0x8207: bits 0, 1, 2, 9, 15 set: s0 = +1, s1 = +1, s3 = -1; bits 2, 9, 15 sit on samples never valid.
+HAND_DATA, HAND_ERR, HAND_P = 0xC7, 0x8207, 0b110
+# block 0, samples 0 and 3: V_h1 = +1 - 1 = 0; V_dl = +1*(+1) - 1*(+1) = 0;
+#   V_h2 = +1*(+1) + (-1)*(-1) = 2; V_ct = +1*(+1) + (-1)*(-1) = 2
+HAND_BLOCK0 = (0, 0, 2, 2)
+# block 1, sample 1: V_h1 = +1; V_dl = +1*(-1) = -1; V_h2 = +1*(+1) = 1; V_ct = +1*(+1) = 1
+HAND_BLOCK1 = (1, -1, 1, 1)
+
+
+def cfg(**kw):
+    return AdaptConfig(**kw)
+
+
+def counters(ad):
+    return ad.c_h1, ad.c_dl, ad.c_h2, ad.c_ct
+
+
+class VotesTest(unittest.TestCase):
+    def test_hand_word_block0(self):
+        self.assertEqual(votes(HAND_DATA, HAND_ERR, HAND_P, 0, False, True, False), HAND_BLOCK0)
+
+    def test_hand_word_block1(self):
+        self.assertEqual(votes(HAND_DATA, HAND_ERR, HAND_P, 1, False, True, False), HAND_BLOCK1)
+
+    def test_hand_word_with_other_history(self):
+        # p = 0: sample 0 sees d(k-2) = d(k-3) = 0: V_h2 = +1*(-1) + (-1)*(-1) = 0, V_ct the same
+        self.assertEqual(votes(HAND_DATA, HAND_ERR, 0, 0, False, True, False), (0, 0, 0, 0))
+
+    def test_error_bits_on_invalid_samples_do_not_count(self):
+        self.assertEqual(votes(HAND_DATA, HAND_ERR & ~0x8204, HAND_P, 0, False, True, False), HAND_BLOCK0)
+        self.assertEqual(votes(HAND_DATA, HAND_ERR | 0x7FF0, HAND_P, 1, False, True, False), HAND_BLOCK1)
+
+    def test_flipped_error_bit_must_fail(self):
+        # err[3] flipped to 1: block 0 votes become (2, 2, 0, 0); the hand expectation must no longer hold
+        flipped = votes(HAND_DATA, HAND_ERR ^ 0x8, HAND_P, 0, False, True, False)
+        self.assertEqual(flipped, (2, 2, 0, 0))
+        self.assertNotEqual(flipped, HAND_BLOCK0)
+        with self.assertRaises(AssertionError):
+            self.assertEqual(flipped, HAND_BLOCK0)
+
+    def test_gates(self):
+        for blank, run, freeze in ((True, True, False), (False, False, False), (False, True, True)):
+            self.assertEqual(votes(HAND_DATA, HAND_ERR, HAND_P, 0, blank, run, freeze), (0, 0, 0, 0))
+
+    def test_full_words(self):
+        self.assertEqual(votes(ONES, 0xFFFF, 0b111, 0, False, True, False), (16, 16, 16, 16))
+        self.assertEqual(votes(ONES, 0x0000, 0b111, 0, False, True, False), (-16, -16, -16, -16))
+        # p = 0: sample 0 sees d(k-2) = d(k-3) = 0, so 15 - 1 on h2 and ctle
+        self.assertEqual(votes(ONES, 0xFFFF, 0, 0, False, True, False), (16, 16, 14, 14))
+        self.assertEqual(votes(ONES, 0xFFFF, 0b111, 1, False, True, False), (0, 0, 0, 0))   # no current 0
+        # ALT in block 1: d(k-2) = 0 and d(k-3) = 1 (p[1] = 1 for sample 0 here)
+        self.assertEqual(votes(ALT, 0xFFFF, 0b010, 1, False, True, False), (16, -16, -16, 16))
+        self.assertEqual(votes(ALT, 0xFFFF, 0b010, 0, False, True, False), (0, 0, 0, 0))
+
+
+class CoreTest(unittest.TestCase):
+    def test_reset_state_is_load(self):
+        ad = Adapt(cfg(rst_ctle=5, rst_h1=-3, rst_dl=7, rst_h2=-9))
+        self.assertEqual(counters(ad), (-3 * 64, 7 * 64, -9 * 64, 5 * 512))
+        self.assertEqual((ad.w, ad.p), (0, 0))
+        c = ad.codes()
+        self.assertEqual((c.h1, c.dl, c.h2, c.ctle, c.th_er, c.flag_bits()), (-3, 7, -9, 5, 4, 0))
+
+    def test_one_word_update(self):
+        ad = Adapt(cfg(blank_words=0, sh_tap=1, sh_ct=2))
+        ad.p = HAND_P
+        c = ad.word(HAND_DATA, HAND_ERR, True, False)
+        # block 0 votes (0, 0, 2, 2): c_h2 = 2 << 1 = 4, c_ct = 8*512 + (2 << 2)
+        self.assertEqual(counters(ad), (0, 40 * 64, 4, 8 * 512 + 8))
+        self.assertEqual((c.h1, c.dl, c.h2, c.ctle), (0, 40, 0, 8))
+        self.assertEqual(ad.p, 0b000)          # data[31:29] of 0xC7
+        self.assertEqual(ad.w, 1)
+
+    def test_blanking(self):
+        # L = 4, one blank word: w = 0, 4, 8 blanked; all-ones words count only in block 0 (w = 1, 2, 3)
+        ad = Adapt(cfg(blk_log2=2, blank_words=1))
+        for _ in range(9):
+            ad.word(ONES, 0xFFFF, True, False)
+        self.assertEqual(counters(ad), (48, 40 * 64 + 48, 48, 8 * 512 + 48))
+        self.assertEqual(ad.w, 9)
+
+    def test_blank_words_beyond_block_blank_everything(self):
+        ad = Adapt(cfg(blk_log2=1, blank_words=15))
+        for _ in range(20):
+            ad.word(ONES, 0xFFFF, True, False)
+        self.assertEqual(counters(ad), (0, 40 * 64, 0, 8 * 512))
+
+    def test_freeze_moves_nothing_but_w(self):
+        ad = Adapt(cfg(blank_words=0))
+        for _ in range(5):
+            ad.word(ONES, 0xFFFF, True, True)
+        self.assertEqual(counters(ad), (0, 40 * 64, 0, 8 * 512))
+        self.assertEqual(ad.w, 5)
+        self.assertEqual(ad.p, 0b111)
+
+    def test_run0_clears_w_and_keeps_history(self):
+        ad = Adapt(cfg(blank_words=0))
+        for _ in range(3):
+            ad.word(ONES, 0xFFFF, True, False)
+        self.assertEqual(ad.w, 3)
+        before = counters(ad)
+        ad.word(0xA0000000, 0xFFFF, False, False)
+        self.assertEqual(counters(ad), before)
+        self.assertEqual(ad.w, 0)
+        self.assertEqual(ad.p, 0b101)          # updated although run = 0
+        # next word: sample 0 sees d(k-2) = p[2] = 1 and d(k-3) = p[1] = 0
+        c0 = counters(ad)
+        ad.word(0b11, 0x0001, True, False)     # only sample 0 valid (block 0), s = +1
+        self.assertEqual(ad.c_h2 - c0[2], 1)   # s*d±(k-2) = +1
+        self.assertEqual(ad.c_ct - c0[3], -1)  # s*d±(k-3) = -1
+
+    def test_floor_of_negative_counters(self):
+        self.assertEqual((-1 >> 6, -64 >> 6, -65 >> 6, 63 >> 6), (-1, -1, -2, 0))
+        ad = Adapt(cfg(blank_words=0))
+        c = ad.word(0b11, 0x0000, True, False)   # only sample 0 valid, s = -1, p = 0: d(k-2) = d(k-3) = 0
+        self.assertEqual(counters(ad), (-1, 40 * 64 - 1, 1, 8 * 512 + 1))
+        self.assertEqual((c.h1, c.dl, c.h2, c.ctle), (-1, 39, 0, 8))   # floor, not toward zero
+        self.assertEqual(c.th_er, -1 + 39)                                # block of w = 1: 0
+        ad = Adapt(cfg(blank_words=0))
+        ad.p = 0b100                           # d(k-2) = p[2] = 1 for sample 0: V_h2 = -1
+        c = ad.word(0b11, 0x0000, True, False)
+        self.assertEqual((ad.c_h2, c.h2), (-1, -1))
+        ad = Adapt(cfg(blank_words=0, sh_tap=6))
+        c = ad.word(0b11, 0x0000, True, False)  # V_h1 = -1 << 6: exactly one code down
+        self.assertEqual((ad.c_h1, c.h1, ad.c_dl, c.dl), (-64, -1, 39 * 64, 39))
+
+    def test_clamp_h1_h2_ct_top(self):
+        # blk_log2 = 8: block 0 for the first 256 words
+        ad = Adapt(cfg(blk_log2=8, blank_words=0, rst_h1=127, rst_h2=63, rst_ctle=15, rst_dl=0))
+        ad.p = 0b111                                  # as if an all-ones word came before
+        for n in range(3):
+            c = ad.word(ONES, 0xFFFF, True, False)
+            self.assertEqual(c.flag_bits(), 0)
+        self.assertEqual((ad.c_h1, ad.c_h2, ad.c_ct), (127 * 64 + 48, 63 * 64 + 48, 15 * 512 + 48))
+        c = ad.word(ONES, 0xFFFF, True, False)         # +64 passes the top (code*64 + 63)
+        self.assertEqual((ad.c_h1, ad.c_h2, ad.c_ct), (127 * 64 + 63, 63 * 64 + 63, 15 * 512 + 64))
+        # dLev: bound (127 - 127)*64 + 63 = 63; c_dl = 0 + 64 cut to 63 in the same word
+        self.assertEqual(ad.c_dl, 63)
+        self.assertEqual(c.flags, {"h1": True, "dl": True, "h2": True, "ct": False})
+        c = ad.word(0, 0, True, False)                # no valid sample: nothing moves, flags stay
+        self.assertEqual(counters(ad), (127 * 64 + 63, 63, 63 * 64 + 63, 15 * 512 + 64))
+        self.assertEqual(c.flag_bits(), 0b0111)
+        # p = 0 now: the next word gives V_ct = 14, then 16 a word: 64 + 14 + 27*16 = 510 stays under 511
+        for _ in range(28):
+            c = ad.word(ONES, 0xFFFF, True, False)
+        self.assertEqual((ad.c_ct, c.flags["ct"]), (15 * 512 + 510, False))
+        c = ad.word(ONES, 0xFFFF, True, False)
+        self.assertEqual(ad.c_ct, 15 * 512 + 511)
+        self.assertTrue(c.flags["ct"])
+
+    def test_dl_top_flag(self):
+        ad = Adapt(cfg(blank_words=0, rst_h1=127, rst_dl=0))
+        for _ in range(4):
+            c = ad.word(ONES, 0xFFFF, True, False)
+        self.assertEqual((ad.c_dl, c.dl), (63, 0))
+        self.assertTrue(c.flags["dl"])
+
+    def test_clamp_bottoms(self):
+        ad = Adapt(cfg(blank_words=0, rst_h1=-127, rst_h2=-63, rst_ctle=0, rst_dl=0))
+        ad.p = 0b111
+        c = ad.word(ONES, 0x0000, True, False)        # every vote -16
+        self.assertEqual(counters(ad), (-127 * 64, 0, -63 * 64, 0))
+        self.assertEqual(c.flag_bits(), 0xF)
+        self.assertEqual((c.h1, c.dl, c.h2, c.ctle, c.th_er), (-127, 0, -63, 0, -127))
+
+    def test_dl_clamp_against_new_h1(self):
+        # h1 100 -> 101 on the 4th word; c_dl = 26*64 + 64 = 1728 fits under the old bound (27*64 + 63 = 1791)
+        # but not under the new one (26*64 + 63 = 1727)
+        ad = Adapt(cfg(blank_words=0, rst_h1=100, rst_dl=26))
+        for _ in range(3):
+            c = ad.word(ONES, 0xFFFF, True, False)
+        self.assertEqual((ad.c_h1, ad.c_dl, c.flags["dl"]), (100 * 64 + 48, 26 * 64 + 48, False))
+        c = ad.word(ONES, 0xFFFF, True, False)
+        self.assertEqual((ad.c_h1, ad.c_dl), (101 * 64, 26 * 64 + 63))
+        self.assertEqual((c.h1, c.dl, c.flags["dl"], c.flags["h1"]), (101, 26, True, False))
+
+    def test_dl_clamp_against_negative_h1(self):
+        # block 1 words (w = 2, 3, 6, 7 with L = 2), err 0: V_h1 = -16, V_dl = +16
+        ad = Adapt(cfg(blk_log2=1, blank_words=0, rst_h1=-100, rst_dl=26))
+        for _ in range(8):
+            c = ad.word(ALT, 0x0000, True, False)
+        self.assertEqual((ad.c_h1, ad.c_dl), (-101 * 64, 26 * 64 + 63))
+        self.assertEqual((c.h1, c.dl, c.flags["dl"]), (-101, 26, True))
+
+    def test_block_counter_and_th_er(self):
+        ad = Adapt(cfg(blk_log2=1, blank_words=0, rst_h1=5, rst_dl=40))
+        ths = [ad.word(0, 0, True, False).th_er for _ in range(6)]    # after word n the next word has w = n+1
+        self.assertEqual(ths, [45, -35, -35, 45, 45, -35])            # blocks of w = 1..6: 0 1 1 0 0 1
+        self.assertEqual(ad.word(0, 0, False, False).th_er, 45)      # run = 0: w = 0, block 0
+        self.assertEqual(ad.w, 0)
+        self.assertEqual([ad.word(0, 0, True, True).th_er for _ in range(2)], [45, -35])   # freeze counts
+
+    def test_block_counter_wraps_at_16_bits(self):
+        ad = Adapt(cfg(blk_log2=8, blank_words=0))
+        ad.w = 0xFFFF
+        self.assertEqual(ad.block(ad.w), 1)
+        c = ad.word(0, 0, True, False)
+        self.assertEqual((ad.w, c.th_er), (0, 40))
+        ad.w = 0x00FF
+        c = ad.word(0, 0, True, False)
+        self.assertEqual((ad.w, c.th_er), (0x100, -40))
+
+    def test_load_restores_reset_codes_and_clears_flags(self):
+        ad = Adapt(cfg(blank_words=0, rst_h1=-127))
+        ad.word(ONES, 0x0000, True, False)
+        self.assertTrue(ad.flags["h1"])
+        ad.load()
+        self.assertEqual(counters(ad), (-127 * 64, 40 * 64, 0, 8 * 512))
+        self.assertEqual((ad.w, ad.p, ad.codes().flag_bits()), (0, 0b111, 0))
+
+    def test_config_ranges(self):
+        for bad in ({"blk_log2": 0}, {"blk_log2": 9}, {"blank_words": 16}, {"sh_tap": 7}, {"sh_ct": 10},
+                    {"rst_h1": -128}, {"rst_dl": 128}, {"rst_h2": 64}, {"rst_ctle": 16}):
+            with self.assertRaises(ValueError):
+                AdaptConfig(**bad)
+
+
+def load_bench_prbs():
+    spec = importlib.util.spec_from_file_location("bench_prbs", os.path.join(ROOT, "bench", "prbs.py"))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+class SynthLaneTest(unittest.TestCase):
+    def test_prbs_is_the_bench_generator(self):
+        gen = prbs7_bits(0x15)
+        self.assertEqual([next(gen) for _ in range(300)], load_bench_prbs().prbs7(300, seed=0x15))
+
+    def test_word_bit_order(self):
+        # no ISI, no noise, thresholds at 0: data is the sent stream, data[0] first; err[i] = data[2i+1]
+        ad = Adapt(cfg(rst_h1=0, rst_dl=0))
+        lane = SynthLane(ad, pulse=Pulse(pre=0, h0=100, h1=0, h2=0, h3_at0=0, h3_per_code=0))
+        sent = load_bench_prbs().prbs7(64)
+        w0 = lane._bits()
+        w1 = lane._bits()
+        bits = [(w0[0] >> j) & 1 for j in range(32)] + [(w1[0] >> j) & 1 for j in range(32)]
+        self.assertEqual(bits, sent)
+        self.assertEqual([(w0[1] >> i) & 1 for i in range(16)], [(w0[0] >> (2 * i + 1)) & 1 for i in range(16)])
+
+
+def converge(adapt, nwords=3000, tail=1000, seed=5):
+    lane = SynthLane(adapt, noise_mv=5.0, seed=seed)
+    out = lane.run(nwords)
+    last = [c for _, _, c in out[-tail:]]
+    return sum(c.h1 for c in last) / tail, sum(c.dl for c in last) / tail
+
+
+class SingleThreshold(Adapt):
+    """The variant without alternation: the error threshold is always h1 + dLev (block 0, current bit 1)."""
+
+    def block(self, w):
+        return 0
+
+
+class DesignReviewSplitTest(unittest.TestCase):
+    """Pulse: h0 = 100 mV (dLev 40 codes), h1 = 50 mV (h1 20 codes)."""
+
+    SPLITS = ((0, 40), (30, 10))
+
+    def test_alternating_thresholds_meet(self):
+        (h1a, dla), (h1b, dlb) = [converge(Adapt(cfg(rst_h1=h, rst_dl=d))) for h, d in self.SPLITS]
+        self.assertLessEqual(abs(h1a - h1b), 2)
+        self.assertLessEqual(abs(dla - dlb), 2)
+        for h1, dl in ((h1a, dla), (h1b, dlb)):            # and where the channel puts them
+            self.assertLessEqual(abs(h1 - 20), 2)
+            self.assertLessEqual(abs(dl - 40), 2)
+
+    def test_single_threshold_keeps_the_split(self):
+        (h1a, dla), (h1b, dlb) = [converge(SingleThreshold(cfg(rst_h1=h, rst_dl=d))) for h, d in self.SPLITS]
+        # only h1 + dLev is observed (about 60 codes each); the difference stays where reset put it
+        self.assertLessEqual(abs((h1a + dla) - (h1b + dlb)), 2)
+        self.assertGreater(abs(h1a - h1b), 2)
+        self.assertGreater(abs(dla - dlb), 2)
+
+
+def reference(head, words):
+    """A second reading of the contract, written apart from model/adapt.py: bit lists, floor division,
+    min/max clamps. head: the file's first line; words: (data, err, run, freeze). Returns the file's codes."""
+    blk_log2, blank_words, sh_tap, sh_ct, r_ct, r_h1, r_dl, r_h2 = head
+    c = {"h1": r_h1 * 64, "dl": r_dl * 64, "h2": r_h2 * 64, "ct": r_ct * 512}
+    flag = {"h1": 0, "dl": 0, "h2": 0, "ct": 0}
+    before = [0, 0, 0]                       # p[0], p[1], p[2] in time order: the three bits before data[0]
+    w = 0
+    size = 2 ** blk_log2
+    out = []
+
+    def cut(name, x, lo, hi):
+        if x < lo or x > hi:
+            flag[name] = 1
+        return min(max(x, lo), hi)
+
+    for data, err, run, freeze in words:
+        block = (w // size) % 2
+        blank = (w % size) < blank_words
+        d = before + [(data >> j) & 1 for j in range(32)]
+        vh1 = vdl = vh2 = vct = 0
+        for i in range(16):
+            k = 2 * i + 1 + 3
+            if run and not freeze and not blank and d[k - 1] == 1 and d[k] == 1 - block:
+                s = 1 if (err >> i) & 1 else -1
+                vh1 += s
+                vdl += s * (2 * d[k] - 1)
+                vh2 += s * (2 * d[k - 2] - 1)
+                vct += s * (2 * d[k - 3] - 1)
+        c["h1"] = cut("h1", c["h1"] + vh1 * 2 ** sh_tap, -127 * 64, 127 * 64 + 63)
+        c["h2"] = cut("h2", c["h2"] + vh2 * 2 ** sh_tap, -63 * 64, 63 * 64 + 63)
+        c["ct"] = cut("ct", c["ct"] + vct * 2 ** sh_ct, 0, 15 * 512 + 511)
+        c["dl"] = cut("dl", c["dl"] + vdl * 2 ** sh_tap, 0, (127 - abs(c["h1"] // 64)) * 64 + 63)
+        w = (w + 1) % 65536 if run else 0
+        before = d[-3:]
+        h1, dl = c["h1"] // 64, c["dl"] // 64
+        th = h1 + dl if (w // size) % 2 == 0 else h1 - dl
+        out.append((h1, dl, c["h2"] // 64, c["ct"] // 512, th,
+                    flag["h1"] | flag["dl"] << 1 | flag["h2"] << 2 | flag["ct"] << 3))
+    return out
+
+
+class VectorsTest(unittest.TestCase):
+    LINE = re.compile(r"^[0-9A-F]{8} [0-9A-F]{4} [01] [01] -?\d+ -?\d+ -?\d+ -?\d+ -?\d+ [0-9A-F]$")
+
+    @classmethod
+    def setUpClass(cls):
+        cls.tmp = tempfile.TemporaryDirectory()
+        cls.files = {}
+        for name, c, words in vectors.mixes():
+            path = os.path.join(cls.tmp.name, name)
+            vectors.write_file(path, c, words)
+            with open(path) as f:
+                cls.files[name] = f.read().split("\n")
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.tmp.cleanup()
+
+    def test_format_and_counts(self):
+        total = 0
+        for name, lines in self.files.items():
+            self.assertTrue(name.startswith("adapt_") and name.endswith(".vec"))
+            self.assertEqual(len(lines[0].split()), 8)
+            n = int(lines[1])
+            self.assertEqual(lines[2 + n:], [""])
+            for ln in lines[2:2 + n]:
+                self.assertRegex(ln, self.LINE)
+            total += n
+        self.assertLessEqual(total, 60000)
+
+    def test_files_agree_with_a_second_reading(self):
+        for name, lines in self.files.items():
+            head = tuple(int(x) for x in lines[0].split())
+            rows = [ln.split() for ln in lines[2:2 + int(lines[1])]]
+            words = [(int(r[0], 16), int(r[1], 16), int(r[2]), int(r[3])) for r in rows]
+            got = [tuple(int(x) for x in r[4:9]) + (int(r[9], 16),) for r in rows]
+            ref = reference(head, words)
+            for n, (a, b) in enumerate(zip(got, ref)):
+                self.assertEqual(a, b, "%s word %d" % (name, n))
+            self.assertEqual(len(got), len(ref))
+
+    def test_mixes_cover_the_brief(self):
+        heads = [tuple(int(x) for x in lines[0].split()) for lines in self.files.values()]
+        self.assertTrue({1, 8} <= {h[0] for h in heads})
+        self.assertTrue({0, 15} <= {h[1] for h in heads})
+        self.assertTrue(any(h[2] and h[3] for h in heads))
+        rows = [ln.split() for ln in self.files["adapt_clamps.vec"][2:-1]]
+        self.assertEqual({int(r[4]) for r in rows} & {-127, 127}, {-127, 127})
+        self.assertEqual({int(r[6]) for r in rows} & {-63, 63}, {-63, 63})
+        self.assertEqual({int(r[7]) for r in rows} & {0, 15}, {0, 15})
+        self.assertEqual(rows[-1][9], "F")
+        rows = [ln.split() for ln in self.files["adapt_random.vec"][2:-1]]
+        self.assertEqual({(r[2], r[3]) for r in rows}, {("0", "0"), ("0", "1"), ("1", "0"), ("1", "1")})
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,35 @@
+# akitap — register map
+
+The logic's register block (`rtl/regs.sv`): APB-style, on the word clock `wclk`, 8-bit byte address, 32-bit
+data, registers on 4-byte boundaries. `pready` is always 1 (no wait states). An access to an address not listed
+here (or not a multiple of 4) answers `pslverr` = 1 in its access phase, reads 0 and writes nothing. A write to a
+read-only register also answers `pslverr` = 1 and writes nothing. Fields not listed read 0 and ignore writes.
+What the fields do is in `doc/logic.md`.
+
+| addr | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x00 | ID | RO | 0x414B5401 | constant: "AKT", version 1 |
+| 0x04 | CTRL | RW | 0 | [0] run: 1 starts the sequence from IDLE, 0 returns to IDLE (every write to CTRL writes run: acknowledge with 0x3) · [1] ack: write 1 to acknowledge a request (reads 0) · [2] clr: write 1 to clear the checker's counters (reads 0) |
+| 0x08 | STATUS | RO | — | [3:0] state · [4] req_idle · [5] req_prbs · [6] ready · [7] failed · [8] los · [9] locked · [10] cal · [15:12] fail_state · [16] to_req · [17] to_cal · [18] to_adapt · [19] to_check (time-out seen, sticky until run = 0→1) · [20] any saturation flag · [21] any clamp flag · [27:24] retries used in the current step |
+| 0x0C | FLAGS | RO | — | [0] sat_path · [1] sat_er · [2] sat_ep · [3] sat_em · [4] sat_op · [5] sat_om · [8] clamp_h1 · [9] clamp_dl · [10] clamp_h2 · [11] clamp_ct (sticky until run = 0→1) |
+| 0x10 | TO_REQ | RW | 0xFFFFFF | [23:0] words to wait for an acknowledgement |
+| 0x14 | TO_CAL | RW | 0x004000 | [23:0] words a calibration may take |
+| 0x18 | TO_ADAPT | RW | 0x040000 | [23:0] words an adapt step may take |
+| 0x1C | TO_CHECK | RW | 0x001000 | [23:0] words a check may take |
+| 0x20 | SEQCFG | RW | 0x00000002 | [3:0] max_retries (of each step) |
+| 0x24 | CALCFG | RW | 0x00001010 | [7:0] cal_wait words after each code change (≥ 1) · [15:8] cal_avg words counted a test (≥ 1) |
+| 0x28 | ADCFG | RW | 0x02402000 | [19:0] adapt_len: words without loss of signal an adapt step runs (0x02000 = 8192) · [23:20] blk_log2 (1…8; 4 = blocks of 16 words) · [27:24] blank_words (0…15) |
+| 0x2C | ADGAIN | RW | 0 | [2:0] sh_tap (0…6) · [11:8] sh_ct (0…9) |
+| 0x30 | RSTCODES | RW | 0x00280008 | [3:0] ctle · [15:8] h1 (signed) · [23:16] dLev (0…127) · [31:24] h2 (signed, −63…63) |
+| 0x34 | CODES | RO | — | the codes now: [3:0] ctle · [15:8] h1 · [23:16] dLev · [31:24] h2 (signed) |
+| 0x38 | LOSCFG | RW | 0x00000404 | [5:0] los_min transitions · [15:8] los_words (≥ 1) |
+| 0x3C | CHKCFG | RW | 0x00000040 | [23:0] check_words · [31:24] check_errs (errors allowed) |
+| 0x40 | CHK_BITS | RO | — | bits counted while locked (saturating) |
+| 0x44 | CHK_ERRS | RO | — | errors counted while locked (saturating) |
+| 0x48 | TRIM0 | RO | — | [6:0] po · [13:8] tr_er · [21:16] tr_ep · [29:24] tr_em |
+| 0x4C | TRIM1 | RO | — | [5:0] tr_op · [13:8] tr_om |
+| 0x50 | THRESH | RO | — | [7:0] th_ep · [15:8] th_em · [23:16] th_op · [31:24] th_om (th_er is in ERRTH) |
+| 0x54 | ERRTH | RO | — | [7:0] th_er |
+
+Out-of-range values written to a field are clamped into its range where a range is given (blk_log2, sh_tap,
+sh_ct, cal_wait, cal_avg, los_words, the reset codes).
