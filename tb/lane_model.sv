@@ -91,12 +91,7 @@ module lane_model (
   always #250 ck2g = ~ck2g;
 
   // ---- random numbers -------------------------------------------------------------------------------------
-  function automatic bit [31:0] xorshift32(input bit [31:0] x);
-    x ^= x << 13;
-    x ^= x >> 17;
-    x ^= x << 5;
-    return x;
-  endfunction
+  import tb_rand::xorshift32;
 
   real gauss_spare;
   bit  gauss_have = 1'b0;

@@ -80,7 +80,7 @@ def build(out):
            "-CFLAGS", "-O1", "--Mdir", obj, "-o", "tb_logic",
            "-I" + os.path.join(ROOT, "tb")]
     cmd += rtl_files()
-    cmd += [os.path.join(ROOT, "tb", "lane_model.sv"), os.path.join(ROOT, "tb", "tb_logic.sv")]
+    cmd += [os.path.join(ROOT, "tb", n) for n in ("tb_rand.sv", "lane_model.sv", "tb_logic.sv")]
     log = os.path.join(out, "build.log")
     with open(log, "w") as f:
         r = subprocess.run(cmd, cwd=out, stdout=f, stderr=subprocess.STDOUT)

@@ -90,12 +90,7 @@ module tb_logic;
   assign do_i = use_pat ? p_do : l_do;
   assign er_i = use_pat ? p_er : l_er;
 
-  function automatic bit [31:0] xs32(input bit [31:0] x);
-    x ^= x << 13;
-    x ^= x >> 17;
-    x ^= x << 5;
-    return x;
-  endfunction
+  import tb_rand::xorshift32;
 
   function automatic bit pat_next_bit();
     bit b;
@@ -115,7 +110,7 @@ module tb_logic;
     endcase
     if (pbit == flip_at) b = ~b;
     if (pinj_rate > 0.0) begin
-      pinj_state = xs32(pinj_state);
+      pinj_state = xorshift32(pinj_state);
       if ((real'(pinj_state) / 4294967296.0) < pinj_rate) begin
         b = ~b;
         pinj_count++;
