@@ -6,6 +6,7 @@ every case of doc/logic.md's bench as a run of the one binary.
 Works in $SIGNOFF_DIR (build/logic/ when unset): obj/ (the build), vectors/ (model/vectors.py's files) and
 cases/NAME/ (each case's log). Prints one line a case, `case NAME: PASS` or `case NAME: FAIL <why>`, then
 
+    cpu_s = X        (CPU seconds of the build and every case: the sign-off's CPU ledger reads it)
     failures = N
     cases = N
 
@@ -18,6 +19,7 @@ min(nproc, 4) processes (LOGIC_JOBS lowers it), one thread each, with a fixed Ve
 import concurrent.futures
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -178,6 +180,8 @@ def main():
         else:
             failures += 1
             print("case %s: FAIL %s" % (name, why))
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)       # Verilator, the C++ build and every case
+    print("cpu_s = %.1f" % (ru.ru_utime + ru.ru_stime))
     print("failures = %d" % failures)
     print("cases = %d" % len(CASES))
     return 0
