@@ -12,9 +12,16 @@ error recurs every 127 bits, so a checker that needs 127 matching bits never loc
 runs only while locked never moves, and the sequencer retries from the same codes until it gives up.
 The model, which adapts on its own decisions without the gate, would still pass its row.
 
-Rule for the logic and the model (not built yet): the first adaptation is gated on signal presence
-(no loss of signal) only; checker lock is required after convergence, before ``ready``. The model uses
-the same gate. The logic bench gets a case that starts with a closed eye. Pending under ``review2-1``.
+Built: adaptation is gated on signal presence (no loss of signal) only, in both adapt steps; checker lock
+is required after adaptation, in the check step before ``ready`` (``rtl/seq.sv``, ``rtl/adapt.sv``). The
+model's adaptation core (``model/adapt.py``) has the same gates (run and loss of signal). Shown by the logic
+bench's case ``closed_eye`` (a lane whose h1 cursor closes the eye at the reset codes reaches ``ready``) and
+``los_freeze`` (codes frozen while the far end is idle); ``signoff sim signoff/akitap.toml logic --corner
+tt``, 2026-12-20.
+
+Met on the way: loss of signal cannot count transitions between neighbouring bits. With the far end idle and
+h1 not 0, the +h1 slicer decides 0 and the −h1 slicer 1, so the look-ahead muxes make 1010… of an idle lane.
+It counts transitions within a phase (bit i against bit i − 2).
 
 2. First CTLE stage tail headroom at the signal's peak
 ------------------------------------------------------
@@ -36,9 +43,11 @@ without it the stages compressed by 26–50 %. The rule stays guarded by the pro
 while the far end may still send PRBS7; the ``cal`` shunt only attenuates data, so the SAR follows data
 residue and overwrites good trims. No analog row shows it (the lane keeps trims at code 0).
 
-Rule for the logic (not built yet): status bits that request "far end idle" and "far end PRBS7", with a
-user acknowledgement; the sequencer waits for it before each cal and each adapt. Tested with a far end
-that obeys only these requests. Pending under ``review2-3``.
+Built: status and port bits ``req_idle`` and ``req_prbs``; the sequencer waits in a request state for
+the user's acknowledgement (``CTRL.ack``, ``doc/registers.md``) before each cal and each adapt, with a
+time-out. Shown by the logic bench's case ``obey_requests``: a far end that obeys only the requests trains
+to ``ready`` with 0 errors, no calibration cycle saw data and no adapt or check cycle lacked it (the same
+run as above).
 
 4. The second calibration runs with the adapted h2 tap on
 ---------------------------------------------------------
@@ -46,6 +55,9 @@ With h2 adapted to, say, 20 mV, an even slicer's own previous decision feeds bac
 during calibration: with 10 mV of offset left its input alternates between −10 and +30 mV, the SAR
 sees half ones and can leave up to 20 mV against the 12 mV limit.
 
-Rule for the logic (not built yet): the h2 contribution is forced to zero (code 0) throughout every
-calibration and the adapted code restored afterwards; the logic bench's slicer model includes h2
-feedback with a non-zero code before the second cal. Pending under ``review2-4``.
+Built: the h2 output is forced to code 0 while ``cal`` is 1, in one assignment of ``rtl/rx_logic.sv``;
+the adapted counter keeps its value and comes back after. The logic bench's lane has the h2 feedback of its
+own decisions. Shown by the case ``cal_h2_live`` (h2 −20 codes before the first calibration, the adapted h2
+of at least 15 codes before the second; h2 at 0 in every calibration cycle, residuals within bound), and by
+the planted fault ``h2_live_in_cal``, which removes the forcing: the case then fails with residuals up to
+18.4 mV in the first calibration.

@@ -6,8 +6,11 @@ trace with 16 dB of loss at 8 GHz, through a 50 Ω termination, a two-stage CTLE
 tap into a one-tap look-ahead (loop-unrolled) decision-feedback equaliser at half rate, and demultiplexes the
 decisions to 4-bit words a phase at 2 GHz for the logic to build 32-bit words at 500 MHz. This first cut is
 every block of the data path in hand-written transistor netlists (`spice/`), closed end to end with PRBS7
-through the channel; the threshold DAC, the training logic, the Python model and the logic's flow are not
-built yet (`signoff/pending`).
+through the channel, and the logic that trains it (`rtl/`: offset calibration, sign-sign LMS on h1, h2, dLev
+and the CTLE code, a PRBS7 checker, registers and a sequencer; doc/logic.md, doc/registers.md), checked
+against a behavioural lane and bit for bit against the model's adaptation core (`model/adapt.py`). The
+threshold DAC, the rest of the Python model and the logic's flow are not built yet (`signoff/pending`); the
+transistor lane still runs on fixed codes.
 
 ```
  far-end driver ─► channel ─► rx_term ─► ctle_stage ─► ctle_stage ─► summer ─┬─ even slice (cke) ─ strongarm +h1 ─ sr_latch ─┐
@@ -63,14 +66,16 @@ the folders of the last `make test`.
 
 ## Set-up
 
-On a machine with `signoff`, ngspice 45 and the ASAP7 kit under `$PDK_ROOT` (see below), two commands:
+On a machine with `signoff`, ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Verilator 5 and Yosys with
+read_slang (see below), two commands:
 
 ```
 make lane    # the whole transistor lane at tt: PRBS7 through the channel; prints errors, bits, margin_mv, energy_pj, cpu_s
 make test    # what CI runs: the project's own tests, then the whole sign-off, the CPU ledger and signoff/pending
 ```
 
-Both make a Python venv (`.venv`, `requirements.txt`) first. `make lane` exits 1 while a row that the lane
+Both make a Python venv (`.venv`, `requirements.txt`) first. `make logic` runs the logic bench alone
+(tb/run_logic.py: the RTL against a behavioural lane and against model/adapt.py; about 35 s). `make lane` exits 1 while a row that the lane
 feeds has no figure: `agreement`, until the model prints `agree_pct`. `make bench B=ctle CORNER=ss` runs one bench at
 one corner; `.ci/run` installs the system packages (after `apt-get update`) and runs `make test`.
 
@@ -139,5 +144,10 @@ within the cap of 20,000.
 `bench/` sign-off decks (`channel.sp`, `ctle.sp`, `spath.sp`), the lane script (`lane.py` with
 `lane_sim.py`, `lane_recover.py`, `prbs.py`), unit decks of the blocks, behavioural stand-ins
 (`bench/behav/`, development only: their figures print as `behav_*`), plot generators ·
+`rtl/` the logic, one module a file (`rx_logic.sv` the top; `files.f` the compile order) · `tb/` the logic
+bench (`run_logic.py`, a behavioural lane `lane_model.sv`, the cases `tb_cases.svh`) · `model/` the model's
+adaptation core (`adapt.py`), a synthetic lane for its tests and the bench's vectors (`synth_lane.py`,
+`vectors.py`) ·
 `signoff/` configuration, locked limits copy, pending · `tests/` own tests and planted-fault patches ·
-`doc/` datasheet, interfaces, design notes, review tables, plots.
+`doc/` datasheet, interfaces, the logic (`logic.md`) and its registers (`registers.md`), design notes,
+review tables, plots.

@@ -319,3 +319,47 @@ it (command, corner, date). Newest at the end of each block's notes.
   with the same figures (margin 191.01 mV, energy 0.2572 pJ/bit). The CPU ledger is therefore printed against
   the plan's cap but does not gate CI; what the plan fixes by count (one lane run a corner, faults on short
   benches) is what the configuration holds.
+
+## The logic (rtl/, tb/, model/adapt.py)
+
+### los_det: an idle far end read as a live lane through the look-ahead
+- What failed: the logic bench's case los_freeze (far end idle during an adapt step): `los` never rose in 400
+  words, the codes kept moving, and the idle words counted towards the adapt step's length
+  (`.venv/bin/python tb/run_logic.py`, 2026-12-20, first form of rtl/los_det.sv).
+- Cause: the first loss-of-signal rule counted transitions between neighbouring bits. With the input at 0 and
+  h1 not 0, the +h1 slicer decides 0 and the −h1 slicer 1, and each mux picks by the other phase's last
+  bit, so an idle lane reads 1010… (31 transitions a word) once h1 is 3 codes (7.5 mV) or more.
+- Fix: transitions within a phase, bit i against bit i − 2: idle, constant and 1010 words give 0, PRBS7 about
+  16 a word (d(i) xor d(i−2) of PRBS7 is PRBS7 again). doc/logic.md, "Loss of signal".
+- Shown by: the same bench after the fix: los_freeze passes, and so do the other 12 cases
+  (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13).
+
+### offset_cal: the path step cannot read the data bits with every threshold at 0
+- What failed: with the path test judged on all 32 data bits and 16 error samples, a lane whose even +h1 and
+  −h1 slicers were 88 and −86 mV off left the path code at 0 and saturated trims (logic bench case
+  cal_offsets, first scenarios, 2026-12-20).
+- Cause: the data bits come through the look-ahead muxes, whose selects are the other phase's decisions; with
+  the input shunted and both thresholds of a phase at 0, a phase whose two slicers' offsets differ latches or
+  toggles over that difference, so its share of ones says little about the path's offset.
+- A second form, the error slicer alone as the path's reference, failed the scenario "er beyond": with the
+  error slicer 140 mV off, the path code took its offset and the other four trims saturated.
+- Fix: a path test is five sub-windows, each slicer seen alone with its own step's parking, wait and count,
+  judged over all five: the path code settles at the median of the five offsets, which one slicer out of
+  reach cannot drag along. doc/logic.md, "Offset calibration".
+- Shown by: cal_offsets with both far-apart scenarios ("pairs apart", "pairs far apart") and "er beyond"
+  passes (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20).
+
+### tb: the wclk registers were not reset in simulation
+- What failed: the bench's first runs read random register values (case registers) and the sequencer went to
+  SAFE at once in the RTL's smoke test.
+- Cause: wclk is held while rst_n is low (the divider is in reset), so the wclk registers are reset only by
+  rst_n's asynchronous fall; a simulation whose rst_n starts at 0 has no falling edge.
+- Fix: the bench's rst_n starts at 1 and falls at 1 ps (tb/tb_logic.sv); rtl/rx_logic.sv says so.
+- Shown by: case power_reset, every register at its reset value (`.venv/bin/python tb/run_logic.py`,
+  2026-12-20).
+
+### tb: the Verilator build took 93 s of the bench's 120
+- Cause: the register-access task was inlined at every call site (one C++ function of about 44,000 lines).
+- Fix: one process does the bus accesses, and each case is a process of its own; the build takes about 36 s
+  of wall on two threads, the whole bench about 35 s (`/usr/bin/time .venv/bin/python tb/run_logic.py`,
+  2026-12-20).

@@ -65,3 +65,20 @@ The contract between the leaf blocks of the lane, as built. Ports follow the pla
 - rx_lane: rx_term, ctle_stage ×2, summer, two rx_slice (even on cke, odd on cko, each one's sel the
   other's q), the error strongarm (even, on cke) with its sr_latch, h2_ser, demux4 ×3 (even data and error
   on ckre, odd data on ckro), div4 ×2, clk_buf ×4, bias.
+
+## The logic (rtl/rx_logic.sv)
+What the logic does, bit for bit, is in doc/logic.md; its registers in doc/registers.md. Its ports against the
+lane's (the lane deck does not instantiate the logic yet: it runs on fixed codes, and the ports below that
+name a block not built yet drive nothing):
+- `ck2g` ← the even divider's ck2ge; `rst_n` ← the bench's power-on reset (the logic has no port to the
+  dividers: DR8). `de_i`, `do_i`, `er_i` ← de0..de3, do0..do3, er0..er3 (q0 the oldest bit); the logic samples
+  them on ck2g rising.
+- `ctle` → c3..c0 of both CTLE stages.
+- `h2_mag` → h5..h0 of the summer; `h2_sgn` → the sign input hs of h2_ser (DR13; not built yet: the lane's
+  h2 tap has one sign).
+- `th_ep`, `th_em`, `th_op`, `th_om`, `th_er` → the five threshold DACs (tdac, not built yet; the lane's
+  thresholds are ideal sources), two's complement codes at 2.5 mV a code.
+- `tr_ep`, `tr_em`, `tr_op`, `tr_om`, `tr_er` → t5..t0 of each strongarm (the lane ties them to code 0).
+- `po` → o6..o0, the summer's path-offset DAC (DR14, not built yet).
+- `cal` → rx_term's cal (the lane ties it to vss).
+- `req_idle`, `req_prbs`, `ready`, `failed`, `los`, `locked` → the user, as ports and STATUS bits.

@@ -1,6 +1,6 @@
 # akitap — review table
 
-The design review of the plan found eleven faults (DR1–DR11). Each needs a test or run that shows it.
+The design review of the plan found eleven faults (DR1–DR11), the review of the first-cut lane six more (DR12–DR17), and a second review of the plan four cases. Each needs a test or run that shows it.
 This table names that test or run as the project has it now, or the reason it is pending (the same
 reason stands in `signoff/pending`). "Shown" means the named run was made and printed what is quoted;
 figures name their run.
@@ -9,12 +9,27 @@ figures name their run.
 |---|---|---|---|
 | DR1 | the selection muxes form a loop; a mux output is valid for one UI only | `hold_latch` after each `sel_mux` (spice/hold_latch.sp, spice/rx_slice.sp). Bench `spath` (row `loop_delay`, all four corners): both phases with cross-coupled selects, both select values, 100/011 patterns with dp ≠ dm; 149 checks a run, 31 on bits where the two slicers disagree; `delay_ps` is printed only when every held bit is right. Planted fault `hold_transparent` (hold latch transparent on both clock phases) must fail `loop_delay`. h2_ser latches each held bit while it is selected, so a held bit that changes when its latch reopens does not reach the tap (unit deck bench/dig_h2ser.sp: 0 of 76 tap checks wrong at tt, ss, ff) | shown: spath 26.3 ps tt, 36.5 ps ss and ss_rlow, 19.8 ps ff, 48.3 ps at ss with wire loads doubled (`signoff sim signoff/akitap.toml spath --corner C`, 2026-12-20) |
 | DR2 | the model's eye centre is not the slicer's sampling instant | bench/aperture.sp (step swept against the ideal ck0, bisection to the 50 % point) runs inside every lane run, at the lane's corner; the lane places ck0 at (eye centre − aperture) and reads each slicer's margin at its buffered edge + (aperture − clock buffer) | shown for the lane: aperture 10.55 ps tt, 13.36 ps ss, 8.43 ps ff (`signoff sim build/dev/slicer.toml aperture`, 2026-12-20). Pending: mV per threshold and h2 code for the model, and the agreement row (no model yet) |
-| DR3 | h1 and dLev cannot be told apart with one error slicer | alternating error threshold in the logic; model adaptation from two reset splits | pending: logic and model not built |
-| DR4 | a common path offset goes into h1 and doubles on the −h1 slicers | cal → adapt → cal at the adapted CTLE code → adapt; model with 10 mV at the summer | pending: logic and model not built |
-| DR5 | the threshold DAC cannot reach the error threshold plus trim | trim moved into each strongarm, own 6-bit sign-magnitude, unit deck bench/sa_trim.sp: 3.19 mV a code at tt, reach +98.8/−99.5 mV at tt, ±66 mV at ff (2026-12-20) | partly built; tdac, its threshold bench and the logic's clamp flag pending |
+| DR3 | h1 and dLev cannot be told apart with one error slicer | the error threshold alternates in blocks of 2^blk_log2 words between h1 + dLev (current bit 1) and h1 − dLev (current bit 0), both after a 1 (rtl/adapt.sv, doc/logic.md "Adaptation core"); model/adapt.py is the same sign-sign LMS. tests/test_adapt.py, class DesignReviewSplitTest: on the synthetic lane (model/synth_lane.py, h0 100 mV, h1 50 mV, 5 mV rms noise) from reset splits (h1, dLev) = (0, 40) and (30, 10) codes, the means over the last 1,000 of 3,000 words are (20.0, 40.0) and (20.0, 40.0); the same core with a single threshold at h1 + dLev ends at (10.0, 50.0) and (40.0, 20.0) (`.venv/bin/python -m unittest tests.test_adapt`, 2026-12-20). Logic bench case adapt_bitexact: rtl/adapt.sv against model/adapt.py on 11 vector files (47,296 words, every code, threshold and flag each word) | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13) |
+| DR4 | a common path offset goes into h1 and doubles on the −h1 slicers | the sequencer runs cal → adapt → cal at the adapted CTLE code → adapt → check → ready (rtl/seq.sv); logic bench case sequence_dr4: the states visited are exactly IDLE, REQ_IDLE1, CAL1, REQ_PRBS1, ADAPT1, REQ_IDLE2, CAL2, REQ_PRBS2, ADAPT2, CHECK, READY, and the CTLE code during CAL2 is the adapted one | logic part shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13); the model with 10 mV at the summer pending (no model yet) |
+| DR5 | the threshold DAC cannot reach the error threshold plus trim | trim moved into each strongarm, own 6-bit sign-magnitude, unit deck bench/sa_trim.sp: 3.19 mV a code at tt, reach +98.8/−99.5 mV at tt, ±66 mV at ff (2026-12-20); the logic clamps h1 to ±127, h2 to ±63, the CTLE code to 0…15 and dLev to 127 − abs(h1), so every threshold code lies within the DAC's ±127, each clamp with a sticky flag (logic bench case adapt_bitexact, vector file adapt_clamps) | trim and the logic's clamps built; tdac and its threshold bench pending |
 | DR6 | path offsets exceed a ±50 mV trim | path-offset run over ≥ 100 seeds | pending: not built |
 | DR7 | CML headroom counted at balance; fixed tails lose gain at R−20 % | constant-swing bias (spice/bias.sp: tails = 0.30 V / R·rscale); bench `ctle` prints `tail_vds_min_mv` from a full-swing transient with long runs on the pads, gated by the project's own row `tail_headroom` ≥ 80 mV at every corner; the lane runs at ss_rlow (rows `prbs16`, `margin`) | shown: least tail Vds 206 mV tt, 198 ss, 162 ss_rlow, 220 ff (`signoff sim signoff/akitap.toml ctle --corner C`, 2026-12-19); lane margin at ss_rlow in the README's table |
-| DR8 | the logic's reset stops its own clock | div4 reset only by the power-on rstb, synchronised on its clock; the odd div4 takes the even ck2g as its rstb (loads the even count). Unit deck bench/dig_div4.sp: rstb released at 8 offsets across 125 ps, even/odd skew −63.564 ps at every offset, 0 period errors (tt, 2026-12-19); two dividers that each synchronise rstb gave −62.5 ps or +62.5 ps by offset | divider part shown (unit deck, tt only); the logic bench from power-up and at every time-out pending (logic not built) |
-| DR9 | the PRBS7 checker can lock on a dead lane | bench/prbs.py's checker: never seeds from a constant run, locks after 127 matching bits with transitions, counts only while locked, re-seeds after 16 errors in a word; tests/test_prbs.py: all 0, all 1, 1010, one bad seed bit, 1e-2 errors, an inverted stream must not pass; the lane prints every unchecked bit as an error and `locked` | checker shown by the unit tests (CI); the logic's prbs7_chk and its LOS gating pending |
+| DR8 | the logic's reset stops its own clock | div4 reset only by the power-on rstb, synchronised on its clock; the odd div4 takes the even ck2g as its rstb (loads the even count). Unit deck bench/dig_div4.sp: rstb released at 8 offsets across 125 ps, even/odd skew −63.564 ps at every offset, 0 period errors (tt, 2026-12-19); two dividers that each synchronise rstb gave −62.5 ps or +62.5 ps by offset. The logic has no port to the lane's dividers; its word clock divider is reset by rst_n alone. Logic bench cases power_reset (wclk is ck2g/4 from two ck2g periods after rst_n on, and keeps running through CTRL.run 1→0→1 and a SAFE state) and timeouts (wclk runs in SAFE after each step's time-out) | shown: divider (unit deck, tt only) and logic (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13) |
+| DR9 | the PRBS7 checker can lock on a dead lane | rtl/prbs7_chk.sv: never seeds from a constant run, locks after four matching words (128 bits), counts bits and errors only while locked (saturating), re-seeds after 16 errors in a word; loss of signal (rtl/los_det.sv) freezes adaptation; bounded retries (rtl/seq.sv). Logic bench cases checker_prbs (locks on PRBS7 from any phase, 0 errors; at 1e-2 injected errors the count equals the injected count), checker_dead (all 0, all 1, 1010 never lock or count; one bad seed bit re-seeds, then locks), los_freeze, timeouts (a check with injected errors fails, retries, SAFE). The lane's own checker, bench/prbs.py (bit by bit, the same rules), has tests/test_prbs.py | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13; unit tests in CI) |
 | DR10 | the h2 tap moved inside the slicer's aperture; model and lane margins measured different things | h2_ser switches ≥ 15 ps after each edge: unit deck bench/dig_h2ser.sp, first movement 16.1 ps at ff, 95 % settled 42.8 ps at ss (2026-12-19) | h2_ser shown (unit deck); the h2-aperture run and the agreement row pending |
 | DR11 | the simulation budget left out faults and calibration | one lane run a corner feeds every lane row; the lane runs nominal devices; faults on short benches only (channel, ctle, spath); CI prints the CPU seconds of each bench run (bench/cpu_ledger.py) against the 20,000 CPU-s cap; the README states the ledger | shown by CI |
+| DR12 | the front end limits, so the DFE, the model and adaptation have nothing linear to work on | front-end compression figure `compress_pct` as the project's own row | pending: not built (next issue) |
+| DR13 | the h2 tap has one sign | the logic's h2 counter is signed and reaches the lane as sign and magnitude (h2_sgn, h2_mag; rtl/rx_logic.sv); the adapted h2 goes negative in the logic bench's default lane (case obey_requests trains to h2 −29) | logic part shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13); the sign input hs on h2_ser and the tap's mV a code pending |
+| DR14 | the path offset exceeds the slicers' trim | the logic calibrates the summer's path-offset code (port po, 7-bit sign and magnitude) first: each path test pools the five slicers, each seen alone, so the code settles at the median of their offsets; then each trim. Logic bench case cal_offsets: 10 scenarios of path and slicer offsets across the trims' reach (each look-ahead pair's offsets close together and far apart, 88 and −86 mV), every residual within one trim step plus noise; beyond the reach (a slicer at 140–150 mV, the path at 175 mV) that code's saturation flag alone is set | logic part shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13); the summer's path-offset DAC and the offset bench pending |
+| DR15 | the trim's mid-point settles slowly | the wait per SAR step is a register (CALCFG cal_wait, 16 words at reset) | logic part built; the offset bench that steps codes within one transient pending |
+| DR16 | the slicer benches run at 0.55 V common mode | aperture and trim benches at the lane's common mode | pending: not built (next issue) |
+| DR17 | the lane can fail on the rounding of its own stop time | compare with the time written in the deck; a unit test | pending: not built (next issue) |
+
+## The second review of the plan (doc/design_review.rst)
+
+| case | finding | test or run that shows it | status |
+|---|---|---|---|
+| 1 | adaptation gated on checker lock can deadlock | adaptation is gated on loss of signal only (rtl/adapt.sv, rtl/seq.sv); the check step requires lock after adaptation. Logic bench case closed_eye: a lane whose h1 cursor closes the eye at the reset codes reaches READY; case los_freeze: codes do not move while the far end is idle, and adaptation resumes after | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13) |
+| 2 | first CTLE stage's tail headroom at the signal's peak | the ctle bench's full-swing transient, row `tail_headroom` | shown (README's table) |
+| 3 | the second calibration needs an idle far end that nothing requests | status and port bits req_idle and req_prbs, the sequencer waits for the user's acknowledgement (CTRL.ack) before each cal and each adapt. Logic bench case obey_requests: a far end that obeys only the requests; READY, locked, 0 errors, no calibration cycle with data and no adapt or check cycle without | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13) |
+| 4 | the second calibration runs with the adapted h2 tap on | the h2 output is forced to code 0 while cal = 1 and the adapted code restored after (rtl/rx_logic.sv). Logic bench case cal_h2_live (h2 −20 codes before the first cal, the adapted h2 of at least 15 codes before the second): h2_mag = 0 in every calibration cycle, residuals within bound. Planted fault `h2_live_in_cal` (the forcing removed) fails it: residuals up to 18.4 mV in the first calibration | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13; the fault through `signoff run build/dev/logic.toml --only faults`, a private configuration, 2026-12-20: caught by spec:logic_failures) |
