@@ -39,6 +39,8 @@ let s21_im = imag(s21)
 let il_db = -db(s21)
 meas ac loss_db find il_db at=8G
 wrdata s21.dat s21_re s21_im
+* reset: ngspice's "Total analysis time" then counts this analysis alone (bench/cpu_ledger.py adds them)
+reset
 tran 0.25p 3n 0 1p
 let vin_d  = v(sp)-v(sn)
 let vout_d = v(outp)-v(outn)

@@ -71,6 +71,10 @@ xsa5 sp sn th th 0 0 0 0 0 0 0 sa5p sa5n vdd 0 strongarm
 * ff and, with five instances, at tt); 10 Gohm is negligible beside every node of the front end (< 1 Mohm).
 .option rshunt=1e10
 
+* Only what the measures below read is kept (the figures do not depend on what is saved; the CPU does).
+.save v(i1p) v(i1n) v(o2p) v(o2n) v(padp) v(sp) v(sn) v(xs1.sp) v(xs1.sn) v(xs2.sp) v(xs2.sn)
++ v(xsum.mp) v(xsum.mn) v(xsum.t0) v(xsum.t5)
+
 .control
 set noaskquit
 ac dec 40 1e5 40e9
@@ -83,6 +87,9 @@ echo "peaking_db = $&m_pk"
 echo "gain_dc_db = $&m_gdc"
 echo "gain_8g_db = $&m_g8"
 
+* reset before each later analysis: ngspice's "Total analysis time" counts from the last reset, so each
+* rusage line is one analysis's CPU time and the CPU ledger (bench/cpu_ledger.py) can add them
+reset
 tran 0.8p 2.75n
 rusage time
 let tlast = time[length(time)-1]
@@ -107,6 +114,7 @@ let pk = 1000*apk
 let o15 = 1000*aout
 echo "pad_peak_mv = $&pk"
 echo "summer_out_peak_c15_mv = $&o15"
+reset
 alter vcode dc=0
 tran 0.8p 2.75n
 rusage time

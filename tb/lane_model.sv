@@ -34,7 +34,8 @@
 //   path offset +35 mV (rx_term + two CTLE stages + summer, referred to the slicer; the DAC reaches +-126);
 //   slicer offsets ep +21, em -14, op +9, om -26, er +17 mV (sigma about 17 mV; the trims reach +-99 mV);
 //   noise 1.0 mV rms per decision.
-// With the registers' defaults this lane trains to ctle 11, h1 28 (70 mV), dLev 73 (183 mV), h2 -29.
+// With the registers' defaults this lane trains to ctle 11, h1 27 or 28 (68-70 mV), dLev 73 (183 mV), h2 -29
+// (case obey_requests; h1 moves by a code with the trims the calibration finds).
 // Kind 1, a lane with a large h1 cursor (a longer trace, the CTLE less able): h0(c) = 190 - 2.5 c,
 // h1(c) = 190 - 6 c (142 at 8: 0.84 h0), the others as kind 0. With the reset h1 code 0 its eye is shut at
 // the slicer (170 - 142 - 5.4 - 17 - 15 = -10 mV for the worst pattern) until h1 is adapted; it trains to

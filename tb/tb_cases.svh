@@ -311,7 +311,7 @@
       if (((int'(pcap % 4096) - word_caps(d, e, 3) + 4096) % 4096) > 12) bad_lat++;
       n0_prev = n0;
       words++;
-      #(4 * CK2G_PS - 30);          // just v_before the next wclk rising edge
+      #(4 * CK2G_PS - 30);          // just before the next wclk rising edge
       d_late = `DESER_DATA;
       e_late = `DESER_ERR;
       if (d_late != d || e_late != e) bad_hold++;
@@ -512,8 +512,8 @@
   endtask
 
   // ------------------------------------------------------------------------------------------------------
-  // 7 cal_h2_live (second review, case 4): with a non-zero h2 (the reset h2 code -20 v_before the first
-  // calibration, the adapted one v_before the second), h2_mag is 0 throughout every calibration and h2 is
+  // 7 cal_h2_live (second review, case 4): with a non-zero h2 (the reset h2 code -20 before the first
+  // calibration, the adapted one before the second), h2_mag is 0 throughout every calibration and h2 is
   // restored after; both calibrations' residuals within the bound of case 6. The lane's h2 loop is live: if
   // h2 were not forced to 0, the slicer's own decisions through the h2 tap (about 22 mV of positive
   // feedback) would hold it on one side and spoil the SAR.
@@ -650,7 +650,7 @@
 
   // ------------------------------------------------------------------------------------------------------
   // 10 closed_eye (second review, case 1): the lane with a large h1 cursor and the reset h1 code 0: the eye
-  // is shut, the checker cannot lock v_before adaptation (PRBS7 at the reset codes, after CAL1), and the
+  // is shut, the checker cannot lock before adaptation (PRBS7 at the reset codes, after CAL1), and the
   // sequence still reaches READY (adaptation is gated by loss of signal only).
   task automatic c_closed_eye();
     int last;

@@ -363,3 +363,20 @@ it (command, corner, date). Newest at the end of each block's notes.
 - Fix: one process does the bus accesses, and each case is a process of its own; the build takes about 36 s
   of wall on two threads, the whole bench about 35 s (`/usr/bin/time .venv/bin/python tb/run_logic.py`,
   2026-12-20).
+
+## The CPU ledger
+
+### cpu_ledger: two decks' CPU seconds were counted one and a half times
+- What failed: `signoff sim signoff/akitap.toml ctle --corner tt` (2026-12-20) printed "Total analysis time"
+  0.94, 44.7 and 92.1 s after its ac and two transients; the ledger adds those lines, 137.8 CPU-s for a run
+  whose three analyses took 92.1. The channel deck (ac, then a transient) had the same fault, on 0.9 s.
+- Cause: ngspice counts "Total analysis time" from the circuit's last `reset`, not from the last analysis;
+  spath resets before every run, ctle and channel did not. A ten-line deck run twice by hand showed it: 11.6 s,
+  then 25.5 s for two equal transients.
+- Fix: ctle and channel reset before each analysis after the first; tests/test_cpu_ledger.py holds every
+  sign-off deck to that rule. Figures unchanged: all 31 figures of ctle and all 8 of channel equal before and
+  after (runs of the same commands at tt, side by side, in a copy of the previous commit and in the working
+  tree, 2026-12-20). The ledger's ctle figures in earlier CI runs were too high by about half.
+- Also: ctle and spath now `.save` only the vectors their measures read. Side
+  by side at tt (same commands, same time) spath took 883 against 899 CPU-s (two decks, tt and wires ×2) and
+  ctle 92.1 against 93.0: a saving of 1 to 2 %, with every figure equal.
