@@ -43,8 +43,8 @@ the table. "Pending" rows are in `signoff/pending` with their reason.
 | `channel_pulse` pulse against IFFT of S21 | ≤ 5 % | 0.0848 (tt) | met |
 | `timing_margin` at BER 1e-12, model | ≥ 0.2 UI | none: the model is not built | pending |
 | `adaptation` words to settle, model | ≤ 20000 | none: the model is not built | pending |
-| `logic_failures` logic bench fails | ≤ 0 | none: the logic is not built | pending |
-| `logic_cases` logic bench cases | ≥ 12 | none: the logic is not built | pending |
+| `logic_failures` logic bench fails | ≤ 0 | 0 (13 cases, no corner) | met |
+| `logic_cases` logic bench cases | ≥ 12 | 13 | met |
 | `flow_setup` setup slack, slow | ≥ 0 ns | none: the flow is not built | pending |
 | `flow_hold` hold slack, fast | ≥ 0 ns | none: the flow is not built | pending |
 | `flow_drc` DRC violations | ≤ 0 | none: the flow is not built | pending |
@@ -54,11 +54,14 @@ the table. "Pending" rows are in `signoff/pending` with their reason.
 | `timing_margin_wire2x` (stretch) model, wires ×2 | ≥ 0.2 UI | none: the model is not built | not measured |
 | `tail_headroom` (the project's own) least CTLE tail Vds | ≥ 80 mV | 162.49 (ss_rlow); 197.62 ss, 206.15 tt, 220.05 ff | met |
 
-Run: the CI run of commit 474beca (`.ci/run` → `make test` → `signoff run signoff/akitap.toml`, clean clone, 2026-12-20); verdict SIGNOFF OPEN, every open row on `signoff/pending`. The three planted faults (`no_skin`,
-`no_ctle_cs`, `hold_transparent`) each turned their row from passing to failing in the same run. The
-energy of 0.2572 pJ/bit at tt is 4.11 mW at 16 Gb/s (doc/datasheet.md).
+Run: the CI run of commit 94b08de (`.ci/run` with an empty HOME → `make test` → `signoff run
+signoff/akitap.toml`, clean clone, 2026-12-20); verdict SIGNOFF OPEN, exit 0, spec 12 of 20 items passed,
+every open row on `signoff/pending`. The four planted faults each turned their row from passing to failing in
+the same run: `no_skin` (channel_loss 8.78 dB), `no_ctle_cs` (peaking −0.36 dB at ss), `hold_transparent`
+(loop_delay printed no delay) and `h2_live_in_cal` (logic_failures 1: the logic bench's case cal_h2_live). The
+analog rows printed the same figures as in the CI run of 474beca: nothing in the lane changed. The energy of 0.2572 pJ/bit at tt is 4.11 mW at 16 Gb/s (doc/datasheet.md).
 
-Plots, from the same run's tt folders: ![channel loss](doc/plots/channel_loss.png) `doc/plots/channel_loss.png`
+Plots, from the tt folders of the CI run of 474beca (not remade: the run above printed the same figures): ![channel loss](doc/plots/channel_loss.png) `doc/plots/channel_loss.png`
 (bench/plot_channel.py: the trace's loss and its pulse, transient against the IFFT of S21) and
 ![tt eye](doc/plots/eye_tt.png) `doc/plots/eye_tt.png` (bench/plot_eye.py: the summer's differential output,
 the slicers' input, folded on the sampling instants of the 512 checked bits). `make plots` remakes both from
@@ -74,10 +77,11 @@ make lane    # the whole transistor lane at tt: PRBS7 through the channel; print
 make test    # what CI runs: the project's own tests, then the whole sign-off, the CPU ledger and signoff/pending
 ```
 
-Both make a Python venv (`.venv`, `requirements.txt`) first. `make logic` runs the logic bench alone
-(tb/run_logic.py: the RTL against a behavioural lane and against model/adapt.py; about 35 s). `make lane` exits 1 while a row that the lane
-feeds has no figure: `agreement`, until the model prints `agree_pct`. `make bench B=ctle CORNER=ss` runs one bench at
-one corner; `.ci/run` installs the system packages (after `apt-get update`) and runs `make test`.
+Both make a Python venv (`.venv`, `requirements.txt`) first. `make lane` exits 1 while a row that the lane
+feeds has no figure: `agreement`, until the model prints `agree_pct`. `make bench B=ctle CORNER=ss` runs one
+bench at one corner; `make logic` runs the logic bench alone (tb/run_logic.py: the RTL against a behavioural
+lane and against model/adapt.py, about 35 s); `.ci/run` installs the system packages (after `apt-get update`)
+and runs `make test`.
 
 ## Sign-off
 
@@ -89,7 +93,7 @@ limits). The last line that `signoff run signoff/akitap.toml` prints is the verd
 
 ## How the lane's codes and clock phase were chosen
 
-The lane runs with fixed codes until the model and the logic exist (the specification wants the model's
+The lane runs with fixed codes until the model exists (the specification wants the model's
 adapted codes and eye centre). They were chosen at tt with `bench/lane_pulse.py`, a command bench run
 through a private configuration (`command = ".venv/bin/python bench/lane_pulse.py"`, cells rx_term,
 ctle_stage, summer, bias), on 2026-12-19: for every CTLE code, PRBS7 from the lane's own driver through
@@ -121,22 +125,28 @@ run records no CPU time.
 The lane's largest step is 2 ps (doc/design-notes.md).
 
 CPU seconds of each bench run in the CI run named above (`bench/cpu_ledger.py`, as CI printed them, on a
-2.0 GHz KVM Xeon with 8 cores; wall time of the whole `make test` 3,513 s):
+2.0 GHz KVM Xeon with 8 cores; wall time of the whole `make test` 2,584 s):
 
 | bench | tt | ss | ss_rlow | ff | ss, wires ×2 | tt, 20 Gb/s | all runs |
 |---|---|---|---|---|---|---|---|
-| channel | 1.7 | | | | | | 1.7 |
-| ctle | 184.6 | 195.4 | 187.2 | 168.1 | | | 735.3 |
-| spath | 797.2 | 834.2 | 832.0 | 805.4 | 655.9 | | 3,924.8 |
-| lane | 1,476.4 | 1,404.9 | 1,394.6 | 2,494.1 | 1,134.3 | 1,036.5 | 8,940.8 |
-| all | | | | | | | 13,602.6 |
+| channel | 0.8 | | | | | | 0.8 |
+| ctle | 71.8 | 93.7 | 100.4 | 73.9 | | | 339.8 |
+| spath | 585.3 | 559.9 | 573.1 | 562.1 | 522.1 | | 2,802.6 |
+| lane | 1,138.7 | 1,034.1 | 1,021.6 | 2,056.3 | 1,032.0 | 969.7 | 7,252.4 |
+| logic | 71.6 (no corner) | | | | | | 71.6 |
+| all | | | | | | | 10,467.2 |
 
-Against the plan's ledger (six lane runs about 4,000 CPU-s, the rest about 500): the lane takes 2.2 times
-its share (about 2 CPU-s a bit, 3.6 at ff) and the spath bench eight times the rest's. The planted faults
-rerun their rows in copies (the fault check took 1,006 s of wall time: spath at four corners, ctle at two,
-channel at one); their CPU seconds are not in this folder and not in the total. Counted at the base runs'
-figures they add about 3,700, so the whole run is about 17,300 CPU-s (an estimate, not a measurement),
-within the cap of 20,000.
+Against the CI run of 474beca (13,602.6 CPU-s) most of the drop is the machine, not the project: the same
+lane decks took 6 to 27 % less (19 % in all), and spath's decks 29 % less. Two changes of this commit bear on it, each shown by runs before and after at tt,
+side by side, with every figure equal (doc/design-notes.md, "The CPU ledger"): the ledger over-counted ctle
+by about half (ngspice's analysis time runs on until a `reset`, and ctle had none between its three analyses;
+it now resets, as spath always did), and ctle and spath save only the vectors they measure (1 to 2 % less
+CPU). The logic bench adds 71.6 CPU-s (its Verilator build most of it). Against the plan's ledger (six lane
+runs about 4,000 CPU-s, the rest about 500): the lane takes 1.8 times its share and spath 5.6 times the rest's.
+The planted faults rerun their rows in copies (518 s of wall: spath at four corners, ctle at two, channel and
+logic at one); their CPU seconds are not in this folder and not in the total. Counted at the base runs'
+figures they add about 2,500, so the whole run is about 13,000 CPU-s (an estimate, not a measurement), within
+the cap of 20,000.
 
 ## Repository
 

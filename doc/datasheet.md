@@ -60,3 +60,19 @@ take about 0.10 mW at tt; two muxes and two hold latches 14 µW.
 | 3 demux4 + 2 div4 (µW) | 41.8 | 39.3 | 48.0 |
 
 At ss the h2 tap leaves the summer about 30 ps to settle, not the 40 ps of the plan's timing budget.
+
+## Logic (rtl/, sign-off bench `logic`)
+Synthesisable SystemVerilog, top `rx_logic`: the word-clock divider and deserialiser (ck2g ÷ 4, 32 data bits
+and 16 error samples a word at 500 MHz), loss of signal, a PRBS7 checker, the sign-sign LMS of h1, dLev, h2
+(signed) and the CTLE code, the offset calibration (the summer's path-offset code, then the five trims), the
+sequencer (cal → adapt → cal → adapt → check → ready, with requests to the user for an idle or a PRBS7 far end)
+and an APB-style register block. Behaviour: `doc/logic.md`; registers: `doc/registers.md`; ports against the
+lane's: `doc/interfaces.md`, "The logic". The transistor lane does not run under the logic yet.
+
+| | figure | run |
+|---|---|---|
+| generic synthesis (Yosys, read_slang, `synth`; not the ASAP7 flow) | 6,348 cells, 672 flip-flops, no latch | `yosys -p "read_slang …; synth -top rx_logic; stat"`, 2026-12-20 |
+| one offset calibration at the reset registers | 2,080 words (4.2 µs at 500 MHz): 65 windows of 16 + 16 words | doc/logic.md |
+| one adapt step at the reset registers | 8,192 words without loss of signal | doc/registers.md, ADCFG |
+| logic bench against a behavioural lane and the model's core | 13 cases, 0 failures, about 35 s | `signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20 |
+| the bench's default lane (h0 188 mV, h1 78 mV at CTLE code 8) trained from reset | READY at CTLE 11, h1 27 codes, dLev 73, h2 −29; 0 errors in 18,272 bits | logic bench case obey_requests, same run |
