@@ -51,8 +51,9 @@ class BenchError(Exception):
     """The bench itself could not run."""
 
 
-def rtl_files():
-    flist = os.path.join(ROOT, "rtl", "files.f")
+def rtl_files(root=ROOT):
+    """The RTL in compile order, from rtl/files.f under root (also read by tests/test_rtl.py)."""
+    flist = os.path.join(root, "rtl", "files.f")
     if not os.path.isfile(flist):
         raise BenchError("rtl/files.f is missing")
     files = []
@@ -61,7 +62,7 @@ def rtl_files():
             line = line.split("//")[0].split("#")[0].strip()
             if not line:
                 continue
-            for cand in (os.path.join(ROOT, line), os.path.join(ROOT, "rtl", line)):
+            for cand in (os.path.join(root, line), os.path.join(root, "rtl", line)):
                 if os.path.isfile(cand):
                     files.append(cand)
                     break

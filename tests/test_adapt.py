@@ -7,7 +7,6 @@ design review's case for alternating error thresholds: from two reset splits of 
 the synthetic lane, while a single threshold at h1 + dLev leaves them apart.
 """
 
-import importlib.util
 import os
 import re
 import sys
@@ -19,7 +18,7 @@ sys.path.insert(0, ROOT)
 
 from model import vectors  # noqa: E402
 from model.adapt import Adapt, AdaptConfig, votes  # noqa: E402
-from model.synth_lane import Pulse, SynthLane, prbs7_bits  # noqa: E402
+from model.synth_lane import Pulse, SynthLane, bench_prbs, prbs7_bits  # noqa: E402
 
 ONES = 0xFFFFFFFF
 ALT = 0x55555555          # data[2i] = 1, data[2i+1] = 0: every sample of block 1 valid
@@ -247,23 +246,16 @@ class CoreTest(unittest.TestCase):
                 AdaptConfig(**bad)
 
 
-def load_bench_prbs():
-    spec = importlib.util.spec_from_file_location("bench_prbs", os.path.join(ROOT, "bench", "prbs.py"))
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
 class SynthLaneTest(unittest.TestCase):
     def test_prbs_is_the_bench_generator(self):
         gen = prbs7_bits(0x15)
-        self.assertEqual([next(gen) for _ in range(300)], load_bench_prbs().prbs7(300, seed=0x15))
+        self.assertEqual([next(gen) for _ in range(300)], bench_prbs.prbs7(300, seed=0x15))
 
     def test_word_bit_order(self):
         # no ISI, no noise, thresholds at 0: data is the sent stream, data[0] first; err[i] = data[2i+1]
         ad = Adapt(cfg(rst_h1=0, rst_dl=0))
         lane = SynthLane(ad, pulse=Pulse(pre=0, h0=100, h1=0, h2=0, h3_at0=0, h3_per_code=0))
-        sent = load_bench_prbs().prbs7(64)
+        sent = bench_prbs.prbs7(64)
         w0 = lane._bits()
         w1 = lane._bits()
         bits = [(w0[0] >> j) & 1 for j in range(32)] + [(w1[0] >> j) & 1 for j in range(32)]

@@ -5,6 +5,7 @@ latch cell left. The logic bench (tb/run_logic.py) checks what the RTL does; thi
 A tool that is missing fails the test: it is never skipped. Each check has a planted case that must fail it,
 made in a temporary copy of one module.
 """
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -13,10 +14,11 @@ import unittest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 
-
-def rtl_files(root=ROOT):
-    with open(os.path.join(root, "rtl", "files.f")) as f:
-        return [os.path.join(root, line.strip()) for line in f if line.strip()]
+# rtl/files.f is read by the logic bench's own reader (tb/run_logic.py, a script loaded by its path).
+_spec = importlib.util.spec_from_file_location("run_logic", os.path.join(ROOT, "tb", "run_logic.py"))
+_run_logic = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(_run_logic)
+rtl_files = _run_logic.rtl_files
 
 
 def lint(files):
