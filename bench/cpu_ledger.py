@@ -7,7 +7,8 @@ Reads each run folder under SPEC/spec/<bench>/<run>/:
     `rusage time` after each analysis, and `reset` before each analysis after the first: ngspice counts
     that time from the last reset, so without it a line would be a running total; tests/test_cpu_ledger.py
     holds the decks to this);
-  - a command bench's command.log: its own `cpu_s = x` figure (the CPU time of all its ngspice runs).
+  - a command bench's command.log: its own `cpu_s = x` figure (the CPU time of all its ngspice runs and its
+    own Python: the model's adaptation, the lane's bit recovery).
 A run folder with neither is an error: the ledger then exits 1 rather than print a partial total.
 The total is printed against the plan's cap of 20,000 CPU-s but does not gate: seconds depend on the
 machine, and the project's limits are counts.

@@ -41,7 +41,7 @@ xs5 inp inn th th 0 0 0 0 0 0 cko s5p s5n vdd 0 strongarm
 vd1 dd 0 pulse(0 {vdd} {tck+30p} 10p 10p {tper-10p} {2*tper})
 xle dd cke qe vdd 0 hold_latch
 xlo dd cko qo vdd 0 hold_latch
-xh qe qo cke cko hp hn vdd 0 h2_ser
+xh qe qo cke cko 0 hp hn vdd 0 h2_ser
 chp hp 0 2f
 chn hn 0 2f
 vrst rstb 0 pwl(0 0 200p 0 210p {vdd})

@@ -8,9 +8,12 @@ environment. In the run folder ($SIGNOFF_DIR) it:
     (ideal 0..vdd squares at gbps/2 GHz, 10 ps edges), rstb, vcm (0.55 V), the bias reference at iref, the
     ideal threshold sources at the summer's output common mode, and the code ties. Only the driver, channel,
     clocks, references and threshold sources are ideal;
- 2. runs bench/aperture.sp (same header and cells) for the delay from the ideal ck0's mid-swing to the
-    slicer's effective sampling instant, and places ck0's rising edge at (eye centre - aperture);
- 3. runs ngspice once on the lane: training, then N_CHECK checked bits, then the deserialiser's latency;
+ 2. runs the model at its corner first (model/lane_model.py, in the same run folder: benches share no results):
+    pulse responses, h2 tap and aperture from the same cells, adaptation from reset codes, eye centre; the lane
+    takes the model's codes (CTLE, h1, dLev, signed h2) and places ck0's rising edge at (the model's eye
+    centre - the measured delay from the bench clock to the slicer's sampling instant, bench/aperture.sp);
+ 3. runs ngspice once on the lane: J_TRAIN bits to settle and lock the checker, then N_CHECK checked bits,
+    then the deserialiser's latency;
  4. recovers the bits of the demultiplexed words at the ck2g rising edges of each divider, stamps each with
     its sampling clock edge (bench/lane_recover.py: demux4's word timing), and interleaves even and odd;
  5. counts bits and errors after training with a checker that behaves like the logic's prbs7_chk
@@ -21,7 +24,11 @@ environment. In the run folder ($SIGNOFF_DIR) it:
     and the slicer's threshold, signed by the driver's bit, and negative for a wrong decision (a recovered
     bit unlike the driver's) whichever side of the threshold the input was on;
  7. energy: the average power of every source but the far-end driver over the checked bits, over the bit rate;
- 8. prints errors, bits, locked, margin_mv (and the four slicers'), energy_pj and cpu_s.
+ 8. the agreement (DR10): the model's summer output by superposition over the same bits, at the same codes and
+    phase, with the h2 tap fed by the lane's own decisions, read by the same margin rule as step 6;
+    agree_pct = |model margin - transistor margin| / transistor margin, in %;
+ 9. prints errors, bits, locked, margin_mv (and the four slicers'), energy_pj, the model's margins, agree_pct,
+    the model's figures (model_*) and cpu_s.
 LANE_BEHAV (development only; a comma list of leaf cells, or "all") puts bench/behav/<cell>.sp in place of
 those cells; then every figure is printed with the prefix behav_, so no behavioural figure is read as the
 lane's. It exits non-zero when a simulation fails or does not reach its end, or a figure cannot be computed.
@@ -32,40 +39,22 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))                     # bench/: the lane's scripts
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))    # the root: model/
 
 import lane_recover as lr  # noqa: E402
 import lane_sim as ls  # noqa: E402
 import prbs  # noqa: E402
+from model import lane_model  # noqa: E402
 
-# --- The lane's operating point: codes and eye centre, chosen at tt -----------------------------------
-# Chosen by bench/lane_pulse.py at tt (run through a configuration whose bench is
-#     command = ".venv/bin/python bench/lane_pulse.py", cell = ["rx_term", "ctle_stage", "summer", "bias"]):
-# for every CTLE code, PRBS7 from this bench's driver through channel + rx_term + CTLE x2 + summer; at each
-# sampling phase the cursors fitted by least squares to the summer's output at the bit instants, the h2 code
-# nearest to the fitted h2 on the measured tap, and the run's own worst margin against thresholds +-h1; the
-# code and phase of the largest margin, with dLev = h0. Its single-bit pulse responses (printed as pulse_*)
-# are not used: at the lane's swing the CTLE and summer compress, and the small pulse misstates h1 by tens of
-# mV (doc/design-notes.md, "lane: the isolated pulse response misstates the cursors the slicers see").
-# eye_ps is the time from the driver's bit boundary (the middle of its edge) to the sampling instant at the
-# summer's output. The specification wants the model's adapted codes and eye centre here once it exists.
-#   "transistor": from the transistor blocks (the lane's figures);
-#   "behavioural": from bench/behav (used only when the CTLE or summer is behavioural: figures are behav_).
-OPERATING_POINT = {
-    "transistor": {
-        # `signoff sim build/dev/lane.toml lane_pulse --corner tt`, 2026-12-19 (blocks of 22:56): the fitted
-        # margin is flat over codes 0..7 (195-197 mV) and falls to 160 mV at code 15; code 5 fits h1 -3.6 mV,
-        # h2 -2.4 mV (below the tap's reach: code 0), h0 216.4 mV; margin 196.6 mV at 327.7 ps.
-        16: dict(ctle_code=5, h2_code=0, h1_mv=-3.6, dlev_mv=216.4, eye_ps=327.7),
-        # the same at --at gbps=20 (the stretch row): code 9, h1 -0.5 mV, h2 -10.5 mV, h0 205.0 mV; fitted
-        # margin 165.6 mV at 319.5 ps
-        20: dict(ctle_code=9, h2_code=0, h1_mv=-0.5, dlev_mv=205.0, eye_ps=319.5),
-    },
-    "behavioural": {
-        # bench/lane_pulse.py at tt with LANE_BEHAV=all (passes 1-2 only), 2026-12-19
-        16: dict(ctle_code=15, h2_code=0, h1_mv=10.4, dlev_mv=235.6, eye_ps=320.0),
-    },
-}
+# --- The lane's operating point: the model's own ----------------------------------------------------
+# The codes (CTLE, h1, dLev, signed h2) are those the model's adaptation reaches from reset codes at this corner,
+# and the sampling instant is the model's eye centre (model/lane_model.py). The model measures its pulse
+# responses, the h2 tap and the aperture on the same cells at the same corner, in this run folder (benches
+# share no results). The thresholds are ideal sources at the summer's output common mode, code * th_lsb
+# (2.5 mV a code, nominal until the threshold DAC is built): +h1 and -h1 slicers at +-h1, the error slicer at
+# h1 + dLev (the error threshold's first block).
+
 
 # --- Run length ---------------------------------------------------------------------------------------
 T_DRIVER = 100e-12      # the driver's first bit boundary
@@ -87,36 +76,14 @@ SOURCES = ([("vdd", "vdd"), ("vck0", "ck0"), ("vck90", "ck90"), ("vck180", "ck18
             ("vrstb", "rstb"), ("vvcm", "vcm"), ("viref", "irefs")] + [("v" + n, n) for n in THRESHOLDS])
 
 
-def operating_point(corner, behav):
-    kind = "behavioural" if ("ctle_stage" in behav or "summer" in behav) else "transistor"
-    gb = int(round(corner.gbps))
-    op = OPERATING_POINT[kind].get(gb) if abs(corner.gbps - gb) < 1e-9 else None
-    if op is None or any(v is None for v in op.values()):
-        raise ls.BenchError("no %s operating point chosen for %g Gb/s (run bench/lane_pulse.py and fill "
-                            "OPERATING_POINT in bench/lane.py)" % (kind, corner.gbps))
-    return kind, op
-
-
-def measure_aperture(corner, cells):
-    """Run bench/aperture.sp with the lane's header and cells. Returns (aperture, clkbuf) in seconds: the
-    ideal ck0's mid-swing to the slicer's effective sampling instant, and to the buffered clock's."""
-    path = os.path.join(ls.ROOT, "bench", "aperture.sp")
-    if not os.path.isfile(path):
-        raise ls.BenchError("bench/aperture.sp missing: the clock cannot be placed (DR2)")
-    with open(path) as f:
-        lines = f.read().splitlines()
-    deck = "%s\n.include \"%s\"\n%s%s\n" % (lines[0], corner.header, cells, "\n".join(lines[1:]))
-    text = ls.run_ngspice(corner.dir, "aperture.sp", deck, expect_end=False)
-    figs = ls.figures(text)
-    for name in ("aperture_ps", "clkbuf_ps", "aperture_fails"):
-        if name not in figs:
-            raise ls.BenchError("bench/aperture.sp printed no %s" % name)
-    if figs["aperture_fails"] != 0:
-        raise ls.BenchError("bench/aperture.sp says aperture_fails = %g" % figs["aperture_fails"])
-    ap, cb = figs["aperture_ps"], figs["clkbuf_ps"]
-    if not (0 < ap < 2e12 * corner.ui and 0 < cb < 2e12 * corner.ui):
-        raise ls.BenchError("aperture_ps = %g and clkbuf_ps = %g are not delays within two UI" % (ap, cb))
-    return ap * 1e-12, cb * 1e-12
+def operating_point(res):
+    """The lane's codes and eye centre from the model's result (model/lane_model.py)."""
+    c = res.codes
+    lsb = res.measured.th_lsb
+    if not (0 <= c.ctle <= 15 and -63 <= c.h2 <= 63 and -127 <= c.h1 <= 127 and 0 <= c.dl <= 127):
+        raise ls.BenchError("the model's codes are outside their ranges: %r" % (c,))
+    return dict(ctle_code=c.ctle, h2_code=c.h2, h1_mv=c.h1 * lsb * 1e3, dlev_mv=c.dl * lsb * 1e3,
+                eye_ps=res.tau * 1e12)
 
 
 def lane_deck(corner, cells, op, ap, seq_symbols):
@@ -129,8 +96,9 @@ def lane_deck(corner, cells, op, ap, seq_symbols):
     h1 = op["h1_mv"] * 1e-3
     dlev = op["dlev_mv"] * 1e-3
     thr = {"p": h1, "m": -h1, "x": h1 + dlev}
+    mag = abs(op["h2_code"])                  # h2: sign and magnitude (doc/logic.md, "Codes to the lane")
     code_nets = (["vdd" if (op["ctle_code"] >> i) & 1 else "0" for i in range(4)] +
-                 ["vdd" if (op["h2_code"] >> i) & 1 else "0" for i in range(6)])
+                 ["vdd" if (mag >> i) & 1 else "0" for i in range(6)] + ["vdd" if op["h2_code"] < 0 else "0"])
     d = ["akitap lane: PRBS7 through the channel, %s Gb/s" % corner.gbps,
          '.include "%s"' % corner.header, cells.rstrip("\n"),
          '.include "%s"' % os.path.join(ls.ROOT, "spice", "rx_slice.sp"),
@@ -198,21 +166,25 @@ def main():
     prefix = "behav_" if behav else ""
     if behav:
         print("lane: behavioural cells (development only, figures prefixed behav_): %s" % ", ".join(behav))
-    kind, op = operating_point(corner, behav)
     ui = corner.ui
     tck = 2 * ui
 
-    ap, cb = measure_aperture(corner, cells)
-    print("lane: aperture %.2f ps, its clock buffer %.2f ps (bench/aperture.sp at %s)" % (
-        ap * 1e12, cb * 1e12, corner.name))
+    # --- 1. the model at this corner: codes, eye centre, aperture (model/lane_model.py) ---------------
+    # check=False: the lane's own rows do not rest on the pulses' accuracy; the model's transient check is
+    # printed here (model_tran_check_pct) and gates the model bench's rows
+    res = lane_model.run(corner, cells, log=lambda msg: print("lane: %s" % msg), check=False)
+    op = operating_point(res)
+    ap, cb = res.measured.aperture, res.measured.clkbuf
+    print("lane: aperture %.2f ps, its clock buffer %.2f ps (bench/aperture.sp at %s), measured by the model"
+          % (ap * 1e12, cb * 1e12, corner.name))
 
     n_bits = J_TRAIN + N_CHECK + LATENCY_UI + 16
     sent = prbs.prbs7(n_bits, PRBS7_SEED)
     deck, first_edge, r0, tstop, thr = lane_deck(corner, cells, op, ap, [2 * b - 1 for b in sent])
-    print("lane: %s operating point: CTLE %d, h2 %d, h1 %.1f mV, dLev %.1f mV, eye %.1f ps; ck0 at %.2f ps; "
-          "%.2f ns simulated (%d UI)" % (kind, op["ctle_code"], op["h2_code"], op["h1_mv"], op["dlev_mv"],
+    print("lane: the model's operating point: CTLE %d, h2 %d, h1 %.1f mV, dLev %.1f mV, eye %.1f ps; ck0 at %.2f "
+          "ps; %.2f ns simulated (%d UI)" % (op["ctle_code"], op["h2_code"], op["h1_mv"], op["dlev_mv"],
                                           op["eye_ps"], r0 * 1e12, tstop * 1e9, round(tstop / ui)))
-    data, log = ls.run_tran(corner.dir, "lane", deck, tstop, "the lane run")
+    data, log = ls.run_tran(corner.dir, "lane", deck, "the lane run")
     figs = ls.figures(log)
     if "vcs" not in figs:
         raise ls.BenchError("the summer's output common mode was not printed")
@@ -282,6 +254,13 @@ def main():
     print("lane: buffered clock delay in the lane %.2f ps (even), %.2f ps (odd); %.2f ps in bench/aperture.sp"
           % (np.mean(buf_delay[0]) * 1e12, np.mean(buf_delay[1]) * 1e12, cb * 1e12))
 
+    # the model's margin over the same bits, codes and phase (DR10): its summer output by superposition of
+    # its pulse responses, with the h2 tap fed by the lane's own decisions, read by the same margin rule
+    decided = {int(idx[k]): merged[k][1] for k in range(len(merged))}
+    y_model = res.summer_output(sent, decided, [int(j) for j in idx[k0:k1]])
+    y_at = {int(j): float(v) for j, v in zip(idx[k0:k1], y_model)}
+    worst_model = lr.slicer_margins(merged, k0, k1, idx, sent, lambda k: y_at[int(idx[k])], thr)
+
     # error slicer: its decisions after a previous 1 (recorded, not judged)
     err_at = {round(e / ui): b for e, b, _ in err}
     hits = {0: [0, 0], 1: [0, 0]}
@@ -322,6 +301,19 @@ def main():
         if k in worst:
             print("%smargin_%s_mv = %.2f" % (prefix, k, worst[k]))
     print("%senergy_pj = %.4f" % (prefix, energy * 1e12))
+    # agreement: |model margin - transistor margin| / transistor margin, at the same codes and clock phase
+    if len(worst) == 4 and len(worst_model) == 4:
+        m_tr = min(worst.values())
+        m_mod = min(worst_model.values()) * 1e3
+        for k in SLICERS:
+            print("%smodel_margin_%s_mv = %.2f" % (prefix, k, worst_model[k] * 1e3))
+        print("%smodel_margin_mv = %.2f" % (prefix, m_mod))
+        if m_tr > 0:
+            print("%sagree_pct = %.2f" % (prefix, 100.0 * abs(m_mod - m_tr) / m_tr))
+        else:
+            print("lane: no agree_pct: the transistor margin %.2f mV is not positive" % m_tr)
+    for name, value in res.figures().items():
+        print("%smodel_%s = %s" % (prefix, name, value))
     print("%scpu_s = %.1f" % (prefix, ls.cpu_seconds()))
     if len(worst) != 4:
         raise ls.BenchError("no sampling margin: the slicers %s made no checked decision"

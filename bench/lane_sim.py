@@ -111,8 +111,10 @@ _cpu_total = [0.0]
 
 
 def cpu_seconds():
-    """CPU seconds (user + system) of every ngspice run of this process so far."""
-    return _cpu_total[0]
+    """CPU seconds (user + system) of every ngspice run of this process so far, plus this process's own (the
+    model's adaptation and the lane's recovery run in Python): the bench's whole CPU cost."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return _cpu_total[0] + own.ru_utime + own.ru_stime
 
 
 def run_ngspice(folder, deck_name, deck_text, expect_end=True):
@@ -145,13 +147,38 @@ def run_ngspice(folder, deck_name, deck_text, expect_end=True):
     return text
 
 
-def run_tran(folder, name, deck_text, t_end, what):
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix (1p, 35.1561n, 2meg, 3.5e-08) as a float; BenchError if it is not one."""
+    m = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", word.strip(), re.I)
+    if not m:
+        raise BenchError("not a SPICE number: %r" % word)
+    return float(m.group(1)) * (_SUFFIX[m.group(2).lower()] if m.group(2) else 1.0)
+
+
+def deck_stop_time(deck_text):
+    """The stop time that the deck's .tran line asks for, as written (DR17: the deck rounds it; the run is
+    judged against what it asked ngspice for, not against the unrounded time the script computed)."""
+    lines = [l for l in deck_text.splitlines() if re.match(r"\s*\.tran\s", l, re.I)]
+    if len(lines) != 1:
+        raise BenchError("the deck has %d .tran lines; exactly one is needed to know its stop time" % len(lines))
+    words = lines[0].split()
+    if len(words) < 3:
+        raise BenchError("the .tran line has no stop time: %r" % lines[0])
+    return spice_number(words[2])
+
+
+def run_tran(folder, name, deck_text, what):
     """Run the transient deck <name>.sp, which writes <name>.raw. Returns (its vectors, the log text);
-    raises BenchError unless the raw file is complete and reaches t_end."""
+    raises BenchError unless the raw file is complete and reaches the stop time written in the deck's .tran line
+    (within 1e-9 of it: ngspice ends on the written time itself)."""
+    t_end = deck_stop_time(deck_text)
     log = run_ngspice(folder, name + ".sp", deck_text)
     data, complete = lr.read_raw(os.path.join(folder, name + ".raw"))
-    if not complete or data["time"][-1] < t_end * (1 - 1e-6):
-        raise BenchError("%s stopped at %.4g s of %.4g s" % (what, data["time"][-1], t_end))
+    if not complete or data["time"][-1] < t_end * (1 - 1e-9):
+        raise BenchError("%s stopped at %.9g s of the %.9g s its deck asks for" % (what, data["time"][-1], t_end))
     return data, log
 
 
@@ -164,6 +191,28 @@ def figures(text):
         except ValueError:
             pass
     return out
+
+
+def measure_aperture(corner, cells):
+    """Run bench/aperture.sp with the lane's header and cells. Returns (aperture, clkbuf) in seconds: the
+    ideal ck0's mid-swing to the slicer's effective sampling instant, and to the buffered clock's."""
+    path = os.path.join(ROOT, "bench", "aperture.sp")
+    if not os.path.isfile(path):
+        raise BenchError("bench/aperture.sp missing: the clock cannot be placed (DR2)")
+    with open(path) as f:
+        lines = f.read().splitlines()
+    deck = "%s\n.include \"%s\"\n%s%s\n" % (lines[0], corner.header, cells, "\n".join(lines[1:]))
+    text = run_ngspice(corner.dir, "aperture.sp", deck, expect_end=False)
+    figs = figures(text)
+    for name in ("aperture_ps", "clkbuf_ps", "aperture_fails"):
+        if name not in figs:
+            raise BenchError("bench/aperture.sp printed no %s" % name)
+    if figs["aperture_fails"] != 0:
+        raise BenchError("bench/aperture.sp says aperture_fails = %g" % figs["aperture_fails"])
+    ap, cb = figs["aperture_ps"], figs["clkbuf_ps"]
+    if not (0 < ap < 2e12 * corner.ui and 0 < cb < 2e12 * corner.ui):
+        raise BenchError("aperture_ps = %g and clkbuf_ps = %g are not delays within two UI" % (ap, cb))
+    return ap * 1e-12, cb * 1e-12
 
 
 # --- the far-end driver -------------------------------------------------------------------------------

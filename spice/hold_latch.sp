@@ -12,7 +12,7 @@ Nckp ckb ck vdd vdd pmos_slvt nfin=2       $ pull-up of the clock inverter
 Nin n1 ck d vss nmos_slvt nfin=4           $ 4 fins: n1 settles fast (setup at ss 6.5 ps; 7.3 with 3 fins)
 Npin n1 ckb d vdd pmos_slvt nfin=4          $ pmos half, same size, passes the high level
 * forward inverter n1 -> n2
-Nfn n2 n1 vss vss nmos_slvt nfin=3         $ drives the feedback inverter and the 4-fin output buffer
+Nfn n2 n1 vss vss nmos_slvt nfin=3         $ drives the feedback inverter and the 6-fin output buffer
 Nfp n2 n1 vdd vdd pmos_slvt nfin=3         $ pull-up, same size
 * feedback inverter n2 -> n3, through a pass gate to n1 while ck = 0
 Nbn n3 n2 vss vss nmos_slvt nfin=1         $ weak: the input gate overrides it while transparent
@@ -20,8 +20,8 @@ Nbp n3 n2 vdd vdd pmos_slvt nfin=1         $ weak pull-up
 Ngn n1 ckb n3 vss nmos_slvt nfin=1         $ feedback gate, on while ck = 0
 Ngp n1 ck n3 vdd pmos_slvt nfin=1          $ feedback gate, pmos half
 * output buffer n2 -> q (q = d): the other mux's select, the h2 tap and the demux
-Non q n2 vss vss nmos_slvt nfin=4          $ 4 fins for its three loads (~3 fF)
-Nop q n2 vdd vdd pmos_slvt nfin=4          $ pull-up, same size
+Non q n2 vss vss nmos_slvt nfin=6          $ 6 fins for its three loads (about 5 fF with wires; bench/held_cin.sp)
+Nop q n2 vdd vdd pmos_slvt nfin=6          $ pull-up, same size
 * wire load, every node
 Cw_d   d   vss {0.15f*wscale*cscale}
 Cw_ck  ck  vss {0.15f*wscale*cscale}

@@ -1,0 +1,107 @@
+"""The model bench: the lane's model at the corner, from the transistor blocks to the adapted codes and the bathtub.
+
+A command bench (signoff/akitap.toml, bench "model"), run once a corner from the project root with signoff's
+environment (every lane cell included). It runs model/lane_model.py's run:
+ 1. model/measure.py: the front end's ac response at the 16 CTLE codes through the channel -> pulse responses,
+    the h2 tap's V a code at both signs (DC points), the aperture (bench/aperture.sp);
+ 2. the first phase (the widest ideal-DFE eye), adaptation from reset codes (model/train.py), the bathtub at
+    the adapted codes (model/ber.py), re-centred and re-adapted when its centre is more than 2 ps away; then one
+    transient pulse at the adapted CTLE code against the ac-built one (tran_check_pct): beyond model/measure.py's
+    TRAN_CHECK_PCT (3 %) the bench fails and prints no figure;
+ 3. DR4: a 10 mV path offset appearing after the first calibration (model/train.py's dr4).
+It prints `name = number` figures:
+  timing_margin_ui   width of the phases with BER <= 1e-12 (1 ps rms RJ, 1 mV rms noise), UI
+  adapt_words        words until every adapted code settles (model/train.py)
+  margin_mv          peak-distortion margin at the adapted codes and eye_ps, worst of the four speculative
+                     slicers (margin_p_mv, margin_m_mv: the +h1 and -h1 slicers; the even and odd phases are
+                     the same in the model)
+  eye_ps             the sampling instant at the summer's output after the driver's bit boundary (the phase of
+                     the last adaptation; bathtub_centre_ps, within 2 ps of it unless the re-adaptations ran
+                     out; first_phase_ps, the widest ideal-DFE eye's centre)
+  ctle_code, h1_code, dl_code, h2_code (signed), th_er_code: the adapted codes
+  h0_mv              the main cursor there; margin_dfe_off_mv: DFE off at the adapted CTLE code, best phase
+  tran_check_pct, h2_lsb_pos_mv, h2_lsb_neg_mv, h2_full_pos_mv, h2_full_neg_mv, aperture_ps, clkbuf_ps
+  dr4_*              model/train.py's DR4 figures
+  spice_cpu_s        CPU of the transistor runs; cpu_s the bench's whole CPU (ngspice and Python)
+and the voltage budget as readable lines; it writes bathtub.csv and trace.csv (the training) in $SIGNOFF_DIR.
+LANE_BEHAV (development only) puts bench/behav cells in place, and every figure is then prefixed behav_.
+It exits non-zero when a run fails or a figure cannot be computed, printing no made-up number.
+"""
+
+import math
+import os
+import sys
+
+# The project root goes first: this file's own name would otherwise shadow the package model/ (the script's
+# folder, bench/, is sys.path[0] when it runs).
+BENCH = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(BENCH)
+sys.path[:] = [ROOT, BENCH] + [p for p in sys.path if os.path.abspath(p or ".") not in (ROOT, BENCH)]
+
+import lane_recover as lr  # noqa: E402
+import lane_sim as ls  # noqa: E402
+
+from model import eye, lane_model  # noqa: E402
+from model import train as train_mod  # noqa: E402
+
+
+def main():
+    corner = ls.Corner()
+    ls.write_spiceinit(corner.dir)
+    cells, behav = ls.cell_includes(corner, ls.LANE_CELLS)
+    prefix = "behav_" if behav else ""
+    if behav:
+        print("model: behavioural cells (development only, figures prefixed behav_): %s" % ", ".join(behav))
+
+    r = lane_model.run(corner, cells, log=print, check=True)     # beyond the transient check: no figure
+    m = r.measured
+    r.bathtub.write_csv(os.path.join(corner.dir, "bathtub.csv"), m.ui)
+    r.train.write_csv(os.path.join(corner.dir, "trace.csv"))
+    print("model: voltage budget at the adapted codes (per side, at the summer output = the slicer input):")
+    for line in eye.format_budget(r.budget):
+        print("model:   " + line)
+    print("model: margin with the DFE off at CTLE code %d: %.2f mV at its best phase %.2f ps, %.2f mV at %.2f ps"
+          % (r.codes.ctle, r.margin_dfe_off * 1e3, r.tau_dfe_off * 1e12, r.margin_dfe_off_tau * 1e3,
+             r.tau * 1e12))
+    for k, p in enumerate(r.passes):
+        c = p["codes"]
+        print("model: adaptation %d at %.2f ps: CTLE %d, h1 %d, dLev %d, h2 %+d; adapt_words %s; bathtub %.4f UI "
+              "centred at %s" % (k + 1, p["tau"] * 1e12, c.ctle, c.h1, c.dl, c.h2, p["adapt_words"], p["width_ui"],
+            "%.2f ps" % (p["centre"] * 1e12) if p["width_ui"] > 0 else "none"))
+
+    dr4 = train_mod.dr4(m, r.tau)
+    dr4_figs = {}
+    for k, v in dr4.items():
+        if isinstance(v, dict):
+            print("model: dr4 %s: %s" % (k, ", ".join("%s %s" % (a, ("%.3f" % b) if isinstance(b, float) else b)
+                                                      for a, b in v.items())))
+        elif isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v):
+            dr4_figs[k] = v
+        else:
+            print("model: dr4 %s: %s (no figure)" % (k, v))
+
+    figs = r.figures()
+    # margin_mv is the row's name for the peak-distortion worst case here (bench/lane.py prints the model's
+    # superposition margin over its own bits as model_margin_mv, so figures() calls this one pd_margin_mv)
+    out = [("margin_mv", figs.get("pd_margin_mv")), ("margin_p_mv", figs.get("pd_margin_p_mv")),
+           ("margin_m_mv", figs.get("pd_margin_m_mv"))]
+    out += [(k, v) for k, v in figs.items() if not k.startswith("pd_margin")]
+    out += [("dr4_" + k, "%d" % v if isinstance(v, int) else "%.3f" % v) for k, v in dr4_figs.items()]
+    for name, v in out:
+        if v is not None:
+            print("%s%s = %s" % (prefix, name, v))
+    need = ["timing_margin_ui", "adapt_words", "margin_mv", "eye_ps", "ctle_code", "h1_code", "dl_code",
+            "h2_code", "h0_mv", "margin_dfe_off_mv", "tran_check_pct", "h2_lsb_pos_mv", "h2_lsb_neg_mv",
+            "aperture_ps"]
+    missing = [k for k in need if dict(out).get(k) is None]
+    print("%scpu_s = %.1f" % (prefix, ls.cpu_seconds()))
+    if missing:
+        raise ls.BenchError("no figure for %s (see the lines above)" % ", ".join(missing))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ls.BenchError, lr.RecoveryError, RuntimeError, ValueError) as exc:
+        print("model: FAILED: %s" % exc)
+        sys.exit(1)

@@ -1,0 +1,82 @@
+"""Tests of bench/lane_sim.py's stop-time rule (DR17): a transient run is judged against the stop time its deck's
+.tran line asks for, as written, not against the unrounded time the script computed. The case from the review:
+at 20 Gb/s, ss_rlow, bench/lane.py wrote 35.1561 ns (six digits of 35.15614... ns) and ngspice stopped exactly
+there; the old rule wanted the unrounded time within 1e-6 and failed the run. Also cases that must fail: a run
+that stops short of the written time, a deck with no .tran or two, an unreadable stop time."""
+
+import os
+import sys
+import tempfile
+import unittest
+from unittest import mock
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "bench"))
+
+import lane_sim as ls  # noqa: E402
+
+T_UNROUNDED = 35.156149e-9          # what the script computed
+T_WRITTEN = float("%.6g" % T_UNROUNDED)   # 3.51561e-08: what six digits write, 1.4e-6 below it
+
+
+def deck(t_stop_text):
+    return "title\n.options klu\n.tran 1p %s 0 2p\n.control\nrun\n.endc\n.end\n" % t_stop_text
+
+
+class StopTime(unittest.TestCase):
+
+    def test_six_digits_round_down_past_the_old_tolerance(self):
+        self.assertGreater((T_UNROUNDED - T_WRITTEN) / T_UNROUNDED, 1e-6)
+
+    def test_reads_the_written_time(self):
+        self.assertEqual(ls.deck_stop_time(deck("%.6g" % T_UNROUNDED)), T_WRITTEN)
+
+    def test_suffixes(self):
+        self.assertAlmostEqual(ls.deck_stop_time(deck("35.1561n")), 35.1561e-9, delta=1e-21)
+        self.assertAlmostEqual(ls.deck_stop_time(deck("2.75ns")), 2.75e-9, delta=1e-21)
+        self.assertAlmostEqual(ls.deck_stop_time(deck("150p")), 150e-12, delta=1e-24)
+        self.assertEqual(ls.spice_number("2meg"), 2e6)
+
+    def test_no_or_two_tran_lines_fail(self):
+        with self.assertRaises(ls.BenchError):
+            ls.deck_stop_time("title\n.op\n.end\n")
+        with self.assertRaises(ls.BenchError):
+            ls.deck_stop_time(deck("1n") + ".tran 1p 2n\n")
+
+    def test_unreadable_stop_time_fails(self):
+        with self.assertRaises(ls.BenchError):
+            ls.deck_stop_time(deck("{tstop}"))
+
+
+class RunTran(unittest.TestCase):
+    """run_tran with ngspice and the raw reader replaced by stand-ins that end the run at a chosen time."""
+
+    def run_ending_at(self, t_last, t_stop_text):
+        t = np.linspace(0.0, t_last, 101)
+        with tempfile.TemporaryDirectory() as tmp, \
+                mock.patch.object(ls, "run_ngspice", return_value="log"), \
+                mock.patch.object(ls.lr, "read_raw", return_value=({"time": t}, True)):
+            return ls.run_tran(tmp, "lane", deck(t_stop_text), "the lane run")
+
+    def test_run_that_stops_at_the_written_time_passes(self):
+        data, log = self.run_ending_at(T_WRITTEN, "%.6g" % T_UNROUNDED)
+        self.assertEqual(data["time"][-1], T_WRITTEN)
+        self.assertEqual(log, "log")
+
+    def test_run_that_stops_short_fails(self):
+        with self.assertRaises(ls.BenchError) as cm:
+            self.run_ending_at(35.0e-9, "%.6g" % T_UNROUNDED)
+        self.assertIn("stopped at", str(cm.exception))
+
+    def test_incomplete_raw_fails(self):
+        t = np.linspace(0.0, T_WRITTEN, 11)
+        with tempfile.TemporaryDirectory() as tmp, \
+                mock.patch.object(ls, "run_ngspice", return_value="log"), \
+                mock.patch.object(ls.lr, "read_raw", return_value=({"time": t}, False)):
+            with self.assertRaises(ls.BenchError):
+                ls.run_tran(tmp, "lane", deck("%.6g" % T_UNROUNDED), "the lane run")
+
+
+if __name__ == "__main__":
+    unittest.main()
