@@ -26,7 +26,8 @@ lane: venv
 bench: venv
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
 
-# The project's own tests (PRBS7 generator and checker, bit recovery, netlist rules, the model's adaptation core).
+# The project's own tests (PRBS7 generator and checker, bit recovery, netlist rules, the stop-time rule, the
+# model: its adaptation core, eye, BER, superposition and training).
 unit: venv
 	$(PY) -m unittest discover -s tests -v
 
@@ -46,10 +47,16 @@ signoff: venv
 
 test: unit signoff
 
-# The committed plots, from the run folders of the last `make test` (the sign-off run).
+# The committed plots, from the run folders of the last `make test` (the sign-off run): channel loss, the tt
+# eye, the model's bathtub and training trace at tt.
 plots: venv
 	$(PY) bench/plot_channel.py build/signoff/akitap/spec/channel/tt
 	$(PY) bench/plot_eye.py build/signoff/akitap/spec/lane/tt --command "signoff run signoff/akitap.toml"
+	$(PY) bench/plot_bathtub.py build/signoff/akitap/spec/model/tt --command "signoff run signoff/akitap.toml" \
+	    --corner tt --date "$$(date -r build/signoff/akitap/spec/model/tt/bathtub.csv +%F)"
+	$(PY) bench/plot_training.py build/signoff/akitap/spec/model/tt --command "signoff run signoff/akitap.toml" \
+	    --corner tt --date "$$(date -r build/signoff/akitap/spec/model/tt/trace.csv +%F)" \
+	    --adapt-words "$$(sed -n 's/^adapt_words = //p' build/signoff/akitap/spec/model/tt/command.log)"
 
 clean:
 	rm -rf build

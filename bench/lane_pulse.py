@@ -1,4 +1,10 @@
-"""Pulse response of the lane's analog path, and the operating point of the lane bench chosen from it.
+"""Pulse response of the lane's analog path from transients, and a PRBS7 fit of its cursors (a development tool).
+
+Not a sign-off bench, and no longer the lane's operating point: bench/lane.py takes its codes and eye centre from
+the model (model/lane_model.py). This script stays as a check of the front end's linearity: its transient
+single-bit cursors (pass 2) against the cursors fitted to a full-swing PRBS7 run (pass 3) show what compression
+does to the cursors the slicers see (doc/design-notes.md, "front end: linear for long runs, not at the pulse's
+peak").
 
 Run as a command bench (signoff's environment), normally at tt:
     far-end driver -> 100 nF -> channel -> rx_term -> ctle_stage x2 -> summer   (bias from the bias block)
@@ -15,15 +21,18 @@ Pass 2: for every CTLE code, a single bit of +1 and one of -1 from an idle line 
         code is the one nearest to h2, and dLev = h0 (a 1 after a 1 sits at h1 + h0, where the error
         slicer's threshold h1 + dLev belongs).
 Pass 3: the isolated pulse is small (one bit from an idle line), while the lane's long runs drive the CTLE
-        and the summer into compression, so its cursors are not those the slicers see (at tt, code 15: h1
-        -62 mV from the pulse, -19 mV fitted to PRBS7). For every CTLE code, PRBS7 from the lane's driver
-        (N_FIT bits) runs through the path;
+        and the summer into compression, so its cursors are not those the slicers see (on the first cut at tt,
+        code 15: h1 -62 mV from the pulse, -19 mV fitted to PRBS7). For every CTLE code, PRBS7 from the lane's
+        driver (N_FIT bits) runs through the path;
         at each sampling phase over the UI around the pass-2 phase the cursors are fitted by least squares
         to the summer's output at the bit instants (what the logic's sign-sign adaptation of h1, h2 and
         dLev tends to), the h2 code is the one nearest to the fitted h2, and the margin is read from the
         run itself: min over bits of (y - V_h2 b(k-2) - h1 b(k-1)) b(k). The code and phase of the largest
-        margin give the operating point, with h1, dLev = h0 and the h2 code of that fit.
-Prints pulse_* (pass 2) and fit_* (pass 3) figures, and the constants for bench/lane.py's operating point.
+        margin are printed (fit_*), with h1, h0 and the h2 code of that fit.
+Prints pulse_* (pass 2) and fit_* (pass 3) figures.
+LANE_PULSE_PASS3=0 in the environment skips pass 3 (the slow one) and its fit_* figures: passes 1 and 2 only.
+LANE_PULSE_CODES (a comma list, e.g. "8,12,15") limits pass 2 (and so pass 3) to those CTLE codes: a quicker
+look while a front end is being sized; the chosen code is then the best of those only.
 """
 
 import os
@@ -91,6 +100,20 @@ def pulse_symbols(ui, sign):
     return [sign] + [0] * n
 
 
+def pass2_codes():
+    """The CTLE codes of pass 2: all 16, or those named by LANE_PULSE_CODES."""
+    spec = os.environ.get("LANE_PULSE_CODES", "").strip()
+    if not spec:
+        return list(range(16))
+    try:
+        codes = sorted(set(int(c) for c in spec.split(",") if c.strip()))
+    except ValueError:
+        raise ls.BenchError("LANE_PULSE_CODES is not a comma list of codes: %r" % spec)
+    if not codes or any(c < 0 or c > 15 for c in codes):
+        raise ls.BenchError("LANE_PULSE_CODES names no code or one outside 0..15: %r" % spec)
+    return codes
+
+
 def run_pulses(corner, ui):
     text, behav = deck_head(corner, "akitap lane pulse: pass 2, every CTLE code")
     # the driver: one +1 bit from idle; the -1 copies take its legs crossed
@@ -100,7 +123,7 @@ def run_pulses(corner, ui):
     pts = ls.driver_pwl(pulse_symbols(ui, 1), T0, ui, -1)
     text += "Vdrn drn 0 PWL(%s)\n" % " ".join("%.6g %.6g" % p for p in pts)
     saves = []
-    for code in range(16):
+    for code in pass2_codes():
         c = bits_of(code, 4)
         for s, (a, b) in (("p", ("drp", "drn")), ("m", ("drn", "drp"))):
             text += "X%s%d %s %s s%s%d_p s%s%d_n %s 0 0 0 0 0 0 0 vdd vcm iref vdd 0 fe_chain\n" % (
@@ -109,7 +132,7 @@ def run_pulses(corner, ui):
     text += ".save %s\n" % " ".join(saves)
     text += ".options noinit\n.tran 1p %g 0 1p\n" % T_END
     text += ".control\nset filetype=binary\nrun\nwrite pulses.raw\necho %s\n.endc\n.end\n" % ls.END_MARK
-    data, _ = ls.run_tran(corner.dir, "pulses", text, T_END, "the pulse run")
+    data, _ = ls.run_tran(corner.dir, "pulses", text, "the pulse run")
     return data, behav
 
 
@@ -160,7 +183,7 @@ def run_h2_tap(corner, code, candidates):
     text += ".save %s\n" % " ".join(saves)
     text += ".options noinit\n.tran 1p %g 0 1p\n" % PASS2_END
     text += ".control\nset filetype=binary\nrun\nwrite h2tap.raw\necho %s\n.endc\n.end\n" % ls.END_MARK
-    data, _ = ls.run_tran(corner.dir, "h2tap", text, PASS2_END, "the h2 tap run")
+    data, _ = ls.run_tran(corner.dir, "h2tap", text, "the h2 tap run")
     t = data["time"]
     out = {}
     for h in candidates:
@@ -187,7 +210,7 @@ def run_prbs(corner, ui, codes):
     text += ".save %s\n" % " ".join(saves)
     text += ".options noinit\n.tran 1p %g 0 1p\n" % t_end
     text += ".control\nset filetype=binary\nrun\nwrite prbsfit.raw\necho %s\n.endc\n.end\n" % ls.END_MARK
-    data, _ = ls.run_tran(corner.dir, "prbsfit", text, t_end, "the PRBS run")
+    data, _ = ls.run_tran(corner.dir, "prbsfit", text, "the PRBS run")
     return data, sent, behav
 
 
@@ -239,22 +262,38 @@ def main():
     data, behav = run_pulses(corner, ui)
     t = data["time"]
     results = {}
-    for code in range(16):
+    if pass2_codes() != list(range(16)):
+        print("lane_pulse: pass 2 limited to CTLE codes %s (LANE_PULSE_CODES)" % pass2_codes())
+    for code in pass2_codes():
         yp = vec(data, "v(sp%d_p)" % code) - vec(data, "v(sp%d_n)" % code)
         ym = vec(data, "v(sm%d_p)" % code) - vec(data, "v(sm%d_n)" % code)
         h = (yp - ym) / 2
         results[code] = eye_scan(t, h, ui, vh2)
         r = results[code]
         print("pulse code %2d: eye %6.1f mV at %6.1f ps (peak at %6.1f ps): h0 %6.1f h1 %6.1f h2 %6.1f "
-              "h-1 %6.1f mV, ISI left %6.1f mV" % (
+              "h-1 %6.1f mV, ISI left %6.1f mV, sum of cursors %6.1f mV" % (
                   code, r["eye"] * 1e3, r["tau"] * 1e12, r["peak_tau"] * 1e12, r["h"][0] * 1e3,
-                  r["h"][1] * 1e3, r["h"][2] * 1e3, r["h"][-1] * 1e3, r["isi"] * 1e3))
+                  r["h"][1] * 1e3, r["h"][2] * 1e3, r["h"][-1] * 1e3, r["isi"] * 1e3,
+                  sum(r["h"].values()) * 1e3))
     code = max(results, key=lambda c: results[c]["eye"])
     best = results[code]
     h1, h2, h0 = best["h"][1], best["h"][2], best["h"][0]
     h2_code = best["h2_code"]
     v_applied = float(vh2[h2_code])
     margin = prbs_margin(best["h"], h1, v_applied, ui)
+
+    prefix12 = "behav_" if (behav + behav2) else ""
+    print("lane_pulse: pulse at code %d: %s" % (code, ", ".join(
+        "h%d %.1f" % (k, v * 1e3) for k, v in sorted(best["h"].items()) if -K_PRE <= k <= 12)))
+    for name, val in (("pulse_ctle_code", code), ("pulse_eye_ps", best["tau"] * 1e12),
+                      ("pulse_h0_mv", h0 * 1e3), ("pulse_h1_mv", h1 * 1e3), ("pulse_h2_mv", h2 * 1e3),
+                      ("pulse_h2_code", h2_code), ("pulse_eye_mv", best["eye"] * 1e3),
+                      ("pulse_prbs_margin_mv", margin * 1e3)):
+        print("%s%s = %.2f" % (prefix12, name, val))
+    if os.environ.get("LANE_PULSE_PASS3", "1") == "0":
+        print("lane_pulse: pass 3 skipped (LANE_PULSE_PASS3=0): no fit_* figures")
+        print("%scpu_s = %.1f" % (prefix12, ls.cpu_seconds()))
+        return
 
     fit_codes = sorted(sorted(results, key=lambda c: -results[c]["eye"])[:N_FIT_CODES])
     pdata, sent, behav3 = run_prbs(corner, ui, fit_codes)
@@ -280,16 +319,10 @@ def main():
         "h%d %.1f" % (k, v * 1e3) for k, v in sorted(best["h"].items()) if -K_PRE <= k <= 12))
     print("lane_pulse: fitted cursors at the PRBS phase (mV): %s" % ", ".join(
         "h%d %.1f" % (k, v * 1e3) for k, v in sorted(fb["h"].items()) if -K_PRE <= k <= 12))
-    for name, val in (("pulse_ctle_code", code), ("pulse_eye_ps", best["tau"] * 1e12),
-                      ("pulse_h0_mv", h0 * 1e3), ("pulse_h1_mv", h1 * 1e3), ("pulse_h2_mv", h2 * 1e3),
-                      ("pulse_h2_code", h2_code), ("pulse_eye_mv", best["eye"] * 1e3),
-                      ("pulse_prbs_margin_mv", margin * 1e3),
-                      ("fit_ctle_code", fcode), ("fit_eye_ps", fb["tau"] * 1e12), ("fit_h0_mv", fb["h"][0] * 1e3),
+    for name, val in (("fit_ctle_code", fcode), ("fit_eye_ps", fb["tau"] * 1e12), ("fit_h0_mv", fb["h"][0] * 1e3),
                       ("fit_h1_mv", fb["h"][1] * 1e3), ("fit_h2_mv", fb["h"][2] * 1e3),
                       ("fit_h2_code", fb["h2_code"]), ("fit_margin_mv", fb["margin"] * 1e3)):
         print("%s%s = %.2f" % (prefix, name, val))
-    print("lane_pulse: for bench/lane.py: ctle_code=%d, h2_code=%d, h1_mv=%.1f, dlev_mv=%.1f, eye_ps=%.1f" % (
-        fcode, fb["h2_code"], fb["h"][1] * 1e3, fb["h"][0] * 1e3, fb["tau"] * 1e12))
     print("%scpu_s = %.1f" % (prefix, ls.cpu_seconds()))
 
 

@@ -60,9 +60,7 @@ the 1,024 words that set the mean.
 """
 
 import csv
-import importlib.util
 import math
-import os
 import time
 from dataclasses import dataclass, field
 from typing import NamedTuple
@@ -71,18 +69,9 @@ import numpy as np
 
 from model import eye, pulse
 from model.adapt import Adapt, AdaptConfig, Codes
+from model.synth_lane import bench_prbs    # bench/prbs.py, the lane bench's PRBS7 generator and checker
 
 
-def _load_bench_prbs():
-    """bench/prbs.py, the lane bench's PRBS7 generator and checker (bench/ is a folder of scripts)."""
-    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench", "prbs.py")
-    spec = importlib.util.spec_from_file_location("bench_prbs", path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-bench_prbs = _load_bench_prbs()
 
 SLICERS = ("er", "ep", "em", "op", "om")    # offset_cal's order after the path DAC (doc/logic.md)
 SETTLE_TOL = 2                              # codes: the specification's +-2

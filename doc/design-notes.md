@@ -380,3 +380,138 @@ it (command, corner, date). Newest at the end of each block's notes.
 - Also: ctle and spath now `.save` only the vectors their measures read. Side
   by side at tt (same commands, same time) spath took 883 against 899 CPU-s (two decks, tt and wires ×2) and
   ctle 92.1 against 93.0: a saving of 1 to 2 %, with every figure equal.
+
+## The linear front end, the signed h2 tap and the model
+
+### ctle_stage, summer: slvt input pairs went into triode on a long run
+- What failed: with 450 mV differential on the pads (the driver's long run), CTLE stage 1's input pair at code 15
+  kept only 56 mV of Vds at tt, and the summer's h2 and dummy pairs sat at 0.45 V common source, so a long run
+  pulled an output into their triode region (the summer compressed 1.6 % more at tt and the tap reached 34.6 mV
+  instead of about 75).
+- Cause: slvt pairs at this current put their sources near 0.32 V, following the input up while the drain fell.
+- Fix: regular-Vt main pairs in both CTLE stages and the summer (sources near 0.2 V); low-Vt h2 and dummy pairs
+  (regular-Vt left the tap tail 87 mV at ss_rlow while hp and hn cross; low-Vt gives 129 mV).
+- Shown by: a private operating-point deck at tt, and `signoff sim signoff/akitap.toml ctle --corner tt`, `--corner
+  ss_rlow` on work copies (2026-12-20).
+
+### ctle_stage: a resistor-switched code made the long-run level depend on the code
+- What failed: code 0 (the most Rs conductance) had the largest DC gain, so the largest long run into stage 2 and
+  the summer, and still peaked about 10 dB; compression was worst at code 0 (60 % at tt in the first cut).
+- Cause: switching conductance across Rs changes the DC gain with the peaking.
+- Fix: a fixed Rs (480 ohm, later 750) and the code switching capacitance (2^k x 12.5 fF, later 7.5 fF a step:
+  "front end: linear for long runs, not at the pulse's peak" below) across the sources: the DC gain is the
+  same at every code within 0.2 dB and code 0 is flat. A first switched-Cs cut with switches of 12-96 fins peaked
+  10.07 dB at ss_rlow (the switch resistance in series with its capacitor put a pole near 9 GHz); four times the
+  fins gave 11.8 dB with Rs 320 ohm, 13.5 dB with 480.
+- Shown by: a private ac deck at tt and ss_rlow, then `signoff sim signoff/akitap.toml ctle` at the four corners
+  (2026-12-20).
+
+### rx_term: at 0.6 division stage 1 saw 295 mV at ss
+- What failed: stage 1's tail and pair both fell to 100 mV of Vds at ss, 2.3 % compression in stage 1 alone.
+- Fix: first 0.5 division (25 + 25 ohm legs), then 0.55 (22.5 + 27.5 ohm) once the CTLE kept its degeneration at
+  high frequency (below): 0.5 left too little main cursor at ss_rlow, 0.6 brought the single-bit pulse at ss near
+  the model's 3 % check.
+- Shown by: bench/fe_lin.sp and bench/lane_pulse.py (codes 11, 13, 15) at ss and ss_rlow on work copies, then the
+  model bench at ss and ss_rlow through a private configuration (2026-12-20).
+
+### front end: linear for long runs, not at the pulse's peak
+- What failed: with the long runs within 6 % (compress_pct) the model still found its ac-built single-bit pulse
+  9.23 % (tt) and 12.48 % (ss) above the full-swing transient at CTLE code 15, where it adapted; the lane at tt on
+  those codes gave a transistor margin of 113.1 mV against the model's 147.8 (agree_pct 30.7). A PRBS7 fit at tt,
+  code 15, read h1 -58 mV where the pulse said -77.5.
+- Cause: the summer's degeneration capacitor (Cdeg) and the CTLE's bank shorting Rs left every stage
+  undegenerated at the pulse's peak, and its height grew with gm: 171 mV at tt and 174 at ss against 83 at ss_rlow,
+  into a linear range that constant-swing bias holds at about 0.6 of I*R at every corner.
+- Fix: Cdeg removed; in each CTLE stage a 240 ohm resistor in series with the capacitor bank (the stage stays
+  degenerated at the peak, whose height then rests more on a resistor ratio than on gm), Rs 750 ohm, the bank
+  7.5 fF a code step, input pairs of 800 fins. The check is then 1.04-1.78 % at the adapted codes and at most
+  2.50 % at code 15 (ss). Rs 700 ohm had left ss_rlow at 10.96 dB of peaking; a bank of 8.5 fF a step took ss to
+  2.95 % at code 15 for no gain at ss_rlow; a bank of 15 fF a step (Rs 1 kohm) put the zero near 0.5 GHz and the
+  model adapted ss_rlow to code 5 with a 22 mV margin.
+- Shown by: the model bench at each corner through a private configuration and bench/lane.py at tt through another
+  (2026-12-20).
+- Left: at ss the ctle bench's full-swing transient (a long run, then a transition: twice an isolated bit's step)
+  puts 144 mV at the summer at code 15, 39.7 mV beyond the DC range where compression stays within 10 %
+  (peak_in_range_c15_mv). The summer keeps about 1.5 % of compression at 80 mV output at ss whatever its
+  degeneration, pair size, tails or a 60 mV higher supply (DC sweeps of the block alone); the cause is not
+  understood. The level is set to keep the summer near 80 mV at ss, which leaves the model's margin at ss_rlow at
+  31.5 mV.
+
+### bench/ctle.sp: `compose` read two negative values as one difference
+- What failed: at ss the deck printed compress_pct = -6.54 from -2.86 and -3.69.
+- Cause: `compose w values $a $b` with a negative second value is read as an expression.
+- Fix: numeric comparisons with `let`.
+- Shown by: `signoff sim signoff/akitap.toml ctle --corner ss` (2026-12-20).
+
+### front_end_limits: the first planted fault stopped failing
+- What failed: the first form of the fault (the first cut's slvt summer pair with 100 ohm of degeneration) gave
+  compress_pct 5.69 % at ss on the final front end: not caught.
+- Fix: the fault takes the attenuator out of rx_term (legs of 0.5 + 49.5 ohm): 13.47 % at ss.
+- Shown by: the ctle bench at ss on a patched copy (2026-12-20).
+
+### h2_ser: a weak sign XOR in front of the data latch made the held bit late
+- What failed: 1-fin XOR gates before the dynamic latch gave 20 errors at ff (hs = 0); 3-fin gates 0 errors but
+  settling 53.6 ps at ss against 42.8 before; an XOR ending in a 4-fin inverter 5 errors at ss (hs = 1).
+- Cause: after the hold latch reopens, the latched node must return to the right bit within about 35 ps at ss;
+  every gate added between the hold latch's output and that node eats the margin.
+- Fix: a pass-gate mux of the held bit or its 3-fin inverse (hs = 0 adds no gate), and the latch pass gates from
+  1 to 2 fins: start 16.1 ps at ff, settled 43.7 ps at ss at either sign.
+- Shown by: bench/dig_h2ser.sp through a private configuration at ss and ff (2026-12-20).
+
+### spath: the held bits' load outside the loop was a guess, and low
+- What failed: the spath bench stood h2_ser's and demux4's data inputs on each held bit in as 0.7 fF. The new
+  h2_ser presents 2.76 fF while its data latch is open (the held bit moves while its own clock is high, which is
+  when h2_ser has deselected that side), demux4 0.64 fF; the first-cut h2_ser already presented 1.41 fF there.
+- Cause: the figure was an estimate of gate area, not a measurement, and missed the latch node and the tristate
+  gates behind the open transmission gate.
+- Fix: a unit deck that measures them (bench/held_cin.sp: 1 GHz small signal at four clock and sign states), and
+  the spath bench's load set to 3.4 fF (its worst, tt).
+- Shown by: `signoff sim build/lead/unit.toml held_cin --corner tt` and `--corner ss`, a private configuration
+  (2026-12-20).
+
+### aperture, sa_trim: the slicer benches ran at 0.55 V, the lane's slicers at 0.48-0.55 V (DR16)
+- What failed: the trim reach read +94.8/-94.5 mV at tt at 0.55 V; at the summer's output common mode (0.513 V at
+  tt) it is +75.7/-75.4 mV (2.44 mV a code, not 3.06). The aperture moves by up to +0.5 ps at ss.
+- Fix: both decks carry a copy of the front end, read its summer output common mode from an operating point and
+  set the slicer's input and thresholds to it (`alterparam`: a `reset` re-parses the deck and would undo an
+  `alter`).
+- Shown by: bench/sa_trim.sp and bench/aperture.sp old and new side by side at tt, ss and ff through a private
+  configuration (2026-12-20).
+
+### ngspice: comparing words in `if` tests nothing
+- What failed: `if "$curplot" = "$prevplot"` never detected a failed operating point.
+- Cause: ngspice reads the quoted words as vector names.
+- Fix: `strcmp`. Also: vectors made by `let` or `compose` live in the current plot and are gone after the next
+  analysis; results carried across analyses go in shell variables.
+- Shown by: bench/sa_trim.sp with the operating point skipped, at ff (2026-12-20).
+
+### model: the transient pulse was a step
+- What failed: the transient check's single bit held its level to the end of the run.
+- Cause: `lane_sim.driver_lines([1])` holds the last symbol. Fix: `[1, 0]`.
+- Shown by: the first model bench run at tt through a private configuration (2026-12-20).
+
+### model: KLU slowed the ac deck about five times
+- What failed: the 16-code ac deck took 160 CPU-s at tt with KLU against 32 without; in the transient it gave
+  nothing (41.7 against 36.7 s). Fix: no KLU in either. 2 ps steps moved the transient pulse by 1.7 mV of 207 mV
+  against 1 ps, so the transient keeps 1 ps.
+- Shown by: the model bench at tt through a private configuration, with and without (2026-12-20).
+
+### model: the first-cut front end's pulse was not the lane's
+- What failed: the ac-built pulse peaked at 402 mV at code 0 where the full-swing transient reached 219 mV (45 %).
+  At a tenth of the swing the two agree to 0.57 %: the ac reconstruction is right, the front end compressed.
+- Fix: the front end made linear (the notes above); the model holds its pulses to a transient at the adapted code
+  within 3 % (model/measure.py, TRAN_CHECK_PCT), a tolerance set before any pulse was compared.
+- Shown by: a scratch deck at a tenth of the swing, and the model bench at tt (2026-12-20).
+
+### model: 30 post-cursors left out the pulse's tail
+- What failed: on the measured pulses at tt, cursors 31-60 carried 4.1 mV at code 8 and moved the adapted CTLE code
+  from 9 to 8. Fix: 60 post-cursors in the adaptation (45 and 60 give the same codes).
+- Shown by: model/train.py over n_post on the tt pulses (2026-12-20).
+
+### model: adaptation from a closed eye settles falsely
+- What failed: from reset codes h1 -20 (dLev 60 or 80), where the eye at the reset codes is -45.6 mV, adaptation on
+  the synthetic pulse settles at CTLE 0, h1 5, dLev 25, h2 -26 with the eye closed; from h1 -15 to 40 every split
+  converges to the same codes. With h1 60 and dLev 5 both slicers give 1010..., loss of signal stays up and the
+  adapt step times out (DR9's intended behaviour).
+- Fix: none needed at the register's reset values (h1 0); the reset codes must leave the eye open.
+- Shown by: model/train.py from those reset codes on model/pulse.py's synthetic pulse (2026-12-20).

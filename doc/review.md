@@ -23,7 +23,7 @@ figures name their run.
 | DR14 | the path offset exceeds the slicers' trim | the logic calibrates the summer's path-offset code (port po, 7-bit sign and magnitude) first: each path test pools the five slicers, each seen alone, so the code settles at the median of their offsets; then each trim. Logic bench case cal_offsets: 10 scenarios of path and slicer offsets across the trims' reach (each look-ahead pair's offsets close together and far apart, 88 and −86 mV), every residual within one trim step plus noise; beyond the reach (a slicer at 140–150 mV, the path at 175 mV) that code's saturation flag alone is set | logic part shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13); the summer's path-offset DAC and the offset bench pending |
 | DR15 | the trim's mid-point settles slowly | the wait per SAR step is a register (CALCFG cal_wait, 16 words at reset) | logic part built; the offset bench that steps codes within one transient pending |
 | DR16 | the slicer benches run at 0.55 V common mode | aperture and trim benches at the lane's common mode | pending: not built (next issue) |
-| DR17 | the lane can fail on the rounding of its own stop time | compare with the time written in the deck; a unit test | pending: not built (next issue) |
+| DR17 | the lane can fail on the rounding of its own stop time | bench/lane_sim.py `run_tran` reads the stop time from the deck's own `.tran` line (`deck_stop_time`) and wants the raw file to reach that written time; tests/test_lane_sim.py holds the review's case (35.156149 ns written by six digits as 35.1561 ns, ngspice ending there: passes) and cases that must fail (a run short of the written time, an incomplete raw file, no or two `.tran` lines, an unreadable stop time) | shown (`make unit`) |
 
 ## The second review of the plan (doc/design_review.rst)
 
