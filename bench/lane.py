@@ -64,6 +64,7 @@ J_TRAIN = 168           # bits before the check window: the odd divider starts t
 N_CHECK = 512           # checked bits: four PRBS7 periods and four bits (the row asks for 508 or more)
 LATENCY_UI = 14         # from the last checked bit's sample to its word read at ck2g rising (<= 12.5 UI)
 CLOCK_EDGE = 10e-12     # bench clocks: 10 ps edges (0-100 %)
+FS = 1e-15              # the clock times' grid: a femtosecond
 VCM = 0.55              # rx_term's common-mode reference
 VREF = 0.30             # the bias block's reference at iref: a voltage of 0.30 V that draws no current
                         # (spice/bias.sp's header)
@@ -89,7 +90,11 @@ def operating_point(res):
 def lane_deck(corner, cells, op, ap, seq_symbols):
     ui = corner.ui
     tck = 2 * ui
-    first_edge = T_DRIVER + op["eye_ps"] * 1e-12 - ap           # the ideal ck edge that samples bit 0
+    # the ideal ck edge that samples bit 0, on a whole femtosecond: every clock time below is then written
+    # exactly, so one clock's falling edge and the next clock's rising edge give ngspice the same breakpoint.
+    # Rounded to six digits they lay up to 0.5 fs apart, and ngspice took a step between every such pair:
+    # 2.3 times the time points (doc/design-notes.md, "lane: clock times rounded apart doubled the steps").
+    first_edge = round((T_DRIVER + op["eye_ps"] * 1e-12 - ap) / FS) * FS
     r0 = first_edge - np.floor((first_edge - 10e-12) / tck) * tck  # first ck0 rising mid-swing >= 10 ps
     j_last = J_TRAIN + N_CHECK - 1
     tstop = first_edge + (j_last + LATENCY_UI) * ui + 100e-12
@@ -117,8 +122,8 @@ def lane_deck(corner, cells, op, ap, seq_symbols):
                                                                                            tck * 1e12)]
     for name, frac in (("ck0", 0.0), ("ck90", 0.25), ("ck180", 0.5), ("ck270", 0.75)):
         td = r0 + frac * tck - CLOCK_EDGE / 2
-        d.append("V%s %s 0 PULSE(0 {vdd} %.6g %g %g %.6g %.6g)" % (name, name, td, CLOCK_EDGE, CLOCK_EDGE,
-                                                                   tck / 2 - CLOCK_EDGE, tck))
+        d.append("V%s %s 0 PULSE(0 {vdd} %.3fp %.3fp %.3fp %.3fp %.3fp)" % (
+            name, name, td * 1e12, CLOCK_EDGE * 1e12, CLOCK_EDGE * 1e12, (tck / 2 - CLOCK_EDGE) * 1e12, tck * 1e12))
     d.append("* thresholds: ideal, at the summer's output common mode (set after the operating point)")
     for n in THRESHOLDS:
         d.append("V%s %s 0 0" % (n, n))

@@ -80,3 +80,44 @@ class RunTran(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ClockTimes(unittest.TestCase):
+    """bench/lane.py writes its four bench clocks so that one clock's falling edge and the next clock's rising
+    edge are the same breakpoint for ngspice. Rounded to six digits they lay up to 0.5 fs apart (ck0 at
+    41.4435 ps: ck180 written as 103.943 ps against ck0's fall at 103.9435 ps), and ngspice stepped between each
+    such pair: 6,987 time points in the lane's first 4 ns against 2,987 with exact times (a run of the tt lane
+    deck cut to 4 ns, 2026-12-20)."""
+
+    def deck_clocks(self, eye_ps, gbps):
+        import types
+        sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+        import lane   # noqa: E402  (bench/lane.py)
+        corner = types.SimpleNamespace(ui=1e-9 / gbps, gbps=gbps, header="header.spice")
+        op = dict(ctle_code=14, h2_code=-11, h1_mv=0.0, dlev_mv=70.0, eye_ps=eye_ps)
+        deck = lane.lane_deck(corner, "", op, 10.7467e-12, [1, -1] * 400)[0]
+        clocks = {}
+        for line in deck.splitlines():
+            words = line.replace("(", " ").replace(")", " ").split()
+            if words and words[0] in ("Vck0", "Vck90", "Vck180", "Vck270"):
+                td, tr, tf, pw, per = (ls.spice_number(w) for w in words[6:11])
+                clocks[words[0]] = (td, tr, tf, pw, per)
+        self.assertEqual(len(clocks), 4)
+        return clocks
+
+    def test_falling_edge_meets_next_rising_edge(self):
+        for eye_ps, gbps in ((332.19, 16.0), (336.91, 16.0), (328.85123, 16.0), (319.5, 20.0)):
+            c = self.deck_clocks(eye_ps, gbps)
+            order = ["Vck0", "Vck90", "Vck180", "Vck270"]
+            for a, b in zip(order, order[2:] + order[:2]):      # ck0 falls as ck180 rises, ck90 as ck270
+                td, tr, tf, pw, per = c[a]
+                fall_start = td + tr + pw
+                rise_start = c[b][0] if b in ("Vck180", "Vck270") else c[b][0] + per
+                self.assertAlmostEqual(fall_start, rise_start, delta=1e-22,
+                                       msg="%s falls at %.6f ps, %s rises at %.6f ps" % (
+                                           a, fall_start * 1e12, b, rise_start * 1e12))
+
+    def test_six_digit_times_would_fail(self):
+        # the old writing, for the case above: %.6g of ck180's start is 0.5 fs off ck0's fall
+        td0 = 41.4435e-12
+        self.assertNotAlmostEqual(float("%.6g" % (td0 + 62.5e-12)), td0 + 10e-12 + 52.5e-12, delta=1e-16)

@@ -515,3 +515,17 @@ it (command, corner, date). Newest at the end of each block's notes.
   adapt step times out (DR9's intended behaviour).
 - Fix: none needed at the register's reset values (h1 0); the reset codes must leave the eye open.
 - Shown by: model/train.py from those reset codes on model/pulse.py's synthetic pulse (2026-12-20).
+
+### lane: clock times rounded apart doubled the steps
+- What failed: the lane at tt on the model's codes took 2,736 CPU-s (77,757 time points over 43.8 ns) against
+  1,139 CPU-s (34,000 points) in the CI run of 94b08de, with every cell of the old lane giving the same count.
+- Cause: bench/lane.py wrote each clock's delay with six digits. With ck0 at 41.4435 ps, ck180's rising edge was
+  written as 103.943 ps while ck0's falling edge, which ngspice computes from its own delay, width and edge, lay
+  at 103.9435 ps: two breakpoints 0.5 fs apart at every clock edge, and ngspice steps between them. The old
+  operating point's times happened to be exact.
+- Fix: the clocks' first edge on a whole femtosecond, every clock time written exactly in ps
+  (tests/test_lane_sim.py, ClockTimes, which fails on the old writing).
+- Shown by: the tt lane deck cut to its first 4 ns, run as written (6,987 points, 250 CPU-s with its operating
+  point) and with ck180's and ck270's delays written exactly (2,987 points, 168 CPU-s), 2026-12-20. The lane's
+  figures before (private runs of bench/lane.py at the four corners, 2026-12-20) and after (the CI run) are in
+  the README's record of that run.
