@@ -281,7 +281,8 @@ def measure_ac(corner, cells, log=print):
 
 def check_transient(corner, cells, m, code, log=print, check=True):
     """The transient check at CTLE code: sets m.tran_check_pct, m.tran_code (and the transient's pulse), adds its
-    CPU to m.cpu_s, and raises BenchError beyond TRAN_CHECK_PCT (check False: development only)."""
+    CPU to m.cpu_s, and raises BenchError beyond TRAN_CHECK_PCT (check False: it only records the figure, for
+    bench/lane.py, which prints it)."""
     cpu1 = spice_cpu()
     err, tt, ytran = tran_check(corner, cells, m, code)
     m.cpu_s += spice_cpu() - cpu1

@@ -4,20 +4,23 @@ akitap is a receiver lane IP for 16 Gb/s NRZ links between accelerators on a boa
 predictive kit at 0.7 V ±5 % and −40…125 °C. It takes the differential signal from its pads, after a board
 trace with 16 dB of loss at 8 GHz, through a 50 Ω termination, a two-stage CTLE and a summer with a direct h2
 tap into a one-tap look-ahead (loop-unrolled) decision-feedback equaliser at half rate, and demultiplexes the
-decisions to 4-bit words a phase at 2 GHz for the logic to build 32-bit words at 500 MHz. This first cut is
-every block of the data path in hand-written transistor netlists (`spice/`), closed end to end with PRBS7
-through the channel, and the logic that trains it (`rtl/`: offset calibration, sign-sign LMS on h1, h2, dLev
-and the CTLE code, a PRBS7 checker, registers and a sequencer; doc/logic.md, doc/registers.md), checked
-against a behavioural lane and bit for bit against the model's adaptation core (`model/adapt.py`). The
-threshold DAC, the rest of the Python model and the logic's flow are not built yet (`signoff/pending`); the
-transistor lane still runs on fixed codes.
+decisions to 4-bit words a phase at 2 GHz for the logic to build 32-bit words at 500 MHz. This cut is
+every block of the data path in hand-written transistor netlists (`spice/`), with a front end linear enough
+for superposition (DR12), closed end to end with PRBS7 through the channel on the codes and clock phase that
+the Python model (`model/`) adapts at each corner; the logic that trains it (`rtl/`: offset calibration,
+sign-sign LMS on h1, h2 (signed), dLev and the CTLE code, a PRBS7 checker, registers and a sequencer;
+doc/logic.md, doc/registers.md), checked against a behavioural lane and bit for bit against the model's
+adaptation core (`model/adapt.py`); and the model, which takes its pulse responses, h2 tap and aperture from
+the transistor blocks at each corner and gives the peak-distortion eye, the voltage budget, the bathtub and
+the adaptation. The threshold DAC, the path-offset DAC with its mismatch bench and the logic's flow are not
+built yet (`signoff/pending`).
 
 ```
  far-end driver ─► channel ─► rx_term ─► ctle_stage ─► ctle_stage ─► summer ─┬─ even slice (cke) ─ strongarm +h1 ─ sr_latch ─┐
  PRBS7, 900 mVppd  16 dB at   50 Ω/leg,  code c3..c0   code c3..c0  −h2·d(k−2)│                 strongarm −h1 ─ sr_latch ─┴ sel_mux ─ hold_latch ─ qe
- 20 ps edges       8 GHz,     0.6 to                                   ▲      ├─ odd slice (cko)  (the same)                                       ─ qo
+ 20 ps edges       8 GHz,     0.55 to                                  ▲      ├─ odd slice (cko)  (the same)                                       ─ qo
                    150 fF     the CTLE                         h2_ser ─┘      └─ error strongarm (cke, h1+dLev) ─ sr_latch ─ xq
-                   pads                                  (cke ? qo : qe)        each sel_mux's select is the other slice's held bit
+                   pads                          (cke ? qo : qe) xor hs         each sel_mux's select is the other slice's held bit
  ck0 ck90 ck180 ck270 ─► clk_buf ×4 ─► cke cko ckre ckro      qe, xq ─► demux4 (ckre) ─► de[3:0], er[3:0];  qo ─► demux4 (ckro) ─► do[3:0]
  rstb ─► div4 (ckre) ─► ck2ge ─► div4 (ckro, rstb = ck2ge) ─► ck2go     bias (0.30 V / R·rscale) ─► CML tails
 ```
@@ -73,15 +76,14 @@ On a machine with `signoff`, ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Verila
 read_slang (see below), two commands:
 
 ```
-make lane    # the whole transistor lane at tt: PRBS7 through the channel; prints errors, bits, margin_mv, energy_pj, cpu_s
+make lane    # the model, then the whole transistor lane at tt on its codes: errors, bits, margin_mv, energy_pj, agree_pct
 make test    # what CI runs: the project's own tests, then the whole sign-off, the CPU ledger and signoff/pending
 ```
 
-Both make a Python venv (`.venv`, `requirements.txt`) first. `make lane` exits 1 while a row that the lane
-feeds has no figure: `agreement`, until the model prints `agree_pct`. `make bench B=ctle CORNER=ss` runs one
-bench at one corner; `make logic` runs the logic bench alone (tb/run_logic.py: the RTL against a behavioural
-lane and against model/adapt.py, about 35 s); `.ci/run` installs the system packages (after `apt-get update`)
-and runs `make test`.
+Both make a Python venv (`.venv`, `requirements.txt`) first. `make lane` runs the lane bench at tt at 16 Gb/s,
+and also at 20 Gb/s and with the wires doubled, because rows that the lane feeds name those settings. `make bench B=model CORNER=ss` runs one bench at one corner; `make logic` runs
+the logic bench alone (tb/run_logic.py: the RTL against a behavioural lane and against model/adapt.py, about
+35 s); `.ci/run` installs the system packages (after `apt-get update`) and runs `make test`.
 
 ## Sign-off
 
@@ -91,28 +93,19 @@ limits). The last line that `signoff run signoff/akitap.toml` prints is the verd
 **SIGNOFF PASS** is signed off. While rows are pending the verdict is SIGNOFF OPEN: every failing item is on
 `signoff/pending`. `make test` fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
-## How the lane's codes and clock phase were chosen
+## How the lane's codes and clock phase are chosen
 
-The lane runs with fixed codes until the model exists (the specification wants the model's
-adapted codes and eye centre). They were chosen at tt with `bench/lane_pulse.py`, a command bench run
-through a private configuration (`command = ".venv/bin/python bench/lane_pulse.py"`, cells rx_term,
-ctle_stage, summer, bias), on 2026-12-19: for every CTLE code, PRBS7 from the lane's own driver through
-the channel, rx_term, both CTLE stages and the summer; at each sampling phase, the cursors fitted by least
-squares to the summer's output at the bit instants; the h2 code nearest the fitted h2 on the tap's measured
-mV a code; the worst margin of the run's own bits against ±h1. The code and phase with the largest margin
-were taken, with dLev = h0:
-
-| rate | CTLE code | h2 code | h1 | dLev | eye centre after the driver's bit boundary |
-|---|---|---|---|---|---|
-| 16 Gb/s | 5 | 0 | −3.6 mV | 216.4 mV | 327.7 ps |
-| 20 Gb/s (stretch) | 9 | 0 | −0.5 mV | 205.0 mV | 319.5 ps |
-
-The fitted margin was flat over codes 0…7 (195–197 mV) and fell to 160 mV at code 15. A single-bit pulse
-was not used: at the lane's swing the CTLE and summer compress and the small pulse misstates h1 by tens of
-mV (doc/design-notes.md). With the front end in compression at tt the fitted h1 is near zero, so the
-look-ahead pair decides on thresholds a few mV apart at tt; the spath bench exercises the loop at ±40 mV.
-Each lane run measures the delay from the bench clock to the slicers' sampling instant first
-(`bench/aperture.sp`, DR2) and places ck0 at (eye centre − aperture).
+By the model, at each corner, inside each lane run (bench/lane.py runs model/lane_model.py first in its own run
+folder: benches share no results). It measures the path's pulse responses at the 16 CTLE codes (the ac response
+of channel, rx_term, both CTLE stages and the loaded summer, times one driver bit's spectrum; checked against a
+full-swing transient pulse at the adapted code within 3 %), the h2 tap's mV a code at both signs and the delay
+from the bench clock to the slicers' sampling instant (bench/aperture.sp, DR2). From reset codes it runs the
+logic's own sign-sign LMS (model/adapt.py) on its own decisions through the logic's sequence, then the bathtub
+at the adapted codes; the sampling phase is the bathtub's centre (re-adapted from reset when the centre moved
+more than 2 ps). The lane then takes the adapted CTLE, h1, dLev and signed h2 codes (thresholds at 2.5 mV a code
+from ideal sources until the threshold DAC exists) and places ck0 at (eye centre − aperture). Its margins are
+read at each slicer's own sampling instant, and the model's margin by superposition over the same bits, codes
+and phase gives the agreement row. The codes and phase at each corner are in doc/datasheet.md, "Lane".
 
 ## CPU ledger
 
@@ -151,13 +144,15 @@ the cap of 20,000.
 ## Repository
 
 `spice/` leaf blocks, one subcircuit a file, and the parents `rx_slice.sp`, `rx_lane.sp` ·
-`bench/` sign-off decks (`channel.sp`, `ctle.sp`, `spath.sp`), the lane script (`lane.py` with
-`lane_sim.py`, `lane_recover.py`, `prbs.py`), unit decks of the blocks, behavioural stand-ins
+`bench/` sign-off decks (`channel.sp`, `ctle.sp`, `spath.sp`), the lane and model scripts (`lane.py`,
+`model.py`, with `lane_sim.py`, `lane_recover.py`, `prbs.py`; `aperture.sp`, which both run), unit decks of the blocks, behavioural stand-ins
 (`bench/behav/`, development only: their figures print as `behav_*`), plot generators ·
 `rtl/` the logic, one module a file (`rx_logic.sv` the top; `files.f` the compile order) · `tb/` the logic
-bench (`run_logic.py`, a behavioural lane `lane_model.sv`, the cases `tb_cases.svh`) · `model/` the model's
-adaptation core (`adapt.py`), a synthetic lane for its tests and the bench's vectors (`synth_lane.py`,
-`vectors.py`) ·
+bench (`run_logic.py`, a behavioural lane `lane_model.sv`, the cases `tb_cases.svh`) · `model/` the model:
+pulse responses from the transistor blocks (`measure.py`, `pulse.py`), the peak-distortion eye and voltage
+budget (`eye.py`), statistical BER and bathtub (`ber.py`), adaptation on its own decisions (`train.py`, with the
+logic's core `adapt.py`), the corner's run (`lane_model.py`); a synthetic lane for the logic's tests and
+vectors (`synth_lane.py`, `vectors.py`) ·
 `signoff/` configuration, locked limits copy, pending · `tests/` own tests and planted-fault patches ·
 `doc/` datasheet, interfaces, the logic (`logic.md`) and its registers (`registers.md`), design notes,
 review tables, plots.

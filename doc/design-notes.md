@@ -529,3 +529,13 @@ it (command, corner, date). Newest at the end of each block's notes.
   point) and with ck180's and ck270's delays written exactly (2,987 points, 168 CPU-s), 2026-12-20. The lane's
   figures before (private runs of bench/lane.py at the four corners, 2026-12-20) and after (the CI run) are in
   the README's record of that run.
+
+### faults: two planted patches no longer applied
+- What failed: the CI run of fd18fa0 (2026-12-20) ended SIGNOFF FAIL: faults no_ctle_cs and hold_transparent
+  errored, "1 out of 1 hunk FAILED", because the CTLE's degeneration capacitor had become a switched bank and the
+  hold latch's output buffer had changed; every row itself was met or on `signoff/pending`.
+- Cause: a patch holds lines of the netlist it edits; nothing checked them before the sign-off's fault step.
+- Fix: both patches remade on the netlists as they are (no_ctle_cs now removes the capacitor bank); a unit test
+  (tests/test_faults.py) dry-runs every fault's patch at `make unit` and fails on a stale one.
+- Shown by: `signoff run signoff/akitap.toml --only faults` after the remake, and the test against the old
+  patches (it fails on no_ctle_cs), 2026-12-20.

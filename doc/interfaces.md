@@ -22,10 +22,12 @@ The contract between the leaf blocks of the lane, as built. Ports follow the pla
 ## Analog path (CML, differential)
 - rx_term `padp padn outp outn vcm cal`: 50 Ω ({rscale}) a leg to a decoupled centre tap driven to
   `vcm` (0.55 V from the bench's reference); `cal` high shunts the pair (lane: cal = vss).
-- rx_term passes 0.6 of the pad voltage to the CTLE (a 20 + 30 Ω split of each 50 Ω leg).
+- rx_term passes 0.55 of the pad voltage to the CTLE (a 22.5 + 27.5 Ω split of each 50 Ω leg): the level plan
+  that keeps the front end linear (DR12).
 - Each CTLE output sits about 0.15 V below vdd at balance; the summer output about 0.19 V below vdd
   (it also carries the h2 tap's current); the constant-swing bias holds these drops over {rscale}.
-- ctle_stage `inp inn outp outn c0 c1 c2 c3 vbn`: c3..c0 binary, 15 the most peaking.
+- ctle_stage `inp inn outp outn c0 c1 c2 c3 vbn`: c3..c0 binary, 15 the most peaking; the code switches
+  capacitance only, so the DC gain is the same at every code and code 0 is flat.
 - summer `inp inn hp hn outp outn h0 h1 h2 h3 h4 h5 vbn`: out = G·in − V_h2·d(k−2), where hp high
   (d(k−2) = 1) pulls outp down; h5..h0 binary sets V_h2 (0 = no tap); load current constant over codes.
 - bias `iref vbn_c1 vbn_c2 vbn_s`: tails for CTLE stage 1, stage 2 and the summer. `iref` is a reference
@@ -44,8 +46,9 @@ The contract between the leaf blocks of the lane, as built. Ports follow the pla
 - sel_mux `dp dm sel y`: y = sel ? dp : dm; dp from the +h1 slicer, dm from the −h1 slicer,
   sel = the other phase's held bit (1 = previous bit 1).
 - hold_latch `d ck q`: transparent while ck is high, holds while it is low (even: cke, odd: cko).
-- h2_ser `deh doh ck0 ck0b hp hn`: hp = ck0 ? doh : deh, hn its complement, switching at least 15 ps
-  after each edge of ck0 (= cke) and ck0b (= cko).
+- h2_ser `deh doh ck0 ck0b hs hp hn`: hp = (ck0 ? doh : deh) xor hs, hn its complement, switching at least
+  15 ps after each edge of ck0 (= cke) and ck0b (= cko); hs = 1 inverts d(k−2), so the summer adds V_h2·d(k−2)
+  (signed h2, DR13). hs is static while data flows.
 - Thresholds (until the threshold DAC is built): ideal sources at the summer's output common mode,
   thp − thn = +h1 (+h1 slicers), −h1 (−h1 slicers), h1 + dLev (error slicer).
 
@@ -68,14 +71,13 @@ The contract between the leaf blocks of the lane, as built. Ports follow the pla
 
 ## The logic (rtl/rx_logic.sv)
 What the logic does, bit for bit, is in doc/logic.md; its registers in doc/registers.md. Its ports against the
-lane's (the lane deck does not instantiate the logic yet: it runs on fixed codes, and the ports below that
-name a block not built yet drive nothing):
+lane's (the lane deck does not instantiate the logic: it runs on the codes of the model's adaptation, which is
+the logic's core, model/adapt.py, and the ports below that name a block not built yet drive nothing):
 - `ck2g` ← the even divider's ck2ge; `rst_n` ← the bench's power-on reset (the logic has no port to the
   dividers: DR8). `de_i`, `do_i`, `er_i` ← de0..de3, do0..do3, er0..er3 (q0 the oldest bit); the logic samples
   them on ck2g rising.
 - `ctle` → c3..c0 of both CTLE stages.
-- `h2_mag` → h5..h0 of the summer; `h2_sgn` → the sign input hs of h2_ser (DR13; not built yet: the lane's
-  h2 tap has one sign).
+- `h2_mag` → h5..h0 of the summer; `h2_sgn` → the sign input hs of h2_ser (DR13).
 - `th_ep`, `th_em`, `th_op`, `th_om`, `th_er` → the five threshold DACs (tdac, not built yet; the lane's
   thresholds are ideal sources), two's complement codes at 2.5 mV a code.
 - `tr_ep`, `tr_em`, `tr_op`, `tr_om`, `tr_er` → t5..t0 of each strongarm (the lane ties them to code 0).
