@@ -35,40 +35,45 @@ the table. "Pending" rows are in `signoff/pending` with their reason.
 | `prbs16_tt` PRBS7 errors, 16 Gb/s, tt | ≤ 0 | 0 (tt) | met |
 | `prbs16` PRBS7 errors, 16 Gb/s | ≤ 0 | 0 at tt, ss, ss_rlow, ff | met |
 | `bits16` bits checked after training | ≥ 508 | 512 at every corner | met |
-| `margin` sampling margin, worst slicer | ≥ 25 mV | 88.19 (ss_rlow); 135.36 ss, 188.01 ff, 191.01 tt | met |
-| `agreement` model against transistors | ≤ 20 % | none: the model is not built | pending |
-| `energy` analog energy per bit | ≤ 0.8 pJ/bit | 0.2572 (tt) | met |
-| `peaking` CTLE peaking, code 15 | ≥ 11 dB | 14.05 (ss_rlow); 16.80 ss | met |
-| `loop_delay` h1 loop, held, 25 mV | ≤ 62.5 ps | 36.46 (ss, ss_rlow); 26.26 tt, 19.84 ff | met |
+| `margin` sampling margin, worst slicer | ≥ 25 mV | 36.30 (ss_rlow); 46.84 ss, 50.17 ff, 56.17 tt | met |
+| `agreement` model against transistors | ≤ 20 % | 2.11 (ff); 1.16 tt, 0.61 ss, 0.06 ss_rlow | met |
+| `energy` analog energy per bit | ≤ 0.8 pJ/bit | 0.2478 (tt) | met |
+| `peaking` CTLE peaking, code 15 | ≥ 11 dB | 11.52 (ss_rlow); 12.88 ss | met |
+| `loop_delay` h1 loop, held, 25 mV | ≤ 62.5 ps | 37.37 (ss, ss_rlow); 26.80 tt, 20.20 ff | met |
 | `offset` slicer offset after trim | ≤ 12 mV | none: the offset bench is not built | pending |
-| `trim_range` trim reach each way | ≥ 50 mV | none: the offset bench is not built (unit deck: ±99 mV tt, ±66 ff) | pending |
+| `trim_range` trim reach each way | ≥ 50 mV | none: the offset bench is not built (unit deck at the lane's common mode: ±75.5 mV tt, ±65.8 ff) | pending |
 | `channel_loss` trace loss at 8 GHz | 16.0–16.5 dB | 16.251 (tt) | met |
 | `channel_pulse` pulse against IFFT of S21 | ≤ 5 % | 0.0848 (tt) | met |
-| `timing_margin` at BER 1e-12, model | ≥ 0.2 UI | none: the model is not built | pending |
-| `adaptation` words to settle, model | ≤ 20000 | none: the model is not built | pending |
+| `timing_margin` at BER 1e-12, model | ≥ 0.2 UI | 0.5319 (tt); 0.5342 ss, 0.5515 ss_rlow, 0.5528 ff | met |
+| `adaptation` words to settle, model | ≤ 20000 | 7,236 (tt); 4,738 ss_rlow, 3,556 ff, 1,270 ss | met |
 | `logic_failures` logic bench fails | ≤ 0 | 0 (13 cases, no corner) | met |
 | `logic_cases` logic bench cases | ≥ 12 | 13 | met |
 | `flow_setup` setup slack, slow | ≥ 0 ns | none: the flow is not built | pending |
 | `flow_hold` hold slack, fast | ≥ 0 ns | none: the flow is not built | pending |
 | `flow_drc` DRC violations | ≤ 0 | none: the flow is not built | pending |
-| `prbs20_tt` (stretch) errors at 20 Gb/s, tt | ≤ 0 | 0 (tt, 20 Gb/s) | met |
-| `margin_wire2x` (stretch) margin, wires ×2, ss | ≥ 25 mV | 136.17 (ss, wscale 2) | met |
-| `loop_delay_wire2x` (stretch) h1 loop, wires ×2, ss | ≤ 62.5 ps | 48.29 (ss, wscale 2) | met |
-| `timing_margin_wire2x` (stretch) model, wires ×2 | ≥ 0.2 UI | none: the model is not built | not measured |
-| `tail_headroom` (the project's own) least CTLE tail Vds | ≥ 80 mV | 162.49 (ss_rlow); 197.62 ss, 206.15 tt, 220.05 ff | met |
+| `prbs20_tt` (stretch) errors at 20 Gb/s, tt | ≤ 0 | 0 (tt, 20 Gb/s; margin 32.90 mV) | met |
+| `margin_wire2x` (stretch) margin, wires ×2, ss | ≥ 25 mV | 46.72 (ss, wscale 2) | met |
+| `loop_delay_wire2x` (stretch) h1 loop, wires ×2, ss | ≤ 62.5 ps | none: 6 checked mux changes miss one UI with the held bits' measured load | not measured (`signoff/pending`, loop-wire2x) |
+| `timing_margin_wire2x` (stretch) model, wires ×2 | ≥ 0.2 UI | 0.5339 (ss, wscale 2) | met |
+| `tail_headroom` (the project's own) least CTLE tail Vds | ≥ 80 mV | 117.8 (ff); 123.2 tt, 129.5 ss_rlow, 142.1 ss | met |
+| `compress_pct` (the project's own, DR12) front-end compression, largest long run | ≤ 10 % | 1.37 (ss); 0.18 ss_rlow, −1.09 tt, −1.43 ff | met |
 
-Run: the CI run of commit 94b08de (`.ci/run` with an empty HOME → `make test` → `signoff run
-signoff/akitap.toml`, clean clone, 2026-12-20); verdict SIGNOFF OPEN, exit 0, spec 12 of 20 items passed,
-every open row on `signoff/pending`. The four planted faults each turned their row from passing to failing in
-the same run: `no_skin` (channel_loss 8.78 dB), `no_ctle_cs` (peaking −0.36 dB at ss), `hold_transparent`
-(loop_delay printed no delay) and `h2_live_in_cal` (logic_failures 1: the logic bench's case cal_h2_live). The
-analog rows printed the same figures as in the CI run of 474beca: nothing in the lane changed. The energy of 0.2572 pJ/bit at tt is 4.11 mW at 16 Gb/s (doc/datasheet.md).
+Run: the CI run of commit 24dcdc3 (`.ci/run` with an empty HOME → `make test` → `signoff run
+signoff/akitap.toml`, clean clone, 2026-12-20): the spec check ended OPEN, 16 of 21 items passed, every open
+row on `signoff/pending` (offset, trim_range, flow_setup, flow_hold, flow_drc). Its figures equal those of the
+CI run of fd18fa0, which had the same netlists and benches and ended SIGNOFF FAIL only because two planted
+patches (no_ctle_cs, hold_transparent) no longer applied; they are remade, and tests/test_faults.py now
+dry-runs every fault's patch. The planted faults are front_end_limits (compress_pct), no_skin (channel_loss),
+no_ctle_cs (peaking), hold_transparent (loop_delay) and h2_live_in_cal (logic_failures). The energy of 0.2478
+pJ/bit at tt is 3.965 mW at 16 Gb/s (doc/datasheet.md, "Lane").
 
-Plots, from the tt folders of the CI run of 474beca (not remade: the run above printed the same figures): ![channel loss](doc/plots/channel_loss.png) `doc/plots/channel_loss.png`
-(bench/plot_channel.py: the trace's loss and its pulse, transient against the IFFT of S21) and
-![tt eye](doc/plots/eye_tt.png) `doc/plots/eye_tt.png` (bench/plot_eye.py: the summer's differential output,
-the slicers' input, folded on the sampling instants of the 512 checked bits). `make plots` remakes both from
-the folders of the last `make test`.
+Plots, from the tt folders of the CI run named above (`make plots`): ![channel loss](doc/plots/channel_loss.png)
+`doc/plots/channel_loss.png` (bench/plot_channel.py: the trace's loss and its pulse, transient against the IFFT
+of S21), ![tt eye](doc/plots/eye_tt.png) `doc/plots/eye_tt.png` (bench/plot_eye.py: the summer's differential
+output, the slicers' input, folded on the sampling instants of the 512 checked bits),
+![bathtub](doc/plots/bathtub_tt.png) `doc/plots/bathtub_tt.png` (bench/plot_bathtub.py: the model's BER against
+the sampling phase at the adapted codes) and ![training](doc/plots/training_tt.png) `doc/plots/training_tt.png`
+(bench/plot_training.py: the model's codes against words from reset, through the logic's sequence).
 
 ## Set-up
 
@@ -111,35 +116,39 @@ and phase gives the agreement row. The codes and phase at each corner are in doc
 
 The plan's ledger is one lane run a corner feeding every lane row, faults on short benches only, and a cap
 of 20,000 CPU-s for a whole sign-off run. CI prints the CPU seconds of every bench run
-(`bench/cpu_ledger.py`, from ngspice's own analysis times and the lane's `cpu_s`) and its total against
-the cap. The total is reported, not gated: CPU seconds depend on the machine (the same tt lane run took
-933 CPU-s on one machine and 1,594 on another), and the project's limits are counts. CI fails only when a
-run records no CPU time.
-The lane's largest step is 2 ps (doc/design-notes.md).
+(`bench/cpu_ledger.py`, from ngspice's own analysis times and the command benches' `cpu_s`, which now counts
+their own Python too: the model's adaptation, the lane's bit recovery) and its total against the cap. The
+total is reported, not gated: CPU seconds depend on the machine, and the project's limits are counts. CI fails
+only when a run records no CPU time. The lane's largest step is 2 ps (doc/design-notes.md).
 
 CPU seconds of each bench run in the CI run named above (`bench/cpu_ledger.py`, as CI printed them, on a
-2.0 GHz KVM Xeon with 8 cores; wall time of the whole `make test` 2,584 s):
+2.0 GHz KVM Xeon with 8 cores; the ledger printed by `bench/cpu_ledger.py` on the run's folder):
 
 | bench | tt | ss | ss_rlow | ff | ss, wires ×2 | tt, 20 Gb/s | all runs |
 |---|---|---|---|---|---|---|---|
-| channel | 0.8 | | | | | | 0.8 |
-| ctle | 71.8 | 93.7 | 100.4 | 73.9 | | | 339.8 |
-| spath | 585.3 | 559.9 | 573.1 | 562.1 | 522.1 | | 2,802.6 |
-| lane | 1,138.7 | 1,034.1 | 1,021.6 | 2,056.3 | 1,032.0 | 969.7 | 7,252.4 |
-| logic | 71.6 (no corner) | | | | | | 71.6 |
-| all | | | | | | | 10,467.2 |
+| channel | 1.1 |  |  |  |  |  | 1.1 |
+| ctle | 111.3 | 150.3 | 132.1 | 83.3 |  |  | 477.0 |
+| spath | 715.4 | 720.6 | 718.9 | 678.8 | 649.8 |  | 3,483.5 |
+| model | 98.3 | 88.3 | 106.7 | 113.4 | 95.9 |  | 502.6 |
+| lane | 1,431.6 | 1,411.5 | 1,380.1 | 1,556.1 | 1,240.6 | 1,153.8 | 8,173.7 |
+| logic | 75.9 (no corner) |  |  |  |  |  | 75.9 |
+| all | | | | | | | 12,713.8 |
 
-Against the CI run of 474beca (13,602.6 CPU-s) most of the drop is the machine, not the project: the same
-lane decks took 6 to 27 % less (19 % in all), and spath's decks 29 % less. Two changes of this commit bear on it, each shown by runs before and after at tt,
-side by side, with every figure equal (doc/design-notes.md, "The CPU ledger"): the ledger over-counted ctle
-by about half (ngspice's analysis time runs on until a `reset`, and ctle had none between its three analyses;
-it now resets, as spath always did), and ctle and spath save only the vectors they measure (1 to 2 % less
-CPU). The logic bench adds 71.6 CPU-s (its Verilator build most of it). Against the plan's ledger (six lane
-runs about 4,000 CPU-s, the rest about 500): the lane takes 1.8 times its share and spath 5.6 times the rest's.
-The planted faults rerun their rows in copies (518 s of wall: spath at four corners, ctle at two, channel and
-logic at one); their CPU seconds are not in this folder and not in the total. Counted at the base runs'
-figures they add about 2,500, so the whole run is about 13,000 CPU-s (an estimate, not a measurement), within
-the cap of 20,000.
+Against the CI run of 94b08de (10,467.2 CPU-s) the total grew by 2,247 CPU-s; it did not shrink. What was
+added: the model bench (five runs, about 100 CPU-s each, 84-93 of them transistor runs: 16 ac responses, one
+transient pulse, the aperture), the same model inside each of the six lane runs (about 100 CPU-s each), the
+ctle bench's DC sweeps and 800-fin pairs (477 against 340), and spath's held-bit load of 3.4 fF in place of
+0.7 (3,484 against 2,803). What was cut: the lane's clock times are now written exactly, which halved its
+transient (the tt lane on the model's codes took 2,736 CPU-s before the fix and 1,382 after; its figures moved
+by at most 0.11 mV of margin and 0.24 points of agreement at the four corners: margin 56.26 / 46.73 / 36.29 /
+50.10 mV before and 56.17 / 46.84 / 36.30 / 50.17 after at tt / ss / ss_rlow / ff, agreement 1.00 / 0.85 / 0.09 /
+2.25 % and 1.16 / 0.61 / 0.06 / 2.11 %; before: private runs of bench/lane.py at the four corners, after: the CI
+run of fd18fa0, both 2026-12-20; doc/design-notes.md, "lane: clock times rounded
+apart doubled the steps"). Not yet cut, and the next candidates: spath spends about 60 % of its CPU in setup
+searches that simulate both slices as well (a separate setup deck, about 2,000 CPU-s a run with faults, but
+its figures would move in the last digits), and the ctle bench's two full-swing transients at a 0.8 ps step.
+The planted faults rerun their rows in copies (ctle at four corners and two more, spath at four, channel and
+logic at one); their CPU seconds are not in this folder and not in the total.
 
 ## Repository
 
