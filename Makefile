@@ -50,11 +50,11 @@ test: unit signoff
 # The committed plots, from the run folders of the last `make test` (the sign-off run): channel loss, the tt
 # eye, the model's bathtub and training trace at tt.
 plots: venv
-	$(PY) bench/plot_channel.py build/signoff/akitap/spec/channel/tt
-	$(PY) bench/plot_eye.py build/signoff/akitap/spec/lane/tt --command "signoff run signoff/akitap.toml"
-	$(PY) bench/plot_bathtub.py build/signoff/akitap/spec/model/tt --command "signoff run signoff/akitap.toml" \
+	$(PY) doc/plots/plot_channel.py build/signoff/akitap/spec/channel/tt
+	$(PY) doc/plots/plot_eye.py build/signoff/akitap/spec/lane/tt --command "signoff run signoff/akitap.toml"
+	$(PY) doc/plots/plot_bathtub.py build/signoff/akitap/spec/model/tt --command "signoff run signoff/akitap.toml" \
 	    --corner tt --date "$$(date -r build/signoff/akitap/spec/model/tt/bathtub.csv +%F)"
-	$(PY) bench/plot_training.py build/signoff/akitap/spec/model/tt --command "signoff run signoff/akitap.toml" \
+	$(PY) doc/plots/plot_training.py build/signoff/akitap/spec/model/tt --command "signoff run signoff/akitap.toml" \
 	    --corner tt --date "$$(date -r build/signoff/akitap/spec/model/tt/trace.csv +%F)" \
 	    --adapt-words "$$(sed -n 's/^adapt_words = //p' build/signoff/akitap/spec/model/tt/command.log)"
 

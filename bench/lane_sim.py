@@ -1,4 +1,4 @@
-"""Shared pieces of the lane's command benches (bench/lane.py, bench/lane_pulse.py): the corner from
+"""Shared pieces of the lane's command benches (bench/lane.py, bench/unit/lane_pulse.py): the corner from
 signoff's environment, the cell netlist (with behavioural stand-ins for development), the far-end driver,
 and an ngspice runner that counts CPU seconds and refuses a run that did not reach its end."""
 

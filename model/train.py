@@ -411,7 +411,7 @@ def dr4(m, tau, offset_v=10e-3, **kw):
 
 def main(argv=None):
     """`python -m model.train`: a training and DR4 on pulse.synthetic() at its best ideal-DFE phase, printed as
-    `name = number` lines; --trace PATH writes the training's trace.csv (for bench/plot_training.py)."""
+    `name = number` lines; --trace PATH writes the training's trace.csv (for doc/plots/plot_training.py)."""
     import argparse
     ap = argparse.ArgumentParser(description=main.__doc__)
     ap.add_argument("--trace", default=None)

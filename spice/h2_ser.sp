@@ -22,7 +22,7 @@
 * latch reopens, the latch TG (open again) passes the reopened latch's wrong bit, and xe must return to
 * the right one (valid 54 ps after the next sample) before its side is selected ~25 ps (ss) later. The
 * inverter at hs = 1 costs about 1 ps of that at ss, so the latch TGs went from 1 to 2 fins
-* (bench/dig_h2ser.sp through a private signoff configuration, ss, 2026-12-20: tap delay max 33.2 ps
+* (bench/unit/dig_h2ser.sp through a private signoff configuration, ss, 2026-12-20: tap delay max 33.2 ps
 * before the sign; 33.3 at hs = 0 and 34.2 at hs = 1).
 * Structure: ckd / ckdb = ck0 / ck0b through four matched inverters (most of the >= 15 ps at ff);
 * ckdd / ckddb two inverters later clock the data TGs; four tristate inverters form two 2:1 muxes

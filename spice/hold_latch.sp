@@ -20,7 +20,7 @@ Nbp n3 n2 vdd vdd pmos_slvt nfin=1         $ weak pull-up
 Ngn n1 ckb n3 vss nmos_slvt nfin=1         $ feedback gate, on while ck = 0
 Ngp n1 ck n3 vdd pmos_slvt nfin=1          $ feedback gate, pmos half
 * output buffer n2 -> q (q = d): the other mux's select, the h2 tap and the demux
-Non q n2 vss vss nmos_slvt nfin=6          $ 6 fins for its three loads (about 5 fF with wires; bench/held_cin.sp)
+Non q n2 vss vss nmos_slvt nfin=6          $ 6 fins for its three loads (about 5 fF with wires; bench/unit/held_cin.sp)
 Nop q n2 vdd vdd pmos_slvt nfin=6          $ pull-up, same size
 * wire load, every node
 Cw_d   d   vss {0.15f*wscale*cscale}

@@ -6,7 +6,7 @@
 * matches the input pair, so the input-referred threshold is thp - thn.
 * Trim t5..t0, sign-magnitude: t4..t0 the magnitude (binary), t5 the sign; code 0 (all at vss) is no
 * trim. t5 = 0 adds current on the outp side (xp): the input-referred threshold goes up; t5 = 1 adds it
-* on the outn side (xn): the threshold goes down. The mV per code is measured by bench/sa_trim.sp.
+* on the outn side (xn): the threshold goes down. The mV per code is measured by bench/unit/sa_trim.sp.
 * Internal nodes: tl (tail), xn/xp (integration nodes), cmt (threshold mid-point), g<k><side> (trim
 * gates), b<k><side>/o<k><side> (decode), t5b.
 *

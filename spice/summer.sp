@@ -24,7 +24,7 @@ Nm_n outp inn mn vss nmos_rvt nfin=720
 Nmt_p mp vbn vss vss nmos_slvt nfin=116
 Nmt_n mn vbn vss vss nmos_slvt nfin=116
 * Degeneration: 200 ohm between the split tails sets the DC gain G = R/(Rdeg/2 + 1/gm) near 1.24 at tt and
-* 1.09 at ss_rlow, >= 0 dB at every corner (1.13 at ss, bench/fe_lin.sp, 2026-12-20). No capacitor across
+* 1.09 at ss_rlow, >= 0 dB at every corner (1.13 at ss, bench/unit/fe_lin.sp, 2026-12-20). No capacitor across
 * it: the first cut's 100 fF (zero near 8 GHz) raised the pulse's peak at the summer with gm, so more at tt
 * and ss than at ss_rlow (171 and 174 against 83 mV at code 15), and it left the pair less degenerated at
 * that peak. This stage still compresses by about 1.5 % at 80 mV of output at ss, and changes to Rdeg, the

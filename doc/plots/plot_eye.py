@@ -1,6 +1,6 @@
 """Eye of a lane run at the summer output (the slicers' differential input), folded on the sampling clocks.
 
-    .venv/bin/python bench/plot_eye.py RUN_FOLDER --command "..." [-o doc/plots/eye_tt.png]
+    .venv/bin/python doc/plots/plot_eye.py RUN_FOLDER --command "..." [-o doc/plots/eye_tt.png]
 
 RUN_FOLDER is a lane run folder (lane.raw, lane.sp and command.log, left by bench/lane.py), for example
 build/signoff/akitap/spec/lane/tt. Each trace is the summer's differential output over two UI, centred on
@@ -21,7 +21,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from PIL import Image  # noqa: E402  (Matplotlib's own dependency)
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "bench"))
 import lane  # noqa: E402
 import lane_recover as lr  # noqa: E402
 

@@ -1,6 +1,6 @@
 """The model's bathtub: BER against the sampling phase at the adapted codes, from a bathtub.csv (model/ber.py).
 
-    .venv/bin/python bench/plot_bathtub.py RUN_FOLDER --command "..." --corner tt --date 2026-12-20 \
+    .venv/bin/python doc/plots/plot_bathtub.py RUN_FOLDER --command "..." --corner tt --date 2026-12-20 \
         [-o doc/plots/bathtub_tt.png]
 
 RUN_FOLDER holds bathtub.csv (a model run folder, e.g. build/signoff/akitap/spec/model/tt), or is the CSV itself.
@@ -22,7 +22,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from PIL import Image  # noqa: E402  (Matplotlib's own dependency)
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 from model import ber  # noqa: E402
 
 COLUMNS = ("tau_ps", "tau_ui", "ber", "ber_nojitter")

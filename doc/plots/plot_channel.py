@@ -1,6 +1,6 @@
 """Plot of a channel run: insertion loss of the trace and its pulse response (transient and inverse FFT of S21).
 
-    .venv/bin/python bench/plot_channel.py RUN_FOLDER [-o doc/plots/channel_loss.png] [--command "..."]
+    .venv/bin/python doc/plots/plot_channel.py RUN_FOLDER [-o doc/plots/channel_loss.png] [--command "..."]
 
 RUN_FOLDER is a channel run folder (s21.dat, pulse.dat and signoff's run.sp), e.g.
 build/signoff/akitap.sim.channel/spec/channel/tt. The footer names the run: the command (read from the folder's
@@ -19,7 +19,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "bench"))
 import channel_post  # noqa: E402
 
 LOSS_MIN, LOSS_MAX, F_LOSS = 16.0, 16.5, 8e9   # the specification, "Channel"

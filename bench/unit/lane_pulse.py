@@ -40,7 +40,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import lane_sim as ls  # noqa: E402
 import lane_recover as lr  # noqa: E402

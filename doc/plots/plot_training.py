@@ -1,6 +1,6 @@
 """The model's training trace: the adapted codes against words, from a trace.csv (model/train.py's write_csv).
 
-    .venv/bin/python bench/plot_training.py RUN_FOLDER --command "..." --corner tt --date 2026-12-20 \
+    .venv/bin/python doc/plots/plot_training.py RUN_FOLDER --command "..." --corner tt --date 2026-12-20 \
         [-o doc/plots/training_tt.png]
 
 RUN_FOLDER holds trace.csv (a model run folder, e.g. build/signoff/akitap/spec/model/tt), or is the CSV itself.

@@ -10,7 +10,7 @@ sa_delay: strongarm clk-to-output delay at 25 mV with its sr_latch; their power 
 * Xc: a second strongarm whose clk is an ideal source: its pin capacitance is the charge of a rising and
 * of a falling edge over vdd.
 * The run starts from zero with the sr_latch at q = 0 (uic), 20 ps before the first clock edge.
-* Input capacitance: bench/sa_cin.sp. Written for 16 Gb/s (8 GHz clock).
+* Input capacitance: bench/unit/sa_cin.sp. Written for 16 Gb/s (8 GHz clock).
 .param tper={2/gbps*1n}
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}

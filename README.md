@@ -68,12 +68,12 @@ no_ctle_cs (peaking), hold_transparent (loop_delay) and h2_live_in_cal (logic_fa
 pJ/bit at tt is 3.965 mW at 16 Gb/s (doc/datasheet.md, "Lane").
 
 Plots, from the tt folders of the CI run named above (`make plots`): ![channel loss](doc/plots/channel_loss.png)
-`doc/plots/channel_loss.png` (bench/plot_channel.py: the trace's loss and its pulse, transient against the IFFT
-of S21), ![tt eye](doc/plots/eye_tt.png) `doc/plots/eye_tt.png` (bench/plot_eye.py: the summer's differential
+`doc/plots/channel_loss.png` (doc/plots/plot_channel.py: the trace's loss and its pulse, transient against the IFFT
+of S21), ![tt eye](doc/plots/eye_tt.png) `doc/plots/eye_tt.png` (doc/plots/plot_eye.py: the summer's differential
 output, the slicers' input, folded on the sampling instants of the 512 checked bits),
-![bathtub](doc/plots/bathtub_tt.png) `doc/plots/bathtub_tt.png` (bench/plot_bathtub.py: the model's BER against
+![bathtub](doc/plots/bathtub_tt.png) `doc/plots/bathtub_tt.png` (doc/plots/plot_bathtub.py: the model's BER against
 the sampling phase at the adapted codes) and ![training](doc/plots/training_tt.png) `doc/plots/training_tt.png`
-(bench/plot_training.py: the model's codes against words from reset, through the logic's sequence).
+(doc/plots/plot_training.py: the model's codes against words from reset, through the logic's sequence).
 
 ## Set-up
 
@@ -154,8 +154,9 @@ logic at one); their CPU seconds are not in this folder and not in the total.
 
 `spice/` leaf blocks, one subcircuit a file, and the parents `rx_slice.sp`, `rx_lane.sp` ·
 `bench/` sign-off decks (`channel.sp`, `ctle.sp`, `spath.sp`), the lane and model scripts (`lane.py`,
-`model.py`, with `lane_sim.py`, `lane_recover.py`, `prbs.py`; `aperture.sp`, which both run), unit decks of the blocks, behavioural stand-ins
-(`bench/behav/`, development only: their figures print as `behav_*`), plot generators ·
+`model.py`, with `lane_sim.py`, `lane_recover.py`, `prbs.py`; `aperture.sp`, which both run; `gen_spath.py`, the
+generator of `spath.sp`), behavioural stand-ins (`bench/behav/`, development only: their figures print as `behav_*`) ·
+`bench/unit/` the blocks' unit decks, run through a private configuration while working, never by sign-off ·
 `rtl/` the logic, one module a file (`rx_logic.sv` the top; `files.f` the compile order) · `tb/` the logic
 bench (`run_logic.py`, a behavioural lane `lane_model.sv`, the cases `tb_cases.svh`) · `model/` the model:
 pulse responses from the transistor blocks (`measure.py`, `pulse.py`), the peak-distortion eye and voltage
@@ -164,4 +165,4 @@ logic's core `adapt.py`), the corner's run (`lane_model.py`); a synthetic lane f
 vectors (`synth_lane.py`, `vectors.py`) ·
 `signoff/` configuration, locked limits copy, pending · `tests/` own tests and planted-fault patches ·
 `doc/` datasheet, interfaces, the logic (`logic.md`) and its registers (`registers.md`), design notes,
-review tables, plots.
+review tables, plots and their generators (`doc/plots/plot_*.py`).

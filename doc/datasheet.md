@@ -68,11 +68,11 @@ are unchanged from the first cut.
 | trim step (mV a code) and reach from code 0 (mV), at the summer's output common mode | 2.44, ±75.5 | | | 2.13, ±65.8 |
 
 The spath bench loads each held bit with 3.4 fF (h2_ser's data input with its latch open, 2.76 fF, and
-demux4's, 0.64 fF: unit deck bench/held_cin.sp at tt, 2026-12-20), not the 0.7 fF it assumed before, and the
+demux4's, 0.64 fF: unit deck bench/unit/held_cin.sp at tt, 2026-12-20), not the 0.7 fF it assumed before, and the
 hold latch's output buffer is 6 fins (was 4). Hold-latch setup misses the plan's 6 ps sub-budget at ss by
 1.4 ps; the loop's one-UI row holds with 25 ps to spare. With wires doubled at ss the selected mux output
 misses one UI on 6 checked changes (stretch row loop_delay_wire2x, on `signoff/pending`). Trim at the lane's
-common mode: bench/sa_trim.sp through a private configuration, 2026-12-20 (at 0.55 V it read ±94.7 mV at tt,
+common mode: bench/unit/sa_trim.sp through a private configuration, 2026-12-20 (at 0.55 V it read ±94.7 mV at tt,
 DR16). The sr_latch is not the plan's NAND form (its reset took 16.5 ps at ss): each active-low input drives
 its own side up and the other side down; weak keepers hold. Five slicers with their latches take about 0.10
 mW at tt; two muxes and two hold latches 14 µW.
@@ -116,7 +116,7 @@ What the look-ahead DFE and the h2 tap buy at the adapted codes: 12.7 mV at tt, 
 6.6 at ff of peak-distortion margin. Voltage budget at ss_rlow (per side at the slicer input, the model's
 log): h0 47.30 mV; h1 0.87 mV against a threshold of 2.50 mV (1.63 mV error); h2 −6.83 mV against the tap's
 −6.08 mV (code −5; 0.75 mV left); pre-cursor h−1 3.37 mV; h3…h7 4.64 mV; h8…h30 5.40 mV; margin 31.52 mV.
-Plots: `plots/bathtub_tt.png` (bench/plot_bathtub.py) and `plots/training_tt.png` (bench/plot_training.py),
+Plots: `plots/bathtub_tt.png` (doc/plots/plot_bathtub.py) and `plots/training_tt.png` (doc/plots/plot_training.py),
 from the tt model run of the CI run above.
 
 ## Logic (rtl/, sign-off bench `logic`)

@@ -23,7 +23,7 @@ it (command, corner, date). Newest at the end of each block's notes.
   one-fin bit on one threshold made the two sides unequal even when off (its floating node charged to
   different levels).
 - Fix: every trim gate is driven from cmt = (thp + thn)/2 (a 2 x 500 kohm divider inside the strongarm).
-- Run: `signoff sim build/dev/slicer.toml sa_trim --corner tt` (bench/sa_trim.sp, first form), 2026-12-19.
+- Run: `signoff sim build/dev/slicer.toml sa_trim --corner tt` (bench/unit/sa_trim.sp, first form), 2026-12-19.
 
 ### strongarm: undecoupled mid-point gave the trim no effect
 - What failed: with the trim gates on cmt (500 kohm divider alone), code 31 moved the threshold by less
@@ -80,7 +80,7 @@ it (command, corner, date). Newest at the end of each block's notes.
   until 2 UI plus the h2 delay.
 - Fix: each data input is caught by a dynamic latch (a transmission gate into the mux's tristate
   gates) that is closed for the whole time its side is selected, clocked two inverters after ckd.
-  bench/dig_h2ser.sp drives the complement of each held bit from 2 UI after its sample and checks the
+  bench/unit/dig_h2ser.sp drives the complement of each held bit from 2 UI after its sample and checks the
   tap at every sample and 14 ps after it.
 
 ### h2_ser: tristate inverters driving the summer directly settle too late
@@ -89,7 +89,7 @@ it (command, corner, date). Newest at the end of each block's notes.
 - Cause: a stacked 2-fin tristate into 2.2 fF is a ~30 ps edge.
 - Fix: the tristates drive internal nodes hpb/hnb (8p/5n-fin stacks), each followed by a 7p/6n inverter
   into the summer; the delay chain was then trimmed so the tap starts to move 16.1 ps after cke at ff.
-- Run: `signoff sim build/dev/dig.toml dig_h2ser --corner tt` (first form of bench/dig_h2ser.sp),
+- Run: `signoff sim build/dev/dig.toml dig_h2ser --corner tt` (first form of bench/unit/dig_h2ser.sp),
   2026-12-19.
 
 ### div4: dividers that each synchronise the power-on reset lose the even/odd interleave
@@ -101,7 +101,7 @@ it (command, corner, date). Newest at the end of each block's notes.
 - Fix: the odd divider's rstb is the even ck2g (rx_lane); its counter (a' = not b and rs) treats that
   periodic "reset" as a load of the even count, sampled half a period away from its transitions. The
   odd ck2g then falls 63.6 ps before the even one for all 8 release times (skew_k_ps).
-- Run: `signoff sim build/dev/dig.toml dig_div4 --corner tt` (bench/dig_div4.sp, pairs 8..15 for the
+- Run: `signoff sim build/dev/dig.toml dig_div4 --corner tt` (bench/unit/dig_div4.sp, pairs 8..15 for the
   contrast), 2026-12-19.
 
 ### sr_latch: the NAND form's reset edge was slow at ss
@@ -119,7 +119,7 @@ it (command, corner, date). Newest at the end of each block's notes.
   held-bit check moved from 3 ps after the latch closes to 15 ps after it, the earliest use of the held
   bit (h2_ser switches 15 ps after that edge); the retime and before-reopen checks are unchanged.
 - Runs: `signoff sim build/dev/slicer.toml spath_dev --corner ss` (bench/spath.sp), `... sadv --corner ss`
-  (bench/sa_delay.sp with each latch), 2026-12-19.
+  (bench/unit/sa_delay.sp with each latch), 2026-12-19.
 
 ### hold_latch: 2-fin pass gate gave 9 ps of setup at tt
 - What failed: setup (10 % push-out and held to reopening) 6.8 ps rising, 9.0 ps falling at tt
@@ -146,7 +146,7 @@ it (command, corner, date). Newest at the end of each block's notes.
   configuration whose bench runs bench/lane.py), 2026-12-19: errors = 0, bits = 512, margin_mv = 140.56.
 
 ### lane: the isolated pulse response misstates the cursors the slicers see
-- What failed: the operating point read from single-bit pulses (bench/lane_pulse.py, one bit from an
+- What failed: the operating point read from single-bit pulses (bench/unit/lane_pulse.py, one bit from an
   idle line) at tt chose CTLE code 15 with h1 = -62.1 mV, h2 = -33.8 mV, h0 = 174.9 mV and predicted a
   PRBS7 margin of 102 mV by superposition; the lane, run at that point, read 140.6 mV, and a least-squares
   fit of the lane's own summer output at its bit instants gave h0 = 201.5, h1 = -23.2, h2 = -14.4 mV
@@ -155,7 +155,7 @@ it (command, corner, date). Newest at the end of each block's notes.
   summer (linear to about +-120 mV at its input) into compression, which flattens the over-equalised
   post-cursors. Superposition of small-signal pulses does not hold at the lane's swing. The same holds
   for any model built on such pulses (the agreement row).
-- Fix: bench/lane_pulse.py gained a third pass: PRBS7 from the lane's driver through channel + rx_term +
+- Fix: bench/unit/lane_pulse.py gained a third pass: PRBS7 from the lane's driver through channel + rx_term +
   CTLE x2 + summer at every CTLE code, cursors fitted by least squares at each phase, the margin read
   from the run itself; the lane's operating point comes from it. The model will need pulse responses at
   the lane's swing (or such a fit) to agree with the transistor lane within 20 %.
@@ -169,7 +169,7 @@ it (command, corner, date). Newest at the end of each block's notes.
   with SPARSE and with KLU.
 - Cause: an ideal voltage source whose only load is MOS gates has a branch current of picoamps that the
   convergence test cannot settle.
-- Fix: the reference drives iref through 1 kohm (bench/lane_pulse.py and bench/lane.py); the gates draw
+- Fix: the reference drives iref through 1 kohm (bench/unit/lane_pulse.py and bench/lane.py); the gates draw
   no DC, so iref stays at 0.30 V. The same deck then ran to its end (26475 points).
 - Run: `signoff sim build/dev/lane.toml lane_pulse --corner tt`, 2026-12-19, and the copy of its
   prbsfit.sp with the resistor, run by hand.
@@ -187,7 +187,7 @@ it (command, corner, date). Newest at the end of each block's notes.
   17.6 / 16.8 / 14.05 / 16.2 dB at tt / ss / ss_rlow / ff. The lower density also lowers Vgs to about
   0.22 V, which is what keeps the tails' headroom (below).
 - Run: `signoff sim build/dev/fe.toml fe_op --corner ss_rlow` (a first operating-point/ac dev deck, not
-  kept; the same figures now print as ctle_c15_dc_db / ctle_c15_8g_db from bench/fe_sweep.sp), 2026-12-19.
+  kept; the same figures now print as ctle_c15_dc_db / ctle_c15_8g_db from bench/unit/fe_sweep.sp), 2026-12-19.
 
 ### ctle_stage / rx_term: stage-1 headroom at ss, and the input level
 - Checked first, by reading and by run: the plan's 0.55 - 0.18 - 0.37 = 0 V assumed Vgs 0.37 V (10 uA a
@@ -196,7 +196,7 @@ it (command, corner, date). Newest at the end of each block's notes.
   (R+20 %), stage 1's least tail Vds was 191 mV: no collapse.
 - What failed instead: the level. Without an attenuator the front end overdrives its 0.3 V differential
   CML full scale: at a +-200 mV-a-side long run, code 15, stage 1 compressed 26 % (tt) / 31 % (ss) and
-  the summer 52 % / 48 % (bench/fe_lin.sp); a linear estimate (front-end ac through the project's trace,
+  the summer 52 % / 48 % (bench/unit/fe_lin.sp); a linear estimate (front-end ac through the project's trace,
   one-bit pulse) put the main cursor at the slicer near 340-400 mV at tt.
 - Cause: the CTLE's high-frequency gain is gm*RL per stage and varies 2-3x over the corners (gm/Id with
   temperature and density), so a chain sized for ss_rlow is two to three times too hot at tt and ff.
@@ -221,12 +221,12 @@ it (command, corner, date). Newest at the end of each block's notes.
   slews it at 4 mV/ns. The 5 kohm / 1 pF vbn filters added a further 12 ns time constant.
 - Fix: Cc 100 fF (loop unity gain near 0.5 GHz, a decade under the replica node's pole), filters
   2 kohm / 0.5 pF: vbn_c1 within 2 mV of final 41 ns after the ramp starts at ss (21 ns at ff), no ringing.
-- Run: `signoff sim build/dev/fe.toml fe_start --corner ss` (bench/fe_start.sp), 2026-12-19.
+- Run: `signoff sim build/dev/fe.toml fe_start --corner ss` (bench/unit/fe_start.sp), 2026-12-19.
 
 ### front-end benches: the StrongARM loads fail the operating point
 - What failed: with five spice/strongarm.sp instances (clock low, trims at code 0) on the summer,
   the operating point failed at ff (gmin and source stepping both fail; ctle bench at ff gave no
-  figures), and at tt in bench/fe_sweep.sp; one instance alone fails at ff too, and 4 (not 3 or 5)
+  figures), and at tt in bench/unit/fe_sweep.sp; one instance alone fails at ff too, and 4 (not 3 or 5)
   identical instances fail at tt.
 - Cause (by reading, in the StrongARM): at trim code 0 its decode leaves nodes between two off
   NMOS (the nand stacks' middle nodes o<k>n, between gates t<k> = 0 and t5 = 0), which only leakage
@@ -260,7 +260,7 @@ it (command, corner, date). Newest at the end of each block's notes.
   k = 36..38), 2026-12-19.
 
 ### strongarm: no operating point at ff without a shunt
-- What failed: bench/sa_cin.sp (one strongarm, clk = 0, .ac) at ff: "Transient op failed, timestep too
+- What failed: bench/unit/sa_cin.sp (one strongarm, clk = 0, .ac) at ff: "Transient op failed, timestep too
   small"; tt and ss converged.
 - Cause: in precharge the tail and the trim decode's stacked nmos nodes (both gates low) float; at
   -40 C their leakage is too small to define them.
@@ -273,20 +273,20 @@ it (command, corner, date). Newest at the end of each block's notes.
   largest bit compresses; with 16 the step from code 15 to 16 was 1 mV), 5-fin pairs, gate decoupling
   0.4 fF a fin, cmt from a 2 x 500 kohm divider with 20 fF (250 kohm x 20 fF = 5 ns; "RC = 10 ns" in the
   note above is wrong).
-- bench/sa_trim.sp at tt: code 0 -1.31 mV, +31 +97.5 mV, -31 -100.8 mV; 3.19 / 3.21 mV a code; least
+- bench/unit/sa_trim.sp at tt: code 0 -1.31 mV, +31 +97.5 mV, -31 -100.8 mV; 3.19 / 3.21 mV a code; least
   step 1.53 mV (monotonic over all 63 codes); at thp - thn = 270 mV the trim's shift grows by 5.8 %
   (code +31) / 3.1 % (code -31) of 270 mV.
 - Run: `signoff sim build/dev/slicer.toml sa_trim --corner tt`, 2026-12-19.
 
 ### sr_latch: its state moved the strongarm's threshold
-- What failed: the threshold at trim code 0 read -1.31 mV (tt) and -2.47 mV (ss) in bench/sa_trim.sp;
+- What failed: the threshold at trim code 0 read -1.31 mV (tt) and -2.47 mV (ss) in bench/unit/sa_trim.sp;
   started with the latch at q = 1 instead of q = 0 it read +2.69 mV at ss (-2.69 mV with q = 0).
 - Cause: the set and reset pull-ups take their gates straight from the strongarm's outputs; a pmos's
   gate capacitance as it turns on depends on its drain (in triode with q at vdd, in saturation with q at
   0), so each output's load, and the decision, leaned on the previous decision.
 - Fix: a one-fin pmos on each input with drain and source on the other output balances the two loads:
   +1.04 / -0.79 mV at ss for q = 0 / 1 (three fins overshot to +5.9 / -6.3 mV).
-- Runs: `signoff sim build/dev/slicer.toml trimq0 --corner ss` and `... trimq1 --corner ss` (bench/sa_trim.sp
+- Runs: `signoff sim build/dev/slicer.toml trimq0 --corner ss` and `... trimq1 --corner ss` (bench/unit/sa_trim.sp
   at code 0, latch started at q = 0 or q = 1, with build/dev/srv2.sp's variant), 2026-12-19.
 
 ### lane: 1 ps steps cost 2.4 CPU-s a bit, against the plan's ledger of about 1
@@ -411,7 +411,7 @@ it (command, corner, date). Newest at the end of each block's notes.
 - Fix: first 0.5 division (25 + 25 ohm legs), then 0.55 (22.5 + 27.5 ohm) once the CTLE kept its degeneration at
   high frequency (below): 0.5 left too little main cursor at ss_rlow, 0.6 brought the single-bit pulse at ss near
   the model's 3 % check.
-- Shown by: bench/fe_lin.sp and bench/lane_pulse.py (codes 11, 13, 15) at ss and ss_rlow on work copies, then the
+- Shown by: bench/unit/fe_lin.sp and bench/unit/lane_pulse.py (codes 11, 13, 15) at ss and ss_rlow on work copies, then the
   model bench at ss and ss_rlow through a private configuration (2026-12-20).
 
 ### front end: linear for long runs, not at the pulse's peak
@@ -456,7 +456,7 @@ it (command, corner, date). Newest at the end of each block's notes.
   every gate added between the hold latch's output and that node eats the margin.
 - Fix: a pass-gate mux of the held bit or its 3-fin inverse (hs = 0 adds no gate), and the latch pass gates from
   1 to 2 fins: start 16.1 ps at ff, settled 43.7 ps at ss at either sign.
-- Shown by: bench/dig_h2ser.sp through a private configuration at ss and ff (2026-12-20).
+- Shown by: bench/unit/dig_h2ser.sp through a private configuration at ss and ff (2026-12-20).
 
 ### spath: the held bits' load outside the loop was a guess, and low
 - What failed: the spath bench stood h2_ser's and demux4's data inputs on each held bit in as 0.7 fF. The new
@@ -464,7 +464,7 @@ it (command, corner, date). Newest at the end of each block's notes.
   when h2_ser has deselected that side), demux4 0.64 fF; the first-cut h2_ser already presented 1.41 fF there.
 - Cause: the figure was an estimate of gate area, not a measurement, and missed the latch node and the tristate
   gates behind the open transmission gate.
-- Fix: a unit deck that measures them (bench/held_cin.sp: 1 GHz small signal at four clock and sign states), and
+- Fix: a unit deck that measures them (bench/unit/held_cin.sp: 1 GHz small signal at four clock and sign states), and
   the spath bench's load set to 3.4 fF (its worst, tt).
 - Shown by: `signoff sim build/lead/unit.toml held_cin --corner tt` and `--corner ss`, a private configuration
   (2026-12-20).
@@ -475,7 +475,7 @@ it (command, corner, date). Newest at the end of each block's notes.
 - Fix: both decks carry a copy of the front end, read its summer output common mode from an operating point and
   set the slicer's input and thresholds to it (`alterparam`: a `reset` re-parses the deck and would undo an
   `alter`).
-- Shown by: bench/sa_trim.sp and bench/aperture.sp old and new side by side at tt, ss and ff through a private
+- Shown by: bench/unit/sa_trim.sp and bench/aperture.sp old and new side by side at tt, ss and ff through a private
   configuration (2026-12-20).
 
 ### ngspice: comparing words in `if` tests nothing
@@ -483,7 +483,7 @@ it (command, corner, date). Newest at the end of each block's notes.
 - Cause: ngspice reads the quoted words as vector names.
 - Fix: `strcmp`. Also: vectors made by `let` or `compose` live in the current plot and are gone after the next
   analysis; results carried across analyses go in shell variables.
-- Shown by: bench/sa_trim.sp with the operating point skipped, at ff (2026-12-20).
+- Shown by: bench/unit/sa_trim.sp with the operating point skipped, at ff (2026-12-20).
 
 ### model: the transient pulse was a step
 - What failed: the transient check's single bit held its level to the end of the run.
