@@ -58,7 +58,7 @@ single-bit check holds within 3 % at the adapted code at every corner (Model, be
 `signoff/pending`. The front end draws 5.19 mA at tt (private operating-point runs, 2026-12-20); the tails
 are unchanged from the first cut.
 
-## Slicer path (bench `spath`, the CI run of fd18fa0; aperture from the model's runs in it; unit decks bench/sa_delay, sa_trim, sa_power, held_cin)
+## Slicer path (bench `spath`, the CI run of fd18fa0; aperture from the model's runs in it; unit decks bench/unit/sa_delay, sa_trim, sa_power, held_cin)
 | | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
 | h1 loop: clk → mux out + hold-latch setup (ps), limit 62.5 | 26.80 | 37.37 | 37.37 | 20.20 |
@@ -77,7 +77,7 @@ DR16). The sr_latch is not the plan's NAND form (its reset took 16.5 ps at ss): 
 its own side up and the other side down; weak keepers hold. Five slicers with their latches take about 0.10
 mW at tt; two muxes and two hold latches 14 µW.
 
-## Clocked blocks (unit decks bench/dig_*.sp, 2026-12-19)
+## Clocked blocks (unit decks bench/unit/dig_*.sp, 2026-12-19)
 | | tt | ss | ff |
 |---|---|---|---|
 | clk_buf worst 20–80 % edge at its lane loads (ps), plan ≤ 10 | 3.78 | 5.21 | 3.07 |
