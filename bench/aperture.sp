@@ -38,7 +38,7 @@ Xfbias irf vbn_c1 vbn_c2 vbn_s vddf 0 bias
 Xfterm vcmf vcmf tp tn vcmf 0 vddf 0 rx_term
 Xfct1 tp tn c1p c1n clo clo clo chi vbn_c1 vddf 0 ctle_stage
 Xfct2 c1p c1n c2p c2n clo clo clo chi vbn_c2 vddf 0 ctle_stage
-Xfsum c2p c2n 0 vddf sp sn 0 0 0 0 0 0 vbn_s vddf 0 summer
+Xfsum c2p c2n 0 vddf sp sn 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn_s vddf 0 summer
 .else
 * the slicer, only in the transients (fe = 0)
 Vdd vdd 0 {vdd}

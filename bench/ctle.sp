@@ -84,7 +84,7 @@ xb iref vbn1 vbn2 vbns vdd 0 bias
 xt padp padn i1p i1n vcm cal vdd 0 rx_term
 xs1 i1p i1n o1p o1n code code code code3 vbn1 vdd 0 ctle_stage
 xs2 o1p o1n o2p o2n code code code code3 vbn2 vdd 0 ctle_stage
-xsum o2p o2n hp hn sp sn h0 h1 h2 h3 h4 h5 vbns vdd 0 summer
+xsum o2p o2n hp hn sp sn h0 h1 h2 h3 h4 h5 0 0 0 0 0 0 0 vbns vdd 0 summer
 * The summer drives five StrongARMs as in the lane (clock held low: precharged, trims at code 0,
 * thresholds at the summer's output CM).
 Vth th 0 0.5

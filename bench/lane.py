@@ -5,9 +5,9 @@ environment. In the run folder ($SIGNOFF_DIR) it:
  1. writes the lane deck: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, spice/rx_slice.sp, spice/rx_lane.sp, the channel
     (bench/channel_trace.sp), the far-end driver (PRBS7 x^7+x^6+1 from PRBS7_SEED, 900 mVppd: each leg
     +-450 mV behind 50 ohm, 20 ps linear edges, AC-coupled by ideal 100 nF), the bench clocks ck0..ck270
-    (ideal 0..vdd squares at gbps/2 GHz, 10 ps edges), rstb, vcm (0.55 V), the bias reference at iref, the
-    ideal threshold sources at the summer's output common mode, and the code ties. Only the driver, channel,
-    clocks, references and threshold sources are ideal;
+    (ideal 0..vdd squares at gbps/2 GHz, 10 ps edges), rstb, vcm (0.55 V), the bias reference at iref, and the
+    code ties (CTLE, h2 and the five threshold DACs' codes, each bit at vdd or 0). Only the driver, channel,
+    clocks and references are ideal;
  2. runs the model at its corner first (model/lane_model.py, in the same run folder: benches share no results):
     pulse responses, h2 tap and aperture from the same cells, adaptation from reset codes, eye centre; the lane
     takes the model's codes (CTLE, h1, dLev, signed h2) and places ck0's rising edge at (the model's eye
@@ -51,9 +51,10 @@ from model import lane_model  # noqa: E402
 # The codes (CTLE, h1, dLev, signed h2) are those the model's adaptation reaches from reset codes at this corner,
 # and the sampling instant is the model's eye centre (model/lane_model.py). The model measures its pulse
 # responses, the h2 tap and the aperture on the same cells at the same corner, in this run folder (benches
-# share no results). The thresholds are ideal sources at the summer's output common mode, code * th_lsb
-# (2.5 mV a code, nominal until the threshold DAC is built): +h1 and -h1 slicers at +-h1, the error slicer at
-# h1 + dLev (the error threshold's first block).
+# share no results). The thresholds are the lane's own threshold DACs (spice/tdac.sp) at the logic's codes
+# (doc/logic.md, "Codes to the lane", the first block): th_ep = th_op = +h1, th_em = th_om = -h1, th_er =
+# h1 + dLev cut to +-127; the margins are read against code * th_lsb, the model's own measurement of the
+# tdac's mV a code at this corner (model/measure.py).
 
 
 # --- Run length ---------------------------------------------------------------------------------------
@@ -70,11 +71,12 @@ VREF = 0.30             # the bias block's reference at iref: a voltage of 0.30 
                         # (spice/bias.sp's header)
 PRBS7_SEED = prbs.PRBS7_SEED
 
-THRESHOLDS = ["thpp_e", "thnp_e", "thpm_e", "thnm_e", "thpp_o", "thnp_o", "thpm_o", "thnm_o", "thp_x", "thn_x"]
+TH_CODES = ["th_ep", "th_em", "th_op", "th_om", "th_er"]     # the lane's threshold code ports, 8 bits each
+TH_MAX = 127                                                 # the codes' reach: -128 is never driven
 SLICERS = ["even_p", "even_m", "odd_p", "odd_m"]     # the speculative slicers: phase, +h1 (p) or -h1 (m)
 # every source of the lane deck but the far-end driver: (source, its + node; the - node is ground)
 SOURCES = ([("vdd", "vdd"), ("vck0", "ck0"), ("vck90", "ck90"), ("vck180", "ck180"), ("vck270", "ck270"),
-            ("vrstb", "rstb"), ("vvcm", "vcm"), ("viref", "irefs")] + [("v" + n, n) for n in THRESHOLDS])
+            ("vrstb", "rstb"), ("vvcm", "vcm"), ("viref", "irefs")])
 
 
 def operating_point(res):
@@ -83,8 +85,10 @@ def operating_point(res):
     lsb = res.measured.th_lsb
     if not (0 <= c.ctle <= 15 and -63 <= c.h2 <= 63 and -127 <= c.h1 <= 127 and 0 <= c.dl <= 127):
         raise ls.BenchError("the model's codes are outside their ranges: %r" % (c,))
+    th = {"th_ep": c.h1, "th_op": c.h1, "th_em": -c.h1, "th_om": -c.h1,
+          "th_er": max(-TH_MAX, min(TH_MAX, c.h1 + c.dl))}
     return dict(ctle_code=c.ctle, h2_code=c.h2, h1_mv=c.h1 * lsb * 1e3, dlev_mv=c.dl * lsb * 1e3,
-                eye_ps=res.tau * 1e12)
+                eye_ps=res.tau * 1e12, th_codes=th, th_mv={k: v * lsb * 1e3 for k, v in th.items()})
 
 
 def lane_deck(corner, cells, op, ap, seq_symbols):
@@ -98,12 +102,13 @@ def lane_deck(corner, cells, op, ap, seq_symbols):
     r0 = first_edge - np.floor((first_edge - 10e-12) / tck) * tck  # first ck0 rising mid-swing >= 10 ps
     j_last = J_TRAIN + N_CHECK - 1
     tstop = first_edge + (j_last + LATENCY_UI) * ui + 100e-12
-    h1 = op["h1_mv"] * 1e-3
-    dlev = op["dlev_mv"] * 1e-3
-    thr = {"p": h1, "m": -h1, "x": h1 + dlev}
+    # the thresholds the slicers meet, code * th_lsb: +h1 (p), -h1 (m), and the error slicer's (x)
+    thr = {"p": op["th_mv"]["th_ep"] * 1e-3, "m": op["th_mv"]["th_em"] * 1e-3, "x": op["th_mv"]["th_er"] * 1e-3}
     mag = abs(op["h2_code"])                  # h2: sign and magnitude (doc/logic.md, "Codes to the lane")
     code_nets = (["vdd" if (op["ctle_code"] >> i) & 1 else "0" for i in range(4)] +
                  ["vdd" if (mag >> i) & 1 else "0" for i in range(6)] + ["vdd" if op["h2_code"] < 0 else "0"])
+    # the threshold codes: two's complement, b0 first (doc/logic.md, "Codes to the lane")
+    th_nets = ["vdd" if ((op["th_codes"][name] % 256) >> i) & 1 else "0" for name in TH_CODES for i in range(8)]
     d = ["akitap lane: PRBS7 through the channel, %s Gb/s" % corner.gbps,
          '.include "%s"' % corner.header, cells.rstrip("\n"),
          '.include "%s"' % os.path.join(ls.ROOT, "spice", "rx_slice.sp"),
@@ -124,13 +129,12 @@ def lane_deck(corner, cells, op, ap, seq_symbols):
         td = r0 + frac * tck - CLOCK_EDGE / 2
         d.append("V%s %s 0 PULSE(0 {vdd} %.3fp %.3fp %.3fp %.3fp %.3fp)" % (
             name, name, td * 1e12, CLOCK_EDGE * 1e12, CLOCK_EDGE * 1e12, (tck / 2 - CLOCK_EDGE) * 1e12, tck * 1e12))
-    d.append("* thresholds: ideal, at the summer's output common mode (set after the operating point)")
-    for n in THRESHOLDS:
-        d.append("V%s %s 0 0" % (n, n))
+    d.append("* threshold codes %s: %s" % (" ".join(TH_CODES), " ".join("%d" % op["th_codes"][n] for n in TH_CODES)))
     d.append("Xlane padp padn vcm 0 iref ck0 ck90 ck180 ck270 rstb %s %s de0 de1 de2 de3 do0 do1 do2 do3 "
-             "er0 er1 er2 er3 ck2ge ck2go vdd 0 rx_lane" % (" ".join(code_nets), " ".join(THRESHOLDS)))
+             "er0 er1 er2 er3 ck2ge ck2go vdd 0 rx_lane" % (" ".join(code_nets), " ".join(th_nets)))
     nodes = (["de%d" % i for i in range(4)] + ["do%d" % i for i in range(4)] + ["er%d" % i for i in range(4)] +
-             ["ck2ge", "ck2go", "xlane.sp", "xlane.sn", "xlane.cke", "xlane.cko"] + [n for _, n in SOURCES])
+             ["ck2ge", "ck2go", "xlane.sp", "xlane.sn", "xlane.cke", "xlane.cko", "xlane.thpp_e", "xlane.thnp_e"] +
+             [n for _, n in SOURCES])
     d.append(".save " + " ".join("v(%s)" % n for n in nodes) + " " + " ".join("i(%s)" % s for s, _ in SOURCES))
     # KLU, and 1 Gohm from every node to ground (rshunt): without it no operating point is found (the
     # demux and divider flops hold dynamic nodes behind off pass gates; gmin and source stepping fail).
@@ -139,12 +143,9 @@ def lane_deck(corner, cells, op, ap, seq_symbols):
     # Largest step 2 ps: against 1 ps the summer output moved by at most 4.8 mV (1.0 mV rms) and every
     # demux output matched, for 56 % of the CPU time (doc/design-notes.md, "lane: 1 ps steps ...").
     d.append(".tran 1p %.6g 0 2p" % tstop)
-    ctl = [".control", "set filetype=binary", "op", "let vcs = (v(xlane.sp) + v(xlane.sn))/2", "print vcs"]
-    for n in THRESHOLDS:
-        th = thr["x"] if n.endswith("_x") else thr[n[3]]    # th<p|n><p|m>_<e|o>: side, slicer
-        sgn = 0.5 if n.startswith("thp") else -0.5
-        ctl.append("alter v%s dc = vcs + %.9g" % (n, sgn * th))
-    ctl += ["run", "write lane.raw", "echo %s" % ls.END_MARK, ".endc", ".end"]
+    ctl = [".control", "set filetype=binary", "op", "let vcs = (v(xlane.sp) + v(xlane.sn))/2", "print vcs",
+           "let vth = (v(xlane.thpp_e) + v(xlane.thnp_e))/2", "print vth",
+           "run", "write lane.raw", "echo %s" % ls.END_MARK, ".endc", ".end"]
     return "\n".join(d + ctl) + "\n", first_edge, r0, tstop, thr
 
 
@@ -189,11 +190,14 @@ def main():
     print("lane: the model's operating point: CTLE %d, h2 %d, h1 %.1f mV, dLev %.1f mV, eye %.1f ps; ck0 at %.2f "
           "ps; %.2f ns simulated (%d UI)" % (op["ctle_code"], op["h2_code"], op["h1_mv"], op["dlev_mv"],
                                           op["eye_ps"], r0 * 1e12, tstop * 1e9, round(tstop / ui)))
+    print("lane: threshold codes %s (%.4f mV a code, the model's measurement)" % (
+        ", ".join("%s %d" % (n, op["th_codes"][n]) for n in TH_CODES), res.measured.th_lsb * 1e3))
     data, log = ls.run_tran(corner.dir, "lane", deck, "the lane run")
     figs = ls.figures(log)
     if "vcs" not in figs:
         raise ls.BenchError("the summer's output common mode was not printed")
-    print("lane: summer output common mode %.4f V" % figs["vcs"])
+    print("lane: summer output common mode %.4f V; the even +h1 threshold pair's %.4f V (operating point)"
+          % (figs["vcs"], figs.get("vth", float("nan"))))
     t = data["time"]
 
     # --- 4. bits from the words -----------------------------------------------------------------------
@@ -289,8 +293,8 @@ def main():
         power[src] = float(np.trapezoid(p[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
     ptot = sum(power.values())
     energy = ptot / corner.gbps / 1e9
-    print("lane: average power %.3f mW (supply %.3f mW, clock sources %.4f mW, references and thresholds "
-          "%.4f mW) over %.2f ns" % (ptot * 1e3, power["vdd"] * 1e3,
+    print("lane: average power %.3f mW (supply %.3f mW, clock sources %.4f mW, references %.4f mW) over %.2f ns"
+          % (ptot * 1e3, power["vdd"] * 1e3,
                                      sum(power[s] for s in ("vck0", "vck90", "vck180", "vck270")) * 1e3,
                                      sum(power[s] for s in power if s not in
                                          ("vdd", "vck0", "vck90", "vck180", "vck270")) * 1e3, (w1 - w0) * 1e9))

@@ -12,7 +12,7 @@ import lane_recover as lr
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 LANE_CELLS = ["rx_term", "ctle_stage", "summer", "h2_ser", "strongarm", "sr_latch", "sel_mux",
-              "hold_latch", "demux4", "div4", "clk_buf", "bias"]
+              "hold_latch", "demux4", "div4", "clk_buf", "bias", "tdac"]
 
 END_MARK = "LANE_DECK_END"     # echoed by every deck's control block after its last analysis
 

@@ -35,6 +35,7 @@ from model.adapt import AdaptConfig
 RECENTRE_S = 2e-12      # s: re-adapt when the bathtub's centre is further than this from tau
 MAX_RECENTRE = 2        # re-adaptations at most
 PHASE_STEP = 0.25e-12   # s, the grid of step 2
+TH_REACH_CODE = 127     # the threshold DACs' reach in codes (two's complement; -128 is never driven)
 
 
 @dataclass
@@ -74,6 +75,13 @@ class Result:
             out.append(y)
         return np.array(out)
 
+    def th_max_code(self):
+        """The largest |code| that any threshold DAC takes at the adapted codes (doc/logic.md, "Codes to the
+        lane"): +-h1 on the speculative slicers, h1 + dLev and h1 - dLev on the error slicer (its two blocks),
+        each cut to the reach as the logic cuts th_er. DR5: printed against th_reach_code."""
+        c = self.codes
+        return max(abs(c.h1), min(TH_REACH_CODE, abs(c.h1 + c.dl)), min(TH_REACH_CODE, abs(c.h1 - c.dl)))
+
     def figures(self):
         """The model's figures as name -> formatted number, only those that could be computed (adapt_words is
         left out when the adaptation did not settle, bathtub_centre_ps when no phase reaches 1e-12)."""
@@ -94,6 +102,8 @@ class Result:
              ("h2_lsb_pos_mv", m.h2_lsb[1] * 1e3, "%.4f"), ("h2_lsb_neg_mv", m.h2_lsb[-1] * 1e3, "%.4f"),
              ("h2_full_pos_mv", m.h2_full[1] * 1e3, "%.3f"), ("h2_full_neg_mv", m.h2_full[-1] * 1e3, "%.3f"),
              ("aperture_ps", m.aperture * 1e12, "%.2f"), ("clkbuf_ps", m.clkbuf * 1e12, "%.2f"),
+             ("th_lsb_mv", m.th_lsb * 1e3, "%.4f"),
+             ("th_max_code", self.th_max_code(), "%d"), ("th_reach_code", TH_REACH_CODE, "%d"),
              ("spice_cpu_s", m.cpu_s, "%.1f")]
         out = {}
         for name, v, fmt in f:

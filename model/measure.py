@@ -28,7 +28,13 @@ zero-padded to the time step dt = 0.5 ps (band-limited interpolation: H D is neg
 checks that |H D| at the grid's top is below 1e-3 of its largest value). The time window 1/df is periodic: the
 run checks that the pulse's tail in the window's last 40 % is below 0.5 % of its peak (no wrap-around).
 
-Then the aperture and clock-buffer delay from bench/aperture.sp (lane_sim.measure_aperture): measure_ac.
+Then the threshold DAC's mV a code (th_deck): one tdac (spice/tdac.sp) loaded by a strongarm (clock low, trim code 0),
+an operating point at each code of TH_CODES (two's complement bits at 0/vdd, as the logic drives them), and
+
+    th_lsb = the least-squares slope of v(thp) - v(thn) against the code       (V a code)
+
+which the model takes wherever a threshold code becomes a voltage (the lane's own LSB at this corner; it follows
+vdd). Then the aperture and clock-buffer delay from bench/aperture.sp (lane_sim.measure_aperture): measure_ac.
 
 Then ONE transient (check_transient; model/lane_model.py runs it at the adapted CTLE code): a single bit of +1
 from the lane's own driver lines (lane_sim.driver_lines) through the same path; the worst |p_tran(t) - p_ac(t)|
@@ -68,6 +74,7 @@ VCM = 0.55              # rx_term's common-mode reference, as in the lane
 VREF = 0.30             # the bias block's reference, as in the lane
 T_TRAN0 = 100e-12       # s, the transient's driver boundary
 T_TRAN = 2.0e-9         # s, the transient's length after it: 27 UI past the pulse's peak at 16 Gb/s
+TH_CODES = [-127, -64, -1, 0, 1, 64, 127]   # the tdac's codes read for th_lsb: both ends, the middles, the sign edge
 
 
 def front_end(vdd):
@@ -88,7 +95,7 @@ def front_end(vdd):
         "Xterm padp padn tp tn vcm cal vdd 0 rx_term",
         "Xctle1 tp tn c1p c1n c0 c1 c2 c3 vbn_c1 vdd 0 ctle_stage",
         "Xctle2 c1p c1n c2p c2n c0 c1 c2 c3 vbn_c2 vdd 0 ctle_stage",
-        "Xsum c2p c2n hp hn sp sn h0 h1 h2 h3 h4 h5 vbn_s vdd 0 summer",
+        "Xsum c2p c2n hp hn sp sn h0 h1 h2 h3 h4 h5 0 0 0 0 0 0 0 vbn_s vdd 0 summer",
         "Xbias iref vbn_c1 vbn_c2 vbn_s vdd 0 bias",
         "* the summer's load in the lane: four speculative strongarms and the error slicer (clock low,",
         "* trims at code 0, thresholds at the summer's output common mode, set after the operating point)",
@@ -149,6 +156,40 @@ def read_ac(path, n_expect):
         raise ls.BenchError("%s holds %d rows of %d columns, expected %d rows of 3"
                             % (path, rows.shape[0], rows.shape[1], n_expect))
     return rows[:, 0], rows[:, 1] + 1j * rows[:, 2]
+
+
+def th_deck(corner, cells):
+    """One tdac loaded by a strongarm (clock low, trim code 0, inputs at 0.5 V: its gates draw no current), an
+    operating point at each code of TH_CODES; prints thdc_<i> = v(thp) - v(thn) for the i-th code."""
+    vdd = corner.vdd
+    d = ["akitap model: the threshold DAC's mV a code, %s" % corner.name,
+         '.include "%s"' % corner.header, cells.rstrip("\n"),
+         "Vdd vdd 0 %.6g" % vdd]
+    d += ["Vb%d b%d 0 0" % (k, k) for k in range(8)]
+    d += ["Xt b0 b1 b2 b3 b4 b5 b6 b7 thp thn vdd 0 tdac",
+          "Vin in 0 0.5",
+          "Xsa in in thp thn 0 0 0 0 0 0 0 sap san vdd 0 strongarm",
+          ".options rshunt=1e10"]
+    c = [".control", "set noaskquit"]
+    for i, code in enumerate(TH_CODES):
+        u = code % 256                                  # two's complement, b7 the sign
+        c += ["alter vb%d dc = %.6g" % (k, vdd if (u >> k) & 1 else 0.0) for k in range(8)]
+        c += ["op", "let dth = v(thp) - v(thn)", "echo \"thdc_%d = $&dth\"" % i, "destroy all"]
+    c += ["echo %s" % ls.END_MARK, ".endc", ".end"]
+    return "\n".join(d + c) + "\n"
+
+
+def measure_th_lsb(corner, cells):
+    """th_lsb (V a code) from th_deck: the least-squares slope over TH_CODES. Every code must be read."""
+    figs = ls.figures(ls.run_ngspice(corner.dir, "model_th.sp", th_deck(corner, cells)))
+    missing = [c for i, c in enumerate(TH_CODES) if "thdc_%d" % i not in figs]
+    if missing:
+        raise ls.BenchError("the threshold DAC's deck read no thp - thn at codes %s" % missing)
+    dv = np.array([figs["thdc_%d" % i] for i in range(len(TH_CODES))])
+    slope = float(np.polyfit(TH_CODES, dv, 1)[0])
+    if not slope > 0:
+        raise ls.BenchError("thp - thn does not rise with the threshold code (%.3g V a code)" % slope)
+    return slope, dv
 
 
 def driver_spectrum(f, ui, amp=2 * ls.DRIVER_VLEG, tr=ls.DRIVER_EDGE):
@@ -266,8 +307,11 @@ def measure_ac(corner, cells, log=print):
     if worst_top > TOP_REL:
         raise ls.BenchError("|H D| at %g GHz is %.2g of its largest (> %g): the ac grid stops too low"
                             % (F_MAX / 1e9, worst_top, TOP_REL))
+    th_lsb, th_dv = measure_th_lsb(corner, cells)
+    log("measure: threshold DAC %.4f mV a code (least squares over codes %s: thp - thn %s mV)" % (
+        th_lsb * 1e3, " ".join("%d" % c for c in TH_CODES), " ".join("%.3f" % (v * 1e3) for v in th_dv)))
     m = pulse.Measured(corner=corner.name, gbps=corner.gbps, ui=ui, dt=DT, t0=0.0, pulses=pulses,
-                       h2_lsb=h2_lsb, h2_full=h2_full)
+                       h2_lsb=h2_lsb, h2_full=h2_full, th_lsb=th_lsb)
     peaks = {c: float(np.max(pulses[c])) for c in CODES}
     log("measure: pulse peaks %s mV (codes 0..15); tail %.3f %% of the peak, |HD| at the top %.1e of its "
         "largest" % (" ".join("%.1f" % (peaks[c] * 1e3) for c in CODES), worst_tail * 100, worst_top))

@@ -36,7 +36,8 @@ class Measured:
     aperture: float = 0.0              # s, bench clock mid-swing to the slicer's sampling instant
     clkbuf: float = 0.0                # s, bench clock to the buffered clock's mid-swing
     tran_check_pct: float = float("nan")   # ac-built pulse against a transient pulse: worst sample / peak, %
-    th_lsb: float = 2.5e-3             # V a threshold code at the slicer input (nominal until the DAC is built)
+    th_lsb: float = 2.5e-3             # V a threshold code at the slicer input: model/measure.py measures the tdac's
+                                       # at the corner; 2.5 mV (the plan's) only in synthetic pulses
     cpu_s: float = 0.0                 # CPU seconds of the transistor runs that made it
     tran_code: int = -1                # CTLE code of the transient check
     tran_t: object = None              # s, its time points after the driver's boundary, and its pulse (V)

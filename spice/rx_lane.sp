@@ -1,7 +1,7 @@
 * rx_lane: the receiver lane, pad to demultiplexed words (doc/interfaces.md, "Parents"). Instantiation only.
 *
 * rx_lane padp padn vcm cal iref ck0 ck90 ck180 ck270 rstb c0 c1 c2 c3 h0 h1 h2 h3 h4 h5 hs
-* +       thpp_e thnp_e thpm_e thnm_e thpp_o thnp_o thpm_o thnm_o thp_x thn_x
+* +       th_ep0..th_ep7 th_em0..th_em7 th_op0..th_op7 th_om0..th_om7 th_er0..th_er7
 * +       de0 de1 de2 de3 do0 do1 do2 do3 er0 er1 er2 er3 ck2ge ck2go vdd vss
 *   padp padn          receiver pads (the channel's far end)
 *   vcm                input common-mode reference for rx_term (0.55 V); cal shunts the pair (vss in the lane)
@@ -10,20 +10,33 @@
 *                      the odd div4 takes the even ck2g as its rstb, which loads the even count: div4)
 *   c3..c0             CTLE code (both stages); h5..h0 the h2 code of the summer (its magnitude)
 *   hs                 the h2 tap's sign (DR13): 1 inverts d(k-2) in h2_ser; static while data flows
-*   thpp_e thnp_e ...  threshold pairs: even +h1, even -h1, odd +h1, odd -h1, error (+h1 + dLev, even)
+*   th_ep0..th_ep7     threshold codes (doc/logic.md, "Codes to the lane": two's complement -127..127, [7]
+*   th_em0..th_em7     the sign, CMOS levels) of the five threshold DACs (tdac): even +h1, even -h1,
+*   th_op0..th_op7     odd +h1, odd -h1, and the error slicer (even phase, h1 + dLev). Each tdac drives one
+*   th_om0..th_om7     slicer's threshold pair, thp - thn = code x its LSB (about 2.4 mV, in proportion to
+*   th_er0..th_er7     vdd: bench/threshold.py prints it at each corner)
 *   de0..de3 do0..do3  even and odd data words, er0..er3 the error slicer's word (q0 the oldest bit)
 *   ck2ge ck2go        the even and odd dividers' word clocks
 * Internal nets worth probing: sp sn (summer output, the slicers' input), cke cko ckre ckro (buffered
-* clocks), qe qo (held bits), hp hn (h2 tap), xq (error decision).
+* clocks), qe qo (held bits), hp hn (h2 tap), xq (error decision), thpp_e thnp_e thpm_e thnm_e thpp_o thnp_o
+* thpm_o thnm_o thp_x thn_x (the threshold pairs, from the tdacs).
 .subckt rx_lane padp padn vcm cal iref ck0 ck90 ck180 ck270 rstb c0 c1 c2 c3 h0 h1 h2 h3 h4 h5 hs
-+ thpp_e thnp_e thpm_e thnm_e thpp_o thnp_o thpm_o thnm_o thp_x thn_x
++ th_ep0 th_ep1 th_ep2 th_ep3 th_ep4 th_ep5 th_ep6 th_ep7 th_em0 th_em1 th_em2 th_em3 th_em4 th_em5 th_em6 th_em7
++ th_op0 th_op1 th_op2 th_op3 th_op4 th_op5 th_op6 th_op7 th_om0 th_om1 th_om2 th_om3 th_om4 th_om5 th_om6 th_om7
++ th_er0 th_er1 th_er2 th_er3 th_er4 th_er5 th_er6 th_er7
 + de0 de1 de2 de3 do0 do1 do2 do3 er0 er1 er2 er3 ck2ge ck2go vdd vss
 * analog path
 Xterm padp padn tp tn vcm cal vdd vss rx_term
 Xctle1 tp tn c1p c1n c0 c1 c2 c3 vbn_c1 vdd vss ctle_stage
 Xctle2 c1p c1n c2p c2n c0 c1 c2 c3 vbn_c2 vdd vss ctle_stage
-Xsum c2p c2n hp hn sp sn h0 h1 h2 h3 h4 h5 vbn_s vdd vss summer
+Xsum c2p c2n hp hn sp sn h0 h1 h2 h3 h4 h5 vss vss vss vss vss vss vss vbn_s vdd vss summer
 Xbias iref vbn_c1 vbn_c2 vbn_s vdd vss bias
+* threshold DACs: one a slicer, its threshold pair (thpp_e thnp_e: even +h1, ... thp_x thn_x: error)
+Xtep th_ep0 th_ep1 th_ep2 th_ep3 th_ep4 th_ep5 th_ep6 th_ep7 thpp_e thnp_e vdd vss tdac
+Xtem th_em0 th_em1 th_em2 th_em3 th_em4 th_em5 th_em6 th_em7 thpm_e thnm_e vdd vss tdac
+Xtop th_op0 th_op1 th_op2 th_op3 th_op4 th_op5 th_op6 th_op7 thpp_o thnp_o vdd vss tdac
+Xtom th_om0 th_om1 th_om2 th_om3 th_om4 th_om5 th_om6 th_om7 thpm_o thnm_o vdd vss tdac
+Xter th_er0 th_er1 th_er2 th_er3 th_er4 th_er5 th_er6 th_er7 thp_x thn_x vdd vss tdac
 * clocks: even sample cke, odd sample cko, even retime ckre, odd retime ckro
 Xbe ck0 cke vdd vss clk_buf
 Xbo ck180 cko vdd vss clk_buf

@@ -52,6 +52,22 @@ class PlantedFaults(unittest.TestCase):
                 self.assertEqual(rc, 0, "%s does not apply:\n%s" % (fault["patch"], out))
                 self.assertNotIn("FAILED", out)
 
+    def test_every_patch_file_applies(self):
+        # also the patches of benches that sign-off does not run yet (trim_bit_dead: the offset bench, held out
+        # of the sign-off for its cost, signoff/pending): each still applies to the netlist it edits
+        if shutil.which("patch") is None:
+            self.fail("the program patch is not on PATH: the faults cannot be checked")
+        folder = os.path.join(ROOT, "tests", "faults")
+        names = sorted(n for n in os.listdir(folder) if n.endswith(".patch"))
+        self.assertGreaterEqual(len(names), len(faults()))
+        for name in names:
+            with self.subTest(patch=name):
+                path = os.path.join(folder, name)
+                self.assertTrue(opens_as_test_bug(path), "%s does not open as a deliberate test bug" % path)
+                rc, out = dry_run(path, ROOT)
+                self.assertEqual(rc, 0, "%s does not apply:\n%s" % (name, out))
+                self.assertNotIn("FAILED", out)
+
     def test_a_stale_patch_fails(self):
         with tempfile.TemporaryDirectory() as tmp:
             os.makedirs(os.path.join(tmp, "spice"))

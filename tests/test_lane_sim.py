@@ -94,7 +94,9 @@ class ClockTimes(unittest.TestCase):
         sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
         import lane   # noqa: E402  (bench/lane.py)
         corner = types.SimpleNamespace(ui=1e-9 / gbps, gbps=gbps, header="header.spice")
-        op = dict(ctle_code=14, h2_code=-11, h1_mv=0.0, dlev_mv=70.0, eye_ps=eye_ps)
+        th = dict(th_ep=0, th_em=0, th_op=0, th_om=0, th_er=28)
+        op = dict(ctle_code=14, h2_code=-11, h1_mv=0.0, dlev_mv=70.0, eye_ps=eye_ps, th_codes=th,
+                  th_mv={k: v * 2.5 for k, v in th.items()})
         deck = lane.lane_deck(corner, "", op, 10.7467e-12, [1, -1] * 400)[0]
         clocks = {}
         for line in deck.splitlines():
@@ -121,3 +123,60 @@ class ClockTimes(unittest.TestCase):
         # the old writing, for the case above: %.6g of ck180's start is 0.5 fs off ck0's fall
         td0 = 41.4435e-12
         self.assertNotAlmostEqual(float("%.6g" % (td0 + 62.5e-12)), td0 + 10e-12 + 52.5e-12, delta=1e-16)
+
+
+class ThresholdCodes(unittest.TestCase):
+    """bench/lane.py drives the five threshold DACs with the logic's codes (doc/logic.md, "Codes to the lane"):
+    +h1 on both phases' +h1 slicers, -h1 on the -h1 slicers, h1 + dLev cut to +-127 on the error slicer, each as
+    eight bits of two's complement, b0 first, in rx_lane's port order th_ep, th_em, th_op, th_om, th_er."""
+
+    def setUp(self):
+        import types
+        sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+        import lane   # noqa: E402  (bench/lane.py)
+        self.lane = lane
+        self.types = types
+
+    def op_of(self, h1, dl, lsb=2.4e-3):
+        codes = self.types.SimpleNamespace(ctle=9, h1=h1, dl=dl, h2=-5)
+        res = self.types.SimpleNamespace(codes=codes, measured=self.types.SimpleNamespace(th_lsb=lsb), tau=330e-12)
+        return self.lane.operating_point(res)
+
+    def lane_bits(self, op):
+        corner = self.types.SimpleNamespace(ui=62.5e-12, gbps=16.0, header="header.spice")
+        deck, _, _, _, thr = self.lane.lane_deck(corner, "", op, 10e-12, [1, -1] * 400)
+        xl = [l for l in deck.splitlines() if l.startswith("Xlane ")]
+        self.assertEqual(len(xl), 1)
+        w = xl[0].split()
+        # Xlane padp padn vcm 0 iref ck0 ck90 ck180 ck270 rstb c0..c3 h0..h5 hs | 40 threshold bits | ...
+        bits = w[1 + 10 + 11:1 + 10 + 11 + 40]
+        out = {}
+        for n, name in enumerate(self.lane.TH_CODES):
+            b = bits[8 * n:8 * n + 8]
+            self.assertTrue(all(x in ("vdd", "0") for x in b), b)
+            u = sum(1 << i for i, x in enumerate(b) if x == "vdd")
+            out[name] = u - 256 if u >= 128 else u
+        return out, thr
+
+    def test_codes_and_signs(self):
+        op = self.op_of(3, 28)
+        got, thr = self.lane_bits(op)
+        self.assertEqual(got, dict(th_ep=3, th_em=-3, th_op=3, th_om=-3, th_er=31))
+        self.assertAlmostEqual(thr["p"], 3 * 2.4e-3)
+        self.assertAlmostEqual(thr["m"], -3 * 2.4e-3)
+        self.assertAlmostEqual(thr["x"], 31 * 2.4e-3)
+
+    def test_negative_h1_and_the_reach(self):
+        got, _ = self.lane_bits(self.op_of(-2, 25))
+        self.assertEqual(got, dict(th_ep=-2, th_em=2, th_op=-2, th_om=2, th_er=23))
+        got, thr = self.lane_bits(self.op_of(110, 30))           # h1 + dLev beyond the reach: cut at 127
+        self.assertEqual(got["th_er"], 127)
+        self.assertAlmostEqual(thr["x"], 127 * 2.4e-3)
+        got, _ = self.lane_bits(self.op_of(-127, 0))
+        self.assertEqual(got["th_ep"], -127)                       # 10000001: -128 is never driven
+
+    def test_no_ideal_threshold_sources(self):
+        deck = self.lane.lane_deck(self.types.SimpleNamespace(ui=62.5e-12, gbps=16.0, header="h"), "",
+                                   self.op_of(1, 20), 10e-12, [1, -1] * 400)[0]
+        self.assertNotIn("alter vth", deck)
+        self.assertFalse(any(l.split()[0].lower().startswith("vth") for l in deck.splitlines() if l.strip()))

@@ -331,6 +331,42 @@ class MeasureDecks(unittest.TestCase):
                 measure.read_ac(os.path.join(tmp, "missing.txt"), 2)
 
 
+class ThresholdDac(unittest.TestCase):
+    """The model reads the threshold DAC's mV a code at its corner (model/measure.py, th_deck) with the logic's
+    two's complement bits, and prints the largest threshold code in use against the reach (DR5)."""
+
+    class Corner:
+        name, header, vdd, ui = "tt", "/nonexistent/header.spice", 0.7, UI
+
+    def test_th_deck_bits(self):
+        sys.path.append(os.path.join(ROOT, "bench"))
+        from model import measure
+        d = measure.th_deck(self.Corner(), "* cells\n")
+        self.assertEqual(d.count(" tdac\n"), 1)
+        self.assertEqual(d.count(" strongarm\n"), 1)
+        blocks = d.split("\nop\n")[:-1]                       # the alter lines before each op
+        self.assertEqual(len(blocks), len(measure.TH_CODES))
+        for code, blk in zip(measure.TH_CODES, blocks):
+            u = 0
+            for k in range(8):
+                line = [l for l in blk.splitlines() if l.startswith("alter vb%d " % k)][-1]
+                if line.endswith("= 0.7"):
+                    u |= 1 << k
+                else:
+                    self.assertTrue(line.endswith("= 0"), line)
+            self.assertEqual(u - 256 if u >= 128 else u, code)
+        for i in range(len(measure.TH_CODES)):
+            self.assertIn("thdc_%d = $&dth" % i, d)
+
+    def test_th_max_code(self):
+        import types
+        r = types.SimpleNamespace(codes=Codes(-1, 29, -10, 14, 28, {}))
+        self.assertEqual(lane_model.Result.th_max_code(r), 30)           # h1 - dLev = -30
+        r = types.SimpleNamespace(codes=Codes(110, 30, 0, 8, 127, {}))
+        self.assertEqual(lane_model.Result.th_max_code(r), 127)          # cut at the reach, as the logic cuts th_er
+        self.assertEqual(lane_model.TH_REACH_CODE, 127)
+
+
 class ModelBench(unittest.TestCase):
 
     def test_without_signoff_it_fails_cleanly(self):

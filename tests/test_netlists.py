@@ -115,6 +115,29 @@ def check_parent(name, text):
     return bad
 
 
+def port_counts():
+    """Each leaf's and parent's port count, from its .subckt line."""
+    out = {}
+    for name in LEAVES + PARENTS:
+        head = [c for c, _ in logical_lines(read(name)) if c.lower().startswith(".subckt")][0].split()
+        out[head[1]] = len(head) - 2
+    return out
+
+
+def check_instances(name, text, ports):
+    """Every instance of a parent names as many nodes as its subcircuit has ports."""
+    bad = []
+    for code, _ in logical_lines(text):
+        if code and code[0].upper() == "X":
+            f = code.split()
+            sub = f[-1]
+            if sub not in ports:
+                bad.append("%s: %s instantiates unknown %s" % (name, f[0], sub))
+            elif len(f) - 2 != ports[sub]:
+                bad.append("%s: %s names %d nodes, %s has %d ports" % (name, f[0], len(f) - 2, sub, ports[sub]))
+    return bad
+
+
 def read(name):
     with open(os.path.join(ROOT, "spice", name + ".sp")) as f:
         return f.read()
@@ -130,6 +153,12 @@ class NetlistRules(unittest.TestCase):
         for name in PARENTS:
             with self.subTest(parent=name):
                 self.assertEqual(check_parent(name, read(name)), [])
+
+    def test_parents_instances_match_ports(self):
+        ports = port_counts()
+        for name in PARENTS:
+            with self.subTest(parent=name):
+                self.assertEqual(check_instances(name, read(name), ports), [])
 
     # planted cases: each bad copy must be caught
     def test_resistor_without_rscale_fails(self):
@@ -152,6 +181,12 @@ class NetlistRules(unittest.TestCase):
         text = read("sel_mux")
         bad = text.replace(".ends sel_mux", "\nNbad y dp vss vss nmos_slvt nfin=2\n.ends sel_mux", 1)
         self.assertIn("sel_mux: Nbad has no comment giving the reason for its size", check_leaf("sel_mux", bad))
+
+    def test_instance_with_a_missing_node_fails(self):
+        text = read("rx_lane")
+        bad = re.sub(r"(\nXter th_er0 )th_er1 ", r"\1", text, count=1)
+        self.assertNotEqual(bad, text)
+        self.assertTrue(any("Xter names" in m for m in check_instances("rx_lane", bad, port_counts())))
 
     def test_parent_with_a_device_fails(self):
         bad = read("rx_slice").replace(".ends rx_slice", "Rbad q vss 1k\n.ends rx_slice")

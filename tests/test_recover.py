@@ -266,7 +266,7 @@ class NetlistTest(unittest.TestCase):
         os.environ.pop("LANE_BEHAV", None)
         text, behav = ls.cell_includes(self.corner, ls.LANE_CELLS)
         self.assertEqual(behav, [])
-        self.assertEqual(text.count(".include"), 12)
+        self.assertEqual(text.count(".include"), len(ls.LANE_CELLS))
         self.assertNotIn("behav", text)
 
     def test_some_cells_behavioural(self):
@@ -283,7 +283,7 @@ class NetlistTest(unittest.TestCase):
         self.assertEqual(sorted(behav), sorted(ls.LANE_CELLS))
 
     def test_unknown_cell_refused(self):
-        os.environ["LANE_BEHAV"] = "strongarm,tdac"
+        os.environ["LANE_BEHAV"] = "strongarm,nosuchcell"
         with self.assertRaises(ls.BenchError):
             ls.cell_includes(self.corner, ls.LANE_CELLS)
 
@@ -296,7 +296,7 @@ class NetlistTest(unittest.TestCase):
     def test_cell_absent_from_the_netlist_is_an_error(self):
         os.environ.pop("LANE_BEHAV", None)
         with self.assertRaises(ls.BenchError):
-            ls.cell_includes(self.corner, ls.LANE_CELLS + ["tdac"])
+            ls.cell_includes(self.corner, ls.LANE_CELLS + ["nosuchcell"])
 
 
 class DriverTest(unittest.TestCase):

@@ -22,7 +22,7 @@ xb iref vbn1 vbn2 vbns vdd 0 bias
 xt padp padn i1p i1n vcm 0 vdd 0 rx_term
 xs1 i1p i1n o1p o1n c0 c1 c2 c3 vbn1 vdd 0 ctle_stage
 xs2 o1p o1n o2p o2n c0 c1 c2 c3 vbn2 vdd 0 ctle_stage
-xsum o2p o2n 0 vdd sp sn 0 0 0 0 0 0 vbns vdd 0 summer
+xsum o2p o2n 0 vdd sp sn 0 0 0 0 0 0 0 0 0 0 0 0 0 vbns vdd 0 summer
 .control
 foreach c 15 8 0
 if $c = 8

@@ -8,7 +8,7 @@ Vref iref 0 0.30
 xb iref vbn1 vbn2 vbns vdd 0 bias
 xs1 i1p i1n o1p o1n vdd vdd vdd vdd vbn1 vdd 0 ctle_stage
 xs2 o1p o1n o2p o2n vdd vdd vdd vdd vbn2 vdd 0 ctle_stage
-xsum o2p o2n 0 vdd sp sn 0 0 0 0 0 0 vbns vdd 0 summer
+xsum o2p o2n 0 vdd sp sn 0 0 0 0 0 0 0 0 0 0 0 0 0 vbns vdd 0 summer
 Vi1 i1p 0 0.55
 Vi2 i1n 0 0.55
 .control

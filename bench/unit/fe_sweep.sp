@@ -42,7 +42,7 @@ Vcal cal 0 0
 xt padp padn i1p i1n vcm cal vddt 0 rx_term
 xs1 i1p i1n o1p o1n c0 c1 c2 c3 vbn1 vdd1 0 ctle_stage
 xs2 o1p o1n o2p o2n c0 c1 c2 c3 vbn2 vdd2 0 ctle_stage
-xsum o2p o2n hp hn sp sn h0 h1 h2 h3 h4 h5 vbns vdds 0 summer
+xsum o2p o2n hp hn sp sn h0 h1 h2 h3 h4 h5 0 0 0 0 0 0 0 vbns vdds 0 summer
 Vth th 0 0.5
 xsa1 sp sn th th 0 0 0 0 0 0 0 sa1p sa1n vddsa 0 strongarm
 xsa2 sp sn th th 0 0 0 0 0 0 0 sa2p sa2n vddsa 0 strongarm

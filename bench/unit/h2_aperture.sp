@@ -32,7 +32,7 @@ Vpn padn 0 pwl(0 {0.55+apad/2} {tstep} {0.55+apad/2} {tstep+1p} {0.55-apad/2})
 Xterm padp padn tp tn vcm 0 vdd 0 rx_term
 Xctle1 tp tn c1p c1n vdd vdd vdd vdd vbn_c1 vdd 0 ctle_stage
 Xctle2 c1p c1n c2p c2n vdd vdd vdd vdd vbn_c2 vdd 0 ctle_stage
-Xsum c2p c2n hp hn sp sn vdd vdd vdd vdd vdd vdd vbn_s vdd 0 summer
+Xsum c2p c2n hp hn sp sn vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 vbn_s vdd 0 summer
 Xbias iref vbn_c1 vbn_c2 vbn_s vdd 0 bias
 Vhp hp 0 pwl(0 0 {th2} 0 {th2+10p} {h2on*vdd})
 Vhn hn 0 pwl(0 {vdd} {th2} {vdd} {th2+10p} {vdd-h2on*vdd})

@@ -73,7 +73,7 @@ Xch chp chn padp padn channel
 Xterm padp padn tp tn vcm vss vdd vss rx_term
 Xctle1 tp tn c1p c1n c0 c1 c2 c3 vbn_c1 vdd vss ctle_stage
 Xctle2 c1p c1n c2p c2n c0 c1 c2 c3 vbn_c2 vdd vss ctle_stage
-Xsum c2p c2n hp hn sp sn h0 h1 h2 h3 h4 h5 vbn_s vdd vss summer
+Xsum c2p c2n hp hn sp sn h0 h1 h2 h3 h4 h5 vss vss vss vss vss vss vss vbn_s vdd vss summer
 Xbias iref vbn_c1 vbn_c2 vbn_s vdd vss bias
 .ends fe_chain
 """ % (ls.DRIVER_R, ls.DRIVER_R, ls.DRIVER_CAP, ls.DRIVER_CAP)

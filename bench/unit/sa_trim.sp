@@ -32,7 +32,7 @@ Xfbias irf vbn_c1 vbn_c2 vbn_s vddf 0 bias
 Xfterm vcmf vcmf tp tn vcmf 0 vddf 0 rx_term
 Xfct1 tp tn c1p c1n clo clo clo chi vbn_c1 vddf 0 ctle_stage
 Xfct2 c1p c1n c2p c2n clo clo clo chi vbn_c2 vddf 0 ctle_stage
-Xfsum c2p c2n 0 vddf sp sn 0 0 0 0 0 0 vbn_s vddf 0 summer
+Xfsum c2p c2n 0 vddf sp sn 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn_s vddf 0 summer
 .else
 * the slicer, only in the searches (fe = 0)
 Vdd vdd 0 {vdd}
@@ -101,11 +101,13 @@ alterparam fe = 0
 * codes searched at thp - thn = 0 (codes0, in order 0..31 then -1..-31 for the steps) and for the gain
 set codes0 = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 )
 set codes270 = ( 0 31 63 )
-set th0_0 = none
-set th0_31 = none
-set th0_63 = none
+* 999 stands for "no value yet": a word here (none) reads as a vector name in the tests below, and
+* ngspice counts each such test as an error
+set th0_0 = 999
+set th0_31 = 999
+set th0_63 = 999
 * ---- part 1: every code at thp - thn = 0; the steps between neighbours
-set prev = none
+set prev = 999
 set stepmin = 999
 foreach code $codes0
   let cv = $code
@@ -133,7 +135,7 @@ foreach code $codes0
   let hi0 = 0 + 0.25
   set lo = "$&lo0"
   set hi = "$&hi0"
-  set th = none
+  set th = 999
   alterparam vin = $lo
   reset
   tran 0.5p 90p
@@ -165,7 +167,7 @@ foreach code $codes0
     let thv = ($lo + $hi)/2*1000
     set th = "$&thv"
   end
-  if $th = none
+  if $th = 999
   else
     echo "th_mv_$code = $th"
     if $code = 0
@@ -180,7 +182,7 @@ foreach code $codes0
     if $code = 0
       set prev = $th
     else
-      if $prev = none
+      if $prev = 999
       else
         if $code = 33
           let st = $th0_0 - $th
@@ -226,7 +228,7 @@ foreach code $codes270
   let hi0 = 0 + 0.25
   set lo = "$&lo0"
   set hi = "$&hi0"
-  set tha = none
+  set tha = 999
   alterparam vin = $lo
   reset
   tran 0.5p 90p
@@ -263,7 +265,7 @@ foreach code $codes270
   let hi0 = 0.27 + 0.25
   set lo = "$&lo0"
   set hi = "$&hi0"
-  set thb = none
+  set thb = 999
   alterparam vin = $lo
   reset
   tran 0.5p 90p
@@ -295,13 +297,13 @@ foreach code $codes270
     let thv = ($lo + $hi)/2*1000
     set thb = "$&thv"
   end
-  if $tha = none or $thb = none
+  if $tha = 999 or $thb = 999
   else
     let ge = ($thb - 270 - $tha)/270*100
     echo "gain_err_pct_$code = $&ge"
   end
 end
-if $th0_0 = none or $th0_31 = none or $th0_63 = none
+if $th0_0 = 999 or $th0_31 = 999 or $th0_63 = 999
   echo "no lsb: a search did not bracket"
 else
   let lsbp = ($th0_31 - $th0_0)/31

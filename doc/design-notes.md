@@ -539,3 +539,53 @@ it (command, corner, date). Newest at the end of each block's notes.
   (tests/test_faults.py) dry-runs every fault's patch at `make unit` and fails on a stale one.
 - Shown by: `signoff run signoff/akitap.toml --only faults` after the remake, and the test against the old
   patches (it fails on no_ctle_cs), 2026-12-20.
+
+## Corners closed: crossed corners, the threshold DAC, the path-offset DAC and the offset bench
+
+The crossed corners (issue "Crossed corners"), each block's shortest bench once, outside CI, on a private
+configuration that defines them as corners of its own (x1 slow and cold: SS, 0.665 V, -40 C, R +20 %, C +10 %;
+x2 fast and hot at low supply: FF, 0.665 V, 125 C, R -20 %, C -10 %; x3: SS, 0.665 V, 125 C, R -20 %, C -10 %;
+x4: FF, 0.735 V, -40 C, R +20 %, C +10 %), `signoff sim <that configuration> BENCH --corner xN -j 1`, on the tree of
+dfb0539, 2026-12-20. The benches ctle, spath, model and the unit decks bench/unit/dig_h2ser, dig_demux,
+dig_div4, dig_clkbuf, sa_trim and bench/aperture.sp ran at all four; every analysis ended; two rows missed.
+
+### strongarm: the trim reached +-39.5 mV slow and cold
+- What failed: bench/unit/sa_trim.sp at x1 gave +39.83/-39.09 mV at codes 31/63 (1.27 mV a code) against the
+  trim_range row's 50 mV each way (tt +76.6/-74.7, ff +66.6/-64.2 in the same tree).
+- Cause: the trim devices (rvt) take cmt, the threshold pair's mid-point at about 0.49 V, on their gates; at SS,
+  -40 C that is deep subthreshold, and the falling tail kicks each gate down when the clock rises, by a share
+  that the gate's decoupling capacitor sets.
+- Fix: every trim device and its gate capacitor doubled (Na0..Na4 2/4/8/16/34 fins, Cg 0.8..13.6 fF). With the
+  low cmt divider of DR15 in place: +69.7/-69.1 mV at x1 (2.24 mV a code), +126.0/-124.6 mV at tt (4.05 mV a
+  code, least step 2.20 mV), fail_count 0 (`signoff sim` of bench/unit/sa_trim.sp on a private configuration
+  with tt and the crossings, 2026-12-20). Focused runs at x1 on the old divider: Cg x2 alone +-45.6 mV, Cg x4
+  alone +-49.0, fins x2 alone +50.1/-49.6, both x2 +63.9/-63.4; lvt devices +-162 mV but 7.1-7.7 mV a code at tt.
+- Cost: the slicer's aperture about 1 ps later at x1 and x3, spath 35.18 -> 36.43 ps at x3 (check_fails 0).
+
+### ctle_stage: peaking 10.82 dB with slow devices and low passives (listed, not mended)
+- What failed: the ctle bench at x3 gave peaking 10.82 dB at code 15 against the row's 11 dB (ss_rlow, which
+  differs only in C +10 %, gives 11.52).
+- Cause: the plateau pole 1/(2 pi Rz Cs) moves from about 5.9 to 8.2 GHz at R x0.8 and C x0.9, so at 8 GHz the
+  high-frequency degeneration is not yet bypassed: each stage loses about 0.35 dB against ss_rlow; DC gain as at
+  ss_rlow.
+- Mends tried on a copy, not taken: the bank at 8.5 fF a code gives 11.28 dB at x3 (9.0 fF: 11.46) and moves no
+  other figure of the bench at x3, but the code-15 overshoot at ss grows (the summer's peak 144.3 -> 155.9 mV,
+  peak_in_range_c15 -39.7 -> -51.3 mV, the DR12 remainder already open), and at x4 -26.9 -> -45.1 mV; Rz 200 or
+  160 ohm give 11.36 or 11.92 dB but about 1 dB more high-frequency gain at every corner. A front-end change
+  reruns the lane at every corner; left for the wires-doubled issue, where the CTLE's plateau pole is
+  re-planned with the DR12 remainder. Listed on `signoff/pending` (key crossed-x3-peaking).
+
+### bench/unit/sa_trim.sp: "none" as a value made signoff void the run
+- What failed: `signoff sim` of the deck exited 1 at every corner, "vector none is not available" 128 times,
+  though every figure printed and fail_count was 0.
+- Cause: nutmeg reads a word in an `if` test as a vector name ("ngspice: comparing words in `if` tests nothing",
+  above, met again); each such test is an error, and signoff voids a run with an ngspice error.
+- Fix: 999 stands for "no value yet". Shown by the runs of the trim fix above (no error line).
+
+### Reported from the crossings, no row missed
+- x1 tail headroom 86.19 mV (stage 1), 6 mV over the row: the rvt pair's sources at 0.195 V at balance; an lvt
+  pair lifts the tail to 147 mV but leaves the pair's own Vds at 79.5 mV (x1) and 60.7 mV (x2).
+- The model at x2 and x3 adapts the CTLE to code 15 with peak-distortion margins of 29.9 and 28.2 mV (ss_rlow
+  31.5); the lane was not run at the crossings.
+- The hold latch's setup is 6.25 ps at x1 and 6.97 at x3, over the plan's 6 ps (ss is 7.37 already); loop_delay
+  holds by at least 27 ps.
