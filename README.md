@@ -12,8 +12,10 @@ sign-sign LMS on h1, h2 (signed), dLev and the CTLE code, a PRBS7 checker, regis
 doc/logic.md, doc/registers.md), checked against a behavioural lane and bit for bit against the model's
 adaptation core (`model/adapt.py`); and the model, which takes its pulse responses, h2 tap and aperture from
 the transistor blocks at each corner and gives the peak-distortion eye, the voltage budget, the bathtub and
-the adaptation. The threshold DAC, the path-offset DAC with its mismatch bench and the logic's flow are not
-built yet (`signoff/pending`).
+the adaptation. The lane's thresholds come from five threshold DACs (`spice/tdac.sp`) and the summer carries
+the signed path-offset DAC that the logic calibrates first. The mismatch bench (`bench/offset.py`: 100 seeded
+draws, the logic's own calibration on the transistors) is built but costs about 780 CPU-s a draw, so the offset
+rows stay on `signoff/pending` with its private figures; the logic's flow is not built yet.
 
 ```
  far-end driver ─► channel ─► rx_term ─► ctle_stage ─► ctle_stage ─► summer ─┬─ even slice (cke) ─ strongarm +h1 ─ sr_latch ─┐
@@ -107,8 +109,9 @@ full-swing transient pulse at the adapted code within 3 %), the h2 tap's mV a co
 from the bench clock to the slicers' sampling instant (bench/aperture.sp, DR2). From reset codes it runs the
 logic's own sign-sign LMS (model/adapt.py) on its own decisions through the logic's sequence, then the bathtub
 at the adapted codes; the sampling phase is the bathtub's centre (re-adapted from reset when the centre moved
-more than 2 ps). The lane then takes the adapted CTLE, h1, dLev and signed h2 codes (thresholds at 2.5 mV a code
-from ideal sources until the threshold DAC exists) and places ck0 at (eye centre − aperture). Its margins are
+more than 2 ps). It also measures the threshold DAC's mV a code (a tdac loaded by its strongarm, seven codes) and
+converts every threshold code with it. The lane then takes the adapted CTLE, h1, dLev and signed h2 codes (the
+thresholds as codes on its five threshold DACs) and places ck0 at (eye centre − aperture). Its margins are
 read at each slicer's own sampling instant, and the model's margin by superposition over the same bits, codes
 and phase gives the agreement row. The codes and phase at each corner are in doc/datasheet.md, "Lane".
 
@@ -155,10 +158,12 @@ logic at one); their CPU seconds are not in this folder and not in the total.
 `spice/` leaf blocks, one subcircuit a file, and the parents `rx_slice.sp`, `rx_lane.sp` ·
 `bench/` sign-off decks (`channel.sp`, `ctle.sp`, `spath.sp`), the lane and model scripts (`lane.py`,
 `model.py`, with `lane_sim.py`, `lane_recover.py`, `prbs.py`; `aperture.sp`, which both run; `gen_spath.py`, the
-generator of `spath.sp`), behavioural stand-ins (`bench/behav/`, development only: their figures print as `behav_*`) ·
+generator of `spath.sp`), the threshold DAC's bench (`threshold.py`), the mismatch bench (`offset.py`, built,
+not registered for its cost), behavioural stand-ins (`bench/behav/`, development only: their figures print as `behav_*`) ·
 `bench/unit/` the blocks' unit decks, run through a private configuration while working, never by sign-off ·
 `rtl/` the logic, one module a file (`rx_logic.sv` the top; `files.f` the compile order) · `tb/` the logic
-bench (`run_logic.py`, a behavioural lane `lane_model.sv`, the cases `tb_cases.svh`) · `model/` the model:
+bench (`run_logic.py`, a behavioural lane `lane_model.sv`, the cases `tb_cases.svh`) and the offset bench's
+d_cosim wrapper around `rtl/offset_cal.sv` (`offset_cosim.sv`) · `model/` the model:
 pulse responses from the transistor blocks (`measure.py`, `pulse.py`), the peak-distortion eye and voltage
 budget (`eye.py`), statistical BER and bathtub (`ber.py`), adaptation on its own decisions (`train.py`, with the
 logic's core `adapt.py`), the corner's run (`lane_model.py`); a synthetic lane for the logic's tests and

@@ -6,7 +6,7 @@ an error slicer, 1:4 demultiplexers with divide-by-4 word clocks, clock buffers 
 Block ports and levels: `doc/interfaces.md`. The specification's rows and their status: the README.
 
 Every figure names its run. "Unit deck" figures come from the blocks' own decks through a private
-configuration (`build/dev/*.toml`, not committed; the decks are under `bench/`), not from a sign-off run.
+configuration (`build/dev/*.toml`, not committed; the decks are under `bench/unit/`), not from a sign-off run.
 
 ## Lane (sign-off bench `lane`, the CI run of fd18fa0, 2026-12-20)
 Each lane run first runs the model at its corner (Model, below) and takes its codes and eye centre: the
@@ -76,6 +76,76 @@ common mode: bench/unit/sa_trim.sp through a private configuration, 2026-12-20 (
 DR16). The sr_latch is not the plan's NAND form (its reset took 16.5 ps at ss): each active-low input drives
 its own side up and the other side down; weak keepers hold. Five slicers with their latches take about 0.10
 mW at tt; two muxes and two hold latches 14 µW.
+
+## Threshold DAC (spice/tdac.sp, ×5; bench `threshold`, private runs of 2026-12-20: `signoff sim` on a configuration holding that bench alone, the same deck as sign-off's)
+8-bit, two's complement as the logic sends it; a binary-weighted resistor DAC driven at CMOS levels (each bit
+2^k·g from thp to its level and from thn to the complement; a fixed g takes off the half step), so a code is a
+ratio of resistors times vdd and a transistor's draw reaches thp − thn only through a driver's on-resistance
+(about 0.5 % of its resistor). Common mode: a resistor to vdd lifts both sides to 0.73·vdd, the summer's output
+common mode over the corners (the plan's replica of the summer's load was built first and dropped: against
+the strongarm's 2 × 50 kΩ cmt divider it had no room inside 20 µW; doc/design-notes.md). 32 transistors,
+about 8.6 kΩ a side at tt. One tdac loaded by its strongarm, clocked, every code −127…127:
+
+| | tt | ss | ss_rlow | ff |
+|---|---|---|---|---|
+| mV a code (least squares), rows 2.28…2.6 | 2.4373 | 2.3135 | 2.3104 | 2.5595 |
+| worst INL (LSB) | 0.0039 | 0.0048 | 0.0072 | 0.0037 |
+| clipping code (128: none within ±127) | 128 | 128 | 128 | 128 |
+| thp − thn at code 0 (mV) | −0.015 | −0.020 | −0.026 | −0.014 |
+| common mode less the summer's output common mode (mV) | −1.9 | +6.8 | −4.5 | −9.7 |
+| static power at code 0 / full scale (µW), row ≤ 20 at tt | 18.59 / 13.04 | 15.80 / 11.60 | **22.70** / 16.44 | **25.44** / 17.79 |
+| full-scale step to half an LSB, thp − thn and cmt (ps), row ≤ 2,000 | 920 | 1,171 | 796 | 669 |
+| the clock's kick, averaged / just before a rising edge at full scale (LSB) | 0.0018 / 0.80 | 0.0037 / 0.62 | 0.0019 / 0.58 | 0.0009 / 1.08 |
+| CPU-s | 34.2 | 34.9 | 32.7 | 30.7 |
+
+The LSB follows vdd (2.31–2.56 mV over the corners, against the plan's 2.5): 127 codes reach 293 mV at ss_rlow,
+above the error slicer's 290 mV of DR5; the model measures the LSB at its corner and converts every threshold
+code with it. Static power passes the plan's 20 µW at ss_rlow (R −20 %) and ff (0.735 V): 5 × 25.4 µW is 0.127
+mW of the lane's 5.2 mW at ff. The sign-off figures of the final CI run: the README.
+
+## Offset (bench/offset.py, built, not in sign-off: about 780 CPU-s a draw; figures from private runs, not sign-off figures)
+Per draw, one transient holds bias, rx_term in cal with the pads at one potential, CTLE ×2 at the reset code 8,
+the summer with h2 at code 0 and its path-offset DAC, and the five strongarms with their sr_latches, each
+transistor with its own delvtrand (8 mV σ, seeds 1001…1100); rtl/offset_cal.sv runs unchanged inside it through
+d_cosim (tb/offset_cosim.sv) and steps every code at the logic's timing (cal_wait 16 words); bisections on a
+series source at each slicer's input give the offset before trim and the residual after. What is compressed:
+one decision a counted word (cal_avg 1), the slicers' clocks stopped while waiting (bench/offset.py, header).
+
+| | tt | ff |
+|---|---|---|
+| the path's offset at the summer output, σ over 40 draws at the DC operating point, CTLE code 8 (mV) | 33.3 | 39.5 |
+| the path-offset DAC: mV a code, reach (mV) (bench/unit/summer_po.sp) | 2.30, ±124.2 | 2.36, ±129.8 |
+| before trim, path + slicer, σ (mV), offset bench | 31.9 (3 draws) | 25.6 (2 draws) |
+| worst residual after the logic's calibration (mV), row ≤ 12 | 3.2 (3 draws) | 6.4 (2 draws) |
+| the trim's reach from code 0 on nominal devices (mV), row ≥ 50 | 76.8 | 75.2 |
+
+These runs used the first-cut trim (1/2/4/8/17 fins); the trim devices are now twice that (the reach at SS,
+0.665 V, −40 °C was ±39.5 mV): bench/unit/sa_trim.sp gives +126.0/−124.6 mV at tt (4.05 mV a code) and
++69.7/−69.1 mV at that crossing. The planted fault tests/faults/trim_bit_dead.patch (trim bit 3's device at
+one side never on) gave a residual of −16.0 mV at ff (1 draw). Rows offset and trim_range: `signoff/pending`.
+
+## Crossed corners (each block's shortest bench once, outside CI; a private configuration defining the crossings as corners, on the tree of dfb0539, 2026-12-20)
+x1 slow and cold (SS, 0.665 V, −40 °C, R +20 %, C +10 %); x2 fast and hot at low supply (FF, 0.665 V, 125 °C,
+R −20 %, C −10 %); x3 passives against devices (SS, 0.665 V, 125 °C, R −20 %, C −10 %); x4 (FF, 0.735 V, −40 °C,
+R +20 %, C +10 %). `signoff sim <that configuration> BENCH --corner xN -j 1`. Rows missed in bold.
+
+| | x1 | x2 | x3 | x4 |
+|---|---|---|---|---|
+| ctle: peaking (dB), row ≥ 11 | 13.88 | 11.66 | **10.82** | 14.62 |
+| ctle: least tail Vds (mV), row ≥ 80; compress_pct (%), row ≤ 10 | 86.19; −4.10 | 170.33; 1.30 | 128.98; 0.18 | 106.73; −0.44 |
+| spath: h1 loop (ps), row ≤ 62.5; checks failed of 149 | 31.07; 0 | 26.64; 0 | 35.18; 0 | 21.32; 0 |
+| h2_ser: first movement / 95 % settled after the edge (ps); tap errors of 152 | 23.3 / 36.4; 0 | 19.85 / 32.7; 0 | 25.98 / 42.7; 0 | 16.65 / 25.4; 0 |
+| demux4: bit errors; setup, hold margin (ps), plan ≥ 30 | 0 of 352; 34.9, 32.6 | 0 of 352; 36.0, 31.5 | 0 of 352; 34.9, 32.6 | 0 of 428; 36.0, 31.5 |
+| div4: even/odd skew at 8 release offsets (ps); period errors | −63.77; 0 | −63.51; 0 | −63.86; 0 | −63.41; 0 |
+| clk_buf: worst edge (ps), plan ≤ 10 | 3.92 | 4.14 | 5.15 | 3.20 |
+| strongarm trim reach at codes 31 / 63 (mV), row ≥ 50 (first-cut trim) | **+39.83 / −39.09** | +96.34 / −93.17 | +100.25 / −98.24 | +65.95 / −63.81 |
+| aperture after the ideal clock (ps) | 12.63 | 10.23 | 13.16 | 8.79 |
+| model: timing margin (UI), row ≥ 0.2; adaptation (words), row ≤ 20,000 | 0.5299; 4,059 | 0.5423; 3,079 | 0.5482; 2,539 | 0.5176; 3,430 |
+| model: CTLE code; peak-distortion margin (mV) | 11; 65.6 | 15; 29.9 | 15; 28.2 | 11; 67.7 |
+
+The trim's reach at x1 is mended (the trim devices doubled: +69.7/−69.1 mV at x1, the same deck on the tree of
+this change, 2026-12-20); peaking at x3 is listed on `signoff/pending` (doc/design-notes.md has the cause and the
+mends tried). The lane was not run at the crossings.
 
 ## Clocked blocks (unit decks bench/unit/dig_*.sp, 2026-12-19)
 | | tt | ss | ff |

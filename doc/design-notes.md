@@ -589,3 +589,45 @@ dig_div4, dig_clkbuf, sa_trim and bench/aperture.sp ran at all four; every analy
   31.5); the lane was not run at the crossings.
 - The hold latch's setup is 6.25 ps at x1 and 6.97 at x3, over the plan's 6 ps (ss is 7.37 already); loop_delay
   holds by at least 27 ps.
+
+### tdac: a common mode fed from a replica of the summer's load had no room against a 2 x 50 kohm cmt divider
+- What failed: with the strongarm's cmt divider at 2 x 50 kohm (DR15) the replica-fed DAC's LSB fell to 1.889 mV
+  (bench threshold at tt); restoring it needs the replica's tap pair near 96 kohm, and the 4.5 uA a side through
+  it would put the tap near 0.95 V, above vdd.
+- Cause: the tap pair is a differential shunt competing with the cmt divider for one attenuation budget (the
+  bits must be about 0.45 of each side's conductance).
+- Fix: a resistor Ry from each side to vdd: 0.73 vdd, within -9.7..+6.8 mV of the summer's output common mode at
+  the four corners, 18.6 uW at tt, and no transistor's draw moves it.
+- Shown by: `signoff sim` of bench threshold on a private configuration, tt, 2026-12-20.
+
+### bench threshold: a DC sweep of codes did not converge; a code step on a clock edge stopped the ff run
+- What failed: behavioural bits under `dc` needed gmin stepping at every point (75 CPU-s at tt) and one point
+  failed ("time step too small", node iref); smoothed bit edges gave singular matrices inside the kit's devices.
+  In the transient sweep that replaced it, a code step on the clock's falling edge stopped the ff run ("time step
+  too small" at 5.0096 ns), and the ideal supply's current alternated under trapezoidal integration (one point
+  read 40.75 uW against 18.6).
+- Fix: a transient sweep, 1.2 ns a code, read as averages (19 CPU-s at tt); code steps 30 ps into the clock's
+  low phase; power averaged over the read window.
+- Shown by: the same private runs at tt and ff, 2026-12-20.
+
+### offset bench: ASAP7 needs small steps wherever a strongarm decides, and the bench costs 780 CPU-s a draw
+- What failed: several strongarms deciding at once stopped with "timestep too small" on steps above about 2 ps
+  (trap or gear, KLU, itl4 = 100; a 3-strongarm deck at tmax 1 ns or 20 ps); a 10 ps code edge failed alike
+  (ff, 711 ns). Strobes from d_cosim arrived late after rejected steps (about 250 "time reversal" lines a run,
+  then "timestep too small" in the +31 reach step at tt and ff).
+- Cause: BSIM-CMG through OSDI converges only on small steps through a regeneration; a digital strobe from the
+  co-simulation cannot be placed before ngspice has stepped past it.
+- Fix: the sequence's timing does not depend on any decision, so the bench computes it: strobes are PWL sources,
+  and a PWL window around each strobe and code change drives a 50 GHz burst across a dummy 10 pF, which holds the
+  step near 1.2 ps there (1 ns outside); code edges take 100 ps. The many small steps remain the cost: about 780
+  CPU-s a draw at tt and ff, so the bench is not in sign-off (signoff/pending, offset-bench).
+- Also met in d_cosim with Icarus: outputs wider than 32 bits never changed (ports split); a default 1 ns output
+  delay (delay = 1e-12); fork/join_none in an automatic task aborted Icarus (events instead); outputs unknown
+  before the first clock sat at 0.5 V in the operating point and switched every code line at 1 ns (ff, seed 1002
+  died; reset asserted at 1 ps, out_undef = 0).
+- Shown by: `signoff sim` of bench offset on private configurations (OFFSET_DRAWS 1-3) at tt and ff, 2026-12-20.
+
+### summer: the path-offset DAC's full scale against its sign pairs' size
+- What failed: with 32-fin sign pairs the DAC reached 117 mV at code 63 (tt), short of 3 sigma of the path at ff.
+- Fix: 64-fin pairs, 124.2 mV (128 fins: 128 mV, for twice the capacitance at the outputs).
+- Shown by: bench/unit/summer_po.sp on a private configuration, tt, 2026-12-20.

@@ -28,8 +28,10 @@ The contract between the leaf blocks of the lane, as built. Ports follow the pla
   (it also carries the h2 tap's current); the constant-swing bias holds these drops over {rscale}.
 - ctle_stage `inp inn outp outn c0 c1 c2 c3 vbn`: c3..c0 binary, 15 the most peaking; the code switches
   capacitance only, so the DC gain is the same at every code and code 0 is flat.
-- summer `inp inn hp hn outp outn h0 h1 h2 h3 h4 h5 vbn`: out = G·in − V_h2·d(k−2), where hp high
-  (d(k−2) = 1) pulls outp down; h5..h0 binary sets V_h2 (0 = no tap); load current constant over codes.
+- summer `inp inn hp hn outp outn h0 h1 h2 h3 h4 h5 o0 o1 o2 o3 o4 o5 o6 vbn`: out = G·in − V_h2·d(k−2) + V_po,
+  where hp high (d(k−2) = 1) pulls outp down; h5..h0 binary sets V_h2 (0 = no tap); o6..o0 the signed
+  path-offset DAC (o6 the sign, o5..o0 binary magnitude, about 2.3 mV a code at the output; DR14); load current
+  constant over both codes.
 - bias `iref vbn_c1 vbn_c2 vbn_s`: tails for CTLE stage 1, stage 2 and the summer. `iref` is a reference
   voltage of 0.30 V from the bench (constant over corners; it draws no current); I = Vref/R with the
   loads' {rscale}, so I·R holds over corners. The h2 pair presents about 3 fF a side to h2_ser.
@@ -49,8 +51,11 @@ The contract between the leaf blocks of the lane, as built. Ports follow the pla
 - h2_ser `deh doh ck0 ck0b hs hp hn`: hp = (ck0 ? doh : deh) xor hs, hn its complement, switching at least
   15 ps after each edge of ck0 (= cke) and ck0b (= cko); hs = 1 inverts d(k−2), so the summer adds V_h2·d(k−2)
   (signed h2, DR13). hs is static while data flows.
-- Thresholds (until the threshold DAC is built): ideal sources at the summer's output common mode,
-  thp − thn = +h1 (+h1 slicers), −h1 (−h1 slicers), h1 + dLev (error slicer).
+- tdac `b0 b1 b2 b3 b4 b5 b6 b7 thp thn`: one slicer's threshold, thp − thn = code × LSB, b7..b0 the code in
+  two's complement (−127…127, as the logic sends it), CMOS levels; the LSB is a resistor ratio times vdd
+  (about 2.44 mV at tt, measured at every corner by bench threshold and by the model); the pair sits at
+  0.73·vdd, the summer's output common mode; about 8.6 kΩ a side. The lane's five: +h1 and −h1 slicers of each
+  phase at ±h1, the error slicer at h1 + dLev (the error threshold's first block).
 
 ## Deserialiser
 - demux4 `d ck ck2g q0 q1 q2 q3`: shifts d on each rising edge of its retime clock ck; q0..q3 change
@@ -65,9 +70,10 @@ The contract between the leaf blocks of the lane, as built. Ports follow the pla
 - rx_slice `inp inn thpp thnp thpm thnm clk sel q vdd vss`: one phase's look-ahead slice — strongarm
   (+h1, on thpp/thnp) and strongarm (−h1, on thpm/thnm), an sr_latch each, sel_mux (dp from +h1),
   hold_latch on clk; q is the held bit. Trims tied to code 0 (vss).
-- rx_lane: rx_term, ctle_stage ×2, summer, two rx_slice (even on cke, odd on cko, each one's sel the
-  other's q), the error strongarm (even, on cke) with its sr_latch, h2_ser, demux4 ×3 (even data and error
-  on ckre, odd data on ckro), div4 ×2, clk_buf ×4, bias.
+- rx_lane: rx_term, ctle_stage ×2, summer (path-offset code tied to 0), two rx_slice (even on cke, odd on
+  cko, each one's sel the other's q), the error strongarm (even, on cke) with its sr_latch, tdac ×5 (code
+  ports th_ep0..7, th_em0..7, th_op0..7, th_om0..7, th_er0..7, bit 0 first), h2_ser, demux4 ×3 (even data
+  and error on ckre, odd data on ckro), div4 ×2, clk_buf ×4, bias.
 
 ## The logic (rtl/rx_logic.sv)
 What the logic does, bit for bit, is in doc/logic.md; its registers in doc/registers.md. Its ports against the
@@ -78,9 +84,9 @@ the logic's core, model/adapt.py, and the ports below that name a block not buil
   them on ck2g rising.
 - `ctle` → c3..c0 of both CTLE stages.
 - `h2_mag` → h5..h0 of the summer; `h2_sgn` → the sign input hs of h2_ser (DR13).
-- `th_ep`, `th_em`, `th_op`, `th_om`, `th_er` → the five threshold DACs (tdac, not built yet; the lane's
-  thresholds are ideal sources), two's complement codes at 2.5 mV a code.
+- `th_ep`, `th_em`, `th_op`, `th_om`, `th_er` → b7..b0 of the five threshold DACs (rx_lane's th_ep0..7 …),
+  two's complement codes.
 - `tr_ep`, `tr_em`, `tr_op`, `tr_om`, `tr_er` → t5..t0 of each strongarm (the lane ties them to code 0).
-- `po` → o6..o0, the summer's path-offset DAC (DR14, not built yet).
+- `po` → o6..o0, the summer's path-offset DAC (DR14; the lane ties it to code 0: nominal devices).
 - `cal` → rx_term's cal (the lane ties it to vss).
 - `req_idle`, `req_prbs`, `ready`, `failed`, `los`, `locked` → the user, as ports and STATUS bits.

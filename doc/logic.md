@@ -35,7 +35,7 @@ the error threshold. Below, d(k) ∈ {0, 1} is a data bit and d±(k) = 2·d(k) �
 |---|---|---|---|
 | `ctle` | 4 | unsigned 0..15 | CTLE code of both stages (15 the most peaking) |
 | `h2_mag`, `h2_sgn` | 6 + 1 | sign and magnitude | h2 tap: value v = (h2_sgn ? −1 : +1)·h2_mag; the summer subtracts v·LSB·d±(k−2) (DR13: h2_sgn = 1 inverts d(k−2) in h2_ser) |
-| `th_ep`, `th_em`, `th_op`, `th_om`, `th_er` | 8 each | two's complement −127..+127 (−128 is never driven) | threshold DAC codes, 2.5 mV a code at the slicer input: even +h1, even −h1, odd +h1, odd −h1, error slicer |
+| `th_ep`, `th_em`, `th_op`, `th_om`, `th_er` | 8 each | two's complement −127..+127 (−128 is never driven) | threshold DAC codes (spice/tdac.sp: about 2.44 mV a code at the slicer input at tt, in proportion to vdd, measured at each corner): even +h1, even −h1, odd +h1, odd −h1, error slicer |
 | `tr_ep`, `tr_em`, `tr_op`, `tr_om`, `tr_er` | 6 each | sign and magnitude, [5] the sign | each strongarm's own trim (t5..t0): value v = ([5] ? −1 : +1)·[4:0]; a positive value raises the slicer's threshold |
 | `po` | 7 | sign and magnitude, [6] the sign | the summer's path-offset DAC (o6..o0, DR14): value v = ([6] ? −1 : +1)·[5:0]; a positive value lowers the summer's differential output (it cancels a positive offset) |
 | `cal` | 1 | | rx_term shunts the pair (calibration) |

@@ -8,11 +8,11 @@ figures name their run.
 | id | finding | test or run that shows it | status |
 |---|---|---|---|
 | DR1 | the selection muxes form a loop; a mux output is valid for one UI only | `hold_latch` after each `sel_mux` (spice/hold_latch.sp, spice/rx_slice.sp). Bench `spath` (row `loop_delay`, all four corners): both phases with cross-coupled selects, both select values, 100/011 patterns with dp ≠ dm; 149 checks a run, 31 on bits where the two slicers disagree; `delay_ps` is printed only when every held bit is right. Planted fault `hold_transparent` (hold latch transparent on both clock phases) must fail `loop_delay`. h2_ser latches each held bit while it is selected, so a held bit that changes when its latch reopens does not reach the tap (unit deck bench/unit/dig_h2ser.sp: 0 of 76 tap checks wrong at tt, ss, ff) | shown: spath 26.3 ps tt, 36.5 ps ss and ss_rlow, 19.8 ps ff, 48.3 ps at ss with wire loads doubled (`signoff sim signoff/akitap.toml spath --corner C`, 2026-12-20) |
-| DR2 | the model's eye centre is not the slicer's sampling instant | the model measures the delay from the ideal ck0 to the slicer's effective sampling instant (bench/aperture.sp, now at the summer's output common mode), the h2 tap's mV a code at both signs and takes 2.5 mV a threshold code (nominal until the threshold DAC exists); bench/lane.py runs the model first and places ck0 at (the model's eye centre − aperture), then reads each slicer's margin at its buffered edge + (aperture − clock buffer); the agreement row compares the model's margin and the lane's at the same codes and phase | shown in the CI run of fd18fa0 (`.ci/run`, clean clone, empty HOME, 2026-12-20): aperture 10.75 / 13.85 / 13.75 / 8.43 ps at tt / ss / ss_rlow / ff; agree_pct 1.16 / 0.61 / 0.06 / 2.11 % |
+| DR2 | the model's eye centre is not the slicer's sampling instant | the model measures the delay from the ideal ck0 to the slicer's effective sampling instant (bench/aperture.sp, now at the summer's output common mode), the h2 tap's mV a code at both signs and the threshold DAC's mV a code (spice/tdac.sp, loaded by its strongarm); bench/lane.py runs the model first and places ck0 at (the model's eye centre − aperture), then reads each slicer's margin at its buffered edge + (aperture − clock buffer); the agreement row compares the model's margin and the lane's at the same codes and phase | shown in the CI run of fd18fa0 (`.ci/run`, clean clone, empty HOME, 2026-12-20): aperture 10.75 / 13.85 / 13.75 / 8.43 ps at tt / ss / ss_rlow / ff; agree_pct 1.16 / 0.61 / 0.06 / 2.11 % |
 | DR3 | h1 and dLev cannot be told apart with one error slicer | the error threshold alternates in blocks of 2^blk_log2 words between h1 + dLev (current bit 1) and h1 − dLev (current bit 0), both after a 1 (rtl/adapt.sv, doc/logic.md "Adaptation core"); model/adapt.py is the same sign-sign LMS. tests/test_adapt.py, class DesignReviewSplitTest: on the synthetic lane (model/synth_lane.py, h0 100 mV, h1 50 mV, 5 mV rms noise) from reset splits (h1, dLev) = (0, 40) and (30, 10) codes, the means over the last 1,000 of 3,000 words are (20.0, 40.0) and (20.0, 40.0); the same core with a single threshold at h1 + dLev ends at (10.0, 50.0) and (40.0, 20.0) (`.venv/bin/python -m unittest tests.test_adapt`, 2026-12-20). Logic bench case adapt_bitexact: rtl/adapt.sv against model/adapt.py on 11 vector files (47,296 words, every code, threshold and flag each word) | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13) |
 | DR4 | a common path offset goes into h1 and doubles on the −h1 slicers | the sequencer runs cal → adapt → cal at the adapted CTLE code → adapt → check → ready (rtl/seq.sv); logic bench case sequence_dr4: the states visited are exactly IDLE, REQ_IDLE1, CAL1, REQ_PRBS1, ADAPT1, REQ_IDLE2, CAL2, REQ_PRBS2, ADAPT2, CHECK, READY, and the CTLE code during CAL2 is the adapted one. The model (model/train.py, dr4): 10 mV at the summer appears after the first calibration; adapt 1 folds it into h1, the second calibration (the logic's SAR on the five trims) removes it, adapt 2 restores h1 | shown: logic part in the logic bench; the model in the CI run of fd18fa0 (`.ci/run`, clean clone, empty HOME, 2026-12-20) (bench model): the −h1 peak-distortion margin 28.93 → 49.48 mV at tt (49.88 without the offset), 10.90 → 30.50 mV at ss_rlow (30.90), 20.92 → 40.52 at ss, 21.24 → 40.84 at ff |
-| DR5 | the threshold DAC cannot reach the error threshold plus trim | trim moved into each strongarm, own 6-bit sign-magnitude, unit deck bench/unit/sa_trim.sp: 3.19 mV a code at tt, reach +98.8/−99.5 mV at tt, ±66 mV at ff (2026-12-20); the logic clamps h1 to ±127, h2 to ±63, the CTLE code to 0…15 and dLev to 127 − abs(h1), so every threshold code lies within the DAC's ±127, each clamp with a sticky flag (logic bench case adapt_bitexact, vector file adapt_clamps) | trim and the logic's clamps built; tdac and its threshold bench pending |
-| DR6 | path offsets exceed a ±50 mV trim | path-offset run over ≥ 100 seeds | pending: not built |
+| DR5 | the threshold DAC cannot reach the error threshold plus trim | trim moved into each strongarm (own 6-bit sign-magnitude; its devices doubled for the reach at SS, −40 °C: bench/unit/sa_trim.sp +126.0/−124.6 mV at tt, +69.7/−69.1 mV at SS 0.665 V −40 °C, 2026-12-20); the threshold DAC spice/tdac.sp (8-bit two's complement, a binary resistor DAC driven at CMOS levels, 0.73·vdd common mode), ×5 in the lane; bench `threshold` (every code −127…127 at every corner: mV a code, INL, the clipping code, static power, common mode against the summer's, settling and the clock's kick; rows threshold_lsb, threshold_clip, threshold_power, threshold_settle, threshold_kick); the model measures the DAC's mV a code at its corner and prints th_lsb_mv, th_max_code against th_reach_code 127; the logic clamps every threshold code within ±127 with flags (logic bench case adapt_bitexact) | shown in private runs of bench threshold (`signoff sim` on a configuration holding that bench, 2026-12-20): 2.437 / 2.314 / 2.310 / 2.560 mV a code at tt / ss / ss_rlow / ff, INL ≤ 0.0072 LSB, no code clipped (clip_code 128), the reach 294 mV at ss_rlow; sign-off figures in the CI run named in the README |
+| DR6 | path offsets exceed a ±50 mV trim | the offset bench bench/offset.py: 100 seeded draws (1001…1100) of bias, rx_term in cal, CTLE ×2 at the reset code, the summer with its path-offset DAC, and the five slicers with their sr_latches, 8 mV σ on every transistor; prints the path's offset (path_sigma_mv), each slicer's before trim (sigma_mv), the codes found and the residuals | pending (`signoff/pending`, offset-bench): built, not in sign-off, about 780 CPU-s a draw; private runs (2026-12-20, first-cut trim, not sign-off figures): path σ 20.2 mV and before trim σ 31.9 mV at tt over 3 draws; DC operating point over 40 draws at CTLE code 8: the path's offset σ 33.3 mV tt, 39.5 mV ff |
 | DR7 | CML headroom counted at balance; fixed tails lose gain at R−20 % | constant-swing bias (spice/bias.sp: tails = 0.30 V / R·rscale); bench `ctle` prints `tail_vds_min_mv` from a full-swing transient with long runs on the pads, gated by the project's own row `tail_headroom` ≥ 80 mV at every corner; the lane runs at ss_rlow (rows `prbs16`, `margin`) | shown: least tail Vds 206 mV tt, 198 ss, 162 ss_rlow, 220 ff (`signoff sim signoff/akitap.toml ctle --corner C`, 2026-12-19); lane margin at ss_rlow in the README's table |
 | DR8 | the logic's reset stops its own clock | div4 reset only by the power-on rstb, synchronised on its clock; the odd div4 takes the even ck2g as its rstb (loads the even count). Unit deck bench/unit/dig_div4.sp: rstb released at 8 offsets across 125 ps, even/odd skew −63.564 ps at every offset, 0 period errors (tt, 2026-12-19); two dividers that each synchronise rstb gave −62.5 ps or +62.5 ps by offset. The logic has no port to the lane's dividers; its word clock divider is reset by rst_n alone. Logic bench cases power_reset (wclk is ck2g/4 from two ck2g periods after rst_n on, and keeps running through CTRL.run 1→0→1 and a SAFE state) and timeouts (wclk runs in SAFE after each step's time-out) | shown: divider (unit deck, tt only) and logic (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13) |
 | DR9 | the PRBS7 checker can lock on a dead lane | rtl/prbs7_chk.sv: never seeds from a constant run, locks after four matching words (128 bits), counts bits and errors only while locked (saturating), re-seeds after 16 errors in a word; loss of signal (rtl/los_det.sv) freezes adaptation; bounded retries (rtl/seq.sv). Logic bench cases checker_prbs (locks on PRBS7 from any phase, 0 errors; at 1e-2 injected errors the count equals the injected count), checker_dead (all 0, all 1, 1010 never lock or count; one bad seed bit re-seeds, then locks), los_freeze, timeouts (a check with injected errors fails, retries, SAFE). The lane's own checker, bench/prbs.py (bit by bit, the same rules), has tests/test_prbs.py | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13; unit tests in CI) |
@@ -20,8 +20,8 @@ figures name their run.
 | DR11 | the simulation budget left out faults and calibration | one lane run a corner feeds every lane row; the lane runs nominal devices; faults on short benches only (channel, ctle, spath); CI prints the CPU seconds of each bench run (bench/cpu_ledger.py) against the 20,000 CPU-s cap; the README states the ledger | shown by CI |
 | DR12 | the front end limits, so the DFE, the model and adaptation have nothing linear to work on | rx_term 0.55, CTLE stages with fixed Rs, a high-frequency degeneration resistor in series with a switched capacitor bank (the DC gain the same at every code), summer without its degeneration capacitor (doc/design-notes.md); row `compress_pct` (bench ctle: the largest long run, codes 0, 8, 15, every corner) with the planted fault front_end_limits (attenuator removed); the model's ac-built pulse held within 3 % of a full-swing transient at the adapted code; the lane's h1 is the model's adapted h1 | shown in the CI run of fd18fa0 (`.ci/run`, clean clone, empty HOME, 2026-12-20): compress_pct −1.09 / 1.37 / 0.18 / −1.43 % at tt / ss / ss_rlow / ff, fault caught; transient check 1.04–1.78 %; agreement 0.06–2.11 %. Open (on `signoff/pending`): at ss, code 15, the full-swing transient goes 39.7 mV past the DC range where compression stays within 10 % (ss adapts to code 10) |
 | DR13 | the h2 tap has one sign | the logic's signed h2 counter reaches the lane as sign and magnitude (h2_sgn, h2_mag); h2_ser's sign input hs inverts d(k−2) by a pass-gate mux before its data latch (spice/h2_ser.sp), its timing held at both signs (bench/unit/dig_h2ser.sp: 16.1 ps first movement at ff, settled 43.7 ps at ss); the lane ties hs to the model's sign | shown in the CI run of fd18fa0 (`.ci/run`, clean clone, empty HOME, 2026-12-20): the tap 1.271 / 1.249 / 1.216 / 1.289 mV a code at both signs, 78.3 / 75.1 / 71.7 / 80.3 mV at code 63 (bench ctle); the model adapts h2 to −11, −8, −5, −6 codes at tt / ss / ss_rlow / ff, none at a clamp, and the lane carries them with 0 errors |
-| DR14 | the path offset exceeds the slicers' trim | the logic calibrates the summer's path-offset code (port po, 7-bit sign and magnitude) first: each path test pools the five slicers, each seen alone, so the code settles at the median of their offsets; then each trim. Logic bench case cal_offsets: 10 scenarios of path and slicer offsets across the trims' reach (each look-ahead pair's offsets close together and far apart, 88 and −86 mV), every residual within one trim step plus noise; beyond the reach (a slicer at 140–150 mV, the path at 175 mV) that code's saturation flag alone is set | logic part shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13); the summer's path-offset DAC and the offset bench pending |
-| DR15 | the trim's mid-point settles slowly | the wait per SAR step is a register (CALCFG cal_wait, 16 words at reset) | logic part built; the offset bench that steps codes within one transient pending |
+| DR14 | the path offset exceeds the slicers' trim | the summer's signed path-offset DAC (spice/summer.sp, o6..o0: an nmos half sinks and a pmos half sources k units, so the loads' current is the same at every code): 2.30 / 2.20 / 2.36 mV a code, ±124.2 / ±115.6 / ±129.8 mV at tt / ss / ff (bench/unit/summer_po.sp, 2026-12-20), 3.7σ of the path at tt and 3.3σ at ff; the logic calibrates it first (port po): each path test pools the five slicers, so the code settles at the median of their offsets; then each trim (logic bench case cal_offsets). The offset bench runs rtl/offset_cal.sv unchanged in d_cosim (tb/offset_cosim.sv) inside each draw's transient | logic part shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0); the closed loop on the transistors shown in private runs of the offset bench (tt 3 draws: worst residual 3.2 mV; ff 2 draws: 6.4 mV; first-cut trim, 2026-12-20); the bench is not in sign-off for its cost (pending) |
+| DR15 | the trim's mid-point settles slowly | the strongarm's cmt from 2 × 50 kΩ with 5 fF, driven by the threshold DAC's 8.6 kΩ a side: after bit 4 switches, 3.64 mV at 2 ns and 0.11 mV at 4 ns (bench/unit/sa_cmt.sp at tt, first-cut trim sizes, 2026-12-20; at 2 × 500 kΩ it was still 35 mV low at 10 ns); the threshold DAC's full-scale step settles, thp − thn and cmt, within 0.67–1.17 ns (row threshold_settle); the logic waits CALCFG cal_wait words a test (16 at reset); the offset bench steps every code within one transient at that wait | the unit deck and bench threshold shown (2026-12-20); the offset bench is not in sign-off (pending) |
 | DR16 | the slicer benches run at 0.55 V common mode | bench/aperture.sp and bench/unit/sa_trim.sp carry a copy of the front end, read the summer's output common mode from an operating point (0.513 / 0.479 / 0.490 / 0.546 V at tt / ss / ss_rlow / ff, the model's operating points in the CI run of fd18fa0) and drive the slicer and its thresholds there | shown: the aperture in every model and lane run of the CI run of fd18fa0 (`.ci/run`, clean clone, empty HOME, 2026-12-20); sa_trim at tt and ff (unit deck, 2026-12-20): reach ±75.5 mV at tt against ±94.7 at 0.55 V, ±65.8 at ff; loop_delay stays as measured (spath is driven at its own common mode: 37.37 ps at ss) |
 | DR17 | the lane can fail on the rounding of its own stop time | bench/lane_sim.py `run_tran` reads the stop time from the deck's own `.tran` line (`deck_stop_time`) and wants the raw file to reach that written time; tests/test_lane_sim.py holds the review's case (35.156149 ns written by six digits as 35.1561 ns, ngspice ending there: passes) and cases that must fail (a run short of the written time, an incomplete raw file, no or two `.tran` lines, an unreadable stop time) | shown (`make unit`) |
 
