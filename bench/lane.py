@@ -330,8 +330,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ls.BenchError, lr.RecoveryError) as exc:
-        print("lane: FAILED: %s" % exc)
-        sys.exit(1)
+    ls.run_main(main, "lane")

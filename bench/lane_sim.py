@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 
 import lane_recover as lr
 
@@ -93,6 +94,16 @@ def cell_includes(corner, need):
             used_behav.append(cell)
         lines.append('.include "%s"' % path)
     return "\n".join(lines) + "\n", used_behav
+
+
+def run_main(main, name, errors=()):
+    """Run a command bench's main(); a BenchError or RecoveryError (or one of `errors`) prints
+    "<name>: FAILED: <reason>" and exits 1, so signoff sees a bench that could not make its figures."""
+    try:
+        main()
+    except (BenchError, lr.RecoveryError) + tuple(errors) as exc:
+        print("%s: FAILED: %s" % (name, exc))
+        sys.exit(1)
 
 
 def write_spiceinit(folder):

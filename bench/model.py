@@ -38,7 +38,6 @@ BENCH = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCH)
 sys.path[:] = [ROOT, BENCH] + [p for p in sys.path if os.path.abspath(p or ".") not in (ROOT, BENCH)]
 
-import lane_recover as lr  # noqa: E402
 import lane_sim as ls  # noqa: E402
 
 from model import eye, lane_model  # noqa: E402
@@ -100,8 +99,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ls.BenchError, lr.RecoveryError, RuntimeError, ValueError) as exc:
-        print("model: FAILED: %s" % exc)
-        sys.exit(1)
+    ls.run_main(main, "model", errors=(RuntimeError, ValueError))

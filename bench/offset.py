@@ -64,7 +64,7 @@ cpu_s. Exit non-zero when any simulation fails, a search does not bracket or a f
 skipped.
 
 Environment: the SIGNOFF_* variables of a command bench. OFFSET_DRAWS (default 100) cuts the number of draws
-for development only; a sign-off run uses the default.
+and OFFSET_FIRST (default 0) starts them further on, for development only; a sign-off run uses the defaults.
 """
 
 import os
@@ -390,7 +390,8 @@ def main():
     ctle_code = reg_default("rc_ctle")
     if ctle_code != 8:
         raise ls.BenchError("the deck ties the CTLE code to 8; rtl/regs.sv resets it to %d" % ctle_code)
-    seeds = [SEED0 + i for i in range(n_draws)]
+    first = int(os.environ.get("OFFSET_FIRST", 0))      # development only: the first seed's index (0 in sign-off)
+    seeds = [SEED0 + first + i for i in range(n_draws)]
     print("offset: corner %s, %d draws (seeds %d..%d), cal_wait %d words, cal_avg 1 word (compressed), CTLE code %d"
           % (corner.name, n_draws, seeds[0], seeds[-1], wait, ctle_code))
     texts = read_cells(corner)

@@ -62,6 +62,12 @@ T_HOLD = 1.2e-9         # s, each code's hold in the sweep: a one-code step sett
 T_READ = 0.3e-9         # s, the end of each hold that is averaged
 
 
+def control(raw):
+    """The deck's closing lines: run, write the vectors to `raw`, and the end mark that run_ngspice checks."""
+    return [".control", "set noaskquit", "set filetype=binary", "run", "write %s" % raw,
+            "echo %s" % ls.END_MARK, ".endc", ".end"]
+
+
 def front_end():
     """The lane's front end at code 15, h2 code 0, pads at the vcm potential (bench/aperture.sp's copy)."""
     return ["Vvcm vcm 0 %g" % VCM,
@@ -121,9 +127,7 @@ def sweep_deck(corner, cells, vcs):
           ".options rshunt=1e10",
           ".save v(thp) v(thn) v(xsa.cmt) i(vdt)",
           ".tran 5p %.6gn 0 50p" % (tstop * 1e9)]
-    c = [".control", "set noaskquit", "set filetype=binary", "run", "write threshold_sweep.raw",
-         "echo %s" % ls.END_MARK, ".endc", ".end"]
-    return "\n".join(d + c) + "\n"
+    return "\n".join(d + control("threshold_sweep.raw")) + "\n"
 
 
 def tran_deck(corner, cells, vcs, lsb):
@@ -157,9 +161,7 @@ def tran_deck(corner, cells, vcs, lsb):
           ".options rshunt=1e10",
           ".save v(thp) v(thn) v(xsa.cmt) v(clk) v(q)",
           ".tran 1p %.6gn 0 2p" % (tstop * 1e9)]
-    c = [".control", "set noaskquit", "set filetype=binary", "run", "write threshold_tran.raw",
-         "echo %s" % ls.END_MARK, ".endc", ".end"]
-    return "\n".join(d + c) + "\n"
+    return "\n".join(d + control("threshold_tran.raw")) + "\n"
 
 
 
@@ -300,8 +302,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ls.BenchError, lr.RecoveryError) as exc:
-        print("threshold: FAILED: %s" % exc)
-        sys.exit(1)
+    ls.run_main(main, "threshold")

@@ -43,7 +43,6 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import lane_sim as ls  # noqa: E402
-import lane_recover as lr  # noqa: E402
 import prbs  # noqa: E402
 
 T0 = 200e-12            # the pulse bit's start (its rising edge centred here)
@@ -327,8 +326,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ls.BenchError, lr.RecoveryError) as exc:
-        print("lane_pulse: FAILED: %s" % exc)
-        sys.exit(1)
+    ls.run_main(main, "lane_pulse")
