@@ -37,37 +37,43 @@ the table. "Pending" rows are in `signoff/pending` with their reason.
 | `prbs16_tt` PRBS7 errors, 16 Gb/s, tt | ≤ 0 | 0 (tt) | met |
 | `prbs16` PRBS7 errors, 16 Gb/s | ≤ 0 | 0 at tt, ss, ss_rlow, ff | met |
 | `bits16` bits checked after training | ≥ 508 | 512 at every corner | met |
-| `margin` sampling margin, worst slicer | ≥ 25 mV | 36.30 (ss_rlow); 46.84 ss, 50.17 ff, 56.17 tt | met |
-| `agreement` model against transistors | ≤ 20 % | 2.11 (ff); 1.16 tt, 0.61 ss, 0.06 ss_rlow | met |
-| `energy` analog energy per bit | ≤ 0.8 pJ/bit | 0.2478 (tt) | met |
-| `peaking` CTLE peaking, code 15 | ≥ 11 dB | 11.52 (ss_rlow); 12.88 ss | met |
-| `loop_delay` h1 loop, held, 25 mV | ≤ 62.5 ps | 37.37 (ss, ss_rlow); 26.80 tt, 20.20 ff | met |
-| `offset` slicer offset after trim | ≤ 12 mV | none: the offset bench is not built | pending |
-| `trim_range` trim reach each way | ≥ 50 mV | none: the offset bench is not built (unit deck at the lane's common mode: ±75.5 mV tt, ±65.8 ff) | pending |
+| `margin` sampling margin, worst slicer | ≥ 25 mV | 35.30 (ss_rlow); 46.78 ss, 48.22 ff, 55.74 tt | met |
+| `agreement` model against transistors | ≤ 20 % | 3.82 (ff); 1.15 tt, 0.59 ss, 0.52 ss_rlow | met |
+| `energy` analog energy per bit | ≤ 0.8 pJ/bit | 0.2944 (tt) | met |
+| `peaking` CTLE peaking, code 15 | ≥ 11 dB | 11.51 (ss_rlow); 12.85 ss | met |
+| `loop_delay` h1 loop, held, 25 mV | ≤ 62.5 ps | 38.57 (ss, ss_rlow); 28.06 tt, 21.24 ff | met |
+| `offset` slicer offset after trim | ≤ 12 mV | none in sign-off: the offset bench is built but costs about 1,000 CPU-s a draw; private runs of 2 draws a corner: 9.6 (ss_rlow, ff), 7.8 ss, 6.2 tt | pending |
+| `trim_range` trim reach each way | ≥ 50 mV | none in sign-off (unit deck at the lane's common mode: +126.0/−124.6 mV tt) | pending |
 | `channel_loss` trace loss at 8 GHz | 16.0–16.5 dB | 16.251 (tt) | met |
 | `channel_pulse` pulse against IFFT of S21 | ≤ 5 % | 0.0848 (tt) | met |
-| `timing_margin` at BER 1e-12, model | ≥ 0.2 UI | 0.5319 (tt); 0.5342 ss, 0.5515 ss_rlow, 0.5528 ff | met |
-| `adaptation` words to settle, model | ≤ 20000 | 7,236 (tt); 4,738 ss_rlow, 3,556 ff, 1,270 ss | met |
+| `timing_margin` at BER 1e-12, model | ≥ 0.2 UI | 0.5328 (tt); 0.5333 ss, 0.5464 ss_rlow, 0.5527 ff | met |
+| `adaptation` words to settle, model | ≤ 20000 | 6,538 (tt); 3,357 ff, 3,299 ss_rlow, 1,261 ss | met |
 | `logic_failures` logic bench fails | ≤ 0 | 0 (13 cases, no corner) | met |
 | `logic_cases` logic bench cases | ≥ 12 | 13 | met |
 | `flow_setup` setup slack, slow | ≥ 0 ns | none: the flow is not built | pending |
 | `flow_hold` hold slack, fast | ≥ 0 ns | none: the flow is not built | pending |
 | `flow_drc` DRC violations | ≤ 0 | none: the flow is not built | pending |
-| `prbs20_tt` (stretch) errors at 20 Gb/s, tt | ≤ 0 | 0 (tt, 20 Gb/s; margin 32.90 mV) | met |
-| `margin_wire2x` (stretch) margin, wires ×2, ss | ≥ 25 mV | 46.72 (ss, wscale 2) | met |
-| `loop_delay_wire2x` (stretch) h1 loop, wires ×2, ss | ≤ 62.5 ps | none: 6 checked mux changes miss one UI with the held bits' measured load | not measured (`signoff/pending`, loop-wire2x) |
-| `timing_margin_wire2x` (stretch) model, wires ×2 | ≥ 0.2 UI | 0.5339 (ss, wscale 2) | met |
+| `prbs20_tt` (stretch) errors at 20 Gb/s, tt | ≤ 0 | 0 (tt, 20 Gb/s; margin 32.98 mV) | met |
+| `margin_wire2x` (stretch) margin, wires ×2, ss | ≥ 25 mV | 47.63 (ss, wscale 2) | met |
+| `loop_delay_wire2x` (stretch) h1 loop, wires ×2, ss | ≤ 62.5 ps | none: 15 checked mux changes miss one UI | not measured (`signoff/pending`, loop-wire2x) |
+| `timing_margin_wire2x` (stretch) model, wires ×2 | ≥ 0.2 UI | 0.5320 (ss, wscale 2) | met |
 | `tail_headroom` (the project's own) least CTLE tail Vds | ≥ 80 mV | 117.8 (ff); 123.2 tt, 129.5 ss_rlow, 142.1 ss | met |
-| `compress_pct` (the project's own, DR12) front-end compression, largest long run | ≤ 10 % | 1.37 (ss); 0.18 ss_rlow, −1.09 tt, −1.43 ff | met |
+| `compress_pct` (the project's own, DR12) front-end compression, largest long run | ≤ 10 % | 1.38 (ss); 0.18 ss_rlow, −1.09 tt, −1.43 ff | met |
+| `threshold_lsb` (own, DR5) threshold DAC mV a code | 2.28–2.6 mV | 2.3104 (ss_rlow); 2.3135 ss, 2.4373 tt, 2.5595 ff | met |
+| `threshold_clip` (own) no code clipped within ±127 | ≥ 128 | 128 at every corner | met |
+| `threshold_power` (own) threshold DAC static power, tt | ≤ 20 µW | 18.59 (tt; 25.44 at ff, 22.70 at ss_rlow, not gated) | met |
+| `threshold_settle` (own, DR15) full-scale step to half an LSB | ≤ 2,000 ps | 1,171 (ss); 920 tt, 796 ss_rlow, 669 ff | met |
+| `threshold_kick` (own) the clock's kick, averaged | ≤ 0.25 LSB | 0.0040 (ss); 0.0024 tt, 0.0022 ss_rlow, 0.0013 ff | met |
 
-Run: the CI run of commit 24dcdc3 (`.ci/run` with an empty HOME → `make test` → `signoff run
-signoff/akitap.toml`, clean clone, 2026-12-20): the spec check ended OPEN, 16 of 21 items passed, every open
-row on `signoff/pending` (offset, trim_range, flow_setup, flow_hold, flow_drc). Its figures equal those of the
-CI run of fd18fa0, which had the same netlists and benches and ended SIGNOFF FAIL only because two planted
-patches (no_ctle_cs, hold_transparent) no longer applied; they are remade, and tests/test_faults.py now
-dry-runs every fault's patch. The planted faults are front_end_limits (compress_pct), no_skin (channel_loss),
-no_ctle_cs (peaking), hold_transparent (loop_delay) and h2_live_in_cal (logic_failures). The energy of 0.2478
-pJ/bit at tt is 3.965 mW at 16 Gb/s (doc/datasheet.md, "Lane").
+Run: the CI run of commit b0214a7 (`.ci/run` with an empty HOME → `make test` → `signoff run
+signoff/akitap.toml`, clean clone, 2026-12-20): 157 unit tests passed (one expected failure, listed); the spec
+check ended OPEN, 21 of 26 items passed, every open row on `signoff/pending` (offset, trim_range, flow_setup,
+flow_hold, flow_drc); the five planted faults were caught (front_end_limits → compress_pct, no_skin →
+channel_loss, no_ctle_cs → peaking, hold_transparent → loop_delay, h2_live_in_cal → logic_failures); verdict
+SIGNOFF OPEN; 3,647 s of wall. The lane runs on the five threshold DACs at the codes the model adapts (their mV
+a code measured at each corner) with the summer's path-offset DAC at code 0; the energy of 0.2944 pJ/bit at tt
+is 4.71 mW at 16 Gb/s, of which the path-offset DAC's constant current is about 0.59 mW (doc/datasheet.md,
+"Lane"). The trim devices doubled for the crossed corners moved loop_delay from 37.37 to 38.57 ps at ss.
 
 Plots, from the tt folders of the CI run named above (`make plots`): ![channel loss](doc/plots/channel_loss.png)
 `doc/plots/channel_loss.png` (doc/plots/plot_channel.py: the trace's loss and its pulse, transient against the IFFT
@@ -130,26 +136,24 @@ CPU seconds of each bench run in the CI run named above (`bench/cpu_ledger.py`, 
 | bench | tt | ss | ss_rlow | ff | ss, wires ×2 | tt, 20 Gb/s | all runs |
 |---|---|---|---|---|---|---|---|
 | channel | 1.1 |  |  |  |  |  | 1.1 |
-| ctle | 111.3 | 150.3 | 132.1 | 83.3 |  |  | 477.0 |
-| spath | 715.4 | 720.6 | 718.9 | 678.8 | 649.8 |  | 3,483.5 |
-| model | 98.3 | 88.3 | 106.7 | 113.4 | 95.9 |  | 502.6 |
-| lane | 1,431.6 | 1,411.5 | 1,380.1 | 1,556.1 | 1,240.6 | 1,153.8 | 8,173.7 |
-| logic | 75.9 (no corner) |  |  |  |  |  | 75.9 |
-| all | | | | | | | 12,713.8 |
+| ctle | 206.1 | 187.4 | 212.4 | 208.1 |  |  | 814.0 |
+| spath | 594.5 | 540.9 | 553.3 | 571.0 | 568.6 |  | 2,828.2 |
+| model | 114.6 | 144.0 | 109.3 | 137.2 | 152.5 |  | 657.6 |
+| lane | 1,696.7 | 1,658.6 | 1,661.7 | 1,751.9 | 1,666.3 | 1,530.4 | 9,965.6 |
+| threshold | 51.3 | 46.2 | 47.3 | 44.8 |  |  | 189.6 |
+| logic | 84.6 (no corner) |  |  |  |  |  | 84.6 |
+| all | | | | | | | 14,540.7 |
 
-Against the CI run of 94b08de (10,467.2 CPU-s) the total grew by 2,247 CPU-s; it did not shrink. What was
-added: the model bench (five runs, about 100 CPU-s each, 84-93 of them transistor runs: 16 ac responses, one
-transient pulse, the aperture), the same model inside each of the six lane runs (about 100 CPU-s each), the
-ctle bench's DC sweeps and 800-fin pairs (477 against 340), and spath's held-bit load of 3.4 fF in place of
-0.7 (3,484 against 2,803). What was cut: the lane's clock times are now written exactly, which halved its
-transient (the tt lane on the model's codes took 2,736 CPU-s before the fix and 1,382 after; its figures moved
-by at most 0.11 mV of margin and 0.24 points of agreement at the four corners: margin 56.26 / 46.73 / 36.29 /
-50.10 mV before and 56.17 / 46.84 / 36.30 / 50.17 after at tt / ss / ss_rlow / ff, agreement 1.00 / 0.85 / 0.09 /
-2.25 % and 1.16 / 0.61 / 0.06 / 2.11 %; before: private runs of bench/lane.py at the four corners, after: the CI
-run of fd18fa0, both 2026-12-20; doc/design-notes.md, "lane: clock times rounded
-apart doubled the steps"). Not yet cut, and the next candidates: spath spends about 60 % of its CPU in setup
-searches that simulate both slices as well (a separate setup deck, about 2,000 CPU-s a run with faults, but
-its figures would move in the last digits), and the ctle bench's two full-swing transients at a 0.8 ps step.
+Against the CI run of 24dcdc3 (12,713.8 CPU-s) the total grew by 1,827 CPU-s; it did not shrink. That run
+shared the machine, for its first twenty minutes or so, with four private runs of the offset bench (a load near
+10 on 8 cores), which inflates CPU seconds: spath's tt run took 280 CPU-s alone at 0.5 ps steps (private run,
+2026-12-20) and 594.5 here. What was added: the threshold bench (190), five threshold DACs in every lane
+(160 transistors) and the model's DAC measurement, the summer's path-offset DAC in the front end (ctle, model,
+lane). What was cut: spath's time step from 0.25 to 0.5 ps (no printed figure moved: tt delay_ps 26.804
+against 26.800; 280 CPU-s a run in place of about 720, private runs on the tree of 24dcdc3, 2026-12-20). Not
+yet cut: a separate setup deck for spath, and the ctle bench's two transients (a 1.6 ps step moved its peak
+figures by 0.2 mV, so it was not taken). The offset bench is not in sign-off: 100 draws would cost about
+90,000 CPU-s a corner (`signoff/pending`).
 The planted faults rerun their rows in copies (ctle at four corners and two more, spath at four, channel and
 logic at one); their CPU seconds are not in this folder and not in the total.
 

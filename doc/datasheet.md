@@ -8,24 +8,26 @@ Block ports and levels: `doc/interfaces.md`. The specification's rows and their 
 Every figure names its run. "Unit deck" figures come from the blocks' own decks through a private
 configuration (`build/dev/*.toml`, not committed; the decks are under `bench/unit/`), not from a sign-off run.
 
-## Lane (sign-off bench `lane`, the CI run of fd18fa0, 2026-12-20)
-Each lane run first runs the model at its corner (Model, below) and takes its codes and eye centre: the
-hand-chosen operating point of the first cut is gone. The thresholds are ideal sources at 2.5 mV a code
-(the threshold DAC is not built).
+## Lane (sign-off bench `lane`, the CI run of b0214a7, 2026-12-20)
+Each lane run first runs the model at its corner (Model, below) and takes its codes and eye centre. The
+thresholds are codes on the five threshold DACs (spice/tdac.sp), converted by the DAC's mV a code that the model
+measures at the corner; the summer's path-offset code and the trims are 0 (nominal devices).
 
 | | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
-| the model's codes: CTLE, h1, dLev, h2 (signed) | 14, 0, 28, −11 | 10, 1, 24, −8 | 15, 1, 19, −5 | 15, −2, 25, −6 |
-| sampling instant after the driver's bit boundary (ps); ck0 at (ps) | 332.2; 46.44 | 336.9; 48.07 | 332.4; 43.70 | 328.9; 45.42 |
+| the model's codes: CTLE, h1, dLev, h2 (signed) | 14, −1, 29, −10 | 10, 1, 26, −8 | 14, 2, 20, −5 | 15, −2, 25, −5 |
+| threshold codes: ±h1 slicers, error slicer; mV a code | ∓1, 28; 2.4374 | ±1, 27; 2.3135 | ±2, 22; 2.3104 | ∓2, 23; 2.5595 |
+| sampling instant after the driver's bit boundary (ps); ck0 at (ps) | 335.0; 48.40 | 338.1; 48.18 | 329.5; 39.66 | 330.3; 46.18 |
 | PRBS7 errors in 512 checked bits | 0 | 0 | 0 | 0 |
-| sampling margin, worst of the four speculative slicers (mV), row ≥ 25 | 56.17 | 46.84 | 36.30 | 50.17 |
-| the model's margin over the same bits, codes and phase (mV) | 56.82 | 47.13 | 36.33 | 51.23 |
-| agreement, \|model − transistor\| / transistor (%), row ≤ 20 | 1.16 | 0.61 | 0.06 | 2.11 |
-| average power (mW) and energy (pJ/bit) | 3.965, 0.2478 | 3.189, 0.1993 | 4.399, 0.2749 | 5.185, 0.3241 |
-| CPU of the run, model included (CPU-s) | 1,381.5 | 1,321.1 | 1,371.2 | 1,455.5 |
+| sampling margin, worst of the four speculative slicers (mV), row ≥ 25 | 55.74 | 46.78 | 35.30 | 48.22 |
+| the model's margin over the same bits, codes and phase (mV) | 56.38 | 47.05 | 35.48 | 50.06 |
+| agreement, \|model − transistor\| / transistor (%), row ≤ 20 | 1.15 | 0.59 | 0.52 | 3.82 |
+| average power (mW) and energy (pJ/bit) | 4.710, 0.2944 | 3.785, 0.2366 | 5.225, 0.3265 | 6.171, 0.3857 |
+| CPU of the run, model included (CPU-s) | 1,696.7 | 1,658.6 | 1,661.7 | 1,751.9 |
 
-At 20 Gb/s (the stretch row, tt, same run): the model's codes CTLE 9, h1 5, dLev 19, h2 −5, sampling 321.4 ps
-after the bit boundary; 0 errors in 512 bits, margin 32.90 mV, agreement 1.59 %, 1,176.3 CPU-s.
+At 20 Gb/s (the stretch row, tt, same run): the model's codes CTLE 9, h1 5, dLev 19, h2 −5, sampling 322.4 ps
+after the bit boundary; 0 errors in 512 bits, margin 32.98 mV, agreement 1.84 %, 1,530.4 CPU-s. With wires
+doubled at ss (stretch row margin_wire2x): margin 47.63 mV, agreement 3.60 %.
 Energy: every source of the lane deck but the far-end driver over the 512 checked bits (the clock sources
 3 µW). The adaptation puts almost all of h1 into the CTLE (h1 within 5 mV of 0 at every corner): the look-ahead
 slicers then sit a few mV apart. What the DFE (h1 and h2) buys at the adapted CTLE code is in the Model table.
@@ -37,6 +39,10 @@ R–C branches in every cell; 150 fF pad and ESD capacitance at each end (`chann
 (900 mVppd driver): peak 173.2 mV, h−1 31.5, h1 79.3, h2 31.1, h3 19.0 mV. Plot: `plots/channel_loss.png`.
 
 ## Front end (bench `ctle`, the CI run of fd18fa0, 2026-12-20)
+The CI run of b0214a7 (2026-12-20; the summer now carries its path-offset DAC) gave peaking 13.39 / 12.85 /
+11.51 / 12.86 dB at tt / ss / ss_rlow / ff, compress_pct −1.09 / 1.38 / 0.18 / −1.43 %, the least tail Vds as
+below, peak_in_range_c15 at ss −39.3 mV; the table below is the run of fd18fa0.
+
 | | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
 | CTLE peaking, code 15 (dB), row ≥ 11 at ss, ss_rlow | 13.42 | 12.88 | 11.52 | 12.89 |
@@ -58,20 +64,20 @@ single-bit check holds within 3 % at the adapted code at every corner (Model, be
 `signoff/pending`. The front end draws 5.19 mA at tt (private operating-point runs, 2026-12-20); the tails
 are unchanged from the first cut.
 
-## Slicer path (bench `spath`, the CI run of fd18fa0; aperture from the model's runs in it; unit decks bench/unit/sa_delay, sa_trim, sa_power, held_cin)
+## Slicer path (bench `spath`, the CI run of b0214a7; aperture from the model's runs in it; unit decks bench/unit/sa_delay, sa_trim, sa_power, held_cin)
 | | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
-| h1 loop: clk → mux out + hold-latch setup (ps), limit 62.5 | 26.80 | 37.37 | 37.37 | 20.20 |
-| of which hold-latch setup (ps), plan ≤ 6 | 5.34 | **7.37** | 7.37 | 4.13 |
-| aperture after the ideal clock, at the summer's output common mode (ps) | 10.75 | 13.85 | 13.75 | 8.43 |
+| h1 loop: clk → mux out + hold-latch setup (ps), limit 62.5 | 28.06 | 38.57 | 38.57 | 21.24 |
+| of which hold-latch setup (ps), plan ≤ 6 | 5.34 | **7.37** | **7.37** | 4.13 |
+| aperture after the ideal clock, at the summer's output common mode (ps) | 11.62 | 14.92 | 14.80 | 9.09 |
 | strongarm clk → out at 25 mV (ps), plan ≤ 28 (2026-12-19, at 0.55 V) | 9.5 | 13.0 | 13.0 | 7.3 |
-| trim step (mV a code) and reach from code 0 (mV), at the summer's output common mode | 2.44, ±75.5 | | | 2.13, ±65.8 |
+| trim step (mV a code) and reach from code 0 (mV), at the summer's output common mode (trim devices doubled, unit deck, 2026-12-20) | 4.05, +126.0/−124.6 | | | |
 
 The spath bench loads each held bit with 3.4 fF (h2_ser's data input with its latch open, 2.76 fF, and
 demux4's, 0.64 fF: unit deck bench/unit/held_cin.sp at tt, 2026-12-20), not the 0.7 fF it assumed before, and the
 hold latch's output buffer is 6 fins (was 4). Hold-latch setup misses the plan's 6 ps sub-budget at ss by
-1.4 ps; the loop's one-UI row holds with 25 ps to spare. With wires doubled at ss the selected mux output
-misses one UI on 6 checked changes (stretch row loop_delay_wire2x, on `signoff/pending`). Trim at the lane's
+1.4 ps; the loop's one-UI row holds with 24 ps to spare (the doubled trim devices added 1.2 ps at ss). With wires
+doubled at ss the selected mux output misses one UI on 15 checked changes (6 before the trim was doubled) (stretch row loop_delay_wire2x, on `signoff/pending`). Trim at the lane's
 common mode: bench/unit/sa_trim.sp through a private configuration, 2026-12-20 (at 0.55 V it read ±94.7 mV at tt,
 DR16). The sr_latch is not the plan's NAND form (its reset took 16.5 ps at ss): each active-low input drives
 its own side up and the other side down; weak keepers hold. Five slicers with their latches take about 0.10
@@ -121,8 +127,20 @@ one decision a counted word (cal_avg 1), the slicers' clocks stopped while waiti
 
 These runs used the first-cut trim (1/2/4/8/17 fins); the trim devices are now twice that (the reach at SS,
 0.665 V, −40 °C was ±39.5 mV): bench/unit/sa_trim.sp gives +126.0/−124.6 mV at tt (4.05 mV a code) and
-+69.7/−69.1 mV at that crossing. The planted fault tests/faults/trim_bit_dead.patch (trim bit 3's device at
-one side never on) gave a residual of −16.0 mV at ff (1 draw). Rows offset and trim_range: `signoff/pending`.
++69.7/−69.1 mV at that crossing. With the trim as built, 2 draws a corner (seeds 1001–1002; `OFFSET_DRAWS=2
+signoff sim` on a private configuration holding the bench, 2026-12-20; not sign-off figures):
+
+| | tt | ss | ss_rlow | ff |
+|---|---|---|---|---|
+| before trim, path + slicer, σ over the 10 slicers (mV) | 19.6 | 19.4 | 19.8 | 19.8 |
+| the path's offset at the summer output, the two draws (mV) | +11.7, +6.4 | +8.3, +4.7 | +4.8, +3.6 | +14.7, +8.1 |
+| worst residual after the logic's calibration (mV), row ≤ 12 | 6.2 | 7.8 | 9.6 | 9.6 |
+| CPU-s a draw (the first, the second) | 1,054, 916 | 1,052, 914 | 1,054, 941 | 1,069, 932 |
+
+The residuals reach three trim steps from the code the SAR found (ff, seed 1002, slicer ep: trim −3, +9.6 mV):
+the decisions at the SAR's timing and the residual's bisection disagree; not analysed yet. The planted fault
+tests/faults/trim_bit_dead.patch (trim bit 3's device at one side never on) gave a residual of −16.0 mV at ff
+(1 draw, first-cut trim). Rows offset and trim_range: `signoff/pending`.
 
 ## Crossed corners (each block's shortest bench once, outside CI; a private configuration defining the crossings as corners, on the tree of dfb0539, 2026-12-20)
 x1 slow and cold (SS, 0.665 V, −40 °C, R +20 %, C +10 %); x2 fast and hot at low supply (FF, 0.665 V, 125 °C,
@@ -161,6 +179,11 @@ mends tried). The lane was not run at the crossings.
 At ss the h2 tap leaves the summer about 30 ps to settle, not the 40 ps of the plan's timing budget.
 
 ## Model (model/, sign-off bench `model`, the CI run of fd18fa0, 2026-12-20)
+The CI run of b0214a7 (2026-12-20; thresholds at the threshold DAC's measured mV a code) gave timing margin
+0.5328 / 0.5333 / 0.5464 / 0.5527 UI, adaptation 6,538 / 1,261 / 3,299 / 3,357 words, peak-distortion margin
+50.42 / 41.33 / 30.61 / 43.06 mV (DFE off 37.45 / 32.04 / 26.18 / 35.96) at tt / ss / ss_rlow / ff, and at ss with
+wires doubled 0.5320 UI; the tables below are the run of fd18fa0.
+
 Pulse responses from the transistor blocks at the corner: the ac response of channel + rx_term + CTLE ×2 +
 summer (loaded by five strongarms) at each of the 16 CTLE codes, times one driver bit's spectrum, through an
 inverse FFT; checked against a full-swing transient single-bit pulse at the adapted code (tolerance 3 % of the
