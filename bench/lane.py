@@ -45,6 +45,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__)))) 
 import lane_recover as lr  # noqa: E402
 import lane_sim as ls  # noqa: E402
 import prbs  # noqa: E402
+from model import adapt as ad  # noqa: E402  (the codes' ranges)
 from model import lane_model  # noqa: E402
 
 # --- The lane's operating point: the model's own ----------------------------------------------------
@@ -72,7 +73,7 @@ VREF = 0.30             # the bias block's reference at iref: a voltage of 0.30 
 PRBS7_SEED = prbs.PRBS7_SEED
 
 TH_CODES = ["th_ep", "th_em", "th_op", "th_om", "th_er"]     # the lane's threshold code ports, 8 bits each
-TH_MAX = 127                                                 # the codes' reach: -128 is never driven
+TH_MAX = ad.H1_MAX                                           # the codes' reach: -128 is never driven
 SLICERS = ["even_p", "even_m", "odd_p", "odd_m"]     # the speculative slicers: phase, +h1 (p) or -h1 (m)
 # every source of the lane deck but the far-end driver: (source, its + node; the - node is ground)
 SOURCES = ([("vdd", "vdd"), ("vck0", "ck0"), ("vck90", "ck90"), ("vck180", "ck180"), ("vck270", "ck270"),
@@ -83,7 +84,8 @@ def operating_point(res):
     """The lane's codes and eye centre from the model's result (model/lane_model.py)."""
     c = res.codes
     lsb = res.measured.th_lsb
-    if not (0 <= c.ctle <= 15 and -63 <= c.h2 <= 63 and -127 <= c.h1 <= 127 and 0 <= c.dl <= 127):
+    if not (ad.CT_MIN <= c.ctle <= ad.CT_MAX and ad.H2_MIN <= c.h2 <= ad.H2_MAX and ad.H1_MIN <= c.h1 <= ad.H1_MAX
+            and ad.DL_MIN <= c.dl <= ad.DL_MAX):
         raise ls.BenchError("the model's codes are outside their ranges: %r" % (c,))
     th = {"th_ep": c.h1, "th_op": c.h1, "th_em": -c.h1, "th_om": -c.h1,
           "th_er": max(-TH_MAX, min(TH_MAX, c.h1 + c.dl))}
