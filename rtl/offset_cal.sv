@@ -1,14 +1,16 @@
 // offset_cal — the SAR offset calibration, on wclk, run by the sequencer with cal = 1 and the far end idle.
 //
-// Order (DR14): the summer's path-offset DAC po first (M = 6 magnitude bits), then the trims of the error
-// slicer, even +h1, even -h1, odd +h1, odd -h1 (M = 5 each). Every code restarts from 0 at start. A
+// Order (DR14, DR18): the summer's path-offset DAC po first (M = 6 magnitude bits), then the trims of the
+// error slicer, even +h1, even -h1, odd +h1, odd -h1 (M = 5 each), then the same five slicers' threshold
+// offsets on their own threshold DACs (M = 3 each: +-7 codes). Every code restarts from 0 at start. A
 // speculative slicer is seen through its mux by parking the other phase's pair of thresholds (architecture,
 // "Logic"): -127 makes the other phase decide 1 so the mux selects +h1, +127 makes it decide 0 (-h1).
-//   step    observed samples a word                   thresholds (all others 0)
-//   path    each slicer in turn, as in its own step   as in that slicer's own step
-//   er      err[15:0] (16)                            all 0
-//   ep/em   the even bits data[2i+1] (16)             th_op = th_om = -127 / +127
-//   op/om   the odd bits data[2i] (16)                th_ep = th_em = -127 / +127
+//   step        observed samples a word                   thresholds (all others 0)
+//   path        each slicer in turn, as in its own step   as in that slicer's own step
+//   er, ter     err[15:0] (16)                            ter: th_er = the code under test
+//   ep/em, tep/tem  the even bits data[2i+1] (16)         th_op = th_om = -127 / +127; tep/tem: th_ep/th_em
+//                                                         = the code under test
+//   op/om, top/tom  the odd bits data[2i] (16)            th_ep = th_em = -127 / +127; top/tom likewise
 // The path step pools the five slicers, each seen alone: a path test is five sub-windows (er, ep, em, op, om,
 // each with the parking of its own step, each with its own wait and count), and high = 2*ones > samples over
 // all five. The path code so settles where most of the five read 1 and most read 0: at the median of their
@@ -18,12 +20,16 @@
 // case cal_offsets); nor would the error slicer alone, whose own offset would then land in every other trim.
 // A test: set the code, wait cal_wait words (the trim's mid-point settles, DR15; the wait also covers the
 // words already in flight through deser, captured under the old code), then count the ones over cal_avg
-// words; high = 2*ones > samples. Each trim test takes exactly cal_wait + cal_avg words, each path test five times
-// that.
+// words; high = 2*ones > samples. Each trim or threshold test takes exactly cal_wait + cal_avg words, each
+// path test five times that.
 // SAR of a sign-and-magnitude value: test 0, sign = high ? + : -; then for each bit b from M-1 down to 0,
-// test sign*(mag | 2^b) and keep the bit when high = (sign is +). Code = sign*mag (magnitude 0 has sign bit
-// 0); a magnitude of 2^M - 1 sets that code's saturation flag (sticky until flag_clr). The rule for every
-// code: if the slicer reads 1 too often, the value goes up.
+// test sign*(mag | 2^b) and keep the bit when high = (sign is +). The rule for every code: if the slicer
+// reads 1 too often, the value goes up. A path or trim code is sign*mag (magnitude 0 has sign bit 0); a
+// magnitude of 2^M - 1 sets that code's saturation flag (sticky until flag_clr).
+// A threshold offset is held on a known side of its slicer's 50 % point (doc/logic.md, "Threshold offsets"):
+// er, ep, op the largest code that reads 1 (sign + : mag; sign - : -(mag + 1)), em, om the smallest code
+// that reads 0 (sign + : mag + 1; sign - : -mag), cut to +-7; so the error slicer's remainder cancels in
+// each speculative threshold to within one code. A magnitude of 7 sets the offset's saturation flag.
 // The code under test is written into its own output register at the start of each test, so the lane sees
 // each code from one flop and the found codes stay held after done (and after an abort).
 module offset_cal (
@@ -31,7 +37,7 @@ module offset_cal (
   input  logic              rst_n,
   input  logic              start,      // restart the calibration from its first step (every code to 0)
   input  logic              en,         // the sequencer is in a CAL step; 0 stops it, codes held
-  input  logic              flag_clr,   // clears the saturation flags (run 0 -> 1)
+  input  logic              flag_clr,   // clears the saturation flags and the threshold offsets (run 0 -> 1)
   input  logic [31:0]       data,
   input  logic [15:0]       err,
   input  logic [7:0]        cal_wait,   // CALCFG[7:0], >= 1
@@ -39,20 +45,23 @@ module offset_cal (
   output logic              done,       // one-cycle pulse after the last code is found
   output logic [6:0]        po,         // path offset, [6] the sign
   output logic [5:0]        tr_er, tr_ep, tr_em, tr_op, tr_om,   // trims, [5] the sign
+  output logic [3:0]        tho_er, tho_ep, tho_em, tho_op, tho_om,   // threshold offsets, [3] the sign
   output logic signed [7:0] th_ep, th_em, th_op, th_om, th_er,   // thresholds while calibrating
-  output logic [5:0]        sat         // [0] path [1] er [2] ep [3] em [4] op [5] om
+  output logic [5:0]        sat,        // [0] path [1] er [2] ep [3] em [4] op [5] om
+  output logic [4:0]        tsat        // threshold offsets: [0] er [1] ep [2] em [3] op [4] om
 );
   import rx_pkg::*;
 
   logic        busy;
-  logic [2:0]  step;     // CAL_PATH .. CAL_OM
+  logic [3:0]  step;     // CAL_PATH .. CAL_TOM
   logic [2:0]  ti;       // test within the code: 0 the sign test, then t tests bit M - t
   logic        sgn;      // 1 = negative
   logic [5:0]  mag;      // magnitude found so far
   logic [8:0]  wcnt;     // words of this test (or path sub-window) so far
   logic [2:0]  sub;      // path step: the sub-window, 0..4 = er, ep, em, op, om
   logic [14:0] ones;     // ones counted in this test (<= 5 * 255 * 16)
-  logic [2:0]  obs;      // the slicer observed now
+  logic [3:0]  obs;      // the slicer observed now (CAL_ER .. CAL_OM)
+  logic        thr;      // a threshold-offset step
 
   // ---- this word's observed ones and the test's sample count ----
   logic [5:0]  ones_e, ones_ev, ones_od;
@@ -60,7 +69,8 @@ module offset_cal (
   logic [14:0] samples;
   logic [2:0]  m_bits;
   always_comb begin
-    obs = (step == CAL_PATH) ? (CAL_ER + sub) : step;
+    thr = (step >= CAL_TER);
+    obs = (step == CAL_PATH) ? (CAL_ER + {1'b0, sub}) : thr ? (step - (CAL_TER - CAL_ER)) : step;
     ones_e = '0; ones_ev = '0; ones_od = '0;
     for (int i = 0; i < 16; i++) begin
       ones_e  = ones_e  + 6'(err[i]);
@@ -73,7 +83,7 @@ module offset_cal (
       default:        ones_w = ones_od;
     endcase
     samples = (step == CAL_PATH) ? (15'(cal_avg) * 15'd80) : (15'(cal_avg) * 15'd16);
-    m_bits  = (step == CAL_PATH) ? 3'd6 : 3'd5;
+    m_bits  = (step == CAL_PATH) ? 3'd6 : thr ? 3'd3 : 3'd5;
   end
 
   // ---- the end of a test and the SAR decision ----
@@ -86,6 +96,8 @@ module offset_cal (
   logic        code_end, cal_end;
   logic [2:0]  bit_n;        // the bit the next test tries
   logic [6:0]  code_next;    // the next code written for the current step (sign at [6]; trims use [5:0])
+  logic        below;        // er, ep, op: a threshold offset held on the side that reads 1
+  logic [3:0]  t_held;       // a threshold offset as held at the step's end (sign at [3])
   always_comb begin
     counting = {1'b0, wcnt} >= 10'(cal_wait);
     last     = ({1'b0, wcnt} + 10'd1) >= (10'(cal_wait) + 10'(cal_avg));
@@ -103,22 +115,33 @@ module offset_cal (
       mag_n = keep ? (mag | (6'd1 << (m_bits - ti))) : mag;
     end
     code_end = (ti == m_bits);
-    cal_end  = code_end && (step == CAL_OM);
+    cal_end  = code_end && (step == CAL_TOM);
     bit_n    = m_bits - ti - 3'd1;                // valid when not code_end
     trial_n  = mag_n | (6'd1 << bit_n);
     if (code_end) code_next = {sgn_n & (mag_n != 6'd0), mag_n};
     else          code_next = {sgn_n, trial_n};
+    // the held threshold offset: one code further on the sign's side where the side asks for it (cut at 7)
+    below = (obs == CAL_ER) || (obs == CAL_EP) || (obs == CAL_OP);
+    if (below && sgn_n)         t_held = {1'b1, (mag_n[2:0] == 3'd7) ? 3'd7 : mag_n[2:0] + 3'd1};
+    else if (!below && !sgn_n)  t_held = {1'b0, (mag_n[2:0] == 3'd7) ? 3'd7 : mag_n[2:0] + 3'd1};
+    else                        t_held = {sgn_n & (mag_n[2:0] != 3'd0), mag_n[2:0]};
   end
 
-  // Write a code into the step's own register (the path code has a 6-bit magnitude, a trim 5 bits).
-  task automatic put_code(input logic [2:0] st, input logic [6:0] c);
+  // Write a code into the step's own register (the path code has a 6-bit magnitude, a trim 5 bits, a
+  // threshold offset 3 bits).
+  task automatic put_code(input logic [3:0] st, input logic [6:0] c);
     case (st)
       CAL_PATH: po    <= c;
       CAL_ER:   tr_er <= {c[6], c[4:0]};
       CAL_EP:   tr_ep <= {c[6], c[4:0]};
       CAL_EM:   tr_em <= {c[6], c[4:0]};
       CAL_OP:   tr_op <= {c[6], c[4:0]};
-      default:  tr_om <= {c[6], c[4:0]};
+      CAL_OM:   tr_om <= {c[6], c[4:0]};
+      CAL_TER:  tho_er <= {c[6], c[2:0]};
+      CAL_TEP:  tho_ep <= {c[6], c[2:0]};
+      CAL_TEM:  tho_em <= {c[6], c[2:0]};
+      CAL_TOP:  tho_op <= {c[6], c[2:0]};
+      default:  tho_om <= {c[6], c[2:0]};
     endcase
   endtask
 
@@ -128,15 +151,21 @@ module offset_cal (
       sub <= '0;
       done <= 1'b0;
       po <= '0; tr_er <= '0; tr_ep <= '0; tr_em <= '0; tr_op <= '0; tr_om <= '0;
-      sat <= '0;
+      tho_er <= '0; tho_ep <= '0; tho_em <= '0; tho_op <= '0; tho_om <= '0;
+      sat <= '0; tsat <= '0;
     end else begin
       done <= 1'b0;
-      if (flag_clr) sat <= '0;
+      if (flag_clr) begin
+        sat  <= '0;
+        tsat <= '0;
+        tho_er <= '0; tho_ep <= '0; tho_em <= '0; tho_op <= '0; tho_om <= '0;   // a new sequence: none yet
+      end
       if (start) begin
         // every code from 0; the first test of the path step (value 0) starts now
         busy <= 1'b1; step <= CAL_PATH; ti <= '0; sgn <= 1'b0; mag <= '0; wcnt <= '0; ones <= '0;
         sub <= '0;
         po <= '0; tr_er <= '0; tr_ep <= '0; tr_em <= '0; tr_op <= '0; tr_om <= '0;
+        tho_er <= '0; tho_ep <= '0; tho_em <= '0; tho_op <= '0; tho_om <= '0;
       end else if (!en) begin
         busy <= 1'b0;                              // stopped by the sequencer: codes held
       end else if (busy) begin
@@ -151,9 +180,12 @@ module offset_cal (
           wcnt <= '0;
           ones <= '0;
           sub  <= '0;
-          put_code(step, code_next);
+          if (code_end && thr) put_code(step, {t_held[3], 3'd0, t_held[2:0]});
+          else                 put_code(step, code_next);
           if (code_end) begin
-            if (mag_n == ((step == CAL_PATH) ? 6'd63 : 6'd31)) sat[step] <= 1'b1;   // 2^M - 1
+            if (thr) begin
+              if (mag_n == 6'd7) tsat[3'(obs - CAL_ER)] <= 1'b1;                         // 2^3 - 1
+            end else if (mag_n == ((step == CAL_PATH) ? 6'd63 : 6'd31)) sat[step[2:0]] <= 1'b1;   // 2^M - 1
             sgn <= 1'b0;
             mag <= '0;
             ti  <= '0;
@@ -161,7 +193,7 @@ module offset_cal (
               busy <= 1'b0;
               done <= 1'b1;
             end else begin
-              step <= step + 3'd1;                 // the next code's first test is 0: already 0
+              step <= step + 4'd1;                 // the next code's first test is 0: already 0
             end
           end else begin
             sgn <= sgn_n;
@@ -173,7 +205,13 @@ module offset_cal (
     end
   end
 
-  // Thresholds while calibrating: the slicer observed at 0, the other phase parked (table above).
+  // A threshold offset as a two's complement code (-7..7).
+  function automatic logic signed [7:0] sm4(input logic [3:0] c);
+    return c[3] ? -$signed({5'd0, c[2:0]}) : $signed({5'd0, c[2:0]});
+  endfunction
+
+  // Thresholds while calibrating: the slicer observed at 0 (in a threshold step at the code under test, from
+  // its own register), the other phase parked (table above).
   always_comb begin
     th_ep = 8'sd0; th_em = 8'sd0; th_op = 8'sd0; th_om = 8'sd0; th_er = 8'sd0;
     if (busy) begin
@@ -184,6 +222,15 @@ module offset_cal (
         CAL_OM: begin th_ep =  8'sd127; th_em =  8'sd127; end
         default: ;
       endcase
+      if (thr) begin
+        case (obs)
+          CAL_ER:  th_er = sm4(tho_er);
+          CAL_EP:  th_ep = sm4(tho_ep);
+          CAL_EM:  th_em = sm4(tho_em);
+          CAL_OP:  th_op = sm4(tho_op);
+          default: th_om = sm4(tho_om);
+        endcase
+      end
     end
   end
 

@@ -46,6 +46,8 @@ module regs (
   input  logic [3:0]        st_to,          // {to_check, to_adapt, to_cal, to_req}
   input  logic [3:0]        st_retries,
   input  logic [5:0]        sat,            // [0] path [1] er [2] ep [3] em [4] op [5] om
+  input  logic [4:0]        tsat,           // threshold offsets saturated: [0] er [1] ep [2] em [3] op [4] om
+  input  logic [4:0]        cut,            // thresholds cut at +-127: the same order
   input  logic [3:0]        clamp,          // [0] h1 [1] dl [2] h2 [3] ct
   input  logic [3:0]        code_ctle,
   input  logic signed [7:0] code_h1,
@@ -54,6 +56,7 @@ module regs (
   input  logic [31:0]       chk_bits, chk_errs,
   input  logic [6:0]        po,
   input  logic [5:0]        tr_er, tr_ep, tr_em, tr_op, tr_om,
+  input  logic [3:0]        tho_er, tho_ep, tho_em, tho_op, tho_om,
   input  logic [7:0]        th_ep, th_em, th_op, th_om, th_er   // as driven to the lane
 );
   import rx_pkg::*;
@@ -63,7 +66,7 @@ module regs (
                          A_SEQCFG   = 8'h20, A_CALCFG = 8'h24, A_ADCFG   = 8'h28, A_ADGAIN   = 8'h2C,
                          A_RSTCODES = 8'h30, A_CODES  = 8'h34, A_LOSCFG  = 8'h38, A_CHKCFG   = 8'h3C,
                          A_CHK_BITS = 8'h40, A_CHK_ERRS = 8'h44, A_TRIM0 = 8'h48, A_TRIM1    = 8'h4C,
-                         A_THRESH   = 8'h50, A_ERRTH  = 8'h54;
+                         A_THRESH   = 8'h50, A_ERRTH  = 8'h54, A_THOFS   = 8'h58;
 
   // ---- address decode ----
   logic known, writable;
@@ -73,7 +76,7 @@ module regs (
       A_CTRL, A_TO_REQ, A_TO_CAL, A_TO_ADAPT, A_TO_CHECK, A_SEQCFG, A_CALCFG, A_ADCFG, A_ADGAIN,
       A_RSTCODES, A_LOSCFG, A_CHKCFG:                            writable = 1'b1;
       A_ID, A_STATUS, A_FLAGS, A_CODES, A_CHK_BITS, A_CHK_ERRS,
-      A_TRIM0, A_TRIM1, A_THRESH, A_ERRTH:                       writable = 1'b0;
+      A_TRIM0, A_TRIM1, A_THRESH, A_ERRTH, A_THOFS:              writable = 1'b0;
       default:                                                   known = 1'b0;   // includes unaligned
     endcase
   end
@@ -184,10 +187,10 @@ module regs (
       case (paddr)
         A_ID:       prdata = REG_ID;
         A_CTRL:     prdata = {31'd0, ctrl_run};                    // ack and clr read 0
-        A_STATUS:   prdata = {4'd0, st_retries, 2'd0, |clamp, |sat, st_to, st_fail_state, 1'b0,
+        A_STATUS:   prdata = {4'd0, st_retries, 1'b0, |cut, |clamp, |sat | |tsat, st_to, st_fail_state, 1'b0,
                               st_cal, st_locked, st_los, st_failed, st_ready, st_req_prbs, st_req_idle,
                               st_state};
-        A_FLAGS:    prdata = {20'd0, clamp[3], clamp[2], clamp[1], clamp[0], 2'd0, sat};
+        A_FLAGS:    prdata = {3'd0, cut, 3'd0, tsat, 4'd0, clamp[3], clamp[2], clamp[1], clamp[0], 2'd0, sat};
         A_TO_REQ:   prdata = {8'd0, to_req};
         A_TO_CAL:   prdata = {8'd0, to_cal};
         A_TO_ADAPT: prdata = {8'd0, to_adapt};
@@ -206,6 +209,7 @@ module regs (
         A_TRIM1:    prdata = {18'd0, tr_om, 2'd0, tr_op};
         A_THRESH:   prdata = {th_om, th_op, th_em, th_ep};
         A_ERRTH:    prdata = {24'd0, th_er};
+        A_THOFS:    prdata = {12'd0, tho_om, tho_op, tho_em, tho_ep, tho_er};
         default:    prdata = '0;
       endcase
     end

@@ -3,9 +3,12 @@
 // deser makes the word clock (ck2g / 4, reset by rst_n only: DR8) and the 32-bit data and 16-bit error words;
 // everything else runs on wclk: loss of signal, the PRBS7 checker (DR9), the SS-LMS adaptation core (DR3,
 // DR13), the offset calibration (DR14, DR15), the sequencer (DR4, DR8, DR9; second review, cases 1 and 3)
-// and the register block. This file only connects them and chooses what reaches the lane:
-//  - during a calibration (cal = 1) the thresholds come from offset_cal (0 for the slicer under test, the
-//    other phase parked at +-127); otherwise from adapt: th_ep = th_op = +h1, th_em = th_om = -h1, th_er;
+// and the register block. This file connects them and chooses what reaches the lane:
+//  - during a calibration (cal = 1) the thresholds come from offset_cal (0 or the code under test for the
+//    slicer under test, the other phase parked at +-127); otherwise each slicer's adapted code plus its own
+//    threshold offset (DR18): th_ep = h1 + o_ep, th_em = -h1 + o_em, th_op = h1 + o_op, th_om = -h1 + o_om,
+//    th_er = adapt's th_er + o_er, each cut to +-127; a cut sets that slicer's sticky flag (cleared by the
+//    load of a new sequence);
 //  - the h2 output is forced to code 0 while cal = 1 and adapt's h2 counter keeps its value, so h2 comes
 //    back unchanged after the calibration (second review, case 4);
 //  - the CTLE code always comes from adapt (DR4: the second calibration runs at the adapted code).
@@ -86,12 +89,15 @@ module rx_logic (
   logic        load, cal_start, chk_clr, adapt_run, cal_done;
   logic [31:0] chk_bits, chk_errs;
   logic [5:0]  sat;
+  logic [4:0]  tsat;         // threshold offsets saturated: [0] er [1] ep [2] em [3] op [4] om
+  logic [4:0]  cut;          // a threshold cut at +-127 after its offset: the same order
   logic        clamp_h1, clamp_dl, clamp_h2, clamp_ct;
 
   // ---- codes ----
   logic signed [7:0] a_h1, a_h2, a_th_er;
   logic [7:0]        a_dl;
   logic signed [7:0] c_th_ep, c_th_em, c_th_op, c_th_om, c_th_er;
+  logic [3:0]        tho_er, tho_ep, tho_em, tho_op, tho_om;
 
   los_det u_los (
     .clk(wclk), .rst_n, .data, .los_min, .los_words, .los
@@ -112,9 +118,9 @@ module rx_logic (
   offset_cal u_cal (
     .clk(wclk), .rst_n, .start(cal_start), .en(cal), .flag_clr(load), .data, .err,
     .cal_wait, .cal_avg, .done(cal_done),
-    .po, .tr_er, .tr_ep, .tr_em, .tr_op, .tr_om,
+    .po, .tr_er, .tr_ep, .tr_em, .tr_op, .tr_om, .tho_er, .tho_ep, .tho_em, .tho_op, .tho_om,
     .th_ep(c_th_ep), .th_em(c_th_em), .th_op(c_th_op), .th_om(c_th_om), .th_er(c_th_er),
-    .sat
+    .sat, .tsat
   );
 
   seq u_seq (
@@ -126,12 +132,36 @@ module rx_logic (
   );
 
   // ---- what reaches the lane ----
-  // Thresholds: offset_cal's during a calibration, else the adapted ones (h1 >= -127, so -h1 fits).
-  assign th_ep = cal ? c_th_ep : a_h1;
-  assign th_em = cal ? c_th_em : -a_h1;
-  assign th_op = cal ? c_th_op : a_h1;
-  assign th_om = cal ? c_th_om : -a_h1;
-  assign th_er = cal ? c_th_er : a_th_er;
+  // Thresholds: offset_cal's during a calibration, else each slicer's adapted code plus its threshold offset
+  // (h1 >= -127, so -h1 fits), cut to +-127 (-128 is never driven).
+  function automatic logic signed [8:0] sm4(input logic [3:0] c);
+    return c[3] ? -$signed({6'd0, c[2:0]}) : $signed({6'd0, c[2:0]});
+  endfunction
+  function automatic logic signed [7:0] cut127(input logic signed [8:0] x);
+    return (x > 9'sd127) ? 8'sd127 : (x < -9'sd127) ? -8'sd127 : x[7:0];
+  endfunction
+  logic signed [8:0] s_ep, s_em, s_op, s_om, s_er;
+  assign s_ep = 9'(a_h1) + sm4(tho_ep);
+  assign s_em = -9'(a_h1) + sm4(tho_em);
+  assign s_op = 9'(a_h1) + sm4(tho_op);
+  assign s_om = -9'(a_h1) + sm4(tho_om);
+  assign s_er = 9'(a_th_er) + sm4(tho_er);
+  assign th_ep = cal ? c_th_ep : cut127(s_ep);
+  assign th_em = cal ? c_th_em : cut127(s_em);
+  assign th_op = cal ? c_th_op : cut127(s_op);
+  assign th_om = cal ? c_th_om : cut127(s_om);
+  assign th_er = cal ? c_th_er : cut127(s_er);
+
+  // The cut flags: sticky while the adapted thresholds reach the lane, cleared by a sequence's load.
+  logic [4:0] cut_now;
+  assign cut_now = {s_om > 9'sd127 || s_om < -9'sd127, s_op > 9'sd127 || s_op < -9'sd127,
+                    s_em > 9'sd127 || s_em < -9'sd127, s_ep > 9'sd127 || s_ep < -9'sd127,
+                    s_er > 9'sd127 || s_er < -9'sd127};
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n)    cut <= '0;
+    else if (load) cut <= '0;
+    else if (!cal) cut <= cut | cut_now;
+  end
 
   // h2 (second review, case 4): THE one place where the h2 output is forced to code 0 during a
   // calibration. Only the output is forced; adapt's h2 counter keeps its value and returns after.
@@ -156,9 +186,10 @@ module rx_logic (
     .st_state(state), .st_req_idle(req_idle), .st_req_prbs(req_prbs), .st_ready(ready),
     .st_failed(failed), .st_los(los), .st_locked(locked), .st_cal(cal), .st_fail_state(fail_state),
     .st_to({to_check_seen, to_adapt_seen, to_cal_seen, to_req_seen}), .st_retries(retries),
-    .sat, .clamp({clamp_ct, clamp_h2, clamp_dl, clamp_h1}),
+    .sat, .tsat, .cut, .clamp({clamp_ct, clamp_h2, clamp_dl, clamp_h1}),
     .code_ctle(ctle), .code_h1(a_h1), .code_dl(a_dl), .code_h2(a_h2),
     .chk_bits, .chk_errs, .po, .tr_er, .tr_ep, .tr_em, .tr_op, .tr_om,
+    .tho_er, .tho_ep, .tho_em, .tho_op, .tho_om,
     .th_ep, .th_em, .th_op, .th_om, .th_er
   );
 

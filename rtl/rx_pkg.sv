@@ -20,12 +20,18 @@ package rx_pkg;
   // Register block: ID reads "AKT" and version 1.
   localparam logic [31:0] REG_ID = 32'h414B_5401;
 
-  // Offset calibration steps, in the order they run: the path-offset DAC, then the five trims.
-  localparam logic [2:0] CAL_PATH = 3'd0;
-  localparam logic [2:0] CAL_ER   = 3'd1;
-  localparam logic [2:0] CAL_EP   = 3'd2;
-  localparam logic [2:0] CAL_EM   = 3'd3;
-  localparam logic [2:0] CAL_OP   = 3'd4;
-  localparam logic [2:0] CAL_OM   = 3'd5;
+  // Offset calibration steps, in the order they run: the path-offset DAC, the five trims, then the five
+  // threshold offsets (the slicers in the trims' order).
+  localparam logic [3:0] CAL_PATH = 4'd0;
+  localparam logic [3:0] CAL_ER   = 4'd1;
+  localparam logic [3:0] CAL_EP   = 4'd2;
+  localparam logic [3:0] CAL_EM   = 4'd3;
+  localparam logic [3:0] CAL_OP   = 4'd4;
+  localparam logic [3:0] CAL_OM   = 4'd5;
+  localparam logic [3:0] CAL_TER  = 4'd6;
+  localparam logic [3:0] CAL_TEP  = 4'd7;
+  localparam logic [3:0] CAL_TEM  = 4'd8;
+  localparam logic [3:0] CAL_TOP  = 4'd9;
+  localparam logic [3:0] CAL_TOM  = 4'd10;
 
 endpackage

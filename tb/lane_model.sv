@@ -9,16 +9,20 @@
 //
 // The lane, at the slicer input (mV), for bit k with far-end symbol a(k) in {-1, 0, +1} (0: idle):
 //
-//   v(k) = [cal ? 0 : sum_{j=-1..3} h_j(ctle) a(k-j)] + path_off - 2 mV * po - 1.1 mV * h2 * d±(k-2)
+//   v(k) = [cal ? 0 : sum_{j=-1..3} h_j(ctle) a(k-j)] + path_off - PO(po) - 1.1 mV * h2 * d±(k-2)
 //
 // po and h2 as signed values of their sign-magnitude codes (a positive po lowers the summer's output; the
 // summer subtracts h2 * LSB * d±(k-2), d(k-2) the lane's own held decision two bits back); cal shunts the
 // pair, so the input terms go and every offset stays. A slicer x decides
 //
-//   d = v(k) + os_x + n > 2.5 mV * th_x + 3.2 mV * tr_x          (n: Gaussian, noise_mv rms, per decision)
+//   d = v(k) + os_x + n > th_lsb_mv * th_x + trim_lsb_mv * tr_x          (n: Gaussian, noise_mv rms, per decision)
 //
 // with th_x the two's complement threshold code and tr_x the signed trim (positive raises the threshold), so
-// a slicer's input-referred offset after calibration is  os_x + (path_off - 2 po) - 3.2 tr_x.
+// a slicer's input-referred offset after its trim is  os_x + (path_off - PO(po)) - trim_lsb_mv tr_x, and its
+// threshold's error at threshold code c (the threshold offset included) th_lsb_mv c less that.
+// PO(po) = sign * (po_lsb_mv * mag - po_msb_weak * po_lsb_mv * mag[5]): binary, with the MSB (32 codes)
+// po_msb_weak codes short of binary (the design review, DR19: the built DAC's MSB moves about 5 codes under
+// mismatch). Defaults: th_lsb_mv 2.5, trim_lsb_mv 3.2, po_lsb_mv 2.0, po_msb_weak 0.
 // Look-ahead: each phase's bit is the +h1 slicer's decision when the previous bit (the other phase's held
 // bit) is 1, else the -h1 slicer's; the error slicer samples every even bit at th_er.
 //
@@ -44,7 +48,7 @@
 // the +h1 slicer decides 0 and the -h1 slicer 1, so the look-ahead turns an idle input into 1010... (a
 // property of the loop-unrolled DFE itself: nothing in this model adds it).
 // The bench sets the knobs below through hierarchical references (far_prbs, kind, path_off_mv, os_mv,
-// noise_mv, seeds, inj_*); the outputs de, do_q, er go to the logic through the bench's source mux.
+// noise_mv, the LSBs, seeds, inj_*); the outputs de, do_q, er go to the logic through the bench's source mux.
 `timescale 1ps/1ps
 module lane_model (
   output logic        ck2g,
@@ -66,6 +70,10 @@ module lane_model (
   real       path_off_mv = 35.0;
   real       os_mv [5] = '{21.0, -14.0, 9.0, -26.0, 17.0};   // ep, em, op, om, er
   real       noise_mv = 1.0;
+  real       th_lsb_mv = 2.5;              // threshold DAC, mV a code
+  real       trim_lsb_mv = 3.2;            // strongarm trim, mV a code
+  real       po_lsb_mv = 2.0;              // path-offset DAC, mV a code at the slicer input
+  real       po_msb_weak = 0.0;            // codes the path DAC's MSB falls short of 32
   bit [31:0] noise_state = 32'h1234_5678;  // xorshift32 state of the noise (never 0)
   bit [6:0]  prbs_state = 7'h7F;           // the far end's PRBS7 register (never 0)
   // Errors injected at the demux outputs (the logic sees them; the lane's own feedback does not).
@@ -74,7 +82,7 @@ module lane_model (
   longint    inj_count = 0;               // errors injected so far
 
   localparam int EP = 0, EM = 1, OP = 2, OM = 3, ER = 4;
-  localparam real TH_LSB = 2.5, TRIM_LSB = 3.2, PO_LSB = 2.0, H2_LSB = 1.1;
+  localparam real H2_LSB = 1.1;
 
   // +lane_seed=N moves the noise and injection streams (to look at a case's spread; the bench runs N = 0).
   initial begin
@@ -126,13 +134,13 @@ module lane_model (
 
   // ---- code decoding ----------------------------------------------------------------------------------------
   function automatic real th_mv(input logic [7:0] c);
-    return TH_LSB * real'($signed(c));
+    return th_lsb_mv * real'($signed(c));
   endfunction
   function automatic real tr_mv(input logic [5:0] c);
-    return (c[5] ? -TRIM_LSB : TRIM_LSB) * real'(c[4:0]);
+    return (c[5] ? -trim_lsb_mv : trim_lsb_mv) * real'(c[4:0]);
   endfunction
   function automatic real po_mv(input logic [6:0] c);
-    return (c[6] ? -PO_LSB : PO_LSB) * real'(c[5:0]);
+    return (c[6] ? -po_lsb_mv : po_lsb_mv) * (real'(c[5:0]) - (c[5] ? po_msb_weak : 0.0));
   endfunction
   function automatic real h2_mv(input logic [5:0] m, input logic s);
     return (s ? -H2_LSB : H2_LSB) * real'(m);

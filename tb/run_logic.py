@@ -34,6 +34,7 @@ CASES = [
     "checker_prbs",     # DR9
     "checker_dead",     # DR9
     "cal_offsets",      # offset calibration, DR14
+    "cal_thresholds",   # threshold offsets, DR18
     "cal_h2_live",      # second review, case 4
     "obey_requests",    # second review, case 3
     "sequence_dr4",     # DR4

@@ -4,18 +4,29 @@
   // ------------------------------------------------------------------------------------------------------
   // Helpers shared by the cases.
 
-  // The codes the lane sees now must be what the register block reports.
+  // The codes the lane sees now must be what the register block reports; outside a calibration each
+  // threshold is its adapted code plus its slicer's threshold offset (THOFS), cut to +-127.
   task automatic codes_match_ports(input string tag);
-    logic [31:0] c, th, et;
+    logic [31:0] c, th, et, to;
+    int h1, o [5];
     rd(A_CODES, c);
     rd(A_THRESH, th);
     rd(A_ERRTH, et);
+    rd(A_THOFS, to);
+    h1 = s8(c[15:8]);
+    for (int x = 0; x < 5; x++) o[x] = tho_code(to[4*x +: 4]);     // er, ep, em, op, om
     chk(th == {th_om, th_op, th_em, th_ep} && et[7:0] == th_er,
         $sformatf("%s: THRESH/ERRTH (%08h/%02h) equal the threshold ports", tag, th, et[7:0]));
-    chk(c[3:0] == ctle && (cal || (s8(c[15:8]) == s8(th_ep) && s8(c[15:8]) == -s8(th_em))) &&
-        (cal || s8(c[31:24]) == h2_signed(h2_mag, h2_sgn)),
-        $sformatf("%s: CODES %08h agrees with ctle %0d, th_ep %0d, th_em %0d, h2 %0d", tag, c, ctle,
-                  s8(th_ep), s8(th_em), h2_signed(h2_mag, h2_sgn)));
+    chk(to == {12'd0, dut.tho_om, dut.tho_op, dut.tho_em, dut.tho_ep, dut.tho_er},
+        $sformatf("%s: THOFS %08h equals offset_cal's threshold offsets", tag, to));
+    chk(c[3:0] == ctle && (cal || h2_signed(h2_mag, h2_sgn) == s8(c[31:24])),
+        $sformatf("%s: CODES %08h agrees with ctle %0d, h2 %0d", tag, c, ctle, h2_signed(h2_mag, h2_sgn)));
+    if (!cal)
+      chk(s8(th_ep) == cut127(h1 + o[1]) && s8(th_em) == cut127(-h1 + o[2]) && s8(th_op) == cut127(h1 + o[3]) &&
+          s8(th_om) == cut127(-h1 + o[4]) && s8(th_er) == cut127(int'(dut.a_th_er) + o[0]),
+          $sformatf("%s: thresholds %0d %0d %0d %0d / %0d are h1 %0d (+-) and th_er %0d plus offsets %0d %0d %0d %0d / %0d",
+                    tag, s8(th_ep), s8(th_em), s8(th_op), s8(th_om), s8(th_er), h1, int'(dut.a_th_er), o[1], o[2],
+                    o[3], o[4], o[0]));
   endtask
 
   // The outputs that doc/logic.md fixes at reset: no request, not ready, not failed, los = 1 from reset,
@@ -171,7 +182,7 @@
     logic [31:0] v, v2;
     bit se;
     rw_reg_t rw [12];
-    logic [7:0] ro_a [10];
+    logic [7:0] ro_a [11];
     logic [31:0] wpat [$], wexp [$];
     logic [7:0]  waddr [$];
     logic [7:0]  bad_a [16];
@@ -184,7 +195,8 @@
            '{A_TO_ADAPT, 32'h0004_0000}, '{A_TO_CHECK, 32'h0000_1000}, '{A_SEQCFG, 32'h2},
            '{A_CALCFG, 32'h0000_1010}, '{A_ADCFG, 32'h0240_2000}, '{A_ADGAIN, 32'h0},
            '{A_RSTCODES, 32'h0028_0008}, '{A_LOSCFG, 32'h0000_0404}, '{A_CHKCFG, 32'h0000_0040}};
-    ro_a = '{A_ID, A_STATUS, A_FLAGS, A_CODES, A_CHK_BITS, A_CHK_ERRS, A_TRIM0, A_TRIM1, A_THRESH, A_ERRTH};
+    ro_a = '{A_ID, A_STATUS, A_FLAGS, A_CODES, A_CHK_BITS, A_CHK_ERRS, A_TRIM0, A_TRIM1, A_THRESH, A_ERRTH,
+             A_THOFS};
     // reset values
     foreach (rw[i]) begin
       rd(rw[i].a, v);
@@ -202,6 +214,8 @@
     rd(A_TRIM0, v);
     rd(A_TRIM1, v2);
     chk(v == 0 && v2 == 0, $sformatf("TRIM0 %08h, TRIM1 %08h at reset (no trim)", v, v2));
+    rd(A_THOFS, v);
+    chk(v == 0, $sformatf("THOFS %08h at reset (no threshold offset)", v));
     codes_match_ports("at reset");
     // RW: patterns and their read-back (unlisted bits read 0; clamped fields clamp).
     waddr = '{A_TO_REQ, A_TO_REQ, A_TO_REQ, A_TO_CAL, A_TO_CAL, A_TO_ADAPT, A_TO_ADAPT, A_TO_CHECK, A_TO_CHECK,
@@ -261,7 +275,7 @@
                                        v, v_before));
     end
     // Bad addresses: unaligned and unlisted. Reads answer pslverr and 0; writes answer pslverr and write nothing.
-    bad_a = '{8'h01, 8'h02, 8'h03, 8'h05, 8'h06, 8'h07, 8'h11, 8'h2A, 8'h31, 8'h3F, 8'h58, 8'h5C, 8'h60, 8'h80,
+    bad_a = '{8'h01, 8'h02, 8'h03, 8'h05, 8'h06, 8'h07, 8'h11, 8'h2A, 8'h31, 8'h3F, 8'h59, 8'h5C, 8'h60, 8'h80,
               8'hA4, 8'hFC};
     foreach (bad_a[i]) begin
       apb(1'b0, bad_a[i], 32'h0, v, se);
@@ -512,6 +526,130 @@
   endtask
 
   // ------------------------------------------------------------------------------------------------------
+  // 6b cal_thresholds (doc/logic.md, "Threshold offsets"; DR18, DR19): a lane with the built DACs' steps
+  // (threshold 2.44 mV a code, trim 4.05 mV, path DAC 2.30 mV with its MSB 5 codes short) and offsets that
+  // the trims leave a few mV from 0. After CAL1 each slicer's threshold error q_x (its 50 % point against its
+  // threshold code, the threshold offset included; doc/logic.md) lies within one threshold code, on its
+  // side (er, ep, op at or below the 50 % point, em, om at or above), so the adapted thresholds' errors
+  // |q_ep - q_er|, |q_op - q_er|, |q_em + q_er|, |q_om + q_er| are within one code as well; the ports carry
+  // the reset codes plus the offsets. An error slicer beyond the trim's and the offset's reach sets its
+  // saturation flags; reset codes at h1 = 127 cut the thresholds that the offsets push past 127, and set
+  // their cut flags. Tolerance: 0.4 mV over one code, five times the spread of the 50 % point that 256
+  // samples of 1 mV rms noise leave (1.25 x 1 mV / 16).
+  task automatic th_scenario(input string tag, input real path, input real ep, input real em, input real op,
+                             input real om, input real er, input int tsat_expect, input bit h1_top);
+    int last;
+    bit to;
+    logic [31:0] t0v, t1v, tov, fl, stv;
+    logic [6:0] pov;
+    logic [5:0] tr [5];
+    int o [5];
+    real path_res, res [5], q [5], th, tol, e_sp [4];
+    bit sat_any [5];
+    logic [4:0] cut_exp;
+    string names [5];
+    names = '{"ep", "em", "op", "om", "er"};
+    th = lane.th_lsb_mv;
+    tol = 0.4;
+    lane.path_off_mv = path;
+    lane.os_mv = '{ep, em, op, om, er};
+    wr(A_RSTCODES, h1_top ? 32'h0000_7F08 : 32'h0028_0008);     // h1 127, dLev 0 / the reset values
+    start_seq();
+    run_user(1 << S_REQ_PRBS1 | 1 << S_SAFE, 5000, last, to);
+    chk(last == S_REQ_PRBS1 && !to, $sformatf("%s: CAL1 ran to its end (state %0d)", tag, last));
+    rd(A_TRIM0, t0v);
+    rd(A_TRIM1, t1v);
+    rd(A_THOFS, tov);
+    rd(A_FLAGS, fl);
+    rd(A_STATUS, stv);
+    pov   = t0v[6:0];
+    tr[4] = t0v[13:8];
+    tr[0] = t0v[21:16];
+    tr[1] = t0v[29:24];
+    tr[2] = t1v[5:0];
+    tr[3] = t1v[13:8];
+    // THOFS: [3:0] er, [7:4] ep, [11:8] em, [15:12] op, [19:16] om; here in the lane's order ep, em, op, om, er
+    o[4] = tho_code(tov[3:0]);
+    o[0] = tho_code(tov[7:4]);
+    o[1] = tho_code(tov[11:8]);
+    o[2] = tho_code(tov[15:12]);
+    o[3] = tho_code(tov[19:16]);
+    path_res = lane.path_off_mv - po_mv(pov);
+    for (int x = 0; x < 5; x++) begin
+      // res: the input-referred offset left by the trim (reads 1 too often when > 0); q: the threshold's error
+      // at its offset code, th * o - res
+      res[x] = lane.os_mv[x] + path_res - tr_mv(tr[x]);
+      q[x] = th * real'(o[x]) - res[x];
+      sat_any[x] = (x == tsat_expect);
+      info($sformatf("%s: slicer %s offset %.1f mV, trim %0d, left by the trim %.2f mV, threshold offset %0d, error %.2f mV",
+                     tag, names[x], lane.os_mv[x], tr[x][5] ? -int'(tr[x][4:0]) : int'(tr[x][4:0]), res[x], o[x],
+                     q[x]));
+    end
+    info($sformatf("%s: path %.1f mV, po code %0d, path residual %.2f mV", tag, path,
+                   pov[6] ? -int'(pov[5:0]) : int'(pov[5:0]), path_res));
+    // flags: the threshold offsets' saturation (FLAGS[20:16]: er ep em op om)
+    if (tsat_expect < 0)
+      chk(fl[20:16] == 5'b0, $sformatf("%s: no threshold-offset saturation flag (FLAGS[20:16] = %05b)", tag,
+                                       fl[20:16]));
+    else
+      chk(fl[20:16] == 5'b00001 && fl[1] && stv[20],
+          $sformatf("%s: er's trim and threshold-offset saturation flags alone (FLAGS[20:16] = %05b, sat_er %0b, STATUS[20] %0b)",
+                    tag, fl[20:16], fl[1], stv[20]));
+    for (int x = 0; x < 5; x++) if (!sat_any[x]) begin
+      bit below;
+      below = (x == 0 || x == 2 || x == 4);
+      chk(q[x] <= th + tol && q[x] >= -th - tol,
+          $sformatf("%s: slicer %s threshold error %.2f mV within one code (%.2f mV)", tag, names[x], q[x], th));
+      chk(below ? (q[x] <= tol) : (q[x] >= -tol),
+          $sformatf("%s: slicer %s threshold on its side of the 50 %% point (%s; error %.2f mV)", tag, names[x],
+                    below ? "at or below" : "at or above", q[x]));
+    end
+    if (tsat_expect < 0) begin
+      // the adapted thresholds' errors (doc/logic.md): +h1 slicers q_p - q_er, -h1 slicers q_m + q_er
+      e_sp[0] = q[0] - q[4];
+      e_sp[1] = q[1] + q[4];
+      e_sp[2] = q[2] - q[4];
+      e_sp[3] = q[3] + q[4];
+      for (int x = 0; x < 4; x++)
+        chk(fabs(e_sp[x]) <= th + tol,
+            $sformatf("%s: slicer %s's adapted threshold error %.2f mV within one code (without the offsets: %.2f mV)",
+                      tag, names[x], e_sp[x], (x % 2 == 0) ? (res[4] - res[x]) : (-res[x] - res[4])));
+    end
+    // the ports outside the calibration: the reset codes plus the offsets (and the cut flags)
+    codes_match_ports(tag);
+    cut_exp = '0;
+    if (h1_top) begin
+      cut_exp[0] = (127 + o[4] > 127);       // er: h1 + dLev = 127
+      cut_exp[1] = (127 + o[0] > 127);       // ep
+      cut_exp[2] = (-127 + o[1] < -127);     // em
+      cut_exp[3] = (127 + o[2] > 127);       // op
+      cut_exp[4] = (-127 + o[3] < -127);     // om
+      chk(cut_exp[1], $sformatf("%s: the case cuts ep (offset %0d at h1 127)", tag, o[0]));
+    end
+    chk(fl[28:24] == cut_exp && stv[22] == (cut_exp != 0),
+        $sformatf("%s: cut flags %05b (expected %05b), STATUS[22] %0b", tag, fl[28:24], cut_exp, stv[22]));
+    wr(A_CTRL, 32'h0);
+    wr(A_RSTCODES, 32'h0028_0008);
+  endtask
+
+  task automatic c_cal_thresholds();
+    max_ck2g = 120000;
+    lane.far_prbs = 1'b0;
+    lane.th_lsb_mv = 2.44;
+    lane.trim_lsb_mv = 4.05;
+    lane.po_lsb_mv = 2.30;
+    lane.po_msb_weak = 5.0;
+    power_on(20);
+    wait_words(4);
+    //          tag                     path    ep     em     op     om     er    tsat  h1 127
+    th_scenario("default offsets",       35.0,  21.0, -14.0,   9.0, -26.0,  17.0,  -1, 1'b0);
+    th_scenario("spread",               -22.0,  -7.3,  12.9,  30.2, -18.6,   5.7,  -1, 1'b0);
+    th_scenario("path on the weak MSB",  80.0,   3.1,  -2.2,   1.4,  -3.9,   2.6,  -1, 1'b0);
+    th_scenario("er beyond every reach", 35.0,  21.0, -14.0,   9.0, -26.0, 160.0,   4, 1'b0);
+    th_scenario("ep beyond its trim, h1 127", 20.0, 140.0, -6.0, 4.0, -9.0, 3.0, -1, 1'b1);
+  endtask
+
+  // ------------------------------------------------------------------------------------------------------
   // 7 cal_h2_live (second review, case 4): with a non-zero h2 (the reset h2 code -20 before the first
   // calibration, the adapted one before the second), h2_mag is 0 throughout every calibration and h2 is
   // restored after; both calibrations' residuals within the bound of case 6. The lane's h2 loop is live: if
@@ -749,7 +887,7 @@
     safe_checks("request", S_REQ_IDLE1, 0, 2, step_span(S_REQ_IDLE1), 40);
     wr(A_TO_REQ, 32'h00FF_FFFF);
     u_ack_idle = 1'b1;
-    // (b) CAL1 with a time-out below what a calibration needs (37 x 32 = 1184 words); max_retries 3
+    // (b) CAL1 with a time-out below what a calibration needs (85 x 32 = 2720 words); max_retries 3
     wr(A_TO_CAL, 32'd500);
     wr(A_SEQCFG, 32'd3);
     hs_log.delete(); hs_time.delete();

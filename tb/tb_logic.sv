@@ -24,7 +24,7 @@ module tb_logic;
     A_TO_CAL = 8'h14, A_TO_ADAPT = 8'h18, A_TO_CHECK = 8'h1C, A_SEQCFG = 8'h20, A_CALCFG = 8'h24,
     A_ADCFG = 8'h28, A_ADGAIN = 8'h2C, A_RSTCODES = 8'h30, A_CODES = 8'h34, A_LOSCFG = 8'h38,
     A_CHKCFG = 8'h3C, A_CHK_BITS = 8'h40, A_CHK_ERRS = 8'h44, A_TRIM0 = 8'h48, A_TRIM1 = 8'h4C,
-    A_THRESH = 8'h50, A_ERRTH = 8'h54;
+    A_THRESH = 8'h50, A_ERRTH = 8'h54, A_THOFS = 8'h58;
   // Sequencer states (doc/logic.md, "Sequencer").
   localparam int S_IDLE = 0, S_REQ_IDLE1 = 1, S_CAL1 = 2, S_REQ_PRBS1 = 3, S_ADAPT1 = 4, S_REQ_IDLE2 = 5,
     S_CAL2 = 6, S_REQ_PRBS2 = 7, S_ADAPT2 = 8, S_CHECK = 9, S_READY = 10, S_SAFE = 15;
@@ -321,10 +321,17 @@ module tb_logic;
 
   // ---- code helpers ----------------------------------------------------------------------------------------
   function automatic real tr_mv(input logic [5:0] c);
-    return (c[5] ? -3.2 : 3.2) * real'(c[4:0]);
+    return (c[5] ? -lane.trim_lsb_mv : lane.trim_lsb_mv) * real'(c[4:0]);
   endfunction
   function automatic real po_mv(input logic [6:0] c);
-    return (c[6] ? -2.0 : 2.0) * real'(c[5:0]);
+    return (c[6] ? -lane.po_lsb_mv : lane.po_lsb_mv) * (real'(c[5:0]) - (c[5] ? lane.po_msb_weak : 0.0));
+  endfunction
+  // a threshold offset (sign and magnitude, [3] the sign) as a signed code
+  function automatic int tho_code(input logic [3:0] c);
+    return c[3] ? -int'(c[2:0]) : int'(c[2:0]);
+  endfunction
+  function automatic int cut127(input int x);
+    return x > 127 ? 127 : x < -127 ? -127 : x;
   endfunction
   function automatic int s8(input logic [7:0] c);
     return int'($signed(c));
@@ -435,8 +442,8 @@ module tb_logic;
   endtask
 
   // ---- calibration residuals (case 6, 7) -----------------------------------------------------------------
-  // Each slicer's input-referred offset after calibration: its own offset, plus the path's residual, minus
-  // its trim. Bound: one trim LSB (3.2 mV) plus three noise sigmas.
+  // Each slicer's input-referred offset after its trim: its own offset, plus the path's residual, minus
+  // its trim. Bound: one trim LSB plus three noise sigmas.
   real res_mv [5];
 
   task automatic cal_residuals(input string tag, input int sat_expect, input bit check_all);
@@ -458,7 +465,7 @@ module tb_logic;
     chk(pov == po && tr[4] == tr_er && tr[0] == tr_ep && tr[1] == tr_em && tr[2] == tr_op && tr[3] == tr_om,
         $sformatf("%s: TRIM0/TRIM1 equal the ports po, tr_*", tag));
     path_res = lane.path_off_mv - po_mv(pov);
-    bound = 3.2 + 3.0 * lane.noise_mv;
+    bound = lane.trim_lsb_mv + 3.0 * lane.noise_mv;
     info($sformatf("%s: path offset %.1f mV, po code %0d (%.1f mV), path residual %.2f mV", tag,
                    lane.path_off_mv, pov[6] ? -int'(pov[5:0]) : int'(pov[5:0]), po_mv(pov), path_res));
     for (int x = 0; x < 5; x++) begin
@@ -495,8 +502,8 @@ module tb_logic;
     void'($value$plusargs("max_ck2g=%d", max_ck2g));
     $display("case %s", case_name);
     if (!(case_name inside {"power_reset", "registers", "deser_order", "checker_prbs", "checker_dead",
-                            "cal_offsets", "cal_h2_live", "obey_requests", "sequence_dr4", "closed_eye",
-                            "timeouts", "los_freeze", "adapt_bitexact"})) begin
+                            "cal_offsets", "cal_thresholds", "cal_h2_live", "obey_requests", "sequence_dr4",
+                            "closed_eye", "timeouts", "los_freeze", "adapt_bitexact"})) begin
       $display("FAIL: unknown case %s", case_name);
       $display("RESULT FAIL checks=0 fails=1");
       $finish;
@@ -509,6 +516,7 @@ module tb_logic;
   initial begin wait (started); if (case_name == "checker_prbs")   begin c_checker_prbs();   finish_case(); end end
   initial begin wait (started); if (case_name == "checker_dead")   begin c_checker_dead();   finish_case(); end end
   initial begin wait (started); if (case_name == "cal_offsets")    begin c_cal_offsets();    finish_case(); end end
+  initial begin wait (started); if (case_name == "cal_thresholds") begin c_cal_thresholds(); finish_case(); end end
   initial begin wait (started); if (case_name == "cal_h2_live")    begin c_cal_h2_live();    finish_case(); end end
   initial begin wait (started); if (case_name == "obey_requests")  begin c_obey_requests();  finish_case(); end end
   initial begin wait (started); if (case_name == "sequence_dr4")   begin c_sequence_dr4();   finish_case(); end end

@@ -85,7 +85,8 @@ the logic's core, model/adapt.py, and the ports below that name a block not buil
 - `ctle` → c3..c0 of both CTLE stages.
 - `h2_mag` → h5..h0 of the summer; `h2_sgn` → the sign input hs of h2_ser (DR13).
 - `th_ep`, `th_em`, `th_op`, `th_om`, `th_er` → b7..b0 of the five threshold DACs (rx_lane's th_ep0..7 …),
-  two's complement codes.
+  two's complement codes; outside a calibration each is the adapted code plus that slicer's threshold offset
+  (DR18; doc/logic.md, "Threshold offsets"), so the lane needs no port of its own for the offsets.
 - `tr_ep`, `tr_em`, `tr_op`, `tr_om`, `tr_er` → t5..t0 of each strongarm (the lane ties them to code 0).
 - `po` → o6..o0, the summer's path-offset DAC (DR14; the lane ties it to code 0: nominal devices).
 - `cal` → rx_term's cal (the lane ties it to vss).

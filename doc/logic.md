@@ -2,7 +2,7 @@
 
 The SystemVerilog under `rtl/` trains the lane: it calibrates the offsets, adapts h1, h2, dLev and the CTLE
 code by sign-sign LMS, checks PRBS7 and runs the sequence of the plan (architecture, "Logic"; design review
-DR3, DR4, DR8, DR9, DR13, DR15; the second review's cases 1, 3 and 4). This page is the contract that the RTL,
+DR3, DR4, DR8, DR9, DR13, DR15, DR18; the second review's cases 1, 3 and 4). This page is the contract that the RTL,
 the model's adaptation core (`model/adapt.py`) and the logic bench (`tb/`) share. The registers are in
 `doc/registers.md`.
 
@@ -35,7 +35,7 @@ the error threshold. Below, d(k) ∈ {0, 1} is a data bit and d±(k) = 2·d(k) �
 |---|---|---|---|
 | `ctle` | 4 | unsigned 0..15 | CTLE code of both stages (15 the most peaking) |
 | `h2_mag`, `h2_sgn` | 6 + 1 | sign and magnitude | h2 tap: value v = (h2_sgn ? −1 : +1)·h2_mag; the summer subtracts v·LSB·d±(k−2) (DR13: h2_sgn = 1 inverts d(k−2) in h2_ser) |
-| `th_ep`, `th_em`, `th_op`, `th_om`, `th_er` | 8 each | two's complement −127..+127 (−128 is never driven) | threshold DAC codes (spice/tdac.sp: about 2.44 mV a code at the slicer input at tt, in proportion to vdd, measured at each corner): even +h1, even −h1, odd +h1, odd −h1, error slicer |
+| `th_ep`, `th_em`, `th_op`, `th_om`, `th_er` | 8 each | two's complement −127..+127 (−128 is never driven) | threshold DAC codes (spice/tdac.sp: about 2.44 mV a code at the slicer input at tt, in proportion to vdd, measured at each corner): even +h1, even −h1, odd +h1, odd −h1, error slicer; outside a calibration each is the adapted code plus that slicer's threshold offset, cut to ±127 ("Threshold offsets") |
 | `tr_ep`, `tr_em`, `tr_op`, `tr_om`, `tr_er` | 6 each | sign and magnitude, [5] the sign | each strongarm's own trim (t5..t0): value v = ([5] ? −1 : +1)·[4:0]; a positive value raises the slicer's threshold |
 | `po` | 7 | sign and magnitude, [6] the sign | the summer's path-offset DAC (o6..o0, DR14): value v = ([6] ? −1 : +1)·[5:0]; a positive value lowers the summer's differential output (it cancels a positive offset) |
 | `cal` | 1 | | rx_term shunts the pair (calibration) |
@@ -97,6 +97,9 @@ nothing moves. The outputs of a word are the codes after its update; the thresho
     (with h1 and dLev clamped as above every threshold lies within ±127; th_er is also limited to ±127, which
     cuts only in the one word after a load of reset codes with abs(h1) + dLev > 127, before the dLev clamp acts)
 
+These are the core's thresholds (`rtl/adapt.sv` and `model/adapt.py`); the top adds each slicer's threshold
+offset to its own before the lane sees it ("Threshold offsets").
+
 The update and its clamps run at the end of every word but a load word, whatever run is (with no valid sample a
 counter moves only if a load put it outside its clamp). A load is a word of its own: its votes are dropped, and p
 still takes its data[31:29].
@@ -129,7 +132,10 @@ register: the `freeze` that adapt sees in a word is `los` as it stood after the 
 Run by the sequencer with `cal` = 1, the far end idle (acknowledged) and the h2 output forced to code 0 (the
 adapted h2 counter keeps its value and is restored after: second review, case 4). The CTLE code stays as it is
 (DR4: the second calibration is at the adapted code). Order: path-offset DAC, then the trims of the error slicer,
-even +h1, even −h1, odd +h1, odd −h1. Every trim starts from 0 when the calibration starts; the path code too.
+even +h1, even −h1, odd +h1, odd −h1, then the threshold offsets of the same five slicers in the same order
+(DR18). Every trim, threshold offset and the path code start from 0 when the calibration starts; the threshold
+offsets also go to 0 when a sequence starts (the load of the reset codes), so none from an earlier run reaches
+the lane before the first calibration ends.
 
 What each step observes, and the thresholds it sets (all other thresholds 0, trims not yet found at 0):
 
@@ -141,6 +147,7 @@ What each step observes, and the thresholds it sets (all other thresholds 0, tri
 | even −h1 | the even bits | th_em 0; the odd pair parked at +127 (odd decides 0: the mux selects −h1) |
 | odd +h1 | the odd bits data[2i] (16) | th_op 0; the even pair parked at −127 |
 | odd −h1 | the odd bits | th_om 0; the even pair parked at +127 |
+| threshold offset of a slicer (er, ep, em, op, om) | as in that slicer's trim step | as in that slicer's trim step, but the slicer's own threshold at the code under test |
 
 A path test pools the five slicers, each seen alone: five sub-windows (error, even +h1, even −h1, odd +h1,
 odd −h1, each with its own step's parking, wait and count), and high is judged over all five. The path code so
@@ -152,12 +159,63 @@ it); and the error slicer alone would put its own offset into every other trim.
 
 A test: set the code, wait `cal_wait` words (the trim's mid-point settles: DR15), then count the ones over
 `cal_avg` words of the observed samples; **high** = 2·ones > samples. SAR of a sign-and-magnitude value with M
-magnitude bits (path M = 6, trims M = 5): test the value 0; sign = high ? + : −. Then for each magnitude bit b
-from M−1 down to 0: trial = mag | 2^b; test the value sign·trial; keep the bit when high = (sign is +). The code
-is sign·mag (a magnitude of 0 is written with sign bit 0). A code whose magnitude ends at 2^M − 1 sets its
-saturation flag (path, er, ep, em, op, om). Each code takes M + 1 tests; a path test is five windows of
-cal_wait + cal_avg words and a trim test one, so a calibration takes 7·5 + 5·6 = 65 windows, 65·(cal_wait +
-cal_avg) words (2,080 at the reset values).
+magnitude bits (path M = 6, trims M = 5, threshold offsets M = 3): test the value 0; sign = high ? + : −. Then
+for each magnitude bit b from M−1 down to 0: trial = mag | 2^b; test the value sign·trial; keep the bit when
+high = (sign is +). A path or trim code is sign·mag (a magnitude of 0 is written with sign bit 0); a threshold
+offset is held as "Threshold offsets" says. A code whose magnitude ends at 2^M − 1 sets its saturation flag
+(path, er, ep, em, op, om; threshold offsets er, ep, em, op, om). Each code takes M + 1 tests; a path test is five
+windows of cal_wait + cal_avg words and a trim or threshold test one, so a calibration takes 7·5 + 5·6 + 5·4 = 85
+windows, 85·(cal_wait + cal_avg) words (2,720 at the reset values).
+
+## Threshold offsets (DR18)
+After the trims each slicer is left with a residual offset of up to about one trim step (4 mV a code at tt, up
+to 7 mV over the trim's first codes). The logic finds it again on the slicer's own threshold DAC, whose code is
+finer (2.3–2.6 mV), and holds a signed threshold offset a slicer, `o_x` (sign and magnitude, ±7 codes), that the
+top adds to that slicer's code outside a calibration:
+
+    th_ep = cut(+h1 + o_ep)    th_em = cut(−h1 + o_em)    th_op = cut(+h1 + o_op)    th_om = cut(−h1 + o_om)
+    th_er = cut(th_er of the core + o_er)                   cut(x) = x limited to −127…+127
+
+A threshold that the cut limits sets that slicer's sticky cut flag (FLAGS, cleared by the load of a new
+sequence); the lane then sees a threshold up to 7 codes short of what the adaptation and the offset ask for.
+
+**The algebra.** Write slicer x's threshold, at the summer's output, as LSB·c_x + e_x: c_x its code and e_x what
+is left of its offset after the path code and its trim (the review's e_x). Its threshold offset step finds where
+its 50 % point sits on its own code, so LSB·o_x + e_x = q_x, the slicer's **threshold error**: a remainder of
+the search, less than one code. The adaptation sets the error slicer's threshold on the signal's level after a
+1 (DR3: h1 ± dLev), so with th_er = h1 ± dLev + o_er it sets LSB·h1 + q_er = h1 (the cursor) and LSB·dLev = h0. The speculative slicers then decide against
+
+    +h1 slicer:  LSB·(h1 + o_ep) + e_ep = h1 + (q_ep − q_er)
+    −h1 slicer:  LSB·(−h1 + o_em) + e_em = −h1 + (q_em + q_er)
+
+(and likewise the odd pair): without the offsets these are h1 + (e_ep − e_er) and −h1 + (e_em + e_er), the
+review's finding. So **the speculative codes are referred to the error slicer's**: each speculative slicer's own
+offset is on its own code and the error slicer's on its code, through which the adapted h1 already carries −q_er;
+what is left is (q_ep − q_er) on the +h1 slicers and (q_em + q_er) on the −h1 slicers, remainders of the
+searches, not offsets. The same holds with any adapted h1: the offsets are found once, at code 0, and hold at
+every code as far as the DAC is linear (its INL is under 0.01 LSB: the threshold bench).
+
+**The side of the remainder.** The SAR ends on a boundary: for sign + the slicer reads 1 at +mag and 0 at
++(mag + 1); for sign − it reads 0 at −mag and 1 at −(mag + 1) (with a monotonic DAC; a magnitude of 7 is a
+saturation and may not be a boundary). Holding sign·mag would put the remainder on either side by the sign, and
+q_em + q_er could reach two codes. The offset is held on a fixed side instead:
+
+| slicer | held code | the slicer at that code | q_x |
+|---|---|---|---|
+| er, ep, op | the largest code that reads 1: +mag (sign +), −(mag + 1) (sign −) | its threshold at or below its 50 % point | −LSB < q_x ≤ 0 |
+| em, om | the smallest code that reads 0: +(mag + 1) (sign +), −mag (sign −) | at or above | 0 ≤ q_x < LSB |
+
+cut to ±7 codes (only a saturated search reaches 8). Then q_ep − q_er and q_em + q_er both lie within (−LSB,
++LSB): **each adapted threshold is within one code of the cursor it speculates on**, whatever the trims left, as
+long as no offset saturates (±7 codes is ±16 mV at 2.3 mV a code, four trim steps). Noise moves each boundary by
+the spread of a 50 % point over cal_avg·16 samples (about 0.08 mV with 1 mV rms and the reset registers). A
+slicer whose 50 % point lies exactly on a code may hold either neighbour: with nominal devices the offsets are 0
+or ±1 codes, not all 0.
+
+The logic bench's case cal_thresholds runs the calibration on a behavioural lane with the built DACs' steps
+(threshold 2.44 mV, trim 4.05 mV, path 2.30 mV with its MSB 5 codes short: DR19) and checks every q_x, its side,
+and the four adapted thresholds' errors within one code (0.4 mV of tolerance for the noise), the saturation
+flags of a slicer beyond every reach, and the cut flags with reset codes at h1 = 127.
 
 ## Sequencer (`seq`)
 States (STATUS.state): 0 IDLE, 1 REQ_IDLE1, 2 CAL1, 3 REQ_PRBS1, 4 ADAPT1, 5 REQ_IDLE2, 6 CAL2, 7 REQ_PRBS2,

@@ -10,8 +10,8 @@ What the fields do is in `doc/logic.md`.
 |---|---|---|---|---|
 | 0x00 | ID | RO | 0x414B5401 | constant: "AKT", version 1 |
 | 0x04 | CTRL | RW | 0 | [0] run: 1 starts the sequence from IDLE, 0 returns to IDLE (every write to CTRL writes run: acknowledge with 0x3) · [1] ack: write 1 to acknowledge a request (reads 0) · [2] clr: write 1 to clear the checker's counters (reads 0) |
-| 0x08 | STATUS | RO | — | [3:0] state · [4] req_idle · [5] req_prbs · [6] ready · [7] failed · [8] los · [9] locked · [10] cal · [15:12] fail_state · [16] to_req · [17] to_cal · [18] to_adapt · [19] to_check (time-out seen, sticky until run = 0→1) · [20] any saturation flag · [21] any clamp flag · [27:24] retries used in the current step |
-| 0x0C | FLAGS | RO | — | [0] sat_path · [1] sat_er · [2] sat_ep · [3] sat_em · [4] sat_op · [5] sat_om · [8] clamp_h1 · [9] clamp_dl · [10] clamp_h2 · [11] clamp_ct (sticky until run = 0→1) |
+| 0x08 | STATUS | RO | — | [3:0] state · [4] req_idle · [5] req_prbs · [6] ready · [7] failed · [8] los · [9] locked · [10] cal · [15:12] fail_state · [16] to_req · [17] to_cal · [18] to_adapt · [19] to_check (time-out seen, sticky until run = 0→1) · [20] any saturation flag (path, trims, threshold offsets) · [21] any clamp flag · [22] any cut flag · [27:24] retries used in the current step |
+| 0x0C | FLAGS | RO | — | [0] sat_path · [1] sat_er · [2] sat_ep · [3] sat_em · [4] sat_op · [5] sat_om · [8] clamp_h1 · [9] clamp_dl · [10] clamp_h2 · [11] clamp_ct · [16] tsat_er · [17] tsat_ep · [18] tsat_em · [19] tsat_op · [20] tsat_om (a threshold offset's search ended at magnitude 7) · [24] cut_er · [25] cut_ep · [26] cut_em · [27] cut_op · [28] cut_om (the slicer's adapted code plus its threshold offset was cut to ±127) (all sticky until run = 0→1) |
 | 0x10 | TO_REQ | RW | 0xFFFFFF | [23:0] words to wait for an acknowledgement |
 | 0x14 | TO_CAL | RW | 0x004000 | [23:0] words a calibration may take |
 | 0x18 | TO_ADAPT | RW | 0x040000 | [23:0] words an adapt step may take |
@@ -28,8 +28,9 @@ What the fields do is in `doc/logic.md`.
 | 0x44 | CHK_ERRS | RO | — | errors counted while locked (saturating) |
 | 0x48 | TRIM0 | RO | — | [6:0] po · [13:8] tr_er · [21:16] tr_ep · [29:24] tr_em |
 | 0x4C | TRIM1 | RO | — | [5:0] tr_op · [13:8] tr_om |
-| 0x50 | THRESH | RO | — | [7:0] th_ep · [15:8] th_em · [23:16] th_op · [31:24] th_om (th_er is in ERRTH) |
+| 0x50 | THRESH | RO | — | the threshold codes as driven to the lane (the adapted code plus the threshold offset outside a calibration): [7:0] th_ep · [15:8] th_em · [23:16] th_op · [31:24] th_om (th_er is in ERRTH) |
 | 0x54 | ERRTH | RO | — | [7:0] th_er |
+| 0x58 | THOFS | RO | — | the threshold offsets, each sign and magnitude ([3] the sign, ±7 codes): [3:0] er · [7:4] ep · [11:8] em · [15:12] op · [19:16] om (0 from reset and from run = 0→1 until a calibration finds them) |
 
 Out-of-range values written to a field are clamped into its range where a range is given (blk_log2, sh_tap,
 sh_ct, cal_wait, cal_avg, los_words, the reset codes).
