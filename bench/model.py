@@ -3,27 +3,38 @@
 A command bench (signoff/akitap.toml, bench "model"), run once a corner from the project root with signoff's
 environment (every lane cell included). It runs model/lane_model.py's run:
  1. model/measure.py: the front end's ac response at the 16 CTLE codes through the channel -> pulse responses,
-    the h2 tap's V a code at both signs (DC points), the aperture (bench/aperture.sp);
+    the h2 tap's V a code at both signs (DC points), the threshold DAC's mV a code, the summer's path-offset
+    DAC at its 127 codes and a strongarm's trim at its 63 codes (DR19), the aperture (bench/aperture.sp);
  2. the first phase (the widest ideal-DFE eye), adaptation from reset codes (model/train.py), the bathtub at
     the adapted codes (model/ber.py), re-centred and re-adapted when its centre is more than 2 ps away; then one
     transient pulse at the adapted CTLE code against the ac-built one (tran_check_pct): beyond model/measure.py's
     TRAN_CHECK_PCT (3 %) the bench fails and prints no figure;
- 3. DR4: a 10 mV path offset appearing after the first calibration (model/train.py's dr4).
+ 3. DR4: a 10 mV path offset appearing after the first calibration (model/train.py's dr4), calibrated on the
+    measured tables.
 It prints `name = number` figures:
   timing_margin_ui   width of the phases with BER <= 1e-12 (1 ps rms RJ, 1 mV rms noise), UI
   adapt_words        words until every adapted code settles (model/train.py)
   margin_mv          peak-distortion margin at the adapted codes and eye_ps, worst of the four speculative
-                     slicers (margin_p_mv, margin_m_mv: the +h1 and -h1 slicers; the even and odd phases are
-                     the same in the model)
+                     slicers at the thresholds the logic drives after its calibration (model/lane_model.py;
+                     margin_p_mv, margin_m_mv: the +h1 and -h1 slicers of the worse phase)
   eye_ps             the sampling instant at the summer's output after the driver's bit boundary (the phase of
                      the last adaptation; bathtub_centre_ps, within 2 ps of it unless the re-adaptations ran
                      out; first_phase_ps, the widest ideal-DFE eye's centre)
   ctle_code, h1_code, dl_code, h2_code (signed), th_er_code: the adapted codes
+  margin_offset_mv   the same with 5 mV on the worse side of each speculative slicer's threshold (DR18; row
+                     margin_offset)
+  cal_po_code, cal_trim_<s>_code, cal_tho_<s>_code: that calibration's codes (s = er ep em op om)
+  trim_step_max_mv   the trim's largest step between neighbouring codes (-31 .. 31, a step backwards counted
+                     whole; row trim_step); trim_step_min_mv the least (negative: a step backwards),
+                     trim_lsb_plus_mv / trim_lsb_minus_mv, trim_reach_plus_mv / trim_reach_minus_mv, trim_at_0_mv
+  po_lsb_plus_mv, po_lsb_minus_mv, po_step_min_mv, po_step_max_mv, po_reach_plus_mv, po_reach_minus_mv,
+  po_at_0_mv         the path-offset DAC's table (mV at the summer's output)
   h0_mv              the main cursor there; margin_dfe_off_mv: DFE off at the adapted CTLE code, best phase
   tran_check_pct, h2_lsb_pos_mv, h2_lsb_neg_mv, h2_full_pos_mv, h2_full_neg_mv, aperture_ps, clkbuf_ps
   dr4_*              model/train.py's DR4 figures
   spice_cpu_s        CPU of the transistor runs; cpu_s the bench's whole CPU (ngspice and Python)
-and the voltage budget as readable lines; it writes bathtub.csv and trace.csv (the training) in $SIGNOFF_DIR.
+and the voltage budget as readable lines; it writes bathtub.csv, trace.csv (the training), trim_table.csv and
+po_table.csv (code, mV) in $SIGNOFF_DIR.
 LANE_BEHAV (development only) puts bench/behav cells in place, and every figure is then prefixed behav_.
 It exits non-zero when a run fails or a figure cannot be computed, printing no made-up number.
 """
@@ -56,6 +67,11 @@ def main():
     m = r.measured
     r.bathtub.write_csv(os.path.join(corner.dir, "bathtub.csv"), m.ui)
     r.train.write_csv(os.path.join(corner.dir, "trace.csv"))
+    for name, table in (("trim_table.csv", m.trim_v), ("po_table.csv", m.po_v)):
+        with open(os.path.join(corner.dir, name), "w") as f:
+            f.write("code,mv\n")
+            for code in sorted(table):
+                f.write("%d,%.4f\n" % (code, table[code] * 1e3))
     print("model: voltage budget at the adapted codes (per side, at the summer output = the slicer input):")
     for line in eye.format_budget(r.budget):
         print("model:   " + line)
@@ -89,9 +105,9 @@ def main():
     for name, v in out:
         if v is not None:
             print("%s%s = %s" % (prefix, name, v))
-    need = ["timing_margin_ui", "adapt_words", "margin_mv", "eye_ps", "ctle_code", "h1_code", "dl_code",
-            "h2_code", "h0_mv", "margin_dfe_off_mv", "tran_check_pct", "h2_lsb_pos_mv", "h2_lsb_neg_mv",
-            "aperture_ps"]
+    need = ["timing_margin_ui", "adapt_words", "margin_mv", "margin_offset_mv", "trim_step_max_mv", "eye_ps",
+            "ctle_code", "h1_code", "dl_code", "h2_code", "h0_mv", "margin_dfe_off_mv", "tran_check_pct",
+            "h2_lsb_pos_mv", "h2_lsb_neg_mv", "aperture_ps"]
     missing = [k for k in need if dict(out).get(k) is None]
     print("%scpu_s = %.1f" % (prefix, ls.cpu_seconds()))
     if missing:

@@ -81,18 +81,21 @@ def nearest_code(v, lsb, lo, hi):
     return int(max(lo, min(hi, round(v / lsb))))
 
 
-def budget(m, ctle, h1_code, h2_code, tau, offset_v=0.0, n_pre=2, n_post=30, n_list=7):
+def budget(m, ctle, h1_code, h2_code, tau, offset_v=0.0, n_pre=2, n_post=30, n_list=7, th_v=None):
     """The voltage budget at the slicer input at the given codes and phase, as rows (name, V, note), each a
     term of M = h0 - |h1 + e -+ T| - S in the order they are subtracted; then the two informative rows of
     quantisation (what the nearest code would leave; already inside the rows above) and the margins.
-    Returns {"rows": [...], "p": M+, "m": M-, "worst": ...}; the margins equal pd_margin's."""
+    T is h1_code x th_lsb, or th_v when given (a pair of thresholds +-T about an offset e, as the calibrated
+    slicers make them: model/lane_model.py). Returns {"rows": [...], "p": M+, "m": M-, "worst": ...}; the
+    margins equal pd_margin's."""
     h = pulse.cursors(m, ctle, tau, n_pre, n_post)
-    th = h1_code * m.th_lsb
+    th = h1_code * m.th_lsb if th_v is None else th_v
     t2 = h2_tap(m, h2_code)
     r2 = h[2] - t2
     rows = [("h0", h[0], "main cursor, CTLE code %d, tau %.2f ps" % (ctle, tau * 1e12)),
             ("h1", h[1], "first post-cursor (speculated)"),
-            ("threshold", th, "h1 code %d x %.2f mV" % (h1_code, m.th_lsb * 1e3)),
+            ("threshold", th, ("h1 code %d x %.2f mV" % (h1_code, m.th_lsb * 1e3)) if th_v is None else
+             "the slicer pair's (T+ - T-)/2, h1 code %d" % h1_code),
             ("|h1 + e - T|", abs(h[1] + offset_v - th), "+h1 slicer's h1 error, offset e = %.2f mV" % (
                 offset_v * 1e3)),
             ("|-h1 + e + T|", abs(-h[1] + offset_v + th), "-h1 slicer's h1 error"),

@@ -6,12 +6,23 @@
     M_c(tau) = h0 - S(h2 cancelled) (model/eye.py, ideal_margin) on a grid of phases around the pulse's peak;
     the eye of code c is the run of phases around its largest margin where M_c > 0; (c0, tau0) = the code of
     the widest eye (ties: the larger margin) and the middle of that run.
- 3. Adaptation from reset codes at tau (model/train.py, train), the logic's own sequence.
+ 3. Adaptation from reset codes at tau (model/train.py, train), the logic's own sequence, its calibrations
+    included.
  4. The bathtub at the adapted codes (model/ber.py); if its centre lies more than RECENTRE_S from tau, adapt
     again from reset codes at the centre (at most MAX_RECENTRE times) and redo the bathtub.
- 5. At the adapted codes and tau: the peak-distortion margins of the speculative slicers (trims at 0 and no
-    path offset, as the transistor lane runs them), the voltage budget, and the margin with the DFE off at the
-    adapted CTLE code (its best phase, and at tau): what the look-ahead and the h2 tap buy (DR10).
+ 5. At the adapted codes and tau: the peak-distortion margins of the speculative slicers, the margin with
+    OFFSET_ALLOWANCE on the worse side of each speculative slicer's threshold in place of the remainders the
+    calibration left (the design review, DR18: what the whole calibration may leave a slicer), the voltage
+    budget, and the margin with the DFE off at the adapted CTLE code (its best phase, and at tau): what the
+    look-ahead and the h2 tap buy (DR10).
+
+Every figure at the adapted codes takes the thresholds that the model's lane decided on (model/train.py): each
+speculative slicer's adapted code plus its threshold offset, with its trim's measured table at its calibrated
+code and the path DAC's at its code. A phase's two slicers, at T+ and T-, are a symmetric pair +-T about an
+offset: T = (T+ - T-)/2 and e = P(po) - (T+ + T-)/2 at the summer's output, which model/eye.py and model/ber.py
+take (the worse of the even and odd phase). With nominal devices the calibrated threshold offsets are 0 or +-1
+codes (doc/logic.md, "Threshold offsets"), and the adapted h1 code carries the error slicer's remainder:
+lane_threshold_codes gives the five codes as the logic drives them.
 
 tau is the sampling instant at the summer's output after the driver's bit boundary; bench/lane.py places the
 bench clock at tau - aperture (DR2).
@@ -36,6 +47,7 @@ RECENTRE_S = 2e-12      # s: re-adapt when the bathtub's centre is further than 
 MAX_RECENTRE = 2        # re-adaptations at most
 PHASE_STEP = 0.25e-12   # s, the grid of step 2
 TH_REACH_CODE = 127     # the threshold DACs' reach in codes (two's complement; -128 is never driven)
+OFFSET_ALLOWANCE = 5e-3 # V: the threshold error a slicer may keep after the whole calibration (DR18)
 
 
 @dataclass
@@ -53,6 +65,7 @@ class Result:
     margin_dfe_off: float       # V, DFE off at the adapted CTLE code, its best phase
     tau_dfe_off: float          # s, that phase
     margin_dfe_off_tau: float   # V, DFE off at the adapted CTLE code and tau
+    margin_offset: float = float("nan")   # V, pd margin with OFFSET_ALLOWANCE on the worse side of each threshold
     passes: list = field(default_factory=list)   # per adaptation: tau, codes, adapt_words, bathtub centre, width
 
     def summer_output(self, sent, decided, index):
@@ -75,12 +88,28 @@ class Result:
             out.append(y)
         return np.array(out)
 
+    @property
+    def cal(self):
+        """The last calibration's codes (model/train.py's CalState): path code, trims, threshold offsets."""
+        return self.train.cal
+
+    def lane_threshold_codes(self):
+        """The five threshold codes as the logic drives them after its calibration (doc/logic.md, "Threshold
+        offsets"): +-h1 plus each speculative slicer's threshold offset, and the error slicer's block-0 code
+        h1 + dLev plus its offset, each cut to +-127: {"th_ep", "th_em", "th_op", "th_om", "th_er"}."""
+        c = self.codes
+        t = train_mod.threshold_codes(c.h1, max(-TH_REACH_CODE, min(TH_REACH_CODE, c.h1 + c.dl)), self.cal)
+        return {"th_" + k: v for k, v in t.items()}
+
     def th_max_code(self):
         """The largest |code| that any threshold DAC takes at the adapted codes (doc/logic.md, "Codes to the
         lane"): +-h1 on the speculative slicers, h1 + dLev and h1 - dLev on the error slicer (its two blocks),
-        each cut to the reach as the logic cuts th_er. DR5: printed against th_reach_code."""
-        c = self.codes
-        return max(abs(c.h1), min(TH_REACH_CODE, abs(c.h1 + c.dl)), min(TH_REACH_CODE, abs(c.h1 - c.dl)))
+        each with its slicer's threshold offset and cut to the reach as the logic cuts it. DR5: printed against
+        th_reach_code."""
+        c, cs = self.codes, self.cal
+        ths = train_mod.threshold_codes(c.h1, max(-TH_REACH_CODE, min(TH_REACH_CODE, c.h1 + c.dl)), cs)
+        ths1 = train_mod.threshold_codes(c.h1, max(-TH_REACH_CODE, min(TH_REACH_CODE, c.h1 - c.dl)), cs)
+        return max([abs(v) for v in ths.values()] + [abs(ths1["er"])])
 
     def figures(self):
         """The model's figures as name -> formatted number, only those that could be computed (adapt_words is
@@ -104,13 +133,84 @@ class Result:
              ("aperture_ps", m.aperture * 1e12, "%.2f"), ("clkbuf_ps", m.clkbuf * 1e12, "%.2f"),
              ("th_lsb_mv", m.th_lsb * 1e3, "%.4f"),
              ("th_max_code", self.th_max_code(), "%d"), ("th_reach_code", TH_REACH_CODE, "%d"),
-             ("spice_cpu_s", m.cpu_s, "%.1f")]
+             ("margin_offset_mv", self.margin_offset * 1e3, "%.2f"),
+             ("cal_po_code", self.cal.po, "%d")]
+        f += [("cal_trim_%s_code" % s, self.cal.trim(s), "%d") for s in train_mod.SLICERS]
+        f += [("cal_tho_%s_code" % s, self.cal.offset(s), "%d") for s in train_mod.SLICERS]
+        if m.trim_v is not None:
+            ts = measure_summary_trim(m.trim_v)
+            f += [("trim_%s_mv" % k, v * 1e3, "%.3f") for k, v in ts.items()]
+        if m.po_v is not None:
+            ps = measure_summary_po(m.po_v)
+            f += [("po_%s_mv" % k, v * 1e3, "%.4f") for k, v in ps.items()]
+        f += [("spice_cpu_s", m.cpu_s, "%.1f")]
         out = {}
         for name, v, fmt in f:
             if v is None or (isinstance(v, float) and not np.isfinite(v)):
                 continue
             out[name] = fmt % v
         return out
+
+
+def measure_summary_trim(tv):
+    from model import measure
+    return measure.trim_summary(tv)
+
+
+def measure_summary_po(po):
+    from model import measure
+    return measure.po_summary(po)
+
+
+def phase_pairs(m, codes, cs, cal=train_mod.CalConfig()):
+    """{"e": (T, e), "o": (T, e)}: each phase's pair of speculative thresholds T+ and T- (model/train.py's
+    slicer_thresholds at the adapted h1 and the calibration's codes cs) as +-T about an offset e at the summer's
+    output (module docstring)."""
+    po_t, tr_t = train_mod.tables(m, cal)
+    t = train_mod.slicer_thresholds(m, codes.h1, 0, cs, tr_t)
+    e0 = po_t[cs.po]
+    return {ph: ((t[ph + "p"] - t[ph + "m"]) / 2, e0 - (t[ph + "p"] + t[ph + "m"]) / 2) for ph in ("e", "o")}
+
+
+def pd_at(m, codes, tau, pairs):
+    """pd_margin at the adapted codes and tau, the worse of the phases' pairs; with its (T, e)."""
+    out = None
+    for th, e in pairs.values():
+        r = eye.pd_margin(m, codes.ctle, th, codes.h2, tau, e)
+        if out is None or r["worst"] < out[0]["worst"]:
+            out = (r, th, e)
+    return out
+
+
+def bathtub_at(m, codes, tau, pairs):
+    """The bathtub at the adapted codes around tau, the phase whose pair gives the narrower eye."""
+    out = None
+    for key in sorted(set(pairs.values())):
+        bt = ber.bathtub(m, codes.ctle, key[0], codes.h2, tau, offset_v=key[1])
+        if out is None or bt.width_ui < out.width_ui:
+            out = bt
+    return out
+
+
+def h1_referred(m, codes, cs, cal=train_mod.CalConfig()):
+    """LSB h1 + q_er (V): the h1 that the adaptation sets through the error slicer, whose threshold error q_er
+    (model/train.py's cal_errors) it carries (doc/logic.md, "Threshold offsets"); the speculative thresholds
+    are aimed at +-this, and miss it by their remainders q_p - q_er, q_m + q_er."""
+    return codes.h1 * m.th_lsb + train_mod.cal_errors(m, 0.0, cs, cal)["q"]["er"]
+
+
+def margin_offset(m, codes, tau, cs, cal=train_mod.CalConfig(), allowance=OFFSET_ALLOWANCE):
+    """The peak-distortion margin at the adapted codes and tau with `allowance` on the worse side of each
+    speculative slicer's threshold, in place of the remainders the calibration left (DR18: the allowance is
+    what the whole calibration may leave a slicer): the +h1 slicers at h1_referred -+ allowance, the -h1
+    slicers at -h1_referred -+ allowance, the worst of the four. In model/eye.py's equations this is the
+    margin at +-h1_referred less the allowance, both sides of the eye having the same residual S."""
+    th = h1_referred(m, codes, cs, cal)
+    out = []
+    for d in (allowance, -allowance):
+        out.append(eye.pd_margin(m, codes.ctle, th + d, codes.h2, tau)["p"])
+        out.append(eye.pd_margin(m, codes.ctle, th - d, codes.h2, tau)["m"])
+    return min(out)
 
 
 def phase_grid(m, code, span_ui=1.0, step=PHASE_STEP):
@@ -172,6 +272,10 @@ def adapt_at(m, tau, cfg, log):
         log("model: adapted at %.2f ps: CTLE %d, h1 %d, dLev %d, h2 %+d, th_er %d; adapt_words %s%s"
             % (tau * 1e12, c.ctle, c.h1, c.dl, c.h2, c.th_er, r.adapt_words,
                ("; FAILED: %s" % r.failed) if r.failed else ""))
+        cs = r.cal
+        log("model: the second calibration's codes: path %+d; trims %s; threshold offsets %s%s"
+            % (cs.po, " ".join("%s %+d" % kv for kv in cs.trims), " ".join("%s %+d" % kv for kv in cs.tho),
+               ("; saturated: %s" % ", ".join(cs.sat)) if cs.sat else ""))
     return r, c
 
 
@@ -183,7 +287,8 @@ def run_measured(m, log=print, cfg=None):
     passes = []
     for k in range(MAX_RECENTRE + 1):
         r, codes = adapt_at(m, tau, cfg, log)
-        bt = ber.bathtub(m, codes.ctle, codes.h1 * m.th_lsb, codes.h2, tau)
+        pairs = phase_pairs(m, codes, r.cal, r.params["cal"])
+        bt = bathtub_at(m, codes, tau, pairs)
         passes.append({"tau": tau, "codes": codes, "adapt_words": r.adapt_words, "centre": bt.centre,
                        "width_ui": bt.width_ui})
         if log:
@@ -192,12 +297,13 @@ def run_measured(m, log=print, cfg=None):
         if bt.width_ui <= 0 or abs(bt.centre - tau) <= RECENTRE_S or k == MAX_RECENTRE:
             break
         tau = float(bt.centre)
-    pd = eye.pd_margin(m, codes.ctle, codes.h1 * m.th_lsb, codes.h2, tau)
-    bud = eye.budget(m, codes.ctle, codes.h1, codes.h2, tau)
+    pd, th, e = pd_at(m, codes, tau, pairs)
+    bud = eye.budget(m, codes.ctle, codes.h1, codes.h2, tau, offset_v=e, th_v=th)
     off, t_off = dfe_off(m, codes.ctle)
     return Result(measured=m, codes=codes, tau=tau, tau0=tau0, ctle0=c0, train=r, bathtub=bt,
                   timing_margin_ui=bt.width_ui, pd=pd, budget=bud, margin_dfe_off=off, tau_dfe_off=t_off,
-                  margin_dfe_off_tau=eye.margin_dfe_off(m, codes.ctle, tau), passes=passes)
+                  margin_dfe_off_tau=eye.margin_dfe_off(m, codes.ctle, tau),
+                  margin_offset=margin_offset(m, codes, tau, r.cal, r.params["cal"]), passes=passes)
 
 
 def run(corner, cells, log=print, cfg=None, check=True):

@@ -38,6 +38,10 @@ class Measured:
     tran_check_pct: float = float("nan")   # ac-built pulse against a transient pulse: worst sample / peak, %
     th_lsb: float = 2.5e-3             # V a threshold code at the slicer input: model/measure.py measures the tdac's
                                        # at the corner; 2.5 mV (the plan's) only in synthetic pulses
+    po_v: dict = None                  # path-offset DAC: signed code -63..63 -> V at the summer's output (a positive
+                                       # code lowers it); None: the model's calibration takes an ideal DAC
+    trim_v: dict = None                # a strongarm's trim: signed code -31..31 -> input-referred threshold, V (a
+                                       # positive code raises it); None: an ideal trim (model/train.py, CalConfig)
     cpu_s: float = 0.0                 # CPU seconds of the transistor runs that made it
     tran_code: int = -1                # CTLE code of the transient check
     tran_t: object = None              # s, its time points after the driver's boundary, and its pulse (V)

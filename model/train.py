@@ -7,13 +7,20 @@ codes now (ctle, h1, h2, th_er: those after the previous word, model/adapt.py) i
     y(n) = sum_{k = -n_pre..n_post} h_k(ctle) a(n-k) - v2 LSB2(sign v2) d+-(n-2) + e + w(n)
 
 h_k(ctle) = p_ctle(tau + k UI) (n_pre 2 and n_post 60 by default: N_PRE, N_POST), v2 the signed h2 code, LSB2
-the tap's measured V a code at its sign, e the path offset at the summer (offset_v), w(n) Gaussian noise of
-noise_v rms from a seeded generator. The look-ahead DFE and the error slicer decide (th_lsb V a threshold code;
-t_s the trim of slicer s, which raises its threshold):
+the tap's measured V a code at its sign, e the offset at the summer's output: the path's (offset_v) plus the
+path-offset DAC's P(po) at its code, w(n) Gaussian noise of noise_v rms from a seeded generator. Each slicer s has
+a threshold code c_s (doc/logic.md, "Threshold offsets": the adapted code plus its threshold offset o_s, cut to
++-127) and a threshold at the slicer's input
 
-    d(n)   = y(n) > +h1 th_lsb + t_p(n)    if d(n-1) = 1      (the +h1 slicer of bit n's phase)
-             y(n) > -h1 th_lsb + t_m(n)    if d(n-1) = 0      (the -h1 slicer)
-    err(n) = y(n) > th_er th_lsb + t_er                       on the even bits data[2i+1] only
+    T_s = c_s th_lsb + R(t_s) - u_s
+
+th_lsb V a threshold code, R the trim's table (its input-referred threshold at the trim code t_s, which a
+positive code raises) and u_s the slicer's own offset (slicer_v; 0 unless asked). The look-ahead DFE and the
+error slicer decide
+
+    d(n)   = y(n) > T_p(n)    with c_p = +h1 + o_p    if d(n-1) = 1      (the +h1 slicer of bit n's phase)
+             y(n) > T_m(n)    with c_m = -h1 + o_m    if d(n-1) = 0      (the -h1 slicer)
+    err(n) = y(n) > T_er      with c_er = th_er + o_er                   on the even bits data[2i+1] only
 
 The decisions and error samples fill words as doc/logic.md ("Word format") says: data[0] the oldest bit, data[2i]
 the odd phase, data[2i+1] the even phase and err[i] its error sample. Each word goes to model.adapt.Adapt, the
@@ -24,15 +31,16 @@ once with numpy; only the DFE's decisions and the h2 tap are worked bit by bit.
 
 The sequence is the sequencer's (doc/logic.md, "Sequencer"), from the load of the reset codes:
 
+    CAL1     offset_cal at the reset codes with the path offset offset_cal1_v (0 by default); not counted
     ADAPT1   run = 1 until adapt_len words without loss of signal have passed
-    CAL2     offset_cal, 65 (cal_wait + cal_avg) words (2,080 at reset values), no adaptation (run = 0)
+    CAL2     offset_cal, 85 (cal_wait + cal_avg) words (2,720 at reset values), no adaptation (run = 0)
     ADAPT2   as ADAPT1
 
 An adapt step that has not ended after to_adapt words (TO_ADAPT) stops the training with TrainResult.failed set
 and adapt_words None (the logic would retry the step up to max_retries times, then go to SAFE).
 The first calibration and the requests to the user (idle, PRBS7) come before ADAPT1 and between the steps; the
-user's words are not counted, the sent PRBS7 runs on across the steps as one stream, and the first calibration is taken as having left every trim at 0 with no offset
-then: offset_v is the offset that appears at the summer after it (DR4: the CTLE has moved).
+user's words are not counted and the sent PRBS7 runs on across the steps as one stream. offset_v is the path
+offset from ADAPT1 on: with offset_cal1_v = 0 it appears after the first calibration (DR4: the CTLE has moved).
 
 Gates, as the logic has them:
 - blanking, inside Adapt;
@@ -45,18 +53,21 @@ Gates, as the logic has them:
   second review, case 1). The checker (bench/prbs.py, bit-serial, like the logic's) runs on the model's own
   decisions through each adapt step for the trace (column locked) and the figures, and gates nothing.
 
-The second calibration (the model of offset_cal): with the input shunted each slicer sees e + w; for each of the
-five slicers (er, ep, em, op, om) the SAR of doc/logic.md ("Offset calibration") on its trim, sign and 5
-magnitude bits at trim_step_v a code, every test counting the ones of cal_avg x 16 samples of e + w against
-the trial threshold (a binomial draw from the same noise). The summer's path-offset DAC, which the logic sets
-first to the median of the five, is not modelled: the trims take the whole offset (within their +-31 codes).
+The calibrations (the model of offset_cal, doc/logic.md "Offset calibration" and "Threshold offsets"): with the
+input shunted slicer s sees e + u_s + w against T_s; every test counts the ones of cal_avg x 16 samples (a
+binomial draw from the same noise; 5 x that, the five slicers pooled, in a path test). The SARs in the logic's
+order: the path-offset code (sign and 6 bits, the five slicers pooled) on the DAC's table P, each trim (sign and
+5 bits) on the trim's table R, each threshold offset (sign and 3 bits) on the slicer's own threshold code, held
+on its side of the 50 % point (er, ep, op: the largest code that reads 1; em, om: the smallest that reads 0).
+P and R are the model's measured tables at the corner (model/measure.py; DR19); a Measured without them (the
+synthetic pulses of the tests) takes an ideal DAC and trim of CalConfig's steps.
 
 Convergence (the specification, "Adaptation converges"): words are counted from the first word of ADAPT1,
 calibration words included. adapt_words is the first word count W after which, for every word, every code
 (ctle, h1, dl, h2) lies within +-2 codes of its final mean (the mean over the last 1,024 words) and the model's
 eye is open (model/eye.py's peak-distortion margin > 0 at that word's codes, the worst of the four speculative
-slicers with each one's trim). None when the last word is not settled or the settled stretch is shorter than
-the 1,024 words that set the mean.
+slicers, each at its threshold T_s). None when the last word is not settled or the settled stretch is shorter
+than the 1,024 words that set the mean.
 """
 
 import csv
@@ -74,6 +85,9 @@ from model.synth_lane import bench_prbs    # bench/prbs.py, the lane bench's PRB
 
 
 SLICERS = ("er", "ep", "em", "op", "om")    # offset_cal's order after the path DAC (doc/logic.md)
+BELOW = ("er", "ep", "op")                  # threshold offsets held at the largest code that reads 1 (the others:
+                                            # the smallest that reads 0; doc/logic.md, "Threshold offsets")
+TH_CUT = 127                                # threshold codes are cut to +-127 (doc/logic.md)
 SETTLE_TOL = 2                              # codes: the specification's +-2
 SETTLE_TAIL = 1024                          # words that set each code's final mean
 N_PRE = 2                                   # pre-cursors in the lane's sum
@@ -94,16 +108,65 @@ class SeqConfig:
 
 @dataclass(frozen=True)
 class CalConfig:
-    """offset_cal: CALCFG at reset (cal_wait 16, cal_avg 16 words), the trim's step and magnitude bits."""
+    """offset_cal: CALCFG at reset (cal_wait 16, cal_avg 16 words), the codes' magnitude bits, and the ideal
+    trim and path DAC that stand in where a Measured has no measured table (the tests' synthetic pulses)."""
     cal_wait: int = 16
     cal_avg: int = 16
-    trim_step_v: float = 3.2e-3    # V a trim code at the slicer input (tt; a parameter)
-    trim_bits: int = 5             # magnitude bits of a trim (sign and magnitude, +-31)
+    trim_step_v: float = 3.2e-3    # V a trim code at the slicer input, ideal trim
+    po_step_v: float = 2.0e-3      # V a path-offset code at the summer's output, ideal DAC
+    path_bits: int = 6             # magnitude bits: path code (+-63), trims (+-31), threshold offsets (+-7)
+    trim_bits: int = 5
+    tho_bits: int = 3
 
     @property
     def words(self):
-        """65 windows of cal_wait + cal_avg words: 7 path tests x 5 windows + 5 trims x 6 tests."""
-        return 65 * (self.cal_wait + self.cal_avg)
+        """85 windows of cal_wait + cal_avg words: 7 path tests x 5 windows + 5 trims x 6 tests + 5 threshold
+        offsets x 4 tests."""
+        return 85 * (self.cal_wait + self.cal_avg)
+
+
+def tables(m, cal):
+    """(P, R): the path-offset DAC's table (signed code -> V at the summer's output) and the trim's (signed code
+    -> input-referred threshold, V), m's measured ones, or CalConfig's ideal ones where m has none."""
+    po = m.po_v if getattr(m, "po_v", None) is not None else {
+        c: -c * cal.po_step_v for c in range(-(2 ** cal.path_bits - 1), 2 ** cal.path_bits)}
+    tr = m.trim_v if getattr(m, "trim_v", None) is not None else {
+        c: c * cal.trim_step_v for c in range(-(2 ** cal.trim_bits - 1), 2 ** cal.trim_bits)}
+    return po, tr
+
+
+@dataclass(frozen=True)
+class CalState:
+    """What a calibration leaves: the path code, each slicer's trim and threshold offset (signed codes), and the
+    saturation flags ("path", each slicer's trim, "t" + slicer for its threshold offset)."""
+    po: int = 0
+    trims: tuple = tuple((s, 0) for s in SLICERS)
+    tho: tuple = tuple((s, 0) for s in SLICERS)
+    sat: tuple = ()
+
+    def trim(self, s):
+        return dict(self.trims)[s]
+
+    def offset(self, s):
+        return dict(self.tho)[s]
+
+
+def cut(code):
+    return max(-TH_CUT, min(TH_CUT, code))
+
+
+def slicer_thresholds(m, h1, th_er, cs, trim_table, slicer_v=None):
+    """T_s = c_s th_lsb + R(t_s) - u_s (V) of the five slicers (module docstring)."""
+    codes = threshold_codes(h1, th_er, cs)
+    u = slicer_v or {}
+    return {s: codes[s] * m.th_lsb + trim_table[cs.trim(s)] - u.get(s, 0.0) for s in SLICERS}
+
+
+def threshold_codes(h1, th_er, cs):
+    """The five threshold codes the logic drives outside a calibration: each slicer's adapted code plus its
+    threshold offset, cut to +-127 (doc/logic.md, "Threshold offsets")."""
+    return {"ep": cut(h1 + cs.offset("ep")), "em": cut(-h1 + cs.offset("em")), "op": cut(h1 + cs.offset("op")),
+            "om": cut(-h1 + cs.offset("om")), "er": cut(th_er + cs.offset("er"))}
 
 
 class TraceRow(NamedTuple):
@@ -125,10 +188,11 @@ class TrainResult:
     codes: Codes
     adapt_words: object                 # int, or None when it never settles
     trace: list                         # TraceRow per word
-    steps: dict                         # step name -> figures at its end (codes, trims, margins)
+    steps: dict                         # step name -> figures at its end (codes, calibration, margins)
     final_mean: dict                    # code -> mean over the last SETTLE_TAIL words
     failed: object = None               # None, or why the sequence stopped (a time-out)
     cpu_s: float = 0.0
+    cal: object = None                  # CalState of the last calibration (the codes the lane keeps)
     dr4: object = None                  # dict, when asked (dr4())
     params: dict = field(default_factory=dict)
 
@@ -164,8 +228,11 @@ def tap_v(m, h2_code):
 class ModelLane:
     """PRBS7 through the measured pulses into the look-ahead DFE and the error slicer, one word at a time."""
 
-    def __init__(self, m, tau, offset_v, noise_v, rng, n_pre=N_PRE, n_post=N_POST, prbs_seed=bench_prbs.PRBS7_SEED):
+    def __init__(self, m, tau, offset_v, noise_v, rng, n_pre=N_PRE, n_post=N_POST, prbs_seed=bench_prbs.PRBS7_SEED,
+                 cal=CalConfig(), slicer_v=None):
         self.m = m
+        self.po_t, self.tr_t = tables(m, cal)
+        self.slicer_v = {s: (slicer_v or {}).get(s, 0.0) for s in SLICERS}
         self.bits = bench_prbs.prbs7(bench_prbs.PRBS7_PERIOD, prbs_seed)
         self.period = len(self.bits)
         self.isi = isi_tables(m, tau, self.bits, n_pre, n_post)
@@ -176,17 +243,20 @@ class ModelLane:
         self.d1 = self.bits[-1]   # d(n-1): the decisions before the first word are taken as the sent bits
         self.d2 = self.bits[-2]   # d(n-2)
 
-    def word(self, ad, trims_v):
-        """(data, err) of one word with the core's codes now and the slicers' trims (V)."""
-        m = self.m
+    def thresholds(self, h1, th_er, cs):
+        """T_s (V) of the five slicers at the core's h1 and th_er and the calibration's codes cs."""
+        return slicer_thresholds(self.m, h1, th_er, cs, self.tr_t, self.slicer_v)
+
+    def word(self, ad, cs):
+        """(data, err) of one word with the core's codes now and the calibration's codes cs (a CalState)."""
         isi = self.isi[ad.ctle]
-        th1 = ad.h1 * m.th_lsb
+        t = self.thresholds(ad.h1, ad.th_er(ad.w), cs)        # th_er of the block of this word (w its counter)
         # index by bit parity j & 1: 0 = data[2i], the odd phase; 1 = data[2i+1], the even phase
-        thp = (th1 + trims_v["op"], th1 + trims_v["ep"])
-        thm = (-th1 + trims_v["om"], -th1 + trims_v["em"])
-        ther = ad.th_er(ad.w) * m.th_lsb + trims_v["er"]      # the block of this word (w is its counter)
-        tap = tap_v(m, ad.h2)
-        e = self.offset_v
+        thp = (t["op"], t["ep"])
+        thm = (t["om"], t["em"])
+        ther = t["er"]
+        tap = tap_v(self.m, ad.h2)
+        e = self.offset_v + self.po_t[cs.po]
         w = (self.rng.standard_normal(32) * self.noise_v).tolist() if self.noise_v else [0.0] * 32
         n, per, d1, d2 = self.n, self.period, self.d1, self.d2
         data = err = 0
@@ -232,45 +302,86 @@ class LosDet:
 
 # --- offset calibration ------------------------------------------------------------------------------------
 
-def offset_cal(offset_v, noise_v, cal, rng):
-    """Each slicer's trim code by the logic's SAR (doc/logic.md, "Offset calibration") on what it sees with the
-    input shunted: e + w against the trial threshold t*trim_step_v. A test is high when 2 ones > samples, the
-    ones of cal_avg x 16 samples. Returns {slicer: code}, codes sign and magnitude as signed ints."""
+def offset_cal(m, offset_v, noise_v, cal, rng, slicer_v=None):
+    """The logic's calibration (doc/logic.md, "Offset calibration" and "Threshold offsets") on what the slicers
+    see with the input shunted: slicer s reads e + P(po) + u_s + w against c th_lsb + R(t), a test high when
+    2 ones > samples. Returns a CalState."""
+    po_t, tr_t = tables(m, cal)
+    u = {s: (slicer_v or {}).get(s, 0.0) for s in SLICERS}
     n = cal.cal_avg * 16
-    step = cal.trim_step_v
 
-    def high(code):
-        thr = code * step
+    def ones(s, po, trim, code):
+        y = offset_v + po_t[po] + u[s]
+        thr = code * m.th_lsb + tr_t[trim]
         if noise_v > 0:
-            p = 0.5 * math.erfc((thr - offset_v) / (noise_v * math.sqrt(2.0)))    # P(e + w > thr)
-            ones = int(rng.binomial(n, p))
-        else:
-            ones = n if offset_v > thr else 0
-        return 2 * ones > n
+            p = 0.5 * math.erfc((thr - y) / (noise_v * math.sqrt(2.0)))     # P(y + w > thr)
+            return int(rng.binomial(n, p))
+        return n if y > thr else 0
 
-    codes = {}
-    for s in SLICERS:
+    def sar(bits, high):
+        """(sign, magnitude) of the logic's SAR: test 0, then keep each bit while the trial reads high = (sign +)."""
         sign = 1 if high(0) else -1
         mag = 0
-        for b in range(cal.trim_bits - 1, -1, -1):
+        for b in range(bits - 1, -1, -1):
             trial = mag | (1 << b)
             if high(sign * trial) == (sign > 0):
                 mag = trial
-        codes[s] = sign * mag if mag else 0
-    return codes
+        return sign, mag
+
+    sat = []
+    sign, mag = sar(cal.path_bits, lambda v: 2 * sum(ones(s, v, 0, 0) for s in SLICERS) > len(SLICERS) * n)
+    po = sign * mag
+    if mag == 2 ** cal.path_bits - 1:
+        sat.append("path")
+    trims = {}
+    for s in SLICERS:
+        sign, mag = sar(cal.trim_bits, lambda v: 2 * ones(s, po, v, 0) > n)
+        trims[s] = sign * mag
+        if mag == 2 ** cal.trim_bits - 1:
+            sat.append(s)
+    tho = {}
+    top = 2 ** cal.tho_bits - 1
+    for s in SLICERS:
+        sign, mag = sar(cal.tho_bits, lambda v: 2 * ones(s, po, trims[s], v) > n)
+        if s in BELOW:
+            tho[s] = -min(mag + 1, top) if sign < 0 else mag
+        else:
+            tho[s] = min(mag + 1, top) if sign > 0 else -mag
+        if mag == top:
+            sat.append("t" + s)
+    return CalState(po=po, trims=tuple((s, trims[s]) for s in SLICERS), tho=tuple((s, tho[s]) for s in SLICERS),
+                    sat=tuple(sat))
+
+
+def cal_errors(m, offset_v, cs, cal=CalConfig(), slicer_v=None):
+    """What a calibration leaves (V), as doc/logic.md's "Threshold offsets" writes it: per slicer the offset left
+    by the path code and its trim ("res": the slicer reads 1 too often when > 0) and its threshold error
+    q_s = o_s th_lsb - res_s; and the adapted thresholds' errors q_ep - q_er, q_em + q_er, q_op - q_er,
+    q_om + q_er ("spec")."""
+    po_t, tr_t = tables(m, cal)
+    u = {s: (slicer_v or {}).get(s, 0.0) for s in SLICERS}
+    res = {s: offset_v + po_t[cs.po] + u[s] - tr_t[cs.trim(s)] for s in SLICERS}
+    q = {s: cs.offset(s) * m.th_lsb - res[s] for s in SLICERS}
+    spec = {"ep": q["ep"] - q["er"], "em": q["em"] + q["er"], "op": q["op"] - q["er"], "om": q["om"] + q["er"]}
+    return {"res": res, "q": q, "spec": spec}
 
 
 # --- the eye at a word's codes -----------------------------------------------------------------------------
 
-def slicer_margins(m, ctle, h1, h2, tau, offset_v, trims_v, n_pre=N_PRE, n_post=N_POST):
-    """Peak-distortion margins (V) of the four speculative slicers, each with its own trim (a trim t raises its
-    threshold, which is an offset of e - t against the untrimmed threshold): {"ep", "em", "op", "om"}."""
+def slicer_margins(m, ctle, h1, h2, tau, cs, offset_v=0.0, cal=CalConfig(), slicer_v=None, n_pre=N_PRE,
+                   n_post=N_POST):
+    """Peak-distortion margins (V) of the four speculative slicers, each at its own threshold T_s (the adapted
+    code plus its threshold offset, its trim's table value, its own offset) with the offset at the summer's
+    output e = offset_v + P(po): {"ep", "em", "op", "om"}. T_s is the +h1 slicers' threshold and -T_s the
+    argument that model/eye.py's pd_margin takes for a -h1 slicer."""
+    po_t, tr_t = tables(m, cal)
+    t = slicer_thresholds(m, h1, 0, cs, tr_t, slicer_v)
+    e = offset_v + po_t[cs.po]
     out = {}
-    for ph in ("e", "o"):
-        for side, key in (("p", "p"), ("m", "m")):
-            s = ph + side
-            r = eye.pd_margin(m, ctle, h1 * m.th_lsb, h2, tau, offset_v - trims_v[s], n_pre, n_post)
-            out[s] = r[key]
+    for s in ("ep", "op"):
+        out[s] = eye.pd_margin(m, ctle, t[s], h2, tau, e, n_pre, n_post)["p"]
+    for s in ("em", "om"):
+        out[s] = eye.pd_margin(m, ctle, -t[s], h2, tau, e, n_pre, n_post)["m"]
     return out
 
 
@@ -298,28 +409,25 @@ def settle(trace, tol=SETTLE_TOL, tail=SETTLE_TAIL):
 # --- the training ------------------------------------------------------------------------------------------
 
 def train(m, tau, cfg=AdaptConfig(), noise_v=1e-3, seed=1, offset_v=0.0, seq=SeqConfig(), cal=CalConfig(),
-          n_pre=N_PRE, n_post=N_POST, prbs_seed=bench_prbs.PRBS7_SEED):
-    """The sequence ADAPT1, CAL2, ADAPT2 on the model's lane (module docstring) -> TrainResult."""
+          n_pre=N_PRE, n_post=N_POST, prbs_seed=bench_prbs.PRBS7_SEED, offset_cal1_v=0.0, slicer_v=None):
+    """The sequence CAL1, ADAPT1, CAL2, ADAPT2 on the model's lane (module docstring) -> TrainResult."""
     missing = sorted(set(range(16)) - set(m.codes()))
     if missing:
         raise ValueError("the pulses lack CTLE codes %s: the counter may reach any of 0..15" % missing)
     t_start = time.process_time()
     rng = np.random.default_rng(seed)                 # the lane's noise
-    rng_cal = np.random.default_rng([seed, 2])        # the calibration's samples
-    lane = ModelLane(m, tau, offset_v, noise_v, rng, n_pre, n_post, prbs_seed)
+    rng_cal = np.random.default_rng([seed, 2])        # the calibrations' samples
+    lane = ModelLane(m, tau, offset_v, noise_v, rng, n_pre, n_post, prbs_seed, cal, slicer_v)
     ad = Adapt(cfg)                                   # the sequencer's load of the reset codes
-    trims = {s: 0 for s in SLICERS}                   # the first calibration's codes (no offset then)
-    trace, steps = [], {}
+    cs = offset_cal(m, offset_cal1_v, noise_v, cal, rng_cal, slicer_v)       # CAL1, before any counted word
+    trace, steps = [], {"cal1": {"cal": cs}}
     failed = None
     margin_cache = {}
 
-    def trims_v():
-        return {s: c * cal.trim_step_v for s, c in trims.items()}
-
     def margins(ctle, h1, h2):
-        key = (ctle, h1, h2, tuple(trims[s] for s in SLICERS))
+        key = (ctle, h1, h2, cs)
         if key not in margin_cache:
-            margin_cache[key] = slicer_margins(m, ctle, h1, h2, tau, offset_v, trims_v(), n_pre, n_post)
+            margin_cache[key] = slicer_margins(m, ctle, h1, h2, tau, cs, offset_v, cal, slicer_v, n_pre, n_post)
         return margin_cache[key]
 
     def row(step, los, locked):
@@ -329,8 +437,8 @@ def train(m, tau, cfg=AdaptConfig(), noise_v=1e-3, seed=1, offset_v=0.0, seq=Seq
 
     def end_of(step, extra=None):
         mg = margins(ad.ctle, ad.h1, ad.h2)
-        d = {"words": len(trace), "ctle": ad.ctle, "h1": ad.h1, "dl": ad.dl, "h2": ad.h2,
-             "trims": dict(trims), "margins_mv": {k: 1e3 * v for k, v in mg.items()}}
+        d = {"words": len(trace), "ctle": ad.ctle, "h1": ad.h1, "dl": ad.dl, "h2": ad.h2, "cal": cs,
+             "trims": dict(cs.trims), "margins_mv": {k: 1e3 * v for k, v in mg.items()}}
         d.update(extra or {})
         steps[step] = d
 
@@ -339,20 +447,19 @@ def train(m, tau, cfg=AdaptConfig(), noise_v=1e-3, seed=1, offset_v=0.0, seq=Seq
             for _ in range(cal.words):                # run = 0: no votes, w held at 0; codes held
                 ad.word(0, 0, False, False)
                 trace.append(row(step, 1, 0))
-            trims = offset_cal(offset_v, noise_v, cal, rng_cal)
+            cs = offset_cal(m, offset_v, noise_v, cal, rng_cal, slicer_v)
             end_of(step)
             continue
         los = LosDet(seq.los_min, seq.los_words)
         chk = bench_prbs.Prbs7Checker()
         good = words = 0
         first_lock = None
-        tv = trims_v()
         while good < seq.adapt_len:
             if words >= seq.to_adapt:
                 failed = "%s time-out after %d words (%d without loss of signal)" % (step, words, good)
                 break
             freeze = los.los                          # los as it stood after the previous word
-            data, err = lane.word(ad, tv)
+            data, err = lane.word(ad, cs)
             ad.word(data, err, True, bool(freeze))
             good += 0 if freeze else 1
             words += 1
@@ -371,27 +478,38 @@ def train(m, tau, cfg=AdaptConfig(), noise_v=1e-3, seed=1, offset_v=0.0, seq=Seq
     if failed:
         adapt_words = None
     return TrainResult(codes=ad.codes(), adapt_words=adapt_words, trace=trace, steps=steps, final_mean=mean,
-                       failed=failed, cpu_s=time.process_time() - t_start,
+                       failed=failed, cpu_s=time.process_time() - t_start, cal=cs,
                        params={"tau": tau, "noise_v": noise_v, "seed": seed, "offset_v": offset_v,
+                               "offset_cal1_v": offset_cal1_v, "slicer_v": slicer_v,
                                "n_pre": n_pre, "n_post": n_post, "cfg": cfg, "seq": seq, "cal": cal})
 
 
-def dr4_figures(r):
-    """The -h1 (and +h1) slicers' worst margins after each adapt step of a training, mV, with h1 and the trims."""
+def dr4_figures(r, m=None):
+    """The -h1 (and +h1) slicers' worst margins after each adapt step of a training, mV, with h1 and the second
+    calibration's codes; with m (the Measured the training ran on) also what that calibration left
+    (cal_errors, mV)."""
     a1, c2, a2 = r.steps.get("adapt1"), r.steps.get("cal2"), r.steps.get("adapt2")
     if a1 is None or c2 is None or a2 is None:
         raise RuntimeError("the training did not reach the end of ADAPT2: %s" % r.failed)
-    return {
+    cs = c2["cal"]
+    d = {
         "offset_mv": 1e3 * r.params["offset_v"],
         "h1_after_adapt1": a1["h1"], "h1_after_adapt2": a2["h1"],
         "mh1_after_adapt1_mv": min(a1["margins_mv"]["em"], a1["margins_mv"]["om"]),
         "mh1_after_adapt2_mv": min(a2["margins_mv"]["em"], a2["margins_mv"]["om"]),
         "ph1_after_adapt1_mv": min(a1["margins_mv"]["ep"], a1["margins_mv"]["op"]),
         "ph1_after_adapt2_mv": min(a2["margins_mv"]["ep"], a2["margins_mv"]["op"]),
-        "trims_after_cal2": dict(c2["trims"]),
-        "residual_mv": {s: 1e3 * (r.params["offset_v"] - c * r.params["cal"].trim_step_v)
-                        for s, c in c2["trims"].items()},
+        "po_after_cal2": cs.po,
+        "trims_after_cal2": dict(cs.trims),
+        "offsets_after_cal2": dict(cs.tho),
     }
+    if m is not None:
+        e = cal_errors(m, r.params["offset_v"], cs, r.params["cal"], r.params["slicer_v"])
+        d["residual_mv"] = {s: 1e3 * v for s, v in e["res"].items()}
+        d["threshold_error_mv"] = {s: 1e3 * v for s, v in e["q"].items()}
+        d["spec_error_mv"] = {s: 1e3 * v for s, v in e["spec"].items()}
+        d["spec_error_max_mv"] = max(abs(v) for v in d["spec_error_mv"].values())
+    return d
 
 
 def dr4(m, tau, offset_v=10e-3, **kw):
@@ -399,8 +517,8 @@ def dr4(m, tau, offset_v=10e-3, **kw):
     without it (same seed); returns the -h1 margins after ADAPT1 and ADAPT2 (mV) and the reference's."""
     r = train(m, tau, offset_v=offset_v, **kw)
     ref = train(m, tau, offset_v=0.0, **kw)
-    d = dr4_figures(r)
-    fr = dr4_figures(ref)
+    d = dr4_figures(r, m)
+    fr = dr4_figures(ref, m)
     d["mh1_no_offset_mv"] = fr["mh1_after_adapt2_mv"]
     d["ph1_no_offset_mv"] = fr["ph1_after_adapt2_mv"]
     d["h1_no_offset"] = fr["h1_after_adapt2"]
@@ -436,6 +554,8 @@ def main(argv=None):
         v = d[k]
         print("dr4_%s = %s" % (k, ("%.2f" % v) if isinstance(v, float) else v))
     print("dr4_trims_after_cal2 = %s" % ",".join("%s:%d" % kv for kv in d["trims_after_cal2"].items()))
+    print("dr4_offsets_after_cal2 = %s" % ",".join("%s:%d" % kv for kv in d["offsets_after_cal2"].items()))
+    print("dr4_spec_error_max_mv = %.3f" % d["spec_error_max_mv"])
     return 0 if r.adapt_words is not None else 1
 
 

@@ -360,11 +360,91 @@ class ThresholdDac(unittest.TestCase):
 
     def test_th_max_code(self):
         import types
-        r = types.SimpleNamespace(codes=Codes(-1, 29, -10, 14, 28, {}))
+        from model import train as T
+        r = types.SimpleNamespace(codes=Codes(-1, 29, -10, 14, 28, {}), cal=T.CalState())
         self.assertEqual(lane_model.Result.th_max_code(r), 30)           # h1 - dLev = -30
-        r = types.SimpleNamespace(codes=Codes(110, 30, 0, 8, 127, {}))
+        r = types.SimpleNamespace(codes=Codes(110, 30, 0, 8, 127, {}), cal=T.CalState())
         self.assertEqual(lane_model.Result.th_max_code(r), 127)          # cut at the reach, as the logic cuts th_er
         self.assertEqual(lane_model.TH_REACH_CODE, 127)
+        # with threshold offsets (doc/logic.md, "Threshold offsets"): er -1 on h1 - dLev = -30 gives -31; ep +3
+        # on h1 = 40 gives 43
+        cs = T.CalState(tho=(("er", -1), ("ep", 3), ("em", 0), ("op", 0), ("om", 0)))
+        r = types.SimpleNamespace(codes=Codes(-1, 29, -10, 14, 28, {}), cal=cs)
+        self.assertEqual(lane_model.Result.th_max_code(r), 31)
+        r = types.SimpleNamespace(codes=Codes(40, 20, 0, 8, 60, {}), cal=cs)
+        self.assertEqual(lane_model.Result.th_max_code(r), 59)           # h1 + dLev - 1
+        r = types.SimpleNamespace(codes=Codes(40, 2, 0, 8, 42, {}), cal=cs)
+        self.assertEqual(lane_model.Result.th_max_code(r), 43)           # h1 + ep's +3
+        self.assertEqual(lane_model.Result.lane_threshold_codes(r),
+                         {"th_ep": 43, "th_em": -40, "th_op": 40, "th_om": -40, "th_er": 41})
+
+
+class OffsetDacs(unittest.TestCase):
+    """The model measures the path-offset DAC and the trim as built (model/measure.py, po_deck and trim_deck;
+    DR19): every code the logic's SAR can visit, in an order where each code's first guess rests on codes already
+    measured; the tables' figures, and the trim's largest step catching a dead bit (row trim_step)."""
+
+    class Corner:
+        name, header, vdd, ui = "tt", "/nonexistent/header.spice", 0.7, UI
+
+    def test_po_deck_codes(self):
+        sys.path.append(os.path.join(ROOT, "bench"))
+        from model import measure
+        d = measure.po_deck(self.Corner(), "* cells\n")
+        ctl = d.split(".control")[1]
+        blocks = ctl.split("\nop\n")[:-1]
+        self.assertEqual(len(blocks), 127)
+        for code, blk in zip(measure.PO_CODES, blocks):
+            v = 0
+            for k in range(7):
+                line = [l for l in blk.splitlines() if l.startswith("alter vo%d " % k)][-1]
+                if line.endswith("= 0.7"):
+                    v |= 1 << k
+                else:
+                    self.assertTrue(line.endswith("= 0"), line)
+            self.assertEqual(-(v & 63) if v & 64 else v, code)
+            self.assertFalse(code == 0 and v != 0)                       # 0 is written with sign bit 0
+        for code in measure.PO_CODES:
+            self.assertEqual(d.count('echo "pov_%s = ' % measure._var(code)), 1)
+        # every value is printed after the last analysis
+        self.assertGreater(d.index('echo "pov_'), d.rindex("\nop\n"))
+
+    def test_trim_deck_order_and_guesses(self):
+        import re
+        sys.path.append(os.path.join(ROOT, "bench"))
+        from model import measure
+        self.assertEqual(sorted(measure.TRIM_CODES), list(range(-31, 32)))
+        seen = set()
+        for code in measure.TRIM_CODES:
+            used = re.findall(r"\$z_(m?\d+)", measure._trim_guess(code))
+            for u in used:
+                self.assertIn(u, seen, "code %d's guess uses %s before it is measured" % (code, u))
+            seen.add(measure._var(code))
+        d = measure.trim_deck(self.Corner(), "* cells\n", 0.51)
+        self.assertEqual(d.count("set z_"), 63)
+        self.assertEqual(d.count('echo "trim_'), 63 + 3)                   # 63 codes, t*, the clock, the pairs
+        self.assertIn("Vcm cm 0 0.51", d)
+        self.assertGreater(d.index('echo "trim_0 = '), d.rindex("tran 0.5p"))
+
+    def test_summaries(self):
+        from model import measure
+        sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+        from tables_tt import tt_tables
+        po, tv = tt_tables()
+        ts = measure.trim_summary(tv)
+        self.assertAlmostEqual(ts["step_max"] * 1e3, 7.2284 - 0.4838, places=9)     # code 0 -> 1
+        self.assertGreater(ts["step_min"], 0.0)                                     # monotonic
+        self.assertLess(ts["step_max"] * 1e3, 15.9)
+        ps = measure.po_summary(po)
+        self.assertAlmostEqual(ps["reach_plus"] * 1e3, 0.0009 + 124.2130, places=9)
+        self.assertGreater(ps["step_min"], 0.0)
+        # must fail the row: bit 3 at the outp side dead (tests/faults/trim_bit_dead.patch), each positive code
+        # with bit 3 set trims as the code without it: the step 7 -> 8 falls back by about 39 mV
+        dead = {c: (tv[c & ~8] if c > 0 else tv[c]) for c in tv}
+        ds = measure.trim_summary(dead)
+        self.assertLess(ds["step_min"], 0.0)
+        self.assertAlmostEqual(ds["step_max"], tv[7] - tv[0], places=12)
+        self.assertGreater(ds["step_max"] * 1e3, 15.9)
 
 
 class ModelBench(unittest.TestCase):

@@ -2,11 +2,14 @@
 
 Hand cases first: the ISI table against a direct superposition of the pulse, the word format and the h2 tap's
 sign on a made-up pulse whose cursors are exact, loss of signal on idle, constant, 1010 and PRBS7 words, and the
-calibration's SAR without noise. Then trainings on the synthetic pulse: convergence within the specification's
-20,000 words to the codes the cursors ask for; two reset splits of h1 and dLev meeting (DR3); DR4's offset folded
-into h1 by the first adapt step and removed by the second calibration, and the same case with the calibration
-made a no-op, which must keep the -h1 margin down; a pulse too lossy for any eye, which must never settle; the
-noise seeded; more cursors moving nothing.
+calibration (path code, trims, threshold offsets) without noise, worked by hand, then on the trim and path DAC
+tables measured at tt (DR19) over seeded draws of offsets, with noise (DR18: every threshold within one code of
+its 50 % point, on its side, the adapted thresholds' errors within one code). Then trainings on the synthetic
+pulse: convergence within the specification's 20,000 words to the codes the cursors ask for; two reset splits of
+h1 and dLev meeting (DR3); DR4's offset folded into h1 by the first adapt step and removed by the second
+calibration, with the ideal and with the measured tables, and the same case with the calibration made a no-op,
+which must keep the -h1 margin down; a pulse too lossy for any eye, which must never settle; the noise seeded;
+more cursors moving nothing.
 """
 
 import os
@@ -19,15 +22,24 @@ import numpy as np
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from model import eye, pulse  # noqa: E402
 from model import train as T  # noqa: E402
 from model.adapt import Adapt, AdaptConfig  # noqa: E402
+from tables_tt import TH_LSB_TT, tt_tables  # noqa: E402
 
 UI = 62.5e-12
 TAU_SYNTH = 67e-12          # the synthetic pulse's best ideal-DFE phase (eye.best_phase over 0..200 ps, 1 ps)
 SPEC_WORDS = 20000          # the specification: adaptation converges within 20,000 words
-ZERO_TRIMS = {s: 0.0 for s in T.SLICERS}
+NO_CAL = T.CalState()       # every calibration code 0
+
+def synthetic_tt():
+    """pulse.synthetic() with the tt run's threshold LSB and measured trim and path DAC tables."""
+    m = pulse.synthetic()
+    m.th_lsb = TH_LSB_TT
+    m.po_v, m.trim_v = tt_tables()
+    return m
 
 
 def made_up(h, h2_lsb=2e-3):
@@ -48,7 +60,7 @@ def run_words(m, tau, cfg, nwords, noise_v=0.0):
     """nwords of the model lane with the codes held (run = 0): (data words, err words)."""
     lane = T.ModelLane(m, tau, 0.0, noise_v, np.random.default_rng(1))
     ad = Adapt(cfg)
-    out = [lane.word(ad, ZERO_TRIMS) for _ in range(nwords)]
+    out = [lane.word(ad, NO_CAL) for _ in range(nwords)]
     return [d for d, _ in out], [e for _, e in out]
 
 
@@ -114,23 +126,89 @@ class LosTest(unittest.TestCase):
 
 
 class OffsetCalTest(unittest.TestCase):
-    def test_sar_without_noise(self):
-        cal = T.CalConfig()
-        rng = np.random.default_rng(1)
-        # the SAR keeps a bit while the slicer still reads high: magnitude floor(|e| / step), toward zero
-        for e, code in ((10e-3, 3), (-10e-3, -3), (0.1e-3, 0), (-0.1e-3, 0), (3.3e-3, 1), (200e-3, 31),
-                        (-200e-3, -31)):
-            got = T.offset_cal(e, 0.0, cal, rng)
-            self.assertEqual(got, {s: code for s in T.SLICERS}, "e = %g V" % e)
+    """offset_cal on made-up offsets: ideal tables (CalConfig: path 2.0 mV, trim 3.2 mV a code; threshold 2.5 mV
+    a code) without noise, worked by hand; then the measured tt tables with noise."""
 
-    def test_sar_with_noise_lands_within_a_step(self):
-        cal = T.CalConfig()
-        got = T.offset_cal(10e-3, 1e-3, cal, np.random.default_rng(1))
-        for s, c in got.items():
-            self.assertLessEqual(abs(10e-3 - c * cal.trim_step_v), cal.trim_step_v, s)
+    def cal(self, e, slicer_v=None, noise_v=0.0, m=None, seed=1):
+        m = m or pulse.synthetic()
+        return T.offset_cal(m, e, noise_v, T.CalConfig(), np.random.default_rng(seed), slicer_v)
+
+    def test_path_offset_by_hand(self):
+        # +10.5 mV at the summer: path code 5 (10 mV) leaves +0.5 mV; the trims stay 0 (3.2 mV > 0.5); each slicer
+        # reads 1 at threshold code 0 and 0 at code 1: er, ep, op hold 0 (the largest code reading 1), em, om
+        # hold +1 (the smallest reading 0)
+        cs = self.cal(10.5e-3)
+        self.assertEqual(cs.po, 5)
+        self.assertEqual(dict(cs.trims), {s: 0 for s in T.SLICERS})
+        self.assertEqual(dict(cs.tho), {"er": 0, "ep": 0, "em": 1, "op": 0, "om": 1})
+        self.assertEqual(cs.sat, ())
+
+    def test_slicer_offsets_by_hand(self):
+        # no path offset; the slicers' own: er +7 mV (trim 2 leaves +0.6), ep -12 (trim -3 leaves -2.4), em +20
+        # (trim 6 leaves +0.8), op 0, om -3 (trim 0): the path code stays 0 (two of five read 1 at code 0, three
+        # at code -1)
+        u = {"er": 7e-3, "ep": -12e-3, "em": 20e-3, "op": 0.0, "om": -3e-3}
+        cs = self.cal(0.0, u)
+        self.assertEqual(cs.po, 0)
+        self.assertEqual(dict(cs.trims), {"er": 2, "ep": -3, "em": 6, "op": 0, "om": 0})
+        self.assertEqual(dict(cs.tho), {"er": 0, "ep": -1, "em": 1, "op": -1, "om": -1})
+        e = T.cal_errors(pulse.synthetic(), 0.0, cs, slicer_v=u)
+        want_q = {"er": -0.6, "ep": -0.1, "em": 1.7, "op": -2.5, "om": 0.5}
+        for s in T.SLICERS:
+            self.assertAlmostEqual(e["q"][s] * 1e3, want_q[s], places=9, msg=s)
+        for s, v in e["spec"].items():
+            self.assertLessEqual(abs(v), 2.5e-3 + 1e-12, s)
+
+    def test_thresholds_on_their_sides_without_noise(self):
+        # DR18: over 200 seeded draws (path 20 mV, slicers 17 mV rms) every threshold error within one code on
+        # its side and every adapted threshold's error within one code (doc/logic.md, "Threshold offsets")
+        m, lsb = pulse.synthetic(), pulse.synthetic().th_lsb
+        rng = np.random.default_rng(11)
+        for k in range(200):
+            e = float(rng.normal(0, 20e-3))
+            u = {s: float(rng.normal(0, 17e-3)) for s in T.SLICERS}
+            cs = self.cal(e, u)
+            if cs.sat:
+                continue
+            err = T.cal_errors(m, e, cs, slicer_v=u)
+            for s, q in err["q"].items():
+                if s in T.BELOW:
+                    self.assertTrue(-lsb <= q <= 0.0, "draw %d %s %g" % (k, s, q))
+                else:
+                    self.assertTrue(0.0 <= q < lsb, "draw %d %s %g" % (k, s, q))
+            for s, v in err["spec"].items():
+                self.assertLessEqual(abs(v), lsb + 1e-12, "draw %d %s" % (k, s))
+
+    def test_saturation(self):
+        # er 120 mV beyond the trim's 99.2: trim +31 and threshold offset +7 (17.5 mV), both flagged
+        cs = self.cal(0.0, {"er": 120e-3})
+        self.assertEqual(cs.trim("er"), 31)
+        self.assertEqual(cs.offset("er"), 7)
+        self.assertEqual(set(cs.sat), {"er", "ter"})
+
+    def test_measured_tables_with_noise(self):
+        # DR19: the tt tables as built (trim 4.0 mV a code, 6.7 mV over its first codes; path DAC 2.30..1.63 mV a
+        # code), 1 mV rms noise, 40 draws: every adapted threshold's error within one code plus 0.5 mV, where
+        # the trims alone (the error slicer's residual copied into both speculative thresholds) leave up to
+        # two trim steps
+        m = synthetic_tt()
+        rng = np.random.default_rng(5)
+        worst = worst_trim = 0.0
+        for k in range(40):
+            e = float(rng.normal(0, 20e-3))
+            u = {s: float(rng.normal(0, 17e-3)) for s in T.SLICERS}
+            cs = self.cal(e, u, noise_v=1e-3, m=m, seed=k)
+            self.assertEqual(cs.sat, (), "draw %d" % k)
+            err = T.cal_errors(m, e, cs, slicer_v=u)
+            r = err["res"]
+            worst_trim = max(worst_trim, abs(r["er"] - r["ep"]), abs(r["er"] - r["op"]), abs(r["er"] + r["em"]),
+                             abs(r["er"] + r["om"]))
+            worst = max(worst, max(abs(v) for v in err["spec"].values()))
+        self.assertLessEqual(worst, TH_LSB_TT + 0.5e-3)
+        self.assertGreater(worst_trim, 2 * worst)
 
     def test_calibration_words(self):
-        self.assertEqual(T.CalConfig().words, 2080)          # doc/registers.md, CALCFG at reset
+        self.assertEqual(T.CalConfig().words, 2720)          # doc/logic.md: 85 windows of 16 + 16 words
 
 
 class TrainTest(unittest.TestCase):
@@ -144,7 +222,7 @@ class TrainTest(unittest.TestCase):
         self.assertIsNone(r.failed)
         self.assertIsNotNone(r.adapt_words)
         self.assertLessEqual(r.adapt_words, SPEC_WORDS)
-        self.assertEqual(len(r.trace), 2 * 8192 + 4 * 2 + 2080)  # two steps, four frozen words each, the cal
+        self.assertEqual(len(r.trace), 2 * 8192 + 4 * 2 + 2720)  # two steps, four frozen words each, the cal
         self.assertGreater(r.trace[-1].margin_mv, 0.0)
 
     def test_codes_are_what_the_cursors_ask(self):
@@ -222,25 +300,32 @@ class Dr4Test(unittest.TestCase):
     def setUpClass(cls):
         cls.m = pulse.synthetic()
         cls.d = T.dr4(cls.m, TAU_SYNTH)
+        cls.mt = synthetic_tt()
+        cls.dt = T.dr4(cls.mt, TAU_SYNTH)
 
     def test_first_step_folds_the_offset_into_h1(self):
-        d = self.d
-        # +10 mV at the summer: h1 takes it (4 codes of 2.5 mV), the -h1 slicers lose about twice it
-        self.assertEqual(d["h1_after_adapt1"] - d["h1_no_offset"], 4)
-        self.assertLess(d["mh1_after_adapt1_mv"], d["mh1_no_offset_mv"] - 15.0)
+        for d in (self.d, self.dt):
+            # +10 mV at the summer: h1 takes it (4 codes of 2.5 mV, within a code), the -h1 slicers lose about
+            # twice it
+            self.assertLessEqual(abs(d["h1_after_adapt1"] - d["h1_no_offset"] - 4), 1)
+            self.assertLess(d["mh1_after_adapt1_mv"], d["mh1_no_offset_mv"] - 15.0)
 
     def test_second_calibration_recovers_the_margin(self):
-        d, step = self.d, T.CalConfig().trim_step_v * 1e3
-        for s, res in d["residual_mv"].items():
-            self.assertLess(abs(res), step, s)
-        self.assertLessEqual(abs(d["h1_after_adapt2"] - d["h1_no_offset"]), 1)
-        self.assertGreaterEqual(d["mh1_after_adapt2_mv"], d["mh1_no_offset_mv"] - step)
-        self.assertIsNotNone(d["adapt_words"])
-        self.assertLessEqual(d["adapt_words"], SPEC_WORDS)
+        for d, m, step in ((self.d, self.m, T.CalConfig().trim_step_v * 1e3), (self.dt, self.mt, 6.8)):
+            for s, res in d["residual_mv"].items():
+                self.assertLess(abs(res), step, s)
+            lsb = m.th_lsb * 1e3
+            self.assertLessEqual(d["spec_error_max_mv"], lsb + 1e-9)
+            self.assertLessEqual(abs(d["h1_after_adapt2"] - d["h1_no_offset"]), 1)
+            # the -h1 margin back to the reference's within two codes: the remainder of the threshold offsets
+            # (one code) and the adapted h1, which may end a code apart (where 10 mV took 20 mV of it)
+            self.assertGreaterEqual(d["mh1_after_adapt2_mv"], d["mh1_no_offset_mv"] - 2 * lsb)
+            self.assertIsNotNone(d["adapt_words"])
+            self.assertLessEqual(d["adapt_words"], SPEC_WORDS)
 
     def test_without_the_second_calibration_the_margin_stays_down(self):
-        # must fail: offset_cal made a no-op (every trim 0), the -h1 slicers keep the doubled offset
-        with mock.patch.object(T, "offset_cal", lambda e, nv, cal, rng: {s: 0 for s in T.SLICERS}):
+        # must fail: offset_cal made a no-op (every code 0), the -h1 slicers keep the doubled offset
+        with mock.patch.object(T, "offset_cal", lambda *a, **k: T.CalState()):
             r = T.train(self.m, TAU_SYNTH, offset_v=10e-3)
         f = T.dr4_figures(r)
         self.assertLess(f["mh1_after_adapt2_mv"], self.d["mh1_no_offset_mv"] - 15.0)
