@@ -2,6 +2,8 @@
 *
 * trace   inp inn outp outn : two uncoupled 50 ohm legs, each an RLGC ladder of 16 cells.
 * channel inp inn outp outn : trace with 150 fF of pad and ESD capacitance to ground at each end of each leg.
+* channel20, channel24      : the same with 20 or 24 cells a leg (about 20 and 24 dB at 8 GHz): the design
+*                             review's long-reach cases (DR22, DR24); trace and channel are untouched by them.
 *
 * These are the board's elements, not the receiver's: every value is fixed, with no {rscale}/{cscale}, because
 * the board is the same at every corner of the receiver. Nets: one leg is inp -> outp, the other inn -> outn.
@@ -31,8 +33,6 @@
 *   steps takes about 4 s.
 * - Lumped sections because LTRA stalls in the lane transient and TXL/CPL have no valid ac analysis.
 
-.subckt trace inp inn outp outn
-
 .subckt trace_cell a b
 Ca   a  0   80f     $ half section C: 0.5 * 8 ps / 50 ohm (the neighbour cell adds the other half)
 La   a  x1  0.4n    $ section L: 8 ps * 50 ohm
@@ -49,6 +49,8 @@ R2   x3 b   5.4     $ skin, high pole: adds 5.4 ohm above 7.2 GHz
 L2   x3 b   0.12n   $ skin, high pole: 5.4 ohm / (2*pi*7.2 GHz)
 Cb   b  0   80f     $ half section C
 .ends trace_cell
+
+.subckt trace inp inn outp outn
 
 .subckt trace_leg in out
 Xc1  in  n1  trace_cell
@@ -80,3 +82,34 @@ Xtr  inp inn outp outn trace
 Cpop outp 0 150f    $ pad and ESD capacitance, receiver side
 Cpon outn 0 150f
 .ends channel
+
+* --- longer traces: the 16-cell trace and 4 or 8 more cells a leg (the design review, DR22, DR24) ---------
+.subckt trace_ext4 inp inn outp outn
+Xp1 inp pa trace_cell
+Xp2 pa  pb trace_cell
+Xp3 pb  pc trace_cell
+Xp4 pc  outp trace_cell
+Xn1 inn na trace_cell
+Xn2 na  nb trace_cell
+Xn3 nb  nc trace_cell
+Xn4 nc  outn trace_cell
+.ends trace_ext4
+
+.subckt channel20 inp inn outp outn
+Cpip inp  0 150f    $ pad and ESD capacitance, as in channel
+Cpin inn  0 150f
+Xtr  inp inn m1p m1n trace
+Xe1  m1p m1n outp outn trace_ext4
+Cpop outp 0 150f
+Cpon outn 0 150f
+.ends channel20
+
+.subckt channel24 inp inn outp outn
+Cpip inp  0 150f    $ pad and ESD capacitance, as in channel
+Cpin inn  0 150f
+Xtr  inp inn m1p m1n trace
+Xe1  m1p m1n m2p m2n trace_ext4
+Xe2  m2p m2n outp outn trace_ext4
+Cpop outp 0 150f
+Cpon outn 0 150f
+.ends channel24

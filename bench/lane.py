@@ -12,12 +12,14 @@ environment. In the run folder ($SIGNOFF_DIR) it:
     pulse responses, h2 tap and aperture from the same cells, adaptation from reset codes, eye centre; the lane
     takes the model's codes (CTLE, h1, dLev, signed h2) and places ck0's rising edge at (the model's eye
     centre - the measured delay from the bench clock to the slicer's sampling instant, bench/aperture.sp);
- 3. runs ngspice once on the lane: J_TRAIN bits to settle and lock the checker, then N_CHECK checked bits,
+ 3. runs ngspice once on the lane, from an operating point with the lane's storage nodes at the reset state
+    (RESET_STATE): J_TRAIN bits while the dividers start and the channel fills, then N_CHECK checked bits,
     then the deserialiser's latency;
  4. recovers the bits of the demultiplexed words at the ck2g rising edges of each divider, stamps each with
     its sampling clock edge (bench/lane_recover.py: demux4's word timing), and interleaves even and odd;
- 5. counts bits and errors after training with a checker that behaves like the logic's prbs7_chk
-    (bench/prbs.py); every bit after training that it did not check while locked counts as an error;
+ 5. counts bits and errors over the check window, each bit against the driver's bit that its sampling edge
+    took (bench/prbs.py, check_against_sent: the codes come trained from the model, the window starts once the
+    lane runs); a bit read near vdd/2 counts as an error;
  6. measures the sampling margin at each of the four speculative slicers over the bits whose decision it
     made (the mux took it: the +h1 slicer after a 1): the least distance between the summer's differential
     output at its sampling instant (its buffered clock edge + aperture_ps - clkbuf_ps of bench/aperture.sp)
@@ -27,7 +29,7 @@ environment. In the run folder ($SIGNOFF_DIR) it:
  8. the agreement (DR10): the model's summer output by superposition over the same bits, at the same codes and
     phase, with the h2 tap fed by the lane's own decisions, read by the same margin rule as step 6;
     agree_pct = |model margin - transistor margin| / transistor margin, in %;
- 9. prints errors, bits, locked, margin_mv (and the four slicers'), energy_pj, the model's margins, agree_pct,
+ 9. prints errors, bits, margin_mv (and the four slicers'), energy_pj, the model's margins, agree_pct,
     the model's figures (model_*) and cpu_s.
 LANE_BEHAV (development only; a comma list of leaf cells, or "all") puts bench/behav/<cell>.sp in place of
 those cells; then every figure is printed with the prefix behav_, so no behavioural figure is read as the
@@ -35,6 +37,7 @@ lane's. It exits non-zero when a simulation fails or does not reach its end, or 
 """
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -61,8 +64,9 @@ from model import lane_model  # noqa: E402
 # --- Run length ---------------------------------------------------------------------------------------
 T_DRIVER = 100e-12      # the driver's first bit boundary
 T_RSTB = 0.70e-9        # rstb released (power-on reset: the even divider sees >= 5 falling retime edges low)
-J_TRAIN = 168           # bits before the check window: the odd divider starts two words after the even one
-                        # (about bit 16 of the driven sequence), then 7 seed and 127 lock bits, and margin
+J_TRAIN = 41            # the check window's first driver bit: after the odd divider's first word (about bit
+                        # 16) and the channel's memory (under 30 UI); 168 - 127, so the window holds the same
+                        # PRBS7 phases as with the 134 seed and lock bits of a self-seeding checker before it
 N_CHECK = 512           # checked bits: four PRBS7 periods and four bits (the row asks for 508 or more)
 LATENCY_UI = 14         # from the last checked bit's sample to its word read at ck2g rising (<= 12.5 UI)
 CLOCK_EDGE = 10e-12     # bench clocks: 10 ps edges (0-100 %)
@@ -74,6 +78,31 @@ PRBS7_SEED = prbs.PRBS7_SEED
 
 TH_CODES = ["th_ep", "th_em", "th_op", "th_om", "th_er"]     # the lane's threshold code ports, 8 bits each
 TH_MAX = ad.H1_MAX                                           # the codes' reach: -128 is never driven
+# the board trace: the 16-cell channel of every row, or a longer one (bench/channel_trace.sp: the design
+# review's long-reach cases, DR22, DR24), by its cells a leg
+TRACE_CELLS = 16
+CHANNELS = {16: "channel", 20: "channel20", 24: "channel24"}
+# --- The start: the storage nodes at the reset state --------------------------------------------------
+# At t = 0 every bench clock and rstb are low: each strongarm precharges (both outputs high), so its sr_latch
+# holds; the hold latches hold (their clocks low); demux4's shift flops keep their slaves' nodes (ys1..ys4)
+# and its output flops their masters' (xo0..xo3, ck2g low) behind off pass gates, and div4's flops their
+# masters' (ck low); in h2_ser, with cke and cko both low, the tristates of one side (hpb or hnb, by the
+# sign) are all off. None of these has a DC value of its own: a latch is bistable (continuation met its
+# balanced point, where the matrix is singular: DR24), a dynamic node is set by leakage alone. The transient's
+# operating point holds them (.ic, without uic) at the state a power-on reset leaves, every held bit 0, and
+# releases them at t = 0: the next clock edges write each one, long before the checked bits.
+# (node under rx_lane's instance, level: 1 = vdd, 0 = 0 V)
+RESET_STATE = ([("%s.%s" % (sl, n), lv) for sl in ("xeven", "xodd")                   # sr_latch: q = 0
+                for n, lv in (("dp", 0), ("dpb", 1), ("dm", 0), ("dmb", 1))] +
+               [("xq", 0), ("xqb", 1)] +                                               # the error slicer's
+               [("%s.xhold.%s" % (sl, n), lv) for sl in ("xeven", "xodd")              # hold_latch: q = 0
+                for n, lv in (("n1", 0), ("n2", 1))] +
+               [("xh2.hpb", 1), ("xh2.hnb", 1)] +                                      # h2_ser: hp = hn = 0
+               [("%s.ys%d" % (dm, i), 1) for dm in ("xdme", "xdmx", "xdmo") for i in range(1, 5)] +
+               [("%s.xo%d" % (dm, i), 0) for dm in ("xdme", "xdmx", "xdmo") for i in range(4)] +
+               [("%s.%s" % (dv, n), 0) for dv in ("xdve", "xdvo") for n in ("xr1", "xr2", "xa", "xb")])
+OP_ONLY_STOP = 1e-12    # an op_only deck's transient: its operating point and a picosecond
+T_MAX_STEP = 2e-12      # the transient's largest step
 SLICERS = ["even_p", "even_m", "odd_p", "odd_m"]     # the speculative slicers: phase, +h1 (p) or -h1 (m)
 # every source of the lane deck but the far-end driver: (source, its + node; the - node is ground)
 SOURCES = ([("vdd", "vdd"), ("vck0", "ck0"), ("vck90", "ck90"), ("vck180", "ck180"), ("vck270", "ck270"),
@@ -93,7 +122,16 @@ def operating_point(res):
                 eye_ps=res.tau * 1e12, th_codes=th, th_mv={k: v * lsb * 1e3 for k, v in th.items()})
 
 
-def lane_deck(corner, cells, op, ap, seq_symbols):
+def reset_state_ic():
+    """The .ic line of RESET_STATE, with rx_lane's instance prefix, in continuation lines."""
+    words = ["v(xlane.%s)=%s" % (node, "{vdd}" if level else "0") for node, level in RESET_STATE]
+    return ".ic " + "\n+ ".join(" ".join(words[i:i + 6]) for i in range(0, len(words), 6))
+
+
+def lane_deck(corner, cells, op, ap, seq_symbols, trace_cells=TRACE_CELLS, op_only=False):
+    if trace_cells not in CHANNELS:
+        raise ls.BenchError("no board trace of %r cells a leg in bench/channel_trace.sp (%s)"
+                            % (trace_cells, ", ".join(str(n) for n in sorted(CHANNELS))))
     ui = corner.ui
     tck = 2 * ui
     # the ideal ck edge that samples bit 0, on a whole femtosecond: every clock time below is then written
@@ -118,7 +156,7 @@ def lane_deck(corner, cells, op, ap, seq_symbols):
          '.include "%s"' % os.path.join(ls.ROOT, "bench", "channel_trace.sp"),
          "* far-end driver: PRBS7 from seed %s, AC-coupled" % bin(PRBS7_SEED),
          ls.driver_lines(seq_symbols, T_DRIVER, ui, "chp", "chn").rstrip("\n"),
-         "Xch chp chn padp padn channel",
+         "Xch chp chn padp padn %s" % CHANNELS[trace_cells],
          "* supply and references",
          "Vdd vdd 0 {vdd}",
          "Vvcm vcm 0 %g" % VCM,
@@ -138,17 +176,30 @@ def lane_deck(corner, cells, op, ap, seq_symbols):
              ["ck2ge", "ck2go", "xlane.sp", "xlane.sn", "xlane.cke", "xlane.cko", "xlane.thpp_e", "xlane.thnp_e"] +
              [n for _, n in SOURCES])
     d.append(".save " + " ".join("v(%s)" % n for n in nodes) + " " + " ".join("i(%s)" % s for s, _ in SOURCES))
-    # KLU, and 1 Gohm from every node to ground (rshunt): without it no operating point is found (the
-    # demux and divider flops hold dynamic nodes behind off pass gates; gmin and source stepping fail).
-    # 1 Gohm moves a 1 fF dynamic node by under 1 mV over a 2 GHz word; a CML node (~200 ohm) not at all.
-    d.append(".options noinit klu rshunt=1e9")
-    # Largest step 2 ps: against 1 ps the summer output moved by at most 4.8 mV (1.0 mV rms) and every
-    # demux output matched, for 56 % of the CPU time (doc/design-notes.md, "lane: 1 ps steps ...").
-    d.append(".tran 1p %.6g 0 2p" % tstop)
-    ctl = [".control", "set filetype=binary", "op", "let vcs = (v(xlane.sp) + v(xlane.sn))/2", "print vcs",
-           "let vth = (v(xlane.thpp_e) + v(xlane.thnp_e))/2", "print vth",
-           "run", "write lane.raw", "echo %s" % ls.END_MARK, ".endc", ".end"]
+    # the operating point: the storage nodes held at the reset state (RESET_STATE) and found by source stepping
+    d.append(reset_state_ic())
+    # KLU, and 1 Gohm from every node to ground (rshunt): the demux and divider flops hold dynamic nodes behind
+    # off pass gates, which it defines between clock edges. 1 Gohm moves a 1 fF dynamic node by under 1 mV over
+    # a 2 GHz word; a CML node (~200 ohm) not at all. noopiter and gminsteps=0: straight to source stepping
+    # (doc/design-notes.md, "lane: the operating point failed under KLU on a 20-cell trace (DR24)").
+    d.append(".options noinit klu rshunt=1e9 gminsteps=0 noopiter")
+    # Largest step T_MAX_STEP: 2 ps against 1 ps moved the summer output by at most 4.8 mV (1.0 mV rms) and
+    # every demux output matched, for 56 % of the CPU time (doc/design-notes.md, "lane: 1 ps steps ...").
+    # op_only: the transient's operating point alone (tests/test_lane_op.py), then a picosecond
+    d.append(".tran 1p %.6g 0 %gp" % ((OP_ONLY_STOP, 1) if op_only else (tstop, T_MAX_STEP * 1e12)))
+    ctl = [".control", "set filetype=binary", "run", "write lane.raw", "echo %s" % ls.END_MARK, ".endc", ".end"]
     return "\n".join(d + ctl) + "\n", first_edge, r0, tstop, thr
+
+
+def check_start(log):
+    """Refuse a run whose operating point did not come from the deck's own start: an .ic on a node that the
+    netlist lacks (ngspice ignores it with a warning), or ngspice's fallback to a transient operating point
+    (its end is not a DC solution: the AC-coupling capacitors alone take 10 us)."""
+    for pattern, why in ((r"IC on non-existent node", "an .ic of the reset state names a node the lane lacks"),
+                         (r"transient op started", "the operating point fell back to ngspice's transient op")):
+        m = re.search(r"^.*%s.*$" % pattern, log, re.I | re.M)
+        if m:
+            raise ls.BenchError("%s: %s" % (why, m.group(0).strip()))
 
 
 def get(data, node):
@@ -195,11 +246,10 @@ def main():
     print("lane: threshold codes %s (%.4f mV a code, the model's measurement)" % (
         ", ".join("%s %d" % (n, op["th_codes"][n]) for n in TH_CODES), res.measured.th_lsb * 1e3))
     data, log = ls.run_tran(corner.dir, "lane", deck, "the lane run")
-    figs = ls.figures(log)
-    if "vcs" not in figs:
-        raise ls.BenchError("the summer's output common mode was not printed")
+    check_start(log)
     print("lane: summer output common mode %.4f V; the even +h1 threshold pair's %.4f V (operating point)"
-          % (figs["vcs"], figs.get("vth", float("nan"))))
+          % ((get(data, "xlane.sp")[0] + get(data, "xlane.sn")[0]) / 2,
+             (get(data, "xlane.thpp_e")[0] + get(data, "xlane.thnp_e")[0]) / 2))
     t = data["time"]
 
     # --- 4. bits from the words -----------------------------------------------------------------------
@@ -222,27 +272,19 @@ def main():
         raise ls.BenchError("the recovered bits (driver bits %d..%d) do not cover the check window %d..%d"
                             % (idx[0], idx[-1], J_TRAIN, J_TRAIN + N_CHECK - 1))
     k0, k1 = pos[J_TRAIN], pos[J_TRAIN + N_CHECK - 1] + 1
-    stream = [m[1] for m in merged[:k1]]
+    if k0 < 1:
+        raise ls.BenchError("the check window's first bit (driver bit %d) has no recovered bit before it" % J_TRAIN)
 
-    # --- 5. PRBS7 check -------------------------------------------------------------------------------
-    chk = prbs.check_stream(stream, k0)
-    flags = list(chk["flags"])
-    bad_level = 0
-    for k in range(k0, k1):
-        if not merged[k][2] and not flags[k - k0]:
-            flags[k - k0] = True
-            bad_level += 1
-    errors = sum(flags)
-    bits = k1 - k0
+    # --- 5. errors: each checked bit against the driver's bit at its sampling edge ---------------------
     judged = merged[k0:k1]
-    wrong = lr.compare_to_sent([m[1] for m in judged], idx[k0:k1], sent)
-    print("lane: checker seeds %d, locks %d, drops %d, unchecked %d; word bits read near vdd/2 %d; bits unlike the "
-          "driver's at their time %d" % (chk["seeds"], chk["locks"], chk["drops"], chk["unchecked"], bad_level,
-                                         wrong))
-    if wrong > errors:
-        raise ls.BenchError("%d recovered bits differ from the driver's bit at their time stamp but the "
-                            "checker counts %d errors: the time stamps are wrong, no margin can be read"
-                            % (wrong, errors))
+    try:
+        ref = prbs.check_against_sent([m[1] for m in judged], idx[k0:k1], sent, [m[2] for m in judged])
+    except ValueError as exc:
+        raise ls.BenchError("the checked bits cannot be judged: %s" % exc)
+    errors, bits = ref["errors"], ref["bits"]
+    print("lane: checked driver bits %d..%d (the first recovered bit is driver bit %d): %d unlike the driver's "
+          "bit at their sampling edge, %d more read near vdd/2" % (idx[k0], idx[k1 - 1], idx[0], ref["wrong"],
+                                                                    ref["invalid"]))
 
     # --- 6. sampling margin at the four speculative slicers ------------------------------------------
     # each slicer samples at its own buffered clock edge (cke even, cko odd, measured here) plus the
@@ -304,7 +346,6 @@ def main():
     # --- 8. figures -----------------------------------------------------------------------------------
     print("%serrors = %d" % (prefix, errors))
     print("%sbits = %d" % (prefix, bits))
-    print("%slocked = %d" % (prefix, chk["locked"]))
     worst = {k: v * 1e3 for k, v in worst.items()}
     if len(worst) == 4:
         print("%smargin_mv = %.2f" % (prefix, min(worst.values())))

@@ -17,6 +17,11 @@ Checker: behaves like the logic's `prbs7_chk` (the architecture, "Logic"):
   errors only then;
 - it re-seeds (drops the lock) once a word of WORD_BITS (32) received bits holds RESEED_ERRORS (16) errors.
 Words are counted from the first bit fed to the checker.
+
+Reference check (`check_against_sent`, the lane bench's count of errors): each received bit against the
+driver's bit that its sampling edge took, as the bench stamps it. It knows the sequence, so it needs no seed
+and no lock; a dead lane (constant, or the driver idle) gets about half its bits wrong, a stream a bit early or
+late about half (PRBS7 differs from its own shift in 64 of 127 bits).
 """
 
 PRBS7_SEED = 0b1111111   # the bench's named fixed seed: all ones, the register's customary start
@@ -148,3 +153,32 @@ def check_stream(bits, first_checked):
         "drops": chk.drops,
         "flags": flags,
     }
+
+
+def check_against_sent(received, index, sent, valid=None):
+    """Judge received bits against the driver's: received[k] is the bit stamped with the driver's bit index
+    index[k] (sent[index[k]] is what the driver sent then); valid[k] False marks a bit whose level was read too
+    close to mid-swing, which counts as an error whatever its value. Indices must be consecutive (no bit of
+    the window missing or twice).
+
+    Returns a dict: bits (judged), errors (wrong or invalid), wrong (unlike the driver's), invalid (read near
+    mid-swing and not already wrong), flags (per bit: True where it counts as an error)."""
+    n = len(received)
+    if len(index) != n or (valid is not None and len(valid) != n):
+        raise ValueError("received, index and valid differ in length (%d, %d, %s)"
+                         % (n, len(index), "-" if valid is None else len(valid)))
+    if n == 0:
+        raise ValueError("no bits to judge")
+    idx = [int(j) for j in index]
+    if any(b != a + 1 for a, b in zip(idx, idx[1:])):
+        raise ValueError("the judged bits' driver indices are not consecutive (%d..%d)" % (idx[0], idx[-1]))
+    if idx[0] < 0 or idx[-1] >= len(sent):
+        raise ValueError("driver indices %d..%d outside the sent sequence (%d bits)" % (idx[0], idx[-1], len(sent)))
+    flags, wrong, invalid = [], 0, 0
+    for k in range(n):
+        w = (1 if received[k] else 0) != sent[idx[k]]
+        bad = valid is not None and not valid[k]
+        wrong += int(w)
+        invalid += int(bad and not w)
+        flags.append(w or bad)
+    return {"bits": n, "errors": wrong + invalid, "wrong": wrong, "invalid": invalid, "flags": flags}

@@ -1,5 +1,7 @@
-"""Tests of bench/prbs.py: the PRBS7 generator against properties derived independently of its code, and the
-checker against streams that must lock cleanly, must count errors, or must never lock (DR9)."""
+"""Tests of bench/prbs.py: the PRBS7 generator against properties derived independently of its code, the
+self-seeding checker against streams that must lock cleanly, must count errors, or must never lock (DR9), and the
+lane bench's reference check against streams that must count every wrong bit: a dead lane (DR9's case: constant,
+alternating, the driver idle), a stream one bit early or late, flipped bits, levels read near mid-swing."""
 
 import os
 import random
@@ -185,6 +187,72 @@ class CheckerTest(unittest.TestCase):
         r = run(s, first_checked=200)
         self.assertEqual(r["locked"], 0)
         self.assertGreater(r["errors"], 0)
+
+
+class ReferenceCheckTest(unittest.TestCase):
+    """prbs.check_against_sent: the lane bench's check window, 512 bits from driver bit 41, judged against the
+    driver's bits; no seed, no lock, so nothing can lock on a dead lane."""
+    J0, N = 41, 512
+
+    def setUp(self):
+        self.sent = prbs.prbs7(self.J0 + self.N + 127)
+        self.index = list(range(self.J0, self.J0 + self.N))
+
+    def judge(self, received, valid=None, index=None):
+        return prbs.check_against_sent(received, self.index if index is None else index, self.sent, valid)
+
+    def test_clean_window_has_no_errors(self):
+        r = self.judge([self.sent[j] for j in self.index], valid=[True] * self.N)
+        self.assertEqual((r["bits"], r["errors"], r["wrong"], r["invalid"]), (self.N, 0, 0, 0))
+        self.assertEqual(r["flags"], [False] * self.N)
+
+    def test_dead_lanes_count_about_half(self):
+        # PRBS7 holds 64 ones and 63 zeros a period: a constant lane is wrong on about half the bits
+        ones = sum(self.sent[j] for j in self.index)
+        for received, expect in (([0] * self.N, ones), ([1] * self.N, self.N - ones)):
+            r = self.judge(received)
+            self.assertEqual(r["errors"], expect)
+            self.assertGreater(r["errors"], 240)
+        r = self.judge([i % 2 for i in range(self.N)])
+        self.assertGreater(r["errors"], 200)
+        self.assertLess(r["errors"], 312)
+
+    def test_a_stream_a_bit_early_or_late_is_wrong_on_half(self):
+        # a PRBS7 against its own shift differs in 64 of each 127 bits
+        for shift in (-1, 1, 2, 63):
+            r = self.judge([self.sent[j + shift] for j in self.index])
+            self.assertGreaterEqual(r["errors"], 4 * 64)
+            self.assertLessEqual(r["errors"], 4 * 64 + 4)
+
+    def test_inverted_stream_is_all_wrong(self):
+        r = self.judge([1 - self.sent[j] for j in self.index])
+        self.assertEqual(r["errors"], self.N)
+
+    def test_flipped_bits_counted_once_each(self):
+        rng = random.Random(11)
+        flips = set(rng.sample(range(self.N), 17))
+        r = self.judge([self.sent[j] ^ (k in flips) for k, j in enumerate(self.index)])
+        self.assertEqual(r["errors"], 17)
+        self.assertEqual({k for k, f in enumerate(r["flags"]) if f}, flips)
+
+    def test_levels_near_mid_swing_are_errors(self):
+        valid = [True] * self.N
+        valid[5] = valid[300] = False
+        received = [self.sent[j] for j in self.index]
+        received[300] ^= 1                              # wrong and invalid: counted once
+        r = self.judge(received, valid=valid)
+        self.assertEqual((r["errors"], r["wrong"], r["invalid"]), (2, 1, 1))
+
+    def test_gaps_lengths_and_range_refused(self):
+        bits = [self.sent[j] for j in self.index]
+        with self.assertRaises(ValueError):
+            self.judge(bits[:-1])                                        # lengths differ
+        with self.assertRaises(ValueError):
+            self.judge(bits, index=self.index[:200] + [j + 1 for j in self.index[200:]])   # a bit missing
+        with self.assertRaises(ValueError):
+            self.judge(bits, index=[j + 200 for j in self.index])        # past the sent sequence
+        with self.assertRaises(ValueError):
+            prbs.check_against_sent([], [], self.sent)
 
 
 if __name__ == "__main__":

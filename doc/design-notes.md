@@ -631,3 +631,68 @@ dig_div4, dig_clkbuf, sa_trim and bench/aperture.sp ran at all four; every analy
 - What failed: with 32-fin sign pairs the DAC reached 117 mV at code 63 (tt), short of 3 sigma of the path at ff.
 - Fix: 64-fin pairs, 124.2 mV (128 fins: 128 mV, for twice the capacitance at the outputs).
 - Shown by: bench/unit/summer_po.sp on a private configuration, tt, 2026-12-20.
+
+## Offsets closed: the lane's operating point (DR24) and its CPU
+
+### lane: the operating point failed under KLU on a 20-cell trace (DR24)
+- What failed: the lane deck at ss on a 20-cell trace at the model's codes there (CTLE 10, h2 −5, thresholds ±5,
+  error slicer 24) found no operating point under KLU: both gmin steppings and source stepping failed, ngspice's
+  transient operating point stopped ("timestep too small", node xlane.c2n) and every node was NaN, after 380
+  CPU-s. The same deck on 16 cells converged (21 CPU-s), and without KLU on 20 cells (45 CPU-s), each only by
+  source stepping after both gmin steppings had failed; the tt lane of the CI runs did the same, twice a run (the
+  `op` that printed the summer's common mode, then the transient's own). In the operating points that converged,
+  the error slicer's SR latch sat at its balanced point (xq = xqb = 0.318 V at ss).
+- Cause: at t = 0 every bench clock and rstb are low, so the lane's storage nodes have no DC value of their own:
+  the five SR latches (strongarms precharged) and the two hold latches are bistable, and the flops of demux4 and
+  div4 and one side of h2_ser's muxes hold dynamic nodes behind off gates. Continuation from zero follows a
+  symmetric latch's balanced branch into the point where its loop gain crosses one and the matrix is singular (the
+  warnings name the SR latches' devices). BSIM-CMG through OSDI needs continuation at all (plain Newton from zero
+  fails even on a chain of three inverters), so the lane's operating point always rested on it, and whether it
+  got through depended on the pivot order: four more cells of trace changed it.
+- Fix (bench/lane.py): the transient's operating point holds the 48 storage nodes at the state a power-on reset
+  leaves (RESET_STATE: every held bit 0; `.ic` without uic, so they are held during the operating point only and
+  released at t = 0, where the next clock edges write each one), and goes straight to source stepping
+  (`gminsteps=0 noopiter`), which ramps the held levels with the supplies. The separate `op` is gone: the
+  summer's common mode is read at the transient's first point. The bench refuses a run whose log shows an `.ic`
+  on a node the lane lacks or ngspice's fallback to a transient operating point. No shunt was added (rshunt =
+  1e9 as before).
+- Shown by: the lane deck's operating point alone (tests/test_lane_op.py, `make unit`) at tt, ss, ss_rlow and ff
+  at both code extremes (CTLE 0, h2 −63, h1 −127, error slicer −127; CTLE 15, h2 +63, h1 +127, error slicer +127)
+  and at DR24's case: all nine converge by source stepping alone, 1.2–2.4 CPU-s each, with no singular matrix.
+  Without the held nodes (straight to source stepping only) the DR24 case still failed; with them but gmin
+  stepping left on, three of nine fell through both gmin steppings to source stepping (15–34 CPU-s; the others
+  3–6 CPU-s) (probe runs of the op-only deck, 2026-12-21). The tt lane before (the tree of 182ff8d) and after the mend, side by side, `signoff sim
+  build/hD/hD_lane.toml lane --corner tt` (a private configuration holding the lane bench alone, tt as locked),
+  2026-12-21: every printed figure equal (errors 0, bits 512, margin 55.74 mV and each slicer's, energy 0.2944
+  pJ/bit, agreement 1.15 %), 32,966 time points in each, the summer's output within 0.35 µV of the old run
+  from 1 ns on (32 mV apart before it, where the h2 tap leaves the reset state); 1,661.6 CPU-s against 1,736.8.
+
+### channel: longer traces for the long-reach cases (DR22, DR24)
+- bench/channel_trace.sp defines trace_cell at the top level and adds trace_ext4 (four more cells a leg),
+  channel20 and channel24 (the trace and one or two trace_ext4 between the pads); trace and channel are as
+  before. bench/lane.py's deck builder takes the trace by its cells a leg (16, 20, 24; 16 is every row's).
+- The channel bench's deck (bench/channel.sp, passive: no corner bears on it) run by ngspice before and after the
+  move wrote byte-identical s21.dat and pulse.dat (loss_db 16.251). Loss at 8 GHz between 50 Ω (the same deck with the extension cells,
+  by hand, 2026-12-21): 20.31 dB with 20 cells, 24.37 dB with 24.
+- Not built: the model's measurement (model/measure.py) still names channel; the DR22 lane needs the model on the
+  same trace before the bench can take the cell count from a row.
+
+### lane: 127 of the run's bits only waited for the checker's lock (J_TRAIN 168 → 41)
+- What: the check window began at driver bit 168: the odd divider's first word (about bit 16), then the 7 seed
+  and 127 lock bits of a self-seeding checker that behaved like the logic's prbs7_chk. The lane's codes come
+  trained from the model, so those bits trained nothing: 127 of the run's 701 UI waited for a lock.
+- Change: bench/lane.py counts errors with a reference check (bench/prbs.py, check_against_sent): each bit of the
+  window against the driver's bit that its sampling edge took, by the bench's own time stamps (which already had
+  to agree with the checker, or the run failed); a bit read near vdd/2 is an error, as before. It has no seed and
+  no lock, so nothing locks on a dead lane: a constant or idle lane, a stream one bit early or late, an inverted
+  one count about half or all of their bits (tests/test_prbs.py, ReferenceCheckTest). The window starts at driver
+  bit 41 = 168 − 127: PRBS7 repeats every 127 bits, so it holds the same phases as before, each four times, twice
+  on each slicer phase (the four bits past 508 are phases already in it), and every checked bit has more than the
+  channel's 30 UI of PRBS7 behind it. The first recovered bit is driver bit 13 at tt. `locked` is no longer
+  printed (no row reads it); errors and bits are, and the self-seeding checker stays in bench/prbs.py for the
+  model and the logic's tests.
+- Shown by: the tt lane with the mend alone against the mend and the new window (`signoff sim
+  build/hD/hD_lane.toml lane --corner tt`, 2026-12-21; not side by side, each beside another lane run at a load
+  of 4–5 on 8 cores): every printed figure equal (errors 0, bits 512, margin 55.74 mV and each slicer's, energy
+  0.2944 pJ/bit, agreement 1.15 %); 35.90 ns (574 UI) simulated against 43.84 ns (701 UI), 26,994 time points
+  against 32,966, 1,345.3 CPU-s against 1,661.6.
