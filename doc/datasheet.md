@@ -190,7 +190,7 @@ inverse FFT; checked against a full-swing transient single-bit pulse at the adap
 peak). The h2 tap's mV a code at both signs from DC points; the aperture from bench/aperture.sp; thresholds at
 2.5 mV a code (nominal). Adaptation: the logic's sign-sign LMS core (model/adapt.py, bit-exact with
 rtl/adapt.sv) on the model's own decisions, from reset codes, through the logic's sequence (adapt 8,192 words,
-calibration 2,080, adapt 8,192), 1 mV rms noise. Then the peak-distortion eye of the unrolled DFE, the
+calibration 2,080 words then, 2,720 now, adapt 8,192), 1 mV rms noise. Then the peak-distortion eye of the unrolled DFE, the
 statistical BER with 1 ps rms random jitter and 1 mV rms noise, the bathtub, and the sampling phase at its
 centre (re-adapted from reset when the centre moves more than 2 ps).
 
@@ -205,6 +205,40 @@ centre (re-adapted from reset when the centre moves more than 2 ps).
 | DR4: −h1 margin after adapt 1 / after the second cal and adapt 2, 10 mV at the summer (mV) | 28.93 / 49.48 | 20.92 / 40.52 | 10.90 / 30.50 | 21.24 / 40.84 | 19.92 / 40.77 |
 | CPU of the bench (CPU-s), of which transistor runs | 97.7, 83.7 | 102.9, 87.1 | 98.4, 83.7 | 108.9, 93.1 | 83.7, 71.6 |
 
+**Calibrated as built (DR18, DR19).** The model now measures the summer's path-offset DAC at its 127 codes and a
+strongarm's trim at its 63 codes at the corner (model/measure.py), runs the logic's whole calibration on those
+tables in both calibrations (path code pooled over the five slicers, trims, threshold offsets held on their
+side: doc/logic.md), decides at the thresholds the logic then drives, and takes every figure there. The bench
+once at each corner on a private configuration holding the model bench and the rows margin_offset and trim_step
+(`signoff sim build/hB/hB_model.toml model --corner C -j 1`, 2026-12-21; not sign-off figures; it also ran each
+corner with wires doubled, the last column):
+
+| | tt | ss | ss_rlow | ff | ss, wires ×2 |
+|---|---|---|---|---|---|
+| timing margin at 1e-12 (UI), row ≥ 0.20 | 0.5273 | 0.5266 | 0.5425 | 0.5482 | 0.5192 |
+| adaptation, words to settle (row ≤ 20,000) | 4,073 | 1,341 | 3,444 | 3,389 | 1,368 |
+| codes: CTLE, h1, dLev, h2; sampling instant (ps) | 14, 1, 28, −10; 332.80 | 10, 3, 25, −8; 336.68 | 15, 2, 20, −6; 331.22 | 15, −1, 25, −5; 329.80 | 9, 4, 24, −7; 334.50 |
+| peak-distortion margin at the calibrated thresholds (mV) | 47.73 | 38.06 | 31.54 | 42.65 | 35.25 |
+| the same with 5 mV on the worse side of each speculative threshold (mV), row margin_offset ≥ 25 | 44.20 | 34.53 | 27.95 | 38.36 | 31.97 |
+| threshold offsets after the second calibration: er, ep, em, op, om (path code and trims 0) | −1, −1, 0, −1, 0 | the same | the same | the same | the same |
+| trim: mV a code (+/−), reach (mV), at code 0 (mV) | 4.03/4.02, +124.8/−124.5, 0.48 | 5.27/5.26, +163.5/−163.1, 0.43 | 5.57/5.55, +172.6/−172.1, 0.45 | 3.39/3.38, +105.0/−104.6, 0.67 | 5.66/5.65, +175.5/−175.2, 0.30 |
+| trim: largest and least step between neighbouring codes (mV), row trim_step ≤ 15.9 | 6.745, 2.196 | 8.430, 3.460 | 8.865, 3.553 | 6.165, 1.424 | 9.026, 3.440 |
+| path-offset DAC at the summer's output: mV a code, steps, reach (mV) | 1.97, 1.63…2.30, ±124.2 | 1.84, 1.50…2.20, ±115.6 | 1.66, 1.36…2.01, ±104.6 | 2.06, 1.72…2.36, ±129.8 | as ss |
+| DR4, 10 mV at the summer: −h1 margin after adapt 1 / after the second calibration and adapt 2 / without the offset (mV); path code found | 25.83 / 49.80 / 47.09; 4 | 15.66 / 40.93 / 37.57; 4 | 8.10 / 31.18 / 30.92; 4 | 19.05 / 38.91 / 41.84; 3 | 15.50 / 39.89 / 34.75; 4 |
+| DR4: the adapted thresholds' worst error after the second calibration, \|q_p − q_er\|, \|q_m + q_er\| (mV) | 1.71 | 0.64 | 0.90 | 1.97 | 0.38 |
+| CPU of the bench (CPU-s), of which transistor runs; of those the path DAC and the trim | 165.9, 149.2; 9.7, 42.6 | 231.2, 215.1; 6.9, 56.9 | 175.4, 156.7; 6.7, 56.2 | 197.6, 176.7; 27.6, 43.4 | 188.2, 176.7; 5.3, 47.2 |
+
+The trim's mean step is larger hot (5.3–5.6 mV at ss, ss_rlow), its largest step always over its first code
+(code 0 → 1); every table is monotonic. With nominal devices the path code and the trims stay 0 and the
+threshold offsets take each slicer's measured 0.4–0.7 mV at trim code 0: the error slicer and the +h1 slicers
+hold −1 (at or below their 50 % point), the −h1 slicers 0, so the adapted h1 carries the error slicer's
+remainder (one code more than the model without offsets) and the −h1 slicers keep q_em + q_er, up to one code.
+At the same phase the margins are 0.6–2.0 mV under the model without threshold offsets (scratch runs on the
+measured tt, ss and ss_rlow pulses, 2026-12-21); with the re-centring the figures above against the CI run of
+b0214a7 (0.5328 / 0.5333 / 0.5464 / 0.5527 UI; 6,538 / 1,261 / 3,299 / 3,357 words; 50.42 / 41.33 / 30.61 /
+43.06 mV): −2.7, −3.3, +0.9, −0.4 mV of margin. DR4 after the second calibration: the −h1 margin back within
+about one code of the run without the offset (ff 2.9 mV under it, ss_rlow 0.3 over).
+
 What the look-ahead DFE and the h2 tap buy at the adapted codes: 12.7 mV at tt, 8.8 at ss, 4.5 at ss_rlow and
 6.6 at ff of peak-distortion margin. Voltage budget at ss_rlow (per side at the slicer input, the model's
 log): h0 47.30 mV; h1 0.87 mV against a threshold of 2.50 mV (1.63 mV error); h2 −6.83 mV against the tap's
@@ -215,15 +249,16 @@ from the tt model run of the CI run above.
 ## Logic (rtl/, sign-off bench `logic`)
 Synthesisable SystemVerilog, top `rx_logic`: the word-clock divider and deserialiser (ck2g ÷ 4, 32 data bits
 and 16 error samples a word at 500 MHz), loss of signal, a PRBS7 checker, the sign-sign LMS of h1, dLev, h2
-(signed) and the CTLE code, the offset calibration (the summer's path-offset code, then the five trims), the
-sequencer (cal → adapt → cal → adapt → check → ready, with requests to the user for an idle or a PRBS7 far end)
+(signed) and the CTLE code, the offset calibration (the summer's path-offset code, the five trims, then the
+five slicers' threshold offsets, DR18, each added to its slicer's threshold code), the sequencer (cal → adapt → cal → adapt → check → ready, with requests to the user for an idle or a PRBS7 far end)
 and an APB-style register block. Behaviour: `doc/logic.md`; registers: `doc/registers.md`; ports against the
 lane's: `doc/interfaces.md`, "The logic". The transistor lane does not run under the logic yet.
 
 | | figure | run |
 |---|---|---|
-| generic synthesis (Yosys, read_slang, `synth`; not the ASAP7 flow) | 6,348 cells, 672 flip-flops, no latch | `yosys -p "read_slang …; synth -top rx_logic; stat"`, 2026-12-20 |
-| one offset calibration at the reset registers | 2,080 words (4.2 µs at 500 MHz): 65 windows of 16 + 16 words | doc/logic.md |
+| generic synthesis (Yosys, read_slang, `synth`; not the ASAP7 flow) | 7,217 cells, 707 flip-flops, no latch (6,348 and 672 before the threshold offsets) | `yosys -p "read_slang …; synth -top rx_logic; stat"`, 2026-12-21 |
+| one offset calibration at the reset registers | 2,720 words (5.4 µs at 500 MHz): 85 windows of 16 + 16 words | doc/logic.md |
+| threshold offsets (DR18): each slicer's residual after its trim on its own threshold code, ±7 codes, held on a fixed side of its 50 % point | adapted thresholds within one code of the cursor they speculate on (q_ep − q_er, q_em + q_er): every scenario of case cal_thresholds, lane with threshold 2.44, trim 4.05, path DAC 2.30 mV a code (its MSB 5 codes short), 1 mV rms noise; worst adapted-threshold error 2.25 mV, where the trims alone would leave up to 4.25 mV (11.45 mV with a slicer beyond its trim's reach) | `tb/run_logic.py` (LOGIC_JOBS=2), 2026-12-21 |
 | one adapt step at the reset registers | 8,192 words without loss of signal | doc/registers.md, ADCFG |
-| logic bench against a behavioural lane and the model's core | 13 cases, 0 failures, about 35 s | `signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20 |
+| logic bench against a behavioural lane and the model's core | 14 cases, 0 failures, cpu_s 98.3 (the Verilator build most of it; each case under 1 CPU-s) | `tb/run_logic.py` with LOGIC_JOBS=2, 2026-12-21 |
 | the bench's default lane (h0 188 mV, h1 78 mV at CTLE code 8) trained from reset | READY at CTLE 11, h1 27 codes, dLev 73, h2 −29; 0 errors in 18,272 bits | logic bench case obey_requests, same run |

@@ -349,6 +349,21 @@ it (command, corner, date). Newest at the end of each block's notes.
 - Shown by: cal_offsets with both far-apart scenarios ("pairs apart", "pairs far apart") and "er beyond"
   passes (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20).
 
+### offset_cal: a threshold offset held as sign x magnitude can leave two codes on a -h1 slicer
+- What failed: worked through doc/logic.md's algebra (DR18) before the threshold offsets were built: the SAR of a
+  sign-and-magnitude code ends toward zero, so a slicer's remainder q_x lies below its 50 % point for a
+  positive code and above it for a negative one. The -h1 slicers decide against -h1 + (q_em + q_er): with both
+  offsets positive both remainders lie below, and the sum reaches almost two codes (4.9 mV at 2.44 mV a code,
+  about 5.1 mV at ff), at the offset row's own 5 mV.
+- Cause: the error slicer's remainder enters the +h1 slicers with a minus sign and the -h1 slicers with a plus
+  sign; two remainders of either sign add up on one of them.
+- Fix: the SAR as for the trims, then the held code on a fixed side of the 50 % point, known from the SAR's last
+  tests: er, ep, op the largest code that reads 1, em, om the smallest that reads 0. Then q_ep - q_er and
+  q_em + q_er both lie within one code (doc/logic.md, "Threshold offsets").
+- Shown by: the logic bench's case cal_thresholds (every adapted threshold's error within one code plus 0.4 mV,
+  worst 2.25 mV; `.venv/bin/python tb/run_logic.py`, LOGIC_JOBS=2, 2026-12-21) and tests/test_train.py
+  (200 seeded draws without noise, 40 with noise on the measured tt tables).
+
 ### tb: the wclk registers were not reset in simulation
 - What failed: the bench's first runs read random register values (case registers) and the sequencer went to
   SAFE at once in the RTL's smoke test.
@@ -515,6 +530,45 @@ it (command, corner, date). Newest at the end of each block's notes.
   adapt step times out (DR9's intended behaviour).
 - Fix: none needed at the register's reset values (h1 0); the reset codes must leave the eye open.
 - Shown by: model/train.py from those reset codes on model/pulse.py's synthetic pulse (2026-12-20).
+
+### model: a strongarm's threshold from a DC balance of its currents is seven times the trim's
+- What failed: a DC stand-in for the trim table (clock high, outp and outn held at vdd, the input where the two
+  sides' currents balance) gave 29.1 mV a code at tt where a bisection on the decision gives 4.0 (a scratch deck,
+  2026-12-21).
+- Cause: the decision is made in the first picoseconds of integration, with the integration nodes near vdd and
+  the tail falling; held at DC the pairs and the rvt trim devices sit at other drains and another tail voltage,
+  and the trim's share of current is a different one.
+- Fix: transients, two a code: D = v(outp) - v(outn) a fixed time after the clock grows linearly with the input
+  near the threshold, so a pair 2 mV apart that straddles it gives the threshold by interpolation. Read 16 ps
+  after the clock the pair underestimates a bisection's threshold by 0.6 % (code 31: 123.04 mV against 123.73);
+  read where |D| for 1 mV is still under 40 mV (t* chosen at each corner from code 0's pair: 16 ps at tt, 24 at
+  ss, 12 at ff), within 0.12 mV at codes 0, 1, 4, 15, 16, 31, -16, -31 (tt). Steps of 1 ps read 2 % high, 0.25 ps
+  within 0.4 % of 0.5 ps: 0.5 ps. About 39 CPU-s at tt, 62 at ss_rlow (75 and 81 pairs of transients).
+- Shown by: scratch decks beside model/measure.py's trim_deck at tt, ss and ff, and the model bench at tt and
+  ss_rlow on a private configuration (2026-12-21).
+
+### model: 127 operating points of the path cost 23 CPU-s
+- What failed: the path-offset DAC's table, an operating point at each code, took 0.18 CPU-s a point at tt: every
+  `op` began with a Newton that failed from its initial guess, then gmin stepping.
+- Fix: `.options klu noopiter` (straight to gmin stepping): 0.057 CPU-s a point, the same values to the printed
+  digit; 8.1 CPU-s at tt for the table.
+- Also: ngspice's notes on stderr split an `echo` line on stdout ("0.01Note: Starting dynamic gmin stepping"),
+  which read as 10.0 mV; every table's values are now kept in variables and printed after the last analysis.
+- Shown by: scratch decks at tt (2026-12-21).
+
+### model: figures at thresholds the model's lane did not decide on
+- What failed: once the model's lane decided at the calibrated thresholds (each adapted code plus its threshold
+  offset and the trim's measured code-0 offset, about 0.5 mV), its bathtub and peak-distortion margin still took
+  +-h1 codes with no offset. The adapted h1 carries the error slicer's remainder (one code higher at tt and
+  ss_rlow), so the bathtub's centre moved and the re-centring stopped at another phase: ss_rlow ended at 326.37
+  ps with margin 27.09 mV and margin_offset_mv 22.09 (`signoff sim` of the model bench on a private
+  configuration, 2026-12-21).
+- Fix: every figure at the thresholds the lane decided on, a phase's pair as +-T about an offset
+  (model/lane_model.py); margin_offset_mv at +-(LSB h1 + q_er), the thresholds the calibration aims at, with 5 mV
+  on the worse side in place of the remainders. On the same measured ss_rlow pulses: 331.22 ps, margin 31.54 mV,
+  margin_offset_mv 27.95 (a scratch run of model/lane_model.py on the pickled measurement, 2026-12-21).
+- What remains: the model now carries the slicers' remainders, up to one code: at tt the margin at the same
+  phase is about 2 mV under the figure of the model without offsets (332.41 ps: 47.99 against 49.95 mV).
 
 ### lane: clock times rounded apart doubled the steps
 - What failed: the lane at tt on the model's codes took 2,736 CPU-s (77,757 time points over 43.8 ns) against
