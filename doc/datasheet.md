@@ -237,7 +237,11 @@ At the same phase the margins are 0.6–2.0 mV under the model without threshold
 measured tt, ss and ss_rlow pulses, 2026-12-21); with the re-centring the figures above against the CI run of
 b0214a7 (0.5328 / 0.5333 / 0.5464 / 0.5527 UI; 6,538 / 1,261 / 3,299 / 3,357 words; 50.42 / 41.33 / 30.61 /
 43.06 mV): −2.7, −3.3, +0.9, −0.4 mV of margin. DR4 after the second calibration: the −h1 margin back within
-about one code of the run without the offset (ff 2.9 mV under it, ss_rlow 0.3 over).
+about one code of the run without the offset (ff 2.9 mV under it, ss_rlow 0.3 over). The planted fault
+trim_bit_dead (trim bit 3's device at the outp side never on) is registered on row trim_step: on a patched copy
+the trim's largest step read 39.2 / 52.1 / 54.9 / 34.4 mV at tt / ss / ss_rlow / ff, a step backwards from code 7
+to 8 (`signoff run build/hB/hB_model.toml --only faults`, 2026-12-21: caught; 686 s of wall for the clean and
+the patched runs).
 
 What the look-ahead DFE and the h2 tap buy at the adapted codes: 12.7 mV at tt, 8.8 at ss, 4.5 at ss_rlow and
 6.6 at ff of peak-distortion margin. Voltage budget at ss_rlow (per side at the slicer input, the model's
