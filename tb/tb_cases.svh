@@ -633,6 +633,10 @@
   endtask
 
   task automatic c_cal_thresholds();
+    real   mv [5][6];
+    string tags [5];
+    int    tsat [5];
+    bit    top [5];
     max_ck2g = 120000;
     lane.far_prbs = 1'b0;
     lane.th_lsb_mv = 2.44;
@@ -641,12 +645,19 @@
     lane.po_msb_weak = 5.0;
     power_on(20);
     wait_words(4);
-    //          tag                     path    ep     em     op     om     er    tsat  h1 127
-    th_scenario("default offsets",       35.0,  21.0, -14.0,   9.0, -26.0,  17.0,  -1, 1'b0);
-    th_scenario("spread",               -22.0,  -7.3,  12.9,  30.2, -18.6,   5.7,  -1, 1'b0);
-    th_scenario("path on the weak MSB",  80.0,   3.1,  -2.2,   1.4,  -3.9,   2.6,  -1, 1'b0);
-    th_scenario("er beyond every reach", 35.0,  21.0, -14.0,   9.0, -26.0, 160.0,   4, 1'b0);
-    th_scenario("ep beyond its trim, h1 127", 20.0, 140.0, -6.0, 4.0, -9.0, 3.0, -1, 1'b1);
+    // one call site in a loop: Verilator inlines a task at each call
+    //          path    ep     em     op     om     er
+    mv = '{'{ 35.0,  21.0, -14.0,   9.0, -26.0,  17.0},
+           '{-22.0,  -7.3,  12.9,  30.2, -18.6,   5.7},
+           '{ 80.0,   3.1,  -2.2,   1.4,  -3.9,   2.6},
+           '{ 35.0,  21.0, -14.0,   9.0, -26.0, 160.0},
+           '{ 20.0, 140.0,  -6.0,   4.0,  -9.0,   3.0}};
+    tags = '{"default offsets", "spread", "path on the weak MSB", "er beyond every reach",
+             "ep beyond its trim, h1 127"};
+    tsat = '{-1, -1, -1, 4, -1};        // -1 none, else the lane's index of the saturated slicer
+    top = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b1};
+    for (int k = 0; k < 5; k++)
+      th_scenario(tags[k], mv[k][0], mv[k][1], mv[k][2], mv[k][3], mv[k][4], mv[k][5], tsat[k], top[k]);
   endtask
 
   // ------------------------------------------------------------------------------------------------------

@@ -264,5 +264,5 @@ lane's: `doc/interfaces.md`, "The logic". The transistor lane does not run under
 | one offset calibration at the reset registers | 2,720 words (5.4 µs at 500 MHz): 85 windows of 16 + 16 words | doc/logic.md |
 | threshold offsets (DR18): each slicer's residual after its trim on its own threshold code, ±7 codes, held on a fixed side of its 50 % point | adapted thresholds within one code of the cursor they speculate on (q_ep − q_er, q_em + q_er): every scenario of case cal_thresholds, lane with threshold 2.44, trim 4.05, path DAC 2.30 mV a code (its MSB 5 codes short), 1 mV rms noise; worst adapted-threshold error 2.25 mV, where the trims alone would leave up to 4.25 mV (11.45 mV with a slicer beyond its trim's reach) | `tb/run_logic.py` (LOGIC_JOBS=2), 2026-12-21 |
 | one adapt step at the reset registers | 8,192 words without loss of signal | doc/registers.md, ADCFG |
-| logic bench against a behavioural lane and the model's core | 14 cases, 0 failures, cpu_s 98.3 (the Verilator build most of it; each case under 1 CPU-s) | `tb/run_logic.py` with LOGIC_JOBS=2, 2026-12-21 |
+| logic bench against a behavioural lane and the model's core | 14 cases, 0 failures, about 85 CPU-s and 47 s of wall (the Verilator build 38 s of it; each case under 1 CPU-s); the tree before the threshold offsets about 65 CPU-s and 36 s on the same machine | `time tb/run_logic.py` with LOGIC_JOBS=2, 2026-12-21 |
 | the bench's default lane (h0 188 mV, h1 78 mV at CTLE code 8) trained from reset | READY at CTLE 11, h1 27 codes, dLev 73, h2 −29; 0 errors in 18,272 bits | logic bench case obey_requests, same run |
