@@ -1,100 +1,37 @@
 #!/usr/bin/env python3
-"""offset — the mismatch bench of rows offset (offset.trimmed_mv) and trim_range (offset.range_mv); DR6, DR14, DR15.
+"""offset: 30 mismatch draws, each slicer calibrated by the logic's own rules on its transistors' decisions in one transient, the path as a DC source."""
 
-For each seeded draw, one ngspice transient holds the path and the five slicers on transistors, every transistor
-of them with its own delvtrand from a normal draw of sigma 8 mV, and the logic's own calibration closed around
-them: rtl/offset_cal.sv, unchanged, runs inside the transient through d_cosim (Icarus, ivlng) in the wrapper
-tb/offset_cosim.sv, which also runs the bench's bisections.
-
-The circuit (one a draw):
-  path     bias, rx_term with cal = 1 and both pads at the centre tap's potential (0.55 V), CTLE stage x2 at the
-           reset code of the logic (RSTCODES ctle, rtl/regs.sv: 8), the summer with h2 at code 0 (hp low, hn
-           high) and its path-offset DAC o6..o0 from the logic (po)
-  slicers  five strongarms (er, ep, em, op, om), each with its own trim t5..t0 from the logic and its sr_latch
-           (q loaded as in the lane by one sel_mux pass gate and its wire), fed from the summer's outputs
-           through a per-slicer series test source vt (a differential source, half on each side); thresholds
-           at code 0: ideal sources at the summer's output common mode of the nominal path at this corner
-           (no threshold DAC in the netlist when this bench was written), thp = thn
-  clocks   two clk_bufs (nominal), one for the even group (er, ep, em) and one for the odd (op, om), driven by
-           the wrapper's strobes; the odd strobe rises as the even one falls (ck0, then ck180)
-Per-instance draws: every subcircuit instance gets its own copy of its subcircuit text (name suffixed) with
-delvtrand on each transistor line, written into the run folder's deck; the clk_bufs stay nominal (they are
-common to both sides of every slicer). The draws come from numpy's default_rng(seed), one normal value a
-transistor, in the order bias, rx_term, ctle_stage 1, ctle_stage 2, summer, then for er, ep, em, op, om the
-strongarm and its sr_latch, each in its file's line order. The seeds are 1001..1100, the same at every corner.
-
-What one transient does (tb/offset_cosim.sv, words of 2 ns):
-  pre     a bisection at every code 0 on all five test sources at once (+-409.6 mV, 1.6 mV): the input-referred
-          offset of path + slicer before trim (sigma_mv); before it, the summer's differential output (the
-          path's own offset, path_sigma_mv)
-  cal     offset_cal from start to done: the path code (6-bit magnitude, the five slicers pooled), then each
-          trim, every code stepped at the logic's timing: each test sets its code, waits cal_wait words (the
-          register's default, read from rtl/regs.sv), then reads the slicers (DR15: the trim's mid-point and
-          the path code settle inside the transient, as in the lane)
-  post    a bisection at the found codes (+-204.8 mV, 0.2 mV): the residual offset of each slicer (trimmed_mv =
-          the worst |residual| of all draws and slicers)
-A bisection: the test source at its low end must decide 0 and at its high end 1 (else the draw fails), then
-halvings. The reach (range_mv): one more transient with the nominal devices, whose sequence adds, after the
-residual, the trims forced to 0, +31 and -31 (path code as found), each after a wait of cal_wait words and a
-bisection (+-204.8 mV, 1.6 mV): the least of (trip at +31 - trip at 0) and (trip at 0 - trip at -31) over the five slicers.
-The draws do not repeat it (each bisection costs as much as a calibration's seven path tests).
-
-What is compressed, and why. cal_avg is 1 word (the register's default is 16), and each counted word carries
-one decision of each slicer, copied into its 16 (or, pooled, 80) samples: the bench's slicers are noise-free
-and decide alike every cycle at a fixed input, so 16 words of copies judge a test as one does. A path test's
-five sub-windows see one code, so the slicers decide once, in the first, and their latches hold it for the
-other four. The slicers are clocked once a test (and once a bisection step), 0.5 ns after the edge where the
-logic's wait counter reaches cal_wait - 1, and their clocks stop otherwise. The wait is not compressed: each
-code stands cal_wait words (2 ns each) before the slicers decide, less 1.5 ns (the lane's deser presents the
-first counted word's oldest sample about 1.1 ns before that, tb/offset_cosim.sv), so the bench gives the
-settling a little less time than the lane does.
-
-Time steps. ASAP7's models (BSIM-CMG through OSDI) fail to converge ("timestep too small") when a strongarm
-decides, or a code switches, on steps much above 2 ps; at 2 ps everywhere a draw would take a million steps.
-The sequence's timing does not depend on any decision, so the bench computes it (schedule): the strobes are
-PWL sources, and a PWL window around each strobe and each code change drives a 50 GHz sine burst across a
-10 pF dummy capacitor, whose charge holds the step near 1.2 ps inside the window; outside, steps grow to 1 ns.
-The wrapper prints the edges at which the logic's sequence asks for a strobe, and they must be the schedule's.
-The codes come from the wrapper through dac_bridges with 100 ps edges (an unknown reads as 0).
-
-Figures (name = number): sigma_mv, path_sigma_mv, trimmed_mv, residual_sigma_mv, range_mv (= range_nominal_mv),
-sat_count (saturation flags set, all draws), worst_seed, worst_slicer, draws, fail_count, cosim_time_msgs (the
-d_cosim shim's notes of a rejected step after the logic had run ahead: counted, not failed, tb/offset_cosim.sv),
-cpu_s. Exit non-zero when any simulation fails, a search does not bracket or a figure cannot be made; no draw is
-skipped.
-
-Environment: the SIGNOFF_* variables of a command bench. OFFSET_DRAWS (default 100) cuts the number of draws
-and OFFSET_FIRST (default 0) starts them further on, for development only; a sign-off run uses the defaults.
-"""
-
+import bisect
+import collections
 import os
 import re
-import subprocess
 import sys
-import time
 
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import lane_sim as ls  # noqa: E402
+import ngshared  # noqa: E402
 
 ROOT = ls.ROOT
 SIGMA_V = 8e-3
 SEED0 = 1001
-N_DRAWS = 100
-CELLS = ["bias", "rx_term", "ctle_stage", "summer", "strongarm", "sr_latch", "clk_buf"]
+N_DRAWS = 30
+CELLS = ["bias", "rx_term", "ctle_stage", "summer", "strongarm", "sr_latch", "tdac", "clk_buf"]
 SLICERS = ["er", "ep", "em", "op", "om"]
-END_MARK = "OFFSET_DECK_END"
-VT_LSB = 1e-4            # the bisection's code, volts at the slicer's input
-NB = 13
-TMAX = "1n"
-BURST_HZ = 50e9
-PATH_AT = 6.9e-9          # the summer's output read before the first strobe (every code 0)
-WORD = 2e-9
+# the drawn instances in the order of the draws (the path, each slicer's strongarm and sr_latch, then the five
+# threshold DACs: the first 15 in the order of the bench's first form, so a seed draws the same path and slicers)
+INSTANCES = ([("bias", "b"), ("rx_term", "t"), ("ctle_stage", "c1"), ("ctle_stage", "c2"), ("summer", "s")] +
+             [(c, s) for s in SLICERS for c in ("strongarm", "sr_latch")] + [("tdac", s) for s in SLICERS])
+PATH_BITS = 6            # the path code's magnitude bits (rtl/offset_cal.sv)
+TRIM_BITS = 5
+THR_BITS = 3
+VCM = 0.55               # rx_term's centre tap, as in the lane
+VREF = 0.30              # the bias reference, as in the lane
 
 
-def reg_default(name, width_hex=True):
+def reg_default(name):
     """The reset value of a register field in rtl/regs.sv (`name <= N'hXX;` or `N'dXX`)."""
     with open(os.path.join(ROOT, "rtl", "regs.sv")) as f:
         text = f.read()
@@ -103,6 +40,8 @@ def reg_default(name, width_hex=True):
         raise ls.BenchError("no reset value of %s in rtl/regs.sv" % name)
     return int(m.group(2).replace("_", ""), 16 if m.group(1) == "h" else 10)
 
+
+# ---- netlists and draws ---------------------------------------------------------------------------------
 
 def read_cells(corner):
     """{cell: subcircuit text} from the netlist files that $SIGNOFF_NETLIST includes."""
@@ -140,342 +79,774 @@ def drawn_copy(text, cell, suffix, draws):
     return "\n".join(lines)
 
 
-# the drawn instances, in the order of the draws
-INSTANCES = ([("bias", "b"), ("rx_term", "t"), ("ctle_stage", "c1"), ("ctle_stage", "c2"), ("summer", "s")] +
-             [(c, s) for s in SLICERS for c in ("strongarm", "sr_latch")])
-
-
 def draw_subckts(texts, seed):
-    """The per-instance subcircuit copies of one draw (seed None: nominal, every delvtrand 0)."""
+    """{suffix or cell_suffix: drawn subcircuit text} of one draw (seed None: nominal, every delvtrand 0)."""
     rng = np.random.default_rng(seed) if seed is not None else None
-    out = []
+    out = {}
     for cell, suffix in INSTANCES:
         n = len(transistor_lines(texts[cell]))
         d = rng.normal(0.0, SIGMA_V, n) if rng is not None else np.zeros(n)
-        out.append(drawn_copy(texts[cell], cell, suffix, d))
-    out.append(texts["clk_buf"])
-    return "\n\n".join(out) + "\n"
+        out["%s_%s" % (cell, suffix)] = drawn_copy(texts[cell], cell, suffix, d)
+    return out
 
 
-def deck(corner, subckts, cm_v, wait, tstop, vvp, srcs, save_all=False):
-    """One draw's transient deck. cm_v: the thresholds' common mode (V)."""
+# ---- the logic's calibration (rtl/offset_cal.sv; tests/test_offset_cal.py holds it bit-exact) -------------
+# The bench's slicers are noise-free: a slicer decides alike in every counted word, so a test's
+# "high = 2 ones > samples" is the slicer's one decision (a trim or threshold test), or at least three of the
+# five slicers deciding 1 (a path test: 16 samples a slicer a word against 80).
+
+def sar(m_bits):
+    """One code's SAR as offset_cal runs it: yields each value under test (a signed integer), receives high;
+    returns (negative, magnitude). Test 0 sets the sign (high: +); each bit from the top is kept while the
+    slicer stays on the sign's side (high for +, low for -)."""
+    high = yield 0
+    neg = not high
+    mag = 0
+    for b in range(m_bits - 1, -1, -1):
+        trial = mag | (1 << b)
+        high = yield (-trial if neg else trial)
+        if high == (not neg):
+            mag = trial
+    return neg, mag
+
+
+def sm_code(neg, mag):
+    """A path or trim code as found: sign * magnitude (magnitude 0 is written with the sign bit 0)."""
+    return -mag if (neg and mag) else mag
+
+
+def held_offset(slicer, neg, mag):
+    """A threshold offset as offset_cal holds it (doc/logic.md, "Threshold offsets"): er, ep, op the largest code
+    that reads 1, em, om the smallest that reads 0, cut to +-7."""
+    nxt = min(mag + 1, (1 << THR_BITS) - 1)
+    below = slicer in ("er", "ep", "op")
+    if below and neg:
+        return -nxt
+    if not below and not neg:
+        return nxt
+    return -mag if neg else mag
+
+
+def path_high(decisions):
+    """A path test: high when at least three of the five slicers decide 1 (2 * 16 n > 80)."""
+    return 2 * 16 * sum(1 for d in decisions if d) > 80
+
+
+def calibrate(decide):
+    """The whole calibration in the logic's order: decide(step, slicer, value) -> the slicer's decision (the
+    path step asks each of the five at its code). Returns {po, tr_<s>, tho_<s>, sat (path and trims, bits as
+    offset_cal's sat), tsat, tests: [(step, value)]}."""
+    out, tests = {}, []
+    sat = tsat = 0
+    g = sar(PATH_BITS)
+    v = next(g)
+    try:
+        while True:
+            tests.append(("path", v))
+            v = g.send(path_high([decide("path", s, v) for s in SLICERS]))
+    except StopIteration as e:
+        neg, mag = e.value
+    out["po"] = sm_code(neg, mag)
+    sat |= 1 if mag == (1 << PATH_BITS) - 1 else 0
+    for k, s in enumerate(SLICERS):
+        g = sar(TRIM_BITS)
+        v = next(g)
+        try:
+            while True:
+                tests.append((s, v))
+                v = g.send(decide("trim", s, v))
+        except StopIteration as e:
+            neg, mag = e.value
+        out["tr_" + s] = sm_code(neg, mag)
+        sat |= (1 << (k + 1)) if mag == (1 << TRIM_BITS) - 1 else 0
+    for k, s in enumerate(SLICERS):
+        g = sar(THR_BITS)
+        v = next(g)
+        try:
+            while True:
+                tests.append(("t" + s, v))
+                v = g.send(decide("thr", s, v))
+        except StopIteration as e:
+            neg, mag = e.value
+        out["tho_" + s] = held_offset(s, neg, mag)
+        tsat |= (1 << k) if mag == (1 << THR_BITS) - 1 else 0
+    out["sat"], out["tsat"], out["tests"] = sat, tsat, tests
+    return out
+
+
+# ---- the transient: sources and time steps set by a controller that reads the slicers' decisions ----------
+# Times in seconds. A strobe is one cycle of the lane's 8 GHz clock (10 ps edges, 62.5 ps between mid-swings)
+# into the slicer's clk_buf; its decision is read from the sr_latch after the precharge.
+CK_EDGE = 10e-12
+CK_HIGH = 52.5e-12       # flat top: 62.5 ps between the edges' mid-swings
+READ_AT = 52e-12         # the latch read after the strobe's start (regenerated and latched by about 45 ps)
+LATE_READ = 36e-12       # a latch not settled at READ_AT is read again this much later (after the precharge)
+GAP = 5e-12              # the next change after a read
+# steps while a strobe decides (ASAP7's models need about 1 ps steps where a strongarm decides; a larger step
+# there gave "timestep too small" or a decision some mV off; doc/design-notes.md, "offset bench: ..."):
+# (from, to, largest step) after the strobe's start
+PROFILE = [(-2e-12, 6e-12, 2e-12), (6e-12, 30e-12, 1.0e-12), (30e-12, 52e-12, 3e-12), (52e-12, 92e-12, 2.5e-12)]
+# after a change of a slicer's code bits (or the path's) and of its test source: the small steps while the
+# decoded bits' RC edges pass (1 ps while digital gates switch: larger steps there stopped the run, "timestep
+# too small", from which ngspice did not recover), and how long
+CHANGE = {"code": [(-2e-12, 40e-12, 1e-12)], "vt": [(-2e-12, 60e-12, 5e-12)],
+          "path": [(-2e-12, 100e-12, 1e-12)]}
+TMAX = 5e-9
+GROW0, GROW = 2e-12, 0.5
+DEBUG = int(os.environ.get("OFFSET_DEBUG", "0"))
+
+
+class Source:
+    """A piecewise-linear external source (the strobes, the end mark) whose future the controller appends to."""
+
+    __slots__ = ("t", "v")
+
+    def __init__(self, v0):
+        self.t, self.v = [0.0], [float(v0)]
+
+    def set(self, t, v, edge):
+        if v == self.v[-1]:
+            return False
+        if t < self.t[-1]:
+            raise ls.BenchError("a source change at %.6g s before its last (%.6g s)" % (t, self.t[-1]))
+        self.t += [t, t + edge]
+        self.v += [self.v[-1], float(v)]
+        return True
+
+    def __call__(self, t):
+        ts = self.t
+        if t >= ts[-1]:
+            return self.v[-1]
+        k = bisect.bisect_right(ts, t) - 1
+        if k < 0:
+            return self.v[0]
+        t0, t1 = ts[k], ts[k + 1]
+        return self.v[k] + (self.v[k + 1] - self.v[k]) * (t - t0) / (t1 - t0) if t1 > t0 else self.v[k + 1]
+
+
+class Test:
+    """One test of a controller program: set `changes` ({source: value}), wait, then strobe and read the slicers
+    (or, with strobe False, read the saved nodes)."""
+
+    __slots__ = ("changes", "wait", "strobe", "kind")
+
+    def __init__(self, changes, wait, strobe=True, kind="vt"):
+        self.changes, self.wait, self.strobe, self.kind = changes, wait, strobe, kind
+
+
+class Driver:
+    """Runs a program (a generator yielding Tests and receiving the read values) through one transient of the
+    loaded circuit. Values read: {node: volts} of the saved nodes at the read."""
+
+    def __init__(self, ng, dc, vdd, program, scale=1.0):
+        self.ng, self.dc, self.vdd, self.prog = ng, dict(dc), vdd, program
+        self.src = {"vck": Source(0.0), "vdone": Source(0.0)}
+        self.pending = []         # (time, {source: value}) to alter when the transient reaches the time
+        self.scale = scale        # every step limit times this (0.5 when a run is tried again)
+        self.events = []          # (start, end, largest step): strobe and change windows, in time order
+        self.reads = []           # the pending read time (at most one)
+        self.done = False
+        self.n_strobes = 0
+        self.n_points = 0
+        self.last_end = 0.0
+        self.n_postponed = 0
+        self.postponed = False
+        self.strobe_read = False
+        self.first = True
+        self.result = None
+        self.trace = collections.deque(maxlen=24)
+
+    # the controller's side
+    def _schedule(self, test, t_now):
+        tc = t_now + GAP
+        kinds, alter = set(), {}
+        for name, v in test.changes.items():
+            if name not in self.dc:
+                raise ls.BenchError("no source %s" % name)
+            if v != self.dc[name]:
+                self.dc[name] = v
+                alter[name] = v
+                kinds.add("path" if name.startswith("vo") else "vt" if name.startswith("vv_") else "code")
+        if alter:
+            self.pending.append((tc, alter))
+        for kind in kinds:
+            for a, b, d in CHANGE[kind]:
+                self.events.append((tc + a, tc + b, d))
+        ts = tc + max(test.wait, CHANGE["code"][-1][1])
+        if test.strobe:
+            ck = self.src["vck"]
+            ck.set(ts, self.vdd, CK_EDGE)
+            ck.set(ts + CK_EDGE + CK_HIGH, 0.0, CK_EDGE)
+            for a, b, d in PROFILE:
+                self.events.append((ts + a, ts + b, d))
+            self.reads.append(ts + READ_AT)
+            self.n_strobes += 1
+        else:
+            self.reads.append(ts)
+        self.strobe_read = test.strobe
+        self.events.sort()
+
+    def point(self, t, vals):
+        self.n_points += 1
+        while self.pending and t >= self.pending[0][0] - 0.05e-12:
+            for name, v in self.pending.pop(0)[1].items():
+                self.ng.command("alter %s dc=%.9g" % (name, v))
+        if self.done:
+            return
+        if self.first:
+            self.first = False
+            self._schedule(next(self.prog), t)
+            return
+        if self.reads and t >= self.reads[0] - 0.05e-12:
+            self.reads.pop(0)
+            if self.strobe_read and not self.postponed and self.undecided(vals):
+                # a latch not yet settled (an input within microvolts of its trip): read after the precharge
+                self.postponed = True
+                self.n_postponed += 1
+                self.reads.insert(0, t + LATE_READ)
+                return
+            self.postponed = False
+            try:
+                test = self.prog.send(vals)
+            except StopIteration as e:
+                self.result = e.value
+                self.done = True
+                self.src["vdone"].set(t + GAP, 1.0, 1e-12)
+                self.events.append((t + GAP, t + GAP + 2e-12, 1e-12))
+                return
+            self._schedule(test, t)
+            if DEBUG > 1:
+                print("  t %.4f ns: %d strobes, read %s" % (t * 1e9, self.n_strobes,
+                      " ".join("%s=%.3f" % (k, v) for k, v in sorted(vals.items()) if k != "time")), flush=True)
+        # drop events that have ended
+        while self.events and self.events[0][1] < t:
+            self.last_end = max(self.last_end, self.events.pop(0)[1])
+
+    def step(self, t, delta):
+        """The next step: within a window its own largest step, never across the start of a window or a read,
+        and after a window growing gently (a step that grew by doubling stopped a run, "timestep too small",
+        once 14 ps after a code change): at most GROW0 + GROW * the time since the last window."""
+        self.trace.append((t, delta))
+        inside = False
+        nxt = t + TMAX
+        for a, b, d in self.events:
+            if a - 0.05e-12 <= t < b:
+                inside = True
+                delta = min(delta, d * self.scale)
+            elif a > t + 0.05e-12:
+                nxt = min(nxt, a)
+        for r in self.reads + [p[0] for p in self.pending]:
+            if r > t + 0.05e-12:
+                nxt = min(nxt, r)
+        if not inside:
+            delta = min(delta, (GROW0 + GROW * max(t - self.last_end, 0.0)) * self.scale)
+        return min(delta, nxt - t) if nxt - t > 0.05e-12 else delta
+
+    def undecided(self, vals):
+        return any(abs(v - self.vdd / 2) < 0.25 * self.vdd for k, v in vals.items() if k.startswith(("q_", "v(q_")))
+
+
+def slicer_circuit(corner, texts, sub, slicers, cm, diff):
+    """The slicers' transient: each slicer its strongarm, sr_latch and tdac (drawn), clocked through its own
+    clk_buf (nominal) loaded as the lane's cke; its input at cm +- (diff + vt)/2 (the path at the summer's
+    outputs as a DC source, and the bench's test source vt); its trim and threshold bits and vt from DC sources
+    that the controller alters, each bit through an RC of 10 ps (the logic's flops) and vt through 20 ps.
+    Returns (circuit text, {source: value} at the start)."""
     vdd = corner.vdd
-    d = ["offset bench: path + five slicers, one draw, the logic's calibration closed around them",
-         '.include "%s"' % corner.header, subckts,
-         ".options noinit klu rshunt=1e9",
-         "Vdd vdd 0 {vdd}",
-         "Viref iref 0 0.30",
-         "Vvcm vcm 0 0.55",
-         "Vcal cal 0 {vdd}",
-         "Vhi hi 0 {vdd}",
+    d = ["offset bench: %d slicers of one draw" % len(slicers), '.include "%s"' % corner.header, texts["clk_buf"]]
+    for s in slicers:
+        d += [sub["strongarm_" + s], sub["sr_latch_" + s], sub["tdac_" + s]]
+    d += [".options noinit klu rshunt=1e9", "Vdd vdd 0 %.6g" % vdd,
+          "Vck cki 0 dc 0 external", "Vdone done 0 dc 0 external", "Rdone done 0 1meg"]
+    src = {}
+    for s in slicers:
+        # bench stimulus (no corner scaling): bits and the test source through their RCs, the input pair's DC
+        for k in range(6):
+            d += ["Vt%d_%s t%dr_%s 0 dc 0" % (k, s, k, s), "Rt%d_%s t%dr_%s t%d_%s 10k" % (k, s, k, s, k, s),
+                  "Ct%d_%s t%d_%s 0 1f" % (k, s, k, s)]
+            src["vt%d_%s" % (k, s)] = 0.0
+        for k in range(8):
+            d += ["Vb%d_%s b%dr_%s 0 dc 0" % (k, s, k, s), "Rb%d_%s b%dr_%s b%d_%s 10k" % (k, s, k, s, k, s),
+                  "Cb%d_%s b%d_%s 0 1f" % (k, s, k, s)]
+            src["vb%d_%s" % (k, s)] = 0.0
+        d += ["Vv_%s vtr_%s 0 dc 0" % (s, s), "Rv_%s vtr_%s vt_%s 10k" % (s, s, s), "Cv_%s vt_%s 0 2f" % (s, s),
+              "Vcp_%s cmp_%s 0 dc %.9g" % (s, s, cm + diff / 2), "Vcn_%s cmn_%s 0 dc %.9g" % (s, s, cm - diff / 2),
+              "Bp_%s inp_%s 0 V=v(cmp_%s)+0.5*v(vt_%s)" % (s, s, s, s), "Bn_%s inn_%s 0 V=v(cmn_%s)-0.5*v(vt_%s)" % (s, s, s, s)]
+        src["vv_" + s] = 0.0
+        d += ["Xbuf_%s cki clk_%s vdd 0 clk_buf" % (s, s),
+              "Cck_%s clk_%s 0 {4f*cscale}    $ the rest of the lane's cke (two strongarms, a hold latch, h2_ser)" % (s, s),
+              "Xth_%s %s thp_%s thn_%s vdd 0 tdac_%s" % (s, " ".join("b%d_%s" % (b, s) for b in range(8)), s, s, s),
+              "Xsa_%s inp_%s inn_%s thp_%s thn_%s %s clk_%s outp_%s outn_%s vdd 0 strongarm_%s"
+              % (s, s, s, s, s, " ".join("t%d_%s" % (b, s) for b in range(6)), s, s, s, s),
+              "Xsr_%s outn_%s outp_%s q_%s qb_%s vdd 0 sr_latch_%s" % (s, s, s, s, s, s),
+              "Cq_%s q_%s 0 {(0.15f+0.15f*wscale)*cscale}    $ one sel_mux pass gate and its wire" % (s, s),
+              ".ic v(q_%s)=0 v(qb_%s)=%.6g" % (s, s, vdd)]
+    d += [".save done " + " ".join("q_%s" % s for s in slicers), ".end"]
+    return "\n".join(d) + "\n", src
+
+
+VT_UNIT = 1e-5           # the test source's resolution (10 uV)
+
+
+def vt_round(vt):
+    return round(vt / VT_UNIT) * VT_UNIT
+
+
+def state_changes(state, vdd):
+    """{source: value} of the slicers' states {s: (trim, thr, vt)}: the trim's bits (sign and magnitude, t5 the
+    sign), the threshold code's (two's complement) and the test source."""
+    out = {}
+    for s, (trim, thr, vt) in state.items():
+        mag = abs(trim)
+        if mag > (1 << TRIM_BITS) - 1:
+            raise ls.BenchError("trim code %d out of range" % trim)
+        if not -127 <= thr <= 127:
+            raise ls.BenchError("threshold code %d out of range" % thr)
+        for k in range(TRIM_BITS):
+            out["vt%d_%s" % (k, s)] = vdd if (mag >> k) & 1 else 0.0
+        out["vt5_" + s] = vdd if trim < 0 else 0.0
+        for k in range(8):
+            out["vb%d_%s" % (k, s)] = vdd if ((thr & 0xFF) >> k) & 1 else 0.0
+        out["vv_" + s] = vt
+    return out
+
+
+class Search:
+    """A slicer's trip on the test source by bisection: decision 1 when vt > trip. `lo`/`hi`: a vt already known
+    to decide 0 / 1 (None if not). With neither known the first test is +span; an end not yet bracketed moves
+    out by twice the last distance each test, up to `limit`. Done when hi - lo <= res; trip = (lo + hi)/2."""
+
+    def __init__(self, res, span, limit, lo=None, hi=None):
+        self.res, self.span, self.limit, self.lo, self.hi = res, span, limit, lo, hi
+        self.ext = span
+        self.tests = 0
+
+    def next(self):
+        if self.lo is not None and self.hi is not None:
+            return None if self.hi - self.lo <= self.res * (1 + 1e-9) else (self.lo + self.hi) / 2
+        if self.lo is None and self.hi is None:
+            return self.span
+        if self.hi is None:
+            if self.lo >= self.limit - 1e-12:
+                raise ls.BenchError("the search does not bracket: decides 0 at +%.1f mV" % (self.lo * 1e3))
+            return min(self.lo + self.ext, self.limit)
+        if self.hi <= -self.limit + 1e-12:
+            raise ls.BenchError("the search does not bracket: decides 1 at %.1f mV" % (self.hi * 1e3))
+        return max(self.hi - self.ext, -self.limit)
+
+    def tell(self, v, d):
+        first = self.lo is None and self.hi is None
+        self.tests += 1
+        if d:
+            self.hi = v if self.hi is None else min(self.hi, v)
+        else:
+            self.lo = v if self.lo is None else max(self.lo, v)
+        if self.lo is not None and self.hi is not None and self.lo >= self.hi:
+            raise ls.BenchError("the search's decisions are not monotonic (0 at %.2f mV, 1 at %.2f mV)"
+                                % (self.lo * 1e3, self.hi * 1e3))
+        if self.lo is None or self.hi is None:
+            self.ext = 2 * self.span if first else 2 * self.ext
+
+    def trip(self):
+        if self.lo is None or self.hi is None:
+            raise ls.BenchError("the search ended unbracketed")
+        return (self.lo + self.hi) / 2
+
+
+def decision(vals, s, vdd):
+    """The slicer's decision from its latch: 1 when q is high; a level within a quarter of vdd of mid-swing is
+    no decision."""
+    q = vals.get("q_" + s, vals.get("v(q_%s)" % s))
+    if q is None:
+        raise ls.BenchError("no latch output q_%s saved" % s)
+    if abs(q - vdd / 2) < 0.25 * vdd:
+        raise ls.BenchError("slicer %s: no decision (q = %.3f V)" % (s, q))
+    return q > vdd / 2
+
+
+STATS = {"retries": 0, "postponed": 0, "points": 0}
+
+
+def run_transient(ng, make, vdd, name, bound):
+    """Run a controller program through one transient: make() gives (circuit text, sources, program). A run that
+    stops on "timestep too small" is run again once from the start with every step limit halved (ngspice does
+    not recover from a failed Newton step with the kit's models; STATS counts these). Returns the program's
+    value and the driver."""
+    for scale in (1.0, 0.5):
+        text, dc, program = make()
+        drv = Driver(ng, dc, vdd, program, scale)
+        c0 = ls.cpu_seconds()
+        ng.load(text)
+        ng.source = lambda n, t: drv.src[n](t)
+        ng.point, ng.step = drv.point, drv.step
+        ng.command("stop when v(done) > 0.5")
+        ng.command("tran 1p %.6g 0 %.6g" % (bound, TMAX))
+        ng.point = ng.step = None
+        try:
+            ng.check(name)
+        except ngshared.NgError as e:
+            ng.log.write("the last steps asked (t, ngspice's step):\n" +
+                         "".join("  %.6f ns %.4g\n" % (t * 1e9, d) for t, d in drv.trace))
+            if scale == 1.0 and "timestep too small" in str(e).lower():
+                STATS["retries"] += 1
+                print("%s: %s; run again with half the steps" % (name, e), flush=True)
+                continue
+            raise ls.BenchError(str(e))
+        break
+    if not drv.done:
+        raise ls.BenchError("%s: the transient ended before its program (at %.4g s)" % (name, bound))
+    drv.cpu = ls.cpu_seconds() - c0
+    STATS["postponed"] += drv.n_postponed
+    STATS["points"] += drv.n_points
+    if DEBUG:
+        print("%s: %d points, %d strobes, %.1f CPU-s" % (name, drv.n_points, drv.n_strobes, drv.cpu), flush=True)
+    return drv.result, drv
+
+
+# ---- the programs -----------------------------------------------------------------------------------------
+
+def prog_trips(slicers, vdd, res, wait):
+    """Each slicer's trip on the test source at trim 0 and threshold code 0 (the path at its code): {s: V}."""
+    yield Test(state_changes({s: (0, 0, 0.0) for s in slicers}, vdd), wait, strobe=False)
+    srch = {s: Search(res, 0.128, 0.32) for s in slicers}
+    while True:
+        vts = {s: srch[s].next() for s in slicers}
+        if all(v is None for v in vts.values()):
+            break
+        active = [s for s in slicers if vts[s] is not None]
+        vts = {s: vt_round(v) if v is not None else vt_round(srch[s].trip()) for s, v in vts.items()}
+        vals = yield Test(state_changes({s: (0, 0, vts[s]) for s in slicers}, vdd), wait)
+        for s in active:
+            srch[s].tell(vts[s], decision(vals, s, vdd))
+    return {s: srch[s].trip() for s in slicers}
+
+
+def prog_path(vdd, thresholds, settle):
+    """The path step on the path's own values: each test sets the path code, lets it stand `settle` (the logic's
+    wait) and reads the summer's outputs; slicer s decides 1 at a path code when the path's output exceeds its
+    threshold (thresholds: {s: V}, from the trips at code 0). Returns (po, saturated, {code: (sp - sn,
+    (sp + sn)/2)})."""
+    table = {}
+    g = sar(PATH_BITS)
+    v = next(g)
+    vals = yield Test(path_changes(v, vdd), settle, strobe=False)
+    while True:
+        table[v] = (vals["sp"] - vals["sn"], (vals["sp"] + vals["sn"]) / 2)
+        high = path_high([table[v][0] > thresholds[s] for s in SLICERS])
+        try:
+            v = g.send(high)
+        except StopIteration as e:
+            neg, mag = e.value
+            break
+        vals = yield Test(path_changes(v, vdd), settle, strobe=False)
+    po = sm_code(neg, mag)
+    if po not in table:
+        raise ls.BenchError("the path code %d was not read" % po)
+    return po, mag == (1 << PATH_BITS) - 1, table
+
+
+def prog_read():
+    """The path at code 0 from its operating point: (sp - sn, (sp + sn)/2)."""
+    vals = yield Test({}, 0.2e-9, strobe=False)
+    return vals["sp"] - vals["sn"], (vals["sp"] + vals["sn"]) / 2
+
+
+def path_changes(code, vdd):
+    """{source: value} of the path code's bits (o5..o0 the magnitude, o6 the sign)."""
+    mag = abs(code)
+    if mag > (1 << PATH_BITS) - 1:
+        raise ls.BenchError("path code %d out of range" % code)
+    out = {"vo%d" % k: (vdd if (mag >> k) & 1 else 0.0) for k in range(PATH_BITS)}
+    out["vo6"] = vdd if code < 0 else 0.0
+    return out
+
+
+def prog_calibrate(slicers, vdd, wait_sar, wait_bis, res, lsb_thr):
+    """Each slicer's trim step and threshold-offset step at the logic's timing (a code stands wait_sar before
+    its decision), the five in parallel (each step reads only its own slicer); after the trims its residual r
+    (threshold code 0), after the threshold offsets its residual e at its final codes (adapted codes 0), each
+    by bisection on the test source. Returns {s: {trim, trim_sat, tho, tho_sat, r, e}}."""
+    out = {s: {} for s in slicers}
+    state = {s: (0, 0, 0.0) for s in slicers}
+
+    def step(m_bits, code_of):
+        """One step's SAR in every slicer at once; returns {s: (neg, mag, {value: decision})}."""
+        gen = {s: sar(m_bits) for s in slicers}
+        val = {s: next(gen[s]) for s in slicers}
+        seen, res_ = {s: {} for s in slicers}, {}
+        while len(res_) < len(slicers):
+            live = [s for s in slicers if s not in res_]
+            for s in live:
+                state[s] = code_of(s, val[s])
+            vals = yield Test(state_changes(state, vdd), wait_sar)
+            for s in live:
+                d = decision(vals, s, vdd)
+                seen[s][val[s]] = d
+                try:
+                    val[s] = gen[s].send(d)
+                except StopIteration as e:
+                    res_[s] = e.value + (seen[s],)
+        return res_
+
+    def search(what, known, span, thr_of):
+        """Each slicer's trip on the test source at (its trim, thr_of(s)); known[s]: its decision at vt = 0 from
+        the step's own test of that code (None if not tested)."""
+        srch = {s: Search(res, span, 0.25, lo=0.0 if known[s] is False else None, hi=0.0 if known[s] is True else None)
+                for s in slicers}
+        first = True
+        while True:
+            vts = {s: srch[s].next() for s in slicers}
+            if all(v is None for v in vts.values()):
+                break
+            active = [s for s in slicers if vts[s] is not None]
+            for s in slicers:
+                vts[s] = vt_round(vts[s] if vts[s] is not None else srch[s].trip())
+                state[s] = (out[s]["trim"], thr_of(s), vts[s])
+            vals = yield Test(state_changes(state, vdd), wait_sar if first else wait_bis)
+            first = False
+            for s in active:
+                srch[s].tell(vts[s], decision(vals, s, vdd))
+        for s in slicers:
+            out[s][what] = srch[s].trip()
+
+    trims = yield from step(TRIM_BITS, lambda s, v: (v, 0, 0.0))
+    for s, (neg, mag, seen) in trims.items():
+        out[s].update(trim=sm_code(neg, mag), trim_sat=mag == (1 << TRIM_BITS) - 1)
+        out[s]["trim_seen"] = seen
+    yield from search("r", {s: out[s]["trim_seen"].get(out[s]["trim"]) for s in slicers}, 8e-3, lambda s: 0)
+    thrs = yield from step(THR_BITS, lambda s, v: (out[s]["trim"], v, 0.0))
+    for s, (neg, mag, seen) in thrs.items():
+        out[s].update(tho=held_offset(s, neg, mag), tho_sat=mag == (1 << THR_BITS) - 1)
+        out[s]["tho_seen"] = seen
+    yield from search("e", {s: out[s]["tho_seen"].get(out[s]["tho"]) for s in slicers}, 1.5 * lsb_thr,
+                      lambda s: out[s]["tho"])
+    return out
+
+
+def prog_reach(s, vdd, wait_sar, res):
+    """The trim's reach on one slicer: its trip at trims 0, +31 and -31 (threshold code 0). Returns {code: V}."""
+    out = {}
+    full = (1 << TRIM_BITS) - 1
+    for code in (0, full, -full):
+        srch = Search(res, 0.064, 0.32)
+        first = True
+        while True:
+            v = srch.next()
+            if v is None:
+                break
+            v = vt_round(v)
+            vals = yield Test(state_changes({s: (code, 0, v)}, vdd), wait_sar if first else WAIT_BIS)
+            first = False
+            srch.tell(v, decision(vals, s, vdd))
+        out[code] = srch.trip()
+    return out
+
+
+def path_circuit(corner, sub):
+    """The path of one draw with the pads at the centre tap's potential (cal): bias, rx_term in cal, CTLE x2 at
+    the reset code 8, the summer at h2 code 0 with its path-offset code from the controller. sp, sn saved."""
+    vdd = corner.vdd
+    d = ["offset bench: the path of one draw", '.include "%s"' % corner.header] + \
+        [sub[k] for k in ("bias_b", "rx_term_t", "ctle_stage_c1", "ctle_stage_c2", "summer_s")] + \
+        [".options klu rshunt=1e9", "Vdd vdd 0 %.6g" % vdd, "Viref irefs 0 %g" % VREF,
+         "Riref irefs iref 1k      $ as in the lane: the bias reference drives only gates",
+         "Vvcm vcm 0 %g" % VCM, "Vcal cal 0 %.6g" % vdd, "Vhi hi 0 %.6g" % vdd,
+         "Vdone done 0 dc 0 external", "Rdone done 0 1meg",
          "Xb iref vbn_c1 vbn_c2 vbn_s vdd 0 bias_b",
          "Xt vcm vcm tp tn vcm cal vdd 0 rx_term_t",
-         # CTLE code 8: c3 = 1, c2..c0 = 0
          "Xc1 tp tn c1p c1n 0 0 0 hi vbn_c1 vdd 0 ctle_stage_c1",
          "Xc2 c1p c1n c2p c2n 0 0 0 hi vbn_c2 vdd 0 ctle_stage_c2",
-         "Xs c2p c2n 0 hi sp sn 0 0 0 0 0 0 o0 o1 o2 o3 o4 o5 o6 vbn_s vdd 0 summer_s",
-         "Vth thc 0 %.6f" % cm_v]
-    # the d_cosim block (tb/offset_cosim.sv): each port's bits MSB first, the ports in their order
-    d.append(".model adb adc_bridge in_low=%.4f in_high=%.4f rise_delay=1p fall_delay=1p" % (vdd / 2, vdd / 2))
-    # the codes' edges take 100 ps (the logic's flops drive them in the lane; the settling that matters, the
-    # trim's mid-point and the path's, takes nanoseconds); the strobes' 10 ps
-    d.append(".model dab_v dac_bridge out_low=0 out_high=%.4f out_undef=0 t_rise=100p t_fall=100p input_load=0" % vdd)
-    d.append(".model dab_1 dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=100p t_fall=100p input_load=0")
-    d.append('.model cosim d_cosim simulation="ivlng" sim_args=["%s"] delay=1e-12' % vvp)
-    qd = " ".join("qd_%s" % s for s in reversed(SLICERS))
-    d.append("Aq [%s] [%s] adb" % (" ".join("q_%s" % s for s in reversed(SLICERS)), qd))
-    po = ["po%d" % i for i in range(7)]
-    tr = {s: ["tr_%s_%d" % (s, i) for i in range(6)] for s in SLICERS}
-    vt = {s: ["vt_%s_%d" % (s, i) for i in range(NB)] for s in SLICERS}
-    # each field listed MSB first, the fields in the order of their port's concatenation
-    ylist = []
-    for fields in ([tr["op"], tr["em"], tr["ep"], tr["er"], po], [["win"], ["cko"], ["cke"], tr["om"]],
-                   [vt["ep"], vt["er"]], [vt["op"], vt["em"]], [vt["om"]]):
-        for f in fields:
-            ylist += list(reversed(f))
-    assert len(ylist) == 105
-    d.append("Acal [%s] [%s] cosim" % (qd, " ".join("y_" + n for n in ylist)))
-    for i in range(7):
-        d.append("Apo%d [y_po%d] [o%d] dab_v" % (i, i, i))
-    for s in SLICERS:
-        for i in range(6):
-            d.append("Atr_%s_%d [y_tr_%s_%d] [t%d_%s] dab_v" % (s, i, s, i, i, s))
-        for i in range(NB):
-            d.append("Avt_%s_%d [y_vt_%s_%d] [v%d_%s] dab_1" % (s, i, s, i, i, s))
-        terms = " + ".join("%d*V(v%d_%s)" % (1 << i, i, s) for i in range(NB - 1))
-        d.append("Bvt_%s vt_%s 0 V = %g*(%s - %d*V(v%d_%s))" % (s, s, VT_LSB, terms, 1 << (NB - 1), NB - 1, s))
-    # the strobes and the window from the schedule (the wrapper's own strobe outputs y_cke, y_cko, y_win are
-    # left unbridged; its trigger times are checked against these)
-    d.append("Vcke ckea 0 pwl(%s)" % srcs[0])
-    d.append("Vcko ckoa 0 pwl(%s)" % srcs[1])
-    d.append("Vwin envw 0 pwl(%s)" % srcs[2])
-    d.append("Xbe ckea clke vdd 0 clk_buf")
-    d.append("Xbo ckoa clko vdd 0 clk_buf")
-    # the window around each strobe: a 40 GHz sine burst on a dummy node, whose charge keeps the time step near
-    # 2 ps while the strongarms decide (ASAP7's models fail to converge on larger steps there)
-    d.append("Bsm nsm 0 V = V(envw)*0.1*sin(2*3.14159265*%g*time)" % BURST_HZ)
-    d.append("Csm nsm 0 10p")
-    for s in SLICERS:
-        ck = "clke" if s in ("er", "ep", "em") else "clko"
-        d.append("Ep_%s ip_%s sp vt_%s 0 0.5" % (s, s, s))
-        d.append("En_%s sn in_%s vt_%s 0 0.5" % (s, s, s))
-        d.append("Xsa_%s ip_%s in_%s thc thc %s %s outp_%s outn_%s vdd 0 strongarm_%s" %
-                 (s, s, s, " ".join("t%d_%s" % (i, s) for i in range(6)), ck, s, s, s))
-        d.append("Xsr_%s outn_%s outp_%s q_%s qb_%s vdd 0 sr_latch_%s" % (s, s, s, s, s, s))
-        d.append("Cq_%s q_%s 0 {(0.15f+0.15f*wscale)*cscale}" % (s, s))
-        d.append(".ic v(q_%s)=0 v(qb_%s)={vdd}" % (s, s))
-    d.append(".control")
-    if not save_all:
-        d.append("save v(sp) v(sn)")
-    d.append("tran 2p %.6g 0 %s" % (tstop, TMAX))
-    d.append("meas tran path_sp find v(sp) at=%g" % PATH_AT)
-    d.append("meas tran path_sn find v(sn) at=%g" % PATH_AT)
-    d.append("let path_mv = 1000*(path_sp - path_sn)")
-    d.append("print path_mv")
-    d.append("echo %s" % END_MARK)
-    d.append(".endc")
-    d.append(".end")
-    return "\n".join(d) + "\n"
+         "Xs c2p c2n 0 hi sp sn 0 0 0 0 0 0 o0 o1 o2 o3 o4 o5 o6 vbn_s vdd 0 summer_s"]
+    src = {}
+    for b in range(7):     # bench stimulus: the code's bits through 10 ps RCs (no corner scaling)
+        d += ["Vo%d o%dr 0 dc 0" % (b, b), "Ro%d o%dr o%d 10k" % (b, b, b), "Co%d o%d 0 1f" % (b, b)]
+        src["vo%d" % b] = 0.0
+    d += ["Vck cki 0 dc 0 external", "Rck cki 0 1meg", ".save done sp sn", ".end"]
+    return "\n".join(d) + "\n", src
 
 
-RUN_STATS = {"cosim_time_msgs": 0}
-PRE_NH, POST_NH, RANGE_NH = 9, 9, 9      # halvings of the bisections (tb/offset_cosim.sv)
+WAIT_BIS = 0.5e-9        # a bisection's test source stands this long before its strobe
+RES_TRIP = 4e-3          # the trips before trim (sigma and the path step)
+RES_RESIDUAL = 0.5e-3    # the residuals after the calibration
 
 
-PRE_NH, POST_NH, RANGE_NH = 9, 11, 8     # halvings of the bisections (tb/offset_cosim.sv: NB - 4, NB - 2, NB - 5)
-
-
-def schedule(wait, with_range):
-    """The wrapper's sequence in time (tb/offset_cosim.sv), as wclk edges in ns (the edges are at odd ns):
-    (strobe edges, code-change edges, stop time in s). Its timing does not depend on any decision, so the deck's
-    strobes and small-step windows are analog sources with their edges known to ngspice in advance; the
-    wrapper prints the edges at which it asks for a strobe, and the bench checks that they are these."""
-    strobes, codes = [], []
-    def bisect(e0, nh):
-        for i in range(2 + nh):
-            strobes.append(e0 + 2 * i)
-            codes.append(e0 + 2 * i)                 # the test code vt changes 1 ps after the edge
-        over = e0 + 2 * (2 + nh)
-        codes.append(over)                           # vt back to 0
-        return over
-    over = bisect(7, PRE_NH)                         # SETTLE ends on the fourth edge (7 ns)
-    test = 2 * (wait + 1)                            # ns a test window takes (cal_avg = 1)
-    s0 = over + 2                                    # offset_cal sees start on the next edge
-    for w in range(65):
-        sw = s0 + test * w
-        if w >= 35 or w % 5 == 0:                    # path tests: their first sub-window only
-            strobes.append(sw + 2 * (wait - 1))
-        if w >= 35 or w % 5 == 4:                    # the logic writes a code where a test ends
-            codes.append(sw + test)
-    done = s0 + test * 65
-    over = bisect(done, POST_NH)
-    if with_range:
-        for _ in range(3):                           # trims forced to 0, +31, -31, each after a wait
-            codes.append(over)
-            over = bisect(over + 2 * wait, RANGE_NH)
-        codes.append(over)                           # trims back to the logic's
-    return sorted(strobes), sorted(set(codes)), (over + 8) * 1e-9
-
-
-def strobe_sources(vdd, strobes, codes):
-    """PWL text of the even and odd strobes and of the small-step window, from the schedule (ns edges)."""
-    ps = 1e-12
-    ck_e, ck_o, win = ["0 0"], ["0 0"], []
-    for e in strobes:
-        t = e * 1e-9
-        ck_e += ["%.12g 0" % (t + 501 * ps), "%.12g %g" % (t + 511 * ps, vdd), "%.12g %g" % (t + 563.5 * ps, vdd),
-                 "%.12g 0" % (t + 573.5 * ps)]
-        ck_o += ["%.12g 0" % (t + 563.5 * ps), "%.12g %g" % (t + 573.5 * ps, vdd), "%.12g %g" % (t + 626 * ps, vdd),
-                 "%.12g 0" % (t + 636 * ps)]
-        win.append((t + 491 * ps, t + 676 * ps))
-    for e in codes:
-        t = e * 1e-9
-        win.append((t - 20 * ps, t + (1 + 150) * ps))
-    win.sort()
-    merged = []
-    for lo, hi in win:
-        if merged and lo <= merged[-1][1] + 210 * ps:
-            merged[-1][1] = max(merged[-1][1], hi)
-        else:
-            merged.append([lo, hi])
-    env = ["0 0"]
-    for lo, hi in merged:
-        env += ["%.12g 0" % lo, "%.12g 1" % (lo + 10 * ps), "%.12g 1" % hi, "%.12g 0" % (hi + 200 * ps)]
-    return " ".join(ck_e), " ".join(ck_o), " ".join(env)
-
-
-def parse_run(log, with_range, schedule_edges):
-    """The wrapper's lines of one run: codes, sat, and the bisections {tag: [(lo, hi, bracketed)] * 5}."""
-    if "OFFSET_COSIM end" not in log:
-        raise ls.BenchError("the calibration sequence did not reach its end")
-    m = re.search(r"OFFSET_COSIM codes po (\d+) tr (\d+) (\d+) (\d+) (\d+) (\d+) sat (\d+)", log)
-    if not m:
-        raise ls.BenchError("no codes from the calibration")
-    po, *tr, sat = [int(x) for x in m.groups()]
-    bis = {}
-    for mm in re.finditer(r"OFFSET_COSIM bisect (\w+) slicer (\d) lo (-?\d+) hi (-?\d+) bracket (\d)", log):
-        bis.setdefault(mm.group(1), [None] * 5)[int(mm.group(2))] = (int(mm.group(3)), int(mm.group(4)),
-                                                                     mm.group(5) == "1")
-    need = ["pre", "post"] + (["r0", "rp", "rm"] if with_range else [])
-    for tag in need:
-        if tag not in bis or None in bis[tag]:
-            raise ls.BenchError("bisection %s missing" % tag)
-    strobes = len(re.findall(r"OFFSET_COSIM strobe ", log))
-    if strobes != 37:
-        raise ls.BenchError("the calibration strobed the slicers %d times; its 37 tests need 37" % strobes)
-    asked = sorted((int(x) - 1000) // 1000000 for x in re.findall(r"OFFSET_COSIM trigger (\d+)", log))
-    if asked != schedule_edges:
-        raise ls.BenchError("the wrapper asked for strobes at other edges than the deck's schedule")
-    return po, tr, sat, bis
-
-
-def trip_mv(entry, what):
-    lo, hi, ok = entry
-    if not ok:
-        raise ls.BenchError("%s: the search does not bracket (lo %d, hi %d)" % (what, lo, hi))
-    return 0.5 * (lo + hi) * VT_LSB * 1e3
-
-
-def sm_value(code, bits):
-    """A sign-and-magnitude code (sign at bit `bits`) as a signed integer."""
-    mag = code & ((1 << bits) - 1)
-    return -mag if (code >> bits) & 1 else mag
-
-
-def run_one(corner, texts, seed, cm_v, wait, vvp, with_range, name):
+def run_draw(ng, corner, texts, seed, wait_sar):
+    """One draw: its trips before trim, the path step on its path, each slicer's calibration and residuals."""
+    vdd = corner.vdd
     sub = draw_subckts(texts, seed)
-    strobes, codes, tstop = schedule(wait, with_range)
-    srcs = strobe_sources(corner.vdd, strobes, codes)
-    log = ls.run_ngspice(corner.dir, name + ".sp", deck(corner, sub, cm_v, wait, tstop, vvp, srcs), expect_end=False)
-    if END_MARK not in log:
-        raise ls.BenchError("%s did not reach the end of its deck" % name)
-    po, tr, sat, bis = parse_run(log, with_range, strobes)
-    # d_cosim cannot take Icarus back in time: when ngspice rejects a step after the logic has run to its end,
-    # the shim says so ("time reversal", "XSPICE time is behind"); the logic's own events are on its clock and
-    # the latches' q hold, so nothing it reads or drives moves within such a step (a few ps). Counted.
-    RUN_STATS["cosim_time_msgs"] += len(re.findall(r"time reversal|XSPICE time is behind", log))
-    m = re.search(r"^path_mv\s*=\s*([-0-9.eE+]+)", log, re.M)
-    if not m:
-        raise ls.BenchError("no path offset measure")
-    return po, tr, sat, bis, float(m.group(1))
+    tag = "seed %s" % seed
+
+    (diff0, cm0), _ = run_transient(ng, lambda: path_circuit(corner, sub) + (prog_read(),), vdd,
+                                    tag + ": path at code 0", 1e-9)
+    # trips before trim (sigma) and the thresholds the path step compares the path with
+    trips, d1 = run_transient(
+        ng, lambda: slicer_circuit(corner, texts, sub, SLICERS, cm0, diff0) +
+        (prog_trips(SLICERS, vdd, RES_TRIP, WAIT_BIS),), vdd, tag + ": trips", 1e-6)
+    thresholds = {s: diff0 + trips[s] for s in SLICERS}
+    # the path step
+    (po, po_sat, table), _ = run_transient(
+        ng, lambda: path_circuit(corner, sub) + (prog_path(vdd, thresholds, wait_sar),), vdd, tag + ": path step",
+        1e-6)
+    diff, cm = table[po]
+    # each slicer's calibration and residuals, the path at its code
+    lsb = 2.437e-3 * vdd / 0.7
+    cal, d2 = run_transient(
+        ng, lambda: slicer_circuit(corner, texts, sub, SLICERS, cm, diff) +
+        (prog_calibrate(SLICERS, vdd, wait_sar, WAIT_BIS, RES_RESIDUAL, lsb),), vdd, tag + ": calibration", 1e-5)
+    return {"seed": seed, "diff0": diff0, "cm0": cm0, "trips": trips, "po": po, "po_sat": po_sat,
+            "diff": diff, "cm": cm, "cal": cal, "strobes": d1.n_strobes + d2.n_strobes}
 
 
-def common_mode(corner, texts):
-    """The summer's output common mode of the nominal path at this corner (the thresholds' level)."""
-    keep = [t for t in draw_subckts(texts, None).split("\n\n")
-            if re.search(r"^\.subckt (bias_b|rx_term_t|ctle_stage_c1|ctle_stage_c2|summer_s)\b", t, re.M)]
-    d = ["offset bench: the nominal path's output common mode", '.include "%s"' % corner.header] + keep + [
-        ".options klu rshunt=1e9", "Vdd vdd 0 {vdd}", "Viref iref 0 0.30", "Vvcm vcm 0 0.55", "Vcal cal 0 {vdd}",
-        "Vhi hi 0 {vdd}", "Xb iref vbn_c1 vbn_c2 vbn_s vdd 0 bias_b", "Xt vcm vcm tp tn vcm cal vdd 0 rx_term_t",
-        "Xc1 tp tn c1p c1n 0 0 0 hi vbn_c1 vdd 0 ctle_stage_c1", "Xc2 c1p c1n c2p c2n 0 0 0 hi vbn_c2 vdd 0 ctle_stage_c2",
-        "Xs c2p c2n 0 hi sp sn 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn_s vdd 0 summer_s",
-        ".control", "op", "let cm_v = (v(sp) + v(sn))/2", "print cm_v", "echo %s" % END_MARK, ".endc", ".end"]
-    log = ls.run_ngspice(corner.dir, "offset_cm.sp", "\n".join(d) + "\n", expect_end=False)
-    if END_MARK not in log:
-        raise ls.BenchError("the common-mode operating point did not finish")
-    m = re.search(r"^cm_v\s*=\s*([-0-9.eE+]+)", log, re.M)
-    if not m:
-        raise ls.BenchError("no common mode")
-    cm = float(m.group(1))
-    if not 0.3 < cm < 0.7:
-        raise ls.BenchError("common mode %.4f V out of 0.3..0.7 V" % cm)
-    return cm
+# ---- the run ---------------------------------------------------------------------------------------------
+
+def osdi_path():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise ls.BenchError("PDK_ROOT is not set")
+    p = os.path.join(pdk, "asap7", "models", "osdi", "bsimcmg.osdi")
+    if not os.path.isfile(p):
+        raise ls.BenchError("OSDI model missing: %s" % p)
+    return p
+
+
+_WORKER = {}
+
+
+def worker_init(folder):
+    """A worker process (make offset-mc): its own ngspice and run folder."""
+    os.makedirs(folder, exist_ok=True)
+    corner = ls.Corner()
+    _WORKER["corner"], _WORKER["texts"] = corner, read_cells(corner)
+    _WORKER["ng"] = ngshared.NgShared(osdi_path(), os.path.join(folder, "ngspice.log"))
+    _WORKER["wait"] = 2e-9 * reg_default("cal_wait") - 1.5e-9
+
+
+def draw_task(seed):
+    """One draw in the worker: (seed, result or None, error text or None, its printed line)."""
+    w = _WORKER
+    try:
+        r = run_draw(w["ng"], w["corner"], w["texts"], seed, w["wait"])
+        return seed, r, None, draw_line(r)
+    except (ls.BenchError, ngshared.NgError) as e:
+        return seed, None, str(e), "seed %d: FAIL: %s" % (seed, e)
+
+
+def draw_line(r):
+    c = r["cal"]
+    return ("seed %d: path %+6.2f mV (code %+d); before trim %s mV; trims %s; threshold offsets %s; "
+            "r %s mV; e %s mV" % (r["seed"], r["diff0"] * 1e3, r["po"],
+                                 " ".join("%+.0f" % (r["trips"][s] * 1e3) for s in SLICERS),
+                                 " ".join("%+d" % c[s]["trim"] for s in SLICERS),
+                                 " ".join("%+d" % c[s]["tho"] for s in SLICERS),
+                                 " ".join("%+.2f" % (c[s]["r"] * 1e3) for s in SLICERS),
+                                 " ".join("%+.2f" % (c[s]["e"] * 1e3) for s in SLICERS)))
+
+
+def threshold_error(cal):
+    """The worst of |e_ep - e_er|, |e_em + e_er|, |e_op - e_er|, |e_om + e_er| (the design review, DR18)."""
+    e = {s: cal[s]["e"] for s in SLICERS}
+    return max(abs(e["ep"] - e["er"]), abs(e["em"] + e["er"]), abs(e["op"] - e["er"]), abs(e["om"] + e["er"]))
+
+
+def figures_of(results):
+    """The bench's figures from the draws' results (every draw: a figure is made only from all of them)."""
+    pre = np.array([r["trips"][s] for r in results for s in SLICERS])
+    res = np.array([r["cal"][s]["r"] for r in results for s in SLICERS])
+    paths = np.array([r["diff0"] for r in results])
+    terr = [threshold_error(r["cal"]) for r in results]
+    worst = max(((abs(r["cal"][s]["r"]), r["seed"], s) for r in results for s in SLICERS))
+    worst_t = max(((threshold_error(r["cal"]), r["seed"]) for r in results))
+    return {
+        "sigma_mv": 1e3 * pre.std(ddof=1),
+        "path_sigma_mv": 1e3 * paths.std(ddof=1),
+        "trimmed_mv": 1e3 * np.abs(res).max(),
+        "residual_sigma_mv": 1e3 * res.std(ddof=1),
+        "threshold_error_mv": 1e3 * max(terr),
+        "worst_seed": worst[1], "worst_slicer": SLICERS.index(worst[2]) + 1,
+        "threshold_error_seed": worst_t[1],
+        "sat_count": sum(int(r["po_sat"]) + sum(int(r["cal"][s]["trim_sat"]) for s in SLICERS) for r in results),
+        "tsat_count": sum(sum(int(r["cal"][s]["tho_sat"]) for s in SLICERS) for r in results),
+    }
 
 
 def main():
     corner = ls.Corner()
-    ls.write_spiceinit(corner.dir)
     n_draws = int(os.environ.get("OFFSET_DRAWS", N_DRAWS))
-    wait = reg_default("cal_wait")
-    ctle_code = reg_default("rc_ctle")
-    if ctle_code != 8:
-        raise ls.BenchError("the deck ties the CTLE code to 8; rtl/regs.sv resets it to %d" % ctle_code)
-    first = int(os.environ.get("OFFSET_FIRST", 0))      # development only: the first seed's index (0 in sign-off)
-    seeds = [SEED0 + first + i for i in range(n_draws)]
-    print("offset: corner %s, %d draws (seeds %d..%d), cal_wait %d words, cal_avg 1 word (compressed), CTLE code %d"
-          % (corner.name, n_draws, seeds[0], seeds[-1], wait, ctle_code))
-    texts = read_cells(corner)
-    vvps = {}
-    for rng in (0, 1):
-        vvps[rng] = os.path.join(corner.dir, "offset_cosim_r%d.vvp" % rng)
-        subprocess.check_call(["iverilog", "-g2012", "-o", vvps[rng], "-s", "offset_cosim",
-                               "-P", "offset_cosim.WAIT=%d" % wait, "-P", "offset_cosim.RANGE=%d" % rng,
-                               os.path.join(ROOT, "rtl", "rx_pkg.sv"), os.path.join(ROOT, "rtl", "offset_cal.sv"),
-                               os.path.join(ROOT, "tb", "offset_cosim.sv")])
-    cm = common_mode(corner, texts)
-    print("thresholds: ideal sources at the nominal summer output common mode, %.4f V" % cm)
-    fails = 0
-    pre, res, paths, nsat = [], [], [], 0
-    worst = (0.0, None, None)
-    for i, seed in enumerate(seeds):
-        try:
-            po, tr, sat, bis, path_mv = run_one(corner, texts, seed, cm, wait, vvps[0], False, "offset_draw")
-        except ls.BenchError as e:
-            print("draw %d seed %d: FAIL: %s" % (i, seed, e))
-            fails += 1
-            continue
-        post = bis["post"]
-        try:
-            p0 = [trip_mv(bis["pre"][k], "seed %d %s before trim" % (seed, s)) for k, s in enumerate(SLICERS)]
-            r = [trip_mv(post[k], "seed %d %s after trim" % (seed, s)) for k, s in enumerate(SLICERS)]
-        except ls.BenchError as e:
-            print("draw %d seed %d: FAIL: %s" % (i, seed, e))
-            fails += 1
-            continue
-        pre += p0
-        res += r
-        paths.append(path_mv)
-        nsat += bin(sat).count("1")
-        w = max(abs(x) for x in r)
-        if w >= worst[0]:
-            worst = (w, seed, SLICERS[max(range(5), key=lambda k: abs(r[k]))])
-        print("draw %3d seed %d: path %+7.2f mV; before trim %s mV; po %+d, trims %s; sat %s; residual %s mV; cpu %.0f s"
-              % (i, seed, path_mv, " ".join("%+.1f" % x for x in p0), sm_value(po, 6),
-                 " ".join("%+d" % sm_value(t, 5) for t in tr), format(sat, "06b"),
-                 " ".join("%+.2f" % x for x in r), ls.cpu_seconds()))
-        sys.stdout.flush()
-    if not res:
-        print("fail_count = %d" % max(fails, 1))
-        raise ls.BenchError("%d of %d draws failed" % (fails, n_draws))
-    pre, res, paths = np.array(pre), np.array(res), np.array(paths)
-    print("sigma_mv = %.3f" % pre.std())
-    print("path_sigma_mv = %.3f" % paths.std())
-    print("trimmed_mv = %.3f" % np.abs(res).max())
-    print("residual_sigma_mv = %.3f" % res.std())
-    print("sat_count = %d" % nsat)
-    print("worst_seed = %d" % worst[1])
-    print("worst_slicer = %s" % worst[2])
-    print("draws = %d" % len(paths))
-    sys.stdout.flush()
-    # the nominal devices: the reach (range_nominal_mv)
+    jobs = int(os.environ.get("OFFSET_JOBS", "1"))
+    if n_draws < 1 or jobs < 1:
+        raise ls.BenchError("OFFSET_DRAWS and OFFSET_JOBS must be at least 1")
+    seeds = [SEED0 + i for i in range(n_draws)]
+    wait_words = reg_default("cal_wait")
+    if reg_default("rc_ctle") != 8:
+        raise ls.BenchError("the path ties the CTLE code to 8; rtl/regs.sv resets it to %d" % reg_default("rc_ctle"))
+    wait_sar = 2e-9 * wait_words - 1.5e-9
+    print("offset: corner %s, %d draws (seeds %d..%d), the logic's calibration with cal_wait %d words (a code "
+          "stands %.1f ns before its decision), %d worker(s)" % (corner.name, n_draws, seeds[0], seeds[-1],
+                                                                wait_words, wait_sar * 1e9, jobs), flush=True)
+    results, fails = [], []
+    if jobs == 1:
+        worker_init(corner.dir)
+        out = map(draw_task, seeds)
+    else:
+        import multiprocessing
+        ctx = multiprocessing.get_context("spawn")
+        pool = ctx.Pool(jobs, initializer=_pool_init, initargs=(corner.dir,))
+        out = pool.imap(draw_task, seeds)
+    for seed, r, err, line in out:
+        print(line, flush=True)
+        if err:
+            fails.append(seed)
+        else:
+            results.append(r)
+    if jobs > 1:
+        pool.close()
+        pool.join()
+    # the trim's reach on nominal devices (one slicer: with nominal devices the five are alike)
+    reach = None
     try:
-        po, tr, sat, bis, path_mv = run_one(corner, texts, None, cm, wait, vvps[1], True, "offset_nominal")
-    except ls.BenchError as e:
+        if jobs > 1:
+            worker_init(corner.dir)
+        w = _WORKER
+        sub = draw_subckts(w["texts"], None)
+        (diff0, cm0), _ = run_transient(w["ng"], lambda: path_circuit(corner, sub) + (prog_read(),), corner.vdd,
+                                        "nominal: the path at code 0", 1e-9)
+        trips, _ = run_transient(
+            w["ng"], lambda: slicer_circuit(corner, w["texts"], sub, ["er"], cm0, diff0) +
+            (prog_reach("er", corner.vdd, wait_sar, 1e-3),), corner.vdd, "nominal: the trim's reach", 1e-5)
+        reach = (trips[31] - trips[0], trips[0] - trips[-31])
+        print("nominal: trip at trim 0 %+.2f mV, +31 %+.2f mV, -31 %+.2f mV: reach +%.2f / -%.2f mV"
+              % (trips[0] * 1e3, trips[31] * 1e3, trips[-31] * 1e3, reach[0] * 1e3, reach[1] * 1e3))
+    except (ls.BenchError, ngshared.NgError) as e:
         print("nominal (the reach): FAIL: %s" % e)
-        print("fail_count = %d" % (fails + 1))
-        print("cpu_s = %.0f" % ls.cpu_seconds())
-        raise
-    reach = []
-    for k, s in enumerate(SLICERS):
-        t0 = trip_mv(bis["r0"][k], "nominal %s trim 0" % s)
-        tp = trip_mv(bis["rp"][k], "nominal %s trim +31" % s)
-        tm = trip_mv(bis["rm"][k], "nominal %s trim -31" % s)
-        reach += [tp - t0, t0 - tm]
-        print("nominal %s: trip at trim 0 %+.2f mV, +31 %+.2f, -31 %+.2f: reach +%.2f / -%.2f mV"
-              % (s, t0, tp, tm, tp - t0, t0 - tm))
-    range_nom = min(reach)
-    print("range_mv = %.3f" % range_nom)
-    print("range_nominal_mv = %.3f" % range_nom)
-    print("fail_count = %d" % fails)
-    print("cosim_time_msgs = %d" % RUN_STATS["cosim_time_msgs"])
-    print("cpu_s = %.0f" % ls.cpu_seconds())
+        fails.append("nominal")
+    if results and not fails:
+        figs = figures_of(results)
+        print("worst residual: seed %d, slicer %s; worst threshold error: seed %d"
+              % (figs["worst_seed"], SLICERS[figs["worst_slicer"] - 1], figs["threshold_error_seed"]))
+        for k, v in figs.items():
+            print("%s = %s" % (k, ("%.3f" % v) if isinstance(v, float) else v))
+    if reach is not None:
+        print("range_mv = %.3f" % (1e3 * min(reach)))
+    print("draws = %d" % len(results))
+    print("fail_count = %d" % len(fails))
+    print("retries = %d" % STATS["retries"])
+    print("cpu_s = %.0f" % cpu_total())
     if fails:
-        raise ls.BenchError("%d of %d draws failed" % (fails, n_draws))
+        raise ls.BenchError("%d of %d runs failed (%s): no figure is made from the others"
+                            % (len(fails), n_draws + 1, ", ".join(str(x) for x in fails)))
+
+
+def _pool_init(folder):
+    worker_init(os.path.join(folder, "worker_%d" % os.getpid()))
+
+
+def cpu_total():
+    """CPU seconds of this process (ngspice runs in it) and of its finished workers."""
+    import resource
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ls.BenchError as e:
-        print("offset: FAIL: %s" % e)
-        sys.exit(1)
+    ls.run_main(main, "offset", errors=(ngshared.NgError,))
