@@ -20,8 +20,8 @@ reset state that the lane lacks, or falls back to ngspice's transient operating 
 point it found is not the reset state's: the word outputs and the even divider's ck2g low, the summer's output
 at balance, the even +h1 threshold pair at its code (2.2-2.7 mV a code).
 The points run in parallel, one run folder each, as many at a time as the process may use cores (its CPU
-affinity). Cost (2026-12-21, this machine): about 2 CPU-s a point, 9 points; seconds added to `make unit` are in
-doc/design-notes.md, "lane: the operating point failed under KLU on a 20-cell trace (DR24)".
+affinity): 4.7 s on 8 cores, 9-10 s on 2, 13-18 CPU-s (2026-12-21, doc/design-notes.md, "lane: the operating point
+failed under KLU on a 20-cell trace (DR24)").
 """
 
 import concurrent.futures

@@ -32,6 +32,14 @@ Energy: every source of the lane deck but the far-end driver over the 512 checke
 3 µW). The adaptation puts almost all of h1 into the CTLE (h1 within 5 mV of 0 at every corner): the look-ahead
 slicers then sit a few mV apart. What the DFE (h1 and h2) buys at the adapted CTLE code is in the Model table.
 
+The lane deck as it now runs (after the CI run above; private runs at tt, `signoff sim` on a configuration holding
+the lane bench alone, 2026-12-21; not sign-off figures): its operating point holds the lane's storage nodes at the
+power-on reset state (DR24: the deck's operating point alone converges at every corner, at the codes' extremes and
+on a 20-cell trace, tests/test_lane_op.py); errors are counted in driver bits 41–552, each against the driver's bit
+at its sampling edge; the largest step is 3 ps. At tt: 0 errors in 512 bits, margin 55.60 mV (55.74 at 2 ps,
+55.96 at 1 ps), energy 0.2945 pJ/bit, agreement 1.40 %; 1,270.8 CPU-s against 1,922.3 for the deck before, side
+by side (doc/design-notes.md, "lane: the three cuts together").
+
 ## Channel (sign-off bench `channel`, tt, 2026-12-19)
 Board trace: two uncoupled 50 Ω legs, 16 RLGC cells of two 8 ps sections (256 ps), skin R–L and dielectric
 R–C branches in every cell; 150 fF pad and ESD capacitance at each end (`channel`). Loss at 8 GHz 16.251 dB

@@ -713,7 +713,10 @@ dig_div4, dig_clkbuf, sa_trim and bench/aperture.sp ran at all four; every analy
 - Shown by: the lane deck's operating point alone (tests/test_lane_op.py, `make unit`) at tt, ss, ss_rlow and ff
   at both code extremes (CTLE 0, h2 −63, h1 −127, error slicer −127; CTLE 15, h2 +63, h1 +127, error slicer +127)
   and at DR24's case: all nine converge by source stepping alone, 1.2–2.4 CPU-s each, with no singular matrix.
-  Without the held nodes (straight to source stepping only) the DR24 case still failed; with them but gmin
+  The test adds 4.7 s to `make unit` on 8 cores and 9–10 s on 2 (`taskset -c 0,1`, where the whole `make unit`
+  took 78.6 s), 13–18 CPU-s (2026-12-21).
+  Without the held nodes (straight to source stepping only) the DR24 case still failed (so does the test's own
+  point, with the .ic taken out of the deck: ngspice exits 1, "Transient op failed", in 25 s); with them but gmin
   stepping left on, three of nine fell through both gmin steppings to source stepping (15–34 CPU-s; the others
   3–6 CPU-s) (probe runs of the op-only deck, 2026-12-21). The tt lane before (the tree of 182ff8d) and after the mend, side by side, `signoff sim
   build/hD/hD_lane.toml lane --corner tt` (a private configuration holding the lane bench alone, tt as locked),
@@ -750,3 +753,31 @@ dig_div4, dig_clkbuf, sa_trim and bench/aperture.sp ran at all four; every analy
   of 4–5 on 8 cores): every printed figure equal (errors 0, bits 512, margin 55.74 mV and each slicer's, energy
   0.2944 pJ/bit, agreement 1.15 %); 35.90 ns (574 UI) simulated against 43.84 ns (701 UI), 26,994 time points
   against 32,966, 1,345.3 CPU-s against 1,661.6.
+
+### lane: largest step 3 ps
+- What: the largest step sets the count of time points. The tt lane with the window from bit 41 took 44,223
+  points at 1 ps, 26,994 at 2 ps, 20,106 at 3 ps and 16,948 at 4 ps (35.90 ns; the rest are the steps that
+  ngspice cuts after each clock and driver breakpoint and through each decision).
+- Figures at 1 / 2 / 3 / 4 ps (`signoff sim build/hD/hD_lane.toml lane --corner tt`, 2026-12-21): margin 55.96 /
+  55.74 / 55.60 / 55.15 mV (the other slicers alike: even_m 57.84 / 57.80 / 57.68 / 57.65, odd_p 56.51 / 56.38 /
+  56.20 / 55.69, odd_m 57.74 / 57.63 / 57.57 / 57.37), energy 0.2942 / 0.2944 / 0.2945 / 0.2947 pJ/bit,
+  agreement 0.76 / 1.15 / 1.40 / 2.24 %, 0 errors in 512 bits in each. Against the 1 ps run the buffered clocks
+  cross 0.04–0.11 / 0.17 / 0.26–0.34 ps later, and the summer's output at its sampling instants lies within 0.20 /
+  0.47 / 0.81 mV.
+- Taken: 3 ps. The margin reads 0.14 mV lower than at 2 ps and 0.36 mV lower than at 1 ps (2 ps: 0.22 mV): the
+  coarser step reads the eye a little smaller, not larger, by 0.6 % of the figure, beside a row at 25 mV and a
+  worst corner at 35.30 mV; the agreement moves from 1.15 to 1.40 % (row 20 %), the energy in its last digit.
+  4 ps was not taken: 0.81 mV under the 1 ps run and 2.24 % agreement, for about 7 % more of the run saved.
+- CPU, side by side at tt: 2 ps 1,649.8 CPU-s, 3 ps 1,321.5 (−20 %); an earlier pair 2 ps 1,345.3, 4 ps 988.1
+  (−27 %). The same 2 ps deck took 1,345.3 and 1,649.8 CPU-s in two runs at different loads from other work on
+  the machine: only runs side by side compare.
+- What is saved was not cut: the deck saves the 36 vectors the bench reads (28 voltages, 8 source currents), a
+  raw file of 9.8 MB at 2 ps.
+
+### lane: the three cuts together, against the tree before them
+- The tt lane of the tree of 182ff8d and of the tree with the mend, the window from bit 41 and 3 ps steps, side
+  by side (`signoff sim build/hD/hD_lane.toml lane --corner tt`, 2026-12-21, load about 3–4 on 8 cores):
+  1,922.3 against 1,270.8 CPU-s (−651.5, −33.9 %); 32,966 against 20,106 time points; errors 0 and bits 512 in
+  both; margin 55.74 → 55.60 mV, energy 0.2944 → 0.2945 pJ/bit, agreement 1.15 → 1.40 % (the step's, above).
+  The model's part of the run (about 110 CPU-s of ngspice) is unchanged. On the ledger of the CI run of b0214a7
+  (six lane runs, 9,965.6 CPU-s) the same share is about 3,400 CPU-s; the next CI run's ledger is the measure.
