@@ -1,13 +1,14 @@
 # akitap — set-up, the lane at the typical corner, and the tests that CI runs.
 # `make lane` runs the whole transistor lane at tt and prints its figures.
 # `make test` is the README's test command: own tests, then the whole sign-off.
+# `make offset-mc` runs the offset bench with 200 draws at one corner (CORNER, default tt), outside CI.
 
 SHELL   := /bin/bash
 CONFIG  := signoff/akitap.toml
 PY      := .venv/bin/python
 CORNER  ?= tt
 
-.PHONY: all venv lane test unit logic signoff bench plots clean
+.PHONY: all venv lane test unit logic signoff bench plots clean offset-mc
 
 all: test
 
@@ -25,6 +26,11 @@ lane: venv
 # One registered bench at one corner: make bench B=ctle CORNER=ss
 bench: venv
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
+
+# The offset bench with 200 draws (seeds 1001..1200) at one corner, three workers of one thread each, in a
+# folder of its own: make offset-mc CORNER=ff. Sign-off runs the bench's own 30 draws.
+offset-mc: venv
+	OFFSET_DRAWS=200 OFFSET_JOBS=3 signoff sim $(CONFIG) offset --corner $(CORNER) --out build/offset_mc_$(CORNER)
 
 # The project's own tests (PRBS7 generator and checker, bit recovery, netlist rules, the stop-time rule, the
 # model: its adaptation core, eye, BER, superposition and training).

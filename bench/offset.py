@@ -180,16 +180,18 @@ def calibrate(decide):
 CK_EDGE = 10e-12
 CK_HIGH = 52.5e-12       # flat top: 62.5 ps between the edges' mid-swings
 READ_AT = 52e-12         # the latch read after the strobe's start (regenerated and latched by about 45 ps)
-LATE_READ = 36e-12       # a latch not settled at READ_AT is read again this much later (after the precharge)
+LATE_READS = (36e-12, 150e-12, 450e-12)   # a latch not settled at READ_AT is read again this much later, then later
+                                         # (an input within microvolts of its trip leaves the latch slow to settle)
 GAP = 5e-12              # the next change after a read
 # steps while a strobe decides (ASAP7's models need about 1 ps steps where a strongarm decides; a larger step
 # there gave "timestep too small" or a decision some mV off; doc/design-notes.md, "offset bench: ..."):
 # (from, to, largest step) after the strobe's start
 PROFILE = [(-2e-12, 6e-12, 2e-12), (6e-12, 30e-12, 1.0e-12), (30e-12, 52e-12, 3e-12), (52e-12, 92e-12, 2.5e-12)]
-# after a change of a slicer's code bits (or the path's) and of its test source: the small steps while the
-# decoded bits' RC edges pass (1 ps while digital gates switch: larger steps there stopped the run, "timestep
-# too small", from which ngspice did not recover), and how long
-CHANGE = {"code": [(-2e-12, 40e-12, 1e-12)], "vt": [(-2e-12, 60e-12, 5e-12)],
+# after a change of a slicer's trim bits, its threshold DAC's bits (whose 32-fin drivers switch for longer), the
+# path's bits and the test source: the windows of small steps while the bits' RC edges and the gates pass (larger
+# steps there stopped runs with "timestep too small", from which ngspice did not recover)
+CHANGE = {"code": [(-2e-12, 40e-12, 1e-12)], "thr": [(-2e-12, 40e-12, 1e-12), (40e-12, 100e-12, 2e-12)],
+          "vt": [(-2e-12, 60e-12, 5e-12)],
           "path": [(-2e-12, 100e-12, 1e-12)]}
 TMAX = 5e-9
 GROW0, GROW = 2e-12, 0.5
@@ -250,7 +252,8 @@ class Driver:
         self.n_points = 0
         self.last_end = 0.0
         self.n_postponed = 0
-        self.postponed = False
+        self.postponed = 0
+        self.read_t = 0.0
         self.strobe_read = False
         self.first = True
         self.result = None
@@ -266,7 +269,8 @@ class Driver:
             if v != self.dc[name]:
                 self.dc[name] = v
                 alter[name] = v
-                kinds.add("path" if name.startswith("vo") else "vt" if name.startswith("vv_") else "code")
+                kinds.add("path" if name.startswith("vo") else "vt" if name.startswith("vv_") else
+                          "thr" if name.startswith("vb") else "code")
         if alter:
             self.pending.append((tc, alter))
         for kind in kinds:
@@ -280,6 +284,7 @@ class Driver:
             for a, b, d in PROFILE:
                 self.events.append((ts + a, ts + b, d))
             self.reads.append(ts + READ_AT)
+            self.read_t = ts + READ_AT
             self.n_strobes += 1
         else:
             self.reads.append(ts)
@@ -299,13 +304,13 @@ class Driver:
             return
         if self.reads and t >= self.reads[0] - 0.05e-12:
             self.reads.pop(0)
-            if self.strobe_read and not self.postponed and self.undecided(vals):
-                # a latch not yet settled (an input within microvolts of its trip): read after the precharge
-                self.postponed = True
+            if self.strobe_read and self.postponed < len(LATE_READS) and self.undecided(vals):
+                # a latch not yet settled: read again after the precharge, then later
+                self.reads.insert(0, self.read_t + LATE_READS[self.postponed])
+                self.postponed += 1
                 self.n_postponed += 1
-                self.reads.insert(0, t + LATE_READ)
                 return
-            self.postponed = False
+            self.postponed = 0
             try:
                 test = self.prog.send(vals)
             except StopIteration as e:
@@ -489,7 +494,8 @@ def run_transient(ng, make, vdd, name, bound):
                          "".join("  %.6f ns %.4g\n" % (t * 1e9, d) for t, d in drv.trace))
             if scale == 1.0 and "timestep too small" in str(e).lower():
                 STATS["retries"] += 1
-                print("%s: %s; run again with half the steps" % (name, e), flush=True)
+                print("%s: ngspice stopped on its time step (ngspice.log); the transient runs again from its start "
+                      "with every step limit halved" % name, flush=True)
                 continue
             raise ls.BenchError(str(e))
         break
@@ -675,6 +681,7 @@ def run_draw(ng, corner, texts, seed, wait_sar):
     vdd = corner.vdd
     sub = draw_subckts(texts, seed)
     tag = "seed %s" % seed
+    before = dict(STATS)
 
     (diff0, cm0), _ = run_transient(ng, lambda: path_circuit(corner, sub) + (prog_read(),), vdd,
                                     tag + ": path at code 0", 1e-9)
@@ -694,7 +701,8 @@ def run_draw(ng, corner, texts, seed, wait_sar):
         ng, lambda: slicer_circuit(corner, texts, sub, SLICERS, cm, diff) +
         (prog_calibrate(SLICERS, vdd, wait_sar, WAIT_BIS, RES_RESIDUAL, lsb),), vdd, tag + ": calibration", 1e-5)
     return {"seed": seed, "diff0": diff0, "cm0": cm0, "trips": trips, "po": po, "po_sat": po_sat,
-            "diff": diff, "cm": cm, "cal": cal, "strobes": d1.n_strobes + d2.n_strobes}
+            "diff": diff, "cm": cm, "cal": cal, "strobes": d1.n_strobes + d2.n_strobes,
+            "retries": STATS["retries"] - before["retries"], "postponed": STATS["postponed"] - before["postponed"]}
 
 
 # ---- the run ---------------------------------------------------------------------------------------------
@@ -829,7 +837,8 @@ def main():
         print("range_mv = %.3f" % (1e3 * min(reach)))
     print("draws = %d" % len(results))
     print("fail_count = %d" % len(fails))
-    print("retries = %d" % STATS["retries"])
+    print("retries = %d" % sum(r["retries"] for r in results))
+    print("late_reads = %d" % sum(r["postponed"] for r in results))
     print("cpu_s = %.0f" % cpu_total())
     if fails:
         raise ls.BenchError("%d of %d runs failed (%s): no figure is made from the others"
