@@ -779,5 +779,10 @@ dig_div4, dig_clkbuf, sa_trim and bench/aperture.sp ran at all four; every analy
   by side (`signoff sim build/hD/hD_lane.toml lane --corner tt`, 2026-12-21, load about 3–4 on 8 cores):
   1,922.3 against 1,270.8 CPU-s (−651.5, −33.9 %); 32,966 against 20,106 time points; errors 0 and bits 512 in
   both; margin 55.74 → 55.60 mV, energy 0.2944 → 0.2945 pJ/bit, agreement 1.15 → 1.40 % (the step's, above).
-  The model's part of the run (about 110 CPU-s of ngspice) is unchanged. On the ledger of the CI run of b0214a7
-  (six lane runs, 9,965.6 CPU-s) the same share is about 3,400 CPU-s; the next CI run's ledger is the measure.
+  The same pair at ss_rlow (the least margin): 1,525.1 against 1,080.6 CPU-s (−444.5, −29.1 %); 34,349 against
+  20,097 time points; errors 0 and bits 512 in both (the first recovered bit is driver bit 15); margin 35.30 →
+  35.16 mV (each slicer 0.11–0.19 mV lower), energy 0.3265 → 0.3266 pJ/bit, agreement 0.52 → 0.90 %.
+  The model's part of the run (about 110 CPU-s of ngspice) is unchanged. Those shares on the ledger of the CI run
+  of b0214a7 (six lane runs, 9,965.6 CPU-s; tt's share for tt at both rates, ss_rlow's for the ss runs, their
+  mean for ff) come to about 3,100 CPU-s; the next CI run's ledger is the measure. A 4 ps step would add about
+  7 % of each run (tt), for margins about 0.45 mV lower still.
