@@ -104,6 +104,7 @@ RESET_STATE = ([("%s.%s" % (sl, n), lv) for sl in ("xeven", "xodd")             
 OP_ONLY_STOP = 1e-12    # an op_only deck's transient: its operating point and a picosecond
 T_MAX_STEP = 3e-12      # the transient's largest step (doc/design-notes.md, "lane: largest step 3 ps")
 SLICERS = ["even_p", "even_m", "odd_p", "odd_m"]     # the speculative slicers: phase, +h1 (p) or -h1 (m)
+SLICER_CODES = {"even_p": "th_ep", "even_m": "th_em", "odd_p": "th_op", "odd_m": "th_om"}   # their codes
 # every source of the lane deck but the far-end driver: (source, its + node; the - node is ground)
 SOURCES = ([("vdd", "vdd"), ("vck0", "ck0"), ("vck90", "ck90"), ("vck180", "ck180"), ("vck270", "ck270"),
             ("vrstb", "rstb"), ("vvcm", "vcm"), ("viref", "irefs")])
@@ -116,10 +117,16 @@ def operating_point(res):
     if not (ad.CT_MIN <= c.ctle <= ad.CT_MAX and ad.H2_MIN <= c.h2 <= ad.H2_MAX and ad.H1_MIN <= c.h1 <= ad.H1_MAX
             and ad.DL_MIN <= c.dl <= ad.DL_MAX):
         raise ls.BenchError("the model's codes are outside their ranges: %r" % (c,))
-    th = {"th_ep": c.h1, "th_op": c.h1, "th_em": -c.h1, "th_om": -c.h1,
-          "th_er": max(-TH_MAX, min(TH_MAX, c.h1 + c.dl))}
+    cs = res.cal
+    if cs.po != 0 or any(cs.trim(s) != 0 for s in ("er", "ep", "em", "op", "om")):
+        raise ls.BenchError("the model's calibration asks for path code %d and trims %s; rx_lane ties them to 0"
+                            % (cs.po, [cs.trim(s) for s in ("er", "ep", "em", "op", "om")]))
+    th = res.lane_threshold_codes()          # the adapted codes plus each slicer's threshold offset, as driven
+    # each slicer's threshold as it decides: its code on the DAC plus the strongarm's own offset at trim 0
+    own = res.measured.trim_v[0] if res.measured.trim_v is not None else 0.0
     return dict(ctle_code=c.ctle, h2_code=c.h2, h1_mv=c.h1 * lsb * 1e3, dlev_mv=c.dl * lsb * 1e3,
-                eye_ps=res.tau * 1e12, th_codes=th, th_mv={k: v * lsb * 1e3 for k, v in th.items()})
+                eye_ps=res.tau * 1e12, th_codes=th, th_mv={k: (v * lsb + own) * 1e3 for k, v in th.items()},
+                own_mv=own * 1e3)
 
 
 def reset_state_ic():
@@ -143,7 +150,7 @@ def lane_deck(corner, cells, op, ap, seq_symbols, trace_cells=TRACE_CELLS, op_on
     j_last = J_TRAIN + N_CHECK - 1
     tstop = first_edge + (j_last + LATENCY_UI) * ui + 100e-12
     # the thresholds the slicers meet, code * th_lsb: +h1 (p), -h1 (m), and the error slicer's (x)
-    thr = {"p": op["th_mv"]["th_ep"] * 1e-3, "m": op["th_mv"]["th_em"] * 1e-3, "x": op["th_mv"]["th_er"] * 1e-3}
+    thr = {slicer: op["th_mv"][code] * 1e-3 for slicer, code in SLICER_CODES.items()}
     mag = abs(op["h2_code"])                  # h2: sign and magnitude (doc/logic.md, "Codes to the lane")
     code_nets = (["vdd" if (op["ctle_code"] >> i) & 1 else "0" for i in range(4)] +
                  ["vdd" if (mag >> i) & 1 else "0" for i in range(6)] + ["vdd" if op["h2_code"] < 0 else "0"])
@@ -243,8 +250,9 @@ def main():
     print("lane: the model's operating point: CTLE %d, h2 %d, h1 %.1f mV, dLev %.1f mV, eye %.1f ps; ck0 at %.2f "
           "ps; %.2f ns simulated (%d UI)" % (op["ctle_code"], op["h2_code"], op["h1_mv"], op["dlev_mv"],
                                           op["eye_ps"], r0 * 1e12, tstop * 1e9, round(tstop / ui)))
-    print("lane: threshold codes %s (%.4f mV a code, the model's measurement)" % (
-        ", ".join("%s %d" % (n, op["th_codes"][n]) for n in TH_CODES), res.measured.th_lsb * 1e3))
+    print("lane: threshold codes %s with the threshold offsets (%.4f mV a code, the model's measurement; the "
+          "strongarm's own offset at trim 0 %+.2f mV)" % (", ".join("%s %d" % (n, op["th_codes"][n]) for n in TH_CODES),
+                                                        res.measured.th_lsb * 1e3, op["own_mv"]))
     data, log = ls.run_tran(corner.dir, "lane", deck, "the lane run")
     check_start(log)
     print("lane: summer output common mode %.4f V; the even +h1 threshold pair's %.4f V (operating point)"

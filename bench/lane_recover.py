@@ -149,8 +149,8 @@ def slicer_margins(merged, k0, k1, index, sent, vdiff_at, thr):
     """Sampling margin of the four speculative slicers over the bits merged[k0:k1].
 
     merged: (edge, bit, valid, phase) by time; index: the driver's bit index of each; sent: the driver's
-    bits; vdiff_at(k): the slicers' differential input at bit k's sampling instant; thr: {"p": +h1 slicer's
-    threshold, "m": -h1 slicer's}. The decision of bit k was made by the +h1 slicer of its phase when the
+    bits; vdiff_at(k): the slicers' differential input at bit k's sampling instant; thr: each slicer's
+    threshold {even_p, even_m, odd_p, odd_m} (V). The decision of bit k was made by the +h1 slicer of its phase when the
     decided previous bit was 1 (the mux selected it), else by the -h1 one. A bit's margin is its input's
     distance to that threshold, signed by the driver's bit; a wrong decision (a recovered bit unlike the
     driver's) is negative whichever side the input was on. Returns {slicer: least margin}, slicers named
@@ -162,7 +162,7 @@ def slicer_margins(merged, k0, k1, index, sent, vdiff_at, thr):
         _, bit, _, phase = merged[k]
         prev = merged[k - 1][1]
         slicer = ("even" if phase == 0 else "odd") + ("_p" if prev else "_m")
-        th = thr["p"] if prev else thr["m"]
+        th = thr[slicer]
         v = vdiff_at(k)
         s = sent[index[k]]
         m = ((v - th) if s else (th - v)) if bit == s else -abs(v - th)

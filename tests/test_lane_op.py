@@ -42,6 +42,7 @@ sys.path.insert(0, ROOT)
 import lane  # noqa: E402
 import lane_sim as ls  # noqa: E402
 from model import adapt as ad  # noqa: E402
+from model import train  # noqa: E402
 
 LIMITS = os.path.join(ROOT, "signoff", "akitap.limits.toml")
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}     # the kit's model file of each process
@@ -85,6 +86,16 @@ def cells_text():
     return "".join('.include "%s"\n' % os.path.join(ROOT, "spice", c + ".sp") for c in ls.LANE_CELLS)
 
 
+def model_result(ctle, h1, dl, h2, lsb=2.4e-3, cal=train.CalState(), trim0=None):
+    """What bench/lane.py reads of the model's result, at given codes: a calibration (by default every code 0,
+    as for the lane's nominal devices), the threshold codes as the logic drives them, and the strongarm's own
+    offset at trim 0 (trim0, V; None: not measured)."""
+    th = {"th_" + k: v for k, v in train.threshold_codes(h1, train.cut(h1 + dl), cal).items()}
+    return types.SimpleNamespace(codes=types.SimpleNamespace(ctle=ctle, h1=h1, dl=dl, h2=h2), cal=cal,
+                                 measured=types.SimpleNamespace(th_lsb=lsb, trim_v=None if trim0 is None else {0: trim0}),
+                                 tau=330e-12, lane_threshold_codes=lambda: th)
+
+
 def take_op(corner, codes, trace_cells, folder):
     """Build the lane deck as bench/lane.py does (operating_point, then lane_deck with op_only) and run it in
     folder. Returns (data, log, op); raises ls.BenchError as the bench would."""
@@ -95,9 +106,7 @@ def take_op(corner, codes, trace_cells, folder):
     ls.write_spiceinit(folder)
     gbps = corner["params"]["gbps"]
     cn = types.SimpleNamespace(ui=1e-9 / gbps, gbps=gbps, header=hdr, vdd=corner["vdd"])
-    res = types.SimpleNamespace(codes=types.SimpleNamespace(ctle=ctle, h1=h1, dl=dl, h2=h2),
-                                measured=types.SimpleNamespace(th_lsb=2.4e-3), tau=330e-12)
-    op = lane.operating_point(res)
+    op = lane.operating_point(model_result(ctle, h1, dl, h2))
     deck = lane.lane_deck(cn, cells_text(), op, 10e-12, [1, -1] * 8, trace_cells=trace_cells, op_only=True)[0]
     data, log = ls.run_tran(folder, "lane", deck, "the lane deck's operating point")
     lane.check_start(log)
@@ -198,9 +207,7 @@ class Trace(unittest.TestCase):
 
     def test_deck_names_the_channel(self):
         cn = types.SimpleNamespace(ui=62.5e-12, gbps=16.0, header="header.spice")
-        res = types.SimpleNamespace(codes=types.SimpleNamespace(ctle=10, h1=5, dl=19, h2=-5),
-                                    measured=types.SimpleNamespace(th_lsb=2.4e-3), tau=330e-12)
-        op = lane.operating_point(res)
+        op = lane.operating_point(model_result(10, 5, 19, -5))
         for n, name in ((16, "channel"), (20, "channel20"), (24, "channel24")):
             deck = lane.lane_deck(cn, "", op, 10e-12, [1, -1] * 8, trace_cells=n)[0]
             self.assertIn("\nXch chp chn padp padn %s\n" % name, deck)

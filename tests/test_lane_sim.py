@@ -137,10 +137,9 @@ class ThresholdCodes(unittest.TestCase):
         self.lane = lane
         self.types = types
 
-    def op_of(self, h1, dl, lsb=2.4e-3):
-        codes = self.types.SimpleNamespace(ctle=9, h1=h1, dl=dl, h2=-5)
-        res = self.types.SimpleNamespace(codes=codes, measured=self.types.SimpleNamespace(th_lsb=lsb), tau=330e-12)
-        return self.lane.operating_point(res)
+    def op_of(self, h1, dl, lsb=2.4e-3, **kw):
+        from test_lane_op import model_result   # noqa: E402  (the model's result as the lane reads it)
+        return self.lane.operating_point(model_result(9, h1, dl, -5, lsb, **kw))
 
     def lane_bits(self, op):
         corner = self.types.SimpleNamespace(ui=62.5e-12, gbps=16.0, header="header.spice")
@@ -162,16 +161,36 @@ class ThresholdCodes(unittest.TestCase):
         op = self.op_of(3, 28)
         got, thr = self.lane_bits(op)
         self.assertEqual(got, dict(th_ep=3, th_em=-3, th_op=3, th_om=-3, th_er=31))
-        self.assertAlmostEqual(thr["p"], 3 * 2.4e-3)
-        self.assertAlmostEqual(thr["m"], -3 * 2.4e-3)
-        self.assertAlmostEqual(thr["x"], 31 * 2.4e-3)
+        self.assertAlmostEqual(thr["even_p"], 3 * 2.4e-3)
+        self.assertAlmostEqual(thr["odd_p"], 3 * 2.4e-3)
+        self.assertAlmostEqual(thr["even_m"], -3 * 2.4e-3)
+        self.assertAlmostEqual(thr["odd_m"], -3 * 2.4e-3)
+
+    def test_threshold_offsets_and_the_slicers_own_offset(self):
+        # the logic adds each slicer's threshold offset to its code (doc/logic.md, "Threshold offsets"); the
+        # margins are read at code x LSB plus the strongarm's own offset at trim 0
+        from model import train
+        cal = train.CalState(tho=(("er", -1), ("ep", -1), ("em", 0), ("op", 2), ("om", -3)))
+        got, thr = self.lane_bits(self.op_of(3, 28, cal=cal, trim0=0.5e-3))
+        self.assertEqual(got, dict(th_ep=2, th_em=-3, th_op=5, th_om=-6, th_er=30))
+        self.assertAlmostEqual(thr["even_p"], 2 * 2.4e-3 + 0.5e-3)
+        self.assertAlmostEqual(thr["odd_p"], 5 * 2.4e-3 + 0.5e-3)
+        self.assertAlmostEqual(thr["even_m"], -3 * 2.4e-3 + 0.5e-3)
+        self.assertAlmostEqual(thr["odd_m"], -6 * 2.4e-3 + 0.5e-3)
+
+    def test_a_path_code_or_trim_is_refused(self):
+        # rx_lane ties the path code and the trims to 0: a calibration that needs others cannot be run
+        from model import train
+        for cal in (train.CalState(po=2), train.CalState(trims=(("er", 0), ("ep", 1), ("em", 0), ("op", 0),
+                                                                  ("om", 0)))):
+            with self.assertRaises(self.lane.ls.BenchError):
+                self.op_of(3, 28, cal=cal)
 
     def test_negative_h1_and_the_reach(self):
         got, _ = self.lane_bits(self.op_of(-2, 25))
         self.assertEqual(got, dict(th_ep=-2, th_em=2, th_op=-2, th_om=2, th_er=23))
         got, thr = self.lane_bits(self.op_of(110, 30))           # h1 + dLev beyond the reach: cut at 127
         self.assertEqual(got["th_er"], 127)
-        self.assertAlmostEqual(thr["x"], 127 * 2.4e-3)
         got, _ = self.lane_bits(self.op_of(-127, 0))
         self.assertEqual(got["th_ep"], -127)                       # 10000001: -128 is never driven
 

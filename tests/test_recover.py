@@ -165,7 +165,7 @@ class MarginTest(unittest.TestCase):
 
     def setUp(self):
         self.sent = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1]
-        self.thr = {"p": 0.05, "m": -0.05}
+        self.thr = {"even_p": 0.05, "odd_p": 0.05, "even_m": -0.05, "odd_m": -0.05}
 
     def run_margins(self, bits, v):
         merged = [(k * UI, b, True, k % 2) for k, b in enumerate(bits)]
@@ -182,6 +182,14 @@ class MarginTest(unittest.TestCase):
         self.assertAlmostEqual(w["odd_m"], 0.04)
         self.assertAlmostEqual(w["even_p"], 0.25)     # bits 2, 8: 1 after 1 at 0.2 V; bit 4: 0 after 1
         self.assertAlmostEqual(w["even_m"], 0.25)     # bit 6: 1 after 0 at 0.2 V against -h1
+
+    def test_each_slicer_reads_its_own_threshold(self):
+        v = [0.2 if b else -0.2 for b in self.sent]
+        v[3] = 0.08                                  # a 1 after a 1 on the odd +h1 slicer
+        self.thr["odd_p"] = 0.0575                   # its threshold offset: one code above even_p's
+        w = self.run_margins(self.sent, v)
+        self.assertAlmostEqual(w["odd_p"], 0.0225)
+        self.assertAlmostEqual(w["even_p"], 0.25)
 
     def test_input_on_the_wrong_side_is_negative(self):
         v = [0.2 if b else -0.2 for b in self.sent]
