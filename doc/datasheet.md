@@ -117,38 +117,70 @@ above the error slicer's 290 mV of DR5; the model measures the LSB at its corner
 code with it. Static power passes the plan's 20 µW at ss_rlow (R −20 %) and ff (0.735 V): 5 × 25.4 µW is 0.127
 mW of the lane's 5.2 mW at ff. The sign-off figures of the final CI run: the README.
 
-## Offset (bench/offset.py, built, not in sign-off: about 780 CPU-s a draw; figures from private runs, not sign-off figures)
-Per draw, one transient holds bias, rx_term in cal with the pads at one potential, CTLE ×2 at the reset code 8,
-the summer with h2 at code 0 and its path-offset DAC, and the five strongarms with their sr_latches, each
-transistor with its own delvtrand (8 mV σ, seeds 1001…1100); rtl/offset_cal.sv runs unchanged inside it through
-d_cosim (tb/offset_cosim.sv) and steps every code at the logic's timing (cal_wait 16 words); bisections on a
-series source at each slicer's input give the offset before trim and the residual after. What is compressed:
-one decision a counted word (cal_avg 1), the slicers' clocks stopped while waiting (bench/offset.py, header).
-
-| | tt | ff |
-|---|---|---|
-| the path's offset at the summer output, σ over 40 draws at the DC operating point, CTLE code 8 (mV) | 33.3 | 39.5 |
-| the path-offset DAC: mV a code, reach (mV) (bench/unit/summer_po.sp) | 2.30, ±124.2 | 2.36, ±129.8 |
-| before trim, path + slicer, σ (mV), offset bench | 31.9 (3 draws) | 25.6 (2 draws) |
-| worst residual after the logic's calibration (mV), row ≤ 12 | 3.2 (3 draws) | 6.4 (2 draws) |
-| the trim's reach from code 0 on nominal devices (mV), row ≥ 50 | 76.8 | 75.2 |
-
-These runs used the first-cut trim (1/2/4/8/17 fins); the trim devices are now twice that (the reach at SS,
-0.665 V, −40 °C was ±39.5 mV): bench/unit/sa_trim.sp gives +126.0/−124.6 mV at tt (4.05 mV a code) and
-+69.7/−69.1 mV at that crossing. With the trim as built, 2 draws a corner (seeds 1001–1002; `OFFSET_DRAWS=2
-signoff sim` on a private configuration holding the bench, 2026-12-20; not sign-off figures):
+## Offset (sign-off bench `offset`, bench/offset.py; private runs of 2026-12-21)
+The calibration as the logic does it (rtl/offset_cal.sv: the path-offset DAC, then each slicer's trim, then each
+slicer's threshold offset, DR18), on 30 seeded draws a corner (seeds 1001–1030) of every transistor of the path
+(bias, rx_term in cal with the pads at one potential, CTLE ×2 at the reset code 8, the summer at h2 code 0 with its
+path-offset DAC), the five slicers (strongarm and sr_latch) and their five threshold DACs, 8 mV σ each. A draw is
+two transients: the path (its operating point at code 0, then the path step, each code read after the logic's
+wait), and the five slicers, each with its own threshold DAC and clk_buf, its input a DC source at the path's
+output. Their codes follow their own decisions inside the transient (ngspice's shared library driven from the
+bench); each test's code stands 30.5 ns (cal_wait 16 words less 1.5 ns) before one strobe of the lane's 8 GHz
+clock. The path step is computed from each slicer's trip at code 0 (to 4 mV, by bisection on a series test
+source) and the path's own values; then the five trim steps side by side, each slicer's residual r after its trim
+(threshold code 0: the row offset, as the specification defines it), the five threshold-offset steps, and each
+slicer's residual e at its final codes (adapted codes 0), both by bisection to 0.5 mV. The logic's rules are
+mirrored in the bench and held bit-exact with the RTL (tests/test_offset_cal.py). The reach: one slicer with
+nominal devices, its trip at trims 0, +31 and −31 (threshold code 0) at the nominal path's output.
 
 | | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
-| before trim, path + slicer, σ over the 10 slicers (mV) | 19.6 | 19.4 | 19.8 | 19.8 |
-| the path's offset at the summer output, the two draws (mV) | +11.7, +6.4 | +8.3, +4.7 | +4.8, +3.6 | +14.7, +8.1 |
-| worst residual after the logic's calibration (mV), row ≤ 12 | 6.2 | 7.8 | 9.6 | 9.6 |
-| CPU-s a draw (the first, the second) | 1,054, 916 | 1,052, 914 | 1,054, 941 | 1,069, 932 |
+| `trimmed_mv` worst \|r\| after the trim, row offset ≤ 12 mV | **13.75** (1010 er) | **14.25** (1028 er) | **15.75** (1008 er) | **14.25** (1028 er) |
+| `threshold_error_mv` worst \|e_ep − e_er\|, \|e_em + e_er\|, \|e_op − e_er\|, \|e_om + e_er\|, row ≤ 5 mV | 3.66 | 3.47 | 3.47 | 3.84 |
+| `range_mv` the trim's reach, nominal, least way, row ≥ 50 mV | 120 | 167 | 153 | 94 |
+| `sigma_mv` path and slicer before trim, σ of 150 | 38.86 | 33.95 | 30.20 | 43.52 |
+| `path_sigma_mv` the path at code 0, σ of 30 | 32.54 | 25.69 | 21.44 | 38.21 |
+| `residual_sigma_mv` σ of r | 4.49 | 5.29 | 4.39 | 4.16 |
+| saturated path or trim codes / threshold offsets | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 0 |
+| `cpu_s` (30 draws and the reach) | 1,658 | 1,634 | 1,960 | 1,633 |
 
-The residuals reach three trim steps from the code the SAR found (ff, seed 1002, slicer ep: trim −3, +9.6 mV):
-the decisions at the SAR's timing and the residual's bisection disagree; not analysed yet. The planted fault
-tests/faults/trim_bit_dead.patch (trim bit 3's device at one side never on) gave a residual of −16.0 mV at ff
-(1 draw, first-cut trim). Rows offset and trim_range: `signoff/pending`.
+Runs: `signoff sim build/hA/hA_off.toml offset --corner C --out build/signoff/hA_off_C` (a private configuration
+holding the bench alone, the limits included: it judged rows offset and trim_range; the figure of the project's
+own row threshold_error is read from the same runs), 2026-12-21; not the CI's run. Row offset is missed at every
+corner, by 2 or 3 slicers of 150 a corner (11–21 lie beyond 8 mV): the worst residuals are a whole trim step at small codes in the draws whose summer output common mode is
+lowest (the bias block's draws move it by 46 mV σ at tt, while the threshold DAC holds the slicers' threshold
+pairs and trim gates at 0.73 vdd), and the SR latch's state decides the SAR's last bit where the crossing lies
+within its hysteresis (1.25–1.75 mV at ff): doc/design-notes.md, "offset bench: ...". The threshold offsets take
+what the trims leave: |e| stays within 3.9 / 3.7 / 3.7 / 4.1 mV at tt / ss / ss_rlow / ff (up to 1.6 threshold
+codes: the latch's hysteresis and the threshold pair's gain against its input pair, which the common modes'
+difference moves), and row threshold_error holds. The bench costs
+about 1,650 CPU-s a corner, twice the issue's budget of 800.
+
+The trim's settling at the logic's timing (bench/unit/sa_settle.py, one nominal slicer with its threshold DAC, tt,
+`signoff sim build/hA/hA_dev.toml sa_settle --corner tt`, 2026-12-21): the trip after the SAR's first two trim
+steps (0 → +16, +16 → +8) is within 0.1 mV of its settled value 30.5 ns after the step, as the logic decides
+(settle_sar_mv 0.000); at 2 ns it is 62.0 and 4.0 mV short, at 4 ns 6.0 and 0.0, from 8 ns within 0.1 mV (the
+trim bit's gate charging through its pass device).
+
+One slicer of one draw (bench/unit/sa_steps.py: ep of seed 1002 at ff, with its threshold DAC, single strobes
+30.5 ns after each code; `signoff sim build/hA/hA_dev.toml sa_steps --corner ff`, 2026-12-21):
+
+| trim code | 0 | −1 | −2 | −3 | −4 | −5 |
+|---|---|---|---|---|---|---|
+| trip, seed 1002 ep (mV) | +12.13 | +8.38 | +8.13 | +3.88 | −3.88 | −7.63 |
+| trip, nominal devices (mV) | +0.13 | −4.38 | −8.88 | −14.13 | −16.13 | −20.88 |
+
+The latch's state moves the trip by 1.5 mV at −4 and 1.75 mV at −3 (1.25 mV nominal); the lane's clock (1, 4, 16
+cycles before the decision) moves it by 0 mV at −3 and up to 2.25 mV at −4, which the bench's single strobes do
+not include. Not in the bench either: the slicers' kicks on each other through the summer's outputs (the path is a
+DC source), and noise.
+
+The planted fault tests/faults/trim_bit_dead.patch (trim bit 3's device at the outp side never on; registered on
+the model bench's row trim_step, not on this bench), in one private run at tt on the same 30 draws (`signoff run
+build/hA/hA_fault.toml --only faults`: a configuration holding tt alone and a copy of row offset, 2026-12-21):
+trimmed_mv 16.25 mV against 13.75 without it (seed 1020's odd +h1 slicer at trim +15, −16.25 mV), the reach
+96 mV against 120, threshold error 3.20 mV (its threshold offset at +7, saturated, still took the residual).
+Row offset fails with the fault, but without it too, so at present it tells the fault only by its figure.
 
 ## Crossed corners (each block's shortest bench once, outside CI; a private configuration defining the crossings as corners, on the tree of dfb0539, 2026-12-20)
 x1 slow and cold (SS, 0.665 V, −40 °C, R +20 %, C +10 %); x2 fast and hot at low supply (FF, 0.665 V, 125 °C,

@@ -786,3 +786,144 @@ dig_div4, dig_clkbuf, sa_trim and bench/aperture.sp ran at all four; every analy
   of b0214a7 (six lane runs, 9,965.6 CPU-s; tt's share for tt at both rates, ss_rlow's for the ss runs, their
   mean for ff) come to about 3,100 CPU-s; the next CI run's ledger is the measure. A 4 ps step would add about
   7 % of each run (tt), for margins about 0.45 mV lower still.
+
+## Offsets closed: the offset bench (bench/offset.py)
+
+The bench as built: per draw (seeds 1001..1030, 8 mV sigma on every transistor of the path, the five slicers
+and their threshold DACs), a transient of the path (its operating point at code 0, then the path step: each code
+stands the logic's wait and the summer's outputs are read), and a transient of the five slicers, each with its
+own tdac and clk_buf, its input a DC source pair at the path's output (code 0 for the trips before trim, the
+path code found for the rest). The slicers' codes follow their own decisions inside the transient: bench/offset.py
+drives ngspice through its shared library (bench/ngshared.py) and alters the trim, threshold and test-source DC
+sources when a decision has been read; the time step is set from Python (about 1 ps where a strongarm decides or
+a code's bits switch, growing after). The logic's rules (path step pooled over the five, sign-and-magnitude SAR,
+the threshold offsets' held side) are mirrored in Python and held bit-exact with rtl/offset_cal.sv by
+tests/test_offset_cal.py (Icarus on table slicers, tb/offset_oracle.sv). The path step is computed from each
+slicer's trip at code 0 (to 4 mV) and the path's own values; the five slicers' trim steps, then their threshold
+offset steps, run side by side (each reads only its own slicer), each test's code standing 30.5 ns (cal_wait 16
+words less 1.5 ns) before one strobe of the lane's clock; then r (threshold code 0, the row offset) and e (the
+final codes, adapted codes 0) by bisection on the test source to 0.5 mV. The reach: one nominal slicer at trims
+0, +31 and -31.
+
+### offset bench: the residuals of up to three trim steps were one step of a trim under mismatch, and the latch's memory
+- What failed: the bench's first form left residuals up to 9.6 mV in its private runs (2 draws a corner,
+  2026-12-20), three mean trim steps from the code its SAR had found (ff, seed 1002, slicer ep: trim -3,
+  +9.6 mV), read as the SAR's decisions and the residual's bisection disagreeing.
+- Cause: two properties of the slicer, both seen on that one slicer (bench/unit/sa_steps.py: ep of seed 1002 at
+  ff with its threshold DAC, its input at the path's code-0 output, single strobes 30.5 ns after each code as
+  the bench takes them):
+  1. A SAR ends on the last code before its crossing, so it leaves up to one local step of the trim, and under
+     the draws the steps are far from even: the trips at codes 0, -1 ... -5 are +12.13, +8.38, +8.13, +3.88,
+     -3.88, -7.63 mV, steps of 3.75, 0.25, 4.25, 7.75 and 3.75 mV (nominal devices at ff: 4.50, 4.50, 5.25,
+     2.00, 4.75 mV).
+  2. The SR latch's state moves the trip: at code -4 it is -3.38 mV after a 0 and -4.88 mV after a 1 (1.5 mV;
+     1.75 mV at -3; 1.25 mV with nominal devices at -3). With the path at the code the bench finds (+3.83 mV at code 2, 4.22 mV under code 0) the
+     trip at -4 lies at +0.85 mV after a 0 and -0.65 mV after a 1; the SAR's test of -4 follows its test of -8,
+     which read 1, so it read 1 and kept -3, whose trip is +8.1 mV. The bench as built finds the same: trim -3,
+     residual +8.25 mV, where -4 would have left under 1 mV.
+  The rest agrees: the trip is the same for strobes 2 ns and 32 ns apart (a private deck, 2026-12-21), and at
+  code -3 the same after 0, 1, 4 and 16 cycles of the lane's clock (+3.88 mV); at -4 the clock moves it to
+  -5.63 and -6.13 mV after 4 and 16 cycles (see "the lane's clock", below).
+- Fix: none in the bench, which now shows both effects; in the logic, the threshold-offset steps (the design
+  review, DR18; rtl/offset_cal.sv) take what the trim leaves on the finer threshold DAC, and the bench prints both
+  residuals: r after the trim (the row offset, threshold at code 0) and e after the whole calibration. Not
+  changed: the trim's uneven steps and the latch's memory, which set the row offset (see the runs below).
+- Shown by: `signoff sim build/hA/hA_dev.toml sa_steps --corner ff` (STEPS_CODES "0 -1 -2 -3 -4 -5" and
+  "-3 -4 -5"; STEPS_SEED=0 for the nominal devices), 2026-12-21; the bench's seed 1002 at ff (doc/datasheet.md,
+  "Offset").
+
+### offset bench: a failed Newton step with the kit's models is never recovered
+- What failed: transients of the five slicers stopped with "timestep too small" where a step of 5 to 12 ps met a
+  code's bits switching (the tdac's drivers, the trim's decode) or where the step had doubled to 8 ps 6 ps after
+  a code change; every retry from the last accepted point, down to 1e-20 s, failed alike.
+- Cause: not traced into ngspice; what was seen: once one Newton solve has failed, the BSIM-CMG devices through
+  OSDI do not converge again from the last accepted point, so one step too large is fatal, not a rejection.
+- Fix: the step is set from Python: 1 ps from 2 ps before a code change to 40 ps after (its bits come through
+  10 ps RCs), the strobe's profile (1 ps from 6 to 30 ps, 3 ps to 52 ps, 2.5 ps through the precharge), and
+  after any window at most 2 ps plus half the time since it; a run that still stops is run again once from the
+  start with every limit halved (figure retries; 0 in the four runs of 30 draws, 5 at ff before the tdac's
+  code changes kept 2 ps steps to 100 ps). 2 ps in the strobe's first 30 ps moved trips by up to 1.5 mV against
+  0.5 ps steps; 1 ps keeps them within 0.5 mV (five slicers, 0.5 mV sweeps, ff, 2026-12-21). The latch is read
+  52 ps after the strobe's start, and again at 88, 202 and 502 ps while it sits within a quarter of vdd of
+  mid-swing (figure late_reads: 26 at tt, 0 at ff, 344 at ss, 353 at ss_rlow, where the latch sets after 52 ps;
+  one slicer at ss read 0.499 V at 88 ps).
+- Shown by: private runs of the five slicers of seed 1002 at ff through bench/offset.py's driver, 2026-12-21.
+
+### offset bench: the codes through Python callbacks cost half the CPU
+- What failed: with each code bit, the threshold bits and the inputs as ngspice "external" sources, a strobe of
+  the five slicers cost about twice a deck with fixed sources (494 points: 22.7 against 10.0 CPU-s; 238,374
+  callbacks); decoding one external number per slicer into its bits with behavioural sources cost as much.
+- Cause: ngspice asks an external source for its value at every Newton iteration, through a ctypes callback of
+  about 50 us.
+- Fix: plain DC sources that the controller alters (ngspice's `alter`, from the callback of an accepted point)
+  when a decision has been read; only the strobe and the end mark stay external. (Voltage-controlled voltage
+  sources for the inputs left the slicers without an operating point, "source stepping failed"; behavioural
+  sources with the same linear expression converge.)
+- Shown by: the same private decks at ff, 2026-12-21.
+
+### offset bench: the draws move the summer's output common mode by 46 mV sigma, and the trim with it
+- What: the row offset is missed at every corner (tt 13.75, ss 14.25, ss_rlow 15.75, ff 14.25 mV against 12;
+  doc/datasheet.md, "Offset"), by slicers left with a whole step of their trim at small codes (tt, seed 1010: er at trim +1 with
+  -13.75 mV, op at trim 0 with -12.75 mV, em at -2 with +11.75 mV).
+- Cause: the path's output common mode at code 0 over the 30 draws at tt has a mean of 0.501 V, a sigma of 46 mV
+  and a range of 0.409-0.600 V (nominal 0.513 V); the bias block's draws set every tail. The threshold DAC holds
+  each slicer's threshold pair, and the trim gates through cmt, at 0.73 vdd (0.511 V at tt) whatever the draw,
+  while the input pair, and with it the tail node under the trim devices, follows the summer. The trim's
+  strength and the threshold pair's gain then move with the draw: the tt draws with the largest residuals are
+  those with the lowest common mode (seeds 1007, 1010, 1019, 1028 at 0.430, 0.438, 0.456, 0.460 V); in seed
+  1010 er's four threshold codes moved its trip by 13.5 mV, 1.38 times their 9.75 mV.
+- Fix: none in the bench (the lane has the same). For the design (not made; spice/ is not this issue's part): a
+  threshold common mode that follows the summer's output, or a bias block whose draws move the tails less.
+- Shown by: the path's operating point of each draw (bench/offset.py's path transient at tt, seeds 1001-1030,
+  2026-12-21) and `signoff sim build/hA/hA_off.toml offset --corner tt --out build/signoff/hA_off_tt`, 2026-12-21.
+
+### offset bench: a path code read after the logic's wait is not its operating point
+- What: at ff, seed 1002, the path at code 16 reads -20.63 mV 6 to 30 ns after the code is set, -21.38 mV in an
+  operating point at that code (the other codes within 0.1 mV).
+- Cause: not found; a node of the path DAC that the transient leaves at its charge is the likely one.
+- Taken: the path step reads the path as the lane's logic does, after its wait (the bench's trips and the path
+  code's value both from the transient); the difference is for the path DAC's next review.
+- Shown by: the path transient and `op` at each code in the same ngspice, ff, 2026-12-21.
+
+### offset bench: the lane's clock moves some codes' trips; the bench decides on single strobes
+- What: the bench strobes a slicer once a test, after the code has stood 30.5 ns; the lane clocks it at 8 GHz
+  throughout. On ep of seed 1002 at ff (bench/unit/sa_steps.py) the trip at trim -3 is +3.88 mV after 0, 1, 4
+  and 16 cycles of the lane's clock alike, at -4 it is -3.88 mV after 0 and 1 cycles, -5.63 after 4 and -6.13
+  after 16. With ideal threshold sources (no tdac, a private deck) the clock's kick lifted cmt by 9.5 mV within
+  8 cycles and moved the trip at -3 by 3.7 mV; the tdac's output capacitors hold most of it.
+- Not changed: a strobe costs about 60 time points of the five slicers; 16 cycles before each of a draw's ~29
+  decisions would cost 17 times the bench. The bench's residuals are those of single strobes: under the lane's
+  clock some codes' trips differ by up to about 2 mV (that one slicer; not measured over the draws).
+- Shown by: `signoff sim build/hA/hA_dev.toml sa_steps --corner ff` with STEPS_CODES "-3 -4 -5", 2026-12-21.
+
+### offset bench: 30 draws cost about 1,650 CPU-s a corner, against the issue's 800
+- What failed: the bench's printed cpu_s at tt, ss, ss_rlow and ff: 1,658, 1,634, 1,960, 1,633 (30 draws and the
+  reach; about 55 CPU-s a draw), twice the budget; a run at a higher load from other work on the machine took
+  2,107 at tt.
+- Cause: a draw is about 29 strobes of the five slicers (8 for the trips before trim, 6 trim and 4 threshold
+  tests, about 11 for r and e) and 10 code changes, some 2,400 time points of about 625 transistors (20-35 ms a
+  point: BSIM-CMG through OSDI, about 3.4 Newton iterations a point); the path's transient adds about 3 CPU-s.
+  A strobe needs its 1 ps steps (2 ps moved trips by 1.5 mV), a code change its own (larger steps stopped the
+  run for good), and every transistor of the slicers and their threshold DACs is in the transient, 74 of each
+  slicer's 125 in static logic (the trim's decode, the tdac's drivers) that switches only at a code change.
+- Tried: the code bits as external sources (twice the CPU, above); coarser steps (trips off by 1.5 mV, or runs
+  stopped); growing steps faster after a window (runs stopped). In a private deck, not taken: the decode and the
+  tdac's drivers as their DC levels at codes 0 (sources at the rails in place of their 74 transistors a slicer)
+  gave the same five trips at code 0 to 0.25 mV as the full deck (tt, seed 1010: -7.625, +19.125, +51.875,
+  +3.875, +31.875 mV) on the same 872 time points in 10.0 CPU-s against 23.7; taken, the bench would fit its
+  budget, but those transistors would no longer carry their draws, which the issue asks of every transistor. Not
+  tried: fewer draws (the issue asks 30), a coarser search (the trips before trim to 8 mV would save one strobe of
+  29).
+- Shown by: the four runs of doc/datasheet.md, "Offset" (`signoff sim build/hA/hA_off.toml offset --corner C
+  --out build/signoff/hA_off_C`, 2026-12-21).
+
+### sa_settle: the trim acts 4 to 8 ns after its code, through its gate's pass device
+- What: bench/unit/sa_settle.py (one nominal slicer with its tdac, tt) measures the trip a while after the SAR's
+  first two trim steps, each bisection step starting from the first code: after 0 -> +16 the trip is 71.94 mV
+  short of its settled +71.97 mV at 0.5 and 1 ns (the trim has not yet acted), 62.0 mV short at 2 ns, 6.0 at
+  4 ns, within 0.1 mV from 8 ns; after +16 -> +8, 39.0 / 31.5 / 4.0 mV short at 0.5 / 1 / 2 ns, within 0.1 mV
+  from 4 ns. At the logic's timing (30.5 ns) both are within 0.1 mV.
+- Cause: the bit's gate charges from vss to cmt through its one-fin pass device against its 13.6 fF decoupling;
+  cmt itself recovers sooner (bench/unit/sa_cmt.sp: 3.6 mV at 2 ns).
+- Taken: the logic's wait (cal_wait 16 words, 32 ns) covers it four times over; nothing changed.
+- Shown by: `signoff sim build/hA/hA_dev.toml sa_settle --corner tt`, 2026-12-21 (settle_sar_mv 0.000).
