@@ -53,8 +53,7 @@ class PlantedFaults(unittest.TestCase):
                 self.assertNotIn("FAILED", out)
 
     def test_every_patch_file_applies(self):
-        # also the patches of benches that sign-off does not run yet (trim_bit_dead: the offset bench, held out
-        # of the sign-off for its cost, signoff/pending): each still applies to the netlist it edits
+        # every patch in tests/faults, registered or not: each still applies to the file it edits
         if shutil.which("patch") is None:
             self.fail("the program patch is not on PATH: the faults cannot be checked")
         folder = os.path.join(ROOT, "tests", "faults")

@@ -203,7 +203,23 @@ R +20 %, C +10 %). `signoff sim <that configuration> BENCH --corner xN -j 1`. Ro
 
 The trim's reach at x1 is mended (the trim devices doubled: +69.7/−69.1 mV at x1, the same deck on the tree of
 this change, 2026-12-20); peaking at x3 is listed on `signoff/pending` (doc/design-notes.md has the cause and the
-mends tried). The lane was not run at the crossings.
+mends tried).
+
+The lane once at x3, where the model's peak-distortion margin is least (a private configuration holding x3 and
+the lane alone, `signoff sim build/lead/lead_x3.toml lane --corner x3 -j 1`, on the tree of 5d37074, 2026-12-21;
+the lane as it was before the threshold offsets reached it):
+
+| lane at x3 | value |
+|---|---|
+| PRBS7 errors / bits checked | 0 / 512 |
+| sampling margin, worst speculative slicer (mV), row ≥ 25 | 33.24 (even +h1 34.22, even −h1 33.42, odd +h1 34.55, odd −h1 33.24) |
+| model margin at the same codes and phase (mV); agreement (%) | 34.30; 3.18 |
+| model: timing margin (UI); adaptation (words); peak-distortion margin (mV) | 0.5487; 3,220; 28.00 |
+| codes: CTLE, h1, dLev, h2 | 15, 1, 19, −3 |
+| energy (pJ/bit) | 0.3257 |
+| cpu_s | 1,785.5 |
+
+Nothing failed at x3: the lane carries PRBS7 with 8.2 mV over the margin row.
 
 ## Clocked blocks (unit decks bench/unit/dig_*.sp, 2026-12-19)
 | | tt | ss | ff |

@@ -531,6 +531,21 @@ it (command, corner, date). Newest at the end of each block's notes.
 - Fix: none needed at the register's reset values (h1 0); the reset codes must leave the eye open.
 - Shown by: model/train.py from those reset codes on model/pulse.py's synthetic pulse (2026-12-20).
 
+### model: adaptation from reset codes locks in loss of signal on a small main cursor (open)
+- What failed: searching for a planted circuit fault that the model's rows catch, training from the register's
+  reset codes did not end on pulses whose main cursor is small against the reset dLev, or whose eye at the reset
+  codes is closed: the measured pulses scaled by 0.13 (tt) and 0.25 (ss_rlow), and the tt pulses behind an extra
+  2.2 GHz pole. h1 runs negative, the slicers' decisions freeze, loss of signal stays up and the adapt step times
+  out; the lane has no way out of it but a reset with other codes.
+- Cause: sign-sign LMS moves h1 and dLev on decisions that a closed eye makes wrong; with h0 under the reset
+  dLev the error slicer reads 0 on every bit, dLev falls while h1 is pushed the other way. The model's pulses at
+  the four corners are far from it (adapt_words 1,341-4,073).
+- Fix: none yet (the logic's issue "The logic complete" takes the adaptation's start); listed on
+  signoff/pending (adapt-lockup).
+- Shown by: model/train.py on scaled and filtered copies of the model bench's measured pulses (scratch runs,
+  tt and ss_rlow, 2026-12-21); the planted fault that was kept instead (attenuator_swapped) is in
+  tests/faults/.
+
 ### model: a strongarm's threshold from a DC balance of its currents is seven times the trim's
 - What failed: a DC stand-in for the trim table (clock high, outp and outn held at vdd, the input where the two
   sides' currents balance) gave 29.1 mV a code at tt where a bisection on the decision gives 4.0 (a scratch deck,
@@ -869,9 +884,10 @@ final codes, adapted codes 0) by bisection on the test source to 0.5 mV. The rea
   and a range of 0.409-0.600 V (nominal 0.513 V); the bias block's draws set every tail. The threshold DAC holds
   each slicer's threshold pair, and the trim gates through cmt, at 0.73 vdd (0.511 V at tt) whatever the draw,
   while the input pair, and with it the tail node under the trim devices, follows the summer. The trim's
-  strength and the threshold pair's gain then move with the draw: the tt draws with the largest residuals are
-  those with the lowest common mode (seeds 1007, 1010, 1019, 1028 at 0.430, 0.438, 0.456, 0.460 V); in seed
-  1010 er's four threshold codes moved its trip by 13.5 mV, 1.38 times their 9.75 mV.
+  strength and the threshold pair's gain then move with the draw: at tt a draw's worst |r| falls as its common
+  mode rises (rank correlation -0.62 over the 30 draws), and the five largest (9.75-13.75 mV) all lie in draws
+  below 0.47 V; in seed 1010 (0.438 V) er's four threshold codes moved its trip by 13.5 mV, 1.38 times their
+  9.75 mV.
 - Fix: none in the bench (the lane has the same). For the design (not made; spice/ is not this issue's part): a
   threshold common mode that follows the summer's output, or a bias block whose draws move the tails less.
 - Shown by: the path's operating point of each draw (bench/offset.py's path transient at tt, seeds 1001-1030,

@@ -1,6 +1,6 @@
 # akitap — review table
 
-The design review of the plan found eleven faults (DR1–DR11), the review of the first-cut lane six more (DR12–DR17), and a second review of the plan four cases. Each needs a test or run that shows it.
+The design review of the plan found eleven faults (DR1–DR11), the review of the first-cut lane six more (DR12–DR17), the review of the trained lane seven more (DR18–DR24), and a second review of the plan four cases. Each needs a test or run that shows it.
 This table names that test or run as the project has it now, or the reason it is pending (the same
 reason stands in `signoff/pending`). "Shown" means the named run was made and printed what is quoted;
 figures name their run.
@@ -25,7 +25,19 @@ figures name their run.
 | DR16 | the slicer benches run at 0.55 V common mode | bench/aperture.sp and bench/unit/sa_trim.sp carry a copy of the front end, read the summer's output common mode from an operating point (0.513 / 0.479 / 0.490 / 0.546 V at tt / ss / ss_rlow / ff, the model's operating points in the CI run of fd18fa0) and drive the slicer and its thresholds there | shown: the aperture in every model and lane run of the CI run of fd18fa0 (`.ci/run`, clean clone, empty HOME, 2026-12-20); sa_trim at tt and ff (unit deck, 2026-12-20): reach ±75.5 mV at tt against ±94.7 at 0.55 V, ±65.8 at ff; loop_delay stays as measured (spath is driven at its own common mode: 37.37 ps at ss) |
 | DR17 | the lane can fail on the rounding of its own stop time | bench/lane_sim.py `run_tran` reads the stop time from the deck's own `.tran` line (`deck_stop_time`) and wants the raw file to reach that written time; tests/test_lane_sim.py holds the review's case (35.156149 ns written by six digits as 35.1561 ns, ngspice ending there: passes) and cases that must fail (a run short of the written time, an incomplete raw file, no or two `.tran` lines, an unreadable stop time) | shown (`make unit`) |
 
-## The second review of the plan (doc/design_review.rst)
+## The review of the trained lane (DR18–DR24)
+
+| id | finding | test or run that shows it | status |
+|---|---|---|---|
+| DR18 | the error slicer's residual offset is copied into both speculative thresholds, and the trim is coarse | after the trims, rtl/offset_cal.sv runs five threshold-offset steps (sign and 3 bits on each slicer's own threshold code; er, ep, op held on the last code reading 1, em, om on the first reading 0), and rx_logic adds each offset to its slicer's adapted code, cut to ±127 with sticky flags (registers THOFS, FLAGS, STATUS; doc/registers.md). Logic bench case cal_thresholds (a lane with the built steps: threshold 2.44, trim 4.05, path 2.30 mV with its MSB 5 codes short). The offset bench prints `threshold_error_mv`, the worst \|e_ep − e_er\|, \|e_em + e_er\|, \|e_op − e_er\|, \|e_om + e_er\| after the whole calibration (row threshold_error ≤ 5 mV, every corner); the model bench prints `margin_offset_mv`, the peak-distortion margin with 5 mV on the worse side of each speculative threshold (row margin_offset ≥ 25 mV, every corner), and its lane decides at the thresholds the logic drives | shown: logic bench 14 cases, 0 failures (tb/run_logic.py, 2026-12-21); threshold_error and margin_offset: THR_CI |
+| DR19 | the model and the logic bench calibrate a finer, ideal trim and path DAC than the lane has | model/measure.py measures the path-offset DAC at its 127 codes (operating points) and a strongarm's trim at its 63 codes (transients about the threshold) at the corner; model/train.py runs the logic's calibration on those tables (row trim_step: the largest step between neighbouring trim codes, ≤ 15.9 mV, with the planted fault trim_bit_dead); tests/test_train.py test_measured_tables_with_noise (the tt tables); the model's DR4 rerun on them; the logic bench's case cal_thresholds runs on a lane with the built steps and a path MSB 5 codes short | shown: the model bench on a private configuration, 2026-12-21: trim 4.03 / 5.27 / 5.57 / 3.39 mV a code and largest step 6.745 / 8.430 / 8.865 / 6.165 mV at tt / ss / ss_rlow / ff; DR4 rerun: the −h1 margin after the first adaptation 25.83 / 15.66 / 8.10 / 19.05 mV, after the second calibration and adaptation 49.80 / 40.93 / 31.18 / 38.91 mV (without the offset 47.09 / 37.57 / 30.92 / 41.84); sign-off figures: TRIM_CI. Open: the logic bench's case cal_offsets still runs on its first lane (3.2 mV trim, 2.0 mV path DAC): issue "The logic complete", part 3 |
+| DR20 | adaptation is judged by the cursor it zeroes, not by the eye it leaves | — | pending (`signoff/pending`, DR20) |
+| DR21 | calibration runs on a far end that keeps sending | — | pending (`signoff/pending`, DR21; issue "The logic complete", part 4) |
+| DR22 | no transistor run exercises the look-ahead | the lane deck builds the 20- and 24-cell traces (bench/channel_trace.sp: 20.31 and 24.37 dB at 8 GHz) and tests/test_lane_op.py takes its operating point on the 20-cell trace; no lane case on them yet | pending (`signoff/pending`, DR22) |
+| DR23 | the lane's clocks, rstb and inputs come from ideal sources | — | pending (`signoff/pending`, DR23; issue "Wires doubled") |
+| DR24 | the lane deck's operating point fails under KLU at some legitimate settings | the lane deck holds its 48 storage nodes at the reset state with `.ic` during the operating point and goes straight to source stepping (no shunt); tests/test_lane_op.py takes the lane deck's operating point alone at tt, ss, ss_rlow and ff at the codes' two extremes (CTLE 0, h2 −63, h1 −127, er −127; CTLE 15, h2 +63, h1 +127, er +127) and at the review's case (ss, 20 cells, CTLE 10, h2 −5, h1 5, dLev 19), in `make unit` | shown (`make unit`, 2026-12-21): every case converges, 1.2–2.4 CPU-s each; the lane's figures at tt unchanged by the change (doc/design-notes.md, "lane: the operating point failed under KLU on a 20-cell trace") |
+
+## The second review of the plan
 
 | case | finding | test or run that shows it | status |
 |---|---|---|---|
