@@ -90,6 +90,254 @@ def draw_subckts(texts, seed):
     return out
 
 
+# ---- the slicers' static logic as its DC levels -----------------------------------------------------------
+# The trim's decode in the strongarm (devices No*, Nis*: static gates whose outputs drive only the pass devices'
+# gates) settles to its rails whatever its draws (bench/unit/off_static.py shows it), so the transient takes its
+# outputs as levels from the bench. The threshold DAC's bit drivers (Nnp*, Nnn*, Npp*, Npn*: inverters driving the
+# DAC's resistors) reach thp - thn through their on-resistance: each driver's output is its ideal level behind the
+# on-resistance of the device that is on, measured at its draw in an operating point of the drawn device. Every
+# other transistor stays in the transient with its draw. Both are found by device name in the drawn subcircuits.
+DECODE_NAMES = re.compile(r"N(o|is)\w*$", re.I)             # strongarm: the trim's decode
+DRIVER_NAMES = re.compile(r"N(np|nn|pp|pn)\w*$", re.I)      # tdac: the bits' drivers
+RAIL = {"vdd": 1, "vss": 0}
+DRIVER_VDS = 2e-3        # V across a driver measured for its on-resistance (the drivers run at 3 mV or less)
+
+
+class Element:
+    """One element line of a subcircuit: name, nodes, the rest of the line; transistors as d g s b model."""
+
+    __slots__ = ("index", "name", "nodes", "rest")
+
+    def __init__(self, index, line):
+        body = line.partition("$")[0].split()
+        self.index, self.name = index, body[0]
+        kind = self.name[0].upper()
+        if kind == "N":
+            n = 4
+        elif kind in "RCLVIB":
+            n = 2
+        else:
+            raise ls.BenchError("reduce: element %s is not handled" % self.name)
+        if len(body) < n + 2:
+            raise ls.BenchError("reduce: short element line %s" % self.name)
+        self.nodes, self.rest = [x.lower() for x in body[1:n + 1]], body[n + 1:]
+
+    @property
+    def pmos(self):
+        model = self.rest[0].lower()
+        if "pmos" in model:
+            return True
+        if "nmos" in model:
+            return False
+        raise ls.BenchError("reduce: %s is neither nmos nor pmos (%s)" % (self.name, model))
+
+
+def subckt_parts(text):
+    """(header tokens, [Element], lines) of a subcircuit text; continuation lines are not handled."""
+    lines = text.splitlines()
+    head = lines[0].split()
+    elems = []
+    for i, l in enumerate(lines[1:], 1):
+        s = l.strip()
+        if not s or s.startswith("*") or s.lower().startswith(".ends"):
+            continue
+        if s.startswith("+") or s.startswith("."):
+            raise ls.BenchError("reduce: line not handled in %s: %s" % (head[1], s))
+        elems.append(Element(i, l))
+    return head, elems, lines
+
+
+def switch_levels(devices, inputs):
+    """Logic levels (0/1) of the nodes that static CMOS devices drive, given the levels of their inputs: an nmos
+    conducts with its gate at 1, a pmos at 0; a node takes the rail it reaches through conducting devices. Fails on
+    a node that reaches both rails. Nodes reaching neither are left out."""
+    known = dict(RAIL)
+    known.update(inputs)
+    for _ in range(4 * len(devices) + 4):
+        parent = {}
+
+        def find(x):
+            while parent.get(x, x) != x:
+                x = parent[x]
+            return x
+        for d in devices:
+            g = known.get(d.nodes[1])
+            if g is not None and g == (0 if d.pmos else 1):
+                a, b = find(d.nodes[0]), find(d.nodes[2])
+                if a != b:
+                    parent[a] = b
+        rails = {}
+        for r, v in RAIL.items():
+            rails.setdefault(find(r), set()).add(v)
+        new = {}
+        for d in devices:
+            for n in (d.nodes[0], d.nodes[2]):
+                if n in RAIL or n in inputs:
+                    continue
+                got = rails.get(find(n))
+                if got is None:
+                    continue
+                if len(got) > 1:
+                    raise ls.BenchError("reduce: node %s reaches both rails" % n)
+                new[n] = next(iter(got))
+        if find("vdd") == find("vss"):
+            raise ls.BenchError("reduce: vdd reaches vss at inputs %s" % inputs)
+        changed = {n: v for n, v in new.items() if known.get(n) != v}
+        if not changed:
+            return {n: v for n, v in known.items() if n not in RAIL and n not in inputs}
+        known.update(changed)
+    raise ls.BenchError("reduce: the logic's levels do not settle at inputs %s" % inputs)
+
+
+class Static:
+    """A drawn subcircuit with its static logic (the devices named by `names`) taken out: the reduced text, its
+    ports (the logic's outputs added as ports, inputs left with only their wire load dropped), the logic's inputs
+    (ports) and outputs (nodes that remain connected), and the removed devices."""
+
+    def __init__(self, text, cell, names, what, output_ports):
+        head, elems, lines = subckt_parts(text)
+        self.name = head[1]
+        self.ports = [p.lower() for p in head[2:]]
+        logic = [e for e in elems if e.name[0].upper() == "N" and names.match(e.name)]
+        if not logic:
+            raise ls.BenchError("%s: no %s devices (names %s) in the subcircuit; spice/%s.sp changed?"
+                                % (cell, what, names.pattern, cell))
+        kept = [e for e in elems if e not in logic]
+        driven = {n for d in logic for n in (d.nodes[0], d.nodes[2])} - set(RAIL)
+        used = {}
+        for e in kept:
+            for n in e.nodes:
+                used.setdefault(n, []).append(e)
+        wire = lambda e: e.name[0].upper() == "C" and e.name.lower().startswith("cw_")   # noqa: E731
+        # the logic's outputs: driven nodes that an element other than a wire load still touches
+        self.outputs = sorted(n for n in driven if any(not wire(e) for e in used.get(n, [])))
+        if not self.outputs:
+            raise ls.BenchError("%s: the %s drives nothing that remains" % (cell, what))
+        self.inputs = sorted({d.nodes[1] for d in logic} - driven - set(RAIL))
+        for n in self.inputs:
+            if n not in self.ports:
+                raise ls.BenchError("%s: the %s's input %s is not a port" % (cell, what, n))
+        self.logic = logic
+        # nodes left with only wire loads (the logic's inputs and inner nodes): their lines and ports go
+        gone = {n for n in set(driven) | set(self.inputs)
+                if all(wire(e) for e in used.get(n, []))}
+        drop = {d.index for d in logic} | {e.index for e in kept if wire(e) and e.nodes[0] in gone}
+        self.ports = [p for p in self.ports if p not in gone] + (self.outputs if output_ports else [])
+        self.kept = [e for e in kept if e.index not in drop]
+        body = [l for i, l in enumerate(lines[1:], 1) if i not in drop and not lines[i].lower().startswith(".ends")]
+        self.body = body
+
+    def text(self, extra=(), ports=()):
+        return "\n".join([".subckt %s %s" % (self.name, " ".join(self.ports + list(ports)))] + self.body + list(extra) +
+                         [".ends %s" % self.name])
+
+    def levels(self, inputs):
+        """{output: 0/1} at the inputs' levels {input: 0/1}; an output not driven to a rail fails."""
+        got = switch_levels(self.logic, inputs)
+        out = {}
+        for n in self.outputs:
+            if n not in got:
+                raise ls.BenchError("%s: output %s is not driven at inputs %s" % (self.name, n, inputs))
+            out[n] = got[n]
+        return out
+
+
+def reduce_strongarm(text):
+    """The drawn strongarm with its trim's decode as levels. Its outputs must load only gates."""
+    st = Static(text, "strongarm", DECODE_NAMES, "decode", True)
+    for n in st.outputs:
+        for e in st.kept:
+            if n in e.nodes and not (e.name.lower().startswith("cw_") or
+                                     (e.name[0].upper() == "N" and e.nodes.index(n) == 1 and e.nodes.count(n) == 1)):
+                raise ls.BenchError("strongarm: the decode's output %s loads %s, not only gates" % (n, e.name))
+    return st
+
+
+def reduce_tdac(text):
+    """The drawn tdac with its bit drivers out: each driven node is an inverter's output (one pmos from vdd, one
+    nmos from vss); returns (Static, {node: (pmos, nmos)})."""
+    st = Static(text, "tdac", DRIVER_NAMES, "bit driver", False)
+    if len(st.logic) != sum(1 for e in subckt_parts(text)[1] if e.name[0].upper() == "N"):
+        raise ls.BenchError("tdac: transistors other than the bit drivers; the reduction does not know them")
+    pair = {}
+    for n in st.outputs:
+        up = [d for d in st.logic if d.nodes[0] == n and d.pmos and d.nodes[2] == "vdd"]
+        dn = [d for d in st.logic if d.nodes[0] == n and not d.pmos and d.nodes[2] == "vss"]
+        other = [d for d in st.logic if n in (d.nodes[0], d.nodes[2]) and d not in up + dn]
+        if len(up) != 1 or len(dn) != 1 or other:
+            raise ls.BenchError("tdac: node %s is not one inverter's output" % n)
+        pair[n] = (up[0], dn[0])
+    return st, pair
+
+
+def on_conductances(ng, corner, devices):
+    """{key: S}: each drawn transistor's on-conductance at its draw, from an operating point of the device alone
+    (gate at the opposite rail, source and bulk at its rail, DRIVER_VDS across it). devices: {key: Element}."""
+    vdd = corner.vdd
+    d = ["offset bench: the threshold DACs' drivers at their draws", '.include "%s"' % corner.header,
+         ".options rshunt=1e9", "Vdd vdd 0 %.6g" % vdd]
+    keys = sorted(devices)
+    for k, (key, e) in enumerate(zip(keys, (devices[x] for x in keys))):
+        rail, gate, dv = ("vdd", "0", vdd - DRIVER_VDS) if e.pmos else ("0", "vdd", DRIVER_VDS)
+        d += ["N%d_%s dr%d %s %s %s %s" % (k, e.name, k, gate, rail, rail, " ".join(e.rest)),
+              "Vm%d dr%d 0 dc %.9g" % (k, k, dv)]
+    ng.load("\n".join(d + [".end"]) + "\n")
+    ng.command("op")
+    ng.check("the drivers' on-conductance")
+    out = {}
+    for k, key in enumerate(keys):
+        i = abs(ng.vector("vm%d#branch" % k)[0])
+        if not (i > 0 and np.isfinite(i)):
+            raise ls.BenchError("driver %s: no on-current (%r A)" % (key, i))
+        out[key] = i / DRIVER_VDS
+    return out
+
+
+class Reduced:
+    """One slicer's strongarm and tdac with their static logic as levels: the subcircuit texts, and the levels
+    that the logic's bits give (the bench's sources)."""
+
+    def __init__(self, s, sa, tdac, pair, gon, vdd):
+        self.s, self.sa, self.tdac, self.pair, self.vdd = s, sa, tdac, pair, vdd
+        # each driver: its level from a source (port l_<node>) behind the on device's conductance
+        extra = []
+        for n in tdac.outputs:
+            up, dn = pair[n]
+            gp, gn = gon[(s, up.name)], gon[(s, dn.name)]
+            extra.append("Bdrv_%s %s vss I=(v(%s)-v(l_%s))*(%.6e+%.6e*v(l_%s,vss)/%.6g)    $ the driver at its draws"
+                         % (n, n, n, n, gn, gp - gn, n, vdd))
+        self.tdac_ports = tdac.ports + ["l_" + n for n in tdac.outputs]
+        self.tdac_text = tdac.text(extra, ["l_" + n for n in tdac.outputs])
+        self.sa_text = sa.text()
+
+    def sources(self, dc):
+        """{physical source: V} from the logical bits in dc (vt<k>_s the trim's, vb<k>_s the threshold code's)."""
+        s, vdd = self.s, self.vdd
+        bit = lambda name: 1 if dc[name] > vdd / 2 else 0    # noqa: E731
+        out = {}
+        lv = self.sa.levels({n: bit("v%s_%s" % (n, s)) for n in self.sa.inputs})
+        for n, v in lv.items():
+            out["vl%s_%s" % (n, s)] = vdd * v
+        lv = self.tdac.levels({n: bit("v%s_%s" % (n, s)) for n in self.tdac.inputs})
+        for n, v in lv.items():
+            out["vbl%s_%s" % (n, s)] = vdd * v
+        return out
+
+
+def reduce_slicers(ng, corner, sub, slicers):
+    """sub["reduced_<s>"] for each slicer: its drawn strongarm and tdac with their static logic as levels."""
+    parts, devs = {}, {}
+    for s in slicers:
+        sa = reduce_strongarm(sub["strongarm_" + s])
+        td, pair = reduce_tdac(sub["tdac_" + s])
+        parts[s] = (sa, td, pair)
+        for n, (up, dn) in pair.items():
+            devs[(s, up.name)], devs[(s, dn.name)] = up, dn
+    gon = on_conductances(ng, corner, devs)
+    for s in slicers:
+        sub["reduced_" + s] = Reduced(s, *parts[s], gon, corner.vdd)
+
+
 # ---- the logic's calibration (rtl/offset_cal.sv; tests/test_offset_cal.py holds it bit-exact) -------------
 # The bench's slicers are noise-free: a slicer decides alike in every counted word, so a test's
 # "high = 2 ones > samples" is the slicer's one decision (a trim or threshold test), or at least three of the
@@ -187,15 +435,28 @@ GAP = 5e-12              # the next change after a read
 # there gave "timestep too small" or a decision some mV off; doc/design-notes.md, "offset bench: ..."):
 # (from, to, largest step) after the strobe's start
 PROFILE = [(-2e-12, 6e-12, 2e-12), (6e-12, 30e-12, 1.0e-12), (30e-12, 52e-12, 3e-12), (52e-12, 92e-12, 2.5e-12)]
-# after a change of a slicer's trim bits, its threshold DAC's bits (whose 32-fin drivers switch for longer), the
-# path's bits and the test source: the windows of small steps while the bits' RC edges and the gates pass (larger
-# steps there stopped runs with "timestep too small", from which ngspice did not recover)
+# after a change of a slicer's trim bits (through the decode's gates), its threshold DAC's bits (whose 32-fin
+# drivers switch for longer), the path's bits and the test source: the windows of small steps while the bits' RC
+# edges and the gates pass (larger steps there stopped runs with "timestep too small", from which ngspice did not
+# recover). "level": the static logic's levels of a reduced slicer (reduce_slicers), where no gate switches: the
+# test source's window.
 CHANGE = {"code": [(-2e-12, 40e-12, 1e-12)], "thr": [(-2e-12, 40e-12, 1e-12), (40e-12, 100e-12, 2e-12)],
-          "vt": [(-2e-12, 60e-12, 5e-12)],
+          "vt": [(-2e-12, 60e-12, 5e-12)], "level": [(-2e-12, 60e-12, 5e-12)],
           "path": [(-2e-12, 100e-12, 1e-12)]}
 TMAX = 5e-9
 GROW0, GROW = 2e-12, 0.5
 DEBUG = int(os.environ.get("OFFSET_DEBUG", "0"))
+
+
+def change_kind(name):
+    """The window of small steps that a change of the source `name` needs (CHANGE)."""
+    if name.startswith("vo"):
+        return "path"
+    if name.startswith("vv_"):
+        return "vt"
+    if name.startswith(("vl", "vbl")):
+        return "level"
+    return "thr" if name.startswith("vb") else "code"
 
 
 class Source:
@@ -240,8 +501,10 @@ class Driver:
     """Runs a program (a generator yielding Tests and receiving the read values) through one transient of the
     loaded circuit. Values read: {node: volts} of the saved nodes at the read."""
 
-    def __init__(self, ng, dc, vdd, program, scale=1.0):
+    def __init__(self, ng, dc, vdd, program, scale=1.0, expand=None):
         self.ng, self.dc, self.vdd, self.prog = ng, dict(dc), vdd, program
+        self.expand = expand or dict     # the logical sources' values -> the circuit's sources
+        self.phys = self.expand(self.dc)
         self.src = {"vck": Source(0.0), "vdone": Source(0.0)}
         self.pending = []         # (time, {source: value}) to alter when the transient reaches the time
         self.scale = scale        # every step limit times this (0.5 when a run is tried again)
@@ -258,6 +521,8 @@ class Driver:
         self.first = True
         self.result = None
         self.trace = collections.deque(maxlen=24)
+        self.nodeset_file = None  # write the operating point here at the first point (run_transient)
+        self.nodeset_text = ""
 
     # the controller's side
     def _schedule(self, test, t_now):
@@ -266,11 +531,14 @@ class Driver:
         for name, v in test.changes.items():
             if name not in self.dc:
                 raise ls.BenchError("no source %s" % name)
-            if v != self.dc[name]:
-                self.dc[name] = v
+            self.dc[name] = v
+        for name, v in self.expand(self.dc).items():
+            if name not in self.phys:
+                raise ls.BenchError("no source %s" % name)
+            if v != self.phys[name]:
+                self.phys[name] = v
                 alter[name] = v
-                kinds.add("path" if name.startswith("vo") else "vt" if name.startswith("vv_") else
-                          "thr" if name.startswith("vb") else "code")
+                kinds.add(change_kind(name))
         if alter:
             self.pending.append((tc, alter))
         for kind in kinds:
@@ -300,6 +568,11 @@ class Driver:
             return
         if self.first:
             self.first = False
+            if self.nodeset_file:
+                # the operating point, read at once (ngspice writes the file again later in the run)
+                self.ng.command("wrnodev %s" % self.nodeset_file)
+                with open(self.nodeset_file) as f:
+                    self.nodeset_text = f.read()
             self._schedule(next(self.prog), t)
             return
         if self.reads and t >= self.reads[0] - 0.05e-12:
@@ -355,39 +628,68 @@ def slicer_circuit(corner, texts, sub, slicers, cm, diff):
     """The slicers' transient: each slicer its strongarm, sr_latch and tdac (drawn), clocked through its own
     clk_buf (nominal) loaded as the lane's cke; its input at cm +- (diff + vt)/2 (the path at the summer's
     outputs as a DC source, and the bench's test source vt); its trim and threshold bits and vt from DC sources
-    that the controller alters, each bit through an RC of 10 ps (the logic's flops) and vt through 20 ps.
-    Returns (circuit text, {source: value} at the start)."""
+    that the controller alters, each bit through an RC of 10 ps (the logic's flops) and vt through 20 ps. A slicer
+    with sub["reduced_<s>"] (reduce_slicers) has its static logic as levels: the sources are then the decode's
+    outputs and the drivers' levels that the bits give, each through the same RC.
+    Returns (circuit text, {logical source: value} at the start, the map from logical to the circuit's sources)."""
     vdd = corner.vdd
+    red = {s: sub.get("reduced_" + s) for s in slicers}
     d = ["offset bench: %d slicers of one draw" % len(slicers), '.include "%s"' % corner.header, texts["clk_buf"]]
     for s in slicers:
-        d += [sub["strongarm_" + s], sub["sr_latch_" + s], sub["tdac_" + s]]
+        d += [red[s].sa_text, sub["sr_latch_" + s], red[s].tdac_text] if red[s] else \
+             [sub["strongarm_" + s], sub["sr_latch_" + s], sub["tdac_" + s]]
     d += [".options noinit klu rshunt=1e9", "Vdd vdd 0 %.6g" % vdd,
           "Vck cki 0 dc 0 external", "Vdone done 0 dc 0 external", "Rdone done 0 1meg"]
     src = {}
     for s in slicers:
-        # bench stimulus (no corner scaling): bits and the test source through their RCs, the input pair's DC
-        for k in range(6):
-            d += ["Vt%d_%s t%dr_%s 0 dc 0" % (k, s, k, s), "Rt%d_%s t%dr_%s t%d_%s 10k" % (k, s, k, s, k, s),
-                  "Ct%d_%s t%d_%s 0 1f" % (k, s, k, s)]
-            src["vt%d_%s" % (k, s)] = 0.0
-        for k in range(8):
-            d += ["Vb%d_%s b%dr_%s 0 dc 0" % (k, s, k, s), "Rb%d_%s b%dr_%s b%d_%s 10k" % (k, s, k, s, k, s),
-                  "Cb%d_%s b%d_%s 0 1f" % (k, s, k, s)]
-            src["vb%d_%s" % (k, s)] = 0.0
+        src.update({"vt%d_%s" % (k, s): 0.0 for k in range(6)})
+        src.update({"vb%d_%s" % (k, s): 0.0 for k in range(8)})
+        src["vv_" + s] = 0.0
+
+    def expand(dc):
+        out = {}
+        for s in slicers:
+            if red[s]:
+                out.update(red[s].sources(dc))
+            else:
+                out.update({k: dc[k] for k in ["vt%d_%s" % (b, s) for b in range(6)] +
+                            ["vb%d_%s" % (b, s) for b in range(8)]})
+            out["vv_" + s] = dc["vv_" + s]
+        return out
+
+    phys = expand(src)
+    for s in slicers:
+        # bench stimulus (no corner scaling): bits (or the static logic's levels) and the test source through
+        # their RCs, the input pair's DC
+        for name in sorted(k for k in phys if k.endswith("_" + s) and k != "vv_" + s):
+            node = name[1:]
+            d += ["%s %sr 0 dc %.9g" % (name.capitalize(), node, phys[name]), "R%s %sr %s 10k" % (node, node, node),
+                  "C%s %s 0 1f" % (node, node)]
         d += ["Vv_%s vtr_%s 0 dc 0" % (s, s), "Rv_%s vtr_%s vt_%s 10k" % (s, s, s), "Cv_%s vt_%s 0 2f" % (s, s),
               "Vcp_%s cmp_%s 0 dc %.9g" % (s, s, cm + diff / 2), "Vcn_%s cmn_%s 0 dc %.9g" % (s, s, cm - diff / 2),
               "Bp_%s inp_%s 0 V=v(cmp_%s)+0.5*v(vt_%s)" % (s, s, s, s), "Bn_%s inn_%s 0 V=v(cmn_%s)-0.5*v(vt_%s)" % (s, s, s, s)]
-        src["vv_" + s] = 0.0
         d += ["Xbuf_%s cki clk_%s vdd 0 clk_buf" % (s, s),
-              "Cck_%s clk_%s 0 {4f*cscale}    $ the rest of the lane's cke (two strongarms, a hold latch, h2_ser)" % (s, s),
-              "Xth_%s %s thp_%s thn_%s vdd 0 tdac_%s" % (s, " ".join("b%d_%s" % (b, s) for b in range(8)), s, s, s),
-              "Xsa_%s inp_%s inn_%s thp_%s thn_%s %s clk_%s outp_%s outn_%s vdd 0 strongarm_%s"
-              % (s, s, s, s, s, " ".join("t%d_%s" % (b, s) for b in range(6)), s, s, s, s),
-              "Xsr_%s outn_%s outp_%s q_%s qb_%s vdd 0 sr_latch_%s" % (s, s, s, s, s, s),
+              "Cck_%s clk_%s 0 {4f*cscale}    $ the rest of the lane's cke (two strongarms, a hold latch, h2_ser)" % (s, s)]
+        if red[s]:
+            sa_nets = {"inp": "inp_" + s, "inn": "inn_" + s, "thp": "thp_" + s, "thn": "thn_" + s,
+                       "clk": "clk_" + s, "outp": "outp_" + s, "outn": "outn_" + s, "vdd": "vdd", "vss": "0"}
+            sa_nets.update({n: "l%s_%s" % (n, s) for n in red[s].sa.outputs})
+            th_nets = {"thp": "thp_" + s, "thn": "thn_" + s, "vdd": "vdd", "vss": "0"}
+            th_nets.update({"l_" + n: "bl%s_%s" % (n, s) for n in red[s].tdac.outputs})
+            try:
+                d += ["Xth_%s %s tdac_%s" % (s, " ".join(th_nets[p] for p in red[s].tdac_ports), s),
+                      "Xsa_%s %s strongarm_%s" % (s, " ".join(sa_nets[p] for p in red[s].sa.ports), s)]
+            except KeyError as e:
+                raise ls.BenchError("slicer %s: a reduced subcircuit's port %s has no net" % (s, e))
+        else:
+            d += ["Xth_%s %s thp_%s thn_%s vdd 0 tdac_%s" % (s, " ".join("b%d_%s" % (b, s) for b in range(8)), s, s, s),
+                  "Xsa_%s inp_%s inn_%s thp_%s thn_%s %s clk_%s outp_%s outn_%s vdd 0 strongarm_%s"
+                  % (s, s, s, s, s, " ".join("t%d_%s" % (b, s) for b in range(6)), s, s, s, s)]
+        d += ["Xsr_%s outn_%s outp_%s q_%s qb_%s vdd 0 sr_latch_%s" % (s, s, s, s, s, s),
               "Cq_%s q_%s 0 {(0.15f+0.15f*wscale)*cscale}    $ one sel_mux pass gate and its wire" % (s, s),
               ".ic v(q_%s)=0 v(qb_%s)=%.6g" % (s, s, vdd)]
     d += [".save done " + " ".join("q_%s" % s for s in slicers), ".end"]
-    return "\n".join(d) + "\n", src
+    return "\n".join(d) + "\n", src, expand
 
 
 VT_UNIT = 1e-5           # the test source's resolution (10 uV)
@@ -419,16 +721,31 @@ def state_changes(state, vdd):
 class Search:
     """A slicer's trip on the test source by bisection: decision 1 when vt > trip. `lo`/`hi`: a vt already known
     to decide 0 / 1 (None if not). With neither known the first test is +span; an end not yet bracketed moves
-    out by twice the last distance each test, up to `limit`. Done when hi - lo <= res; trip = (lo + hi)/2."""
+    out by twice the last distance each test, up to `limit`. Done when hi - lo <= res; trip = (lo + hi)/2.
+    `guess` (a, b): the bisection runs inside a..b before its untested ends are tested; an untested end is tested
+    only when the bracket has closed on it (then, if the trip lies beyond, the search moves out from there by
+    b - a, doubling; likewise when a test beyond an end tells so). A trip is made only between two tested values."""
 
-    def __init__(self, res, span, limit, lo=None, hi=None):
+    def __init__(self, res, span, limit, lo=None, hi=None, guess=None):
         self.res, self.span, self.limit, self.lo, self.hi = res, span, limit, lo, hi
         self.ext = span
         self.tests = 0
+        self.guess = guess
+        self.edge = False
 
     def next(self):
         if self.lo is not None and self.hi is not None:
             return None if self.hi - self.lo <= self.res * (1 + 1e-9) else (self.lo + self.hi) / 2
+        if self.guess is not None:
+            a = self.lo if self.lo is not None else self.guess[0]
+            b = self.hi if self.hi is not None else self.guess[1]
+            if b - a > self.res * (1 + 1e-9):
+                return (a + b) / 2
+            # closed on an untested end of the guess: test it
+            self.ext = self.guess[1] - self.guess[0]
+            self.guess = None
+            self.edge = True
+            return a if self.lo is None else b
         if self.lo is None and self.hi is None:
             return self.span
         if self.hi is None:
@@ -449,8 +766,14 @@ class Search:
         if self.lo is not None and self.hi is not None and self.lo >= self.hi:
             raise ls.BenchError("the search's decisions are not monotonic (0 at %.2f mV, 1 at %.2f mV)"
                                 % (self.lo * 1e3, self.hi * 1e3))
-        if self.lo is None or self.hi is None:
+        if self.guess is not None and ((d and v <= self.guess[0]) or (not d and v >= self.guess[1])):
+            # the trip lies beyond an end of the guess: move out from there
+            self.ext = self.guess[1] - self.guess[0]
+            self.guess = None
+            self.edge = True
+        if self.guess is None and not self.edge and (self.lo is None or self.hi is None):
             self.ext = 2 * self.span if first else 2 * self.ext
+        self.edge = False
 
     def trip(self):
         if self.lo is None or self.hi is None:
@@ -470,17 +793,51 @@ def decision(vals, s, vdd):
 
 
 STATS = {"retries": 0, "postponed": 0, "points": 0}
+NODESETS = {}            # circuit key -> .nodeset lines (one worker's first operating point of that circuit)
+
+
+def circuit_key(text):
+    """The circuit's element and node names (its values aside): circuits of one key have one node list."""
+    return tuple(l.split()[0] + " " + " ".join(l.split()[1:3]) for l in text.splitlines()
+                 if l[:1].isalpha() and not l.lower().startswith(("vcp_", "vcn_")))
+
+
+def nodeset_lines(written, text):
+    """.nodeset lines from ngspice's wrnodev text at time 0: every named node but those the circuit's .ic holds
+    (the latches' outputs) and the devices' inner nodes. A text of another time or without nodes fails."""
+    m = re.search(r"Recorded at simulation time:\s*(\S+)", written)
+    if not m or float(m.group(1)) != 0.0:
+        raise ls.BenchError("the operating point was not written at time 0 (%s)" % (m.group(1) if m else "no time"))
+    held = set(re.findall(r"v\((\w+)\)\s*=", " ".join(l for l in text.splitlines() if l.lower().startswith(".ic"))))
+    out = []
+    for line in written.splitlines():
+        m = re.match(r"\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", line)
+        if m and "#" not in m.group(1) and m.group(1).lower() not in held:
+            out.append(".nodeset v(%s)=%s" % (m.group(1), m.group(2)))
+    if not out:
+        raise ls.BenchError("no operating point written")
+    return "\n".join(out)
 
 
 def run_transient(ng, make, vdd, name, bound):
-    """Run a controller program through one transient: make() gives (circuit text, sources, program). A run that
+    """Run a controller program through one transient: make() gives (circuit text, sources, program), or with the
+    map from the sources to the circuit's before the program (slicer_circuit). A run that
     stops on "timestep too small" is run again once from the start with every step limit halved (ngspice does
     not recover from a failed Newton step with the kit's models; STATS counts these). Returns the program's
     value and the driver."""
     for scale in (1.0, 0.5):
-        text, dc, program = make()
-        drv = Driver(ng, dc, vdd, program, scale)
+        made = make()     # (text, sources, program) or (text, sources, their map to the circuit's, program)
+        text, dc, program = made[0], made[1], made[-1]
+        drv = Driver(ng, dc, vdd, program, scale, made[2] if len(made) == 4 else None)
         c0 = ls.cpu_seconds()
+        key = None
+        if len(made) == 4:
+            # the slicers' operating point from the first such circuit's as its starting guess
+            key = circuit_key(text)
+            if key in NODESETS:
+                text = text.replace("\n.end\n", "\n%s\n.end\n" % NODESETS[key])
+            else:
+                drv.nodeset_file = os.path.join(os.path.dirname(os.path.abspath(ng.log.name)), "op_nodeset.txt")
         ng.load(text)
         ng.source = lambda n, t: drv.src[n](t)
         ng.point, ng.step = drv.point, drv.step
@@ -501,6 +858,8 @@ def run_transient(ng, make, vdd, name, bound):
         break
     if not drv.done:
         raise ls.BenchError("%s: the transient ended before its program (at %.4g s)" % (name, bound))
+    if drv.nodeset_file:
+        NODESETS[key] = nodeset_lines(drv.nodeset_text, text)
     drv.cpu = ls.cpu_seconds() - c0
     STATS["postponed"] += drv.n_postponed
     STATS["points"] += drv.n_points
@@ -514,7 +873,12 @@ def run_transient(ng, make, vdd, name, bound):
 def prog_trips(slicers, vdd, res, wait):
     """Each slicer's trip on the test source at trim 0 and threshold code 0 (the path at its code): {s: V}."""
     yield Test(state_changes({s: (0, 0, 0.0) for s in slicers}, vdd), wait, strobe=False)
-    srch = {s: Search(res, 0.128, 0.32) for s in slicers}
+    # the lower end of +-128 mV first (every slicer's latch then holds a 0, as before the first form's test at 0,
+    # which followed +128 and -128), then the bisection inside; +128 is tested only when a bracket closes on it
+    srch = {s: Search(res, 0.128, 0.32, guess=(-0.128, 0.128)) for s in slicers}
+    vals = yield Test(state_changes({s: (0, 0, -0.128) for s in slicers}, vdd), wait)
+    for s in slicers:
+        srch[s].tell(-0.128, decision(vals, s, vdd))
     while True:
         vts = {s: srch[s].next() for s in slicers}
         if all(v is None for v in vts.values()):
@@ -682,6 +1046,7 @@ def run_draw(ng, corner, texts, seed, wait_sar):
     sub = draw_subckts(texts, seed)
     tag = "seed %s" % seed
     before = dict(STATS)
+    reduce_slicers(ng, corner, sub, SLICERS)
 
     (diff0, cm0), _ = run_transient(ng, lambda: path_circuit(corner, sub) + (prog_read(),), vdd,
                                     tag + ": path at code 0", 1e-9)
@@ -816,6 +1181,7 @@ def main():
             worker_init(corner.dir)
         w = _WORKER
         sub = draw_subckts(w["texts"], None)
+        reduce_slicers(w["ng"], corner, sub, ["er"])
         (diff0, cm0), _ = run_transient(w["ng"], lambda: path_circuit(corner, sub) + (prog_read(),), corner.vdd,
                                         "nominal: the path at code 0", 1e-9)
         trips, _ = run_transient(

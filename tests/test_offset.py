@@ -38,6 +38,37 @@ class TestSearch(unittest.TestCase):
         s = run_search(OF.Search(0.5e-3, 3.8e-3, 0.25, hi=0.0), -0.0012)
         self.assertTrue(s.lo <= -0.0012 < s.hi <= 0.0)
 
+    def test_a_guess_finds_the_same_trip_in_fewer_tests(self):
+        # the bisection inside the guess tests the same 4 mV grid as the search from its ends
+        for trip in (0.0123, -0.05, 0.0, 0.127, -0.1269, 0.2, -0.3):
+            with self.subTest(trip=trip):
+                a = run_search(OF.Search(4e-3, 0.128, 0.32), trip)
+                b = run_search(OF.Search(4e-3, 0.128, 0.32, guess=(-0.128, 0.128)), trip)
+                self.assertAlmostEqual(a.trip(), b.trip(), places=12)
+                if abs(trip) < 0.124:
+                    self.assertEqual(b.tests, 6)
+                    self.assertEqual(a.tests, 8)
+        for trip in (0.0033, 0.0081, 0.0159, 0.0161, 0.03):
+            with self.subTest(trip=trip):
+                a = run_search(OF.Search(0.5e-3, 8e-3, 0.25, lo=0.0), trip)
+                b = run_search(OF.Search(0.5e-3, 8e-3, 0.25, lo=0.0, guess=(0.0, 0.016)), trip)
+                self.assertAlmostEqual(a.trip(), b.trip(), places=12)
+
+    def test_a_guess_never_makes_a_trip_from_an_untested_end(self):
+        # must fail: a trip beyond the limit, though the bisection inside the guess closed on its end
+        with self.assertRaises(ls.BenchError):
+            run_search(OF.Search(4e-3, 0.128, 0.32, guess=(-0.128, 0.128)), 0.5)
+        s = OF.Search(4e-3, 0.128, 0.32, guess=(-0.128, 0.128))
+        for v in (0.0, 0.064, 0.096, 0.112, 0.120, 0.124):
+            self.assertAlmostEqual(s.next(), v)
+            s.tell(v, False)
+        self.assertAlmostEqual(s.next(), 0.128)     # the end itself, before any trip
+        with self.assertRaises(ls.BenchError):
+            s.trip()
+        s = OF.Search(4e-3, 0.128, 0.32, guess=(-0.128, 0.128))
+        s.tell(-0.128, True)                          # decides 1 at the lower end: out from there
+        self.assertAlmostEqual(s.next(), -0.32)
+
     def test_no_bracket_fails(self):
         # must fail: a slicer that decides 0 up to the limit
         with self.assertRaises(ls.BenchError):
@@ -202,11 +233,159 @@ class TestDriver(unittest.TestCase):
         self.assertEqual(drv.n_postponed, 1)
         self.assertEqual(drv.result, 0.70)
 
+    def test_change_windows_by_source(self):
+        self.assertEqual(OF.change_kind("vo3"), "path")
+        self.assertEqual(OF.change_kind("vv_er"), "vt")
+        self.assertEqual(OF.change_kind("vt2_er"), "code")
+        self.assertEqual(OF.change_kind("vb7_er"), "thr")
+        self.assertEqual(OF.change_kind("vlb0p_er"), "level")
+        self.assertEqual(OF.change_kind("vblnb7_er"), "level")
+
+    def test_the_operating_point_as_a_starting_guess(self):
+        written = ("* Intermediate Transient Solution\n* Recorded at simulation time: 0\n.ic v(vdd) = 0.7\n"
+                   ".ic v(xsa_er.tl) = 0.21\n.ic v(q_er) = 0\n.ic v(n.xsr_er.nds#t) = 0.1\n")
+        deck = "t\nVdd vdd 0 0.7\n.ic v(q_er)=0 v(qb_er)=0.7\n.end\n"
+        self.assertEqual(OF.nodeset_lines(written, deck), ".nodeset v(vdd)=0.7\n.nodeset v(xsa_er.tl)=0.21")
+        # must fail: a state written at another time than the operating point's
+        with self.assertRaises(ls.BenchError):
+            OF.nodeset_lines(written.replace("time: 0", "time: 1.06e-07"), deck)
+        self.assertEqual(OF.circuit_key("t\nVcp_er cmp_er 0 dc 0.51\nR1 a b 1k\n"),
+                         OF.circuit_key("t\nVcp_er cmp_er 0 dc 0.49\nR1 a b 2k\n"))
+
     def test_an_unknown_source_fails(self):
         def prog():
             yield OF.Test({"vx_nowhere": 1.0}, 1e-9)
         with self.assertRaises(ls.BenchError):
             self.simulate(prog(), lambda t, d: False)
+
+
+def cell_text(cell):
+    """A cell's subcircuit from spice/ (as read_cells takes it from the run's netlist)."""
+    import re
+    with open(os.path.join(ROOT, "spice", cell + ".sp")) as f:
+        body = f.read()
+    return re.search(r"^\.subckt\s+%s\b.*?^\.ends\b[^\n]*$" % cell, body, re.M | re.S | re.I).group(0)
+
+
+def drawn(cell, seed=7):
+    text = cell_text(cell)
+    n = len(OF.transistor_lines(text))
+    return OF.drawn_copy(text, cell, "er", np.random.default_rng(seed).normal(0.0, 8e-3, n))
+
+
+def trim_bits(code):
+    bits = {"t%d" % k: (abs(code) >> k) & 1 for k in range(5)}
+    bits["t5"] = 1 if code < 0 else 0
+    return bits
+
+
+class TestReduce(unittest.TestCase):
+    """The slicers' static logic as levels (bench/offset.py, reduce_strongarm, reduce_tdac)."""
+
+    def test_the_decode_is_a_nand_per_bit_and_side(self):
+        st = OF.reduce_strongarm(drawn("strongarm"))
+        self.assertEqual(sorted(st.inputs), ["t%d" % k for k in range(6)])
+        self.assertEqual(sorted(st.outputs), sorted("b%d%s" % (k, side) for k in range(5) for side in "pn"))
+        for code in range(-31, 32):
+            lv = st.levels(trim_bits(code))
+            for k in range(5):
+                on = (abs(code) >> k) & 1
+                self.assertEqual(lv["b%dp" % k], 0 if on and code >= 0 else 1, (code, k))
+                self.assertEqual(lv["b%dn" % k], 0 if on and code < 0 else 1, (code, k))
+
+    def test_the_reduced_strongarm_keeps_every_other_transistor_and_its_draw(self):
+        text = drawn("strongarm")
+        st = OF.reduce_strongarm(text)
+        red = st.text()
+        full = [l for l in text.splitlines() if l.startswith("N")]
+        kept = [l for l in full if not OF.DECODE_NAMES.match(l.split()[0])]
+        self.assertEqual(len(full) - len(kept), 42)
+        self.assertEqual([l for l in red.splitlines() if l.startswith("N")], kept)
+        self.assertTrue(all("delvtrand=" in l for l in kept))
+        head = red.splitlines()[0].split()
+        self.assertNotIn("t0", head)
+        self.assertIn("b4n", head)
+        self.assertNotIn("Cw_t5b", red)
+        self.assertIn("Cw_b0p", red)
+
+    def test_the_tdac_drivers_are_inverters(self):
+        st, pair = OF.reduce_tdac(drawn("tdac"))
+        self.assertEqual(len(st.logic), 32)
+        self.assertEqual(sorted(pair), sorted(["nb%d" % k for k in range(8)] + ["pb%d" % k for k in range(8)]))
+        for n, (up, dn) in pair.items():
+            self.assertTrue(up.pmos and not dn.pmos)
+        for code in (-127, -5, -1, 0, 1, 77, 127):
+            bits = {"b%d" % k: ((code & 0xFF) >> k) & 1 for k in range(8)}
+            lv = st.levels(bits)
+            for k in range(8):
+                self.assertEqual(lv["pb%d" % k], bits["b%d" % k])
+                self.assertEqual(lv["nb%d" % k], 1 - bits["b%d" % k])
+        self.assertEqual(st.ports, ["thp", "thn", "vdd", "vss"])
+
+    def test_missing_names_fail(self):
+        # must fail: a strongarm whose decode is not named No*/Nis* (the bench would not know what it takes out)
+        text = drawn("strongarm").replace("\nNo", "\nNx").replace("\nNis", "\nNjs")
+        with self.assertRaises(ls.BenchError):
+            OF.reduce_strongarm(text)
+        text = drawn("tdac").replace("\nNnp", "\nNqq").replace("\nNnn", "\nNqr")
+        with self.assertRaises(ls.BenchError):
+            OF.reduce_tdac(text)
+
+    def test_a_decode_output_with_a_dc_load_fails(self):
+        # must fail: a decode output that drives more than gates would carry its draws into a level
+        text = drawn("strongarm").replace("\n.ends", "\nRleak b0p vss 1meg\n.ends")
+        with self.assertRaises(ls.BenchError):
+            OF.reduce_strongarm(text)
+
+    def test_a_stacked_driver_fails(self):
+        # must fail: a driver that is not one inverter's output
+        text = drawn("tdac").replace("Nnn0 nb0 b0 vss vss", "Nnn0 nb0 b0 xs vss").replace(
+            "\n.ends", "\nNxs xs b0 vss vss nmos_slvt nfin=1\n.ends")
+        with self.assertRaises(ls.BenchError):
+            OF.reduce_tdac(text)
+
+    def test_a_fight_fails(self):
+        a = OF.Element(1, "Nup x g vdd vdd pmos_slvt nfin=1")
+        b = OF.Element(2, "Ndn x h vss vss nmos_slvt nfin=1")
+        self.assertEqual(OF.switch_levels([a, b], {"g": 0, "h": 0}), {"x": 1})
+        with self.assertRaises(ls.BenchError):
+            OF.switch_levels([a, b], {"g": 0, "h": 1})
+
+    def reduced(self):
+        sa = OF.reduce_strongarm(drawn("strongarm"))
+        td, pair = OF.reduce_tdac(drawn("tdac"))
+        gon = {("er", d.name): 1e-4 * (2 if d.pmos else 3) for p in pair.values() for d in p}
+        return OF.Reduced("er", sa, td, pair, gon, 0.7)
+
+    def test_the_reduced_sources_follow_the_bits(self):
+        r = self.reduced()
+        dc = OF.state_changes({"er": (-5, 3, 0.0)}, 0.7)
+        out = r.sources(dc)
+        self.assertEqual(out["vlb0n_er"], 0.0)      # t0 and t5: bit 0 on at xn
+        self.assertEqual(out["vlb2n_er"], 0.0)
+        self.assertEqual(out["vlb1n_er"], 0.7)
+        self.assertTrue(all(out["vlb%dp_er" % k] == 0.7 for k in range(5)))
+        self.assertEqual([out["vblpb%d_er" % k] for k in range(8)], [0.7, 0.7] + [0.0] * 6)
+        self.assertEqual([out["vblnb%d_er" % k] for k in range(8)], [0.0, 0.0] + [0.7] * 6)
+        self.assertIn("Bdrv_nb7 nb7 vss I=(v(nb7)-v(l_nb7))*(3.000000e-04+-1.000000e-04*v(l_nb7,vss)/0.7)",
+                      r.tdac_text)
+        self.assertNotIn("\nN", r.tdac_text)
+
+    def test_the_slicer_circuit_and_the_driver_alter_only_what_changes(self):
+        r = self.reduced()
+        sub = {"reduced_er": r, "sr_latch_er": ".subckt sr_latch_er a b q qb vdd vss\n.ends"}
+        corner = type("C", (), {"vdd": 0.7, "header": "h.spice"})()
+        text, src, expand = OF.slicer_circuit(corner, {"clk_buf": ""}, sub, ["er"], 0.5, 0.01)
+        self.assertIn("Vlb0p_er lb0p_err 0 dc 0.7", text)
+        self.assertIn("Xsa_er inp_er inn_er thp_er thn_er clk_er outp_er outn_er vdd 0 lb0n_er", text)
+        self.assertIn("Xth_er thp_er thn_er vdd 0 blnb0_er", text)
+        self.assertNotIn("Vt0_er", text)
+        drv = OF.Driver(FakeNg(), src, 0.7, iter(()), expand=expand)
+        drv._schedule(OF.Test(OF.state_changes({"er": (1, 0, 0.0)}, 0.7), 1e-9), 0.0)
+        self.assertEqual(drv.pending[-1][1], {"vlb0p_er": 0.0})
+        drv._schedule(OF.Test(OF.state_changes({"er": (1, -1, 0.0)}, 0.7), 1e-9), 2e-9)
+        self.assertEqual(len(drv.pending[-1][1]), 16)           # every driver of the threshold DAC
+        self.assertTrue(all(k.startswith("vbl") for k in drv.pending[-1][1]))
 
 
 class TestFigures(unittest.TestCase):

@@ -124,37 +124,54 @@ slicer's threshold offset, DR18), on 30 seeded draws a corner (seeds 1001–1030
 path-offset DAC), the five slicers (strongarm and sr_latch) and their five threshold DACs, 8 mV σ each. A draw is
 two transients: the path (its operating point at code 0, then the path step, each code read after the logic's
 wait), and the five slicers, each with its own threshold DAC and clk_buf, its input a DC source at the path's
-output. Their codes follow their own decisions inside the transient (ngspice's shared library driven from the
-bench); each test's code stands 30.5 ns (cal_wait 16 words less 1.5 ns) before one strobe of the lane's 8 GHz
-clock. The path step is computed from each slicer's trip at code 0 (to 4 mV, by bisection on a series test
-source) and the path's own values; then the five trim steps side by side, each slicer's residual r after its trim
-(threshold code 0: the row offset, as the specification defines it), the five threshold-offset steps, and each
-slicer's residual e at its final codes (adapted codes 0), both by bisection to 0.5 mV. The logic's rules are
-mirrored in the bench and held bit-exact with the RTL (tests/test_offset_cal.py). The reach: one slicer with
-nominal devices, its trip at trims 0, +31 and −31 (threshold code 0) at the nominal path's output.
+output. In the slicers' transient the trim's decode and the threshold DACs' bit drivers (74 of each slicer's 131
+drawn transistors) are their levels: the decode's outputs at the rails that its own devices give at the code (a
+static gate that drives only gates settles to its rail whatever its draws), each driver's output its level behind
+its own on-conductance at its draw, measured for each draw; every other transistor is in the transient with its
+draw (the design notes, "offset bench: the slicers' static logic as its levels, ..."). Their codes follow their own
+decisions inside the transient (ngspice's shared library driven from the bench); each test's code stands 30.5 ns
+(cal_wait 16 words less 1.5 ns) before one strobe of the lane's 8 GHz clock. The path step is computed from each
+slicer's trip at code 0 (to 4 mV, by bisection on a series test source) and the path's own values; then the five
+trim steps side by side, each slicer's residual r after its trim (threshold code 0: the row offset, as the
+specification defines it), the five threshold-offset steps, and each slicer's residual e at its final codes
+(adapted codes 0), both by bisection to 0.5 mV. The logic's rules are mirrored in the bench and held bit-exact with
+the RTL (tests/test_offset_cal.py). The reach: one slicer with nominal devices, its trip at trims 0, +31 and −31
+(threshold code 0) at the nominal path's output.
 
 | | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
 | `trimmed_mv` worst \|r\| after the trim, row offset ≤ 12 mV | **13.75** (1010 er) | **14.25** (1028 er) | **15.75** (1008 er) | **14.25** (1028 er) |
 | `threshold_error_mv` worst \|e_ep − e_er\|, \|e_em + e_er\|, \|e_op − e_er\|, \|e_om + e_er\|, row ≤ 5 mV | 3.66 | 3.47 | 3.47 | 3.84 |
 | `range_mv` the trim's reach, nominal, least way, row ≥ 50 mV | 120 | 167 | 153 | 94 |
-| `sigma_mv` path and slicer before trim, σ of 150 | 38.86 | 33.95 | 30.20 | 43.52 |
+| `sigma_mv` path and slicer before trim, σ of 150 | 38.86 | 33.93 | 30.18 | 43.52 |
 | `path_sigma_mv` the path at code 0, σ of 30 | 32.54 | 25.69 | 21.44 | 38.21 |
-| `residual_sigma_mv` σ of r | 4.49 | 5.29 | 4.39 | 4.16 |
+| `residual_sigma_mv` σ of r | 4.49 | 5.24 | 4.34 | 4.16 |
 | saturated path or trim codes / threshold offsets | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 0 |
-| `cpu_s` (30 draws and the reach) | 1,658 | 1,634 | 1,960 | 1,633 |
+| `late_reads` latches read again after 52 ps | 25 | 343 | 352 | 0 |
+| `cpu_s` (30 draws and the reach, 3 workers), issue's budget 800 | **914** | **1,052** | **865** | **846** |
+| `cpu_s` of the bench before the static logic's levels | 1,658 | 1,634 | 1,960 | 1,633 |
 
-Runs: `signoff sim build/hA/hA_off.toml offset --corner C --out build/signoff/hA_off_C` (a private configuration
-holding the bench alone, the limits included: it judged rows offset and trim_range; the figure of the project's
-own row threshold_error is read from the same runs), 2026-12-21; not the CI's run. Row offset is missed at every
-corner, by 2 or 3 slicers of 150 a corner (11–21 lie beyond 8 mV): the worst residuals are a whole trim step at small codes in the draws whose summer output common mode is
-lowest (the bias block's draws move it by 46 mV σ at tt, while the threshold DAC holds the slicers' threshold
-pairs and trim gates at 0.73 vdd), and the SR latch's state decides the SAR's last bit where the crossing lies
-within its hysteresis (1.25–1.75 mV at ff): doc/design-notes.md, "offset bench: ...". The threshold offsets take
-what the trims leave: |e| stays within 3.9 / 3.7 / 3.7 / 4.1 mV at tt / ss / ss_rlow / ff (up to 1.6 threshold
-codes: the latch's hysteresis and the threshold pair's gain against its input pair, which the common modes'
-difference moves), and row threshold_error holds. The bench costs
-about 1,650 CPU-s a corner, twice the issue's budget of 800.
+Runs: `OFFSET_JOBS=3 signoff sim build/hF/hF_off.toml offset --corner C --out build/signoff/hF_off_C` (a private
+configuration holding the bench alone, the limits included: it judged rows offset and trim_range; the figure of
+the project's own row threshold_error is read from the same runs), 2026-12-21, one corner at a time, with another
+helper's three workers on the machine (load average 4 to 7 of 8 cores); not the CI's run. The row before: the same
+bench before its slicers' static logic became levels (`signoff sim build/hA/hA_off.toml offset --corner C`,
+2026-12-21). Against those runs, draw by draw: ff the same in every figure; tt the same but for four residuals
+one bisection step apart (seed 1015 om e +0.69 → +0.23, 1024 om e +0.23 → +0.69, 1026 op r +4.75 → +4.25, 1027 om
+e +1.15 → +0.69 mV); at ss and ss_rlow, where the latches settle slowly, a SAR's test within a fraction of a mV
+of its trip decided the other way in a few slicers (ss: 1007 em's threshold offset −1 → −2, 1009 om's trim −1 →
+−2 with its r +8.25 → +0.25 mV; ss_rlow: the threshold offsets of 1001 op, 1009 er, 1016 ep and em by one, 1023
+om's trim 0 → −1 with its r +7.75 → +0.25 mV), two trips before trim moved by one 4 mV step (ss 1005 er, ss_rlow 1010 om),
+and some e and r by one to three steps; every row's figure is the same (the design notes, "offset bench: the
+slicers' static logic as its levels, ..."). Row offset is missed at every corner, by 2 or 3 slicers of 150 a
+corner (11–20 lie beyond 8 mV): the worst residuals are a whole trim step at small codes in the draws whose
+summer output common mode is lowest (the bias block's draws move it by 46 mV σ at tt, while the threshold DAC
+holds the slicers' threshold pairs and trim gates at 0.73 vdd), and the SR latch's state decides the SAR's last
+bit where the crossing lies within its hysteresis (1.25–1.75 mV at ff): doc/design-notes.md, "offset bench:
+...". The threshold offsets take what the trims leave: |e| stays within 3.9 / 3.7 / 3.7 / 4.1 mV at tt / ss /
+ss_rlow / ff (up to 1.6 threshold codes: the latch's hysteresis and the threshold pair's gain against its input
+pair, which the common modes' difference moves), and row threshold_error holds. The bench now costs 846 to 1,052
+CPU-s a corner (about 0.55 of its cost before), over the issue's budget of 800 at every corner in these runs.
 
 The trim's settling at the logic's timing (bench/unit/sa_settle.py, one nominal slicer with its threshold DAC, tt,
 `signoff sim build/hA/hA_dev.toml sa_settle --corner tt`, 2026-12-21): the trip after the SAR's first two trim

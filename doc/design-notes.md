@@ -932,6 +932,94 @@ final codes, adapted codes 0) by bisection on the test source to 0.5 mV. The rea
   29).
 - Shown by: the four runs of doc/datasheet.md, "Offset" (`signoff sim build/hA/hA_off.toml offset --corner C
   --out build/signoff/hA_off_C`, 2026-12-21).
+- Taken since: the decode and the drivers as their levels, with the drivers' draws kept, and the cuts of "the
+  other cuts, taken and not" (below): cpu_s 914 / 1,052 / 865 / 846 at tt / ss / ss_rlow / ff, about 0.55 of the
+  cost before and still over the 800 at every corner in those runs (another helper's three workers on the machine,
+  load average 4 to 7). Open: listed for signoff/pending (offset-bench-cpu).
+
+### offset bench: the slicers' static logic as its levels, with the drivers' draws kept
+- What: of each slicer's 135 transistors in the transient (131 drawn: strongarm 85, sr_latch 14, tdac 32; the
+  clk_buf's 4 nominal), 74 are static logic that switches only at a code change: the trim's decode (strongarm
+  No*, Nis*: 42) and the threshold DAC's bit drivers (tdac Nnp*, Nnn*, Npp*, Npn*: 32).
+- Taken: bench/offset.py derives a reduced strongarm and tdac from each draw's drawn subcircuits by device name
+  (reduce_slicers), and fails when the names are not found, when a decode output loads anything but gates, or
+  when a driven node of the tdac is not one inverter's output.
+  1. The decode: its devices go, its outputs b<k>p/b<k>n become the bench's level sources (through the bits'
+     10 ps RCs), at the levels that the netlist's own devices give at the trim code (a switch-level reading of
+     the decode, not a written truth table). A static CMOS gate whose load is only gates settles to its rail
+     whatever its draws, so its draws reach no DC level: bench/unit/off_static.py (seed 1010, the five full
+     strongarms with their draws and with none, trims 0, +21, -10, +31, -31, one operating point each, clock
+     low): every decode output within 0.74 uV of its rail, drawn against nominal within 0.35 uV.
+  2. The drivers: their devices go, each driven node (nb<k>, pb<k>) is its ideal level behind the on-conductance
+     of the device that is on at that level, measured for each draw in an operating point of that drawn device
+     alone (gate at the opposite rail, source and bulk at its rail, 2 mV across it; the drivers run at 3 mV or
+     less), as a behavioural current (v(node) - level) x g, g the pmos's or the nmos's by the level. Every
+     transistor of the threshold DACs still carries its draw into thp - thn. The same check, the five tdacs of
+     seed 1010 loaded by the cmt divider at codes -127, -64, -1, 0, 1, 37, 64, 127, full against reduced: thp -
+     thn within 9.0 uV and the common mode within 2.0 uV; the draws move thp - thn by at most 6.4 uV (full) and
+     5.5 uV (reduced), their share within 1.8 uV of the full DAC's (0.004 of an LSB of 2.43 mV; the bisections
+     resolve 0.5 mV).
+  3. Unchanged: the pass devices Nu*/Nd*, the trim devices, the core, the sr_latch, the tdac's resistors and
+     capacitors, the clk_buf; the five slicers decide in one transient as before. A slicer transient's Newton
+     iteration now costs about 4 ms in place of 6 to 10.
+- The time steps at a code change follow (kind "level"): with no gate switching at a trim or threshold code, a
+  level change takes the test source's window (5 ps steps to 60 ps) in place of 1 ps to 40 ps (trim) and 1 ps to
+  40 ps, 2 ps to 100 ps (threshold). The full slicers of the unit decks (bench/unit/sa_steps.py, sa_settle.py)
+  keep their windows.
+- Shown by: `OFFSET_DRAWS=6 OFFSET_JOBS=3 signoff sim build/hF/hF_off.toml offset --corner tt` against the same
+  run of the bench before (build/hF/hF_before.toml, a copy of the tree's bench/offset.py at 6f88e12), tt,
+  2026-12-21: every figure of the six draws the same (path, trips before trim, codes, r, e), cpu_s 354 -> 185;
+  the checks `signoff sim build/hF/hF_dev.toml off_static --corner tt`, 2026-12-21 (cpu_s 26).
+- The four corners, 30 draws (`OFFSET_JOBS=3 signoff sim build/hF/hF_off.toml offset --corner C --out
+  build/signoff/hF_off_C`, 2026-12-21), draw by draw against the runs before (doc/datasheet.md, "Offset"): every
+  row's figure the same at every corner. ff: every figure the same. tt: four residuals one bisection step apart
+  (1015 om e +0.69 -> +0.23, 1024 om e +0.23 -> +0.69, 1026 op r +4.75 -> +4.25, 1027 om e +1.15 -> +0.69 mV).
+  ss and ss_rlow, where the latches settle late (343 and 352 late reads): in 7 of 300 slicers a SAR test that lay
+  within a fraction of a mV of its trip decided the other way (ss 1007 em's threshold offset -1 -> -2; 1009 om's
+  trim -1 -> -2, r +8.25 -> +0.25 mV; ss_rlow 1023 om's trim 0 -> -1, r +7.75 -> +0.25 mV; the threshold offsets
+  of ss_rlow 1001 op, 1009 er, 1016 ep and em by one), two trips before trim moved by one 4 mV step (ss 1005 er +30 -> +26, ss_rlow 1010 om +26 -> +22), and
+  e and r elsewhere by one to three steps. Cause, seed by seed through bench/offset.py with the other cuts undone
+  (the old windows, the old search, no starting guess; private runs, 2026-12-21): ss 1007, ss 1009 and ss_rlow
+  1023 decide as in the new runs with the reduction alone (the levels move thp - thn and the trim gates by
+  microvolts and the transient takes other time points), tt 1015 as before with the reduction alone and as in the
+  new run with the level windows (above).
+
+### offset bench: the other cuts, taken and not
+- Taken, no figure moved:
+  1. The trips before trim: the lower end of +-128 mV first (every latch then holds a 0, as before the first
+     form's test at 0, which followed +128 and -128), then the bisection inside; +128 is tested only when a
+     bracket closes on it (the search then moves out as before). The same 4 mV grid, 7 strobes in place of 8.
+  2. The slicers' operating point: ngspice's dynamic gmin stepping took about 1 CPU-s at each slicer transient's
+     start; a worker's first operating point of the five slicers (ngspice's wrnodev at the first point, read at
+     once: ngspice writes the file a second time later in the run) is the starting guess (.nodeset) of its later
+     ones (0.06 CPU-s, no gmin stepping in a private deck at tt), every node but the latches' outputs, which
+     .ic holds.
+- Tried, not taken (each on the same draws, against the bench before; a figure moved):
+  1. The bisection before trim from 0, as the transient's first strobe: tt seed 1003 om's trip moved from -2 to
+     +2 mV (a first strobe after the operating point decides otherwise than one after a strobe).
+  2. The path code's window 1 ps to 40 ps in place of 100 ps: ff seed 1003 om's trim +5 -> +6 and its r -3.75 ->
+     -0.25 mV (the path's value at code -16 after the wait moved; "a path code read after the logic's wait is not
+     its operating point", above).
+  3. The strobe's precharge window (52-92 ps at 2.5 ps) left to the steps' growth: 113 of seed 1001's 1,614 time
+     points of the calibration fewer (7 %); tt seed 1004 om's e +1.60 -> +0.69 mV, two bisection steps.
+  4. Steps doubling after a window and 10 ns at most (in place of 2 ps plus half the time since it, and 5 ns): 5 %
+     fewer Newton iterations (seed 1001, tt: 9,328 -> 8,839 a draw); the same e of 1004 om, and at ff seed 1004
+     ep's r -3.25 -> -3.75 mV.
+  5. The residual r's bisection inside twice its first span from the SAR's known end (its first test as before):
+     two strobes fewer in the draws with an |r| over 8 mV (about 2 %); tt seed 1003 em's r 11.75 -> 12.25 mV, one
+     step, but in the large residuals that make the row's figure, and by the latch's state before each test,
+     which nothing bounds to one step.
+- Where a draw's CPU goes now (seed 1001, tt, one worker, before the operating point's starting guess; the
+  calibration's transient: 4,968 Newton iterations):
+  the strobes' first 30 ps at 1 ps 1,592; their precharge 1,123; 30-52 ps 589; the waits 710; changes 607; the
+  operating point 132. The trips' transient 1,850, the path's step 2,324 (about a third of the cost an iteration).
+- Shown by: private runs through bench/offset.py on the same draws at tt and ff, 2026-12-21.
+
+### off_static: one operating point of fifty strongarms did not finish
+- What failed: the check's first form, the five slicers' full strongarms at five codes, drawn and nominal, as 50
+  instances in one deck, ran 12 CPU-minutes in one `op` and was stopped.
+- Fix: one operating point a strongarm and code (0.13 CPU-s each).
+- Shown by: `signoff sim build/hF/hF_dev.toml off_static --corner tt`, 2026-12-21.
 
 ### sa_settle: the trim acts 4 to 8 ns after its code, through its gate's pass device
 - What: bench/unit/sa_settle.py (one nominal slicer with its tdac, tt) measures the trip a while after the SAR's
