@@ -661,10 +661,18 @@ def slicer_circuit(corner, texts, sub, slicers, cm, diff):
     for s in slicers:
         # bench stimulus (no corner scaling): bits (or the static logic's levels) and the test source through
         # their RCs, the input pair's DC
-        for name in sorted(k for k in phys if k.endswith("_" + s) and k != "vv_" + s):
-            node = name[1:]
-            d += ["%s %sr 0 dc %.9g" % (name.capitalize(), node, phys[name]), "R%s %sr %s 10k" % (node, node, node),
-                  "C%s %s 0 1f" % (node, node)]
+        if red[s]:
+            for name in sorted(k for k in phys if k.endswith("_" + s) and k != "vv_" + s):
+                node = name[1:]
+                d += ["%s %sr 0 dc %.9g" % (name.capitalize(), node, phys[name]),
+                      "R%s %sr %s 10k" % (node, node, node), "C%s %s 0 1f" % (node, node)]
+        else:
+            for k in range(6):
+                d += ["Vt%d_%s t%dr_%s 0 dc 0" % (k, s, k, s), "Rt%d_%s t%dr_%s t%d_%s 10k" % (k, s, k, s, k, s),
+                      "Ct%d_%s t%d_%s 0 1f" % (k, s, k, s)]
+            for k in range(8):
+                d += ["Vb%d_%s b%dr_%s 0 dc 0" % (k, s, k, s), "Rb%d_%s b%dr_%s b%d_%s 10k" % (k, s, k, s, k, s),
+                      "Cb%d_%s b%d_%s 0 1f" % (k, s, k, s)]
         d += ["Vv_%s vtr_%s 0 dc 0" % (s, s), "Rv_%s vtr_%s vt_%s 10k" % (s, s, s), "Cv_%s vt_%s 0 2f" % (s, s),
               "Vcp_%s cmp_%s 0 dc %.9g" % (s, s, cm + diff / 2), "Vcn_%s cmn_%s 0 dc %.9g" % (s, s, cm - diff / 2),
               "Bp_%s inp_%s 0 V=v(cmp_%s)+0.5*v(vt_%s)" % (s, s, s, s), "Bn_%s inn_%s 0 V=v(cmn_%s)-0.5*v(vt_%s)" % (s, s, s, s)]
