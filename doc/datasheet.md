@@ -79,15 +79,23 @@ are unchanged from the first cut.
 | of which hold-latch setup (ps), plan ≤ 6 | 5.34 | **7.37** | **7.37** | 4.13 |
 | aperture after the ideal clock, at the summer's output common mode (ps) | 11.62 | 14.92 | 14.80 | 9.09 |
 | strongarm clk → out at 25 mV (ps), plan ≤ 28 (2026-12-19, at 0.55 V) | 9.5 | 13.0 | 13.0 | 7.3 |
-| trim step (mV a code) and reach from code 0 (mV), at the summer's output common mode (trim devices doubled, unit deck, 2026-12-20) | 4.05, +126.0/−124.6 | | | |
+| trim step (mV a code), reach from code 0 (mV) and largest step (mV), at the summer's output common mode (resistor trim, unit deck, 2026-12-21) | 3.21, +99.4/−99.4, 4.39 | 3.79, +117.6/−117.3, 5.37 | 4.91, +152.3/−151.8, 7.57 | 2.93, +90.7/−90.8, 3.85 |
 
 The spath bench loads each held bit with 3.4 fF (h2_ser's data input with its latch open, 2.76 fF, and
 demux4's, 0.64 fF: unit deck bench/unit/held_cin.sp at tt, 2026-12-20), not the 0.7 fF it assumed before, and the
 hold latch's output buffer is 6 fins (was 4). Hold-latch setup misses the plan's 6 ps sub-budget at ss by
 1.4 ps; the loop's one-UI row holds with 24 ps to spare (the doubled trim devices added 1.2 ps at ss). With wires
 doubled at ss the selected mux output misses one UI on 15 checked changes (6 before the trim was doubled) (stretch row loop_delay_wire2x, on `signoff/pending`). Trim at the lane's
-common mode: bench/unit/sa_trim.sp through a private configuration, 2026-12-20 (at 0.55 V it read ±94.7 mV at tt,
-DR16). The sr_latch is not the plan's NAND form (its reset took 16.5 ps at ss): each active-low input drives
+common mode: bench/unit/sa_trim.sp through a private configuration (`signoff sim build/hE/hE_dev.toml sa_trim
+--corner C`, 2026-12-21), monotonic at every corner (least step 1.59 / 1.53 / 0.73 / 1.83 mV), fail_count 0.
+The loop's and aperture's figures above are those of the rvt trim (CI run of b0214a7). With the resistor trim, in
+private runs of 2026-12-21: h1 loop 37.62 ps at ss, setup 7.37 ps, check_fails 0, and with wires doubled
+check_fails 8 (`signoff sim build/hE/hE_chk.toml spath --corner ss`); aperture 13.14 ps at ss (`... aperture
+--corner ss`) and 10.16 ps at tt (the model bench, `signoff sim build/hE/hE_model.toml model --corner tt`): the
+integration nodes no longer carry the 64 trim fins' drains. The trim's shift grows at a large threshold: at
+thp − thn = 270 mV by 18.6 % / −8.6 % of 270 mV at codes +31 / −31 (tt; 21.2 / −6.5 % at ss_rlow, 20.9 / −10.4 %
+at ff), where the rvt trim's moved by a few % (doc/design-notes.md, "strongarm: the trim's weights set by
+resistors, ..."). The sr_latch is not the plan's NAND form (its reset took 16.5 ps at ss): each active-low input drives
 its own side up and the other side down; weak keepers hold. Five slicers with their latches take about 0.10
 mW at tt; two muxes and two hold latches 14 µW.
 
@@ -135,34 +143,39 @@ nominal devices, its trip at trims 0, +31 and −31 (threshold code 0) at the no
 
 | | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
-| `trimmed_mv` worst \|r\| after the trim, row offset ≤ 12 mV | **13.75** (1010 er) | **14.25** (1028 er) | **15.75** (1008 er) | **14.25** (1028 er) |
+| `trimmed_mv` worst \|r\| after the trim, row offset ≤ 12 mV | 4.25 (1010 op) | 8.25 (1016 ep) | 8.25 (1028 op) | 6.25 (1016 ep) |
 | `threshold_error_mv` worst \|e_ep − e_er\|, \|e_em + e_er\|, \|e_op − e_er\|, \|e_om + e_er\|, row ≤ 5 mV | 3.66 | 3.47 | 3.47 | 3.84 |
-| `range_mv` the trim's reach, nominal, least way, row ≥ 50 mV | 120 | 167 | 153 | 94 |
-| `sigma_mv` path and slicer before trim, σ of 150 | 38.86 | 33.95 | 30.20 | 43.52 |
+| `range_mv` the trim's reach, nominal, least way, row ≥ 50 mV | 108 | 127 | 162 | 97 |
+| `sigma_mv` path and slicer before trim, σ of 150 | 41.20 | 36.00 | 32.52 | 46.04 |
 | `path_sigma_mv` the path at code 0, σ of 30 | 32.54 | 25.69 | 21.44 | 38.21 |
-| `residual_sigma_mv` σ of r | 4.49 | 5.29 | 4.39 | 4.16 |
-| saturated path or trim codes / threshold offsets | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 0 |
-| `cpu_s` (30 draws and the reach) | 1,658 | 1,634 | 1,960 | 1,633 |
+| `residual_sigma_mv` σ of r | 1.92 | 2.44 | 3.27 | 2.02 |
+| saturated path or trim codes / threshold offsets | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| `cpu_s` (30 draws and the reach, three workers) | 2,138 | 2,182 | 2,347 | 2,036 |
 
-Runs: `signoff sim build/hA/hA_off.toml offset --corner C --out build/signoff/hA_off_C` (a private configuration
-holding the bench alone, the limits included: it judged rows offset and trim_range; the figure of the project's
-own row threshold_error is read from the same runs), 2026-12-21; not the CI's run. Row offset is missed at every
-corner, by 2 or 3 slicers of 150 a corner (11–21 lie beyond 8 mV): the worst residuals are a whole trim step at small codes in the draws whose summer output common mode is
-lowest (the bias block's draws move it by 46 mV σ at tt, while the threshold DAC holds the slicers' threshold
-pairs and trim gates at 0.73 vdd), and the SR latch's state decides the SAR's last bit where the crossing lies
-within its hysteresis (1.25–1.75 mV at ff): doc/design-notes.md, "offset bench: ...". The threshold offsets take
-what the trims leave: |e| stays within 3.9 / 3.7 / 3.7 / 4.1 mV at tt / ss / ss_rlow / ff (up to 1.6 threshold
-codes: the latch's hysteresis and the threshold pair's gain against its input pair, which the common modes'
-difference moves), and row threshold_error holds. The bench costs
-about 1,650 CPU-s a corner, twice the issue's budget of 800.
+Runs: `OFFSET_JOBS=3 signoff sim build/hE/hE_off.toml offset --corner C --out build/signoff/hE_off_a1_C` (a private
+configuration holding the bench alone, the limits included: it judged rows offset and trim_range; the figure of the
+project's own row threshold_error is read from the same runs), on the resistor trim (spice/strongarm.sp: each bit
+a binary-weighted resistor whose far end a switch joins to the tail), 2026-12-21; not the CI's run. Row offset is
+met at every corner. With the first trim (rvt devices gated at cmt) the same bench gave 13.75 / 14.25 / 15.75 /
+14.25 mV (`signoff sim build/hA/hA_off.toml offset --corner C`, 2026-12-21): its steps were uneven under the
+draws (a carry of 17 mV at ss_rlow, seed 1008 er) and three nominal steps wide in draws whose summer output
+common mode lay far under cmt (doc/design-notes.md, "strongarm: the trim's weights set by resistors, ...").
+What is left: up to one local step of the trim (about 3-7.5 mV), the SR latch's state (1.25-1.75 mV) and the bisection's
+0.5 mV. The threshold offsets take what the trims leave (row threshold_error holds). The bench costs about
+2,000-2,350 CPU-s a corner here, against the issue's 800. Not in the bench: under the lane's continuous clock
+the resistor trim's steps are less even than in the bench's single strobes (one nominal slicer at tt: up to 7.7 mV
+after 16 cycles against 3.8 mV; the rvt trim's up to 9.0 mV after 8 cycles), and its shift grows at a large
+threshold (code +31: +48 % at thp − thn = 270 mV, tt; the rvt trim's −4 %): doc/design-notes.md, "strongarm:
+under the lane's clock ..." and "strongarm: the trim's weights set by resistors, ...".
 
-The trim's settling at the logic's timing (bench/unit/sa_settle.py, one nominal slicer with its threshold DAC, tt,
+With the first trim (rvt devices gated at cmt), the trim's settling at the logic's timing (bench/unit/sa_settle.py,
+one nominal slicer with its threshold DAC, tt,
 `signoff sim build/hA/hA_dev.toml sa_settle --corner tt`, 2026-12-21): the trip after the SAR's first two trim
 steps (0 → +16, +16 → +8) is within 0.1 mV of its settled value 30.5 ns after the step, as the logic decides
 (settle_sar_mv 0.000); at 2 ns it is 62.0 and 4.0 mV short, at 4 ns 6.0 and 0.0, from 8 ns within 0.1 mV (the
 trim bit's gate charging through its pass device).
 
-One slicer of one draw (bench/unit/sa_steps.py: ep of seed 1002 at ff, with its threshold DAC, single strobes
+With the first trim, one slicer of one draw (bench/unit/sa_steps.py: ep of seed 1002 at ff, with its threshold DAC, single strobes
 30.5 ns after each code; `signoff sim build/hA/hA_dev.toml sa_steps --corner ff`, 2026-12-21):
 
 | trim code | 0 | −1 | −2 | −3 | −4 | −5 |
@@ -175,12 +188,12 @@ cycles before the decision) moves it by 0 mV at −3 and up to 2.25 mV at −4, 
 not include. Not in the bench either: the slicers' kicks on each other through the summer's outputs (the path is a
 DC source), and noise.
 
-The planted fault tests/faults/trim_bit_dead.patch (trim bit 3's device at the outp side never on; registered on
-the model bench's row trim_step, not on this bench), in one private run at tt on the same 30 draws (`signoff run
-build/hA/hA_fault.toml --only faults`: a configuration holding tt alone and a copy of row offset, 2026-12-21):
-trimmed_mv 16.25 mV against 13.75 without it (seed 1020's odd +h1 slicer at trim +15, −16.25 mV), the reach
-96 mV against 120, threshold error 3.20 mV (its threshold offset at +7, saturated, still took the residual).
-Row offset fails with the fault, but without it too, so at present it tells the fault only by its figure.
+The planted fault tests/faults/trim_bit_dead.patch (trim bit 3's switch at the outp side never on; registered on
+the model bench's row trim_step, not on this bench), in one private run at tt (`signoff run build/hE/hE_fault.toml
+--only faults`: a configuration holding tt alone and a copy of row trim_step, 2026-12-21): trim_step 28.9 mV
+against 4.30 mV without it (steps 7 → 8 and 23 → 24 back by 20.6 and 21.7 mV). With the first trim it was run on
+this bench at tt (`signoff run build/hA/hA_fault.toml --only faults`, 2026-12-21): trimmed_mv 16.25 mV against
+13.75; with the resistor trim this bench was not run against it.
 
 ## Crossed corners (each block's shortest bench once, outside CI; a private configuration defining the crossings as corners, on the tree of dfb0539, 2026-12-20)
 x1 slow and cold (SS, 0.665 V, −40 °C, R +20 %, C +10 %); x2 fast and hot at low supply (FF, 0.665 V, 125 °C,

@@ -927,3 +927,78 @@ final codes, adapted codes 0) by bisection on the test source to 0.5 mV. The rea
   cmt itself recovers sooner (bench/unit/sa_cmt.sp: 3.6 mV at 2 ns).
 - Taken: the logic's wait (cal_wait 16 words, 32 ns) covers it four times over; nothing changed.
 - Shown by: `signoff sim build/hA/hA_dev.toml sa_settle --corner tt`, 2026-12-21 (settle_sar_mv 0.000).
+
+### strongarm: the trim's weights set by resistors, not by rvt devices in subthreshold (row offset, attempt 1)
+- What failed: row offset at every corner, 13.75 / 14.25 / 15.75 / 14.25 mV at tt / ss / ss_rlow / ff (the runs
+  above).
+- Cause, checked on the worst slicers (bench/unit/sa_steps.py, the slicer with its threshold DAC, its input at the
+  path's code-0 output, single strobes at the logic's timing): at ss_rlow, seed 1008 er, the trips at trims 5 ... 9
+  are -54.13, -47.88, -40.88, -23.88, -19.63 mV, so the carry 7 -> 8 is a step of 17.0 mV beside 6.25, 7.00 and 4.25
+  (the SAR kept 7: -15.75 mV); at tt, seed 1010 er, trims 0 ... 3 trip at -7.63, +3.88, +18.13, +28.38 mV, steps of
+  11.5, 14.25 and 10.25 mV, about three nominal steps each: that draw's summer common mode (0.438 V) lies 73 mV
+  under cmt, the tail sits lower and the rvt devices, in subthreshold at cmt, carry about three times their current.
+  Both are a trim device's current set by a threshold: its own draw (some 20 % a sigma in subthreshold, whatever its
+  fins) and the tail's level.
+- Fix (spice/strongarm.sp): each bit a binary-weighted resistor (280 kohm a unit, bits 3 and 4 8 % over binary),
+  always on xp or xn, whose far end an nmos switch (gate at vdd when on; 2-10 % of its resistor) joins to the tail;
+  the decode's outputs inverted for the nmos switches (one inverter a bit and side, No<k><side>5/6, so the decode
+  keeps its device names); the cmt divider kept unchanged as the threshold DAC's load. A device's draw reaches a
+  weight only through a switch's on-resistance, and the tail's level barely moves a resistor's current. Transistors:
+  85 a strongarm, as before.
+- Forms that failed first (a scratch deck of one nominal slicer with ideal threshold sources, single strobes, tt and
+  ff, 2026-12-21): (1) a pmos switch between xp and its resistor, the far end on a clocked foot: each bit moved the
+  trip the wrong way, by -28 to -56 mV: the switched-in node's capacitance on xp outweighed the resistor's 1.5 uA
+  (400 kohm a unit); (2) the resistors always on xp and xn, far ends switched to a clocked foot of their own (4 fins
+  a side): compressive and not monotonic (trims 12 and 13 at +35.06 and +34.88 mV at tt; bit 0 added 0.7 mV to bit 3
+  against 4.3 mV alone): xp and xn fall within about 3 ps of the clock's edge while the foot still discharges the
+  far ends. On the tail, a resistor's current starts with the pairs'.
+- Shown by: the offset bench at the four corners, `OFFSET_JOBS=3 signoff sim build/hE/hE_off.toml offset --corner C
+  --out build/signoff/hE_off_a1_C` (a private configuration holding the bench alone, the limits included),
+  2026-12-21: trimmed_mv 4.25 / 8.25 / 8.25 / 6.25 mV at tt / ss / ss_rlow / ff, row offset met at all four;
+  trim_range 108 / 127 / 162 / 97 mV; threshold_error 3.66 / 3.47 / 3.47 / 3.84 mV; residual_sigma 1.92 / 2.44 /
+  3.27 / 2.02 mV; no saturated code; worst residuals seed 1010 op (tt), 1016 ep (ss), 1028 op (ss_rlow), 1016 ep
+  (ff). cpu_s 2,138 / 2,182 / 2,347 / 2,036 against 1,658 / 1,634 / 1,960 / 1,633 before (the same transistor count;
+  these runs shared the machine with seven other busy processes).
+- Other figures, private runs on the same tree, 2026-12-21: the model bench at tt (`signoff sim
+  build/hE/hE_model.toml model --corner tt`): row trim_step 4.297 mV (6.7 before), reach +99.03/-99.03 mV, 3.195 mV
+  a code, aperture 10.16 ps (11.62 before), margin 48.12 mV, timing margin 0.530 UI, margin_offset 43.79 mV;
+  bench/aperture.sp at ss: 13.14 ps (14.92 before); spath at ss: loop delay 37.62 ps (38.57), hold-latch setup 7.37
+  ps (7.37), check_fails 0; with wires doubled at ss check_fails 8 (15 before: the stretch row loop_delay_wire2x
+  stays open); clk to outn at 25 mV past the trip, one slicer in a scratch deck at ss: 12.57 ps at code 0,
+  12.87-12.96 ps at codes 1 and 16, against 14.85-15.16 ps with the rvt trim (the integration nodes lose the 64 trim
+  fins' drains). bench/unit/sa_trim.sp (`signoff sim build/hE/hE_dev.toml sa_trim --corner C`): 3.21 / 3.79 / 4.91 /
+  2.93 mV a code at tt / ss / ss_rlow / ff, reach +99.4/-99.4, +117.6/-117.3, +152.3/-151.8, +90.7/-90.8 mV,
+  monotonic (least step 1.59 / 1.53 / 0.73 / 1.83 mV, largest 4.39 / 5.37 / 7.57 / 3.85 mV; at ss_rlow between 30
+  and 31), fail_count 0; at the crossing x1 (SS, 0.665 V, -40 C, R +20 %, C +10 %) a scratch deck read +90.8/-90.7
+  mV, against +68.3/-68.3 mV for the rvt trim in the same deck. bench/unit/sa_settle.py at tt: the trip is settled
+  0.5 ns after the SAR's first two trim steps (settle_sar_mv 0; the rvt trim's gates took 4-8 ns). The planted fault
+  tests/faults/trim_bit_dead.patch (re-made: bit 3's switch at the outp side, Ns3p, held off) fails row trim_step at
+  tt, 28.9 mV (`signoff run build/hE/hE_fault.toml --only faults`).
+- What weakened (not in any row; scratch decks of one nominal slicer with ideal threshold sources, tt, 2026-12-21):
+  the trim's shift at a large threshold. At thp - thn = 270 mV the shift of code +31 grows from 99.4 to 147.7 mV
+  (+48 %) and of code -31 from 99.3 to 123.6 mV (+24 %), where the rvt trim's moved by -4 % and +1 %
+  (bench/unit/sa_trim.sp at ff: gain_err_pct_31 +20.9, gain_err_pct_63 -10.4). At 70 mV, about the error slicer's
+  threshold at tt (code 28), codes +-10 move by 0.66 mV (the rvt trim's by 0.33 mV at codes +-10, which trim 51 mV
+  there) and code +31 by 6.8 mV. Likely cause (not traced further): a resistor's current does not follow the pairs'
+  transconductance, which falls when a large threshold difference drives each side's two devices far apart; a trim
+  device biased like the pairs followed it.
+
+### strongarm: under the lane's clock the resistor trim's far ends keep a memory (attempt 2, measured on one nominal slicer)
+- What: the offset bench decides on single strobes (30.5 ns after a code, bisection strobes 0.5 ns apart); the lane
+  clocks the slicers at 8 GHz. With the resistor trim, the trips at trims 0, 1, 2, 3, 4, 7, 8, 15, 16, 31 after 16
+  cycles of the clock are +0.15, +2.69, +8.94, +10.99, +18.70, +26.03, +32.86, +51.12, +57.37, +103.17 mV (steps up
+  to 7.7 mV, 3 -> 4), against single strobes' +0.93, +4.25, +7.18, +10.40, +12.35, +21.73, +25.44, +46.63, +50.44,
+  +100.24 mV (steps 1.95-3.8 mV). With the rvt trim, after 8 cycles: +0.34, +6.88, +13.23, +20.07, +27.39, +45.56,
+  +52.98, +85.79, +94.78 mV at trims 0 ... 16 (steps 6.35-9.0 mV; in single strobes +0.54, +7.18 and +77.20 mV at
+  trims 0, 1 and 16). So under the clock the resistor trim's largest step (7.7 mV) is still under the rvt trim's
+  (9.0 mV), but the bench's single strobes do not show it.
+- Cause: an off bit's far end follows its integration node through R, with a time constant of up to 56 ps (280 kohm
+  against its node's 0.2 fF); under a 125 ps clock it does not return to vdd in the precharge, so the current it
+  gives back to its node depends on the cycles before.
+- Tried (attempt 2, not taken): a one-fin clocked pmos from each far end to vdd (Nq<k><side>, clk low: the far ends
+  start every cycle at vdd, as after a single strobe's wait). Under the clock, 8 cycles: +0.83, +4.35, +7.47,
+  +10.89, +12.94, +22.90, +27.30, +49.37, +54.05 mV at trims 0 ... 16, steps 2.05-4.7 mV, as the single strobes; clk
+  to outn at ss 12.88 ps at code 0 against 12.57 (ten more fins on the clock pin). Not run in the offset bench, the
+  aperture or the spath bench for lack of time; not in spice/strongarm.sp.
+- Shown by: scratch decks of one nominal strongarm, its sr_latch and clk_buf, ideal threshold sources at 0.511 V,
+  input common mode 0.513 V, tt (ss for the delays), 12-step bisections on the input, 2026-12-21.
