@@ -35,8 +35,8 @@ Nrxp xp clk vdd vdd pmos_slvt nfin=1         $ integration node precharge, other
 * capacitance sits behind R on both sides, so the code moves no capacitance on xp or xn (a switch between xp
 * and its resistor moved the trip by 28 mV a bit, the wrong way). a<k><side> high (decode) switches bit k on; at xp it raises the threshold.
 * Sizes: 280 kohm a unit (bit 0): 3.21 mV a code and +-99.4 mV at tt, +-90.7 mV at ff (bench/unit/sa_trim.sp),
-* the reach the first trim had; bits 3 and 4 8 % above binary: the far ends' capacitance behind the lower
-* resistors adds to those bits.
+* the reach the first trim had; bits 3 and 4 8 % above binary, for even steps at the carries 7 -> 8 and
+* 15 -> 16 (a scratch deck of one nominal slicer, tt and ff).
 * The divider to cmt no longer serves the trim; it stays as the threshold DAC's load, against which its LSB and
 * common mode are set (spice/tdac.sp).
 Rcmp thp cmt {50k*rscale}                   $ threshold DAC's load, as designed against (2 x 50 kohm)
@@ -64,68 +64,70 @@ R4n xn r4n {18.9k*rscale}
 Ns4n r4n a4n tl vss nmos_slvt nfin=4        $ bit 4 switch: 4 fins (7-9 %)
 * --- decode (static): a<k>p = not nand(t<k>, t5b) high turns bit k on at xp (t5 = 0: threshold up);
 *     a<k>n = not nand(t<k>, t5) high turns it on at xn (t5 = 1: threshold down). Least sizes throughout.
+*     The nands are No*, the sign inverter Nis*; the output inverters (Nv*) drive the switches, whose gates
+*     the falling tail kicks each cycle, so they are not gates that only drive gates.
 Nisn t5b t5 vss vss nmos_rvt nfin=1          $ sign inverter
 Nisp t5b t5 vdd vdd pmos_rvt nfin=1          $ sign inverter
 No0p1 b0p t0 vdd vdd pmos_rvt nfin=1       $ nand2 b0p = nand(t0, t5b)
 No0p2 b0p t5b vdd vdd pmos_rvt nfin=1
 No0p3 b0p t0 o0p vss nmos_rvt nfin=1
 No0p4 o0p t5b vss vss nmos_rvt nfin=1
-No0p5 a0p b0p vdd vdd pmos_rvt nfin=1       $ inverter: a0p = not b0p
-No0p6 a0p b0p vss vss nmos_rvt nfin=1
+Nv0p1 a0p b0p vdd vdd pmos_rvt nfin=1       $ inverter: a0p = not b0p, to its switch
+Nv0p2 a0p b0p vss vss nmos_rvt nfin=1
 No0n1 b0n t0 vdd vdd pmos_rvt nfin=1       $ nand2 b0n = nand(t0, t5)
 No0n2 b0n t5 vdd vdd pmos_rvt nfin=1
 No0n3 b0n t0 o0n vss nmos_rvt nfin=1
 No0n4 o0n t5 vss vss nmos_rvt nfin=1
-No0n5 a0n b0n vdd vdd pmos_rvt nfin=1       $ inverter: a0n = not b0n
-No0n6 a0n b0n vss vss nmos_rvt nfin=1
+Nv0n1 a0n b0n vdd vdd pmos_rvt nfin=1       $ inverter: a0n = not b0n, to its switch
+Nv0n2 a0n b0n vss vss nmos_rvt nfin=1
 No1p1 b1p t1 vdd vdd pmos_rvt nfin=1       $ nand2 b1p = nand(t1, t5b)
 No1p2 b1p t5b vdd vdd pmos_rvt nfin=1
 No1p3 b1p t1 o1p vss nmos_rvt nfin=1
 No1p4 o1p t5b vss vss nmos_rvt nfin=1
-No1p5 a1p b1p vdd vdd pmos_rvt nfin=1       $ inverter: a1p = not b1p
-No1p6 a1p b1p vss vss nmos_rvt nfin=1
+Nv1p1 a1p b1p vdd vdd pmos_rvt nfin=1       $ inverter: a1p = not b1p, to its switch
+Nv1p2 a1p b1p vss vss nmos_rvt nfin=1
 No1n1 b1n t1 vdd vdd pmos_rvt nfin=1       $ nand2 b1n = nand(t1, t5)
 No1n2 b1n t5 vdd vdd pmos_rvt nfin=1
 No1n3 b1n t1 o1n vss nmos_rvt nfin=1
 No1n4 o1n t5 vss vss nmos_rvt nfin=1
-No1n5 a1n b1n vdd vdd pmos_rvt nfin=1       $ inverter: a1n = not b1n
-No1n6 a1n b1n vss vss nmos_rvt nfin=1
+Nv1n1 a1n b1n vdd vdd pmos_rvt nfin=1       $ inverter: a1n = not b1n, to its switch
+Nv1n2 a1n b1n vss vss nmos_rvt nfin=1
 No2p1 b2p t2 vdd vdd pmos_rvt nfin=1       $ nand2 b2p = nand(t2, t5b)
 No2p2 b2p t5b vdd vdd pmos_rvt nfin=1
 No2p3 b2p t2 o2p vss nmos_rvt nfin=1
 No2p4 o2p t5b vss vss nmos_rvt nfin=1
-No2p5 a2p b2p vdd vdd pmos_rvt nfin=1       $ inverter: a2p = not b2p
-No2p6 a2p b2p vss vss nmos_rvt nfin=1
+Nv2p1 a2p b2p vdd vdd pmos_rvt nfin=1       $ inverter: a2p = not b2p, to its switch
+Nv2p2 a2p b2p vss vss nmos_rvt nfin=1
 No2n1 b2n t2 vdd vdd pmos_rvt nfin=1       $ nand2 b2n = nand(t2, t5)
 No2n2 b2n t5 vdd vdd pmos_rvt nfin=1
 No2n3 b2n t2 o2n vss nmos_rvt nfin=1
 No2n4 o2n t5 vss vss nmos_rvt nfin=1
-No2n5 a2n b2n vdd vdd pmos_rvt nfin=1       $ inverter: a2n = not b2n
-No2n6 a2n b2n vss vss nmos_rvt nfin=1
+Nv2n1 a2n b2n vdd vdd pmos_rvt nfin=1       $ inverter: a2n = not b2n, to its switch
+Nv2n2 a2n b2n vss vss nmos_rvt nfin=1
 No3p1 b3p t3 vdd vdd pmos_rvt nfin=1       $ nand2 b3p = nand(t3, t5b)
 No3p2 b3p t5b vdd vdd pmos_rvt nfin=1
 No3p3 b3p t3 o3p vss nmos_rvt nfin=1
 No3p4 o3p t5b vss vss nmos_rvt nfin=1
-No3p5 a3p b3p vdd vdd pmos_rvt nfin=1       $ inverter: a3p = not b3p
-No3p6 a3p b3p vss vss nmos_rvt nfin=1
+Nv3p1 a3p b3p vdd vdd pmos_rvt nfin=1       $ inverter: a3p = not b3p, to its switch
+Nv3p2 a3p b3p vss vss nmos_rvt nfin=1
 No3n1 b3n t3 vdd vdd pmos_rvt nfin=1       $ nand2 b3n = nand(t3, t5)
 No3n2 b3n t5 vdd vdd pmos_rvt nfin=1
 No3n3 b3n t3 o3n vss nmos_rvt nfin=1
 No3n4 o3n t5 vss vss nmos_rvt nfin=1
-No3n5 a3n b3n vdd vdd pmos_rvt nfin=1       $ inverter: a3n = not b3n
-No3n6 a3n b3n vss vss nmos_rvt nfin=1
+Nv3n1 a3n b3n vdd vdd pmos_rvt nfin=1       $ inverter: a3n = not b3n, to its switch
+Nv3n2 a3n b3n vss vss nmos_rvt nfin=1
 No4p1 b4p t4 vdd vdd pmos_rvt nfin=1       $ nand2 b4p = nand(t4, t5b)
 No4p2 b4p t5b vdd vdd pmos_rvt nfin=1
 No4p3 b4p t4 o4p vss nmos_rvt nfin=1
 No4p4 o4p t5b vss vss nmos_rvt nfin=1
-No4p5 a4p b4p vdd vdd pmos_rvt nfin=1       $ inverter: a4p = not b4p
-No4p6 a4p b4p vss vss nmos_rvt nfin=1
+Nv4p1 a4p b4p vdd vdd pmos_rvt nfin=1       $ inverter: a4p = not b4p, to its switch
+Nv4p2 a4p b4p vss vss nmos_rvt nfin=1
 No4n1 b4n t4 vdd vdd pmos_rvt nfin=1       $ nand2 b4n = nand(t4, t5)
 No4n2 b4n t5 vdd vdd pmos_rvt nfin=1
 No4n3 b4n t4 o4n vss nmos_rvt nfin=1
 No4n4 o4n t5 vss vss nmos_rvt nfin=1
-No4n5 a4n b4n vdd vdd pmos_rvt nfin=1       $ inverter: a4n = not b4n
-No4n6 a4n b4n vss vss nmos_rvt nfin=1
+Nv4n1 a4n b4n vdd vdd pmos_rvt nfin=1       $ inverter: a4n = not b4n, to its switch
+Nv4n2 a4n b4n vss vss nmos_rvt nfin=1
 * --- wire load: 0.15 fF on every node
 Cw_inp inp vss {0.15f*wscale*cscale}
 Cw_inn inn vss {0.15f*wscale*cscale}

@@ -941,8 +941,9 @@ final codes, adapted codes 0) by bisection on the test source to 0.5 mV. The rea
   fins) and the tail's level.
 - Fix (spice/strongarm.sp): each bit a binary-weighted resistor (280 kohm a unit, bits 3 and 4 8 % over binary),
   always on xp or xn, whose far end an nmos switch (gate at vdd when on; 2-10 % of its resistor) joins to the tail;
-  the decode's outputs inverted for the nmos switches (one inverter a bit and side, No<k><side>5/6, so the decode
-  keeps its device names); the cmt divider kept unchanged as the threshold DAC's load. A device's draw reaches a
+  the decode's outputs inverted for the nmos switches (one inverter a bit and side, Nv<k><side>1/2: not named as
+  the decode's No*/Nis*, because the falling tail kicks the switches' gates each cycle, so these inverters are not
+  gates that only drive gates); the cmt divider kept unchanged as the threshold DAC's load. A device's draw reaches a
   weight only through a switch's on-resistance, and the tail's level barely moves a resistor's current. Transistors:
   85 a strongarm, as before.
 - Forms that failed first (a scratch deck of one nominal slicer with ideal threshold sources, single strobes, tt and
@@ -974,6 +975,10 @@ final codes, adapted codes 0) by bisection on the test source to 0.5 mV. The rea
   0.5 ns after the SAR's first two trim steps (settle_sar_mv 0; the rvt trim's gates took 4-8 ns). The planted fault
   tests/faults/trim_bit_dead.patch (re-made: bit 3's switch at the outp side, Ns3p, held off) fails row trim_step at
   tt, 28.9 mV (`signoff run build/hE/hE_fault.toml --only faults`).
+- With the bench of main at 77cafb5 (the decode's No*/Nis* as their levels), on a scratch merge with this
+  strongarm at ss_rlow: trimmed_mv 8.25, trim_range 162 mV, threshold_error 3.47 mV, cpu_s 905 (three workers).
+  With the output inverters named in the decode (No*) the same run gave a reach of 184 mV: a level source through
+  its 10 kohm and 1 fF holds a switch's gate against the tail's kick better than its inverter does, hence Nv*.
 - What weakened (not in any row; scratch decks of one nominal slicer with ideal threshold sources, tt, 2026-12-21):
   the trim's shift at a large threshold. At thp - thn = 270 mV the shift of code +31 grows from 99.4 to 147.7 mV
   (+48 %) and of code -31 from 99.3 to 123.6 mV (+24 %), where the rvt trim's moved by -4 % and +1 %
