@@ -33,10 +33,11 @@ Nrxp xp clk vdd vdd pmos_slvt nfin=1         $ integration node precharge, other
 * fin at tt with the tail at 0.1-0.25 V), so the steps stay near binary under mismatch and the tail's common
 * mode does not set them. Off, the far end follows its integration node through R; on or off, the far end's
 * capacitance sits behind R on both sides, so the code moves no capacitance on xp or xn (a switch between xp
-* and its resistor moved the trip by 28 mV a bit, the wrong way). a<k><side> high (decode) switches bit k on; at xp it raises the threshold.
+* and its resistor moved the trip by 28 mV a bit, the wrong way). a<k><side> high (decode) switches bit k
+* on; at xp it raises the threshold.
 * Sizes: 280 kohm a unit (bit 0): 3.21 mV a code and +-99.4 mV at tt, +-90.7 mV at ff (bench/unit/sa_trim.sp),
-* the reach the first trim had; bits 3 and 4 8 % above binary, for even steps at the carries 7 -> 8 and
-* 15 -> 16 (a scratch deck of one nominal slicer, tt and ff).
+* about the reach the first trim had at ff; bits 3 and 4 8 % above binary, for even steps at the carries
+* 7 -> 8 and 15 -> 16 (a scratch deck of one nominal slicer, tt and ff).
 * The divider to cmt no longer serves the trim; it stays as the threshold DAC's load, against which its LSB and
 * common mode are set (spice/tdac.sp).
 Rcmp thp cmt {50k*rscale}                   $ threshold DAC's load, as designed against (2 x 50 kohm)
