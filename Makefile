@@ -7,6 +7,7 @@ SHELL   := /bin/bash
 CONFIG  := signoff/akitap.toml
 PY      := .venv/bin/python
 CORNER  ?= tt
+JOBS    ?= 3
 
 .PHONY: all venv lane test unit logic signoff bench plots clean offset-mc
 
@@ -27,10 +28,10 @@ lane: venv
 bench: venv
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
 
-# The offset bench with 200 draws (seeds 1001..1200) at one corner, three workers of one thread each, in a
-# folder of its own: make offset-mc CORNER=ff. Sign-off runs the bench's own 30 draws.
+# The offset bench with 200 draws (seeds 1001..1200) at one corner, JOBS workers (default 3) of one thread each,
+# in a folder of its own: make offset-mc CORNER=ff JOBS=6. Sign-off runs the bench's own 30 draws.
 offset-mc: venv
-	OFFSET_DRAWS=200 OFFSET_JOBS=3 signoff sim $(CONFIG) offset --corner $(CORNER) --out build/offset_mc_$(CORNER)
+	OFFSET_DRAWS=200 OFFSET_JOBS=$(JOBS) signoff sim $(CONFIG) offset --corner $(CORNER) --out build/offset_mc_$(CORNER)
 
 # The project's own tests (PRBS7 generator and checker, bit recovery, netlist rules, the stop-time rule, the
 # model: its adaptation core, eye, BER, superposition and training).

@@ -1,17 +1,18 @@
 """Measured tables of the tests (not a test): the trim and the path-offset DAC at tt, as model/measure.py read them."""
 
-# The strongarm's trim (input-referred threshold, mV, codes -31..31) and the summer's path-offset DAC (mV at the
-# summer's output, codes 0..63; the negative codes mirror them within 2 uV) as model/measure.py measured them at
-# tt (`signoff sim build/hB/hB_model.toml model --corner tt`, a private configuration holding the model bench,
+# The strongarm's trim (input-referred threshold, mV, codes -31..31; the resistor trim, measured by
+# `signoff sim build/hE/hE_model.toml model --corner tt`) and the summer's path-offset DAC (mV at the summer's
+# output, codes 0..63; the negative codes mirror them within 2 uV; `signoff sim build/hB/hB_model.toml model
+# --corner tt`) as model/measure.py measured them at tt (private configurations holding the model bench,
 # 2026-12-21).
 TRIM_TT_MV = [
-    -124.0360, -121.1860, -118.5060, -115.5400, -113.0950, -110.0120, -107.1140, -103.8920, -101.6960, -98.3494,
-    -95.2046, -91.6933, -88.8150, -85.1395, -81.6877, -77.8115, -72.1885, -68.0510, -64.1562, -59.7645,
-    -56.1676, -51.5152, -47.1340, -42.1573, -38.8109, -33.5351, -28.5548, -22.8580, -18.2079, -12.0632,
-    -6.2477, 0.4838, 7.2284, 13.0565, 19.2153, 23.8763, 29.5862, 34.5780, 39.8666, 43.2208,
-    48.2099, 52.6017, 57.2658, 60.8714, 65.2745, 69.1791, 73.3280, 78.9640, 82.8507, 86.3114,
-    89.9969, 92.8849, 96.4039, 99.5572, 102.9140, 105.1180, 108.3460, 111.2520, 114.3450, 116.7960,
-    119.7710, 122.4590, 125.3160]
+    -98.1425, -93.8451, -90.5819, -86.6072, -84.9432, -81.0415, -77.8679, -74.2075, -70.4394, -66.7785,
+    -63.6813, -60.2102, -58.3108, -54.8808, -51.8347, -48.5334, -44.7759, -41.2924, -38.3086, -34.9469,
+    -33.1219, -29.7839, -26.8332, -23.5554, -19.9236, -16.6425, -13.7274, -10.4791, -8.6548, -5.4095,
+    -2.5052, 0.8842, 4.1801, 7.1018, 10.2471, 12.2039, 15.3505, 18.2839, 21.4715, 25.3191,
+    28.4964, 31.4667, 34.7129, 36.6649, 39.9353, 42.9390, 46.3389, 50.3960, 53.6091, 56.6778,
+    60.0148, 62.0490, 65.4251, 68.5461, 72.1250, 76.1053, 79.6781, 82.8780, 86.7029, 88.4903,
+    92.3948, 95.6872, 99.9169]
 PO_TT_MV = [
     0.0009, -2.3013, -4.5943, -6.8777, -9.1518, -11.4161, -13.6708, -15.9155, -18.1506, -20.3753,
     -22.5900, -24.7944, -26.9886, -29.1723, -31.3455, -33.5081, -35.6603, -37.8015, -39.9320, -42.0515,

@@ -432,18 +432,19 @@ class OffsetDacs(unittest.TestCase):
         from tables_tt import tt_tables
         po, tv = tt_tables()
         ts = measure.trim_summary(tv)
-        self.assertAlmostEqual(ts["step_max"] * 1e3, 7.2284 - 0.4838, places=9)     # code 0 -> 1
+        self.assertAlmostEqual(ts["step_max"] * 1e3, -93.8451 + 98.1425, places=9)  # code -31 -> -30
         self.assertGreater(ts["step_min"], 0.0)                                     # monotonic
         self.assertLess(ts["step_max"] * 1e3, 15.9)
         ps = measure.po_summary(po)
         self.assertAlmostEqual(ps["reach_plus"] * 1e3, 0.0009 + 124.2130, places=9)
         self.assertGreater(ps["step_min"], 0.0)
         # must fail the row: bit 3 at the outp side dead (tests/faults/trim_bit_dead.patch), each positive code
-        # with bit 3 set trims as the code without it: the step 7 -> 8 falls back by about 39 mV
+        # with bit 3 set trims as the code without it: the steps 7 -> 8 and 23 -> 24 fall back by about 21 mV,
+        # and 15 -> 16 jumps from code 7's threshold to code 16's
         dead = {c: (tv[c & ~8] if c > 0 else tv[c]) for c in tv}
         ds = measure.trim_summary(dead)
         self.assertLess(ds["step_min"], 0.0)
-        self.assertAlmostEqual(ds["step_max"], tv[7] - tv[0], places=12)
+        self.assertAlmostEqual(ds["step_max"], tv[16] - tv[7], places=12)
         self.assertGreater(ds["step_max"] * 1e3, 15.9)
 
 

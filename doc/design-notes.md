@@ -1091,6 +1091,10 @@ final codes, adapted codes 0) by bisection on the test source to 0.5 mV. The rea
   there) and code +31 by 6.8 mV. Likely cause (not traced further): a resistor's current does not follow the pairs'
   transconductance, which falls when a large threshold difference drives each side's two devices far apart; a trim
   device biased like the pairs followed it.
+- Retired with it: bench/unit/sa_cmt.sp, which measured cmt's recovery after trim bit 4's gate took charge from it
+  (DR15). No trim gate is fed from cmt any more (the divider is only the threshold DAC's load, which bench
+  threshold settles); the deck read node g4p, which the resistor trim no longer has. Its last figures (3.64 mV at
+  2 ns, 0.11 mV at 4 ns, tt, 2026-12-20) are those of the rvt trim.
 
 ### strongarm: under the lane's clock the resistor trim's far ends keep a memory (attempt 2, measured on one nominal slicer)
 - What: the offset bench decides on single strobes (30.5 ns after a code, bisection strobes 0.5 ns apart); the lane
