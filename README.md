@@ -13,9 +13,11 @@ doc/logic.md, doc/registers.md), checked against a behavioural lane and bit for 
 adaptation core (`model/adapt.py`); and the model, which takes its pulse responses, h2 tap and aperture from
 the transistor blocks at each corner and gives the peak-distortion eye, the voltage budget, the bathtub and
 the adaptation. The lane's thresholds come from five threshold DACs (`spice/tdac.sp`) and the summer carries
-the signed path-offset DAC that the logic calibrates first. The mismatch bench (`bench/offset.py`: 100 seeded
-draws, the logic's own calibration on the transistors) is built but costs about 780 CPU-s a draw, so the offset
-rows stay on `signoff/pending` with its private figures; the logic's flow is not built yet.
+the signed path-offset DAC that the logic calibrates first. The logic calibrates the path-offset DAC, each
+slicer's trim and then each slicer's threshold offset on its own threshold DAC (DR18); the mismatch bench
+(`bench/offset.py`, 30 seeded draws a corner of every transistor of the path and the five slicers, the logic's
+calibration decided by the transistors at the logic's timing) judges the offset rows in sign-off. The logic's
+flow is not built yet.
 
 ```
  far-end driver ─► channel ─► rx_term ─► ctle_stage ─► ctle_stage ─► summer ─┬─ even slice (cke) ─ strongarm +h1 ─ sr_latch ─┐
@@ -162,12 +164,12 @@ logic at one); their CPU seconds are not in this folder and not in the total.
 `spice/` leaf blocks, one subcircuit a file, and the parents `rx_slice.sp`, `rx_lane.sp` ·
 `bench/` sign-off decks (`channel.sp`, `ctle.sp`, `spath.sp`), the lane and model scripts (`lane.py`,
 `model.py`, with `lane_sim.py`, `lane_recover.py`, `prbs.py`; `aperture.sp`, which both run; `gen_spath.py`, the
-generator of `spath.sp`), the threshold DAC's bench (`threshold.py`), the mismatch bench (`offset.py`, built,
-not registered for its cost), behavioural stand-ins (`bench/behav/`, development only: their figures print as `behav_*`) ·
+generator of `spath.sp`), the threshold DAC's bench (`threshold.py`), the mismatch bench (`offset.py`, driving
+ngspice's shared library through `ngshared.py`), behavioural stand-ins (`bench/behav/`, development only: their figures print as `behav_*`) ·
 `bench/unit/` the blocks' unit decks, run through a private configuration while working, never by sign-off ·
 `rtl/` the logic, one module a file (`rx_logic.sv` the top; `files.f` the compile order) · `tb/` the logic
-bench (`run_logic.py`, a behavioural lane `lane_model.sv`, the cases `tb_cases.svh`) and the offset bench's
-d_cosim wrapper around `rtl/offset_cal.sv` (`offset_cosim.sv`) · `model/` the model:
+bench (`run_logic.py`, a behavioural lane `lane_model.sv`, the cases `tb_cases.svh`) and the wrapper that holds
+the offset bench's calibration rules bit-exact with `rtl/offset_cal.sv` (`offset_oracle.sv`, in Icarus) · `model/` the model:
 pulse responses from the transistor blocks (`measure.py`, `pulse.py`), the peak-distortion eye and voltage
 budget (`eye.py`), statistical BER and bathtub (`ber.py`), adaptation on its own decisions (`train.py`, with the
 logic's core `adapt.py`), the corner's run (`lane_model.py`); a synthetic lane for the logic's tests and
