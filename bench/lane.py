@@ -102,7 +102,7 @@ RESET_STATE = ([("%s.%s" % (sl, n), lv) for sl in ("xeven", "xodd")             
                [("%s.xo%d" % (dm, i), 0) for dm in ("xdme", "xdmx", "xdmo") for i in range(4)] +
                [("%s.%s" % (dv, n), 0) for dv in ("xdve", "xdvo") for n in ("xr1", "xr2", "xa", "xb")])
 OP_ONLY_STOP = 1e-12    # an op_only deck's transient: its operating point and a picosecond
-T_MAX_STEP = 3e-12      # the transient's largest step (doc/design-notes.md, "lane: largest step 3 ps")
+T_MAX_STEP = 2e-12      # the transient's largest step (doc/design-notes.md, "lane: largest step 3 ps, then 2 ps")
 SLICERS = ["even_p", "even_m", "odd_p", "odd_m"]     # the speculative slicers: phase, +h1 (p) or -h1 (m)
 SLICER_CODES = {"even_p": "th_ep", "even_m": "th_em", "odd_p": "th_op", "odd_m": "th_om"}   # their codes
 # every source of the lane deck but the far-end driver: (source, its + node; the - node is ground)
@@ -190,8 +190,8 @@ def lane_deck(corner, cells, op, ap, seq_symbols, trace_cells=TRACE_CELLS, op_on
     # a 2 GHz word; a CML node (~200 ohm) not at all. noopiter and gminsteps=0: straight to source stepping
     # (doc/design-notes.md, "lane: the operating point failed under KLU on a 20-cell trace (DR24)").
     d.append(".options noinit klu rshunt=1e9 gminsteps=0 noopiter")
-    # Largest step T_MAX_STEP, 3 ps: against 1 ps the margin read 0.36 mV lower (2 ps: 0.22 mV), the summer
-    # output at the sampling instants within 0.47 mV, on 45 % of the time points (tt, doc/design-notes.md).
+    # Largest step T_MAX_STEP, 2 ps: 3 ps stopped the ff run at its first clock edges with the resistor trim
+    # ("Timestep too small"); against 1 ps the margin read 0.22 mV lower at tt (doc/design-notes.md).
     # op_only: the transient's operating point alone (tests/test_lane_op.py), then a picosecond
     d.append(".tran 1p %.6g 0 %gp" % ((OP_ONLY_STOP, 1) if op_only else (tstop, T_MAX_STEP * 1e12)))
     ctl = [".control", "set filetype=binary", "run", "write lane.raw", "echo %s" % ls.END_MARK, ".endc", ".end"]

@@ -160,7 +160,7 @@ def tran_deck(corner, cells, vcs, lsb):
           "Xsr san sap q qb vdd 0 sr_latch",
           ".options rshunt=1e10",
           ".save v(thp) v(thn) v(xsa.cmt) v(clk) v(q)",
-          ".tran 1p %.6gn 0 2p" % (tstop * 1e9)]
+          ".tran 1p %.6gn 0 1p" % (tstop * 1e9)]        # 2 ps stopped at ff on the first clock edge
     return "\n".join(d + control("threshold_tran.raw")) + "\n"
 
 
