@@ -39,45 +39,55 @@ the table. "Pending" rows are in `signoff/pending` with their reason.
 | `prbs16_tt` PRBS7 errors, 16 Gb/s, tt | ≤ 0 | 0 (tt) | met |
 | `prbs16` PRBS7 errors, 16 Gb/s | ≤ 0 | 0 at tt, ss, ss_rlow, ff | met |
 | `bits16` bits checked after training | ≥ 508 | 512 at every corner | met |
-| `margin` sampling margin, worst slicer | ≥ 25 mV | 35.30 (ss_rlow); 46.78 ss, 48.22 ff, 55.74 tt | met |
-| `agreement` model against transistors | ≤ 20 % | 3.82 (ff); 1.15 tt, 0.59 ss, 0.52 ss_rlow | met |
-| `energy` analog energy per bit | ≤ 0.8 pJ/bit | 0.2944 (tt) | met |
+| `margin` sampling margin, worst slicer | ≥ 25 mV | 34.55 (ss_rlow); 41.64 ss, 48.25 ff, 53.18 tt | met |
+| `agreement` model against transistors | ≤ 20 % | 4.86 (ff); 3.01 tt, 2.46 ss, 1.53 ss_rlow | met |
+| `energy` analog energy per bit | ≤ 0.8 pJ/bit | 0.2937 (tt) | met |
 | `peaking` CTLE peaking, code 15 | ≥ 11 dB | 11.51 (ss_rlow); 12.85 ss | met |
-| `loop_delay` h1 loop, held, 25 mV | ≤ 62.5 ps | 38.57 (ss, ss_rlow); 28.06 tt, 21.24 ff | met |
-| `offset` slicer offset after trim | ≤ 12 mV | none in sign-off: the offset bench is built but costs about 1,000 CPU-s a draw; private runs of 2 draws a corner: 9.6 (ss_rlow, ff), 7.8 ss, 6.2 tt | pending |
-| `trim_range` trim reach each way | ≥ 50 mV | none in sign-off (unit deck at the lane's common mode: +126.0/−124.6 mV tt) | pending |
+| `loop_delay` h1 loop, held, 25 mV | ≤ 62.5 ps | 37.73 (ss_rlow); 37.62 ss, 27.00 tt, 20.27 ff | met |
+| `offset` slicer offset after trim | ≤ 12 mV | 8.25 (ss, ss_rlow); 6.25 ff, 4.25 tt | met |
+| `trim_range` trim reach each way | ≥ 50 mV | 97 (ff); 108 tt, 127 ss, 162 ss_rlow | met |
 | `channel_loss` trace loss at 8 GHz | 16.0–16.5 dB | 16.251 (tt) | met |
 | `channel_pulse` pulse against IFFT of S21 | ≤ 5 % | 0.0848 (tt) | met |
-| `timing_margin` at BER 1e-12, model | ≥ 0.2 UI | 0.5328 (tt); 0.5333 ss, 0.5464 ss_rlow, 0.5527 ff | met |
-| `adaptation` words to settle, model | ≤ 20000 | 6,538 (tt); 3,357 ff, 3,299 ss_rlow, 1,261 ss | met |
-| `logic_failures` logic bench fails | ≤ 0 | 0 (13 cases, no corner) | met |
-| `logic_cases` logic bench cases | ≥ 12 | 13 | met |
+| `timing_margin` at BER 1e-12, model | ≥ 0.2 UI | 0.5241 (ss); 0.5301 tt, 0.5408 ss_rlow, 0.5516 ff | met |
+| `adaptation` words to settle, model | ≤ 20000 | 4,122 (tt); 3,389 ff, 3,301 ss_rlow, 1,437 ss | met |
+| `logic_failures` logic bench fails | ≤ 0 | 0 (14 cases, no corner) | met |
+| `logic_cases` logic bench cases | ≥ 12 | 14 | met |
 | `flow_setup` setup slack, slow | ≥ 0 ns | none: the flow is not built | pending |
 | `flow_hold` hold slack, fast | ≥ 0 ns | none: the flow is not built | pending |
 | `flow_drc` DRC violations | ≤ 0 | none: the flow is not built | pending |
-| `prbs20_tt` (stretch) errors at 20 Gb/s, tt | ≤ 0 | 0 (tt, 20 Gb/s; margin 32.98 mV) | met |
-| `margin_wire2x` (stretch) margin, wires ×2, ss | ≥ 25 mV | 47.63 (ss, wscale 2) | met |
-| `loop_delay_wire2x` (stretch) h1 loop, wires ×2, ss | ≤ 62.5 ps | none: 15 checked mux changes miss one UI | not measured (`signoff/pending`, loop-wire2x) |
-| `timing_margin_wire2x` (stretch) model, wires ×2 | ≥ 0.2 UI | 0.5320 (ss, wscale 2) | met |
+| `prbs20_tt` (stretch) errors at 20 Gb/s, tt | ≤ 0 | 0 (tt, 20 Gb/s; margin 33.70 mV) | met |
+| `margin_wire2x` (stretch) margin, wires ×2, ss | ≥ 25 mV | 42.35 (ss, wscale 2) | met |
+| `loop_delay_wire2x` (stretch) h1 loop, wires ×2, ss | ≤ 62.5 ps | none: 8 checked mux changes miss one UI | not measured (`signoff/pending`, loop-wire2x) |
+| `timing_margin_wire2x` (stretch) model, wires ×2 | ≥ 0.2 UI | 0.5202 (ss, wscale 2) | met |
 | `tail_headroom` (the project's own) least CTLE tail Vds | ≥ 80 mV | 117.8 (ff); 123.2 tt, 129.5 ss_rlow, 142.1 ss | met |
 | `compress_pct` (the project's own, DR12) front-end compression, largest long run | ≤ 10 % | 1.38 (ss); 0.18 ss_rlow, −1.09 tt, −1.43 ff | met |
+| `margin_offset` (own, DR18) model margin, 5 mV on each speculative threshold's worse side | ≥ 25 mV | 25.20 (ss_rlow); 31.70 ss, 38.56 ff, 43.79 tt | met |
+| `trim_step` (own, DR19) the trim's largest step, model's measured table | ≤ 15.9 mV | 7.517 (ss_rlow); 5.362 ss, 4.297 tt, 3.983 ff | met |
+| `threshold_error` (own, DR18) residual in the speculative thresholds after calibration | ≤ 5 mV | 3.84 (ff); 3.66 tt, 3.47 ss, 3.47 ss_rlow | met |
 | `threshold_lsb` (own, DR5) threshold DAC mV a code | 2.28–2.6 mV | 2.3104 (ss_rlow); 2.3135 ss, 2.4373 tt, 2.5595 ff | met |
 | `threshold_clip` (own) no code clipped within ±127 | ≥ 128 | 128 at every corner | met |
 | `threshold_power` (own) threshold DAC static power, tt | ≤ 20 µW | 18.59 (tt; 25.44 at ff, 22.70 at ss_rlow, not gated) | met |
 | `threshold_settle` (own, DR15) full-scale step to half an LSB | ≤ 2,000 ps | 1,171 (ss); 920 tt, 796 ss_rlow, 669 ff | met |
-| `threshold_kick` (own) the clock's kick, averaged | ≤ 0.25 LSB | 0.0040 (ss); 0.0024 tt, 0.0022 ss_rlow, 0.0013 ff | met |
+| `threshold_kick` (own) the clock's kick, averaged | ≤ 0.25 LSB | 0.0029 (ss); 0.0016 ff, 0.0015 tt, 0.0008 ss_rlow | met |
 
-Run: the CI run of commit b0214a7 (`.ci/run` with an empty HOME → `make test` → `signoff run
-signoff/akitap.toml`, clean clone, 2026-12-20): 157 unit tests passed (one expected failure, listed); the spec
-check ended OPEN, 21 of 26 items passed, every open row on `signoff/pending` (offset, trim_range, flow_setup,
-flow_hold, flow_drc); the five planted faults were caught (front_end_limits → compress_pct, no_skin →
-channel_loss, no_ctle_cs → peaking, hold_transparent → loop_delay, h2_live_in_cal → logic_failures); verdict
-SIGNOFF OPEN; 3,647 s of wall. The lane runs on the five threshold DACs at the codes the model adapts (their mV
-a code measured at each corner) with the summer's path-offset DAC at code 0; the energy of 0.2944 pJ/bit at tt
-is 4.71 mW at 16 Gb/s, of which the path-offset DAC's constant current is about 0.59 mW (doc/datasheet.md,
-"Lane"). The trim devices doubled for the crossed corners moved loop_delay from 37.37 to 38.57 ps at ss.
+Run: the CI run of commit d16aace (`.ci/run` with an empty HOME → `make test` → `signoff run
+signoff/akitap.toml`, clean clone, 2026-12-21): 217 unit tests passed (one expected failure, listed); the spec
+check ended OPEN, 26 of 29 items passed, every open row on `signoff/pending` (flow_setup, flow_hold, flow_drc); the
+seven planted faults were caught (front_end_limits → compress_pct, no_skin → channel_loss, no_ctle_cs → peaking,
+hold_transparent → loop_delay, h2_live_in_cal → logic_failures, trim_bit_dead → trim_step at every corner, 26.8–38.8
+mV, attenuator_swapped → margin_offset at ss_rlow, 21.84 mV); verdict SIGNOFF OPEN; 3,999 s of wall (spec 3,166 s,
+faults 826 s).
+The lane runs on the five threshold DACs at the codes the model adapts plus the threshold offsets that its
+calibration finds (DR18; the trims and the path code at 0, which the model's calibration gives at every corner
+with nominal devices), each speculative slicer's margin read at its own threshold. The slicers' offset trim is a
+binary-weighted resistor trim (spice/strongarm.sp; doc/design-notes.md, "strongarm: the trim's weights set by
+resistors, ..."), which took row offset from 15.75 to 8.25 mV at the worst corner and moved the ss_rlow margin
+from 37.96 to 34.55 mV (the model adapts ss_rlow to CTLE 14 in place of 15; `signoff sim
+build/lead/lead_ssr.toml lane --corner ss_rlow`, a private configuration, on the rvt trim at the lane's 3 ps step,
+2026-12-21; 34.38 mV on the resistor trim at that step), leaving row margin_offset 0.20 mV
+over its limit there. Figures per corner, codes and phases: doc/datasheet.md.
 
-Plots, from the tt folders of the CI run named above (`make plots`): ![channel loss](doc/plots/channel_loss.png)
+Plots, from the tt folders of the CI run of b0214a7 (2026-12-20; `make plots`), not yet made again on this tree: ![channel loss](doc/plots/channel_loss.png)
 `doc/plots/channel_loss.png` (doc/plots/plot_channel.py: the trace's loss and its pulse, transient against the IFFT
 of S21), ![tt eye](doc/plots/eye_tt.png) `doc/plots/eye_tt.png` (doc/plots/plot_eye.py: the summer's differential
 output, the slicers' input, folded on the sampling instants of the 512 checked bits),
@@ -133,31 +143,31 @@ total is reported, not gated: CPU seconds depend on the machine, and the project
 only when a run records no CPU time. The lane's largest step is 2 ps (doc/design-notes.md).
 
 CPU seconds of each bench run in the CI run named above (`bench/cpu_ledger.py`, as CI printed them, on a
-2.0 GHz KVM Xeon with 8 cores; the ledger printed by `bench/cpu_ledger.py` on the run's folder):
+2.0 GHz KVM Xeon with 8 cores):
 
 | bench | tt | ss | ss_rlow | ff | ss, wires ×2 | tt, 20 Gb/s | all runs |
 |---|---|---|---|---|---|---|---|
-| channel | 1.1 |  |  |  |  |  | 1.1 |
-| ctle | 206.1 | 187.4 | 212.4 | 208.1 |  |  | 814.0 |
-| spath | 594.5 | 540.9 | 553.3 | 571.0 | 568.6 |  | 2,828.2 |
-| model | 114.6 | 144.0 | 109.3 | 137.2 | 152.5 |  | 657.6 |
-| lane | 1,696.7 | 1,658.6 | 1,661.7 | 1,751.9 | 1,666.3 | 1,530.4 | 9,965.6 |
-| threshold | 51.3 | 46.2 | 47.3 | 44.8 |  |  | 189.6 |
-| logic | 84.6 (no corner) |  |  |  |  |  | 84.6 |
-| all | | | | | | | 14,540.7 |
+| channel | 1.2 |  |  |  |  |  | 1.2 |
+| ctle | 116.9 | 197.2 | 201.8 | 118.2 |  |  | 634.0 |
+| spath | 531.5 | 534.4 | 539.0 | 525.2 | 306.0 |  | 2,436.2 |
+| model | 182.8 | 172.9 | 181.0 | 201.9 | 154.2 |  | 892.8 |
+| lane | 1,521.0 | 1,475.9 | 1,468.4 | 1,640.7 | 1,230.2 | 1,137.1 | 8,473.3 |
+| threshold | 50.1 | 52.9 | 55.3 | 51.8 |  |  | 210.1 |
+| offset | 875.0 | 879.0 | 896.0 | 888.0 |  |  | 3,538.0 |
+| logic | 80.6 (no corner) |  |  |  |  |  | 80.6 |
+| all | | | | | | | 16,266.3 |
 
-Against the CI run of 24dcdc3 (12,713.8 CPU-s) the total grew by 1,827 CPU-s; it did not shrink. That run
-shared the machine, for its first twenty minutes or so, with four private runs of the offset bench (a load near
-10 on 8 cores), which inflates CPU seconds: spath's tt run took 280 CPU-s alone at 0.5 ps steps (private run,
-2026-12-20) and 594.5 here. What was added: the threshold bench (190), five threshold DACs in every lane
-(160 transistors) and the model's DAC measurement, the summer's path-offset DAC in the front end (ctle, model,
-lane). What was cut: spath's time step from 0.25 to 0.5 ps (no printed figure moved: tt delay_ps 26.804
-against 26.800; 280 CPU-s a run in place of about 720, private runs on the tree of 24dcdc3, 2026-12-20). Not
-yet cut: a separate setup deck for spath, and the ctle bench's two transients (a 1.6 ps step moved its peak
-figures by 0.2 mV, so it was not taken). The offset bench is not in sign-off: 100 draws would cost about
-90,000 CPU-s a corner (`signoff/pending`).
-The planted faults rerun their rows in copies (ctle at four corners and two more, spath at four, channel and
-logic at one); their CPU seconds are not in this folder and not in the total.
+Against the CI run of b0214a7 (14,540.7 CPU-s) the benches grew by 1,725.6 CPU-s; the lane's six runs fell from 9,965.6 to 8,473.3. What was added: the offset
+bench in sign-off (3,538 CPU-s, four corners of 30 draws), the model's measured trim and path-DAC tables (about
+60 CPU-s a run), the threshold offsets' steps in the lane's calibration. What was cut to pay for it: the lane's
+check window from the driver's bit 41 with no lock wait (about a third of a run: 1,922.3 → 1,270.8 CPU-s at tt,
+side by side; doc/design-notes.md, "lane: the three cuts together"), the offset bench's static logic as its
+levels (about 1,650–1,960 → 875–896 CPU-s a corner; "offset bench: the slicers' static logic as its levels"). Given
+back: the lane's largest step from 3 to 2 ps, which the resistor trim's ff run needs (about a quarter of a lane
+run), and the threshold bench's transient at 1 ps. The sum is over the plan's budget of 12,000 CPU-s with faults,
+and the offset bench over the 800 a corner that its issue set (`signoff/pending`, offset-bench-cpu); the cuts that
+remain are the issue "Wires doubled"'s work. The planted faults rerun their rows in copies (826 s of wall in that run); their
+CPU seconds are not in this folder and not in the total.
 
 ## Repository
 

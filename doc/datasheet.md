@@ -8,37 +8,37 @@ Block ports and levels: `doc/interfaces.md`. The specification's rows and their 
 Every figure names its run. "Unit deck" figures come from the blocks' own decks through a private
 configuration (`build/dev/*.toml`, not committed; the decks are under `bench/unit/`), not from a sign-off run.
 
-## Lane (sign-off bench `lane`, the CI run of b0214a7, 2026-12-20)
+## Lane (sign-off bench `lane`, the CI run of d16aace, 2026-12-21)
 Each lane run first runs the model at its corner (Model, below) and takes its codes and eye centre. The
 thresholds are codes on the five threshold DACs (spice/tdac.sp), converted by the DAC's mV a code that the model
-measures at the corner; the summer's path-offset code and the trims are 0 (nominal devices).
+measures at the corner: the adapted codes plus the threshold offsets that the model's run of the logic's
+calibration finds (DR18); the summer's path-offset code and the trims are 0 (nominal devices, as that calibration
+finds them). Each speculative slicer's margin is read at its own threshold (its code times the DAC's mV a code,
+plus the strongarm's own offset at trim 0). The slicers carry the resistor trim (spice/strongarm.sp). The
+transient's largest step is 2 ps.
 
 | | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
-| the model's codes: CTLE, h1, dLev, h2 (signed) | 14, −1, 29, −10 | 10, 1, 26, −8 | 14, 2, 20, −5 | 15, −2, 25, −5 |
-| threshold codes: ±h1 slicers, error slicer; mV a code | ∓1, 28; 2.4374 | ±1, 27; 2.3135 | ±2, 22; 2.3104 | ∓2, 23; 2.5595 |
-| sampling instant after the driver's bit boundary (ps); ck0 at (ps) | 335.0; 48.40 | 338.1; 48.18 | 329.5; 39.66 | 330.3; 46.18 |
-| PRBS7 errors in 512 checked bits | 0 | 0 | 0 | 0 |
-| sampling margin, worst of the four speculative slicers (mV), row ≥ 25 | 55.74 | 46.78 | 35.30 | 48.22 |
-| the model's margin over the same bits, codes and phase (mV) | 56.38 | 47.05 | 35.48 | 50.06 |
-| agreement, \|model − transistor\| / transistor (%), row ≤ 20 | 1.15 | 0.59 | 0.52 | 3.82 |
-| average power (mW) and energy (pJ/bit) | 4.710, 0.2944 | 3.785, 0.2366 | 5.225, 0.3265 | 6.171, 0.3857 |
-| CPU of the run, model included (CPU-s) | 1,696.7 | 1,658.6 | 1,661.7 | 1,751.9 |
+| the model's codes: CTLE, h1, dLev, h2 (signed) | 14, 1, 28, −10 | 9, 4, 24, −7 | 14, 3, 20, −5 | 15, −1, 25, −5 |
+| threshold codes: ep, em (op, om alike), er; mV a code | 0, −1, 28; 2.4374 | 3, −4, 27; 2.3135 | 2, −3, 22; 2.3104 | −2, 1, 23; 2.5595 |
+| the strongarm's own offset at trim 0 (mV) | +0.88 | +0.69 | +0.66 | +1.30 |
+| the model's eye centre (ps); ck0 at (ps) | 332.8; 47.65 | 334.0; 45.86 | 328.8; 40.59 | 329.4; 46.40 |
+| PRBS7 errors in 512 checked bits (driver bits 41–552) | 0 | 0 | 0 | 0 |
+| sampling margin, worst of the four speculative slicers (mV), row ≥ 25 | 53.18 | 41.64 | 34.55 | 48.25 |
+| the four: even +h1, even −h1, odd +h1, odd −h1 (mV) | 53.18, 56.41, 54.09, 57.21 | 41.64, 43.05, 42.01, 43.66 | 34.55, 35.68, 34.80, 36.11 | 49.75, 48.25, 50.52, 48.31 |
+| the model's margin over the same bits, codes and phase (mV) | 54.78 | 42.66 | 35.08 | 50.60 |
+| agreement, \|model − transistor\| / transistor (%), row ≤ 20 | 3.01 | 2.46 | 1.53 | 4.86 |
+| average power (mW) and energy (pJ/bit) | 4.700, 0.2937 | 3.777, 0.2361 | 5.221, 0.3263 | 6.156, 0.3848 |
+| CPU of the run, model included (CPU-s) | 1,521.0 | 1,475.9 | 1,468.4 | 1,640.7 |
 
-At 20 Gb/s (the stretch row, tt, same run): the model's codes CTLE 9, h1 5, dLev 19, h2 −5, sampling 322.4 ps
-after the bit boundary; 0 errors in 512 bits, margin 32.98 mV, agreement 1.84 %, 1,530.4 CPU-s. With wires
-doubled at ss (stretch row margin_wire2x): margin 47.63 mV, agreement 3.60 %.
+At 20 Gb/s (the stretch row, tt, same run): the model's codes CTLE 9, h1 5, dLev 19, h2 −5, eye centre 322.4 ps;
+0 errors in 512 bits, margin 33.70 mV, agreement 4.29 %, 1,137.1 CPU-s. With wires doubled at ss (stretch row
+margin_wire2x): codes CTLE 9, h1 4, dLev 24, h2 −7; margin 42.35 mV, agreement 1.18 %, 1,230.2 CPU-s.
 Energy: every source of the lane deck but the far-end driver over the 512 checked bits (the clock sources
-3 µW). The adaptation puts almost all of h1 into the CTLE (h1 within 5 mV of 0 at every corner): the look-ahead
-slicers then sit a few mV apart. What the DFE (h1 and h2) buys at the adapted CTLE code is in the Model table.
-
-The lane deck as it now runs (after the CI run above; private runs at tt, `signoff sim` on a configuration holding
-the lane bench alone, 2026-12-21; not sign-off figures): its operating point holds the lane's storage nodes at the
-power-on reset state (DR24: the deck's operating point alone converges at every corner, at the codes' extremes and
-on a 20-cell trace, tests/test_lane_op.py); errors are counted in driver bits 41–552, each against the driver's bit
-at its sampling edge; the largest step is 3 ps. At tt: 0 errors in 512 bits, margin 55.60 mV (55.74 at 2 ps,
-55.96 at 1 ps), energy 0.2945 pJ/bit, agreement 1.40 %; 1,270.8 CPU-s against 1,922.3 for the deck before, side
-by side (doc/design-notes.md, "lane: the three cuts together").
+3 µW). The adaptation puts almost all of h1 into the CTLE (h1 within 4 codes of 0 at every corner): the look-ahead
+slicers then sit a few mV apart (DR22 on `signoff/pending`). What the DFE (h1 and h2) buys at the adapted CTLE code
+is in the Model table. The lane's operating point holds its storage nodes at the power-on reset state (DR24;
+tests/test_lane_op.py takes it alone at every corner, at the codes' extremes and on a 20-cell trace).
 
 ## Channel (sign-off bench `channel`, tt, 2026-12-19)
 Board trace: two uncoupled 50 Ω legs, 16 RLGC cells of two 8 ps sections (256 ps), skin R–L and dielectric
@@ -72,27 +72,24 @@ single-bit check holds within 3 % at the adapted code at every corner (Model, be
 `signoff/pending`. The front end draws 5.19 mA at tt (private operating-point runs, 2026-12-20); the tails
 are unchanged from the first cut.
 
-## Slicer path (bench `spath`, the CI run of b0214a7; aperture from the model's runs in it; unit decks bench/unit/sa_delay, sa_trim, sa_power, held_cin)
+## Slicer path (bench `spath`, the CI run of d16aace, 2026-12-21; aperture from the model's runs in it; unit decks bench/unit/sa_delay, sa_trim, sa_power, held_cin)
 | | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
-| h1 loop: clk → mux out + hold-latch setup (ps), limit 62.5 | 28.06 | 38.57 | 38.57 | 21.24 |
+| h1 loop: clk → mux out + hold-latch setup (ps), limit 62.5 | 27.00 | 37.62 | 37.73 | 20.27 |
 | of which hold-latch setup (ps), plan ≤ 6 | 5.34 | **7.37** | **7.37** | 4.13 |
-| aperture after the ideal clock, at the summer's output common mode (ps) | 11.62 | 14.92 | 14.80 | 9.09 |
+| aperture after the ideal clock, at the summer's output common mode (ps) | 10.16 | 13.14 | 13.24 | 7.96 |
 | strongarm clk → out at 25 mV (ps), plan ≤ 28 (2026-12-19, at 0.55 V) | 9.5 | 13.0 | 13.0 | 7.3 |
 | trim step (mV a code), reach from code 0 (mV) and largest step (mV), at the summer's output common mode (resistor trim, unit deck, 2026-12-21) | 3.21, +99.4/−99.4, 4.39 | 3.79, +117.6/−117.3, 5.37 | 4.91, +152.3/−151.8, 7.57 | 2.93, +90.7/−90.8, 3.85 |
 
 The spath bench loads each held bit with 3.4 fF (h2_ser's data input with its latch open, 2.76 fF, and
 demux4's, 0.64 fF: unit deck bench/unit/held_cin.sp at tt, 2026-12-20), not the 0.7 fF it assumed before, and the
 hold latch's output buffer is 6 fins (was 4). Hold-latch setup misses the plan's 6 ps sub-budget at ss by
-1.4 ps; the loop's one-UI row holds with 24 ps to spare (the doubled trim devices added 1.2 ps at ss). With wires
-doubled at ss the selected mux output misses one UI on 15 checked changes (6 before the trim was doubled) (stretch row loop_delay_wire2x, on `signoff/pending`). Trim at the lane's
+1.4 ps; the loop's one-UI row holds with 24.8 ps to spare. With wires doubled at ss the selected mux output misses
+one UI on 8 checked changes (15 with the rvt trim) (stretch row loop_delay_wire2x, on `signoff/pending`). Trim at the lane's
 common mode: bench/unit/sa_trim.sp through a private configuration (`signoff sim build/hE/hE_dev.toml sa_trim
 --corner C`, 2026-12-21), monotonic at every corner (least step 1.59 / 1.53 / 0.73 / 1.83 mV), fail_count 0.
-The loop's and aperture's figures above are those of the rvt trim (CI run of b0214a7). With the resistor trim, in
-private runs of 2026-12-21: h1 loop 37.62 ps at ss, setup 7.37 ps, check_fails 0, and with wires doubled
-check_fails 8 (`signoff sim build/hE/hE_chk.toml spath --corner ss`); aperture 13.14 ps at ss (`... aperture
---corner ss`) and 10.16 ps at tt (the model bench, `signoff sim build/hE/hE_model.toml model --corner tt`): the
-integration nodes no longer carry the 64 trim fins' drains. The trim's shift grows at a large threshold: at
+With the rvt trim (CI run of b0214a7) the loop was 28.06 / 38.57 / 38.57 / 21.24 ps and the aperture 11.62 / 14.92 /
+14.80 / 9.09 ps: the resistor trim's integration nodes no longer carry the 64 trim fins' drains. The trim's shift grows at a large threshold: at
 thp − thn = 270 mV by 18.6 % / −8.6 % of 270 mV at codes +31 / −31 (tt; 21.2 / −6.5 % at ss_rlow, 20.9 / −10.4 %
 at ff), where the rvt trim's moved by a few % (doc/design-notes.md, "strongarm: the trim's weights set by
 resistors, ..."). The sr_latch is not the plan's NAND form (its reset took 16.5 ps at ss): each active-low input drives
@@ -125,7 +122,7 @@ above the error slicer's 290 mV of DR5; the model measures the LSB at its corner
 code with it. Static power passes the plan's 20 µW at ss_rlow (R −20 %) and ff (0.735 V): 5 × 25.4 µW is 0.127
 mW of the lane's 5.2 mW at ff. The sign-off figures of the final CI run: the README.
 
-## Offset (sign-off bench `offset`, bench/offset.py; private runs of 2026-12-21)
+## Offset (sign-off bench `offset`, bench/offset.py; the CI run named in the README, 2026-12-21)
 The calibration as the logic does it (rtl/offset_cal.sv: the path-offset DAC, then each slicer's trim, then each
 slicer's threshold offset, DR18), on 30 seeded draws a corner (seeds 1001–1030) of every transistor of the path
 (bias, rx_term in cal with the pads at one potential, CTLE ×2 at the reset code 8, the summer at h2 code 0 with its
@@ -153,30 +150,39 @@ the RTL (tests/test_offset_cal.py). The reach: one slicer with nominal devices, 
 | `range_mv` the trim's reach, nominal, least way, row ≥ 50 mV | 108 | 127 | 162 | 97 |
 | `sigma_mv` path and slicer before trim, σ of 150 | 41.20 | 36.00 | 32.52 | 46.04 |
 | `path_sigma_mv` the path at code 0, σ of 30 | 32.54 | 25.69 | 21.44 | 38.21 |
-| `residual_sigma_mv` σ of r | 1.92 | 2.44 | 3.27 | 2.02 |
+| `residual_sigma_mv` σ of r | 1.92 | 2.42 | 3.20 | 2.03 |
 | saturated path or trim codes / threshold offsets | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| `cpu_s` (30 draws and the reach, three workers) | 2,138 | 2,182 | 2,347 | 2,036 |
+| `cpu_s` (30 draws and the reach), issue's budget 800 | 875 | 879 | 896 | 888 |
 
-Runs: `OFFSET_JOBS=3 signoff sim build/hE/hE_off.toml offset --corner C --out build/signoff/hE_off_a1_C` (a private
-configuration holding the bench alone, the limits included: it judged rows offset and trim_range; the figure of the
-project's own row threshold_error is read from the same runs), on the resistor trim (spice/strongarm.sp: each bit
-a binary-weighted resistor whose far end a switch joins to the tail), 2026-12-21; not the CI's run. Row offset is
-met at every corner. With the first trim (rvt devices gated at cmt) the same bench gave 13.75 / 14.25 / 15.75 /
-14.25 mV (`signoff sim build/hA/hA_off.toml offset --corner C`, 2026-12-21): its steps were uneven under the
-draws (a carry of 17 mV at ss_rlow, seed 1008 er) and three nominal steps wide in draws whose summer output
-common mode lay far under cmt (doc/design-notes.md, "strongarm: the trim's weights set by resistors, ...").
-What is left: up to one local step of the trim (about 3-7.5 mV), the SR latch's state (1.25-1.75 mV) and the bisection's
-0.5 mV. The threshold offsets take what the trims leave (row threshold_error holds). The bench costs about
-2,000-2,350 CPU-s a corner here, against the issue's 800. Not in the bench: under the lane's continuous clock
-the resistor trim's steps are less even than in the bench's single strobes (one nominal slicer at tt: up to 7.7 mV
-after 16 cycles against 3.8 mV; the rvt trim's up to 9.0 mV after 8 cycles), and its shift grows at a large
-threshold (code +31: +48 % at thp − thn = 270 mV, tt; the rvt trim's −4 %): doc/design-notes.md, "strongarm:
-under the lane's clock ..." and "strongarm: the trim's weights set by resistors, ...".
+Runs: the CI run named in the README (`signoff run signoff/akitap.toml`, one worker a corner); the same figures,
+draw by draw, came from `OFFSET_JOBS=7 signoff sim build/hF/hF_off.toml offset --corner C` (a private configuration
+holding the bench alone; tt, ss, ff) and from the same bench with three workers at ss_rlow, 2026-12-21. The trim is
+the resistor trim (spice/strongarm.sp: each bit a binary-weighted resistor whose far end a switch joins to the
+tail); rows offset, trim_range and threshold_error are met at every corner. With the first trim (rvt devices gated
+at cmt) the bench gave 13.75 / 14.25 / 15.75 / 14.25 mV (`signoff sim build/hA/hA_off.toml offset --corner C`,
+2026-12-21): its steps were uneven under the draws (a carry of 17 mV at ss_rlow, seed 1008 er) and three nominal
+steps wide in draws whose summer output common mode lay far under cmt (doc/design-notes.md, "strongarm: the trim's
+weights set by resistors, ..."). What is left: up to one local step of the trim (about 3–7.5 mV), the SR latch's
+state (1.25–1.75 mV) and the bisection's 0.5 mV; the threshold offsets take what the trims leave.
 
-On main's bench (the decode's No*/Nis* and the threshold DACs' drivers as their levels, 77cafb5), on a scratch
-merge with this strongarm at ss_rlow (`OFFSET_JOBS=3 signoff sim <a private configuration> offset --corner
-ss_rlow`, 2026-12-21): trimmed_mv 8.25, trim_range 162 mV, threshold_error 3.47 mV, residual_sigma 3.20 mV,
-cpu_s 905; the other corners were not run on that bench.
+The bench's cost: with every transistor in the slicers' transient it took 1,658 / 1,634 / 1,960 / 1,633 CPU-s at tt
+/ ss / ss_rlow / ff (rvt trim) and 2,036–2,347 with the resistor trim (private runs under load); the decode and the
+drivers as their levels (their draws kept in the drivers' on-resistance) and the cuts in the design notes ("offset
+bench: the other cuts, taken and not") brought it to the figures above, still over the issue's 800 a corner
+(signoff/pending, offset-bench-cpu). On the rvt trim the reduction left every row's figure as it was at every
+corner; per draw, a SAR test within a fraction of a mV of its trip decided the other way in 7 of 300 slicers at ss
+and ss_rlow (the design notes, "offset bench: the slicers' static logic as its levels, ...").
+
+Not in the bench: under the lane's continuous clock the resistor trim's steps are less even than in the bench's
+single strobes (one nominal slicer at tt: up to 7.7 mV after 16 cycles against 3.8 mV; the rvt trim's up to 9.0 mV
+after 8 cycles), and its shift grows at a large threshold (code +31: +48 % at thp − thn = 270 mV, tt; the rvt trim's
+−4 %): signoff/pending, trim-clock and trim-gain.
+
+`make offset-mc CORNER=ss_rlow JOBS=2` (200 draws, seeds 1001–1200) was started on this tree and stopped after 125
+draws (seeds 1001–1125) to free the machine for the CI run, 2026-12-21: over those 625 slicers the worst |r| is
+8.25 mV (seed 1080, op), σ of r 3.20 mV, the worst threshold error 3.47 mV (seed 1001), σ before trim 30.3 mV (from
+the bench's per-draw lines; no figure line, as the run did not end). The 200-draw run is still to be made
+(signoff/pending, offset-mc).
 
 With the first trim (rvt devices gated at cmt), the trim's settling at the logic's timing (bench/unit/sa_settle.py,
 one nominal slicer with its threshold DAC, tt,
@@ -321,6 +327,14 @@ trim_bit_dead (trim bit 3's device at the outp side never on) is registered on r
 the trim's largest step read 39.2 / 52.1 / 54.9 / 34.4 mV at tt / ss / ss_rlow / ff, a step backwards from code 7
 to 8 (`signoff run build/hB/hB_model.toml --only faults`, 2026-12-21: caught; 686 s of wall for the clean and
 the patched runs).
+
+Those tables are of the rvt trim. With the resistor trim (spice/strongarm.sp), the CI run of d16aace
+(2026-12-21), model bench at tt / ss / ss_rlow / ff and ss with wires doubled: timing margin 0.5301 / 0.5241 /
+0.5408 / 0.5516 / 0.5202 UI; adaptation 4,122 / 1,437 / 3,301 / 3,389 / 1,390 words; margin_offset 43.79 / 31.70 /
+25.20 / 38.56 / 31.89 mV; the trim's largest step (row trim_step) 4.297 / 5.362 / 7.517 / 3.983 / 9.947 mV; CPU
+182.8 / 172.9 / 181.0 / 201.9 / 154.2 CPU-s. The codes at ss_rlow moved to CTLE 14, h1 3 (from 15, 2), and
+margin_offset there to 0.20 mV over its row. The planted fault trim_bit_dead is re-made for the resistor trim (bit
+3's switch at the outp side held off): caught at every corner in the CI run of d16aace, the largest step 26.8–38.8 mV (row trim_step).
 
 What the look-ahead DFE and the h2 tap buy at the adapted codes: 12.7 mV at tt, 8.8 at ss, 4.5 at ss_rlow and
 6.6 at ff of peak-distortion margin. Voltage budget at ss_rlow (per side at the slicer input, the model's

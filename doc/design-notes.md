@@ -769,7 +769,7 @@ dig_div4, dig_clkbuf, sa_trim and bench/aperture.sp ran at all four; every analy
   0.2944 pJ/bit, agreement 1.15 %); 35.90 ns (574 UI) simulated against 43.84 ns (701 UI), 26,994 time points
   against 32,966, 1,345.3 CPU-s against 1,661.6.
 
-### lane: largest step 3 ps
+### lane: largest step 3 ps, then 2 ps
 - What: the largest step sets the count of time points. The tt lane with the window from bit 41 took 44,223
   points at 1 ps, 26,994 at 2 ps, 20,106 at 3 ps and 16,948 at 4 ps (35.90 ns; the rest are the steps that
   ngspice cuts after each clock and driver breakpoint and through each decision).
@@ -788,6 +788,14 @@ dig_div4, dig_clkbuf, sa_trim and bench/aperture.sp ran at all four; every analy
   the machine: only runs side by side compare.
 - What is saved was not cut: the deck saves the 36 vectors the bench reads (28 voltages, 8 source currents), a
   raw file of 9.8 MB at 2 ps.
+- Then 2 ps (after the resistor trim): in the CI run of dedfc50 (2026-12-21) the lane at ff stopped at 53.5 ps,
+  at its first clock edges ("Timestep too small"; singular-matrix warnings at the error slicer's sr_latch node
+  rb before it), and so did the threshold bench's transient at ff at 73.9 ps, at its 2 ps largest step; both had
+  run at every corner with the rvt trim. Not traced into the kit's models; what was seen: the same lane deck, cut
+  to 600 ps, stops at 3 ps and passes at 2 and 1 ps; the threshold deck passes at 1 ps (ff, 1 ns). Taken: the
+  lane at 2 ps (about a quarter more CPU than 3 ps, by the pair of runs above) and the threshold bench's
+  transient at 1 ps (the bench's figures the same at every corner but the clock's kick in its fourth digit; 59-65
+  CPU-s a corner against 45-51; `signoff sim` on a private configuration holding that bench, 2026-12-21).
 
 ### lane: the three cuts together, against the tree before them
 - The tt lane of the tree of 182ff8d and of the tree with the mend, the window from bit 41 and 3 ps steps, side

@@ -12,7 +12,7 @@ figures name their run.
 | DR3 | h1 and dLev cannot be told apart with one error slicer | the error threshold alternates in blocks of 2^blk_log2 words between h1 + dLev (current bit 1) and h1 − dLev (current bit 0), both after a 1 (rtl/adapt.sv, doc/logic.md "Adaptation core"); model/adapt.py is the same sign-sign LMS. tests/test_adapt.py, class DesignReviewSplitTest: on the synthetic lane (model/synth_lane.py, h0 100 mV, h1 50 mV, 5 mV rms noise) from reset splits (h1, dLev) = (0, 40) and (30, 10) codes, the means over the last 1,000 of 3,000 words are (20.0, 40.0) and (20.0, 40.0); the same core with a single threshold at h1 + dLev ends at (10.0, 50.0) and (40.0, 20.0) (`.venv/bin/python -m unittest tests.test_adapt`, 2026-12-20). Logic bench case adapt_bitexact: rtl/adapt.sv against model/adapt.py on 11 vector files (47,296 words, every code, threshold and flag each word) | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13) |
 | DR4 | a common path offset goes into h1 and doubles on the −h1 slicers | the sequencer runs cal → adapt → cal at the adapted CTLE code → adapt → check → ready (rtl/seq.sv); logic bench case sequence_dr4: the states visited are exactly IDLE, REQ_IDLE1, CAL1, REQ_PRBS1, ADAPT1, REQ_IDLE2, CAL2, REQ_PRBS2, ADAPT2, CHECK, READY, and the CTLE code during CAL2 is the adapted one. The model (model/train.py, dr4): 10 mV at the summer appears after the first calibration; adapt 1 folds it into h1, the second calibration (the logic's SAR on the five trims) removes it, adapt 2 restores h1 | shown: logic part in the logic bench; the model in the CI run of fd18fa0 (`.ci/run`, clean clone, empty HOME, 2026-12-20) (bench model): the −h1 peak-distortion margin 28.93 → 49.48 mV at tt (49.88 without the offset), 10.90 → 30.50 mV at ss_rlow (30.90), 20.92 → 40.52 at ss, 21.24 → 40.84 at ff |
 | DR5 | the threshold DAC cannot reach the error threshold plus trim | trim moved into each strongarm (own 6-bit sign-magnitude; its devices doubled for the reach at SS, −40 °C: bench/unit/sa_trim.sp +126.0/−124.6 mV at tt, +69.7/−69.1 mV at SS 0.665 V −40 °C, 2026-12-20); the threshold DAC spice/tdac.sp (8-bit two's complement, a binary resistor DAC driven at CMOS levels, 0.73·vdd common mode), ×5 in the lane; bench `threshold` (every code −127…127 at every corner: mV a code, INL, the clipping code, static power, common mode against the summer's, settling and the clock's kick; rows threshold_lsb, threshold_clip, threshold_power, threshold_settle, threshold_kick); the model measures the DAC's mV a code at its corner and prints th_lsb_mv, th_max_code against th_reach_code 127; the logic clamps every threshold code within ±127 with flags (logic bench case adapt_bitexact) | shown in private runs of bench threshold (`signoff sim` on a configuration holding that bench, 2026-12-20): 2.437 / 2.314 / 2.310 / 2.560 mV a code at tt / ss / ss_rlow / ff, INL ≤ 0.0072 LSB, no code clipped (clip_code 128), the reach 294 mV at ss_rlow; sign-off figures in the CI run named in the README |
-| DR6 | path offsets exceed a ±50 mV trim | the offset bench bench/offset.py: 100 seeded draws (1001…1100) of bias, rx_term in cal, CTLE ×2 at the reset code, the summer with its path-offset DAC, and the five slicers with their sr_latches, 8 mV σ on every transistor; prints the path's offset (path_sigma_mv), each slicer's before trim (sigma_mv), the codes found and the residuals | pending (`signoff/pending`, offset-bench): built, not in sign-off, about 780 CPU-s a draw; private runs (2026-12-20, first-cut trim, not sign-off figures): path σ 20.2 mV and before trim σ 31.9 mV at tt over 3 draws; DC operating point over 40 draws at CTLE code 8: the path's offset σ 33.3 mV tt, 39.5 mV ff |
+| DR6 | path offsets exceed a ±50 mV trim | the offset bench (bench/offset.py, sign-off bench `offset`): 30 seeded draws a corner (1001–1030) of bias, rx_term in cal, CTLE ×2 at the reset code, the summer with its path-offset DAC, and the five slicers with their sr_latches and threshold DACs, 8 mV σ on every transistor; prints the path's offset (path_sigma_mv), each slicer's before trim (sigma_mv), the codes each draw needs, the saturated codes (sat_count) and the trim's reach (range_mv, row trim_range ≥ 50 mV each way); `make offset-mc` runs 200 draws at one corner outside CI | shown in the CI run named in the README (`.ci/run`, clean clone, empty HOME, 2026-12-21): path σ 32.54 / 25.69 / 21.44 / 38.21 mV and before trim σ 41.20 / 36.00 / 32.52 / 46.04 mV at tt / ss / ss_rlow / ff, no path or trim code saturated, the trim's reach 108 / 127 / 162 / 97 mV each way (row trim_range met); `make offset-mc` at ss_rlow stopped after 125 of its 200 draws (pending, offset-mc) |
 | DR7 | CML headroom counted at balance; fixed tails lose gain at R−20 % | constant-swing bias (spice/bias.sp: tails = 0.30 V / R·rscale); bench `ctle` prints `tail_vds_min_mv` from a full-swing transient with long runs on the pads, gated by the project's own row `tail_headroom` ≥ 80 mV at every corner; the lane runs at ss_rlow (rows `prbs16`, `margin`) | shown: least tail Vds 206 mV tt, 198 ss, 162 ss_rlow, 220 ff (`signoff sim signoff/akitap.toml ctle --corner C`, 2026-12-19); lane margin at ss_rlow in the README's table |
 | DR8 | the logic's reset stops its own clock | div4 reset only by the power-on rstb, synchronised on its clock; the odd div4 takes the even ck2g as its rstb (loads the even count). Unit deck bench/unit/dig_div4.sp: rstb released at 8 offsets across 125 ps, even/odd skew −63.564 ps at every offset, 0 period errors (tt, 2026-12-19); two dividers that each synchronise rstb gave −62.5 ps or +62.5 ps by offset. The logic has no port to the lane's dividers; its word clock divider is reset by rst_n alone. Logic bench cases power_reset (wclk is ck2g/4 from two ck2g periods after rst_n on, and keeps running through CTRL.run 1→0→1 and a SAFE state) and timeouts (wclk runs in SAFE after each step's time-out) | shown: divider (unit deck, tt only) and logic (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13) |
 | DR9 | the PRBS7 checker can lock on a dead lane | rtl/prbs7_chk.sv: never seeds from a constant run, locks after four matching words (128 bits), counts bits and errors only while locked (saturating), re-seeds after 16 errors in a word; loss of signal (rtl/los_det.sv) freezes adaptation; bounded retries (rtl/seq.sv). Logic bench cases checker_prbs (locks on PRBS7 from any phase, 0 errors; at 1e-2 injected errors the count equals the injected count), checker_dead (all 0, all 1, 1010 never lock or count; one bad seed bit re-seeds, then locks), los_freeze, timeouts (a check with injected errors fails, retries, SAFE). The lane's own checker, bench/prbs.py (bit by bit, the same rules), has tests/test_prbs.py | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13; unit tests in CI) |
@@ -20,8 +20,8 @@ figures name their run.
 | DR11 | the simulation budget left out faults and calibration | one lane run a corner feeds every lane row; the lane runs nominal devices; faults on short benches only (channel, ctle, spath); CI prints the CPU seconds of each bench run (bench/cpu_ledger.py) against the 20,000 CPU-s cap; the README states the ledger | shown by CI |
 | DR12 | the front end limits, so the DFE, the model and adaptation have nothing linear to work on | rx_term 0.55, CTLE stages with fixed Rs, a high-frequency degeneration resistor in series with a switched capacitor bank (the DC gain the same at every code), summer without its degeneration capacitor (doc/design-notes.md); row `compress_pct` (bench ctle: the largest long run, codes 0, 8, 15, every corner) with the planted fault front_end_limits (attenuator removed); the model's ac-built pulse held within 3 % of a full-swing transient at the adapted code; the lane's h1 is the model's adapted h1 | shown in the CI run of fd18fa0 (`.ci/run`, clean clone, empty HOME, 2026-12-20): compress_pct −1.09 / 1.37 / 0.18 / −1.43 % at tt / ss / ss_rlow / ff, fault caught; transient check 1.04–1.78 %; agreement 0.06–2.11 %. Open (on `signoff/pending`): at ss, code 15, the full-swing transient goes 39.7 mV past the DC range where compression stays within 10 % (ss adapts to code 10) |
 | DR13 | the h2 tap has one sign | the logic's signed h2 counter reaches the lane as sign and magnitude (h2_sgn, h2_mag); h2_ser's sign input hs inverts d(k−2) by a pass-gate mux before its data latch (spice/h2_ser.sp), its timing held at both signs (bench/unit/dig_h2ser.sp: 16.1 ps first movement at ff, settled 43.7 ps at ss); the lane ties hs to the model's sign | shown in the CI run of fd18fa0 (`.ci/run`, clean clone, empty HOME, 2026-12-20): the tap 1.271 / 1.249 / 1.216 / 1.289 mV a code at both signs, 78.3 / 75.1 / 71.7 / 80.3 mV at code 63 (bench ctle); the model adapts h2 to −11, −8, −5, −6 codes at tt / ss / ss_rlow / ff, none at a clamp, and the lane carries them with 0 errors |
-| DR14 | the path offset exceeds the slicers' trim | the summer's signed path-offset DAC (spice/summer.sp, o6..o0: an nmos half sinks and a pmos half sources k units, so the loads' current is the same at every code): 2.30 / 2.20 / 2.36 mV a code, ±124.2 / ±115.6 / ±129.8 mV at tt / ss / ff (bench/unit/summer_po.sp, 2026-12-20), 3.7σ of the path at tt and 3.3σ at ff; the logic calibrates it first (port po): each path test pools the five slicers, so the code settles at the median of their offsets; then each trim (logic bench case cal_offsets). The offset bench runs rtl/offset_cal.sv unchanged in d_cosim (tb/offset_cosim.sv) inside each draw's transient | logic part shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0); the closed loop on the transistors shown in private runs of the offset bench (tt 3 draws: worst residual 3.2 mV; ff 2 draws: 6.4 mV; first-cut trim, 2026-12-20); the bench is not in sign-off for its cost (pending) |
-| DR15 | the trim's mid-point settles slowly | the strongarm's cmt from 2 × 50 kΩ with 5 fF, driven by the threshold DAC's 8.6 kΩ a side: after bit 4 switches, 3.64 mV at 2 ns and 0.11 mV at 4 ns (bench/unit/sa_cmt.sp at tt, first-cut trim sizes, 2026-12-20; at 2 × 500 kΩ it was still 35 mV low at 10 ns); the threshold DAC's full-scale step settles, thp − thn and cmt, within 0.67–1.17 ns (row threshold_settle); the logic waits CALCFG cal_wait words a test (16 at reset); the offset bench steps every code within one transient at that wait | the unit deck and bench threshold shown (2026-12-20); the offset bench is not in sign-off (pending) |
+| DR14 | the path offset exceeds the slicers' trim | the summer's signed path-offset DAC (spice/summer.sp, o6..o0: an nmos half sinks and a pmos half sources k units, so the loads' current is the same at every code): 2.30 / 2.20 / 2.36 mV a code, ±124.2 / ±115.6 / ±129.8 mV at tt / ss / ff (bench/unit/summer_po.sp, 2026-12-20); the logic calibrates it first (port po), each path test pooling the five slicers, then each trim, then each threshold offset. The offset bench draws every device of the path and the five slicers, runs that calibration (its rules held bit-exact with rtl/offset_cal.sv by tests/test_offset_cal.py) with each decision made by the slicer's own transistors at the logic's timing, and prints the worst residual at any slicer after its trim (row offset ≤ 12 mV, every corner). Not taken: the tails at lower gm/Id (the path DAC's reach covers the path's spread) | shown in the CI run named in the README (`.ci/run`, clean clone, empty HOME, 2026-12-21): row offset met at every corner, worst residual after the trim 4.25 / 8.25 / 8.25 / 6.25 mV at tt / ss / ss_rlow / ff (on the resistor trim; the rvt trim's 13.75–15.75 mV missed it: doc/design-notes.md); the logic's side in the logic bench (cases cal_offsets, cal_thresholds) |
+| DR15 | the trim's mid-point settles slowly | the trim no longer takes cmt: each trim bit is a resistor switched to the tail (spice/strongarm.sp), and cmt's divider is only the threshold DAC's load; the trim's trip settles within 0.5 ns of a SAR step (bench/unit/sa_settle.py, tt, 2026-12-21; the rvt trim's gates took 4–8 ns); the threshold DAC's full-scale step settles, thp − thn and cmt, within 0.67–1.17 ns (row threshold_settle); the logic waits CALCFG cal_wait words a test (16 at reset); the offset bench steps every code within one transient of each draw at that wait | shown: the settling by the unit deck (tt, 2026-12-21) and row threshold_settle in the CI run named in the README (`.ci/run`, clean clone, empty HOME, 2026-12-21) (920 / 1,171 / 796 / 669 ps at tt / ss / ss_rlow / ff); the offset bench's codes stepped within one transient a draw at cal_wait in the same run |
 | DR16 | the slicer benches run at 0.55 V common mode | bench/aperture.sp and bench/unit/sa_trim.sp carry a copy of the front end, read the summer's output common mode from an operating point (0.513 / 0.479 / 0.490 / 0.546 V at tt / ss / ss_rlow / ff, the model's operating points in the CI run of fd18fa0) and drive the slicer and its thresholds there | shown: the aperture in every model and lane run of the CI run of fd18fa0 (`.ci/run`, clean clone, empty HOME, 2026-12-20); sa_trim at tt and ff (unit deck, 2026-12-20): reach ±75.5 mV at tt against ±94.7 at 0.55 V, ±65.8 at ff; loop_delay stays as measured (spath is driven at its own common mode: 37.37 ps at ss) |
 | DR17 | the lane can fail on the rounding of its own stop time | bench/lane_sim.py `run_tran` reads the stop time from the deck's own `.tran` line (`deck_stop_time`) and wants the raw file to reach that written time; tests/test_lane_sim.py holds the review's case (35.156149 ns written by six digits as 35.1561 ns, ngspice ending there: passes) and cases that must fail (a run short of the written time, an incomplete raw file, no or two `.tran` lines, an unreadable stop time) | shown (`make unit`) |
 
@@ -29,8 +29,8 @@ figures name their run.
 
 | id | finding | test or run that shows it | status |
 |---|---|---|---|
-| DR18 | the error slicer's residual offset is copied into both speculative thresholds, and the trim is coarse | after the trims, rtl/offset_cal.sv runs five threshold-offset steps (sign and 3 bits on each slicer's own threshold code; er, ep, op held on the last code reading 1, em, om on the first reading 0), and rx_logic adds each offset to its slicer's adapted code, cut to ±127 with sticky flags (registers THOFS, FLAGS, STATUS; doc/registers.md). Logic bench case cal_thresholds (a lane with the built steps: threshold 2.44, trim 4.05, path 2.30 mV with its MSB 5 codes short). The offset bench prints `threshold_error_mv`, the worst \|e_ep − e_er\|, \|e_em + e_er\|, \|e_op − e_er\|, \|e_om + e_er\| after the whole calibration (row threshold_error ≤ 5 mV, every corner); the model bench prints `margin_offset_mv`, the peak-distortion margin with 5 mV on the worse side of each speculative threshold (row margin_offset ≥ 25 mV, every corner), and its lane decides at the thresholds the logic drives | shown: logic bench 14 cases, 0 failures (tb/run_logic.py, 2026-12-21); threshold_error and margin_offset: THR_CI |
-| DR19 | the model and the logic bench calibrate a finer, ideal trim and path DAC than the lane has | model/measure.py measures the path-offset DAC at its 127 codes (operating points) and a strongarm's trim at its 63 codes (transients about the threshold) at the corner; model/train.py runs the logic's calibration on those tables (row trim_step: the largest step between neighbouring trim codes, ≤ 15.9 mV, with the planted fault trim_bit_dead); tests/test_train.py test_measured_tables_with_noise (the tt tables); the model's DR4 rerun on them; the logic bench's case cal_thresholds runs on a lane with the built steps and a path MSB 5 codes short | shown: the model bench on a private configuration, 2026-12-21: trim 4.03 / 5.27 / 5.57 / 3.39 mV a code and largest step 6.745 / 8.430 / 8.865 / 6.165 mV at tt / ss / ss_rlow / ff; DR4 rerun: the −h1 margin after the first adaptation 25.83 / 15.66 / 8.10 / 19.05 mV, after the second calibration and adaptation 49.80 / 40.93 / 31.18 / 38.91 mV (without the offset 47.09 / 37.57 / 30.92 / 41.84); sign-off figures: TRIM_CI. Open: the logic bench's case cal_offsets still runs on its first lane (3.2 mV trim, 2.0 mV path DAC): issue "The logic complete", part 3 |
+| DR18 | the error slicer's residual offset is copied into both speculative thresholds, and the trim is coarse | after the trims, rtl/offset_cal.sv runs five threshold-offset steps (sign and 3 bits on each slicer's own threshold code; er, ep, op held on the last code reading 1, em, om on the first reading 0), and rx_logic adds each offset to its slicer's adapted code, cut to ±127 with sticky flags (registers THOFS, FLAGS, STATUS; doc/registers.md). Logic bench case cal_thresholds (a lane with uniform steps: threshold 2.44, trim 4.05 (the rvt trim's), path 2.30 mV with its MSB 5 codes short). The offset bench prints `threshold_error_mv`, the worst \|e_ep − e_er\|, \|e_em + e_er\|, \|e_op − e_er\|, \|e_om + e_er\| after the whole calibration (row threshold_error ≤ 5 mV, every corner); the model bench prints `margin_offset_mv`, the peak-distortion margin with 5 mV on the worse side of each speculative threshold (row margin_offset ≥ 25 mV, every corner), and its lane decides at the thresholds the logic drives | shown: logic bench 14 cases, 0 failures (tb/run_logic.py, 2026-12-21); in the CI run named in the README (`.ci/run`, clean clone, empty HOME, 2026-12-21): threshold_error 3.66 / 3.47 / 3.47 / 3.84 mV, margin_offset 43.79 / 31.70 / 25.20 / 38.56 mV at tt / ss / ss_rlow / ff (ss_rlow 0.20 mV over the row), the lane's margins at the calibrated thresholds 53.18 / 41.64 / 34.55 / 48.25 mV |
+| DR19 | the model and the logic bench calibrate a finer, ideal trim and path DAC than the lane has | model/measure.py measures the path-offset DAC at its 127 codes (operating points) and a strongarm's trim at its 63 codes (transients about the threshold) at the corner; model/train.py runs the logic's calibration on those tables (row trim_step: the largest step between neighbouring trim codes, ≤ 15.9 mV, with the planted fault trim_bit_dead); tests/test_train.py test_measured_tables_with_noise (the tt tables); the model's DR4 rerun on them; the logic bench's case cal_thresholds runs on a lane with uniform steps (the rvt trim's 4.05 mV) and a path MSB 5 codes short | shown: the model bench on a private configuration, 2026-12-21: trim 4.03 / 5.27 / 5.57 / 3.39 mV a code and largest step 6.745 / 8.430 / 8.865 / 6.165 mV at tt / ss / ss_rlow / ff; DR4 rerun: the −h1 margin after the first adaptation 25.83 / 15.66 / 8.10 / 19.05 mV, after the second calibration and adaptation 49.80 / 40.93 / 31.18 / 38.91 mV (without the offset 47.09 / 37.57 / 30.92 / 41.84); with the resistor trim, in the CI run named in the README (`.ci/run`, clean clone, empty HOME, 2026-12-21): row trim_step 4.297 / 5.362 / 7.517 / 3.983 mV. Open: the logic bench's case cal_offsets still runs on its first lane (3.2 mV trim, 2.0 mV path DAC): issue "The logic complete", part 3 |
 | DR20 | adaptation is judged by the cursor it zeroes, not by the eye it leaves | — | pending (`signoff/pending`, DR20) |
 | DR21 | calibration runs on a far end that keeps sending | — | pending (`signoff/pending`, DR21; issue "The logic complete", part 4) |
 | DR22 | no transistor run exercises the look-ahead | the lane deck builds the 20- and 24-cell traces (bench/channel_trace.sp: 20.31 and 24.37 dB at 8 GHz) and tests/test_lane_op.py takes its operating point on the 20-cell trace; no lane case on them yet | pending (`signoff/pending`, DR22) |
