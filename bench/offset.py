@@ -91,9 +91,9 @@ def draw_subckts(texts, seed):
 
 
 # ---- the slicers' static logic as its DC levels -----------------------------------------------------------
-# The trim's decode in the strongarm (devices No*, Nis*: static gates whose outputs drive only gates: the
-# trim switches' inverters) settles to its rails whatever its draws (bench/unit/off_static.py shows it), so the transient takes its
-# outputs as levels from the bench. The threshold DAC's bit drivers (Nnp*, Nnn*, Npp*, Npn*: inverters driving the
+# The trim's decode in the strongarm (devices No*, Nis*: static gates whose outputs drive only gates, the trim
+# switches' inverters) settles to its rails whatever its draws (bench/unit/off_static.py shows it), so the
+# transient takes its outputs as levels from the bench. The threshold DAC's bit drivers (Nnp*, Nnn*, Npp*, Npn*: inverters driving the
 # DAC's resistors) reach thp - thn through their on-resistance: each driver's output is its ideal level behind the
 # on-resistance of the device that is on, measured at its draw in an operating point of the drawn device. Every
 # other transistor stays in the transient with its draw. Both are found by device name in the drawn subcircuits.
