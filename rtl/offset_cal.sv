@@ -32,6 +32,16 @@
 // each speculative threshold to within one code. A magnitude of 7 sets the offset's saturation flag.
 // The code under test is written into its own output register at the start of each test, so the lane sees
 // each code from one flop and the found codes stay held after done (and after an abort).
+// Loss of signal during each test (DR21): a slicer that the test does not observe is held at a detection level
+// of +-det_lvl codes, the sign alternating from one window to the next (path: sub-windows ep, op at +, em, om at
+// -; other steps: + on even tests, - on odd ones), and the within-phase transitions of its 16 samples a word
+// are counted over the window's counted words. The detector: the error slicer (th_er) in every window that
+// observes a data slicer; the even bits in er's trim and threshold steps, the odd pair parked at -127 so that
+// the even mux selects ep, and th_ep at the level (the path step's er sub-window has none). A word is live
+// with at least los_min (and at least one) transitions; los_words live words in a row within one window set
+// that sign's flag; both flags set within one code (within one test in the path step) stop the calibration:
+// the live pulse, codes held. On an idle line a slicer can toggle at only one of two levels 2 det_lvl codes
+// apart, whatever its offset, so only a line live at both levels stops it.
 module offset_cal (
   input  logic              clk,        // wclk
   input  logic              rst_n,
@@ -42,7 +52,11 @@ module offset_cal (
   input  logic [15:0]       err,
   input  logic [7:0]        cal_wait,   // CALCFG[7:0], >= 1
   input  logic [7:0]        cal_avg,    // CALCFG[15:8], >= 1
+  input  logic [5:0]        los_min,    // LOSCFG[5:0]: transitions that make a word live
+  input  logic [7:0]        los_words,  // LOSCFG[15:8]: live words in a row, >= 1
+  input  logic [6:0]        det_lvl,    // LOSCFG[22:16]: the detection level, codes, >= 1
   output logic              done,       // one-cycle pulse after the last code is found
+  output logic              live,       // one-cycle pulse: stopped on a live line, codes held
   output logic [6:0]        po,         // path offset, [6] the sign
   output logic [5:0]        tr_er, tr_ep, tr_em, tr_op, tr_om,   // trims, [5] the sign
   output logic [3:0]        tho_er, tho_ep, tho_em, tho_op, tho_om,   // threshold offsets, [3] the sign
@@ -62,6 +76,8 @@ module offset_cal (
   logic [14:0] ones;     // ones counted in this test (<= 5 * 255 * 16)
   logic [3:0]  obs;      // the slicer observed now (CAL_ER .. CAL_OM)
   logic        thr;      // a threshold-offset step
+  logic [7:0]  lrun;     // live words in a row in this window
+  logic        live_p, live_m;   // a live run seen at +det_lvl / -det_lvl in this code (path: this test)
 
   // ---- this word's observed ones and the test's sample count ----
   logic [5:0]  ones_e, ones_ev, ones_od;
@@ -127,6 +143,26 @@ module offset_cal (
     else                        t_held = {sgn_n & (mag_n[2:0] != 3'd0), mag_n[2:0]};
   end
 
+  // ---- loss of signal: the detector's within-phase transitions ----
+  logic        det_on, det_neg, det_even, word_live, live_now;
+  logic [15:0] det_s;
+  logic [4:0]  det_tr;
+  logic [7:0]  lrun_n;
+  logic        live_p_n, live_m_n;
+  always_comb begin
+    det_on   = !((step == CAL_PATH) && (sub == 3'd0));
+    det_neg  = (step == CAL_PATH) ? !sub[0] : ti[0];
+    det_even = (obs == CAL_ER);
+    for (int i = 0; i < 16; i++) det_s[i] = det_even ? data[2*i+1] : err[i];
+    det_tr = '0;
+    for (int i = 1; i < 16; i++) det_tr = det_tr + 5'(det_s[i] ^ det_s[i-1]);
+    word_live = (det_tr != 5'd0) && ({1'b0, det_tr} >= los_min);
+    lrun_n    = !counting ? lrun : word_live ? ((lrun == 8'hFF) ? lrun : lrun + 8'd1) : 8'd0;
+    live_p_n  = live_p | (det_on && !det_neg && lrun_n >= los_words);
+    live_m_n  = live_m | (det_on &&  det_neg && lrun_n >= los_words);
+    live_now  = live_p_n && live_m_n;
+  end
+
   // Write a code into the step's own register (the path code has a 6-bit magnitude, a trim 5 bits, a
   // threshold offset 3 bits).
   task automatic put_code(input logic [3:0] st, input logic [6:0] c);
@@ -150,11 +186,13 @@ module offset_cal (
       busy <= 1'b0; step <= CAL_PATH; ti <= '0; sgn <= 1'b0; mag <= '0; wcnt <= '0; ones <= '0;
       sub <= '0;
       done <= 1'b0;
+      live <= 1'b0; lrun <= '0; live_p <= 1'b0; live_m <= 1'b0;
       po <= '0; tr_er <= '0; tr_ep <= '0; tr_em <= '0; tr_op <= '0; tr_om <= '0;
       tho_er <= '0; tho_ep <= '0; tho_em <= '0; tho_op <= '0; tho_om <= '0;
       sat <= '0; tsat <= '0;
     end else begin
       done <= 1'b0;
+      live <= 1'b0;
       if (flag_clr) begin
         sat  <= '0;
         tsat <= '0;
@@ -164,11 +202,18 @@ module offset_cal (
         // every code from 0; the first test of the path step (value 0) starts now
         busy <= 1'b1; step <= CAL_PATH; ti <= '0; sgn <= 1'b0; mag <= '0; wcnt <= '0; ones <= '0;
         sub <= '0;
+        lrun <= '0; live_p <= 1'b0; live_m <= 1'b0;
         po <= '0; tr_er <= '0; tr_ep <= '0; tr_em <= '0; tr_op <= '0; tr_om <= '0;
         tho_er <= '0; tho_ep <= '0; tho_em <= '0; tho_op <= '0; tho_om <= '0;
       end else if (!en) begin
         busy <= 1'b0;                              // stopped by the sequencer: codes held
+      end else if (busy && live_now) begin
+        busy <= 1'b0;                              // a live line: stop, codes held
+        live <= 1'b1;
       end else if (busy) begin
+        live_p <= live_p_n;
+        live_m <= live_m_n;
+        lrun   <= lrun_n;
         if (!last) begin
           wcnt <= wcnt + 9'd1;
           ones <= ones_tot;
@@ -176,10 +221,16 @@ module offset_cal (
           wcnt <= '0;                              // the next slicer's sub-window: wait, then count on
           ones <= ones_tot;
           sub  <= sub + 3'd1;
+          lrun <= '0;
         end else begin
           wcnt <= '0;
           ones <= '0;
           sub  <= '0;
+          lrun <= '0;
+          if (step == CAL_PATH || code_end) begin    // the detection flags: a test (path) or a code
+            live_p <= 1'b0;
+            live_m <= 1'b0;
+          end
           if (code_end && thr) put_code(step, {t_held[3], 3'd0, t_held[2:0]});
           else                 put_code(step, code_next);
           if (code_end) begin
@@ -211,7 +262,9 @@ module offset_cal (
   endfunction
 
   // Thresholds while calibrating: the slicer observed at 0 (in a threshold step at the code under test, from
-  // its own register), the other phase parked (table above).
+  // its own register), the other phase parked (table above), the detector at the detection level.
+  logic signed [7:0] lvl;
+  assign lvl = det_neg ? -$signed({1'b0, det_lvl}) : $signed({1'b0, det_lvl});
   always_comb begin
     th_ep = 8'sd0; th_em = 8'sd0; th_op = 8'sd0; th_om = 8'sd0; th_er = 8'sd0;
     if (busy) begin
@@ -222,6 +275,10 @@ module offset_cal (
         CAL_OM: begin th_ep =  8'sd127; th_em =  8'sd127; end
         default: ;
       endcase
+      if (det_on) begin
+        if (det_even) begin th_op = -8'sd127; th_om = -8'sd127; th_ep = lvl; end
+        else th_er = lvl;
+      end
       if (thr) begin
         case (obs)
           CAL_ER:  th_er = sm4(tho_er);

@@ -5,7 +5,7 @@
 // Fields not listed read 0 and ignore writes. CTRL.ack and CTRL.clr are write-1 pulses: a write of 1 gives
 // a one-cycle pulse on the next wclk cycle, and they read 0. A write to CTRL writes run as well (pwdata[0]):
 // to acknowledge while running, write 0x3. Values out of a field's range are clamped when written
-// (blk_log2 1..8, sh_tap 0..6, sh_ct 0..9, cal_wait, cal_avg, los_words >= 1, reset codes: h1 -127..127,
+// (blk_log2 1..8, sh_tap 0..6, sh_ct 0..9, cal_wait, cal_avg, los_words, det_lvl >= 1, reset codes: h1 -127..127,
 // dLev 0..127 (the 8-bit field read unsigned), h2 -63..63); a read returns the stored, clamped value.
 // CTRL.run = 0 is the soft restart: it returns the sequencer to IDLE and never touches the word clock (DR8).
 module regs (
@@ -37,6 +37,7 @@ module regs (
   output logic signed [7:0] rc_h2,
   output logic [5:0]        los_min,
   output logic [7:0]        los_words,
+  output logic [6:0]        det_lvl,
   output logic [23:0]       check_words,
   output logic [7:0]        check_errs,
   // status in
@@ -44,6 +45,7 @@ module regs (
   input  logic              st_req_idle, st_req_prbs, st_ready, st_failed, st_los, st_locked, st_cal,
   input  logic [3:0]        st_fail_state,
   input  logic [3:0]        st_to,          // {to_check, to_adapt, to_cal, to_req}
+  input  logic              st_live,        // a calibration stopped on a live line (sticky)
   input  logic [3:0]        st_retries,
   input  logic [5:0]        sat,            // [0] path [1] er [2] ep [3] em [4] op [5] om
   input  logic [4:0]        tsat,           // threshold offsets saturated: [0] er [1] ep [2] em [3] op [4] om
@@ -92,6 +94,7 @@ module regs (
   logic [3:0]        w_blk, w_sh_ct;
   logic [2:0]        w_sh_tap;
   logic [7:0]        w_cal_wait, w_cal_avg, w_los_words, w_rc_dl;
+  logic [6:0]        w_det_lvl;
   logic signed [7:0] w_rc_h1, w_rc_h2;
   always_comb begin
     w_blk       = (pwdata[23:20] == 4'd0) ? 4'd1 : (pwdata[23:20] > 4'd8) ? 4'd8 : pwdata[23:20];
@@ -100,6 +103,7 @@ module regs (
     w_cal_wait  = (pwdata[7:0]  == 8'd0) ? 8'd1 : pwdata[7:0];
     w_cal_avg   = (pwdata[15:8] == 8'd0) ? 8'd1 : pwdata[15:8];
     w_los_words = (pwdata[15:8] == 8'd0) ? 8'd1 : pwdata[15:8];
+    w_det_lvl   = (pwdata[22:16] == 7'd0) ? 7'd1 : pwdata[22:16];
     w_rc_h1     = ($signed(pwdata[15:8]) < -8'sd127) ? -8'sd127 : $signed(pwdata[15:8]);
     w_rc_dl     = (pwdata[23:16] > 8'd127) ? 8'd127 : pwdata[23:16];
     w_rc_h2     = ($signed(pwdata[31:24]) < -8'sd63) ? -8'sd63 :
@@ -130,6 +134,7 @@ module regs (
       rc_h2       <= 8'sd0;
       los_min     <= 6'd4;
       los_words   <= 8'd4;
+      det_lvl     <= 7'd4;
       check_words <= 24'h00_0040;
       check_errs  <= 8'd0;
     end else begin
@@ -169,6 +174,7 @@ module regs (
           A_LOSCFG: begin
             los_min   <= pwdata[5:0];
             los_words <= w_los_words;
+            det_lvl   <= w_det_lvl;
           end
           A_CHKCFG: begin
             check_words <= pwdata[23:0];
@@ -187,7 +193,7 @@ module regs (
       case (paddr)
         A_ID:       prdata = REG_ID;
         A_CTRL:     prdata = {31'd0, ctrl_run};                    // ack and clr read 0
-        A_STATUS:   prdata = {4'd0, st_retries, 1'b0, |cut, |clamp, |sat | |tsat, st_to, st_fail_state, 1'b0,
+        A_STATUS:   prdata = {4'd0, st_retries, st_live, |cut, |clamp, |sat | |tsat, st_to, st_fail_state, 1'b0,
                               st_cal, st_locked, st_los, st_failed, st_ready, st_req_prbs, st_req_idle,
                               st_state};
         A_FLAGS:    prdata = {3'd0, cut, 3'd0, tsat, 4'd0, clamp[3], clamp[2], clamp[1], clamp[0], 2'd0, sat};
@@ -201,7 +207,7 @@ module regs (
         A_ADGAIN:   prdata = {20'd0, sh_ct, 5'd0, sh_tap};
         A_RSTCODES: prdata = {rc_h2, rc_dl, rc_h1, 4'd0, rc_ctle};
         A_CODES:    prdata = {code_h2, code_dl, code_h1, 4'd0, code_ctle};
-        A_LOSCFG:   prdata = {16'd0, los_words, 2'd0, los_min};
+        A_LOSCFG:   prdata = {9'd0, det_lvl, los_words, 2'd0, los_min};
         A_CHKCFG:   prdata = {check_errs, check_words};
         A_CHK_BITS: prdata = chk_bits;
         A_CHK_ERRS: prdata = chk_errs;

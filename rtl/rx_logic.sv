@@ -5,8 +5,9 @@
 // DR13), the offset calibration (DR14, DR15), the sequencer (DR4, DR8, DR9; second review, cases 1 and 3)
 // and the register block. This file connects them and chooses what reaches the lane:
 //  - during a calibration (cal = 1) the thresholds come from offset_cal (0 or the code under test for the
-//    slicer under test, the other phase parked at +-127); otherwise each slicer's adapted code plus its own
-//    threshold offset (DR18): th_ep = h1 + o_ep, th_em = -h1 + o_em, th_op = h1 + o_op, th_om = -h1 + o_om,
+//    slicer under test, the other phase parked at +-127, a detector of loss of signal at +-det_lvl: DR21);
+//    otherwise each slicer's adapted code plus its own threshold offset (DR18): th_ep = h1 + o_ep,
+//    th_em = -h1 + o_em, th_op = h1 + o_op, th_om = -h1 + o_om,
 //    th_er = adapt's th_er + o_er, each cut to +-127; a cut sets that slicer's sticky flag (cleared by the
 //    load of a new sequence);
 //  - the h2 output is forced to code 0 while cal = 1 and adapt's h2 counter keeps its value, so h2 comes
@@ -80,13 +81,14 @@ module rx_logic (
   logic [7:0]  rc_dl;
   logic [5:0]  los_min;
   logic [7:0]  los_words;
+  logic [6:0]  det_lvl;
   logic [23:0] check_words;
   logic [7:0]  check_errs;
 
   // ---- status ----
   logic [3:0]  state, fail_state, retries;
   logic        to_req_seen, to_cal_seen, to_adapt_seen, to_check_seen;
-  logic        load, cal_start, chk_clr, adapt_run, cal_done;
+  logic        load, cal_start, chk_clr, adapt_run, cal_done, cal_live, live_seen;
   logic [31:0] chk_bits, chk_errs;
   logic [5:0]  sat;
   logic [4:0]  tsat;         // threshold offsets saturated: [0] er [1] ep [2] em [3] op [4] om
@@ -117,7 +119,7 @@ module rx_logic (
 
   offset_cal u_cal (
     .clk(wclk), .rst_n, .start(cal_start), .en(cal), .flag_clr(load), .data, .err,
-    .cal_wait, .cal_avg, .done(cal_done),
+    .cal_wait, .cal_avg, .los_min, .los_words, .det_lvl, .done(cal_done), .live(cal_live),
     .po, .tr_er, .tr_ep, .tr_em, .tr_op, .tr_om, .tho_er, .tho_ep, .tho_em, .tho_op, .tho_om,
     .th_ep(c_th_ep), .th_em(c_th_em), .th_op(c_th_op), .th_om(c_th_om), .th_er(c_th_er),
     .sat, .tsat
@@ -125,10 +127,10 @@ module rx_logic (
 
   seq u_seq (
     .clk(wclk), .rst_n, .ctrl_run, .ack(ack_p), .los, .chk_locked(locked), .chk_bits, .chk_errs,
-    .cal_done, .to_req, .to_cal, .to_adapt, .to_check, .max_retries, .adapt_len, .check_words,
+    .cal_done, .cal_live, .to_req, .to_cal, .to_adapt, .to_check, .max_retries, .adapt_len, .check_words,
     .check_errs,
     .state, .load, .cal_start, .chk_clr, .cal, .adapt_run, .req_idle, .req_prbs, .ready, .failed,
-    .fail_state, .to_req_seen, .to_cal_seen, .to_adapt_seen, .to_check_seen, .retries
+    .fail_state, .to_req_seen, .to_cal_seen, .to_adapt_seen, .to_check_seen, .live_seen, .retries
   );
 
   // ---- what reaches the lane ----
@@ -182,10 +184,10 @@ module rx_logic (
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .ctrl_run, .ack_p, .clr_p, .to_req, .to_cal, .to_adapt, .to_check, .max_retries,
     .cal_wait, .cal_avg, .adapt_len, .blk_log2, .blank_words, .sh_tap, .sh_ct,
-    .rc_ctle, .rc_h1, .rc_dl, .rc_h2, .los_min, .los_words, .check_words, .check_errs,
+    .rc_ctle, .rc_h1, .rc_dl, .rc_h2, .los_min, .los_words, .det_lvl, .check_words, .check_errs,
     .st_state(state), .st_req_idle(req_idle), .st_req_prbs(req_prbs), .st_ready(ready),
     .st_failed(failed), .st_los(los), .st_locked(locked), .st_cal(cal), .st_fail_state(fail_state),
-    .st_to({to_check_seen, to_adapt_seen, to_cal_seen, to_req_seen}), .st_retries(retries),
+    .st_to({to_check_seen, to_adapt_seen, to_cal_seen, to_req_seen}), .st_live(live_seen), .st_retries(retries),
     .sat, .tsat, .cut, .clamp({clamp_ct, clamp_h2, clamp_dl, clamp_h1}),
     .code_ctle(ctle), .code_h1(a_h1), .code_dl(a_dl), .code_h2(a_h2),
     .chk_bits, .chk_errs, .po, .tr_er, .tr_ep, .tr_em, .tr_op, .tr_om,

@@ -15,7 +15,8 @@
 // the word that brings the count to its time-out register, the step's sticky status bit is set and the step
 // restarts (adapt counters keep their values; a check clears the checker's counters again), at most
 // max_retries times for that step; one more failure goes to SAFE, naming the step in fail_state.
-// A failed check (more than check_errs errors) counts like a time-out of CHECK and sets to_check.
+// A failed check (more than check_errs errors) counts like a time-out of CHECK and sets to_check. A calibration
+// stopped on a live line (offset_cal's live pulse, DR21) counts like a time-out of CAL and sets live_seen.
 // Port outputs (cal, run, requests, ready, failed) are flops loaded from the next state, so none glitches.
 module seq (
   input  logic        clk,          // wclk
@@ -30,6 +31,7 @@ module seq (
   /* verilator lint_on UNUSEDSIGNAL */
   input  logic [31:0] chk_errs,
   input  logic        cal_done,     // offset_cal's done pulse
+  input  logic        cal_live,     // offset_cal's live pulse: the line was live during a test
   input  logic [23:0] to_req,
   input  logic [23:0] to_cal,
   input  logic [23:0] to_adapt,
@@ -53,6 +55,7 @@ module seq (
   output logic        to_cal_seen,
   output logic        to_adapt_seen,
   output logic        to_check_seen,
+  output logic        live_seen,    // STATUS[23]: a calibration stopped on a live line, sticky until run 0 -> 1
   output logic [3:0]  retries       // retries used in the current step
 );
   import rx_pkg::*;
@@ -71,7 +74,7 @@ module seq (
   logic [23:0] timer_n, to_now;
   logic [19:0] good_n;
   logic        tmo, step_fail, pass, check_bad;
-  logic        set_to_req, set_to_cal, set_to_adapt, set_to_check;
+  logic        set_to_req, set_to_cal, set_to_adapt, set_to_check, set_live;
   logic [26:0] words_checked;
 
   always_comb begin
@@ -82,7 +85,7 @@ module seq (
     good_n       = good + ((is_adapt(state) && !los) ? 20'd1 : 20'd0);
     load         = 1'b0;
     cal_start    = 1'b0;
-    set_to_req = 1'b0; set_to_cal = 1'b0; set_to_adapt = 1'b0; set_to_check = 1'b0;
+    set_to_req = 1'b0; set_to_cal = 1'b0; set_to_adapt = 1'b0; set_to_check = 1'b0; set_live = 1'b0;
 
     case (state)
       ST_REQ_IDLE1, ST_REQ_IDLE2, ST_REQ_PRBS1, ST_REQ_PRBS2: to_now = to_req;
@@ -111,7 +114,8 @@ module seq (
         else if (tmo) begin step_fail = 1'b1; set_to_req = 1'b1; end
       end
       ST_CAL1, ST_CAL2: begin
-        if (cal_done) state_n = (state == ST_CAL1) ? ST_REQ_PRBS1 : ST_REQ_PRBS2;
+        if (cal_live) begin step_fail = 1'b1; set_live = 1'b1; end
+        else if (cal_done) state_n = (state == ST_CAL1) ? ST_REQ_PRBS1 : ST_REQ_PRBS2;
         else if (tmo) begin step_fail = 1'b1; set_to_cal = 1'b1; end
       end
       ST_REQ_PRBS1, ST_REQ_PRBS2: begin
@@ -159,7 +163,7 @@ module seq (
       good_n    = '0;
       retries_n = '0;
       cal_start = 1'b0;
-      set_to_req = 1'b0; set_to_cal = 1'b0; set_to_adapt = 1'b0; set_to_check = 1'b0;
+      set_to_req = 1'b0; set_to_cal = 1'b0; set_to_adapt = 1'b0; set_to_check = 1'b0; set_live = 1'b0;
     end
   end
 
@@ -174,6 +178,7 @@ module seq (
       retries    <= '0;
       fail_state <= '0;
       to_req_seen <= 1'b0; to_cal_seen <= 1'b0; to_adapt_seen <= 1'b0; to_check_seen <= 1'b0;
+      live_seen <= 1'b0;
       cal <= 1'b0; adapt_run <= 1'b0; req_idle <= 1'b0; req_prbs <= 1'b0; ready <= 1'b0; failed <= 1'b0;
     end else begin
       state      <= state_n;
@@ -183,11 +188,13 @@ module seq (
       fail_state <= fail_state_n;
       if (load) begin
         to_req_seen <= 1'b0; to_cal_seen <= 1'b0; to_adapt_seen <= 1'b0; to_check_seen <= 1'b0;
+        live_seen <= 1'b0;
       end else begin
         if (set_to_req)   to_req_seen   <= 1'b1;
         if (set_to_cal)   to_cal_seen   <= 1'b1;
         if (set_to_adapt) to_adapt_seen <= 1'b1;
         if (set_to_check) to_check_seen <= 1'b1;
+        if (set_live)     live_seen     <= 1'b1;
       end
       cal       <= is_cal(state_n);
       adapt_run <= is_adapt(state_n);

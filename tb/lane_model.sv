@@ -9,11 +9,12 @@
 //
 // The lane, at the slicer input (mV), for bit k with far-end symbol a(k) in {-1, 0, +1} (0: idle):
 //
-//   v(k) = [cal ? 0 : sum_{j=-1..3} h_j(ctle) a(k-j)] + path_off - PO(po) - 1.1 mV * h2 * d±(k-2)
+//   v(k) = [cal ? cal_pass : 1] sum_{j=-1..3} h_j(ctle) a(k-j) + path_off - PO(po) - 1.1 mV * h2 * d±(k-2)
 //
 // po and h2 as signed values of their sign-magnitude codes (a positive po lowers the summer's output; the
 // summer subtracts h2 * LSB * d±(k-2), d(k-2) the lane's own held decision two bits back); cal shunts the
-// pair, so the input terms go and every offset stays. A slicer x decides
+// pair: the input terms fall to cal_pass (0.4: the shunt passes about 40 % of the pad swing, the design review,
+// DR21) and every offset stays. A slicer x decides
 //
 //   d = v(k) + os_x + n > th_lsb_mv * th_x + trim_lsb_mv * tr_x          (n: Gaussian, noise_mv rms, per decision)
 //
@@ -66,6 +67,8 @@ module lane_model (
 
   // ---- knobs (set by the bench) -------------------------------------------------------------------------
   bit        far_prbs = 1'b0;      // far end: 1 sends PRBS7, 0 is idle (differential 0)
+  bit        far_deaf = 1'b0;      // 1: the far end sends PRBS7 whatever far_prbs asks (DR21)
+  real       cal_pass = 0.4;       // share of the input terms that the shunt passes with cal = 1
   int        kind = 0;             // 0 the default lane, 1 the lane with a large h1 cursor
   real       path_off_mv = 35.0;
   real       os_mv [5] = '{21.0, -14.0, 9.0, -26.0, 17.0};   // ep, em, op, om, er
@@ -166,7 +169,7 @@ module lane_model (
 
   function automatic int far_symbol();
     bit b;
-    if (!far_prbs) return 0;
+    if (!far_prbs && !far_deaf) return 0;
     b = prbs_state[5] ^ prbs_state[6];         // b[n] = b[n-6] xor b[n-7]; prbs_state[0] = b[n-1]
     prbs_state = {prbs_state[5:0], b};
     return b ? 1 : -1;
@@ -185,8 +188,8 @@ module lane_model (
     for (int j = 4; j > 0; j--) a_hist[j] = a_hist[j-1];
     a_hist[0] = far_symbol();
     v = 0.0;
-    if (!cal)
-      for (int j = -1; j <= 3; j++) v += cursor(j, c) * real'(a_hist[j+1]);
+    for (int j = -1; j <= 3; j++) v += cursor(j, c) * real'(a_hist[j+1]);
+    if (cal) v *= cal_pass;
     v += path_off_mv - po_mv(po);
     v -= h2_mv(h2_mag, h2_sgn) * (d2 ? 1.0 : -1.0);
     // the look-ahead: the other phase's held bit selects the +h1 or the -h1 slicer

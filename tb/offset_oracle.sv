@@ -24,7 +24,8 @@ module offset_oracle;
 
   offset_cal u_cal (
     .clk, .rst_n, .start, .en, .flag_clr(1'b0), .data, .err,
-    .cal_wait(8'(wait_w)), .cal_avg(8'(avg_w)), .done, .po,
+    .cal_wait(8'(wait_w)), .cal_avg(8'(avg_w)), .los_min(6'd4), .los_words(8'd4), .det_lvl(7'd4), .done,
+    .live(), .po,
     .tr_er, .tr_ep, .tr_em, .tr_op, .tr_om, .tho_er, .tho_ep, .tho_em, .tho_op, .tho_om,
     .th_ep, .th_em, .th_op, .th_om, .th_er, .sat, .tsat
   );

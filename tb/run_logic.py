@@ -42,6 +42,8 @@ CASES = [
     "timeouts",         # DR8, DR9
     "los_freeze",       # second review, case 1
     "adapt_bitexact",   # DR3
+    "cal_live_line",    # DR21
+    "cal_idle_level",   # DR21
 ]
 
 SEED = 7                 # +verilator+seed: fixes the random initial values of the unreset flops

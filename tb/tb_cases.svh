@@ -194,7 +194,7 @@
     rw = '{'{A_CTRL, 32'h0}, '{A_TO_REQ, 32'h00FF_FFFF}, '{A_TO_CAL, 32'h0000_4000},
            '{A_TO_ADAPT, 32'h0004_0000}, '{A_TO_CHECK, 32'h0000_1000}, '{A_SEQCFG, 32'h2},
            '{A_CALCFG, 32'h0000_1010}, '{A_ADCFG, 32'h0240_2000}, '{A_ADGAIN, 32'h0},
-           '{A_RSTCODES, 32'h0028_0008}, '{A_LOSCFG, 32'h0000_0404}, '{A_CHKCFG, 32'h0000_0040}};
+           '{A_RSTCODES, 32'h0028_0008}, '{A_LOSCFG, 32'h0004_0404}, '{A_CHKCFG, 32'h0000_0040}};
     ro_a = '{A_ID, A_STATUS, A_FLAGS, A_CODES, A_CHK_BITS, A_CHK_ERRS, A_TRIM0, A_TRIM1, A_THRESH, A_ERRTH,
              A_THOFS};
     // reset values
@@ -239,8 +239,8 @@
               // ctle 15, h1 -1, dLev 255 -> 127, h2 -1 | h1 -128 -> -127, dLev 128 -> 127, h2 -128 -> -63 |
               // h2 127 -> 63 | in range
               32'hFF7F_FF0F, 32'hC17F_8100, 32'h3F50_7F05, 32'h2114_0A03,
-              // los_words 0 -> 1
-              32'h0000_FF3F, 32'h0000_0100, 32'h0000_123A, 32'hFFFF_FFFF, 32'h1234_5678,
+              // los_words 0 -> 1, det_lvl 0 -> 1
+              32'h007F_FF3F, 32'h0001_0100, 32'h0001_123A, 32'hFFFF_FFFF, 32'h1234_5678,
               // CTRL: run 0, ack and clr read 0
               32'h0000_0000};
     foreach (waddr[i]) begin
@@ -1164,4 +1164,128 @@
     end
     $fclose(fd);
     chk(nfiles > 0, $sformatf("%0d vector files, %0d words", nfiles, total));
+  endtask
+
+  // ------------------------------------------------------------------------------------------------------
+  // 15 cal_live_line (DR21): a far end that acknowledges the idle request but keeps sending PRBS7 (the shunt
+  // passes 40 % of it: an eye of about 60 mV at the slicers, offsets 9-26 mV). (a) It sends through every
+  // calibration: each CAL1 stops on the live line, STATUS[23] is set (not to_cal), the step is retried
+  // max_retries times, then SAFE naming CAL1; no calibration ends, READY never comes. (b) It sends through
+  // the first CAL1 only and idles from the first retry on: the sequence reaches READY on trims found on the
+  // idle line, every residual within case 6's bound, STATUS[23] still set (sticky).
+  int     lv_ready_live = 0;           // wclk cycles with ready = 1 while the far end was deaf
+  int     lv_done_live = 0;            // calibrations that ended while the far end sent during them
+  int     lv_live_pulses = 0;
+  bit     lv_sent = 1'b0;              // the far end sent since the calibration's last start
+  always @(posedge wclk) begin
+    if (ready && lane.far_deaf) lv_ready_live++;
+    if (cal && lane.far_deaf) lv_sent = 1'b1;
+    if (dut.cal_start) lv_sent = 1'b0;
+    if (dut.cal_done && lv_sent) lv_done_live++;
+    if (dut.cal_live) lv_live_pulses++;
+  end
+
+  task automatic c_cal_live_line();
+    int last;
+    bit to;
+    logic [31:0] v;
+    longint w0;
+    max_ck2g = 200000;
+    lane.far_prbs = 1'b1;
+    lane.far_deaf = 1'b1;
+    power_on(20);
+    wait_words(4);
+    wr(A_CALCFG, 32'h0000_0808);                   // cal_wait 8, cal_avg 8: 1,360 words a calibration
+    wr(A_ADCFG, 32'h0240_0000 | 32'd4000);          // adapt_len 4000 words
+    // (a) live through every attempt
+    start_seq();
+    w0 = wcnt;
+    run_user(1 << S_READY | 1 << S_SAFE, 20000, last, to);
+    rd(A_STATUS, v);
+    chk(last == S_SAFE && v[15:12] == 4'(S_CAL1),
+        $sformatf("live line: SAFE naming CAL1 (state %0d, STATUS %08h; visited %s)", last, v, st_list()));
+    chk(v[23] && v[19:16] == 4'b0000, $sformatf("live line: STATUS[23] set, no time-out bit (STATUS %08h)", v));
+    chk(lv_live_pulses == 3, $sformatf("live line: CAL1 stopped 3 times (1 + 2 retries): %0d", lv_live_pulses));
+    chk(lv_done_live == 0 && lv_ready_live == 0,
+        $sformatf("live line: no calibration ended on it (%0d), READY never (%0d cycles)", lv_done_live,
+                  lv_ready_live));
+    info($sformatf("live line: SAFE %0d words after the start", wcnt - w0));
+    // (b) live through the first CAL1, idle from its first retry on
+    lv_live_pulses = 0;
+    start_seq();
+    fork
+      begin
+        wait (lv_live_pulses == 1);
+        lane.far_deaf = 1'b0;                      // the far end idles at last
+        info($sformatf("late idle: the far end idles at word %0d", wcnt));
+      end
+      run_user(1 << S_READY | 1 << S_SAFE, 30000, last, to);
+    join
+    rd(A_STATUS, v);
+    chk(last == S_READY && ready, $sformatf("late idle: READY (state %0d; visited %s)", last, st_list()));
+    chk(v[23] && v[19:16] == 4'b0000, $sformatf("late idle: STATUS[23] set (sticky), no time-out (STATUS %08h)",
+                                                v));
+    chk(lv_live_pulses == 1 && lv_done_live == 0 && lv_ready_live == 0,
+        $sformatf("late idle: one stop (%0d), no calibration ended on the live line (%0d), no READY while live (%0d)",
+                  lv_live_pulses, lv_done_live, lv_ready_live));
+    chk(cal_episodes >= 3, $sformatf("calibrations run: %0d", cal_episodes));
+    cal_residuals("late idle, at READY", -1, 1'b1);
+    wr(A_CTRL, 32'h0);
+  endtask
+
+  // ------------------------------------------------------------------------------------------------------
+  // 16 cal_idle_level (DR21): on an idle line a detector whose offset sits on one detection level toggles
+  // there on noise alone, and the calibration must still end (the other level, 2 det_lvl codes away, stays
+  // quiet). In er's trim step the detector is ep (the odd pair parked at -127): its offset is placed on
+  // +det_lvl and on -det_lvl codes (+-10 mV at 2.5 mV a code) and 0.5 mV either side; the other four slicers
+  // share one offset, so the path code (their median) does not move with ep's. Each CAL1 ends (REQ_PRBS1),
+  // STATUS[23] stays 0, and at each level at least one run shows a live run at that level alone.
+  bit lvl_seen_p = 1'b0, lvl_seen_m = 1'b0;
+  always @(posedge wclk) if (cal && dut.u_cal.step == 4'd1) begin
+    if (dut.u_cal.live_p) lvl_seen_p = 1'b1;
+    if (dut.u_cal.live_m) lvl_seen_m = 1'b1;
+  end
+
+  task automatic c_cal_idle_level();
+    int last;
+    bit to;
+    logic [31:0] v, t0v;
+    real path_res, lvl, o_ep, target;
+    int hit_p, hit_m;
+    max_ck2g = 200000;
+    lane.far_prbs = 1'b0;
+    power_on(20);
+    wait_words(4);
+    wr(A_CALCFG, 32'h0000_0808);
+    rd(A_LOSCFG, v);
+    lvl = lane.th_lsb_mv * real'(v[22:16]);
+    lane.path_off_mv = 35.5;
+    lane.os_mv = '{0.0, 0.0, 0.0, 0.0, 0.0};
+    start_seq();
+    run_user(1 << S_REQ_PRBS1 | 1 << S_SAFE, 4000, last, to);
+    rd(A_TRIM0, t0v);
+    path_res = lane.path_off_mv - po_mv(t0v[6:0]);
+    info($sformatf("path residual %.2f mV with the four slicers at one offset; level %.1f mV", path_res, lvl));
+    wr(A_CTRL, 32'h0);
+    hit_p = 0;
+    hit_m = 0;
+    for (int k = 0; k < 6; k++) begin
+      target = ((k < 3) ? lvl : -lvl) + 0.5 * real'(k % 3 - 1);
+      lane.os_mv[0] = target - path_res;
+      lvl_seen_p = 1'b0;
+      lvl_seen_m = 1'b0;
+      start_seq();
+      run_user(1 << S_REQ_PRBS1 | 1 << S_SAFE, 4000, last, to);
+      rd(A_STATUS, v);
+      rd(A_TRIM0, t0v);
+      o_ep = lane.os_mv[0] + lane.path_off_mv - po_mv(t0v[6:0]);
+      chk(last == S_REQ_PRBS1 && !v[23],
+          $sformatf("ep at %.2f mV (level %.1f mV): CAL1 ended, STATUS[23] %0b; a live run at + %0b, at - %0b",
+                    o_ep, (k < 3) ? lvl : -lvl, v[23], lvl_seen_p, lvl_seen_m));
+      if (k < 3 && lvl_seen_p) hit_p++;
+      if (k >= 3 && lvl_seen_m) hit_m++;
+      wr(A_CTRL, 32'h0);
+    end
+    chk(hit_p >= 1 && hit_m >= 1,
+        $sformatf("the scan reached each level: live runs at + alone in %0d runs, at - alone in %0d", hit_p, hit_m));
   endtask

@@ -503,7 +503,8 @@ module tb_logic;
     $display("case %s", case_name);
     if (!(case_name inside {"power_reset", "registers", "deser_order", "checker_prbs", "checker_dead",
                             "cal_offsets", "cal_thresholds", "cal_h2_live", "obey_requests", "sequence_dr4",
-                            "closed_eye", "timeouts", "los_freeze", "adapt_bitexact"})) begin
+                            "closed_eye", "timeouts", "los_freeze", "adapt_bitexact", "cal_live_line",
+                            "cal_idle_level"})) begin
       $display("FAIL: unknown case %s", case_name);
       $display("RESULT FAIL checks=0 fails=1");
       $finish;
@@ -524,5 +525,7 @@ module tb_logic;
   initial begin wait (started); if (case_name == "timeouts")       begin c_timeouts();       finish_case(); end end
   initial begin wait (started); if (case_name == "los_freeze")     begin c_los_freeze();     finish_case(); end end
   initial begin wait (started); if (case_name == "adapt_bitexact") begin c_adapt_bitexact(); finish_case(); end end
+  initial begin wait (started); if (case_name == "cal_live_line")  begin c_cal_live_line();  finish_case(); end end
+  initial begin wait (started); if (case_name == "cal_idle_level") begin c_cal_idle_level(); finish_case(); end end
 
 endmodule

@@ -1123,3 +1123,36 @@ final codes, adapted codes 0) by bisection on the test source to 0.5 mV. The rea
   aperture or the spath bench for lack of time; not in spice/strongarm.sp.
 - Shown by: scratch decks of one nominal strongarm, its sr_latch and clk_buf, ideal threshold sources at 0.511 V,
   input common mode 0.513 V, tt (ss for the delays), 12-step bisections on the input, 2026-12-21.
+
+## Logic: the reset test in Icarus and calibration only on an idle line (DR21)
+
+### reset test: Icarus's notes on constant selects are sensitivity notes, not faults
+`iverilog -g2012` on rtl/files.f prints "sorry: constant selects in always_* processes are not fully supported
+(the process will be sensitive to all bits in ...)" for los_det, prbs7_chk, offset_cal, seq and regs: the
+always_comb process is made sensitive to the whole vector, a wider sensitivity that computes the same values.
+The RTL stays as it is; tests/test_reset_icarus.py allows these notes and fails on any other compiler message.
+The bench (tb/tb_reset.sv, a small lane of its own) reaches READY in 1,402 words and checks 25 ports on 1,421
+words; with tests/faults/reset_unknown.patch it stops at the release naming los (`.venv/bin/python -m unittest
+tests.test_reset_icarus`, 2026-12-21).
+
+### DR21: one detection level gives a false live line on an idle one
+What failed (analysis, then the logic bench): a detector slicer held at one detection level toggles on noise
+alone when its offset sits on that level, and an idle line would then stop the calibration; with untrimmed
+detectors (the path step, er's trim) no level short of the largest offset (σ 41 mV before trim at tt) avoids
+that. The brief's first candidate, the other phase's pair parked at ±D instead of ±127, has the same limit and
+a worse one: an untrimmed parked slicer past the level flips the mux's select and calibrates the wrong slicer.
+Fix: the detector alternates between +det_lvl and −det_lvl from one window to the next and a live line needs a
+live run at both (doc/logic.md, "Calibration only on an idle line"); the observed slicers' parking stays at ±127.
+The run: case cal_idle_level (the even +h1 slicer placed on each level and 0.5 mV either side in er's trim
+step): in 6 of 6 runs a live run was seen at the one level, and every calibration ended with STATUS[23] at 0
+(`SIGNOFF_DIR=build/hH/logic LOGIC_JOBS=2 .venv/bin/python tb/run_logic.py`, 2026-12-21).
+
+### DR21: a far end that keeps sending through the shunt
+What failed (the design review, DR21): the calibration read data through the shunt (40 % of the swing) and set
+its codes on it. The logic bench's lane dropped the input terms whenever cal = 1, so no case could show it; the
+lane now passes cal_pass = 0.4 of them and has a far end that ignores the idle request (far_deaf). With the check,
+case cal_live_line: each CAL1 on the live line stops within its first path test (three attempts and SAFE 168
+words after the start), STATUS[23] set and no time-out bit; idling from the first retry on, the sequence
+reaches READY on trims within 3.0 mV of each slicer's offset. Without the check (tests/faults/cal_live_unchecked.patch
+on a copy, the case alone, 2026-12-21) both calibrations ended on the live line and the sequence reached READY
+(STATUS 0x0010024A: READY, locked, a saturation flag set), and the case failed on every check of part (a).

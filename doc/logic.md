@@ -137,13 +137,14 @@ even +h1, even −h1, odd +h1, odd −h1, then the threshold offsets of the same
 offsets also go to 0 when a sequence starts (the load of the reset codes), so none from an earlier run reaches
 the lane before the first calibration ends.
 
-What each step observes, and the thresholds it sets (all other thresholds 0, trims not yet found at 0):
+What each step observes, and the thresholds it sets (all other thresholds 0, trims not yet found at 0; the
+detector of a live line at ±det_lvl as "Calibration only on an idle line" says):
 
 | step | observed samples a word | thresholds |
 |---|---|---|
 | path | each of the five in turn, as in its own step below (80 a word over a test's five sub-windows) | as in that slicer's own step |
-| error | err[15:0] (16) | all at 0 |
-| even +h1 | the even bits data[2i+1] (16) | th_ep 0; the odd pair parked at −127 (odd decides 1, so the even mux selects +h1) |
+| error | err[15:0] (16) | th_er 0; the detector: the odd pair parked at −127 (the even mux selects +h1), th_ep at ±det_lvl (the path step's error sub-window: all at 0, no detector) |
+| even +h1 | the even bits data[2i+1] (16) | th_ep 0; the odd pair parked at −127 (odd decides 1, so the even mux selects +h1); in this and the next three steps th_er at ±det_lvl (the detector) |
 | even −h1 | the even bits | th_em 0; the odd pair parked at +127 (odd decides 0: the mux selects −h1) |
 | odd +h1 | the odd bits data[2i] (16) | th_op 0; the even pair parked at −127 |
 | odd −h1 | the odd bits | th_om 0; the even pair parked at +127 |
@@ -165,7 +166,58 @@ high = (sign is +). A path or trim code is sign·mag (a magnitude of 0 is writte
 offset is held as "Threshold offsets" says. A code whose magnitude ends at 2^M − 1 sets its saturation flag
 (path, er, ep, em, op, om; threshold offsets er, ep, em, op, om). Each code takes M + 1 tests; a path test is five
 windows of cal_wait + cal_avg words and a trim or threshold test one, so a calibration takes 7·5 + 5·6 + 5·4 = 85
-windows, 85·(cal_wait + cal_avg) words (2,720 at the reset values).
+windows, 85·(cal_wait + cal_avg) words (2,720 at the reset values) when the line stays idle.
+
+## Calibration only on an idle line (DR21)
+A far end that acknowledges the idle request but keeps sending must not be calibrated on: through the shunt
+about 40 % of the pad swing reaches the slicers, and the SAR would set its codes on data. The slicer under test
+can't tell: at its 50 % point noise alone toggles it as much as data would. So in every window a slicer that the
+window does not observe is the **detector**, held at a detection level of +det_lvl or −det_lvl codes (LOSCFG),
+and its within-phase transitions are counted by the rule of "Loss of signal":
+
+| window | detector (16 samples a word) | its threshold | sign |
+|---|---|---|---|
+| path, sub-windows even +h1, even −h1, odd +h1, odd −h1 | the error slicer, err[15:0] | th_er | + in even +h1 and odd +h1, − in even −h1 and odd −h1 |
+| path, sub-window error | none | (all at 0, as before) | |
+| trims and threshold offsets of ep, em, op, om | the error slicer, err[15:0] | th_er | + in the code's tests 0, 2, 4, − in tests 1, 3, 5 |
+| trim and threshold offset of er | the even bits data[2i+1] (through the +h1 mux: the odd pair parked at −127) | th_ep | as above |
+
+Over the counted words of a window (after cal_wait, the words the SAR counts) a word is **live** when its
+detector's 15 transitions within the word (s[i] ≠ s[i−1], i = 1…15) number at least los_min and at least 1; a
+window is live at its sign when it holds los_words live words in a row. Two flags, live at + and live at −, are
+cleared when a code starts (in the path step when each test starts); when both are set the calibration stops at
+once (`live` pulse, codes held, no `done`), and the sequencer fails the step as a time-out, with its own sticky
+bit STATUS[23] ("Sequencer"). The parking of the observed slicers' other phase is as before (±127), so the mux
+selects the side it must and an idle line finds the same codes, test for test, as without the check.
+
+Why two levels: on an idle line a detector with offset o reads o + n against ±det_lvl·LSB; a word can be live only
+where its level lies within about one noise σ of o, and the two levels are 2·det_lvl codes apart (19.5 mV at the
+reset det_lvl 4 and 2.44 mV a code), so at most one of them can, **whatever the offset**: trimmed or not, within
+the trims' and the path's reach or beyond. On a live line both levels toggle when the signal reaches past both,
+|o| + det_lvl·LSB below the eye's half-opening for every bit.
+
+Figures (`.venv/bin/python tb/dr21_cover.py`, 2026-12-21: the logic bench's lane at CTLE code 8, 40 % through the
+shunt, PRBS7, reset registers; offsets from −120 to +120 mV in 2 mV steps):
+
+| | level ±9.76 mV, 1 mV rms | level ±9.20 mV (2.3 mV a code), 2 mV rms | the same, 3 mV rms |
+|---|---|---|---|
+| idle line: worst P(a + window and a − window of one code both live), over every offset | below 1e−300 | 2e−145 | 9e−59 |
+| idle line, offset on one level: P(window live) there / at the other level | 1.000 / below 1e−300 | 1.000 / below 1e−300 | 1.000 / 4e−132 |
+| live line: detector offsets where every window at both levels is live | −90 … +78 mV | −88 … +76 mV | −86 … +76 mV |
+
+What it covers: a line live over two windows of one code (one of each sign) is caught wherever the detector's
+offset lies in that range. A trimmed detector (the error slicer from the ep trim on, the even +h1 slicer in er's
+threshold step) keeps at most 8.25 mV (the offset bench's worst residual); the untrimmed ones are the error
+slicer in the path step (its own offset plus the path's residual at the code under test: at code 0 the path's
+whole offset, σ 32.5 mV at tt, so a path offset past about 80 mV is caught only after the path code has moved
+towards it) and the even +h1 slicer in er's trim step (its offset less the path code's median, the slicer's
+own σ of about 25 mV). What it does not cover: the path step's error sub-window (one fifth of each path test,
+the rest of the test is checked); a line live for less than los_words counted words of two windows of opposite
+signs; a far end whose swing through the shunt stays under det_lvl·LSB plus the detector's offset; the check
+needs cal_avg ≥ los_words and los_min ≤ 15 (at the reset values 16, 4 and 4). The logic bench's cases
+cal_live_line (a far end that keeps sending: no READY, STATUS[23], SAFE after the retries; idling from the
+first retry on: READY on clean trims) and cal_idle_level (an idle line with the detector's offset placed on
+each level and 0.5 mV either side: every calibration ends) show it.
 
 ## Threshold offsets (DR18)
 After the trims each slicer is left with a residual offset of up to about one trim step (4 mV a code at tt, up
@@ -226,7 +278,8 @@ States (STATUS.state): 0 IDLE, 1 REQ_IDLE1, 2 CAL1, 3 REQ_PRBS1, 4 ADAPT1, 5 REQ
 - REQ_IDLE (1, 5): `req_idle` = 1, asking the user to make the far end idle; the step ends on the user's
   acknowledgement (CTRL.ack written 1 while in this state). REQ_PRBS (3, 7): `req_prbs` = 1, the same for a far end
   sending PRBS7 (second review, case 3). An ack in any other state is ignored.
-- CAL (2, 6): offset_cal runs to its end (cal = 1, h2 forced to 0).
+- CAL (2, 6): offset_cal runs to its end (cal = 1, h2 forced to 0). A calibration stopped on a live line
+  ("Calibration only on an idle line") fails the step like a time-out and sets STATUS[23] (sticky).
 - ADAPT (4, 8): adapt runs (run = 1) until `adapt_len` words without loss of signal have passed. Adaptation is
   gated by loss of signal only, never by checker lock (second review, case 1: from a closed eye the checker can't
   lock before adaptation has opened it).

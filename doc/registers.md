@@ -10,7 +10,7 @@ What the fields do is in `doc/logic.md`.
 |---|---|---|---|---|
 | 0x00 | ID | RO | 0x414B5401 | constant: "AKT", version 1 |
 | 0x04 | CTRL | RW | 0 | [0] run: 1 starts the sequence from IDLE, 0 returns to IDLE (every write to CTRL writes run: acknowledge with 0x3) · [1] ack: write 1 to acknowledge a request (reads 0) · [2] clr: write 1 to clear the checker's counters (reads 0) |
-| 0x08 | STATUS | RO | — | [3:0] state · [4] req_idle · [5] req_prbs · [6] ready · [7] failed · [8] los · [9] locked · [10] cal · [15:12] fail_state · [16] to_req · [17] to_cal · [18] to_adapt · [19] to_check (time-out seen, sticky until run = 0→1) · [20] any saturation flag (path, trims, threshold offsets) · [21] any clamp flag · [22] any cut flag · [27:24] retries used in the current step |
+| 0x08 | STATUS | RO | — | [3:0] state · [4] req_idle · [5] req_prbs · [6] ready · [7] failed · [8] los · [9] locked · [10] cal · [15:12] fail_state · [16] to_req · [17] to_cal · [18] to_adapt · [19] to_check (time-out seen, sticky until run = 0→1) · [23] cal_live (a calibration stopped on a live line, DR21; sticky until run = 0→1) · [20] any saturation flag (path, trims, threshold offsets) · [21] any clamp flag · [22] any cut flag · [27:24] retries used in the current step |
 | 0x0C | FLAGS | RO | — | [0] sat_path · [1] sat_er · [2] sat_ep · [3] sat_em · [4] sat_op · [5] sat_om · [8] clamp_h1 · [9] clamp_dl · [10] clamp_h2 · [11] clamp_ct · [16] tsat_er · [17] tsat_ep · [18] tsat_em · [19] tsat_op · [20] tsat_om (a threshold offset's search ended at magnitude 7) · [24] cut_er · [25] cut_ep · [26] cut_em · [27] cut_op · [28] cut_om (the slicer's adapted code plus its threshold offset was cut to ±127) (all sticky until run = 0→1) |
 | 0x10 | TO_REQ | RW | 0xFFFFFF | [23:0] words to wait for an acknowledgement |
 | 0x14 | TO_CAL | RW | 0x004000 | [23:0] words a calibration may take |
@@ -22,7 +22,7 @@ What the fields do is in `doc/logic.md`.
 | 0x2C | ADGAIN | RW | 0 | [2:0] sh_tap (0…6) · [11:8] sh_ct (0…9) |
 | 0x30 | RSTCODES | RW | 0x00280008 | [3:0] ctle · [15:8] h1 (signed) · [23:16] dLev (0…127) · [31:24] h2 (signed, −63…63) |
 | 0x34 | CODES | RO | — | the codes now: [3:0] ctle · [15:8] h1 · [23:16] dLev · [31:24] h2 (signed) |
-| 0x38 | LOSCFG | RW | 0x00000404 | [5:0] los_min transitions · [15:8] los_words (≥ 1) |
+| 0x38 | LOSCFG | RW | 0x00040404 | [5:0] los_min transitions · [15:8] los_words (≥ 1) · [22:16] det_lvl (≥ 1): the calibration's detection level, ±codes |
 | 0x3C | CHKCFG | RW | 0x00000040 | [23:0] check_words · [31:24] check_errs (errors allowed) |
 | 0x40 | CHK_BITS | RO | — | bits counted while locked (saturating) |
 | 0x44 | CHK_ERRS | RO | — | errors counted while locked (saturating) |
@@ -33,4 +33,4 @@ What the fields do is in `doc/logic.md`.
 | 0x58 | THOFS | RO | — | the threshold offsets, each sign and magnitude ([3] the sign, ±7 codes): [3:0] er · [7:4] ep · [11:8] em · [15:12] op · [19:16] om (0 from reset and from run = 0→1 until a calibration finds them) |
 
 Out-of-range values written to a field are clamped into its range where a range is given (blk_log2, sh_tap,
-sh_ct, cal_wait, cal_avg, los_words, the reset codes).
+sh_ct, cal_wait, cal_avg, los_words, det_lvl, the reset codes).
