@@ -48,8 +48,8 @@
 // An idle far end (a = 0) leaves each slicer at its residual offset against its threshold: with h1 adapted,
 // the +h1 slicer decides 0 and the -h1 slicer 1, so the look-ahead turns an idle input into 1010... (a
 // property of the loop-unrolled DFE itself: nothing in this model adds it).
-// The bench sets the knobs below through hierarchical references (far_prbs, kind, path_off_mv, os_mv,
-// noise_mv, the LSBs, seeds, inj_*); the outputs de, do_q, er go to the logic through the bench's source mux.
+// The bench sets the knobs below through hierarchical references (far_prbs, far_deaf, cal_pass, kind,
+// path_off_mv, os_mv, noise_mv, the LSBs, seeds, inj_*); the outputs de, do_q, er go to the logic through the bench's source mux.
 `timescale 1ps/1ps
 module lane_model (
   output logic        ck2g,

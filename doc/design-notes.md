@@ -1155,4 +1155,6 @@ case cal_live_line: each CAL1 on the live line stops within its first path test 
 words after the start), STATUS[23] set and no time-out bit; idling from the first retry on, the sequence
 reaches READY on trims within 3.0 mV of each slicer's offset. Without the check (tests/faults/cal_live_unchecked.patch
 on a copy, the case alone, 2026-12-21) both calibrations ended on the live line and the sequence reached READY
-(STATUS 0x0010024A: READY, locked, a saturation flag set), and the case failed on every check of part (a).
+(STATUS 0x0010024A: READY, locked, a saturation flag set), and the case failed on every check of part (a);
+as the planted fault cal_live_unchecked it is caught by spec:logic_failures (1 failure; `signoff run
+build/hH/hH_fault.toml --only faults`, a private configuration, 118 s, 2026-12-21).
