@@ -1172,17 +1172,22 @@
   // calibration: each CAL1 stops on the live line, STATUS[23] is set (not to_cal), the step is retried
   // max_retries times, then SAFE naming CAL1; no calibration ends, READY never comes. (b) It sends through
   // the first CAL1 only and idles from the first retry on: the sequence reaches READY on trims found on the
-  // idle line, every residual within case 6's bound, STATUS[23] still set (sticky).
+  // idle line, every residual within case 6's bound, STATUS[23] still set (sticky). (c) The path offset at
+  // -150, -100, +100, +150 mV (the path DAC reaches about +-126 mV): the check, whose detector in the path step
+  // is the untrimmed error slicer, still stops every CAL1 within the path step. (d) The far end obeys the first
+  // idle request and ignores the second: CAL2 stops, SAFE naming CAL2.
   int     lv_ready_live = 0;           // wclk cycles with ready = 1 while the far end was deaf
   int     lv_done_live = 0;            // calibrations that ended while the far end sent during them
   int     lv_live_pulses = 0;
   bit     lv_sent = 1'b0;              // the far end sent since the calibration's last start
+  int     lv_path_stops = 0;           // stops that came in the path step
   always @(posedge wclk) begin
     if (ready && lane.far_deaf) lv_ready_live++;
     if (cal && lane.far_deaf) lv_sent = 1'b1;
     if (dut.cal_start) lv_sent = 1'b0;
     if (dut.cal_done && lv_sent) lv_done_live++;
     if (dut.cal_live) lv_live_pulses++;
+    if (dut.cal_live && dut.u_cal.step == 4'd0) lv_path_stops++;
   end
 
   task automatic c_cal_live_line();
@@ -1230,6 +1235,42 @@
                   lv_live_pulses, lv_done_live, lv_ready_live));
     chk(cal_episodes >= 3, $sformatf("calibrations run: %0d", cal_episodes));
     cal_residuals("late idle, at READY", -1, 1'b1);
+    wr(A_CTRL, 32'h0);
+    wait_words(2);                                 // ready falls
+    // (c) large path offsets, live through every attempt
+    lane.far_deaf = 1'b1;
+    for (int k = 0; k < 4; k++) begin
+      real paths [4];
+      paths = '{-150.0, -100.0, 100.0, 150.0};
+      lane.path_off_mv = paths[k];
+      lv_live_pulses = 0;
+      lv_path_stops = 0;
+      start_seq();
+      run_user(1 << S_READY | 1 << S_SAFE, 20000, last, to);
+      rd(A_STATUS, v);
+      chk(last == S_SAFE && v[15:12] == 4'(S_CAL1) && v[23] && lv_live_pulses == 3 && lv_path_stops == 3,
+          $sformatf("path offset %.0f mV: SAFE naming CAL1, STATUS[23] (STATUS %08h), %0d stops, %0d in the path step",
+                    paths[k], v, lv_live_pulses, lv_path_stops));
+      wr(A_CTRL, 32'h0);
+    end
+    lane.path_off_mv = 35.0;
+    // (d) the second idle request ignored
+    lane.far_deaf = 1'b0;
+    lv_live_pulses = 0;
+    start_seq();
+    fork
+      begin
+        wait (`SEQ_STATE == 4'(S_REQ_IDLE2));
+        lane.far_deaf = 1'b1;
+      end
+      run_user(1 << S_READY | 1 << S_SAFE, 30000, last, to);
+    join
+    rd(A_STATUS, v);
+    chk(last == S_SAFE && v[15:12] == 4'(S_CAL2) && v[23] && v[19:16] == 4'b0000 && lv_live_pulses == 3,
+        $sformatf("second request ignored: SAFE naming CAL2, STATUS[23], no time-out (STATUS %08h; %0d stops)", v,
+                  lv_live_pulses));
+    chk(lv_ready_live == 0, $sformatf("READY never while the far end sent (%0d cycles)", lv_ready_live));
+    lane.far_deaf = 1'b0;
     wr(A_CTRL, 32'h0);
   endtask
 

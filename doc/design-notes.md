@@ -1153,8 +1153,10 @@ its codes on it. The logic bench's lane dropped the input terms whenever cal = 1
 lane now passes cal_pass = 0.4 of them and has a far end that ignores the idle request (far_deaf). With the check,
 case cal_live_line: each CAL1 on the live line stops within its first path test (three attempts and SAFE 168
 words after the start), STATUS[23] set and no time-out bit; idling from the first retry on, the sequence
-reaches READY on trims within 3.0 mV of each slicer's offset. Without the check (tests/faults/cal_live_unchecked.patch
+reaches READY on trims within 3.0 mV of each slicer's offset; path offsets of ±100 and ±150 mV stop within the
+path step; a far end that ignores only the second idle request stops CAL2 (SAFE naming CAL2). Without the check (tests/faults/cal_live_unchecked.patch
 on a copy, the case alone, 2026-12-21) both calibrations ended on the live line and the sequence reached READY
-(STATUS 0x0010024A: READY, locked, a saturation flag set), and the case failed on every check of part (a);
+(STATUS 0x0010024A: READY, locked, a saturation flag set) with residual offsets of 16.0, 29.0, −5.6, 23.4 and
+−29.6 mV (ep, em, op, om, er; 2.4 mV at most on the idle line), and the case failed on every check of part (a);
 as the planted fault cal_live_unchecked it is caught by spec:logic_failures (1 failure; `signoff run
 build/hH/hH_fault.toml --only faults`, a private configuration, 118 s, 2026-12-21).

@@ -210,13 +210,15 @@ offset lies in that range. A trimmed detector (the error slicer from the ep trim
 threshold step) keeps at most 8.25 mV (the offset bench's worst residual); the untrimmed ones are the error
 slicer in the path step (its own offset plus the path's residual at the code under test: at code 0 the path's
 whole offset, σ 32.5 mV at tt, so a path offset past about 80 mV is caught only after the path code has moved
-towards it) and the even +h1 slicer in er's trim step (its offset less the path code's median, the slicer's
+towards it; in the logic bench path offsets of −150, −100, +100 and +150 mV were each caught within the path
+step, beyond the path DAC's reach of about ±126 mV) and the even +h1 slicer in er's trim step (its offset less the path code's median, the slicer's
 own σ of about 25 mV). What it does not cover: the path step's error sub-window (one fifth of each path test,
 the rest of the test is checked); a line live for less than los_words counted words of two windows of opposite
 signs; a far end whose swing through the shunt stays under det_lvl·LSB plus the detector's offset; the check
 needs cal_avg ≥ los_words and los_min ≤ 15 (at the reset values 16, 4 and 4). The logic bench's cases
 cal_live_line (a far end that keeps sending: no READY, STATUS[23], SAFE after the retries; idling from the
-first retry on: READY on clean trims) and cal_idle_level (an idle line with the detector's offset placed on
+first retry on: READY on clean trims; the path offset at ±100 and ±150 mV; the second idle request ignored:
+SAFE naming CAL2) and cal_idle_level (an idle line with the detector's offset placed on
 each level and 0.5 mV either side: every calibration ends) show it.
 
 ## Threshold offsets (DR18)
