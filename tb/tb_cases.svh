@@ -1280,7 +1280,9 @@
   // quiet). In er's trim step the detector is ep (the odd pair parked at -127): its offset is placed on
   // +det_lvl and on -det_lvl codes (+-10 mV at 2.5 mV a code) and 0.5 mV either side; the other four slicers
   // share one offset, so the path code (their median) does not move with ep's. Each CAL1 ends (REQ_PRBS1),
-  // STATUS[23] stays 0, and at each level at least one run shows a live run at that level alone.
+  // STATUS[23] stays 0, and at each level at least one run shows a live run at that level alone. Then the
+  // offsets of cases 6 and 6b on an idle line (path to 175 mV, slicers to +-150 mV, beyond every reach; case 6b's
+  // with the built DACs' steps): no calibration stops.
   bit lvl_seen_p = 1'b0, lvl_seen_m = 1'b0;
   always @(posedge wclk) if (cal && dut.u_cal.step == 4'd1) begin
     if (dut.u_cal.live_p) lvl_seen_p = 1'b1;
@@ -1329,4 +1331,35 @@
     end
     chk(hit_p >= 1 && hit_m >= 1,
         $sformatf("the scan reached each level: live runs at + alone in %0d runs, at - alone in %0d", hit_p, hit_m));
+    // the offsets of cases 6 and 6b
+    begin
+      real mv [15][6];
+      //          path    ep      em      op      om      er
+      mv = '{'{ 35.0,  21.0,  -14.0,    9.0,  -26.0,   17.0}, '{ 40.0,  88.0,   84.0,  -84.0,  -88.0,    5.0},
+             '{ 30.0,  60.0,  -55.0,  -50.0,   58.0,    5.0}, '{ 40.0,  88.0,  -86.0,  -84.0,   82.0,    5.0},
+             '{-60.0, -88.0,  -80.0,   80.0,   85.0,  -10.0}, '{110.0,  -5.0,    4.0,   12.0,   -9.0,    2.0},
+             '{ 35.0,  21.0,  -14.0,    9.0,  -26.0,  140.0}, '{ 35.0,  21.0,  -14.0,    9.0, -150.0,   17.0},
+             '{-20.0, -145.0,  10.0,   -8.0,   15.0,   -3.0}, '{175.0,  21.0,  -14.0,    9.0,  -26.0,   17.0},
+             '{ 35.0,  21.0,  -14.0,    9.0,  -26.0,   17.0}, '{-22.0,  -7.3,   12.9,   30.2,  -18.6,    5.7},
+             '{ 80.0,   3.1,   -2.2,    1.4,   -3.9,    2.6}, '{ 35.0,  21.0,  -14.0,    9.0,  -26.0,  160.0},
+             '{ 20.0, 140.0,   -6.0,    4.0,   -9.0,    3.0}};
+      for (int k = 0; k < 15; k++) begin
+        if (k == 10) begin
+          lane.th_lsb_mv = 2.44;
+          lane.trim_lsb_mv = 4.05;
+          lane.po_lsb_mv = 2.30;
+          lane.po_msb_weak = 5.0;
+        end
+        lane.path_off_mv = mv[k][0];
+        lane.os_mv = '{mv[k][1], mv[k][2], mv[k][3], mv[k][4], mv[k][5]};
+        lv_live_pulses = 0;
+        start_seq();
+        run_user(1 << S_REQ_PRBS1 | 1 << S_SAFE, 4000, last, to);
+        rd(A_STATUS, v);
+        chk(last == S_REQ_PRBS1 && !v[23] && lv_live_pulses == 0,
+            $sformatf("idle, offsets %.0f / %.1f %.1f %.1f %.1f %.1f mV: CAL1 ended without a stop (STATUS %08h, %0d stops)",
+                      mv[k][0], mv[k][1], mv[k][2], mv[k][3], mv[k][4], mv[k][5], v, lv_live_pulses));
+        wr(A_CTRL, 32'h0);
+      end
+    end
   endtask

@@ -1144,7 +1144,9 @@ a worse one: an untrimmed parked slicer past the level flips the mux's select an
 Fix: the detector alternates between +det_lvl and −det_lvl from one window to the next and a live line needs a
 live run at both (doc/logic.md, "Calibration only on an idle line"); the observed slicers' parking stays at ±127.
 The run: case cal_idle_level (the even +h1 slicer placed on each level and 0.5 mV either side in er's trim
-step): in 6 of 6 runs a live run was seen at the one level, and every calibration ended with STATUS[23] at 0
+step): in 6 of 6 runs a live run was seen at the one level, and every calibration ended with STATUS[23] at 0;
+so did the 15 offset sets of cases cal_offsets and cal_thresholds on an idle line (path to 175 mV, slicers to
+±150 mV)
 (`SIGNOFF_DIR=build/hH/logic LOGIC_JOBS=2 .venv/bin/python tb/run_logic.py`, 2026-12-21).
 
 ### DR21: a far end that keeps sending through the shunt

@@ -219,7 +219,8 @@ needs cal_avg ≥ los_words and los_min ≤ 15 (at the reset values 16, 4 and 4)
 cal_live_line (a far end that keeps sending: no READY, STATUS[23], SAFE after the retries; idling from the
 first retry on: READY on clean trims; the path offset at ±100 and ±150 mV; the second idle request ignored:
 SAFE naming CAL2) and cal_idle_level (an idle line with the detector's offset placed on
-each level and 0.5 mV either side: every calibration ends) show it.
+each level and 0.5 mV either side, then the offsets of cases cal_offsets and cal_thresholds, path to 175 mV and
+slicers to ±150 mV, beyond every reach: every calibration ends, none stopped) show it.
 
 ## Threshold offsets (DR18)
 After the trims each slicer is left with a residual offset of up to about one trim step (4 mV a code at tt, up
