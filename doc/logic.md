@@ -188,10 +188,12 @@ window is live at its sign when it holds los_words live words in a row. Two flag
 cleared when a code starts (in the path step when each test starts); when both are set the calibration stops at
 once (`live` pulse, codes held, no `done`), and the sequencer fails the step as a time-out, with its own sticky
 bit STATUS[23] ("Sequencer"). The parking of the observed slicers' other phase is as before (±127), so the mux
-selects the side it must and an idle line finds the same codes, test for test, as without the check.
+selects the side it must and an idle line finds the same codes, test for test, as without the check; the one new
+parking, the odd pair at −127 in er's steps so that the detector is the even +h1 slicer, stands 292–330 mV
+(127 codes at 2.3–2.6 mV) from 0, seven times the σ of an untrimmed path and slicer (41–46 mV: the offset bench).
 
 Why two levels: on an idle line a detector with offset o reads o + n against ±det_lvl·LSB; a word can be live only
-where its level lies within about one noise σ of o, and the two levels are 2·det_lvl codes apart (19.5 mV at the
+where its level lies within about two noise σ of o, and the two levels are 2·det_lvl codes apart (19.5 mV at the
 reset det_lvl 4 and 2.44 mV a code), so at most one of them can, **whatever the offset**: trimmed or not, within
 the trims' and the path's reach or beyond. On a live line both levels toggle when the signal reaches past both,
 |o| + det_lvl·LSB below the eye's half-opening for every bit.
@@ -211,8 +213,8 @@ threshold step) keeps at most 8.25 mV (the offset bench's worst residual); the u
 slicer in the path step (its own offset plus the path's residual at the code under test: at code 0 the path's
 whole offset, σ 32.5 mV at tt, so a path offset past about 80 mV is caught only after the path code has moved
 towards it; in the logic bench path offsets of −150, −100, +100 and +150 mV were each caught within the path
-step, beyond the path DAC's reach of about ±126 mV) and the even +h1 slicer in er's trim step (its offset less the path code's median, the slicer's
-own σ of about 25 mV). What it does not cover: the path step's error sub-window (one fifth of each path test,
+step, beyond the path DAC's reach of about ±126 mV) and the even +h1 slicer in er's trim step (its offset less
+the path code's median, the slicer's own σ of about 25 mV). What it does not cover: the path step's error sub-window (one fifth of each path test,
 the rest of the test is checked); a line live for less than los_words counted words of two windows of opposite
 signs; a far end whose swing through the shunt stays under det_lvl·LSB plus the detector's offset; the check
 needs cal_avg ≥ los_words and los_min ≤ 15 (at the reset values 16, 4 and 4). The logic bench's cases
