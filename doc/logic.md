@@ -190,7 +190,8 @@ once (`live` pulse, codes held, no `done`), and the sequencer fails the step as 
 bit STATUS[23] ("Sequencer"). The parking of the observed slicers' other phase is as before (±127), so the mux
 selects the side it must and an idle line finds the same codes, test for test, as without the check; the one new
 parking, the odd pair at −127 in er's steps so that the detector is the even +h1 slicer, stands 292–330 mV
-(127 codes at 2.3–2.6 mV) from 0, seven times the σ of an untrimmed path and slicer (41–46 mV: the offset bench).
+(127 codes at 2.3–2.6 mV) from 0, more than six times the σ of an untrimmed path and slicer (32.5–46 mV over the
+four corners: the offset bench).
 
 Why two levels: on an idle line a detector with offset o reads o + n against ±det_lvl·LSB; a word can be live only
 where its level lies within about two noise σ of o, and the two levels are 2·det_lvl codes apart (19.5 mV at the
