@@ -32,7 +32,7 @@ figures name their run.
 | DR18 | the error slicer's residual offset is copied into both speculative thresholds, and the trim is coarse | after the trims, rtl/offset_cal.sv runs five threshold-offset steps (sign and 3 bits on each slicer's own threshold code; er, ep, op held on the last code reading 1, em, om on the first reading 0), and rx_logic adds each offset to its slicer's adapted code, cut to ±127 with sticky flags (registers THOFS, FLAGS, STATUS; doc/registers.md). Logic bench case cal_thresholds (a lane with uniform steps: threshold 2.44, trim 4.05 (the rvt trim's), path 2.30 mV with its MSB 5 codes short). The offset bench prints `threshold_error_mv`, the worst \|e_ep − e_er\|, \|e_em + e_er\|, \|e_op − e_er\|, \|e_om + e_er\| after the whole calibration (row threshold_error ≤ 5 mV, every corner); the model bench prints `margin_offset_mv`, the peak-distortion margin with 5 mV on the worse side of each speculative threshold (row margin_offset ≥ 25 mV, every corner), and its lane decides at the thresholds the logic drives | shown: logic bench 14 cases, 0 failures (tb/run_logic.py, 2026-12-21); in the CI run named in the README (`.ci/run`, clean clone, empty HOME, 2026-12-21): threshold_error 3.66 / 3.47 / 3.47 / 3.84 mV, margin_offset 43.79 / 31.70 / 25.20 / 38.56 mV at tt / ss / ss_rlow / ff (ss_rlow 0.20 mV over the row), the lane's margins at the calibrated thresholds 53.18 / 41.64 / 34.55 / 48.25 mV |
 | DR19 | the model and the logic bench calibrate a finer, ideal trim and path DAC than the lane has | model/measure.py measures the path-offset DAC at its 127 codes (operating points) and a strongarm's trim at its 63 codes (transients about the threshold) at the corner; model/train.py runs the logic's calibration on those tables (row trim_step: the largest step between neighbouring trim codes, ≤ 15.9 mV, with the planted fault trim_bit_dead); tests/test_train.py test_measured_tables_with_noise (the tt tables); the model's DR4 rerun on them; the logic bench's case cal_thresholds runs on a lane with uniform steps (the rvt trim's 4.05 mV) and a path MSB 5 codes short | shown: the model bench on a private configuration, 2026-12-21: trim 4.03 / 5.27 / 5.57 / 3.39 mV a code and largest step 6.745 / 8.430 / 8.865 / 6.165 mV at tt / ss / ss_rlow / ff; DR4 rerun: the −h1 margin after the first adaptation 25.83 / 15.66 / 8.10 / 19.05 mV, after the second calibration and adaptation 49.80 / 40.93 / 31.18 / 38.91 mV (without the offset 47.09 / 37.57 / 30.92 / 41.84); with the resistor trim, in the CI run named in the README (`.ci/run`, clean clone, empty HOME, 2026-12-21): row trim_step 4.297 / 5.362 / 7.517 / 3.983 mV. Open: the logic bench's case cal_offsets still runs on its first lane (3.2 mV trim, 2.0 mV path DAC): issue "The logic complete", part 3 |
 | DR20 | adaptation is judged by the cursor it zeroes, not by the eye it leaves | — | pending (`signoff/pending`, DR20) |
-| DR21 | calibration runs on a far end that keeps sending | — | pending (`signoff/pending`, DR21; issue "The logic complete", part 4) |
+| DR21 | calibration runs on a far end that keeps sending | offset_cal holds a slicer that the window does not observe (the error slicer; the even +h1 slicer in the error slicer's steps) at ±det_lvl codes (LOSCFG[22:16], reset 4), the sign alternating by window; a run of los_words live words in windows of both signs of one code stops CAL, which the sequencer retries like a time-out, with STATUS[23] (cal_live). The logic bench's lane passes 40 % of the input through the shunt and has a far end that keeps sending. Cases cal_live_line (a far end that keeps sending: each CAL1 stops within its first path test, SAFE naming CAL1, STATUS[23] set, no READY; idle from the first retry: READY with residuals at most 3.0 mV; path offsets ±100 and ±150 mV stopped within the path step; only the second idle request ignored: SAFE naming CAL2) and cal_idle_level (an idle line with the detector on each level and 0.5 mV either side, and the 15 offset sets of cal_offsets and cal_thresholds: no stop); planted fault cal_live_unchecked (the check taken out: READY on residuals up to 29.6 mV) | shown: logic bench 16 cases, 0 failures (`signoff sim` of the logic bench alone on a private configuration, 2026-12-21); the fault caught by spec:logic_failures (`signoff run --only faults` on a private configuration, 2026-12-21); coverage against offsets and noise: tb/dr21_cover.py (doc/logic.md, "Calibration only on an idle line"). Not simulated: the error slicer's kickback at ±det_lvl on the transistor lane (signoff/pending, dr21-kickback) |
 | DR22 | no transistor run exercises the look-ahead | the lane deck builds the 20- and 24-cell traces (bench/channel_trace.sp: 20.31 and 24.37 dB at 8 GHz) and tests/test_lane_op.py takes its operating point on the 20-cell trace; no lane case on them yet | pending (`signoff/pending`, DR22) |
 | DR23 | the lane's clocks, rstb and inputs come from ideal sources | — | pending (`signoff/pending`, DR23; issue "Wires doubled") |
 | DR24 | the lane deck's operating point fails under KLU at some legitimate settings | the lane deck holds its 48 storage nodes at the reset state with `.ic` during the operating point and goes straight to source stepping (no shunt); tests/test_lane_op.py takes the lane deck's operating point alone at tt, ss, ss_rlow and ff at the codes' two extremes (CTLE 0, h2 −63, h1 −127, er −127; CTLE 15, h2 +63, h1 +127, er +127) and at the review's case (ss, 20 cells, CTLE 10, h2 −5, h1 5, dLev 19), in `make unit` | shown (`make unit`, 2026-12-21): every case converges, 1.2–2.4 CPU-s each; the lane's figures at tt unchanged by the change (doc/design-notes.md, "lane: the operating point failed under KLU on a 20-cell trace") |
