@@ -33,12 +33,14 @@ It prints `name = number` figures:
   tran_check_pct, h2_lsb_pos_mv, h2_lsb_neg_mv, h2_full_pos_mv, h2_full_neg_mv, aperture_ps, clkbuf_ps
   dr4_*              model/train.py's DR4 figures
   spice_cpu_s        CPU of the transistor runs; cpu_s the bench's whole CPU (ngspice and Python)
-and the voltage budget as readable lines; it writes bathtub.csv, trace.csv (the training), trim_table.csv and
-po_table.csv (code, mV) in $SIGNOFF_DIR.
+and the voltage budget as readable lines; it writes bathtub.csv, trace.csv (the training), trim_table.csv,
+po_table.csv (code, mV) and lane.lane (the model's lane at eye_ps with the training's codes, model/logic_lane.py:
+tb/lanes/tt.lane is the tt one) in $SIGNOFF_DIR.
 LANE_BEHAV (development only) puts bench/behav cells in place, and every figure is then prefixed behav_.
 It exits non-zero when a run fails or a figure cannot be computed, printing no made-up number.
 """
 
+import datetime
 import math
 import os
 import sys
@@ -51,7 +53,7 @@ sys.path[:] = [ROOT, BENCH] + [p for p in sys.path if os.path.abspath(p or ".") 
 
 import lane_sim as ls  # noqa: E402
 
-from model import eye, lane_model  # noqa: E402
+from model import eye, lane_model, logic_lane  # noqa: E402
 from model import train as train_mod  # noqa: E402
 
 
@@ -67,6 +69,13 @@ def main():
     m = r.measured
     r.bathtub.write_csv(os.path.join(corner.dir, "bathtub.csv"), m.ui)
     r.train.write_csv(os.path.join(corner.dir, "trace.csv"))
+    # the model's lane at its eye centre for the logic bench, with the codes train.py reached on it
+    logic_lane.write_lane(m, r.tau, os.path.join(corner.dir, "lane.lane"),
+                          "bench/model.py at corner %s (vdd %g V, %g C, rscale %g, cscale %g, wscale %g, %g Gb/s) "
+                          "in %s, %s" % (corner.name, corner.vdd, corner.temp, corner.rscale, corner.cscale,
+                                         corner.wscale, corner.gbps, os.path.relpath(corner.dir, ROOT),
+                                         datetime.date.today().isoformat()),
+                          train=r.train)
     for name, table in (("trim_table.csv", m.trim_v), ("po_table.csv", m.po_v)):
         with open(os.path.join(corner.dir, name), "w") as f:
             f.write("code,mv\n")
