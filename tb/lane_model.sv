@@ -22,7 +22,9 @@
 // threshold's error at threshold code c (the threshold offset included) th_lsb_mv c less that.
 // PO(po) = sign * (po_lsb_mv * mag - po_msb_weak * po_lsb_mv * mag[5]): binary, with the MSB (32 codes)
 // po_msb_weak codes short of binary (the design review, DR19: the built DAC's MSB moves about 5 codes under
-// mismatch). Defaults: th_lsb_mv 2.5, trim_lsb_mv 3.2, po_lsb_mv 2.0, po_msb_weak 0.
+// mismatch). Defaults: th_lsb_mv 2.5, trim_lsb_mv 3.2, po_lsb_mv 2.0, po_msb_weak 0. With trim_tab_on the trim
+// is trim_tab, a measured code table (mV at codes -31..31: the built trim, as a lane file holds it) in place
+// of trim_lsb_mv tr_x.
 // Look-ahead: each phase's bit is the +h1 slicer's decision when the previous bit (the other phase's held
 // bit) is 1, else the -h1 slicer's; the error slicer samples every even bit at th_er.
 //
@@ -74,6 +76,8 @@ module lane_model (
   real       trim_lsb_mv = 3.2;            // strongarm trim, mV a code
   real       po_lsb_mv = 2.0;              // path-offset DAC, mV a code at the slicer input
   real       po_msb_weak = 0.0;            // codes the path DAC's MSB falls short of 32
+  bit        trim_tab_on = 1'b0;           // 1: the trim is trim_tab, a measured table (the built trim)
+  real       trim_tab [63];                // mV a trim code's threshold, codes -31 .. 31
   bit [31:0] noise_state = 32'h1234_5678;  // xorshift32 state of the noise (never 0)
   bit [6:0]  prbs_state = 7'h7F;           // the far end's PRBS7 register (never 0)
   // Errors injected at the demux outputs (the logic sees them; the lane's own feedback does not).
@@ -137,6 +141,7 @@ module lane_model (
     return th_lsb_mv * real'($signed(c));
   endfunction
   function automatic real tr_mv(input logic [5:0] c);
+    if (trim_tab_on) return trim_tab[(c[5] ? -int'(c[4:0]) : int'(c[4:0])) + 31];
     return (c[5] ? -trim_lsb_mv : trim_lsb_mv) * real'(c[4:0]);
   endfunction
   function automatic real po_mv(input logic [6:0] c);

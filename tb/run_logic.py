@@ -42,8 +42,10 @@ CASES = [
     "timeouts",         # DR8, DR9
     "los_freeze",       # second review, case 1
     "adapt_bitexact",   # DR3
+    "model_lane",       # DR19: rx_logic trains the model's tt lane (LANE_FILE; cal_offsets takes its trim)
 ]
 
+LANE_FILE = os.path.join(ROOT, "tb", "lanes", "tt.lane")   # the model's lane at tt (bench/model.py made it)
 SEED = 7                 # +verilator+seed: fixes the random initial values of the unreset flops
 WALL_BACKSTOP_S = 100    # only against a hung process; every case has its own cycle limit in the bench
 
@@ -72,7 +74,8 @@ def rtl_files(root=ROOT):
     return files
 
 
-def build(out):
+def build(out, cflags="-O1"):
+    """The one binary in out/obj (cflags: the C++ compiler's optimisation; model/logic_lane.py builds at -O0)."""
     verilator = shutil.which("verilator")
     if verilator is None:
         raise BenchError("verilator is not on PATH")
@@ -81,10 +84,10 @@ def build(out):
     cmd = [verilator, "--binary", "--timing", "-j", "2", "--top-module", "tb_logic",
            "-Wno-fatal", "-Wno-lint", "-Wno-style", "--timescale", "1ps/1ps",
            "--x-assign", "unique", "--x-initial", "unique",
-           "-CFLAGS", "-O1", "--Mdir", obj, "-o", "tb_logic",
+           "-CFLAGS", cflags, "--Mdir", obj, "-o", "tb_logic",
            "-I" + os.path.join(ROOT, "tb")]
     cmd += rtl_files()
-    cmd += [os.path.join(ROOT, "tb", n) for n in ("tb_rand.sv", "lane_model.sv", "tb_logic.sv")]
+    cmd += [os.path.join(ROOT, "tb", n) for n in ("tb_rand.sv", "lane_model.sv", "lane_file.sv", "tb_logic.sv")]
     log = os.path.join(out, "build.log")
     with open(log, "w") as f:
         r = subprocess.run(cmd, cwd=out, stdout=f, stderr=subprocess.STDOUT)
@@ -122,6 +125,8 @@ def run_case(binary, out, name, veclist):
     os.makedirs(cdir, exist_ok=True)
     cmd = [binary, "+case=" + name, "+verilator+seed+%d" % SEED, "+verilator+rand+reset+2",
            "+veclist=" + veclist]
+    if name in ("model_lane", "cal_offsets"):
+        cmd.append("+lane=" + LANE_FILE)
     log = os.path.join(cdir, "run.log")
     try:
         with open(log, "w") as f:

@@ -487,9 +487,11 @@
   endtask
 
   // ------------------------------------------------------------------------------------------------------
-  // 6 cal_offsets (doc/logic.md, "Offset calibration"; DR14): offsets across the trim's reach each give every
-  // residual (slicer offset + path share - trim) within one trim LSB plus noise and no saturation flag; an
-  // offset beyond the reach sets that code's saturation flag, and only it.
+  // 6 cal_offsets (doc/logic.md, "Offset calibration"; DR14, DR19): on the built trim (the tt resistor trim's
+  // measured table, from the lane file +lane=, tb/lanes/tt.lane) and a path DAC whose MSB is 5 codes weak,
+  // offsets across the trim's reach each give every residual (slicer offset + path share - trim) within the
+  // trim's largest step plus noise and no saturation flag; an offset beyond the reach sets that code's
+  // saturation flag, and only it.
   task automatic cal_scenario(input string tag, input real path, input real ep, input real em, input real op,
                               input real om, input real er, input int sat_expect);
     int last;
@@ -506,6 +508,14 @@
   task automatic c_cal_offsets();
     max_ck2g = 200000;
     lane.far_prbs = 1'b0;
+    chk(lanef.loaded, $sformatf("the built trim's table from the lane file %s (%s)", lanef.lane_path,
+                                lanef.load_error));
+    lane.trim_tab = lanef.trim_t;
+    lane.trim_tab_on = lanef.loaded;
+    lane.po_msb_weak = 5.0;
+    info($sformatf("trim: the table of %s, %.2f mV at code 0, reach %.2f / %.2f mV, largest step %.2f mV; path DAC %.2f mV a code, MSB %.0f codes weak",
+                   lanef.lane_path, lane.trim_tab[31], lane.trim_tab[0], lane.trim_tab[62], trim_step_mv(),
+                   lane.po_lsb_mv, lane.po_msb_weak));
     power_on(20);
     wait_words(4);
     //           tag              path    ep     em     op     om     er     flag (-1 none; 0 path 1 er 2 ep 3 em 4 op 5 om)

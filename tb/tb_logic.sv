@@ -66,6 +66,14 @@ module tb_logic;
     .th_ep(th_ep), .th_em(th_em), .th_op(th_op), .th_om(th_om), .th_er(th_er),
     .tr_ep(tr_ep), .tr_em(tr_em), .tr_op(tr_op), .tr_om(tr_om), .tr_er(tr_er), .po(po), .cal(cal));
 
+  // ---- the model's lane from a lane file (case model_lane; tb/lane_file.sv) --------------------------------
+  wire [3:0] f_de, f_do, f_er;
+  bit        use_file = 1'b0;
+  lane_file lanef (
+    .ck2g(ck2g), .rst_n(rst_n), .far_prbs(lane.far_prbs), .de(f_de), .do_q(f_do), .er(f_er), .ctle(ctle),
+    .h2_mag(h2_mag), .h2_sgn(h2_sgn), .th_ep(th_ep), .th_em(th_em), .th_op(th_op), .th_om(th_om), .th_er(th_er),
+    .tr_ep(tr_ep), .tr_em(tr_em), .tr_op(tr_op), .tr_om(tr_om), .tr_er(tr_er), .po(po), .cal(cal));
+
   // ---- the pattern source (cases on the word format and the checker) ------------------------------------
   // Drives the demux outputs directly, bit by bit in time order, 50 ps after ck2g falls, like the lane.
   localparam int PK_ZERO = 0, PK_ONE = 1, PK_ALT = 2, PK_PRBS = 3, PK_COUNT = 4;
@@ -86,9 +94,9 @@ module tb_logic;
   longint     pinj_count = 0;
   logic [3:0] p_de = '0, p_do = '0, p_er = '0;
 
-  assign de_i = use_pat ? p_de : l_de;
-  assign do_i = use_pat ? p_do : l_do;
-  assign er_i = use_pat ? p_er : l_er;
+  assign de_i = use_pat ? p_de : use_file ? f_de : l_de;
+  assign do_i = use_pat ? p_do : use_file ? f_do : l_do;
+  assign er_i = use_pat ? p_er : use_file ? f_er : l_er;
 
   import tb_rand::xorshift32;
 
@@ -321,7 +329,16 @@ module tb_logic;
 
   // ---- code helpers ----------------------------------------------------------------------------------------
   function automatic real tr_mv(input logic [5:0] c);
+    if (lane.trim_tab_on) return lane.trim_tab[(c[5] ? -int'(c[4:0]) : int'(c[4:0])) + 31];
     return (c[5] ? -lane.trim_lsb_mv : lane.trim_lsb_mv) * real'(c[4:0]);
+  endfunction
+  // the trim's largest step between neighbouring codes (mV): its LSB, or its table's
+  function automatic real trim_step_mv();
+    real st;
+    if (!lane.trim_tab_on) return lane.trim_lsb_mv;
+    st = 0.0;
+    for (int i = 0; i < 62; i++) if (fabs(lane.trim_tab[i+1] - lane.trim_tab[i]) > st) st = fabs(lane.trim_tab[i+1] - lane.trim_tab[i]);
+    return st;
   endfunction
   function automatic real po_mv(input logic [6:0] c);
     return (c[6] ? -lane.po_lsb_mv : lane.po_lsb_mv) * (real'(c[5:0]) - (c[5] ? lane.po_msb_weak : 0.0));
@@ -443,7 +460,7 @@ module tb_logic;
 
   // ---- calibration residuals (case 6, 7) -----------------------------------------------------------------
   // Each slicer's input-referred offset after its trim: its own offset, plus the path's residual, minus
-  // its trim. Bound: one trim LSB plus three noise sigmas.
+  // its trim. Bound: one trim LSB (the table's largest step, a measured trim) plus three noise sigmas.
   real res_mv [5];
 
   task automatic cal_residuals(input string tag, input int sat_expect, input bit check_all);
@@ -465,7 +482,7 @@ module tb_logic;
     chk(pov == po && tr[4] == tr_er && tr[0] == tr_ep && tr[1] == tr_em && tr[2] == tr_op && tr[3] == tr_om,
         $sformatf("%s: TRIM0/TRIM1 equal the ports po, tr_*", tag));
     path_res = lane.path_off_mv - po_mv(pov);
-    bound = lane.trim_lsb_mv + 3.0 * lane.noise_mv;
+    bound = trim_step_mv() + 3.0 * lane.noise_mv;
     info($sformatf("%s: path offset %.1f mV, po code %0d (%.1f mV), path residual %.2f mV", tag,
                    lane.path_off_mv, pov[6] ? -int'(pov[5:0]) : int'(pov[5:0]), po_mv(pov), path_res));
     for (int x = 0; x < 5; x++) begin
@@ -490,6 +507,7 @@ module tb_logic;
 
   // ---- the cases ----------------------------------------------------------------------------------------------
   `include "tb_cases.svh"
+  `include "tb_lane_cases.svh"
 
   // The case: each in its own process (so each is compiled on its own).
   bit started = 1'b0;
@@ -503,7 +521,7 @@ module tb_logic;
     $display("case %s", case_name);
     if (!(case_name inside {"power_reset", "registers", "deser_order", "checker_prbs", "checker_dead",
                             "cal_offsets", "cal_thresholds", "cal_h2_live", "obey_requests", "sequence_dr4",
-                            "closed_eye", "timeouts", "los_freeze", "adapt_bitexact"})) begin
+                            "closed_eye", "timeouts", "los_freeze", "adapt_bitexact", "model_lane"})) begin
       $display("FAIL: unknown case %s", case_name);
       $display("RESULT FAIL checks=0 fails=1");
       $finish;
@@ -524,5 +542,6 @@ module tb_logic;
   initial begin wait (started); if (case_name == "timeouts")       begin c_timeouts();       finish_case(); end end
   initial begin wait (started); if (case_name == "los_freeze")     begin c_los_freeze();     finish_case(); end end
   initial begin wait (started); if (case_name == "adapt_bitexact") begin c_adapt_bitexact(); finish_case(); end end
+  initial begin wait (started); if (case_name == "model_lane")     begin c_model_lane();     finish_case(); end end
 
 endmodule
