@@ -9,9 +9,12 @@ environment. In the run folder ($SIGNOFF_DIR) it:
     code ties (CTLE, h2 and the five threshold DACs' codes, each bit at vdd or 0). Only the driver, channel,
     clocks and references are ideal;
  2. runs the model at its corner first (model/lane_model.py, in the same run folder: benches share no results):
-    pulse responses, h2 tap and aperture from the same cells, adaptation from reset codes, eye centre; the lane
-    takes the model's codes (CTLE, h1, dLev, signed h2) and places ck0's rising edge at (the model's eye
-    centre - the measured delay from the bench clock to the slicer's sampling instant, bench/aperture.sp);
+    pulse responses, h2 tap and aperture from the same cells, adaptation from reset codes, eye centre; then
+    rx_logic itself (Verilator, the logic bench's binary built in logic/) trains the model's lane at that eye
+    centre from rst_n to READY (model/logic_lane.py, case model_lane); the lane takes rx_logic's codes (CTLE,
+    h1, dLev, signed h2, the threshold offsets; its trims and path code must be 0: rx_lane ties them) and
+    places ck0's rising edge at (the model's eye centre - the measured delay from the bench clock to the
+    slicer's sampling instant, bench/aperture.sp); model/train.py's codes are printed beside rx_logic's;
  3. runs ngspice once on the lane, from an operating point with the lane's storage nodes at the reset state
     (RESET_STATE): J_TRAIN bits while the dividers start and the channel fills, then N_CHECK checked bits,
     then the deserialiser's latency;
@@ -26,16 +29,18 @@ environment. In the run folder ($SIGNOFF_DIR) it:
     and the slicer's threshold, signed by the driver's bit, and negative for a wrong decision (a recovered
     bit unlike the driver's) whichever side of the threshold the input was on;
  7. energy: the average power of every source but the far-end driver over the checked bits, over the bit rate;
- 8. the agreement (DR10): the model's summer output by superposition over the same bits, at the same codes and
-    phase, with the h2 tap fed by the lane's own decisions, read by the same margin rule as step 6;
+ 8. the agreement (DR10): the model's summer output by superposition over the same bits, at the same codes
+    (rx_logic's) and phase, with the h2 tap fed by the lane's own decisions, read by the same margin rule as step 6;
     agree_pct = |model margin - transistor margin| / transistor margin, in %;
  9. prints errors, bits, margin_mv (and the four slicers'), energy_pj, the model's margins, agree_pct,
-    the model's figures (model_*) and cpu_s.
+    the model's figures (model_*: the model's own, at model/train.py's codes), logic_cpu_s (rx_logic's step,
+    its build included) and cpu_s.
 LANE_BEHAV (development only; a comma list of leaf cells, or "all") puts bench/behav/<cell>.sp in place of
 those cells; then every figure is printed with the prefix behav_, so no behavioural figure is read as the
 lane's. It exits non-zero when a simulation fails or does not reach its end, or a figure cannot be computed.
 """
 
+import dataclasses
 import os
 import re
 import sys
@@ -43,17 +48,20 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))                     # bench/: the lane's scripts
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))    # the root: model/
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)                                                           # the root: model/
 
 import lane_recover as lr  # noqa: E402
 import lane_sim as ls  # noqa: E402
 import prbs  # noqa: E402
 from model import adapt as ad  # noqa: E402  (the codes' ranges)
-from model import lane_model  # noqa: E402
+from model import lane_model, logic_lane  # noqa: E402
+from model import train as train_mod  # noqa: E402
 
-# --- The lane's operating point: the model's own ----------------------------------------------------
-# The codes (CTLE, h1, dLev, signed h2) are those the model's adaptation reaches from reset codes at this corner,
-# and the sampling instant is the model's eye centre (model/lane_model.py). The model measures its pulse
+# --- The lane's operating point: rx_logic's codes on the model's lane ---------------------------------
+# The codes (CTLE, h1, dLev, signed h2, the threshold offsets) are those rx_logic reaches from reset on the
+# model's lane at this corner (model/logic_lane.py), and the sampling instant is the model's eye centre
+# (model/lane_model.py). The model measures its pulse
 # responses, the h2 tap and the aperture on the same cells at the same corner, in this run folder (benches
 # share no results). The thresholds are the lane's own threshold DACs (spice/tdac.sp) at the logic's codes
 # (doc/logic.md, "Codes to the lane", the first block): th_ep = th_op = +h1, th_em = th_om = -h1, th_er =
@@ -110,17 +118,38 @@ SOURCES = ([("vdd", "vdd"), ("vck0", "ck0"), ("vck90", "ck90"), ("vck180", "ck18
             ("vrstb", "rstb"), ("vvcm", "vcm"), ("viref", "irefs")])
 
 
+def logic_result(res, lc):
+    """The model's Result with rx_logic's codes and calibration in place of model/train.py's: the lane's
+    operating point, and the codes at which the model's superposition is read against the lane (step 8)."""
+    codes = ad.Codes(h1=lc["h1"], dl=lc["dl"], h2=lc["h2"], ctle=lc["ctle"],
+                     th_er=max(-TH_MAX, min(TH_MAX, lc["h1"] + lc["dl"])), flags={})
+    cal = train_mod.CalState(po=lc["po"], trims=tuple((s, lc["tr_" + s]) for s in train_mod.SLICERS),
+                             tho=tuple((s, lc["tho_" + s]) for s in train_mod.SLICERS))
+    tr = dataclasses.replace(res.train, codes=codes, cal=cal)
+    return dataclasses.replace(res, codes=codes, train=tr)
+
+
+def codes_line(c, cs):
+    return "CTLE %d, h1 %d, dLev %d, h2 %+d; path %+d; trims %s; threshold offsets %s" % (
+        c.ctle, c.h1, c.dl, c.h2, cs.po, " ".join("%s %+d" % kv for kv in cs.trims),
+        " ".join("%s %+d" % kv for kv in cs.tho))
+
+
 def operating_point(res):
-    """The lane's codes and eye centre from the model's result (model/lane_model.py)."""
+    """The lane's codes and eye centre from a model's Result (model/lane_model.py) that carries the codes the
+    lane takes (rx_logic's, logic_result)."""
     c = res.codes
     lsb = res.measured.th_lsb
     if not (ad.CT_MIN <= c.ctle <= ad.CT_MAX and ad.H2_MIN <= c.h2 <= ad.H2_MAX and ad.H1_MIN <= c.h1 <= ad.H1_MAX
             and ad.DL_MIN <= c.dl <= ad.DL_MAX):
-        raise ls.BenchError("the model's codes are outside their ranges: %r" % (c,))
+        raise ls.BenchError("the codes are outside their ranges: %r" % (c,))
     cs = res.cal
     if cs.po != 0 or any(cs.trim(s) != 0 for s in ("er", "ep", "em", "op", "om")):
-        raise ls.BenchError("the model's calibration asks for path code %d and trims %s; rx_lane ties them to 0"
-                            % (cs.po, [cs.trim(s) for s in ("er", "ep", "em", "op", "om")]))
+        # not applied: rx_lane has no trim or path-offset ports (each strongarm's trim bits and the summer's
+        # o0..o6 are tied to vss inside spice/rx_lane.sp), so the lane could not take these codes
+        raise ls.BenchError("the calibration asks for path code %d and trims %s on the lane's nominal devices; "
+                            "rx_lane ties its trims and path code to 0 inside spice/rx_lane.sp (no ports), so the "
+                            "lane cannot apply them" % (cs.po, [cs.trim(s) for s in ("er", "ep", "em", "op", "om")]))
     th = res.lane_threshold_codes()          # the adapted codes plus each slicer's threshold offset, as driven
     # each slicer's threshold as it decides: its code on the DAC plus the strongarm's own offset at trim 0
     own = res.measured.trim_v[0] if res.measured.trim_v is not None else 0.0
@@ -238,7 +267,24 @@ def main():
     # --- 1. the model at this corner: codes, eye centre, aperture (model/lane_model.py) ---------------
     # check=False: the lane's own rows do not rest on the pulses' accuracy; the model's transient check is
     # printed here (model_tran_check_pct) and gates the model bench's rows
-    res = lane_model.run(corner, cells, log=lambda msg: print("lane: %s" % msg), check=False)
+    res_model = lane_model.run(corner, cells, log=lambda msg: print("lane: %s" % msg), check=False)
+
+    # --- 2. rx_logic (Verilator) trains the model's lane at its eye centre: the codes the lane takes ------
+    lc, ok, why, logic_cpu = logic_lane.run_logic(
+        res_model.measured, res_model.tau, os.path.join(corner.dir, "logic"),
+        "bench/lane.py's model run at corner %s in %s" % (corner.name, os.path.relpath(corner.dir, ROOT)),
+        train=res_model.train)
+    if not (lc.get("ready") == 1 and (lc.get("status", 0) & 0xF) == 10):
+        raise ls.BenchError("rx_logic did not reach READY on the model's lane (status %s): %s"
+                            % (lc.get("status"), why or "see logic/case/run.log"))
+    res = logic_result(res_model, lc)
+    print("lane: codes from rx_logic: %s; READY after %d words (logic/case/run.log); %.1f CPU-s, its build "
+          "included" % (codes_line(res.codes, res.cal), lc["words"], logic_cpu))
+    print("lane: the model's codes (model/train.py) on the same lane: %s" % codes_line(res_model.codes,
+                                                                                     res_model.cal))
+    print("lane: rx_logic's codes %s model/train.py's within the logic bench's tolerance (case model_lane)%s"
+          % ("agree with" if ok else "DIFFER from", "" if ok else ": " + why))
+    print("logic_cpu_s = %.1f" % logic_cpu)
     op = operating_point(res)
     ap, cb = res.measured.aperture, res.measured.clkbuf
     print("lane: aperture %.2f ps, its clock buffer %.2f ps (bench/aperture.sp at %s), measured by the model"
@@ -247,9 +293,10 @@ def main():
     n_bits = J_TRAIN + N_CHECK + LATENCY_UI + 16
     sent = prbs.prbs7(n_bits, PRBS7_SEED)
     deck, first_edge, r0, tstop, thr = lane_deck(corner, cells, op, ap, [2 * b - 1 for b in sent])
-    print("lane: the model's operating point: CTLE %d, h2 %d, h1 %.1f mV, dLev %.1f mV, eye %.1f ps; ck0 at %.2f "
-          "ps; %.2f ns simulated (%d UI)" % (op["ctle_code"], op["h2_code"], op["h1_mv"], op["dlev_mv"],
-                                          op["eye_ps"], r0 * 1e12, tstop * 1e9, round(tstop / ui)))
+    print("lane: the operating point (rx_logic's codes, the model's eye centre): CTLE %d, h2 %d, h1 %.1f mV, dLev "
+          "%.1f mV, eye %.1f ps; ck0 at %.2f ps; %.2f ns simulated (%d UI)" % (
+              op["ctle_code"], op["h2_code"], op["h1_mv"], op["dlev_mv"], op["eye_ps"], r0 * 1e12, tstop * 1e9,
+              round(tstop / ui)))
     print("lane: threshold codes %s with the threshold offsets (%.4f mV a code, the model's measurement; the "
           "strongarm's own offset at trim 0 %+.2f mV)" % (", ".join("%s %d" % (n, op["th_codes"][n]) for n in TH_CODES),
                                                         res.measured.th_lsb * 1e3, op["own_mv"]))
@@ -372,7 +419,7 @@ def main():
             print("%sagree_pct = %.2f" % (prefix, 100.0 * abs(m_mod - m_tr) / m_tr))
         else:
             print("lane: no agree_pct: the transistor margin %.2f mV is not positive" % m_tr)
-    for name, value in res.figures().items():
+    for name, value in res_model.figures().items():
         print("%smodel_%s = %s" % (prefix, name, value))
     print("%scpu_s = %.1f" % (prefix, ls.cpu_seconds()))
     if len(worst) != 4:

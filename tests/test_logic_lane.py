@@ -6,7 +6,8 @@ word for word. The committed tt lane (tb/lanes/tt.lane) says that it is generate
 its expect lines are train.py's codes on it (same registers, seed 1), exactly: the logic bench's case model_lane
 holds rx_logic's codes within their tolerance of these lines, so this test and that case together hold rx_logic
 and train.py on the same lane. The Verilator build (about 80 CPU-s) belongs to the logic bench, which has it; the
-rx_logic side is there, not here.
+rx_logic side is there, not here. Last, bench/lane.py's operating point at rx_logic's codes, and its refusal, with the
+reason, of a trim or path code that rx_lane cannot take.
 """
 
 import os
@@ -90,6 +91,37 @@ class RoundTripTest(unittest.TestCase):
         self.assertEqual(c, {"ctle": 13, "h1": -1, "po": -2, "m_h1": 0.8662, "ready": 1})
         with self.assertRaises(RuntimeError):
             LL.parse_codes("RESULT PASS checks=3\n")
+
+
+class LaneBenchTest(unittest.TestCase):
+    """bench/lane.py takes rx_logic's codes (the case's lane_codes line) in place of model/train.py's."""
+
+    def setUp(self):
+        sys.path.insert(0, os.path.join(ROOT, "bench"))
+        import lane   # noqa: E402  (bench/lane.py)
+        from model import lane_model
+        self.lane = lane
+        m = synthetic_tt()
+        tr = T.TrainResult(codes=T.Codes(h1=3, dl=28, h2=-5, ctle=9, th_er=31), adapt_words=1, trace=[],
+                           steps={}, final_mean={}, cal=T.CalState())
+        self.res = lane_model.Result(measured=m, codes=tr.codes, tau=TAU_SYNTH, tau0=TAU_SYNTH, ctle0=9, train=tr,
+                                     bathtub=None, timing_margin_ui=0.0, pd={}, budget={}, margin_dfe_off=0.0,
+                                     tau_dfe_off=0.0, margin_dfe_off_tau=0.0)
+        self.lc = dict(ctle=10, h1=2, dl=27, h2=-6, po=0, tr_er=0, tr_ep=0, tr_em=0, tr_op=0, tr_om=0, tho_er=-1,
+                       tho_ep=-1, tho_em=0, tho_op=1, tho_om=0)
+
+    def test_the_lane_runs_at_rx_logics_codes(self):
+        op = self.lane.operating_point(self.lane.logic_result(self.res, self.lc))
+        self.assertEqual((op["ctle_code"], op["h2_code"]), (10, -6))
+        self.assertEqual(op["th_codes"], dict(th_ep=1, th_em=-2, th_op=3, th_om=-2, th_er=28))
+        self.assertAlmostEqual(op["h1_mv"], 2 * TH_LSB_TT * 1e3)
+        self.assertEqual(self.res.codes.ctle, 9)          # the model's own result is left as it was
+
+    def test_a_trim_or_path_code_from_rx_logic_is_refused_with_the_reason(self):
+        for k in ("po", "tr_ep"):
+            lc = dict(self.lc, **{k: 1})
+            with self.assertRaisesRegex(self.lane.ls.BenchError, "rx_lane ties its trims and path code"):
+                self.lane.operating_point(self.lane.logic_result(self.res, lc))
 
 
 class TtLaneTest(unittest.TestCase):
