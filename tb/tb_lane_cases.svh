@@ -22,11 +22,27 @@
 
   // the codes after each ADAPT2 word, read just after the edge that updated them (the last one's edge also
   // takes the sequencer out of ADAPT2)
+  // +trace=FILE: the codes after every ADAPT1, CAL2 and ADAPT2 word as CSV (word, step, ctle, h1, dl, h2),
+  // words counted from the first of ADAPT1 without the requests' words, as model/train.py's trace counts them
+  int     lm_fd = 0;
+  longint lm_w = 0;
+  int     lm_prev = 0;                // the sequencer's state during the word that this edge ends
+
   always @(posedge wclk) begin
     bit was;
+    int ps;
     was = lm_in;
     lm_in = (`SEQ_STATE == 4'(S_ADAPT2));
+    ps = lm_prev;
+    lm_prev = int'(`SEQ_STATE);
     #1;
+    if (lm_on && lm_fd != 0 && (ps == S_ADAPT1 || ps == S_CAL2 || ps == S_ADAPT2)) begin
+      string stp;
+      stp = (ps == S_ADAPT1) ? "adapt1" : (ps == S_CAL2) ? "cal2" : "adapt2";
+      $fdisplay(lm_fd, "%0d,%s,%0d,%0d,%0d,%0d", lm_w, stp, int'(ctle), int'(dut.a_h1), int'(dut.a_dl),
+                int'(dut.a_h2));
+      lm_w++;
+    end
     if (lm_on && was) begin
       lm_ring[0][lm_n % LM_TAIL] = int'(ctle);
       lm_ring[1][lm_n % LM_TAIL] = int'(dut.a_h1);
@@ -49,7 +65,7 @@
     logic [31:0] cv, t0v, t1v, tov, stv;
     int code [4], cl [11];
     real mean [4];
-    string names [4], cnames [11];
+    string names [4], cnames [11], tpath;
     names = '{"ctle", "h1", "dl", "h2"};
     cnames = '{"po", "tr_er", "tr_ep", "tr_em", "tr_op", "tr_om", "tho_er", "tho_ep", "tho_em", "tho_op",
                "tho_om"};
@@ -59,6 +75,11 @@
     info($sformatf("lane %s: corner %s, tau %.2f ps, cursors %0d..%0d, th_lsb %.4f mV, noise %.2f mV",
                    lanef.lane_path, lanef.corner, lanef.tau_ps, -lanef.n_pre, lanef.n_post, lanef.th_lsb_mv,
                    lanef.noise_mv));
+    if ($value$plusargs("trace=%s", tpath)) begin
+      lm_fd = $fopen(tpath, "w");
+      chk(lm_fd != 0, {"the trace file ", tpath, " opened"});
+      if (lm_fd != 0) $fdisplay(lm_fd, "word,step,ctle,h1,dl,h2");
+    end
     use_file = 1'b1;
     lane.far_prbs = 1'b0;
     power_on(20);
@@ -107,6 +128,10 @@
     $display("lane_codes: ctle=%0d h1=%0d dl=%0d h2=%0d po=%0d tr_er=%0d tr_ep=%0d tr_em=%0d tr_op=%0d tr_om=%0d tho_er=%0d tho_ep=%0d tho_em=%0d tho_op=%0d tho_om=%0d words=%0d status=%0d ready=%0d m_ctle=%.4f m_h1=%.4f m_dl=%.4f m_h2=%.4f",
              code[0], code[1], code[2], code[3], cl[0], cl[1], cl[2], cl[3], cl[4], cl[5], cl[6], cl[7], cl[8],
              cl[9], cl[10], words, stv, ready, mean[0], mean[1], mean[2], mean[3]);
+    if (lm_fd != 0) begin
+      $fclose(lm_fd);
+      lm_fd = 0;
+    end
     chk(lanef.has_expect, "the lane file records model/train.py's codes (expect lines)");
     if (!lanef.has_expect) return;
     info($sformatf("model/train.py on this lane: codes %0d %0d %0d %0d, means %.2f %.2f %.2f %.2f, adapt_words %0d",
