@@ -40,6 +40,25 @@ slicers then sit a few mV apart (DR22 on `signoff/pending`). What the DFE (h1 an
 is in the Model table. The lane's operating point holds its storage nodes at the power-on reset state (DR24;
 tests/test_lane_op.py takes it alone at every corner, at the codes' extremes and on a 20-cell trace).
 
+The lane bench now takes its codes from rx_logic itself (Verilator) trained on the model's lane at the corner
+(doc/logic.md, "On the model's lane"; DR19), not from model/train.py, which it prints beside them. One private
+run at tt (`signoff sim build/hI/hI_lane.toml lane --corner tt`, a configuration holding the lane at tt alone,
+2026-12-21), not a CI run:
+
+| tt | CI run of d16aace (train.py's codes) | rx_logic's codes, private run |
+|---|---|---|
+| codes: CTLE, h1, dLev, h2; threshold codes ep, em, er | 14, 1, 28, −10; 0, −1, 28 | 14, 0, 28, −10; −1, 0, 27 |
+| PRBS7 errors in 512 bits | 0 | 0 |
+| margin, worst; even +h1, even −h1, odd +h1, odd −h1 (mV) | 53.18; 53.18, 56.41, 54.09, 57.21 | 55.61; 55.61, 56.13, 56.53, 56.05 |
+| the model's margin over the same bits, codes and phase (mV); agreement | 54.78; 3.01 % | 57.22; 2.89 % |
+| energy (pJ/bit) | 0.2937 | 0.2939 |
+| rx_logic's step (Verilator build at -O0 and the case); the whole run (CPU-s) | — | 68.0; 1,572.8 |
+
+rx_logic ends ADAPT2 at h1 0 where train.py ends at 1 (each dithers between 0 and 1: means 0.47 and 0.54), so
+the +h1 slicers' thresholds sit one code (2.44 mV) lower and the −h1 slicers' one code higher: the worse pair,
+the +h1 slicers, gains 2.4 mV and the −h1 pair loses 0.3 to 1.2 mV. The other codes, the calibration and the eye
+centre are the same; the energy moves by 0.07 %.
+
 ## Channel (sign-off bench `channel`, tt, 2026-12-19)
 Board trace: two uncoupled 50 Ω legs, 16 RLGC cells of two 8 ps sections (256 ps), skin R–L and dielectric
 R–C branches in every cell; 150 fF pad and ESD capacitance at each end (`channel`). Loss at 8 GHz 16.251 dB
@@ -359,3 +378,5 @@ lane's: `doc/interfaces.md`, "The logic". The transistor lane does not run under
 | one adapt step at the reset registers | 8,192 words without loss of signal | doc/registers.md, ADCFG |
 | logic bench against a behavioural lane and the model's core | 14 cases, 0 failures, about 85 CPU-s and 47 s of wall (the Verilator build 38 s of it; each case under 1 CPU-s); the tree before the threshold offsets about 65 CPU-s and 36 s on the same machine | `time tb/run_logic.py` with LOGIC_JOBS=2, 2026-12-21 |
 | the bench's default lane (h0 188 mV, h1 78 mV at CTLE code 8) trained from reset | READY at CTLE 11, h1 27 codes, dLev 73, h2 −29; 0 errors in 18,272 bits | logic bench case obey_requests, same run |
+| rx_logic on the model's tt lane (case model_lane, tb/lanes/tt.lane; DR19) | READY after 22,009 words at CTLE 14, h1 0, dLev 28, h2 −10, path and trims 0, threshold offsets er −1, ep −1, em 0, op −1, om 0; means over the last 1,024 ADAPT2 words 0.07–0.42 code from model/train.py's on the same lane (doc/plots/logic_lane_tt.png) | `tb/run_logic.py` (SIGNOFF_DIR=build/hI/logic, LOGIC_JOBS=2), 2026-12-21 |
+| the logic bench with it and case cal_offsets on the tt resistor trim's table, path MSB 5 codes short | 15 cases, 0 failures, 107 CPU-s, 58 s of wall; cal_offsets' residuals −3.39…3.88 mV (bound 7.30: the table's largest step 4.30 plus three noise sigmas) | same run |

@@ -379,6 +379,47 @@ it (command, corner, date). Newest at the end of each block's notes.
   of wall on two threads, the whole bench about 35 s (`/usr/bin/time .venv/bin/python tb/run_logic.py`,
   2026-12-20).
 
+### logic_lane: a lane file in mV to six decimals was not the lane that model/train.py trained
+- What failed: model/train.py on a lane file read back (model/logic_lane.py, read_lane) left the training on
+  the Measured it came from at word 1,482 (dLev 23 against 24), and its final means moved by 0.08 code.
+- Cause: the cursors, LSBs and tables rounded to 1 nV (mV to six decimals): a decision within that of its
+  threshold, over 640,000 noisy decisions, tips one way or the other, and sign-sign LMS runs on from it.
+- Fix: the file holds volts in 17 digits, the same floats both ways; tests/test_logic_lane.py holds the
+  trace of a training on a written lane word for word against the training on its Measured.
+- Shown by: a scratch comparison of the two trainings on the model's tt pulses (2026-12-21).
+
+### logic_lane: the read-back pulse lost its last cursor
+- What failed: after the fix above the trainings still parted; cursor h60 read 0 V (4 uV at tt).
+- Cause: the read-back pulse ended on its last cursor, and the query at 60 UI fell a rounding beyond the last
+  sample, where model/pulse.py's interpolation gives 0.
+- Fix: a zero sample at each end of the read-back pulse.
+- Shown by: the same comparison: every cursor within 1e-17 V, the two traces equal word for word.
+
+### tb: an assignment pattern of function calls read 0 under Verilator
+- What failed: the logic bench's case model_lane read h1 and h2 at READY as 0 while the ports and the last
+  ADAPT2 word held 1 and -10.
+- Cause: `code = '{int'(cv[3:0]), s8(cv[15:8]), ...}` into an int array gave 0 for the elements made by a
+  function call (Verilator 5.046); the same calls in plain assignments are right.
+- Fix: one assignment an element (tb/tb_lane_cases.svh).
+- Shown by: the case's first runs on a scratch tt lane (model/logic_lane.py's run_lane_file, 2026-12-21).
+
+### tb: a string chosen by ?: came out padded
+- What failed: the training trace of case model_lane wrote its step names as "  cal2" and "adapt2", and the plot
+  found no calibration to shade.
+- Cause: `c ? "adapt1" : "cal2"` is an expression of packed literals, as wide as the widest; %s printed the
+  narrower one with leading blanks.
+- Fix: the name goes through a string variable (tb/tb_lane_cases.svh); the plot strips the field as well.
+- Shown by: the trace of a model_lane run with +trace (2026-12-21).
+
+### lane: the logic step cost 108 CPU-s, against 100
+- What failed: the lane bench's first run with rx_logic's codes spent 108.5 CPU-s on rx_logic's step (signoff sim
+  on a private configuration of the lane at tt, 2026-12-21), against the issue's 100.
+- Cause: the Verilator build of the logic bench's binary at -O1 (about 106 CPU-s of C++ compilation on two
+  threads beside a lane deck); the case itself took 1.3.
+- Fix: the lane bench builds at -O0 (model/logic_lane.py): build 57 CPU-s, the case 9.8; the logic bench keeps
+  -O1.
+- Shown by: the rerun of the same lane bench: 68.0 CPU-s for the step, the same codes (tt, 2026-12-21).
+
 ## The CPU ledger
 
 ### cpu_ledger: two decks' CPU seconds were counted one and a half times

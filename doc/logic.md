@@ -241,3 +241,36 @@ States (STATUS.state): 0 IDLE, 1 REQ_IDLE1, 2 CAL1, 3 REQ_PRBS1, 4 ADAPT1, 5 REQ
 - SAFE: `failed` = 1, cal off, requests off, adaptation off, codes held, STATUS.fail_state names the step that
   failed; only CTRL.run = 0 (then 1) leaves it.
 - Outputs `req_idle`, `req_prbs`, `ready`, `failed`, `los`, `locked`, `cal` are ports as well as status bits.
+
+## On the model's lane (DR19)
+
+The logic bench's case model_lane runs rx_logic from rst_n to READY on the model's own lane: tb/lane_file.sv is
+model/train.py's ModelLane in SystemVerilog, read from a lane file that model/logic_lane.py writes from a
+Measured (model/measure.py) at the model's eye centre. The lane takes, per CTLE code, the cursors h−2 … h60 at
+that phase; the h2 tap's volts a code at each sign; the threshold DAC's volts a code; the trim's and the
+path-offset DAC's measured code tables; each slicer's own offset; the path offset before and after the first
+calibration; and 1 mV rms of noise, one draw a bit from a seeded xorshift32. The input is shunted while `cal` is
+high, and the far end sends PRBS7 or idles as the user has it (the bench obeys the requests and acknowledges
+after switching). Every register keeps its reset value, as in model/train.py's SeqConfig and CalConfig.
+
+| check (case model_lane) | tolerance | why |
+|---|---|---|
+| READY, checker locked | — | the whole sequence through the register port |
+| mean of ctle, h1, dLev, h2 over the last 1,024 words of ADAPT2, against train.py's over its last 1,024 | 1 code | the two runs differ in their noise draws and in the words between the steps (train.py at seeds 1–6 on the tt lane: means within 0.35 code of each other); a wrong sign, bit order, table or offset moves a mean by a code or more |
+| each code at READY, against train.py's mean | 2 codes | the specification's settling band; a code dithers over up to three values (dLev 27…29 at tt) |
+| path code, each trim, each threshold offset, against train.py's last calibration | 1 code | one SAR on the same tables; the noise may tip a test near a boundary by one code |
+
+The committed lane tb/lanes/tt.lane comes from the model bench at tt (`signoff sim build/hI/hI_model.toml model
+--corner tt`, a private configuration holding the model bench, 2026-12-21); its expect lines are train.py's
+codes on it, which tests/test_logic_lane.py holds exactly. On it rx_logic reaches READY after 22,009 words, at
+ctle 14, h1 0, dLev 28, h2 −10 (means 13.52, 0.47, 28.15, −10.26; train.py: codes 14, 1, 28, −10, means 13.28,
+0.54, 27.87, −9.83: the means 0.24, 0.07, 0.28 and 0.42 code apart), with the path code and every trim 0 and threshold offsets er −1, ep −1, em 0, op −1, om 0,
+as train.py's (`.venv/bin/python tb/run_logic.py`, LOGIC_JOBS=2, 2026-12-21; the two trainings word by word:
+doc/plots/logic_lane_tt.png, from the case run with +trace=FILE). The case cal_offsets takes that
+file's trim table (the tt resistor trim: 0.88 mV at code 0, 1.66 to 4.30 mV a step) and a path DAC whose MSB is
+5 codes short, and bounds each residual by the table's largest step plus three noise sigmas.
+
+The lane bench (bench/lane.py) takes its codes from rx_logic on the model's lane at its corner, through the same
+case, built at -O0 in its run folder (68.0 CPU-s, the build included, at tt); model/train.py's codes are printed
+beside them. The lane takes the threshold offsets; a trim or path code other than 0 stops the bench with the
+reason, since rx_lane ties them to 0 inside (nominal devices calibrate to 0 at tt).
