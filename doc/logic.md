@@ -273,4 +273,15 @@ file's trim table (the tt resistor trim: 0.88 mV at code 0, 1.66 to 4.30 mV a st
 The lane bench (bench/lane.py) takes its codes from rx_logic on the model's lane at its corner, through the same
 case, built at -O0 in its run folder (68.0 CPU-s, the build included, at tt); model/train.py's codes are printed
 beside them. The lane takes the threshold offsets; a trim or path code other than 0 stops the bench with the
-reason, since rx_lane ties them to 0 inside (nominal devices calibrate to 0 at tt).
+reason, since rx_lane ties them to 0 inside (nominal devices calibrate to 0 at tt). On the lane files of the
+lane bench's other decks (ss, ss_rlow, ff, tt at 20 Gb/s, ss with the wires doubled: the model bench on a private
+configuration, `signoff sim build/hI/hI_mc.toml model --corner C`, 2026-12-21) the case passes too, every trim
+and the path code 0, READY after 22,009 words:
+
+| deck | rx_logic at READY: CTLE, h1, dLev, h2 | its means | train.py's codes; means |
+|---|---|---|---|
+| ss | 10, 3, 24, −8 | 9.18, 3.31, 24.01, −7.26 | 9, 4, 24, −7; 9.09, 3.37, 23.95, −7.26 |
+| ss_rlow | 14, 3, 19, −5 | 14.22, 2.48, 19.35, −5.41 | 14, 3, 20, −5; 14.00, 2.49, 19.25, −5.39 |
+| ff | 15, −1, 25, −5 | 15.00, −0.85, 24.29, −5.18 | 15, −1, 25, −5; 15.00, −0.67, 24.27, −5.32 |
+| tt, 20 Gb/s | 9, 5, 20, −5 | 8.75, 5.45, 18.83, −4.53 | 9, 5, 19, −5; 8.93, 5.51, 19.00, −4.80 |
+| ss, wires doubled | 9, 3, 24, −8 | 9.23, 3.35, 24.07, −7.44 | 9, 4, 24, −7; 9.07, 3.45, 23.94, −7.32 |
