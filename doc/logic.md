@@ -300,3 +300,47 @@ States (STATUS.state): 0 IDLE, 1 REQ_IDLE1, 2 CAL1, 3 REQ_PRBS1, 4 ADAPT1, 5 REQ
 - SAFE: `failed` = 1, cal off, requests off, adaptation off, codes held, STATUS.fail_state names the step that
   failed; only CTRL.run = 0 (then 1) leaves it.
 - Outputs `req_idle`, `req_prbs`, `ready`, `failed`, `los`, `locked`, `cal` are ports as well as status bits.
+
+## On the model's lane (DR19)
+
+The logic bench's case model_lane runs rx_logic from rst_n to READY on the model's own lane: tb/lane_file.sv is
+model/train.py's ModelLane in SystemVerilog, read from a lane file that model/logic_lane.py writes from a
+Measured (model/measure.py) at the model's eye centre. The lane takes, per CTLE code, the cursors h−2 … h60 at
+that phase; the h2 tap's volts a code at each sign; the threshold DAC's volts a code; the trim's and the
+path-offset DAC's measured code tables; each slicer's own offset; the path offset before and after the first
+calibration; and 1 mV rms of noise, one draw a bit from a seeded xorshift32. The input is shunted while `cal` is
+high, and the far end sends PRBS7 or idles as the user has it (the bench obeys the requests and acknowledges
+after switching). Every register keeps its reset value, as in model/train.py's SeqConfig and CalConfig.
+
+| check (case model_lane) | tolerance | why |
+|---|---|---|
+| READY, checker locked | — | the whole sequence through the register port |
+| mean of ctle, h1, dLev, h2 over the last 1,024 words of ADAPT2, against train.py's over its last 1,024 | 1 code | the two runs differ in their noise draws and in the words between the steps (train.py at seeds 1–6 on the tt lane: means within 0.35 code of each other); a wrong sign, bit order, table or offset moves a mean by a code or more |
+| each code at READY, against train.py's mean | 2 codes | the specification's settling band; a code dithers over up to three values (dLev 27…29 at tt) |
+| path code, each trim, each threshold offset, against train.py's last calibration | 1 code | one SAR on the same tables; the noise may tip a test near a boundary by one code |
+
+The committed lane tb/lanes/tt.lane comes from the model bench at tt (`signoff sim build/hI/hI_model.toml model
+--corner tt`, a private configuration holding the model bench, 2026-12-21); its expect lines are train.py's
+codes on it, which tests/test_logic_lane.py holds exactly. On it rx_logic reaches READY after 22,009 words, at
+ctle 14, h1 0, dLev 28, h2 −10 (means 13.52, 0.47, 28.15, −10.26; train.py: codes 14, 1, 28, −10, means 13.28,
+0.54, 27.87, −9.83: the means 0.24, 0.07, 0.28 and 0.42 code apart), with the path code and every trim 0 and threshold offsets er −1, ep −1, em 0, op −1, om 0,
+as train.py's (`.venv/bin/python tb/run_logic.py`, LOGIC_JOBS=2, 2026-12-21; the two trainings word by word:
+doc/plots/logic_lane_tt.png, from the case run with +trace=FILE). The case cal_offsets takes that
+file's trim table (the tt resistor trim: 0.88 mV at code 0, 1.66 to 4.30 mV a step) and a path DAC whose MSB is
+5 codes short, and bounds each residual by the table's largest step plus three noise sigmas.
+
+The lane bench (bench/lane.py) takes its codes from rx_logic on the model's lane at its corner, through the same
+case, built at -O0 in its run folder (68.0 CPU-s, the build included, at tt); model/train.py's codes are printed
+beside them. The lane takes the threshold offsets; a trim or path code other than 0 stops the bench with the
+reason, since rx_lane ties them to 0 inside (nominal devices calibrate to 0 at tt). On the lane files of the
+lane bench's other decks (ss, ss_rlow, ff, tt at 20 Gb/s, ss with the wires doubled: the model bench on a private
+configuration, `signoff sim build/hI/hI_mc.toml model --corner C`, 2026-12-21) the case passes too, every trim
+and the path code 0, READY after 22,009 words:
+
+| deck | rx_logic at READY: CTLE, h1, dLev, h2 | its means | train.py's codes; means |
+|---|---|---|---|
+| ss | 10, 3, 24, −8 | 9.18, 3.31, 24.01, −7.26 | 9, 4, 24, −7; 9.09, 3.37, 23.95, −7.26 |
+| ss_rlow | 14, 3, 19, −5 | 14.22, 2.48, 19.35, −5.41 | 14, 3, 20, −5; 14.00, 2.49, 19.25, −5.39 |
+| ff | 15, −1, 25, −5 | 15.00, −0.85, 24.29, −5.18 | 15, −1, 25, −5; 15.00, −0.67, 24.27, −5.32 |
+| tt, 20 Gb/s | 9, 5, 20, −5 | 8.75, 5.45, 18.83, −4.53 | 9, 5, 19, −5; 8.93, 5.51, 19.00, −4.80 |
+| ss, wires doubled | 9, 3, 24, −8 | 9.23, 3.35, 24.07, −7.44 | 9, 4, 24, −7; 9.07, 3.45, 23.94, −7.32 |
