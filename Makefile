@@ -9,7 +9,7 @@ PY      := .venv/bin/python
 CORNER  ?= tt
 JOBS    ?= 3
 
-.PHONY: all venv lane test unit logic signoff bench plots clean offset-mc
+.PHONY: all venv lane test unit logic signoff bench plots clean offset-mc layout-plot
 
 all: test
 
@@ -64,6 +64,13 @@ plots: venv
 	$(PY) doc/plots/plot_training.py build/signoff/akitap/spec/model/tt --command "signoff run signoff/akitap.toml" \
 	    --corner tt --date "$$(date -r build/signoff/akitap/spec/model/tt/trace.csv +%F)" \
 	    --adapt-words "$$(sed -n 's/^adapt_words = //p' build/signoff/akitap/spec/model/tt/command.log)"
+
+# The routed logic (doc/plots/logic_layout.png) from a flow run's GDS, by KLayout ($PYTHON_EXE has it); default the
+# sign-off run's: make layout-plot LAYOUT_GDS=build/flow/orfs/results/asap7/akitap_logic/base/6_final.gds
+LAYOUT_GDS ?= build/signoff/akitap/spec/flow/tt/orfs/results/asap7/akitap_logic/base/6_final.gds
+layout-plot:
+	@test -n "$(PYTHON_EXE)" || { echo "layout-plot: PYTHON_EXE is unset"; exit 1; }
+	$(PYTHON_EXE) flow/plot_layout.py $(LAYOUT_GDS) doc/plots/logic_layout.png
 
 clean:
 	rm -rf build

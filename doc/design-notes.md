@@ -379,6 +379,54 @@ it (command, corner, date). Newest at the end of each block's notes.
   of wall on two threads, the whole bench about 35 s (`/usr/bin/time .venv/bin/python tb/run_logic.py`,
   2026-12-20).
 
+## The logic's flow (flow/: OpenROAD-flow-scripts, asap7)
+
+### flow: the word clock's generated clock vanished in the tree builder
+- What failed: the SDC put wclk's generated clock on the inverter after deser's divider register (the register
+  has only a QN output); the flow's clock-tree step stopped when the SDC was read again after the tree
+  ("constraint.sdc: the divider register must drive one gate, the word clock's"; a scratch run of flow/config.mk,
+  2026-12-21).
+- Cause: the tree builder's first step (repair_clock_inverters) clones a clock inverter next to its registers
+  and removes the original; the clock named on the old inverter's pin went with it.
+- Fix: flow/post_synth.tcl puts a buffer, wclk_root, after that inverter straight after synthesis (do-not-touch),
+  and the SDC puts wclk on wclk_root/Y; the inverter then drives one buffer and its clone is no clock source.
+
+### flow: no tree for wclk, and a 750 ps hold miss on the word's crossing
+- What failed: the first run with wclk_root stopped in hold repair after the tree at -752.8 ps (endpoint
+  u_deser.data[29], 680 passes, 277 buffers; `signoff sim build/hG/hG_flow.toml flow --corner tt`, 2026-12-21,
+  stopped by hand).
+- Cause: the tree builder skipped wclk ("CTS-0105: Net wclk already has clock buffer wclk_root"): with no buffer
+  list, every buffer counts as a clock buffer, so a net driven by one is taken for a built tree. The 621 wclk
+  registers hung on one BUFx4f. Also, the SDC timed the ck2g -> wclk crossing (deser's word registers to the
+  word on wclk) and rst_n's release at the wclk registers with the default edges (set-up 500 ps, hold 0), where
+  deser gives two ck2g periods each way.
+- Fix: CTS_BUF_LIST = BUFx16f BUFx24 (the two the builder picked anyway): wclk gets its tree (653 sinks).
+  Multicycle paths from the word registers to the word, and from rst_n to the wclk registers: set-up 1000 ps,
+  hold against the ck2g edge one period after wclk's (500 ps, half of what deser holds).
+- Shown by: the next run (below): hold repair after the tree from -148 ps (374 endpoints) to +25 ps.
+
+### flow: adapt's update does not fit in a word at the slow corner (flow_setup)
+- What failed: setup at the slow corner (ORFS's WC: SS libraries, 0.63 V, 100 C) about -2.6 ns against the 2 ns
+  word: worst endpoints u_adapt.c_dl, c_h2, c_ct (the counters' D), start u_regs.blk_log2 or adapt's counters.
+  Before placement, without wires: 4.88 ns of path (RVT, slow), 2.94 ns at the typical libraries, 2.14 ns at the
+  fast; after placement 4.45 ns at slow (openroad sessions on the flow's 1_2_yosys.v and 3_place.odb, one corner
+  each, 2026-12-21).
+- Cause: the RTL does a whole SS-LMS update in one wclk cycle: the block select (w >> blk_log2), sixteen votes
+  summed four ways, shifted, added to the counters, clamped, then dLev clamped against the new |h1|: about 70
+  gates deep, with four adders in series.
+- Attempt 1 (stock repair, RVT): after the tree, 60 passes of repair_timing moved the worst slack from -2748 to
+  -2687 ps (all endpoints); stopped by hand at about 7 minutes. Attempt 2 (repair on the worst 5 % of
+  endpoints): 30 passes from -2587 to -2537 ps. Attempt 3 (SLVT cells throughout, synthesis only,
+  ASAP7_USE_VT=SLVT): the same path 2.94 ns before placement, still about 1 ns beyond the word before wires.
+- Not fixed in the flow: repair leaves the figure where it is, so flow/config.mk leaves setup repair out
+  (SETUP_SLACK_MARGIN = -3000 ps) and the bench prints the unrepaired slack. The fix is in the RTL: a register
+  stage in adapt (votes in one word, the counters' update in the next), which moves the model's contract
+  (model/adapt.py, "LATENCY") by one word; for the RTL's owner and the lead.
+- Also seen: deser's counter reads wclk (the net is div_cnt[1]), so the clock reaches the counter's carry and the
+  word registers' enables, and the tree builder balances that data net as a clock net (CTS-0011, "_02681_ for
+  macros", 72 sinks). It is timed as data from wclk's source (ck2g group); a counter that reads its own register
+  before the clock's buffer would keep the 2 GHz path off the tree.
+
 ## The CPU ledger
 
 ### cpu_ledger: two decks' CPU seconds were counted one and a half times
