@@ -359,3 +359,31 @@ lane's: `doc/interfaces.md`, "The logic". The transistor lane does not run under
 | one adapt step at the reset registers | 8,192 words without loss of signal | doc/registers.md, ADCFG |
 | logic bench against a behavioural lane and the model's core | 14 cases, 0 failures, about 85 CPU-s and 47 s of wall (the Verilator build 38 s of it; each case under 1 CPU-s); the tree before the threshold offsets about 65 CPU-s and 36 s on the same machine | `time tb/run_logic.py` with LOGIC_JOBS=2, 2026-12-21 |
 | the bench's default lane (h0 188 mV, h1 78 mV at CTLE code 8) trained from reset | READY at CTLE 11, h1 27 codes, dLev 73, h2 −29; 0 errors in 18,272 bits | logic bench case obey_requests, same run |
+
+## Logic layout (flow/, bench `flow`: OpenROAD-flow-scripts on asap7)
+The logic (rtl/files.f, top `rx_logic`) through the kit's stock flow at ck2g = 2 GHz and wclk = ck2g / 4 =
+500 MHz (flow/constraint.sdc, in ps and fF: the demux outputs 0–100 ps after ck2g falls, APB and status against
+wclk at its port, the lane's codes half a word, 5 % early and late derates), synthesis at the slow corner, repair
+and reports at slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C), three threads.
+
+Run: `signoff sim build/hG/hG_flow.toml flow --corner tt` (the bench alone), 2026-12-21. The bench's 40-minute
+limit of that run stopped it in the flow's final report, after routing and fill; the same folder was finished by
+the flow's own `make ... finish` (the final report only), and the figures below were read from it by flow/run.py's
+own reading (`figures()`). The bench has not yet printed them itself in one run (its limit is now 60 minutes).
+
+| | figure | row |
+|---|---|---|
+| worst setup slack (routed, extracted; worst path at the slow corner) | **−2.568 ns**: adapt's update (u_adapt counters) | flow_setup ≥ 0: fails |
+| worst hold slack (worst path at the fast corner) | +0.026 ns, after 486 hold buffers | flow_hold ≥ 0: met |
+| DRC violations (detailed router's final report) | 0 (2,004 after the router's first pass, 112, 5, 0) | flow_drc ≤ 0: met |
+| ck2g (2 GHz) paths | shortest period 454 ps (routed, both corners): the deserialiser's capture closes; wclk 4,568 ps | |
+| cells (taps and fillers aside) | 10,053 (7,163 from synthesis, 707 flip-flops), 1,109 µm² | |
+| core / die | 2,240 / 2,650 µm² (40 % utilisation at the floorplan, 49.5 % routed) | |
+| CPU | about 6,300 CPU-s: 1,208 before the detailed router, the router 4,854, fill and the final report 220 | 900 CPU-s: over |
+
+![The routed logic, M2-M7 over the cells' outlines](plots/logic_layout.png)
+
+doc/plots/logic_layout.png: `$PYTHON_EXE flow/plot_layout.py` on that run's 6_final.gds (`make layout-plot
+LAYOUT_GDS=...`). Open (doc/design-notes.md, "The logic's flow"): setup at the slow corner needs a register stage
+in adapt's update; the bench's CPU is about seven times its 900 CPU-s; `make lvs` of the flow fails as installed
+(asap7 sets no CDL_FILE) and nothing gates on it.
