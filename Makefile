@@ -9,7 +9,7 @@ PY      := .venv/bin/python
 CORNER  ?= tt
 JOBS    ?= 3
 
-.PHONY: all venv lane test unit logic signoff bench plots clean offset-mc layout-plot
+.PHONY: all venv lane test unit logic signoff bench plots clean offset-mc layout-plot flow
 
 all: test
 
@@ -65,9 +65,13 @@ plots: venv
 	    --corner tt --date "$$(date -r build/signoff/akitap/spec/model/tt/trace.csv +%F)" \
 	    --adapt-words "$$(sed -n 's/^adapt_words = //p' build/signoff/akitap/spec/model/tt/command.log)"
 
+# The logic's flow by hand (not a sign-off bench yet: about 6,300 CPU-s, 45 minutes on three threads)
+flow: venv
+	$(PY) flow/run.py
+
 # The routed logic (doc/plots/logic_layout.png) from a flow run's GDS, by KLayout ($PYTHON_EXE has it); default the
-# sign-off run's: make layout-plot LAYOUT_GDS=build/flow/orfs/results/asap7/akitap_logic/base/6_final.gds
-LAYOUT_GDS ?= build/signoff/akitap/spec/flow/tt/orfs/results/asap7/akitap_logic/base/6_final.gds
+# run of make flow
+LAYOUT_GDS ?= build/flow/orfs/results/asap7/akitap_logic/base/6_final.gds
 layout-plot:
 	@test -n "$(PYTHON_EXE)" || { echo "layout-plot: PYTHON_EXE is unset"; exit 1; }
 	$(PYTHON_EXE) flow/plot_layout.py $(LAYOUT_GDS) doc/plots/logic_layout.png

@@ -381,7 +381,7 @@ lane's: `doc/interfaces.md`, "The logic". The transistor lane does not run under
 | rx_logic on the model's tt lane (case model_lane, tb/lanes/tt.lane; DR19) | READY after 22,009 words at CTLE 14, h1 0, dLev 28, h2 −10, path and trims 0, threshold offsets er −1, ep −1, em 0, op −1, om 0; means over the last 1,024 ADAPT2 words 0.07–0.42 code from model/train.py's on the same lane (doc/plots/logic_lane_tt.png) | `tb/run_logic.py` (SIGNOFF_DIR=build/hI/logic, LOGIC_JOBS=2), 2026-12-21 |
 | the logic bench with it and case cal_offsets on the tt resistor trim's table, path MSB 5 codes short | 15 cases, 0 failures, 107 CPU-s, 58 s of wall; cal_offsets' residuals −3.39…3.88 mV (bound 7.30: the table's largest step 4.30 plus three noise sigmas) | same run |
 
-## Logic layout (flow/, bench `flow`: OpenROAD-flow-scripts on asap7)
+## Logic layout (flow/: OpenROAD-flow-scripts on asap7, `make flow`)
 The logic (rtl/files.f, top `rx_logic`) through the kit's stock flow at ck2g = 2 GHz and wclk = ck2g / 4 =
 500 MHz (flow/constraint.sdc, in ps and fF: the demux outputs 0–100 ps after ck2g falls, APB and status against
 wclk at its port, the lane's codes half a word, 5 % early and late derates), synthesis at the slow corner, repair
@@ -390,7 +390,8 @@ and reports at slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C), three t
 Run: `signoff sim build/hG/hG_flow.toml flow --corner tt` (the bench alone), 2026-12-21. The bench's 40-minute
 limit of that run stopped it in the flow's final report, after routing and fill; the same folder was finished by
 the flow's own `make ... finish` (the final report only), and the figures below were read from it by flow/run.py's
-own reading (`figures()`). The bench has not yet printed them itself in one run (its limit is now 60 minutes).
+own reading (`figures()`). The flow is not a bench of the sign-off yet: one run costs about 6,300 CPU-s against
+its 900 (signoff/pending, flow), so rows flow_setup, flow_hold and flow_drc stay pending.
 
 | | figure | row |
 |---|---|---|
