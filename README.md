@@ -16,8 +16,12 @@ the adaptation. The lane's thresholds come from five threshold DACs (`spice/tdac
 the signed path-offset DAC that the logic calibrates first. The logic calibrates the path-offset DAC, each
 slicer's trim and then each slicer's threshold offset on its own threshold DAC (DR18); the mismatch bench
 (`bench/offset.py`, 30 seeded draws a corner of every transistor of the path and the five slicers, the logic's
-calibration decided by the transistors at the logic's timing) judges the offset rows in sign-off. The logic's
-flow is not built yet.
+calibration decided by the transistors at the logic's timing) judges the offset rows in sign-off. The lane's codes come from
+`rx_logic` itself (Verilator) trained from reset to READY on the model's lane at each corner (DR19); the
+calibration runs only on an idle line (DR21); a reset test in Icarus fails on any unknown output port. The
+logic's OpenROAD flow on asap7 (`flow/`) is built and run by hand: routed with no DRC violation and hold met, its
+setup at the slow corner misses (adapt's one-word update) and one run costs about 6,300 CPU-s, so it is not yet a
+sign-off bench (`signoff/pending`).
 
 ```
  far-end driver ─► channel ─► rx_term ─► ctle_stage ─► ctle_stage ─► summer ─┬─ even slice (cke) ─ strongarm +h1 ─ sr_latch ─┐
@@ -97,8 +101,8 @@ the sampling phase at the adapted codes) and ![training](doc/plots/training_tt.p
 
 ## Set-up
 
-On a machine with `signoff`, ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Verilator 5 and Yosys with
-read_slang (see below), two commands:
+On a machine with `signoff`, ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog
+(`iverilog`, `vvp`) and Yosys with read_slang (see below), two commands:
 
 ```
 make lane    # the model, then the whole transistor lane at tt on its codes: errors, bits, margin_mv, energy_pj, agree_pct
@@ -107,8 +111,13 @@ make test    # what CI runs: the project's own tests, then the whole sign-off, t
 
 Both make a Python venv (`.venv`, `requirements.txt`) first. `make lane` runs the lane bench at tt at 16 Gb/s,
 and also at 20 Gb/s and with the wires doubled, because rows that the lane feeds name those settings. `make bench B=model CORNER=ss` runs one bench at one corner; `make logic` runs
-the logic bench alone (tb/run_logic.py: the RTL against a behavioural lane and against model/adapt.py, about
-35 s); `.ci/run` installs the system packages (after `apt-get update`) and runs `make test`.
+the logic bench alone (tb/run_logic.py: the RTL against a behavioural lane, against model/adapt.py and on the
+model's tt lane, about 75 s); `make flow` runs the logic's OpenROAD flow (flow/run.py: OpenROAD-flow-scripts from
+`$FLOW_HOME`, platform asap7, on rtl/files.f with flow/config.mk, flow/constraint.sdc, flow/post_synth.tcl and
+flow/post_cts.tcl, in build/flow/orfs, never in `$FLOW_HOME`; it prints setup_slack_ns, hold_slack_ns,
+drc_violations and cpu_s; about 45 minutes on three threads) and `make layout-plot` draws doc/plots/logic_layout.png
+from its GDS. The flow's own `make lvs` fails as installed (`can't read "::env(CDL_FILE)": no such variable`: the
+asap7 platform sets no CDL file); nothing gates on it. `.ci/run` installs the system packages (after `apt-get update`) and runs `make test`.
 
 ## Sign-off
 
@@ -128,8 +137,12 @@ from the bench clock to the slicers' sampling instant (bench/aperture.sp, DR2). 
 logic's own sign-sign LMS (model/adapt.py) on its own decisions through the logic's sequence, then the bathtub
 at the adapted codes; the sampling phase is the bathtub's centre (re-adapted from reset when the centre moved
 more than 2 ps). It also measures the threshold DAC's mV a code (a tdac loaded by its strongarm, seven codes) and
-converts every threshold code with it. The lane then takes the adapted CTLE, h1, dLev and signed h2 codes (the
-thresholds as codes on its five threshold DACs) and places ck0 at (eye centre − aperture). Its margins are
+converts every threshold code with it. At that phase `rx_logic` itself (Verilator, model/logic_lane.py) trains the
+model's lane (tb/lane_file.sv: the measured cursors at each CTLE code, the h2 tap, the threshold LSB, the trim's and
+the path DAC's measured tables) from rst_n to READY through the register port, with the far end following its
+requests. The lane then takes rx_logic's CTLE, h1, dLev and signed h2 codes and threshold offsets (the thresholds
+as codes on its five threshold DACs; a trim or path code other than 0 stops the bench, since rx_lane ties them to
+0) and places ck0 at (eye centre − aperture); it prints model/train.py's codes beside rx_logic's. Its margins are
 read at each slicer's own sampling instant, and the model's margin by superposition over the same bits, codes
 and phase gives the agreement row. The codes and phase at each corner are in doc/datasheet.md, "Lane".
 
@@ -178,12 +191,16 @@ generator of `spath.sp`), the threshold DAC's bench (`threshold.py`), the mismat
 ngspice's shared library through `ngshared.py`), behavioural stand-ins (`bench/behav/`, development only: their figures print as `behav_*`) ·
 `bench/unit/` the blocks' unit decks, run through a private configuration while working, never by sign-off ·
 `rtl/` the logic, one module a file (`rx_logic.sv` the top; `files.f` the compile order) · `tb/` the logic
-bench (`run_logic.py`, a behavioural lane `lane_model.sv`, the cases `tb_cases.svh`) and the wrapper that holds
+bench (`run_logic.py`, a behavioural lane `lane_model.sv`, the cases `tb_cases.svh`; the model's lane
+`lane_file.sv` reading `lanes/tt.lane`, generated by the model bench; the reset test in Icarus `tb_reset.sv`)
+and the wrapper that holds
 the offset bench's calibration rules bit-exact with `rtl/offset_cal.sv` (`offset_oracle.sv`, in Icarus) · `model/` the model:
 pulse responses from the transistor blocks (`measure.py`, `pulse.py`), the peak-distortion eye and voltage
 budget (`eye.py`), statistical BER and bathtub (`ber.py`), adaptation on its own decisions (`train.py`, with the
-logic's core `adapt.py`), the corner's run (`lane_model.py`); a synthetic lane for the logic's tests and
+logic's core `adapt.py`), the corner's run (`lane_model.py`), the model's lane as a file and rx_logic's run on
+it (`logic_lane.py`); a synthetic lane for the logic's tests and
 vectors (`synth_lane.py`, `vectors.py`) ·
+`flow/` the logic's OpenROAD flow (`run.py`, `config.mk`, `constraint.sdc`, `plot_layout.py`) ·
 `signoff/` configuration, locked limits copy, pending · `tests/` own tests and planted-fault patches ·
 `doc/` datasheet, interfaces, the logic (`logic.md`) and its registers (`registers.md`), design notes,
 review tables, plots and their generators (`doc/plots/plot_*.py`).
