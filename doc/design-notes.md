@@ -420,6 +420,16 @@ it (command, corner, date). Newest at the end of each block's notes.
   -O1.
 - Shown by: the rerun of the same lane bench: 68.0 CPU-s for the step, the same codes (tt, 2026-12-21).
 
+### cal_thresholds on the built trim: its slicer beyond the trim is beyond the threshold offsets too
+- What failed: case cal_thresholds run with the tt resistor trim's table in place of its uniform 4.05 mV steps
+  (a scratch edit of tb/tb_cases.svh, not kept): 3 of 101 checks failed, all in the scenario "ep beyond its trim,
+  h1 127" (ep 140 mV): trim 31 leaves 39.38 mV, the threshold offset saturates at 7 codes and leaves a threshold
+  error of -22.30 mV (`tb/run_logic.py`, LOGIC_JOBS=3, 2026-12-21); every other scenario passed.
+- Cause: the scenario was set on the uniform steps, whose reach (31 x 4.05 = 125.6 mV) plus the threshold
+  offsets' 17.1 mV covers 140 mV; the resistor trim reaches 100.6 mV at tt, so 140 mV lies beyond both.
+- Kept: cal_thresholds on its uniform steps, where each of its scenarios tests what it names; cal_offsets and
+  model_lane run on the built trim's table.
+
 ## The logic's flow (flow/: OpenROAD-flow-scripts, asap7)
 
 ### flow: the word clock's generated clock vanished in the tree builder
