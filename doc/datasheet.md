@@ -398,7 +398,8 @@ its 900 (signoff/pending, flow), so rows flow_setup, flow_hold and flow_drc stay
 | worst setup slack (routed, extracted; worst path at the slow corner) | **−2.568 ns**: adapt's update (u_adapt counters) | flow_setup ≥ 0: fails |
 | worst hold slack (worst path at the fast corner) | +0.026 ns, after 486 hold buffers | flow_hold ≥ 0: met |
 | DRC violations (detailed router's final report) | 0 (2,004 after the router's first pass, 112, 5, 0) | flow_drc ≤ 0: met |
-| ck2g (2 GHz) paths | shortest period 454 ps (routed, both corners): the deserialiser's capture closes; wclk 4,568 ps | |
+| ck2g (2 GHz) group | **−0.724 ns** (worst max path, 6_finish.rpt): from wclk's source through 21 delay buffers and deser's counter carry (wclk read as data) to u_deser.e_word[15]; the report's period_min of 454 ps counts only ck2g-to-ck2g register pairs | part of flow_setup: fails |
+| th_er to the lane (half a word of budget) | −1.203 ns at slow (an OpenSTA session on 6_final.odb with its parasitics, 2026-12-21) | part of flow_setup: fails |
 | cells (taps and fillers aside) | 10,053 (7,163 from synthesis, 707 flip-flops), 1,109 µm² | |
 | core / die | 2,240 / 2,650 µm² (40 % utilisation at the floorplan, 49.5 % routed) | |
 | CPU | about 6,300 CPU-s: 1,208 before the detailed router, the router 4,854, fill and the final report 220 | 900 CPU-s: over |

@@ -495,6 +495,39 @@ it (command, corner, date). Newest at the end of each block's notes.
   unique instances for pin access), one tie cell for the registers' unused set pins, a lower density for the
   router, fewer hold buffers (the APB inputs' 20 ps minimum drives most of them).
 
+
+### flow: adapt's update, the structures tried (synthesis and OpenSTA only)
+- What failed: the whole update in one word, -3.09 ns at slow before placement (5.03 ns, u_regs.blk_log2 ->
+  u_adapt.c_dl): the votes a chain of sixteen adders, dLev's clamp waiting for the new h1.
+- Tried (ORFS synthesis at WC, OpenSTA with the slow libraries and the flow's SDC, ideal clocks, no wires; scratch
+  copies of rtl/, 2026-12-21; the same session on the routed run's files gave its -2567.8 ps):
+  (a) a register stage between the votes and the update: votes stage -1.62 ns, update +0.12 ns;
+  (c) the same function with the votes as balanced popcounts (V = 2 #agree - #valid), the sums at their widths
+  and dLev's clamp decided beside h1's adder: -1.02 ns (equal to the present adapt over 30,000 random words in
+  Icarus); (c) on SLVT cells throughout: +0.18 ns, under the 0.4 ns that wires added;
+  (e) = (a) + (c): votes stage +0.42 ns, update +0.43 ns (equal to (a) over 30,000 random words).
+- Fix (proposed, not built): (e). The votes of word n act at the end of word n + 1 (one more word in the loop; a
+  load drops the votes of its own word and of the word before), so doc/logic.md's "Adaptation core",
+  model/adapt.py and the case adapt_bitexact follow; setup repair back on after placement (synthesis alone moves
+  0.15-0.3 ns between near-equal netlists).
+- Still open in every structure tried: th_er, the output to the lane, misses its half word by 0.56-0.94 ns before
+  placement and by 1.203 ns routed at slow (h1 +- dLev and the +-127 cut after the counters); a th_er taken
+  straight from a flop costs another word of contract. And the ck2g group misses by 0.724 ns routed: wclk's
+  source through 21 delay buffers and deser's counter carry (the counter reads wclk as data) to
+  u_deser.e_word[15].
+
+### flow: the detailed router's 4,854 CPU-s are the cell count and M2's spacing, not congestion
+- Seen in the routed run of 2026-12-21 (its logs and reports, read afterwards): the global route has no
+  overflow (M2 30 %, M3 25 %, M4 and up under 12 %); the 2,004 violations after the router's first pass are local
+  (M2 end-of-line keep-out 681, rechecks 361, shorts 169; M3 and M1 spacing); the passes cost 1,479, 1,733, 788
+  and 414 CPU-s, pin access 370 (and 347 more in the global route); 2,542 of the 9,615 instances carry no logic
+  (1,834 BUFx2 with the 486 hold buffers, 708 TIEHI, one for each flop's SETN, 1,275 INVx1 for the flops' QN).
+- Cause: on ASAP7 the router's cost follows the instances and M2's pin density; the only asynchronous-reset flop
+  has a set pin, so every flop brings a tie cell.
+- Not fixed: the steps other than the router already take about 1,450 CPU-s, so no router setting alone reaches
+  900. Cuts left, none run: fewer ties (a synchronous reset where an asynchronous one is not needed), fewer hold
+  buffers (the APB inputs' 20 ps minimum delay), a lower placement density (0.45 at 40 % utilisation).
+
 ## The CPU ledger
 
 ### cpu_ledger: two decks' CPU seconds were counted one and a half times
