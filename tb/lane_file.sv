@@ -129,24 +129,11 @@ module lane_file (
   end
 
   // ---- random numbers ---------------------------------------------------------------------------------------
-  import tb_rand::xorshift32;
   real gauss_spare;
   bit  gauss_have = 1'b0;
 
   function automatic real gauss();
-    real u1, u2, r;
-    if (gauss_have) begin
-      gauss_have = 1'b0;
-      return gauss_spare;
-    end
-    noise_state = xorshift32(noise_state);
-    u1 = (real'(noise_state) + 1.0) / 4294967297.0;
-    noise_state = xorshift32(noise_state);
-    u2 = real'(noise_state) / 4294967296.0;
-    r = $sqrt(-2.0 * $ln(u1));
-    gauss_spare = r * $sin(6.283185307179586 * u2);
-    gauss_have = 1'b1;
-    return r * $cos(6.283185307179586 * u2);
+    return tb_rand::gauss(noise_state, gauss_spare, gauss_have);
   endfunction
 
   // ---- code decoding (the tables are indexed by the signed code) --------------------------------------------
