@@ -6,8 +6,8 @@ trace with 16 dB of loss at 8 GHz, through a 50 Ω termination, a two-stage CTLE
 tap into a one-tap look-ahead (loop-unrolled) decision-feedback equaliser at half rate, and demultiplexes the
 decisions to 4-bit words a phase at 2 GHz for the logic to build 32-bit words at 500 MHz. This cut is
 every block of the data path in hand-written transistor netlists (`spice/`), with a front end linear enough
-for superposition (DR12), closed end to end with PRBS7 through the channel on the codes and clock phase that
-the Python model (`model/`) adapts at each corner; the logic that trains it (`rtl/`: offset calibration,
+for superposition (DR12), closed end to end with PRBS7 through the channel on the codes that the logic finds on
+the Python model's lane (`model/`) and the model's clock phase at each corner; the logic that trains it (`rtl/`: offset calibration,
 sign-sign LMS on h1, h2 (signed), dLev and the CTLE code, a PRBS7 checker, registers and a sequencer;
 doc/logic.md, doc/registers.md), checked against a behavioural lane and bit for bit against the model's
 adaptation core (`model/adapt.py`); and the model, which takes its pulse responses, h2 tap and aperture from
@@ -43,9 +43,9 @@ the table. "Pending" rows are in `signoff/pending` with their reason.
 | `prbs16_tt` PRBS7 errors, 16 Gb/s, tt | ≤ 0 | 0 (tt) | met |
 | `prbs16` PRBS7 errors, 16 Gb/s | ≤ 0 | 0 at tt, ss, ss_rlow, ff | met |
 | `bits16` bits checked after training | ≥ 508 | 512 at every corner | met |
-| `margin` sampling margin, worst slicer | ≥ 25 mV | 34.55 (ss_rlow); 41.64 ss, 48.25 ff, 53.18 tt | met |
-| `agreement` model against transistors | ≤ 20 % | 4.86 (ff); 3.01 tt, 2.46 ss, 1.53 ss_rlow | met |
-| `energy` analog energy per bit | ≤ 0.8 pJ/bit | 0.2937 (tt) | met |
+| `margin` sampling margin, worst slicer | ≥ 25 mV | 34.55 (ss_rlow); 45.54 ss, 48.25 ff, 55.61 tt | met |
+| `agreement` model against transistors | ≤ 20 % | 4.86 (ff); 2.89 tt, 2.27 ss, 1.54 ss_rlow | met |
+| `energy` analog energy per bit | ≤ 0.8 pJ/bit | 0.2939 (tt) | met |
 | `peaking` CTLE peaking, code 15 | ≥ 11 dB | 11.51 (ss_rlow); 12.85 ss | met |
 | `loop_delay` h1 loop, held, 25 mV | ≤ 62.5 ps | 37.73 (ss_rlow); 37.62 ss, 27.00 tt, 20.27 ff | met |
 | `offset` slicer offset after trim | ≤ 12 mV | 8.25 (ss, ss_rlow); 6.25 ff, 4.25 tt | met |
@@ -54,13 +54,13 @@ the table. "Pending" rows are in `signoff/pending` with their reason.
 | `channel_pulse` pulse against IFFT of S21 | ≤ 5 % | 0.0848 (tt) | met |
 | `timing_margin` at BER 1e-12, model | ≥ 0.2 UI | 0.5241 (ss); 0.5301 tt, 0.5408 ss_rlow, 0.5516 ff | met |
 | `adaptation` words to settle, model | ≤ 20000 | 4,122 (tt); 3,389 ff, 3,301 ss_rlow, 1,437 ss | met |
-| `logic_failures` logic bench fails | ≤ 0 | 0 (14 cases, no corner) | met |
-| `logic_cases` logic bench cases | ≥ 12 | 14 | met |
-| `flow_setup` setup slack, slow | ≥ 0 ns | none: the flow is not built | pending |
-| `flow_hold` hold slack, fast | ≥ 0 ns | none: the flow is not built | pending |
-| `flow_drc` DRC violations | ≤ 0 | none: the flow is not built | pending |
+| `logic_failures` logic bench fails | ≤ 0 | 0 (17 cases, no corner) | met |
+| `logic_cases` logic bench cases | ≥ 12 | 17 | met |
+| `flow_setup` setup slack, slow | ≥ 0 ns | none in sign-off: the flow is not a sign-off bench yet; −2.568 in one run by hand (adapt's update) | pending |
+| `flow_hold` hold slack, fast | ≥ 0 ns | none in sign-off; +0.026 in the same run | pending |
+| `flow_drc` DRC violations | ≤ 0 | none in sign-off; 0 in the same run | pending |
 | `prbs20_tt` (stretch) errors at 20 Gb/s, tt | ≤ 0 | 0 (tt, 20 Gb/s; margin 33.70 mV) | met |
-| `margin_wire2x` (stretch) margin, wires ×2, ss | ≥ 25 mV | 42.35 (ss, wscale 2) | met |
+| `margin_wire2x` (stretch) margin, wires ×2, ss | ≥ 25 mV | 42.48 (ss, wscale 2) | met |
 | `loop_delay_wire2x` (stretch) h1 loop, wires ×2, ss | ≤ 62.5 ps | none: 8 checked mux changes miss one UI | not measured (`signoff/pending`, loop-wire2x) |
 | `timing_margin_wire2x` (stretch) model, wires ×2 | ≥ 0.2 UI | 0.5202 (ss, wscale 2) | met |
 | `tail_headroom` (the project's own) least CTLE tail Vds | ≥ 80 mV | 117.8 (ff); 123.2 tt, 129.5 ss_rlow, 142.1 ss | met |
@@ -74,16 +74,25 @@ the table. "Pending" rows are in `signoff/pending` with their reason.
 | `threshold_settle` (own, DR15) full-scale step to half an LSB | ≤ 2,000 ps | 1,171 (ss); 920 tt, 796 ss_rlow, 669 ff | met |
 | `threshold_kick` (own) the clock's kick, averaged | ≤ 0.25 LSB | 0.0029 (ss); 0.0016 ff, 0.0015 tt, 0.0008 ss_rlow | met |
 
-Run: the CI run of commit d16aace (`.ci/run` with an empty HOME → `make test` → `signoff run
-signoff/akitap.toml`, clean clone, 2026-12-21): 217 unit tests passed (one expected failure, listed); the spec
-check ended OPEN, 26 of 29 items passed, every open row on `signoff/pending` (flow_setup, flow_hold, flow_drc); the
-seven planted faults were caught (front_end_limits → compress_pct, no_skin → channel_loss, no_ctle_cs → peaking,
-hold_transparent → loop_delay, h2_live_in_cal → logic_failures, trim_bit_dead → trim_step at every corner, 26.8–38.8
-mV, attenuator_swapped → margin_offset at ss_rlow, 21.84 mV); verdict SIGNOFF OPEN; 3,999 s of wall (spec 3,166 s,
-faults 826 s).
-The lane runs on the five threshold DACs at the codes the model adapts plus the threshold offsets that its
-calibration finds (DR18; the trims and the path code at 0, which the model's calibration gives at every corner
-with nominal devices), each speculative slicer's margin read at its own threshold. The slicers' offset trim is a
+Run: the CI run of commit b9732a1 (`.ci/run` with an empty HOME → `make test` → `signoff run
+signoff/akitap.toml`, clean clone, 2026-12-21): 228 unit tests passed (one expected failure, listed); the spec
+check ended OPEN, 26 of 29 items passed, every open row on `signoff/pending` (flow_setup, flow_hold, flow_drc: the
+flow is not a sign-off bench yet); the eight planted faults were caught (front_end_limits → compress_pct, no_skin →
+channel_loss, no_ctle_cs → peaking, hold_transparent → loop_delay, h2_live_in_cal → logic_failures,
+cal_live_unchecked → logic_failures, trim_bit_dead → trim_step at every corner, 26.8–38.8 mV, attenuator_swapped →
+margin_offset at ss_rlow, 21.84 mV); verdict SIGNOFF OPEN; 4,013 s of wall (spec 3,195 s, faults 815 s). The
+commits after it change the documents, signoff/pending and the two behavioural lanes' noise source (one function
+in tb/tb_rand.sv for both, with the same numbers: the logic bench's other 16 cases print the same lines before and
+after, 17 cases, 0 failures, 2026-12-21). The flow's figures are from its one run by hand (doc/datasheet.md,
+"Logic layout"; `signoff sim` of the flow alone on a private configuration, 2026-12-21).
+The lane's codes come from rx_logic trained on the model's lane at each deck: CTLE, h1, dLev, h2 14 / 0 / 28 / −10
+at tt, 10 / 3 / 24 / −8 at ss, 14 / 3 / 19 / −5 at ss_rlow, 15 / −1 / 25 / −5 at ff (model/train.py's: 14 / 1 / 28 /
+−10, 9 / 4 / 24 / −7, 14 / 3 / 20 / −5, 15 / −1 / 25 / −5), path code and trims 0, READY after 22,009 words, about 71
+CPU-s a deck with its build; against the CI run of d16aace (the model's codes) the tt margin moved from 53.18 to
+55.61 mV (h1 0 in place of 1) and the ss margin from 41.64 to 45.54 mV (CTLE 10, h1 3, h2 −8 in place of 9, 4, −7).
+The lane runs on the five threshold DACs at the codes that rx_logic adapts plus the threshold offsets that its
+calibration finds (DR18; the trims and the path code at 0, which rx_logic's calibration gives at every deck with
+nominal devices), each speculative slicer's margin read at its own threshold. The slicers' offset trim is a
 binary-weighted resistor trim (spice/strongarm.sp; doc/design-notes.md, "strongarm: the trim's weights set by
 resistors, ..."), which took row offset from 15.75 to 8.25 mV at the worst corner and moved the ss_rlow margin
 from 37.96 to 34.55 mV (the model adapts ss_rlow to CTLE 14 in place of 15; `signoff sim
@@ -160,27 +169,24 @@ CPU seconds of each bench run in the CI run named above (`bench/cpu_ledger.py`, 
 
 | bench | tt | ss | ss_rlow | ff | ss, wires ×2 | tt, 20 Gb/s | all runs |
 |---|---|---|---|---|---|---|---|
-| channel | 1.2 |  |  |  |  |  | 1.2 |
-| ctle | 116.9 | 197.2 | 201.8 | 118.2 |  |  | 634.0 |
-| spath | 531.5 | 534.4 | 539.0 | 525.2 | 306.0 |  | 2,436.2 |
-| model | 182.8 | 172.9 | 181.0 | 201.9 | 154.2 |  | 892.8 |
-| lane | 1,521.0 | 1,475.9 | 1,468.4 | 1,640.7 | 1,230.2 | 1,137.1 | 8,473.3 |
-| threshold | 50.1 | 52.9 | 55.3 | 51.8 |  |  | 210.1 |
-| offset | 875.0 | 879.0 | 896.0 | 888.0 |  |  | 3,538.0 |
-| logic | 80.6 (no corner) |  |  |  |  |  | 80.6 |
-| all | | | | | | | 16,266.3 |
+| channel | 0.8 |  |  |  |  |  | 0.8 |
+| ctle | 162.6 | 208.3 | 199.7 | 164.2 |  |  | 734.8 |
+| spath | 495.4 | 510.0 | 514.2 | 504.2 | 391.9 |  | 2,415.7 |
+| model | 184.7 | 158.3 | 170.1 | 200.3 | 171.5 |  | 884.9 |
+| lane | 1,553.5 | 1,463.6 | 1,479.5 | 1,661.1 | 1,409.4 | 1,296.0 | 8,863.1 |
+| threshold | 74.2 | 69.8 | 70.6 | 69.1 |  |  | 283.7 |
+| offset | 832.0 | 860.0 | 833.0 | 830.0 |  |  | 3,355.0 |
+| logic | 103.4 (no corner) |  |  |  |  |  | 103.4 |
+| all | | | | | | | 16,641.5 |
 
-Against the CI run of b0214a7 (14,540.7 CPU-s) the benches grew by 1,725.6 CPU-s; the lane's six runs fell from 9,965.6 to 8,473.3. What was added: the offset
-bench in sign-off (3,538 CPU-s, four corners of 30 draws), the model's measured trim and path-DAC tables (about
-60 CPU-s a run), the threshold offsets' steps in the lane's calibration. What was cut to pay for it: the lane's
-check window from the driver's bit 41 with no lock wait (about a third of a run: 1,922.3 → 1,270.8 CPU-s at tt,
-side by side; doc/design-notes.md, "lane: the three cuts together"), the offset bench's static logic as its
-levels (about 1,650–1,960 → 875–896 CPU-s a corner; "offset bench: the slicers' static logic as its levels"). Given
-back: the lane's largest step from 3 to 2 ps, which the resistor trim's ff run needs (about a quarter of a lane
-run), and the threshold bench's transient at 1 ps. The sum is over the plan's budget of 12,000 CPU-s with faults,
-and the offset bench over the 800 a corner that its issue set (`signoff/pending`, offset-bench-cpu); the cuts that
-remain are the issue "Wires doubled"'s work. The planted faults rerun their rows in copies (826 s of wall in that run); their
-CPU seconds are not in this folder and not in the total.
+Against the CI run of d16aace (16,266.3 CPU-s) the benches grew by 375.2 CPU-s: each lane run now builds and runs
+rx_logic on the model's lane (about 71 CPU-s a deck, the build included: 8,473.3 → 8,863.1 for the six), the logic
+bench gained three cases (80.6 → 103.4); the offset bench fell from 3,538 to 3,355 (the same draws and figures: the
+machine's load). The flow is not in the ledger: its one run by hand cost about 6,300 CPU-s (`signoff/pending`,
+flow). The sum is over the plan's budget of 12,000 CPU-s with faults, and the offset bench over the 800 a corner
+that its issue set (`signoff/pending`, offset-bench-cpu); the cuts are the issue "Wires doubled"'s work. The
+planted faults rerun their rows in copies (815 s of wall in that run); their CPU seconds are not in this folder and
+not in the total.
 
 ## Repository
 
