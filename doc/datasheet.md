@@ -8,56 +8,49 @@ Block ports and levels: `doc/interfaces.md`. The specification's rows and their 
 Every figure names its run. "Unit deck" figures come from the blocks' own decks through a private
 configuration (`build/dev/*.toml`, not committed; the decks are under `bench/unit/`), not from a sign-off run.
 
-## Lane (sign-off bench `lane`, the CI run of d16aace, 2026-12-21)
-Each lane run first runs the model at its corner (Model, below) and takes its codes and eye centre. The
+## Lane (sign-off bench `lane`, the CI run of b9732a1, 2026-12-21)
+Each lane run first runs the model at its corner (Model, below) and takes its eye centre; then `rx_logic` itself
+(Verilator) trains the model's lane at that phase from rst_n to READY (doc/logic.md, "On the model's lane"; DR19),
+and the lane takes rx_logic's codes; model/train.py's codes on the same lane are printed beside them. The
 thresholds are codes on the five threshold DACs (spice/tdac.sp), converted by the DAC's mV a code that the model
-measures at the corner: the adapted codes plus the threshold offsets that the model's run of the logic's
-calibration finds (DR18); the summer's path-offset code and the trims are 0 (nominal devices, as that calibration
-finds them). Each speculative slicer's margin is read at its own threshold (its code times the DAC's mV a code,
-plus the strongarm's own offset at trim 0). The slicers carry the resistor trim (spice/strongarm.sp). The
-transient's largest step is 2 ps.
+measures at the corner: the adapted codes plus the threshold offsets that rx_logic's calibration finds (DR18);
+the summer's path-offset code and the trims are 0 (nominal devices, as that calibration finds them; a code other
+than 0 would stop the bench, since rx_lane ties them to 0). Each speculative slicer's margin is read at its own
+threshold (its code times the DAC's mV a code, plus the strongarm's own offset at trim 0). The slicers carry the
+resistor trim (spice/strongarm.sp). The transient's largest step is 2 ps.
 
 | | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
-| the model's codes: CTLE, h1, dLev, h2 (signed) | 14, 1, 28, −10 | 9, 4, 24, −7 | 14, 3, 20, −5 | 15, −1, 25, −5 |
-| threshold codes: ep, em (op, om alike), er; mV a code | 0, −1, 28; 2.4374 | 3, −4, 27; 2.3135 | 2, −3, 22; 2.3104 | −2, 1, 23; 2.5595 |
+| rx_logic's codes: CTLE, h1, dLev, h2 (signed) | 14, 0, 28, −10 | 10, 3, 24, −8 | 14, 3, 19, −5 | 15, −1, 25, −5 |
+| model/train.py's codes on the same lane | 14, 1, 28, −10 | 9, 4, 24, −7 | 14, 3, 20, −5 | 15, −1, 25, −5 |
+| threshold codes: ep, em (op, om alike), er; mV a code | −1, 0, 27; 2.4374 | 2, −3, 26; 2.3135 | 2, −3, 21; 2.3104 | −2, 1, 23; 2.5595 |
+| rx_logic's threshold offsets er, ep, em, op, om; READY after (words); its step (CPU-s, build included) | −1, −1, 0, −1, 0; 22,009; 72.2 | the same; 22,009; 71.2 | the same; 22,009; 72.7 | the same; 22,009; 70.8 |
 | the strongarm's own offset at trim 0 (mV) | +0.88 | +0.69 | +0.66 | +1.30 |
 | the model's eye centre (ps); ck0 at (ps) | 332.8; 47.65 | 334.0; 45.86 | 328.8; 40.59 | 329.4; 46.40 |
 | PRBS7 errors in 512 checked bits (driver bits 41–552) | 0 | 0 | 0 | 0 |
-| sampling margin, worst of the four speculative slicers (mV), row ≥ 25 | 53.18 | 41.64 | 34.55 | 48.25 |
-| the four: even +h1, even −h1, odd +h1, odd −h1 (mV) | 53.18, 56.41, 54.09, 57.21 | 41.64, 43.05, 42.01, 43.66 | 34.55, 35.68, 34.80, 36.11 | 49.75, 48.25, 50.52, 48.31 |
-| the model's margin over the same bits, codes and phase (mV) | 54.78 | 42.66 | 35.08 | 50.60 |
-| agreement, \|model − transistor\| / transistor (%), row ≤ 20 | 3.01 | 2.46 | 1.53 | 4.86 |
-| average power (mW) and energy (pJ/bit) | 4.700, 0.2937 | 3.777, 0.2361 | 5.221, 0.3263 | 6.156, 0.3848 |
-| CPU of the run, model included (CPU-s) | 1,521.0 | 1,475.9 | 1,468.4 | 1,640.7 |
+| sampling margin, worst of the four speculative slicers (mV), row ≥ 25 | 55.61 | 45.54 | 34.55 | 48.25 |
+| the four: even +h1, even −h1, odd +h1, odd −h1 (mV) | 55.61, 56.13, 56.53, 56.05 | 45.54, 46.85, 45.94, 46.22 | 34.55, 35.68, 34.81, 36.11 | 49.75, 48.25, 50.52, 48.31 |
+| the model's margin over the same bits, codes and phase (mV) | 57.22 | 46.57 | 35.08 | 50.60 |
+| agreement, \|model − transistor\| / transistor (%), row ≤ 20 | 2.89 | 2.27 | 1.54 | 4.86 |
+| average power (mW) and energy (pJ/bit) | 4.702, 0.2939 | 3.780, 0.2363 | 5.221, 0.3263 | 6.156, 0.3848 |
+| CPU of the run, model and rx_logic included (CPU-s) | 1,553.5 | 1,463.6 | 1,479.5 | 1,661.1 |
 
-At 20 Gb/s (the stretch row, tt, same run): the model's codes CTLE 9, h1 5, dLev 19, h2 −5, eye centre 322.4 ps;
-0 errors in 512 bits, margin 33.70 mV, agreement 4.29 %, 1,137.1 CPU-s. With wires doubled at ss (stretch row
-margin_wire2x): codes CTLE 9, h1 4, dLev 24, h2 −7; margin 42.35 mV, agreement 1.18 %, 1,230.2 CPU-s.
+At 20 Gb/s (the stretch row, tt, same run): rx_logic's codes CTLE 9, h1 5, dLev 20, h2 −5 (train.py's dLev 19),
+eye centre 322.4 ps; 0 errors in 512 bits, margin 33.70 mV, agreement 4.28 %, 1,296.0 CPU-s. With wires doubled
+at ss (stretch row margin_wire2x): rx_logic's codes CTLE 9, h1 3, dLev 24, h2 −8 (train.py's h1 4, h2 −7); margin
+42.48 mV, agreement 6.15 %, 1,409.4 CPU-s.
 Energy: every source of the lane deck but the far-end driver over the 512 checked bits (the clock sources
-3 µW). The adaptation puts almost all of h1 into the CTLE (h1 within 4 codes of 0 at every corner): the look-ahead
-slicers then sit a few mV apart (DR22 on `signoff/pending`). What the DFE (h1 and h2) buys at the adapted CTLE code
-is in the Model table. The lane's operating point holds its storage nodes at the power-on reset state (DR24;
-tests/test_lane_op.py takes it alone at every corner, at the codes' extremes and on a 20-cell trace).
+3 µW). The adaptation puts almost all of h1 into the CTLE (h1 within 3 codes of 0 at every corner at 16 Gb/s): the
+look-ahead slicers then sit a few mV apart (DR22 on `signoff/pending`). What the DFE (h1 and h2) buys at the
+adapted CTLE code is in the Model table. The lane's operating point holds its storage nodes at the power-on reset
+state (DR24; tests/test_lane_op.py takes it alone at every corner, at the codes' extremes and on a 20-cell trace).
 
-The lane bench now takes its codes from rx_logic itself (Verilator) trained on the model's lane at the corner
-(doc/logic.md, "On the model's lane"; DR19), not from model/train.py, which it prints beside them. One private
-run at tt (`signoff sim build/hI/hI_lane.toml lane --corner tt`, a configuration holding the lane at tt alone,
-2026-12-21), not a CI run:
-
-| tt | CI run of d16aace (train.py's codes) | rx_logic's codes, private run |
-|---|---|---|
-| codes: CTLE, h1, dLev, h2; threshold codes ep, em, er | 14, 1, 28, −10; 0, −1, 28 | 14, 0, 28, −10; −1, 0, 27 |
-| PRBS7 errors in 512 bits | 0 | 0 |
-| margin, worst; even +h1, even −h1, odd +h1, odd −h1 (mV) | 53.18; 53.18, 56.41, 54.09, 57.21 | 55.61; 55.61, 56.13, 56.53, 56.05 |
-| the model's margin over the same bits, codes and phase (mV); agreement | 54.78; 3.01 % | 57.22; 2.89 % |
-| energy (pJ/bit) | 0.2937 | 0.2939 |
-| rx_logic's step (Verilator build at -O0 and the case); the whole run (CPU-s) | — | 68.0; 1,572.8 |
-
-rx_logic ends ADAPT2 at h1 0 where train.py ends at 1 (each dithers between 0 and 1: means 0.47 and 0.54), so
-the +h1 slicers' thresholds sit one code (2.44 mV) lower and the −h1 slicers' one code higher: the worse pair,
-the +h1 slicers, gains 2.4 mV and the −h1 pair loses 0.3 to 1.2 mV. The other codes, the calibration and the eye
-centre are the same; the energy moves by 0.07 %.
+Against the CI run of d16aace, whose lane took model/train.py's codes: at tt rx_logic ends ADAPT2 at h1 0 where
+train.py ends at 1 (each dithers between 0 and 1: means 0.47 and 0.54 in the logic bench's case model_lane), so the
++h1 slicers' thresholds sit one code (2.44 mV) lower and the −h1 slicers' one code higher: the worse pair, the +h1
+slicers, gains 2.4 mV (53.18 → 55.61 mV) and the −h1 pair loses 0.3 to 1.2 mV. At ss rx_logic's CTLE is one code
+higher (10) with h1 3 and h2 −8: margin 41.64 → 45.54 mV. At ss_rlow (dLev 19 in place of 20) and ff the margins
+are those of that run to the last digit but one slicer's 0.01 mV.
 
 ## Channel (sign-off bench `channel`, tt, 2026-12-19)
 Board trace: two uncoupled 50 Ω legs, 16 RLGC cells of two 8 ps sections (256 ps), skin R–L and dielectric
@@ -368,7 +361,13 @@ and 16 error samples a word at 500 MHz), loss of signal, a PRBS7 checker, the si
 (signed) and the CTLE code, the offset calibration (the summer's path-offset code, the five trims, then the
 five slicers' threshold offsets, DR18, each added to its slicer's threshold code), the sequencer (cal → adapt → cal → adapt → check → ready, with requests to the user for an idle or a PRBS7 far end)
 and an APB-style register block. Behaviour: `doc/logic.md`; registers: `doc/registers.md`; ports against the
-lane's: `doc/interfaces.md`, "The logic". The transistor lane does not run under the logic yet.
+lane's: `doc/interfaces.md`, "The logic". The transistor lane does not run under the logic in closed loop: it
+takes the codes that rx_logic finds on the model's lane (Lane, above). A reset test in Icarus (tb/tb_reset.sv,
+tests/test_reset_icarus.py in `make unit`) checks all 25 output ports of rx_logic for X or Z at the release of
+rst_n and on every word clock to READY (1,421 words; READY at word 1,402, about 2.3 s), and a copy with one
+register left without its reset (tests/faults/reset_unknown.patch: los) fails naming los. Calibration runs only on
+an idle line (DR21; doc/logic.md, "Calibration only on an idle line"): a live line stops CAL, which is retried like
+a time-out, with STATUS[23].
 
 | | figure | run |
 |---|---|---|
@@ -376,10 +375,13 @@ lane's: `doc/interfaces.md`, "The logic". The transistor lane does not run under
 | one offset calibration at the reset registers | 2,720 words (5.4 µs at 500 MHz): 85 windows of 16 + 16 words | doc/logic.md |
 | threshold offsets (DR18): each slicer's residual after its trim on its own threshold code, ±7 codes, held on a fixed side of its 50 % point | adapted thresholds within one code of the cursor they speculate on (q_ep − q_er, q_em + q_er): every scenario of case cal_thresholds, lane with threshold 2.44, trim 4.05, path DAC 2.30 mV a code (its MSB 5 codes short), 1 mV rms noise; worst adapted-threshold error 2.25 mV, where the trims alone would leave up to 4.25 mV (11.45 mV with a slicer beyond its trim's reach) | `tb/run_logic.py` (LOGIC_JOBS=2), 2026-12-21 |
 | one adapt step at the reset registers | 8,192 words without loss of signal | doc/registers.md, ADCFG |
-| logic bench against a behavioural lane and the model's core | 14 cases, 0 failures, about 85 CPU-s and 47 s of wall (the Verilator build 38 s of it; each case under 1 CPU-s); the tree before the threshold offsets about 65 CPU-s and 36 s on the same machine | `time tb/run_logic.py` with LOGIC_JOBS=2, 2026-12-21 |
+| logic bench against a behavioural lane, the model's core and the model's tt lane | 17 cases, 0 failures, 103.4 CPU-s | the CI run of b9732a1 (bench `logic`), 2026-12-21 |
+| the same, by hand | 17 cases, 0 failures, 137.4 CPU-s, 73 s of wall (LOGIC_JOBS=3) | `time tb/run_logic.py`, 2026-12-21 |
+| DR21: a far end that keeps sending through CAL (case cal_live_line) | each CAL1 stops within its first path test; SAFE naming CAL1 after 168 words, STATUS[23] set, no READY; idle from the first retry: READY with residuals at most 3.0 mV; path offsets ±100 and ±150 mV stopped within the path step | logic bench, same run |
+| DR21: an idle line (case cal_idle_level) | no stop with the detector on each level and 0.5 mV either side, nor on the 15 offset sets of cal_offsets and cal_thresholds | logic bench, same run |
 | the bench's default lane (h0 188 mV, h1 78 mV at CTLE code 8) trained from reset | READY at CTLE 11, h1 27 codes, dLev 73, h2 −29; 0 errors in 18,272 bits | logic bench case obey_requests, same run |
 | rx_logic on the model's tt lane (case model_lane, tb/lanes/tt.lane; DR19) | READY after 22,009 words at CTLE 14, h1 0, dLev 28, h2 −10, path and trims 0, threshold offsets er −1, ep −1, em 0, op −1, om 0; means over the last 1,024 ADAPT2 words 0.07–0.42 code from model/train.py's on the same lane (doc/plots/logic_lane_tt.png) | `tb/run_logic.py` (SIGNOFF_DIR=build/hI/logic, LOGIC_JOBS=2), 2026-12-21 |
-| the logic bench with it and case cal_offsets on the tt resistor trim's table, path MSB 5 codes short | 15 cases, 0 failures, 107 CPU-s, 58 s of wall; cal_offsets' residuals −3.39…3.88 mV (bound 7.30: the table's largest step 4.30 plus three noise sigmas) | same run |
+| case cal_offsets on the tt resistor trim's table, path MSB 5 codes short | residuals −3.39…3.88 mV (bound 7.30: the table's largest step 4.30 plus three noise sigmas) | `tb/run_logic.py` (SIGNOFF_DIR=build/hI/logic, LOGIC_JOBS=2), 2026-12-21 |
 
 ## Logic layout (flow/: OpenROAD-flow-scripts on asap7, `make flow`)
 The logic (rtl/files.f, top `rx_logic`) through the kit's stock flow at ck2g = 2 GHz and wclk = ck2g / 4 =
