@@ -157,16 +157,19 @@ the RTL (tests/test_offset_cal.py). The reach: one slicer with nominal devices, 
 
 | | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
-| `trimmed_mv` worst \|r\| after the trim, row offset ≤ 12 mV | 4.25 (1010 op) | 8.25 (1016 ep) | 8.25 (1028 op) | 6.25 (1016 ep) |
+| `trimmed_mv` worst \|r\| after the trim, row offset ≤ 12 mV | 4.25 (1010 op) | 8.25 (1016 ep) | 8.25 (1016 op) | 6.25 (1016 ep) |
 | `threshold_error_mv` worst \|e_ep − e_er\|, \|e_em + e_er\|, \|e_op − e_er\|, \|e_om + e_er\|, row ≤ 5 mV | 3.66 | 3.47 | 3.47 | 3.84 |
 | `range_mv` the trim's reach, nominal, least way, row ≥ 50 mV | 108 | 127 | 162 | 97 |
-| `sigma_mv` path and slicer before trim, σ of 150 | 41.20 | 36.00 | 32.52 | 46.04 |
+| `sigma_mv` path and slicer before trim, σ of 150 | 41.20 | 36.00 | 32.49 | 46.04 |
 | `path_sigma_mv` the path at code 0, σ of 30 | 32.54 | 25.69 | 21.44 | 38.21 |
 | `residual_sigma_mv` σ of r | 1.92 | 2.42 | 3.20 | 2.03 |
 | saturated path or trim codes / threshold offsets | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| `cpu_s` (30 draws and the reach), issue's budget 800 | 875 | 879 | 896 | 888 |
+| `cpu_s` (30 draws and the reach), issue's budget 800 | 832 | 860 | 833 | 830 |
 
-Runs: the CI run named in the README (`signoff run signoff/akitap.toml`, one worker a corner); the same figures,
+Runs: the CI run named in the README (`signoff run signoff/akitap.toml`, one worker a corner; the CI run of
+d16aace gave the same rows, 875 / 879 / 896 / 888 CPU-s). At ss_rlow this table held σ 32.52 mV and the worst
+draw 1028 op (also 8.25 mV) before; the run that gave those figures is not on record, and the difference has not
+been traced (signoff/pending, offset-repeat). The same figures,
 draw by draw, came from `OFFSET_JOBS=7 signoff sim build/hF/hF_off.toml offset --corner C` (a private configuration
 holding the bench alone; tt, ss, ff) and from the same bench with three workers at ss_rlow, 2026-12-21. The trim is
 the resistor trim (spice/strongarm.sp: each bit a binary-weighted resistor whose far end a switch joins to the
