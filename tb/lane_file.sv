@@ -1,18 +1,6 @@
-// lane_file — the model's lane from a lane file (model/logic_lane.py): model/train.py's ModelLane for the logic.
-//
-// Reads +lane=FILE at time 0 (volts, held here in mV): per CTLE code the cursors h_k, k = -n_pre .. n_post, at the model's eye centre;
-// the h2 tap's mV a code at each sign; the threshold DAC's mV a code; the trim's and the path-offset DAC's
-// measured code tables; each slicer's own offset; the path offset before and after the first calibration;
-// the noise. Bit level, like tb/lane_model.sv: on each falling edge of ck2g it decides the next eight bits in
-// time order (do[0] de[0] .. do[3] de[3]) with the codes rx_logic drives then, and drives them 50 ps later.
-//
-//   y(n)   = [cal ? 0 : sum_k h_k(ctle) a(n-k)] - v2 LSB2(sign v2) d+-(n-2) + e + P(po) + w(n)     (mV)
-//   d(n)   = y(n) > c_s th_lsb + R(t_s) - u_s      s: the +h1 slicer of the phase if d(n-1) = 1, else the -h1
-//   err(n) = y(n) > c_er th_lsb + R(t_er) - u_er   on the even bits
-//
-// a = +-1 while the far end sends PRBS7 (x^7 + x^6 + 1), 0 while idle; e = offset_cal1 until the first
-// calibration ends, offset after; w one Gaussian draw a bit (noise rms, Box-Muller on xorshift32 from the
-// file's seed), shared by the bit's data and error slicers, as model/train.py has it.
+// lane_file — model/train.py's ModelLane for the logic, read from a lane file (+lane=FILE, model/logic_lane.py).
+// Bit level like tb/lane_model.sv; the lane's equations are model/train.py's, its contents doc/logic.md's
+// "On the model's lane".
 `timescale 1ps/1ps
 module lane_file (
   input  logic        ck2g,

@@ -1,19 +1,6 @@
   // ------------------------------------------------------------------------------------------------------
-  // model_lane (the design review, DR19; the issue "The logic complete", part 3): rx_logic trains the model's
-  // lane (tb/lane_file.sv, from the lane file +lane=FILE that model/logic_lane.py wrote from a model run)
-  // from rst_n to READY through the register port, every register at its reset value, the user answering
-  // the requests (the far end idle in every calibration). Prints the codes it reached on one line
-  // (`lane_codes: ...`, read by model/logic_lane.py) and holds them against model/train.py's on the same
-  // lane (the file's expect lines):
-  //  - the mean of ctle, h1, dLev, h2 over the last 1,024 words of ADAPT2 within 1 code of train.py's mean
-  //    over its last 1,024 words: two trainings of one lane that differ in their noise draws and in the
-  //    words between the steps (train.py at seeds 1-6 on the tt lane: means within 0.35 code of each other;
-  //    rx_logic within 0.42 of seed 1), where a wrong sign, bit order, table or offset moves a mean by a
-  //    code or more;
-  //  - each code at READY (what the lane keeps) within 2 codes of that mean: the specification's settling
-  //    band; a code dithers over up to three values (dLev 27..29 at tt), so two snapshots may differ by 2;
-  //  - the path code, each trim and each threshold offset within 1 code of train.py's last calibration's:
-  //    one SAR on the same tables, whose tests near a boundary the noise may tip by one code.
+  // model_lane (DR19): rx_logic from rst_n to READY on the model's lane, its codes held against model/train.py's
+  // on the same lane (the file's expect lines; tolerances and their reasons: doc/logic.md, "On the model's lane")
   localparam int LM_TAIL = 1024;
   bit     lm_on = 1'b0;
   int     lm_ring [4][LM_TAIL];     // ctle h1 dl h2 after each ADAPT2 word

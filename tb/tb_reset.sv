@@ -1,13 +1,5 @@
-// tb_reset — the reset test in Icarus: from power-up every output port of rx_logic must be known (no X, no Z).
-//
-// rst_n starts high, falls at 1 ps and is released just after a falling edge of ck2g (synchronously, as the
-// lane does). Every input is driven from time 0. From the release on, each output port is checked for X or Z
-// with $isunknown 200 ps after every wclk rising edge (and once at the release), and the run fails on the
-// first unknown with the port's name, the time and the word. Short register values (CALCFG, ADCFG, CHKCFG)
-// bring a small behavioural lane to READY in about 1,500 words; the bench answers req_idle and req_prbs as a
-// far end would (it switches, then acknowledges through CTRL). It ends with
-//     RESULT PASS ready_word=N words=W ports=P checks=C      or      RESULT FAIL <why>
-// Limits are counts of words (+max_words=N), never of seconds.
+// tb_reset — the reset test in Icarus: every output port of rx_logic known (no X, no Z) from the release of
+// rst_n to READY, checked after every wclk rising edge; ends RESULT PASS or RESULT FAIL (doc/logic.md, "Reset test").
 `timescale 1ps/1ps
 module tb_reset;
 

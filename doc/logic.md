@@ -301,6 +301,18 @@ States (STATUS.state): 0 IDLE, 1 REQ_IDLE1, 2 CAL1, 3 REQ_PRBS1, 4 ADAPT1, 5 REQ
   failed; only CTRL.run = 0 (then 1) leaves it.
 - Outputs `req_idle`, `req_prbs`, `ready`, `failed`, `los`, `locked`, `cal` are ports as well as status bits.
 
+## Reset test (Icarus)
+
+tb/tb_reset.sv, run by tests/test_reset_icarus.py in `make unit`: rst_n starts high, falls at 1 ps and is released
+just after a falling edge of ck2g (synchronously, as the lane does); every input is driven from time 0. From the
+release on, every output port of rx_logic is checked for X or Z with $isunknown 200 ps after every wclk rising edge
+(and once at the release), and the run fails on the first unknown with the port's name, the time and the word.
+Short register values (CALCFG, ADCFG, CHKCFG) bring a small behavioural lane of its own to READY in about 1,400
+words; the bench answers req_idle and req_prbs as a far end would (it switches, then acknowledges through CTRL).
+It ends with `RESULT PASS ready_word=N words=W ports=P checks=C` or `RESULT FAIL <why>`; its limit is a count of
+words (+max_words=N). A copy of rtl/ with tests/faults/reset_unknown.patch (los without its reset) must fail,
+naming los.
+
 ## On the model's lane (DR19)
 
 The logic bench's case model_lane runs rx_logic from rst_n to READY on the model's own lane: tb/lane_file.sv is
