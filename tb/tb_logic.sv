@@ -328,9 +328,9 @@ module tb_logic;
   endtask
 
   // ---- code helpers ----------------------------------------------------------------------------------------
+  // the lane's own decoding (tb/lane_model.sv)
   function automatic real tr_mv(input logic [5:0] c);
-    if (lane.trim_tab_on) return lane.trim_tab[(c[5] ? -int'(c[4:0]) : int'(c[4:0])) + 31];
-    return (c[5] ? -lane.trim_lsb_mv : lane.trim_lsb_mv) * real'(c[4:0]);
+    return lane.tr_mv(c);
   endfunction
   // the trim's largest step between neighbouring codes (mV): its LSB, or its table's
   function automatic real trim_step_mv();
@@ -341,7 +341,7 @@ module tb_logic;
     return st;
   endfunction
   function automatic real po_mv(input logic [6:0] c);
-    return (c[6] ? -lane.po_lsb_mv : lane.po_lsb_mv) * (real'(c[5:0]) - (c[5] ? lane.po_msb_weak : 0.0));
+    return lane.po_mv(c);
   endfunction
   // a threshold offset (sign and magnitude, [3] the sign) as a signed code
   function automatic int tho_code(input logic [3:0] c);
