@@ -1,8 +1,11 @@
 """The adaptation core of the logic, bit for bit: sign-sign LMS of h1, dLev, h2 and the CTLE code.
 
 Follows doc/logic.md, "Adaptation core" (and "Word format" for the bit order). One call of `Adapt.word` is
-one word of the RTL's `adapt`: the votes of the word's valid error samples, then the counter updates in the
-RTL's order (h1, h2, ctle, then dLev against the new h1), the block counter and the history bits.
+one word of the RTL's `adapt`, which has two stages: the counters take the votes held from the previous word
+(in the RTL's order: h1, h2, ctle, then dLev against the new h1), the word's own votes are held for the next
+word, and the error threshold register takes the threshold of the next word's block from the codes as they
+stood before this update. So the votes of word n act at the end of word n + 1 (LATENCY = 1 word more than the
+votes' own), and th_er lags the codes by one more word.
 
 Per error sample i of a word (k = 2i + 1, the even bit data[2i+1]):
 
@@ -11,10 +14,12 @@ Per error sample i of a word (k = 2i + 1, the even bit data[2i+1]):
     V_h1 = sum s(i)         V_dl = sum s(i)*d±(k)
     V_h2 = sum s(i)*d±(k-2) V_ct = sum s(i)*d±(k-3)
 
+    at the end of word n, with the V of word n - 1 (held in q; 0 after a load):
     c_h1 <- clamp(c_h1 + (V_h1 << sh_tap), -127*64, 127*64 + 63)
     c_h2 <- clamp(c_h2 + (V_h2 << sh_tap),  -63*64,  63*64 + 63)
     c_ct <- clamp(c_ct + (V_ct << sh_ct),        0,  15*512 + 511)
     c_dl <- clamp(c_dl + (V_dl << sh_tap),       0, (127 - |c_h1 >> 6|)*64 + 63)
+    th_q <- cut127(h1 +- dLev)   of the codes before this update, + in block 0 and - in block 1 of word n + 1
 
 Codes are the counters shifted down by their fraction bits; Python's >> on ints floors, as SystemVerilog's
 >>> does on a signed value.
@@ -24,6 +29,7 @@ from dataclasses import dataclass, field
 
 FRAC_TAP = 6                     # fraction bits of c_h1, c_dl, c_h2
 FRAC_CT = 9                      # fraction bits of c_ct
+LATENCY = 1                      # words between a word's votes and the update that takes them
 W_BITS = 16                      # width of the block counter w
 W_MASK = (1 << W_BITS) - 1
 
@@ -115,7 +121,8 @@ class Codes:
 
 
 class Adapt:
-    """The core's state: counters c_h1, c_dl, c_h2, c_ct, block counter w, history p, sticky flags."""
+    """The core's state: counters c_h1, c_dl, c_h2, c_ct, the held votes q (those of the previous word), the
+    error threshold register th_q, block counter w, history p, sticky flags."""
 
     def __init__(self, cfg=None):
         self.cfg = cfg if cfg is not None else AdaptConfig()
@@ -123,14 +130,17 @@ class Adapt:
         self.load()
 
     def load(self):
-        """The sequencer's load at the start of a sequence: reset codes with zero fraction bits, w = 0.
-        The sticky flags clear too (doc/registers.md: sticky until run = 0 -> 1, which is this load).
-        p is not touched: it follows the data at every word."""
+        """The sequencer's load at the start of a sequence: reset codes with zero fraction bits, w = 0, the
+        held votes 0 (the votes of the load word and of the word before it are dropped), th_q the threshold
+        of the reset codes in block 0. The sticky flags clear too (doc/registers.md: sticky until
+        run = 0 -> 1, which is this load). p is not touched: it follows the data at every word."""
         c = self.cfg
         self.c_h1 = c.rst_h1 << FRAC_TAP
         self.c_dl = c.rst_dl << FRAC_TAP
         self.c_h2 = c.rst_h2 << FRAC_TAP
         self.c_ct = c.rst_ctle << FRAC_CT
+        self.q = (0, 0, 0, 0)
+        self.th_q = max(-127, min(127, c.rst_h1 + c.rst_dl))
         self.w = 0
         self.flags = {"h1": False, "dl": False, "h2": False, "ct": False}
 
@@ -160,19 +170,23 @@ class Adapt:
         return (w & ((1 << self.cfg.blk_log2) - 1)) < self.cfg.blank_words
 
     def th_er(self, w):
-        """The error threshold for a word with block counter w, from the codes now, limited to the threshold
-        DAC's +-127 (it cuts only just after a load of reset codes with |h1| + dLev > 127)."""
+        """The error threshold of block counter w's block from the codes now, limited to the threshold DAC's
+        +-127 (it cuts only just after a load of reset codes with |h1| + dLev > 127): what th_q takes at the
+        end of a word. The lane sees th_q."""
         th = self.h1 + self.dl if self.block(w) == 0 else self.h1 - self.dl
         return max(-127, min(127, th))
 
     def word(self, data, err, run, freeze):
-        """One word: votes, updates (h1, h2, ctle, then dLev against the new h1), w and p. Returns the Codes
-        after the update, with th_er of the block of the next word."""
+        """One word: its votes are held; the votes held from the previous word update the counters (h1, h2,
+        ctle, then dLev against the new h1); th_q, w and p. Returns the Codes after the update, with th_er
+        the register th_q (the next word's block, from the codes before this update)."""
         if not (0 <= data <= 0xFFFFFFFF and 0 <= err <= 0xFFFF):
             raise ValueError("data must be 32 bits and err 16 bits")
         c = self.cfg
-        v_h1, v_dl, v_h2, v_ct = votes(data, err, self.p, self.block(self.w), self.blank(self.w),
-                                       run, freeze)
+        v_h1, v_dl, v_h2, v_ct = self.q
+        self.q = votes(data, err, self.p, self.block(self.w), self.blank(self.w), run, freeze)
+        w_next = ((self.w + 1) & W_MASK) if run else 0
+        self.th_q = self.th_er(w_next)       # the codes before this word's update
         # Literal reading of the contract: the update (with its clamps) runs at the end of every word; with no
         # valid sample the V are 0, so only a counter already outside its range (never, after a consistent
         # load) would move.
@@ -186,10 +200,10 @@ class Adapt:
         self.c_dl, cut = clamp(self.c_dl + (v_dl << c.sh_tap), DL_MIN << FRAC_TAP, dl_hi)
         self.flags["dl"] |= cut
         # w is a register: +1 after each word with run = 1 (freeze or not), 0 after a word with run = 0.
-        self.w = ((self.w + 1) & W_MASK) if run else 0
+        self.w = w_next
         self.p = (data >> 29) & 7            # p[2] = data[31], p[1] = data[30], p[0] = data[29]
         return self.codes()
 
     def codes(self):
-        """The codes now, with th_er for the next word (its block counter is the register w now)."""
-        return Codes(self.h1, self.dl, self.h2, self.ctle, self.th_er(self.w), dict(self.flags))
+        """The codes now, with th_er the register th_q (the error threshold of the next word)."""
+        return Codes(self.h1, self.dl, self.h2, self.ctle, self.th_q, dict(self.flags))

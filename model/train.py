@@ -250,7 +250,7 @@ class ModelLane:
     def word(self, ad, cs):
         """(data, err) of one word with the core's codes now and the calibration's codes cs (a CalState)."""
         isi = self.isi[ad.ctle]
-        t = self.thresholds(ad.h1, ad.th_er(ad.w), cs)        # th_er of the block of this word (w its counter)
+        t = self.thresholds(ad.h1, ad.th_q, cs)               # th_er's register: this word's block
         # index by bit parity j & 1: 0 = data[2i], the odd phase; 1 = data[2i+1], the even phase
         thp = (t["op"], t["ep"])
         thm = (t["om"], t["em"])
@@ -432,7 +432,7 @@ def train(m, tau, cfg=AdaptConfig(), noise_v=1e-3, seed=1, offset_v=0.0, seq=Seq
 
     def row(step, los, locked):
         mg = margins(ad.ctle, ad.h1, ad.h2)
-        return TraceRow(len(trace), step, ad.ctle, ad.h1, ad.dl, ad.h2, ad.th_er(ad.w), los, locked,
+        return TraceRow(len(trace), step, ad.ctle, ad.h1, ad.dl, ad.h2, ad.th_q, los, locked,
                         1e3 * min(mg.values()))
 
     def end_of(step, extra=None):

@@ -10,30 +10,38 @@
 //  - DR5: every counter is clamped at its DAC's reach, with a sticky flag, so every threshold stays in +-127.
 //  - second review, case 1: run and freeze (loss of signal) are the only gates; checker lock is not one.
 //
+// Two stages, so that each fits the word at the slow corner: at the end of a word its votes go to the held
+// votes q (each vote a balanced popcount, V = 2 #agree - #valid), and the counters take the votes held from
+// the word before. th_er is a register too: at the end of a word it takes the threshold of the next word's
+// block from the codes as they stood before that word's update.
+//
 // LATENCY (for benches that drive this module directly): the word presented in the wclk cycle that starts
 // at rising edge n (data, err, run, freeze, load and the configuration all taken in that cycle) is
-// processed at rising edge n+1; its outputs (h1, dl, h2, ctle, th_er, the clamp flags) are combinational
-// functions of the registers and so show that word's update from edge n+1 until edge n+2. One register
-// stage: sample the outputs just before edge n+2 (or just after n+1) and compare them with the model's
-// outputs for that word. After reset the outputs are all 0 (th_er = 0) until load.
+// processed at rising edge n+1; from edge n+1 until edge n+2 the outputs (h1, dl, h2, ctle, th_er, the clamp
+// flags, all from registers) show the model's outputs for that word: the codes after the update with the
+// votes of the word before it, and th_er from the codes after the word before it. Sample them just after
+// edge n+1. After reset the outputs are all 0 (th_er = 0) until load.
 //
 // Per word (k = 2i+1 is error sample i's bit; the bit before data[0] is p[2], then p[1], p[0]):
 //   d(k) = data[2i+1], d(k-1) = data[2i], d(k-2) = data[2i-1] (p[2] for i = 0), d(k-3) = data[2i-2] (p[1]).
 //   block = (w >> blk_log2) & 1, blank = (w & (L-1)) < blank_words, lvl = 1 - block, L = 2^blk_log2
 //   valid(i) = run & ~freeze & ~blank & d(k-1) = 1 & d(k) = lvl,  s(i) = err[i] ? +1 : -1
 //   V_h1 = sum s, V_dl = sum s*d+-(k), V_h2 = sum s*d+-(k-2), V_ct = sum s*d+-(k-3)   (over valid samples)
+// at the end of word n, with the V of word n-1 (0 for the load word and the first word after it):
 //   c_h1 <- clamp(c_h1 + (V_h1 << sh_tap), -127*64, 127*64+63)
 //   c_h2 <- clamp(c_h2 + (V_h2 << sh_tap), -63*64, 63*64+63)
 //   c_ct <- clamp(c_ct + (V_ct << sh_ct), 0, 15*512+511)
 //   c_dl <- clamp(c_dl + (V_dl << sh_tap), 0, (127 - |new c_h1 >>> 6|)*64+63)
 //   w    <- run ? w + 1 : 0 (16 bits, wrapping);  p <- data[31:29]  (every word, whatever run and freeze)
 // Codes: h1 = c_h1 >>> 6, dl = c_dl >>> 6, h2 = c_h2 >>> 6, ctle = c_ct >>> 9 (floor shifts).
-// th_er = h1 + dl if the NEXT word's block (that of the updated w) is 0, else h1 - dl.
+//   th_er <- cut127(h1 + dl) if the NEXT word's block (that of the updated w) is 0, else cut127(h1 - dl),
+//            with h1, dl the codes before this update; at a load, cut127(rc_h1 + rc_dl).
 // Literal reading (contract): the update and its clamps are applied at every word that is not a load,
 // run or not; with no valid sample every vote is 0, so a counter only moves if it lies outside its clamp
 // (possible only just after a load of reset codes outside the dLev reach), and then the clamp sets its flag.
-// load (a word of its own: that word's votes are dropped) sets each counter to its reset code shifted up by
-// its fraction bits, w to 0 and clears the four clamp flags; p is updated on that word as on every other.
+// load (a word of its own: its votes and those of the word before are dropped) sets each counter to its
+// reset code shifted up by its fraction bits, the held votes and w to 0, th_er to that of the reset codes,
+// and clears the four clamp flags; p is updated on that word as on every other.
 module adapt (
   input  logic              clk,          // wclk
   input  logic              rst_n,
@@ -54,7 +62,8 @@ module adapt (
   output logic [7:0]        dl,           // 0..127 - |h1|
   output logic signed [7:0] h2,           // -63..63
   output logic [3:0]        ctle,         // 0..15
-  output logic signed [7:0] th_er,        // error threshold for the next word
+  output logic signed [7:0] th_er,        // error threshold for the next word (a register)
+  output logic              blk_nx,       // the block of the word after this one (th_er's register takes it)
   output logic              clamp_h1,     // sticky until load
   output logic              clamp_dl,
   output logic              clamp_h2,
@@ -64,6 +73,7 @@ module adapt (
   // Counters: 16-bit signed holds every loaded code and every clamped value.
   logic signed [15:0] c_h1, c_dl, c_h2, c_ct;
   logic [15:0]        w;      // block counter
+  logic [15:0]        w_nx;   // w after this word
   // p[0] (the previous word's data[29]) is history as the contract names it, but no vote reads d(k-4).
   /* verilator lint_off UNUSEDSIGNAL */
   logic [2:0]         p;
@@ -74,57 +84,75 @@ module adapt (
   logic [15:0]        blk_mask;
   logic               block, blank, lvl;
   logic signed [5:0]  v_h1, v_dl, v_h2, v_ct;   // each -16..16
-  logic signed [5:0]  s;
+  logic signed [5:0]  q_h1, q_dl, q_h2, q_ct;   // held votes: the previous word's
 
+  // popcount of 16 bits as a balanced tree
+  function automatic logic [4:0] pop16(input logic [15:0] m);
+    logic [1:0] l1 [8];
+    logic [2:0] l2 [4];
+    logic [3:0] l3 [2];
+    for (int j = 0; j < 8; j++) l1[j] = {1'b0, m[2*j]} + {1'b0, m[2*j+1]};
+    for (int j = 0; j < 4; j++) l2[j] = {1'b0, l1[2*j]} + {1'b0, l1[2*j+1]};
+    for (int j = 0; j < 2; j++) l3[j] = {1'b0, l2[2*j]} + {1'b0, l2[2*j+1]};
+    return {1'b0, l3[0]} + {1'b0, l3[1]};
+  endfunction
+
+  logic [15:0] vm, ph1, pdl, ph2, pct;   // valid; valid and the vote is +1
   always_comb begin
     x        = {data, p};
     blk_mask = (16'd1 << blk_log2) - 16'd1;
     block    = w[blk_log2];
     blank    = (w & blk_mask) < 16'(blank_words);
     lvl      = ~block;
-    v_h1 = '0; v_dl = '0; v_h2 = '0; v_ct = '0;
     for (int i = 0; i < 16; i++) begin
-      s = err[i] ? 6'sd1 : -6'sd1;
-      if (run && !freeze && !blank && x[2*i+3] && (x[2*i+4] == lvl)) begin
-        v_h1 = v_h1 + s;                                // d+-(k-1) = +1
-        v_dl = x[2*i+4] ? (v_dl + s) : (v_dl - s);      // s * d+-(k)
-        v_h2 = x[2*i+2] ? (v_h2 + s) : (v_h2 - s);      // s * d+-(k-2)
-        v_ct = x[2*i+1] ? (v_ct + s) : (v_ct - s);      // s * d+-(k-3)
-      end
+      vm[i]  = run && !freeze && !blank && x[2*i+3] && (x[2*i+4] == lvl);
+      ph1[i] = vm[i] & err[i];
+      pdl[i] = vm[i] & (err[i] ~^ x[2*i+4]);
+      ph2[i] = vm[i] & (err[i] ~^ x[2*i+2]);
+      pct[i] = vm[i] & (err[i] ~^ x[2*i+1]);
     end
+    // V = (#agree) - (#disagree) = 2 * #agree - #valid
+    v_h1 = 6'(signed'({1'b0, pop16(ph1), 1'b0})) - 6'(signed'({1'b0, pop16(vm)}));
+    v_dl = 6'(signed'({1'b0, pop16(pdl), 1'b0})) - 6'(signed'({1'b0, pop16(vm)}));
+    v_h2 = 6'(signed'({1'b0, pop16(ph2), 1'b0})) - 6'(signed'({1'b0, pop16(vm)}));
+    v_ct = 6'(signed'({1'b0, pop16(pct), 1'b0})) - 6'(signed'({1'b0, pop16(vm)}));
   end
 
-  // ---- the update, in the contract's order: h1, h2, ctle, then dLev against the new h1 ----
-  // 24-bit sums: a vote of +-16 shifted by up to 15 plus a 16-bit counter never overflows, so any sh_ct the
-  // port can carry gives the model's unbounded-integer result.
-  logic signed [23:0] sum_h1, sum_h2, sum_ct, sum_dl;
+  // ---- the update: widths as needed (taps: 16-bit counter + 16 << 7; ctle: + 16 << 15) ----
+  logic signed [17:0] sum_h1, sum_h2, sum_dl;
+  logic signed [21:0] sum_ct;
   // The clamped values fit 16 bits; their upper bits are sign copies and are not stored.
   /* verilator lint_off UNUSEDSIGNAL */
-  logic signed [23:0] new_h1, new_h2, new_ct, new_dl;
+  logic signed [17:0] new_h1, new_h2, new_dl;
+  logic signed [21:0] new_ct;
   /* verilator lint_on UNUSEDSIGNAL */
-  logic signed [23:0] dl_hi;
-  logic signed [23:0] h1_code_new;
-  logic               cut_h1, cut_h2, cut_ct, cut_dl;
+  logic signed [11:0] xh, dd, dpx, dmx, xa;   // sum_h1 >>> 6, sum_dl >>> 6, dd + xh, dd - xh, min(|xh|, 127)
+  logic signed [17:0] dl_hi;
+  logic               cut_h1, cut_h2, cut_ct, cut_dl, dl_over;
 
   always_comb begin
-    sum_h1 = 24'(c_h1) + (24'(v_h1) <<< sh_tap);
-    sum_h2 = 24'(c_h2) + (24'(v_h2) <<< sh_tap);
-    sum_ct = 24'(c_ct) + (24'(v_ct) <<< sh_ct);
-    sum_dl = 24'(c_dl) + (24'(v_dl) <<< sh_tap);
+    sum_h1 = 18'(c_h1) + (18'(q_h1) <<< sh_tap);
+    sum_h2 = 18'(c_h2) + (18'(q_h2) <<< sh_tap);
+    sum_ct = 22'(c_ct) + (22'(q_ct) <<< sh_ct);
+    sum_dl = 18'(c_dl) + (18'(q_dl) <<< sh_tap);
 
-    cut_h1 = (sum_h1 < -24'sd8128) || (sum_h1 > 24'sd8191);    // -127*64 .. 127*64+63
-    new_h1 = (sum_h1 < -24'sd8128) ? -24'sd8128 : (sum_h1 > 24'sd8191) ? 24'sd8191 : sum_h1;
+    cut_h1 = (sum_h1 < -18'sd8128) || (sum_h1 > 18'sd8191);
+    new_h1 = (sum_h1 < -18'sd8128) ? -18'sd8128 : (sum_h1 > 18'sd8191) ? 18'sd8191 : sum_h1;
+    cut_h2 = (sum_h2 < -18'sd4032) || (sum_h2 > 18'sd4095);
+    new_h2 = (sum_h2 < -18'sd4032) ? -18'sd4032 : (sum_h2 > 18'sd4095) ? 18'sd4095 : sum_h2;
+    cut_ct = (sum_ct < 22'sd0) || (sum_ct > 22'sd8191);
+    new_ct = (sum_ct < 22'sd0) ? 22'sd0 : (sum_ct > 22'sd8191) ? 22'sd8191 : sum_ct;
 
-    cut_h2 = (sum_h2 < -24'sd4032) || (sum_h2 > 24'sd4095);    // -63*64 .. 63*64+63
-    new_h2 = (sum_h2 < -24'sd4032) ? -24'sd4032 : (sum_h2 > 24'sd4095) ? 24'sd4095 : sum_h2;
-
-    cut_ct = (sum_ct < 24'sd0) || (sum_ct > 24'sd8191);         // 0 .. 15*512+511
-    new_ct = (sum_ct < 24'sd0) ? 24'sd0 : (sum_ct > 24'sd8191) ? 24'sd8191 : sum_ct;
-
-    h1_code_new = new_h1 >>> 6;                                   // the new h1 code, -127..127
-    dl_hi  = ((24'sd127 - ((h1_code_new < 0) ? -h1_code_new : h1_code_new)) <<< 6) + 24'sd63;
-    cut_dl = (sum_dl < 24'sd0) || (sum_dl > dl_hi);
-    new_dl = (sum_dl < 24'sd0) ? 24'sd0 : (sum_dl > dl_hi) ? dl_hi : sum_dl;
+    // new h1 code = clamp(xh, -127, 127); sum_dl > (127 - |code|)*64 + 63  <=>  dd > 0 and dd + |xh| > 127
+    xh  = 12'(sum_h1 >>> 6);
+    dd  = 12'(sum_dl >>> 6);
+    dpx = dd + xh;
+    dmx = dd - xh;
+    dl_over = (dd > 12'sd0) && (xh[11] ? (dmx > 12'sd127) : (dpx > 12'sd127));
+    xa  = xh[11] ? ((xh < -12'sd127) ? 12'sd127 : -xh) : ((xh > 12'sd127) ? 12'sd127 : xh);
+    dl_hi = (18'(12'sd127 - xa) <<< 6) + 18'sd63;
+    cut_dl = (sum_dl < 18'sd0) || dl_over;
+    new_dl = (sum_dl < 18'sd0) ? 18'sd0 : dl_over ? dl_hi : sum_dl;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -132,9 +160,14 @@ module adapt (
       c_h1 <= '0; c_dl <= '0; c_h2 <= '0; c_ct <= '0;
       w    <= '0;
       p    <= '0;
+      q_h1 <= '0; q_dl <= '0; q_h2 <= '0; q_ct <= '0;
       clamp_h1 <= 1'b0; clamp_dl <= 1'b0; clamp_h2 <= 1'b0; clamp_ct <= 1'b0;
     end else begin
       p <= data[31:29];                 // history moves at every word, whatever run, freeze or load
+      q_h1 <= load ? 6'sd0 : v_h1;      // the load word's votes are dropped
+      q_dl <= load ? 6'sd0 : v_dl;
+      q_h2 <= load ? 6'sd0 : v_h2;
+      q_ct <= load ? 6'sd0 : v_ct;
       if (load) begin
         c_h1 <= 16'(rc_h1) <<< 6;       // reset code, fraction bits zero
         c_dl <= 16'({1'b0, rc_dl}) <<< 6;
@@ -147,7 +180,7 @@ module adapt (
         c_h2 <= new_h2[15:0];
         c_ct <= new_ct[15:0];
         c_dl <= new_dl[15:0];
-        w    <= run ? (w + 16'd1) : 16'd0;   // counts every run word, frozen or not
+        w    <= w_nx;                   // counts every run word, frozen or not
         if (cut_h1) clamp_h1 <= 1'b1;
         if (cut_h2) clamp_h2 <= 1'b1;
         if (cut_ct) clamp_ct <= 1'b1;
@@ -156,27 +189,43 @@ module adapt (
     end
   end
 
-  // ---- outputs: the codes after the last update, and the error threshold for the next word ----
+  // ---- outputs: the codes after the last update; th_er from its register ----
   // Codes at full width; the ports take the low bits (the clamps make the rest sign copies).
   /* verilator lint_off UNUSEDSIGNAL */
   logic signed [15:0] h1_full, dl_full, h2_full, ct_full;
   /* verilator lint_on UNUSEDSIGNAL */
-  logic signed [15:0] th_full;
   always_comb begin
     h1_full = c_h1 >>> 6;
     dl_full = c_dl >>> 6;
     h2_full = c_h2 >>> 6;
     ct_full = c_ct >>> 9;
-    th_full = w[blk_log2] ? (h1_full - dl_full) : (h1_full + dl_full);
+  end
+
+  // th_er's register: the next word's block (w_nx as w takes it), h1 +- dLev of the codes now, cut to +-127.
+  // The cut acts only on codes loaded outside the dLev reach (|h1| + dLev > 127) before their first update.
+  logic signed [9:0] th_p, th_m, th_rc;
+  logic signed [7:0] th_q;
+  function automatic logic signed [7:0] cut127(input logic signed [9:0] v);
+    return (v > 10'sd127) ? 8'sd127 : (v < -10'sd127) ? -8'sd127 : v[7:0];
+  endfunction
+  always_comb begin
+    w_nx   = run ? (w + 16'd1) : 16'd0;
+    blk_nx = w_nx[blk_log2];
+    th_p   = 10'(h1_full) + 10'(dl_full);      // both candidates beside the block's select
+    th_m   = 10'(h1_full) - 10'(dl_full);
+    th_rc  = 10'(rc_h1) + 10'({2'b0, rc_dl});
+  end
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)    th_q <= '0;
+    else if (load) th_q <= cut127(th_rc);     // block 0 of the reset codes
+    else           th_q <= blk_nx ? cut127(th_m) : cut127(th_p);
   end
 
   // The clamps keep every code within its port's width, so the upper bits dropped here are sign copies.
-  // th_er is limited to +-127 only so that no out-of-range reset code (cut at the first word after a load)
-  // can put -128 or a wrapped value on the DAC; with the counters in their clamps this never cuts.
-  assign h1   = h1_full[7:0];
-  assign dl   = dl_full[7:0];
-  assign h2   = h2_full[7:0];
-  assign ctle = ct_full[3:0];
-  assign th_er = (th_full > 16'sd127) ? 8'sd127 : (th_full < -16'sd127) ? -8'sd127 : th_full[7:0];
+  assign h1    = h1_full[7:0];
+  assign dl    = dl_full[7:0];
+  assign h2    = h2_full[7:0];
+  assign ctle  = ct_full[3:0];
+  assign th_er = th_q;
 
 endmodule

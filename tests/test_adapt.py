@@ -2,7 +2,8 @@
 
 Hand-worked words (their valid samples and votes counted by hand below), each gate (run, freeze, blanking,
 d(k-1) = 1, d(k) = the block's level), each clamp, the floor of negative counters, dLev's clamp against the
-new h1, the block counter and th_er; a case that must fail (a hand word with one error bit flipped); and the
+new h1, the block counter and th_er, the held votes (a word's votes act at the end of the next word) and th_er's
+register (the codes before the word's update); a case that must fail (a hand word with one error bit flipped); and the
 design review's case for alternating error thresholds: from two reset splits of h1 and dLev the codes meet on
 the synthetic lane, while a single threshold at h1 + dLev leaves them apart.
 """
@@ -44,6 +45,11 @@ def cfg(**kw):
 
 def counters(ad):
     return ad.c_h1, ad.c_dl, ad.c_h2, ad.c_ct
+
+
+def flush(ad, data=0):
+    """A frozen word (run = 1, no vote): the counters take the votes held from the word before; w counts."""
+    return ad.word(data, 0, True, True)
 
 
 class VotesTest(unittest.TestCase):
@@ -96,11 +102,25 @@ class CoreTest(unittest.TestCase):
         ad = Adapt(cfg(blank_words=0, sh_tap=1, sh_ct=2))
         ad.p = HAND_P
         c = ad.word(HAND_DATA, HAND_ERR, True, False)
-        # block 0 votes (0, 0, 2, 2): c_h2 = 2 << 1 = 4, c_ct = 8*512 + (2 << 2)
-        self.assertEqual(counters(ad), (0, 40 * 64, 4, 8 * 512 + 8))
-        self.assertEqual((c.h1, c.dl, c.h2, c.ctle), (0, 40, 0, 8))
+        # block 0 votes (0, 0, 2, 2) are held; the counters move at the end of the next word
+        self.assertEqual(ad.q, HAND_BLOCK0)
+        self.assertEqual(counters(ad), (0, 40 * 64, 0, 8 * 512))
         self.assertEqual(ad.p, 0b000)          # data[31:29] of 0xC7
         self.assertEqual(ad.w, 1)
+        c = flush(ad)
+        # c_h2 = 2 << 1 = 4, c_ct = 8*512 + (2 << 2)
+        self.assertEqual(counters(ad), (0, 40 * 64, 4, 8 * 512 + 8))
+        self.assertEqual((c.h1, c.dl, c.h2, c.ctle), (0, 40, 0, 8))
+        self.assertEqual(ad.q, (0, 0, 0, 0))
+
+    def test_votes_act_one_word_later_and_th_er_one_more(self):
+        # ONES words in block 0: +16 each; the codes move one word after the votes, th_er one word after them
+        ad = Adapt(cfg(blank_words=0, sh_tap=6, rst_h1=0, rst_dl=40))
+        ad.p = 0b111
+        out = [ad.word(ONES, 0xFFFF, True, False) for _ in range(4)]
+        self.assertEqual([c.h1 for c in out], [0, 16, 32, 48])
+        self.assertEqual([c.dl for c in out], [40, 56, 72, 79])         # 127 - 48 = 79 cuts dLev
+        self.assertEqual([c.th_er for c in out], [40, 40, 72, 104])     # h1 + dLev of the word before
 
     def test_blanking(self):
         # L = 4, one blank word: w = 0, 4, 8 blanked; all-ones words count only in block 0 (w = 1, 2, 3)
@@ -129,6 +149,7 @@ class CoreTest(unittest.TestCase):
         for _ in range(3):
             ad.word(ONES, 0xFFFF, True, False)
         self.assertEqual(ad.w, 3)
+        flush(ad, ONES)                        # the third word's votes; w = 4
         before = counters(ad)
         ad.word(0xA0000000, 0xFFFF, False, False)
         self.assertEqual(counters(ad), before)
@@ -137,29 +158,34 @@ class CoreTest(unittest.TestCase):
         # next word: sample 0 sees d(k-2) = p[2] = 1 and d(k-3) = p[1] = 0
         c0 = counters(ad)
         ad.word(0b11, 0x0001, True, False)     # only sample 0 valid (block 0), s = +1
+        flush(ad)
         self.assertEqual(ad.c_h2 - c0[2], 1)   # s*d±(k-2) = +1
         self.assertEqual(ad.c_ct - c0[3], -1)  # s*d±(k-3) = -1
 
     def test_floor_of_negative_counters(self):
         self.assertEqual((-1 >> 6, -64 >> 6, -65 >> 6, 63 >> 6), (-1, -1, -2, 0))
         ad = Adapt(cfg(blank_words=0))
-        c = ad.word(0b11, 0x0000, True, False)   # only sample 0 valid, s = -1, p = 0: d(k-2) = d(k-3) = 0
+        ad.word(0b11, 0x0000, True, False)     # only sample 0 valid, s = -1, p = 0: d(k-2) = d(k-3) = 0
+        c = flush(ad)
         self.assertEqual(counters(ad), (-1, 40 * 64 - 1, 1, 8 * 512 + 1))
         self.assertEqual((c.h1, c.dl, c.h2, c.ctle), (-1, 39, 0, 8))   # floor, not toward zero
-        self.assertEqual(c.th_er, -1 + 39)                                # block of w = 1: 0
+        self.assertEqual(c.th_er, 0 + 40)                                 # the codes before the update
+        self.assertEqual(flush(ad).th_er, -1 + 39)                        # block of w = 3: 0
         ad = Adapt(cfg(blank_words=0))
         ad.p = 0b100                           # d(k-2) = p[2] = 1 for sample 0: V_h2 = -1
-        c = ad.word(0b11, 0x0000, True, False)
+        ad.word(0b11, 0x0000, True, False)
+        c = flush(ad)
         self.assertEqual((ad.c_h2, c.h2), (-1, -1))
         ad = Adapt(cfg(blank_words=0, sh_tap=6))
-        c = ad.word(0b11, 0x0000, True, False)  # V_h1 = -1 << 6: exactly one code down
+        ad.word(0b11, 0x0000, True, False)     # V_h1 = -1 << 6: exactly one code down
+        c = flush(ad)
         self.assertEqual((ad.c_h1, c.h1, ad.c_dl, c.dl), (-64, -1, 39 * 64, 39))
 
     def test_clamp_h1_h2_ct_top(self):
         # blk_log2 = 8: block 0 for the first 256 words
         ad = Adapt(cfg(blk_log2=8, blank_words=0, rst_h1=127, rst_h2=63, rst_ctle=15, rst_dl=0))
         ad.p = 0b111                                  # as if an all-ones word came before
-        for n in range(3):
+        for n in range(4):                            # three words' votes taken, the fourth's held
             c = ad.word(ONES, 0xFFFF, True, False)
             self.assertEqual(c.flag_bits(), 0)
         self.assertEqual((ad.c_h1, ad.c_h2, ad.c_ct), (127 * 64 + 48, 63 * 64 + 48, 15 * 512 + 48))
@@ -168,10 +194,12 @@ class CoreTest(unittest.TestCase):
         # dLev: bound (127 - 127)*64 + 63 = 63; c_dl = 0 + 64 cut to 63 in the same word
         self.assertEqual(ad.c_dl, 63)
         self.assertEqual(c.flags, {"h1": True, "dl": True, "h2": True, "ct": False})
+        c = ad.word(0, 0, True, False)                # the fifth word's votes: +16 more, cut again
+        self.assertEqual(counters(ad), (127 * 64 + 63, 63, 63 * 64 + 63, 15 * 512 + 80))
         c = ad.word(0, 0, True, False)                # no valid sample: nothing moves, flags stay
-        self.assertEqual(counters(ad), (127 * 64 + 63, 63, 63 * 64 + 63, 15 * 512 + 64))
+        self.assertEqual(counters(ad), (127 * 64 + 63, 63, 63 * 64 + 63, 15 * 512 + 80))
         self.assertEqual(c.flag_bits(), 0b0111)
-        # p = 0 now: the next word gives V_ct = 14, then 16 a word: 64 + 14 + 27*16 = 510 stays under 511
+        # p = 0 now: the next word gives V_ct = 14, then 16 a word: 80 + 14 + 26*16 = 510 stays under 511
         for _ in range(28):
             c = ad.word(ONES, 0xFFFF, True, False)
         self.assertEqual((ad.c_ct, c.flags["ct"]), (15 * 512 + 510, False))
@@ -181,7 +209,7 @@ class CoreTest(unittest.TestCase):
 
     def test_dl_top_flag(self):
         ad = Adapt(cfg(blank_words=0, rst_h1=127, rst_dl=0))
-        for _ in range(4):
+        for _ in range(5):
             c = ad.word(ONES, 0xFFFF, True, False)
         self.assertEqual((ad.c_dl, c.dl), (63, 0))
         self.assertTrue(c.flags["dl"])
@@ -189,7 +217,8 @@ class CoreTest(unittest.TestCase):
     def test_clamp_bottoms(self):
         ad = Adapt(cfg(blank_words=0, rst_h1=-127, rst_h2=-63, rst_ctle=0, rst_dl=0))
         ad.p = 0b111
-        c = ad.word(ONES, 0x0000, True, False)        # every vote -16
+        ad.word(ONES, 0x0000, True, False)            # every vote -16
+        c = flush(ad)
         self.assertEqual(counters(ad), (-127 * 64, 0, -63 * 64, 0))
         self.assertEqual(c.flag_bits(), 0xF)
         self.assertEqual((c.h1, c.dl, c.h2, c.ctle, c.th_er), (-127, 0, -63, 0, -127))
@@ -198,7 +227,7 @@ class CoreTest(unittest.TestCase):
         # h1 100 -> 101 on the 4th word; c_dl = 26*64 + 64 = 1728 fits under the old bound (27*64 + 63 = 1791)
         # but not under the new one (26*64 + 63 = 1727)
         ad = Adapt(cfg(blank_words=0, rst_h1=100, rst_dl=26))
-        for _ in range(3):
+        for _ in range(4):                              # three words' votes taken
             c = ad.word(ONES, 0xFFFF, True, False)
         self.assertEqual((ad.c_h1, ad.c_dl, c.flags["dl"]), (100 * 64 + 48, 26 * 64 + 48, False))
         c = ad.word(ONES, 0xFFFF, True, False)
@@ -209,7 +238,8 @@ class CoreTest(unittest.TestCase):
         # block 1 words (w = 2, 3, 6, 7 with L = 2), err 0: V_h1 = -16, V_dl = +16
         ad = Adapt(cfg(blk_log2=1, blank_words=0, rst_h1=-100, rst_dl=26))
         for _ in range(8):
-            c = ad.word(ALT, 0x0000, True, False)
+            ad.word(ALT, 0x0000, True, False)
+        c = flush(ad, ALT)
         self.assertEqual((ad.c_h1, ad.c_dl), (-101 * 64, 26 * 64 + 63))
         self.assertEqual((c.h1, c.dl, c.flags["dl"]), (-101, 26, True))
 
@@ -234,10 +264,16 @@ class CoreTest(unittest.TestCase):
     def test_load_restores_reset_codes_and_clears_flags(self):
         ad = Adapt(cfg(blank_words=0, rst_h1=-127))
         ad.word(ONES, 0x0000, True, False)
+        flush(ad, ONES)
         self.assertTrue(ad.flags["h1"])
+        ad.word(ONES, 0x0000, True, False)             # votes held at the load: dropped
+        self.assertNotEqual(ad.q, (0, 0, 0, 0))
         ad.load()
         self.assertEqual(counters(ad), (-127 * 64, 40 * 64, 0, 8 * 512))
-        self.assertEqual((ad.w, ad.p, ad.codes().flag_bits()), (0, 0b111, 0))
+        self.assertEqual((ad.w, ad.p, ad.q, ad.codes().flag_bits(), ad.codes().th_er),
+                         (0, 0b111, (0, 0, 0, 0), 0, -87))
+        flush(ad, ONES)                                 # no held vote moves h2 or ctle; dLev cut to 127 - 127
+        self.assertEqual(counters(ad), (-127 * 64, 63, 0, 8 * 512))
 
     def test_config_ranges(self):
         for bad in ({"blk_log2": 0}, {"blk_log2": 9}, {"blank_words": 16}, {"sh_tap": 7}, {"sh_ct": 10},
@@ -306,6 +342,7 @@ def reference(head, words):
     flag = {"h1": 0, "dl": 0, "h2": 0, "ct": 0}
     before = [0, 0, 0]                       # p[0], p[1], p[2] in time order: the three bits before data[0]
     w = 0
+    held = (0, 0, 0, 0)                      # the votes of the word before (0 after the load)
     size = 2 ** blk_log2
     out = []
 
@@ -327,15 +364,18 @@ def reference(head, words):
                 vdl += s * (2 * d[k] - 1)
                 vh2 += s * (2 * d[k - 2] - 1)
                 vct += s * (2 * d[k - 3] - 1)
+        (vh1, vdl, vh2, vct), held = held, (vh1, vdl, vh2, vct)
+        w_next = (w + 1) % 65536 if run else 0
+        h1, dl = c["h1"] // 64, c["dl"] // 64          # th_er: the codes before this word's update
+        th = h1 + dl if (w_next // size) % 2 == 0 else h1 - dl
+        th = min(max(th, -127), 127)
         c["h1"] = cut("h1", c["h1"] + vh1 * 2 ** sh_tap, -127 * 64, 127 * 64 + 63)
         c["h2"] = cut("h2", c["h2"] + vh2 * 2 ** sh_tap, -63 * 64, 63 * 64 + 63)
         c["ct"] = cut("ct", c["ct"] + vct * 2 ** sh_ct, 0, 15 * 512 + 511)
         c["dl"] = cut("dl", c["dl"] + vdl * 2 ** sh_tap, 0, (127 - abs(c["h1"] // 64)) * 64 + 63)
-        w = (w + 1) % 65536 if run else 0
+        w = w_next
         before = d[-3:]
-        h1, dl = c["h1"] // 64, c["dl"] // 64
-        th = h1 + dl if (w // size) % 2 == 0 else h1 - dl
-        out.append((h1, dl, c["h2"] // 64, c["ct"] // 512, th,
+        out.append((c["h1"] // 64, c["dl"] // 64, c["h2"] // 64, c["ct"] // 512, th,
                     flag["h1"] | flag["dl"] << 1 | flag["h2"] << 2 | flag["ct"] << 3))
     return out
 

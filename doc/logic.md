@@ -13,7 +13,9 @@ the model's adaptation core (`model/adapt.py`) and the logic bench (`tb/`) share
   reset of the word-clock divider: nothing the logic does stops ck2g, the word clock or the lane's dividers
   (DR8). The logic has no port to the lane's dividers.
 - `wclk`: the word clock, ck2g ÷ 4 (500 MHz at 16 Gb/s), made in `deser` from a 2-bit counter that only rst_n
-  resets; everything but deser's 2 GHz capture runs on it, the register port (APB) included. The soft restart of
+  resets: a register of its own (deser's `wclk`) takes the counter's MSB one ck2g period late, and no logic
+  reads it, so the counter and the word registers' enable never read the clock net; everything but deser's
+  2 GHz capture runs on it, the register port (APB) included. The soft restart of
   the register block (CTRL) resets the sequencer, not the divider.
 
 ## Word format (`deser`)
@@ -81,8 +83,11 @@ Votes, summed over the valid samples of the word (each an integer in −16 … +
     V_h2 = Σ s(i)·d±(k−2)
     V_ct = Σ s(i)·d±(k−3)
 
-Update at the end of the word, in this order, with sh_tap (0…6) and sh_ct (0…9) from a register (the number of
-fraction bits in use is 6 − sh_tap and 9 − sh_ct; 0 gives the plan's 6 and 9):
+The core has two stages, each within a word at the slow corner: at the end of word n its votes are held
+(registers q), and the counters take the votes held from word n − 1. So **the votes of word n act at the end of
+word n + 1**. Update at the end of each word, with the held votes (those of the word before; 0 after a load), in
+this order, with sh_tap (0…6) and sh_ct (0…9) from a register (the number of fraction bits in use is 6 − sh_tap
+and 9 − sh_ct; 0 gives the plan's 6 and 9):
 
     c_h1 ← clamp(c_h1 + (V_h1 << sh_tap), −127·64, 127·64 + 63)
     c_h2 ← clamp(c_h2 + (V_h2 << sh_tap), −63·64, 63·64 + 63)
@@ -90,22 +95,41 @@ fraction bits in use is 6 − sh_tap and 9 − sh_ct; 0 gives the plan's 6 and 9
     c_dl ← clamp(c_dl + (V_dl << sh_tap), 0, (127 − abs(c_h1 >>> 6))·64 + 63)      (the new c_h1)
 
 Each clamp that cuts a value sets its sticky flag (h1, h2, ctle, dLev). With no valid sample every V is 0 and
-nothing moves. The outputs of a word are the codes after its update; the thresholds follow from the codes:
+nothing moves. The outputs of a word are the codes after its update (with the previous word's votes); the
+thresholds follow from the codes:
 
     th_ep = +h1,  th_em = −h1,  th_op = +h1,  th_om = −h1
-    th_er = h1 + dLev (block 0) or h1 − dLev (block 1), of the block of the **next** word
-    (with h1 and dLev clamped as above every threshold lies within ±127; th_er is also limited to ±127, which
-    cuts only in the one word after a load of reset codes with abs(h1) + dLev > 127, before the dLev clamp acts)
+    th_er = a register: at the end of word n it takes h1 + dLev (block 0) or h1 − dLev (block 1) of the
+            block of the **next** word, from the codes as they stood before word n's update (those after
+            word n − 1), limited to ±127; a load sets it to h1 + dLev of the reset codes
+    (with h1 and dLev clamped as above every threshold lies within ±127; th_er's limit cuts only after a load of
+    reset codes with abs(h1) + dLev > 127, before the dLev clamp acts)
+
+So the error slicer's threshold lags the codes on the speculative slicers by one word: a vote of word n reaches
+h1 on the speculative slicers from word n + 2 and the error threshold from word n + 3 (before the two stages:
+n + 1 and n + 1). The block's sign switches on the same word as before (th_er's register takes the next word's
+block). The step of a vote is 1/64 of a code, so the two words move the loop's settling by a few words in
+thousands: on the committed tt lane model/train.py settles in 4,199 words where the core of one stage took 4,122,
+its means within 0.1 code ("On the model's lane").
+
+Timing (the slow corner, synthesis and OpenSTA: doc/design-notes.md, "flow: adapt's update, the structures
+tried"): the votes are balanced popcounts (V = 2·#agree − #valid), each sum has the width it needs, and dLev's
+clamp is decided beside h1's adder (new dLev is cut when dLev's code > 0 and dLev's code + abs(h1's code) > 127).
+The lane's th_er comes from a register of the top's (below, "Threshold offsets"), so its half word to the DAC
+holds only the calibration's select.
 
 These are the core's thresholds (`rtl/adapt.sv` and `model/adapt.py`); the top adds each slicer's threshold
 offset to its own before the lane sees it ("Threshold offsets").
 
 The update and its clamps run at the end of every word but a load word, whatever run is (with no valid sample a
-counter moves only if a load put it outside its clamp). A load is a word of its own: its votes are dropped, and p
-still takes its data[31:29].
+counter moves only if a load put it outside its clamp). A load is a word of its own: its votes and the votes held
+from the word before it are dropped (the held votes go to 0, so the first word after a load moves nothing but
+what a clamp cuts), and p still takes its data[31:29].
 
 `model/adapt.py` takes the same words (data, err, run, freeze) and returns the codes (h1, dLev, h2, ctle), the
-flags and the error threshold after each word; the logic bench compares them with `rtl/adapt.sv` word by word.
+flags and the error threshold after each word, with the same held votes and th_er register (its `LATENCY` is 1);
+the logic bench compares them with `rtl/adapt.sv` word by word, the outputs read just after the edge that takes
+the word.
 
 ## Loss of signal (`los_det`)
 A word is quiet when it holds fewer than `los_min` transitions within a phase (data[i] ≠ data[i−2], i = 2…31,
@@ -236,6 +260,12 @@ top adds to that slicer's code outside a calibration:
 
 A threshold that the cut limits sets that slicer's sticky cut flag (FLAGS, cleared by the load of a new
 sequence); the lane then sees a threshold up to 7 codes short of what the adaptation and the offset ask for.
+th_er reaches the lane from a register (rx_logic's `er_q`) that takes, at the end of each word, the value the
+line above gives just after it: cut(cut(h1 ± dLev) + o_er) of the codes before the edge with the next word's block
+(adapt's `blk_nx`), or the reset codes' cut(h1 + dLev) at a load (where o_er goes to 0). It reads o_er as it
+stands before the edge, so the two could differ only in the word after an edge where o_er changes and cal falls
+together (a calibration stopped in the error slicer's threshold-offset step); the logic bench checks, at every
+word outside a calibration in every case, that th_er equals the line above (no word differed).
 
 **The algebra.** Write slicer x's threshold, at the summer's output, as LSB·c_x + e_x: c_x its code and e_x what
 is left of its offset after the path code and its trim (the review's e_x). Its threshold offset step finds where
@@ -331,13 +361,15 @@ after switching). Every register keeps its reset value, as in model/train.py's S
 | each code at READY, against train.py's mean | 2 codes | the specification's settling band; a code dithers over up to three values (dLev 27…29 at tt) |
 | path code, each trim, each threshold offset, against train.py's last calibration | 1 code | one SAR on the same tables; the noise may tip a test near a boundary by one code |
 
-The committed lane tb/lanes/tt.lane comes from the model bench at tt (`signoff sim build/hI/hI_model.toml model
---corner tt`, a private configuration holding the model bench, 2026-12-21); its expect lines are train.py's
-codes on it, which tests/test_logic_lane.py holds exactly. On it rx_logic reaches READY after 22,009 words, at
-ctle 14, h1 0, dLev 28, h2 −10 (means 13.52, 0.47, 28.15, −10.26; train.py: codes 14, 1, 28, −10, means 13.28,
-0.54, 27.87, −9.83: the means 0.24, 0.07, 0.28 and 0.42 code apart), with the path code and every trim 0 and threshold offsets er −1, ep −1, em 0, op −1, om 0,
-as train.py's (`.venv/bin/python tb/run_logic.py`, LOGIC_JOBS=2, 2026-12-21; the two trainings word by word:
-doc/plots/logic_lane_tt.png, from the case run with +trace=FILE). The case cal_offsets takes that
+The committed lane tb/lanes/tt.lane comes from the model bench at tt with the two-stage core (`signoff sim
+build/hK/hK_model.toml model --corner tt -j 1`, a private configuration holding the model bench, 2026-12-21; its
+eye centre tau 335.01 ps); its expect lines are train.py's codes on it, which tests/test_logic_lane.py holds
+exactly. On it rx_logic reaches READY after 22,009 words, at ctle 14, h1 −1, dLev 29, h2 −10 (means 13.69, −0.40,
+28.60, −10.08; train.py: codes 14, 0, 29, −11, means 13.85, −0.47, 28.67, −10.23, settled after 6,239 words: the
+means 0.16, 0.07, 0.07 and 0.15 code apart), with the path code and every trim 0 and threshold offsets er −1,
+ep −1, em 0, op −1, om 0, as train.py's (`signoff sim build/hK/hK_logic.toml logic --corner tt`, LOGIC_JOBS=3,
+2026-12-21). The plot doc/plots/logic_lane_tt.png (the two trainings word by word, from the case run with
++trace=FILE) is of the lane before (tau 332.81 ps, the one-stage core) and was not made again. The case cal_offsets takes that
 file's trim table (the tt resistor trim: 0.88 mV at code 0, 1.66 to 4.30 mV a step) and a path DAC whose MSB is
 5 codes short, and bounds each residual by the table's largest step plus three noise sigmas.
 
@@ -346,8 +378,9 @@ case, built at -O0 in its run folder (68.0 CPU-s, the build included, at tt); mo
 beside them. The lane takes the threshold offsets; a trim or path code other than 0 stops the bench with the
 reason, since rx_lane ties them to 0 inside (nominal devices calibrate to 0 at tt). On the lane files of the
 lane bench's other decks (ss, ss_rlow, ff, tt at 20 Gb/s, ss with the wires doubled: the model bench on a private
-configuration, `signoff sim build/hI/hI_mc.toml model --corner C`, 2026-12-21) the case passes too, every trim
-and the path code 0, READY after 22,009 words:
+configuration, `signoff sim build/hI/hI_mc.toml model --corner C`, 2026-12-21) the case passed too with the
+one-stage core, every trim and the path code 0, READY after 22,009 words (not run again with the two-stage core:
+the lane bench's CI run does so at each corner):
 
 | deck | rx_logic at READY: CTLE, h1, dLev, h2 | its means | train.py's codes; means |
 |---|---|---|---|
