@@ -2,7 +2,9 @@
 //
 // It makes wclk (ck2g / 4) from a 2-bit counter that only rst_n resets: nothing else in the logic can stop
 // or restart the word clock, so a soft restart or a retry never stops the clock that would end it (DR8).
-// Which of the four captures starts a word is therefore fixed by rst_n and never changes.
+// Which of the four captures starts a word is therefore fixed by rst_n and never changes. wclk is a register
+// of its own that takes the counter's MSB one ck2g period late and that no logic reads: the counter and the
+// word registers' enable read the counter, never the clock net.
 //
 // Capture: each ck2g rising edge samples de, do and er (they change 0–100 ps after ck2g falls, so they are
 // half a ck2g period old and stable at the rising edge). The eight data bits of one capture, in time order,
@@ -10,8 +12,8 @@
 // gives data[8c+2j] = do[j], data[8c+2j+1] = de[j] and err[4c+j] = er[j]: err[i] is the error slicer's
 // sample of the even bit data[2i+1]. data[0] is the oldest bit of the word, data[31] the newest.
 //
-// Timing: the fourth capture completes the word on the ck2g edge where the counter goes 3 -> 0 (wclk falls);
-// the word is held there for four ck2g periods. wclk rises two ck2g periods later (counter 1 -> 2) and the
+// Timing: the fourth capture completes the word on the ck2g edge where the counter leaves 0 (wclk falls);
+// the word is held there for four ck2g periods. wclk rises two ck2g periods later (counter leaves 2) and the
 // word register on wclk takes it then, so data/err change on wclk's rising edge and are held a whole wclk
 // cycle, with two ck2g periods of set-up and of hold between the domains.
 // rst_n: asserted asynchronously, released synchronously to ck2g (by the lane); wclk's first rising edge
@@ -22,12 +24,12 @@ module deser (
   input  logic [3:0]  de_i,      // even data bits q0..q3, q0 the oldest
   input  logic [3:0]  do_i,      // odd data bits (one UI ahead of the even ones)
   input  logic [3:0]  er_i,      // error slicer samples (even phase)
-  output logic        wclk,      // word clock, ck2g / 4
+  output logic        wclk,      // word clock, ck2g / 4: a register read by no logic
   output logic [31:0] data,      // presented on wclk rising, data[0] the oldest bit
   output logic [15:0] err        // err[i] samples data[2i+1]
 );
 
-  logic [1:0]  div_cnt;   // the word-clock divider; rst_n is its only reset (DR8)
+  logic [1:0]  cnt;       // the word-clock divider's count; rst_n is its only reset (DR8)
   logic [23:0] d_sh;      // the word's first three captures of data, oldest at [7:0]
   logic [11:0] e_sh;      // the word's first three captures of error samples, oldest at [3:0]
   logic [31:0] d_word;    // the completed word, held on ck2g for a whole word
@@ -38,27 +40,27 @@ module deser (
   assign cap_d = {de_i[3], do_i[3], de_i[2], do_i[2], de_i[1], do_i[1], de_i[0], do_i[0]};
   assign cap_e = er_i;
 
-  // 2 GHz capture and the divider.
+  // 2 GHz capture and the divider. cnt starts at 1 so that wclk runs as the counter's MSB from 0 would:
+  // wclk first rises two ck2g periods after the release, and the first word is the first four captures.
   always_ff @(posedge ck2g or negedge rst_n) begin
     if (!rst_n) begin
-      div_cnt <= 2'd0;
+      cnt     <= 2'd1;
+      wclk    <= 1'b0;
       d_sh    <= '0;
       e_sh    <= '0;
       d_word  <= '0;
       e_word  <= '0;
     end else begin
-      div_cnt <= div_cnt + 2'd1;
+      cnt     <= cnt + 2'd1;
+      wclk    <= cnt[1];        // high after the counter leaves 2 and 3; a flop: no glitch
       d_sh    <= {cap_d, d_sh[23:8]};
       e_sh    <= {cap_e, e_sh[11:4]};
-      if (div_cnt == 2'd3) begin
+      if (cnt == 2'd0) begin
         d_word <= {cap_d, d_sh};
         e_word <= {cap_e, e_sh};
       end
     end
   end
-
-  // wclk is a flop output (the counter's MSB), so it has no glitch: high while the counter is 2 or 3.
-  assign wclk = div_cnt[1];
 
   // The word presented to the rest of the logic on wclk.
   always_ff @(posedge wclk or negedge rst_n) begin
