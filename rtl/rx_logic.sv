@@ -9,7 +9,8 @@
 //    otherwise each slicer's adapted code plus its own threshold offset (DR18): th_ep = h1 + o_ep,
 //    th_em = -h1 + o_em, th_op = h1 + o_op, th_om = -h1 + o_om,
 //    th_er = adapt's th_er + o_er, each cut to +-127; a cut sets that slicer's sticky flag (cleared by the
-//    load of a new sequence);
+//    load of a new sequence); th_er reaches the lane from a register of its own (er_q), which takes at the
+//    end of each word what adapt's th_er plus o_er will be after it (its half word to the DAC);
 //  - the h2 output is forced to code 0 while cal = 1 and adapt's h2 counter keeps its value, so h2 comes
 //    back unchanged after the calibration (second review, case 4);
 //  - the CTLE code always comes from adapt (DR4: the second calibration runs at the adapted code).
@@ -97,6 +98,7 @@ module rx_logic (
 
   // ---- codes ----
   logic signed [7:0] a_h1, a_h2, a_th_er;
+  logic              a_blk_nx;
   logic [7:0]        a_dl;
   logic signed [7:0] c_th_ep, c_th_em, c_th_op, c_th_om, c_th_er;
   logic [3:0]        tho_er, tho_ep, tho_em, tho_op, tho_om;
@@ -113,7 +115,7 @@ module rx_logic (
   adapt u_adapt (
     .clk(wclk), .rst_n, .load, .run(adapt_run), .freeze(los), .data, .err,
     .blk_log2, .blank_words, .sh_tap, .sh_ct, .rc_ctle, .rc_h1, .rc_dl, .rc_h2,
-    .h1(a_h1), .dl(a_dl), .h2(a_h2), .ctle, .th_er(a_th_er),
+    .h1(a_h1), .dl(a_dl), .h2(a_h2), .ctle, .th_er(a_th_er), .blk_nx(a_blk_nx),
     .clamp_h1, .clamp_dl, .clamp_h2, .clamp_ct
   );
 
@@ -143,16 +145,36 @@ module rx_logic (
     return (x > 9'sd127) ? 8'sd127 : (x < -9'sd127) ? -8'sd127 : x[7:0];
   endfunction
   logic signed [8:0] s_ep, s_em, s_op, s_om, s_er;
+  logic signed [7:0] er_q, er_p, er_m, er_rc;   // th_er's port register and its next values (below)
   assign s_ep = 9'(a_h1) + sm4(tho_ep);
-  assign s_em = -9'(a_h1) + sm4(tho_em);
+  assign s_em = sm4(tho_em) - 9'(a_h1);
   assign s_op = 9'(a_h1) + sm4(tho_op);
-  assign s_om = -9'(a_h1) + sm4(tho_om);
+  assign s_om = sm4(tho_om) - 9'(a_h1);
   assign s_er = 9'(a_th_er) + sm4(tho_er);
   assign th_ep = cal ? c_th_ep : cut127(s_ep);
   assign th_em = cal ? c_th_em : cut127(s_em);
   assign th_op = cal ? c_th_op : cut127(s_op);
   assign th_om = cal ? c_th_om : cut127(s_om);
-  assign th_er = cal ? c_th_er : cut127(s_er);
+  assign th_er = cal ? c_th_er : er_q;
+
+  // er_q: cut127(adapt's th_er + o_er) one edge early. adapt's th_er takes h1 + dLev or h1 - dLev of the
+  // codes now (blk_nx: the next word's block), each cut to +-127, or at a load the reset codes' h1 + dLev;
+  // the two candidates take o_er beside the block's select. A load also clears o_er (offset_cal's flag_clr).
+  // o_er is read as it stands before the edge: it changes only in a calibration (cal = 1, where the lane
+  // sees offset_cal's threshold) and at a load.
+  function automatic logic signed [7:0] cut10(input logic signed [9:0] x);
+    return (x > 10'sd127) ? 8'sd127 : (x < -10'sd127) ? -8'sd127 : x[7:0];
+  endfunction
+  always_comb begin
+    er_p  = cut127(9'(cut10(10'(a_h1) + 10'({2'b0, a_dl}))) + sm4(tho_er));
+    er_m  = cut127(9'(cut10(10'(a_h1) - 10'({2'b0, a_dl}))) + sm4(tho_er));
+    er_rc = cut10(10'(rc_h1) + 10'({2'b0, rc_dl}));
+  end
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n)    er_q <= '0;
+    else if (load) er_q <= er_rc;
+    else           er_q <= a_blk_nx ? er_m : er_p;
+  end
 
   // The cut flags: sticky while the adapted thresholds reach the lane, cleared by a sequence's load.
   logic [4:0] cut_now;

@@ -236,11 +236,33 @@ module tb_logic;
     $display("info: %s", what);
   endtask
 
+  // th_er's port register (rx_logic's er_q) against what it stands for: outside a calibration the lane's
+  // th_er is adapt's th_er plus the error slicer's threshold offset, cut to +-127, at every wclk edge.
+  longint er_words = 0, er_bad = 0;
+  function automatic int er_expect();
+    int o, t;
+    o = dut.tho_er[3] ? -int'(dut.tho_er[2:0]) : int'(dut.tho_er[2:0]);
+    t = int'(dut.a_th_er) + o;
+    return (t > 127) ? 127 : (t < -127) ? -127 : t;
+  endfunction
+  always @(posedge wclk) if (rst_n && !cal) begin
+    er_words++;
+    if (int'($signed(th_er)) != er_expect()) begin
+      if (er_bad == 0)
+        $display("info: th_er %0d where adapt's th_er %0d and o_er give %0d (word %0d)", $signed(th_er),
+                 dut.a_th_er, er_expect(), wcnt);
+      er_bad++;
+    end
+  end
+
   task automatic finish_case();
     if (n_checks == 0) begin
       $display("FAIL: the case asserted nothing");
       n_fails++;
     end
+    if (er_words > 0)
+      chk(er_bad == 0, $sformatf("th_er's register equals adapt's th_er + o_er on all %0d words outside a calibration (%0d differ)",
+                                 er_words, er_bad));
     if (n_fails == 0) $display("RESULT PASS checks=%0d", n_checks);
     else $display("RESULT FAIL checks=%0d fails=%0d", n_checks, n_fails);
     $finish;
