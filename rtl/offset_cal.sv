@@ -105,6 +105,7 @@ module offset_cal (
   // ---- the end of a test and the SAR decision ----
   logic        counting, last, high, keep;
   logic [14:0] ones_tot;
+  logic [5:0]  ones_lo;      // ones[4:0] + this word's count: bit 5 carries into ones[14:5]
   logic [15:0] twice;
   logic        sub_end;      // the end of a path sub-window that is not the test's last
   logic        sgn_n;
@@ -118,7 +119,8 @@ module offset_cal (
     counting = {1'b0, wcnt} >= 10'(cal_wait);
     last     = ({1'b0, wcnt} + 10'd1) >= (10'(cal_wait) + 10'(cal_avg));
     sub_end  = (step == CAL_PATH) && (sub != 3'd4);
-    ones_tot = ones + (counting ? 15'(ones_w) : 15'd0);
+    ones_lo  = {1'b0, ones[4:0]} + (counting ? ones_w : 6'd0);      // ones_w <= 16
+    ones_tot = {ones_lo[5] ? (ones[14:5] + 10'd1) : ones[14:5], ones_lo[4:0]};
     twice    = {ones_tot, 1'b0};
     high     = twice > {1'b0, samples};
     keep     = 1'b0;

@@ -28,7 +28,10 @@ module prbs7_chk (
   logic [31:0] pred;
   logic [5:0]  nerr;     // differing bits of this word, 0..32
   logic        can_seed; // this word's last seven bits are not constant
-  logic [32:0] bits_sum, errs_sum;
+  logic [32:0] bits_sum;
+  logic [6:0]  errs_lo;  // errors[5:0] + nerr: its bit 6 carries into errors[31:6]
+  logic [25:0] errs_hi1; // errors[31:6] + 1, beside the count
+  logic [31:0] errs_n;   // errors + nerr, saturating
 
   // The 32 bits that follow a seven-bit history r (r[0] the oldest): b[n] = b[n-6] xor b[n-7].
   function automatic logic [31:0] prbs7_next32(input logic [6:0] r);
@@ -38,13 +41,30 @@ module prbs7_chk (
     return ext[38:7];
   endfunction
 
+  // popcount of 32 bits as a balanced tree
+  function automatic logic [5:0] pop32(input logic [31:0] m);
+    logic [1:0] l1 [16];
+    logic [2:0] l2 [8];
+    logic [3:0] l3 [4];
+    logic [4:0] l4 [2];
+    for (int j = 0; j < 16; j++) l1[j] = {1'b0, m[2*j]} + {1'b0, m[2*j+1]};
+    for (int j = 0; j < 8; j++)  l2[j] = {1'b0, l1[2*j]} + {1'b0, l1[2*j+1]};
+    for (int j = 0; j < 4; j++)  l3[j] = {1'b0, l2[2*j]} + {1'b0, l2[2*j+1]};
+    for (int j = 0; j < 2; j++)  l4[j] = {1'b0, l3[2*j]} + {1'b0, l3[2*j+1]};
+    return {1'b0, l4[0]} + {1'b0, l4[1]};
+  endfunction
+
   always_comb begin
     pred = prbs7_next32(seed);
-    nerr = '0;
-    for (int i = 0; i < 32; i++) nerr = nerr + 6'(data[i] ^ pred[i]);
+    nerr = pop32(data ^ pred);
     can_seed = (data[31:25] != 7'h00) && (data[31:25] != 7'h7F);
     bits_sum = {1'b0, bits} + 33'd32;
-    errs_sum = {1'b0, errors} + 33'(nerr);
+    // errors + nerr, saturating at 2^32 - 1, with the upper 26 bits' increment ready beside the count
+    errs_lo  = {1'b0, errors[5:0]} + {1'b0, nerr};
+    errs_hi1 = errors[31:6] + 26'd1;
+    if (!errs_lo[6])          errs_n = {errors[31:6], errs_lo[5:0]};
+    else if (&errors[31:6])   errs_n = 32'hFFFF_FFFF;
+    else                      errs_n = {errs_hi1, errs_lo[5:0]};
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -97,7 +117,7 @@ module prbs7_chk (
         errors <= '0;
       end else if (state == LOCK) begin
         bits   <= bits_sum[32]  ? 32'hFFFF_FFFF : bits_sum[31:0];
-        errors <= errs_sum[32] ? 32'hFFFF_FFFF : errs_sum[31:0];
+        errors <= errs_n;
       end
     end
   end
