@@ -80,33 +80,61 @@ module offset_cal (
   logic        live_p, live_m;   // a live run seen at +det_lvl / -det_lvl in this code (path: this test)
 
   // ---- this word's observed ones and the test's sample count ----
+  // popcount of 16 bits as a balanced tree
+  function automatic logic [5:0] pop16(input logic [15:0] m);
+    logic [1:0] l1 [8];
+    logic [2:0] l2 [4];
+    logic [3:0] l3 [2];
+    for (int j = 0; j < 8; j++) l1[j] = {1'b0, m[2*j]} + {1'b0, m[2*j+1]};
+    for (int j = 0; j < 4; j++) l2[j] = {1'b0, l1[2*j]} + {1'b0, l1[2*j+1]};
+    for (int j = 0; j < 2; j++) l3[j] = {1'b0, l2[2*j]} + {1'b0, l2[2*j+1]};
+    return {2'b0, l3[0]} + {2'b0, l3[1]};
+  endfunction
+  logic [15:0] ev, od;
   logic [5:0]  ones_e, ones_ev, ones_od;
   logic [5:0]  ones_w;
+  logic        obs_er, obs_ev;   // the observed slicer is the error slicer / an even one (from step and sub)
+  logic        obs_er_q, obs_ev_q;   // the same a word late: a test's first word never counts (cal_wait >= 1)
   logic [14:0] samples;
   logic [2:0]  m_bits;
   always_comb begin
     thr = (step >= CAL_TER);
     obs = (step == CAL_PATH) ? (CAL_ER + {1'b0, sub}) : thr ? (step - (CAL_TER - CAL_ER)) : step;
-    ones_e = '0; ones_ev = '0; ones_od = '0;
     for (int i = 0; i < 16; i++) begin
-      ones_e  = ones_e  + 6'(err[i]);
-      ones_ev = ones_ev + 6'(data[2*i+1]);
-      ones_od = ones_od + 6'(data[2*i]);
+      ev[i] = data[2*i+1];
+      od[i] = data[2*i];
     end
-    case (obs)
-      CAL_ER:         ones_w = ones_e;
-      CAL_EP, CAL_EM: ones_w = ones_ev;
-      default:        ones_w = ones_od;
-    endcase
+    ones_e  = pop16(err);
+    ones_ev = pop16(ev);
+    ones_od = pop16(od);
+    // obs's group decoded straight from step and sub, so that no adder stands before the count's select
+    obs_er = ((step == CAL_PATH) && (sub == 3'd0)) || (step == CAL_ER) || (step == CAL_TER);
+    obs_ev = ((step == CAL_PATH) && ((sub == 3'd1) || (sub == 3'd2))) ||
+             (step == CAL_EP) || (step == CAL_EM) || (step == CAL_TEP) || (step == CAL_TEM);
+    ones_w = obs_er_q ? ones_e : obs_ev_q ? ones_ev : ones_od;
     samples = (step == CAL_PATH) ? (15'(cal_avg) * 15'd80) : (15'(cal_avg) * 15'd16);
     m_bits  = (step == CAL_PATH) ? 3'd6 : thr ? 3'd3 : 3'd5;
+  end
+
+  // The count's select from a register: step and sub change only at a test's (or a path sub-window's) start,
+  // whose first word is a wait word (the register block keeps cal_wait >= 1), so the select a word late is the
+  // same in every counted word; it keeps step's decoder off the count's path.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      obs_er_q <= 1'b0;
+      obs_ev_q <= 1'b0;
+    end else begin
+      obs_er_q <= obs_er;
+      obs_ev_q <= obs_ev;
+    end
   end
 
   // ---- the end of a test and the SAR decision ----
   logic        counting, last, high, keep;
   logic [14:0] ones_tot;
   logic [5:0]  ones_lo;      // ones[4:0] + this word's count: bit 5 carries into ones[14:5]
-  logic [15:0] twice;
+  logic signed [10:0] d_hi;  // ones[14:5] - samples[14:6]: the count's upper part against the samples', beside the count
+  logic signed [7:0]  x_lo;  // 2 * ones_lo - samples[5:0]
   logic        sub_end;      // the end of a path sub-window that is not the test's last
   logic        sgn_n;
   logic [5:0]  mag_n, trial_n;
@@ -121,8 +149,12 @@ module offset_cal (
     sub_end  = (step == CAL_PATH) && (sub != 3'd4);
     ones_lo  = {1'b0, ones[4:0]} + (counting ? ones_w : 6'd0);      // ones_w <= 16
     ones_tot = {ones_lo[5] ? (ones[14:5] + 10'd1) : ones[14:5], ones_lo[4:0]};
-    twice    = {ones_tot, 1'b0};
-    high     = twice > {1'b0, samples};
+    // high = 2 * ones_tot > samples, decided without the sum: 2 * ones_tot - samples = 64 * d_hi + x_lo with
+    // x_lo in -63 .. 94, so it is > 0 when d_hi >= 1, or d_hi = 0 and x_lo > 0, or d_hi = -1 and x_lo > 64
+    d_hi     = 11'({1'b0, ones[14:5]}) - 11'({1'b0, samples[14:6]});
+    x_lo     = 8'({1'b0, ones_lo, 1'b0}) - 8'({2'b0, samples[5:0]});
+    high     = (!d_hi[10] && (d_hi != 11'sd0)) || ((d_hi == 11'sd0) && (x_lo > 8'sd0)) ||
+               ((d_hi == -11'sd1) && (x_lo > 8'sd64));
     keep     = 1'b0;
     if (ti == 3'd0) begin
       sgn_n = ~high;                              // reads 1 too often: the value goes up (+)
@@ -155,7 +187,7 @@ module offset_cal (
     det_on   = !((step == CAL_PATH) && (sub == 3'd0));
     det_neg  = (step == CAL_PATH) ? !sub[0] : ti[0];
     det_even = (obs == CAL_ER);
-    for (int i = 0; i < 16; i++) det_s[i] = det_even ? data[2*i+1] : err[i];
+    for (int i = 0; i < 16; i++) det_s[i] = obs_er_q ? data[2*i+1] : err[i];   // read only in counted words
     det_tr = '0;
     for (int i = 1; i < 16; i++) det_tr = det_tr + 5'(det_s[i] ^ det_s[i-1]);
     word_live = (det_tr != 5'd0) && ({1'b0, det_tr} >= los_min);
