@@ -6,7 +6,8 @@
 // a one-cycle pulse on the next wclk cycle, and they read 0. A write to CTRL writes run as well (pwdata[0]):
 // to acknowledge while running, write 0x3. Values out of a field's range are clamped when written
 // (blk_log2 1..8, sh_tap 0..6, sh_ct 0..9, cal_wait, cal_avg, los_words, det_lvl >= 1, reset codes: h1 -127..127,
-// dLev 0..127 (the 8-bit field read unsigned), h2 -63..63); a read returns the stored, clamped value.
+// dLev 0..127 (the 8-bit field read unsigned), h2 -63..63); a read returns the stored, clamped value, as it
+// stood at the end of the transfer's setup phase (prdata and pslverr come from registers taken there).
 // CTRL.run = 0 is the soft restart: it returns the sequencer to IDLE and never touches the word clock (DR8).
 module regs (
   input  logic              clk,        // wclk
@@ -84,9 +85,12 @@ module regs (
   end
 
   logic access, bad, wr;
+  logic bad_q;          // the transfer's address decoded at the end of its setup phase
+  logic [31:0] rd_n;    // the addressed register's value
+  logic [31:0] rd_q;    // taken at the end of a read's setup phase
   assign access  = psel && penable;
   assign bad     = !known || (pwrite && !writable);
-  assign pslverr = access && bad;
+  assign pslverr = access && bad_q;
   assign pready  = 1'b1;
   assign wr      = access && pwrite && !bad;
 
@@ -186,37 +190,49 @@ module regs (
     end
   end
 
-  // ---- read data (any phase with psel and pwrite = 0; 0 for a bad address) ----
+  // ---- read data: the addressed value taken at the end of the setup phase (the host's 40 % of a word on each
+  // side leaves no time for the decoder within the access phase); 0 for a bad address and outside a read ----
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rd_q  <= '0;
+      bad_q <= 1'b0;
+    end else if (psel && !penable) begin
+      rd_q  <= rd_n;
+      bad_q <= bad;
+    end
+  end
+  assign prdata = (psel && !pwrite) ? rd_q : 32'd0;
+
   always_comb begin
-    prdata = '0;
-    if (psel && !pwrite) begin
+    rd_n = '0;
+    if (!pwrite) begin
       case (paddr)
-        A_ID:       prdata = REG_ID;
-        A_CTRL:     prdata = {31'd0, ctrl_run};                    // ack and clr read 0
-        A_STATUS:   prdata = {4'd0, st_retries, st_live, |cut, |clamp, |sat | |tsat, st_to, st_fail_state, 1'b0,
+        A_ID:       rd_n = REG_ID;
+        A_CTRL:     rd_n = {31'd0, ctrl_run};                    // ack and clr read 0
+        A_STATUS:   rd_n = {4'd0, st_retries, st_live, |cut, |clamp, |sat | |tsat, st_to, st_fail_state, 1'b0,
                               st_cal, st_locked, st_los, st_failed, st_ready, st_req_prbs, st_req_idle,
                               st_state};
-        A_FLAGS:    prdata = {3'd0, cut, 3'd0, tsat, 4'd0, clamp[3], clamp[2], clamp[1], clamp[0], 2'd0, sat};
-        A_TO_REQ:   prdata = {8'd0, to_req};
-        A_TO_CAL:   prdata = {8'd0, to_cal};
-        A_TO_ADAPT: prdata = {8'd0, to_adapt};
-        A_TO_CHECK: prdata = {8'd0, to_check};
-        A_SEQCFG:   prdata = {28'd0, max_retries};
-        A_CALCFG:   prdata = {16'd0, cal_avg, cal_wait};
-        A_ADCFG:    prdata = {4'd0, blank_words, blk_log2, adapt_len};
-        A_ADGAIN:   prdata = {20'd0, sh_ct, 5'd0, sh_tap};
-        A_RSTCODES: prdata = {rc_h2, rc_dl, rc_h1, 4'd0, rc_ctle};
-        A_CODES:    prdata = {code_h2, code_dl, code_h1, 4'd0, code_ctle};
-        A_LOSCFG:   prdata = {9'd0, det_lvl, los_words, 2'd0, los_min};
-        A_CHKCFG:   prdata = {check_errs, check_words};
-        A_CHK_BITS: prdata = chk_bits;
-        A_CHK_ERRS: prdata = chk_errs;
-        A_TRIM0:    prdata = {2'd0, tr_em, 2'd0, tr_ep, 2'd0, tr_er, 1'b0, po};
-        A_TRIM1:    prdata = {18'd0, tr_om, 2'd0, tr_op};
-        A_THRESH:   prdata = {th_om, th_op, th_em, th_ep};
-        A_ERRTH:    prdata = {24'd0, th_er};
-        A_THOFS:    prdata = {12'd0, tho_om, tho_op, tho_em, tho_ep, tho_er};
-        default:    prdata = '0;
+        A_FLAGS:    rd_n = {3'd0, cut, 3'd0, tsat, 4'd0, clamp[3], clamp[2], clamp[1], clamp[0], 2'd0, sat};
+        A_TO_REQ:   rd_n = {8'd0, to_req};
+        A_TO_CAL:   rd_n = {8'd0, to_cal};
+        A_TO_ADAPT: rd_n = {8'd0, to_adapt};
+        A_TO_CHECK: rd_n = {8'd0, to_check};
+        A_SEQCFG:   rd_n = {28'd0, max_retries};
+        A_CALCFG:   rd_n = {16'd0, cal_avg, cal_wait};
+        A_ADCFG:    rd_n = {4'd0, blank_words, blk_log2, adapt_len};
+        A_ADGAIN:   rd_n = {20'd0, sh_ct, 5'd0, sh_tap};
+        A_RSTCODES: rd_n = {rc_h2, rc_dl, rc_h1, 4'd0, rc_ctle};
+        A_CODES:    rd_n = {code_h2, code_dl, code_h1, 4'd0, code_ctle};
+        A_LOSCFG:   rd_n = {9'd0, det_lvl, los_words, 2'd0, los_min};
+        A_CHKCFG:   rd_n = {check_errs, check_words};
+        A_CHK_BITS: rd_n = chk_bits;
+        A_CHK_ERRS: rd_n = chk_errs;
+        A_TRIM0:    rd_n = {2'd0, tr_em, 2'd0, tr_ep, 2'd0, tr_er, 1'b0, po};
+        A_TRIM1:    rd_n = {18'd0, tr_om, 2'd0, tr_op};
+        A_THRESH:   rd_n = {th_om, th_op, th_em, th_ep};
+        A_ERRTH:    rd_n = {24'd0, th_er};
+        A_THOFS:    rd_n = {12'd0, tho_om, tho_op, tho_em, tho_ep, tho_er};
+        default:    rd_n = '0;
       endcase
     end
   end

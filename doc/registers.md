@@ -4,6 +4,9 @@ The logic's register block (`rtl/regs.sv`): APB-style, on the word clock `wclk`,
 data, registers on 4-byte boundaries. `pready` is always 1 (no wait states). An access to an address not listed
 here (or not a multiple of 4) answers `pslverr` = 1 in its access phase, reads 0 and writes nothing. A write to a
 read-only register also answers `pslverr` = 1 and writes nothing. Fields not listed read 0 and ignore writes.
+A read returns the register's value as it stood at the end of the transfer's setup phase: `prdata` and `pslverr`
+come from registers taken on that wclk edge (the host's 40 % of a word on each side in the flow's constraints leaves
+no time for the address decoder within the access phase at the slow corner).
 What the fields do is in `doc/logic.md`.
 
 | addr | name | access | reset | fields |
