@@ -2,7 +2,8 @@
 
 The lane is the measured pulses (model/pulse.py) sampled at tau after each bit's driver boundary. With a(n) = +-1
 the sent PRBS7 bit, d(n) in {0, 1} the lane's decision and d+-(n) = 2 d(n) - 1, bit n's summer output with the
-codes now (ctle, h1, h2, th_er: those after the previous word, model/adapt.py) is
+codes now (ctle, h2, th_er: those after the previous word, model/adapt.py; th_er is the core's register, from the
+codes a word earlier, and so is the h1 of the speculative thresholds, which the logic's top holds in registers) is
 
     y(n) = sum_{k = -n_pre..n_post} h_k(ctle) a(n-k) - v2 LSB2(sign v2) d+-(n-2) + e + w(n)
 
@@ -247,10 +248,12 @@ class ModelLane:
         """T_s (V) of the five slicers at the core's h1 and th_er and the calibration's codes cs."""
         return slicer_thresholds(self.m, h1, th_er, cs, self.tr_t, self.slicer_v)
 
-    def word(self, ad, cs):
-        """(data, err) of one word with the core's codes now and the calibration's codes cs (a CalState)."""
+    def word(self, ad, cs, h1=None):
+        """(data, err) of one word with the core's codes now and the calibration's codes cs (a CalState).
+        h1: the h1 code that the speculative thresholds' registers hold (the logic's top takes it at the end of
+        each word from the codes before that word's update); None: the core's h1 now."""
         isi = self.isi[ad.ctle]
-        t = self.thresholds(ad.h1, ad.th_q, cs)               # th_er's register: this word's block
+        t = self.thresholds(ad.h1 if h1 is None else h1, ad.th_q, cs)   # th_er's register: this word's block
         # index by bit parity j & 1: 0 = data[2i], the odd phase; 1 = data[2i+1], the even phase
         thp = (t["op"], t["ep"])
         thm = (t["om"], t["em"])
@@ -454,12 +457,14 @@ def train(m, tau, cfg=AdaptConfig(), noise_v=1e-3, seed=1, offset_v=0.0, seq=Seq
         chk = bench_prbs.Prbs7Checker()
         good = words = 0
         first_lock = None
+        h1_port = ad.h1                               # the speculative thresholds' registers (codes held before)
         while good < seq.adapt_len:
             if words >= seq.to_adapt:
                 failed = "%s time-out after %d words (%d without loss of signal)" % (step, words, good)
                 break
             freeze = los.los                          # los as it stood after the previous word
-            data, err = lane.word(ad, cs)
+            data, err = lane.word(ad, cs, h1_port)
+            h1_port = ad.h1                           # taken at the end of this word, before its update
             ad.word(data, err, True, bool(freeze))
             good += 0 if freeze else 1
             words += 1

@@ -9,8 +9,9 @@
 //    otherwise each slicer's adapted code plus its own threshold offset (DR18): th_ep = h1 + o_ep,
 //    th_em = -h1 + o_em, th_op = h1 + o_op, th_om = -h1 + o_om,
 //    th_er = adapt's th_er + o_er, each cut to +-127; a cut sets that slicer's sticky flag (cleared by the
-//    load of a new sequence); th_er reaches the lane from a register of its own (er_q), which takes at the
-//    end of each word what adapt's th_er plus o_er will be after it (its half word to the DAC);
+//    load of a new sequence); every adapted threshold reaches the lane from a register (a half word to the
+//    DAC): the speculative ones take h1 + o at the end of each word (so the lane sees h1 a word late, as
+//    adapt's th_er), th_er's (er_q) takes what adapt's th_er plus o_er will be after the edge;
 //  - the h2 output is forced to code 0 while cal = 1 and adapt's h2 counter keeps its value, so h2 comes
 //    back unchanged after the calibration (second review, case 4);
 //  - the CTLE code always comes from adapt (DR4: the second calibration runs at the adapted code).
@@ -151,10 +152,20 @@ module rx_logic (
   assign s_op = 9'(a_h1) + sm4(tho_op);
   assign s_om = sm4(tho_om) - 9'(a_h1);
   assign s_er = 9'(a_th_er) + sm4(tho_er);
-  assign th_ep = cal ? c_th_ep : cut127(s_ep);
-  assign th_em = cal ? c_th_em : cut127(s_em);
-  assign th_op = cal ? c_th_op : cut127(s_op);
-  assign th_om = cal ? c_th_om : cut127(s_om);
+  // The speculative thresholds reach the lane from registers that take them at the end of each word (from the
+  // codes before that word's update), so each half word to its DAC holds only the calibration's select.
+  logic signed [7:0] ep_q, em_q, op_q, om_q;
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      ep_q <= '0; em_q <= '0; op_q <= '0; om_q <= '0;
+    end else begin
+      ep_q <= cut127(s_ep); em_q <= cut127(s_em); op_q <= cut127(s_op); om_q <= cut127(s_om);
+    end
+  end
+  assign th_ep = cal ? c_th_ep : ep_q;
+  assign th_em = cal ? c_th_em : em_q;
+  assign th_op = cal ? c_th_op : op_q;
+  assign th_om = cal ? c_th_om : om_q;
   assign th_er = cal ? c_th_er : er_q;
 
   // er_q: cut127(adapt's th_er + o_er) one edge early. adapt's th_er takes h1 + dLev or h1 - dLev of the

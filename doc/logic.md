@@ -105,18 +105,18 @@ thresholds follow from the codes:
     (with h1 and dLev clamped as above every threshold lies within ±127; th_er's limit cuts only after a load of
     reset codes with abs(h1) + dLev > 127, before the dLev clamp acts)
 
-So the error slicer's threshold lags the codes on the speculative slicers by one word: a vote of word n reaches
-h1 on the speculative slicers from word n + 2 and the error threshold from word n + 3 (before the two stages:
-n + 1 and n + 1). The block's sign switches on the same word as before (th_er's register takes the next word's
-block). The step of a vote is 1/64 of a code, so the two words move the loop's settling by a few words in
+So the core's th_er lags its codes by one word; the top holds the speculative thresholds in registers that take
+h1 at the end of each word ("Threshold offsets"), so the lane sees a vote of word n from word n + 3 on every
+threshold (with the one-stage core and no registers: from word n + 1). The block's sign switches on the same
+word as before (th_er's register takes the next word's block). The step of a vote is 1/64 of a code, so the two words move the loop's settling by a few words in
 thousands: on the committed tt lane model/train.py settles in 4,199 words where the core of one stage took 4,122,
 its means within 0.1 code ("On the model's lane").
 
 Timing (the slow corner, synthesis and OpenSTA: doc/design-notes.md, "flow: adapt's update, the structures
 tried"): the votes are balanced popcounts (V = 2·#agree − #valid), each sum has the width it needs, and dLev's
 clamp is decided beside h1's adder (new dLev is cut when dLev's code > 0 and dLev's code + abs(h1's code) > 127).
-The lane's th_er comes from a register of the top's (below, "Threshold offsets"), so its half word to the DAC
-holds only the calibration's select.
+Every adapted threshold reaches the lane from a register of the top's (below, "Threshold offsets"), so its half
+word to the DAC holds only the calibration's select.
 
 These are the core's thresholds (`rtl/adapt.sv` and `model/adapt.py`); the top adds each slicer's threshold
 offset to its own before the lane sees it ("Threshold offsets").
@@ -260,6 +260,9 @@ top adds to that slicer's code outside a calibration:
 
 A threshold that the cut limits sets that slicer's sticky cut flag (FLAGS, cleared by the load of a new
 sequence); the lane then sees a threshold up to 7 codes short of what the adaptation and the offset ask for.
+Outside a calibration the lane's thresholds come from registers of the top's. th_ep, th_em, th_op, th_om take
+the lines above at the end of each word, from h1 and the offsets as they stand before the edge: the lane sees h1
+a word late (the core's codes after the word before the last), as it sees th_er; model/train.py's lane follows.
 th_er reaches the lane from a register (rx_logic's `er_q`) that takes, at the end of each word, the value the
 line above gives just after it: cut(cut(h1 ± dLev) + o_er) of the codes before the edge with the next word's block
 (adapt's `blk_nx`), or the reset codes' cut(h1 + dLev) at a load (where o_er goes to 0). It reads o_er as it
@@ -364,11 +367,13 @@ after switching). Every register keeps its reset value, as in model/train.py's S
 The committed lane tb/lanes/tt.lane comes from the model bench at tt with the two-stage core (`signoff sim
 build/hK/hK_model.toml model --corner tt -j 1`, a private configuration holding the model bench, 2026-12-21; its
 eye centre tau 335.01 ps); its expect lines are train.py's codes on it, which tests/test_logic_lane.py holds
-exactly. On it rx_logic reaches READY after 22,009 words, at ctle 14, h1 −1, dLev 29, h2 −10 (means 13.69, −0.40,
-28.60, −10.08; train.py: codes 14, 0, 29, −11, means 13.85, −0.47, 28.67, −10.23, settled after 6,239 words: the
-means 0.16, 0.07, 0.07 and 0.15 code apart), with the path code and every trim 0 and threshold offsets er −1,
+exactly. On it rx_logic reaches READY after 22,015 words, at ctle 14, h1 0, dLev 29, h2 −10 (means 13.83, −0.38,
+28.77, −10.23; train.py: codes 14, 0, 29, −11, means 13.85, −0.47, 28.67, −10.23, settled after 6,239 words: the
+means 0.02, 0.09, 0.10 and 0.00 code apart), with the path code and every trim 0 and threshold offsets er −1,
 ep −1, em 0, op −1, om 0, as train.py's (`signoff sim build/hK/hK_logic.toml logic --corner tt`, LOGIC_JOBS=3,
-2026-12-21). The plot doc/plots/logic_lane_tt.png (the two trainings word by word, from the case run with
+2026-12-21: 17 cases, 0 failures, 95 s of wall beside other runs). The registers of the speculative thresholds
+change no decision of train.py on this lane: the model bench run again with them gave the same lane file, its
+codes and its figures. The plot doc/plots/logic_lane_tt.png (the two trainings word by word, from the case run with
 +trace=FILE) is of the lane before (tau 332.81 ps, the one-stage core) and was not made again. The case cal_offsets takes that
 file's trim table (the tt resistor trim: 0.88 mV at code 0, 1.66 to 4.30 mV a step) and a path DAC whose MSB is
 5 codes short, and bounds each residual by the table's largest step plus three noise sigmas.
