@@ -515,6 +515,69 @@ it (command, corner, date). Newest at the end of each block's notes.
   straight from a flop costs another word of contract. And the ck2g group misses by 0.724 ns routed: wclk's
   source through 21 delay buffers and deser's counter carry (the counter reads wclk as data) to
   u_deser.e_word[15].
+- Built (rtl/adapt.sv, 2026-12-21): (e), with th_er a register too (at the end of a word it takes the next
+  word's block of h1 ± dLev from the codes before that word's update); a load drops the votes of its own word and
+  of the word before (the held votes go to 0). The votes of word n act at the end of word n + 1; the lane sees
+  them on h1 from word n + 2 and on th_er from word n + 3. model/adapt.py follows (LATENCY 1) and the case
+  adapt_bitexact holds the two on the regenerated vectors (47,296 words). On the committed tt lane train.py
+  settles in 4,199 words against 4,122 with the one-stage core, its means within 0.1 code; at seeds 1–8 on the
+  regenerated lane, median 6,430 words (6,203–6,557) against 6,470 (4,168–7,223) for the one-stage core
+  (scratch runs of model/logic_lane.train_on, 2026-12-21).
+- Figures, slow corner before placement, ideal clocks (ORFS synthesis at WC of a scratch copy of rtl/ with the
+  flow's config, OpenSTA with the SS libraries and the flow's SDC, its register name u_deser.wclk; build/hK,
+  2026-12-21): adapt's update c_dl +375 ps (u_regs.sh_tap → u_adapt.c_dl[12]), the votes q_dl +456 ps
+  (u_regs.blk_log2 → u_adapt.q_dl[3]), th_er's register +331 ps, the port th_er +325 ps; ck2g +63.9 ps (do_i[0]
+  at the fall + 100 ps into u_deser.d_word[24]: the lane's input budget, one gate), deser's counter +282 ps and
+  wclk's register +331 ps; the routed paths were about 0.3–0.4 ns longer. What else this uncovered: below.
+
+### flow: behind adapt's update, five more groups of paths missed the word before placement
+- What failed: with adapt's two stages and its th_er register in place (scratch synthesis and OpenSTA at slow,
+  2026-12-21), the wclk group still missed: u_chk.errors −507 ps (the PRBS7 checker's error count), u_cal's codes
+  and flags −136 ps (offset_cal's count to its SAR decision), prdata −135 ps and pslverr −46 ps (the register
+  port's read), th_em and th_om −18 ps (the speculative thresholds to the lane); the routed run had shown only its
+  worst endpoints, all adapt's.
+- Cause: each is a count or an adder in series with a decision: the checker's 32-bit error count rippled through
+  26 half adders after the word's popcount; offset_cal's count (15 bits) rippled into its compare and the SAR's
+  decision, behind step's decoder; prdata is a decoder and a 24-way select from paddr (at 40 % of the word) to
+  the port (due at 60 %); −h1 + o was a negation and an adder.
+- Fix, each function the same (the logic bench's 17 cases, tests/test_offset_cal.py's Icarus oracle, the reset
+  test): the checker's count as a balanced popcount and its upper 26 bits incremented beside it (u_chk.errors
+  +372 ps); offset_cal (attempts below); prdata and pslverr from registers taken at the end of the setup phase
+  (a read returns the value as it stood then: +126 ps, +250 ps); the five adapted thresholds from registers at
+  the top (th_ep, th_em, th_op, th_om take h1 + o at the end of each word, so the lane sees h1 a word late, as
+  th_er; train.py's lane follows): +294 to +399 ps.
+- offset_cal, three attempts and a fourth: (1) the count's upper bits incremented beside its low bits: −136 →
+  −127 ps (Yosys folded the select of the two back into one adder, below); (2) the observed slicer's group
+  decoded straight from step and sub, the three popcounts balanced: −74 ps; (3) high = 2 · count > samples
+  decided without the sum (64 · (ones[14:5] − samples[14:6]) + (2 · low count − samples[5:0]), the first part
+  beside the count; the rule checked against the sum on 1.3 million cases): +2.4 ps; (4) the count's select
+  from a register a word late (a test's first word is a wait word and never counts: the register block keeps
+  cal_wait ≥ 1): +116 ps, the worst wclk path left (u_deser.data[2] → u_cal.tr_em[5]).
+- Shown by: the scratch synthesis and OpenSTA of each attempt (build/hK/v_1 … v_6, 2026-12-21).
+
+### synthesis: a carry-select in the RTL came back as one adder
+- What failed: offset_cal's count written as low bits + count, with the upper bits incremented beside them and a
+  select by the carry, timed as before (−127 ps against −136; the path still ran through ten half adders after
+  the carry).
+- Cause: Yosys's sharing of operators turns carry ? hi + 1 : hi into hi + carry.
+- Fix: decide the compare without the sum (offset_cal, attempt 3 above). The checker's count kept its
+  carry-select, where the saturation makes the select three-way and it stayed (+372 ps).
+
+### synthesis: a path's slack before placement moves with the worst path elsewhere
+- What failed: adapt's c_dl read +266, +470, +60, +227, +157 and +375 ps in six syntheses whose changes were
+  all outside adapt (build/hK/v_1 … v_6, 2026-12-21); th_ep read +146, +63, +32, +17, −4 ps while its logic
+  did not change.
+- Cause: the flow's synthesis gives ABC no delay target (clock_period.txt is empty: the config sets no
+  ABC_CLOCK_PERIOD_IN_PS), so ABC works on its own delays over the whole flattened logic and gives area back on
+  cones short of its longest one; a cone's depth follows the worst one left.
+- Fix: none in the RTL; each figure here is of one synthesis, named. A delay target for ABC is the flow's
+  setting (for hL and the lead).
+
+### rx_logic: a register read before its declaration
+- What failed: the reset test in Icarus stopped ("Unable to bind wire/reg/memory `er_q'"; tests/test_reset_icarus,
+  2026-12-21), where Verilator's lint and the ORFS synthesis (slang) took the same file.
+- Cause: er_q was declared after the assignment that reads it.
+- Fix: declared with the thresholds' sums, before use; the reset test passes.
 
 ### flow: the detailed router's 4,854 CPU-s are the cell count and M2's spacing, not congestion
 - Seen in the routed run of 2026-12-21 (its logs and reports, read afterwards): the global route has no
