@@ -108,11 +108,13 @@ thresholds follow from the codes:
 So the core's th_er lags its codes by one word; the top holds the speculative thresholds in registers that take
 h1 at the end of each word ("Threshold offsets"), so the lane sees a vote of word n from word n + 3 on every
 threshold (with the one-stage core and no registers: from word n + 1). The block's sign switches on the same
-word as before (th_er's register takes the next word's block). The step of a vote is 1/64 of a code, so the two words move the loop's settling by a few words in
-thousands: on the committed tt lane model/train.py settles in 4,199 words where the core of one stage took 4,122,
-its means within 0.1 code ("On the model's lane").
+word as before (th_er's register takes the next word's block). The step of a vote is 1/64 of a code, so the two
+words do not slow the loop's settling: on the tt lane of the one-stage core model/train.py settles in 4,199 words
+where that core took 4,122, its means within 0.1 code; on the regenerated tt lane, at seeds 1–8, in a median of
+6,430 words (6,203–6,557) where the one-stage core takes 6,470 (4,168–7,223), the codes' means averaged over the
+eight seeds 0.04 (h1) to 0.14 (h2) code apart (scratch runs of model/logic_lane.train_on, 2026-12-21).
 
-Timing (the slow corner, synthesis and OpenSTA: doc/design-notes.md, "flow: adapt's update, the structures
+Timing (the slow corner, synthesis and OpenSTA: the design notes, "flow: adapt's update, the structures
 tried"): the votes are balanced popcounts (V = 2·#agree − #valid), each sum has the width it needs, and dLev's
 clamp is decided beside h1's adder (new dLev is cut when dLev's code > 0 and dLev's code + abs(h1's code) > 127).
 Every adapted threshold reaches the lane from a register of the top's (below, "Threshold offsets"), so its half
@@ -373,9 +375,9 @@ means 0.02, 0.09, 0.10 and 0.00 code apart), with the path code and every trim 0
 ep −1, em 0, op −1, om 0, as train.py's (`signoff sim build/hK/hK_logic.toml logic --corner tt`, LOGIC_JOBS=3,
 2026-12-21: 17 cases, 0 failures, 95 s of wall beside other runs). The registers of the speculative thresholds
 change no decision of train.py on this lane: the model bench run again with them gave the same lane file, its
-codes and its figures. The plot doc/plots/logic_lane_tt.png (the two trainings word by word, from the case run with
-+trace=FILE) is of the lane before (tau 332.81 ps, the one-stage core) and was not made again. The case cal_offsets takes that
-file's trim table (the tt resistor trim: 0.88 mV at code 0, 1.66 to 4.30 mV a step) and a path DAC whose MSB is
+codes and its figures. The plot doc/plots/logic_lane_tt.png (the two trainings word by word, from the case run
+with +trace=FILE) is of the lane before (tau 332.81 ps, the one-stage core) and was not made again. The case
+cal_offsets takes that file's trim table (the tt resistor trim: 0.88 mV at code 0, 1.66 to 4.30 mV a step) and a path DAC whose MSB is
 5 codes short, and bounds each residual by the table's largest step plus three noise sigmas.
 
 The lane bench (bench/lane.py) takes its codes from rx_logic on the model's lane at its corner, through the same
