@@ -30,6 +30,7 @@ module deser (
 );
 
   logic [1:0]  cnt;       // the word-clock divider's count; rst_n is its only reset (DR8)
+  logic        ld;        // cnt is 0: the fourth capture completes the word (a register: cnt was 3)
   logic [23:0] d_sh;      // the word's first three captures of data, oldest at [7:0]
   logic [11:0] e_sh;      // the word's first three captures of error samples, oldest at [3:0]
   logic [31:0] d_word;    // the completed word, held on ck2g for a whole word
@@ -45,6 +46,7 @@ module deser (
   always_ff @(posedge ck2g or negedge rst_n) begin
     if (!rst_n) begin
       cnt     <= 2'd1;
+      ld      <= 1'b0;
       wclk    <= 1'b0;
       d_sh    <= '0;
       e_sh    <= '0;
@@ -52,10 +54,11 @@ module deser (
       e_word  <= '0;
     end else begin
       cnt     <= cnt + 2'd1;
+      ld      <= (cnt == 2'd3);
       wclk    <= cnt[1];        // high after the counter leaves 2 and 3; a flop: no glitch
       d_sh    <= {cap_d, d_sh[23:8]};
       e_sh    <= {cap_e, e_sh[11:4]};
-      if (cnt == 2'd0) begin
+      if (ld) begin
         d_word <= {cap_d, d_sh};
         e_word <= {cap_e, e_sh};
       end

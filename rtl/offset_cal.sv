@@ -95,7 +95,9 @@ module offset_cal (
   logic [5:0]  ones_w;
   logic        obs_er, obs_ev;   // the observed slicer is the error slicer / an even one (from step and sub)
   logic        obs_er_q, obs_ev_q;   // the same a word late: a test's first word never counts (cal_wait >= 1)
+  /* verilator lint_off UNUSEDSIGNAL */   // samples[0]: 0 (cal_avg * 16 or * 80), and high reads samples[14:1]
   logic [14:0] samples;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [2:0]  m_bits;
   always_comb begin
     thr = (step >= CAL_TER);
@@ -134,7 +136,8 @@ module offset_cal (
   logic [14:0] ones_tot;
   logic [5:0]  ones_lo;      // ones[4:0] + this word's count: bit 5 carries into ones[14:5]
   logic signed [10:0] d_hi;  // ones[14:5] - samples[14:6]: the count's upper part against the samples', beside the count
-  logic signed [7:0]  x_lo;  // 2 * ones_lo - samples[5:0]
+  logic signed [6:0]  t_lo;  // samples[5:1] - ones[4:0]: the low part's threshold for this word's count
+  logic signed [6:0]  w_in;  // this word's counted ones (0 in a wait word)
   logic        sub_end;      // the end of a path sub-window that is not the test's last
   logic        sgn_n;
   logic [5:0]  mag_n, trial_n;
@@ -149,12 +152,15 @@ module offset_cal (
     sub_end  = (step == CAL_PATH) && (sub != 3'd4);
     ones_lo  = {1'b0, ones[4:0]} + (counting ? ones_w : 6'd0);      // ones_w <= 16
     ones_tot = {ones_lo[5] ? (ones[14:5] + 10'd1) : ones[14:5], ones_lo[4:0]};
-    // high = 2 * ones_tot > samples, decided without the sum: 2 * ones_tot - samples = 64 * d_hi + x_lo with
-    // x_lo in -63 .. 94, so it is > 0 when d_hi >= 1, or d_hi = 0 and x_lo > 0, or d_hi = -1 and x_lo > 64
+    // high = 2 * ones_tot > samples, decided without the sum: 2 * ones_tot - samples = 64 * d_hi + x with
+    // x = 2 * (ones[4:0] + w_in) - samples[5:0] in -63 .. 94, so it is > 0 when d_hi >= 1, or d_hi = 0 and x > 0,
+    // or d_hi = -1 and x > 64; and x > 0 <=> w_in > t_lo, x > 64 <=> w_in > t_lo + 32. d_hi and t_lo come from
+    // registers only, beside this word's count.
     d_hi     = 11'({1'b0, ones[14:5]}) - 11'({1'b0, samples[14:6]});
-    x_lo     = 8'({1'b0, ones_lo, 1'b0}) - 8'({2'b0, samples[5:0]});
-    high     = (!d_hi[10] && (d_hi != 11'sd0)) || ((d_hi == 11'sd0) && (x_lo > 8'sd0)) ||
-               ((d_hi == -11'sd1) && (x_lo > 8'sd64));
+    t_lo     = 7'({2'b0, samples[5:1]}) - 7'({2'b0, ones[4:0]});
+    w_in     = counting ? 7'({1'b0, ones_w}) : 7'sd0;
+    high     = (!d_hi[10] && (d_hi != 11'sd0)) || ((d_hi == 11'sd0) && (w_in > t_lo)) ||
+               ((d_hi == -11'sd1) && (w_in > t_lo + 7'sd32));
     keep     = 1'b0;
     if (ti == 3'd0) begin
       sgn_n = ~high;                              // reads 1 too often: the value goes up (+)
