@@ -523,12 +523,15 @@ it (command, corner, date). Newest at the end of each block's notes.
   settles in 4,199 words against 4,122 with the one-stage core, its means within 0.1 code; at seeds 1–8 on the
   regenerated lane, median 6,430 words (6,203–6,557) against 6,470 (4,168–7,223) for the one-stage core
   (scratch runs of model/logic_lane.train_on, 2026-12-21).
-- Figures, slow corner before placement, ideal clocks (ORFS synthesis at WC of a scratch copy of rtl/ with the
-  flow's config, OpenSTA with the SS libraries and the flow's SDC, its register name u_deser.wclk; build/hK,
-  2026-12-21): adapt's update c_dl +375 ps (u_regs.sh_tap → u_adapt.c_dl[12]), the votes q_dl +456 ps
-  (u_regs.blk_log2 → u_adapt.q_dl[3]), th_er's register +331 ps, the port th_er +325 ps; ck2g +63.9 ps (do_i[0]
-  at the fall + 100 ps into u_deser.d_word[24]: the lane's input budget, one gate), deser's counter +282 ps and
-  wclk's register +331 ps; the routed paths were about 0.3–0.4 ns longer. What else this uncovered: below.
+- Figures, slow corner before placement, ideal clocks (ORFS synthesis at WC of a scratch copy of rtl/ at
+  97fcbe5 with the flow's config, OpenSTA with the SS libraries and the flow's SDC, its register name changed to
+  u_deser.wclk; build/hK/v_8, 2026-12-21): adapt's update c_dl +263 ps (u_regs.sh_tap → u_adapt.c_dl[6]; +157
+  to +470 ps over the eight syntheses, below), the votes +460 ps (u_regs.blk_log2 → u_adapt.q_h1[5]), th_er's
+  port register +451 ps, the port th_er +302 ps (u_cal.step through the calibration's threshold and the select);
+  ck2g +63.9 ps (do_i[0] at the fall + 100 ps into u_deser.d_word[24]: the lane's input budget, one gate), the
+  word registers' enable +146 ps (u_deser.ld, a register since 97fcbe5), the counter +283 ps, wclk's register
+  +337 ps, and no data pin on the clock net (744 clock pins). The routed paths were about 0.3–0.4 ns longer
+  than unplaced ones. What else this uncovered: below.
 
 ### flow: behind adapt's update, five more groups of paths missed the word before placement
 - What failed: with adapt's two stages and its th_er register in place (scratch synthesis and OpenSTA at slow,
@@ -541,19 +544,24 @@ it (command, corner, date). Newest at the end of each block's notes.
   decision, behind step's decoder; prdata is a decoder and a 24-way select from paddr (at 40 % of the word) to
   the port (due at 60 %); −h1 + o was a negation and an adder.
 - Fix, each function the same (the logic bench's 17 cases, tests/test_offset_cal.py's Icarus oracle, the reset
-  test): the checker's count as a balanced popcount and its upper 26 bits incremented beside it (u_chk.errors
-  +372 ps); offset_cal (attempts below); prdata and pslverr from registers taken at the end of the setup phase
-  (a read returns the value as it stood then: +126 ps, +250 ps); the five adapted thresholds from registers at
+  test) but for the registers at the ports: the checker's count as a balanced popcount and its upper 26 bits
+  incremented beside it (u_chk.errors +295 ps); offset_cal (attempts below); prdata and pslverr from registers
+  taken at the end of the setup phase (a read returns the value as it stood then: +106 ps, +207 ps, the rest of
+  each path psel or pwrite at 40 % of the word through one gate); the five adapted thresholds from registers at
   the top (th_ep, th_em, th_op, th_om take h1 + o at the end of each word, so the lane sees h1 a word late, as
-  th_er; train.py's lane follows): +294 to +399 ps.
+  th_er; train.py's lane follows, and the model bench at tt gave the same lane file): +281 to +395 ps, each now
+  from u_cal.step through the calibration's threshold and the select (build/hK/v_8).
 - offset_cal, three attempts and a fourth: (1) the count's upper bits incremented beside its low bits: −136 →
   −127 ps (Yosys folded the select of the two back into one adder, below); (2) the observed slicer's group
   decoded straight from step and sub, the three popcounts balanced: −74 ps; (3) high = 2 · count > samples
   decided without the sum (64 · (ones[14:5] − samples[14:6]) + (2 · low count − samples[5:0]), the first part
   beside the count; the rule checked against the sum on 1.3 million cases): +2.4 ps; (4) the count's select
   from a register a word late (a test's first word is a wait word and never counts: the register block keeps
-  cal_wait ≥ 1): +116 ps, the worst wclk path left (u_deser.data[2] → u_cal.tr_em[5]).
-- Shown by: the scratch synthesis and OpenSTA of each attempt (build/hK/v_1 … v_6, 2026-12-21).
+  cal_wait ≥ 1): +116 ps (u_deser.data[2] → u_cal.tr_em[5]); (5) the compare's low part as this word's count
+  against a threshold taken from registers only (samples[5:1] − ones[4:0], and + 32), so no sum stands between
+  the popcount and the decision (checked against the sum on 1.2 million cases): +245 ps (u_cal.step →
+  u_cal.tr_om[2]), under the +0.4 ns asked for the long wclk paths.
+- Shown by: the scratch synthesis and OpenSTA of each attempt (build/hK/v_1 … v_8, 2026-12-21).
 
 ### synthesis: a carry-select in the RTL came back as one adder
 - What failed: offset_cal's count written as low bits + count, with the upper bits incremented beside them and a
@@ -564,9 +572,9 @@ it (command, corner, date). Newest at the end of each block's notes.
   carry-select, where the saturation makes the select three-way and it stayed (+372 ps).
 
 ### synthesis: a path's slack before placement moves with the worst path elsewhere
-- What failed: adapt's c_dl read +266, +470, +60, +227, +157 and +375 ps in six syntheses whose changes were
-  all outside adapt (build/hK/v_1 … v_6, 2026-12-21); th_ep read +146, +63, +32, +17, −4 ps while its logic
-  did not change.
+- What failed: adapt's c_dl read +266, +470, +60, +227, +157, +375, +313 and +263 ps in eight syntheses whose
+  changes after the first were all outside adapt (build/hK/v_1 … v_8, 2026-12-21); th_ep read +146, +63, +32,
+  +17, −4 ps while its logic did not change.
 - Cause: the flow's synthesis gives ABC no delay target (clock_period.txt is empty: the config sets no
   ABC_CLOCK_PERIOD_IN_PS), so ABC works on its own delays over the whole flattened logic and gives area back on
   cones short of its longest one; a cone's depth follows the worst one left.
