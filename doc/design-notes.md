@@ -531,7 +531,10 @@ it (command, corner, date). Newest at the end of each block's notes.
   ck2g +63.9 ps (do_i[0] at the fall + 100 ps into u_deser.d_word[24]: the lane's input budget, one gate), the
   word registers' enable +146 ps (u_deser.ld, a register since 97fcbe5), the counter +283 ps, wclk's register
   +337 ps, and no data pin on the clock net (744 clock pins). The routed paths were about 0.3–0.4 ns longer
-  than unplaced ones. What else this uncovered: below.
+  than unplaced ones. Not a figure of the logic: rst_n's recovery −2.3 ns, its 756 loads on one unbuffered input
+  before placement (the routed run buffered it: +163 ps). Hold at the fast libraries, before any repair, ideal
+  clocks: ck2g +16.8 ps (u_deser.cnt[0]), wclk +16.0 ps (pwdata[29] → u_regs.check_errs[5]), rst_n's removal
+  +537 ps. What else this uncovered: below.
 
 ### flow: behind adapt's update, five more groups of paths missed the word before placement
 - What failed: with adapt's two stages and its th_er register in place (scratch synthesis and OpenSTA at slow,
