@@ -78,7 +78,7 @@ class SynthLane:
         ad = self.adapt
         pre, h0, h1, h2, h3 = self.pulse.cursors(ad.ctle)
         th_h1 = ad.h1 * LSB_TH
-        th_er = ad.th_er(ad.w) * LSB_TH              # the block of this word (w is its counter)
+        th_er = ad.th_q * LSB_TH                     # the error threshold register, as the lane sees it
         tap = ad.h2 * LSB_H2
         data = err = 0
         for j in range(32):
