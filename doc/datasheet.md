@@ -383,7 +383,7 @@ a time-out, with STATUS[23].
 | DR21: a far end that keeps sending through CAL (case cal_live_line) | each CAL1 stops within its first path test; SAFE naming CAL1 after 168 words, STATUS[23] set, no READY; idle from the first retry: READY with residuals at most 3.0 mV; path offsets ±100 and ±150 mV stopped within the path step | logic bench, same run |
 | DR21: an idle line (case cal_idle_level) | no stop with the detector on each level and 0.5 mV either side, nor on the 15 offset sets of cal_offsets and cal_thresholds | logic bench, same run |
 | the bench's default lane (h0 188 mV, h1 78 mV at CTLE code 8) trained from reset | READY at CTLE 11, h1 27 codes, dLev 73, h2 −29; 0 errors in 18,272 bits | logic bench case obey_requests, same run |
-| rx_logic on the model's tt lane (case model_lane, tb/lanes/tt.lane; DR19) | READY after 22,009 words at CTLE 14, h1 0, dLev 28, h2 −10, path and trims 0, threshold offsets er −1, ep −1, em 0, op −1, om 0; means over the last 1,024 ADAPT2 words 0.07–0.42 code from model/train.py's on the same lane (doc/plots/logic_lane_tt.png) | `tb/run_logic.py` (SIGNOFF_DIR=build/hI/logic, LOGIC_JOBS=2), 2026-12-21 |
+| rx_logic on the model's tt lane (case model_lane, tb/lanes/tt.lane; DR19), two-stage adaptation core | READY after 22,015 words at CTLE 14, h1 0, dLev 29, h2 −10, path and trims 0, threshold offsets er −1, ep −1, em 0, op −1, om 0; means over the last 1,024 ADAPT2 words 13.83, −0.38, 28.77, −10.23 against model/train.py's 13.85, −0.47, 28.67, −10.23 on the same lane (doc/plots/logic_lane_tt.png) | the logic bench's binary, `+case=model_lane +trace=FILE` (build of 2026-12-21 at the two-stage core), 2026-12-21 |
 | case cal_offsets on the tt resistor trim's table, path MSB 5 codes short | residuals −3.39…3.88 mV (bound 7.30: the table's largest step 4.30 plus three noise sigmas) | `tb/run_logic.py` (SIGNOFF_DIR=build/hI/logic, LOGIC_JOBS=2), 2026-12-21 |
 
 ## Logic layout (flow/: OpenROAD-flow-scripts on asap7, `make flow`)
