@@ -9,7 +9,7 @@ figures name their run.
 |---|---|---|---|
 | DR1 | the selection muxes form a loop; a mux output is valid for one UI only | `hold_latch` after each `sel_mux` (spice/hold_latch.sp, spice/rx_slice.sp). Bench `spath` (row `loop_delay`, all four corners): both phases with cross-coupled selects, both select values, 100/011 patterns with dp ≠ dm; 149 checks a run, 31 on bits where the two slicers disagree; `delay_ps` is printed only when every held bit is right. Planted fault `hold_transparent` (hold latch transparent on both clock phases) must fail `loop_delay`. h2_ser latches each held bit while it is selected, so a held bit that changes when its latch reopens does not reach the tap (unit deck bench/unit/dig_h2ser.sp: 0 of 76 tap checks wrong at tt, ss, ff) | shown: spath 26.3 ps tt, 36.5 ps ss and ss_rlow, 19.8 ps ff, 48.3 ps at ss with wire loads doubled (`signoff sim signoff/akitap.toml spath --corner C`, 2026-12-20) |
 | DR2 | the model's eye centre is not the slicer's sampling instant | the model measures the delay from the ideal ck0 to the slicer's effective sampling instant (bench/aperture.sp, now at the summer's output common mode), the h2 tap's mV a code at both signs and the threshold DAC's mV a code (spice/tdac.sp, loaded by its strongarm); bench/lane.py runs the model first and places ck0 at (the model's eye centre − aperture), then reads each slicer's margin at its buffered edge + (aperture − clock buffer); the agreement row compares the model's margin and the lane's at the same codes and phase | shown in the CI run of fd18fa0 (`.ci/run`, clean clone, empty HOME, 2026-12-20): aperture 10.75 / 13.85 / 13.75 / 8.43 ps at tt / ss / ss_rlow / ff; agree_pct 1.16 / 0.61 / 0.06 / 2.11 % |
-| DR3 | h1 and dLev cannot be told apart with one error slicer | the error threshold alternates in blocks of 2^blk_log2 words between h1 + dLev (current bit 1) and h1 − dLev (current bit 0), both after a 1 (rtl/adapt.sv, doc/logic.md "Adaptation core"); model/adapt.py is the same sign-sign LMS. tests/test_adapt.py, class DesignReviewSplitTest: on the synthetic lane (model/synth_lane.py, h0 100 mV, h1 50 mV, 5 mV rms noise) from reset splits (h1, dLev) = (0, 40) and (30, 10) codes, the means over the last 1,000 of 3,000 words are (20.0, 40.0) and (20.0, 40.0); the same core with a single threshold at h1 + dLev ends at (10.0, 50.0) and (40.0, 20.0) (`.venv/bin/python -m unittest tests.test_adapt`, 2026-12-20). Logic bench case adapt_bitexact: rtl/adapt.sv against model/adapt.py on 11 vector files (47,296 words, every code, threshold and flag each word) | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13) |
+| DR3 | h1 and dLev cannot be told apart with one error slicer | the error threshold alternates in blocks of 2^blk_log2 words between h1 + dLev (current bit 1) and h1 − dLev (current bit 0), both after a 1 (rtl/adapt.sv, doc/logic.md "Adaptation core"); model/adapt.py is the same sign-sign LMS. tests/test_adapt.py, class DesignReviewSplitTest: on the synthetic lane (model/synth_lane.py, h0 100 mV, h1 50 mV, 5 mV rms noise) from reset splits (h1, dLev) = (0, 40) and (30, 10) codes, the means over the last 1,000 of 3,000 words are (20.0, 40.0) and (20.0, 40.0); the same core with a single threshold at h1 + dLev ends at (10.0, 50.0) and (40.0, 20.0) (`.venv/bin/python -m unittest tests.test_adapt`, 2026-12-21, with the two-stage core and the error threshold from its register). Logic bench case adapt_bitexact: rtl/adapt.sv against model/adapt.py on 11 vector files (47,296 words, every code, threshold and flag each word) | shown (`signoff sim` of a private configuration with the logic bench alone, tt, 2026-12-21: failures 0, cases 17, with the two-stage core) |
 | DR4 | a common path offset goes into h1 and doubles on the −h1 slicers | the sequencer runs cal → adapt → cal at the adapted CTLE code → adapt → check → ready (rtl/seq.sv); logic bench case sequence_dr4: the states visited are exactly IDLE, REQ_IDLE1, CAL1, REQ_PRBS1, ADAPT1, REQ_IDLE2, CAL2, REQ_PRBS2, ADAPT2, CHECK, READY, and the CTLE code during CAL2 is the adapted one. The model (model/train.py, dr4): 10 mV at the summer appears after the first calibration; adapt 1 folds it into h1, the second calibration (the logic's SAR on the five trims) removes it, adapt 2 restores h1 | shown: logic part in the logic bench; the model in the CI run of fd18fa0 (`.ci/run`, clean clone, empty HOME, 2026-12-20) (bench model): the −h1 peak-distortion margin 28.93 → 49.48 mV at tt (49.88 without the offset), 10.90 → 30.50 mV at ss_rlow (30.90), 20.92 → 40.52 at ss, 21.24 → 40.84 at ff |
 | DR5 | the threshold DAC cannot reach the error threshold plus trim | trim moved into each strongarm (own 6-bit sign-magnitude; its devices doubled for the reach at SS, −40 °C: bench/unit/sa_trim.sp +126.0/−124.6 mV at tt, +69.7/−69.1 mV at SS 0.665 V −40 °C, 2026-12-20); the threshold DAC spice/tdac.sp (8-bit two's complement, a binary resistor DAC driven at CMOS levels, 0.73·vdd common mode), ×5 in the lane; bench `threshold` (every code −127…127 at every corner: mV a code, INL, the clipping code, static power, common mode against the summer's, settling and the clock's kick; rows threshold_lsb, threshold_clip, threshold_power, threshold_settle, threshold_kick); the model measures the DAC's mV a code at its corner and prints th_lsb_mv, th_max_code against th_reach_code 127; the logic clamps every threshold code within ±127 with flags (logic bench case adapt_bitexact) | shown in private runs of bench threshold (`signoff sim` on a configuration holding that bench, 2026-12-20): 2.437 / 2.314 / 2.310 / 2.560 mV a code at tt / ss / ss_rlow / ff, INL ≤ 0.0072 LSB, no code clipped (clip_code 128), the reach 294 mV at ss_rlow; sign-off figures in the CI run named in the README |
 | DR6 | path offsets exceed a ±50 mV trim | the offset bench (bench/offset.py, sign-off bench `offset`): 30 seeded draws a corner (1001–1030) of bias, rx_term in cal, CTLE ×2 at the reset code, the summer with its path-offset DAC, and the five slicers with their sr_latches and threshold DACs, 8 mV σ on every transistor; prints the path's offset (path_sigma_mv), each slicer's before trim (sigma_mv), the codes each draw needs, the saturated codes (sat_count) and the trim's reach (range_mv, row trim_range ≥ 50 mV each way); `make offset-mc` runs 200 draws at one corner outside CI | shown in the CI run named in the README (`.ci/run`, clean clone, empty HOME, 2026-12-21): path σ 32.54 / 25.69 / 21.44 / 38.21 mV and before trim σ 41.20 / 36.00 / 32.49 / 46.04 mV at tt / ss / ss_rlow / ff, no path or trim code saturated, the trim's reach 108 / 127 / 162 / 97 mV each way (row trim_range met); `make offset-mc` at ss_rlow stopped after 125 of its 200 draws (pending, offset-mc) |
