@@ -707,6 +707,14 @@ it (command, corner, date). Newest at the end of each block's notes.
 - Shown by: `signoff sim build/lead/unit.toml held_cin --corner tt` and `--corner ss`, a private configuration
   (2026-12-20).
 
+### aperture: no sampling instant at ss_rlow with wires doubled
+- What failed: the model bench at ss_rlow, wscale 2 stopped with "aperture_ps = -4.3921 and clkbuf_ps = 11.8422 are
+  not delays within two UI" (`signoff sim` of a private configuration with the model bench alone, `--corner
+  ss_rlow -j 1`, 2026-12-21); at ss_rlow, wscale 1 the same run gave timing margin 0.5454 UI and 3,389 words to
+  settle, and at ss, wscale 2 the aperture is 12.33 ps.
+- Cause: not traced. The locked row timing_margin_wire2x is at ss only, so sign-off never runs this case.
+- Fix: none yet (signoff/pending, aperture-ssr-wire2x); the wires-doubled work of the next issue takes it.
+
 ### aperture, sa_trim: the slicer benches ran at 0.55 V, the lane's slicers at 0.48-0.55 V (DR16)
 - What failed: the trim reach read +94.8/-94.5 mV at tt at 0.55 V; at the summer's output common mode (0.513 V at
   tt) it is +75.7/-75.4 mV (2.44 mV a code, not 3.06). The aperture moves by up to +0.5 ps at ss.
