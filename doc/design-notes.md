@@ -711,7 +711,7 @@ it (command, corner, date). Newest at the end of each block's notes.
 - What failed: the model bench at ss_rlow, wscale 2 stopped with "aperture_ps = -4.3921 and clkbuf_ps = 11.8422 are
   not delays within two UI" (`signoff sim` of a private configuration with the model bench alone, `--corner
   ss_rlow -j 1`, 2026-12-21); at ss_rlow, wscale 1 the same run gave timing margin 0.5454 UI and 3,389 words to
-  settle, and at ss, wscale 2 the aperture is 12.33 ps.
+  settle and an aperture of 13.24 ps, and at ss, wscale 2 the aperture is 12.33 ps.
 - Cause: not traced. The locked row timing_margin_wire2x is at ss only, so sign-off never runs this case.
 - Fix: none yet (signoff/pending, aperture-ssr-wire2x); the wires-doubled work of the next issue takes it.
 
