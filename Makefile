@@ -65,7 +65,7 @@ plots: venv
 	    --corner tt --date "$$(date -r build/signoff/akitap/spec/model/tt/trace.csv +%F)" \
 	    --adapt-words "$$(sed -n 's/^adapt_words = //p' build/signoff/akitap/spec/model/tt/command.log)"
 
-# The logic's flow by hand (not a sign-off bench yet: about 6,300 CPU-s, 45 minutes on three threads)
+# The logic's flow by hand, as the sign-off bench flow runs it (about 3,600 CPU-s, 35 minutes on two threads)
 flow: venv
 	$(PY) flow/run.py
 

@@ -19,12 +19,15 @@ export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES)
 
 # margins (ps): the flow's one-session timing against one corner at a time
 export HOLD_SLACK_MARGIN  = 25
-# setup repair left out (-3000 ps: no endpoint is that far): adapt's update is about 2.6 ns beyond the word at the
-# slow corner, which no repair reaches (doc/design-notes.md); 30 passes after the tree won 50 ps. Back to 0 once
-# the RTL closes.
-export SETUP_SLACK_MARGIN = -3000
+# setup repair to zero slack after the tree and after the global route
+export SETUP_SLACK_MARGIN = 0
 # the floorplan's wire-load repair: 176 CPU-s for no slack before placement
 export REMOVE_ABC_BUFFERS = 1
+# one tie cell for all the flops' unused set pins (repair_tie_fanout made one a flop)
+export SKIP_REPAIR_TIE_FANOUT = 1
+# the intermediate stages' timing reports (flow/final_report.tcl turns the final one back on)
+export SKIP_REPORT_METRICS = 1
+export PRE_FINAL_REPORT_TCL = $(FLOW_SRC)/final_report.tcl
 
 # timing repair after the tree, on its propagated clocks (the APB budgets count from wclk at its port)
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -37,4 +40,13 @@ export CTS_BUF_LIST      = BUFx16f_ASAP7_75t_R BUFx24_ASAP7_75t_R
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
+# as low as the padding allows (global placement raises it to the uniform density)
+export PLACE_DENSITY     = 0.50
+# a site of space each side of a cell: pin access without its neighbours' (global route's 324 -> 23 CPU-s)
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# routing: M2 left mostly to pin access (flow/global_route.tcl); the detailed router takes the global route's pin
+# access (-no_pin_access: its own cost 302 CPU-s for the same access points)
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_SRC)/global_route.tcl
+export DETAILED_ROUTE_ARGS  = -droute_end_iter 64 -verbose 1 -no_pin_access

@@ -6,17 +6,18 @@ set ck2g_period 500.0                       ;# 2 GHz: the even divider's word cl
 set wclk_period [expr {4 * $ck2g_period}]   ;# 500 MHz: deser's 2-bit counter
 create_clock -name ck2g -period $ck2g_period [get_ports ck2g]
 
-# wclk is the divider's MSB (u_deser div_cnt[1]). Its generated clock sits after that register: on the buffer
-# wclk_root that the flow puts after the register's gate (flow/post_synth.tcl: the tree builder clones a clock
-# inverter, and crashes on a clock at a divider's own output), and on that gate before the buffer exists.
+# wclk is deser's register u_deser.wclk (the counter's MSB a ck2g period late). Its generated clock sits after
+# that register: on the buffer wclk_root that the flow puts after the register's gate (flow/post_synth.tcl: the
+# tree builder clones a clock inverter, and crashes on a clock at a divider's own output), and on that gate
+# before the buffer exists.
 if {[llength [get_cells -quiet wclk_root]] == 1} {
   set wclk_src [get_pins wclk_root/Y]
 } else {
-  set wclk_reg [get_cells -quiet {u_deser.div_cnt[1]$_DFF_PN0_}]
-  if {[llength $wclk_reg] != 1} { error "constraint.sdc: the word-clock divider register u_deser div_cnt\[1\] is missing" }
+  set wclk_reg [get_cells -quiet {u_deser.wclk$_DFF_PN0_}]
+  if {[llength $wclk_reg] != 1} { error "constraint.sdc: the word-clock register u_deser.wclk is missing" }
   set wclk_gate_in [get_pins -of_objects [get_nets -of_objects \
                       [get_pins -of_objects $wclk_reg -filter "direction == output"]] -filter "direction == input"]
-  if {[llength $wclk_gate_in] != 1} { error "constraint.sdc: the divider register must drive one gate, the word clock's" }
+  if {[llength $wclk_gate_in] != 1} { error "constraint.sdc: u_deser.wclk must drive one gate, the word clock's" }
   set wclk_src [get_pins -of_objects [get_cells -of_objects $wclk_gate_in] -filter "direction == output"]
 }
 create_generated_clock -name wclk -source [get_ports ck2g] -divide_by 4 $wclk_src
@@ -28,7 +29,7 @@ set_clock_uncertainty -hold 10 [all_clocks]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} { set_propagated_clock [all_clocks] }
 
 # ---- the word's crossing (ck2g -> wclk) ----
-# deser loads its word registers on the ck2g edge where the counter leaves 3; wclk rises two ck2g periods later
+# deser loads its word registers on the ck2g edge where the counter leaves 0; wclk rises two ck2g periods later
 # and the word registers change again two periods after that (rtl/deser.sv, "Timing"): 1000 ps of set-up, and
 # hold checked against the ck2g edge one period after wclk's (half of the 1000 ps the design holds).
 set word_regs [get_cells {u_deser.d_word[*]* u_deser.e_word[*]*}]

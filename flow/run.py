@@ -1,21 +1,30 @@
 """The logic's flow: rtl/ (rtl/files.f, top rx_logic) through OpenROAD-flow-scripts on asap7, and its figures.
 
-    .venv/bin/python flow/run.py
+    .venv/bin/python flow/run.py [FOLDER]
 
 Runs the stock flow ($FLOW_HOME, flow/config.mk, flow/constraint.sdc, flow/post_cts.tcl) in a run folder of its
 own: $SIGNOFF_DIR/orfs (build/flow/orfs when SIGNOFF_DIR is unset), emptied first; $FLOW_HOME is only read.
-Three threads (NUM_CORES = 3). Then reads the final reports and prints
+Two threads (NUM_CORES = 2; the CPU is the same on three). Given a FOLDER of a finished flow, it only reads it.
+Then times the routed, extracted logic (6_final.odb, .sdc, .spef) in two OpenSTA sessions of one corner each
+(flow/corner_slack.tcl: the slow Liberty alone, then the fast alone), and prints
 
-    setup_slack_ns = X     worst setup slack (6_finish.rpt, routed and extracted): the worst of both corners, so
-                           never above the slow corner's; setup_corners names the corners of the worst path of each group
-    hold_slack_ns = X      worst hold slack (6_report.json), likewise; hold_corners likewise
+    setup_slack_ns = X     worst setup slack at the slow corner
+    hold_slack_ns = X      worst hold, removal included, at the fast corner
     drc_violations = N     the detailed router's final DRC report (5_route_drc.rpt)
+    flow_setup_ns = X      the flow's own final report (6_finish.rpt), both corners in one session
+    flow_hold_ns = X       likewise (6_report.json)
     cells = N              standard cells, fillers and taps aside
     area_um2 = X           the standard cells' area
-    cpu_s = X              CPU seconds of the whole flow (every child process)
+    cpu_s = X              CPU seconds of the whole flow and the two sessions (every child process)
 
-Exit status non-zero, with no figures, when the flow fails or a figure can't be read: never a zero for a
-report that is missing.
+One corner a session, as sign-off times: with both corners loaded, OpenSTA takes the divided clock wclk's
+latency up to its register at the slow corner in the fast corner's checks too, and the ports timed against wclk
+as it leaves the block (prdata, pslverr, the APB inputs) read misses that neither corner has (doc/design-notes.md,
+"flow: the flow's two-corner session reads hold misses at the APB port"); flow_setup_ns and flow_hold_ns print
+that session's figures beside them.
+
+Exit status non-zero, with no figures, when the flow or a session fails or a figure can't be read: never a zero
+for a report that is missing.
 """
 
 import json
@@ -27,8 +36,14 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-THREADS = 3
+THREADS = 2
 PLATFORM_DIR = "asap7/akitap_logic/base"
+
+
+def cpu_s():
+    """CPU seconds of every child process so far."""
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return ru.ru_utime + ru.ru_stime
 
 
 class FlowError(Exception):
@@ -80,7 +95,19 @@ def worst_path_corners(text, delay):
     return " ".join(found)
 
 
+def corner_slack(text, delay):
+    """The worst slack (ps) of report_worst_slack -DELAY in a session's output, or FlowError."""
+    found = re.findall(r"^worst slack %s (\S+)$" % delay, text, re.M)
+    if len(found) != 1:
+        raise FlowError("the %s session printed %d 'worst slack %s' lines" % (delay, len(found), delay))
+    value = float(found[0])
+    if value != value or value in (float("inf"), float("-inf")):
+        raise FlowError("the %s session has no constrained path (worst slack %s)" % (delay, found[0]))
+    return value
+
+
 def figures(work):
+    """The figures of the flow's own reports: the router's count, cells, area and the two-corner session's slack."""
     logs = os.path.join(work, "logs", PLATFORM_DIR)
     reports = os.path.join(work, "reports", PLATFORM_DIR)
     final = read(os.path.join(reports, "6_finish.rpt"))
@@ -90,11 +117,10 @@ def figures(work):
         raise FlowError("6_finish.rpt: no 'worst slack max' line")
     ps = 1e-3   # asap7's flow reports ps
     out = {
-        # the worst over both corners, so never above either corner's; each path names its corner
-        "setup_slack_ns": float(m.group(1)) * ps,
-        "setup_corners": worst_path_corners(final, "max"),
-        "hold_slack_ns": metric(metrics, "finish__timing__hold__ws") * ps,
-        "hold_corners": worst_path_corners(final, "min"),
+        "flow_setup_ns": float(m.group(1)) * ps,
+        "flow_setup_corners": worst_path_corners(final, "max"),
+        "flow_hold_ns": metric(metrics, "finish__timing__hold__ws") * ps,
+        "flow_hold_corners": worst_path_corners(final, "min"),
         "drc_violations": drc_count(os.path.join(logs, "5_2_route.log"), os.path.join(reports, "5_route_drc.rpt")),
         "cells": int(metric(metrics, "finish__design__instance__count__stdcell")),
         "area_um2": metric(metrics, "finish__design__instance__area__stdcell"),
@@ -102,41 +128,83 @@ def figures(work):
     return out
 
 
+def lib_files(flow_home, make_vars, name):
+    """A Liberty list of the flow's configuration (SLOW_LIB_FILES, FAST_LIB_FILES), as make has it."""
+    r = subprocess.run(["make", "-s", "-C", flow_home] + make_vars + ["print-%s" % name],
+                       capture_output=True, text=True)
+    m = re.search(r"^%s: (.+)$" % name, r.stdout, re.M)
+    if r.returncode != 0 or not m:
+        raise FlowError("make print-%s failed: %s" % (name, (r.stdout + r.stderr).strip()[-300:]))
+    files = m.group(1).split()
+    missing = [f for f in files if not os.path.isfile(f)]
+    if not files or missing:
+        raise FlowError("%s: missing Liberty %s" % (name, missing or "(empty)"))
+    return files
+
+
+def session(work, libs, delay):
+    """One OpenSTA session on the routed logic with one corner's Liberty; its worst slack (ps) for DELAY."""
+    results = os.path.join(work, "results", PLATFORM_DIR)
+    for name in ("6_final.odb", "6_final.sdc", "6_final.spef"):
+        if not os.path.isfile(os.path.join(results, name)):
+            raise FlowError("missing %s" % os.path.join(results, name))
+    env = dict(os.environ, AKITAP_LIBS=" ".join(libs), AKITAP_RESULTS=results, AKITAP_DELAY=delay)
+    log = os.path.join(work, "corner_%s.log" % delay)
+    with open(log, "w") as f:
+        rc = subprocess.call(["openroad", "-no_init", "-threads", "1", "-exit",
+                              os.path.join(ROOT, "flow", "corner_slack.tcl")],
+                             stdout=f, stderr=subprocess.STDOUT, env=env, cwd=work)
+    if rc != 0:
+        raise FlowError("the %s session ended with status %d (see %s)" % (delay, rc, log))
+    return corner_slack(read(log), delay)
+
+
 def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not os.path.isfile(os.path.join(flow_home, "Makefile")):
         print("flow: $FLOW_HOME is not an OpenROAD-flow-scripts flow folder", file=sys.stderr)
         return 2
-    out = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "flow")
-    work = os.path.join(out, "orfs")
-    if os.path.isdir(work):
-        shutil.rmtree(work)
-    os.makedirs(work)
-    cmd = ["make", "-C", flow_home, "DESIGN_CONFIG=%s" % os.path.join(ROOT, "flow", "config.mk"),
-           "AKITAP_ROOT=%s" % ROOT, "WORK_HOME=%s" % work, "NUM_CORES=%d" % THREADS, "finish"]
-    log = os.path.join(out, "flow.log")
-    with open(log, "w") as f:
-        rc = subprocess.call(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=work)
-    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = ru.ru_utime + ru.ru_stime
-    if rc != 0:
-        print("flow: make finished with status %d (see %s)" % (rc, log), file=sys.stderr)
-        print("cpu_s = %.1f" % cpu)
-        return 1
+    given = len(sys.argv) > 1
+    if given:
+        work = os.path.abspath(sys.argv[1])
+        if not os.path.isdir(work):
+            print("flow: no run folder %s" % work, file=sys.stderr)
+            return 2
+    else:
+        out = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "flow")
+        work = os.path.join(out, "orfs")
+        if os.path.isdir(work):
+            shutil.rmtree(work)
+        os.makedirs(work)
+    make_vars = ["DESIGN_CONFIG=%s" % os.path.join(ROOT, "flow", "config.mk"), "AKITAP_ROOT=%s" % ROOT,
+                 "WORK_HOME=%s" % work, "NUM_CORES=%d" % THREADS]
+    if not given:
+        log = os.path.join(out, "flow.log")
+        with open(log, "w") as f:
+            rc = subprocess.call(["make", "-C", flow_home] + make_vars + ["finish"],
+                                 stdout=f, stderr=subprocess.STDOUT, cwd=work)
+        if rc != 0:
+            print("flow: make finished with status %d (see %s)" % (rc, log), file=sys.stderr)
+            print("cpu_s = %.1f" % cpu_s())
+            return 1
     try:
         figs = figures(work)
+        ps = 1e-3
+        figs["setup_slack_ns"] = session(work, lib_files(flow_home, make_vars, "SLOW_LIB_FILES"), "max") * ps
+        figs["hold_slack_ns"] = session(work, lib_files(flow_home, make_vars, "FAST_LIB_FILES"), "min") * ps
     except (FlowError, ValueError) as e:
         print("flow: %s" % e, file=sys.stderr)
-        print("cpu_s = %.1f" % cpu)
+        print("cpu_s = %.1f" % cpu_s())
         return 1
     for key in ("setup_slack_ns", "hold_slack_ns"):
         print("%s = %.4f" % (key, figs[key]))
-    print("setup_corners: %s" % figs["setup_corners"])
-    print("hold_corners: %s" % figs["hold_corners"])
     print("drc_violations = %d" % figs["drc_violations"])
+    print("flow_setup_ns = %.4f" % figs["flow_setup_ns"])
+    print("flow_hold_ns = %.4f" % figs["flow_hold_ns"])
+    print("flow_corners: setup %s, hold %s" % (figs["flow_setup_corners"], figs["flow_hold_corners"]))
     print("cells = %d" % figs["cells"])
     print("area_um2 = %.1f" % figs["area_um2"])
-    print("cpu_s = %.1f" % cpu)
+    print("cpu_s = %.1f" % cpu_s())
     return 0
 
 

@@ -386,32 +386,31 @@ a time-out, with STATUS[23].
 | rx_logic on the model's tt lane (case model_lane, tb/lanes/tt.lane; DR19), two-stage adaptation core | READY after 22,015 words at CTLE 14, h1 0, dLev 29, h2 −10, path and trims 0, threshold offsets er −1, ep −1, em 0, op −1, om 0; means over the last 1,024 ADAPT2 words 13.83, −0.38, 28.77, −10.23 against model/train.py's 13.85, −0.47, 28.67, −10.23 on the same lane (doc/plots/logic_lane_tt.png) | the logic bench's binary, `+case=model_lane +trace=FILE` (build of 2026-12-21 at the two-stage core), 2026-12-21 |
 | case cal_offsets on the tt resistor trim's table, path MSB 5 codes short | residuals −3.39…3.88 mV (bound 7.30: the table's largest step 4.30 plus three noise sigmas) | `tb/run_logic.py` (SIGNOFF_DIR=build/hI/logic, LOGIC_JOBS=2), 2026-12-21 |
 
-## Logic layout (flow/: OpenROAD-flow-scripts on asap7, `make flow`)
+## Logic layout (flow/: OpenROAD-flow-scripts on asap7, the sign-off bench `flow`)
 The logic (rtl/files.f, top `rx_logic`) through the kit's stock flow at ck2g = 2 GHz and wclk = ck2g / 4 =
 500 MHz (flow/constraint.sdc, in ps and fF: the demux outputs 0–100 ps after ck2g falls, APB and status against
-wclk at its port, the lane's codes half a word, 5 % early and late derates), synthesis at the slow corner, repair
-and reports at slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C), three threads.
+wclk as it leaves the port, the lane's codes half a word, 5 % early and late derates), synthesis at the slow
+corner, repair at slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C), two threads. The port wclk leaves
+from a leaf of its tree (flow/post_cts.tcl). flow/run.py times the routed, extracted logic in two sessions of one
+corner each (flow/corner_slack.tcl) and prints the flow's own two-corner figures beside them.
 
-Run: `signoff sim build/hG/hG_flow.toml flow --corner tt` (the bench alone), 2026-12-21. The bench's 40-minute
-limit of that run stopped it in the flow's final report, after routing and fill; the same folder was finished by
-the flow's own `make ... finish` (the final report only), and the figures below were read from it by flow/run.py's
-own reading (`figures()`). The flow is not a bench of the sign-off yet: one run costs about 6,300 CPU-s against
-its 900 (signoff/pending, flow), so rows flow_setup, flow_hold and flow_drc stay pending.
+Run: `signoff run build/hL/hL_flow.toml -j 2` (a private configuration: this bench and its planted fault
+hold_margin_sign), on the RTL with adapt's two stages, 2026-12-21.
 
 | | figure | row |
 |---|---|---|
-| worst setup slack (routed, extracted; worst path at the slow corner) | **−2.568 ns**: adapt's update (u_adapt counters) | flow_setup ≥ 0: fails |
-| worst hold slack (worst path at the fast corner) | +0.026 ns, after 486 hold buffers | flow_hold ≥ 0: met |
-| DRC violations (detailed router's final report) | 0 (2,004 after the router's first pass, 112, 5, 0) | flow_drc ≤ 0: met |
-| ck2g (2 GHz) group | **−0.724 ns** (worst max path, 6_finish.rpt): from wclk's source through 21 delay buffers and deser's counter carry (wclk read as data) to u_deser.e_word[15]; the report's period_min of 454 ps counts only ck2g-to-ck2g register pairs | part of flow_setup: fails |
-| th_er to the lane (half a word of budget) | −1.203 ns at slow (an OpenSTA session on 6_final.odb with its parasitics, 2026-12-21) | part of flow_setup: fails |
-| cells (taps and fillers aside) | 10,053 (7,163 from synthesis, 707 flip-flops), 1,109 µm² | |
-| core / die | 2,240 / 2,650 µm² (40 % utilisation at the floorplan, 49.5 % routed) | |
-| CPU | about 6,300 CPU-s: 1,208 before the detailed router, the router 4,854, fill and the final report 220 | 900 CPU-s: over |
+| worst setup slack, slow corner (one-corner session, routed, extracted) | +0.050 ns: th_om[0] from u_cal.sub[0]; ck2g group +0.117 ns | flow_setup ≥ 0: met |
+| worst hold slack, fast corner (likewise; removal included) | +0.025 ns: u_deser.d_sh[20] → d_sh[12] (ck2g); wclk group +0.028 ns; after 43 hold buffers | flow_hold ≥ 0: met |
+| DRC violations (detailed router's final report) | 0 (1,398 after the router's first pass, then 104, 36, 1, 0) | flow_drc ≤ 0: met |
+| the flow's own final report, both corners in one session | setup +0.013 ns; hold −0.113 ns at pslverr (the divided clock's latency taken at slow in the fast checks: doc/design-notes.md, "flow: the flow's two-corner session reads hold misses at the APB port") | not a row |
+| cells (taps and fillers aside) | 7,533 (832 flip-flops, 1,350 inverters, 431 repair buffers, 2 ties), 947 µm² | |
+| core / die | 2,245 / 2,662 µm² (42.2 % of the core in cells, each padded by a site each side) | |
+| CPU | 3,594.5 CPU-s (flow/run.py's count): the detailed router 2,793 (passes 974, 1,025, 314, 63, 313), the steps before it 564, fill and the final report 152; 25 minutes of wall for the router on two threads | 900 CPU-s: over (signoff/pending, flow) |
 
 ![The routed logic, M2-M7 over the cells' outlines](plots/logic_layout.png)
 
-doc/plots/logic_layout.png: `$PYTHON_EXE flow/plot_layout.py` on that run's 6_final.gds (`make layout-plot
-LAYOUT_GDS=...`). Open (doc/design-notes.md, "The logic's flow"): setup at the slow corner needs a register stage
-in adapt's update; the bench's CPU is about seven times its 900 CPU-s; `make lvs` of the flow fails as installed
-(asap7 sets no CDL_FILE) and nothing gates on it.
+doc/plots/logic_layout.png: `$PYTHON_EXE flow/plot_layout.py` on that run's 6_final.gds
+(build/signoff/hL_flow/spec/flow/tt/orfs/results/asap7/akitap_logic/base/6_final.gds; `make layout-plot
+LAYOUT_GDS=...`), 2026-12-21. Open: the bench's CPU is about four times its 900 CPU-s (doc/design-notes.md, "flow:
+900 CPU-s is out of reach on ASAP7"); `make lvs` of the flow fails as installed (asap7 sets no CDL_FILE) and
+nothing gates on it.

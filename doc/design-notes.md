@@ -477,6 +477,9 @@ it (command, corner, date). Newest at the end of each block's notes.
   word registers' enables, and the tree builder balances that data net as a clock net (CTS-0011, "_02681_ for
   macros", 72 sinks). It is timed as data from wclk's source (ck2g group); a counter that reads its own register
   before the clock's buffer would keep the 2 GHz path off the tree.
+- Closed by adapt's two stages (note "adapt's update, the structures tried", Built): routed and extracted, setup
+  +0.050 ns at slow (th_om[0] from u_cal.sub[0]), ck2g +0.117 ns, with setup repair back on (SETUP_SLACK_MARGIN
+  0); the flow bench in `signoff run build/hL/hL_flow.toml -j 2`, 2026-12-21.
 
 ### flow: the bench takes about seven times its 900 CPU-s
 - What failed: the flow bench's CPU, against the issue's 900 CPU-s, and the bench's own 40-minute limit. Per step of
@@ -601,6 +604,84 @@ it (command, corner, date). Newest at the end of each block's notes.
 - Not fixed: the steps other than the router already take about 1,450 CPU-s, so no router setting alone reaches
   900. Cuts left, none run: fewer ties (a synchronous reset where an asynchronous one is not needed), fewer hold
   buffers (the APB inputs' 20 ps minimum delay), a lower placement density (0.45 at 40 % utilisation).
+
+### flow: the APB inputs' hold buffers came from the port wclk on the tree's root
+- What failed: 463 hold buffers after the tree in the routed run of 2026-12-21 (486 with the global route's),
+  about a twentieth of the instances the router had to route. On the tree before repair (the clock-tree stage
+  rerun on one placement with CTS_SNAPSHOTS, build/hL/runBc, 2026-12-21), a session of the fast corner alone found
+  244 endpoints missing hold, every one from a port: pwdata[*] into u_regs, and rst_n; worst −55.5 ps
+  (pwdata[29] → u_regs.check_errs[5]).
+- Cause: the port wclk hung on the tree's root net (wclk_root's output). The SDC times the APB against wclk as it
+  leaves the port (the host's registers), so the host launched 20 ps after the root, about 100 ps (the tree's
+  four levels at fast) before this block's registers took their clock.
+- Fix: flow/post_cts.tcl moves the port onto the net of the leaf buffer of wclk's tree nearest it, before the
+  SDC is read again: wclk leaves the block with its registers' own clock.
+- Shown by: the same stage on the same placement with the fix (build/hL/runBd, two threads, 2026-12-21): the
+  fast session before repair 244 endpoints → 11 (rst_n's removal at the ck2g registers, worst −1.57 ps); the
+  flow's repair 397 endpoints and 485 hold buffers → 163 and 220; the stage 161.6 → 129.0 CPU-s.
+
+### flow: the flow's two-corner session reads hold misses at the APB port
+- What failed: on the merged RTL (adapt's two stages, prdata and pslverr from registers), the flow's repair after
+  the tree stopped with pslverr at −122.3 ps of hold ("Unable to repair all hold checks within margin") and
+  prdata[29] at −9.3 ps of setup ("Unable to repair all setup violations"). Sessions of one corner on the same
+  database (build/hL/sta_one.tcl on 4_cts.odb, placement parasitics, 2026-12-21): hold +25.7 ps worst at fast
+  (pslverr +34.2 ps), setup +3.1 ps worst at slow (th_ep[1]; prdata not among the eight worst).
+- Cause: with both corners loaded, OpenSTA gives the divided clock wclk the slow corner's latency up to its
+  register in the fast corner's checks too ('signoff help closing'), and no reconvergence credit on the
+  generated clock's source path: the ports timed against wclk at the port (prdata, pslverr, the APB inputs)
+  read misses that neither corner has. Hold repair cannot add delay there without breaking that session's setup.
+- Fix: flow/run.py takes setup_slack_ns and hold_slack_ns from two sessions of one corner each on the routed,
+  extracted logic (flow/corner_slack.tcl: 6_final.odb, 6_final.sdc, 6_final.spef; the slow Liberty, then the
+  fast), as sign-off times, and prints the flow's own figures beside them (flow_setup_ns, flow_hold_ns). On the
+  routed run of the old RTL (build/hL/runB) the two readings agree: setup −2.7033 ns both, hold +0.0239 ns
+  against +0.0247 ns; 26 CPU-s for both sessions. The flow's repair still works in its two-corner session.
+
+### flow: the CPU, cut by cut (the issue's 900 CPU-s)
+- What failed: the flow took about 6,300 CPU-s (6,289 by its steps' own lines), seven times the 900 of the issue
+  "The logic complete".
+- Each cut below was shown by the CPU of the stage it touches (the steps' "CPU time" lines, user + sys) before
+  and after, on the same input where one was kept (ORFS's make targets on a copy of a kept run folder); private
+  runs under build/hL/, 2026-12-21. runB is the first whole run with cuts (the RTL before adapt's two stages,
+  three threads): 5,254 CPU-s (make's children), setup −2.703 ns (slow), hold +0.025 ns (fast), 0 violations,
+  9,606 cells.
+
+| setting | stage: CPU-s before → after | figures | runs |
+|---|---|---|---|
+| SKIP_REPORT_METRICS = 1, the final report kept (flow/final_report.tcl) | floorplan 28.5 → 10.8; resize 52.6 → 18.5; detailed placement 42.4 → 13.4 | the reports no step reads; 6_finish.rpt and 6_report.json as before | hG's routed run → runB |
+| SKIP_REPAIR_TIE_FANOUT = 1 | instances 10,053 → 9,606 (with the rows above and below) | one TIEHI, buffered by repair, for the flops' set pins, where there were 708 | hG's → runB |
+| PLACE_DENSITY 0.60 → 0.50 | router's first pass 2,004 → 1,998 violations | no effect; kept (placement raises it to the padded cells' uniform density) | hG's → runB |
+| DONT_USE of 14 logic cells used 13 times or fewer | pin access 347 → 324 (213 → 190 unique instances) | synthesis 7,163 → 7,505 cells; **dropped** with the padding below | hG's → runB |
+| OMP_WAIT_POLICY = PASSIVE | global placement 72.2 → 81.1 (two threads, same input) | **dropped** | runOA → runOPASSIVE |
+| the port wclk on a leaf of its tree (flow/post_cts.tcl) | clock-tree stage 161.6 → 129.0 | hold buffers 485 → 220 (note above) | runBc → runBd |
+| detailed route -no_pin_access (the global route's access points) | the router's pin access 302 → 0 | its first pass: the same 1,998 violations | runB → runT1 |
+| cell padding, one site each side | global route 443 → 107 (its pin access 324 → 23); router's first pass 1,354 → 1,246 | first pass 1,998 → 1,764 violations | runB → runP |
+| M2's capacity cut by 60 % / 80 % in the global route (flow/global_route.tcl) | router's first pass 1,246 → 993 / 986 | 1,764 → 1,657 / 1,473 violations; no overflow (M2 61 % used at 80 %) | runP → runG1 / runG3 |
+| signal routing on M2–M5 only | router's first pass 1,246 → 1,107 | 1,986 violations: **dropped** | runP → runG2 |
+| two threads in place of three | the router's first pass 1,354 (three) and 1,388 (two) on the same database | the CPU is the thread count's only to a few %; two for the bench | runB, runT1 |
+- The bench with all the cuts kept, on the merged RTL (adapt's two stages; `signoff run build/hL/hL_flow.toml
+  -j 2`, the bench and its fault, 2026-12-21): 3,508.5 CPU-s by the steps' lines, 3,594.5 as flow/run.py counts
+  them (every child: make, the steps' start-up runs, the two sessions); 44 % under the run of the old RTL. By
+  step: synthesis 55.6, floorplan 37.9, placement 143.7, clock tree 86.0 (42 hold buffers), global route 241.1
+  (pin access 50; setup repair 64 s of wall on the two-corner session's misses), detailed route 2,792.7, fill
+  and final report 151.5.
+
+### flow: 900 CPU-s is out of reach on ASAP7: the router's passes over the whole logic (open, flow)
+- What failed: the issue's 900 CPU-s. Three recorded attempts: (1) reports, ties, density and a smaller cell set
+  (runB, old RTL): 6,289 → 5,254 CPU-s; (2) on runB's database, the router's pin access once, cell padding and
+  M2 left to pin access (runT1, runP, runG1, runG3): the router's first pass 1,354 → 986 CPU-s, its violations
+  1,998 → 1,473, the global route 443 → 126; (3) all of them with the port's tap and setup repair on, on the
+  merged RTL (7,533 cells, 832 flops): 3,594.5 CPU-s, the router 2,793 of them.
+- Where the CPU goes (the third run): the router's first three passes reroute every worker that holds a
+  violation (OpenROAD's schedule: passes 0–2 rip up all, later passes only at violations), so with 1,398
+  violations after the first pass, spread over the block, the second costs as much as the first: 974, 1,025,
+  314 CPU-s; then 63 for the last violation's guide passes and 313 for one stubborn tile. The first pass alone is
+  about 1,000 CPU-s for 7,533 cells and 7,642 nets on 2,245 µm² of core; every step before the router together
+  564, and the final report (extraction, two corners' reports, images) 124.
+- What would reach it: a first pass with no violation (the router then stops: about 1,000 + 800 CPU-s), which no
+  setting tried gave (the least: 1,398); or fewer cells to route. Not tried for lack of time: a lower
+  utilisation with the padding (fewer eolKeepOut on M2, the first pass's largest group: 378 of 1,398), the M2
+  track pattern, a delay target for synthesis (ABC_CLOCK_PERIOD_IN_PS: fewer cells on paths short of the
+  longest; design note "a path's slack before placement moves with the worst path elsewhere").
 
 ## The CPU ledger
 
