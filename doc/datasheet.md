@@ -395,7 +395,8 @@ from a leaf of its tree (flow/post_cts.tcl). flow/run.py times the routed, extra
 corner each (flow/corner_slack.tcl) and prints the flow's own two-corner figures beside them.
 
 Run: `signoff run build/hL/hL_flow.toml -j 2` (a private configuration: this bench and its planted fault
-hold_margin_sign), on the RTL with adapt's two stages, 2026-12-21.
+hold_margin_sign), on the RTL with adapt's two stages, 2026-12-21. The fault was caught by flow_hold (−0.0256 ns
+at the fast corner with HOLD_SLACK_MARGIN −25; its rerun 2,742.9 CPU-s).
 
 | | figure | row |
 |---|---|---|

@@ -665,6 +665,15 @@ it (command, corner, date). Newest at the end of each block's notes.
   (pin access 50; setup repair 64 s of wall on the two-corner session's misses), detailed route 2,792.7, fill
   and final report 151.5.
 
+### flow: the planted fault hold_margin_sign, run
+- The fault (tests/faults/hold_margin_sign.patch: HOLD_SLACK_MARGIN −25 in flow/config.mk) in the same sign-off
+  run as the bench (`signoff run build/hL/hL_flow.toml -j 2`, 2026-12-21): caught by flow_hold, −0.0256 ns at the
+  fast corner (rst_n's removal at u_deser.d_word[27]) against +0.0253 ns clean. The repair after the tree found 33
+  endpoints below −25 ps in its two-corner session, all at the APB port (pslverr first, −122.3 ps), none of which
+  it can mend, and inserted no buffer; the one-corner misses (−18.8 ps before repair on the clean run's
+  placement, 88 endpoints) stayed. The rerun cost 2,742.9 CPU-s (its router 2,008: 79 violations after the
+  second pass, 30, then 0). The fault reruns the whole flow, so the bench's CPU counts twice in the sign-off.
+
 ### flow: 900 CPU-s is out of reach on ASAP7: the router's passes over the whole logic (open, flow)
 - What failed: the issue's 900 CPU-s. Three recorded attempts: (1) reports, ties, density and a smaller cell set
   (runB, old RTL): 6,289 → 5,254 CPU-s; (2) on runB's database, the router's pin access once, cell padding and
