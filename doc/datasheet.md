@@ -406,7 +406,7 @@ at the fast corner with HOLD_SLACK_MARGIN −25; its rerun 2,742.9 CPU-s).
 | the flow's own final report, both corners in one session | setup +0.013 ns; hold −0.113 ns at pslverr (the divided clock's latency taken at slow in the fast checks: doc/design-notes.md, "flow: the flow's two-corner session reads hold misses at the APB port") | not a row |
 | cells (taps and fillers aside) | 7,533 (832 flip-flops, 1,350 inverters, 431 repair buffers, 2 ties), 947 µm² | |
 | core / die | 2,245 / 2,662 µm² (42.2 % of the core in cells, each padded by a site each side) | |
-| CPU | 3,594.5 CPU-s (flow/run.py's count): the detailed router 2,793 (passes 974, 1,025, 314, 63, 313), the steps before it 564, fill and the final report 152; 25 minutes of wall for the router on two threads | 900 CPU-s: over (signoff/pending, flow) |
+| CPU | 3,594.5 CPU-s (flow/run.py's count): the detailed router 2,793 (passes 974, 1,025, 314, 63, 313), the steps before it 564, fill and the final report 152; 25 minutes of wall for the router on two threads | 900 CPU-s: over (signoff/pending, flow-cpu) |
 
 ![The routed logic, M2-M7 over the cells' outlines](plots/logic_layout.png)
 

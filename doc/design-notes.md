@@ -674,7 +674,7 @@ it (command, corner, date). Newest at the end of each block's notes.
   placement, 88 endpoints) stayed. The rerun cost 2,742.9 CPU-s (its router 2,008: 79 violations after the
   second pass, 30, then 0). The fault reruns the whole flow, so the bench's CPU counts twice in the sign-off.
 
-### flow: 900 CPU-s is out of reach on ASAP7: the router's passes over the whole logic (open, flow)
+### flow: 900 CPU-s is out of reach on ASAP7: the router's passes over the whole logic (open, flow-cpu)
 - What failed: the issue's 900 CPU-s. Three recorded attempts: (1) reports, ties, density and a smaller cell set
   (runB, old RTL): 6,289 → 5,254 CPU-s; (2) on runB's database, the router's pin access once, cell padding and
   M2 left to pin access (runT1, runP, runG1, runG3): the router's first pass 1,354 → 986 CPU-s, its violations
