@@ -19,9 +19,10 @@ slicer's trim and then each slicer's threshold offset on its own threshold DAC (
 calibration decided by the transistors at the logic's timing) judges the offset rows in sign-off. The lane's codes come from
 `rx_logic` itself (Verilator) trained from reset to READY on the model's lane at each corner (DR19); the
 calibration runs only on an idle line (DR21); a reset test in Icarus fails on any unknown output port. The
-logic's OpenROAD flow on asap7 (`flow/`) is built and run by hand: routed with no DRC violation and hold met, its
-setup at the slow corner misses (adapt's one-word update) and one run costs about 6,300 CPU-s, so it is not yet a
-sign-off bench (`signoff/pending`).
+logic's adaptation core has two stages (a word's votes act at the end of the next word), and every threshold
+to the lane, prdata and pslverr come from registers, so the logic meets its word at the slow corner. Its
+OpenROAD flow on asap7 (`flow/`) is the sign-off bench `flow`: routed with no DRC violation, setup and hold met
+at the slow and fast corners, about 3,600 CPU-s against its 900 (`signoff/pending`, flow-cpu).
 
 ```
  far-end driver ─► channel ─► rx_term ─► ctle_stage ─► ctle_stage ─► summer ─┬─ even slice (cke) ─ strongarm +h1 ─ sr_latch ─┐
@@ -122,9 +123,11 @@ Both make a Python venv (`.venv`, `requirements.txt`) first. `make lane` runs th
 and also at 20 Gb/s and with the wires doubled, because rows that the lane feeds name those settings. `make bench B=model CORNER=ss` runs one bench at one corner; `make logic` runs
 the logic bench alone (tb/run_logic.py: the RTL against a behavioural lane, against model/adapt.py and on the
 model's tt lane, about 75 s); `make flow` runs the logic's OpenROAD flow (flow/run.py: OpenROAD-flow-scripts from
-`$FLOW_HOME`, platform asap7, on rtl/files.f with flow/config.mk, flow/constraint.sdc, flow/post_synth.tcl and
-flow/post_cts.tcl, in build/flow/orfs, never in `$FLOW_HOME`; it prints setup_slack_ns, hold_slack_ns,
-drc_violations and cpu_s; about 45 minutes on three threads) and `make layout-plot` draws doc/plots/logic_layout.png
+`$FLOW_HOME`, platform asap7, on rtl/files.f with flow/config.mk, flow/constraint.sdc and its Tcl hooks, in
+build/flow/orfs, never in `$FLOW_HOME`, as the sign-off bench `flow` runs it; it prints setup_slack_ns (a session
+of the slow corner on the routed, extracted logic), hold_slack_ns (the fast corner's), drc_violations, the flow's
+own two-corner figures flow_setup_ns and flow_hold_ns, cells, area_um2 and cpu_s; about 35 minutes on two
+threads; `flow/run.py FOLDER` only reads a finished run) and `make layout-plot` draws doc/plots/logic_layout.png
 from its GDS. The flow's own `make lvs` fails as installed (`can't read "::env(CDL_FILE)": no such variable`: the
 asap7 platform sets no CDL file); nothing gates on it. `.ci/run` installs the system packages (after `apt-get update`) and runs `make test`.
 
@@ -206,7 +209,7 @@ budget (`eye.py`), statistical BER and bathtub (`ber.py`), adaptation on its own
 logic's core `adapt.py`), the corner's run (`lane_model.py`), the model's lane as a file and rx_logic's run on
 it (`logic_lane.py`); a synthetic lane for the logic's tests and
 vectors (`synth_lane.py`, `vectors.py`) ·
-`flow/` the logic's OpenROAD flow (`run.py`, `config.mk`, `constraint.sdc`, `plot_layout.py`) ·
+`flow/` the logic's OpenROAD flow (`run.py`, `config.mk`, `constraint.sdc`, the flow's Tcl hooks `post_synth.tcl`, `post_cts.tcl`, `global_route.tcl`, `final_report.tcl`, the one-corner sessions `corner_slack.tcl`, `plot_layout.py`) ·
 `signoff/` configuration, locked limits copy, pending · `tests/` own tests and planted-fault patches ·
 `doc/` datasheet, interfaces, the logic (`logic.md`) and its registers (`registers.md`), design notes,
 review tables, plots and their generators (`doc/plots/plot_*.py`).
