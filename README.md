@@ -44,29 +44,29 @@ the table. "Pending" rows are in `signoff/pending` with their reason.
 | `prbs16_tt` PRBS7 errors, 16 Gb/s, tt | ≤ 0 | 0 (tt) | met |
 | `prbs16` PRBS7 errors, 16 Gb/s | ≤ 0 | 0 at tt, ss, ss_rlow, ff | met |
 | `bits16` bits checked after training | ≥ 508 | 512 at every corner | met |
-| `margin` sampling margin, worst slicer | ≥ 25 mV | 34.55 (ss_rlow); 45.54 ss, 48.25 ff, 55.61 tt | met |
-| `agreement` model against transistors | ≤ 20 % | 4.86 (ff); 2.89 tt, 2.27 ss, 1.54 ss_rlow | met |
-| `energy` analog energy per bit | ≤ 0.8 pJ/bit | 0.2939 (tt) | met |
+| `margin` sampling margin, worst slicer | ≥ 25 mV | 36.11 (ss_rlow); 43.67 ss, 48.25 ff, 54.00 tt | met |
+| `agreement` model against transistors | ≤ 20 % | 4.87 (ff); 2.81 tt, 2.00 ss, 1.31 ss_rlow | met |
+| `energy` analog energy per bit | ≤ 0.8 pJ/bit | 0.2938 (tt) | met |
 | `peaking` CTLE peaking, code 15 | ≥ 11 dB | 11.51 (ss_rlow); 12.85 ss | met |
 | `loop_delay` h1 loop, held, 25 mV | ≤ 62.5 ps | 37.73 (ss_rlow); 37.62 ss, 27.00 tt, 20.27 ff | met |
 | `offset` slicer offset after trim | ≤ 12 mV | 8.25 (ss, ss_rlow); 6.25 ff, 4.25 tt | met |
 | `trim_range` trim reach each way | ≥ 50 mV | 97 (ff); 108 tt, 127 ss, 162 ss_rlow | met |
 | `channel_loss` trace loss at 8 GHz | 16.0–16.5 dB | 16.251 (tt) | met |
 | `channel_pulse` pulse against IFFT of S21 | ≤ 5 % | 0.0848 (tt) | met |
-| `timing_margin` at BER 1e-12, model | ≥ 0.2 UI | 0.5241 (ss); 0.5301 tt, 0.5408 ss_rlow, 0.5516 ff | met |
-| `adaptation` words to settle, model | ≤ 20000 | 4,122 (tt); 3,389 ff, 3,301 ss_rlow, 1,437 ss | met |
+| `timing_margin` at BER 1e-12, model | ≥ 0.2 UI | 0.5304 (ss); 0.5308 tt, 0.5454 ss_rlow, 0.5516 ff | met |
+| `adaptation` words to settle, model | ≤ 20000 | 6,239 (tt); 3,389 ss_rlow, 3,349 ff, 1,254 ss | met |
 | `logic_failures` logic bench fails | ≤ 0 | 0 (17 cases, no corner) | met |
 | `logic_cases` logic bench cases | ≥ 12 | 17 | met |
-| `flow_setup` setup slack, slow | ≥ 0 ns | none in sign-off: the flow is not a sign-off bench yet; −2.568 in one run by hand (adapt's update) | pending |
-| `flow_hold` hold slack, fast | ≥ 0 ns | none in sign-off; +0.026 in the same run | pending |
-| `flow_drc` DRC violations | ≤ 0 | none in sign-off; 0 in the same run | pending |
-| `prbs20_tt` (stretch) errors at 20 Gb/s, tt | ≤ 0 | 0 (tt, 20 Gb/s; margin 33.70 mV) | met |
-| `margin_wire2x` (stretch) margin, wires ×2, ss | ≥ 25 mV | 42.48 (ss, wscale 2) | met |
+| `flow_setup` setup slack, slow | ≥ 0 ns | +0.0504 (slow; bench flow, no corner) | met |
+| `flow_hold` hold slack, fast | ≥ 0 ns | +0.0253 (fast) | met |
+| `flow_drc` DRC violations | ≤ 0 | 0 | met |
+| `prbs20_tt` (stretch) errors at 20 Gb/s, tt | ≤ 0 | 0 (tt, 20 Gb/s; margin 31.40 mV) | met |
+| `margin_wire2x` (stretch) margin, wires ×2, ss | ≥ 25 mV | 46.05 (ss, wscale 2) | met |
 | `loop_delay_wire2x` (stretch) h1 loop, wires ×2, ss | ≤ 62.5 ps | none: 8 checked mux changes miss one UI | not measured (`signoff/pending`, loop-wire2x) |
-| `timing_margin_wire2x` (stretch) model, wires ×2 | ≥ 0.2 UI | 0.5202 (ss, wscale 2) | met |
+| `timing_margin_wire2x` (stretch) model, wires ×2 | ≥ 0.2 UI | 0.5268 (ss, wscale 2) | met |
 | `tail_headroom` (the project's own) least CTLE tail Vds | ≥ 80 mV | 117.8 (ff); 123.2 tt, 129.5 ss_rlow, 142.1 ss | met |
 | `compress_pct` (the project's own, DR12) front-end compression, largest long run | ≤ 10 % | 1.38 (ss); 0.18 ss_rlow, −1.09 tt, −1.43 ff | met |
-| `margin_offset` (own, DR18) model margin, 5 mV on each speculative threshold's worse side | ≥ 25 mV | 25.20 (ss_rlow); 31.70 ss, 38.56 ff, 43.79 tt | met |
+| `margin_offset` (own, DR18) model margin, 5 mV on each speculative threshold's worse side | ≥ 25 mV | 28.15 (ss_rlow); 35.96 ss, 38.56 ff, 44.49 tt | met |
 | `trim_step` (own, DR19) the trim's largest step, model's measured table | ≤ 15.9 mV | 7.517 (ss_rlow); 5.362 ss, 4.297 tt, 3.983 ff | met |
 | `threshold_error` (own, DR18) residual in the speculative thresholds after calibration | ≤ 5 mV | 3.84 (ff); 3.66 tt, 3.47 ss, 3.47 ss_rlow | met |
 | `threshold_lsb` (own, DR5) threshold DAC mV a code | 2.28–2.6 mV | 2.3104 (ss_rlow); 2.3135 ss, 2.4373 tt, 2.5595 ff | met |
@@ -75,22 +75,24 @@ the table. "Pending" rows are in `signoff/pending` with their reason.
 | `threshold_settle` (own, DR15) full-scale step to half an LSB | ≤ 2,000 ps | 1,171 (ss); 920 tt, 796 ss_rlow, 669 ff | met |
 | `threshold_kick` (own) the clock's kick, averaged | ≤ 0.25 LSB | 0.0029 (ss); 0.0016 ff, 0.0015 tt, 0.0008 ss_rlow | met |
 
-Run: the CI run of commit b9732a1 (`.ci/run` with an empty HOME → `make test` → `signoff run
-signoff/akitap.toml`, clean clone, 2026-12-21): 228 unit tests passed (one expected failure, listed); the spec
-check ended OPEN, 26 of 29 items passed, every open row on `signoff/pending` (flow_setup, flow_hold, flow_drc: the
-flow is not a sign-off bench yet); the eight planted faults were caught (front_end_limits → compress_pct, no_skin →
-channel_loss, no_ctle_cs → peaking, hold_transparent → loop_delay, h2_live_in_cal → logic_failures,
+Run: the CI run of commit f0bf614 (`.ci/run` with an empty HOME → `make test` → `signoff run
+signoff/akitap.toml`, clean clone, 2026-12-21): 243 unit tests passed (one expected failure, listed); the spec
+check passed, 29 of 29 items; the nine planted faults were caught (front_end_limits → compress_pct, 13.48 % at ss,
+no_skin → channel_loss, no_ctle_cs → peaking, hold_transparent → loop_delay, h2_live_in_cal → logic_failures,
 cal_live_unchecked → logic_failures, trim_bit_dead → trim_step at every corner, 26.8–38.8 mV, attenuator_swapped →
-margin_offset at ss_rlow, 21.84 mV); verdict SIGNOFF OPEN; 4,013 s of wall (spec 3,195 s, faults 815 s). The
-commits after it change the documents, signoff/pending and the two behavioural lanes' noise source (one function
-in tb/tb_rand.sv for both, with the same numbers: the logic bench's other 16 cases print the same lines before and
-after, 17 cases, 0 failures, 2026-12-21). The flow's figures are from its one run by hand (doc/datasheet.md,
-"Logic layout"; `signoff sim` of the flow alone on a private configuration, 2026-12-21).
-The lane's codes come from rx_logic trained on the model's lane at each deck: CTLE, h1, dLev, h2 14 / 0 / 28 / −10
-at tt, 10 / 3 / 24 / −8 at ss, 14 / 3 / 19 / −5 at ss_rlow, 15 / −1 / 25 / −5 at ff (model/train.py's: 14 / 1 / 28 /
-−10, 9 / 4 / 24 / −7, 14 / 3 / 20 / −5, 15 / −1 / 25 / −5), path code and trims 0, READY after 22,009 words, about 71
-CPU-s a deck with its build; against the CI run of d16aace (the model's codes) the tt margin moved from 53.18 to
-55.61 mV (h1 0 in place of 1) and the ss margin from 41.64 to 45.54 mV (CTLE 10, h1 3, h2 −8 in place of 9, 4, −7).
+margin_offset at ss_rlow, 21.72 mV, hold_margin_sign → flow_hold, −0.0256 ns); verdict SIGNOFF PASS; 5,092 s of
+wall (spec 3,237 s, faults 1,854 s, the flow's fault the longest). The commits after it change only documents.
+The rows that only the analog blocks set (peaking, loop_delay, offset, trim_range, channel, tail_headroom,
+compress_pct, the threshold DAC's) give the same figures as in the CI run of b9732a1: spice/ did not change. The
+flow's figures come from sessions of one corner each on the routed, extracted logic (doc/datasheet.md, "Logic
+layout").
+The lane's codes come from rx_logic trained on the model's lane at each deck (the two-stage adaptation core):
+CTLE, h1, dLev, h2 14 / 0 / 29 / −10 at tt, 9 / 2 / 24 / −7 at ss, 14 / 2 / 20 / −5 at ss_rlow, 15 / −1 / 24 / −5
+at ff (model/train.py's: 14 / 0 / 29 / −11, 10 / 2 / 26 / −8, 15 / 2 / 20 / −6, 15 / −1 / 24 / −5), path code and
+trims 0, READY after 22,015 words; against the CI run of b9732a1 (the one-stage core) the margin moved from 55.61
+to 54.00 mV at tt, 45.54 to 43.67 mV at ss and 34.55 to 36.11 mV at ss_rlow, the codes by one or two, and the
+model's words to settle at tt from 4,122 to 6,239 (the settling measure's spread on the regenerated lane: over
+seeds 1–8 the two cores settle in a median of 6,430 and 6,470 words; doc/logic.md, "Adaptation core").
 The lane runs on the five threshold DACs at the codes that rx_logic adapts plus the threshold offsets that its
 calibration finds (DR18; the trims and the path code at 0, which rx_logic's calibration gives at every deck with
 nominal devices), each speculative slicer's margin read at its own threshold. The slicers' offset trim is a
@@ -172,24 +174,25 @@ CPU seconds of each bench run in the CI run named above (`bench/cpu_ledger.py`, 
 
 | bench | tt | ss | ss_rlow | ff | ss, wires ×2 | tt, 20 Gb/s | all runs |
 |---|---|---|---|---|---|---|---|
-| channel | 0.8 |  |  |  |  |  | 0.8 |
-| ctle | 162.6 | 208.3 | 199.7 | 164.2 |  |  | 734.8 |
-| spath | 495.4 | 510.0 | 514.2 | 504.2 | 391.9 |  | 2,415.7 |
-| model | 184.7 | 158.3 | 170.1 | 200.3 | 171.5 |  | 884.9 |
-| lane | 1,553.5 | 1,463.6 | 1,479.5 | 1,661.1 | 1,409.4 | 1,296.0 | 8,863.1 |
-| threshold | 74.2 | 69.8 | 70.6 | 69.1 |  |  | 283.7 |
-| offset | 832.0 | 860.0 | 833.0 | 830.0 |  |  | 3,355.0 |
-| logic | 103.4 (no corner) |  |  |  |  |  | 103.4 |
-| all | | | | | | | 16,641.5 |
+| channel | 0.6 |  |  |  |  |  | 0.6 |
+| ctle | 137.2 | 140.4 | 141.3 | 148.0 |  |  | 566.9 |
+| spath | 387.5 | 385.8 | 398.8 | 393.0 | 397.7 |  | 1,962.8 |
+| model | 219.0 | 192.1 | 198.4 | 228.5 | 170.3 |  | 1,008.3 |
+| lane | 1,518.7 | 1,493.4 | 1,530.0 | 1,685.7 | 1,308.5 | 1,239.4 | 8,775.7 |
+| threshold | 68.4 | 68.3 | 72.4 | 71.1 |  |  | 280.2 |
+| offset | 863.0 | 885.0 | 932.0 | 930.0 |  |  | 3,610.0 |
+| logic | 133.1 (no corner) |  |  |  |  |  | 133.1 |
+| flow | 2,900.1 (no corner) |  |  |  |  |  | 2,900.1 |
+| all | | | | | | | 19,237.7 |
 
-Against the CI run of d16aace (16,266.3 CPU-s) the benches grew by 375.2 CPU-s: each lane run now builds and runs
-rx_logic on the model's lane (about 71 CPU-s a deck, the build included: 8,473.3 → 8,863.1 for the six), the logic
-bench gained three cases (80.6 → 103.4); the offset bench fell from 3,538 to 3,355 (the same draws and figures: the
-machine's load). The flow is not in the ledger: its one run by hand cost about 6,300 CPU-s (`signoff/pending`,
-flow). The sum is over the plan's budget of 12,000 CPU-s with faults, and the offset bench over the 800 a corner
-that its issue set (`signoff/pending`, offset-bench-cpu); the cuts are the issue "Wires doubled"'s work. The
-planted faults rerun their rows in copies (815 s of wall in that run); their CPU seconds are not in this folder and
-not in the total.
+Against the CI run of b9732a1 (16,641.5 CPU-s) the benches grew by 2,596.2 CPU-s: the flow is a bench now
+(2,900.1 CPU-s; 3,594.5 in its private run of the same day: the router's passes vary with the placement, which
+is not bit-reproducible on threads); ctle and spath fell (734.8 → 566.9, 2,415.7 → 1,962.8) and the offset bench
+rose (3,355 → 3,610) on the same decks and figures: the machine's load. The sum is over the plan's budget of
+12,000 CPU-s with faults, the flow over the 900 CPU-s of its issue (`signoff/pending`, flow-cpu) and the offset
+bench over the 800 a corner that its issue set (`signoff/pending`, offset-bench-cpu); the cuts are the issue
+"Wires doubled"'s work. The planted faults rerun their rows in copies (1,854 s of wall in that run, the flow's
+fault 3,083.7 CPU-s of it); their CPU seconds are not in this folder and not in the total.
 
 ## Repository
 
