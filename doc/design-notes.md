@@ -1447,6 +1447,15 @@ final codes, adapted codes 0) by bisection on the test source to 0.5 mV. The rea
 
 ## Logic: the reset test in Icarus and calibration only on an idle line (DR21)
 
+### logic: one popcount in rx_pkg for adapt, offset_cal and prbs7_chk stopped the Icarus reset test
+- What failed: the three modules' balanced popcounts (pop16 twice, pop32) moved into rx_pkg as automatic
+  functions, pop32 as two pop16: yosys (read_slang) and the logic bench took it (17 cases, 0 failures, 109.1
+  CPU-s), but tests/test_reset_icarus.py's vvp ran over 9 minutes of CPU without ending, where the whole unit
+  suite takes about 75 s (2026-12-21, stopped by hand).
+- Cause: not traced; Icarus with a package function called from the modules' combinational blocks.
+- Fix: none yet; the three copies stay in their modules (the change is kept as build/lead/pop_pkg.diff, not
+  committed).
+
 ### reset test: Icarus's notes on constant selects are sensitivity notes, not faults
 `iverilog -g2012` on rtl/files.f prints "sorry: constant selects in always_* processes are not fully supported
 (the process will be sensitive to all bits in ...)" for los_det, prbs7_chk, offset_cal, seq and regs: the
