@@ -1453,8 +1453,7 @@ final codes, adapted codes 0) by bisection on the test source to 0.5 mV. The rea
   CPU-s), but tests/test_reset_icarus.py's vvp ran over 9 minutes of CPU without ending, where the whole unit
   suite takes about 75 s (2026-12-21, stopped by hand).
 - Cause: not traced; Icarus with a package function called from the modules' combinational blocks.
-- Fix: none yet; the three copies stay in their modules (the change is kept as build/lead/pop_pkg.diff, not
-  committed).
+- Fix: none yet; the three copies stay in their modules.
 
 ### reset test: Icarus's notes on constant selects are sensitivity notes, not faults
 `iverilog -g2012` on rtl/files.f prints "sorry: constant selects in always_* processes are not fully supported
