@@ -51,6 +51,232 @@ lowers the tt margin from 55.61 to 54.00 mV; at ss rx_logic ends at CTLE 9, h1 2
 at ss_rlow dLev 20 and h1 2 (19, 3 before): 34.55 → 36.11 mV; ff is the same to the last digit. The two-stage
 core's extra word in the loop moves no mean by more than 0.1 code on the tt lane (case model_lane).
 
+## Channel (sign-off bench `channel`, tt, 2026-12-19)
+Board trace: two uncoupled 50 Ω legs, 16 RLGC cells of two 8 ps sections (256 ps), skin R–L and dielectric
+R–C branches in every cell; 150 fF pad and ESD capacitance at each end (`channel`). Loss at 8 GHz 16.251 dB
+(trace alone), 16.50 dB with the pads; transient pulse against the IFFT of S21: 0.085 %. Single-bit pulse
+(900 mVppd driver): peak 173.2 mV, h−1 31.5, h1 79.3, h2 31.1, h3 19.0 mV. Plot: `plots/channel_loss.png`.
+
+## Front end (bench `ctle`, the CI run of fd18fa0, 2026-12-20)
+The CI run of b0214a7 (2026-12-20; the summer now carries its path-offset DAC) gave peaking 13.39 / 12.85 /
+11.51 / 12.86 dB at tt / ss / ss_rlow / ff, compress_pct −1.09 / 1.38 / 0.18 / −1.43 %, the least tail Vds as
+below, peak_in_range_c15 at ss −39.3 mV; the table below is the run of fd18fa0.
+
+| | tt | ss | ss_rlow | ff |
+|---|---|---|---|---|
+| CTLE peaking, code 15 (dB), row ≥ 11 at ss, ss_rlow | 13.42 | 12.88 | 11.52 | 12.89 |
+| cascade gain at DC / at 8 GHz, code 15 (dB) | −12.27 / +1.15 | −12.66 / +0.21 | −12.49 / −0.97 | −11.98 / +0.91 |
+| compression of the largest long run, worst of codes 0, 15 (%), row ≤ 10 | −1.09 | 1.37 | 0.18 | −1.43 |
+| long run at the summer, code 15 (mV differential) | 75.9 | 69.9 | 56.9 | 74.4 |
+| summer output where compression reaches 10 %, code 15 (mV) | 140.5 | 104.6 | 103.6 | 157.8 |
+| full-swing transient's summer peak, code 15 / 0 (mV; h2 tap at code 32 included) | 129.6 / 91.4 | **144.3** / 87.3 | 97.2 / 77.9 | 122.6 / 91.0 |
+| least tail Vds, full-swing transient (mV), own row ≥ 80 | 123.2 | 142.1 | 129.5 | 117.8 |
+| h2 tap, mV a code at d(k−2) = +1 / −1; at code 63 (mV) | 1.271 / 1.271; 78.3 | 1.249 / 1.249; 75.1 | 1.216 / 1.216; 71.7 | 1.289 / 1.289; 80.3 |
+
+Level plan (DR12): rx_term passes 0.55 of the pad voltage (22.5 + 27.5 Ω legs). Each CTLE stage has a fixed
+Rs of 750 Ω (DC gain about 0.49 at tt) and a 240 Ω resistor in series with its capacitor bank, so it stays
+degenerated at the frequencies of a pulse's peak; the code switches only capacitance (7.5 fF a step), so the
+DC gain is the same at every code and code 0 is flat. The summer has no degeneration capacitor. Negative
+compression is expansion. At ss, code 15, the full-swing transient (a long run, then a transition) goes 39.7
+mV beyond the DC range where compression stays within 10 %; the model adapts ss to code 10, and its
+single-bit check holds within 3 % at the adapted code at every corner (Model, below); listed as DR12 on
+`signoff/pending`. The front end draws 5.19 mA at tt (private operating-point runs, 2026-12-20); the tails
+are unchanged from the first cut.
+
+## Slicer path (bench `spath`, the CI run of d16aace, 2026-12-21; aperture from the model's runs in it; unit decks bench/unit/sa_delay, sa_trim, sa_power, held_cin)
+| | tt | ss | ss_rlow | ff |
+|---|---|---|---|---|
+| h1 loop: clk → mux out + hold-latch setup (ps), limit 62.5 | 27.00 | 37.62 | 37.73 | 20.27 |
+| of which hold-latch setup (ps), plan ≤ 6 | 5.34 | **7.37** | **7.37** | 4.13 |
+| aperture after the ideal clock, at the summer's output common mode (ps) | 10.16 | 13.14 | 13.24 | 7.96 |
+| strongarm clk → out at 25 mV (ps), plan ≤ 28 (2026-12-19, at 0.55 V) | 9.5 | 13.0 | 13.0 | 7.3 |
+| trim step (mV a code), reach from code 0 (mV) and largest step (mV), at the summer's output common mode (resistor trim, unit deck, 2026-12-21) | 3.21, +99.4/−99.4, 4.39 | 3.79, +117.6/−117.3, 5.37 | 4.91, +152.3/−151.8, 7.57 | 2.93, +90.7/−90.8, 3.85 |
+
+The spath bench loads each held bit with 3.4 fF (h2_ser's data input with its latch open, 2.76 fF, and
+demux4's, 0.64 fF: unit deck bench/unit/held_cin.sp at tt, 2026-12-20), not the 0.7 fF it assumed before, and the
+hold latch's output buffer is 6 fins (was 4). Hold-latch setup misses the plan's 6 ps sub-budget at ss by
+1.4 ps; the loop's one-UI row holds with 24.8 ps to spare. With wires doubled at ss the selected mux output misses
+one UI on 8 checked changes (15 with the rvt trim) (stretch row loop_delay_wire2x, on `signoff/pending`). Trim at the lane's
+common mode: bench/unit/sa_trim.sp through a private configuration (`signoff sim build/hE/hE_dev.toml sa_trim
+--corner C`, 2026-12-21), monotonic at every corner (least step 1.59 / 1.53 / 0.73 / 1.83 mV), fail_count 0.
+With the rvt trim (CI run of b0214a7) the loop was 28.06 / 38.57 / 38.57 / 21.24 ps and the aperture 11.62 / 14.92 /
+14.80 / 9.09 ps: the resistor trim's integration nodes no longer carry the 64 trim fins' drains. The trim's shift grows at a large threshold: at
+thp − thn = 270 mV by 18.6 % / −8.6 % of 270 mV at codes +31 / −31 (tt; 21.2 / −6.5 % at ss_rlow, 20.9 / −10.4 %
+at ff), where the rvt trim's moved by a few % (doc/design-notes.md, "strongarm: the trim's weights set by
+resistors, ..."). The sr_latch is not the plan's NAND form (its reset took 16.5 ps at ss): each active-low input drives
+its own side up and the other side down; weak keepers hold. Five slicers with their latches take about 0.10
+mW at tt; two muxes and two hold latches 14 µW.
+
+## Threshold DAC (spice/tdac.sp, ×5; bench `threshold`, private runs of 2026-12-20: `signoff sim` on a configuration holding that bench alone, the same deck as sign-off's)
+8-bit, two's complement as the logic sends it; a binary-weighted resistor DAC driven at CMOS levels (each bit
+2^k·g from thp to its level and from thn to the complement; a fixed g takes off the half step), so a code is a
+ratio of resistors times vdd and a transistor's draw reaches thp − thn only through a driver's on-resistance
+(about 0.5 % of its resistor). Common mode: a resistor to vdd lifts both sides to 0.73·vdd, the summer's output
+common mode over the corners (the plan's replica of the summer's load was built first and dropped: against
+the strongarm's 2 × 50 kΩ cmt divider it had no room inside 20 µW; doc/design-notes.md). 32 transistors,
+about 8.6 kΩ a side at tt. One tdac loaded by its strongarm, clocked, every code −127…127:
+
+| | tt | ss | ss_rlow | ff |
+|---|---|---|---|---|
+| mV a code (least squares), rows 2.28…2.6 | 2.4373 | 2.3135 | 2.3104 | 2.5595 |
+| worst INL (LSB) | 0.0039 | 0.0048 | 0.0072 | 0.0037 |
+| clipping code (128: none within ±127) | 128 | 128 | 128 | 128 |
+| thp − thn at code 0 (mV) | −0.015 | −0.020 | −0.026 | −0.014 |
+| common mode less the summer's output common mode (mV) | −1.9 | +6.8 | −4.5 | −9.7 |
+| static power at code 0 / full scale (µW), row ≤ 20 at tt | 18.59 / 13.04 | 15.80 / 11.60 | **22.70** / 16.44 | **25.44** / 17.79 |
+| full-scale step to half an LSB, thp − thn and cmt (ps), row ≤ 2,000 | 920 | 1,171 | 796 | 669 |
+| the clock's kick, averaged / just before a rising edge at full scale (LSB) | 0.0018 / 0.80 | 0.0037 / 0.62 | 0.0019 / 0.58 | 0.0009 / 1.08 |
+| CPU-s | 34.2 | 34.9 | 32.7 | 30.7 |
+
+The LSB follows vdd (2.31–2.56 mV over the corners, against the plan's 2.5): 127 codes reach 293 mV at ss_rlow,
+above the error slicer's 290 mV of DR5; the model measures the LSB at its corner and converts every threshold
+code with it. Static power passes the plan's 20 µW at ss_rlow (R −20 %) and ff (0.735 V): 5 × 25.4 µW is 0.127
+mW of the lane's 5.2 mW at ff. The sign-off figures of the final CI run: the README.
+
+## Offset (sign-off bench `offset`, bench/offset.py; the CI run named in the README, 2026-12-21)
+The calibration as the logic does it (rtl/offset_cal.sv: the path-offset DAC, then each slicer's trim, then each
+slicer's threshold offset, DR18), on 30 seeded draws a corner (seeds 1001–1030) of every transistor of the path
+(bias, rx_term in cal with the pads at one potential, CTLE ×2 at the reset code 8, the summer at h2 code 0 with its
+path-offset DAC), the five slicers (strongarm and sr_latch) and their five threshold DACs, 8 mV σ each. A draw is
+two transients: the path (its operating point at code 0, then the path step, each code read after the logic's
+wait), and the five slicers, each with its own threshold DAC and clk_buf, its input a DC source at the path's
+output. In the slicers' transient the trim's decode and the threshold DACs' bit drivers (74 of each slicer's 131
+drawn transistors) are their levels: the decode's outputs at the rails that its own devices give at the code (a
+static gate that drives only gates settles to its rail whatever its draws), each driver's output its level behind
+its own on-conductance at its draw, measured for each draw; every other transistor is in the transient with its
+draw (the design notes, "offset bench: the slicers' static logic as its levels, ..."). Their codes follow their own
+decisions inside the transient (ngspice's shared library driven from the bench); each test's code stands 30.5 ns
+(cal_wait 16 words less 1.5 ns) before one strobe of the lane's 8 GHz clock. The path step is computed from each
+slicer's trip at code 0 (to 4 mV, by bisection on a series test source) and the path's own values; then the five
+trim steps side by side, each slicer's residual r after its trim (threshold code 0: the row offset, as the
+specification defines it), the five threshold-offset steps, and each slicer's residual e at its final codes
+(adapted codes 0), both by bisection to 0.5 mV. The logic's rules are mirrored in the bench and held bit-exact with
+the RTL (tests/test_offset_cal.py). The reach: one slicer with nominal devices, its trip at trims 0, +31 and −31
+(threshold code 0) at the nominal path's output.
+
+| | tt | ss | ss_rlow | ff |
+|---|---|---|---|---|
+| `trimmed_mv` worst \|r\| after the trim, row offset ≤ 12 mV | 4.25 (1010 op) | 8.25 (1016 ep) | 8.25 (1016 op) | 6.25 (1016 ep) |
+| `threshold_error_mv` worst \|e_ep − e_er\|, \|e_em + e_er\|, \|e_op − e_er\|, \|e_om + e_er\|, row ≤ 5 mV | 3.66 | 3.47 | 3.47 | 3.84 |
+| `range_mv` the trim's reach, nominal, least way, row ≥ 50 mV | 108 | 127 | 162 | 97 |
+| `sigma_mv` path and slicer before trim, σ of 150 | 41.20 | 36.00 | 32.49 | 46.04 |
+| `path_sigma_mv` the path at code 0, σ of 30 | 32.54 | 25.69 | 21.44 | 38.21 |
+| `residual_sigma_mv` σ of r | 1.92 | 2.42 | 3.20 | 2.03 |
+| saturated path or trim codes / threshold offsets | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| `cpu_s` (30 draws and the reach), issue's budget 800 | 832 | 860 | 833 | 830 |
+
+Runs: the CI run named in the README (`signoff run signoff/akitap.toml`, one worker a corner; the CI run of
+d16aace gave the same rows, 875 / 879 / 896 / 888 CPU-s). At ss_rlow this table held σ 32.52 mV and the worst
+draw 1028 op (also 8.25 mV) before; the run that gave those figures is not on record, and the difference has not
+been traced (signoff/pending, offset-repeat). The same figures,
+draw by draw, came from `OFFSET_JOBS=7 signoff sim build/hF/hF_off.toml offset --corner C` (a private configuration
+holding the bench alone; tt, ss, ff) and from the same bench with three workers at ss_rlow, 2026-12-21. The trim is
+the resistor trim (spice/strongarm.sp: each bit a binary-weighted resistor whose far end a switch joins to the
+tail); rows offset, trim_range and threshold_error are met at every corner. With the first trim (rvt devices gated
+at cmt) the bench gave 13.75 / 14.25 / 15.75 / 14.25 mV (`signoff sim build/hA/hA_off.toml offset --corner C`,
+2026-12-21): its steps were uneven under the draws (a carry of 17 mV at ss_rlow, seed 1008 er) and three nominal
+steps wide in draws whose summer output common mode lay far under cmt (doc/design-notes.md, "strongarm: the trim's
+weights set by resistors, ..."). What is left: up to one local step of the trim (about 3–7.5 mV), the SR latch's
+state (1.25–1.75 mV) and the bisection's 0.5 mV; the threshold offsets take what the trims leave.
+
+The bench's cost: with every transistor in the slicers' transient it took 1,658 / 1,634 / 1,960 / 1,633 CPU-s at tt
+/ ss / ss_rlow / ff (rvt trim) and 2,036–2,347 with the resistor trim (private runs under load); the decode and the
+drivers as their levels (their draws kept in the drivers' on-resistance) and the cuts in the design notes ("offset
+bench: the other cuts, taken and not") brought it to the figures above, still over the issue's 800 a corner
+(signoff/pending, offset-bench-cpu). On the rvt trim the reduction left every row's figure as it was at every
+corner; per draw, a SAR test within a fraction of a mV of its trip decided the other way in 7 of 300 slicers at ss
+and ss_rlow (the design notes, "offset bench: the slicers' static logic as its levels, ...").
+
+Not in the bench: under the lane's continuous clock the resistor trim's steps are less even than in the bench's
+single strobes (one nominal slicer at tt: up to 7.7 mV after 16 cycles against 3.8 mV; the rvt trim's up to 9.0 mV
+after 8 cycles), and its shift grows at a large threshold (code +31: +48 % at thp − thn = 270 mV, tt; the rvt trim's
+−4 %): signoff/pending, trim-clock and trim-gain.
+
+`make offset-mc CORNER=ss_rlow JOBS=2` (200 draws, seeds 1001–1200) was started on this tree and stopped after 125
+draws (seeds 1001–1125) to free the machine for the CI run, 2026-12-21: over those 625 slicers the worst |r| is
+8.25 mV (seed 1080, op), σ of r 3.20 mV, the worst threshold error 3.47 mV (seed 1001), σ before trim 30.3 mV (from
+the bench's per-draw lines; no figure line, as the run did not end). The 200-draw run is still to be made
+(signoff/pending, offset-mc).
+
+With the first trim (rvt devices gated at cmt), the trim's settling at the logic's timing (bench/unit/sa_settle.py,
+one nominal slicer with its threshold DAC, tt,
+`signoff sim build/hA/hA_dev.toml sa_settle --corner tt`, 2026-12-21): the trip after the SAR's first two trim
+steps (0 → +16, +16 → +8) is within 0.1 mV of its settled value 30.5 ns after the step, as the logic decides
+(settle_sar_mv 0.000); at 2 ns it is 62.0 and 4.0 mV short, at 4 ns 6.0 and 0.0, from 8 ns within 0.1 mV (the
+trim bit's gate charging through its pass device).
+
+With the first trim, one slicer of one draw (bench/unit/sa_steps.py: ep of seed 1002 at ff, with its threshold DAC, single strobes
+30.5 ns after each code; `signoff sim build/hA/hA_dev.toml sa_steps --corner ff`, 2026-12-21):
+
+| trim code | 0 | −1 | −2 | −3 | −4 | −5 |
+|---|---|---|---|---|---|---|
+| trip, seed 1002 ep (mV) | +12.13 | +8.38 | +8.13 | +3.88 | −3.88 | −7.63 |
+| trip, nominal devices (mV) | +0.13 | −4.38 | −8.88 | −14.13 | −16.13 | −20.88 |
+
+The latch's state moves the trip by 1.5 mV at −4 and 1.75 mV at −3 (1.25 mV nominal); the lane's clock (1, 4, 16
+cycles before the decision) moves it by 0 mV at −3 and up to 2.25 mV at −4, which the bench's single strobes do
+not include. Not in the bench either: the slicers' kicks on each other through the summer's outputs (the path is a
+DC source), and noise.
+
+The planted fault tests/faults/trim_bit_dead.patch (trim bit 3's switch at the outp side never on; registered on
+the model bench's row trim_step, not on this bench), in one private run at tt (`signoff run build/hE/hE_fault.toml
+--only faults`: a configuration holding tt alone and a copy of row trim_step, 2026-12-21): trim_step 28.9 mV
+against 4.30 mV without it (steps 7 → 8 and 23 → 24 back by 20.6 and 21.7 mV). With the first trim it was run on
+this bench at tt (`signoff run build/hA/hA_fault.toml --only faults`, 2026-12-21): trimmed_mv 16.25 mV against
+13.75; with the resistor trim this bench was not run against it.
+
+## Crossed corners (each block's shortest bench once, outside CI; a private configuration defining the crossings as corners, on the tree of dfb0539, 2026-12-20)
+x1 slow and cold (SS, 0.665 V, −40 °C, R +20 %, C +10 %); x2 fast and hot at low supply (FF, 0.665 V, 125 °C,
+R −20 %, C −10 %); x3 passives against devices (SS, 0.665 V, 125 °C, R −20 %, C −10 %); x4 (FF, 0.735 V, −40 °C,
+R +20 %, C +10 %). `signoff sim <that configuration> BENCH --corner xN -j 1`. Rows missed in bold.
+
+| | x1 | x2 | x3 | x4 |
+|---|---|---|---|---|
+| ctle: peaking (dB), row ≥ 11 | 13.88 | 11.66 | **10.82** | 14.62 |
+| ctle: least tail Vds (mV), row ≥ 80; compress_pct (%), row ≤ 10 | 86.19; −4.10 | 170.33; 1.30 | 128.98; 0.18 | 106.73; −0.44 |
+| spath: h1 loop (ps), row ≤ 62.5; checks failed of 149 | 31.07; 0 | 26.64; 0 | 35.18; 0 | 21.32; 0 |
+| h2_ser: first movement / 95 % settled after the edge (ps); tap errors of 152 | 23.3 / 36.4; 0 | 19.85 / 32.7; 0 | 25.98 / 42.7; 0 | 16.65 / 25.4; 0 |
+| demux4: bit errors; setup, hold margin (ps), plan ≥ 30 | 0 of 352; 34.9, 32.6 | 0 of 352; 36.0, 31.5 | 0 of 352; 34.9, 32.6 | 0 of 428; 36.0, 31.5 |
+| div4: even/odd skew at 8 release offsets (ps); period errors | −63.77; 0 | −63.51; 0 | −63.86; 0 | −63.41; 0 |
+| clk_buf: worst edge (ps), plan ≤ 10 | 3.92 | 4.14 | 5.15 | 3.20 |
+| strongarm trim reach at codes 31 / 63 (mV), row ≥ 50 (first-cut trim) | **+39.83 / −39.09** | +96.34 / −93.17 | +100.25 / −98.24 | +65.95 / −63.81 |
+| aperture after the ideal clock (ps) | 12.63 | 10.23 | 13.16 | 8.79 |
+| model: timing margin (UI), row ≥ 0.2; adaptation (words), row ≤ 20,000 | 0.5299; 4,059 | 0.5423; 3,079 | 0.5482; 2,539 | 0.5176; 3,430 |
+| model: CTLE code; peak-distortion margin (mV) | 11; 65.6 | 15; 29.9 | 15; 28.2 | 11; 67.7 |
+
+The trim's reach at x1 is mended (the trim devices doubled: +69.7/−69.1 mV at x1, the same deck on the tree of
+this change, 2026-12-20); peaking at x3 is listed on `signoff/pending` (doc/design-notes.md has the cause and the
+mends tried).
+
+The lane once at x3, where the model's peak-distortion margin is least (a private configuration holding x3 and
+the lane alone, `signoff sim build/lead/lead_x3.toml lane --corner x3 -j 1`, on the tree of 5d37074, 2026-12-21;
+the lane as it was before the threshold offsets reached it):
+
+| lane at x3 | value |
+|---|---|
+| PRBS7 errors / bits checked | 0 / 512 |
+| sampling margin, worst speculative slicer (mV), row ≥ 25 | 33.24 (even +h1 34.22, even −h1 33.42, odd +h1 34.55, odd −h1 33.24) |
+| model margin at the same codes and phase (mV); agreement (%) | 34.30; 3.18 |
+| model: timing margin (UI); adaptation (words); peak-distortion margin (mV) | 0.5487; 3,220; 28.00 |
+| codes: CTLE, h1, dLev, h2 | 15, 1, 19, −3 |
+| energy (pJ/bit) | 0.3257 |
+| cpu_s | 1,785.5 |
+
+Nothing failed at x3: the lane carries PRBS7 with 8.2 mV over the margin row.
+
+## Clocked blocks (unit decks bench/unit/dig_*.sp, 2026-12-19)
+| | tt | ss | ff |
+|---|---|---|---|
+| clk_buf worst 20–80 % edge at its lane loads (ps), plan ≤ 10 | 3.78 | 5.21 | 3.07 |
+| four clock buffers with loads (µW) | 122 | 106 | 153 |
+| h2_ser first movement after the edge (ps), plan ≥ 15, worst of hs = 0 and 1 (2026-12-20) | 20.4 | 27.1 | 16.1 |
+| h2_ser 95 % settled (ps), worst of hs = 0 and 1 (2026-12-20) | 32.5 | 43.7 | 24.7 |
+| demux q change after ck2g falls (ps), plan ≤ 100 | 9–11 | 13–15 | 7–8 |
+| demux shift setup / hold margin (ps), plan ≥ 30 | 36.0 / 32.6 | 34.9 / 32.6 | 37.1 / 31.5 |
+| 3 demux4 + 2 div4 (µW) | 41.8 | 39.3 | 48.0 |
+
+At ss the h2 tap leaves the summer about 30 ps to settle, not the 40 ps of the plan's timing budget.
+
 ## Model (model/, sign-off bench `model`, the CI run of fd18fa0, 2026-12-20)
 The CI run of b0214a7 (2026-12-20; thresholds at the threshold DAC's measured mV a code) gave timing margin
 0.5328 / 0.5333 / 0.5464 / 0.5527 UI, adaptation 6,538 / 1,261 / 3,299 / 3,357 words, peak-distortion margin
