@@ -140,8 +140,8 @@ class Adapt:
         self.c_h2 = c.rst_h2 << FRAC_TAP
         self.c_ct = c.rst_ctle << FRAC_CT
         self.q = (0, 0, 0, 0)
-        self.th_q = max(-127, min(127, c.rst_h1 + c.rst_dl))
         self.w = 0
+        self.th_q = self.th_er(0)            # block 0 of the reset codes
         self.flags = {"h1": False, "dl": False, "h2": False, "ct": False}
 
     # the codes: counter >> fraction bits (floor)

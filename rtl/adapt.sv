@@ -98,6 +98,7 @@ module adapt (
   endfunction
 
   logic [15:0] vm, ph1, pdl, ph2, pct;   // valid; valid and the vote is +1
+  logic signed [5:0] nv;                 // #valid
   always_comb begin
     x        = {data, p};
     blk_mask = (16'd1 << blk_log2) - 16'd1;
@@ -112,10 +113,11 @@ module adapt (
       pct[i] = vm[i] & (err[i] ~^ x[2*i+1]);
     end
     // V = (#agree) - (#disagree) = 2 * #agree - #valid
-    v_h1 = 6'(signed'({1'b0, pop16(ph1), 1'b0})) - 6'(signed'({1'b0, pop16(vm)}));
-    v_dl = 6'(signed'({1'b0, pop16(pdl), 1'b0})) - 6'(signed'({1'b0, pop16(vm)}));
-    v_h2 = 6'(signed'({1'b0, pop16(ph2), 1'b0})) - 6'(signed'({1'b0, pop16(vm)}));
-    v_ct = 6'(signed'({1'b0, pop16(pct), 1'b0})) - 6'(signed'({1'b0, pop16(vm)}));
+    nv   = 6'(signed'({1'b0, pop16(vm)}));
+    v_h1 = 6'(signed'({1'b0, pop16(ph1), 1'b0})) - nv;
+    v_dl = 6'(signed'({1'b0, pop16(pdl), 1'b0})) - nv;
+    v_h2 = 6'(signed'({1'b0, pop16(ph2), 1'b0})) - nv;
+    v_ct = 6'(signed'({1'b0, pop16(pct), 1'b0})) - nv;
   end
 
   // ---- the update: widths as needed (taps: 16-bit counter + 16 << 7; ctle: + 16 << 15) ----
