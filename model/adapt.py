@@ -83,11 +83,13 @@ def votes(data, err, p, block, blank, run, freeze):
 
 @dataclass(frozen=True)
 class AdaptConfig:
-    """The registers the core reads: ADCFG blk_log2 and blank_words, ADGAIN sh_tap and sh_ct, RSTCODES.
+    """The registers the core reads: ADCFG blk_log2 and blank_words, ADGAIN sh_tap and sh_ct, RSTCODES, at their
+    reset values by default.
 
-    Values must already lie in the register block's ranges (it clamps what is written)."""
+    Values must lie in the core's ranges below; the register block clamps what is written into them (and
+    blank_words to 3..15: the lane's latency, doc/registers.md)."""
     blk_log2: int = 4
-    blank_words: int = 2
+    blank_words: int = 3
     sh_tap: int = 0
     sh_ct: int = 0
     rst_ctle: int = 8

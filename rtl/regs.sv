@@ -5,7 +5,8 @@
 // Fields not listed read 0 and ignore writes. CTRL.ack and CTRL.clr are write-1 pulses: a write of 1 gives
 // a one-cycle pulse on the next wclk cycle, and they read 0. A write to CTRL writes run as well (pwdata[0]):
 // to acknowledge while running, write 0x3. Values out of a field's range are clamped when written
-// (blk_log2 1..8, sh_tap 0..6, sh_ct 0..9, cal_wait, cal_avg, los_words, det_lvl >= 1, reset codes: h1 -127..127,
+// (blk_log2 1..8, sh_tap 0..6, sh_ct 0..9, cal_wait and blank_words >= 3: the lane meets a code written at a
+// word's edge settled from the third word after it on; cal_avg, los_words, det_lvl >= 1, reset codes: h1 -127..127,
 // dLev 0..127 (the 8-bit field read unsigned), h2 -63..63); a read returns the stored, clamped value, as it
 // stood at the end of the transfer's setup phase (prdata and pslverr come from registers taken there).
 // CTRL.run = 0 is the soft restart: it returns the sequencer to IDLE and never touches the word clock (DR8).
@@ -95,6 +96,10 @@ module regs (
   assign wr      = access && pwrite && !bad;
 
   // ---- clamps applied on write ----
+  // the floors of the waits after a code change (doc/registers.md, doc/logic.md "The lane's latency")
+  localparam logic [7:0] CAL_WAIT_MIN = 8'd3;
+  localparam logic [3:0] BLANK_MIN    = 4'd3;
+  logic [3:0]        w_blank;
   logic [3:0]        w_blk, w_sh_ct;
   logic [2:0]        w_sh_tap;
   logic [7:0]        w_cal_wait, w_cal_avg, w_los_words, w_rc_dl;
@@ -104,7 +109,8 @@ module regs (
     w_blk       = (pwdata[23:20] == 4'd0) ? 4'd1 : (pwdata[23:20] > 4'd8) ? 4'd8 : pwdata[23:20];
     w_sh_tap    = (pwdata[2:0] > 3'd6) ? 3'd6 : pwdata[2:0];
     w_sh_ct     = (pwdata[11:8] > 4'd9) ? 4'd9 : pwdata[11:8];
-    w_cal_wait  = (pwdata[7:0]  == 8'd0) ? 8'd1 : pwdata[7:0];
+    w_cal_wait  = (pwdata[7:0] < CAL_WAIT_MIN) ? CAL_WAIT_MIN : pwdata[7:0];
+    w_blank     = (pwdata[27:24] < BLANK_MIN) ? BLANK_MIN : pwdata[27:24];
     w_cal_avg   = (pwdata[15:8] == 8'd0) ? 8'd1 : pwdata[15:8];
     w_los_words = (pwdata[15:8] == 8'd0) ? 8'd1 : pwdata[15:8];
     w_det_lvl   = (pwdata[22:16] == 7'd0) ? 7'd1 : pwdata[22:16];
@@ -129,7 +135,7 @@ module regs (
       cal_avg     <= 8'h10;
       adapt_len   <= 20'h02000;
       blk_log2    <= 4'd4;
-      blank_words <= 4'd2;
+      blank_words <= 4'd3;
       sh_tap      <= 3'd0;
       sh_ct       <= 4'd0;
       rc_ctle     <= 4'd8;
@@ -163,7 +169,7 @@ module regs (
           A_ADCFG: begin
             adapt_len   <= pwdata[19:0];
             blk_log2    <= w_blk;
-            blank_words <= pwdata[27:24];
+            blank_words <= w_blank;
           end
           A_ADGAIN: begin
             sh_tap <= w_sh_tap;

@@ -193,7 +193,7 @@
     wait_words(4);
     rw = '{'{A_CTRL, 32'h0}, '{A_TO_REQ, 32'h00FF_FFFF}, '{A_TO_CAL, 32'h0000_4000},
            '{A_TO_ADAPT, 32'h0004_0000}, '{A_TO_CHECK, 32'h0000_1000}, '{A_SEQCFG, 32'h2},
-           '{A_CALCFG, 32'h0000_1010}, '{A_ADCFG, 32'h0240_2000}, '{A_ADGAIN, 32'h0},
+           '{A_CALCFG, 32'h0000_1010}, '{A_ADCFG, 32'h0340_2000}, '{A_ADGAIN, 32'h0},
            '{A_RSTCODES, 32'h0028_0008}, '{A_LOSCFG, 32'h0004_0404}, '{A_CHKCFG, 32'h0000_0040}};
     ro_a = '{A_ID, A_STATUS, A_FLAGS, A_CODES, A_CHK_BITS, A_CHK_ERRS, A_TRIM0, A_TRIM1, A_THRESH, A_ERRTH,
              A_THOFS};
@@ -231,9 +231,9 @@
               32'hFFFF_FFFF, 32'h0000_0000, 32'h0000_123A, 32'hFFFF_FFFF, 32'h1234_5678, 32'hFFFF_FFFE};
     wexp  = '{32'h00FF_FFFF, 32'h00A5_A5A5, 32'h0034_5678, 32'h00FF_FFFF, 32'h005A_5A5A, 32'h00FF_FFFF,
               32'h0012_3456, 32'h00FF_FFFF, 32'h0065_4321,
-              32'h0000_000F, 32'h0000_0005, 32'h0000_FFFF, 32'h0000_0101, 32'h0000_A55A,
-              // blk_log2 15 -> 8, blank 15; blk_log2 0 -> 1
-              32'h0F8F_FFFF, 32'h0010_0000, 32'h0A35_A5A5,
+              32'h0000_000F, 32'h0000_0005, 32'h0000_FFFF, 32'h0000_0103, 32'h0000_A55A,
+              // blk_log2 15 -> 8, blank 15; blk_log2 0 -> 1, blank 0 -> 3
+              32'h0F8F_FFFF, 32'h0310_0000, 32'h0A35_A5A5,
               // sh_tap 7 -> 6, sh_ct 15 -> 9
               32'h0000_0906, 32'h0000_0503,
               // ctle 15, h1 -1, dLev 255 -> 127, h2 -1 | h1 -128 -> -127, dLev 128 -> 127, h2 -128 -> -63 |
@@ -684,7 +684,7 @@
     power_on(20);
     wait_words(4);
     wr(A_RSTCODES, 32'hEC28_0008);                 // h2 -20, dLev 40, h1 0, ctle 8
-    wr(A_ADCFG, 32'h0240_0000 | 32'd4000);          // adapt_len 4000 words (the defaults otherwise)
+    wr(A_ADCFG, 32'h0340_0000 | 32'd4000);          // adapt_len 4000 words (the defaults otherwise)
     start_seq();
     run_user(1 << S_REQ_PRBS1 | 1 << S_SAFE, 4000, last, to);
     chk(last == S_REQ_PRBS1, $sformatf("CAL1 ran to its end (state %0d)", last));
@@ -921,7 +921,7 @@
     wr(A_TO_CAL, 32'h0000_4000);
     wr(A_SEQCFG, 32'd2);
     // (c) ADAPT1 with the far end idle (acknowledged, never switched): loss of signal
-    wr(A_ADCFG, 32'h0240_0000 | 32'd1000);
+    wr(A_ADCFG, 32'h0340_0000 | 32'd1000);
     wr(A_TO_ADAPT, 32'd2500);
     u_switch_prbs = 1'b0;
     hs_log.delete(); hs_time.delete();
@@ -935,7 +935,7 @@
     u_switch_prbs = 1'b1;
     wr(A_TO_ADAPT, 32'h0004_0000);
     // (d) CHECK with errors injected by the lane (2e-2) from the moment CHECK starts
-    wr(A_ADCFG, 32'h0240_0000 | 32'd2000);
+    wr(A_ADCFG, 32'h0340_0000 | 32'd2000);
     lane.far_prbs = 1'b0;
     u_inj_check = 0.02;
     hs_log.delete(); hs_time.delete();
@@ -982,7 +982,7 @@
     power_on(20);
     wait_words(4);
     hs_on = 1'b1;
-    wr(A_ADCFG, 32'h0240_0000 | 32'd3000);           // adapt_len 3000
+    wr(A_ADCFG, 32'h0340_0000 | 32'd3000);           // adapt_len 3000
     start_seq();
     run_user(1 << S_ADAPT1 | 1 << S_SAFE, 4000, last, to);
     chk(last == S_ADAPT1, $sformatf("ADAPT1 reached (state %0d)", last));
@@ -1211,7 +1211,7 @@
     power_on(20);
     wait_words(4);
     wr(A_CALCFG, 32'h0000_0808);                   // cal_wait 8, cal_avg 8: 1,360 words a calibration
-    wr(A_ADCFG, 32'h0240_0000 | 32'd4000);          // adapt_len 4000 words
+    wr(A_ADCFG, 32'h0340_0000 | 32'd4000);          // adapt_len 4000 words
     // (a) live through every attempt
     start_seq();
     w0 = wcnt;

@@ -166,7 +166,7 @@ module tb_reset;
     #1 check_ports();
     wait_words(4);
     apb_write(8'h24, 32'h0000_0403);     // CALCFG: cal_wait 3, cal_avg 4 (85 x 7 words a calibration)
-    apb_write(8'h28, 32'h0240_0040);     // ADCFG: adapt_len 64, blk_log2 4, blank_words 2
+    apb_write(8'h28, 32'h0340_0040);     // ADCFG: adapt_len 64, blk_log2 4, blank_words 3
     apb_write(8'h3C, 32'h0000_0010);     // CHKCFG: check_words 16, check_errs 0
     apb_write(8'h04, 32'h1);             // CTRL.run
     forever begin

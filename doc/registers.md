@@ -20,8 +20,8 @@ What the fields do is in `doc/logic.md`.
 | 0x18 | TO_ADAPT | RW | 0x040000 | [23:0] words an adapt step may take |
 | 0x1C | TO_CHECK | RW | 0x001000 | [23:0] words a check may take |
 | 0x20 | SEQCFG | RW | 0x00000002 | [3:0] max_retries (of each step) |
-| 0x24 | CALCFG | RW | 0x00001010 | [7:0] cal_wait words after each code change (≥ 1) · [15:8] cal_avg words counted a test (≥ 1) |
-| 0x28 | ADCFG | RW | 0x02402000 | [19:0] adapt_len: words without loss of signal an adapt step runs (0x02000 = 8192) · [23:20] blk_log2 (1…8; 4 = blocks of 16 words) · [27:24] blank_words (0…15) |
+| 0x24 | CALCFG | RW | 0x00001010 | [7:0] cal_wait words after each code change (≥ 3: below) · [15:8] cal_avg words counted a test (≥ 1) |
+| 0x28 | ADCFG | RW | 0x03402000 | [19:0] adapt_len: words without loss of signal an adapt step runs (0x02000 = 8192) · [23:20] blk_log2 (1…8; 4 = blocks of 16 words) · [27:24] blank_words (3…15: below) |
 | 0x2C | ADGAIN | RW | 0 | [2:0] sh_tap (0…6) · [11:8] sh_ct (0…9) |
 | 0x30 | RSTCODES | RW | 0x00280008 | [3:0] ctle · [15:8] h1 (signed) · [23:16] dLev (0…127) · [31:24] h2 (signed, −63…63) |
 | 0x34 | CODES | RO | — | the codes now: [3:0] ctle · [15:8] h1 · [23:16] dLev · [31:24] h2 (signed) |
@@ -36,4 +36,15 @@ What the fields do is in `doc/logic.md`.
 | 0x58 | THOFS | RO | — | the threshold offsets, each sign and magnitude ([3] the sign, ±7 codes): [3:0] er · [7:4] ep · [11:8] em · [15:12] op · [19:16] om (0 from reset and from run = 0→1 until a calibration finds them) |
 
 Out-of-range values written to a field are clamped into its range where a range is given (blk_log2, sh_tap,
-sh_ct, cal_wait, cal_avg, los_words, det_lvl, the reset codes).
+sh_ct, cal_wait, cal_avg, blank_words, los_words, det_lvl, the reset codes).
+
+**The floors of cal_wait and blank_words (DR26).** Both count the words after an edge at which the logic writes a
+code (a calibration test's code; the error threshold of an adaptation block, which steps by 2·dLev), and the
+lane's latency puts every bit of the edge's own word and of the next, and bits 0 … 24 of the word after that,
+before the code is met settled: half a word to the DAC and the threshold DAC's full-scale settling (row
+threshold_settle, 1,171 ps at ss) against bits sampled 53.5 to 22.5 UI before their word's edge (doc/logic.md,
+"The lane's latency"). So each has a floor of 3 words: a write of 0, 1 or 2 is held as 3. cal_wait resets to 16
+(the trim's settling, DR15, inside it) and blank_words to 3. Below the floors the logic bench's case lane_latency
+fails: at cal_wait 1 or 2 its calibrations leave slicer residuals of 14 to 42 mV (its bound 6.2 mV), at
+blank_words 0 or 2 dLev settles 1.4 to 1.8 codes above h0 (doc/design-notes.md, "lane latency: the waits below
+it").
