@@ -10,15 +10,17 @@ and decides, for bit n with the far end's symbols a (+-1 while it sends PRBS7, 0
     d(n)   = y(n) > c_s th_lsb + R(t_s) - u_s        s = the +h1 slicer of bit n's phase if d(n-1), else the -h1
     err(n) = y(n) > c_er th_lsb + R(t_er) - u_er     on the even bits
 
-with the codes that rx_logic drives at that moment (model/train.py's equations; e = offset_cal1 until the
-first calibration ends, offset after; w Gaussian of noise rms, one draw a bit, from a seeded xorshift32; the h2
-tap acts in a calibration too, where rx_logic drives its code 0).
+with the codes that rx_logic drove latency_ui UI before the bit's own sampling instant (the lane's latency,
+model/train.py's equations and its "The lane's latency"; e = offset_cal1 until the first calibration ends, offset
+after; w Gaussian of noise rms, one draw a bit, from a seeded xorshift32; the h2 tap acts in a calibration too,
+where rx_logic drives its code 0).
 
 The file is plain text, one key a line and its numbers after it (volts in 17 digits, so that read_lane gives
 back the very floats that model/train.py took; signed codes), '#' lines comments:
 
     corner tt | gbps 16 | tau_ps 332.41 | n_pre 2 | n_post 60
     th_lsb_v X | h2_lsb_v POS NEG | noise_v X | noise_seed N | offset_v X | offset_cal1_v X
+    latency_ui X                      the lane's latency (model/train.py's lane_latency_ui at the file's UI)
     slicer_v ER EP EM OP OM
     trim_v  63 values, codes -31 .. 31        po_v 127 values, codes -63 .. 63
     cursor C  n_pre + n_post + 1 values, h_-n_pre .. h_n_post      (one line a CTLE code, 0 .. 15)
@@ -75,6 +77,7 @@ def write_lane(m, tau, path, source, train=None, offset_v=0.0, offset_cal1_v=0.0
              "h2_lsb_v %.17g %.17g" % (m.h2_lsb[1], m.h2_lsb[-1]),
              "noise_v %.17g" % noise_v, "noise_seed %d" % seed,
              "offset_v %.17g" % offset_v, "offset_cal1_v %.17g" % offset_cal1_v,
+             "latency_ui %.17g" % train_mod.lane_latency_ui(m.ui),
              "slicer_v " + _fmt([u[s] for s in SLICERS]),
              "trim_v " + _fmt([tr_t[c] for c in range(-31, 32)]),
              "po_v " + _fmt([po_t[c] for c in range(-63, 64)])]
@@ -104,7 +107,7 @@ def expect_lines(r):
 def read_lane(path):
     """(Measured, tau = 0.0, params, expect) of a lane file: the Measured's pulses are the file's cursors, one
     sample a UI from -n_pre UI (between two zeros), so that pulse.cursors(m, c, 0, n_pre, n_post) gives them back. params holds
-    noise_v, offset_v, offset_cal1_v, slicer_v (V); expect the expect_* numbers (or {})."""
+    noise_v, offset_v, offset_cal1_v, slicer_v (V) and latency_ui; expect the expect_* numbers (or {})."""
     kv = {}
     with open(path) as f:
         for line in f:
@@ -116,7 +119,7 @@ def read_lane(path):
                 break
             kv.setdefault(key, []).append(rest.split())
     need = ("corner", "gbps", "n_pre", "n_post", "th_lsb_v", "h2_lsb_v", "noise_v", "offset_v",
-            "offset_cal1_v", "slicer_v", "trim_v", "po_v", "cursor")
+            "offset_cal1_v", "latency_ui", "slicer_v", "trim_v", "po_v", "cursor")
     missing = [k for k in need if k not in kv]
     if missing:
         raise ValueError("%s lacks %s" % (path, ", ".join(missing)))
@@ -138,6 +141,7 @@ def read_lane(path):
                        trim_v=dict(zip(range(-31, 32), one["trim_v"])), po_v=dict(zip(range(-63, 64), one["po_v"])))
     params = {"noise_v": one["noise_v"][0], "offset_v": one["offset_v"][0],
               "offset_cal1_v": one["offset_cal1_v"][0], "n_pre": n_pre, "n_post": n_post,
+              "latency_ui": one["latency_ui"][0],
               "slicer_v": dict(zip(SLICERS, one["slicer_v"])),
               "tau_ps": one.get("tau_ps", [float("nan")])[0]}
     expect = {}
@@ -152,7 +156,7 @@ def train_on(path, seed=1):
     m, tau, p, _ = read_lane(path)
     return train_mod.train(m, tau, noise_v=p["noise_v"], seed=seed, offset_v=p["offset_v"],
                            offset_cal1_v=p["offset_cal1_v"], slicer_v=p["slicer_v"], n_pre=p["n_pre"],
-                           n_post=p["n_post"])
+                           n_post=p["n_post"], latency_ui=p["latency_ui"])
 
 
 # --- rx_logic on a lane file ----------------------------------------------------------------------------------

@@ -2,8 +2,7 @@
 
 The lane is the measured pulses (model/pulse.py) sampled at tau after each bit's driver boundary. With a(n) = +-1
 the sent PRBS7 bit, d(n) in {0, 1} the lane's decision and d+-(n) = 2 d(n) - 1, bit n's summer output with the
-codes now (ctle, h2, th_er: those after the previous word, model/adapt.py; th_er is the core's register, from the
-codes a word earlier, and so is the h1 of the speculative thresholds, which the logic's top holds in registers) is
+codes in force at its sampling instant (below, "The lane's latency") is
 
     y(n) = sum_{k = -n_pre..n_post} h_k(ctle) a(n-k) - v2 LSB2(sign v2) d+-(n-2) + e + w(n)
 
@@ -25,7 +24,18 @@ error slicer decide
 
 The decisions and error samples fill words as doc/logic.md ("Word format") says: data[0] the oldest bit, data[2i]
 the odd phase, data[2i+1] the even phase and err[i] its error sample. Each word goes to model.adapt.Adapt, the
-logic's core bit for bit; its codes act on the next word.
+logic's core bit for bit.
+
+The lane's latency (doc/logic.md, "The lane's latency"; DR26). The codes that the logic writes at the edge that
+presents word n are the core's after word n - 1 (ctle, h2, th_er: th_er is the core's register, from the codes a
+word earlier, and so is the h1 of the speculative thresholds, which the logic's top holds in registers) with the
+calibration's codes. They reach the lane within half a word of that edge (CODE_UI) and the slicers meet them settled
+after the threshold DAC's full-scale settling (DAC_SETTLE_S), LATENCY_UI = CODE_UI + DAC_SETTLE_S / UI after the
+edge; bit j of word n (data[j]) was sampled FIRST_BIT_UI - j UI before the edge that presents word n. So bit j of
+word n is decided with the codes written at the edge of word n - age(j), the latest edge at least the latency
+before its sampling instant, age(j) = ceil((FIRST_BIT_UI + LATENCY_UI - j) / 32): at 16 Gb/s bits 0..24 with the
+codes of word n - 3 and bits 25..31 with those of word n - 2 (code_ages). A word can so hold bits of two code sets.
+The lane file (model/logic_lane.py) carries the latency to tb/lane_file.sv, which decides each bit the same way.
 
 PRBS7 has period 127, so the linear part is a table per CTLE code, isi_c[n mod 127] = sum_k h_k(c) a(n-k), made
 once with numpy; only the DFE's decisions and the h2 tap are worked bit by bit.
@@ -89,6 +99,16 @@ SLICERS = ("er", "ep", "em", "op", "om")    # offset_cal's order after the path 
 BELOW = ("er", "ep", "op")                  # threshold offsets held at the largest code that reads 1 (the others:
                                             # the smallest that reads 0; doc/logic.md, "Threshold offsets")
 TH_CUT = 127                                # threshold codes are cut to +-127 (doc/logic.md)
+# The lane's latency (doc/logic.md, "The lane's latency"):
+WORD_UI = 32                                # bits a word
+CODE_UI = 16.0                              # the codes reach the lane within half a word of the edge that writes
+                                            # them (flow/constraint.sdc, the lane's outputs)
+DAC_SETTLE_S = 1171e-12                     # the threshold DAC's full-scale step to half an LSB at the worst corner
+                                            # (row threshold_settle at ss, the CI run of f0bf614, 2026-12-21)
+FIRST_BIT_UI = 53.5                         # data[0] is sampled 53.5 UI, data[31] 22.5 UI before the edge that
+                                            # presents their word (rtl/deser.sv, spice/demux4.sp)
+CAL_WAIT_MIN = 3                            # rtl/regs.sv's floors of cal_wait and blank_words: the words after an
+BLANK_MIN = 3                               # edge whose bits may all be decided before its codes settled
 SETTLE_TOL = 2                              # codes: the specification's +-2
 SETTLE_TAIL = 1024                          # words that set each code's final mean
 N_PRE = 2                                   # pre-cursors in the lane's sum
@@ -118,6 +138,11 @@ class CalConfig:
     path_bits: int = 6             # magnitude bits: path code (+-63), trims (+-31), threshold offsets (+-7)
     trim_bits: int = 5
     tho_bits: int = 3
+
+    def __post_init__(self):
+        if not (CAL_WAIT_MIN <= self.cal_wait <= 255 and 1 <= self.cal_avg <= 255):
+            raise ValueError("cal_wait %r, cal_avg %r: the register block holds %d..255 and 1..255"
+                             % (self.cal_wait, self.cal_avg, CAL_WAIT_MIN))
 
     @property
     def words(self):
@@ -226,11 +251,24 @@ def tap_v(m, h2_code):
     return eye.h2_tap(m, h2_code)
 
 
+def lane_latency_ui(ui):
+    """The lane's latency in UI at a UI of ui seconds: from the edge that writes a code to the first sampling
+    instant at which the slicers meet it settled (module docstring)."""
+    return CODE_UI + DAC_SETTLE_S / ui
+
+
+def code_ages(latency_ui):
+    """age[j], j = 0..31: bit j of word n is decided with the codes written at the edge that presents word
+    n - age[j], the latest edge at least latency_ui before the bit's sampling instant."""
+    return tuple(int(math.ceil((FIRST_BIT_UI + latency_ui - j) / WORD_UI)) for j in range(WORD_UI))
+
+
 class ModelLane:
-    """PRBS7 through the measured pulses into the look-ahead DFE and the error slicer, one word at a time."""
+    """PRBS7 through the measured pulses into the look-ahead DFE and the error slicer, one word at a time, each
+    bit with the codes in force at its sampling instant (the lane's latency: module docstring)."""
 
     def __init__(self, m, tau, offset_v, noise_v, rng, n_pre=N_PRE, n_post=N_POST, prbs_seed=bench_prbs.PRBS7_SEED,
-                 cal=CalConfig(), slicer_v=None):
+                 cal=CalConfig(), slicer_v=None, latency_ui=None):
         self.m = m
         self.po_t, self.tr_t = tables(m, cal)
         self.slicer_v = {s: (slicer_v or {}).get(s, 0.0) for s in SLICERS}
@@ -240,6 +278,11 @@ class ModelLane:
         self.offset_v = offset_v
         self.noise_v = noise_v
         self.rng = rng
+        self.latency_ui = lane_latency_ui(m.ui) if latency_ui is None else latency_ui
+        if not self.latency_ui >= 0.0:
+            raise ValueError("the lane's latency %r UI: a code acts after the edge that writes it" % latency_ui)
+        self.age = code_ages(self.latency_ui)
+        self.sets = []        # what the codes of the last edges decide with, the newest last
         self.n = 0            # the next bit's index in the sent stream
         self.d1 = self.bits[-1]   # d(n-1): the decisions before the first word are taken as the sent bits
         self.d2 = self.bits[-2]   # d(n-2)
@@ -248,22 +291,30 @@ class ModelLane:
         """T_s (V) of the five slicers at the core's h1 and th_er and the calibration's codes cs."""
         return slicer_thresholds(self.m, h1, th_er, cs, self.tr_t, self.slicer_v)
 
+    def hold(self):
+        """The codes of the next word have stood for longer than the latency (the words of the user's request
+        before an adapt step): they stand for the edges before it too."""
+        self.sets = []
+
     def word(self, ad, cs, h1=None):
-        """(data, err) of one word with the core's codes now and the calibration's codes cs (a CalState).
-        h1: the h1 code that the speculative thresholds' registers hold (the logic's top takes it at the end of
-        each word from the codes before that word's update); None: the core's h1 now."""
-        isi = self.isi[ad.ctle]
+        """(data, err) of one word. ad, cs, h1: the codes written at the edge that presents this word: the
+        core's codes now, the calibration's codes cs (a CalState) and h1, the h1 code that the speculative
+        thresholds' registers hold (the logic's top takes it at the end of each word from the codes before that
+        word's update; None: the core's h1 now). Each bit is decided with the codes of the edge age[j] words
+        back; before the first word (or a hold) the codes are taken to have stood as they are."""
         t = self.thresholds(ad.h1 if h1 is None else h1, ad.th_q, cs)   # th_er's register: this word's block
-        # index by bit parity j & 1: 0 = data[2i], the odd phase; 1 = data[2i+1], the even phase
-        thp = (t["op"], t["ep"])
-        thm = (t["om"], t["em"])
-        ther = t["er"]
-        tap = tap_v(self.m, ad.h2)
-        e = self.offset_v + self.po_t[cs.po]
+        # thresholds indexed by bit parity j & 1: 0 = data[2i], the odd phase; 1 = data[2i+1], the even phase
+        self.sets.append((self.isi[ad.ctle], (t["op"], t["ep"]), (t["om"], t["em"]), t["er"], tap_v(self.m, ad.h2),
+                          self.offset_v + self.po_t[cs.po]))
+        depth = max(self.age) + 1
+        if len(self.sets) > depth:
+            del self.sets[:-depth]
+        last = len(self.sets) - 1
         w = (self.rng.standard_normal(32) * self.noise_v).tolist() if self.noise_v else [0.0] * 32
         n, per, d1, d2 = self.n, self.period, self.d1, self.d2
         data = err = 0
         for j in range(32):
+            isi, thp, thm, ther, tap, e = self.sets[max(0, last - self.age[j])]
             y = isi[(n + j) % per] + e + w[j] - (tap if d2 else -tap)
             par = j & 1
             d = 1 if y > (thp[par] if d1 else thm[par]) else 0
@@ -412,15 +463,19 @@ def settle(trace, tol=SETTLE_TOL, tail=SETTLE_TAIL):
 # --- the training ------------------------------------------------------------------------------------------
 
 def train(m, tau, cfg=AdaptConfig(), noise_v=1e-3, seed=1, offset_v=0.0, seq=SeqConfig(), cal=CalConfig(),
-          n_pre=N_PRE, n_post=N_POST, prbs_seed=bench_prbs.PRBS7_SEED, offset_cal1_v=0.0, slicer_v=None):
-    """The sequence CAL1, ADAPT1, CAL2, ADAPT2 on the model's lane (module docstring) -> TrainResult."""
+          n_pre=N_PRE, n_post=N_POST, prbs_seed=bench_prbs.PRBS7_SEED, offset_cal1_v=0.0, slicer_v=None,
+          latency_ui=None):
+    """The sequence CAL1, ADAPT1, CAL2, ADAPT2 on the model's lane (module docstring) -> TrainResult.
+    latency_ui: the lane's latency in UI (None: lane_latency_ui at m's UI)."""
     missing = sorted(set(range(16)) - set(m.codes()))
     if missing:
         raise ValueError("the pulses lack CTLE codes %s: the counter may reach any of 0..15" % missing)
+    if cfg.blank_words < BLANK_MIN:
+        raise ValueError("blank_words %d: the register block holds %d..15" % (cfg.blank_words, BLANK_MIN))
     t_start = time.process_time()
     rng = np.random.default_rng(seed)                 # the lane's noise
     rng_cal = np.random.default_rng([seed, 2])        # the calibrations' samples
-    lane = ModelLane(m, tau, offset_v, noise_v, rng, n_pre, n_post, prbs_seed, cal, slicer_v)
+    lane = ModelLane(m, tau, offset_v, noise_v, rng, n_pre, n_post, prbs_seed, cal, slicer_v, latency_ui)
     ad = Adapt(cfg)                                   # the sequencer's load of the reset codes
     cs = offset_cal(m, offset_cal1_v, noise_v, cal, rng_cal, slicer_v)       # CAL1, before any counted word
     trace, steps = [], {"cal1": {"cal": cs}}
@@ -458,6 +513,7 @@ def train(m, tau, cfg=AdaptConfig(), noise_v=1e-3, seed=1, offset_v=0.0, seq=Seq
         good = words = 0
         first_lock = None
         h1_port = ad.h1                               # the speculative thresholds' registers (codes held before)
+        lane.hold()                                   # the codes stood through the user's request
         while good < seq.adapt_len:
             if words >= seq.to_adapt:
                 failed = "%s time-out after %d words (%d without loss of signal)" % (step, words, good)
@@ -486,7 +542,8 @@ def train(m, tau, cfg=AdaptConfig(), noise_v=1e-3, seed=1, offset_v=0.0, seq=Seq
                        failed=failed, cpu_s=time.process_time() - t_start, cal=cs,
                        params={"tau": tau, "noise_v": noise_v, "seed": seed, "offset_v": offset_v,
                                "offset_cal1_v": offset_cal1_v, "slicer_v": slicer_v,
-                               "n_pre": n_pre, "n_post": n_post, "cfg": cfg, "seq": seq, "cal": cal})
+                               "n_pre": n_pre, "n_post": n_post, "cfg": cfg, "seq": seq, "cal": cal,
+                               "latency_ui": lane.latency_ui})
 
 
 def dr4_figures(r, m=None):

@@ -2,10 +2,11 @@
 // pulse response, the summer with its path-offset DAC and h2 tap, five strongarms with their own offsets,
 // thresholds and trims, the one-tap look-ahead, and the demux outputs as the logic sees them.
 //
-// Bit level, one loop a ck2g period: on each falling edge of ck2g it decides the next eight bits in time order
-// (do[0] de[0] do[1] de[1] do[2] de[2] do[3] de[3], doc/logic.md "Word format": the odd bit one UI ahead) with
-// the codes that the logic drives at that moment, and drives de, do_q, er 50 ps later (the demux outputs
-// change 0–100 ps after ck2g falls; the logic samples them on ck2g rising).
+// Bit level, one loop a ck2g period: on each falling edge of ck2g it decides the eight bits of the capture that
+// the demux outputs there, in time order (do[0] de[0] do[1] de[1] do[2] de[2] do[3] de[3], doc/logic.md "Word
+// format": the odd bit one UI ahead), each with the codes that the logic drove latency_ui before the bit's own
+// sampling instant (the lane's latency: tb/lane_latency.sv, doc/logic.md "The lane's latency"), and drives de,
+// do_q, er 50 ps later (the demux outputs change 0–100 ps after ck2g falls; the logic samples them on ck2g rising).
 //
 // The lane, at the slicer input (mV), for bit k with far-end symbol a(k) in {-1, 0, +1} (0: idle):
 //
@@ -52,6 +53,7 @@
 // property of the loop-unrolled DFE itself: nothing in this model adds it).
 // The bench sets the knobs below through hierarchical references (far_prbs, far_deaf, cal_pass, kind,
 // path_off_mv, os_mv, noise_mv, the LSBs, seeds, inj_*); the outputs de, do_q, er go to the logic through the bench's source mux.
+// The far end's knobs act at once; the codes from the logic act with the latency.
 `timescale 1ps/1ps
 module lane_model (
   output logic        ck2g,
@@ -83,6 +85,7 @@ module lane_model (
   real       trim_tab [63];                // mV a trim code's threshold, codes -31 .. 31
   bit [31:0] noise_state = 32'h1234_5678;  // xorshift32 state of the noise (never 0)
   bit [6:0]  prbs_state = 7'h7F;           // the far end's PRBS7 register (never 0)
+  real       latency_ui = lane_latency::LATENCY_UI;   // the lane's latency (UI at 62.5 ps)
   // Errors injected at the demux outputs (the logic sees them; the lane's own feedback does not).
   real       inj_rate = 0.0;
   bit [31:0] inj_state = 32'h9E37_79B9;
@@ -90,6 +93,15 @@ module lane_model (
 
   localparam int EP = 0, EM = 1, OP = 2, OM = 3, ER = 4;
   localparam real H2_LSB = 1.1;
+
+  // ---- the codes as the logic drives them, logged for the latency ------------------------------------------
+  import lane_latency::codes_t;
+  codes_t cv;
+  assign cv = '{ctle: ctle, h2_mag: h2_mag, h2_sgn: h2_sgn, th_ep: th_ep, th_em: th_em, th_op: th_op,
+                th_om: th_om, th_er: th_er, tr_ep: tr_ep, tr_em: tr_em, tr_op: tr_op, tr_om: tr_om, tr_er: tr_er,
+                po: po, cal: cal};
+  lane_latency::CodeLog clog = new;
+  always @(cv) clog.put($realtime, cv);
 
   // +lane_seed=N moves the noise and injection streams (to look at a case's spread; the bench runs N = 0).
   initial begin
@@ -171,46 +183,54 @@ module lane_model (
   bit d1 = 1'b0;   // d(k-1): the previous bit, the other phase's held bit (the mux select)
   bit d2 = 1'b0;   // d(k-2): this phase's held bit, the h2 tap's input
 
-  // One bit: returns the data decision and, for even bits, the error slicer's decision.
-  task automatic one_bit(input bit even, output bit d, output bit e);
+  // One bit with the codes k in force at its sampling instant: returns the data decision and, for even bits,
+  // the error slicer's decision.
+  task automatic one_bit(input bit even, input codes_t k, output bit d, output bit e);
     real v, thr, osx;
     int  c, sx;
-    c = int'(ctle);
+    c = int'(k.ctle);
     // the far end moves on by one symbol
     for (int j = 4; j > 0; j--) a_hist[j] = a_hist[j-1];
     a_hist[0] = far_symbol();
     v = 0.0;
     for (int j = -1; j <= 3; j++) v += cursor(j, c) * real'(a_hist[j+1]);
-    if (cal) v *= cal_pass;
-    v += path_off_mv - po_mv(po);
-    v -= h2_mv(h2_mag, h2_sgn) * (d2 ? 1.0 : -1.0);
+    if (k.cal) v *= cal_pass;
+    v += path_off_mv - po_mv(k.po);
+    v -= h2_mv(k.h2_mag, k.h2_sgn) * (d2 ? 1.0 : -1.0);
     // the look-ahead: the other phase's held bit selects the +h1 or the -h1 slicer
     if (even) begin
       sx  = d1 ? EP : EM;
-      thr = d1 ? th_mv(th_ep) + tr_mv(tr_ep) : th_mv(th_em) + tr_mv(tr_em);
+      thr = d1 ? th_mv(k.th_ep) + tr_mv(k.tr_ep) : th_mv(k.th_em) + tr_mv(k.tr_em);
     end else begin
       sx  = d1 ? OP : OM;
-      thr = d1 ? th_mv(th_op) + tr_mv(tr_op) : th_mv(th_om) + tr_mv(tr_om);
+      thr = d1 ? th_mv(k.th_op) + tr_mv(k.tr_op) : th_mv(k.th_om) + tr_mv(k.tr_om);
     end
     osx = os_mv[sx];
     d = (v + osx + noise_mv * gauss()) > thr;
     e = 1'b0;
     if (even)
-      e = (v + os_mv[ER] + noise_mv * gauss()) > th_mv(th_er) + tr_mv(tr_er);
+      e = (v + os_mv[ER] + noise_mv * gauss()) > th_mv(k.th_er) + tr_mv(k.tr_er);
     d2 = d1;
     d1 = d;
   endtask
 
   // ---- one capture a ck2g period ------------------------------------------------------------------------------
   logic [3:0] de_n, do_n, er_n;
+  bit short_told = 1'b0;
   always @(negedge ck2g) begin
     bit d, e;
+    real tl;
+    tl = latency_ui * lane_latency::UI_PS;
     for (int j = 0; j < 4; j++) begin
-      one_bit(1'b0, d, e);               // odd bit first: do[j]
+      one_bit(1'b0, clog.at(lane_latency::bit_time($realtime, 2*j) - tl, cv), d, e);     // odd bit first: do[j]
       do_n[j] = d ^ inject();
-      one_bit(1'b1, d, e);               // then the even bit de[j] and its error sample er[j]
-      de_n[j] = d ^ inject();
+      one_bit(1'b1, clog.at(lane_latency::bit_time($realtime, 2*j+1) - tl, cv), d, e);   // then the even bit de[j]
+      de_n[j] = d ^ inject();                                                            // and its error sample
       er_n[j] = e;
+    end
+    if (clog.short_n > 0 && !short_told) begin
+      $display("FAIL: lane_model: the code log is shorter than the latency (%0d look-ups)", clog.short_n);
+      short_told = 1'b1;
     end
     #50;
     de   <= de_n;

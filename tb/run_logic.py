@@ -89,7 +89,8 @@ def build(out, cflags="-O1"):
            "-CFLAGS", cflags, "--Mdir", obj, "-o", "tb_logic",
            "-I" + os.path.join(ROOT, "tb")]
     cmd += rtl_files()
-    cmd += [os.path.join(ROOT, "tb", n) for n in ("tb_rand.sv", "lane_model.sv", "lane_file.sv", "tb_logic.sv")]
+    cmd += [os.path.join(ROOT, "tb", n) for n in ("tb_rand.sv", "lane_latency.sv", "lane_model.sv", "lane_file.sv",
+                                                   "tb_logic.sv")]
     log = os.path.join(out, "build.log")
     with open(log, "w") as f:
         r = subprocess.run(cmd, cwd=out, stdout=f, stderr=subprocess.STDOUT)

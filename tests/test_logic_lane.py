@@ -62,6 +62,7 @@ class RoundTripTest(unittest.TestCase):
         self.assertEqual((m2.th_lsb, m2.h2_lsb), (m.th_lsb, m.h2_lsb))
         self.assertEqual((p["offset_v"], p["offset_cal1_v"], p["noise_v"]), (4e-3, -1e-3, 1.5e-3))
         self.assertEqual(p["slicer_v"], sv)
+        self.assertEqual(p["latency_ui"], T.lane_latency_ui(m.ui))          # the lane's latency, train.py's
         # beyond n_post the lane has no cursor: the file's pulse is 0 there
         self.assertEqual(float(m2.p(0, (T.N_POST + 2) * m2.ui)), 0.0)
 
@@ -81,10 +82,11 @@ class RoundTripTest(unittest.TestCase):
         LL.write_lane(synthetic_tt(), TAU_SYNTH, self.path, "a test")
         with open(self.path) as f:
             text = f.read()
-        with open(self.path, "w") as f:
-            f.write("\n".join(l for l in text.splitlines() if not l.startswith("trim_v")) + "\n")
-        with self.assertRaises(ValueError):
-            LL.read_lane(self.path)
+        for key in ("trim_v", "latency_ui"):          # latency_ui: a lane file from before the lane's latency
+            with open(self.path, "w") as f:
+                f.write("\n".join(l for l in text.splitlines() if not l.startswith(key)) + "\n")
+            with self.assertRaises(ValueError, msg=key):
+                LL.read_lane(self.path)
 
     def test_codes_line_parsed(self):
         c = LL.parse_codes("x\nlane_codes: ctle=13 h1=-1 po=-2 m_h1=0.8662 ready=1\nRESULT PASS checks=3\n")
@@ -143,6 +145,7 @@ class TtLaneTest(unittest.TestCase):
         self.assertLess(max(abs(m.po_v[c] - po[c]) for c in po), 3e-6)       # its 3 to 4 digits
         self.assertEqual((p["offset_v"], p["offset_cal1_v"]), (0.0, 0.0))   # the lane's nominal devices
         self.assertEqual(set(p["slicer_v"].values()), {0.0})
+        self.assertAlmostEqual(p["latency_ui"], T.lane_latency_ui(62.5e-12), places=12)
 
     def test_expect_lines_are_train_py_on_this_lane(self):
         _, _, _, expect = LL.read_lane(TT_LANE)
