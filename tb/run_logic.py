@@ -45,6 +45,7 @@ CASES = [
     "cal_live_line",    # DR21
     "cal_idle_level",   # DR21
     "model_lane",       # DR19: rx_logic trains the model's tt lane (LANE_FILE; cal_offsets takes its trim)
+    "lane_latency",     # DR26: the least waits that the registers accept, on the lane with its latency
 ]
 
 LANE_FILE = os.path.join(ROOT, "tb", "lanes", "tt.lane")   # the model's lane at tt (bench/model.py made it)

@@ -1373,3 +1373,103 @@
       end
     end
   endtask
+
+  // ------------------------------------------------------------------------------------------------------
+  // lane_latency (DR26): the least waits that the registers accept, on the lane with its latency (tb/lane_model.sv
+  // decides each bit with the codes that the logic drove the lane's latency before the bit's sampling instant:
+  // doc/logic.md, "The lane's latency"). The case writes cal_wait 1, cal_avg 1 and blank_words 0, which the
+  // registers hold at their floors 3, 1 and 3, and runs the sequence on the default lane from the reset codes to
+  // READY. After each calibration every slicer's residual lies within case 6's bound (one trim step and three
+  // noise sigmas) and its threshold error within one code, on its side (case 6b), with a tolerance of five times
+  // the spread of a 50 % point over a test's 16 samples (1.25 x 1 mV / 4); the adaptation ends with dLev where the
+  // lane's main cursor puts it (its mean over ADAPT2's last 1,024 words within one code of h0 at the adapted CTLE
+  // code, dLev LSB = h0: doc/logic.md, "Adaptation core"), READY, locked, no error. Below the floors the SAR
+  // reads each test on the code before (doc/design-notes.md, "lane latency: the waits below the lane's latency").
+  localparam int LL_TAIL = 1024;
+  bit     ll_on = 1'b0;
+  int     ll_dl [LL_TAIL], ll_ct [LL_TAIL];   // dLev and the CTLE code after each ADAPT2 word
+  longint ll_n = 0;
+  always @(posedge wclk) begin
+    bit was;
+    was = ll_on && (`SEQ_STATE == 4'(S_ADAPT2));
+    #1;
+    if (was) begin
+      ll_dl[ll_n % LL_TAIL] = int'(dut.a_dl);
+      ll_ct[ll_n % LL_TAIL] = int'(ctle);
+      ll_n++;
+    end
+  end
+
+  task automatic ll_cal_check(input string tag);
+    logic [31:0] tov;
+    int o [5];
+    real q [5], th, tol;
+    string names [5];
+    names = '{"ep", "em", "op", "om", "er"};
+    th = lane.th_lsb_mv;
+    tol = 5.0 * 1.25 * lane.noise_mv / 4.0;
+    cal_residuals(tag, -1, 1'b1);                   // res_mv: each slicer's residual after its trim
+    rd(A_THOFS, tov);
+    o[4] = tho_code(tov[3:0]);
+    o[0] = tho_code(tov[7:4]);
+    o[1] = tho_code(tov[11:8]);
+    o[2] = tho_code(tov[15:12]);
+    o[3] = tho_code(tov[19:16]);
+    for (int x = 0; x < 5; x++) begin
+      bit below;
+      below = (x == 0 || x == 2 || x == 4);
+      q[x] = th * real'(o[x]) - res_mv[x];
+      chk(q[x] <= th + tol && q[x] >= -th - tol && (below ? (q[x] <= tol) : (q[x] >= -tol)),
+          $sformatf("%s: slicer %s threshold offset %0d, error %.2f mV within one code (%.2f mV) %s its 50 %% point",
+                    tag, names[x], o[x], q[x], th, below ? "at or below" : "at or above"));
+    end
+  endtask
+
+  task automatic c_lane_latency();
+    int last;
+    bit to;
+    logic [31:0] v, b, e;
+    real m_dl, m_ct, h0c;
+    longint n;
+    max_ck2g = 400000;
+    lane.far_prbs = 1'b0;
+    info($sformatf("the lane's latency %.3f UI (%.1f ps)", lane.latency_ui, lane.latency_ui * lane_latency::UI_PS));
+    power_on(20);
+    wait_words(4);
+    wr(A_CALCFG, 32'h0000_0101);                    // cal_wait 1, cal_avg 1
+    wr(A_ADCFG, 32'h0040_2000);                     // blank_words 0, blk_log2 4, adapt_len 8192
+    rd(A_CALCFG, v);
+    chk(v == 32'h0000_0103, $sformatf("CALCFG <- 00000101 holds cal_wait %0d, cal_avg %0d (3, 1)", v[7:0], v[15:8]));
+    rd(A_ADCFG, v);
+    chk(v == 32'h0340_2000, $sformatf("ADCFG <- 00402000 holds blank_words %0d (3)", v[27:24]));
+    ll_on = 1'b1;
+    start_seq();
+    run_user(1 << S_REQ_PRBS1 | 1 << S_SAFE, 4000, last, to);
+    chk(last == S_REQ_PRBS1 && !to, $sformatf("CAL1 ran to its end (state %0d)", last));
+    ll_cal_check("CAL1");
+    run_user(1 << S_REQ_PRBS2 | 1 << S_SAFE, 30000, last, to);
+    chk(last == S_REQ_PRBS2 && !to, $sformatf("ADAPT1 and CAL2 ran to their ends (state %0d)", last));
+    ll_cal_check("CAL2");
+    run_user(1 << S_READY | 1 << S_SAFE, 30000, last, to);
+    rd(A_CHK_BITS, b);
+    rd(A_CHK_ERRS, e);
+    chk(last == S_READY && !to && locked && ready && e == 0 && b > 0,
+        $sformatf("READY (state %0d; visited %s): locked %0b, %0d bits, %0d errors", last, st_list(), locked, b, e));
+    n = (ll_n < LL_TAIL) ? ll_n : LL_TAIL;
+    chk(ll_n >= LL_TAIL, $sformatf("ADAPT2 ran %0d words (the mean takes the last %0d)", ll_n, LL_TAIL));
+    m_dl = 0.0;
+    m_ct = 0.0;
+    for (int i = 0; i < n; i++) begin
+      m_dl += real'(ll_dl[i]);
+      m_ct += real'(ll_ct[i]);
+    end
+    m_dl = (n > 0) ? m_dl / real'(n) : -1.0;
+    m_ct = (n > 0) ? m_ct / real'(n) : -1.0;
+    h0c = lane.cursor(0, int'(ctle)) / lane.th_lsb_mv;
+    info($sformatf("ADAPT2's last %0d words: CTLE mean %.2f, dLev mean %.2f; codes at READY: ctle %0d, h1 %0d, dLev %0d, h2 %0d",
+                   n, m_ct, m_dl, ctle, dut.a_h1, dut.a_dl, dut.a_h2));
+    chk(fabs(m_dl - h0c) <= 1.0, $sformatf("dLev's mean %.2f within one code of h0 at CTLE %0d (%.2f codes)", m_dl,
+                                           ctle, h0c));
+    codes_match_ports("READY");
+    wr(A_CTRL, 32'h0);
+  endtask
