@@ -390,8 +390,11 @@ a time-out, with STATUS[23].
 | DR21: a far end that keeps sending through CAL (case cal_live_line) | each CAL1 stops within its first path test; SAFE naming CAL1 after 168 words, STATUS[23] set, no READY; idle from the first retry: READY with residuals at most 3.0 mV; path offsets ±100 and ±150 mV stopped within the path step | logic bench, same run |
 | DR21: an idle line (case cal_idle_level) | no stop with the detector on each level and 0.5 mV either side, nor on the 15 offset sets of cal_offsets and cal_thresholds | logic bench, same run |
 | the bench's default lane (h0 188 mV, h1 78 mV at CTLE code 8) trained from reset | READY at CTLE 11, h1 27 codes, dLev 73, h2 −29; 0 errors in 18,272 bits | logic bench case obey_requests, same run |
-| rx_logic on the model's tt lane (case model_lane, tb/lanes/tt.lane; DR19), two-stage adaptation core | READY after 22,015 words at CTLE 14, h1 0, dLev 29, h2 −10, path and trims 0, threshold offsets er −1, ep −1, em 0, op −1, om 0; means over the last 1,024 ADAPT2 words 13.83, −0.38, 28.77, −10.23 against model/train.py's 13.85, −0.47, 28.67, −10.23 on the same lane (doc/plots/logic_lane_tt.png) | the logic bench's binary, `+case=model_lane +trace=FILE` (build of 2026-12-21 at the two-stage core), 2026-12-21 |
+| rx_logic on the model's tt lane (case model_lane, tb/lanes/tt.lane; DR19), on the lane with its latency (DR26) | READY after 22,015 words at CTLE 13, h1 0, dLev 28, h2 −10, path and trims 0, threshold offsets er −1, ep −1, em 0, op −1, om 0; means over the last 1,024 ADAPT2 words 13.38, 0.36, 27.94, −9.62 against model/train.py's 13.38, 0.37, 27.94, −9.75 on the same lane (doc/plots/logic_lane_tt.png is of the lane before) | `LOGIC_JOBS=2 signoff sim signoff/akitap.toml logic` (18 cases, 0 failures, 77.5 CPU-s), 2026-12-22 |
 | case cal_offsets on the tt resistor trim's table, path MSB 5 codes short | residuals −3.39…3.88 mV (bound 7.30: the table's largest step 4.30 plus three noise sigmas) | `tb/run_logic.py` (SIGNOFF_DIR=build/hI/logic, LOGIC_JOBS=2), 2026-12-21 |
+| the lane's latency (DR26): from the wclk edge that writes a code to the first sampling instant that meets it settled | 34.74 UI (2,171 ps): half a word to the DAC and the threshold DAC's 1,171 ps at ss; a word's bits sampled 53.5 to 22.5 UI before its edge, so the words 0, 1 and 2 after an edge hold bits of the codes before (word 2: data[0] … data[24]) | doc/logic.md, "The lane's latency" |
+| the floors of cal_wait and blank_words | 3 words each (a write below is held at 3); blank_words resets to 3 | rtl/regs.sv, doc/registers.md |
+| case lane_latency: cal_wait 1, cal_avg 1, blank_words 0 written (held at 3, 1, 3), the default lane with its latency, reset codes to READY | residuals −1.80…2.00 mV (bound 6.2), threshold errors −2.00…1.80 mV (one code 2.50 mV); dLev's mean 73.62 against h0's 73.40 codes; READY, 0 errors. With the floors taken out: residuals −29.2…42.2 mV and dLev 75.15; blank_words 0 alone: dLev 75.10…75.24 over lane seeds 1–6 (73.49…73.77 with the floor) | the logic bench, same run; the floors out on copies (doc/design-notes.md, "lane latency: the waits below it") |
 
 ## Logic layout (flow/: OpenROAD-flow-scripts on asap7, the sign-off bench `flow`)
 The logic (rtl/files.f, top `rx_logic`) through the kit's stock flow at ck2g = 2 GHz and wclk = ck2g / 4 =

@@ -1491,3 +1491,72 @@ on a copy, the case alone, 2026-12-21) both calibrations ended on the live line 
 −29.6 mV (ep, em, op, om, er; 2.4 mV at most on the idle line), and the case failed on every check of part (a);
 as the planted fault cal_live_unchecked it is caught by spec:logic_failures (1 failure; `signoff run
 build/hH/hH_fault.toml --only faults`, a private configuration, 118 s, 2026-12-21).
+
+## The lane's latency (DR26)
+
+### lane latency: the waits below it
+- What failed (the design review, DR26): rtl/regs.sv raised cal_wait only from 0 to 1 and took blank_words from 0
+  (reset 2), and the logic bench's lanes decided each capture with the codes at its ck2g fall, so a code acted on
+  the second half of the word after its edge; the lane meets it settled only from the third word after its edge
+  (doc/logic.md, "The lane's latency": half a word to the DAC and 1,171 ps of threshold DAC settling at ss against
+  bits sampled 53.5 to 22.5 UI before their word's edge). At cal_wait 1 every counted bit of a test was decided
+  with the code of the test before, at 2 data[0] … data[24] of its counted word; at blank_words 0 or 2 the first
+  words of each adaptation block voted with the other block's error threshold.
+- Shown by: the logic bench's case lane_latency (cal_wait 1, cal_avg 1 and blank_words 0 written; the default
+  lane with its latency, reset codes to READY) on copies of rtl/ and tb/ built by tb/run_logic.py's build, lane
+  seed 0 unless named, 2026-12-22:
+
+  | registers' floors | lanes | CAL1 and CAL2: slicer residuals (bound 6.2 mV) | dLev's mean, ADAPT2's last 1,024 words (h0: 73.40 codes) | checks failed |
+  |---|---|---|---|---|
+  | 3, 3 (this tree) | with the latency | −1.80 … 2.00 mV | 73.62 (lane seeds 1–6: 73.49 … 73.77) | 0 of 36 |
+  | none (cal_wait 1, blank_words 0) | with the latency | −25.2, 42.2, 14.0, −21.0, −29.2 mV (ep, em, op, om, er); threshold errors to −42.2 mV | 75.15 | 23 |
+  | cal_wait's only (blank_words 0) | with the latency | within the bound | 75.13 (lane seeds 1–6: 75.10 … 75.24) | 2 (dLev; the read-back) |
+  | blank_words' only (cal_wait 1) | with the latency | as with none | 73.54 | 21 |
+  | none, the case writing cal_wait 2 and blank_words 2 | with the latency | as with none | 74.80 | 23 |
+  | none, the case writing cal_wait 2 and blank_words 2 | as before (the codes at each capture's fall) | within the bound | 73.85 | 2 (the read-backs only) |
+
+  So on the lanes as they were no case could see it at the old reset blank_words 2 or at cal_wait 2; at cal_wait 1
+  with cal_avg 1 the old lanes failed too (half of the counted word was decided before the edge there).
+- Cause: the SAR of each code tests the code under trial on bits that the lane decided with the trial before; the
+  first words of a block count error samples of the current bit against the other block's threshold, every one
+  of them a vote for a larger dLev (about 1.7 codes on the default lane; about 0.3 code on the model's tt lane at
+  blank_words 0, seeds 1–3: scratch runs of model/train.py, 2026-12-22).
+- Fix: floors of 3 words on cal_wait and blank_words in rtl/regs.sv (a write below is held at 3), blank_words
+  resets to 3; the lanes (tb/lane_model.sv, tb/lane_file.sv through tb/lane_latency.sv, and model/train.py) decide
+  each bit with the codes that the logic drove the lane's latency (34.74 UI) before its sampling instant; case
+  lane_latency at the least waits the registers accept. As the planted fault latency_floors_gone
+  (tests/faults/latency_floors_gone.patch: the floors at 1 and 0) it is caught by spec:logic_failures (cases
+  registers and lane_latency fail); on the lanes with the latency h2_live_in_cal is still caught (cal_h2_live,
+  cal_live_line, model_lane and lane_latency fail) and so is cal_live_unchecked (cal_live_line): `LOGIC_JOBS=2 signoff run
+  build/lat/lat_faults.toml --only faults` (a private configuration, the logic bench and its three faults), 3 of 3,
+  170 s, 2026-12-22.
+- The other codes' settling (doc/logic.md's table): the path DAC's full-scale sign step settles to half an LSB in
+  117 ps at ss (a private deck of the path as bench/unit/summer_po.sp builds it, `signoff sim build/lat/lat_dev.toml
+  po_step --corner ss`, 2026-12-22); the trim's step settled within 0.5 ns at tt (bench/unit/sa_settle.py, DR15) and
+  was not run at ss: the first bit of the third word is sampled 485 ps after the threshold DAC has settled at ss.
+
+### model: adaptation on the lane with its latency
+- What changed: model/train.py decides bit j of word n with the codes written at the edge of word n − 3 (bits
+  0 … 24) or n − 2 (bits 25 … 31), where it took the codes written at word n's own edge for the whole word; with
+  blank_words 3 (the register's new reset). The lane file carries the latency (`latency_ui`), so tb/lane_file.sv
+  takes the same; tb/lanes/tt.lane was made again by the model bench at tt.
+- Row adaptation, words to settle (the model bench, `signoff sim signoff/akitap.toml model --corner C -j 1`): before,
+  the CI run of f0bf614 (2026-12-21) and the tree before this change at tt (6,239, the same; 2026-12-22); after,
+  2026-12-22:
+
+  | | tt | ss | ss_rlow | ff |
+  |---|---|---|---|---|
+  | before | 6,239 | 1,254 | 3,389 | 3,349 |
+  | after | 4,677 | 1,387 | 5,247 | 3,332 |
+  | codes after (CTLE, h1, dLev, h2) | 14, 0, 29, −11 | 10, 2, 25, −8 | 15, 2, 21, −6 | 15, 0, 24, −5 |
+  | eye centre after (ps) | 333.23 | 337.65 | 330.66 | 327.98 |
+
+  The settling word is a noisy measure: on the new tt lane, model/train.py at seeds 1–3 settles in 4,453 to 4,677
+  words, and at blank_words 2 in 4,358 to 4,579 (scratch runs, 2026-12-22). Other rows the model bench gives moved
+  with the codes and phases (margin_offset 46.38 / 35.96 / 28.15 / 36.93 mV at tt / ss / ss_rlow / ff, against
+  44.49 / 35.96 / 28.15 / 38.56; timing_margin 0.5308 / 0.5304 / 0.5454 / 0.5491 UI, against 0.5308 / 0.5304 /
+  0.5454 / 0.5516); the lane bench, which takes rx_logic's codes on these lanes, was not run.
+- On the synthetic pulse two checks of tests/test_train.py now fail and are listed misses (signoff/pending,
+  test_train.h1_at_its_cursor and test_train.dr4_h1_back): h1's mean 1.039 codes from its cursor at seed 1, where
+  the seeds put it about 0 or about 1 code from it with the latency and without; DR4's h1 code after ADAPT2 two
+  codes from the reference's, one word's code against another's.

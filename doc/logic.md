@@ -45,6 +45,59 @@ the error threshold. Below, d(k) ∈ {0, 1} is a data bit and d±(k) = 2·d(k) �
 So for every offset code (trim or path) the same rule holds: **if the slicer reads 1 too often, the value goes
 up.**
 
+## The lane's latency (DR26)
+A code that the logic writes at a wclk edge does not act on the word that edge presents, nor on the next: the
+codes reach the lane up to half a word after the edge and the threshold DAC settles after that, while every bit of
+the words around the edge was sampled well before the word reaches the logic. At 16 Gb/s (UI 62.5 ps, a word
+32 UI = 2,000 ps, ck2g 8 UI):
+
+| step | time | what gives it |
+|---|---|---|
+| the codes from their registers to the lane's DACs | ≤ 16 UI (1,000 ps) after the edge | flow/constraint.sdc: an output delay of half a word on every code port; the routed logic meets it at the slow corner (row flow_setup) |
+| the threshold DAC, full-scale step to half an LSB | 1,171 ps at ss (920 tt, 796 ss_rlow, 669 ff) | row threshold_settle (bench/threshold.py), the CI run of f0bf614, 2026-12-21 |
+| a trim step | settled within 0.5 ns (tt) | bench/unit/sa_settle.py (DR15), 2026-12-21; not measured at ss |
+| the path DAC, full-scale sign step (+63 to −63 and back) to half an LSB | 117 ps at ss | a private deck of the path as bench/unit/summer_po.sp builds it (`signoff sim build/lat/lat_dev.toml po_step --corner ss`, 2026-12-22) |
+| data[j] of the word that the logic takes at an edge W: its sampling instant | W − (53.5 − j) UI: data[0] 3,344 ps, data[31] 1,406 ps before W | rtl/deser.sv: the word's four captures on ck2g rising 40, 32, 24 and 16 UI before W; each holds the demux outputs of the ck2g fall 4 UI before it, whose even bits were sampled 2.5 to 8.5 UI before that fall and odd bits one UI earlier (spice/demux4.sp, "Word timing"; div4 moves ck2g 20–35 ps after its retime edge, which puts every sample that much earlier: left out, the safe side) |
+
+So the lane's latency, from the edge that writes a code to the first sampling instant at which the slicers meet it
+settled, is 16 UI + 1,171 ps = 34.74 UI (2,171 ps) at the worst corner. The design review (DR26) took the newest
+bit of a word as sampled 1.28 ns (20.5 UI) before its edge; the design gives 22.5 UI (1,406 ps), and the figures
+here use that (the floors below come out the same with either). Bit j of the word presented n words after the edge
+(word 0 the edge's own) meets the new codes settled when 32n − 53.5 + j ≥ 34.74 (UI):
+
+| word after the edge | bits decided with the new codes settled |
+|---|---|
+| 0 and 1 | none |
+| 2 | data[25] … data[31] (7 of 32); bits 0 … 24 with the codes of the edge before |
+| 3 and on | all 32 |
+
+The other codes: the path code (117 ps at ss) and the trims (within 0.5 ns at tt; not run at ss) settle within
+the threshold DAC's time, and h2 and the CTLE code move one code at a time in adaptation, where no word waits after
+them. The first bit of word 3 is sampled 42.5 UI (2,656 ps) after the edge, 485 ps after the threshold DAC has
+settled at ss: a code that took longer than 1,656 ps after the half word would need a fourth word. The half word is
+counted from wclk's edge; how far wclk's own edge lags ck2g's (deser's register and its buffer) was not read from
+the flow here, and those 485 ps are what it may take. At 20 Gb/s (the stretch rows: 39.42 UI) word 2
+holds 3 bits of the new codes and word 3 all: the same three words.
+
+**The floors.** A calibration test counts from its cal_wait-th word after the edge that wrote its code, and an
+adaptation block uses words from its blank_words-th after the edge where th_er took the block's threshold (a step
+of 2·dLev, about 58 codes at tt). Both wait out the same three words, so the register block holds **cal_wait ≥ 3**
+and **blank_words ≥ 3** (a smaller value written is raised to 3; blank_words resets to 3, cal_wait to 16:
+doc/registers.md). Below them a test's counted bits were decided with the code of the test before (at cal_wait 1
+every one of them, at 2 data[0] … data[24] of its first counted word), and the first words of a block vote with
+the other block's threshold, which moves dLev off h0 (doc/design-notes.md, "lane latency: the waits below it").
+
+**The lanes.** The logic bench's lanes (tb/lane_model.sv, tb/lane_file.sv) and model/train.py's decide each bit
+with the codes that the logic drove the latency before the bit's own sampling instant, so a word can hold bits of
+two code sets: tb/lane_latency.sv logs the codes as rx_logic drives them, with the time of each change, and the
+capture at each ck2g fall holds bits sampled 9.5 − b UI before it (b = 0 … 7 in time order); model/train.py does the
+same by words (bit j of word n with the codes written at the edge of word n − age(j), age 3 for bits 0 … 24 and 2
+for 25 … 31 at 16 Gb/s). The constant is train.py's `lane_latency_ui` (CODE_UI 16 and DAC_SETTLE_S 1,171 ps), the
+same in tb/lane_latency.sv and carried to tb/lane_file.sv by the lane file's `latency_ui` line; tests/test_train.py
+holds the three together and the floors in rtl/regs.sv to it. The latency lives in the lanes: model/adapt.py's core
+is unchanged (its default blank_words follows the register's reset) and stays bit-exact with rtl/adapt.sv (case
+adapt_bitexact).
+
 ## Adaptation core (`adapt`, and `model/adapt.py` bit for bit)
 State: four counters and a block counter, all cleared or loaded as below.
 
@@ -68,7 +121,8 @@ Block counter `w`: while run = 1 it counts words (w ← w + 1 after each word, f
 width of 16 bits); while run = 0 it is 0. With L = 2^blk_log2 words a block (register, 1 ≤ blk_log2 ≤ 8):
 
     block  = (w >> blk_log2) & 1          0: error threshold h1 + dLev (current bit 1), 1: h1 − dLev (current bit 0)
-    blank  = (w & (L − 1)) < blank_words  the first words of each block are not used (the threshold settles)
+    blank  = (w & (L − 1)) < blank_words  the first words of each block are not used (the threshold settles:
+                                          blank_words ≥ 3, "The lane's latency")
     lvl    = 1 − block                    the current bit that the block's threshold is for
 
 For each error sample i of the word:
@@ -184,7 +238,8 @@ with every threshold at 0 come through the muxes, whose selects are the other ph
 two slicers' offsets differ latches or toggles over that difference (the logic bench, case cal_offsets, showed
 it); and the error slicer alone would put its own offset into every other trim.
 
-A test: set the code, wait `cal_wait` words (the trim's mid-point settles: DR15), then count the ones over
+A test: set the code, wait `cal_wait` words (at least 3: the lane's latency, above; the trim's mid-point settles
+within it: DR15), then count the ones over
 `cal_avg` words of the observed samples; **high** = 2·ones > samples. SAR of a sign-and-magnitude value with M
 magnitude bits (path M = 6, trims M = 5, threshold offsets M = 3): test the value 0; sign = high ? + : −. Then
 for each magnitude bit b from M−1 down to 0: trial = mag | 2^b; test the value sign·trial; keep the bit when
@@ -355,8 +410,9 @@ model/train.py's ModelLane in SystemVerilog, read from a lane file that model/lo
 Measured (model/measure.py) at the model's eye centre. The lane takes, per CTLE code, the cursors h−2 … h60 at
 that phase; the h2 tap's volts a code at each sign; the threshold DAC's volts a code; the trim's and the
 path-offset DAC's measured code tables; each slicer's own offset; the path offset before and after the first
-calibration; and 1 mV rms of noise, one draw a bit from a seeded xorshift32. The input is shunted while `cal` is
-high, and the far end sends PRBS7 or idles as the user has it (the bench obeys the requests and acknowledges
+calibration; 1 mV rms of noise, one draw a bit from a seeded xorshift32; and the lane's latency (each bit with
+the codes that rx_logic drove `latency_ui` before its sampling instant: "The lane's latency"). The input is
+shunted while `cal` is high, and the far end sends PRBS7 or idles as the user has it (the bench obeys the requests and acknowledges
 after switching). Every register keeps its reset value, as in model/train.py's SeqConfig and CalConfig.
 
 | check (case model_lane) | tolerance | why |
@@ -366,16 +422,16 @@ after switching). Every register keeps its reset value, as in model/train.py's S
 | each code at READY, against train.py's mean | 2 codes | the specification's settling band; a code dithers over up to three values (dLev 27…29 at tt) |
 | path code, each trim, each threshold offset, against train.py's last calibration | 1 code | one SAR on the same tables; the noise may tip a test near a boundary by one code |
 
-The committed lane tb/lanes/tt.lane comes from the model bench at tt with the two-stage core (`signoff sim
-build/hK/hK_model.toml model --corner tt -j 1`, a private configuration holding the model bench, 2026-12-21; its
-eye centre tau 335.01 ps); its expect lines are train.py's codes on it, which tests/test_logic_lane.py holds
-exactly. On it rx_logic reaches READY after 22,015 words, at ctle 14, h1 0, dLev 29, h2 −10 (means 13.83, −0.38,
-28.77, −10.23; train.py: codes 14, 0, 29, −11, means 13.85, −0.47, 28.67, −10.23, settled after 6,239 words: the
-means 0.02, 0.09, 0.10 and 0.00 code apart), with the path code and every trim 0 and threshold offsets er −1,
-ep −1, em 0, op −1, om 0, as train.py's (`signoff sim build/hK/hK_logic.toml logic --corner tt`, LOGIC_JOBS=3,
-2026-12-21: 17 cases, 0 failures, 95 s of wall beside other runs). The registers of the speculative thresholds
-change no decision of train.py on this lane: the model bench run again with them gave the same lane file, its
-codes and its figures. The plot doc/plots/logic_lane_tt.png (the two trainings word by word, from the case run
+The committed lane tb/lanes/tt.lane comes from the model bench at tt on the lane with its latency (`signoff sim
+signoff/akitap.toml model --corner tt -j 1`, 2026-12-22; its eye centre tau 333.23 ps; the file's `latency_ui`
+34.736, "The lane's latency"); its expect lines are train.py's codes on it, which tests/test_logic_lane.py holds
+exactly. On it rx_logic reaches READY after 22,015 words, at ctle 13, h1 0, dLev 28, h2 −10 (means 13.38, 0.36,
+27.94, −9.62; train.py: codes 14, 0, 29, −11, means 13.38, 0.37, 27.94, −9.75, settled after 4,677 words: the
+means 0.01, 0.00, 0.00 and 0.13 code apart), with the path code and every trim 0 and threshold offsets er −1,
+ep −1, em 0, op −1, om 0, as train.py's (`LOGIC_JOBS=2 signoff sim signoff/akitap.toml logic`, 2026-12-22: 18
+cases, 0 failures, 77.5 CPU-s, 43 s of wall). On the lane before (tau 335.01 ps, no latency in the lanes) the
+registers of the speculative thresholds changed no decision of train.py: the model bench run again with them
+gave the same lane file, its codes and its figures. The plot doc/plots/logic_lane_tt.png (the two trainings word by word, from the case run
 with +trace=FILE) is of the lane before (tau 332.81 ps, the one-stage core) and was not made again. The case
 cal_offsets takes that file's trim table (the tt resistor trim: 0.88 mV at code 0, 1.66 to 4.30 mV a step) and a path DAC whose MSB is
 5 codes short, and bounds each residual by the table's largest step plus three noise sigmas.

@@ -45,3 +45,9 @@ figures name their run.
 | 2 | first CTLE stage's tail headroom at the signal's peak | the ctle bench's full-swing transient, row `tail_headroom` | shown (README's table) |
 | 3 | the second calibration needs an idle far end that nothing requests | status and port bits req_idle and req_prbs, the sequencer waits for the user's acknowledgement (CTRL.ack) before each cal and each adapt. Logic bench case obey_requests: a far end that obeys only the requests; READY, locked, 0 errors, no calibration cycle with data and no adapt or check cycle without | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13) |
 | 4 | the second calibration runs with the adapted h2 tap on | the h2 output is forced to code 0 while cal = 1 and the adapted code restored after (rtl/rx_logic.sv). Logic bench case cal_h2_live (h2 −20 codes before the first cal, the adapted h2 of at least 15 codes before the second): h2_mag = 0 in every calibration cycle, residuals within bound. Planted fault `h2_live_in_cal` (the forcing removed) fails it: residuals up to 18.4 mV in the first calibration | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13; the fault through `signoff run build/dev/logic.toml --only faults`, a private configuration, 2026-12-20: caught by spec:logic_failures) |
+
+## The review of the logic's flow and the resistor trim (DR25–DR28)
+
+| id | finding | test or run that shows it | status |
+|---|---|---|---|
+| DR26 | the calibration's wait register accepts waits shorter than the lane's latency, and the behavioural lanes have none | the lane's latency derived once (doc/logic.md, "The lane's latency": half a word to the DAC, flow/constraint.sdc; the threshold DAC's 1,171 ps at ss, row threshold_settle; a word's bits sampled 53.5 to 22.5 UI before its edge, where the review took 20.5: 34.74 UI in all), so the lane meets a code settled from the third word after its edge; rtl/regs.sv holds cal_wait and blank_words at 3 or more (blank_words resets to 3); the lanes tb/lane_model.sv and tb/lane_file.sv (tb/lane_latency.sv) and model/train.py decide each bit with the codes of its own sampling instant less the latency (tests/test_train.py holds the three and the floors together). Logic bench case lane_latency: cal_wait 1, cal_avg 1, blank_words 0 written, held at 3, 1, 3; READY on the default lane, residuals −1.80 … 2.00 mV (bound 6.2), threshold errors within one code on their sides, dLev's mean 73.62 against h0's 73.40 codes; without the floors residuals of 14 to 42 mV and dLev 75.15 (23 checks fail); planted fault latency_floors_gone. The model's adaptation on the lane with its latency: 4,677 / 1,387 / 5,247 / 3,332 words at tt / ss / ss_rlow / ff (6,239 / 1,254 / 3,389 / 3,349 before) | shown: `LOGIC_JOBS=2 signoff sim signoff/akitap.toml logic` (18 cases, 0 failures), the floors out on copies and `signoff run build/lat/lat_faults.toml --only faults` (3 of 3), the model bench `signoff sim signoff/akitap.toml model --corner C` at the four corners, 2026-12-22 (doc/design-notes.md, "lane latency: the waits below it" and "model: adaptation on the lane with its latency") |
