@@ -64,6 +64,7 @@ class SynthLane:
 
     def __init__(self, adapt=None, pulse=Pulse(), offset_mv=0.0, noise_mv=0.0, seed=1, prbs_seed=0x7F):
         self.adapt = adapt if adapt is not None else Adapt()
+        self.idle = False                    # True: the far end sends nothing (a = 0), the PRBS7 stream pauses
         self.pulse = pulse
         self.offset_mv = offset_mv
         self.noise_mv = noise_mv
@@ -82,7 +83,7 @@ class SynthLane:
         tap = ad.h2 * LSB_H2
         data = err = 0
         for j in range(32):
-            self.a = self.a[1:] + [2 * next(self.tx) - 1]   # a[-1] = a(n+1), a[-2] = a(n) ...
+            self.a = self.a[1:] + [0 if self.idle else 2 * next(self.tx) - 1]   # a[-1] = a(n+1), a[-2] = a(n) ...
             a_p1, a0, a1, a2, a3 = self.a[-1], self.a[-2], self.a[-3], self.a[-4], self.a[-5]
             y = pre * a_p1 + h0 * a0 + h1 * a1 + h2 * a2 + h3 * a3 + self.offset_mv - tap * (2 * self.d2 - 1)
             if self.noise_mv:

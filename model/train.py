@@ -7,7 +7,8 @@ codes a word earlier, and so is the h1 of the speculative thresholds, which the 
 
     y(n) = sum_{k = -n_pre..n_post} h_k(ctle) a(n-k) - v2 LSB2(sign v2) d+-(n-2) + e + w(n)
 
-h_k(ctle) = p_ctle(tau + k UI) (n_pre 2 and n_post 60 by default: N_PRE, N_POST), v2 the signed h2 code, LSB2
+h_k(ctle) = p_ctle(tau + k UI) (n_pre 2 and n_post 60 by default: N_PRE, N_POST), v2 the signed h2 code (0 in a
+detector block of the core's schedule, where the logic's top forces the h2 output to 0: DR25), LSB2
 the tap's measured V a code at its sign, e the offset at the summer's output: the path's (offset_v) plus the
 path-offset DAC's P(po) at its code, w(n) Gaussian noise of noise_v rms from a seeded generator. Each slicer s has
 a threshold code c_s (doc/logic.md, "Threshold offsets": the adapted code plus its threshold offset o_s, cut to
@@ -44,12 +45,14 @@ user's words are not counted and the sent PRBS7 runs on across the steps as one 
 offset from ADAPT1 on: with offset_cal1_v = 0 it appears after the first calibration (DR4: the CTLE has moved).
 
 Gates, as the logic has them:
-- blanking, inside Adapt;
-- freeze = loss of signal, los_det on the model's own decisions: a word is quiet when it holds fewer than los_min
-  transitions within a phase (d(i) != d(i-2)); los rises after los_words quiet words in a row and falls after
-  los_words live words in a row. los is taken as 1 at the start of each adapt step (it is 1 from reset, and the
-  calibration's shunted input is quiet; the user may acknowledge the PRBS7 request as soon as the far end
-  sends), so the first los_words words of a step are frozen and not counted in adapt_len.
+- blanking and the detector blocks of the schedule, inside Adapt;
+- freeze = loss of signal and probe, LosDet (rtl/los_det.sv bit for bit) on the model's own decisions and error
+  samples: loss of signal by amplitude, the error slicer's hits at two fixed levels in the detector pairs (the
+  verdict at each pair's end), and the probe from the transitions within a phase (d(i) != d(i-2)), which makes
+  the core leave an adaptation block for a pair. los is taken as 1 at the start of each adapt step (it is 1 from
+  reset and a load, and the request for PRBS7 may be acknowledged as soon as the far end sends, before a pair has
+  seen it), so the step's first words, its restart word and its first pair (2 L + 1 words), are not counted in
+  adapt_len on any line.
 - Adaptation is gated by loss of signal only, never by the PRBS7 checker's lock (doc/logic.md, "Sequencer";
   second review, case 1). The checker (bench/prbs.py, bit-serial, like the logic's) runs on the model's own
   decisions through each adapt step for the trace (column locked) and the figures, and gates nothing.
@@ -258,7 +261,7 @@ class ModelLane:
         thp = (t["op"], t["ep"])
         thm = (t["om"], t["em"])
         ther = t["er"]
-        tap = tap_v(self.m, ad.h2)
+        tap = tap_v(self.m, ad.h2 if ad.b >= 2 else 0)   # the h2 output is 0 in a detector block of an adapt step
         e = self.offset_v + self.po_t[cs.po]
         w = (self.rng.standard_normal(32) * self.noise_v).tolist() if self.noise_v else [0.0] * 32
         n, per, d1, d2 = self.n, self.period, self.d1, self.d2
@@ -278,27 +281,66 @@ class ModelLane:
 # --- loss of signal (los_det) -------------------------------------------------------------------------------
 
 class LosDet:
-    """doc/logic.md, "Loss of signal": quiet = fewer than los_min transitions within a phase."""
+    """doc/logic.md, "Loss of signal" (rtl/los_det.sv bit for bit): loss of signal by amplitude from the error
+    slicer's detector pairs, and the transition rule's probe.
+
+    Amplitude: in the detector blocks of model/adapt.py's schedule the error slicer sits at +los_lvl (D+) and
+    at 1 - los_lvl (D-) codes from its threshold offset. Each error sample i of a counted detector word is a
+    hit when it reads 1 at D+ or 0 at D-, and falls in group g = d(k-2) (k = 2i + 1: the even bit two bits
+    back, which the h2 tap subtracts from the error slicer's input). n[s][g] counts the words of a pair at
+    level s with at least one hit in group g; at the pair's last word los = 0 when some group counted
+    los_words words at both levels, else 1. los is 1 from reset and from a load; between verdicts it holds.
+    Transitions (the probe): a word is quiet with fewer than los_min transitions within a phase (d(i) !=
+    d(i-2)); armed after los_words words in a row that are not quiet, disarmed when the core jumps to a
+    detector pair; probe = armed and los_words quiet words in a row. Both are registers: the core sees
+    them in the next word."""
 
     def __init__(self, los_min, los_words):
         self.los_min = los_min
         self.los_words = los_words
         self.los = 1
+        self.probe = 0
+        self.armed = 0
         self.quiet_run = 0
         self.live_run = 0
+        self.n = [[0, 0], [0, 0]]   # [level: 0 D+, 1 D-][group g]
         self.prev = 0         # the previous word's data
 
-    def word(self, data):
-        # data[i] != data[i-2] for i = 2..31, data[0] != prev[30], data[1] != prev[31]
+    def load(self):
+        """The sequencer's load: lost until a pair shows the line live; the probe disarmed."""
+        self.los, self.probe, self.armed = 1, 0, 0
+
+    def word(self, data, err=0, s=None):
+        """One word: data, err and the core's schedule of this word (model/adapt.py's Sched, None: no
+        detector word). Returns los after the word."""
+        # transitions: data[i] != data[i-2] for i = 2..31, data[0] != prev[30], data[1] != prev[31]
         ext = (data << 2) | ((self.prev >> 30) & 3)
         trans = bin((ext ^ (ext >> 2)) & 0xFFFFFFFF).count("1")
         quiet = trans < self.los_min
         self.quiet_run = min(self.quiet_run + 1, 255) if quiet else 0
         self.live_run = 0 if quiet else min(self.live_run + 1, 255)
-        if quiet and self.quiet_run >= self.los_words:
-            self.los = 1
+        if s is not None and s.jump:
+            self.armed = 0
         elif not quiet and self.live_run >= self.los_words:
-            self.los = 0
+            self.armed = 1
+        self.probe = int(self.armed and quiet and self.quiet_run >= self.los_words)
+        # amplitude: the hits of a counted detector word, by group d(k-2) (data[2i-1]; prev[31] for i = 0)
+        if s is not None:
+            if s.dstart:
+                self.n = [[0, 0], [0, 0]]
+            if s.dcnt:
+                g = ((data << 1) | ((self.prev >> 31) & 1)) & 0xFFFFFFFF     # bit 2i: d(k-2) of sample i
+                hit = [0, 0]
+                for i in range(16):
+                    e = (err >> i) & 1
+                    if e != s.block:                                       # 1 at D+, 0 at D-
+                        hit[(g >> (2 * i)) & 1] = 1
+                for grp in (0, 1):
+                    self.n[s.block][grp] = min(self.n[s.block][grp] + hit[grp], 255)
+            if s.dend:
+                w = self.los_words
+                live = any(self.n[0][grp] >= w and self.n[1][grp] >= w for grp in (0, 1))
+                self.los = 0 if live else 1
         self.prev = data
         return self.los
 
@@ -447,8 +489,8 @@ def train(m, tau, cfg=AdaptConfig(), noise_v=1e-3, seed=1, offset_v=0.0, seq=Seq
 
     for step in ("adapt1", "cal2", "adapt2"):
         if step == "cal2":
-            for _ in range(cal.words):                # run = 0: no votes, w held at 0; codes held
-                ad.word(0, 0, False, False)
+            for _ in range(cal.words):                # run = 0, hold: no votes, the schedule at its start; codes held
+                ad.word(0, 0, False, False, hold=True)
                 trace.append(row(step, 1, 0))
             cs = offset_cal(m, offset_v, noise_v, cal, rng_cal, slicer_v)
             end_of(step)
@@ -462,13 +504,14 @@ def train(m, tau, cfg=AdaptConfig(), noise_v=1e-3, seed=1, offset_v=0.0, seq=Seq
             if words >= seq.to_adapt:
                 failed = "%s time-out after %d words (%d without loss of signal)" % (step, words, good)
                 break
-            freeze = los.los                          # los as it stood after the previous word
+            freeze, probe = los.los, los.probe        # los_det's registers as they stood after the previous word
+            sch = ad.sched(True, freeze, probe)       # this word's block (detector or adaptation)
             data, err = lane.word(ad, cs, h1_port)
             h1_port = ad.h1                           # taken at the end of this word, before its update
-            ad.word(data, err, True, bool(freeze))
+            ad.word(data, err, True, bool(freeze), bool(probe))
             good += 0 if freeze else 1
             words += 1
-            los.word(data)
+            los.word(data, err, sch)
             for j in range(32):
                 chk.feed((data >> j) & 1)
             if chk.locked and first_lock is None:

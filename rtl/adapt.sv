@@ -1,6 +1,6 @@
-// adapt — the sign-sign LMS core: h1, dLev, h2 and the CTLE code, bit for bit as the logic page's
-// "Adaptation core" (the model's adaptation core follows the same text and the logic bench compares the
-// two word by word).
+// adapt — the sign-sign LMS core: h1, dLev, h2 and the CTLE code, and the error slicer's schedule of
+// adaptation and detector blocks, bit for bit as the logic page's "Adaptation core" (the model's adaptation
+// core follows the same text and the logic bench compares the two word by word).
 //
 // Review items kept here:
 //  - DR3: one error slicer cannot tell h1 from dLev; its threshold alternates in blocks of 2^blk_log2 words
@@ -9,6 +9,11 @@
 //  - DR13: h2 is a signed counter (the lane takes it as sign and magnitude).
 //  - DR5: every counter is clamped at its DAC's reach, with a sticky flag, so every threshold stays in +-127.
 //  - second review, case 1: run and freeze (loss of signal) are the only gates; checker lock is not one.
+//  - DR25: loss of signal by amplitude. Blocks of a cycle of sixteen: b = 0 and 1 hold the error slicer at
+//    +los_lvl and 1 - los_lvl codes (detector blocks, no votes; los_det counts their hits), b = 2..15 adapt.
+//    With run = 0 only detector blocks run; an adaptation block left by freeze or probe (los_det's request
+//    when the decisions stop moving) jumps to a detector pair; load, hold (a calibration) and a change of
+//    run restart the schedule at b = 0.
 //
 // Two stages, so that each fits the word at the slow corner: at the end of a word its votes go to the held
 // votes q (each vote a balanced popcount, V = 2 #agree - #valid), and the counters take the votes held from
@@ -16,7 +21,7 @@
 // block from the codes as they stood before that word's update.
 //
 // LATENCY (for benches that drive this module directly): the word presented in the wclk cycle that starts
-// at rising edge n (data, err, run, freeze, load and the configuration all taken in that cycle) is
+// at rising edge n (data, err, run, freeze, probe, hold, load and the configuration all taken in that cycle) is
 // processed at rising edge n+1; from edge n+1 until edge n+2 the outputs (h1, dl, h2, ctle, th_er, the clamp
 // flags, all from registers) show the model's outputs for that word: the codes after the update with the
 // votes of the word before it, and th_er from the codes after the word before it. Sample them just after
@@ -24,30 +29,39 @@
 //
 // Per word (k = 2i+1 is error sample i's bit; the bit before data[0] is p[2], then p[1], p[0]):
 //   d(k) = data[2i+1], d(k-1) = data[2i], d(k-2) = data[2i-1] (p[2] for i = 0), d(k-3) = data[2i-2] (p[1]).
-//   block = (w >> blk_log2) & 1, blank = (w & (L-1)) < blank_words, lvl = 1 - block, L = 2^blk_log2
-//   valid(i) = run & ~freeze & ~blank & d(k-1) = 1 & d(k) = lvl,  s(i) = err[i] ? +1 : -1
+//   b (block in the cycle, 4 bits), wi (word in the block, 8 bits), L = 2^blk_log2; a = b >= 2 (adaptation),
+//   block = b[0], blank = wi < blank_words, lvl = 1 - block
+//   valid(i) = run & ~freeze & ~probe & a & ~blank & d(k-1) = 1 & d(k) = lvl,  s(i) = err[i] ? +1 : -1
 //   V_h1 = sum s, V_dl = sum s*d+-(k), V_h2 = sum s*d+-(k-2), V_ct = sum s*d+-(k-3)   (over valid samples)
 // at the end of word n, with the V of word n-1 (0 for the load word and the first word after it):
 //   c_h1 <- clamp(c_h1 + (V_h1 << sh_tap), -127*64, 127*64+63)
 //   c_h2 <- clamp(c_h2 + (V_h2 << sh_tap), -63*64, 63*64+63)
 //   c_ct <- clamp(c_ct + (V_ct << sh_ct), 0, 15*512+511)
 //   c_dl <- clamp(c_dl + (V_dl << sh_tap), 0, (127 - |new c_h1 >>> 6|)*64+63)
-//   w    <- run ? w + 1 : 0 (16 bits, wrapping);  p <- data[31:29]  (every word, whatever run and freeze)
+//   jump = run & a & (freeze | probe);  restart = load | hold | run != run_q
+//   (b, wi) <- (0, 0) on restart or jump; else after the block's last word (wi = L-1) wi <- 0 and
+//              b <- (b == 1) ? (run ? 2 : 0) : b + 1 (mod 16); else wi <- wi + 1
+//   run_q <- run;  p <- data[31:29]  (every word, whatever run and freeze)
 // Codes: h1 = c_h1 >>> 6, dl = c_dl >>> 6, h2 = c_h2 >>> 6, ctle = c_ct >>> 9 (floor shifts).
-//   th_er <- cut127(h1 + dl) if the NEXT word's block (that of the updated w) is 0, else cut127(h1 - dl),
-//            with h1, dl the codes before this update; at a load, cut127(rc_h1 + rc_dl).
+//   th_er <- the NEXT word's block's threshold (b and wi as just updated): cut127(h1 + dl) (b >= 2, even),
+//            cut127(h1 - dl) (b >= 2, odd), with h1, dl the codes before this update; los_lvl (b = 0);
+//            1 - los_lvl (b = 1). A load restarts the schedule, so it takes los_lvl.
 // Literal reading (contract): the update and its clamps are applied at every word that is not a load,
 // run or not; with no valid sample every vote is 0, so a counter only moves if it lies outside its clamp
 // (possible only just after a load of reset codes outside the dLev reach), and then the clamp sets its flag.
 // load (a word of its own: its votes and those of the word before are dropped) sets each counter to its
-// reset code shifted up by its fraction bits, the held votes and w to 0, th_er to that of the reset codes,
-// and clears the four clamp flags; p is updated on that word as on every other.
+// reset code shifted up by its fraction bits, the held votes to 0, restarts the schedule (th_er los_lvl),
+// and clears the four clamp flags; p and run_q are updated on that word as on every other.
+// To los_det, of this word: dcnt (a detector word that counts: b < 2, not blank), dneg (its level is the
+// lower one: b = 1), dstart (b = 0, wi = 0: a pair's counts start), dend (b = 1, wi = L-1: the verdict), jump.
 module adapt (
   input  logic              clk,          // wclk
   input  logic              rst_n,
   input  logic              load,         // from the sequencer at the start of a sequence
   input  logic              run,          // the sequencer is in an adapt step
   input  logic              freeze,       // loss of signal
+  input  logic              probe,        // los_det: the decisions stopped moving; check the line
+  input  logic              hold,         // a calibration runs: the schedule waits at its start
   input  logic [31:0]       data,
   input  logic [15:0]       err,
   input  logic [3:0]        blk_log2,     // ADCFG[23:20], 1..8 (register clamps); any 0..15 computes
@@ -58,12 +72,20 @@ module adapt (
   input  logic signed [7:0] rc_h1,
   input  logic [7:0]        rc_dl,
   input  logic signed [7:0] rc_h2,
+  input  logic [6:0]        los_lvl,      // LOSCFG[30:24], >= 1: the detector blocks' level, codes
   output logic signed [7:0] h1,           // -127..127
   output logic [7:0]        dl,           // 0..127 - |h1|
   output logic signed [7:0] h2,           // -63..63
   output logic [3:0]        ctle,         // 0..15
   output logic signed [7:0] th_er,        // error threshold for the next word (a register)
   output logic              blk_nx,       // the block of the word after this one (th_er's register takes it)
+  output logic              det,          // this word is in a detector block (b < 2)
+  output logic              det_nx,       // the word after this one is in a detector block
+  output logic              dcnt,         // this word: a detector word that counts
+  output logic              dneg,         // this word's block is b = 1 (the lower level; adaptation: h1 - dLev)
+  output logic              dstart,       // this word starts a detector pair
+  output logic              dend,         // this word ends a detector pair
+  output logic              jump,         // this word leaves an adaptation block for a detector pair
   output logic              clamp_h1,     // sticky until load
   output logic              clamp_dl,
   output logic              clamp_h2,
@@ -72,8 +94,9 @@ module adapt (
 
   // Counters: 16-bit signed holds every loaded code and every clamped value.
   logic signed [15:0] c_h1, c_dl, c_h2, c_ct;
-  logic [15:0]        w;      // block counter
-  logic [15:0]        w_nx;   // w after this word
+  logic [3:0]         b, b_nx;     // block in the cycle
+  logic [7:0]         wi, wi_nx;   // word in the block
+  logic               run_q;       // run of the word before
   // p[0] (the previous word's data[29]) is history as the contract names it, but no vote reads d(k-4).
   /* verilator lint_off UNUSEDSIGNAL */
   logic [2:0]         p;
@@ -81,8 +104,8 @@ module adapt (
 
   // ---- votes of this word ----
   logic [34:0]        x;       // x[j+3] = data[j], x[2:0] = p: x[2i+4] = d(k), x[2i+3] = d(k-1), ...
-  logic [15:0]        blk_mask;
-  logic               block, blank, lvl;
+  logic [7:0]         blk_mask;
+  logic               a_blk, block, blank, lvl, restart, blk_end;
   logic signed [5:0]  v_h1, v_dl, v_h2, v_ct;   // each -16..16
   logic signed [5:0]  q_h1, q_dl, q_h2, q_ct;   // held votes: the previous word's
 
@@ -101,12 +124,13 @@ module adapt (
   logic signed [5:0] nv;                 // #valid
   always_comb begin
     x        = {data, p};
-    blk_mask = (16'd1 << blk_log2) - 16'd1;
-    block    = w[blk_log2];
-    blank    = (w & blk_mask) < 16'(blank_words);
+    blk_mask = 8'((16'd1 << blk_log2) - 16'd1);
+    a_blk    = |b[3:1];
+    block    = b[0];
+    blank    = wi < 8'(blank_words);
     lvl      = ~block;
     for (int i = 0; i < 16; i++) begin
-      vm[i]  = run && !freeze && !blank && x[2*i+3] && (x[2*i+4] == lvl);
+      vm[i]  = run && !freeze && !probe && a_blk && !blank && x[2*i+3] && (x[2*i+4] == lvl);
       ph1[i] = vm[i] & err[i];
       pdl[i] = vm[i] & (err[i] ~^ x[2*i+4]);
       ph2[i] = vm[i] & (err[i] ~^ x[2*i+2]);
@@ -160,7 +184,9 @@ module adapt (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       c_h1 <= '0; c_dl <= '0; c_h2 <= '0; c_ct <= '0;
-      w    <= '0;
+      b    <= '0;
+      wi   <= '0;
+      run_q <= 1'b0;
       p    <= '0;
       q_h1 <= '0; q_dl <= '0; q_h2 <= '0; q_ct <= '0;
       clamp_h1 <= 1'b0; clamp_dl <= 1'b0; clamp_h2 <= 1'b0; clamp_ct <= 1'b0;
@@ -170,19 +196,20 @@ module adapt (
       q_dl <= load ? 6'sd0 : v_dl;
       q_h2 <= load ? 6'sd0 : v_h2;
       q_ct <= load ? 6'sd0 : v_ct;
+      b     <= b_nx;                    // the schedule: every word, a load's included (it restarts it)
+      wi    <= wi_nx;
+      run_q <= run;
       if (load) begin
         c_h1 <= 16'(rc_h1) <<< 6;       // reset code, fraction bits zero
         c_dl <= 16'({1'b0, rc_dl}) <<< 6;
         c_h2 <= 16'(rc_h2) <<< 6;
         c_ct <= 16'({1'b0, rc_ctle}) <<< 9;
-        w    <= '0;
         clamp_h1 <= 1'b0; clamp_dl <= 1'b0; clamp_h2 <= 1'b0; clamp_ct <= 1'b0;
       end else begin
         c_h1 <= new_h1[15:0];
         c_h2 <= new_h2[15:0];
         c_ct <= new_ct[15:0];
         c_dl <= new_dl[15:0];
-        w    <= w_nx;                   // counts every run word, frozen or not
         if (cut_h1) clamp_h1 <= 1'b1;
         if (cut_h2) clamp_h2 <= 1'b1;
         if (cut_ct) clamp_ct <= 1'b1;
@@ -203,24 +230,47 @@ module adapt (
     ct_full = c_ct >>> 9;
   end
 
-  // th_er's register: the next word's block (w_nx as w takes it), h1 +- dLev of the codes now, cut to +-127.
+  // ---- the schedule: the next word's block, and this word's signals to los_det ----
+  always_comb begin
+    restart = load || hold || (run != run_q);
+    jump    = run && a_blk && (freeze || probe);
+    blk_end = (wi == blk_mask);
+    if (restart || jump) begin
+      b_nx  = 4'd0;
+      wi_nx = 8'd0;
+    end else if (blk_end) begin
+      b_nx  = (b == 4'd1) ? (run ? 4'd2 : 4'd0) : (b + 4'd1);
+      wi_nx = 8'd0;
+    end else begin
+      b_nx  = b;
+      wi_nx = wi + 8'd1;
+    end
+    blk_nx = b_nx[0];
+    det    = !a_blk;
+    det_nx = ~|b_nx[3:1];
+    dcnt   = !a_blk && !blank;
+    dneg   = b[0];
+    dstart = (b == 4'd0) && (wi == 8'd0);
+    dend   = (b == 4'd1) && blk_end;
+  end
+
+  // th_er's register: the next word's block, h1 +- dLev of the codes now cut to +-127, or a detector level.
   // The cut acts only on codes loaded outside the dLev reach (|h1| + dLev > 127) before their first update.
-  logic signed [9:0] th_p, th_m, th_rc;
-  logic signed [7:0] th_q;
+  logic signed [9:0] th_p, th_m;
+  logic signed [7:0] th_q, th_dp, th_dm;
   function automatic logic signed [7:0] cut127(input logic signed [9:0] v);
     return (v > 10'sd127) ? 8'sd127 : (v < -10'sd127) ? -8'sd127 : v[7:0];
   endfunction
   always_comb begin
-    w_nx   = run ? (w + 16'd1) : 16'd0;
-    blk_nx = w_nx[blk_log2];
     th_p   = 10'(h1_full) + 10'(dl_full);      // both candidates beside the block's select
     th_m   = 10'(h1_full) - 10'(dl_full);
-    th_rc  = 10'(rc_h1) + 10'({2'b0, rc_dl});
+    th_dp  = $signed({1'b0, los_lvl});         // the detector levels: +los_lvl, 1 - los_lvl
+    th_dm  = 8'sd1 - $signed({1'b0, los_lvl});
   end
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)    th_q <= '0;
-    else if (load) th_q <= cut127(th_rc);     // block 0 of the reset codes
-    else           th_q <= blk_nx ? cut127(th_m) : cut127(th_p);
+    if (!rst_n)      th_q <= '0;
+    else if (det_nx) th_q <= blk_nx ? th_dm : th_dp;
+    else             th_q <= blk_nx ? cut127(th_m) : cut127(th_p);
   end
 
   // The clamps keep every code within its port's width, so the upper bits dropped here are sign copies.

@@ -39,6 +39,7 @@ module regs (
   output logic [5:0]        los_min,
   output logic [7:0]        los_words,
   output logic [6:0]        det_lvl,
+  output logic [6:0]        los_lvl,    // LOSCFG[30:24]: the detector blocks' level (DR25), >= 1
   output logic [23:0]       check_words,
   output logic [7:0]        check_errs,
   // status in
@@ -98,7 +99,7 @@ module regs (
   logic [3:0]        w_blk, w_sh_ct;
   logic [2:0]        w_sh_tap;
   logic [7:0]        w_cal_wait, w_cal_avg, w_los_words, w_rc_dl;
-  logic [6:0]        w_det_lvl;
+  logic [6:0]        w_det_lvl, w_los_lvl;
   logic signed [7:0] w_rc_h1, w_rc_h2;
   always_comb begin
     w_blk       = (pwdata[23:20] == 4'd0) ? 4'd1 : (pwdata[23:20] > 4'd8) ? 4'd8 : pwdata[23:20];
@@ -108,6 +109,7 @@ module regs (
     w_cal_avg   = (pwdata[15:8] == 8'd0) ? 8'd1 : pwdata[15:8];
     w_los_words = (pwdata[15:8] == 8'd0) ? 8'd1 : pwdata[15:8];
     w_det_lvl   = (pwdata[22:16] == 7'd0) ? 7'd1 : pwdata[22:16];
+    w_los_lvl   = (pwdata[30:24] == 7'd0) ? 7'd1 : pwdata[30:24];
     w_rc_h1     = ($signed(pwdata[15:8]) < -8'sd127) ? -8'sd127 : $signed(pwdata[15:8]);
     w_rc_dl     = (pwdata[23:16] > 8'd127) ? 8'd127 : pwdata[23:16];
     w_rc_h2     = ($signed(pwdata[31:24]) < -8'sd63) ? -8'sd63 :
@@ -139,6 +141,7 @@ module regs (
       los_min     <= 6'd4;
       los_words   <= 8'd4;
       det_lvl     <= 7'd4;
+      los_lvl     <= 7'd2;
       check_words <= 24'h00_0040;
       check_errs  <= 8'd0;
     end else begin
@@ -179,6 +182,7 @@ module regs (
             los_min   <= pwdata[5:0];
             los_words <= w_los_words;
             det_lvl   <= w_det_lvl;
+            los_lvl   <= w_los_lvl;
           end
           A_CHKCFG: begin
             check_words <= pwdata[23:0];
@@ -223,7 +227,7 @@ module regs (
         A_ADGAIN:   rd_n = {20'd0, sh_ct, 5'd0, sh_tap};
         A_RSTCODES: rd_n = {rc_h2, rc_dl, rc_h1, 4'd0, rc_ctle};
         A_CODES:    rd_n = {code_h2, code_dl, code_h1, 4'd0, code_ctle};
-        A_LOSCFG:   rd_n = {9'd0, det_lvl, los_words, 2'd0, los_min};
+        A_LOSCFG:   rd_n = {1'b0, los_lvl, 1'b0, det_lvl, los_words, 2'd0, los_min};
         A_CHKCFG:   rd_n = {check_errs, check_words};
         A_CHK_BITS: rd_n = chk_bits;
         A_CHK_ERRS: rd_n = chk_errs;

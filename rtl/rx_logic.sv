@@ -15,7 +15,10 @@
 //  - the h2 output is forced to code 0 while cal = 1 and adapt's h2 counter keeps its value, so h2 comes
 //    back unchanged after the calibration (second review, case 4);
 //  - the CTLE code always comes from adapt (DR4: the second calibration runs at the adapted code).
-// adapt's freeze is the loss-of-signal flag as it stands after the previous word (one word behind).
+// adapt's freeze is the loss-of-signal flag as it stands after the previous word (one word behind), its probe
+// los_det's request for a detector pair; los_det counts the error slicer's hits in adapt's detector blocks
+// (DR25), where th_er is a fixed level (+los_lvl or 1 - los_lvl) plus o_er, and adapt's schedule waits at
+// its start through a calibration (hold = cal).
 // rst_n: power-on reset, active low, asserted asynchronously and released synchronously to ck2g. wclk does
 // not run while rst_n is low (the divider is held), so the wclk flops are reset by rst_n's asynchronous
 // assertion alone: a simulation must give rst_n a falling edge (a signal that starts at 0 has none).
@@ -83,7 +86,7 @@ module rx_logic (
   logic [7:0]  rc_dl;
   logic [5:0]  los_min;
   logic [7:0]  los_words;
-  logic [6:0]  det_lvl;
+  logic [6:0]  det_lvl, los_lvl;
   logic [23:0] check_words;
   logic [7:0]  check_errs;
 
@@ -99,13 +102,15 @@ module rx_logic (
 
   // ---- codes ----
   logic signed [7:0] a_h1, a_h2, a_th_er;
-  logic              a_blk_nx;
+  logic              a_blk_nx, a_det_nx, a_det;
+  logic              probe, dcnt, dneg, dstart, dend, jump;   // the detector pairs (adapt <-> los_det)
   logic [7:0]        a_dl;
   logic signed [7:0] c_th_ep, c_th_em, c_th_op, c_th_om, c_th_er;
   logic [3:0]        tho_er, tho_ep, tho_em, tho_op, tho_om;
 
   los_det u_los (
-    .clk(wclk), .rst_n, .data, .los_min, .los_words, .los
+    .clk(wclk), .rst_n, .load, .data, .err, .dcnt, .dneg, .dstart, .dend, .jump, .los_min, .los_words,
+    .los, .probe
   );
 
   prbs7_chk u_chk (
@@ -114,9 +119,10 @@ module rx_logic (
   );
 
   adapt u_adapt (
-    .clk(wclk), .rst_n, .load, .run(adapt_run), .freeze(los), .data, .err,
-    .blk_log2, .blank_words, .sh_tap, .sh_ct, .rc_ctle, .rc_h1, .rc_dl, .rc_h2,
-    .h1(a_h1), .dl(a_dl), .h2(a_h2), .ctle, .th_er(a_th_er), .blk_nx(a_blk_nx),
+    .clk(wclk), .rst_n, .load, .run(adapt_run), .freeze(los), .probe, .hold(cal), .data, .err,
+    .blk_log2, .blank_words, .sh_tap, .sh_ct, .rc_ctle, .rc_h1, .rc_dl, .rc_h2, .los_lvl,
+    .h1(a_h1), .dl(a_dl), .h2(a_h2), .ctle, .th_er(a_th_er), .blk_nx(a_blk_nx), .det(a_det), .det_nx(a_det_nx),
+    .dcnt, .dneg, .dstart, .dend, .jump,
     .clamp_h1, .clamp_dl, .clamp_h2, .clamp_ct
   );
 
@@ -146,7 +152,7 @@ module rx_logic (
     return (x > 9'sd127) ? 8'sd127 : (x < -9'sd127) ? -8'sd127 : x[7:0];
   endfunction
   logic signed [8:0] s_ep, s_em, s_op, s_om, s_er;
-  logic signed [7:0] er_q, er_p, er_m, er_rc;   // th_er's port register and its next values (below)
+  logic signed [7:0] er_q, er_p, er_m, er_dp, er_dm;   // th_er's port register and its next values (below)
   assign s_ep = 9'(a_h1) + sm4(tho_ep);
   assign s_em = sm4(tho_em) - 9'(a_h1);
   assign s_op = 9'(a_h1) + sm4(tho_op);
@@ -169,8 +175,9 @@ module rx_logic (
   assign th_er = cal ? c_th_er : er_q;
 
   // er_q: cut127(adapt's th_er + o_er) one edge early. adapt's th_er takes h1 + dLev or h1 - dLev of the
-  // codes now (blk_nx: the next word's block), each cut to +-127, or at a load the reset codes' h1 + dLev;
-  // the two candidates take o_er beside the block's select. A load also clears o_er (offset_cal's flag_clr).
+  // codes now (blk_nx: the next word's block), each cut to +-127, or in a detector block (det_nx) the level
+  // los_lvl or 1 - los_lvl (a load restarts the schedule at the first of these); the candidates take o_er
+  // beside the block's select. A load also clears o_er (offset_cal's flag_clr), so it takes los_lvl alone.
   // o_er is read as it stands before the edge: it changes only in a calibration (cal = 1, where the lane
   // sees offset_cal's threshold) and at a load.
   function automatic logic signed [7:0] cut10(input logic signed [9:0] x);
@@ -179,12 +186,14 @@ module rx_logic (
   always_comb begin
     er_p  = cut127(9'(cut10(10'(a_h1) + 10'({2'b0, a_dl}))) + sm4(tho_er));
     er_m  = cut127(9'(cut10(10'(a_h1) - 10'({2'b0, a_dl}))) + sm4(tho_er));
-    er_rc = cut10(10'(rc_h1) + 10'({2'b0, rc_dl}));
+    er_dp = cut127(9'({2'b0, los_lvl}) + sm4(tho_er));
+    er_dm = cut127(9'sd1 - 9'({2'b0, los_lvl}) + sm4(tho_er));
   end
   always_ff @(posedge wclk or negedge rst_n) begin
-    if (!rst_n)    er_q <= '0;
-    else if (load) er_q <= er_rc;
-    else           er_q <= a_blk_nx ? er_m : er_p;
+    if (!rst_n)        er_q <= '0;
+    else if (load)     er_q <= $signed({1'b0, los_lvl});
+    else if (a_det_nx) er_q <= a_blk_nx ? er_dm : er_dp;
+    else               er_q <= a_blk_nx ? er_m : er_p;
   end
 
   // The cut flags: sticky while the adapted thresholds reach the lane, cleared by a sequence's load.
@@ -203,13 +212,19 @@ module rx_logic (
   logic signed [7:0] h2_out;
   assign h2_out = cal ? 8'sd0 : a_h2;
 
+  // DR25: and in the detector blocks of an adapt step, so that the error slicer's input on an idle line is its
+  // offset alone, whatever the decisions (a closed eye makes them wrong). The adaptation block after a pair
+  // starts with blank words, which cover the tap's return.
+  logic signed [7:0] h2_lane;
+  assign h2_lane = (adapt_run && a_det) ? 8'sd0 : h2_out;
+
   // Sign and magnitude for the lane (DR13): h2_sgn = 1 inverts d(k-2) in h2_ser; 0 has sign bit 0.
   // adapt clamps h2 to -63..63, so the magnitude fits six bits and bits [7:6] of it are always 0.
   /* verilator lint_off UNUSEDSIGNAL */   // bits [7:6] are 0 by adapt's h2 clamp
   logic [7:0] h2_abs;
   /* verilator lint_on UNUSEDSIGNAL */
-  assign h2_abs = h2_out[7] ? 8'(-h2_out) : 8'(h2_out);
-  assign h2_sgn = h2_out[7];
+  assign h2_abs = h2_lane[7] ? 8'(-h2_lane) : 8'(h2_lane);
+  assign h2_sgn = h2_lane[7];
   assign h2_mag = h2_abs[5:0];
 
   regs u_regs (
@@ -217,7 +232,7 @@ module rx_logic (
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .ctrl_run, .ack_p, .clr_p, .to_req, .to_cal, .to_adapt, .to_check, .max_retries,
     .cal_wait, .cal_avg, .adapt_len, .blk_log2, .blank_words, .sh_tap, .sh_ct,
-    .rc_ctle, .rc_h1, .rc_dl, .rc_h2, .los_min, .los_words, .det_lvl, .check_words, .check_errs,
+    .rc_ctle, .rc_h1, .rc_dl, .rc_h2, .los_min, .los_words, .det_lvl, .los_lvl, .check_words, .check_errs,
     .st_state(state), .st_req_idle(req_idle), .st_req_prbs(req_prbs), .st_ready(ready),
     .st_failed(failed), .st_los(los), .st_locked(locked), .st_cal(cal), .st_fail_state(fail_state),
     .st_to({to_check_seen, to_adapt_seen, to_cal_seen, to_req_seen}), .st_live(live_seen), .st_retries(retries),

@@ -45,6 +45,8 @@ CASES = [
     "cal_live_line",    # DR21
     "cal_idle_level",   # DR21
     "model_lane",       # DR19: rx_logic trains the model's tt lane (LANE_FILE; cal_offsets takes its trim)
+    "los_dead_line",    # DR25: an idle far end at the reset codes, 20 seeds (LANE_FILE)
+    "los_small_cursor", # DR25, adapt-lockup: the tt lane's cursors x 0.13, live (LANE_FILE)
 ]
 
 LANE_FILE = os.path.join(ROOT, "tb", "lanes", "tt.lane")   # the model's lane at tt (bench/model.py made it)
@@ -127,7 +129,7 @@ def run_case(binary, out, name, veclist):
     os.makedirs(cdir, exist_ok=True)
     cmd = [binary, "+case=" + name, "+verilator+seed+%d" % SEED, "+verilator+rand+reset+2",
            "+veclist=" + veclist]
-    if name in ("model_lane", "cal_offsets"):
+    if name in ("model_lane", "cal_offsets", "los_dead_line", "los_small_cursor"):
         cmd.append("+lane=" + LANE_FILE)
     log = os.path.join(cdir, "run.log")
     try:

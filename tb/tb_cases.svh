@@ -194,7 +194,7 @@
     rw = '{'{A_CTRL, 32'h0}, '{A_TO_REQ, 32'h00FF_FFFF}, '{A_TO_CAL, 32'h0000_4000},
            '{A_TO_ADAPT, 32'h0004_0000}, '{A_TO_CHECK, 32'h0000_1000}, '{A_SEQCFG, 32'h2},
            '{A_CALCFG, 32'h0000_1010}, '{A_ADCFG, 32'h0240_2000}, '{A_ADGAIN, 32'h0},
-           '{A_RSTCODES, 32'h0028_0008}, '{A_LOSCFG, 32'h0004_0404}, '{A_CHKCFG, 32'h0000_0040}};
+           '{A_RSTCODES, 32'h0028_0008}, '{A_LOSCFG, 32'h0204_0404}, '{A_CHKCFG, 32'h0000_0040}};
     ro_a = '{A_ID, A_STATUS, A_FLAGS, A_CODES, A_CHK_BITS, A_CHK_ERRS, A_TRIM0, A_TRIM1, A_THRESH, A_ERRTH,
              A_THOFS};
     // reset values
@@ -239,8 +239,8 @@
               // ctle 15, h1 -1, dLev 255 -> 127, h2 -1 | h1 -128 -> -127, dLev 128 -> 127, h2 -128 -> -63 |
               // h2 127 -> 63 | in range
               32'hFF7F_FF0F, 32'hC17F_8100, 32'h3F50_7F05, 32'h2114_0A03,
-              // los_words 0 -> 1, det_lvl 0 -> 1
-              32'h007F_FF3F, 32'h0001_0100, 32'h0001_123A, 32'hFFFF_FFFF, 32'h1234_5678,
+              // los_words 0 -> 1, det_lvl 0 -> 1, los_lvl 0 -> 1
+              32'h7F7F_FF3F, 32'h0101_0100, 32'h0101_123A, 32'hFFFF_FFFF, 32'h1234_5678,
               // CTRL: run 0, ack and clr read 0
               32'h0000_0000};
     foreach (waddr[i]) begin
@@ -967,17 +967,28 @@
   endtask
 
   // ------------------------------------------------------------------------------------------------------
-  // 12 los_freeze (second review, case 1; DR9): during an adapt step the far end goes idle: los rises within
-  // a few words and the codes do not move while it lasts; when data returns los falls and adaptation resumes
-  // (the codes move again, and the step ends only after adapt_len words without loss of signal).
+  // 12 los_freeze (second review, case 1; DR9, DR25): during an adapt step the far end goes idle: the probe (the
+  // decisions stop moving) stops the votes within a few words and its detector pair raises los; the codes do not
+  // move from then on; when data returns los falls after a pair and adaptation resumes (the codes move again,
+  // and the step ends only after adapt_len words without loss of signal). Live PRBS7 at the adapted codes never
+  // raises los: no word with los = 1 from the first pair's verdict to the idle stretch and after data is back.
+  int     lf_live_los = 0;               // ADAPT1 words with los = 1 while live PRBS7 had been seen by a pair
+  bit     lf_watch = 1'b0;
+  always @(posedge wclk) begin
+    #5;
+    if (lf_watch && `SEQ_STATE == 4'(S_ADAPT1) && lane.far_prbs && los) lf_live_los++;
+  end
+
   task automatic c_los_freeze();
-    int last;
+    int last, L;
     bit to;
-    logic [31:0] c_at, c_now, c_prev;
-    longint t_idle, t_rise, t_back, t_fall;
-    int moved_in_los, moved_after, frozen_checks, idle_len;
+    logic [31:0] c_now;
+    logic [31:0] codes_at, codes_w;
+    longint t_idle, t_probe, t_rise, t_back, t_fall;
+    int moved_held, held_words, moved_after, idle_len;
     string idle_word;
     max_ck2g = 400000;
+    L = 16;                                           // blk_log2 4 at reset
     lane.far_prbs = 1'b0;
     power_on(20);
     wait_words(4);
@@ -986,18 +997,24 @@
     start_seq();
     run_user(1 << S_ADAPT1 | 1 << S_SAFE, 4000, last, to);
     chk(last == S_ADAPT1, $sformatf("ADAPT1 reached (state %0d)", last));
+    wait (!los);                                      // the step's first detector pair: the line is live
+    lf_watch = 1'b1;
     wait_words(150);                                  // the codes are on their way
     // the far end goes idle for idle_len words (no request: a link partner that stops)
+    lf_watch = 1'b0;
     idle_len = 400;
     lane.far_prbs = 1'b0;
     t_idle = wcnt;
+    t_probe = -1;
     t_rise = -1;
-    moved_in_los = 0;
-    frozen_checks = 0;
+    moved_held = 0;
+    held_words = 0;
     idle_word = "";
+    codes_at = '0;
     for (int w = 0; w < idle_len; w++) begin
       @(posedge wclk);
       #10;
+      codes_w = {dut.a_h2, dut.a_dl, dut.a_h1, 4'd0, ctle};
       if (w == 20) begin
         logic [31:0] dw;
         int ntr;
@@ -1008,63 +1025,71 @@
                               ntr, s8(th_ep), 2.5 * real'(s8(th_ep)));
         info(idle_word);
       end
-      if (los && t_rise < 0) begin
-        t_rise = wcnt;
-        wait_words(2);                               // freeze applies from the word after los
-        w += 2;
-        rd(A_CODES, c_at);
-        w += 2;
-      end else if (los && t_rise >= 0 && (w % 16) == 0) begin
-        rd(A_CODES, c_now);
-        w += 2;
-        frozen_checks++;
-        if (c_now != c_at) moved_in_los++;
+      if (t_probe < 0 && dut.u_los.probe) t_probe = wcnt;
+      if (t_rise < 0 && los) t_rise = wcnt;
+      // the votes of the word before the probe act at the end of the next: the codes hold two words after it
+      if (t_probe >= 0 && wcnt == t_probe + 2) codes_at = codes_w;
+      else if (t_probe >= 0 && wcnt > t_probe + 2) begin
+        held_words++;
+        if (codes_w != codes_at) moved_held++;
       end
     end
-    if (t_rise >= 0)
-      chk(t_rise - t_idle <= 4 + 4, $sformatf("far end idle: los rose after %0d words (los_words 4)", t_rise - t_idle));
-    else
-      chk(1'b0, $sformatf("far end idle: los never rose in %0d words (%s)", idle_len, idle_word));
-    if (t_rise >= 0)
-      chk(frozen_checks > 5 && moved_in_los == 0,
-          $sformatf("codes held while los = 1 (%0d of %0d reads moved)", moved_in_los, frozen_checks));
-    else
-      chk(1'b0, "codes held while los = 1: not shown, los never rose");
+    chk(t_probe >= 0 && t_probe - t_idle <= 4 + 4,
+        $sformatf("far end idle: the probe after %0d words (los_words 4; %s)", t_probe < 0 ? -1 : t_probe - t_idle,
+                  idle_word));
+    chk(t_rise >= 0 && t_probe >= 0 && t_rise - t_probe <= 2 * L + 2,
+        $sformatf("far end idle: los rose %0d words after the probe (a detector pair, 2 x %0d words)",
+                  (t_rise < 0 || t_probe < 0) ? -1 : t_rise - t_probe, L));
+    chk(held_words > idle_len - 20 && moved_held == 0,
+        $sformatf("codes held from the probe to the end of the idle stretch (%0d of %0d words moved)", moved_held,
+                  held_words));
     rd(A_STATUS, c_now);
     chk(c_now[3:0] == 4'(S_ADAPT1), $sformatf("still in ADAPT1 while the far end is idle (state %0d)", c_now[3:0]));
     // data returns
     lane.far_prbs = 1'b1;
     t_back = wcnt;
     t_fall = -1;
-    rd(A_CODES, c_prev);
+    codes_at = {dut.a_h2, dut.a_dl, dut.a_h1, 4'd0, ctle};
     moved_after = 0;
     for (int w = 0; w < 300; w++) begin
       @(posedge wclk);
       #10;
-      if (!los && t_fall < 0) t_fall = wcnt;
-      if ((w % 16) == 0) begin
-        rd(A_CODES, c_now);
-        w += 2;
-        if (c_now != c_prev) moved_after++;
-        c_prev = c_now;
+      if (!los && t_fall < 0) begin
+        t_fall = wcnt;
+        lf_watch = 1'b1;
       end
+      codes_w = {dut.a_h2, dut.a_dl, dut.a_h1, 4'd0, ctle};
+      if (codes_w != codes_at) moved_after++;
+      codes_at = codes_w;
     end
-    chk(t_fall >= 0 && t_fall - t_back <= 8, $sformatf("data back: los is 0 after %0d words",
-                                                       t_fall < 0 ? -1 : t_fall - t_back));
-    chk(moved_after > 0, $sformatf("adaptation resumed: the codes moved in %0d of the reads after", moved_after));
+    chk(t_fall >= 0 && t_fall - t_back <= 4 * L + 4,
+        $sformatf("data back: los is 0 after %0d words (at most two pairs, %0d)", t_fall < 0 ? -1 : t_fall - t_back,
+                  4 * L + 4));
+    chk(moved_after > 0, $sformatf("adaptation resumed: the codes moved in %0d of the words after", moved_after));
     run_user(1 << S_REQ_IDLE2 | 1 << S_SAFE, 8000, last, to);
+    lf_watch = 1'b0;
     chk(last == S_REQ_IDLE2, $sformatf("ADAPT1 ended (state %0d)", last));
-    // the idle words are not words without loss of signal: the step needs adapt_len more
-    chk(step_span(S_ADAPT1) >= 3000 + idle_len - 8,
-        $sformatf("ADAPT1 took %0d words: adapt_len 3000 plus the %0d words of idle far end (>= %0d)",
-                  step_span(S_ADAPT1), idle_len, 3000 + idle_len - 8));
+    chk(lf_live_los == 0, $sformatf("live PRBS7 at the adapted codes: %0d ADAPT1 words with los = 1", lf_live_los));
+    // the words with los = 1 are not words without loss of signal: the step needs adapt_len more
+    if (t_rise >= 0 && t_fall >= 0)
+      chk(step_span(S_ADAPT1) >= 3000 + (t_fall - t_rise) - 2,
+          $sformatf("ADAPT1 took %0d words: adapt_len 3000 plus the %0d words with los = 1 (>= %0d)",
+                    step_span(S_ADAPT1), t_fall - t_rise, 3000 + (t_fall - t_rise) - 2));
     wr(A_CTRL, 32'h0);
   endtask
 
   // ------------------------------------------------------------------------------------------------------
-  // 13 adapt_bitexact (DR3): rtl/adapt.sv driven with every adapt_*.vec file of model/vectors.py; every
-  // output (h1, dLev, h2, ctle, th_er, the clamp flags) equal to the file's after every word.
-  logic        bx_rst_n = 1'b0, bx_load = 1'b0, bx_run = 1'b0, bx_freeze = 1'b0;
+  // 13 adapt_bitexact (DR3, DR25): rtl/adapt.sv and rtl/los_det.sv (fed with the word and adapt's schedule)
+  // driven with every adapt_*.vec file of model/vectors.py; every output (h1, dLev, h2, ctle, th_er, the clamp
+  // flags, los, probe) equal to the file's after every word.
+  logic        bx_rst_n = 1'b0, bx_load = 1'b0, bx_run = 1'b0, bx_freeze = 1'b0, bx_probe = 1'b0, bx_hold = 1'b0;
+  logic [6:0]  bx_los_lvl = 7'd2;
+  logic [5:0]  bx_los_min = 6'd4;
+  logic [7:0]  bx_los_words = 8'd4;
+  wire         bx_dcnt, bx_dneg, bx_dstart, bx_dend, bx_jump, bx_los, bx_probe_o;
+  /* verilator lint_off UNUSEDSIGNAL */
+  wire         bx_blk_nx, bx_det, bx_det_nx;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [31:0] bx_data = '0;
   logic [15:0] bx_err = '0;
   logic [3:0]  bx_blk = 4'd4, bx_blank = 4'd2, bx_sh_ct = 4'd0, bx_rc_ctle = 4'd8;
@@ -1077,14 +1102,23 @@
   wire         bx_f_h1, bx_f_dl, bx_f_h2, bx_f_ct;
 
   adapt u_bx (
-    .clk(wclk), .rst_n(bx_rst_n), .load(bx_load), .run(bx_run), .freeze(bx_freeze), .data(bx_data),
+    .clk(wclk), .rst_n(bx_rst_n), .load(bx_load), .run(bx_run), .freeze(bx_freeze), .probe(bx_probe),
+    .hold(bx_hold), .data(bx_data),
     .err(bx_err), .blk_log2(bx_blk), .blank_words(bx_blank), .sh_tap(bx_sh_tap), .sh_ct(bx_sh_ct),
-    .rc_ctle(bx_rc_ctle), .rc_h1(bx_rc_h1), .rc_dl(bx_rc_dl), .rc_h2(bx_rc_h2),
-    .h1(bx_h1), .dl(bx_dl), .h2(bx_h2), .ctle(bx_ctle), .th_er(bx_th_er),
+    .rc_ctle(bx_rc_ctle), .rc_h1(bx_rc_h1), .rc_dl(bx_rc_dl), .rc_h2(bx_rc_h2), .los_lvl(bx_los_lvl),
+    .h1(bx_h1), .dl(bx_dl), .h2(bx_h2), .ctle(bx_ctle), .th_er(bx_th_er), .blk_nx(bx_blk_nx), .det(bx_det),
+    .det_nx(bx_det_nx),
+    .dcnt(bx_dcnt), .dneg(bx_dneg), .dstart(bx_dstart), .dend(bx_dend), .jump(bx_jump),
     .clamp_h1(bx_f_h1), .clamp_dl(bx_f_dl), .clamp_h2(bx_f_h2), .clamp_ct(bx_f_ct));
 
+  los_det u_bxl (
+    .clk(wclk), .rst_n(bx_rst_n), .load(bx_load), .data(bx_data), .err(bx_err), .dcnt(bx_dcnt), .dneg(bx_dneg),
+    .dstart(bx_dstart), .dend(bx_dend), .jump(bx_jump), .los_min(bx_los_min), .los_words(bx_los_words),
+    .los(bx_los), .probe(bx_probe_o));
+
   task automatic bx_file(input string path, output int nwords, output int nbad, output string first_bad);
-    int fd, r, blk, blank, sht, shc, rctle, rh1, rdl, rh2, run, frz, eh1, edl, eh2, ectle, eth;
+    int fd, r, blk, blank, sht, shc, rctle, rh1, rdl, rh2, llvl, lmin, lwords, run, hld, frz, prb, eh1, edl, eh2,
+        ectle, eth, elos, eprb;
     logic [31:0] d;
     logic [15:0] e;
     logic [3:0] ef;
@@ -1098,8 +1132,9 @@
       first_bad = {"cannot open ", path};
       return;
     end
-    r = $fscanf(fd, "%d %d %d %d %d %d %d %d", blk, blank, sht, shc, rctle, rh1, rdl, rh2);
-    if (r != 8) begin
+    r = $fscanf(fd, "%d %d %d %d %d %d %d %d %d %d %d", blk, blank, sht, shc, rctle, rh1, rdl, rh2, llvl, lmin,
+                lwords);
+    if (r != 11) begin
       nbad = -1;
       first_bad = "bad header";
       $fclose(fd);
@@ -1108,11 +1143,12 @@
     r = $fscanf(fd, "%d", n);
     bx_blk = 4'(blk); bx_blank = 4'(blank); bx_sh_tap = 3'(sht); bx_sh_ct = 4'(shc);
     bx_rc_ctle = 4'(rctle); bx_rc_h1 = 8'(rh1); bx_rc_dl = 8'(rdl); bx_rc_h2 = 8'(rh2);
+    bx_los_lvl = 7'(llvl); bx_los_min = 6'(lmin); bx_los_words = 8'(lwords);
     // reset (p = 0), then one load word (its data 0, so p stays 0), then the file's words
     @(posedge wclk);
     #1;
     bx_rst_n = 1'b0;
-    bx_load = 1'b0; bx_run = 1'b0; bx_freeze = 1'b0; bx_data = '0; bx_err = '0;
+    bx_load = 1'b0; bx_run = 1'b0; bx_freeze = 1'b0; bx_probe = 1'b0; bx_hold = 1'b0; bx_data = '0; bx_err = '0;
     @(posedge wclk);
     #1;
     bx_rst_n = 1'b1;
@@ -1123,23 +1159,25 @@
     #1;
     bx_load = 1'b0;
     for (int i = 0; i < n; i++) begin
-      r = $fscanf(fd, "%h %h %d %d %d %d %d %d %d %h", d, e, run, frz, eh1, edl, eh2, ectle, eth, ef);
-      if (r != 10) begin
+      r = $fscanf(fd, "%h %h %d %d %d %d %d %d %d %d %d %h %d %d", d, e, run, hld, frz, prb, eh1, edl, eh2, ectle,
+                  eth, ef, elos, eprb);
+      if (r != 14) begin
         nbad++;
         if (first_bad == "") first_bad = $sformatf("line of word %0d unreadable", i);
         break;
       end
-      bx_data = d; bx_err = e; bx_run = run[0]; bx_freeze = frz[0];
+      bx_data = d; bx_err = e; bx_run = run[0]; bx_hold = hld[0]; bx_freeze = frz[0]; bx_probe = prb[0];
       @(posedge wclk);                 // the word is taken here
       #1;                              // its update shows until the next edge
       nwords++;
       if (int'(bx_h1) != eh1 || int'(bx_dl) != edl || int'(bx_h2) != eh2 || int'(bx_ctle) != ectle ||
-          int'(bx_th_er) != eth || {bx_f_ct, bx_f_h2, bx_f_dl, bx_f_h1} != ef) begin
+          int'(bx_th_er) != eth || {bx_f_ct, bx_f_h2, bx_f_dl, bx_f_h1} != ef || int'(bx_los) != elos ||
+          int'(bx_probe_o) != eprb) begin
         nbad++;
         if (first_bad == "")
-          first_bad = $sformatf("word %0d: rtl h1 %0d dl %0d h2 %0d ctle %0d th_er %0d flags %h, model %0d %0d %0d %0d %0d %h",
+          first_bad = $sformatf("word %0d: rtl h1 %0d dl %0d h2 %0d ctle %0d th_er %0d flags %h los %0d probe %0d, model %0d %0d %0d %0d %0d %h %0d %0d",
                                 i, bx_h1, bx_dl, bx_h2, bx_ctle, bx_th_er, {bx_f_ct, bx_f_h2, bx_f_dl, bx_f_h1},
-                                eh1, edl, eh2, ectle, eth, ef);
+                                bx_los, bx_probe_o, eh1, edl, eh2, ectle, eth, ef, elos, eprb);
       end
     end
     $fclose(fd);
@@ -1372,4 +1410,147 @@
         wr(A_CTRL, 32'h0);
       end
     end
+  endtask
+
+  // ------------------------------------------------------------------------------------------------------
+  // los_dead_line (DR25): a far end that acknowledges req_prbs but stays idle, on the model's tt lane
+  // (tb/lanes/tt.lane) with 1 mV of noise, each slicer's offset drawn at 30 mV sigma and the calibration run
+  // first, so that at the reset codes (h1 0, h2 0) every data slicer sits within about a code of the idle
+  // level and its decisions are random. Over LD_SEEDS seeds (each a run of the sequence with short time-outs):
+  // los high in every ADAPT1 word after los_words, the codes at their reset values in every ADAPT1 word, SAFE
+  // at the adapt time-out. The transition rule's own verdict on the same words is counted (info): it is what
+  // the review's run saw live.
+  localparam int LD_SEEDS = 20;
+  localparam int LD_TO_ADAPT = 400;             // words a try of ADAPT1 may take (TO_ADAPT)
+  bit     ld_on = 1'b0;
+  longint ld_words = 0, ld_los_low = 0, ld_moved = 0, ld_trans_live = 0;
+  int     ld_in_step = 0;                       // words since ADAPT1 (or its retry) started
+  logic [3:0] ld_state_q = '0;
+  logic [3:0] ld_retries_q = '0;
+  logic [31:0] ld_rc;                           // the reset codes as CODES reads them (ctle, h1, dLev, h2)
+  always @(posedge wclk) begin
+    #5;
+    if (ld_on && `SEQ_STATE == 4'(S_ADAPT1)) begin
+      if (ld_state_q != 4'(S_ADAPT1) || dut.u_seq.retries != ld_retries_q) ld_in_step = 0;
+      ld_in_step++;
+      if (ld_in_step > 4) begin                  // los_words 4: the words after them
+        ld_words++;
+        if (!los) ld_los_low++;
+        if ({dut.a_h2, dut.a_dl, dut.a_h1, 4'd0, ctle} != ld_rc) ld_moved++;
+        if (!dut.u_los.quiet) ld_trans_live++;
+      end
+    end
+    ld_state_q = `SEQ_STATE;
+    ld_retries_q = dut.u_seq.retries;
+  end
+
+  task automatic c_los_dead_line();
+    int last, safe_ok;
+    bit to;
+    logic [31:0] v, c;
+    bit [31:0] st;
+    real spare;
+    bit have;
+    max_ck2g = 4 * 64'(LD_SEEDS) * 4200;
+    chk(lanef.loaded, $sformatf("the lane file %s loaded (%s)", lanef.lane_path, lanef.load_error));
+    if (!lanef.loaded) return;
+    use_file = 1'b1;
+    lane.far_prbs = 1'b0;
+    power_on(20);
+    wait_words(4);
+    wr(A_CALCFG, 32'h0000_0808);               // cal_wait 8, cal_avg 8: 85 x 16 words a calibration
+    wr(A_TO_ADAPT, 32'(LD_TO_ADAPT));
+    rd(A_RSTCODES, ld_rc);
+    ld_rc = {ld_rc[31:24], ld_rc[23:16], ld_rc[15:8], 4'd0, ld_rc[3:0]};
+    u_switch_prbs = 1'b0;                        // the far end acknowledges req_prbs and stays idle
+    safe_ok = 0;
+    for (int seed = 1; seed <= LD_SEEDS; seed++) begin
+      string offs;
+      st = 32'h5EED_0000 ^ (32'(seed) * 32'h9E37_79B9);
+      have = 1'b0;
+      offs = "";
+      for (int x = 0; x < 5; x++) begin
+        lanef.slicer_mv[x] = 30.0 * tb_rand::gauss(st, spare, have);
+        offs = {offs, $sformatf(" %.1f", lanef.slicer_mv[x])};
+      end
+      lanef.noise_state = 32'h1234_5678 ^ (32'(seed) * 32'h85EB_CA6B);
+      if (lanef.noise_state == 0) lanef.noise_state = 32'h1;
+      ld_on = 1'b1;
+      start_seq();
+      run_user(1 << S_SAFE | 1 << S_READY | 1 << S_REQ_IDLE2, 8000, last, to);
+      ld_on = 1'b0;
+      rd(A_STATUS, v);
+      rd(A_CODES, c);
+      info($sformatf("seed %0d: slicer offsets er ep em op om%s mV; state %0d, STATUS %08h, CODES %08h", seed, offs,
+                     last, v, c));
+      if (last == S_SAFE && v[15:12] == 4'(S_ADAPT1) && v[19:16] == 4'b0100 && c == ld_rc) safe_ok++;
+      wr(A_CTRL, 32'h0);
+    end
+    u_switch_prbs = 1'b1;
+    chk(safe_ok == LD_SEEDS, $sformatf("SAFE at the adapt time-out (fail_state ADAPT1, to_adapt alone) with the reset codes in %0d of %0d seeds",
+                                       safe_ok, LD_SEEDS));
+    chk(ld_words >= 64'(LD_SEEDS) * 3 * (LD_TO_ADAPT - 8),
+        $sformatf("%0d ADAPT1 words counted over %0d seeds (3 tries of %0d words each)", ld_words, LD_SEEDS,
+                  LD_TO_ADAPT));
+    chk(ld_los_low == 0, $sformatf("los high in every ADAPT1 word after los_words: %0d of %0d words low", ld_los_low,
+                                   ld_words));
+    chk(ld_moved == 0, $sformatf("the codes at their reset values in every ADAPT1 word: %0d of %0d words moved",
+                                 ld_moved, ld_words));
+    info($sformatf("the transition rule alone (los_min 4) called %0d of these %0d words live", ld_trans_live,
+                   ld_words));
+  endtask
+
+  // ------------------------------------------------------------------------------------------------------
+  // los_small_cursor (DR25; signoff/pending adapt-lockup): the model's tt lane with every cursor scaled by 0.13
+  // (h0 6.6 mV at CTLE code 8), the far end as asked: a live line whose eye the reset codes leave closed and
+  // whose decisions may stop moving. No ADAPT word after the step's first detector pair (2 L + blank words) has
+  // los = 1, whether or not the eye then opens; the sequence then ends where it ends (READY or SAFE at CHECK).
+  longint sc_words = 0, sc_los = 0;
+  bit     sc_on = 1'b0;
+  int     sc_in_step = 0;
+  logic [3:0] sc_state_q = '0;
+  always @(posedge wclk) begin
+    #5;
+    if (sc_on && (`SEQ_STATE == 4'(S_ADAPT1) || `SEQ_STATE == 4'(S_ADAPT2))) begin
+      if (sc_state_q != `SEQ_STATE) sc_in_step = 0;
+      sc_in_step++;
+      if (sc_in_step > 2 * 16 + 4) begin         // the first pair (blk_log2 4) and its verdict
+        sc_words++;
+        if (los) sc_los++;
+      end
+    end
+    sc_state_q = `SEQ_STATE;
+  end
+
+  task automatic c_los_small_cursor();
+    int last;
+    bit to;
+    logic [31:0] v, c;
+    max_ck2g = 4 * 30000;
+    chk(lanef.loaded, $sformatf("the lane file %s loaded (%s)", lanef.lane_path, lanef.load_error));
+    if (!lanef.loaded) return;
+    for (int k = 0; k < 16; k++) for (int i = 0; i < lanef.nk; i++) lanef.cur[k][i] *= 0.13;
+    info($sformatf("cursors x 0.13: h0 %.2f mV, h1 %.2f mV at CTLE code 8", lanef.cur[8][lanef.n_pre],
+                   lanef.cur[8][lanef.n_pre + 1]));
+    use_file = 1'b1;
+    lane.far_prbs = 1'b0;
+    power_on(20);
+    wait_words(4);
+    wr(A_CALCFG, 32'h0000_0808);
+    wr(A_TO_CHECK, 32'd200);
+    wr(A_SEQCFG, 32'd0);
+    sc_on = 1'b1;
+    start_seq();
+    run_user(1 << S_SAFE | 1 << S_READY, 26000, last, to);
+    sc_on = 1'b0;
+    rd(A_STATUS, v);
+    rd(A_CODES, c);
+    info($sformatf("the sequence ended in state %0d (visited %s), STATUS %08h, CODES ctle %0d h1 %0d dLev %0d h2 %0d",
+                   last, st_list(), v, c[3:0], s8(c[15:8]), c[23:16], s8(c[31:24])));
+    chk(!to && (last == S_READY || (last == S_SAFE && v[15:12] == 4'(S_CHECK))),
+        $sformatf("both adapt steps ended (state %0d, fail_state %0d)", last, v[15:12]));
+    chk(sc_words > 2 * 8000, $sformatf("%0d ADAPT words after the first pairs", sc_words));
+    chk(sc_los == 0, $sformatf("a live line with a small main cursor: %0d of %0d ADAPT words with los = 1", sc_los,
+                               sc_words));
+    wr(A_CTRL, 32'h0);
   endtask

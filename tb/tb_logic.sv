@@ -544,7 +544,7 @@ module tb_logic;
     if (!(case_name inside {"power_reset", "registers", "deser_order", "checker_prbs", "checker_dead",
                             "cal_offsets", "cal_thresholds", "cal_h2_live", "obey_requests", "sequence_dr4",
                             "closed_eye", "timeouts", "los_freeze", "adapt_bitexact", "cal_live_line",
-                            "cal_idle_level", "model_lane"})) begin
+                            "cal_idle_level", "model_lane", "los_dead_line", "los_small_cursor"})) begin
       $display("FAIL: unknown case %s", case_name);
       $display("RESULT FAIL checks=0 fails=1");
       $finish;
@@ -568,5 +568,7 @@ module tb_logic;
   initial begin wait (started); if (case_name == "cal_live_line")  begin c_cal_live_line();  finish_case(); end end
   initial begin wait (started); if (case_name == "cal_idle_level") begin c_cal_idle_level(); finish_case(); end end
   initial begin wait (started); if (case_name == "model_lane")     begin c_model_lane();     finish_case(); end end
+  initial begin wait (started); if (case_name == "los_dead_line")  begin c_los_dead_line();  finish_case(); end end
+  initial begin wait (started); if (case_name == "los_small_cursor") begin c_los_small_cursor(); finish_case(); end end
 
 endmodule

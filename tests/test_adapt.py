@@ -1,11 +1,13 @@
 """Tests of model/adapt.py (doc/logic.md, "Adaptation core"), model/synth_lane.py and model/vectors.py.
 
-Hand-worked words (their valid samples and votes counted by hand below), each gate (run, freeze, blanking,
-d(k-1) = 1, d(k) = the block's level), each clamp, the floor of negative counters, dLev's clamp against the
-new h1, the block counter and th_er, the held votes (a word's votes act at the end of the next word) and th_er's
-register (the codes before the word's update); a case that must fail (a hand word with one error bit flipped); and the
-design review's case for alternating error thresholds: from two reset splits of h1 and dLev the codes meet on
-the synthetic lane, while a single threshold at h1 + dLev leaves them apart.
+Hand-worked words (their valid samples and votes counted by hand below), each gate (run, freeze, probe,
+blanking, detector blocks, d(k-1) = 1, d(k) = the block's level), each clamp, the floor of negative counters,
+dLev's clamp against the new h1, the schedule (adaptation and detector blocks, jumps, restarts) and th_er, the
+held votes (a word's votes act at the end of the next word) and th_er's register (the codes before the word's
+update); a case that must fail (a hand word with one error bit flipped); and the design review's case for
+alternating error thresholds: from two reset splits of h1 and dLev the codes meet on the synthetic lane, while a
+single threshold at h1 + dLev leaves them apart. The vector files (model/vectors.py) against a second reading of
+the contract, written apart from model/adapt.py and model/train.py's LosDet.
 """
 
 import os
@@ -47,8 +49,24 @@ def counters(ad):
     return ad.c_h1, ad.c_dl, ad.c_h2, ad.c_ct
 
 
-def flush(ad, data=0):
-    """A frozen word (run = 1, no vote): the counters take the votes held from the word before; w counts."""
+def adapting(c):
+    """A core after its load, put at the first word of an adaptation block 0 (b = 2) with run = 1 in the word
+    before: where a step's first detector pair leaves it (th_q that block's threshold)."""
+    ad = Adapt(c)
+    ad.b, ad.wi, ad.run_q = 2, 0, True
+    ad.th_q = ad.th_block(2)
+    return ad
+
+
+def flush(ad):
+    """A word of zeros (run = 1; no d(k-1) = 1, so no valid sample): the counters take the votes held from the
+    word before; the schedule moves on by a word; p = 0."""
+    return ad.word(0, 0, True, False)
+
+
+def frozen(ad, data):
+    """A frozen word (run = 1, freeze = 1, no vote): the counters take the votes held from the word before; an
+    adaptation block is left for a detector pair (a jump)."""
     return ad.word(data, 0, True, True)
 
 
@@ -78,6 +96,16 @@ class VotesTest(unittest.TestCase):
     def test_gates(self):
         for blank, run, freeze in ((True, True, False), (False, False, False), (False, True, True)):
             self.assertEqual(votes(HAND_DATA, HAND_ERR, HAND_P, 0, blank, run, freeze), (0, 0, 0, 0))
+        # the core's own gates: a probe, or a detector block, votes nothing either
+        for b, probe in ((2, True), (0, False), (1, False)):
+            ad = adapting(cfg(blank_words=0))
+            ad.b, ad.p = b, HAND_P
+            ad.word(HAND_DATA, HAND_ERR, True, False, probe)
+            self.assertEqual(ad.q, (0, 0, 0, 0))
+        ad = adapting(cfg(blank_words=0))
+        ad.p = HAND_P
+        ad.word(HAND_DATA, HAND_ERR, True, False)
+        self.assertEqual(ad.q, HAND_BLOCK0)
 
     def test_full_words(self):
         self.assertEqual(votes(ONES, 0xFFFF, 0b111, 0, False, True, False), (16, 16, 16, 16))
@@ -92,21 +120,22 @@ class VotesTest(unittest.TestCase):
 
 class CoreTest(unittest.TestCase):
     def test_reset_state_is_load(self):
-        ad = Adapt(cfg(rst_ctle=5, rst_h1=-3, rst_dl=7, rst_h2=-9))
+        ad = Adapt(cfg(rst_ctle=5, rst_h1=-3, rst_dl=7, rst_h2=-9, los_lvl=3))
         self.assertEqual(counters(ad), (-3 * 64, 7 * 64, -9 * 64, 5 * 512))
-        self.assertEqual((ad.w, ad.p), (0, 0))
+        self.assertEqual((ad.b, ad.wi, ad.run_q, ad.p), (0, 0, False, 0))
         c = ad.codes()
-        self.assertEqual((c.h1, c.dl, c.h2, c.ctle, c.th_er, c.flag_bits()), (-3, 7, -9, 5, 4, 0))
+        # the schedule restarts at the first detector block: th_er its level
+        self.assertEqual((c.h1, c.dl, c.h2, c.ctle, c.th_er, c.flag_bits()), (-3, 7, -9, 5, 3, 0))
 
     def test_one_word_update(self):
-        ad = Adapt(cfg(blank_words=0, sh_tap=1, sh_ct=2))
+        ad = adapting(cfg(blank_words=0, sh_tap=1, sh_ct=2))
         ad.p = HAND_P
         c = ad.word(HAND_DATA, HAND_ERR, True, False)
         # block 0 votes (0, 0, 2, 2) are held; the counters move at the end of the next word
         self.assertEqual(ad.q, HAND_BLOCK0)
         self.assertEqual(counters(ad), (0, 40 * 64, 0, 8 * 512))
         self.assertEqual(ad.p, 0b000)          # data[31:29] of 0xC7
-        self.assertEqual(ad.w, 1)
+        self.assertEqual((ad.b, ad.wi), (2, 1))
         c = flush(ad)
         # c_h2 = 2 << 1 = 4, c_ct = 8*512 + (2 << 2)
         self.assertEqual(counters(ad), (0, 40 * 64, 4, 8 * 512 + 8))
@@ -115,7 +144,7 @@ class CoreTest(unittest.TestCase):
 
     def test_votes_act_one_word_later_and_th_er_one_more(self):
         # ONES words in block 0: +16 each; the codes move one word after the votes, th_er one word after them
-        ad = Adapt(cfg(blank_words=0, sh_tap=6, rst_h1=0, rst_dl=40))
+        ad = adapting(cfg(blank_words=0, sh_tap=6, rst_h1=0, rst_dl=40))
         ad.p = 0b111
         out = [ad.word(ONES, 0xFFFF, True, False) for _ in range(4)]
         self.assertEqual([c.h1 for c in out], [0, 16, 32, 48])
@@ -123,39 +152,43 @@ class CoreTest(unittest.TestCase):
         self.assertEqual([c.th_er for c in out], [40, 40, 72, 104])     # h1 + dLev of the word before
 
     def test_blanking(self):
-        # L = 4, one blank word: w = 0, 4, 8 blanked; all-ones words count only in block 0 (w = 1, 2, 3)
-        ad = Adapt(cfg(blk_log2=2, blank_words=1))
+        # L = 4, one blank word: the first word of b = 2, 3, 4 blanked; all-ones words count only in the
+        # block-0 words of b = 2 (wi = 1, 2, 3); b = 3 is block 1 (no current 0), b = 4's first word is blank
+        ad = adapting(cfg(blk_log2=2, blank_words=1))
         for _ in range(9):
             ad.word(ONES, 0xFFFF, True, False)
         self.assertEqual(counters(ad), (48, 40 * 64 + 48, 48, 8 * 512 + 48))
-        self.assertEqual(ad.w, 9)
+        self.assertEqual((ad.b, ad.wi), (4, 1))
 
     def test_blank_words_beyond_block_blank_everything(self):
-        ad = Adapt(cfg(blk_log2=1, blank_words=15))
+        ad = adapting(cfg(blk_log2=1, blank_words=15))
         for _ in range(20):
             ad.word(ONES, 0xFFFF, True, False)
         self.assertEqual(counters(ad), (0, 40 * 64, 0, 8 * 512))
 
-    def test_freeze_moves_nothing_but_w(self):
-        ad = Adapt(cfg(blank_words=0))
-        for _ in range(5):
-            ad.word(ONES, 0xFFFF, True, True)
-        self.assertEqual(counters(ad), (0, 40 * 64, 0, 8 * 512))
-        self.assertEqual(ad.w, 5)
-        self.assertEqual(ad.p, 0b111)
+    def test_freeze_moves_nothing_and_leaves_for_a_pair(self):
+        # the first frozen word of an adaptation block jumps to D+ (b = 0); the next four are D+ words
+        for gate in ("freeze", "probe"):
+            ad = adapting(cfg(blank_words=0))
+            for _ in range(5):
+                ad.word(ONES, 0xFFFF, True, gate == "freeze", gate == "probe")
+            self.assertEqual(counters(ad), (0, 40 * 64, 0, 8 * 512))
+            self.assertEqual((ad.b, ad.wi, ad.th_q), (0, 4, 2))
+            self.assertEqual(ad.p, 0b111)
 
-    def test_run0_clears_w_and_keeps_history(self):
-        ad = Adapt(cfg(blank_words=0))
+    def test_run0_restarts_the_schedule_and_keeps_history(self):
+        ad = adapting(cfg(blank_words=0))
         for _ in range(3):
             ad.word(ONES, 0xFFFF, True, False)
-        self.assertEqual(ad.w, 3)
-        flush(ad, ONES)                        # the third word's votes; w = 4
+        self.assertEqual((ad.b, ad.wi), (2, 3))
+        frozen(ad, ONES)                       # the third word's votes
         before = counters(ad)
         ad.word(0xA0000000, 0xFFFF, False, False)
         self.assertEqual(counters(ad), before)
-        self.assertEqual(ad.w, 0)
+        self.assertEqual((ad.b, ad.wi, ad.run_q), (0, 0, False))
         self.assertEqual(ad.p, 0b101)          # updated although run = 0
-        # next word: sample 0 sees d(k-2) = p[2] = 1 and d(k-3) = p[1] = 0
+        # an adaptation block again: sample 0 sees d(k-2) = p[2] = 1 and d(k-3) = p[1] = 0
+        ad.b, ad.wi, ad.run_q = 2, 0, True
         c0 = counters(ad)
         ad.word(0b11, 0x0001, True, False)     # only sample 0 valid (block 0), s = +1
         flush(ad)
@@ -164,26 +197,26 @@ class CoreTest(unittest.TestCase):
 
     def test_floor_of_negative_counters(self):
         self.assertEqual((-1 >> 6, -64 >> 6, -65 >> 6, 63 >> 6), (-1, -1, -2, 0))
-        ad = Adapt(cfg(blank_words=0))
+        ad = adapting(cfg(blank_words=0))
         ad.word(0b11, 0x0000, True, False)     # only sample 0 valid, s = -1, p = 0: d(k-2) = d(k-3) = 0
         c = flush(ad)
         self.assertEqual(counters(ad), (-1, 40 * 64 - 1, 1, 8 * 512 + 1))
         self.assertEqual((c.h1, c.dl, c.h2, c.ctle), (-1, 39, 0, 8))   # floor, not toward zero
         self.assertEqual(c.th_er, 0 + 40)                                 # the codes before the update
-        self.assertEqual(flush(ad).th_er, -1 + 39)                        # block of w = 3: 0
-        ad = Adapt(cfg(blank_words=0))
+        self.assertEqual(flush(ad).th_er, -1 + 39)                        # the next word: wi = 3, block 0
+        ad = adapting(cfg(blank_words=0))
         ad.p = 0b100                           # d(k-2) = p[2] = 1 for sample 0: V_h2 = -1
         ad.word(0b11, 0x0000, True, False)
         c = flush(ad)
         self.assertEqual((ad.c_h2, c.h2), (-1, -1))
-        ad = Adapt(cfg(blank_words=0, sh_tap=6))
+        ad = adapting(cfg(blank_words=0, sh_tap=6))
         ad.word(0b11, 0x0000, True, False)     # V_h1 = -1 << 6: exactly one code down
         c = flush(ad)
         self.assertEqual((ad.c_h1, c.h1, ad.c_dl, c.dl), (-64, -1, 39 * 64, 39))
 
     def test_clamp_h1_h2_ct_top(self):
         # blk_log2 = 8: block 0 for the first 256 words
-        ad = Adapt(cfg(blk_log2=8, blank_words=0, rst_h1=127, rst_h2=63, rst_ctle=15, rst_dl=0))
+        ad = adapting(cfg(blk_log2=8, blank_words=0, rst_h1=127, rst_h2=63, rst_ctle=15, rst_dl=0))
         ad.p = 0b111                                  # as if an all-ones word came before
         for n in range(4):                            # three words' votes taken, the fourth's held
             c = ad.word(ONES, 0xFFFF, True, False)
@@ -208,14 +241,14 @@ class CoreTest(unittest.TestCase):
         self.assertTrue(c.flags["ct"])
 
     def test_dl_top_flag(self):
-        ad = Adapt(cfg(blank_words=0, rst_h1=127, rst_dl=0))
+        ad = adapting(cfg(blank_words=0, rst_h1=127, rst_dl=0))
         for _ in range(5):
             c = ad.word(ONES, 0xFFFF, True, False)
         self.assertEqual((ad.c_dl, c.dl), (63, 0))
         self.assertTrue(c.flags["dl"])
 
     def test_clamp_bottoms(self):
-        ad = Adapt(cfg(blank_words=0, rst_h1=-127, rst_h2=-63, rst_ctle=0, rst_dl=0))
+        ad = adapting(cfg(blank_words=0, rst_h1=-127, rst_h2=-63, rst_ctle=0, rst_dl=0))
         ad.p = 0b111
         ad.word(ONES, 0x0000, True, False)            # every vote -16
         c = flush(ad)
@@ -226,7 +259,7 @@ class CoreTest(unittest.TestCase):
     def test_dl_clamp_against_new_h1(self):
         # h1 100 -> 101 on the 4th word; c_dl = 26*64 + 64 = 1728 fits under the old bound (27*64 + 63 = 1791)
         # but not under the new one (26*64 + 63 = 1727)
-        ad = Adapt(cfg(blank_words=0, rst_h1=100, rst_dl=26))
+        ad = adapting(cfg(blank_words=0, rst_h1=100, rst_dl=26))
         for _ in range(4):                              # three words' votes taken
             c = ad.word(ONES, 0xFFFF, True, False)
         self.assertEqual((ad.c_h1, ad.c_dl, c.flags["dl"]), (100 * 64 + 48, 26 * 64 + 48, False))
@@ -235,49 +268,66 @@ class CoreTest(unittest.TestCase):
         self.assertEqual((c.h1, c.dl, c.flags["dl"], c.flags["h1"]), (101, 26, True, False))
 
     def test_dl_clamp_against_negative_h1(self):
-        # block 1 words (w = 2, 3, 6, 7 with L = 2), err 0: V_h1 = -16, V_dl = +16
-        ad = Adapt(cfg(blk_log2=1, blank_words=0, rst_h1=-100, rst_dl=26))
+        # block 1 words (b = 3 and 5 with L = 2: words 2, 3, 6, 7), err 0: V_h1 = -16, V_dl = +16
+        ad = adapting(cfg(blk_log2=1, blank_words=0, rst_h1=-100, rst_dl=26))
         for _ in range(8):
             ad.word(ALT, 0x0000, True, False)
-        c = flush(ad, ALT)
+        c = frozen(ad, ALT)
         self.assertEqual((ad.c_h1, ad.c_dl), (-101 * 64, 26 * 64 + 63))
         self.assertEqual((c.h1, c.dl, c.flags["dl"]), (-101, 26, True))
 
-    def test_block_counter_and_th_er(self):
-        ad = Adapt(cfg(blk_log2=1, blank_words=0, rst_h1=5, rst_dl=40))
-        ths = [ad.word(0, 0, True, False).th_er for _ in range(6)]    # after word n the next word has w = n+1
-        self.assertEqual(ths, [45, -35, -35, 45, 45, -35])            # blocks of w = 1..6: 0 1 1 0 0 1
-        self.assertEqual(ad.word(0, 0, False, False).th_er, 45)      # run = 0: w = 0, block 0
-        self.assertEqual(ad.w, 0)
-        self.assertEqual([ad.word(0, 0, True, True).th_er for _ in range(2)], [45, -35])   # freeze counts
+    def test_schedule_and_th_er(self):
+        # L = 2, the levels +3 and 1 - 3 = -2; after word n th_er is the next word's block's threshold
+        ad = Adapt(cfg(blk_log2=1, blank_words=0, rst_h1=5, rst_dl=40, los_lvl=3))
+        ths = [ad.word(0, 0, True, False).th_er for _ in range(2)]
+        # the first run word restarts (run was 0): D+ again from its first word
+        self.assertEqual((ths, ad.b, ad.wi), ([3, 3], 0, 1))
+        ths = [ad.word(0, 0, True, False).th_er for _ in range(32)]
+        # D+ 1 word more, D- 2, then the adaptation blocks 2 .. 15, 2 words each (0 1 0 1 ...), then D+
+        self.assertEqual(ths, [-2, -2] + [45, 45, -35, -35] * 7 + [3, 3])
+        self.assertEqual((ad.b, ad.wi), (0, 1))
+        # run = 0: detector blocks only, D+ D- D+ ...; the word that changes run restarts at D+
+        ths = [ad.word(0, 0, False, False).th_er for _ in range(6)]
+        self.assertEqual(ths, [3, 3, -2, -2, 3, 3])
+        # hold (a calibration) keeps the schedule at its start
+        ths = [ad.word(0, 0, False, False, hold=True).th_er for _ in range(3)]
+        self.assertEqual((ths, ad.b, ad.wi), ([3, 3, 3], 0, 0))
 
-    def test_block_counter_wraps_at_16_bits(self):
-        ad = Adapt(cfg(blk_log2=8, blank_words=0))
-        ad.w = 0xFFFF
-        self.assertEqual(ad.block(ad.w), 1)
+    def test_schedule_jumps_and_cycle(self):
+        # blk_log2 8: L = 256; a jump from the middle of an adaptation block starts D+ at its first word
+        ad = adapting(cfg(blk_log2=8, blank_words=0))
+        ad.b, ad.wi = 15, 255                           # the last word of the cycle: D+ next
         c = ad.word(0, 0, True, False)
-        self.assertEqual((ad.w, c.th_er), (0, 40))
-        ad.w = 0x00FF
+        self.assertEqual((ad.b, ad.wi, c.th_er), (0, 0, 2))
+        ad.b, ad.wi = 1, 255                            # the last word of D-: adaptation block 2 next (run)
         c = ad.word(0, 0, True, False)
-        self.assertEqual((ad.w, c.th_er), (0x100, -40))
+        self.assertEqual((ad.b, ad.wi, c.th_er), (2, 0, 40))
+        ad.b, ad.wi = 7, 100
+        c = ad.word(0, 0, True, False, True)            # a probe in an adaptation block: a jump
+        self.assertEqual((ad.b, ad.wi, c.th_er), (0, 0, 2))
+        ad.b, ad.wi = 1, 100
+        c = ad.word(0, 0, True, True, True)             # freeze and probe in a detector block: no jump
+        self.assertEqual((ad.b, ad.wi, c.th_er), (1, 101, -1))
+        s = ad.sched(True, False, False)
+        self.assertEqual((s.adapt, s.dcnt, s.dstart, s.dend, s.jump), (False, True, False, False, False))
 
     def test_load_restores_reset_codes_and_clears_flags(self):
-        ad = Adapt(cfg(blank_words=0, rst_h1=-127))
+        ad = adapting(cfg(blank_words=0, rst_h1=-127))
         ad.word(ONES, 0x0000, True, False)
-        flush(ad, ONES)
+        ad.word(ONES, 0x0000, True, False)             # the first word's votes cut h1
         self.assertTrue(ad.flags["h1"])
-        ad.word(ONES, 0x0000, True, False)             # votes held at the load: dropped
-        self.assertNotEqual(ad.q, (0, 0, 0, 0))
+        self.assertNotEqual(ad.q, (0, 0, 0, 0))        # votes held at the load: dropped
         ad.load()
         self.assertEqual(counters(ad), (-127 * 64, 40 * 64, 0, 8 * 512))
-        self.assertEqual((ad.w, ad.p, ad.q, ad.codes().flag_bits(), ad.codes().th_er),
-                         (0, 0b111, (0, 0, 0, 0), 0, -87))
-        flush(ad, ONES)                                 # no held vote moves h2 or ctle; dLev cut to 127 - 127
+        self.assertEqual((ad.b, ad.wi, ad.p, ad.q, ad.codes().flag_bits(), ad.codes().th_er),
+                         (0, 0, 0b111, (0, 0, 0, 0), 0, 2))
+        frozen(ad, ONES)                                # no held vote moves h2 or ctle; dLev cut to 127 - 127
         self.assertEqual(counters(ad), (-127 * 64, 63, 0, 8 * 512))
 
     def test_config_ranges(self):
         for bad in ({"blk_log2": 0}, {"blk_log2": 9}, {"blank_words": 16}, {"sh_tap": 7}, {"sh_ct": 10},
-                    {"rst_h1": -128}, {"rst_dl": 128}, {"rst_h2": 64}, {"rst_ctle": 16}):
+                    {"rst_h1": -128}, {"rst_dl": 128}, {"rst_h2": 64}, {"rst_ctle": 16}, {"los_lvl": 0},
+                    {"los_lvl": 128}):
             with self.assertRaises(ValueError):
                 AdaptConfig(**bad)
 
@@ -307,10 +357,15 @@ def converge(adapt, nwords=3000, tail=1000, seed=5):
 
 
 class SingleThreshold(Adapt):
-    """The variant without alternation: the error threshold is always h1 + dLev (block 0, current bit 1)."""
+    """The variant without alternation: every adaptation block is block 0 (error threshold h1 + dLev, current
+    bit 1); the detector blocks as in the core."""
 
-    def block(self, w):
-        return 0
+    def sched(self, run, freeze, probe):
+        s = super().sched(run, freeze, probe)
+        return s._replace(block=0) if s.adapt else s
+
+    def th_block(self, b):
+        return super().th_block(b if b < 2 else 2)
 
 
 class DesignReviewSplitTest(unittest.TestCase):
@@ -335,15 +390,21 @@ class DesignReviewSplitTest(unittest.TestCase):
 
 
 def reference(head, words):
-    """A second reading of the contract, written apart from model/adapt.py: bit lists, floor division,
-    min/max clamps. head: the file's first line; words: (data, err, run, freeze). Returns the file's codes."""
-    blk_log2, blank_words, sh_tap, sh_ct, r_ct, r_h1, r_dl, r_h2 = head
+    """A second reading of the contract, written apart from model/adapt.py and model/train.py's LosDet: bit
+    lists, floor division, min/max clamps, the schedule as (block, word) counters. head: the file's first line;
+    words: (data, err, run, hold, freeze, probe). Returns the file's outputs: codes, th_er, flags, los, probe."""
+    blk_log2, blank_words, sh_tap, sh_ct, r_ct, r_h1, r_dl, r_h2, lvl, los_min, los_words = head
     c = {"h1": r_h1 * 64, "dl": r_dl * 64, "h2": r_h2 * 64, "ct": r_ct * 512}
     flag = {"h1": 0, "dl": 0, "h2": 0, "ct": 0}
     before = [0, 0, 0]                       # p[0], p[1], p[2] in time order: the three bits before data[0]
-    w = 0
     held = (0, 0, 0, 0)                      # the votes of the word before (0 after the load)
     size = 2 ** blk_log2
+    # the load word (data 0, run 0) after reset: the schedule at its start, run_q 0; los_det's load
+    blk, wrd, run_q = 0, 0, 0
+    prev = [0] * 32                          # the previous word's bits (0 after reset and the load word's data)
+    quiet_run, live_run = 1, 0               # the load word's data (0 after 0) is quiet
+    armed, prb, los = 0, 0, 1
+    hits = {(s_, g_): 0 for s_ in (0, 1) for g_ in (0, 1)}    # the load word is D+'s first: counts cleared
     out = []
 
     def cut(name, x, lo, hi):
@@ -351,45 +412,84 @@ def reference(head, words):
             flag[name] = 1
         return min(max(x, lo), hi)
 
-    for data, err, run, freeze in words:
-        block = (w // size) % 2
-        blank = (w % size) < blank_words
-        d = before + [(data >> j) & 1 for j in range(32)]
+    for data, err, run, hold, freeze, probe in words:
+        bits = [(data >> j) & 1 for j in range(32)]
+        e = [(err >> i) & 1 for i in range(16)]
+        adapt_blk = blk >= 2
+        blank = wrd < blank_words
+        jump = bool(run and adapt_blk and (freeze or probe))
+        d = before + bits
         vh1 = vdl = vh2 = vct = 0
         for i in range(16):
             k = 2 * i + 1 + 3
-            if run and not freeze and not blank and d[k - 1] == 1 and d[k] == 1 - block:
-                s = 1 if (err >> i) & 1 else -1
-                vh1 += s
-                vdl += s * (2 * d[k] - 1)
-                vh2 += s * (2 * d[k - 2] - 1)
-                vct += s * (2 * d[k - 3] - 1)
+            if (run and not freeze and not probe and adapt_blk and not blank and d[k - 1] == 1
+                    and d[k] == 1 - blk % 2):
+                sgn = 1 if e[i] else -1
+                vh1 += sgn
+                vdl += sgn * (2 * d[k] - 1)
+                vh2 += sgn * (2 * d[k - 2] - 1)
+                vct += sgn * (2 * d[k - 3] - 1)
         (vh1, vdl, vh2, vct), held = held, (vh1, vdl, vh2, vct)
-        w_next = (w + 1) % 65536 if run else 0
+        # the next word's block
+        if hold or run != run_q or jump:
+            nblk, nwrd = 0, 0
+        elif wrd == size - 1:
+            nblk, nwrd = ((2 if run else 0) if blk == 1 else (blk + 1) % 16), 0
+        else:
+            nblk, nwrd = blk, wrd + 1
         h1, dl = c["h1"] // 64, c["dl"] // 64          # th_er: the codes before this word's update
-        th = h1 + dl if (w_next // size) % 2 == 0 else h1 - dl
-        th = min(max(th, -127), 127)
+        if nblk == 0:
+            th = lvl
+        elif nblk == 1:
+            th = 1 - lvl
+        else:
+            th = min(max(h1 + dl if nblk % 2 == 0 else h1 - dl, -127), 127)
         c["h1"] = cut("h1", c["h1"] + vh1 * 2 ** sh_tap, -127 * 64, 127 * 64 + 63)
         c["h2"] = cut("h2", c["h2"] + vh2 * 2 ** sh_tap, -63 * 64, 63 * 64 + 63)
         c["ct"] = cut("ct", c["ct"] + vct * 2 ** sh_ct, 0, 15 * 512 + 511)
         c["dl"] = cut("dl", c["dl"] + vdl * 2 ** sh_tap, 0, (127 - abs(c["h1"] // 64)) * 64 + 63)
-        w = w_next
+        # loss of signal: transitions within a phase, then the detector's hits by group d(k-2)
+        ext = prev[30:] + bits
+        trans = sum(1 for j in range(32) if ext[j + 2] != ext[j])
+        quiet = trans < los_min
+        quiet_run = min(quiet_run + 1, 255) if quiet else 0
+        live_run = 0 if quiet else min(live_run + 1, 255)
+        if jump:
+            armed = 0
+        elif not quiet and live_run >= los_words:
+            armed = 1
+        prb = 1 if (armed and quiet and quiet_run >= los_words) else 0
+        if blk == 0 and wrd == 0:
+            hits = {key: 0 for key in hits}
+        if not adapt_blk and not blank:
+            level = blk                                  # 0: D+ (a hit reads 1), 1: D- (a hit reads 0)
+            seen = {0: 0, 1: 0}
+            for i in range(16):
+                grp = prev[31] if i == 0 else bits[2 * i - 1]
+                if e[i] == 1 - level:
+                    seen[grp] = 1
+            for g_ in (0, 1):
+                hits[(level, g_)] = min(hits[(level, g_)] + seen[g_], 255)
+        if blk == 1 and wrd == size - 1:
+            los = 0 if any(hits[(0, g_)] >= los_words and hits[(1, g_)] >= los_words for g_ in (0, 1)) else 1
+        blk, wrd, run_q = nblk, nwrd, run
         before = d[-3:]
+        prev = bits
         out.append((c["h1"] // 64, c["dl"] // 64, c["h2"] // 64, c["ct"] // 512, th,
-                    flag["h1"] | flag["dl"] << 1 | flag["h2"] << 2 | flag["ct"] << 3))
+                    flag["h1"] | flag["dl"] << 1 | flag["h2"] << 2 | flag["ct"] << 3, los, prb))
     return out
 
 
 class VectorsTest(unittest.TestCase):
-    LINE = re.compile(r"^[0-9A-F]{8} [0-9A-F]{4} [01] [01] -?\d+ -?\d+ -?\d+ -?\d+ -?\d+ [0-9A-F]$")
+    LINE = re.compile(r"^[0-9A-F]{8} [0-9A-F]{4} [01] [01] [01] [01] -?\d+ -?\d+ -?\d+ -?\d+ -?\d+ [0-9A-F] [01] [01]$")
 
     @classmethod
     def setUpClass(cls):
         cls.tmp = tempfile.TemporaryDirectory()
         cls.files = {}
-        for name, c, words in vectors.mixes():
+        for name, c, words, kw in vectors.mixes():
             path = os.path.join(cls.tmp.name, name)
-            vectors.write_file(path, c, words)
+            vectors.write_file(path, c, words, **kw)
             with open(path) as f:
                 cls.files[name] = f.read().split("\n")
 
@@ -397,41 +497,67 @@ class VectorsTest(unittest.TestCase):
     def tearDownClass(cls):
         cls.tmp.cleanup()
 
+    def rows(self, name):
+        lines = self.files[name]
+        return [ln.split() for ln in lines[2:2 + int(lines[1])]]
+
     def test_format_and_counts(self):
         total = 0
         for name, lines in self.files.items():
             self.assertTrue(name.startswith("adapt_") and name.endswith(".vec"))
-            self.assertEqual(len(lines[0].split()), 8)
+            self.assertEqual(len(lines[0].split()), 11)
             n = int(lines[1])
             self.assertEqual(lines[2 + n:], [""])
             for ln in lines[2:2 + n]:
                 self.assertRegex(ln, self.LINE)
             total += n
-        self.assertLessEqual(total, 60000)
+        self.assertLessEqual(total, 70000)
 
     def test_files_agree_with_a_second_reading(self):
         for name, lines in self.files.items():
             head = tuple(int(x) for x in lines[0].split())
-            rows = [ln.split() for ln in lines[2:2 + int(lines[1])]]
-            words = [(int(r[0], 16), int(r[1], 16), int(r[2]), int(r[3])) for r in rows]
-            got = [tuple(int(x) for x in r[4:9]) + (int(r[9], 16),) for r in rows]
+            rows = self.rows(name)
+            words = [(int(r[0], 16), int(r[1], 16)) + tuple(int(x) for x in r[2:6]) for r in rows]
+            got = [tuple(int(x) for x in r[6:11]) + (int(r[11], 16), int(r[12]), int(r[13])) for r in rows]
             ref = reference(head, words)
             for n, (a, b) in enumerate(zip(got, ref)):
                 self.assertEqual(a, b, "%s word %d" % (name, n))
             self.assertEqual(len(got), len(ref))
+
+    def test_a_changed_rule_must_fail(self):
+        # must fail: the second reading with the groups of the detector's hits merged (the h2 tap's d(k-2)
+        # ignored) or the D- level at -los_lvl differs from the files somewhere
+        name = "adapt_los_lane.vec"
+        head = tuple(int(x) for x in self.files[name][0].split())
+        rows = self.rows(name)
+        words = [(int(r[0], 16), int(r[1], 16)) + tuple(int(x) for x in r[2:6]) for r in rows]
+        got = [tuple(int(x) for x in r[6:11]) + (int(r[11], 16), int(r[12]), int(r[13])) for r in rows]
+        self.assertEqual(got, reference(head, words))
+        self.assertNotEqual(got, reference(head[:8] + (head[8] + 1,) + head[9:], words))     # other levels
+        self.assertNotEqual(got, reference(head[:10] + (head[10] + 1,), words))               # los_words + 1
 
     def test_mixes_cover_the_brief(self):
         heads = [tuple(int(x) for x in lines[0].split()) for lines in self.files.values()]
         self.assertTrue({1, 8} <= {h[0] for h in heads})
         self.assertTrue({0, 15} <= {h[1] for h in heads})
         self.assertTrue(any(h[2] and h[3] for h in heads))
-        rows = [ln.split() for ln in self.files["adapt_clamps.vec"][2:-1]]
-        self.assertEqual({int(r[4]) for r in rows} & {-127, 127}, {-127, 127})
-        self.assertEqual({int(r[6]) for r in rows} & {-63, 63}, {-63, 63})
-        self.assertEqual({int(r[7]) for r in rows} & {0, 15}, {0, 15})
-        self.assertEqual(rows[-1][9], "F")
-        rows = [ln.split() for ln in self.files["adapt_random.vec"][2:-1]]
-        self.assertEqual({(r[2], r[3]) for r in rows}, {("0", "0"), ("0", "1"), ("1", "0"), ("1", "1")})
+        self.assertTrue({1, 2, 3} <= {h[8] for h in heads})
+        rows = self.rows("adapt_clamps.vec")
+        self.assertEqual({int(r[6]) for r in rows} & {-127, 127}, {-127, 127})
+        self.assertEqual({int(r[8]) for r in rows} & {-63, 63}, {-63, 63})
+        self.assertEqual({int(r[9]) for r in rows} & {0, 15}, {0, 15})
+        self.assertEqual(rows[-1][11], "F")
+        rows = self.rows("adapt_random.vec")
+        self.assertEqual({(r[2], r[4]) for r in rows}, {("0", "0"), ("0", "1"), ("1", "0"), ("1", "1")})
+        self.assertEqual({r[3] for r in rows} | {r[5] for r in rows}, {"0", "1"})
+        # loss of signal: risen and fallen in the loop, and the probe raised, in the closed-loop files
+        for name in ("adapt_los_lane.vec", "adapt_los_lvl1.vec"):
+            los = [r[12] for r in self.rows(name)]
+            self.assertIn("0", los)
+            self.assertTrue(any(a == "0" and b == "1" for a, b in zip(los, los[1:])), name)
+        self.assertIn("1", [r[13] for r in self.rows("adapt_los_lane.vec")])
+        # the idle line at the reset codes: los never falls while the far end is idle (its first 2,000 words)
+        self.assertEqual({r[12] for r in self.rows("adapt_los_idle.vec")[:2000]}, {"1"})
 
 
 if __name__ == "__main__":

@@ -1,15 +1,18 @@
 """Tests of model/train.py: the logic's adaptation on the model's own decisions (pulse.synthetic()).
 
 Hand cases first: the ISI table against a direct superposition of the pulse, the word format and the h2 tap's
-sign on a made-up pulse whose cursors are exact, loss of signal on idle, constant, 1010 and PRBS7 words, and the
-calibration (path code, trims, threshold offsets) without noise, worked by hand, then on the trim and path DAC
+sign on a made-up pulse whose cursors are exact, loss of signal (the probe on idle, constant, 1010 and PRBS7
+words; the detector pairs' hits by group and their verdict, worked by hand), and the calibration (path code, trims, threshold offsets) without noise, worked by hand, then on the trim and path DAC
 tables measured at tt (DR19) over seeded draws of offsets, with noise (DR18: every threshold within one code of
 its 50 % point, on its side, the adapted thresholds' errors within one code). Then trainings on the synthetic
 pulse: convergence within the specification's 20,000 words to the codes the cursors ask for; two reset splits of
 h1 and dLev meeting (DR3); DR4's offset folded into h1 by the first adapt step and removed by the second
 calibration, with the ideal and with the measured tables, and the same case with the calibration made a no-op,
 which must keep the -h1 margin down; a pulse too lossy for any eye, which must never settle; the noise seeded;
-more cursors moving nothing.
+more cursors moving nothing. Loss of signal by amplitude (DR25): a dead line at the reset codes with 1 mV of noise
+and 30 mV slicer offsets never lets los fall nor the codes move; the pending's live lanes with a small main
+cursor (the model's tt lane's cursors x 0.13, ss_rlow's x 0.25, the tt pulses behind one more 2.2 GHz pole:
+tb/lanes/) never freeze in loss of signal after each step's first detector pair.
 """
 
 import os
@@ -26,10 +29,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from model import eye, pulse  # noqa: E402
 from model import train as T  # noqa: E402
-from model.adapt import Adapt, AdaptConfig  # noqa: E402
+from model import logic_lane  # noqa: E402
+from model.adapt import Adapt, AdaptConfig, Sched  # noqa: E402
 from tables_tt import TH_LSB_TT, tt_tables  # noqa: E402
 
 UI = 62.5e-12
+LANES = os.path.join(ROOT, "tb", "lanes")
+PAIR = 2 * 16 + 1           # an adapt step's first words before its first verdict: the restart word and a pair
 TAU_SYNTH = 67e-12          # the synthetic pulse's best ideal-DFE phase (eye.best_phase over 0..200 ps, 1 ps)
 SPEC_WORDS = 20000          # the specification: adaptation converges within 20,000 words
 NO_CAL = T.CalState()       # every calibration code 0
@@ -57,9 +63,11 @@ def sent(n, first=0):
 
 
 def run_words(m, tau, cfg, nwords, noise_v=0.0):
-    """nwords of the model lane with the codes held (run = 0): (data words, err words)."""
+    """nwords of the model lane with the codes held in an adaptation block (b = 2: the h2 output on; no word
+    taken by the core): (data words, err words)."""
     lane = T.ModelLane(m, tau, 0.0, noise_v, np.random.default_rng(1))
     ad = Adapt(cfg)
+    ad.b, ad.th_q = 2, ad.th_block(2)
     out = [lane.word(ad, NO_CAL) for _ in range(nwords)]
     return [d for d, _ in out], [e for _, e in out]
 
@@ -112,17 +120,61 @@ class LaneTest(unittest.TestCase):
 
 
 class LosTest(unittest.TestCase):
-    def test_quiet_and_live_words(self):
+    @staticmethod
+    def sch(level, dcnt=True, dstart=False, dend=False, jump=False):
+        """A detector word's schedule (model/adapt.py's Sched): level 0 D+, 1 D-."""
+        return Sched(adapt=False, block=level, blank=not dcnt, dcnt=dcnt, dstart=dstart, dend=dend, jump=jump)
+
+    def test_probe_on_quiet_and_live_words(self):
         prbs_words = [sum(b << j for j, b in enumerate(sent(32, 32 * i))) for i in range(8)]
         for quiet in (0, 0xFFFFFFFF, 0x55555555, 0xAAAAAAAA):
             d = T.LosDet(4, 4)
-            los = [d.word(quiet) for _ in range(6)]
-            self.assertEqual(los, [1] * 6)                  # from reset, never live
+            out = [(d.word(quiet), d.probe) for _ in range(6)]
+            self.assertEqual(out, [(1, 0)] * 6)             # never armed: no probe; los only from a verdict
         d = T.LosDet(4, 4)
-        los = [d.word(w) for w in prbs_words]
-        self.assertEqual(los, [1, 1, 1, 0, 0, 0, 0, 0])      # falls with the fourth live word
-        los = [d.word(0x55555555) for _ in range(5)]
-        self.assertEqual(los, [0, 0, 0, 1, 1])               # rises with the fourth quiet word
+        for w in prbs_words:
+            d.word(w)
+        self.assertEqual((d.armed, d.probe, d.los), (1, 0, 1))     # armed by four live words; los untouched
+        probes = [(d.word(0x55555555), d.probe)[1] for _ in range(5)]
+        self.assertEqual(probes, [0, 0, 0, 1, 1])           # the fourth quiet word raises the probe
+        d.word(0x55555555, 0, Sched(adapt=True, block=0, blank=False, dcnt=False, dstart=False, dend=False,
+                                    jump=True))
+        self.assertEqual((d.armed, d.probe), (0, 0))         # the core's jump disarms it
+
+    def test_detector_pair_verdict_by_hand(self):
+        # L = 4, blank 0: D+ 4 words, D- 4 words; los_words 2. A hit: err 1 at D+, 0 at D-; its group is
+        # d(k-2) = data[2i-1] (prev[31] for i = 0). data 0: every sample in group 0; 0xAAAAAAAA: group 1.
+        d = T.LosDet(4, 2)
+        plan = [(0, 0x0001, 0, True, False), (0, 0x0000, 0, False, False), (0, 0x8000, 0, False, False),
+                (0, 0x0000, 0, False, False),
+                (0, 0x0000, 1, False, False), (0, 0xFFFF, 1, False, False), (0, 0x7FFF, 1, False, False),
+                (0, 0xFFFF, 1, False, True)]
+        for data, err, level, start, end in plan:
+            d.word(data, err, self.sch(level, dstart=start, dend=end))
+        # group 0: two D+ words with a hit, two D- words with a hit (0x0000 and 0x7FFF's sample 15): live
+        self.assertEqual((d.n, d.los), ([[2, 0], [2, 0]], 0))
+        # D+ hits only on sample 15 of words 0xAAAAAAAA (d(k-2) = data[29] = 1: group 1), D- hits only on
+        # sample 15 of words 0 (group 0): each level has two words with a hit, but no group has them at both
+        A = 0xAAAAAAAA
+        plan = [(A, 0x8000, 0, True, False), (A, 0x0000, 0, False, False), (A, 0x8000, 0, False, False),
+                (A, 0x0000, 0, False, False),
+                (0, 0xFFFF, 1, False, False), (0, 0x7FFF, 1, False, False), (0, 0xFFFF, 1, False, False),
+                (0, 0x7FFF, 1, False, True)]
+        d = T.LosDet(4, 2)
+        for data, err, level, start, end in plan:
+            d.word(data, err, self.sch(level, dstart=start, dend=end))
+        self.assertEqual((d.n, d.los), ([[0, 2], [2, 0]], 1))
+        # must fail: with the groups merged (any hit counts) the same pair would read live
+        merged = [sum(row) for row in d.n]
+        self.assertTrue(all(x >= 2 for x in merged))
+
+    def test_blank_and_adaptation_words_count_nothing(self):
+        d = T.LosDet(4, 1)
+        d.word(0, 0xFFFF, self.sch(0, dcnt=False, dstart=True))      # D+ blank
+        d.word(0, 0xFFFF, Sched(adapt=True, block=0, blank=False, dcnt=False, dstart=False, dend=False,
+                                jump=False))
+        d.word(0, 0x0000, self.sch(1, dcnt=True, dend=True))         # one D- hit: D+ has none
+        self.assertEqual((d.n, d.los), ([[0, 0], [1, 0]], 1))
 
 
 class OffsetCalTest(unittest.TestCase):
@@ -222,14 +274,17 @@ class TrainTest(unittest.TestCase):
         self.assertIsNone(r.failed)
         self.assertIsNotNone(r.adapt_words)
         self.assertLessEqual(r.adapt_words, SPEC_WORDS)
-        self.assertEqual(len(r.trace), 2 * 8192 + 4 * 2 + 2720)  # two steps, four frozen words each, the cal
+        self.assertEqual(len(r.trace), 2 * (8192 + PAIR) + 2720)  # two steps, each first pair's words, the cal
         self.assertGreater(r.trace[-1].margin_mv, 0.0)
 
     def test_codes_are_what_the_cursors_ask(self):
-        # sign-sign LMS sets h1 to h1's cursor, dLev to h0 and the h2 tap to h2, in codes, at the final CTLE
+        # sign-sign LMS sets h1 to h1's cursor, dLev to h0 and the h2 tap to h2, in codes, at the final CTLE;
+        # h1 with the error slicer's threshold error q_er (doc/logic.md, "Threshold offsets": the adapted h1
+        # carries -q_er, LSB h1 + q_er = the cursor; q_er is a code here, o_er -1 on the slicer's 50 % point)
         m, r = self.m, self.r
         h = pulse.cursors(m, r.codes.ctle, TAU_SYNTH)
-        self.assertLessEqual(abs(r.final_mean["h1"] - h[1] / m.th_lsb), 1.0)
+        q_er = T.cal_errors(m, 0.0, r.cal)["q"]["er"] / m.th_lsb
+        self.assertLessEqual(abs(r.final_mean["h1"] + q_er - h[1] / m.th_lsb), 1.0)
         self.assertLessEqual(abs(r.final_mean["dl"] - h[0] / m.th_lsb), 1.0)
         self.assertLessEqual(abs(r.final_mean["h2"] - h[2] / m.h2_lsb[1]), 1.0)
         # the synthetic pulse's tail falls with every code, so the CTLE counter runs to its top and clamps
@@ -293,6 +348,53 @@ class TrainTest(unittest.TestCase):
         self.assertEqual(len(r.trace), 300)
         self.assertEqual({row.los for row in r.trace}, {1})
         self.assertEqual((r.codes.h1, r.codes.dl, r.codes.h2, r.codes.ctle), (0, 40, 0, 8))   # frozen
+
+    def test_dead_line_at_reset_codes_with_noise(self):
+        # DR25: no signal, 1 mV of noise, each slicer's offset drawn at 30 mV sigma and calibrated: at the
+        # reset codes (h1 0, h2 0) every data slicer sits within a code of the idle level and decides at random,
+        # so the transitions alone would call most words live; los never falls and no code moves
+        m = made_up([0.0])
+        m.th_lsb = TH_LSB_TT
+        m.po_v, m.trim_v = tt_tables()
+        trans_live = words = 0
+        for seed in range(1, 9):
+            rng = np.random.default_rng([seed, 25])
+            slicer_v = {s: float(v) for s, v in zip(T.SLICERS, 30e-3 * rng.standard_normal(5))}
+            r = T.train(m, 0.0, noise_v=1e-3, seed=seed, slicer_v=slicer_v, seq=T.SeqConfig(to_adapt=600))
+            self.assertIn("adapt1 time-out", r.failed)
+            self.assertEqual(len(r.trace), 600)
+            self.assertEqual({row.los for row in r.trace}, {1}, "seed %d" % seed)
+            self.assertEqual({(row.ctle, row.h1, row.dl, row.h2) for row in r.trace}, {(8, 0, 40, 0)})
+            lane = T.ModelLane(m, 0.0, 0.0, 1e-3, np.random.default_rng(seed), slicer_v=slicer_v)
+            ad = Adapt(AdaptConfig())
+            for _ in range(100):
+                data, _ = lane.word(ad, r.cal)
+                trans = bin(((data << 2) ^ data) & 0xFFFFFFFC).count("1")
+                trans_live += trans >= 4
+                words += 1
+        self.assertGreater(trans_live, words // 2)          # the words the transition rule alone calls live
+
+
+class SmallCursorTest(unittest.TestCase):
+    """The pending's lanes with a small main cursor (DR25, adapt-lockup): live lines whose eye the reset codes
+    leave closed. No word of an adapt step after its first detector pair is frozen by loss of signal, whether
+    or not the eye then opens."""
+
+    LANES = (("tt.lane", 0.13), ("ss_rlow.lane", 0.25), ("tt_pole2g2.lane", 1.0))
+
+    def test_no_freeze_in_loss_of_signal(self):
+        for name, k in self.LANES:
+            m, tau, p, _ = logic_lane.read_lane(os.path.join(LANES, name))
+            for c in m.pulses:
+                m.pulses[c] = m.pulses[c] * k
+            r = T.train(m, tau, noise_v=p["noise_v"])
+            self.assertIsNone(r.failed, name)
+            for step in ("adapt1", "adapt2"):
+                rows = [row for row in r.trace if row.step == step]
+                self.assertEqual(len(rows), 8192 + PAIR, "%s %s" % (name, step))
+                frozen = [i for i, row in enumerate(rows) if row.los and i >= PAIR - 1]
+                self.assertEqual(frozen, [], "%s x %g %s: %d words with los after the first pair"
+                                 % (name, k, step, len(frozen)))
 
 
 class Dr4Test(unittest.TestCase):

@@ -36,7 +36,7 @@ the error threshold. Below, d(k) ∈ {0, 1} is a data bit and d±(k) = 2·d(k) �
 | port | width | format | meaning |
 |---|---|---|---|
 | `ctle` | 4 | unsigned 0..15 | CTLE code of both stages (15 the most peaking) |
-| `h2_mag`, `h2_sgn` | 6 + 1 | sign and magnitude | h2 tap: value v = (h2_sgn ? −1 : +1)·h2_mag; the summer subtracts v·LSB·d±(k−2) (DR13: h2_sgn = 1 inverts d(k−2) in h2_ser) |
+| `h2_mag`, `h2_sgn` | 6 + 1 | sign and magnitude | h2 tap: value v = (h2_sgn ? −1 : +1)·h2_mag; the summer subtracts v·LSB·d±(k−2) (DR13: h2_sgn = 1 inverts d(k−2) in h2_ser); code 0 during a calibration and in the detector blocks of an adapt step ("Loss of signal") |
 | `th_ep`, `th_em`, `th_op`, `th_om`, `th_er` | 8 each | two's complement −127..+127 (−128 is never driven) | threshold DAC codes (spice/tdac.sp: about 2.44 mV a code at the slicer input at tt, in proportion to vdd, measured at each corner): even +h1, even −h1, odd +h1, odd −h1, error slicer; outside a calibration each is the adapted code plus that slicer's threshold offset, cut to ±127 ("Threshold offsets") |
 | `tr_ep`, `tr_em`, `tr_op`, `tr_om`, `tr_er` | 6 each | sign and magnitude, [5] the sign | each strongarm's own trim (t5..t0): value v = ([5] ? −1 : +1)·[4:0]; a positive value raises the slicer's threshold |
 | `po` | 7 | sign and magnitude, [6] the sign | the summer's path-offset DAC (o6..o0, DR14): value v = ([6] ? −1 : +1)·[5:0]; a positive value lowers the summer's differential output (it cancels a positive offset) |
@@ -46,7 +46,7 @@ So for every offset code (trim or path) the same rule holds: **if the slicer rea
 up.**
 
 ## Adaptation core (`adapt`, and `model/adapt.py` bit for bit)
-State: four counters and a block counter, all cleared or loaded as below.
+State: four counters and the schedule of the error slicer's blocks, all cleared or loaded as below.
 
 | counter | width | code | range of the code (clamp) |
 |---|---|---|---|
@@ -56,24 +56,44 @@ State: four counters and a block counter, all cleared or loaded as below.
 | `c_ct` | signed, 9 fraction bits | ctle = c_ct >>> 9 | 0 … 15 |
 
 `load` (from the sequencer, at the start of a sequence) sets each counter to its reset code shifted up by its
-fraction bits (fraction bits zero) and the block counter to 0. The reset codes are registers.
+fraction bits (fraction bits zero) and restarts the schedule. The reset codes are registers.
 
 Inputs each word: `data[31:0]`, `err[15:0]`, `run` (the sequencer is in an adapt step), `freeze` (loss of
-signal). History: `p[2:0]`, the previous word's data[31:29] (p[2] = data[31]), updated at **every** word
+signal), `probe` (los_det asks for a detector pair: "Loss of signal"), `hold` (a calibration runs: `cal`). History: `p[2:0]`, the previous word's data[31:29] (p[2] = data[31]), updated at **every** word
 whatever run and freeze are, 0 after reset. With the bit before data[0] being p[2], before it p[1], p[0]:
 for error sample i (k = 2i+1), d(k−1) = data[2i], d(k−2) = data[2i−1] (p[2] for i = 0), d(k−3) = data[2i−2]
 (p[1] for i = 0).
 
-Block counter `w`: while run = 1 it counts words (w ← w + 1 after each word, freeze or not, wrapping at its
-width of 16 bits); while run = 0 it is 0. With L = 2^blk_log2 words a block (register, 1 ≤ blk_log2 ≤ 8):
+The schedule (DR25): blocks of L = 2^blk_log2 words (register, 1 ≤ blk_log2 ≤ 8), sixteen blocks a cycle; `b`
+(4 bits) is the block in the cycle and `wi` (8 bits) the word in the block. Blocks b = 0 and 1 are **detector
+blocks**, D+ and D−, in which the error slicer sits at a fixed level and no vote is taken ("Loss of signal");
+blocks b = 2 … 15 are **adaptation blocks**, b even the plan's block 0 and b odd its block 1:
 
-    block  = (w >> blk_log2) & 1          0: error threshold h1 + dLev (current bit 1), 1: h1 − dLev (current bit 0)
-    blank  = (w & (L − 1)) < blank_words  the first words of each block are not used (the threshold settles)
-    lvl    = 1 − block                    the current bit that the block's threshold is for
+    a      = b ≥ 2                        an adaptation block
+    block  = b[0]                         0: error threshold h1 + dLev (current bit 1), 1: h1 − dLev (current bit 0);
+                                          in a detector block 0 is D+ (+los_lvl), 1 is D− (1 − los_lvl)
+    blank  = wi < blank_words             the first words of every block are not used (the threshold settles)
+    lvl    = 1 − block                    the current bit that an adaptation block's threshold is for
+
+At the end of every word (a load word's included), with run_q the run of the word before (a register, 0 after
+reset):
+
+    jump    = run ∧ a ∧ (freeze ∨ probe)          an adaptation block left for a detector pair
+    restart = load ∨ hold ∨ (run ≠ run_q)
+    (b, wi) ← (0, 0)                              on restart or jump
+            ← (b = 1 ? (run ? 2 : 0) : b + 1 mod 16, 0)   after the block's last word (wi = L − 1)
+            ← (b, wi + 1)                         otherwise
+    run_q   ← run
+
+So an adapt step starts with a detector pair (D+, D−) and then runs fourteen adaptation blocks and a pair in
+turn; with run = 0 (every state but ADAPT, CAL) the blocks are detector blocks only (D+, D−, D+ …); a
+calibration holds the schedule at its start (b = 0, wi = 0), and the first words after it are blank. With loss
+of signal or a probe an adaptation block's word jumps to a new pair at once. The pairs take 2 of every 16
+blocks of an adapt step: adaptation's cost ("Loss of signal").
 
 For each error sample i of the word:
 
-    valid(i) = run ∧ ¬freeze ∧ ¬blank ∧ d(k−1) = 1 ∧ d(k) = lvl
+    valid(i) = run ∧ ¬freeze ∧ ¬probe ∧ a ∧ ¬blank ∧ d(k−1) = 1 ∧ d(k) = lvl
     s(i)     = err[i] ? +1 : −1
 
 Votes, summed over the valid samples of the word (each an integer in −16 … +16):
@@ -99,9 +119,10 @@ nothing moves. The outputs of a word are the codes after its update (with the pr
 thresholds follow from the codes:
 
     th_ep = +h1,  th_em = −h1,  th_op = +h1,  th_om = −h1
-    th_er = a register: at the end of word n it takes h1 + dLev (block 0) or h1 − dLev (block 1) of the
-            block of the **next** word, from the codes as they stood before word n's update (those after
-            word n − 1), limited to ±127; a load sets it to h1 + dLev of the reset codes
+    th_er = a register: at the end of word n it takes the threshold of the **next** word's block (b as just
+            updated): h1 + dLev (adaptation block 0) or h1 − dLev (block 1) from the codes as they stood
+            before word n's update (those after word n − 1), limited to ±127; +los_lvl in D+, 1 − los_lvl in
+            D− (a load restarts the schedule, so it takes +los_lvl)
     (with h1 and dLev clamped as above every threshold lies within ±127; th_er's limit cuts only after a load of
     reset codes with abs(h1) + dLev > 127, before the dLev clamp acts)
 
@@ -109,7 +130,7 @@ So the core's th_er lags its codes by one word; the top holds the speculative th
 h1 at the end of each word ("Threshold offsets"), so the lane sees a vote of word n from word n + 3 on every
 threshold (with the one-stage core and no registers: from word n + 1). The block's sign switches on the same
 word as before (th_er's register takes the next word's block). The step of a vote is 1/64 of a code, so the two
-words do not slow the loop's settling: on the tt lane of the one-stage core model/train.py settles in 4,199 words
+words do not slow the loop's settling (these figures are from before the detector blocks, "Loss of signal"): on the tt lane of the one-stage core model/train.py settles in 4,199 words
 where that core took 4,122, its means within 0.1 code; on the regenerated tt lane, at seeds 1–8, in a median of
 6,430 words (6,203–6,557) where the one-stage core takes 6,470 (4,168–7,223), the codes' means averaged over the
 eight seeds 0.04 (h1) to 0.14 (h2) code apart (scratch runs of model/logic_lane.train_on, 2026-12-21).
@@ -128,19 +149,91 @@ counter moves only if a load put it outside its clamp). A load is a word of its 
 from the word before it are dropped (the held votes go to 0, so the first word after a load moves nothing but
 what a clamp cuts), and p still takes its data[31:29].
 
-`model/adapt.py` takes the same words (data, err, run, freeze) and returns the codes (h1, dLev, h2, ctle), the
-flags and the error threshold after each word, with the same held votes and th_er register (its `LATENCY` is 1);
-the logic bench compares them with `rtl/adapt.sv` word by word, the outputs read just after the edge that takes
-the word.
+To los_det the core gives, of each word: `dcnt` (a detector block's word that is not blank), `dneg` (b[0]: its
+level is D−), `dstart` (b = 0, wi = 0: a pair's first word), `dend` (b = 1, wi = L − 1: a pair's last word),
+`jump`; and to the top `det` (this word is in a detector block), `det_nx` and `blk_nx` (the next word's block,
+which th_er's registers take).
 
-## Loss of signal (`los_det`)
-A word is quiet when it holds fewer than `los_min` transitions within a phase (data[i] ≠ data[i−2], i = 2…31,
-plus data[0] ≠ the previous word's data[30] and data[1] ≠ its data[31]). Transitions between neighbouring bits
-would not do: with the far end idle and h1 ≠ 0 the +h1 slicer decides 0 and the −h1 slicer 1, so the look-ahead
-muxes turn an idle lane into 1010… (31 transitions a word); within a phase, idle, constant and 1010 words all
-give 0. `los` rises after `los_words` quiet words in a row and falls after `los_words` words in a row that are not
-quiet; it is 1 from reset. PRBS7 gives about 16 transitions a word; an idle or dead lane gives 0. `los` is a
-register: the `freeze` that adapt sees in a word is `los` as it stood after the previous word.
+`model/adapt.py` takes the same words (data, err, run, freeze, probe, hold) and returns the codes (h1, dLev, h2,
+ctle), the flags and the error threshold after each word, with the same held votes, schedule and th_er register
+(its `LATENCY` is 1); `Adapt.sched` gives the schedule's signals of a word. The logic bench's case adapt_bitexact
+drives `rtl/adapt.sv` and `rtl/los_det.sv` (fed with the word and the core's schedule) with model/vectors.py's
+files and compares every output with model/adapt.py's and model/train.py's LosDet's word by word, the outputs
+read just after the edge that takes the word.
+
+## Loss of signal (`los_det`; DR25)
+Loss of signal is found by amplitude, from the error slicer at two fixed levels in the detector blocks of the
+core's schedule ("Adaptation core"); the decisions' transitions only ask for a look (the probe). So it holds on
+an idle line at every code, the reset codes (h1 = h2 = 0, where each data slicer sits within a code of the idle
+level and 1 mV of noise makes its decisions random) included, and a live line whose eye is closed, whose
+decisions stop moving, is never read as quiet.
+
+**Amplitude.** In D+ the error slicer's threshold is th_er = +los_lvl + o_er, in D− it is 1 − los_lvl + o_er
+(LOSCFG los_lvl, reset 2; o_er its threshold offset, "Threshold offsets"). The offset is held on the side that
+reads 1, so the slicer's 50 % point on an idle line lies between its codes o_er and o_er + 1, and the two levels
+sit los_lvl − ½ codes either side of it, each within half a code (at the reset value 1.5 codes, 3.7 mV at
+2.44 mV a code; 3 codes apart). In the detector blocks of an adapt step the h2 output is code 0 (the top forces
+it, as in a calibration), so on an idle line the error slicer's input is its residual offset alone, whatever the
+decisions. Outside an adapt step (IDLE, the requests, CHECK, READY, SAFE) the tap stays on, and the samples are
+split by the bit the tap subtracts:
+
+    hit(i)  = err[i] = 1 in D+,  err[i] = 0 in D−              (a counted detector word: dcnt)
+    g(i)    = d(k−2) = data[2i−1]  (the previous word's data[31] for i = 0)
+    n[s][g] = words of the pair at level s (D+, D−) with at least one hit in group g    (from dstart; 8 bits, saturating)
+    at the pair's last word (dend):  los ← ¬ ∃g: n[D+][g] ≥ los_words ∧ n[D−][g] ≥ los_words
+
+Within a group the tap's term is a constant, so on an idle line each group's input is one level plus noise,
+which reaches at most one of two levels 3 codes apart; a live line's signal crosses both in both groups. los is
+1 from reset and from a load (a new sequence), holds between verdicts and through a calibration (the schedule
+waits at its start), and is a register: the freeze that adapt sees in a word is los as it stood after the word
+before. Each pair needs L − blank_words ≥ los_words (at the reset values 14 ≥ 4).
+
+**The probe.** A word is quiet when it holds fewer than `los_min` transitions within a phase (data[i] ≠
+data[i−2], i = 2…31, plus data[0] ≠ the previous word's data[30] and data[1] ≠ its data[31]). Transitions between
+neighbouring bits would not do: with the far end idle and h1 ≠ 0 the +h1 slicer decides 0 and the −h1 slicer 1,
+so the look-ahead muxes turn an idle lane into 1010… (31 transitions a word); within a phase, idle, constant and
+1010 words all give 0, and PRBS7 about 16. After `los_words` words in a row that are not quiet the probe is
+armed; `los_words` quiet words in a row then raise `probe` (a register), which stops the votes of the word it is
+seen in and makes the core jump to a detector pair; the jump disarms it. At adapted codes an idle line's
+decisions stop moving, so the votes stop within los_words + 2 words of the far end going idle and los rises at
+the pair's end; a live line whose decisions stop (a closed eye) is checked once, found live, and adapts on, and
+is not probed again before its decisions move. The transitions alone never set los: at the reset codes they call
+most of an idle line's words live (case los_dead_line).
+
+**Timing of los.** Outside a step the pairs run back to back, so los follows the line within two pairs (4 L
+words, 64 at the reset values). An adapt step starts with a pair, so its first 2 L + 1 words are detector words
+whatever los is; on a live line los is 0 from the first verdict on. A far end that stops in a step: the probe
+stops the votes after about los_words + 2 words and los rises 2 L words later (case los_freeze: 7 and 33
+words); where the decisions keep moving (h1 and h2 near 0) the next periodic pair finds it, at most 16 L words
+(256) later. A far end that comes back: los falls at the end of the first pair that sees it, at most two pairs
+later (case los_freeze: 33 words).
+
+**What it costs adaptation.** Two of every sixteen blocks of an adapt step take no vote, and each step's first
+pair (33 words) does not count towards adapt_len while los is 1. The model's tt lane settles in 6,342–7,560
+words at seeds 1–6 (6,203–6,557 with the transition rule alone; a cycle of eight blocks gave 5,369–11,158,
+settling in the second step at four seeds of six), within the specification's 20,000 (scratch runs of
+model/train.py on tb/lanes/tt.lane, 2026-12-22; the model bench's figures: the design notes, "logic: loss of
+signal by amplitude").
+
+**What it covers.** On an idle line the two levels lie 3 codes apart about the error slicer's 50 % point, each
+1 to 2 codes from it; a pair reads live only when both levels are hit in los_words of their counted words in
+one group. The worst chance that an idle pair reads live, over the 50 % point's place between its codes, with
+all 16 samples of a word in one group and both groups counted (binomial over 14 counted words, los_words 4,
+2.44 mV a code; a calculation, 2026-12-22), against the noise at the slicer:
+
+| los_lvl | 1 mV rms | 2 mV rms | 3 mV rms |
+|---|---|---|---|
+| 2 (reset) | 6·10⁻¹⁶ | 1 | 1 |
+| 3 | 7·10⁻⁵⁹ | 2·10⁻⁸ | 0.75 |
+| 4 | below 10⁻³⁰⁰ | 8·10⁻²⁵ | 3·10⁻⁶ |
+
+With the lane's 1 mV rms the reset level holds; a noisier lane needs a higher level, which a smaller signal then
+does not cross. A live line is read live when its swing at the summer's output crosses both levels in
+los_words words of each block: the model's tt pulses scaled by 0.13 (h0 6.6 mV at CTLE code 8), ss_rlow's by 0.25
+and the tt pulses behind one more 2.2 GHz pole never froze in loss of signal after a step's first pair
+(tests/test_train.py, SmallCursorTest; the logic bench's case los_small_cursor on the first). Not covered: a live
+line whose swing plus the residual offset stays within the two levels (about ±3.7 mV), and a path offset that
+appears after the first calibration larger than the signal's swing (DR4's; the second calibration removes it).
 
 ## PRBS7 checker (`prbs7_chk`; x^7 + x^6 + 1, b[n] = b[n−6] ⊕ b[n−7]), word by word
 - SEEK: if the word's last seven bits (data[31:25]) are not all equal, they seed the register (the next word is
@@ -199,7 +292,7 @@ A far end that acknowledges the idle request but keeps sending must not be calib
 about 40 % of the pad swing reaches the slicers, and the SAR would set its codes on data. The slicer under test
 can't tell: at its 50 % point noise alone toggles it as much as data would. So in every window a slicer that the
 window does not observe is the **detector**, held at a detection level of +det_lvl or −det_lvl codes (LOSCFG),
-and its within-phase transitions are counted by the rule of "Loss of signal":
+and its transitions within the word are counted:
 
 | window | detector (16 samples a word) | its threshold | sign |
 |---|---|---|---|
@@ -267,7 +360,8 @@ the lines above at the end of each word, from h1 and the offsets as they stand b
 a word late (the core's codes after the word before the last), as it sees th_er; model/train.py's lane follows.
 th_er reaches the lane from a register (rx_logic's `er_q`) that takes, at the end of each word, the value the
 line above gives just after it: cut(cut(h1 ± dLev) + o_er) of the codes before the edge with the next word's block
-(adapt's `blk_nx`), or the reset codes' cut(h1 + dLev) at a load (where o_er goes to 0). It reads o_er as it
+(adapt's `blk_nx`), in a detector block (adapt's `det_nx`) cut(+los_lvl + o_er) or cut(1 − los_lvl + o_er), or
++los_lvl at a load (where o_er goes to 0: the load restarts the schedule at D+). It reads o_er as it
 stands before the edge, so the two could differ only in the word after an edge where o_er changes and cal falls
 together (a calibration stopped in the error slicer's threshold-offset step); the logic bench checks, at every
 word outside a calibration in every case, that th_er equals the line above (no word differed).
@@ -323,7 +417,8 @@ States (STATUS.state): 0 IDLE, 1 REQ_IDLE1, 2 CAL1, 3 REQ_PRBS1, 4 ADAPT1, 5 REQ
   ("Calibration only on an idle line") fails the step like a time-out and sets STATUS[23] (sticky).
 - ADAPT (4, 8): adapt runs (run = 1) until `adapt_len` words without loss of signal have passed. Adaptation is
   gated by loss of signal only, never by checker lock (second review, case 1: from a closed eye the checker can't
-  lock before adaptation has opened it).
+  lock before adaptation has opened it); loss of signal is by amplitude, so a closed eye is not a quiet line
+  ("Loss of signal", DR25).
 - CHECK: clears the checker's counters on its first word and judges from the second; passes when the checker is locked and has counted `check_words` words
   with at most `check_errs` errors (checker lock is required after convergence, case 1); a word counted with more
   errors fails the step at once.
