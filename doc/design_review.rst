@@ -23,6 +23,15 @@ Met on the way: loss of signal cannot count transitions between neighbouring bit
 h1 not 0, the +h1 slicer decides 0 and the −h1 slicer 1, so the look-ahead muxes make 1010… of an idle lane.
 It counts transitions within a phase (bit i against bit i − 2).
 
+Later (the design review, DR25): transitions within a phase hold an idle line only through the DFE's feedback.
+At the reset codes each data slicer sits within a code of the idle level and noise makes the decisions random,
+so a dead line read as live and adapted; and a live line whose closed eye stops the decisions read as dead, which
+froze adaptation from the reset codes, the deadlock this case forbids by another road. Loss of signal is now by
+amplitude: the error slicer at two fixed levels in detector blocks of the adaptation's schedule, the transitions
+only a probe that calls for such a look (doc/logic.md, "Loss of signal"). Shown by the logic bench's cases
+``los_dead_line`` and ``los_small_cursor`` and ``model/train.py``'s tests on the small-cursor lanes
+(``tb/run_logic.py``, ``unittest tests.test_train``, 2026-12-22).
+
 2. First CTLE stage tail headroom at the signal's peak
 ------------------------------------------------------
 By reading: at ss, vcm 0.55 V − 0.18 V peak − Vgs 0.37 V leaves about 0 mV for the first stage's tail

@@ -863,6 +863,12 @@ it (command, corner, date). Newest at the end of each block's notes.
   the four corners are far from it (adapt_words 1,341-4,073).
 - Fix: none yet (the logic's issue "The logic complete" takes the adaptation's start); listed on
   signoff/pending (adapt-lockup).
+- Later (DR25, 2026-12-22): loss of signal by amplitude ("logic: loss of signal by amplitude" below). A closed
+  eye no longer reads as a quiet line: on the three lanes no adapt-step word after the step's first detector pair
+  has los = 1 (the transition rule had los on 262,095, 262,034 and 261,654 of 262,144 ADAPT1 words and timed out);
+  the pole lane at its own first phase (354.88 ps) now settles in 4,544 words, the two scaled lanes run both
+  steps but their eyes stay shut (ctle 6, h1 −16, dLev 24, h2 −15 and 6, −14, 22, −13): h1 still runs negative
+  there (signoff/pending, adapt-small-cursor).
 - Shown by: model/train.py on scaled and filtered copies of the model bench's measured pulses (scratch runs,
   tt and ss_rlow, 2026-12-21); the planted fault that was kept instead (attenuator_swapped) is in
   tests/faults/.
@@ -1491,3 +1497,52 @@ on a copy, the case alone, 2026-12-21) both calibrations ended on the live line 
 −29.6 mV (ep, em, op, om, er; 2.4 mV at most on the idle line), and the case failed on every check of part (a);
 as the planted fault cal_live_unchecked it is caught by spec:logic_failures (1 failure; `signoff run
 build/hH/hH_fault.toml --only faults`, a private configuration, 118 s, 2026-12-21).
+
+
+## Logic: loss of signal by amplitude (DR25)
+
+### logic: loss of signal counted transitions, which hold an idle line only through the DFE's feedback
+- What failed (the design review, DR25, on the logic bench's binary and the model's tt lane): a far end that
+  acknowledges req_prbs and stays idle left los low in 403 of 46,043 ADAPT1 words and the codes moved on the dead
+  line. At the reset codes every data slicer sits within a code of the idle level and 1 mV of noise makes its
+  decisions random, so a word holds transitions within a phase. The other way round, a live line whose closed
+  eye stops the decisions (h1 running negative on a small main cursor) read as quiet, and adaptation froze
+  (signoff/pending, adapt-lockup).
+- Cause: the rule judged the decisions, which depend on the adapted codes, not the signal.
+- Fix: the error slicer at two fixed levels in detector blocks of adapt's schedule (a pair every sixteen blocks
+  of an adapt step, back to back outside it; +los_lvl and 1 − los_lvl codes from its threshold offset), no votes
+  there; los_det sets los only at a pair's end, from the words with a hit at each level; the transitions only
+  probe (a jump to a pair, which stops the votes at once). doc/logic.md, "Loss of signal".
+- Shown by: the logic bench's case los_dead_line (20 seeds, slicer offsets at 30 mV σ, calibrated, the far end
+  idle after req_prbs: los high in all 23,760 ADAPT1 words after los_words, the codes at their reset values,
+  SAFE at the time-out; the transition rule's own verdict called 17,089 of those words live) and los_small_cursor
+  (the tt lane's cursors × 0.13: 0 of 16,345 ADAPT words with los); with the old rule put back in los_det (a
+  scratch copy) the two cases fail (647 words low and 18,474 moved; 24,466 of 24,549 words with los)
+  (`tb/run_logic.py`, LOGIC_JOBS=2, and the cases alone on the copy, 2026-12-22).
+
+### logic: the detector's hits across the h2 tap's two values read a small live line as dead
+- What failed: with the h2 tap on in the detector blocks and the hits split by d(k−2) (the bit the tap
+  subtracts), model/train.py on ss_rlow's pulses × 0.25 froze in loss of signal after 305 words of ADAPT1 and
+  timed out: adaptation on the closed eye had run h2 to −10 codes (12.7 mV), more than the signal's swing, so in
+  each group the input stayed on one side of both levels.
+- Cause: the tap's term is set by the decisions, which a closed eye makes wrong; within a group it shifts the
+  whole signal.
+- Fix: the h2 output is code 0 in the detector blocks of an adapt step (rtl/rx_logic.sv, beside the
+  calibration's forcing; the next adaptation block's blank words cover the tap's return); outside an adapt step
+  (CHECK, READY, the requests) the tap stays on and the groups keep an idle line from reading live there.
+- Shown by: model/train.py on tb/lanes/ss_rlow.lane × 0.25 (scratch run, 2026-12-22): after the fix 0 words with
+  los after each step's first pair.
+
+### model: detector pairs every eight blocks nearly doubled adapt_words at tt
+- What failed: with a pair every eight blocks (a quarter of the words without votes) model/train.py on
+  tb/lanes/tt.lane settled in 5,369–11,158 words at seeds 1–6 (four of six in the second step), where the
+  transition rule alone gave 6,203–6,557.
+- Fix: a pair every sixteen blocks (an eighth): 6,342–7,560 words at the same seeds (scratch runs of
+  model/train.py, 2026-12-22). A far end that stops where the decisions keep moving is found within 256 words.
+- The model bench after the change (`signoff sim build/los/los_model.toml model --corner C -j 1`, a private
+  configuration holding the model bench, 2026-12-22), adapt_words before → after: tt 6,239 → 7,114 (the same
+  configuration before the change), ss_rlow 3,389 → 4,072 (the same), ss 1,254 → 1,384 and ff 3,349 → 3,389 (the
+  CI run of f0bf614 before); with wires doubled 4,710 at tt, 11,809 at ss, 4,287 at ff (not a row). ss_rlow's
+  codes and margins are unchanged; at tt the codes end at 14, −1, 28, −10 (14, 0, 29, −11 before) and the
+  regenerated tb/lanes/tt.lane's eye centre moved from 335.01 to 334.65 ps.
+

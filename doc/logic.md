@@ -461,16 +461,17 @@ after switching). Every register keeps its reset value, as in model/train.py's S
 | each code at READY, against train.py's mean | 2 codes | the specification's settling band; a code dithers over up to three values (dLev 27…29 at tt) |
 | path code, each trim, each threshold offset, against train.py's last calibration | 1 code | one SAR on the same tables; the noise may tip a test near a boundary by one code |
 
-The committed lane tb/lanes/tt.lane comes from the model bench at tt with the two-stage core (`signoff sim
-build/hK/hK_model.toml model --corner tt -j 1`, a private configuration holding the model bench, 2026-12-21; its
-eye centre tau 335.01 ps); its expect lines are train.py's codes on it, which tests/test_logic_lane.py holds
-exactly. On it rx_logic reaches READY after 22,015 words, at ctle 14, h1 0, dLev 29, h2 −10 (means 13.83, −0.38,
-28.77, −10.23; train.py: codes 14, 0, 29, −11, means 13.85, −0.47, 28.67, −10.23, settled after 6,239 words: the
-means 0.02, 0.09, 0.10 and 0.00 code apart), with the path code and every trim 0 and threshold offsets er −1,
-ep −1, em 0, op −1, om 0, as train.py's (`signoff sim build/hK/hK_logic.toml logic --corner tt`, LOGIC_JOBS=3,
-2026-12-21: 17 cases, 0 failures, 95 s of wall beside other runs). The registers of the speculative thresholds
-change no decision of train.py on this lane: the model bench run again with them gave the same lane file, its
-codes and its figures. The plot doc/plots/logic_lane_tt.png (the two trainings word by word, from the case run
+The committed lane tb/lanes/tt.lane comes from the model bench at tt with the detector pairs of "Loss of signal"
+(`signoff sim build/los/los_model.toml model --corner tt -j 1`, a private configuration holding the model bench,
+2026-12-22; its eye centre tau 334.65 ps, 335.01 before the pairs); its expect lines are train.py's codes on it,
+which tests/test_logic_lane.py holds exactly. On it rx_logic reaches READY after 22,047 words, at ctle 14, h1 −1,
+dLev 28, h2 −10 (means 13.57, −0.19, 28.30, −9.77; train.py: codes 14, −1, 28, −10, means 13.82, −0.29, 28.52,
+−10.26, settled after 7,114 words: the means 0.25, 0.10, 0.22 and 0.49 code apart), with the path code and every
+trim 0 and threshold offsets er −1, ep −1, em 0, op −1, om 0, as train.py's (`tb/run_logic.py`, LOGIC_JOBS=1,
+2026-12-22: 19 cases, 0 failures). Beside it, tb/lanes/ss_rlow.lane (the model bench at ss_rlow, the same
+configuration and date) and tb/lanes/tt_pole2g2.lane (model/lane_variants.py: the tt run folder's pulses behind
+one more 2.2 GHz pole, at their first phase, 354.88 ps; no expect lines) carry the small-cursor cases of "Loss
+of signal". The plot doc/plots/logic_lane_tt.png (the two trainings word by word, from the case run
 with +trace=FILE) is of the lane before (tau 332.81 ps, the one-stage core) and was not made again. The case
 cal_offsets takes that file's trim table (the tt resistor trim: 0.88 mV at code 0, 1.66 to 4.30 mV a step) and a path DAC whose MSB is
 5 codes short, and bounds each residual by the table's largest step plus three noise sigmas.

@@ -25,7 +25,7 @@ What the fields do is in `doc/logic.md`.
 | 0x2C | ADGAIN | RW | 0 | [2:0] sh_tap (0…6) · [11:8] sh_ct (0…9) |
 | 0x30 | RSTCODES | RW | 0x00280008 | [3:0] ctle · [15:8] h1 (signed) · [23:16] dLev (0…127) · [31:24] h2 (signed, −63…63) |
 | 0x34 | CODES | RO | — | the codes now: [3:0] ctle · [15:8] h1 · [23:16] dLev · [31:24] h2 (signed) |
-| 0x38 | LOSCFG | RW | 0x00040404 | [5:0] los_min transitions · [15:8] los_words (≥ 1) · [22:16] det_lvl (≥ 1): the calibration's detection level, ±codes |
+| 0x38 | LOSCFG | RW | 0x02040404 | [5:0] los_min: transitions within a phase that make a word not quiet (the probe; and the calibration's detector) · [15:8] los_words (≥ 1): words in a row that arm and raise the probe; words with a hit that each level of a detector pair needs; the calibration's live words in a row · [22:16] det_lvl (≥ 1): the calibration's detection level, ±codes · [30:24] los_lvl (≥ 1): the detector pairs' levels, +los_lvl and 1 − los_lvl codes from the error slicer's threshold offset (DR25) |
 | 0x3C | CHKCFG | RW | 0x00000040 | [23:0] check_words · [31:24] check_errs (errors allowed) |
 | 0x40 | CHK_BITS | RO | — | bits counted while locked (saturating) |
 | 0x44 | CHK_ERRS | RO | — | errors counted while locked (saturating) |
@@ -36,4 +36,7 @@ What the fields do is in `doc/logic.md`.
 | 0x58 | THOFS | RO | — | the threshold offsets, each sign and magnitude ([3] the sign, ±7 codes): [3:0] er · [7:4] ep · [11:8] em · [15:12] op · [19:16] om (0 from reset and from run = 0→1 until a calibration finds them) |
 
 Out-of-range values written to a field are clamped into its range where a range is given (blk_log2, sh_tap,
-sh_ct, cal_wait, cal_avg, los_words, det_lvl, the reset codes).
+sh_ct, cal_wait, cal_avg, los_words, det_lvl, los_lvl, the reset codes). Loss of signal needs each detector
+block to count los_words words, 2^blk_log2 − blank_words ≥ los_words (at the reset values 14 ≥ 4): with fewer
+no pair reads live and no adapt step ends; the register block does not enforce it (doc/logic.md, "Loss of
+signal").

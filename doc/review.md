@@ -45,3 +45,9 @@ figures name their run.
 | 2 | first CTLE stage's tail headroom at the signal's peak | the ctle bench's full-swing transient, row `tail_headroom` | shown (README's table) |
 | 3 | the second calibration needs an idle far end that nothing requests | status and port bits req_idle and req_prbs, the sequencer waits for the user's acknowledgement (CTRL.ack) before each cal and each adapt. Logic bench case obey_requests: a far end that obeys only the requests; READY, locked, 0 errors, no calibration cycle with data and no adapt or check cycle without | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13) |
 | 4 | the second calibration runs with the adapted h2 tap on | the h2 output is forced to code 0 while cal = 1 and the adapted code restored after (rtl/rx_logic.sv). Logic bench case cal_h2_live (h2 −20 codes before the first cal, the adapted h2 of at least 15 codes before the second): h2_mag = 0 in every calibration cycle, residuals within bound. Planted fault `h2_live_in_cal` (the forcing removed) fails it: residuals up to 18.4 mV in the first calibration | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13; the fault through `signoff run build/dev/logic.toml --only faults`, a private configuration, 2026-12-20: caught by spec:logic_failures) |
+
+## The review of the logic's flow and the resistor trim (DR25–DR28)
+
+| id | finding | test or run that shows it | status |
+|---|---|---|---|
+| DR25 | loss of signal counts transitions, so an idle line reads as live when the DFE's feedback does not hold the decisions | loss of signal by amplitude: adapt's error slicer runs a detector pair (+los_lvl and 1 − los_lvl codes from its threshold offset, no votes, the h2 output at 0 in an adapt step) every sixteen blocks, back to back outside an adapt step; los_det sets los only at a pair's end, from the words with a hit at both levels in one group of d(k−2); the transitions within a phase only probe (doc/logic.md, "Loss of signal"; rtl/los_det.sv, rtl/adapt.sv, model/adapt.py and model/train.py bit for bit). Logic bench case los_dead_line: the far end idle after req_prbs on the model's tt lane, 20 seeds, slicer offsets at 30 mV σ, calibration first, 1 mV noise: los high in every ADAPT1 word after los_words, the codes at reset, SAFE at the adapt time-out; case los_small_cursor (the tt lane × 0.13: no ADAPT word with los after the first pair); case los_freeze (live PRBS7 at the adapted codes: no word with los); case adapt_bitexact (los_det against model/train.py's LosDet). tests/test_train.py: the dead line at the reset codes with noise and offsets, and the pending's three small-cursor lanes (tb/lanes/) | shown (`tb/run_logic.py`, LOGIC_JOBS=2, 2026-12-22: 19 cases, 0 failures; los_dead_line: 0 of 23,760 ADAPT1 words with los low, 0 with a code moved, SAFE in 20 of 20 seeds; `unittest tests.test_train`, 2026-12-22) |
