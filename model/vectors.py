@@ -126,7 +126,8 @@ def mixes():
     out.append(("adapt_shift_random.vec", cfg, random_words(16, 4000), {}))
     cfg = AdaptConfig(blk_log2=1, blank_words=0)
     out.append(("adapt_blk1.vec", cfg,
-                lane_words(cfg, [(2500, True, False, False, False)], noise_mv=5.0, seed=17) + random_words(18, 2000), {}))
+                lane_words(cfg, [(2500, True, False, False, False)], noise_mv=5.0, seed=17)
+                + random_words(18, 2000), {}))
     cfg = AdaptConfig(blk_log2=8, blank_words=15)
     out.append(("adapt_blk8.vec", cfg,
                 lane_words(cfg, [(6000, True, False, False, False)], noise_mv=5.0, seed=19), {}))
@@ -151,7 +152,8 @@ def mixes():
     cfg = AdaptConfig(los_lvl=1, blank_words=0, blk_log2=3)
     out.append(("adapt_los_lvl1.vec", cfg,
                 lane_words(cfg, [(1500, True, False, False, False), (300, True, False, True, False),
-                                 (700, True, False, False, False)], los_words=2, noise_mv=3.0, seed=24), {"los_words": 2}))
+                                 (700, True, False, False, False)], los_words=2, noise_mv=3.0, seed=24),
+                {"los_words": 2}))
     cfg = AdaptConfig(los_lvl=3, blank_words=4, blk_log2=5)
     out.append(("adapt_los_idle.vec", cfg,
                 lane_words(cfg, [(2000, True, False, True, False), (1500, True, False, False, False)],

@@ -2,8 +2,8 @@
 
 Hand cases first: the ISI table against a direct superposition of the pulse, the word format and the h2 tap's
 sign on a made-up pulse whose cursors are exact, loss of signal (the probe on idle, constant, 1010 and PRBS7
-words; the detector pairs' hits by group and their verdict, worked by hand), and the calibration (path code, trims, threshold offsets) without noise, worked by hand, then on the trim and path DAC
-tables measured at tt (DR19) over seeded draws of offsets, with noise (DR18: every threshold within one code of
+words; the detector pairs' hits by group and their verdict, worked by hand), and the calibration (path code,
+trims, threshold offsets) without noise, worked by hand, then on the trim and path DAC tables measured at tt (DR19) over seeded draws of offsets, with noise (DR18: every threshold within one code of
 its 50 % point, on its side, the adapted thresholds' errors within one code). Then trainings on the synthetic
 pulse: convergence within the specification's 20,000 words to the codes the cursors ask for; two reset splits of
 h1 and dLev meeting (DR3); DR4's offset folded into h1 by the first adapt step and removed by the second
