@@ -25,7 +25,8 @@
 // processed at rising edge n+1; from edge n+1 until edge n+2 the outputs (h1, dl, h2, ctle, th_er, the clamp
 // flags, all from registers) show the model's outputs for that word: the codes after the update with the
 // votes of the word before it, and th_er from the codes after the word before it. Sample them just after
-// edge n+1. After reset the outputs are all 0 (th_er = 0) until load.
+// edge n+1. After reset the codes and flags are 0 until load; th_er is 0 until the first edge, then the
+// detector blocks' level (the schedule runs from reset, run = 0).
 //
 // Per word (k = 2i+1 is error sample i's bit; the bit before data[0] is p[2], then p[1], p[0]):
 //   d(k) = data[2i+1], d(k-1) = data[2i], d(k-2) = data[2i-1] (p[2] for i = 0), d(k-3) = data[2i-2] (p[1]).
