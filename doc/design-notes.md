@@ -1519,6 +1519,12 @@ build/hH/hH_fault.toml --only faults`, a private configuration, 118 s, 2026-12-2
   (the tt lane's cursors × 0.13: 0 of 16,345 ADAPT words with los); with the old rule put back in los_det (a
   scratch copy) the two cases fail (647 words low and 18,474 moved; 24,466 of 24,549 words with los)
   (`tb/run_logic.py`, LOGIC_JOBS=2, and the cases alone on the copy, 2026-12-22).
+- Cost in the logic: generic synthesis 7,289 → 7,803 cells, 832 → 870 flip-flops (`yosys -p "read_slang …;
+  synth -top rx_logic; stat"`, before and after, 2026-12-22); the flow bench on it (`signoff sim
+  signoff/akitap.toml flow --corner tt`, two threads, 2026-12-22): setup +0.0614 ns at slow (th_ep[6] from
+  u_cal.step[0], and rst_n's recovery at u_deser), hold +0.024 ns at fast (rst_n's removal at u_deser), 0 DRC
+  violations, 7,763 cells, 989.3 µm², 1,498.3 CPU-s (14.5 minutes of wall); the rows flow_setup, flow_hold and
+  flow_drc met (before: +0.050 ns, +0.025 ns, 0, 7,533 cells).
 
 ### logic: the detector's hits across the h2 tap's two values read a small live line as dead
 - What failed: with the h2 tap on in the detector blocks and the hits split by d(k−2) (the bit the tap
