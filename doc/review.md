@@ -50,4 +50,5 @@ figures name their run.
 
 | id | finding | test or run that shows it | status |
 |---|---|---|---|
+| DR25 | loss of signal counts transitions, so an idle line reads as live when the DFE's feedback does not hold the decisions | loss of signal by amplitude: adapt's error slicer runs a detector pair (+los_lvl and 1 − los_lvl codes from its threshold offset, no votes, the h2 output at 0 in an adapt step) every sixteen blocks, back to back outside an adapt step; los_det sets los only at a pair's end, from the words with a hit at both levels in one group of d(k−2); the transitions within a phase only probe (doc/logic.md, "Loss of signal"; rtl/los_det.sv, rtl/adapt.sv, model/adapt.py and model/train.py bit for bit). Logic bench case los_dead_line: the far end idle after req_prbs on the model's tt lane, 20 seeds, slicer offsets at 30 mV σ, calibration first, 1 mV noise: los high in every ADAPT1 word after los_words, the codes at reset, SAFE at the adapt time-out; case los_small_cursor (the tt lane × 0.13: no ADAPT word with los after the first pair); case los_freeze (live PRBS7 at the adapted codes: no word with los); case adapt_bitexact (los_det against model/train.py's LosDet). tests/test_train.py: the dead line at the reset codes with noise and offsets, and the pending's three small-cursor lanes (tb/lanes/) | shown (`tb/run_logic.py`, LOGIC_JOBS=2, 2026-12-22: 19 cases, 0 failures; los_dead_line: 0 of 23,760 ADAPT1 words with los low, 0 with a code moved, SAFE in 20 of 20 seeds; `unittest tests.test_train`, 2026-12-22) |
 | DR26 | the calibration's wait register accepts waits shorter than the lane's latency, and the behavioural lanes have none | the lane's latency derived once (doc/logic.md, "The lane's latency": half a word to the DAC, flow/constraint.sdc; the threshold DAC's 1,171 ps at ss, row threshold_settle; a word's bits sampled 53.5 to 22.5 UI before its edge, where the review took 20.5: 34.74 UI in all), so the lane meets a code settled from the third word after its edge; rtl/regs.sv holds cal_wait and blank_words at 3 or more (blank_words resets to 3); the lanes tb/lane_model.sv and tb/lane_file.sv (tb/lane_latency.sv) and model/train.py decide each bit with the codes of its own sampling instant less the latency (tests/test_train.py holds the three and the floors together). Logic bench case lane_latency: cal_wait 1, cal_avg 1, blank_words 0 written, held at 3, 1, 3; READY on the default lane, residuals −1.80 … 2.00 mV (bound 6.2), threshold errors within one code on their sides, dLev's mean 73.62 against h0's 73.40 codes; without the floors residuals of 14 to 42 mV and dLev 75.15 (23 checks fail); planted fault latency_floors_gone. The model's adaptation on the lane with its latency: 4,677 / 1,387 / 5,247 / 3,332 words at tt / ss / ss_rlow / ff (6,239 / 1,254 / 3,389 / 3,349 before) | shown: `LOGIC_JOBS=2 signoff sim signoff/akitap.toml logic` (18 cases, 0 failures), the floors out on copies and `signoff run build/lat/lat_faults.toml --only faults` (3 of 3), the model bench `signoff sim signoff/akitap.toml model --corner C` at the four corners, 2026-12-22 (doc/design-notes.md, "lane latency: the waits below it" and "model: adaptation on the lane with its latency") |
