@@ -9,10 +9,15 @@
   task automatic codes_match_ports(input string tag);
     logic [31:0] c, th, et, to;
     int h1, o [5];
-    rd(A_CODES, c);
-    rd(A_THRESH, th);
-    rd(A_ERRTH, et);
-    rd(A_THOFS, to);
+    // outside an adapt step the detector pairs move th_er every 2^blk_log2 words: a read that straddles a
+    // block's edge is read once more
+    for (int t = 0; t < 2; t++) begin
+      rd(A_CODES, c);
+      rd(A_THRESH, th);
+      rd(A_ERRTH, et);
+      rd(A_THOFS, to);
+      if (th == {th_om, th_op, th_em, th_ep} && et[7:0] == th_er) break;
+    end
     h1 = s8(c[15:8]);
     for (int x = 0; x < 5; x++) o[x] = tho_code(to[4*x +: 4]);     // er, ep, em, op, om
     chk(th == {th_om, th_op, th_em, th_ep} && et[7:0] == th_er,
