@@ -33,6 +33,15 @@ Per error sample i of a word (k = 2i + 1, the even bit data[2i+1]):
 
 Codes are the counters shifted down by their fraction bits; Python's >> on ints floors, as SystemVerilog's
 >>> does on a signed value.
+
+The freeze at the end of an adapt step (doc/logic.md, "Adaptation core", "The codes at a step's end"): the
+sequencer marks the words of the step's last 2^avg_log2 words without loss of signal (avg) and the word after
+the step's end (fin). Each code as it stands at the start of an avg word (the outputs of the word before) is
+summed, in words without freeze; at fin each counter takes the rounded mean of its sums, the code with half a
+code of fraction, in place of the update:
+
+    a_x <- avg ? (freeze ? a_x : a_x + x) : 0          x = h1, dl, h2, ctle (the codes before the update)
+    fin: c_x <- (((a_x + 2^avg_log2 / 2) >> avg_log2) << F) + 2^F / 2      F = 6 (taps), 9 (ctle)
 """
 
 from dataclasses import dataclass, field
@@ -42,6 +51,7 @@ FRAC_TAP = 6                     # fraction bits of c_h1, c_dl, c_h2
 FRAC_CT = 9                      # fraction bits of c_ct
 LATENCY = 1                      # words between a word's votes and the update that takes them
 CYCLE = 16                       # blocks in a cycle of the schedule: b = 0, 1 detector blocks, 2 .. 15 adaptation
+AVG_MAX = 10                     # avg_log2's top (ADGAIN[19:16]): the freeze's mean of up to 1,024 words
 
 H1_MIN, H1_MAX = -127, 127       # h1 code range (threshold DAC reach)
 H2_MIN, H2_MAX = -63, 63         # h2 code range (sign and 6-bit magnitude)
@@ -95,7 +105,8 @@ def votes(data, err, p, block, blank, run, freeze):
 @dataclass(frozen=True)
 class AdaptConfig:
     """The registers the core reads: ADCFG blk_log2 and blank_words, ADGAIN sh_tap and sh_ct, RSTCODES, and
-    LOSCFG los_lvl (the detector blocks' level), at their reset values by default.
+    LOSCFG los_lvl (the detector blocks' level) and ADGAIN avg_log2 (the freeze's window, 2^avg_log2 words), at
+    their reset values by default.
 
     Values must lie in the core's ranges below; the register block clamps what is written into them (and
     blank_words to 3..15: the lane's latency, doc/registers.md)."""
@@ -108,11 +119,13 @@ class AdaptConfig:
     rst_dl: int = 40
     rst_h2: int = 0
     los_lvl: int = 2
+    avg_log2: int = 10
 
     def __post_init__(self):
         for name, lo, hi in (("blk_log2", 1, 8), ("blank_words", 0, 15), ("sh_tap", 0, 6), ("sh_ct", 0, 9),
                              ("rst_ctle", CT_MIN, CT_MAX), ("rst_h1", H1_MIN, H1_MAX),
-                             ("rst_dl", DL_MIN, DL_MAX), ("rst_h2", H2_MIN, H2_MAX), ("los_lvl", 1, 127)):
+                             ("rst_dl", DL_MIN, DL_MAX), ("rst_h2", H2_MIN, H2_MAX), ("los_lvl", 1, 127),
+                             ("avg_log2", 0, AVG_MAX)):
             v = getattr(self, name)
             if not (isinstance(v, int) and lo <= v <= hi):
                 raise ValueError("%s = %r outside %d..%d" % (name, v, lo, hi))
@@ -147,7 +160,9 @@ class Sched(NamedTuple):
 
 class Adapt:
     """The core's state: counters c_h1, c_dl, c_h2, c_ct, the held votes q (those of the previous word), the
-    error threshold register th_q, the schedule (b, wi, run_q), history p, sticky flags."""
+    error threshold register th_q, the schedule (b, wi, run_q), history p, sticky flags, and the freeze's sums
+    acc (h1, dl, h2, ctle) with the count of words summed (n_acc: the logic has no such counter; the sequencer
+    gives at most 2^avg_log2 words, and the model checks it)."""
 
     def __init__(self, cfg=None):
         self.cfg = cfg if cfg is not None else AdaptConfig()
@@ -161,7 +176,8 @@ class Adapt:
         """The sequencer's load at the start of a sequence, as one load word does it: reset codes with zero
         fraction bits, the held votes 0 (the votes of the load word and of the word before it are dropped),
         the schedule restarted (b = 0, wi = 0) and th_q the first detector block's level. The sticky flags
-        clear too (doc/registers.md: sticky until run = 0 -> 1, which is this load). p is not touched: it
+        clear too (doc/registers.md: sticky until run = 0 -> 1, which is this load), and so do the freeze's sums.
+        p is not touched: it
         follows the data at every word; run_q takes the load word's run (0)."""
         c = self.cfg
         self.c_h1 = c.rst_h1 << FRAC_TAP
@@ -172,6 +188,7 @@ class Adapt:
         self.b, self.wi, self.run_q = 0, 0, False
         self.th_q = self.th_block(0)         # the first detector block's level
         self.flags = {"h1": False, "dl": False, "h2": False, "ct": False}
+        self.acc, self.n_acc = (0, 0, 0, 0), 0
 
     # the codes: counter >> fraction bits (floor)
     @property
@@ -226,12 +243,19 @@ class Adapt:
             return (self.b + 1) % CYCLE, 0
         return self.b, self.wi + 1
 
-    def word(self, data, err, run, freeze, probe=False, hold=False):
+    def means(self):
+        """The rounded means of the freeze's sums (h1, dl, h2, ctle): (a + 2^avg_log2 / 2) >> avg_log2."""
+        n = self.cfg.avg_log2
+        return tuple((a + ((1 << n) >> 1)) >> n for a in self.acc)
+
+    def word(self, data, err, run, freeze, probe=False, hold=False, avg=False, fin=False):
         """One word: its votes are held; the votes held from the previous word update the counters (h1, h2,
         ctle, then dLev against the new h1); th_q, the schedule and p. probe: the transition rule's request
         for a detector pair (model/train.py's LosDet); hold: a calibration runs (the schedule waits at its
-        start). Returns the Codes after the update, with th_er the register th_q (the next word's block, from
-        the codes before this update)."""
+        start); avg: the word is one of the adapt step's last 2^avg_log2 (its codes are summed unless freeze);
+        fin: the word after the step's end (the counters take the sums' rounded means in place of the update).
+        Returns the Codes after the update, with th_er the register th_q (the next word's block, from the codes
+        before this update)."""
         if not (0 <= data <= 0xFFFFFFFF and 0 <= err <= 0xFFFF):
             raise ValueError("data must be 32 bits and err 16 bits")
         c = self.cfg
@@ -240,18 +264,36 @@ class Adapt:
         self.q = votes(data, err, self.p, s.block, s.blank, run, freeze or probe or not s.adapt)
         b_next, wi_next = self.next_block(s, run, hold)
         self.th_q = self.th_block(b_next)    # the codes before this word's update
-        # Literal reading of the contract: the update (with its clamps) runs at the end of every word; with no
-        # valid sample the V are 0, so only a counter already outside its range (never, after a consistent
-        # load) would move.
-        self.c_h1, cut = clamp(self.c_h1 + (v_h1 << c.sh_tap), H1_MIN << FRAC_TAP, (H1_MAX << FRAC_TAP) + 63)
-        self.flags["h1"] |= cut
-        self.c_h2, cut = clamp(self.c_h2 + (v_h2 << c.sh_tap), H2_MIN << FRAC_TAP, (H2_MAX << FRAC_TAP) + 63)
-        self.flags["h2"] |= cut
-        self.c_ct, cut = clamp(self.c_ct + (v_ct << c.sh_ct), CT_MIN << FRAC_CT, (CT_MAX << FRAC_CT) + 511)
-        self.flags["ct"] |= cut
-        dl_hi = ((127 - abs(self.c_h1 >> FRAC_TAP)) << FRAC_TAP) + 63      # against the new c_h1
-        self.c_dl, cut = clamp(self.c_dl + (v_dl << c.sh_tap), DL_MIN << FRAC_TAP, dl_hi)
-        self.flags["dl"] |= cut
+        before = (self.h1, self.dl, self.h2, self.ctle)
+        if fin:
+            # the step's end: each counter at its rounded mean, half a code of fraction; flags as they are
+            m_h1, m_dl, m_h2, m_ct = self.means()
+            self.c_h1 = (m_h1 << FRAC_TAP) + (1 << (FRAC_TAP - 1))
+            self.c_dl = (m_dl << FRAC_TAP) + (1 << (FRAC_TAP - 1))
+            self.c_h2 = (m_h2 << FRAC_TAP) + (1 << (FRAC_TAP - 1))
+            self.c_ct = (m_ct << FRAC_CT) + (1 << (FRAC_CT - 1))
+        else:
+            # Literal reading of the contract: the update (with its clamps) runs at the end of every word; with
+            # no valid sample the V are 0, so only a counter outside its range (after a load of inconsistent
+            # reset codes, or a freeze at dLev's edge) moves.
+            self.c_h1, cut = clamp(self.c_h1 + (v_h1 << c.sh_tap), H1_MIN << FRAC_TAP, (H1_MAX << FRAC_TAP) + 63)
+            self.flags["h1"] |= cut
+            self.c_h2, cut = clamp(self.c_h2 + (v_h2 << c.sh_tap), H2_MIN << FRAC_TAP, (H2_MAX << FRAC_TAP) + 63)
+            self.flags["h2"] |= cut
+            self.c_ct, cut = clamp(self.c_ct + (v_ct << c.sh_ct), CT_MIN << FRAC_CT, (CT_MAX << FRAC_CT) + 511)
+            self.flags["ct"] |= cut
+            dl_hi = ((127 - abs(self.c_h1 >> FRAC_TAP)) << FRAC_TAP) + 63      # against the new c_h1
+            self.c_dl, cut = clamp(self.c_dl + (v_dl << c.sh_tap), DL_MIN << FRAC_TAP, dl_hi)
+            self.flags["dl"] |= cut
+        # the freeze's sums: the codes before this word's update, in avg words without freeze; 0 elsewhere
+        if not avg:
+            self.acc, self.n_acc = (0, 0, 0, 0), 0
+        elif not freeze:
+            self.acc = tuple(a + x for a, x in zip(self.acc, before))
+            self.n_acc += 1
+            if self.n_acc > 1 << c.avg_log2:
+                raise ValueError("%d words summed for the freeze: the sequencer gives at most 2^avg_log2 = %d"
+                                 % (self.n_acc, 1 << c.avg_log2))
         self.b, self.wi, self.run_q = b_next, wi_next, bool(run)
         self.p = (data >> 29) & 7            # p[2] = data[31], p[1] = data[30], p[0] = data[29]
         return self.codes()

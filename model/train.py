@@ -48,6 +48,13 @@ The sequence is the sequencer's (doc/logic.md, "Sequencer"), from the load of th
     CAL2     offset_cal, 85 (cal_wait + cal_avg) words (2,720 at reset values), no adaptation (run = 0)
     ADAPT2   as ADAPT1
 
+At the end of each adapt step the codes are frozen at the rounded mean of their values over the step's last
+2^avg_log2 words without loss of signal (model/adapt.py, the sequencer's avg and fin): the words of the step whose
+count of words without loss of signal before them is at least adapt_len - 2^avg_log2 are summed, and the word
+after the step (the first of the request or of CHECK, not counted) takes the means, so CAL2 and ADAPT2 start from
+ADAPT1's mean and the codes at the end are ADAPT2's (TrainResult.codes; each step's last word's codes are in
+steps[step]["last"]). With adapt_len < 2^avg_log2 there is no freeze (as in the logic).
+
 An adapt step that has not ended after to_adapt words (TO_ADAPT) stops the training with TrainResult.failed set
 and adapt_words None (the logic would retry the step up to max_retries times, then go to SAFE).
 The first calibration and the requests to the user (idle, PRBS7) come before ADAPT1 and between the steps; the
@@ -557,6 +564,7 @@ def train(m, tau, cfg=AdaptConfig(), noise_v=1e-3, seed=1, offset_v=0.0, seq=Seq
         first_lock = None
         h1_port = ad.h1                               # the speculative thresholds' registers (codes held before)
         lane.hold()                                   # the codes stood through the user's request
+        window = seq.adapt_len - (1 << cfg.avg_log2)  # the step's last 2^avg_log2 words without loss of signal
         while good < seq.adapt_len:
             if words >= seq.to_adapt:
                 failed = "%s time-out after %d words (%d without loss of signal)" % (step, words, good)
@@ -565,7 +573,7 @@ def train(m, tau, cfg=AdaptConfig(), noise_v=1e-3, seed=1, offset_v=0.0, seq=Seq
             sch = ad.sched(True, freeze, probe)       # this word's block (detector or adaptation)
             data, err = lane.word(ad, cs, h1_port)
             h1_port = ad.h1                           # taken at the end of this word, before its update
-            ad.word(data, err, True, bool(freeze), bool(probe))
+            ad.word(data, err, True, bool(freeze), bool(probe), avg=good >= window)
             good += 0 if freeze else 1
             words += 1
             los.word(data, err, sch)
@@ -574,8 +582,11 @@ def train(m, tau, cfg=AdaptConfig(), noise_v=1e-3, seed=1, offset_v=0.0, seq=Seq
             if chk.locked and first_lock is None:
                 first_lock = len(trace)
             trace.append(row(step, los.los, int(chk.locked)))
+        last = {"ctle": ad.ctle, "h1": ad.h1, "dl": ad.dl, "h2": ad.h2}     # the step's last word's codes
+        if not failed and seq.adapt_len >= 1 << cfg.avg_log2:
+            ad.word(0, 0, False, False, fin=True)     # the word after the step (a request's or CHECK's): the freeze
         end_of(step, {"step_words": words, "first_lock_word": first_lock, "checker_errors": chk.errors,
-                      "checker_bits": chk.bits, "locked": int(chk.locked)})
+                      "checker_bits": chk.bits, "locked": int(chk.locked), "last": last})
         if failed:
             break
 

@@ -14,6 +14,9 @@
 //    With run = 0 only detector blocks run; an adaptation block left by freeze or probe (los_det's request
 //    when the decisions stop moving) jumps to a detector pair; load, hold (a calibration) and a change of
 //    run restart the schedule at b = 0.
+//  - the codes at a step's end: in the step's last 2^avg_log2 words without loss of signal (avg, from the
+//    sequencer) the codes are summed, and the word after the step (fin) sets each counter to its rounded mean
+//    with half a code of fraction, so that a code's dither about a boundary does not decide the code kept.
 //
 // Two stages, so that each fits the word at the slow corner: at the end of a word its votes go to the held
 // votes q (each vote a balanced popcount, V = 2 #agree - #valid), and the counters take the votes held from
@@ -26,7 +29,7 @@
 // flags, all from registers) show the model's outputs for that word: the codes after the update with the
 // votes of the word before it, and th_er from the codes after the word before it. Sample them just after
 // edge n+1. After reset the codes and flags are 0 until load; th_er is 0 until the first edge, then the
-// detector blocks' level (the schedule runs from reset, run = 0).
+// detector blocks' level (the schedule runs from reset, run = 0). avg and fin come with their word too.
 //
 // Per word (k = 2i+1 is error sample i's bit; the bit before data[0] is p[2], then p[1], p[0]):
 //   d(k) = data[2i+1], d(k-1) = data[2i], d(k-2) = data[2i-1] (p[2] for i = 0), d(k-3) = data[2i-2] (p[1]).
@@ -43,6 +46,10 @@
 //   (b, wi) <- (0, 0) on restart or jump; else after the block's last word (wi = L-1) wi <- 0 and
 //              b <- (b == 1) ? (run ? 2 : 0) : b + 1 (mod 16); else wi <- wi + 1
 //   run_q <- run;  p <- data[31:29]  (every word, whatever run and freeze)
+// The freeze (x = h1, dl, h2, ctle, the codes before this word's update; F = 6, or 9 for ctle; n = avg_log2):
+//   a_x <- (avg & ~load) ? (freeze ? a_x : a_x + x) : 0
+//   fin (not load): c_x <- (((a_x + (2^n >> 1)) >>> n) << F) + 2^(F-1), in place of the update; flags held
+//   The sequencer sums at most 2^n words (n <= 10), so every sum and mean fits its width and range.
 // Codes: h1 = c_h1 >>> 6, dl = c_dl >>> 6, h2 = c_h2 >>> 6, ctle = c_ct >>> 9 (floor shifts).
 //   th_er <- the NEXT word's block's threshold (b and wi as just updated): cut127(h1 + dl) (b >= 2, even),
 //            cut127(h1 - dl) (b >= 2, odd), with h1, dl the codes before this update; los_lvl (b = 0);
@@ -63,6 +70,8 @@ module adapt (
   input  logic              freeze,       // loss of signal
   input  logic              probe,        // los_det: the decisions stopped moving; check the line
   input  logic              hold,         // a calibration runs: the schedule waits at its start
+  input  logic              avg,          // one of the step's last 2^avg_log2 words: its codes are summed
+  input  logic              fin,          // the word after the step's end: the counters take the means
   input  logic [31:0]       data,
   input  logic [15:0]       err,
   input  logic [3:0]        blk_log2,     // ADCFG[23:20], 1..8 (register clamps); any 0..15 computes
@@ -74,6 +83,7 @@ module adapt (
   input  logic [7:0]        rc_dl,
   input  logic signed [7:0] rc_h2,
   input  logic [6:0]        los_lvl,      // LOSCFG[30:24], >= 1: the detector blocks' level, codes
+  input  logic [3:0]        avg_log2,     // ADGAIN[19:16], 0..10 (register clamps)
   output logic signed [7:0] h1,           // -127..127
   output logic [7:0]        dl,           // 0..127 - |h1|
   output logic signed [7:0] h2,           // -63..63
@@ -182,6 +192,35 @@ module adapt (
     new_dl = (sum_dl < 18'sd0) ? 18'sd0 : dl_over ? dl_hi : sum_dl;
   end
 
+  // ---- the freeze: sums of the codes, their rounded means, the counters' values at fin ----
+  logic signed [17:0] a_h1, a_h2;      // 1024 x -127..127
+  logic [16:0]        a_dl;            // 1024 x 0..127
+  logic [13:0]        a_ct;            // 1024 x 0..15
+  logic [10:0]        half;            // 2^n / 2
+  // The means fit their codes; the upper bits of each shifted sum are sign copies (or 0).
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic signed [17:0] m_h1, m_h2;
+  logic [16:0]        m_dl;
+  logic [13:0]        m_ct;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic signed [15:0] f_h1, f_dl, f_h2, f_ct;       // the counters at fin
+  logic signed [15:0] l_h1, l_dl, l_h2, l_ct;       // at load or fin: one select ahead of the update's
+  always_comb begin
+    half = 11'((12'd1 << avg_log2) >> 1);
+    m_h1 = (a_h1 + $signed(18'(half))) >>> avg_log2;
+    m_h2 = (a_h2 + $signed(18'(half))) >>> avg_log2;
+    m_dl = (a_dl + 17'(half)) >> avg_log2;
+    m_ct = (a_ct + 14'(half)) >> avg_log2;
+    f_h1 = 16'({m_h1[9:0], 6'd32});
+    f_h2 = 16'({m_h2[9:0], 6'd32});
+    f_dl = 16'({3'd0, m_dl[6:0], 6'd32});
+    f_ct = 16'({3'd0, m_ct[3:0], 9'd256});
+    l_h1 = load ? 16'(rc_h1) <<< 6             : f_h1;   // reset code, fraction bits zero
+    l_dl = load ? 16'({1'b0, rc_dl}) <<< 6     : f_dl;
+    l_h2 = load ? 16'(rc_h2) <<< 6             : f_h2;
+    l_ct = load ? 16'({1'b0, rc_ctle}) <<< 9   : f_ct;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       c_h1 <= '0; c_dl <= '0; c_h2 <= '0; c_ct <= '0;
@@ -200,12 +239,14 @@ module adapt (
       b     <= b_nx;                    // the schedule: every word, a load's included (it restarts it)
       wi    <= wi_nx;
       run_q <= run;
-      if (load) begin
-        c_h1 <= 16'(rc_h1) <<< 6;       // reset code, fraction bits zero
-        c_dl <= 16'({1'b0, rc_dl}) <<< 6;
-        c_h2 <= 16'(rc_h2) <<< 6;
-        c_ct <= 16'({1'b0, rc_ctle}) <<< 9;
-        clamp_h1 <= 1'b0; clamp_dl <= 1'b0; clamp_h2 <= 1'b0; clamp_ct <= 1'b0;
+      if (load || fin) begin
+        c_h1 <= l_h1;                   // a load's reset codes, or the freeze's means
+        c_dl <= l_dl;
+        c_h2 <= l_h2;
+        c_ct <= l_ct;
+        if (load) begin
+          clamp_h1 <= 1'b0; clamp_dl <= 1'b0; clamp_h2 <= 1'b0; clamp_ct <= 1'b0;
+        end
       end else begin
         c_h1 <= new_h1[15:0];
         c_h2 <= new_h2[15:0];
@@ -229,6 +270,20 @@ module adapt (
     dl_full = c_dl >>> 6;
     h2_full = c_h2 >>> 6;
     ct_full = c_ct >>> 9;
+  end
+
+  // the freeze's sums: the codes as they stand (before this word's update), in avg words without freeze
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      a_h1 <= '0; a_dl <= '0; a_h2 <= '0; a_ct <= '0;
+    end else if (load || !avg) begin
+      a_h1 <= '0; a_dl <= '0; a_h2 <= '0; a_ct <= '0;
+    end else if (!freeze) begin
+      a_h1 <= a_h1 + 18'(h1_full);
+      a_dl <= a_dl + 17'(dl_full[6:0]);
+      a_h2 <= a_h2 + 18'(h2_full);
+      a_ct <= a_ct + 14'(ct_full[3:0]);
+    end
   end
 
   // ---- the schedule: the next word's block, and this word's signals to los_det ----

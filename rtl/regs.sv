@@ -5,7 +5,7 @@
 // Fields not listed read 0 and ignore writes. CTRL.ack and CTRL.clr are write-1 pulses: a write of 1 gives
 // a one-cycle pulse on the next wclk cycle, and they read 0. A write to CTRL writes run as well (pwdata[0]):
 // to acknowledge while running, write 0x3. Values out of a field's range are clamped when written
-// (blk_log2 1..8, sh_tap 0..6, sh_ct 0..9, cal_wait and blank_words >= 3: the lane meets a code written at a
+// (blk_log2 1..8, sh_tap 0..6, sh_ct 0..9, avg_log2 0..10, cal_wait and blank_words >= 3: the lane meets a code written at a
 // word's edge settled from the third word after it on; cal_avg, los_words, det_lvl >= 1, reset codes: h1 -127..127,
 // dLev 0..127 (the 8-bit field read unsigned), h2 -63..63); a read returns the stored, clamped value, as it
 // stood at the end of the transfer's setup phase (prdata and pslverr come from registers taken there).
@@ -33,6 +33,7 @@ module regs (
   output logic [3:0]        blk_log2, blank_words,
   output logic [2:0]        sh_tap,
   output logic [3:0]        sh_ct,
+  output logic [3:0]        avg_log2,   // ADGAIN[19:16]: the freeze's mean over 2^avg_log2 words, 0..10
   output logic [3:0]        rc_ctle,
   output logic signed [7:0] rc_h1,
   output logic [7:0]        rc_dl,
@@ -104,12 +105,14 @@ module regs (
   logic [3:0]        w_blk, w_sh_ct;
   logic [2:0]        w_sh_tap;
   logic [7:0]        w_cal_wait, w_cal_avg, w_los_words, w_rc_dl;
+  logic [3:0]        w_avg;
   logic [6:0]        w_det_lvl, w_los_lvl;
   logic signed [7:0] w_rc_h1, w_rc_h2;
   always_comb begin
     w_blk       = (pwdata[23:20] == 4'd0) ? 4'd1 : (pwdata[23:20] > 4'd8) ? 4'd8 : pwdata[23:20];
     w_sh_tap    = (pwdata[2:0] > 3'd6) ? 3'd6 : pwdata[2:0];
     w_sh_ct     = (pwdata[11:8] > 4'd9) ? 4'd9 : pwdata[11:8];
+    w_avg       = (pwdata[19:16] > 4'd10) ? 4'd10 : pwdata[19:16];
     w_cal_wait  = (pwdata[7:0] < CAL_WAIT_MIN) ? CAL_WAIT_MIN : pwdata[7:0];
     w_blank     = (pwdata[27:24] < BLANK_MIN) ? BLANK_MIN : pwdata[27:24];
     w_cal_avg   = (pwdata[15:8] == 8'd0) ? 8'd1 : pwdata[15:8];
@@ -140,6 +143,7 @@ module regs (
       blank_words <= 4'd3;
       sh_tap      <= 3'd0;
       sh_ct       <= 4'd0;
+      avg_log2    <= 4'd10;    // the freeze's mean over 1,024 words
       rc_ctle     <= 4'd8;
       rc_h1       <= 8'sd0;
       rc_dl       <= 8'd40;    // 0x28
@@ -177,6 +181,7 @@ module regs (
           A_ADGAIN: begin
             sh_tap <= w_sh_tap;
             sh_ct  <= w_sh_ct;
+            avg_log2 <= w_avg;
           end
           A_RSTCODES: begin
             rc_ctle <= pwdata[3:0];
@@ -230,7 +235,7 @@ module regs (
         A_SEQCFG:   rd_n = {28'd0, max_retries};
         A_CALCFG:   rd_n = {16'd0, cal_avg, cal_wait};
         A_ADCFG:    rd_n = {4'd0, blank_words, blk_log2, adapt_len};
-        A_ADGAIN:   rd_n = {20'd0, sh_ct, 5'd0, sh_tap};
+        A_ADGAIN:   rd_n = {12'd0, avg_log2, 4'd0, sh_ct, 5'd0, sh_tap};
         A_RSTCODES: rd_n = {rc_h2, rc_dl, rc_h1, 4'd0, rc_ctle};
         A_CODES:    rd_n = {code_h2, code_dl, code_h1, 4'd0, code_ctle};
         A_LOSCFG:   rd_n = {1'b0, los_lvl, 1'b0, det_lvl, los_words, 2'd0, los_min};

@@ -15,6 +15,7 @@
 //  - the h2 output is forced to code 0 while cal = 1 and adapt's h2 counter keeps its value, so h2 comes
 //    back unchanged after the calibration (second review, case 4);
 //  - the CTLE code always comes from adapt (DR4: the second calibration runs at the adapted code).
+// adapt's avg and fin come from the sequencer (the codes at a step's end: their means over its last words).
 // adapt's freeze is the loss-of-signal flag as it stands after the previous word (one word behind), its probe
 // los_det's request for a detector pair; los_det counts the error slicer's hits in adapt's detector blocks
 // (DR25), where th_er is a fixed level (+los_lvl or 1 - los_lvl) plus o_er, and adapt's schedule waits at
@@ -81,6 +82,7 @@ module rx_logic (
   logic [3:0]  blk_log2, blank_words;
   logic [2:0]  sh_tap;
   logic [3:0]  sh_ct;
+  logic [3:0]  avg_log2;
   logic [3:0]  rc_ctle;
   logic signed [7:0] rc_h1, rc_h2;
   logic [7:0]  rc_dl;
@@ -93,7 +95,7 @@ module rx_logic (
   // ---- status ----
   logic [3:0]  state, fail_state, retries;
   logic        to_req_seen, to_cal_seen, to_adapt_seen, to_check_seen;
-  logic        load, cal_start, chk_clr, adapt_run, cal_done, cal_live, live_seen;
+  logic        load, cal_start, chk_clr, adapt_run, adapt_avg, adapt_fin, cal_done, cal_live, live_seen;
   logic [31:0] chk_bits, chk_errs;
   logic [5:0]  sat;
   logic [4:0]  tsat;         // threshold offsets saturated: [0] er [1] ep [2] em [3] op [4] om
@@ -119,8 +121,8 @@ module rx_logic (
   );
 
   adapt u_adapt (
-    .clk(wclk), .rst_n, .load, .run(adapt_run), .freeze(los), .probe, .hold(cal), .data, .err,
-    .blk_log2, .blank_words, .sh_tap, .sh_ct, .rc_ctle, .rc_h1, .rc_dl, .rc_h2, .los_lvl,
+    .clk(wclk), .rst_n, .load, .run(adapt_run), .freeze(los), .probe, .hold(cal), .avg(adapt_avg), .fin(adapt_fin),
+    .data, .err, .blk_log2, .blank_words, .sh_tap, .sh_ct, .rc_ctle, .rc_h1, .rc_dl, .rc_h2, .los_lvl, .avg_log2,
     .h1(a_h1), .dl(a_dl), .h2(a_h2), .ctle, .th_er(a_th_er), .blk_nx(a_blk_nx), .det(a_det), .det_nx(a_det_nx),
     .dcnt, .dneg, .dstart, .dend, .jump,
     .clamp_h1, .clamp_dl, .clamp_h2, .clamp_ct
@@ -136,9 +138,9 @@ module rx_logic (
 
   seq u_seq (
     .clk(wclk), .rst_n, .ctrl_run, .ack(ack_p), .los, .chk_locked(locked), .chk_bits, .chk_errs,
-    .cal_done, .cal_live, .to_req, .to_cal, .to_adapt, .to_check, .max_retries, .adapt_len, .check_words,
-    .check_errs,
-    .state, .load, .cal_start, .chk_clr, .cal, .adapt_run, .req_idle, .req_prbs, .ready, .failed,
+    .cal_done, .cal_live, .to_req, .to_cal, .to_adapt, .to_check, .max_retries, .adapt_len, .avg_log2,
+    .check_words, .check_errs,
+    .state, .load, .cal_start, .chk_clr, .cal, .adapt_run, .adapt_avg, .adapt_fin, .req_idle, .req_prbs, .ready, .failed,
     .fail_state, .to_req_seen, .to_cal_seen, .to_adapt_seen, .to_check_seen, .live_seen, .retries
   );
 
@@ -231,7 +233,7 @@ module rx_logic (
     .clk(wclk), .rst_n,
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .ctrl_run, .ack_p, .clr_p, .to_req, .to_cal, .to_adapt, .to_check, .max_retries,
-    .cal_wait, .cal_avg, .adapt_len, .blk_log2, .blank_words, .sh_tap, .sh_ct,
+    .cal_wait, .cal_avg, .adapt_len, .blk_log2, .blank_words, .sh_tap, .sh_ct, .avg_log2,
     .rc_ctle, .rc_h1, .rc_dl, .rc_h2, .los_min, .los_words, .det_lvl, .los_lvl, .check_words, .check_errs,
     .st_state(state), .st_req_idle(req_idle), .st_req_prbs(req_prbs), .st_ready(ready),
     .st_failed(failed), .st_los(los), .st_locked(locked), .st_cal(cal), .st_fail_state(fail_state),

@@ -17,7 +17,11 @@
 // max_retries times for that step; one more failure goes to SAFE, naming the step in fail_state.
 // A failed check (more than check_errs errors) counts like a time-out of CHECK and sets to_check. A calibration
 // stopped on a live line (offset_cal's live pulse, DR21) counts like a time-out of CAL and sets live_seen.
-// Port outputs (cal, run, requests, ready, failed) are flops loaded from the next state, so none glitches.
+// The codes at a step's end: avg marks the adapt step's last 2^avg_log2 words without loss of signal (a word
+// whose count of such words before it is at least adapt_len - 2^avg_log2), fin the word after a step that ended
+// by adapt_len (adapt sets its counters to the means there); with adapt_len < 2^avg_log2 there is no fin.
+// Port outputs (cal, run, avg, fin, requests, ready, failed) are flops loaded from the next state, so none
+// glitches.
 module seq (
   input  logic        clk,          // wclk
   input  logic        rst_n,
@@ -38,6 +42,7 @@ module seq (
   input  logic [23:0] to_check,
   input  logic [3:0]  max_retries,
   input  logic [19:0] adapt_len,
+  input  logic [3:0]  avg_log2,     // ADGAIN[19:16]: the freeze's window, 2^avg_log2 words
   input  logic [23:0] check_words,
   input  logic [7:0]  check_errs,
   output logic [3:0]  state,        // STATUS.state
@@ -46,6 +51,8 @@ module seq (
   output logic        chk_clr,      // prbs7_chk: clear bits and errors (first word of CHECK)
   output logic        cal,          // a calibration runs
   output logic        adapt_run,    // adapt: run
+  output logic        adapt_avg,    // adapt: this word is one of the step's last 2^avg_log2
+  output logic        adapt_fin,    // adapt: the step ended at the word before; take the means
   output logic        req_idle,
   output logic        req_prbs,
   output logic        ready,
@@ -76,6 +83,8 @@ module seq (
   logic        tmo, step_fail, pass, check_bad;
   logic        set_to_req, set_to_cal, set_to_adapt, set_to_check, set_live;
   logic [26:0] words_checked;
+  logic [20:0] win;         // 2^avg_log2
+  logic        avg_n, fin_n, adapt_done;
 
   always_comb begin
     state_n      = state;
@@ -101,6 +110,7 @@ module seq (
     pass      = (timer != 24'd0) && chk_locked && (words_checked >= 27'(check_words)) &&
                 (chk_errs <= 32'(check_errs));
     step_fail = 1'b0;
+    adapt_done = 1'b0;
 
     case (state)
       ST_IDLE: begin
@@ -123,8 +133,10 @@ module seq (
         else if (tmo) begin step_fail = 1'b1; set_to_req = 1'b1; end
       end
       ST_ADAPT1, ST_ADAPT2: begin
-        if (good_n >= adapt_len) state_n = (state == ST_ADAPT1) ? ST_REQ_IDLE2 : ST_CHECK;
-        else if (tmo) begin step_fail = 1'b1; set_to_adapt = 1'b1; end
+        if (good_n >= adapt_len) begin
+          state_n    = (state == ST_ADAPT1) ? ST_REQ_IDLE2 : ST_CHECK;
+          adapt_done = 1'b1;
+        end else if (tmo) begin step_fail = 1'b1; set_to_adapt = 1'b1; end
       end
       ST_CHECK: begin
         if (pass) state_n = ST_READY;
@@ -165,6 +177,11 @@ module seq (
       cal_start = 1'b0;
       set_to_req = 1'b0; set_to_cal = 1'b0; set_to_adapt = 1'b0; set_to_check = 1'b0; set_live = 1'b0;
     end
+
+    // the freeze's window and the step's end, from state_n and good_n as set above
+    win   = 21'd1 << avg_log2;
+    avg_n = is_adapt(state_n) && (({1'b0, good_n} + win) >= {1'b0, adapt_len});
+    fin_n = ctrl_run && adapt_done && ({1'b0, adapt_len} >= win);
   end
 
   // The first word of CHECK (and of each retry of it) clears the checker's counters.
@@ -179,7 +196,7 @@ module seq (
       fail_state <= '0;
       to_req_seen <= 1'b0; to_cal_seen <= 1'b0; to_adapt_seen <= 1'b0; to_check_seen <= 1'b0;
       live_seen <= 1'b0;
-      cal <= 1'b0; adapt_run <= 1'b0; req_idle <= 1'b0; req_prbs <= 1'b0; ready <= 1'b0; failed <= 1'b0;
+      cal <= 1'b0; adapt_run <= 1'b0; adapt_avg <= 1'b0; adapt_fin <= 1'b0; req_idle <= 1'b0; req_prbs <= 1'b0; ready <= 1'b0; failed <= 1'b0;
     end else begin
       state      <= state_n;
       timer      <= timer_n;
@@ -198,6 +215,8 @@ module seq (
       end
       cal       <= is_cal(state_n);
       adapt_run <= is_adapt(state_n);
+      adapt_avg <= avg_n;
+      adapt_fin <= fin_n;
       req_idle  <= (state_n == ST_REQ_IDLE1) || (state_n == ST_REQ_IDLE2);
       req_prbs  <= (state_n == ST_REQ_PRBS1) || (state_n == ST_REQ_PRBS2);
       ready     <= (state_n == ST_READY);

@@ -198,7 +198,7 @@
     wait_words(4);
     rw = '{'{A_CTRL, 32'h0}, '{A_TO_REQ, 32'h00FF_FFFF}, '{A_TO_CAL, 32'h0000_4000},
            '{A_TO_ADAPT, 32'h0004_0000}, '{A_TO_CHECK, 32'h0000_1000}, '{A_SEQCFG, 32'h2},
-           '{A_CALCFG, 32'h0000_1010}, '{A_ADCFG, 32'h0340_2000}, '{A_ADGAIN, 32'h0},
+           '{A_CALCFG, 32'h0000_1010}, '{A_ADCFG, 32'h0340_2000}, '{A_ADGAIN, 32'h000A_0000},
            '{A_RSTCODES, 32'h0028_0008}, '{A_LOSCFG, 32'h0204_0404}, '{A_CHKCFG, 32'h0000_0040}};
     ro_a = '{A_ID, A_STATUS, A_FLAGS, A_CODES, A_CHK_BITS, A_CHK_ERRS, A_TRIM0, A_TRIM1, A_THRESH, A_ERRTH,
              A_THOFS};
@@ -231,7 +231,7 @@
     wpat  = '{32'hFFFF_FFFF, 32'h00A5_A5A5, 32'h1234_5678, 32'hFFFF_FFFF, 32'h005A_5A5A, 32'hFFFF_FFFF,
               32'h0012_3456, 32'hFFFF_FFFF, 32'h0065_4321,
               32'hFFFF_FFFF, 32'h0000_0005, 32'hFFFF_FFFF, 32'h0000_0000, 32'h0000_A55A,
-              32'hFFFF_FFFF, 32'h0000_0000, 32'h0A35_A5A5, 32'hFFFF_FFFF, 32'h0000_0503,
+              32'hFFFF_FFFF, 32'h0000_0000, 32'h0A35_A5A5, 32'hFFFF_FFFF, 32'h0007_0503,
               32'hFFFF_FFFF, 32'h8080_8080, 32'h7F50_7F05, 32'h2114_0A03,
               32'hFFFF_FFFF, 32'h0000_0000, 32'h0000_123A, 32'hFFFF_FFFF, 32'h1234_5678, 32'hFFFF_FFFE};
     wexp  = '{32'h00FF_FFFF, 32'h00A5_A5A5, 32'h0034_5678, 32'h00FF_FFFF, 32'h005A_5A5A, 32'h00FF_FFFF,
@@ -239,8 +239,8 @@
               32'h0000_000F, 32'h0000_0005, 32'h0000_FFFF, 32'h0000_0103, 32'h0000_A55A,
               // blk_log2 15 -> 8, blank 15; blk_log2 0 -> 1, blank 0 -> 3
               32'h0F8F_FFFF, 32'h0310_0000, 32'h0A35_A5A5,
-              // sh_tap 7 -> 6, sh_ct 15 -> 9
-              32'h0000_0906, 32'h0000_0503,
+              // sh_tap 7 -> 6, sh_ct 15 -> 9, avg_log2 15 -> 10
+              32'h000A_0906, 32'h0007_0503,
               // ctle 15, h1 -1, dLev 255 -> 127, h2 -1 | h1 -128 -> -127, dLev 128 -> 127, h2 -128 -> -63 |
               // h2 127 -> 63 | in range
               32'hFF7F_FF0F, 32'hC17F_8100, 32'h3F50_7F05, 32'h2114_0A03,
@@ -1086,8 +1086,10 @@
   // ------------------------------------------------------------------------------------------------------
   // 13 adapt_bitexact (DR3, DR25): rtl/adapt.sv and rtl/los_det.sv (fed with the word and adapt's schedule)
   // driven with every adapt_*.vec file of model/vectors.py; every output (h1, dLev, h2, ctle, th_er, the clamp
-  // flags, los, probe) equal to the file's after every word.
+  // flags, los, probe) equal to the file's after every word (the freeze's avg and fin driven from the file).
   logic        bx_rst_n = 1'b0, bx_load = 1'b0, bx_run = 1'b0, bx_freeze = 1'b0, bx_probe = 1'b0, bx_hold = 1'b0;
+  logic        bx_avg = 1'b0, bx_fin = 1'b0;
+  logic [3:0]  bx_avg_log2 = 4'd10;
   logic [6:0]  bx_los_lvl = 7'd2;
   logic [5:0]  bx_los_min = 6'd4;
   logic [7:0]  bx_los_words = 8'd4;
@@ -1108,9 +1110,10 @@
 
   adapt u_bx (
     .clk(wclk), .rst_n(bx_rst_n), .load(bx_load), .run(bx_run), .freeze(bx_freeze), .probe(bx_probe),
-    .hold(bx_hold), .data(bx_data),
+    .hold(bx_hold), .avg(bx_avg), .fin(bx_fin), .data(bx_data),
     .err(bx_err), .blk_log2(bx_blk), .blank_words(bx_blank), .sh_tap(bx_sh_tap), .sh_ct(bx_sh_ct),
     .rc_ctle(bx_rc_ctle), .rc_h1(bx_rc_h1), .rc_dl(bx_rc_dl), .rc_h2(bx_rc_h2), .los_lvl(bx_los_lvl),
+    .avg_log2(bx_avg_log2),
     .h1(bx_h1), .dl(bx_dl), .h2(bx_h2), .ctle(bx_ctle), .th_er(bx_th_er), .blk_nx(bx_blk_nx), .det(bx_det),
     .det_nx(bx_det_nx),
     .dcnt(bx_dcnt), .dneg(bx_dneg), .dstart(bx_dstart), .dend(bx_dend), .jump(bx_jump),
@@ -1122,8 +1125,8 @@
     .los(bx_los), .probe(bx_probe_o));
 
   task automatic bx_file(input string path, output int nwords, output int nbad, output string first_bad);
-    int fd, r, blk, blank, sht, shc, rctle, rh1, rdl, rh2, llvl, lmin, lwords, run, hld, frz, prb, eh1, edl, eh2,
-        ectle, eth, elos, eprb;
+    int fd, r, blk, blank, sht, shc, rctle, rh1, rdl, rh2, llvl, lmin, lwords, alog, run, hld, frz, prb, avg, fin,
+        eh1, edl, eh2, ectle, eth, elos, eprb;
     logic [31:0] d;
     logic [15:0] e;
     logic [3:0] ef;
@@ -1137,9 +1140,9 @@
       first_bad = {"cannot open ", path};
       return;
     end
-    r = $fscanf(fd, "%d %d %d %d %d %d %d %d %d %d %d", blk, blank, sht, shc, rctle, rh1, rdl, rh2, llvl, lmin,
-                lwords);
-    if (r != 11) begin
+    r = $fscanf(fd, "%d %d %d %d %d %d %d %d %d %d %d %d", blk, blank, sht, shc, rctle, rh1, rdl, rh2, llvl, lmin,
+                lwords, alog);
+    if (r != 12) begin
       nbad = -1;
       first_bad = "bad header";
       $fclose(fd);
@@ -1148,12 +1151,13 @@
     r = $fscanf(fd, "%d", n);
     bx_blk = 4'(blk); bx_blank = 4'(blank); bx_sh_tap = 3'(sht); bx_sh_ct = 4'(shc);
     bx_rc_ctle = 4'(rctle); bx_rc_h1 = 8'(rh1); bx_rc_dl = 8'(rdl); bx_rc_h2 = 8'(rh2);
-    bx_los_lvl = 7'(llvl); bx_los_min = 6'(lmin); bx_los_words = 8'(lwords);
+    bx_los_lvl = 7'(llvl); bx_los_min = 6'(lmin); bx_los_words = 8'(lwords); bx_avg_log2 = 4'(alog);
     // reset (p = 0), then one load word (its data 0, so p stays 0), then the file's words
     @(posedge wclk);
     #1;
     bx_rst_n = 1'b0;
     bx_load = 1'b0; bx_run = 1'b0; bx_freeze = 1'b0; bx_probe = 1'b0; bx_hold = 1'b0; bx_data = '0; bx_err = '0;
+    bx_avg = 1'b0; bx_fin = 1'b0;
     @(posedge wclk);
     #1;
     bx_rst_n = 1'b1;
@@ -1164,14 +1168,15 @@
     #1;
     bx_load = 1'b0;
     for (int i = 0; i < n; i++) begin
-      r = $fscanf(fd, "%h %h %d %d %d %d %d %d %d %d %d %h %d %d", d, e, run, hld, frz, prb, eh1, edl, eh2, ectle,
-                  eth, ef, elos, eprb);
-      if (r != 14) begin
+      r = $fscanf(fd, "%h %h %d %d %d %d %d %d %d %d %d %d %d %h %d %d", d, e, run, hld, frz, prb, avg, fin, eh1,
+                  edl, eh2, ectle, eth, ef, elos, eprb);
+      if (r != 16) begin
         nbad++;
         if (first_bad == "") first_bad = $sformatf("line of word %0d unreadable", i);
         break;
       end
       bx_data = d; bx_err = e; bx_run = run[0]; bx_hold = hld[0]; bx_freeze = frz[0]; bx_probe = prb[0];
+      bx_avg = avg[0]; bx_fin = fin[0];
       @(posedge wclk);                 // the word is taken here
       #1;                              // its update shows until the next edge
       nwords++;

@@ -255,6 +255,74 @@ module tb_logic;
     end
   end
 
+  // The codes at an adapt step's end (doc/logic.md, "The codes at a step's end"), read apart from the sequencer's
+  // counters: the codes as they stand in each word of an adapt step without loss of signal, the last 2^avg_log2
+  // of them kept; a step that ends by adapt_len (the next word's state REQ_IDLE2 or CHECK) with adapt_len >=
+  // 2^avg_log2 must leave, from the word after that one on, each code at the rounded mean (half up) of those
+  // words, dLev within its clamp against that h1: adapt's sums at the step's end equal the words' sums, and each
+  // counter holds its mean with half a code of fraction (dLev cut to the top of its clamp where the means pass it).
+  int     fz_q [4][$];                 // h1, dl, h2, ctle of the step's words without loss of signal
+  int     fz_state_q = 0;
+  int     fz_due = 0;                  // 2: the step ended at the word before; 1: the means stand now
+  int     fz_exp [4];
+  int     fz_cnt [4];                  // the counters that the means give
+  longint fz_steps = 0, fz_bad = 0;
+  always @(posedge wclk) if (rst_n) begin
+    int st, n, h1m, dlm;
+    int now [4], cnt [4], acc [4], sums [4];
+    real sum;
+    st = int'(`SEQ_STATE);
+    now = '{int'(dut.a_h1), int'(dut.a_dl), int'(dut.a_h2), int'(ctle)};
+    cnt = '{int'(dut.u_adapt.c_h1), int'(dut.u_adapt.c_dl), int'(dut.u_adapt.c_h2), int'(dut.u_adapt.c_ct)};
+    acc = '{int'(dut.u_adapt.a_h1), int'(dut.u_adapt.a_dl), int'(dut.u_adapt.a_h2), int'(dut.u_adapt.a_ct)};
+    n = int'(dut.avg_log2);
+    if (fz_due == 1) begin
+      fz_steps++;
+      if (now != fz_exp || cnt != fz_cnt) begin
+        if (fz_bad == 0)
+          $display("info: after a step's end (word %0d) the codes are %0d %0d %0d %0d (counters %0d %0d %0d %0d) where the means give %0d %0d %0d %0d (%0d %0d %0d %0d)",
+                   wcnt, now[0], now[1], now[2], now[3], cnt[0], cnt[1], cnt[2], cnt[3], fz_exp[0], fz_exp[1],
+                   fz_exp[2], fz_exp[3], fz_cnt[0], fz_cnt[1], fz_cnt[2], fz_cnt[3]);
+        fz_bad++;
+      end
+    end
+    if (fz_due > 0) fz_due--;
+    if ((st == S_ADAPT1 || st == S_ADAPT2) && st != fz_state_q)
+      foreach (fz_q[k]) fz_q[k].delete();
+    if ((st == S_ADAPT1 || st == S_ADAPT2) && !los)
+      foreach (fz_q[k]) begin
+        fz_q[k].push_back(now[k]);
+        if (fz_q[k].size() > (1 << n)) void'(fz_q[k].pop_front());
+      end
+    if ((fz_state_q == S_ADAPT1 && st == S_REQ_IDLE2) || (fz_state_q == S_ADAPT2 && st == S_CHECK))
+      if (int'(dut.adapt_len) >= (1 << n) && fz_q[0].size() == (1 << n)) begin
+        foreach (fz_q[k]) begin
+          sum = 0.0;
+          sums[k] = 0;
+          foreach (fz_q[k][j]) begin
+            sum += real'(fz_q[k][j]);
+            sums[k] += fz_q[k][j];
+          end
+          fz_exp[k] = int'($floor(sum / real'(1 << n) + 0.5));
+          fz_cnt[k] = fz_exp[k] * ((k == 3) ? 512 : 64) + ((k == 3) ? 256 : 32);
+        end
+        h1m = (fz_exp[0] < 0) ? -fz_exp[0] : fz_exp[0];
+        dlm = 127 - h1m;
+        if (fz_exp[1] > dlm) begin
+          fz_exp[1] = dlm;
+          fz_cnt[1] = dlm * 64 + 63;
+        end
+        if (acc != sums) begin
+          if (fz_bad == 0)
+            $display("info: at a step's end (word %0d) adapt's sums are %0d %0d %0d %0d where its last words give %0d %0d %0d %0d",
+                     wcnt, acc[0], acc[1], acc[2], acc[3], sums[0], sums[1], sums[2], sums[3]);
+          fz_bad++;
+        end
+        fz_due = 2;
+      end
+    fz_state_q = st;
+  end
+
   task automatic finish_case();
     if (n_checks == 0) begin
       $display("FAIL: the case asserted nothing");
@@ -263,6 +331,9 @@ module tb_logic;
     if (er_words > 0)
       chk(er_bad == 0, $sformatf("th_er's register equals adapt's th_er + o_er on all %0d words outside a calibration (%0d differ)",
                                  er_words, er_bad));
+    if (fz_steps > 0)
+      chk(fz_bad == 0, $sformatf("the codes after each of %0d adapt steps are the rounded means of its last %0d words without loss of signal (%0d differ)",
+                                 fz_steps, 1 << int'(dut.avg_log2), fz_bad));
     if (n_fails == 0) $display("RESULT PASS checks=%0d", n_checks);
     else $display("RESULT FAIL checks=%0d fails=%0d", n_checks, n_fails);
     $finish;

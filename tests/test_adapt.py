@@ -42,7 +42,8 @@ HAND_BLOCK1 = (1, -1, 1, 1)
 
 
 def cfg(**kw):
-    return AdaptConfig(**kw)
+    """The hand counts below take a CTLE vote as one count of c_ct (sh_ct 0, not the register's reset 2)."""
+    return AdaptConfig(**{"sh_ct": 0, **kw})
 
 
 def counters(ad):
@@ -324,10 +325,55 @@ class CoreTest(unittest.TestCase):
         frozen(ad, ONES)                                # no held vote moves h2 or ctle; dLev cut to 127 - 127
         self.assertEqual(counters(ad), (-127 * 64, 63, 0, 8 * 512))
 
+    def set_codes(self, ad, h1, dl, h2, ct):
+        ad.c_h1, ad.c_dl, ad.c_h2, ad.c_ct = h1 * 64, dl * 64, h2 * 64, ct * 512
+
+    def test_freeze_takes_the_rounded_mean(self):
+        # avg_log2 2: four words summed; the codes of each word as they stand before its update (run 0: no vote)
+        ad = Adapt(cfg(avg_log2=2))
+        seen = [(-1, 30, -5, 9), (-2, 31, -6, 10), (-2, 30, -6, 10), (-1, 31, -5, 9)]
+        for i, codes in enumerate(seen):
+            self.set_codes(ad, *codes)
+            ad.word(0, 0, False, False, avg=True)
+            self.assertEqual(ad.n_acc, i + 1)
+        self.set_codes(ad, 5, 5, 5, 5)                # a word of loss of signal in the window: not summed
+        ad.word(0, 0, False, True, avg=True)
+        self.assertEqual((ad.acc, ad.n_acc), ((-6, 122, -22, 38), 4))
+        # means -1.5 -> -1 (half up), 30.5 -> 31, -5.5 -> -5, 9.5 -> 10; half a code of fraction
+        c = ad.word(0, 0, False, False, fin=True)
+        self.assertEqual((c.h1, c.dl, c.h2, c.ctle), (-1, 31, -5, 10))
+        self.assertEqual(counters(ad), (-64 + 32, 31 * 64 + 32, -5 * 64 + 32, 10 * 512 + 256))
+        self.assertEqual((ad.acc, ad.n_acc), ((0, 0, 0, 0), 0))    # a word without avg clears the sums
+        self.assertEqual(c.flag_bits(), 0)
+
+    def test_freeze_drops_the_held_votes_and_the_next_word_clamps(self):
+        ad = adapting(cfg(blank_words=0, avg_log2=1))
+        # h1 63 and 64 with dLev 64 and 63: each word at dLev's clamp, the means (63.5, 63.5) round to 64 + 64
+        self.set_codes(ad, 63, 64, 0, 8)
+        ad.word(0, 0, True, False, avg=True)
+        self.set_codes(ad, 64, 63, 0, 8)
+        ad.word(ONES, 0xFFFF, True, False, avg=True)   # its votes held, to act at the next word
+        self.assertNotEqual(ad.q, (0, 0, 0, 0))
+        self.assertEqual(ad.acc, (127, 127, 0, 16))
+        c = ad.word(0, 0, False, False, fin=True)     # the held votes are not taken: the means stand
+        self.assertEqual((c.h1, c.dl, c.h2, c.ctle), (64, 64, 0, 8))
+        self.assertFalse(c.flags["dl"])
+        c = ad.word(0, 0, False, False)               # no vote: dLev's clamp against |h1| = 64 cuts it
+        self.assertEqual((c.h1, c.dl), (64, 63))
+        self.assertEqual(ad.c_dl, 63 * 64 + 63)
+        self.assertTrue(c.flags["dl"])
+
+    def test_freeze_sums_at_most_its_window(self):
+        ad = Adapt(cfg(avg_log2=1))
+        ad.word(0, 0, False, False, avg=True)
+        ad.word(0, 0, False, False, avg=True)
+        with self.assertRaises(ValueError):
+            ad.word(0, 0, False, False, avg=True)
+
     def test_config_ranges(self):
         for bad in ({"blk_log2": 0}, {"blk_log2": 9}, {"blank_words": 16}, {"sh_tap": 7}, {"sh_ct": 10},
                     {"rst_h1": -128}, {"rst_dl": 128}, {"rst_h2": 64}, {"rst_ctle": 16}, {"los_lvl": 0},
-                    {"los_lvl": 128}):
+                    {"los_lvl": 128}, {"avg_log2": -1}, {"avg_log2": 11}):
             with self.assertRaises(ValueError):
                 AdaptConfig(**bad)
 
@@ -392,9 +438,12 @@ class DesignReviewSplitTest(unittest.TestCase):
 def reference(head, words):
     """A second reading of the contract, written apart from model/adapt.py and model/train.py's LosDet: bit
     lists, floor division, min/max clamps, the schedule as (block, word) counters. head: the file's first line;
-    words: (data, err, run, hold, freeze, probe). Returns the file's outputs: codes, th_er, flags, los, probe."""
-    blk_log2, blank_words, sh_tap, sh_ct, r_ct, r_h1, r_dl, r_h2, lvl, los_min, los_words = head
+    words: (data, err, run, hold, freeze, probe, avg, fin). Returns the file's outputs: codes, th_er, flags, los,
+    probe."""
+    blk_log2, blank_words, sh_tap, sh_ct, r_ct, r_h1, r_dl, r_h2, lvl, los_min, los_words, avg_log2 = head
     c = {"h1": r_h1 * 64, "dl": r_dl * 64, "h2": r_h2 * 64, "ct": r_ct * 512}
+    frac = {"h1": 64, "dl": 64, "h2": 64, "ct": 512}
+    sums = {k: 0 for k in c}                 # the freeze's sums of the codes (0 after the load)
     flag = {"h1": 0, "dl": 0, "h2": 0, "ct": 0}
     before = [0, 0, 0]                       # p[0], p[1], p[2] in time order: the three bits before data[0]
     held = (0, 0, 0, 0)                      # the votes of the word before (0 after the load)
@@ -412,7 +461,8 @@ def reference(head, words):
             flag[name] = 1
         return min(max(x, lo), hi)
 
-    for data, err, run, hold, freeze, probe in words:
+    for data, err, run, hold, freeze, probe, avg, fin in words:
+        codes_now = {k: c[k] // frac[k] for k in c}
         bits = [(data >> j) & 1 for j in range(32)]
         e = [(err >> i) & 1 for i in range(16)]
         adapt_blk = blk >= 2
@@ -444,10 +494,17 @@ def reference(head, words):
             th = 1 - lvl
         else:
             th = min(max(h1 + dl if nblk % 2 == 0 else h1 - dl, -127), 127)
-        c["h1"] = cut("h1", c["h1"] + vh1 * 2 ** sh_tap, -127 * 64, 127 * 64 + 63)
-        c["h2"] = cut("h2", c["h2"] + vh2 * 2 ** sh_tap, -63 * 64, 63 * 64 + 63)
-        c["ct"] = cut("ct", c["ct"] + vct * 2 ** sh_ct, 0, 15 * 512 + 511)
-        c["dl"] = cut("dl", c["dl"] + vdl * 2 ** sh_tap, 0, (127 - abs(c["h1"] // 64)) * 64 + 63)
+        if fin:
+            # each counter at the rounded mean of its sums (half up: floor(s / 2^n + 1/2)), half a code over
+            for k in c:
+                c[k] = ((2 * sums[k] + 2 ** avg_log2) // 2 ** (avg_log2 + 1)) * frac[k] + frac[k] // 2
+        else:
+            c["h1"] = cut("h1", c["h1"] + vh1 * 2 ** sh_tap, -127 * 64, 127 * 64 + 63)
+            c["h2"] = cut("h2", c["h2"] + vh2 * 2 ** sh_tap, -63 * 64, 63 * 64 + 63)
+            c["ct"] = cut("ct", c["ct"] + vct * 2 ** sh_ct, 0, 15 * 512 + 511)
+            c["dl"] = cut("dl", c["dl"] + vdl * 2 ** sh_tap, 0, (127 - abs(c["h1"] // 64)) * 64 + 63)
+        for k in c:
+            sums[k] = (sums[k] + (0 if freeze else codes_now[k])) if avg else 0
         # loss of signal: transitions within a phase, then the detector's hits by group d(k-2)
         ext = prev[30:] + bits
         trans = sum(1 for j in range(32) if ext[j + 2] != ext[j])
@@ -481,7 +538,8 @@ def reference(head, words):
 
 
 class VectorsTest(unittest.TestCase):
-    LINE = re.compile(r"^[0-9A-F]{8} [0-9A-F]{4} [01] [01] [01] [01] -?\d+ -?\d+ -?\d+ -?\d+ -?\d+ [0-9A-F] [01] [01]$")
+    LINE = re.compile(r"^[0-9A-F]{8} [0-9A-F]{4} [01] [01] [01] [01] [01] [01] -?\d+ -?\d+ -?\d+ -?\d+ -?\d+ "
+                      r"[0-9A-F] [01] [01]$")
 
     @classmethod
     def setUpClass(cls):
@@ -505,7 +563,7 @@ class VectorsTest(unittest.TestCase):
         total = 0
         for name, lines in self.files.items():
             self.assertTrue(name.startswith("adapt_") and name.endswith(".vec"))
-            self.assertEqual(len(lines[0].split()), 11)
+            self.assertEqual(len(lines[0].split()), 12)
             n = int(lines[1])
             self.assertEqual(lines[2 + n:], [""])
             for ln in lines[2:2 + n]:
@@ -517,8 +575,8 @@ class VectorsTest(unittest.TestCase):
         for name, lines in self.files.items():
             head = tuple(int(x) for x in lines[0].split())
             rows = self.rows(name)
-            words = [(int(r[0], 16), int(r[1], 16)) + tuple(int(x) for x in r[2:6]) for r in rows]
-            got = [tuple(int(x) for x in r[6:11]) + (int(r[11], 16), int(r[12]), int(r[13])) for r in rows]
+            words = [(int(r[0], 16), int(r[1], 16)) + tuple(int(x) for x in r[2:8]) for r in rows]
+            got = [tuple(int(x) for x in r[8:13]) + (int(r[13], 16), int(r[14]), int(r[15])) for r in rows]
             ref = reference(head, words)
             for n, (a, b) in enumerate(zip(got, ref)):
                 self.assertEqual(a, b, "%s word %d" % (name, n))
@@ -530,11 +588,19 @@ class VectorsTest(unittest.TestCase):
         name = "adapt_los_lane.vec"
         head = tuple(int(x) for x in self.files[name][0].split())
         rows = self.rows(name)
-        words = [(int(r[0], 16), int(r[1], 16)) + tuple(int(x) for x in r[2:6]) for r in rows]
-        got = [tuple(int(x) for x in r[6:11]) + (int(r[11], 16), int(r[12]), int(r[13])) for r in rows]
+        words = [(int(r[0], 16), int(r[1], 16)) + tuple(int(x) for x in r[2:8]) for r in rows]
+        got = [tuple(int(x) for x in r[8:13]) + (int(r[13], 16), int(r[14]), int(r[15])) for r in rows]
         self.assertEqual(got, reference(head, words))
         self.assertNotEqual(got, reference(head[:8] + (head[8] + 1,) + head[9:], words))     # other levels
-        self.assertNotEqual(got, reference(head[:10] + (head[10] + 1,), words))               # los_words + 1
+        self.assertNotEqual(got, reference(head[:10] + (head[10] + 1,) + head[11:], words))  # los_words + 1
+        # and the freeze over a window of twice the words (the sums halved) differs on a file with steps
+        name = "adapt_lane_reset.vec"
+        head = tuple(int(x) for x in self.files[name][0].split())
+        rows = self.rows(name)
+        words = [(int(r[0], 16), int(r[1], 16)) + tuple(int(x) for x in r[2:8]) for r in rows]
+        got = [tuple(int(x) for x in r[8:13]) + (int(r[13], 16), int(r[14]), int(r[15])) for r in rows]
+        self.assertEqual(got, reference(head, words))
+        self.assertNotEqual(got, reference(head[:11] + (head[11] + 1,), words))
 
     def test_mixes_cover_the_brief(self):
         heads = [tuple(int(x) for x in lines[0].split()) for lines in self.files.values()]
@@ -543,22 +609,30 @@ class VectorsTest(unittest.TestCase):
         self.assertTrue(any(h[2] and h[3] for h in heads))
         self.assertTrue({1, 2, 3} <= {h[8] for h in heads})
         rows = self.rows("adapt_clamps.vec")
-        self.assertEqual({int(r[6]) for r in rows} & {-127, 127}, {-127, 127})
-        self.assertEqual({int(r[8]) for r in rows} & {-63, 63}, {-63, 63})
-        self.assertEqual({int(r[9]) for r in rows} & {0, 15}, {0, 15})
-        self.assertEqual(rows[-1][11], "F")
+        self.assertEqual({int(r[8]) for r in rows} & {-127, 127}, {-127, 127})
+        self.assertEqual({int(r[10]) for r in rows} & {-63, 63}, {-63, 63})
+        self.assertEqual({int(r[11]) for r in rows} & {0, 15}, {0, 15})
+        self.assertEqual(rows[-1][13], "F")
         rows = self.rows("adapt_random.vec")
         self.assertEqual({(r[2], r[4]) for r in rows}, {("0", "0"), ("0", "1"), ("1", "0"), ("1", "1")})
         self.assertEqual({r[3] for r in rows} | {r[5] for r in rows}, {"0", "1"})
+        # the freeze: avg with and without freeze, fin after a window, inside one and elsewhere
+        self.assertEqual({(r[4], r[6]) for r in rows}, {("0", "0"), ("0", "1"), ("1", "0"), ("1", "1")})
+        self.assertEqual({(r[6], r[7]) for r in rows}, {("0", "0"), ("0", "1"), ("1", "0"), ("1", "1")})
+        # the sequencer's steps: a fin after each; a fin whose means sit beyond dLev's clamp, cut at the next word
+        self.assertEqual(sum(r[7] == "1" for r in self.rows("adapt_lane_reset.vec")), 2)
+        rows = self.rows("adapt_freeze_clamps.vec")
+        over = [i for i, r in enumerate(rows) if r[7] == "1" and int(r[9]) + abs(int(r[8])) > 127]
+        self.assertTrue(over)
+        self.assertTrue(all(int(rows[i + 1][9]) + abs(int(rows[i + 1][8])) <= 127 for i in over))
         # loss of signal: risen and fallen in the loop, and the probe raised, in the closed-loop files
         for name in ("adapt_los_lane.vec", "adapt_los_lvl1.vec"):
-            los = [r[12] for r in self.rows(name)]
+            los = [r[14] for r in self.rows(name)]
             self.assertIn("0", los)
             self.assertTrue(any(a == "0" and b == "1" for a, b in zip(los, los[1:])), name)
-        self.assertIn("1", [r[13] for r in self.rows("adapt_los_lane.vec")])
+        self.assertIn("1", [r[15] for r in self.rows("adapt_los_lane.vec")])
         # the idle line at the reset codes: los never falls while the far end is idle (its first 2,000 words)
-        self.assertEqual({r[12] for r in self.rows("adapt_los_idle.vec")[:2000]}, {"1"})
-
+        self.assertEqual({r[14] for r in self.rows("adapt_los_idle.vec")[:2000]}, {"1"})
 
 if __name__ == "__main__":
     unittest.main()

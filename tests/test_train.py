@@ -381,6 +381,36 @@ class TrainTest(unittest.TestCase):
         self.assertEqual([int(x) for x in last[2:6]],
                          [self.r.codes.ctle, self.r.codes.h1, self.r.codes.dl, self.r.codes.h2])
 
+    def test_each_step_leaves_the_rounded_mean_of_its_last_words(self):
+        # the sequencer's freeze: each adapt step's codes are the rounded means (half up) of the codes in force in
+        # its last 2^avg_log2 words without loss of signal (the codes after the word before each: the trace's
+        # row before), with avg_log2 8 here and sh_tap 3, whose dither leaves each step's last word off the mean;
+        # CAL2's rows hold ADAPT1's means; the codes at the end are ADAPT2's
+        n = 8
+        r = T.train(self.m, TAU_SYNTH, cfg=AdaptConfig(avg_log2=n, sh_tap=3), seq=T.SeqConfig(adapt_len=2048))
+        self.assertIsNone(r.failed)
+        names = ("ctle", "h1", "dl", "h2")
+        for step in ("adapt1", "adapt2"):
+            idx = [i for i, row in enumerate(r.trace) if row.step == step]
+            good, window = 0, []
+            for i in idx:
+                freeze = r.trace[i - 1].los if i != idx[0] else 1       # los after the word before; 1 at the start
+                if not freeze and good >= 2048 - 2 ** n:
+                    window.append([getattr(r.trace[i - 1], k) for k in names])
+                good += 0 if freeze else 1
+            self.assertEqual((good, len(window)), (2048, 2 ** n))
+            means = [int(np.floor(sum(w[j] for w in window) / 2 ** n + 0.5)) for j in range(4)]
+            self.assertEqual([r.steps[step][k] for k in names], means, step)
+            self.assertEqual(r.steps[step]["last"], {k: getattr(r.trace[idx[-1]], k) for k in names})
+            self.assertNotEqual([r.steps[step]["last"][k] for k in names], means, step)
+        self.assertEqual({tuple(getattr(row, k) for k in names) for row in r.trace if row.step == "cal2"},
+                         {tuple(r.steps["adapt1"][k] for k in names)})
+        self.assertEqual([getattr(r.codes, k) for k in names], [r.steps["adapt2"][k] for k in names])
+        # adapt_len below the window: no freeze; the codes at the end are the last word's
+        r = T.train(self.m, TAU_SYNTH, cfg=AdaptConfig(avg_log2=10), seq=T.SeqConfig(adapt_len=512))
+        self.assertEqual({k: getattr(r.codes, k) for k in names}, r.steps["adapt2"]["last"])
+        self.assertEqual({k: getattr(r.codes, k) for k in names}, {k: getattr(r.trace[-1], k) for k in names})
+
     def test_reset_splits_meet(self):
         # DR3: from h1 30, dLev 10 and from h1 0, dLev 80 the codes end where they end from the reset values
         # (h1 0, dLev 40)
