@@ -113,7 +113,7 @@ class AdaptConfig:
     blk_log2: int = 4
     blank_words: int = 3
     sh_tap: int = 0
-    sh_ct: int = 0
+    sh_ct: int = 1
     rst_ctle: int = 8
     rst_h1: int = 0
     rst_dl: int = 40

@@ -142,7 +142,7 @@ module regs (
       blk_log2    <= 4'd4;
       blank_words <= 4'd3;
       sh_tap      <= 3'd0;
-      sh_ct       <= 4'd0;
+      sh_ct       <= 4'd1;     // the CTLE's vote: 2/512 of a code (doc/registers.md)
       avg_log2    <= 4'd10;    // the freeze's mean over 1,024 words
       rc_ctle     <= 4'd8;
       rc_h1       <= 8'sd0;

@@ -198,7 +198,7 @@
     wait_words(4);
     rw = '{'{A_CTRL, 32'h0}, '{A_TO_REQ, 32'h00FF_FFFF}, '{A_TO_CAL, 32'h0000_4000},
            '{A_TO_ADAPT, 32'h0004_0000}, '{A_TO_CHECK, 32'h0000_1000}, '{A_SEQCFG, 32'h2},
-           '{A_CALCFG, 32'h0000_1010}, '{A_ADCFG, 32'h0340_2000}, '{A_ADGAIN, 32'h000A_0000},
+           '{A_CALCFG, 32'h0000_1010}, '{A_ADCFG, 32'h0340_2000}, '{A_ADGAIN, 32'h000A_0100},
            '{A_RSTCODES, 32'h0028_0008}, '{A_LOSCFG, 32'h0204_0404}, '{A_CHKCFG, 32'h0000_0040}};
     ro_a = '{A_ID, A_STATUS, A_FLAGS, A_CODES, A_CHK_BITS, A_CHK_ERRS, A_TRIM0, A_TRIM1, A_THRESH, A_ERRTH,
              A_THOFS};
