@@ -196,25 +196,40 @@ module adapt (
   logic signed [17:0] a_h1, a_h2;      // 1024 x -127..127
   logic [16:0]        a_dl;            // 1024 x 0..127
   logic [13:0]        a_ct;            // 1024 x 0..15
-  logic [10:0]        half;            // 2^n / 2
-  // The means fit their codes; the upper bits of each shifted sum are sign copies (or 0).
+  // The rounded mean (a + 2^n / 2) >>> n as (a >>> n) + a[n-1] (0 for n = 0): the shift keeps only the code's
+  // bits, and the rounding is an increment of them. The means fit their codes; the shifted sums' upper bits are
+  // sign copies (or 0).
   /* verilator lint_off UNUSEDSIGNAL */
-  logic signed [17:0] m_h1, m_h2;
-  logic [16:0]        m_dl;
-  logic [13:0]        m_ct;
+  logic signed [17:0] s_h1, s_h2;
+  logic [16:0]        s_dl;
+  logic [13:0]        s_ct;
   /* verilator lint_on UNUSEDSIGNAL */
+  logic               r_h1, r_dl, r_h2, r_ct;
+  logic signed [7:0]  m_h1, m_h2;
+  logic [6:0]         m_dl;
+  logic [3:0]         m_ct;
   logic signed [15:0] f_h1, f_dl, f_h2, f_ct;       // the counters at fin
   logic signed [15:0] l_h1, l_dl, l_h2, l_ct;       // at load or fin: one select ahead of the update's
+  function automatic logic rbit(input logic [17:0] a, input logic [3:0] n);
+    return (n == 4'd0) ? 1'b0 : a[5'(n) - 5'd1];
+  endfunction
   always_comb begin
-    half = 11'((12'd1 << avg_log2) >> 1);
-    m_h1 = (a_h1 + $signed(18'(half))) >>> avg_log2;
-    m_h2 = (a_h2 + $signed(18'(half))) >>> avg_log2;
-    m_dl = (a_dl + 17'(half)) >> avg_log2;
-    m_ct = (a_ct + 14'(half)) >> avg_log2;
-    f_h1 = 16'({m_h1[9:0], 6'd32});
-    f_h2 = 16'({m_h2[9:0], 6'd32});
-    f_dl = 16'({3'd0, m_dl[6:0], 6'd32});
-    f_ct = 16'({3'd0, m_ct[3:0], 9'd256});
+    s_h1 = a_h1 >>> avg_log2;
+    s_h2 = a_h2 >>> avg_log2;
+    s_dl = a_dl >> avg_log2;
+    s_ct = a_ct >> avg_log2;
+    r_h1 = rbit(a_h1, avg_log2);
+    r_h2 = rbit(a_h2, avg_log2);
+    r_dl = rbit({1'b0, a_dl}, avg_log2);
+    r_ct = rbit({4'd0, a_ct}, avg_log2);
+    m_h1 = s_h1[7:0] + 8'(r_h1);
+    m_h2 = s_h2[7:0] + 8'(r_h2);
+    m_dl = s_dl[6:0] + 7'(r_dl);
+    m_ct = s_ct[3:0] + 4'(r_ct);
+    f_h1 = 16'({{2{m_h1[7]}}, m_h1, 6'd32});
+    f_h2 = 16'({{2{m_h2[7]}}, m_h2, 6'd32});
+    f_dl = 16'({3'd0, m_dl, 6'd32});
+    f_ct = 16'({3'd0, m_ct, 9'd256});
     l_h1 = load ? 16'(rc_h1) <<< 6             : f_h1;   // reset code, fraction bits zero
     l_dl = load ? 16'({1'b0, rc_dl}) <<< 6     : f_dl;
     l_h2 = load ? 16'(rc_h2) <<< 6             : f_h2;

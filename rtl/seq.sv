@@ -18,10 +18,11 @@
 // A failed check (more than check_errs errors) counts like a time-out of CHECK and sets to_check. A calibration
 // stopped on a live line (offset_cal's live pulse, DR21) counts like a time-out of CAL and sets live_seen.
 // The codes at a step's end: avg marks the adapt step's last 2^avg_log2 words without loss of signal (a word
-// whose count of such words before it is at least adapt_len - 2^avg_log2), fin the word after a step that ended
-// by adapt_len (adapt sets its counters to the means there); with adapt_len < 2^avg_log2 there is no fin.
-// Port outputs (cal, run, avg, fin, requests, ready, failed) are flops loaded from the next state, so none
-// glitches.
+// whose count of such words before it, good, is at least adapt_len - 2^avg_log2: a compare of two registers),
+// fin the word after a step that ended by adapt_len (adapt sets its counters to the means there); with
+// adapt_len < 2^avg_log2 there is no fin.
+// Port outputs (cal, run, fin, requests, ready, failed) are flops loaded from the next state, so none glitches;
+// avg is decoded from the state and good registers.
 module seq (
   input  logic        clk,          // wclk
   input  logic        rst_n,
@@ -84,7 +85,9 @@ module seq (
   logic        set_to_req, set_to_cal, set_to_adapt, set_to_check, set_live;
   logic [26:0] words_checked;
   logic [20:0] win;         // 2^avg_log2
-  logic        avg_n, fin_n, adapt_done;
+  logic [19:0] thr_q;       // adapt_len - 2^avg_log2, 0 where negative (a register: one word behind a write)
+  logic        full_q;      // adapt_len >= 2^avg_log2
+  logic        fin_n, adapt_done;
 
   always_comb begin
     state_n      = state;
@@ -178,10 +181,22 @@ module seq (
       set_to_req = 1'b0; set_to_cal = 1'b0; set_to_adapt = 1'b0; set_to_check = 1'b0; set_live = 1'b0;
     end
 
-    // the freeze's window and the step's end, from state_n and good_n as set above
-    win   = 21'd1 << avg_log2;
-    avg_n = is_adapt(state_n) && (({1'b0, good_n} + win) >= {1'b0, adapt_len});
-    fin_n = ctrl_run && adapt_done && ({1'b0, adapt_len} >= win);
+    // the step's end, as state_n has it
+    fin_n = ctrl_run && adapt_done && full_q;
+  end
+
+  // The freeze's window: this word is one of the step's last 2^avg_log2 without loss of signal.
+  assign win       = 21'd1 << avg_log2;
+  assign adapt_avg = is_adapt(state) && (good >= thr_q);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      thr_q  <= '0;
+      full_q <= 1'b0;
+    end else begin
+      full_q <= {1'b0, adapt_len} >= win;
+      thr_q  <= ({1'b0, adapt_len} >= win) ? 20'({1'b0, adapt_len} - win) : 20'd0;
+    end
   end
 
   // The first word of CHECK (and of each retry of it) clears the checker's counters.
@@ -196,7 +211,7 @@ module seq (
       fail_state <= '0;
       to_req_seen <= 1'b0; to_cal_seen <= 1'b0; to_adapt_seen <= 1'b0; to_check_seen <= 1'b0;
       live_seen <= 1'b0;
-      cal <= 1'b0; adapt_run <= 1'b0; adapt_avg <= 1'b0; adapt_fin <= 1'b0; req_idle <= 1'b0; req_prbs <= 1'b0; ready <= 1'b0; failed <= 1'b0;
+      cal <= 1'b0; adapt_run <= 1'b0; adapt_fin <= 1'b0; req_idle <= 1'b0; req_prbs <= 1'b0; ready <= 1'b0; failed <= 1'b0;
     end else begin
       state      <= state_n;
       timer      <= timer_n;
@@ -215,7 +230,6 @@ module seq (
       end
       cal       <= is_cal(state_n);
       adapt_run <= is_adapt(state_n);
-      adapt_avg <= avg_n;
       adapt_fin <= fin_n;
       req_idle  <= (state_n == ST_REQ_IDLE1) || (state_n == ST_REQ_IDLE2);
       req_prbs  <= (state_n == ST_REQ_PRBS1) || (state_n == ST_REQ_PRBS2);
