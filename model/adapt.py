@@ -35,7 +35,7 @@ Codes are the counters shifted down by their fraction bits; Python's >> on ints 
 >>> does on a signed value.
 
 The freeze at the end of an adapt step (doc/logic.md, "Adaptation core", "The codes at a step's end"): the
-sequencer marks the words of the step's last 2^avg_log2 words without loss of signal (avg) and the word after
+sequencer marks the step's last 2^avg_log2 words without loss of signal (avg) and the word after
 the step's end (fin). Each code as it stands at the start of an avg word (the outputs of the word before) is
 summed, in words without freeze; at fin each counter takes the rounded mean of its sums, the code with half a
 code of fraction, in place of the update:

@@ -1620,3 +1620,108 @@ build/hH/hH_fault.toml --only faults`, a private configuration, 118 s, 2026-12-2
   codes and margins are unchanged; at tt the codes end at 14, −1, 28, −10 (14, 0, 29, −11 before) and the
   regenerated tb/lanes/tt.lane's eye centre moved from 335.01 to 334.65 ps.
 
+
+## Logic: the codes at a step's end
+
+### adapt: the code of the step's last word
+- What failed: the model bench at ss_rlow on the merged tree of 3829f8c (`signoff sim signoff/akitap.toml model
+  --corner ss_rlow -j 1`, 2026-12-22) gave row margin_offset 24.06 mV against its 25 (DR18), at CTLE 14, h1 3,
+  dLev 20, h2 −6, where h1's mean over the last 1,024 words was 2.29 and h2's −5.35. On that run's lane
+  (tb/lanes/ss_rlow.lane as it was, tau 329.72 ps) margin_offset at seed 2's calibration, by code (scratch runs of
+  model/lane_model.py's margin_offset, 2026-12-22):
+
+  | CTLE | h1 | h2 −7 | h2 −6 | h2 −5 |
+  |---|---|---|---|---|
+  | 14 | 1 | 22.78 | 24.00 | 24.78 |
+  | 14 | 2 | 25.09 | 26.31 | 27.09 |
+  | 14 | 3 | 22.84 | 24.06 | 24.83 |
+  | 15 | 2 | 26.81 | 28.03 | 26.93 |
+  | 15 | 3 | 25.27 | 26.49 | 25.39 |
+
+  A code one off its mean costs 1 to 3 mV, where the plan's voltage budget allows quantisation 1.3 mV
+  (architecture, "Voltage budget at the slicer input"): whether the row passed depended on the word at which the
+  step ended.
+- Cause: sign-sign LMS with a quantised code: each counter dithers about a code boundary (h1 between codes 2 and 3
+  there), and the code kept was that of the step's last word.
+- Fix: at the end of each adapt step every code is set to the rounded mean (half up) of its values over the step's
+  last 2^avg_log2 words without loss of signal, the counter with half a code of fraction (rtl/adapt.sv's sums and
+  fin, rtl/seq.sv's avg and fin, ADGAIN[19:16] avg_log2, reset 10; model/adapt.py bit for bit, model/train.py's
+  sequence with it; doc/logic.md, "The codes at a step's end"). ADAPT2 starts from ADAPT1's means, CAL2 runs at the
+  mean CTLE code, CHECK and READY hold ADAPT2's. Cost: four sums (18, 17, 18 and 14 bits), their rounding and
+  the load beside the reset codes' (synthesis and the flow: below).
+- Runs: model/train.py on the lanes as they stood on 3829f8c, seeds 1–8, margin_offset at each training's codes
+  and calibration and adapt_words (scratch runs of model/train.py and model/lane_model.py's margin_offset,
+  2026-12-22; "before" is 3829f8c's model/ itself):
+
+  | lane | figure | before | freeze, 256 words, sh_ct 0 | freeze, 1,024 words, sh_ct 0 | freeze, 1,024 words, sh_ct 1 (this tree) |
+  |---|---|---|---|---|---|
+  | ss_rlow | margin_offset (mV), seeds 1–8 | 24.06, 27.09, 27.09, 27.09, 27.09, 25.39, 27.09, 24.06 | 27.09 at seeds 1–7, 28.03 | 27.09 every seed | 27.09 every seed |
+  | ss_rlow | adapt_words | 4,293 – 5,049 | 4,294 – 5,049 | 4,294 – 5,049 | 2,399 – 2,630 |
+  | tt | margin_offset (mV) | 44.23 – 45.95 | 42.52 – 45.95 | 44.23 – 45.95 | 44.23 – 45.95 |
+  | tt | adapt_words | 5,440 – 13,069 | 5,440 – 13,080 | 5,440 – 13,073 | 3,033 – 6,213 |
+
+  The window: at sh_ct 2 on the ss_rlow lane the worst seed gives 25.39 mV with a window of one word (avg_log2 0)
+  and of 64 words, 26.31 with 256 and 27.09 with 1,024 (every seed 27.09 there); 1,024 words is also the
+  specification's final mean, so the reset value is 10, the field's top.
+- The model bench with the freeze and sh_ct 1 (`signoff sim signoff/akitap.toml model --corner C -j 1`,
+  2026-12-22): ss_rlow margin_offset 27.18 mV, adapt_words 3,464, timing_margin 0.5474 UI, codes 15, 1, 20, −5 at
+  332.72 ps (its wires-doubled run stops on the aperture bench, as on the pending list: aperture-ssr-wire2x); tt
+  43.65 mV, 2,983 words, 0.5317 UI, codes 13, 0, 28, −10 at 333.23 ps (wires doubled: 42.16 mV, 2,921 words,
+  0.5269 UI); ss 36.48 mV, 1,159 words, 0.5304 UI, codes 10, 2, 25, −8 (wires doubled: 1,163 words, 0.5243 UI);
+  ff 37.51 mV, 2,191 words, 0.5476 UI, codes 15, 0, 24, −6 (wires doubled: 2,398 words, 0.5493 UI); every row
+  of the bench met but timing_margin_wire2x at ss_rlow, not measured there as before. Before, adapt_words on
+  3829f8c: 13,069 at tt and 5,049 at ss_rlow (the lane files' expect lines of that tree; ss and ff were last run
+  on the two branches before the merge: 1,384 and 1,387 at ss, 3,389 and 3,332 at ff, above). On the lanes those
+  runs wrote (tb/lanes/ss_rlow.lane and tt.lane now), seeds 1–8: ss_rlow 26.22 to 27.18 mV (h1's mean there is
+  1.38 to 1.61, so three seeds round to 2: 26.22), 3,112 – 3,568 words, where 3829f8c's model gives 26.22 to
+  27.54 mV and 6,200 – 6,613 words; tt 43.65 – 44.39 mV, 2,762 – 3,016 words (3829f8c's: 42.22 – 45.51 mV,
+  5,176 – 5,494 words).
+
+### adapt: the CTLE's vote at reset (sh_ct 0 → 1)
+- What was seen: at tt the model bench's adapt_words was 13,069 on the merged tree of 3829f8c (row adaptation ≤
+  20,000; 4,677 and 7,114 on the two branches before the merge): the CTLE code rose from 8 to 13 over about 7,000
+  words of ADAPT1 and to 14 in ADAPT2, and h2 followed it (0 to −10); the settling word was h2's last word more
+  than 2 codes from its final mean, at word 13,031 (model/train.py on tb/lanes/tt.lane, seed 1, with the freeze).
+- Cause: a CTLE vote moves c_ct by 1/512 of a code at sh_ct 0, and the votes are few: one error sample of four
+  in an adaptation block's words is valid, the detector pairs take 2 blocks of 16 and the blank words 3 of each
+  16.
+- Fix: sh_ct resets to 1 (ADGAIN 0x000A0100). With the freeze a code's larger dither does not decide the code
+  kept. model/train.py, avg_log2 10, seeds 1–8 (scratch runs, 2026-12-22), adapt_words:
+
+  | sh_ct | tt lane | ss_rlow lane | tt_pole2g2 lane |
+  |---|---|---|---|
+  | 0 | 5,440 – 13,073 | 4,294 – 5,049 | 4,637 – 5,366 |
+  | 1 (reset) | 3,033 – 6,213 | 2,399 – 2,630 | 3,485 – 4,455 |
+  | 2 | 1,528 – 3,136 | 1,413 – 1,637 | 3,950 – 7,511 |
+  | 3 | 1,207 – 17,056 | 1,098 – 1,182 | 11,144 – 12,428 |
+
+  Every seed's codes and margin_offset on tt_pole2g2 are the same at each sh_ct (13, 9, 14, 1; 11.60 mV); on the
+  other two lanes margin_offset stays within the ranges above (ss_rlow 26.93 at one seed at sh_ct 3). On the lane
+  behind the extra pole the reset codes leave the eye closed and h1 runs negative first; a larger CTLE gain runs
+  the CTLE further down meanwhile (to code 1 at sh_ct 2, seed 8), so the eye opens later (its last closed word
+  6,966 there, 3,454 at sh_ct 1 and 3,607 at sh_ct 0; at sh_ct 3, seed 1, 11,798, the CTLE counter reaching its
+  clamp). sh_ct 1 gives the least worst seed over the three lanes (6,213 words). adapt_len (8,192) was left: the
+  gain was enough.
+
+### flow: the freeze's window behind the step's decision
+- What failed: the flow bench at tt on the first freeze (`signoff sim signoff/akitap.toml flow --corner tt`, two
+  threads, 2026-12-22): setup −0.6466 ns at slow (row flow_setup missed), u_seq.state[2] → u_seq.adapt_avg; hold
+  +0.0245 ns, 0 DRC violations, 9,454 cells, 3,860.3 CPU-s (the repair loops on the missed path).
+- Cause: avg for the next word was a register taken from good_n and state_n, so after the step's whole decision
+  (good's, the timer's and the checker's compares, then the clears of a new step and of a retry) it added
+  2^avg_log2 to good_n in 21 bits and compared the sum with adapt_len.
+- Fix: avg is decoded in its own word from registers: is_adapt(state) and good ≥ thr_q, where thr_q = adapt_len −
+  2^avg_log2 (0 where negative) and full_q = (adapt_len ≥ 2^avg_log2) are registers of seq (one word behind a
+  write of ADCFG or ADGAIN); a word's state and good are the state_n and good_n of the word before, so the words
+  are the same (the logic bench: 20 cases, 0 failures; the step-end check in 10 of them). And the rounded mean is
+  (a >>> n) + a[n − 1], an increment of the code's bits, in place of an 18-bit add of 2^n / 2 before the shift.
+  ORFS synthesis: 7,294 cells on 3829f8c, 8,711 with the first freeze, 8,542 now; scratch OpenSTA at slow before
+  placement, ideal clocks: u_seq +291.8 ps (+343.1 on 3829f8c), u_adapt.c_dl +192.5 (the update; +319.5 on
+  3829f8c, and +313.8 in the first freeze's netlist: synthesis moves it by that much between near-equal netlists),
+  er_q +203.1 (+236.1).
+- The flow bench after (the same command, 2026-12-22): setup +0.0641 ns at slow (u_cal.sub → th_om[5], the
+  calibration's threshold to the lane), hold +0.0248 ns at fast, 0 DRC violations, 9,131 cells, 1,145.8 µm²,
+  1,841.8 CPU-s (17.7 minutes of wall); rows flow_setup, flow_hold and flow_drc met (the last run before, on the
+  loss-of-signal branch before its merge, "logic: loss of signal by amplitude" above: +0.0614 ns, +0.024 ns, 0,
+  7,763 cells, 989.3 µm², 1,498.3 CPU-s). So the freeze costs about 1,370 cells (18 %) and 157 µm²: four sums and
+  their shifts, the counters' second load, seq's threshold; the flow was not run on 3829f8c itself.

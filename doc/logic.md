@@ -111,11 +111,12 @@ State: four counters and the schedule of the error slicer's blocks, all cleared 
 `load` (from the sequencer, at the start of a sequence) sets each counter to its reset code shifted up by its
 fraction bits (fraction bits zero) and restarts the schedule. The reset codes are registers.
 
-Inputs each word: `data[31:0]`, `err[15:0]`, `run` (the sequencer is in an adapt step), `freeze` (loss of
-signal), `probe` (los_det asks for a detector pair: "Loss of signal"), `hold` (a calibration runs: `cal`). History: `p[2:0]`, the previous word's data[31:29] (p[2] = data[31]), updated at **every** word
-whatever run and freeze are, 0 after reset. With the bit before data[0] being p[2], before it p[1], p[0]:
-for error sample i (k = 2i+1), d(k−1) = data[2i], d(k−2) = data[2i−1] (p[2] for i = 0), d(k−3) = data[2i−2]
-(p[1] for i = 0).
+Inputs each word: `data[31:0]`, `err[15:0]`, `run` (the sequencer is in an adapt step), `freeze` (loss of signal),
+`probe` (los_det asks for a detector pair: "Loss of signal"), `hold` (a calibration runs: `cal`), `avg` and `fin`
+(from the sequencer: the codes at a step's end, below). History: `p[2:0]`, the previous word's data[31:29] (p[2] =
+data[31]), updated at **every** word whatever run and freeze are, 0 after reset. With the bit before data[0] being
+p[2], before it p[1], p[0]: for error sample i (k = 2i+1), d(k−1) = data[2i], d(k−2) = data[2i−1] (p[2] for i = 0),
+d(k−3) = data[2i−2] (p[1] for i = 0).
 
 The schedule (DR25): blocks of L = 2^blk_log2 words (register, 1 ≤ blk_log2 ≤ 8), sixteen blocks a cycle; `b`
 (4 bits) is the block in the cycle and `wi` (8 bits) the word in the block. Blocks b = 0 and 1 are **detector
@@ -160,8 +161,8 @@ Votes, summed over the valid samples of the word (each an integer in −16 … +
 The core has two stages, each within a word at the slow corner: at the end of word n its votes are held
 (registers q), and the counters take the votes held from word n − 1. So **the votes of word n act at the end of
 word n + 1**. Update at the end of each word, with the held votes (those of the word before; 0 after a load), in
-this order, with sh_tap (0…6) and sh_ct (0…9) from a register (the number of fraction bits in use is 6 − sh_tap
-and 9 − sh_ct; 0 gives the plan's 6 and 9):
+this order, with sh_tap (0…6, reset 0) and sh_ct (0…9, reset 1) from a register (the number of fraction bits in use
+is 6 − sh_tap and 9 − sh_ct; 0 gives the plan's 6 and 9):
 
     c_h1 ← clamp(c_h1 + (V_h1 << sh_tap), −127·64, 127·64 + 63)
     c_h2 ← clamp(c_h2 + (V_h2 << sh_tap), −63·64, 63·64 + 63)
@@ -208,12 +209,37 @@ level is D−), `dstart` (b = 0, wi = 0: a pair's first word), `dend` (b = 1, wi
 `jump`; and to the top `det` (this word is in a detector block), `det_nx` and `blk_nx` (the next word's block,
 which th_er's registers take).
 
-`model/adapt.py` takes the same words (data, err, run, freeze, probe, hold) and returns the codes (h1, dLev, h2,
-ctle), the flags and the error threshold after each word, with the same held votes, schedule and th_er register
-(its `LATENCY` is 1); `Adapt.sched` gives the schedule's signals of a word. The logic bench's case adapt_bitexact
-drives `rtl/adapt.sv` and `rtl/los_det.sv` (fed with the word and the core's schedule) with model/vectors.py's
-files and compares every output with model/adapt.py's and model/train.py's LosDet's word by word, the outputs
-read just after the edge that takes the word.
+**The codes at a step's end.** Sign-sign LMS with a quantised code leaves each counter dithering about a code
+boundary, so the code of any one word may be a whole code off the step's mean (at ss_rlow h1 dithers between 2 and
+3 about a mean of 2.29, and which codes the step ends on moved the model's margin_offset by up to 3 mV: the design
+notes, "adapt: the code of the step's last word"). So the codes that a step leaves are the rounded means of the
+codes over its last 2^avg_log2 words without loss of signal (ADGAIN avg_log2, 0…10, reset 10: 1,024 words, the
+specification's final mean). The sequencer marks those words (`avg`) and the word after a step that ended by
+adapt_len (`fin`: the first word of REQ_IDLE2 or CHECK); with x each code (h1, dLev, h2, ctle) as it stands at the
+start of a word (the outputs of the word before), F its counter's fraction bits (6, ctle 9) and n = avg_log2:
+
+    a_x ← 0                               on a load, and in every word without avg
+        ← a_x + x                         in an avg word without freeze (loss of signal)
+        ← a_x                             in an avg word with freeze
+    at fin (not a load), in place of the update:
+    c_x ← (((a_x + 2^n / 2) >>> n) << F) + 2^(F−1)      the rounded mean (half up), half a code of fraction
+
+The clamp flags hold at fin, and the votes held from the step's last word are not taken (the word after, with run =
+0, has none). The mean keeps every code within its range; dLev's mean can lie one code above 127 − abs(h1's mean),
+and then the next word's update cuts it to the top of its clamp and sets clamp_dl, as after a load. So CAL2 and
+ADAPT2 start from ADAPT1's means (DR4's second calibration runs at the mean CTLE code) and CHECK and READY hold
+ADAPT2's; the counters take half a code of fraction, so the next step's first votes move a code either way
+alike. The sums are 18 bits (h1, h2), 17 (dLev) and 14 (ctle): 2^10 words of the widest code; the sequencer never
+sums more than 2^avg_log2 words, and with adapt_len < 2^avg_log2 gives no fin (the codes of the step's last word
+stay, as before the freeze). The logic bench checks it in every case that runs a sequence (tb/tb_logic.sv): the
+last 2^avg_log2 words' codes read from the ports, adapt's sums at the step's end and its counters after.
+
+`model/adapt.py` takes the same words (data, err, run, freeze, probe, hold, avg, fin) and returns the codes (h1,
+dLev, h2, ctle), the flags and the error threshold after each word, with the same held votes, schedule and th_er
+register (its `LATENCY` is 1); `Adapt.sched` gives the schedule's signals of a word. The logic bench's case
+adapt_bitexact drives `rtl/adapt.sv` and `rtl/los_det.sv` (fed with the word and the core's schedule) with
+model/vectors.py's files and compares every output with model/adapt.py's and model/train.py's LosDet's word by
+word, the outputs read just after the edge that takes the word.
 
 ## Loss of signal (`los_det`; DR25)
 Loss of signal is found by amplitude, from the error slicer at two fixed levels in the detector blocks of the
@@ -262,7 +288,9 @@ words); where the decisions keep moving (h1 and h2 near 0) the next periodic pai
 (256) later. A far end that comes back: los falls at the end of the first pair that sees it, at most two pairs
 later (case los_freeze: 33 words).
 
-**What it costs adaptation.** Two of every sixteen blocks of an adapt step take no vote, and each step's first
+**What it costs adaptation.** (The figures of this paragraph are from before the codes were frozen at their means
+and sh_ct reset to 1: "Adaptation core", "The codes at a step's end", and the design notes.) Two of every sixteen
+blocks of an adapt step take no vote, and each step's first
 pair (33 words) does not count towards adapt_len while los is 1. The model's tt lane settles in 6,342–7,560
 words at seeds 1–6 (6,203–6,557 with the transition rule alone; a cycle of eight blocks gave 5,369–11,158,
 settling in the second step at four seeds of six), within the specification's 20,000 (scratch runs of
@@ -470,7 +498,13 @@ States (STATUS.state): 0 IDLE, 1 REQ_IDLE1, 2 CAL1, 3 REQ_PRBS1, 4 ADAPT1, 5 REQ
   sending PRBS7 (second review, case 3). An ack in any other state is ignored.
 - CAL (2, 6): offset_cal runs to its end (cal = 1, h2 forced to 0). A calibration stopped on a live line
   ("Calibration only on an idle line") fails the step like a time-out and sets STATUS[23] (sticky).
-- ADAPT (4, 8): adapt runs (run = 1) until `adapt_len` words without loss of signal have passed. Adaptation is
+- ADAPT (4, 8): adapt runs (run = 1) until `adapt_len` words without loss of signal have passed; `avg` marks its
+  last 2^avg_log2 words without loss of signal (a word whose count of them before it is at least adapt_len −
+  2^avg_log2) and `fin` the word after a step that ended so (adapt_len ≥ 2^avg_log2), where adapt takes the means
+  ("Adaptation core", "The codes at a step's end"); a retry counts from 0 again, so the window lies within the
+  last attempt. `fin` is a register taken from the next state, like `run`; `avg` is decoded from the state and
+  the count of words without loss of signal against adapt_len − 2^avg_log2, itself a register (one word behind a
+  write of ADCFG or ADGAIN). Adaptation is
   gated by loss of signal only, never by checker lock (second review, case 1: from a closed eye the checker can't
   lock before adaptation has opened it); loss of signal is by amplitude, so a closed eye is not a quiet line
   ("Loss of signal", DR25).
@@ -514,18 +548,18 @@ after switching). Every register keeps its reset value, as in model/train.py's S
 |---|---|---|
 | READY, checker locked | — | the whole sequence through the register port |
 | mean of ctle, h1, dLev, h2 over the last 1,024 words of ADAPT2, against train.py's over its last 1,024 | 1 code | the two runs differ in their noise draws and in the words between the steps (train.py at seeds 1–6 on the tt lane: means within 0.35 code of each other); a wrong sign, bit order, table or offset moves a mean by a code or more |
-| each code at READY, against train.py's mean | 2 codes | the specification's settling band; a code dithers over up to three values (dLev 27…29 at tt) |
+| each code at READY, against train.py's mean | 2 codes | the specification's settling band; READY holds ADAPT2's rounded mean over its last 1,024 words ("The codes at a step's end"), where before the freeze a code dithered over up to three values (dLev 27…29 at tt) |
 | path code, each trim, each threshold offset, against train.py's last calibration | 1 code | one SAR on the same tables; the noise may tip a test near a boundary by one code |
 
 The committed lane tb/lanes/tt.lane comes from the model bench at tt with the detector pairs of "Loss of signal"
-(`signoff sim build/los/los_model.toml model --corner tt -j 1`, a private configuration holding the model bench,
-2026-12-22; its eye centre tau 334.65 ps, 335.01 before the pairs); its expect lines are train.py's codes on it,
-which tests/test_logic_lane.py holds exactly. On it rx_logic reaches READY after 22,047 words, at ctle 14, h1 −1,
-dLev 28, h2 −10 (means 13.57, −0.19, 28.30, −9.77; train.py: codes 14, −1, 28, −10, means 13.82, −0.29, 28.52,
-−10.26, settled after 7,114 words: the means 0.25, 0.10, 0.22 and 0.49 code apart), with the path code and every
-trim 0 and threshold offsets er −1, ep −1, em 0, op −1, om 0, as train.py's (`tb/run_logic.py`, LOGIC_JOBS=1,
-2026-12-22: 19 cases, 0 failures). Beside it, tb/lanes/ss_rlow.lane (the model bench at ss_rlow, the same
-configuration and date) and tb/lanes/tt_pole2g2.lane (model/lane_variants.py: the tt run folder's pulses behind
+and the codes frozen at their means ("The codes at a step's end"; `signoff sim signoff/akitap.toml model --corner
+tt -j 1`, 2026-12-22; its eye centre tau 333.23 ps, 334.65 before the freeze); its expect lines are train.py's codes
+on it, which tests/test_logic_lane.py holds exactly. On it rx_logic reaches READY after 22,047 words, at ctle 13,
+h1 0, dLev 28, h2 −10 (means 13.29, 0.48, 27.85, −9.61; train.py: codes 13, 0, 28, −10, means 13.39, 0.35, 28.07,
+−9.81, settled after 2,983 words: the means 0.10, 0.13, 0.22 and 0.20 code apart), with the path code and every
+trim 0 and threshold offsets er −1, ep −1, em 0, op −1, om 0, as train.py's (`tb/run_logic.py`, LOGIC_JOBS=2,
+2026-12-22: 20 cases, 0 failures). Beside it, tb/lanes/ss_rlow.lane (the model bench at ss_rlow, the same
+command and date: tau 332.72 ps) and tb/lanes/tt_pole2g2.lane (model/lane_variants.py: the tt run folder's pulses behind
 one more 2.2 GHz pole, at their first phase, 354.88 ps; no expect lines) carry the small-cursor cases of "Loss
 of signal". The plot doc/plots/logic_lane_tt.png (the two trainings word by word, from the case run
 with +trace=FILE) is of the lane before (tau 332.81 ps, the one-stage core) and was not made again. The case

@@ -22,7 +22,7 @@ What the fields do is in `doc/logic.md`.
 | 0x20 | SEQCFG | RW | 0x00000002 | [3:0] max_retries (of each step) |
 | 0x24 | CALCFG | RW | 0x00001010 | [7:0] cal_wait words after each code change (≥ 3: below) · [15:8] cal_avg words counted a test (≥ 1) |
 | 0x28 | ADCFG | RW | 0x03402000 | [19:0] adapt_len: words without loss of signal an adapt step runs (0x02000 = 8192) · [23:20] blk_log2 (1…8; 4 = blocks of 16 words) · [27:24] blank_words (3…15: below) |
-| 0x2C | ADGAIN | RW | 0 | [2:0] sh_tap (0…6) · [11:8] sh_ct (0…9) |
+| 0x2C | ADGAIN | RW | 0x000A0100 | [2:0] sh_tap (0…6) · [11:8] sh_ct (0…9; reset 1: a CTLE vote moves c_ct by 2, 1/256 of a code) · [19:16] avg_log2 (0…10; reset 10): each adapt step leaves its codes at their rounded means over its last 2^avg_log2 words without loss of signal (below) |
 | 0x30 | RSTCODES | RW | 0x00280008 | [3:0] ctle · [15:8] h1 (signed) · [23:16] dLev (0…127) · [31:24] h2 (signed, −63…63) |
 | 0x34 | CODES | RO | — | the codes now: [3:0] ctle · [15:8] h1 · [23:16] dLev · [31:24] h2 (signed) |
 | 0x38 | LOSCFG | RW | 0x02040404 | [5:0] los_min: transitions within a phase that make a word not quiet (the probe; and the calibration's detector) · [15:8] los_words (≥ 1): words in a row that arm and raise the probe; words with a hit that each level of a detector pair needs; the calibration's live words in a row · [22:16] det_lvl (≥ 1): the calibration's detection level, ±codes · [30:24] los_lvl (≥ 1): the detector pairs' levels, +los_lvl and 1 − los_lvl codes from the error slicer's threshold offset (DR25) |
@@ -36,7 +36,7 @@ What the fields do is in `doc/logic.md`.
 | 0x58 | THOFS | RO | — | the threshold offsets, each sign and magnitude ([3] the sign, ±7 codes): [3:0] er · [7:4] ep · [11:8] em · [15:12] op · [19:16] om (0 from reset and from run = 0→1 until a calibration finds them) |
 
 Out-of-range values written to a field are clamped into its range where a range is given (blk_log2, sh_tap,
-sh_ct, cal_wait, cal_avg, blank_words, los_words, det_lvl, los_lvl, the reset codes).
+sh_ct, avg_log2, cal_wait, cal_avg, blank_words, los_words, det_lvl, los_lvl, the reset codes).
 
 **The floors of cal_wait and blank_words (DR26).** Both count the words after an edge at which the logic writes a
 code (a calibration test's code; the error threshold of an adaptation block, which steps by 2·dLev), and the
@@ -52,3 +52,13 @@ it").
 Loss of signal needs each detector block to count los_words words, 2^blk_log2 − blank_words ≥ los_words (at the
 reset values 13 ≥ 4): with fewer no pair reads live and no adapt step ends; the register block does not enforce
 it (doc/logic.md, "Loss of signal").
+
+**The codes at a step's end (ADGAIN avg_log2).** At the end of each adapt step every code is set to the rounded
+mean (half up) of its values over the step's last 2^avg_log2 words without loss of signal, with half a code of
+fraction in its counter (doc/logic.md, "Adaptation core", "The codes at a step's end"): a code's dither about a
+boundary then no longer decides the code that CAL2, ADAPT2, CHECK and READY run at. The reset value 10 takes
+1,024 words, the specification's final mean; it needs adapt_len ≥ 2^avg_log2 (at the reset values 8,192 ≥ 1,024),
+and with less the step ends without the freeze, at its last word's codes; the register block does not enforce it.
+sh_ct's reset 1 doubles the CTLE's vote of the plan (sh_ct 0): with sh_ct 0 and the freeze, model/train.py on the
+tt lane settled in up to 13,073 words (seeds 1–8), with sh_ct 1 in up to 6,213, and the CTLE's larger dither no
+longer sets the code kept (doc/design-notes.md, "adapt: the code of the step's last word").
