@@ -31,10 +31,14 @@ Nrxp xp clk vdd vdd pmos_slvt nfin=1         $ integration node precharge, other
 * while the slicer decides, timed by the tail as the pairs are. A transistor's draw reaches the weight only
 * through its switch's on-resistance, 2-10 % of the resistor (strong inversion, gate at vdd; 5.4-6.8 kohm a
 * fin at tt with the tail at 0.1-0.25 V), so the steps stay near binary under mismatch and the tail's common
-* mode does not set them. Off, the far end follows its integration node through R; on or off, the far end's
-* capacitance sits behind R on both sides, so the code moves no capacitance on xp or xn (a switch between xp
-* and its resistor moved the trip by 28 mV a bit, the wrong way). a<k><side> high (decode) switches bit k
-* on; at xp it raises the threshold.
+* mode does not set them. Off, the far end follows its integration node through R while the slicer decides;
+* on or off, the far end's capacitance sits behind R on both sides, so the code moves no capacitance on xp or
+* xn (a switch between xp and its resistor moved the trip by 28 mV a bit, the wrong way). a<k><side> high
+* (decode) switches bit k on; at xp it raises the threshold.
+* Every far end is set to vdd in each precharge by a clocked one-fin pmos (Nq<k><side>, clk low), so an off
+* bit's far end starts every decision from vdd whatever the decisions before it (floating behind R, up to
+* 56 ps against a 125 ps clock, it would carry charge from cycle to cycle; bench/trim.py measures the trip
+* after two data histories). An on bit's pmos meets its switch only while the tail is off.
 * Sizes: 280 kohm a unit (bit 0): 3.21 mV a code and +-99.4 mV at tt, +-90.7 mV at ff (bench/unit/sa_trim.sp),
 * about the reach the first trim had at ff; bits 3 and 4 8 % above binary, for even steps at the carries
 * 7 -> 8 and 15 -> 16 (a scratch deck of one nominal slicer, tt and ff).
@@ -63,6 +67,17 @@ R3n xn r3n {37.8k*rscale}
 Ns3n r3n a3n tl vss nmos_slvt nfin=2        $ bit 3 switch: 2 fins (7-9 %)
 R4n xn r4n {18.9k*rscale}
 Ns4n r4n a4n tl vss nmos_slvt nfin=4        $ bit 4 switch: 4 fins (7-9 %)
+* far-end set: least size (on, about 10 kohm against a far end's 0.3 fF: settled in the precharge)
+Nq0p r0p clk vdd vdd pmos_slvt nfin=1
+Nq1p r1p clk vdd vdd pmos_slvt nfin=1
+Nq2p r2p clk vdd vdd pmos_slvt nfin=1
+Nq3p r3p clk vdd vdd pmos_slvt nfin=1
+Nq4p r4p clk vdd vdd pmos_slvt nfin=1
+Nq0n r0n clk vdd vdd pmos_slvt nfin=1
+Nq1n r1n clk vdd vdd pmos_slvt nfin=1
+Nq2n r2n clk vdd vdd pmos_slvt nfin=1
+Nq3n r3n clk vdd vdd pmos_slvt nfin=1
+Nq4n r4n clk vdd vdd pmos_slvt nfin=1
 * --- decode (static): a<k>p = not nand(t<k>, t5b) high turns bit k on at xp (t5 = 0: threshold up);
 *     a<k>n = not nand(t<k>, t5) high turns it on at xn (t5 = 1: threshold down). Least sizes throughout.
 *     The nands are No*, the sign inverter Nis*; the output inverters (Nv*) drive the switches, whose gates
