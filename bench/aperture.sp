@@ -2,8 +2,9 @@ aperture: bench clock to the strongarm's effective sampling instant (DR2), and t
 *
 * The ideal ck0 (rail to rail, {gbps}/2 GHz, 10 ps edges, 0-100 %) passes a clk_buf to one strongarm
 * (trim code 0) and its sr_latch (s <- outn, r <- outp). The clk_buf's other
-* loads on cke in the lane stand as Cx: two more strongarm clk pins (0.9 fF of gates each), the hold
-* latch's and h2_ser's clocks (0.4 and 0.3 fF), with the four ports' wires (0.15 fF x wscale each).
+* loads on cke in the lane stand as Cx: two more strongarm clk pins (1.55 fF of gates each with the trim's
+* far-end pmos: bench/unit/sa_delay.sp's 1.70 fF at tt, its 0.15 fF wire in), the hold latch's and
+* h2_ser's clocks (0.4 and 0.3 fF), with the four ports' wires (0.15 fF x wscale each).
 * The differential input steps from -astep to +astep (1 ps ramp) at time tstep about its common mode cmv.
 * A step well before the sampling instant gives decision 1 (q high after the edge), well after it
 * decision 0. The effective sampling instant is the step time at which the decision turns: a bisection on
@@ -44,7 +45,7 @@ Xfsum c2p c2n 0 vddf sp sn 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn_s vddf 0 summer
 Vdd vdd 0 {vdd}
 Vck0 ck0 0 pulse(0 {vdd} 95p 10p 10p {1/gbps*1n-10p} {2/gbps*1n})
 Xbuf ck0 clk vdd 0 clk_buf
-Cx clk 0 {(2.6f+0.6f*wscale)*cscale}
+Cx clk 0 {(3.8f+0.6f*wscale)*cscale}
 Vcm cm 0 {cmv}
 Vst vs 0 pwl(0 {-astep} {tstep} {-astep} {tstep+1p} {astep})
 Ep inp cm vs 0 0.5
