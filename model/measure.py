@@ -39,20 +39,19 @@ vdd). Then the offset DACs that the logic calibrates, as built (the design revie
  - the summer's path-offset DAC (po_deck): bias, rx_term with the pair shunted (cal), CTLE x2 at the reset code
    8 and the summer at h2 code 0, as bench/unit/summer_po.sp; an operating point at every signed code
    -63..63 (o6 the sign), po_v[c] = v(sp) - v(sn) (V at the summer's output; a positive code lowers it);
- - each strongarm's trim (trim_deck): one strongarm loaded by its sr_latch, clocked once through clk_buf from
-   an ideal edge of 10 ps, its input and both thresholds at the summer's output common mode vcs (DR16), the
-   latch starting at q = 0 (as bench/unit/sa_trim.sp); for every trim code -31..31 (the codes the SAR can
-   visit) the input-referred threshold trim_v[c] (V; a positive code raises it). A threshold is found from
-   the decision's first growth: D(t) = v(outp) - v(outn) a fixed time t* after the clock's mid-swing is
-   linear in the input near the threshold, so two transients at g -+ 1 mV that give D of both signs give the
-   threshold by interpolation; a pair on one side moves g by its own secant, or where D is no longer linear
-   by 8 mV, each try at most twice the last (up to 64 mV, 10 tries). t* is the
-   latest of 4, 6 .. 40 ps after the clock at which code 0's pair about 0 V keeps |D| < 40 mV (the same
-   stage of the decision at every corner: 16 ps at tt, 24 at ss, 12 at ff). The first guess of a code is the
-   step of the last code that flipped the same bits (c - 2^(z+1), z the trailing zeros of c), twice the
-   half-code for a power of two. Against a bisection on the latch's decision (13 halvings, the way
-   bench/unit/sa_trim.sp finds a threshold) at codes 0, 1, 4, 15, 16, 31, -16, -31 at tt the two agree within
-   0.12 mV (a private run, 2026-12-21; doc/design-notes.md).
+ - each strongarm's trim under the lane's clock (bench/trim.py's Table, DR28): one strongarm loaded by its
+   sr_latch, clocked through clk_buf at gbps/2 as in the lane (the ideal clock running; the lane's other loads on
+   cke as bench/aperture.sp stands them), its input and both thresholds at the summer's output common mode vcs
+   (DR16); for every trim code -31..31 (the codes the SAR can visit) the input-referred threshold trim_v[c] (V; a
+   positive code raises it), each test one cycle of the clock after a cycle that decides 0. A threshold is found
+   from the decision's first growth: D(t) = v(outp) - v(outn) a fixed time t* after the clock pin's mid-swing is
+   linear in the input near the threshold, so two tests at g -+ d give the threshold by interpolation; a pair
+   that is not linear or lies on one side moves g and tests again. t* is the latest of 4, 6 .. 40 ps at which a
+   pair of code 0 about 0 V at -+1 mV keeps |D| < 40 mV (the same stage of the decision at every corner). The
+   first guesses: the bits' codes +-1, 2, 4, 8, 16 each from the one before it, then every other code from the
+   sum of its bits' shifts. (The table before DR28 was read in single strobes, which the trim's far ends did not
+   see as the lane's clock does: doc/design-notes.md, "strongarm: under the lane's clock the resistor trim's far
+   ends keep a memory".)
 
 Then the aperture and clock-buffer delay from bench/aperture.sp (lane_sim.measure_aperture): measure_ac.
 
@@ -79,6 +78,7 @@ if BENCH not in sys.path:
     sys.path.append(BENCH)          # appended: bench/model.py must not shadow this package
 
 import lane_sim as ls  # noqa: E402
+import trim as trim_bench  # noqa: E402
 
 CODES = list(range(16))
 DF = 100e6              # Hz, the ac grid's step: a periodic window of 10 ns (160 UI at 16 Gb/s)
@@ -96,13 +96,6 @@ T_TRAN0 = 100e-12       # s, the transient's driver boundary
 T_TRAN = 2.0e-9         # s, the transient's length after it: 27 UI past the pulse's peak at 16 Gb/s
 TH_CODES = [-127, -64, -1, 0, 1, 64, 127]   # the tdac's codes read for th_lsb: both ends, the middles, the sign edge
 PO_CODES = list(range(-63, 64))             # the path-offset DAC's signed codes (sign and 6-bit magnitude)
-TRIM_CODES = list(range(0, 32)) + [-c for c in range(1, 32)]   # the order the trim deck measures them in
-TRIM_DEL = 1e-3         # V, half the spacing of a trim threshold's pair of transients
-TRIM_DMAX = 0.04        # V, |D| at t* for the pair about code 0's threshold: the decision's linear stage
-TRIM_TDEC = [4e-12 + 2e-12 * i for i in range(19)]   # s, candidate t* after the clock's mid-swing
-TRIM_TRIES = 10         # pairs a code may take to straddle its threshold
-TRIM_STEP0 = 8e-3       # V, the first move of a pair that did not straddle (doubling, to TRIM_STEP_MAX)
-TRIM_STEP_MAX = 64e-3
 
 
 def front_end(vdd):
@@ -266,126 +259,13 @@ def measure_po(corner, cells):
     return po
 
 
-def _trim_guess(code):
-    """The first guess of a trim code's threshold, in the control language, from codes measured before it."""
-    if code == 0:
-        return "0"
-    s, c = (1 if code > 0 else -1), abs(code)
-    v = lambda k: "$z_%s" % _var(s * k)                     # noqa: E731
-    if c == 1:
-        return "$z_0 %s 0.005" % ("+" if s > 0 else "-")
-    if c & (c - 1) == 0:                                    # a power of two: the half code's weight, twice
-        return "2*%s - $z_0" % v(c // 2)
-    z = (c & -c).bit_length() - 1                           # trailing zeros
-    cp = c - (1 << (z + 1))                                 # the last code whose step flipped the same bits
-    if cp >= 1:
-        return "%s + %s - %s" % (v(c - 1), v(cp), v(cp - 1))
-    return "2*%s - %s" % (v(c - 1), v(c - 2))
-
-
-def trim_deck(corner, cells, vcs):
-    """The trim's deck (module docstring): prints trim_tdec_ps, trim_clk_ps, trim_<code> = V (or 999 where a
-    code's pair never straddled its threshold) and trim_pairs (transient pairs run), after the last analysis."""
-    vdd = corner.vdd
-    half = vdd / 2
-    d = ["akitap model: the strongarm's trim table, %s" % corner.name,
-         '.include "%s"' % corner.header, cells.rstrip("\n"),
-         ".options klu noopiter rshunt=1e9",
-         "Vdd vdd 0 %.6g" % vdd,
-         "Vck ck 0 pulse(0 %.6g 0 10p 10p 200p 400p)" % vdd,
-         "Xbuf ck clk vdd 0 clk_buf",
-         "Vcm cm 0 %.6g" % vcs,
-         "Vd vd 0 0",
-         "Ep inp cm vd 0 0.5",
-         "Em inn cm vd 0 -0.5",
-         "Vthp thp cm 0",
-         "Vthn thn cm 0"]
-    d += ["Vt%d t%d 0 0" % (i, i) for i in range(6)]
-    d += ["Xsa inp inn thp thn t0 t1 t2 t3 t4 t5 clk outp outn vdd 0 strongarm",
-          "Xsr outn outp q qb vdd 0 sr_latch",
-          "Cq q 0 {(0.15f+0.15f*wscale)*cscale}    $ q's mux pass gate and wire, as bench/unit/sa_trim.sp",
-          ".ic v(q)=0 v(qb)=%.6g" % vdd]
-    c = [".control", "set noaskquit", "set pairs = 0"]
-    # t*: code 0, the pair about 0 V, D at every candidate; the latest with |D| < TRIM_DMAX on both
-    for tag, v in (("a", -TRIM_DEL), ("b", TRIM_DEL)):
-        c += ["alter vd dc = %g" % v, "tran 0.5p 60p",
-              "meas tran tck when v(clk)=%.6g rise=1" % half, "set tcs = \"$&tck\"",
-              "let dd = v(outp) - v(outn)"]
-        for i, t in enumerate(TRIM_TDEC):
-            c += ["let tx = $tcs + %g" % t, "set txs = \"$&tx\"",
-                  "meas tran %s%d find dd at=$txs" % (tag, i), "set %s%d = \"$&%s%d\"" % (tag, i, tag, i)]
-        c += ["destroy all"]
-    c += ["set tdec = 0"]
-    for i, t in enumerate(TRIM_TDEC):
-        c += ["if abs($a%d) < %g and abs($b%d) < %g" % (i, TRIM_DMAX, i, TRIM_DMAX), "set tdec = %g" % t, "end"]
-    c += ["let tst = $tcs + $tdec", "set tsts = \"$&tst\"",
-          "let tend = $tcs + $tdec + 1p", "set tends = \"$&tend\""]
-    for code in TRIM_CODES:
-        mag = abs(code)
-        bits = [(mag >> i) & 1 for i in range(5)] + [1 if code < 0 else 0]
-        c += ["alter vt%d dc = %.6g" % (i, vdd * b) for i, b in enumerate(bits)]
-        c += ["let g = %s" % _trim_guess(code), "set gs = \"$&g\"", "set zs = 999", "set it = 0", "set more = 1",
-              "set step = %g" % TRIM_STEP0, "while $more = 1"]
-        for tag, sgn in (("a", "-"), ("b", "+")):
-            c += ["  let v%s = $gs %s %g" % (tag, sgn, TRIM_DEL), "  set v%ss = \"$&v%s\"" % (tag, tag),
-                  "  alter vd dc = $v%ss" % tag, "  tran 0.5p $tends", "  let dd = v(outp) - v(outn)",
-                  "  meas tran d%s find dd at=$tsts" % tag, "  set d%ss = \"$&d%s\"" % (tag, tag), "  destroy all"]
-        c += ["  let it = $it + 1", "  set it = \"$&it\"",
-              "  if $das < 0 and $dbs > 0",
-              "    let z = $vas - $das*%g/($dbs - $das)" % (2 * TRIM_DEL), "    set zs = \"$&z\"", "    set more = 0",
-              "  else",
-              "    let sl = ($dbs - $das)/%g" % (2 * TRIM_DEL),
-              "    if sl > 1",
-              "      let g = $vbs - $dbs/sl",
-              "    else",
-              "      if $das < 0",
-              "        let g = $gs + $step",
-              "      else",
-              "        let g = $gs - $step",
-              "      end",
-              "    end",
-              "    if g > $gs + $step",
-              "      let g = $gs + $step",
-              "    end",
-              "    if g < $gs - $step",
-              "      let g = $gs - $step",
-              "    end",
-              "    set gs = \"$&g\"",
-              "    let st = 2*$step",
-              "    if st > %g" % TRIM_STEP_MAX,
-              "      let st = %g" % TRIM_STEP_MAX,
-              "    end",
-              "    set step = \"$&st\"",
-              "  end",
-              "  if $it >= %d" % TRIM_TRIES,
-              "    set more = 0",
-              "  end",
-              "end",
-              "set z_%s = \"$zs\"" % _var(code),
-              "let np = $pairs + $it", "set pairs = \"$&np\""]
-    c += ["let tdps = $tdec*1e12", "echo \"trim_tdec_ps = $&tdps\"",
-          "let tcps = $tcs*1e12", "echo \"trim_clk_ps = $&tcps\"", "echo \"trim_pairs = $pairs\""]
-    c += ["echo \"trim_%s = $z_%s\"" % (_var(code), _var(code)) for code in TRIM_CODES]
-    c += ["echo %s" % ls.END_MARK, ".endc", ".end"]
-    return "\n".join(d + c) + "\n"
-
-
 def measure_trim(corner, cells, vcs):
-    """(trim_v: signed code -> V, t* in s, transient pairs run) from trim_deck. Every code must straddle."""
-    figs = ls.figures(ls.run_ngspice(corner.dir, "model_trim.sp", trim_deck(corner, cells, vcs)))
-    for k in ("trim_tdec_ps", "trim_clk_ps", "trim_pairs"):
-        if k not in figs:
-            raise ls.BenchError("the trim deck printed no %s" % k)
-    if not figs["trim_tdec_ps"] > 0:
-        raise ls.BenchError("the trim deck found no instant after the clock with |D| < %g V for code 0's pair about "
-                            "0 V: the decision leaves its linear stage before %g ps" % (TRIM_DMAX, TRIM_TDEC[0] * 1e12))
-    missing = [c for c in TRIM_CODES if "trim_%s" % _var(c) not in figs]
-    bad = [c for c in TRIM_CODES if "trim_%s" % _var(c) in figs and figs["trim_%s" % _var(c)] == 999]
-    if missing or bad:
-        raise ls.BenchError("the trim deck read no threshold at codes %s%s" % (
-            missing + bad, " (no pair straddled it in %d tries)" % TRIM_TRIES if bad else ""))
-    tv = {c: figs["trim_%s" % _var(c)] for c in TRIM_CODES}
-    return tv, figs["trim_tdec_ps"] * 1e-12, int(figs["trim_pairs"])
+    """(trim_v: signed code -> V, t* in s, tests run, CPU-s) from bench/trim.py's Table: every code -31..31 under the
+    lane's clock. The Table fails the run when a code's threshold is not found."""
+    tv, tstar, tests, cpu = trim_bench.measure_table(corner, cells, vcs, os.path.join(corner.dir, "model_trim.log"))
+    if sorted(tv) != list(range(-31, 32)):
+        raise ls.BenchError("the trim table holds codes %s, not -31..31" % sorted(tv))
+    return tv, tstar, tests, cpu
 
 
 def trim_summary(tv):
@@ -536,14 +416,12 @@ def measure_ac(corner, cells, log=print):
         "%.4f mV at code 0; %.1f CPU-s" % (ps["lsb_plus"] * 1e3, ps["lsb_minus"] * 1e3, ps["step_min"] * 1e3,
                                           ps["step_max"] * 1e3, ps["reach_plus"] * 1e3, ps["reach_minus"] * 1e3,
                                           ps["at_0"] * 1e3, spice_cpu() - cpu_d))
-    cpu_d = spice_cpu()
-    trim_v, tdec, pairs = measure_trim(corner, cells, figs["vcs"])
+    trim_v, tstar, tests, trim_cpu = measure_trim(corner, cells, figs["vcs"])
     tsum = trim_summary(trim_v)
-    log("measure: trim %.4f / %.4f mV a code (+ / -), reach %.2f / %.2f mV, %.3f mV at code 0, least step %.3f "
-        "mV, largest |step| %.3f mV; read %.0f ps after the clock, %d pairs of transients; %.1f CPU-s" % (
+    log("measure: trim under the clock %.4f / %.4f mV a code (+ / -), reach %.2f / %.2f mV, %.3f mV at code 0, least "
+        "step %.3f mV, largest |step| %.3f mV; read %.0f ps after the clock, %d tests; %.1f CPU-s" % (
             tsum["lsb_plus"] * 1e3, tsum["lsb_minus"] * 1e3, tsum["reach_plus"] * 1e3, tsum["reach_minus"] * 1e3,
-            tsum["at_0"] * 1e3, tsum["step_min"] * 1e3, tsum["step_max"] * 1e3, tdec * 1e12, pairs,
-            spice_cpu() - cpu_d))
+            tsum["at_0"] * 1e3, tsum["step_min"] * 1e3, tsum["step_max"] * 1e3, tstar * 1e12, tests, trim_cpu))
     m = pulse.Measured(corner=corner.name, gbps=corner.gbps, ui=ui, dt=DT, t0=0.0, pulses=pulses,
                        h2_lsb=h2_lsb, h2_full=h2_full, th_lsb=th_lsb, po_v=po_v, trim_v=trim_v)
     peaks = {c: float(np.max(pulses[c])) for c in CODES}
@@ -552,7 +430,7 @@ def measure_ac(corner, cells, log=print):
     ap, cb = ls.measure_aperture(corner, cells)
     m.aperture, m.clkbuf = ap, cb
     log("measure: aperture %.2f ps, clock buffer %.2f ps (bench/aperture.sp)" % (ap * 1e12, cb * 1e12))
-    m.cpu_s = spice_cpu() - cpu0
+    m.cpu_s = spice_cpu() - cpu0 + trim_cpu
     log("measure: %.1f CPU-s of ngspice so far, %.1f s wall" % (m.cpu_s, time.time() - t_start))
     return m
 

@@ -380,9 +380,9 @@ class ThresholdDac(unittest.TestCase):
 
 
 class OffsetDacs(unittest.TestCase):
-    """The model measures the path-offset DAC and the trim as built (model/measure.py, po_deck and trim_deck;
-    DR19): every code the logic's SAR can visit, in an order where each code's first guess rests on codes already
-    measured; the tables' figures, and the trim's largest step catching a dead bit (row trim_step)."""
+    """The model measures the path-offset DAC and the trim as built (model/measure.py, po_deck and measure_trim;
+    DR19): every code the logic's SAR can visit, the path DAC's in an order where each code's first guess rests on
+    codes already measured; the tables' figures, and the trim's largest step catching a dead bit (row trim_step)."""
 
     class Corner:
         name, header, vdd, ui = "tt", "/nonexistent/header.spice", 0.7, UI
@@ -409,22 +409,24 @@ class OffsetDacs(unittest.TestCase):
         # every value is printed after the last analysis
         self.assertGreater(d.index('echo "pov_'), d.rindex("\nop\n"))
 
-    def test_trim_deck_order_and_guesses(self):
-        import re
+    def test_trim_table_under_the_clock(self):
+        # the table comes from bench/trim.py's Table (DR28; its guesses and pairs: tests/test_trim.py), every
+        # code -31..31 or the run fails
         sys.path.append(os.path.join(ROOT, "bench"))
         from model import measure
-        self.assertEqual(sorted(measure.TRIM_CODES), list(range(-31, 32)))
-        seen = set()
-        for code in measure.TRIM_CODES:
-            used = re.findall(r"\$z_(m?\d+)", measure._trim_guess(code))
-            for u in used:
-                self.assertIn(u, seen, "code %d's guess uses %s before it is measured" % (code, u))
-            seen.add(measure._var(code))
-        d = measure.trim_deck(self.Corner(), "* cells\n", 0.51)
-        self.assertEqual(d.count("set z_"), 63)
-        self.assertEqual(d.count('echo "trim_'), 63 + 3)                   # 63 codes, t*, the clock, the pairs
-        self.assertIn("Vcm cm 0 0.51", d)
-        self.assertGreater(d.index('echo "trim_0 = '), d.rindex("tran 0.5p"))
+        import lane_sim as ls
+        real = measure.trim_bench.measure_table
+        try:
+            full = {c: 3.6e-3 * c for c in range(-31, 32)}
+            measure.trim_bench.measure_table = lambda *a: (dict(full), 16e-12, 170, 40.0)
+            corner = self.Corner()
+            corner.dir = "/nonexistent"
+            self.assertEqual(measure.measure_trim(corner, "* cells\n", 0.51)[0], full)
+            del full[-31]
+            with self.assertRaises(ls.BenchError):
+                measure.measure_trim(corner, "* cells\n", 0.51)
+        finally:
+            measure.trim_bench.measure_table = real
 
     def test_summaries(self):
         from model import measure
