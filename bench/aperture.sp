@@ -7,7 +7,9 @@ aperture: bench clock to the strongarm's effective sampling instant (DR2), and t
 * h2_ser's clocks (0.4 and 0.3 fF), with the four ports' wires (0.15 fF x wscale each).
 * The differential input steps from -astep to +astep (1 ps ramp) at time tstep about its common mode cmv.
 * A step well before the sampling instant gives decision 1 (q high after the edge), well after it
-* decision 0. The effective sampling instant is the step time at which the decision turns: a bisection on
+* decision 0, q read at 198 ps, in the precharge after the edge (the latch holds until the next edge at 220 ps;
+* read at 148 ps, a latch not yet settled at ss with wires doubled read as no decision, and at ss_rlow moved the
+* instant by 0.29 ps). The effective sampling instant is the step time at which the decision turns: a bisection on
 * tstep (12 steps over 100 ps, about 0.025 ps), after checking that the two ends decide 1 and 0.
 * aperture_ps = that instant less the ideal ck0's mid-swing (rising, at 100 ps); clkbuf_ps = the clk
 * pin's mid-swing less the ideal ck0's. If the ends do not bracket, no aperture_ps is printed and
@@ -101,7 +103,7 @@ alterparam cmv = $cms
 alterparam fe = 0
 alterparam tstep = $lo
 reset
-tran 0.25p 150p uic
+tran 0.25p 200p uic
 let vh = v(vdd)[0]/2
 set vhs = "$&vh"
 meas tran tck when v(ck0)=$vhs rise=1
@@ -109,7 +111,7 @@ meas tran tclk when v(clk)=$vhs rise=1
 let cb = (tclk - tck)*1e12
 set cbs = "$&cb"
 set tcks = "$&tck"
-meas tran qlo find v(q) at=148p
+meas tran qlo find v(q) at=198p
 if qlo < $vhs
   set bad = 1
 end
@@ -121,8 +123,8 @@ if abs(cmchk - $cms) > 1e-3
 end
 alterparam tstep = $hi
 reset
-tran 0.25p 150p uic
-meas tran qhi find v(q) at=148p
+tran 0.25p 200p uic
+meas tran qhi find v(q) at=198p
 if qhi > $vhs
   set bad = 1
 end
@@ -132,8 +134,8 @@ if $bad = 0
     set midv = "$&mid"
     alterparam tstep = $midv
     reset
-    tran 0.25p 150p uic
-    meas tran qm find v(q) at=148p
+    tran 0.25p 200p uic
+    meas tran qm find v(q) at=198p
     if qm > $vhs
       set lo = "$midv"
     else
