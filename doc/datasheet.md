@@ -86,23 +86,37 @@ are unchanged from the first cut.
 ## Slicer path (bench `spath`, the CI run of d16aace, 2026-12-21; aperture from the model's runs in it; unit decks bench/unit/sa_delay, sa_trim, sa_power, held_cin)
 | | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
-| h1 loop: clk → mux out + hold-latch setup (ps), limit 62.5 | 27.00 | 37.62 | 37.73 | 20.27 |
-| of which hold-latch setup (ps), plan ≤ 6 | 5.34 | **7.37** | **7.37** | 4.13 |
-| aperture after the ideal clock, at the summer's output common mode (ps) | 10.16 | 13.14 | 13.24 | 7.96 |
-| strongarm clk → out at 25 mV (ps), plan ≤ 28 (2026-12-19, at 0.55 V) | 9.5 | 13.0 | 13.0 | 7.3 |
-| trim step (mV a code), reach from code 0 (mV) and largest step (mV), at the summer's output common mode (resistor trim, unit deck, 2026-12-21) | 3.21, +99.4/−99.4, 4.39 | 3.79, +117.6/−117.3, 5.37 | 4.91, +152.3/−151.8, 7.57 | 2.93, +90.7/−90.8, 3.85 |
+| h1 loop: clk → mux out + hold-latch setup (ps), limit 62.5, trims 0 and ±31 (2026-12-22) | 28.48 | 39.90 | 40.21 | 21.48 |
+| of which hold-latch setup (ps), plan ≤ 6 | 5.48 | **7.51** | **7.51** | 4.30 |
+| clk → mux out at trims 0 / ±31 (ps) | 21.93 / 23.00 | 31.03 / 32.39 | 31.30 / 32.70 | 16.28 / 17.18 |
+| aperture after the ideal clock, at the summer's output common mode (ps) | 11.09 | 14.75 | 14.90 | 8.62 |
+| strongarm clk → out at 25 mV (ps), plan ≤ 28 (at 0.55 V, 2026-12-22) | 9.8 | 14.0 | 14.4 | 7.4 |
+| trim step (mV a code), reach from code 0 (mV) and largest step (mV), single strobes at the summer's output common mode (unit deck, 2026-12-22) | 3.35, +103.8/−103.8, 4.82 | 3.90, +120.9/−120.6, 5.80 | 5.05, +156.4/−155.9, 8.06 | 3.11, +96.5/−96.6, 4.15 |
+| the trim under the lane's clock: the two data histories' trips, worst code, row trim_memory_mv ≤ 0.5 (mV) | 0.008 | 0.025 | 0.033 | 0.011 |
+| the same with the sr_latch on the outputs (its own memory, signoff/pending latch-memory) (mV) | −1.37 | −1.06 | −1.04 | −2.07 |
+| clocked shift against single strobes (%); the shift of code +31 at thp − thn = +71 / −71 mV against 0 (%) | 1.7–2.9; +7.9 / −1.6 | 1.7–3.2; +5.9 / −1.8 | 1.6–2.7; +6.1 / −2.7 | 1.5–2.6; +9.4 / −1.4 |
 
-The spath bench loads each held bit with 3.4 fF (h2_ser's data input with its latch open, 2.76 fF, and
-demux4's, 0.64 fF: unit deck bench/unit/held_cin.sp at tt, 2026-12-20), not the 0.7 fF it assumed before, and the
-hold latch's output buffer is 6 fins (was 4). Hold-latch setup misses the plan's 6 ps sub-budget at ss by
-1.4 ps; the loop's one-UI row holds with 24.8 ps to spare. With wires doubled at ss the selected mux output misses
-one UI on 8 checked changes (15 with the rvt trim) (stretch row loop_delay_wire2x, on `signoff/pending`). Trim at the lane's
-common mode: bench/unit/sa_trim.sp through a private configuration (`signoff sim build/hE/hE_dev.toml sa_trim
---corner C`, 2026-12-21), monotonic at every corner (least step 1.59 / 1.53 / 0.73 / 1.83 mV), fail_count 0.
+Rows loop, setup, clk → mux out and aperture: `signoff sim signoff/akitap.toml spath --corner C` and the model
+bench's runs (private runs on the tree with the trim's far-end pmos, 2026-12-22; in the CI run of d16aace before it
+the loop read 27.00 / 37.62 / 37.73 / 20.27 ps and the aperture 10.16 / 13.14 / 13.24 / 7.96 ps). Each trim far end
+is now set to vdd in every precharge by a clocked pmos (spice/strongarm.sp; DR28): the clk pin 1.70 fF at tt (1.09
+before), the clock buffer's delay up 0.84 ps at tt, and the loop is timed at trims ±31 (each trimmed slicer at the
+threshold that puts its trip at its own ±h1; 0.9–1.4 ps slower than at trim 0). Clk → out: bench/unit/sa_delay.sp.
+Trim under the clock: bench `trim` (`signoff sim signoff/akitap.toml trim --corner C`, 2026-12-22): one strongarm
+clocked at 8 GHz, its trip after 16 cycles of 0s and of 1s at codes 0, ±1, ±3, ±7, ±15, ±31, its outputs loaded
+as by the sr_latch's pins; before the far ends were set it read 5.59 mV at ss. The spath bench loads each held bit
+with 3.4 fF (h2_ser's data input with its latch open, 2.76 fF, and demux4's, 0.64 fF: unit deck
+bench/unit/held_cin.sp at tt, 2026-12-20), not the 0.7 fF it assumed before, and the hold latch's output buffer is
+6 fins (was 4). Hold-latch setup misses the plan's 6 ps sub-budget at ss by 1.5 ps; the loop's one-UI row holds
+with 22.3 ps to spare. With wires doubled at ss the selected mux output misses
+one UI on 8 checked changes (15 with the rvt trim) (stretch row loop_delay_wire2x, on `signoff/pending`); with the
+far-end pmos 27 of 181 (2026-12-22). Trim at the lane's common mode: bench/unit/sa_trim.sp through a private
+configuration (`signoff sim build/tm/dev.toml sa_trim --corner C`, 2026-12-22), monotonic at every corner (least
+step 1.40 / 1.40 / 1.10 / 1.65 mV), fail_count 0.
 With the rvt trim (CI run of b0214a7) the loop was 28.06 / 38.57 / 38.57 / 21.24 ps and the aperture 11.62 / 14.92 /
 14.80 / 9.09 ps: the resistor trim's integration nodes no longer carry the 64 trim fins' drains. The trim's shift grows at a large threshold: at
-thp − thn = 270 mV by 18.6 % / −8.6 % of 270 mV at codes +31 / −31 (tt; 21.2 / −6.5 % at ss_rlow, 20.9 / −10.4 %
-at ff), where the rvt trim's moved by a few % (doc/design-notes.md, "strongarm: the trim's weights set by
+thp − thn = 270 mV by 18.8 % / −8.8 % of 270 mV at codes +31 / −31 (tt; 21.5 / −6.4 % at ss_rlow, 21.2 / −9.9 %
+at ff, the same deck, 2026-12-22), where the rvt trim's moved by a few % (doc/design-notes.md, "strongarm: the trim's weights set by
 resistors, ..."). The sr_latch is not the plan's NAND form (its reset took 16.5 ps at ss): each active-low input drives
 its own side up and the other side down; weak keepers hold. Five slicers with their latches take about 0.10
 mW at tt; two muxes and two hold latches 14 µW.
@@ -133,7 +147,7 @@ above the error slicer's 290 mV of DR5; the model measures the LSB at its corner
 code with it. Static power passes the plan's 20 µW at ss_rlow (R −20 %) and ff (0.735 V): 5 × 25.4 µW is 0.127
 mW of the lane's 5.2 mW at ff. The sign-off figures of the final CI run: the README.
 
-## Offset (sign-off bench `offset`, bench/offset.py; the CI run named in the README, 2026-12-21)
+## Offset (sign-off bench `offset`, bench/offset.py; private runs on the trim with its far ends set, 2026-12-22; the CI run named in the README before it)
 The calibration as the logic does it (rtl/offset_cal.sv: the path-offset DAC, then each slicer's trim, then each
 slicer's threshold offset, DR18), on 30 seeded draws a corner (seeds 1001–1030) of every transistor of the path
 (bias, rx_term in cal with the pads at one potential, CTLE ×2 at the reset code 8, the summer at h2 code 0 with its
@@ -156,17 +170,29 @@ the RTL (tests/test_offset_cal.py). The reach: one slicer with nominal devices, 
 
 | | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
-| `trimmed_mv` worst \|r\| after the trim, row offset ≤ 12 mV | 4.25 (1010 op) | 8.25 (1016 ep) | 8.25 (1016 op) | 6.25 (1016 ep) |
-| `threshold_error_mv` worst \|e_ep − e_er\|, \|e_em + e_er\|, \|e_op − e_er\|, \|e_om + e_er\|, row ≤ 5 mV | 3.66 | 3.47 | 3.47 | 3.84 |
-| `range_mv` the trim's reach, nominal, least way, row ≥ 50 mV | 108 | 127 | 162 | 97 |
-| `sigma_mv` path and slicer before trim, σ of 150 | 41.20 | 36.00 | 32.49 | 46.04 |
-| `path_sigma_mv` the path at code 0, σ of 30 | 32.54 | 25.69 | 21.44 | 38.21 |
-| `residual_sigma_mv` σ of r | 1.92 | 2.42 | 3.20 | 2.03 |
-| saturated path or trim codes / threshold offsets | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| `cpu_s` (30 draws and the reach), issue's budget 800 | 832 | 860 | 833 | 830 |
+| `trimmed_mv` worst \|r\| after the trim, row offset ≤ 12 mV | 6.25 | 6.25 | 8.25 | 3.75 |
+| `threshold_error_mv` worst \|e_ep − e_er\|, \|e_em + e_er\|, \|e_op − e_er\|, \|e_om + e_er\|, row ≤ 5 mV | 3.20 | 3.47 | 3.47 | 3.84 |
+| `range_mv` the trim's reach, nominal, least way, row ≥ 50 mV | 110 | 127 | 163 | 99 |
+| `sigma_mv` path and slicer before trim, σ of 150 | 40.16 | 35.02 | 31.49 | 44.80 |
+| `path_sigma_mv` the path at code 0, σ of 30 (the same draws as before) | 32.54 | 25.69 | 21.44 | 38.21 |
+| `residual_sigma_mv` σ of r | 2.21 | 2.43 | 3.42 | 1.88 |
+| saturated path or trim codes / threshold offsets | 0 | 0 | 0 | 0 |
+| `cpu_s` (30 draws and the reach), one worker, the four corners at once | 409 | 411 | 426 | 414 |
+| before the far ends were set (the CI run named in the README): trimmed_mv; threshold_error_mv; range_mv; cpu_s | 4.25; 3.66; 108; 832 | 8.25; 3.47; 127; 860 | 8.25; 3.47; 162; 833 | 6.25; 3.84; 97; 830 |
 
-Runs: the CI run named in the README (`signoff run signoff/akitap.toml`, one worker a corner; the CI run of
-d16aace gave the same rows, 875 / 879 / 896 / 888 CPU-s). At ss_rlow this table held σ 32.52 mV and the worst
+Runs: with the trim's far ends set in each precharge (DR28), `OFFSET_JOBS=1 signoff sim signoff/akitap.toml
+offset --corner C` at the four corners at once, 2026-12-22 (a machine shared with two other sessions; the CPU
+reference's run of 11c854c took 291 / 308 / 297 / 301 CPU-s on a machine about 1.25 times faster). The
+strongarm's ten more transistors take ten more draws each, so every slicer's draws after the first strongarm's
+differ from the runs before: the rows are met on another sample of slicers. Under the lane's clock the trim's
+shifts are 1.5–3.2 % larger than in the single strobes that this bench decides on (bench `trim`,
+clock_gain_pct): the logic calibrates under the clock and takes that in, but a residual read here may read up to
+that share of its slicer's trim shift low (at the draws' largest trims, ±16 codes, about 1.5 mV). At the error
+slicer's thresholds (about ±71 mV) its trim shifts 2–4 % more on average over the two (bench `trim`,
+thgain_pct): on these draws that would take threshold_error to 3.40 / 3.98 / 3.75 / 4.22 mV (a reading of the
+draws, not a run; doc/design-notes.md, "trim bench: the clocked shift against single strobes, ..."). Before: the CI
+run named in the README (`signoff run signoff/akitap.toml`, one worker a corner; the CI run of d16aace gave the
+same rows, 875 / 879 / 896 / 888 CPU-s). At ss_rlow this table held σ 32.52 mV and the worst
 draw 1028 op (also 8.25 mV) before; the run that gave those figures is not on record, and the difference has not
 been traced (signoff/pending, offset-repeat). The same figures,
 draw by draw, came from `OFFSET_JOBS=7 signoff sim build/hF/hF_off.toml offset --corner C` (a private configuration
@@ -187,10 +213,11 @@ bench: the other cuts, taken and not") brought it to the figures above, still ov
 corner; per draw, a SAR test within a fraction of a mV of its trip decided the other way in 7 of 300 slicers at ss
 and ss_rlow (the design notes, "offset bench: the slicers' static logic as its levels, ...").
 
-Not in the bench: under the lane's continuous clock the resistor trim's steps are less even than in the bench's
-single strobes (one nominal slicer at tt: up to 7.7 mV after 16 cycles against 3.8 mV; the rvt trim's up to 9.0 mV
-after 8 cycles), and its shift grows at a large threshold (code +31: +48 % at thp − thn = 270 mV, tt; the rvt trim's
-−4 %): signoff/pending, trim-clock and trim-gain.
+Not in the bench: the lane's continuous clock (the bench decides in single strobes). Before the trim's far ends
+were set in each precharge its steps under the clock were less even than in single strobes (one nominal slicer at
+tt: up to 7.7 mV after 16 cycles against 3.8 mV); with them set, a strongarm's trip after 16 cycles of 0s and of 1s
+differs by at most 0.033 mV (row trim_memory_mv), and its sr_latch's own state by 1.0–2.1 mV (signoff/pending,
+latch-memory).
 
 `make offset-mc CORNER=ss_rlow JOBS=2` (200 draws, seeds 1001–1200) was started on this tree and stopped after 125
 draws (seeds 1001–1125) to free the machine for the CI run, 2026-12-21: over those 625 slicers the worst |r| is
@@ -357,6 +384,23 @@ Those tables are of the rvt trim. With the resistor trim (spice/strongarm.sp), t
 182.8 / 172.9 / 181.0 / 201.9 / 154.2 CPU-s. The codes at ss_rlow moved to CTLE 14, h1 3 (from 15, 2), and
 margin_offset there to 0.20 mV over its row. The planted fault trim_bit_dead is re-made for the resistor trim (bit
 3's switch at the outp side held off): caught at every corner in the CI run of d16aace, the largest step 26.8–38.8 mV (row trim_step).
+
+**The trim table under the lane's clock (DR28).** With each trim far end set in every precharge (spice/strongarm.sp)
+the model measures its trim table under the clock (bench/trim.py's Table: each code's pair one cycle of the running
+clock after a cycle that decides 0, the sr_latch on the outputs; model/measure.py), in place of single clock edges.
+`signoff sim signoff/akitap.toml model --corner C`, private runs, 2026-12-22:
+
+| | tt | ss | ss_rlow | ff |
+|---|---|---|---|---|
+| trim: mV a code (+/−), reach (mV), least step (mV) | 3.62/3.61, +112.2/−111.9, 0.97 | 4.21/4.20, +130.6/−130.2, 1.06 | 5.42/5.40, +168.0/−167.5, 1.03 | 3.29/3.29, +102.0/−102.0, 1.36 |
+| trim: largest step (mV), row trim_step ≤ 15.9 | 5.701 | 6.723 | 9.253 | 4.936 |
+| margin_offset (mV), row ≥ 25; aperture (ps) | 44.73; 11.09 | 36.10; 14.75 | 27.11; 14.90 | 38.38; 8.62 |
+| the table (CPU-s, four runs at once); the bench (CPU-s) | 56.7; 145.0 | 57.5; 128.1 | 79.5; 159.7 | 55.2; 161.5 |
+
+With wires doubled the aperture reads 16.82 ps at ss and 17.07 ps at ss_rlow (bench/aperture.sp now reads its latch
+after it has settled; doc/design-notes.md, "aperture: the decision read after the latch had settled"). The table
+alone took 43.4 CPU-s at tt in a run by itself, against 28.1 for the single-edge deck. The planted fault
+trim_bit_dead on it: trim_step 32.4 mV at tt, caught (`signoff run build/tm/faults.toml --only faults`, tt alone).
 
 What the look-ahead DFE and the h2 tap buy at the adapted codes: 12.7 mV at tt, 8.8 at ss, 4.5 at ss_rlow and
 6.6 at ff of peak-distortion margin. Voltage budget at ss_rlow (per side at the slicer input, the model's

@@ -1445,6 +1445,153 @@ final codes, adapted codes 0) by bisection on the test source to 0.5 mV. The rea
 - Shown by: scratch decks of one nominal strongarm, its sr_latch and clk_buf, ideal threshold sources at 0.511 V,
   input common mode 0.513 V, tt (ss for the delays), 12-step bisections on the input, 2026-12-21.
 
+### trim bench: the trim's memory measured on one strongarm under the lane's clock (DR28, attempt 1 of record)
+- What: bench/trim.py (sign-off bench `trim`, row trim_memory_mv ≤ 0.5 mV): one nominal strongarm clocked through
+  clk_buf at gbps/2 at the summer's output common mode, its trip after 16 cycles of 0s and after 16 of 1s at codes
+  0, ±1, ±3, ±7, ±15, ±31, its outputs loaded by the sr_latch's pin capacitance. On the strongarm of 11c854c (far
+  ends left to follow their nodes) the two histories' trips differ by 1.607 mV at tt (the bench's first form) and
+  5.593 mV at ss, 0.457 mV at ff, worst at code 0 (all ten far ends off); at ss code 1's clocked shift is −104 % of
+  its single-strobe shift (it moves the trip the wrong way under the clock), code 31's +2 %. At tt and ss_rlow the
+  bench's final form stops on that strongarm ("run at code −3: no trip within 12 pairs"; "clocked at code −31: D is
+  not monotonic in the input"): a trip that depends on the decisions before it is not a trip the pairs can close on.
+- Cause: an off bit's far end floats behind its resistor (up to 56 ps against a 125 ps clock): at the start of an
+  evaluation it holds what the last decisions left (0.38 V at bit 0 at tt where a single strobe starts it at vdd;
+  scratch deck, 2026-12-22), and it drags its integration node's precharge with it (x short of vdd by 30-36 mV).
+- Shown by: `signoff sim build/tm/dev_v0.toml trim --corner C --out build/signoff/trim_v0_C` (a private
+  configuration, the cells of spice/ with the strongarm of 11c854c; ss and ff ended, tt and ss_rlow stopped as
+  above), and `signoff sim build/tm/dev.toml trim --corner tt` on the bench's first form, 2026-12-22.
+
+### strongarm: every far end set to vdd in each precharge (DR28, attempt 2 built; row trim_memory_mv met)
+- Fix (spice/strongarm.sp): a one-fin clocked pmos from each far end to vdd (Nq<k><side>, ten a strongarm): an off
+  bit's far end starts every decision from vdd whatever the decisions before it. 95 transistors a strongarm.
+- Figures (bench `trim`, `signoff sim signoff/akitap.toml trim --corner C --out build/signoff/trim_rec_C`, four
+  corners side by side, 2026-12-22): memory_mv 0.008 / 0.025 / 0.033 / 0.011 mV at tt / ss / ss_rlow / ff (worst
+  at code −31; ≤ 0.0005 mV at codes 0 … ±15 at tt); single-strobe reach +106.6 / +126.1 / +162.8 / +97.8 mV;
+  clocked shift against single 1.68–2.89 / 1.71–3.23 / 1.55–2.69 / 1.48–2.56 %; cpu_s 141.4 / 133.8 / 145.9 /
+  134.9 (four runs at once on a machine shared with two other sessions; 144.6 at tt alone, load about 3).
+- Cost (bench/unit/sa_delay.sp, `signoff sim build/tm/dev_a2.toml sa_delay --corner C` against the same deck on
+  the strongarm of 11c854c, 2026-12-22): the clk pin 1.70 fF at tt against 1.09 (1.53 against 0.99 at ss), so
+  bench/aperture.sp's stand-in for two more pins on cke grows from 2.6 to 3.8 fF and bench/spath.tmpl's for the
+  error slicer's from 1.2 to 1.85 fF; clk → outn at 25 mV 9.80 / 13.97 ps at tt / ss against 9.40 / 12.96; the
+  strongarm and its latch 25.4 µW against 24.1 at tt.
+- Forms tried (bench `trim` at tt on private configurations build/tm/dev_<v>.toml, 2026-12-22): (1) the same with a
+  one-fin pmos equalising outp and outn in the precharge: memory 0.008 mV, no better (with 1.5 fF on each output in
+  place of the latch's pin the outputs did not recover in the precharge, and the equaliser took that 0.75 mV away;
+  with the latch's 0.35 fF they do); not taken. (2) an off far end held at vdd by the decode (a pmos gated by
+  a<k><side>, nothing on the clock), resistors 1.5 and 2 times: memory 0.346 and 0.266 mV, the reach 79.2 and 60.2
+  mV in single strobes and 100.8 and 84.0 mV under the clock (+27 and +40 %): an off resistor pulls its node up while
+  the slicer decides, so the trim's weight depends on how fast the node falls; not taken.
+
+### trim bench: the sr_latch's own memory (listed, latch-memory)
+- What: with the sr_latch on the strongarm's outputs in place of the capacitors, the two histories' trips at code 0
+  differ by −1.371 / −1.058 / −1.041 / −2.070 mV (latch_memory_mv, the runs above): after 16 cycles of 1s the trip is
+  lower, the latch holding 1.
+- Cause: the sr_latch's input load depends on the decision it holds ("sr_latch: its state moved the strongarm's
+  threshold", above: its balance pmos left ±0.9 mV at ss in single strobes); in a scratch deck at tt single strobes
+  after a 0 and after a 1 differ by −1.59 mV at code 0 with the far ends set, and the strongarm alone (capacitors)
+  by 0.000 mV. On the strongarm of 11c854c the far ends' memory, of the other sign, took most of it away at code 0
+  (−0.145 mV at tt with the latch, +1.607 mV without), not at other codes (scratch decks: −0.33 mV at code 3, −0.82 at
+  code 31, tt).
+- Not mended: spice/sr_latch.sp is not this part's file. The row trim_memory_mv is the strongarm's (capacitors: the
+  latch's pin as 0.2 fF of gates and its 0.15 fF wire, a pin's charge from vdd to 0.65 V at q = 0 and at q = 1 in a
+  scratch deck at tt); the latch's share is printed beside it and listed (signoff/pending, latch-memory). The offset
+  bench decides with the latch, so its residuals carry the latch's state as before.
+
+### trim bench: where it reads a decision, and its steps
+- The trip of a pair of tests from D = v(outp) − v(outn) at t* after the clock pin's mid-swing (model/measure.py's
+  rule: the latest of 4 … 40 ps at which code 0's pair at ∓1 mV keeps |D| < 40 mV). A t* taken from single strobes
+  read the clocked tests late: under the clock D grew 125 mV a mV at 22 ps (tt, with the latch), so few pairs were
+  linear and the model's table took 26 rounds; the t* pair is now clocked (14 ps at tt with the capacitors, 16 with
+  the latch). Against a bisection on the latch's decision under the clock (tt, 0.5 mV steps, scratch deck) D's zero
+  at 22 ps lay within the bisection's step at codes 0, 16, 31 (113.35 mV at 31, the decision turning between 113.0 and
+  113.5 mV); at 16 ps it read 0.47 mV lower at code 31.
+- Steps: 4 ps through a history cycle's decision stopped runs at ff ("timestep too small" at xbuf.mid, never
+  recovered, as the offset bench found), and so did 2 ps on the first cycle after a wait (608 ps, ff); the round's
+  retry with every limit halved passed, at ten retries a run. Taken: 1 ps from 5 ps before every rising clock
+  edge to 30 ps after it, 2 ps to 40 ps and about the falling edge, a step that grows gently after a window (2 ps
+  plus half the time since it, as bench/offset.py): no retry at any corner in the four runs above nor in the
+  model's; 0.5 ps where a test is read.
+
+### trim bench: the clocked shift against single strobes, and the trim's gain at the error slicer's threshold
+- Clocked against single: 1.5–3.2 % larger under the clock at every corner and code (clock_gain_pct; one run at ff
+  read 0.11 % at code 1, where a halved-step retry had moved a 3 mV shift by 0.05 mV; no retry in the runs above).
+  The logic calibrates under the clock, so the gain is no harm; the offset bench decides in single strobes, so its
+  residuals may read up to that share of a slicer's trim shift low.
+- The reach at +31 at tt: 106.6 mV in the bench's single strobes and 109.7 mV after 16 cycles of 0s (the capacitor
+  load), 112.2 mV in the model's table under the clock (the sr_latch on the outputs), where the model's table in
+  single edges read 99.0 mV on the strongarm of 11c854c.
+- At the error slicer's threshold (thp − thn = ±71 mV: h1 ± dLev of the lane's adapted codes, 29 codes × 2.437 mV at
+  tt, the largest of the four corners): code +31's clocked shift is 7.86 / 5.89 / 6.06 / 9.38 % larger at +71 mV and
+  1.61 / 1.78 / 2.67 / 1.44 % smaller at −71 mV (tt / ss / ss_rlow / ff; code −31 the mirror), 8.6 / 7.6 / 10.0 /
+  9.4 mV at +71 mV. What it does to threshold_error: the adapted h1 carries the error slicer's offset at its two
+  thresholds averaged, so its trim's shift grows by the mean of the two, 3.1 / 2.1 / 1.7 / 4.0 % of it; on the
+  offset bench's draws (the runs below: the error slicer's trims up to ±13 / 12 / 9 / 16 codes) threshold_error
+  becomes 3.40 / 3.98 / 3.75 / 4.22 mV in place of 3.20 / 3.47 / 3.47 / 3.84 (a scratch reading of the bench's draw
+  lines, each error slicer's shift its trim code times code 31's mV a code under the clock; with the shift taken
+  the other way 5.88 mV at ff). Not run: the offset bench with the error slicer at its adapted thresholds.
+
+### spath: trims ±31 timed in the same transient; the hold latch's setup on its sub-bench alone
+- What: the loop was timed with every trim at 0. Now two more sections follow the pattern: P (+h1 slicers at +31,
+  −h1 slicers at −31) and M (the other way), each 4 settle bits (not checked: the trims and thresholds change at the
+  first) and 000111 (a change on each phase at each select value). Each trimmed slicer's threshold puts its trip at
+  its own ±h1 under the clock, so it still decides with 25 mV: a bisection on two +h1 slicers at +31 and −31 (mode 2:
+  their sr_latches, a clk_buf loaded as cke, the third strobe's decision, 11 steps over 210 mV), the −h1 slicers
+  taking the mirror. 82 bits in place of 62.
+- Cut: the hold latch's setup was searched in the whole circuit (22 runs of both phases); the searches now run the
+  sub-bench alone on cke (mode 1: the even phase's hold latch, its two strongarms' clk pins as 3.1 fF, the lane's
+  other loads). tt, two runs side by side: setup_ps 5.4754 against 5.4482 ps in the whole circuit, delay_ps 28.496
+  against 28.469 ps; the searches 9.9 against 138.5 CPU-s (the whole deck 143 against 175.5 CPU-s).
+- Figures (`signoff sim signoff/akitap.toml spath --corner C --out build/signoff/spath_fin_C`, 2026-12-22): delay_ps
+  28.48 / 39.90 / 40.21 / 21.48 ps at tt / ss / ss_rlow / ff (27.00 / 37.62 / 37.73 / 20.27 before), check_fails 0;
+  of the clk-to-mux-out, 21.93 / 31.03 / 31.30 / 16.28 ps at trim 0 (21.65 at tt before: the far-end pmos and the
+  heavier clock pins) and 23.00 / 32.39 / 32.70 / 17.18 ps at trims ±31 (the resistors' pull on one integration
+  node); setup 5.48 / 7.51 / 7.51 / 4.30 ps; the thresholds found for a +h1 slicer −57.9 / −60.7 / −92.4 / −61.8 mV
+  at +31 and +141.7 / +143.8 / +177.7 / +146.2 mV at −31. The deck's CPU at one corner: 143.3 CPU-s at tt, 156 at ss
+  and ff, 143 at ss_rlow (two or four runs at once), against 161 at tt before (the tree of 11c854c, alone).
+- With wires doubled (not a locked corner of row loop_delay; the stretch row loop_delay_wire2x is listed,
+  loop-wire2x): ss now fails 27 of its 181 checks (8 of 149 before), throughout the pattern and not only at ±31; tt
+  37.03 ps and ff 26.81 ps hold.
+
+### model: the trim table under the lane's clock (row trim_step)
+- The model's table (model/measure.py) came from single clock edges; it is now bench/trim.py's Table: each code's
+  pair one cycle of the running clock after a cycle that decides 0, the latch on the outputs, the codes' first
+  guesses from ±1's shift and from the code without its lowest bit. `signoff sim signoff/akitap.toml model
+  --corner C --out build/signoff/model_f4_C`, 2026-12-22: trim_step 5.701 / 6.723 / 9.253 / 4.936 mV at tt / ss /
+  ss_rlow / ff (4.297 / 5.362 / 7.517 / 3.983 in single edges before), 3.62 / 4.21 / 5.42 / 3.29 mV a code, least
+  step 0.97 / 1.06 / 1.03 / 1.36 mV (monotonic); margin_offset 44.73 / 36.10 / 27.11 / 38.38 mV (44.49 / 35.96 /
+  28.15 / 38.56 in the CI run of f0bf614), the aperture 11.09 / 14.75 / 14.90 / 8.62 ps (10.16 / 13.14 / 13.24 /
+  7.96: the clock pins' load and the later read). With wires doubled the table's largest step reads 10.3 (tt), 11.7
+  (ss), 10.9 (ss_rlow), 9.2 mV (ff), not traced (no row there).
+- Cost: the table 43.4 CPU-s at tt alone (14 rounds, 166 tests; 55-80 with four runs at once) against 28.1 for the
+  single-edge deck; the model bench 145 / 128 / 160 / 162 CPU-s (four at once) against 97.2 at tt alone on a copy of
+  11c854c (`signoff sim` there, 2026-12-22). A first form read t* from single strobes and took 26 rounds (92 CPU-s).
+- At ss with wires doubled a table's pair whose first test decided 1 made its second test, after that 1, decide 0
+  1 mV higher ("D is not monotonic"): the second test of a pair now bounds the trip only where the first decided 0,
+  and a test whose code changed waits 0.5 ns with the clock low.
+- Planted fault trim_bit_dead on the table under the clock: trim_step 32.4 mV at tt (7 → 8 and 23 → 24 back by 22.0
+  and 24.8 mV) against 5.70 mV, caught; hold_transparent caught on loop_delay on the new spath deck (`signoff run
+  build/tm/faults.toml --only faults`, tt alone, 2026-12-22).
+
+### aperture: the decision read after the latch had settled
+- What failed: with the far-end pmos on the clock pins, bench/aperture.sp at ss with wires doubled printed no
+  aperture ("the step search does not bracket"): the latch was read 148 ps into the run, 48 ps after the ideal
+  clock's edge, and at ss with wires doubled (the clock buffer 12.97 ps) it had not settled.
+- Fix: q read at 198 ps (the latch holds through the precharge until the next edge at 220 ps), each run 200 ps.
+  tt unchanged (11.09 ps); ss_rlow 14.90 against 14.60 ps with the early read (a decision near the turning step
+  had read as not yet made); ss with wires doubled 16.82 ps; ss_rlow with wires doubled 17.07 ps, where the early
+  read gave −4.39 ps (signoff/pending, aperture-ssr-wire2x: its cause was this read).
+- Shown by: `signoff sim build/tm/dev.toml ap --corner C [--at wscale=2]` against the same deck with the late
+  read (build/tm/ap200.sp), 2026-12-22.
+
+### The offset bench on the new trim (rows offset, trim_range, threshold_error)
+- `OFFSET_JOBS=1 signoff sim signoff/akitap.toml offset --corner C --out build/signoff/off_new_C`, the four corners
+  at once, 2026-12-22: trimmed_mv 6.25 / 6.25 / 8.25 / 3.75 mV at tt / ss / ss_rlow / ff (4.25 / 8.25 / 8.25 / 6.25
+  before), range_mv 110 / 127 / 163 / 99, threshold_error_mv 3.20 / 3.47 / 3.47 / 3.84, residual σ 2.21 / 2.43 /
+  3.42 / 1.88, no saturated code; cpu_s 409 / 411 / 426 / 414 (the CPU reference's run: 291 / 308 / 297 / 301 on a
+  machine about 1.25 times faster, alone). The strongarm's ten more transistors take ten more draws each, so every
+  slicer's draws after the first strongarm's differ from the runs before: the rows are met on another sample of
+  slicers, not on the same ones.
+
 ## Logic: the reset test in Icarus and calibration only on an idle line (DR21)
 
 ### logic: one popcount in rx_pkg for adapt, offset_cal and prbs7_chk stopped the Icarus reset test
