@@ -1592,6 +1592,13 @@ final codes, adapted codes 0) by bisection on the test source to 0.5 mV. The rea
   slicer's draws after the first strongarm's differ from the runs before: the rows are met on another sample of
   slicers, not on the same ones.
 
+### The lane at tt on the new trim (rows energy, margin, agreement)
+- `signoff sim signoff/akitap.toml lane --corner tt -j 3 --out build/signoff/lane_tt`, 2026-12-22 (its three decks,
+  rx_logic's codes from the model's lane with the table under the clock): 0 errors, 512 bits, margin 53.51 mV
+  (54.00 in the CI run of f0bf614), agreement 1.60 %, energy 0.2949 pJ/bit (0.2938); at 20 Gb/s 0 errors, margin
+  34.48 mV (31.40); wires doubled 52.74 mV; cpu_s 835.7 / 726.4 / 810.0 (three at once). Not run: the lane at ss,
+  ss_rlow and ff.
+
 ## Logic: the reset test in Icarus and calibration only on an idle line (DR21)
 
 ### logic: one popcount in rx_pkg for adapt, offset_cal and prbs7_chk stopped the Icarus reset test

@@ -36,7 +36,7 @@ figures name their run.
 | DR22 | no transistor run exercises the look-ahead | the lane deck builds the 20- and 24-cell traces (bench/channel_trace.sp: 20.31 and 24.37 dB at 8 GHz) and tests/test_lane_op.py takes its operating point on the 20-cell trace; no lane case on them yet | pending (`signoff/pending`, DR22) |
 | DR23 | the lane's clocks, rstb and inputs come from ideal sources | — | pending (`signoff/pending`, DR23; issue "Wires doubled") |
 | DR24 | the lane deck's operating point fails under KLU at some legitimate settings | the lane deck holds its 48 storage nodes at the reset state with `.ic` during the operating point and goes straight to source stepping (no shunt); tests/test_lane_op.py takes the lane deck's operating point alone at tt, ss, ss_rlow and ff at the codes' two extremes (CTLE 0, h2 −63, h1 −127, er −127; CTLE 15, h2 +63, h1 +127, er +127) and at the review's case (ss, 20 cells, CTLE 10, h2 −5, h1 5, dLev 19), in `make unit` | shown (`make unit`, 2026-12-21): every case converges, 1.2–2.4 CPU-s each; the lane's figures at tt unchanged by the change (doc/design-notes.md, "lane: the operating point failed under KLU on a 20-cell trace") |
-| DR28 | the offset bench decides every trim in single strobes, where the lane calibrates under its continuous clock; the resistor trim's off far ends kept charge from cycle to cycle | spice/strongarm.sp sets every trim far end to vdd in each precharge (a clocked one-fin pmos each, Nq<k><side>). Bench `trim` (bench/trim.py): one nominal strongarm clocked through clk_buf at gbps/2 at the summer's output common mode, at codes 0, ±1, ±3, ±7, ±15, ±31 (every bit stepped on each side), its trip after 16 cycles of 0s and after 16 of 1s (own row trim_memory_mv ≤ 0.5 mV, every corner), its clocked shift against its single-strobe shift (clock_gain_pct), the trim's gain at ±71 mV (the error slicer's thresholds) and the sr_latch's own share (latch_memory_mv); tests/test_trim.py. The model's trim table (row trim_step) is measured under the clock; bench `spath` times the loop at trims ±31 as well as 0; the offset bench rerun on the new trim | shown (`signoff sim signoff/akitap.toml trim --corner C`, 2026-12-22): trim_memory_mv 0.008 / 0.025 / 0.033 / 0.011 mV at tt / ss / ss_rlow / ff (5.593 mV at ss on the strongarm before); clocked shifts 1.5–3.2 % above single strobes; trim_step 5.701 / 6.723 / 9.253 / 4.936 mV, loop_delay 28.48 / 39.90 / 40.21 / 21.48 ps, offset 6.25 / 6.25 / 8.25 / 3.75 mV, trim_range 110 / 127 / 163 / 99 mV, threshold_error 3.20 / 3.47 / 3.47 / 3.84 mV (private `signoff sim` runs of the model, spath and offset benches, 2026-12-22). Open: the sr_latch's own memory, 1.04–2.07 mV (`signoff/pending`, latch-memory) |
+| DR28 | the offset bench decides every trim in single strobes, where the lane calibrates under its continuous clock; the resistor trim's off far ends kept charge from cycle to cycle | spice/strongarm.sp sets every trim far end to vdd in each precharge (a clocked one-fin pmos each, Nq<k><side>). Bench `trim` (bench/trim.py): one nominal strongarm clocked through clk_buf at gbps/2 at the summer's output common mode, at codes 0, ±1, ±3, ±7, ±15, ±31 (every bit stepped on each side), its trip after 16 cycles of 0s and after 16 of 1s (own row trim_memory_mv ≤ 0.5 mV, every corner), its clocked shift against its single-strobe shift (clock_gain_pct), the trim's gain at ±71 mV (the error slicer's thresholds) and the sr_latch's own share (latch_memory_mv); tests/test_trim.py. The model's trim table (row trim_step) is measured under the clock; bench `spath` times the loop at trims ±31 as well as 0; the offset bench rerun on the new trim | shown (`signoff sim signoff/akitap.toml trim --corner C`, 2026-12-22): trim_memory_mv 0.008 / 0.025 / 0.033 / 0.011 mV at tt / ss / ss_rlow / ff (5.593 mV at ss on the strongarm before); clocked shifts 1.5–3.2 % above single strobes; trim_step 5.701 / 6.723 / 9.253 / 4.936 mV, loop_delay 28.48 / 39.90 / 40.21 / 21.48 ps, offset 6.25 / 6.25 / 8.25 / 3.75 mV, trim_range 110 / 127 / 163 / 99 mV, threshold_error 3.20 / 3.47 / 3.47 / 3.84 mV (private `signoff sim` runs of the model, spath and offset benches, 2026-12-22); the lane at tt: 0 errors, margin 53.51 mV, energy 0.2949 pJ/bit. Open: the sr_latch's own memory, 1.04–2.07 mV (`signoff/pending`, latch-memory) |
 
 ## The second review of the plan
 
