@@ -13,10 +13,11 @@ be counted here as the strongarm's memory; that share is measured apart, on the 
 
 Every test is a strobe of the clock whose decision's first growth is read: D(t) = v(outp) - v(outn) a fixed
 time t* after the clock pin's mid-swing is linear in the input near the trip, so a pair of tests at g -+ d
-gives the trip by interpolation (model/measure.py's trim deck reads its table the same way, and its t*: the
-latest of 4, 6 .. 40 ps at which a pair of code 0 about 0 V at -+1 mV keeps |D| < 40 mV). A pair whose D is
-not linear (|D| >= D_LIN) or lies on one side moves its guess (by its secant where D is linear, else by a step
-that doubles, inside the bracket that the signs of D have found), and tests again (at most MAX_ROUNDS).
+gives the trip by interpolation (as model/measure.py's single-edge trim deck read its table before DR28); t* is
+the latest of 4, 6 .. 40 ps at which a pair of code 0 about 0 V at -+1 mV, clocked as the tests are, keeps
+|D| < 40 mV. A pair whose D is not linear (|D| >= D_LIN) or lies on one side moves its guess (by its secant
+while |D| < D_SAT, else by a step that doubles, inside the bracket that the signs of D have found), and tests
+again (at most MAX_ROUNDS).
 Kinds of test (each a pair):
   single  the clock held low 0.5 ns (the offset bench's bisection strobes stand 0.5 ns apart), then one strobe;
   run     the clock running, three cycles at the test's input (a first guess of the clocked trip);
@@ -28,10 +29,13 @@ Codes CODES: 0, +-1, +-3, +-7, +-15, +-31 (each steps one bit on from the one be
 All tests of a round are one transient (ngspice's shared library, bench/ngshared.py), the time step at most
 0.5 ps from 6 ps before each test's clock edge to 45 ps after it (to t* + 4 ps once t* is known), 1 ps for 40 ps
 after a code or threshold change, 1 ps from 5 ps before every rising clock edge to 30 ps after it and 2 ps to
-40 ps, 2 ps around every falling edge, after a window at most 2 ps plus half the time since it, up to 20 ps where the clock has been
-low for 120 ps and 4 ps elsewhere (against 0.5 ps throughout, 4 ps moved no trip of a scratch deck by more than
-0.07 mV, nor the two histories' difference by more than 0.004 mV; tt, 2026-12-22; 4 ps steps through a decision
-stopped runs at ff, where a failed Newton step is not recovered).
+40 ps, 2 ps around every falling edge; after a window at most 2 ps plus half the time since it, up to 20 ps
+where the clock has been low for 120 ps and 4 ps elsewhere (against 0.5 ps throughout, 4 ps moved no trip of a
+scratch deck by more than 0.07 mV, nor the two histories' difference by more than 0.004 mV; tt, 2026-12-22; 4 ps
+steps through a decision stopped runs at ff, where a failed Newton step is not recovered).
+The model's trim table under the clock (Table, for model/measure.py): every code -31..31 with the sr_latch on the
+outputs, each pair a cycle that decides 0, the test at g - d and at once the test at g + d (which bounds the trip
+only where the first decided 0: after a 1 the latch's state moves it).
 Figures (mV):
   single_mv_<c>, h0_mv_<c>, h1_mv_<c>   the trips (codes written m31 for -31)
   memory_mv_<c>        h1 - h0 at code c; memory_mv the worst |h1 - h0| (row trim_memory_mv), memory_code its code
