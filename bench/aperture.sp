@@ -2,11 +2,14 @@ aperture: bench clock to the strongarm's effective sampling instant (DR2), and t
 *
 * The ideal ck0 (rail to rail, {gbps}/2 GHz, 10 ps edges, 0-100 %) passes a clk_buf to one strongarm
 * (trim code 0) and its sr_latch (s <- outn, r <- outp). The clk_buf's other
-* loads on cke in the lane stand as Cx: two more strongarm clk pins (0.9 fF of gates each), the hold
-* latch's and h2_ser's clocks (0.4 and 0.3 fF), with the four ports' wires (0.15 fF x wscale each).
+* loads on cke in the lane stand as Cx: two more strongarm clk pins (1.55 fF of gates each with the trim's
+* far-end pmos: bench/unit/sa_delay.sp's 1.70 fF at tt, its 0.15 fF wire in), the hold latch's and
+* h2_ser's clocks (0.4 and 0.3 fF), with the four ports' wires (0.15 fF x wscale each).
 * The differential input steps from -astep to +astep (1 ps ramp) at time tstep about its common mode cmv.
 * A step well before the sampling instant gives decision 1 (q high after the edge), well after it
-* decision 0. The effective sampling instant is the step time at which the decision turns: a bisection on
+* decision 0, q read at 198 ps, in the precharge after the edge (the latch holds until the next edge at 220 ps;
+* read at 148 ps, a latch not yet settled at ss with wires doubled read as no decision, and at ss_rlow moved the
+* instant by 0.29 ps). The effective sampling instant is the step time at which the decision turns: a bisection on
 * tstep (12 steps over 100 ps, about 0.025 ps), after checking that the two ends decide 1 and 0.
 * aperture_ps = that instant less the ideal ck0's mid-swing (rising, at 100 ps); clkbuf_ps = the clk
 * pin's mid-swing less the ideal ck0's. If the ends do not bracket, no aperture_ps is printed and
@@ -44,7 +47,7 @@ Xfsum c2p c2n 0 vddf sp sn 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn_s vddf 0 summer
 Vdd vdd 0 {vdd}
 Vck0 ck0 0 pulse(0 {vdd} 95p 10p 10p {1/gbps*1n-10p} {2/gbps*1n})
 Xbuf ck0 clk vdd 0 clk_buf
-Cx clk 0 {(2.6f+0.6f*wscale)*cscale}
+Cx clk 0 {(3.8f+0.6f*wscale)*cscale}
 Vcm cm 0 {cmv}
 Vst vs 0 pwl(0 {-astep} {tstep} {-astep} {tstep+1p} {astep})
 Ep inp cm vs 0 0.5
@@ -100,7 +103,7 @@ alterparam cmv = $cms
 alterparam fe = 0
 alterparam tstep = $lo
 reset
-tran 0.25p 150p uic
+tran 0.25p 200p uic
 let vh = v(vdd)[0]/2
 set vhs = "$&vh"
 meas tran tck when v(ck0)=$vhs rise=1
@@ -108,7 +111,7 @@ meas tran tclk when v(clk)=$vhs rise=1
 let cb = (tclk - tck)*1e12
 set cbs = "$&cb"
 set tcks = "$&tck"
-meas tran qlo find v(q) at=148p
+meas tran qlo find v(q) at=198p
 if qlo < $vhs
   set bad = 1
 end
@@ -120,8 +123,8 @@ if abs(cmchk - $cms) > 1e-3
 end
 alterparam tstep = $hi
 reset
-tran 0.25p 150p uic
-meas tran qhi find v(q) at=148p
+tran 0.25p 200p uic
+meas tran qhi find v(q) at=198p
 if qhi > $vhs
   set bad = 1
 end
@@ -131,8 +134,8 @@ if $bad = 0
     set midv = "$&mid"
     alterparam tstep = $midv
     reset
-    tran 0.25p 150p uic
-    meas tran qm find v(q) at=148p
+    tran 0.25p 200p uic
+    meas tran qm find v(q) at=198p
     if qm > $vhs
       set lo = "$midv"
     else
