@@ -15,6 +15,8 @@ import lane_sim as ls  # noqa: E402
 import ngshared  # noqa: E402
 
 ROOT = ls.ROOT
+sys.path.insert(0, ROOT)
+from model import train as train_mod  # noqa: E402
 SIGMA_V = 8e-3
 SEED0 = 1001
 N_DRAWS = 30
@@ -29,6 +31,12 @@ TRIM_BITS = 5
 THR_BITS = 3
 VCM = 0.55               # rx_term's centre tap, as in the lane
 VREF = 0.30              # the bias reference, as in the lane
+
+
+def code_wait_s(wait_words, ui=62.5e-12):
+    """How long a test's code stands at the slicers before the first bit the logic counts: cal_wait words less
+    half a word to the DAC and the oldest bit's age in its word (doc/logic.md, "The lane's latency")."""
+    return (train_mod.WORD_UI * wait_words - train_mod.CODE_UI - train_mod.FIRST_BIT_UI) * ui
 
 
 def reg_default(name):
@@ -1099,7 +1107,7 @@ def worker_init(folder):
     corner = ls.Corner()
     _WORKER["corner"], _WORKER["texts"] = corner, read_cells(corner)
     _WORKER["ng"] = ngshared.NgShared(osdi_path(), os.path.join(folder, "ngspice.log"))
-    _WORKER["wait"] = 2e-9 * reg_default("cal_wait") - 1.5e-9
+    _WORKER["wait"] = code_wait_s(reg_default("cal_wait"))
 
 
 def draw_task(seed):
@@ -1160,7 +1168,7 @@ def main():
     wait_words = reg_default("cal_wait")
     if reg_default("rc_ctle") != 8:
         raise ls.BenchError("the path ties the CTLE code to 8; rtl/regs.sv resets it to %d" % reg_default("rc_ctle"))
-    wait_sar = 2e-9 * wait_words - 1.5e-9
+    wait_sar = code_wait_s(wait_words)
     print("offset: corner %s, %d draws (seeds %d..%d), the logic's calibration with cal_wait %d words (a code "
           "stands %.1f ns before its decision), %d worker(s)" % (corner.name, n_draws, seeds[0], seeds[-1],
                                                                 wait_words, wait_sar * 1e9, jobs), flush=True)

@@ -159,8 +159,9 @@ drawn transistors) are their levels: the decode's outputs at the rails that its 
 static gate that drives only gates settles to its rail whatever its draws), each driver's output its level behind
 its own on-conductance at its draw, measured for each draw; every other transistor is in the transient with its
 draw (the design notes, "offset bench: the slicers' static logic as its levels, ..."). Their codes follow their own
-decisions inside the transient (ngspice's shared library driven from the bench); each test's code stands 30.5 ns
-(cal_wait 16 words less 1.5 ns) before one strobe of the lane's 8 GHz clock. The path step is computed from each
+decisions inside the transient (ngspice's shared library driven from the bench); each test's code stands 27.66 ns
+(cal_wait 16 words less half a word to the DAC and the 53.5 UI by which the counted word's oldest bit precedes its
+edge: doc/logic.md, "The lane's latency") before one strobe of the lane's 8 GHz clock. The path step is computed from each
 slicer's trip at code 0 (to 4 mV, by bisection on a series test source) and the path's own values; then the five
 trim steps side by side, each slicer's residual r after its trim (threshold code 0: the row offset, as the
 specification defines it), the five threshold-offset steps, and each slicer's residual e at its final codes
