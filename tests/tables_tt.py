@@ -1,18 +1,18 @@
 """Measured tables of the tests (not a test): the trim and the path-offset DAC at tt, as model/measure.py read them."""
 
-# The strongarm's trim (input-referred threshold, mV, codes -31..31; the resistor trim, measured by
-# `signoff sim build/hE/hE_model.toml model --corner tt`) and the summer's path-offset DAC (mV at the summer's
-# output, codes 0..63; the negative codes mirror them within 2 uV; `signoff sim build/hB/hB_model.toml model
-# --corner tt`) as model/measure.py measured them at tt (private configurations holding the model bench,
-# 2026-12-21).
+# The strongarm's trim (input-referred threshold, mV, codes -31..31: the resistor trim with its far ends set each
+# precharge, measured under the lane's clock, `signoff sim signoff/akitap.toml model --corner tt`, 2026-12-22) and
+# the summer's path-offset DAC (mV at the summer's output, codes 0..63; the negative codes mirror them within 2 uV;
+# `signoff sim build/hB/hB_model.toml model --corner tt`, a private configuration holding the model bench,
+# 2026-12-21; the run of 2026-12-22 gave the same table), as model/measure.py measured them at tt.
 TRIM_TT_MV = [
-    -98.1425, -93.8451, -90.5819, -86.6072, -84.9432, -81.0415, -77.8679, -74.2075, -70.4394, -66.7785,
-    -63.6813, -60.2102, -58.3108, -54.8808, -51.8347, -48.5334, -44.7759, -41.2924, -38.3086, -34.9469,
-    -33.1219, -29.7839, -26.8332, -23.5554, -19.9236, -16.6425, -13.7274, -10.4791, -8.6548, -5.4095,
-    -2.5052, 0.8842, 4.1801, 7.1018, 10.2471, 12.2039, 15.3505, 18.2839, 21.4715, 25.3191,
-    28.4964, 31.4667, 34.7129, 36.6649, 39.9353, 42.9390, 46.3389, 50.3960, 53.6091, 56.6778,
-    60.0148, 62.0490, 65.4251, 68.5461, 72.1250, 76.1053, 79.6781, 82.8780, 86.7029, 88.4903,
-    92.3948, 95.6872, 99.9169]
+    -111.2150, -105.5137, -101.9438, -96.6462, -95.6788, -90.5005, -86.9938, -82.4205, -78.4017, -73.8381,
+    -70.4549, -66.2822, -64.6078, -60.5353, -57.2472, -53.4771, -49.1719, -45.0198, -41.8047, -37.9482,
+    -36.2266, -32.4387, -29.2849, -25.7231, -21.3981, -17.7659, -14.6614, -11.2008, -9.2645, -5.8101,
+    -2.7180, 0.7160, 4.1130, 7.2239, 10.6034, 12.6473, 16.0292, 19.1515, 22.7101, 27.2271,
+    30.7084, 33.8812, 37.5964, 39.4243, 43.2073, 46.4423, 50.5311, 55.1179, 58.8068, 62.1175,
+    66.1156, 67.9041, 72.0026, 75.4099, 79.9159, 84.1220, 88.6319, 92.1697, 97.1453, 98.3656,
+    103.5070, 107.2071, 112.8663]
 PO_TT_MV = [
     0.0009, -2.3013, -4.5943, -6.8777, -9.1518, -11.4161, -13.6708, -15.9155, -18.1506, -20.3753,
     -22.5900, -24.7944, -26.9886, -29.1723, -31.3455, -33.5081, -35.6603, -37.8015, -39.9320, -42.0515,

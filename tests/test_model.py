@@ -434,7 +434,7 @@ class OffsetDacs(unittest.TestCase):
         from tables_tt import tt_tables
         po, tv = tt_tables()
         ts = measure.trim_summary(tv)
-        self.assertAlmostEqual(ts["step_max"] * 1e3, -93.8451 + 98.1425, places=9)  # code -31 -> -30
+        self.assertAlmostEqual(ts["step_max"] * 1e3, -105.5137 + 111.2150, places=9)  # code -31 -> -30
         self.assertGreater(ts["step_min"], 0.0)                                     # monotonic
         self.assertLess(ts["step_max"] * 1e3, 15.9)
         ps = measure.po_summary(po)
