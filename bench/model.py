@@ -52,6 +52,7 @@ ROOT = os.path.dirname(BENCH)
 sys.path[:] = [ROOT, BENCH] + [p for p in sys.path if os.path.abspath(p or ".") not in (ROOT, BENCH)]
 
 import lane_sim as ls  # noqa: E402
+import ngshared  # noqa: E402
 
 from model import eye, lane_model, logic_lane  # noqa: E402
 from model import train as train_mod  # noqa: E402
@@ -124,4 +125,4 @@ def main():
 
 
 if __name__ == "__main__":
-    ls.run_main(main, "model", errors=(RuntimeError, ValueError))
+    ls.run_main(main, "model", errors=(RuntimeError, ValueError, ngshared.NgError))

@@ -63,6 +63,17 @@ def library_path():
     return found
 
 
+def osdi_path():
+    """The kit's BSIM-CMG model for ngspice (OSDI) under $PDK_ROOT; a BenchError when it is missing."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise NgError("PDK_ROOT is not set")
+    p = os.path.join(pdk, "asap7", "models", "osdi", "bsimcmg.osdi")
+    if not os.path.isfile(p):
+        raise NgError("OSDI model missing: %s" % p)
+    return p
+
+
 class NgShared:
     """The library, loaded once; `run` simulates one circuit text with the controller's callbacks."""
 

@@ -1088,16 +1088,6 @@ def run_draw(ng, corner, texts, seed, wait_sar):
 
 # ---- the run ---------------------------------------------------------------------------------------------
 
-def osdi_path():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise ls.BenchError("PDK_ROOT is not set")
-    p = os.path.join(pdk, "asap7", "models", "osdi", "bsimcmg.osdi")
-    if not os.path.isfile(p):
-        raise ls.BenchError("OSDI model missing: %s" % p)
-    return p
-
-
 _WORKER = {}
 
 
@@ -1106,7 +1096,7 @@ def worker_init(folder):
     os.makedirs(folder, exist_ok=True)
     corner = ls.Corner()
     _WORKER["corner"], _WORKER["texts"] = corner, read_cells(corner)
-    _WORKER["ng"] = ngshared.NgShared(osdi_path(), os.path.join(folder, "ngspice.log"))
+    _WORKER["ng"] = ngshared.NgShared(ngshared.osdi_path(), os.path.join(folder, "ngspice.log"))
     _WORKER["wait"] = code_wait_s(reg_default("cal_wait"))
 
 

@@ -585,12 +585,7 @@ class Table(Rounds):
 def measure_table(corner, cells, vcs, log_path):
     """The trim table under the clock (Table) of the corner's strongarm: ({code: V}, t*, tests run, CPU-s of this
     process). Loads ngspice's shared library into this process."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise ls.BenchError("PDK_ROOT is not set")
-    osdi = os.path.join(pdk, "asap7", "models", "osdi", "bsimcmg.osdi")
-    if not os.path.isfile(osdi):
-        raise ls.BenchError("OSDI model missing: %s" % osdi)
+    osdi = ngshared.osdi_path()
     c0 = own_cpu()
     n0 = STATS["tests"]
     ng = ngshared.NgShared(osdi, log_path)
@@ -671,12 +666,7 @@ def main():
     cells, behav = ls.cell_includes(corner, CELLS)
     if behav:
         raise ls.BenchError("behavioural cells are not allowed on the trim bench: %s" % ", ".join(behav))
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise ls.BenchError("PDK_ROOT is not set")
-    osdi = os.path.join(pdk, "asap7", "models", "osdi", "bsimcmg.osdi")
-    if not os.path.isfile(osdi):
-        raise ls.BenchError("OSDI model missing: %s" % osdi)
+    osdi = ngshared.osdi_path()
     ng = ngshared.NgShared(osdi, os.path.join(corner.dir, "ngspice.log"))
     vcs = common_mode(ng, corner, cells)
     s = Search()
