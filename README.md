@@ -20,9 +20,16 @@ calibration decided by the transistors at the logic's timing) judges the offset 
 `rx_logic` itself (Verilator) trained from reset to READY on the model's lane at each corner (DR19); the
 calibration runs only on an idle line (DR21); a reset test in Icarus fails on any unknown output port. The
 logic's adaptation core has two stages (a word's votes act at the end of the next word), and every threshold
-to the lane, prdata and pslverr come from registers, so the logic meets its word at the slow corner. Its
-OpenROAD flow on asap7 (`flow/`) is the sign-off bench `flow`: routed with no DRC violation, setup and hold met
-at the slow and fast corners, about 3,600 CPU-s against its 900 (`signoff/pending`, flow-cpu).
+to the lane, prdata and pslverr come from registers, so the logic meets its word at the slow corner. Loss of
+signal is judged by amplitude (DR25): the error slicer sits at two fixed levels in detector blocks, one pair in
+every sixteen blocks of an adapt step, so an idle line reads as lost at every code, the reset codes included.
+At the end of each adapt step the codes are frozen at their means over its last 1,024 words. The logic
+bench's and the model's lanes apply each code with the lane's latency (half a word to the DACs and the
+threshold DAC's settling, 34.74 UI; DR26), and cal_wait and blank_words have floors of 3 words from it. Each
+slicer's trim far ends are set to vdd in every precharge, so its threshold does not depend on the decisions
+before it (DR28; bench `trim`, row trim_memory_mv). Its OpenROAD flow on asap7 (`flow/`) is the sign-off bench
+`flow`: routed with no DRC violation, setup and hold met at the slow and fast corners, over its 900 CPU-s
+(`signoff/pending`, flow-cpu).
 
 ```
  far-end driver ─► channel ─► rx_term ─► ctle_stage ─► ctle_stage ─► summer ─┬─ even slice (cke) ─ strongarm +h1 ─ sr_latch ─┐
