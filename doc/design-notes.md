@@ -1879,3 +1879,25 @@ build/hH/hH_fault.toml --only faults`, a private configuration, 118 s, 2026-12-2
   loss-of-signal branch before its merge, "logic: loss of signal by amplitude" above: +0.0614 ns, +0.024 ns, 0,
   7,763 cells, 989.3 µm², 1,498.3 CPU-s). So the freeze costs about 1,370 cells (18 %) and 157 µm²: four sums and
   their shifts, the counters' second load, seq's threshold; the flow was not run on 3829f8c itself.
+
+## The three parts of DR25, DR26 and DR28 together
+
+### merge: a register read that straddled a detector block's edge
+- What failed: on the tree with the latency, loss of signal by amplitude and the lanes made again (3829f8c's
+  parent), case lane_latency failed one check at READY: "THRESH/ERRTH (e51ce51b/03) equal the threshold ports".
+- Cause: outside an adapt step the detector pairs move th_er every 2^blk_log2 words (D+ and D−); the bench's
+  codes_match_ports read ERRTH over the register port and compared it with the port a few words later, so a read
+  that straddles a block's edge compares two blocks' levels. Each branch's cases happened to read inside a block.
+- Fix: codes_match_ports reads again once when the first read disagrees (a block lasts 16 words, longer than
+  two reads); a real difference stays on the second read.
+- Shown by: `LOGIC_JOBS=2 .venv/bin/python tb/run_logic.py` on that tree: 20 cases, 0 failures (2026-12-22).
+
+### merge: margin_offset at ss_rlow missed on the code of the step's last word
+- What failed: the model bench at ss_rlow on the merged tree (`signoff sim signoff/akitap.toml model --corner
+  ss_rlow -j 1`, 2026-12-22) gave row margin_offset 24.06 mV against 25 at CTLE 14, h1 3, dLev 20, h2 −6; each
+  branch alone had given 28.15 mV (CTLE 15, h1 2).
+- Cause: the codes were those of the adapt step's last word; h1's mean was 2.29 and h2's −5.35, and a code one
+  off its mean costs 1–3 mV there (doc/design-notes.md, "adapt: the code of the step's last word").
+- Fix: the codes frozen at the rounded mean of each adapt step's last 1,024 words, and the CTLE's vote doubled
+  at reset (sh_ct 1): the model bench at ss_rlow on the merged tree with the trim's change then gave 26.87 mV,
+  adapt_words 2,853 (`signoff sim signoff/akitap.toml model --corner ss_rlow -j 1`, 2026-12-22).
