@@ -1883,8 +1883,8 @@ build/hH/hH_fault.toml --only faults`, a private configuration, 118 s, 2026-12-2
 ## The three parts of DR25, DR26 and DR28 together
 
 ### merge: a register read that straddled a detector block's edge
-- What failed: on the tree with the latency, loss of signal by amplitude and the lanes made again (3829f8c's
-  parent), case lane_latency failed one check at READY: "THRESH/ERRTH (e51ce51b/03) equal the threshold ports".
+- What failed: on the merge of the latency and loss of signal by amplitude (d3a9004) with its lane files made
+  again, case lane_latency failed one check at READY: "THRESH/ERRTH (e51ce51b/03) equal the threshold ports".
 - Cause: outside an adapt step the detector pairs move th_er every 2^blk_log2 words (D+ and D−); the bench's
   codes_match_ports read ERRTH over the register port and compared it with the port a few words later, so a read
   that straddles a block's edge compares two blocks' levels. Each branch's cases happened to read inside a block.
