@@ -44,71 +44,69 @@ before it (DR28; bench `trim`, row trim_memory_mv). Its OpenROAD flow on asap7 (
 ## Results
 
 The rows of the specification, as `signoff run signoff/akitap.toml` judged them in the CI run named below
-the table. "Pending" rows are in `signoff/pending` with their reason.
+the table. "Pending" rows are in `signoff/pending` with their reason. Every figure is the schematic's (the
+transistor netlists, no block extracted) unless the row names the model, the logic or the flow.
 
 | Row | Limit | Figure, worst corner first | Status |
 |---|---|---|---|
 | `prbs16_tt` PRBS7 errors, 16 Gb/s, tt | ≤ 0 | 0 (tt) | met |
 | `prbs16` PRBS7 errors, 16 Gb/s | ≤ 0 | 0 at tt, ss, ss_rlow, ff | met |
 | `bits16` bits checked after training | ≥ 508 | 512 at every corner | met |
-| `margin` sampling margin, worst slicer | ≥ 25 mV | 36.11 (ss_rlow); 43.67 ss, 48.25 ff, 54.00 tt | met |
-| `agreement` model against transistors | ≤ 20 % | 4.87 (ff); 2.81 tt, 2.00 ss, 1.31 ss_rlow | met |
-| `energy` analog energy per bit | ≤ 0.8 pJ/bit | 0.2938 (tt) | met |
+| `margin` sampling margin, worst slicer | ≥ 25 mV | 36.45 (ss_rlow); 46.25 ss, 49.51 ff, 54.50 tt | met |
+| `agreement` model against transistors | ≤ 20 % | 1.64 (ff); 1.56 tt, 1.41 ss, 0.76 ss_rlow | met |
+| `energy` analog energy per bit | ≤ 0.8 pJ/bit | 0.2950 (tt) | met |
 | `peaking` CTLE peaking, code 15 | ≥ 11 dB | 11.51 (ss_rlow); 12.85 ss | met |
-| `loop_delay` h1 loop, held, 25 mV | ≤ 62.5 ps | 37.73 (ss_rlow); 37.62 ss, 27.00 tt, 20.27 ff | met |
-| `offset` slicer offset after trim | ≤ 12 mV | 8.25 (ss, ss_rlow); 6.25 ff, 4.25 tt | met |
-| `trim_range` trim reach each way | ≥ 50 mV | 97 (ff); 108 tt, 127 ss, 162 ss_rlow | met |
+| `loop_delay` h1 loop, held, 25 mV, trims 0 and ±31 | ≤ 62.5 ps | 40.21 (ss_rlow); 39.90 ss, 28.48 tt, 21.48 ff | met |
+| `offset` slicer offset after trim | ≤ 12 mV | 8.25 (ss_rlow); 6.25 tt, 6.25 ss, 3.75 ff | met |
+| `trim_range` trim reach each way | ≥ 50 mV | 99 (ff); 110 tt, 127 ss, 163 ss_rlow | met |
 | `channel_loss` trace loss at 8 GHz | 16.0–16.5 dB | 16.251 (tt) | met |
 | `channel_pulse` pulse against IFFT of S21 | ≤ 5 % | 0.0848 (tt) | met |
-| `timing_margin` at BER 1e-12, model | ≥ 0.2 UI | 0.5304 (ss); 0.5308 tt, 0.5454 ss_rlow, 0.5516 ff | met |
-| `adaptation` words to settle, model | ≤ 20000 | 6,239 (tt); 3,389 ss_rlow, 3,349 ff, 1,254 ss | met |
-| `logic_failures` logic bench fails | ≤ 0 | 0 (17 cases, no corner) | met |
-| `logic_cases` logic bench cases | ≥ 12 | 17 | met |
-| `flow_setup` setup slack, slow | ≥ 0 ns | +0.0504 (slow; bench flow, no corner) | met |
-| `flow_hold` hold slack, fast | ≥ 0 ns | +0.0253 (fast) | met |
-| `flow_drc` DRC violations | ≤ 0 | 0 | met |
-| `prbs20_tt` (stretch) errors at 20 Gb/s, tt | ≤ 0 | 0 (tt, 20 Gb/s; margin 31.40 mV) | met |
-| `margin_wire2x` (stretch) margin, wires ×2, ss | ≥ 25 mV | 46.05 (ss, wscale 2) | met |
-| `loop_delay_wire2x` (stretch) h1 loop, wires ×2, ss | ≤ 62.5 ps | none: 8 checked mux changes miss one UI | not measured (`signoff/pending`, loop-wire2x) |
+| `timing_margin` at BER 1e-12, model | ≥ 0.2 UI | 0.5298 (ss); 0.5304 tt, 0.5413 ss_rlow, 0.5471 ff | met |
+| `adaptation` words to settle, model | ≤ 20000 | 5,184 (tt); 2,853 ss_rlow, 2,391 ff, 1,130 ss | met |
+| `logic_failures` logic bench fails | ≤ 0 | 0 (20 cases, no corner) | met |
+| `logic_cases` logic bench cases | ≥ 12 | 20 | met |
+| `flow_setup` setup slack, slow, flow | ≥ 0 ns | +0.0641 (slow; bench flow, no corner) | met |
+| `flow_hold` hold slack, fast, flow | ≥ 0 ns | +0.0248 (fast) | met |
+| `flow_drc` DRC violations, flow | ≤ 0 | 0 (9,131 cells) | met |
+| `prbs20_tt` (stretch) errors at 20 Gb/s, tt | ≤ 0 | 0 (tt, 20 Gb/s; margin 32.76 mV) | met |
+| `margin_wire2x` (stretch) margin, wires ×2, ss | ≥ 25 mV | 42.99 (ss, wscale 2) | met |
+| `loop_delay_wire2x` (stretch) h1 loop, wires ×2, ss | ≤ 62.5 ps | none: 27 of spath's 181 checks miss one UI | not measured (`signoff/pending`, loop-wire2x) |
 | `timing_margin_wire2x` (stretch) model, wires ×2 | ≥ 0.2 UI | 0.5268 (ss, wscale 2) | met |
-| `tail_headroom` (the project's own) least CTLE tail Vds | ≥ 80 mV | 117.8 (ff); 123.2 tt, 129.5 ss_rlow, 142.1 ss | met |
-| `compress_pct` (the project's own, DR12) front-end compression, largest long run | ≤ 10 % | 1.38 (ss); 0.18 ss_rlow, −1.09 tt, −1.43 ff | met |
-| `margin_offset` (own, DR18) model margin, 5 mV on each speculative threshold's worse side | ≥ 25 mV | 28.15 (ss_rlow); 35.96 ss, 38.56 ff, 44.49 tt | met |
-| `trim_step` (own, DR19) the trim's largest step, model's measured table | ≤ 15.9 mV | 7.517 (ss_rlow); 5.362 ss, 4.297 tt, 3.983 ff | met |
-| `threshold_error` (own, DR18) residual in the speculative thresholds after calibration | ≤ 5 mV | 3.84 (ff); 3.66 tt, 3.47 ss, 3.47 ss_rlow | met |
+| `tail_headroom` (own) least CTLE tail Vds | ≥ 80 mV | 117.8 (ff); 123.2 tt, 129.5 ss_rlow, 142.1 ss | met |
+| `compress_pct` (own, DR12) front-end compression, largest long run | ≤ 10 % | 1.38 (ss); 0.18 ss_rlow, −1.09 tt, −1.43 ff | met |
+| `margin_offset` (own, DR18) model margin, 5 mV on each speculative threshold's worse side | ≥ 25 mV | 26.87 (ss_rlow); 36.59 ss, 37.76 ff, 44.40 tt | met |
+| `trim_step` (own, DR19) the trim's largest step, model's table measured under the clock | ≤ 15.9 mV | 9.253 (ss_rlow); 6.723 ss, 5.701 tt, 4.936 ff | met |
+| `threshold_error` (own, DR18) residual in the speculative thresholds after calibration | ≤ 5 mV | 3.84 (ff); 3.465 ss, 3.465 ss_rlow, 3.20 tt | met |
 | `threshold_lsb` (own, DR5) threshold DAC mV a code | 2.28–2.6 mV | 2.3104 (ss_rlow); 2.3135 ss, 2.4373 tt, 2.5595 ff | met |
 | `threshold_clip` (own) no code clipped within ±127 | ≥ 128 | 128 at every corner | met |
-| `threshold_power` (own) threshold DAC static power, tt | ≤ 20 µW | 18.59 (tt; 25.44 at ff, 22.70 at ss_rlow, not gated) | met |
+| `threshold_power` (own) threshold DAC static power, tt | ≤ 20 µW | 18.59 (tt) | met |
 | `threshold_settle` (own, DR15) full-scale step to half an LSB | ≤ 2,000 ps | 1,171 (ss); 920 tt, 796 ss_rlow, 669 ff | met |
-| `threshold_kick` (own) the clock's kick, averaged | ≤ 0.25 LSB | 0.0029 (ss); 0.0016 ff, 0.0015 tt, 0.0008 ss_rlow | met |
+| `threshold_kick` (own) the clock's kick, averaged | ≤ 0.25 LSB | 0.0024 (ss); 0.0011 ff, 0.0007 ss_rlow, 0.0004 tt | met |
+| `trim_memory_mv` (own, DR28) a trip's shift between 16 cycles of 0s and of 1s, one trim code, clocked | ≤ 0.5 mV | 0.033 (ss_rlow); 0.025 ss, 0.011 ff, 0.008 tt | met |
 
-Run: the CI run of commit f0bf614 (`.ci/run` with an empty HOME → `make test` → `signoff run
-signoff/akitap.toml`, clean clone, 2026-12-21): 243 unit tests passed (one expected failure, listed); the spec
-check passed, 29 of 29 items; the nine planted faults were caught (front_end_limits → compress_pct, 13.48 % at ss,
-no_skin → channel_loss, no_ctle_cs → peaking, hold_transparent → loop_delay, h2_live_in_cal → logic_failures,
-cal_live_unchecked → logic_failures, trim_bit_dead → trim_step at every corner, 26.8–38.8 mV, attenuator_swapped →
-margin_offset at ss_rlow, 21.72 mV, hold_margin_sign → flow_hold, −0.0256 ns); verdict SIGNOFF PASS; 5,092 s of
-wall (spec 3,237 s, faults 1,854 s, the flow's fault the longest). The commits after it change only documents.
-The rows that only the analog blocks set (peaking, loop_delay, offset, trim_range, channel, tail_headroom,
-compress_pct, the threshold DAC's) give the same figures as in the CI run of b9732a1: spice/ did not change. The
-flow's figures come from sessions of one corner each on the routed, extracted logic (doc/datasheet.md, "Logic
-layout").
-The lane's codes come from rx_logic trained on the model's lane at each deck (the two-stage adaptation core):
-CTLE, h1, dLev, h2 14 / 0 / 29 / −10 at tt, 9 / 2 / 24 / −7 at ss, 14 / 2 / 20 / −5 at ss_rlow, 15 / −1 / 24 / −5
-at ff (model/train.py's: 14 / 0 / 29 / −11, 10 / 2 / 26 / −8, 15 / 2 / 20 / −6, 15 / −1 / 24 / −5), path code and
-trims 0, READY after 22,015 words; against the CI run of b9732a1 (the one-stage core) the margin moved from 55.61
-to 54.00 mV at tt, 45.54 to 43.67 mV at ss and 34.55 to 36.11 mV at ss_rlow, the codes by one or two, and the
-model's words to settle at tt from 4,122 to 6,239 (the settling measure's spread on the regenerated lane: over
-seeds 1–8 the two cores settle in a median of 6,430 and 6,470 words; doc/logic.md, "Adaptation core").
-The lane runs on the five threshold DACs at the codes that rx_logic adapts plus the threshold offsets that its
-calibration finds (DR18; the trims and the path code at 0, which rx_logic's calibration gives at every deck with
-nominal devices), each speculative slicer's margin read at its own threshold. The slicers' offset trim is a
-binary-weighted resistor trim (spice/strongarm.sp; doc/design-notes.md, "strongarm: the trim's weights set by
-resistors, ..."), which took row offset from 15.75 to 8.25 mV at the worst corner and moved the ss_rlow margin
-from 37.96 to 34.55 mV (the model adapts ss_rlow to CTLE 14 in place of 15; `signoff sim
-build/lead/lead_ssr.toml lane --corner ss_rlow`, a private configuration, on the rvt trim at the lane's 3 ps step,
-2026-12-21; 34.38 mV on the resistor trim at that step), leaving row margin_offset 0.20 mV
-over its limit there. Figures per corner, codes and phases: doc/datasheet.md.
+Run: the CI run of commit 57cee57 (`.ci/run` with an empty HOME → `make test` → `signoff run
+signoff/akitap.toml`, clean clone, 2026-12-22): 278 unit tests passed (one expected failure, listed); the spec
+check passed, 30 of 30 items; the ten planted faults were caught (front_end_limits → compress_pct, 13.48 % at ss;
+no_skin → channel_loss, 8.78 dB; no_ctle_cs → peaking, −0.74 dB; hold_transparent → loop_delay, no delay printed;
+h2_live_in_cal → logic_failures, 5; cal_live_unchecked → logic_failures, 1; latency_floors_gone →
+logic_failures, 2; trim_bit_dead → trim_step, 29.6–43.5 mV; attenuator_swapped → margin_offset at ss_rlow, 20.7
+mV; hold_margin_sign → flow_hold, −0.0042 ns); verdict SIGNOFF PASS; 2,756 s of wall (spec 1,752 s, faults 924
+s). The commits after it change only documents.
+The lane's codes come from rx_logic trained on the model's lane at each deck, with the lane's latency between a
+code and its effect (DR26), loss of signal by amplitude (DR25) and the codes frozen at their means at the end of
+each adapt step: CTLE, h1, dLev, h2 14 / 0 / 28 / −10 at tt, 10 / 1 / 25 / −7 at ss, 14 / 2 / 20 / −5 at
+ss_rlow, 15 / 0 / 24 / −5 at ff (model/train.py's: 14 / 0 / 29 / −10, 10 / 1 / 26 / −8, 14 / 2 / 20 / −5,
+15 / 0 / 24 / −6), path code and trims 0, READY after 22,047 words. Against the CI run of f0bf614 the margin moved
+from 54.00 to 54.50 mV at tt, 43.67 to 46.25 mV at ss, 36.11 to 36.45 mV at ss_rlow and 48.25 to 49.51 mV at ff,
+and row margin_offset at ss_rlow from 28.15 to 26.87 mV (the codes frozen at the mean of the step's last 1,024
+words; doc/design-notes.md, "The three parts of DR25, DR26 and DR28 together"). The lane runs on the five
+threshold DACs at the codes that rx_logic adapts plus the threshold offsets that its calibration finds (DR18;
+the trims and the path code at 0, which rx_logic's calibration gives at every deck with nominal devices), each
+speculative slicer's margin read at its own threshold: the margin of nominal slicers; a trimmed part's is the
+model's row margin_offset. Row offset is the worst of 150 slicers a corner (30 draws of five); each slicer's
+trim far ends are set in every precharge, and the logic calibrates under the clock, where a trim code moves the
+trip by 1.5–3.2 % more than in the single strobes that the offset bench decides on, so a residual there may read
+up to that share of its slicer's trim shift low (bench trim, clock_gain_pct). Figures per corner, codes and phases: doc/datasheet.md.
 
 Plots, from the tt folders of the CI run of b0214a7 (2026-12-20; `make plots`), not yet made again on this tree: ![channel loss](doc/plots/channel_loss.png)
 `doc/plots/channel_loss.png` (doc/plots/plot_channel.py: the trace's loss and its pulse, transient against the IFFT
@@ -169,37 +167,58 @@ and phase gives the agreement row. The codes and phase at each corner are in doc
 
 ## CPU ledger
 
-The plan's ledger is one lane run a corner feeding every lane row, faults on short benches only, and a cap
-of 20,000 CPU-s for a whole sign-off run. CI prints the CPU seconds of every bench run
-(`bench/cpu_ledger.py`, from ngspice's own analysis times and the command benches' `cpu_s`, which now counts
-their own Python too: the model's adaptation, the lane's bit recovery) and its total against the cap. The
-total is reported, not gated: CPU seconds depend on the machine, and the project's limits are counts. CI fails
-only when a run records no CPU time. The lane's largest step is 2 ps (doc/design-notes.md).
+CI prints the CPU seconds of every bench run (`bench/cpu_ledger.py`, from ngspice's own analysis times and the
+command benches' `cpu_s`, which counts their own Python too: the model's adaptation, the lane's bit recovery) and
+their total. The total is reported, not gated: CPU seconds depend on the machine, and the project's limits are
+counts. CI fails only when a run records no CPU time. The ledger still leaves the planted faults' reruns out and
+holds the first plan's cap of 20,000 CPU-s (DR27, `signoff/pending`); the plan's budget is now half of the CPU
+reference run (a run of `.ci/run` on 11c854c: 7,392.1 CPU-s of benches and 2,661.9 of fault reruns), which is
+the issue "Wires doubled"'s work.
 
-CPU seconds of each bench run in the CI run named above (`bench/cpu_ledger.py`, as CI printed them, on a
-2.0 GHz KVM Xeon with 8 cores):
+CPU seconds of each bench run in the CI run of 57cee57 (`bench/cpu_ledger.py`, as CI printed them, 8 cores);
+the faults' reruns read by the same script from their copies' folders after the run:
 
 | bench | tt | ss | ss_rlow | ff | ss, wires ×2 | tt, 20 Gb/s | all runs |
 |---|---|---|---|---|---|---|---|
-| channel | 0.6 |  |  |  |  |  | 0.6 |
-| ctle | 137.2 | 140.4 | 141.3 | 148.0 |  |  | 566.9 |
-| spath | 387.5 | 385.8 | 398.8 | 393.0 | 397.7 |  | 1,962.8 |
-| model | 219.0 | 192.1 | 198.4 | 228.5 | 170.3 |  | 1,008.3 |
-| lane | 1,518.7 | 1,493.4 | 1,530.0 | 1,685.7 | 1,308.5 | 1,239.4 | 8,775.7 |
-| threshold | 68.4 | 68.3 | 72.4 | 71.1 |  |  | 280.2 |
-| offset | 863.0 | 885.0 | 932.0 | 930.0 |  |  | 3,610.0 |
-| logic | 133.1 (no corner) |  |  |  |  |  | 133.1 |
-| flow | 2,900.1 (no corner) |  |  |  |  |  | 2,900.1 |
-| all | | | | | | | 19,237.7 |
+| channel | 0.7 |  |  |  |  |  | 0.7 |
+| ctle | 84.2 | 87.2 | 73.8 | 69.9 |  |  | 315.0 |
+| spath | 127.9 | 135.7 | 143.3 | 146.6 | 149.5 |  | 703.0 |
+| model | 179.7 | 144.1 | 159.0 | 159.7 | 121.8 |  | 764.3 |
+| lane | 966.7 | 882.1 | 882.5 | 969.5 | 721.9 | 707.1 | 5,129.8 |
+| threshold | 35.2 | 32.9 | 32.6 | 31.5 |  |  | 132.2 |
+| trim | 128.6 | 133.6 | 137.5 | 131.9 |  |  | 531.6 |
+| offset | 438.0 | 436.0 | 476.0 | 510.0 |  |  | 1,860.0 |
+| logic | 89.7 (no corner) |  |  |  |  |  | 89.7 |
+| flow | 1,623.7 (no corner) |  |  |  |  |  | 1,623.7 |
+| all benches | | | | | | | 11,150.0 |
 
-Against the CI run of b9732a1 (16,641.5 CPU-s) the benches grew by 2,596.2 CPU-s: the flow is a bench now
-(2,900.1 CPU-s; 3,594.5 in its private run of the same day: the router's passes vary with the placement, which
-is not bit-reproducible on threads); ctle and spath fell (734.8 → 566.9, 2,415.7 → 1,962.8) and the offset bench
-rose (3,355 → 3,610) on the same decks and figures: the machine's load. The sum is over the plan's budget of
-12,000 CPU-s with faults, the flow over the 900 CPU-s of its issue (`signoff/pending`, flow-cpu) and the offset
-bench over the 800 a corner that its issue set (`signoff/pending`, offset-bench-cpu); the cuts are the issue
-"Wires doubled"'s work. The planted faults rerun their rows in copies (1,854 s of wall in that run, the flow's
-fault 3,083.7 CPU-s of it); their CPU seconds are not in this folder and not in the total.
+| fault | bench it reruns | CPU-s |
+|---|---|---|
+| attenuator_swapped | model | 465.2 |
+| cal_live_unchecked | logic | 69.9 |
+| front_end_limits | ctle | 264.0 |
+| h2_live_in_cal | logic | 68.7 |
+| hold_margin_sign | flow | 1,502.5 |
+| hold_transparent | spath | 465.3 |
+| latency_floors_gone | logic | 68.8 |
+| no_ctle_cs | ctle (ss, ss_rlow) | 130.2 |
+| no_skin | channel | 0.4 |
+| trim_bit_dead | model | 472.8 |
+| all faults | | 3,507.8 |
+
+Benches and faults together: 14,657.8 CPU-s. On the benches that did not change since the reference (ctle,
+threshold, channel) this machine spent 1.38 to 1.45 times the reference's seconds, so the run is about 10,400
+CPU-s at the reference's speed, against the half of 5,027 that the plan now asks (`signoff/pending`, DR27).
+What the issue "Offsets and loss of signal as the lane runs" added: the trim bench, 128.6–137.5 CPU-s a corner
+(531.6 in all; about 95 a corner at the reference's speed by the ratio above, within the 150 that the issue
+set); three logic cases (lane_latency, los_dead_line, los_small_cursor: the logic bench took 89.7 CPU-s for 20
+cases, 48.9 for 17 in the reference, so about 65 at its speed: 16 more) and the fault latency_floors_gone, 68.8
+CPU-s (the logic bench rerun). The offset bench's slicers carry ten more transistors each (the trim's far ends):
+1,860.0 CPU-s against the reference's 1,197.0, 1.55 times, where the unchanged benches took 1.38–1.45 times. The
+spath bench times each corner at trims ±31 as well as 0 and its setup searches were cut (138.5 → 9.9 CPU-s at
+tt, the same machine, 2026-12-22), so it holds 703.0 against the reference's 718.2. The flow bench is over the
+900 CPU-s of its issue (`signoff/pending`, flow-cpu); its CPU follows the router's passes. The lane's largest
+step is 2 ps (doc/design-notes.md).
 
 ## Repository
 

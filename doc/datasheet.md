@@ -8,48 +8,51 @@ Block ports and levels: `doc/interfaces.md`. The specification's rows and their 
 Every figure names its run. "Unit deck" figures come from the blocks' own decks through a private
 configuration (`build/dev/*.toml`, not committed; the decks are under `bench/unit/`), not from a sign-off run.
 
-## Lane (sign-off bench `lane`, the CI run of f0bf614, 2026-12-21)
+## Lane (sign-off bench `lane`, the CI run of 57cee57, 2026-12-22)
 Each lane run first runs the model at its corner (Model, below) and takes its eye centre; then `rx_logic` itself
 (Verilator) trains the model's lane at that phase from rst_n to READY (doc/logic.md, "On the model's lane"; DR19),
-and the lane takes rx_logic's codes; model/train.py's codes on the same lane are printed beside them. The
-thresholds are codes on the five threshold DACs (spice/tdac.sp), converted by the DAC's mV a code that the model
-measures at the corner: the adapted codes plus the threshold offsets that rx_logic's calibration finds (DR18);
-the summer's path-offset code and the trims are 0 (nominal devices, as that calibration finds them; a code other
-than 0 would stop the bench, since rx_lane ties them to 0). Each speculative slicer's margin is read at its own
-threshold (its code times the DAC's mV a code, plus the strongarm's own offset at trim 0). The slicers carry the
-resistor trim (spice/strongarm.sp). The transient's largest step is 2 ps.
+with the lane's latency between a code and its effect (DR26), and the lane takes rx_logic's codes; model/train.py's
+codes on the same lane are printed beside them. The thresholds are codes on the five threshold DACs
+(spice/tdac.sp), converted by the DAC's mV a code that the model measures at the corner: the adapted codes plus
+the threshold offsets that rx_logic's calibration finds (DR18); the summer's path-offset code and the trims are 0
+(nominal devices, as that calibration finds them; a code other than 0 would stop the bench, since rx_lane ties
+them to 0). Each speculative slicer's margin is read at its own threshold (its code times the DAC's mV a code,
+plus the strongarm's own offset at trim 0): the margin of nominal slicers; a trimmed part's is the model's row
+margin_offset. The slicers carry the resistor trim with its far ends set in every precharge (spice/strongarm.sp).
+The transient's largest step is 2 ps.
 
 | | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
-| rx_logic's codes: CTLE, h1, dLev, h2 (signed) | 14, 0, 29, −10 | 9, 2, 24, −7 | 14, 2, 20, −5 | 15, −1, 24, −5 |
-| model/train.py's codes on the same lane | 14, 0, 29, −11 | 10, 2, 26, −8 | 15, 2, 20, −6 | 15, −1, 24, −5 |
-| threshold codes: ep, em (op, om alike), er; mV a code | −1, 0, 28; 2.4374 | 1, −2, 25; 2.3135 | 1, −2, 21; 2.3104 | −2, 1, 22; 2.5595 |
-| rx_logic's threshold offsets er, ep, em, op, om; READY after (words); its step (CPU-s, build included) | −1, −1, 0, −1, 0; 22,015; 60.6 | the same; 22,015; 64.5 | the same; 22,015; 63.4 | the same; 22,015; 72.8 |
-| the strongarm's own offset at trim 0 (mV) | +0.88 | +0.69 | +0.66 | +1.30 |
-| the model's eye centre (ps); ck0 at (ps) | 335.0; 49.85 | 337.6; 49.51 | 330.7; 42.42 | 329.4; 46.40 |
+| rx_logic's codes: CTLE, h1, dLev, h2 (signed) | 14, 0, 28, −10 | 10, 1, 25, −7 | 14, 2, 20, −5 | 15, 0, 24, −5 |
+| model/train.py's codes on the same lane | 14, 0, 29, −10 | 10, 1, 26, −8 | 14, 2, 20, −5 | 15, 0, 24, −6 |
+| threshold codes: ep, em (op, om alike), er; mV a code | −1, 0, 27; 2.4374 | 0, −1, 25; 2.3135 | 1, −2, 21; 2.3104 | −1, 0, 23; 2.5595 |
+| rx_logic's threshold offsets er, ep, em, op, om; READY after (words); its step (CPU-s, build included) | −1, −1, 0, −1, 0; 22,047; 43.0 | the same; 22,047; 38.0 | the same; 22,047; 43.1 | the same; 22,047; 43.8 |
+| the strongarm's own offset at trim 0 (mV) | +0.72 | +0.55 | +0.52 | +1.06 |
+| the model's eye centre (ps); ck0 at (ps) | 335.4; 49.31 | 339.0; 49.26 | 330.7; 40.76 | 327.5; 43.90 |
 | PRBS7 errors in 512 checked bits (driver bits 41–552) | 0 | 0 | 0 | 0 |
-| sampling margin, worst of the four speculative slicers (mV), row ≥ 25 | 54.00 | 43.67 | 36.11 | 48.25 |
-| the four: even +h1, even −h1, odd +h1, odd −h1 (mV) | 54.00, 57.23, 54.95, 58.07 | 43.67, 45.33, 44.49, 45.78 | 36.11, 37.02, 36.41, 37.51 | 49.75, 48.25, 50.52, 48.31 |
-| the model's margin over the same bits, codes and phase (mV) | 55.51 | 44.54 | 36.59 | 50.60 |
-| agreement, \|model − transistor\| / transistor (%), row ≤ 20 | 2.81 | 2.00 | 1.31 | 4.87 |
-| average power (mW) and energy (pJ/bit) | 4.700, 0.2938 | 3.780, 0.2362 | 5.222, 0.3263 | 6.157, 0.3848 |
-| CPU of the run, model and rx_logic included (CPU-s) | 1,518.7 | 1,493.4 | 1,530.0 | 1,685.7 |
+| sampling margin, worst of the four speculative slicers (mV), row ≥ 25 | 54.50 | 46.25 | 36.45 | 49.51 |
+| the four: even +h1, even −h1, odd +h1, odd −h1 (mV) | 54.50, 56.77, 55.09, 57.54 | 46.43, 46.78, 46.25, 46.33 | 36.45, 36.84, 37.01, 37.50 | 49.91, 49.51, 50.42, 49.70 |
+| the model's margin over the same bits, codes and phase (mV) | 55.35 | 46.90 | 36.73 | 50.33 |
+| agreement, \|model − transistor\| / transistor (%), row ≤ 20 | 1.56 | 1.41 | 0.76 | 1.64 |
+| average power (mW) and energy (pJ/bit) | 4.720, 0.2950 | 3.799, 0.2374 | 5.237, 0.3273 | 6.179, 0.3862 |
+| CPU of the run, model and rx_logic included (CPU-s) | 966.7 | 882.1 | 882.5 | 969.5 |
 
-At 20 Gb/s (the stretch row, tt, same run): rx_logic's codes CTLE 8, h1 5, dLev 18, h2 −4 (train.py's 9, 5, 19,
-−5), eye centre 322.4 ps; 0 errors in 512 bits, margin 31.40 mV, agreement 4.58 %, 1,239.4 CPU-s. With wires
-doubled at ss (stretch row margin_wire2x): rx_logic's codes CTLE 10, h1 1, dLev 25, h2 −7 (train.py's 10, 2, 26,
-−8); margin 46.05 mV, agreement 2.80 %, 1,308.5 CPU-s.
+At 20 Gb/s (the stretch row, tt, same run): rx_logic's codes CTLE 9, h1 5, dLev 19, h2 −5 (train.py's the same),
+eye centre 324.7 ps; 0 errors in 512 bits, margin 32.76 mV, agreement 2.25 %, 707.1 CPU-s. With wires doubled at
+ss (stretch row margin_wire2x): rx_logic's codes CTLE 9, h1 2, dLev 25, h2 −7 (train.py's the same); margin
+42.99 mV, agreement 6.58 %, 721.9 CPU-s.
 Energy: every source of the lane deck but the far-end driver over the 512 checked bits (the clock sources
-3 µW). The adaptation puts almost all of h1 into the CTLE (h1 within 3 codes of 0 at every corner at 16 Gb/s): the
+3 µW). The adaptation puts almost all of h1 into the CTLE (h1 within 2 codes of 0 at every corner at 16 Gb/s): the
 look-ahead slicers then sit a few mV apart (DR22 on `signoff/pending`). What the DFE (h1 and h2) buys at the
 adapted CTLE code is in the Model table. The lane's operating point holds its storage nodes at the power-on reset
 state (DR24; tests/test_lane_op.py takes it alone at every corner, at the codes' extremes and on a 20-cell trace).
 
-Against the CI run of b9732a1 (the one-stage adaptation core): the model re-adapts tt at 335.0 ps in place of
-332.8 (its codes CTLE 14, h1 0, dLev 29, h2 −11 against 14, 1, 28, −10), and rx_logic's dLev one code higher (29)
-lowers the tt margin from 55.61 to 54.00 mV; at ss rx_logic ends at CTLE 9, h1 2 (10, 3 before): 45.54 → 43.67 mV;
-at ss_rlow dLev 20 and h1 2 (19, 3 before): 34.55 → 36.11 mV; ff is the same to the last digit. The two-stage
-core's extra word in the loop moves no mean by more than 0.1 code on the tt lane (case model_lane).
+Against the CI run of f0bf614 (before loss of signal by amplitude, the codes frozen at their means, the lane's
+latency and the trim's far ends set): the margin moved from 54.00 to 54.50 mV at tt, 43.67 to 46.25 at ss (CTLE
+10 and h1 1 in place of 9 and 2), 36.11 to 36.45 at ss_rlow and 48.25 to 49.51 at ff (h1 0 in place of −1); the
+lane's CPU fell from 1,493–1,686 to 882–970 CPU-s a corner (the decks the same but for the trim's ten far-end
+pmos a slicer, which add devices; the difference is not traced, and issue 23 measures cuts as ratios on one
+machine).
 
 ## Channel (sign-off bench `channel`, tt, 2026-12-19)
 Board trace: two uncoupled 50 Ω legs, 16 RLGC cells of two 8 ps sections (256 ps), skin R–L and dielectric
@@ -147,7 +150,7 @@ above the error slicer's 290 mV of DR5; the model measures the LSB at its corner
 code with it. Static power passes the plan's 20 µW at ss_rlow (R −20 %) and ff (0.735 V): 5 × 25.4 µW is 0.127
 mW of the lane's 5.2 mW at ff. The sign-off figures of the final CI run: the README.
 
-## Offset (sign-off bench `offset`, bench/offset.py; private runs on the trim with its far ends set, 2026-12-22; the CI run named in the README before it)
+## Offset (sign-off bench `offset`, bench/offset.py; the CI run of 57cee57, 2026-12-22; that of f0bf614 before the trim's far ends were set)
 The calibration as the logic does it (rtl/offset_cal.sv: the path-offset DAC, then each slicer's trim, then each
 slicer's threshold offset, DR18), on 30 seeded draws a corner (seeds 1001–1030) of every transistor of the path
 (bias, rx_term in cal with the pads at one potential, CTLE ×2 at the reset code 8, the summer at h2 code 0 with its
@@ -178,11 +181,12 @@ the RTL (tests/test_offset_cal.py). The reach: one slicer with nominal devices, 
 | `path_sigma_mv` the path at code 0, σ of 30 (the same draws as before) | 32.54 | 25.69 | 21.44 | 38.21 |
 | `residual_sigma_mv` σ of r | 2.21 | 2.43 | 3.42 | 1.88 |
 | saturated path or trim codes / threshold offsets | 0 | 0 | 0 | 0 |
-| `cpu_s` (30 draws and the reach), one worker, the four corners at once | 409 | 411 | 426 | 414 |
-| before the far ends were set (the CI run named in the README): trimmed_mv; threshold_error_mv; range_mv; cpu_s | 4.25; 3.66; 108; 832 | 8.25; 3.47; 127; 860 | 8.25; 3.47; 162; 833 | 6.25; 3.84; 97; 830 |
+| `cpu_s` (30 draws and the reach), the CI run of 57cee57 (one worker, the four corners at once in private runs: 409 / 411 / 426 / 414) | 438 | 436 | 476 | 510 |
+| before the far ends were set (the CI run of f0bf614): trimmed_mv; threshold_error_mv; range_mv; cpu_s | 4.25; 3.66; 108; 832 | 8.25; 3.47; 127; 860 | 8.25; 3.47; 162; 833 | 6.25; 3.84; 97; 830 |
 
-Runs: with the trim's far ends set in each precharge (DR28), `OFFSET_JOBS=1 signoff sim signoff/akitap.toml
-offset --corner C` at the four corners at once, 2026-12-22 (a machine shared with two other sessions; the CPU
+Runs: the CI run of 57cee57 (2026-12-22) gave the rows above; with the trim's far ends set in each precharge
+(DR28), `OFFSET_JOBS=1 signoff sim signoff/akitap.toml offset --corner C` at the four corners at once, 2026-12-22,
+gave the same rows (a machine shared with two other sessions; the CPU
 reference's run of 11c854c took 291 / 308 / 297 / 301 CPU-s on a machine about 1.25 times faster). The
 strongarm's ten more transistors take ten more draws each, so every slicer's draws after the first strongarm's
 differ from the runs before: the rows are met on another sample of slicers. Under the lane's clock the trim's
@@ -192,7 +196,7 @@ that share of its slicer's trim shift low (at the draws' largest trims, ±16 cod
 slicer's thresholds (about ±71 mV) its trim shifts 2–4 % more on average over the two (bench `trim`,
 thgain_pct): on these draws that would take threshold_error to 3.40 / 3.98 / 3.75 / 4.22 mV (a reading of the
 draws, not a run; doc/design-notes.md, "trim bench: the clocked shift against single strobes, ..."). Before: the CI
-run named in the README (`signoff run signoff/akitap.toml`, one worker a corner; the CI run of d16aace gave the
+run of f0bf614 (`signoff run signoff/akitap.toml`, one worker a corner; the CI run of d16aace gave the
 same rows, 875 / 879 / 896 / 888 CPU-s). At ss_rlow this table held σ 32.52 mV and the worst
 draw 1028 op (also 8.25 mV) before; the run that gave those figures is not on record, and the difference has not
 been traced (signoff/pending, offset-repeat). The same figures,
@@ -209,8 +213,9 @@ state (1.25–1.75 mV) and the bisection's 0.5 mV; the threshold offsets take wh
 The bench's cost: with every transistor in the slicers' transient it took 1,658 / 1,634 / 1,960 / 1,633 CPU-s at tt
 / ss / ss_rlow / ff (rvt trim) and 2,036–2,347 with the resistor trim (private runs under load); the decode and the
 drivers as their levels (their draws kept in the drivers' on-resistance) and the cuts in the design notes ("offset
-bench: the other cuts, taken and not") brought it to the figures above, still over the issue's 800 a corner
-(signoff/pending, offset-bench-cpu). On the rvt trim the reduction left every row's figure as it was at every
+bench: the other cuts, taken and not") brought it to 830–896 CPU-s a corner in the CI runs of b9732a1 and d16aace, and to 436–510 in the
+CI run of 57cee57 (within the issue's 800 a corner; the decks the same but for the trim's far ends, so the fall
+is the machine's, not a cut). On the rvt trim the reduction left every row's figure as it was at every
 corner; per draw, a SAR test within a fraction of a mV of its trip decided the other way in 7 of 300 slicers at ss
 and ss_rlow (the design notes, "offset bench: the slicers' static logic as its levels, ...").
 
@@ -430,16 +435,19 @@ a time-out, with STATUS[23].
 | one offset calibration at the reset registers | 2,720 words (5.4 µs at 500 MHz): 85 windows of 16 + 16 words | doc/logic.md |
 | threshold offsets (DR18): each slicer's residual after its trim on its own threshold code, ±7 codes, held on a fixed side of its 50 % point | adapted thresholds within one code of the cursor they speculate on (q_ep − q_er, q_em + q_er): every scenario of case cal_thresholds, lane with threshold 2.44, trim 4.05, path DAC 2.30 mV a code (its MSB 5 codes short), 1 mV rms noise; worst adapted-threshold error 2.25 mV, where the trims alone would leave up to 4.25 mV (11.45 mV with a slicer beyond its trim's reach) | `tb/run_logic.py` (LOGIC_JOBS=2), 2026-12-21 |
 | one adapt step at the reset registers | 8,192 words without loss of signal | doc/registers.md, ADCFG |
-| logic bench against a behavioural lane, the model's core and the model's tt lane | 17 cases, 0 failures, 133.1 CPU-s | the CI run of f0bf614 (bench `logic`), 2026-12-21 |
-| the same, by hand | 17 cases, 0 failures, 137.4 CPU-s, 73 s of wall (LOGIC_JOBS=3) | `time tb/run_logic.py`, 2026-12-21 |
+| logic bench against a behavioural lane, the model's core and the model's tt lane | 20 cases, 0 failures, 89.7 CPU-s | the CI run of 57cee57 (bench `logic`), 2026-12-22 |
+| the same, by hand (17 cases then) | 17 cases, 0 failures, 137.4 CPU-s, 73 s of wall (LOGIC_JOBS=3) | `time tb/run_logic.py`, 2026-12-21 |
 | DR21: a far end that keeps sending through CAL (case cal_live_line) | each CAL1 stops within its first path test; SAFE naming CAL1 after 168 words, STATUS[23] set, no READY; idle from the first retry: READY with residuals at most 3.0 mV; path offsets ±100 and ±150 mV stopped within the path step | logic bench, same run |
 | DR21: an idle line (case cal_idle_level) | no stop with the detector on each level and 0.5 mV either side, nor on the 15 offset sets of cal_offsets and cal_thresholds | logic bench, same run |
 | the bench's default lane (h0 188 mV, h1 78 mV at CTLE code 8) trained from reset | READY at CTLE 11, h1 27 codes, dLev 73, h2 −29; 0 errors in 18,272 bits | logic bench case obey_requests, same run |
-| rx_logic on the model's tt lane (case model_lane, tb/lanes/tt.lane; DR19), on the lane with its latency (DR26) | READY after 22,015 words at CTLE 13, h1 0, dLev 28, h2 −10, path and trims 0, threshold offsets er −1, ep −1, em 0, op −1, om 0; means over the last 1,024 ADAPT2 words 13.38, 0.36, 27.94, −9.62 against model/train.py's 13.38, 0.37, 27.94, −9.75 on the same lane (doc/plots/logic_lane_tt.png is of the lane before) | `LOGIC_JOBS=2 signoff sim signoff/akitap.toml logic` (18 cases, 0 failures, 77.5 CPU-s), 2026-12-22 |
+| rx_logic on the model's tt lane (case model_lane, tb/lanes/tt.lane; DR19), on the lane with its latency (DR26) | READY after 22,047 words at CTLE 14, h1 0, dLev 28, h2 −10, path and trims 0, threshold offsets er −1, ep −1, em 0, op −1, om 0; means over the last 1,024 ADAPT2 words 13.69, −0.43, 28.46, −9.67 against model/train.py's 13.84, −0.44, 28.79, −10.15 on the same lane (doc/plots/logic_lane_tt.png is of an earlier lane) | the CI run of 57cee57 (bench `logic`), 2026-12-22 |
 | case cal_offsets on the tt resistor trim's table, path MSB 5 codes short | residuals −3.39…3.88 mV (bound 7.30: the table's largest step 4.30 plus three noise sigmas) | `tb/run_logic.py` (SIGNOFF_DIR=build/hI/logic, LOGIC_JOBS=2), 2026-12-21 |
 | the lane's latency (DR26): from the wclk edge that writes a code to the first sampling instant that meets it settled | 34.74 UI (2,171 ps): half a word to the DAC and the threshold DAC's 1,171 ps at ss; a word's bits sampled 53.5 to 22.5 UI before its edge, so the words 0, 1 and 2 after an edge hold bits of the codes before (word 2: data[0] … data[24]) | doc/logic.md, "The lane's latency" |
 | the floors of cal_wait and blank_words | 3 words each (a write below is held at 3); blank_words resets to 3 | rtl/regs.sv, doc/registers.md |
-| case lane_latency: cal_wait 1, cal_avg 1, blank_words 0 written (held at 3, 1, 3), the default lane with its latency, reset codes to READY | residuals −1.80…2.00 mV (bound 6.2), threshold errors −2.00…1.80 mV (one code 2.50 mV); dLev's mean 73.62 against h0's 73.40 codes; READY, 0 errors. With the floors taken out: residuals −29.2…42.2 mV and dLev 75.15; blank_words 0 alone: dLev 75.10…75.24 over lane seeds 1–6 (73.49…73.77 with the floor) | the logic bench, same run; the floors out on copies (doc/design-notes.md, "lane latency: the waits below it") |
+| case lane_latency: cal_wait 1, cal_avg 1, blank_words 0 written (held at 3, 1, 3), the default lane with its latency, reset codes to READY | residuals −1.80…3.60 mV (bound 6.2), threshold errors −2.00…1.80 mV (one code 2.50 mV); dLev's mean 73.00 against h0's 73.40 codes; READY, 0 errors in 2,176 bits. With the floors taken out (before the codes were frozen at their means): residuals −29.2…42.2 mV and dLev 75.15; blank_words 0 alone: dLev 75.10…75.24 over lane seeds 1–6 (73.49…73.77 with the floor); the planted fault latency_floors_gone: 2 failures | the CI run of 57cee57; the floors out on copies (doc/design-notes.md, "lane latency: the waits below it") |
+| loss of signal by amplitude (DR25): an idle far end that acknowledges req_prbs, each slicer's offset drawn at 30 mV σ, the calibration first (case los_dead_line, 20 seeds) | LOS high in every ADAPT word after los_words (0 of 23,760 words low), the codes unchanged, SAFE at the adapt time-out | the CI run of 57cee57 |
+| a live line with a small main cursor (case los_small_cursor: the tt lane's cursors × 0.13, h0 6.63 mV at CTLE 8) | 0 of 16,345 ADAPT words with LOS; both adapt steps end (the eye does not open: h1 −15, signoff/pending adapt-small-cursor) | the CI run of 57cee57 |
+| a far end that goes idle in ADAPT1 and comes back (case los_freeze) | LOS 33 words after the probe, codes held over 392 idle words, LOS low 33 words after data return; live PRBS7 at the adapted codes: 0 ADAPT1 words with LOS | the CI run of 57cee57 |
 
 ## Logic layout (flow/: OpenROAD-flow-scripts on asap7, the sign-off bench `flow`)
 The logic (rtl/files.f, top `rx_logic`) through the kit's stock flow at ck2g = 2 GHz and wclk = ck2g / 4 =
@@ -454,7 +462,11 @@ hold_margin_sign), on the RTL with adapt's two stages, 2026-12-21. The fault was
 at the fast corner with HOLD_SLACK_MARGIN −25; its rerun 2,742.9 CPU-s).
 The CI run of f0bf614 (clean clone, 2026-12-21) gave the same figures (setup +0.0504 ns, hold +0.0253 ns, 0
 violations after the same 1,398, 104, 36, 1, 1, 0; 7,533 cells, 947 µm²) at 2,900.1 CPU-s, and its rerun of the
-fault hold −0.0256 ns at 3,083.7 CPU-s: the router's CPU follows the machine's load.
+fault hold −0.0256 ns at 3,083.7 CPU-s: the router's CPU follows the machine's load. The CI run of 57cee57
+(2026-12-22; the logic with DR25's detector pairs and the codes frozen at their means) gave setup +0.0641 ns, hold
++0.0248 ns, 0 violations, 9,131 cells, 1,145.8 µm², the flow's own two-corner figures −0.0092 / −0.1287 ns (not
+rows), 1,623.7 CPU-s; its rerun of the fault hold_margin_sign read hold −0.0042 ns (caught; 1,502.5 CPU-s). The
+table below is of the run of 2026-12-21.
 
 | | figure | row |
 |---|---|---|

@@ -1901,3 +1901,12 @@ build/hH/hH_fault.toml --only faults`, a private configuration, 118 s, 2026-12-2
 - Fix: the codes frozen at the rounded mean of each adapt step's last 1,024 words, and the CTLE's vote doubled
   at reset (sh_ct 1): the model bench at ss_rlow on the merged tree with the trim's change then gave 26.87 mV,
   adapt_words 2,853 (`signoff sim signoff/akitap.toml model --corner ss_rlow -j 1`, 2026-12-22).
+
+### offset bench: within 800 CPU-s a corner in the CI run of 57cee57
+- What: the offset bench took 438 / 436 / 476 / 510 CPU-s at tt / ss / ss_rlow / ff in the CI run of 57cee57
+  (2026-12-22), against 830–896 in those of b9732a1 and d16aace and the 800 a corner of the issue "Offsets closed".
+- Cause: no cut: the slicers carry ten more transistors each since (the trim's far ends), and the benches that did
+  not change (ctle, threshold) took 1.38–1.45 times the CPU reference's seconds in that run, the offset bench 1.55
+  times. The earlier runs were on a machine that spent 2.45–3.0 times the reference's seconds.
+- Taken: signoff/pending loses offset-bench-cpu; the bench's cost against the reference is part of the issue
+  "Wires doubled"'s ratio, where it is measured before and after on one machine.
