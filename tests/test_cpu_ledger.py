@@ -65,3 +65,58 @@ class TestDeckResets(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TestLedgerTotals(unittest.TestCase):
+    """The ledger counts the bench runs and the faults' reruns, and fails on a run that records no CPU."""
+
+    def tree(self, root, fault_log=True, faults=True):
+        import pathlib
+        root = pathlib.Path(root)
+        (root / "spec/ctle/tt").mkdir(parents=True)
+        (root / "spec/ctle/tt/run.log").write_text(
+            "Total analysis time (seconds) = 10.5\nTotal analysis time (seconds) = 2.0\n")
+        (root / "spec/lane/ss").mkdir(parents=True)
+        (root / "spec/lane/ss/command.log").write_text("margin_mv = 40\ncpu_s = 100.0\n")
+        if faults:
+            (root / "faults/planted/run/spec/lane/ss").mkdir(parents=True)
+            if fault_log:
+                (root / "faults/planted/run/spec/lane/ss/command.log").write_text("cpu_s = 30.0\n")
+        return root
+
+    def run_ledger(self, root):
+        import io
+        import contextlib
+        import importlib.util
+        spec = importlib.util.spec_from_file_location("cpu_ledger", os.path.join(ROOT, "bench", "cpu_ledger.py"))
+        mod = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(mod)
+        out, err = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+            rc = mod.main(["cpu_ledger.py", str(root)])
+        return rc, out.getvalue(), err.getvalue()
+
+    def test_totals_count_faults(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as d:
+            rc, out, _ = self.run_ledger(self.tree(d))
+        self.assertEqual(rc, 0)
+        self.assertRegex(out, r"all benches\s+112\.5 CPU-s")
+        self.assertRegex(out, r"all faults\s+30\.0 CPU-s")
+        self.assertRegex(out, r"both\s+142\.5 CPU-s")
+        self.assertRegex(out, r"planted\s+lane\s+30\.0")
+        self.assertNotIn("cap", out)
+
+    def test_fault_without_cpu_fails(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as d:
+            rc, _, err = self.run_ledger(self.tree(d, fault_log=False))
+        self.assertEqual(rc, 1)
+        self.assertIn("planted", err)
+
+    def test_run_without_faults_folder_fails(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as d:
+            rc, _, err = self.run_ledger(self.tree(d, faults=False))
+        self.assertEqual(rc, 1)
+        self.assertIn("no faults folder", err)
