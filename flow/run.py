@@ -5,6 +5,11 @@
 Runs the stock flow ($FLOW_HOME, flow/config.mk, flow/constraint.sdc, flow/post_cts.tcl) in a run folder of its
 own: $SIGNOFF_DIR/orfs (build/flow/orfs when SIGNOFF_DIR is unset), emptied first; $FLOW_HOME is only read.
 Two threads (NUM_CORES = 2; the CPU is the same on three). Given a FOLDER of a finished flow, it only reads it.
+The flow runs in two makes, to the global route and on to the end. Between them the global route's timing is read
+as below, on its own estimate (5_1_grt.odb, .sdc, the route kept in the database): the repair after the global
+route is the flow's last, so a setup or hold miss there is one it has given up on or counts as met (a margin below
+zero). The flow stops there and prints that stage's setup_slack_ns and hold_slack_ns, no drc_violations (no
+detailed route), and exits non-zero: a fifth of the flow's CPU, the detailed router's passes spared.
 Then times the routed, extracted logic (6_final.odb, .sdc, .spef) in two OpenSTA sessions of one corner each
 (flow/corner_slack.tcl: the slow Liberty alone, then the fast alone), and prints
 
@@ -142,21 +147,64 @@ def lib_files(flow_home, make_vars, name):
     return files
 
 
-def session(work, libs, delay):
-    """One OpenSTA session on the routed logic with one corner's Liberty; its worst slack (ps) for DELAY."""
+def make_value(flow_home, make_vars, name):
+    """One variable of the flow's configuration (HOLD_SLACK_MARGIN, SET_RC_TCL), as make has it."""
+    r = subprocess.run(["make", "-s", "-C", flow_home] + make_vars + ["print-%s" % name],
+                       capture_output=True, text=True)
+    m = re.search(r"^%s: ?(.*)$" % name, r.stdout, re.M)
+    if r.returncode != 0 or not m or not m.group(1).strip():
+        raise FlowError("make print-%s failed: %s" % (name, (r.stdout + r.stderr).strip()[-300:]))
+    return m.group(1).strip()
+
+
+def session(work, libs, delay, stage="6_final", rc_tcl=""):
+    """One OpenSTA session on a stage of the logic with one corner's Liberty; its worst slack (ps) for DELAY.
+    The final stage is read with its SPEF; the global route with its estimate on the layers' RC."""
     results = os.path.join(work, "results", PLATFORM_DIR)
-    for name in ("6_final.odb", "6_final.sdc", "6_final.spef"):
-        if not os.path.isfile(os.path.join(results, name)):
-            raise FlowError("missing %s" % os.path.join(results, name))
-    env = dict(os.environ, AKITAP_LIBS=" ".join(libs), AKITAP_RESULTS=results, AKITAP_DELAY=delay)
-    log = os.path.join(work, "corner_%s.log" % delay)
+    odb, sdc = (os.path.join(results, stage + ext) for ext in (".odb", ".sdc"))
+    spef = os.path.join(results, stage + ".spef") if stage == "6_final" else ""
+    for path in (odb, sdc, spef or rc_tcl):
+        if not os.path.isfile(path):
+            raise FlowError("missing %s" % path)
+    env = dict(os.environ, AKITAP_LIBS=" ".join(libs), AKITAP_ODB=odb, AKITAP_STAGE_SDC=sdc,
+               AKITAP_SPEF=spef, AKITAP_RC=rc_tcl, AKITAP_DELAY=delay)
+    log = os.path.join(work, "corner_%s_%s.log" % (stage, delay))
     with open(log, "w") as f:
         rc = subprocess.call(["openroad", "-no_init", "-threads", "1", "-exit",
                               os.path.join(ROOT, "flow", "corner_slack.tcl")],
                              stdout=f, stderr=subprocess.STDOUT, env=env, cwd=work)
     if rc != 0:
-        raise FlowError("the %s session ended with status %d (see %s)" % (delay, rc, log))
+        raise FlowError("the %s session of %s ended with status %d (see %s)" % (delay, stage, rc, log))
     return corner_slack(read(log), delay)
+
+
+def make_stage(flow_home, make_vars, work, out, target):
+    """One make target of the flow (its log appended to flow.log); make's status."""
+    with open(os.path.join(out, "flow.log"), "a") as f:
+        return subprocess.call(["make", "-C", flow_home] + make_vars + [target],
+                               stdout=f, stderr=subprocess.STDOUT, cwd=work)
+
+
+def stage_misses(setup_ps, hold_ps):
+    """The checks that miss at a stage with no repair after it: any slack below zero."""
+    return [name for name, slack in (("setup", setup_ps), ("hold", hold_ps)) if slack < 0]
+
+
+def after_grt(flow_home, make_vars, work):
+    """The global route's timing, one corner a session. No stage after it repairs timing: a miss stops the flow,
+    printing that stage's figures; drc_violations is not printed (no detailed route)."""
+    ps = 1e-3
+    rc_tcl = make_value(flow_home, make_vars, "SET_RC_TCL")
+    setup = session(work, lib_files(flow_home, make_vars, "SLOW_LIB_FILES"), "max", "5_1_grt", rc_tcl)
+    hold = session(work, lib_files(flow_home, make_vars, "FAST_LIB_FILES"), "min", "5_1_grt", rc_tcl)
+    misses = stage_misses(setup, hold)
+    if not misses:
+        return False
+    print("flow: stopped after the global route, whose repair is the flow's last: %s missed there (no detailed "
+          "route, no DRC count)" % " and ".join(misses), file=sys.stderr)
+    print("setup_slack_ns = %.4f" % (setup * ps))
+    print("hold_slack_ns = %.4f" % (hold * ps))
+    return True
 
 
 def main():
@@ -179,12 +227,22 @@ def main():
     make_vars = ["DESIGN_CONFIG=%s" % os.path.join(ROOT, "flow", "config.mk"), "AKITAP_ROOT=%s" % ROOT,
                  "WORK_HOME=%s" % work, "NUM_CORES=%d" % THREADS]
     if not given:
-        log = os.path.join(out, "flow.log")
-        with open(log, "w") as f:
-            rc = subprocess.call(["make", "-C", flow_home] + make_vars + ["finish"],
-                                 stdout=f, stderr=subprocess.STDOUT, cwd=work)
+        open(os.path.join(out, "flow.log"), "w").close()
+        rc = make_stage(flow_home, make_vars, work, out, "grt")
+        if rc == 0:
+            try:
+                stop = after_grt(flow_home, make_vars, work)
+            except (FlowError, ValueError) as e:
+                print("flow: after the global route: %s" % e, file=sys.stderr)
+                print("cpu_s = %.1f" % cpu_s())
+                return 1
+            if stop:
+                print("cpu_s = %.1f" % cpu_s())
+                return 1
+            rc = make_stage(flow_home, make_vars, work, out, "finish")
         if rc != 0:
-            print("flow: make finished with status %d (see %s)" % (rc, log), file=sys.stderr)
+            print("flow: make finished with status %d (see %s)" % (rc, os.path.join(out, "flow.log")),
+                  file=sys.stderr)
             print("cpu_s = %.1f" % cpu_s())
             return 1
     try:
