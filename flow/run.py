@@ -7,9 +7,10 @@ own: $SIGNOFF_DIR/orfs (build/flow/orfs when SIGNOFF_DIR is unset), emptied firs
 Two threads (NUM_CORES = 2; the CPU is the same on three). Given a FOLDER of a finished flow, it only reads it.
 The flow runs in two makes, to the global route and on to the end. Between them the global route's timing is read
 as below, on its own estimate (5_1_grt.odb, .sdc, the route kept in the database): the repair after the global
-route is the flow's last, so a setup or hold miss there is one it has given up on or counts as met (a margin below
-zero). The flow stops there and prints that stage's setup_slack_ns and hold_slack_ns, no drc_violations (no
-detailed route), and exits non-zero: a fifth of the flow's CPU, the detailed router's passes spared.
+route is the flow's last, so a hold miss there is one it has given up on or counts as met (a margin below zero). On a hold miss the flow stops there and prints that stage's setup_slack_ns and hold_slack_ns and no
+drc_violations (no detailed route: row flow_drc gets no value and fails), exit status 0 so that the figures are
+read: a fifth of the flow's CPU. Setup is not judged there: the global route's estimate read +1.8 ps where the
+routed logic read +64.1 (doc/design-notes.md, "flow: the flow stops at the global route on a hold miss").
 Then times the routed, extracted logic (6_final.odb, .sdc, .spef) in two OpenSTA sessions of one corner each
 (flow/corner_slack.tcl: the slow Liberty alone, then the fast alone), and prints
 
@@ -185,23 +186,18 @@ def make_stage(flow_home, make_vars, work, out, target):
                                stdout=f, stderr=subprocess.STDOUT, cwd=work)
 
 
-def stage_misses(setup_ps, hold_ps):
-    """The checks that miss at a stage with no repair after it: any slack below zero."""
-    return [name for name, slack in (("setup", setup_ps), ("hold", hold_ps)) if slack < 0]
-
-
 def after_grt(flow_home, make_vars, work):
-    """The global route's timing, one corner a session. No stage after it repairs timing: a miss stops the flow,
-    printing that stage's figures; drc_violations is not printed (no detailed route)."""
+    """The global route's timing, one corner a session. Its repair is the flow's last: a hold miss there is one
+    the flow has given up on, and stops the flow, printing that stage's figures (drc_violations not printed: no
+    detailed route). Setup is printed, not judged: its estimate here reads about 62 ps under the routed figure."""
     ps = 1e-3
     rc_tcl = make_value(flow_home, make_vars, "SET_RC_TCL")
     setup = session(work, lib_files(flow_home, make_vars, "SLOW_LIB_FILES"), "max", "5_1_grt", rc_tcl)
     hold = session(work, lib_files(flow_home, make_vars, "FAST_LIB_FILES"), "min", "5_1_grt", rc_tcl)
-    misses = stage_misses(setup, hold)
-    if not misses:
+    if hold >= 0:
         return False
-    print("flow: stopped after the global route, whose repair is the flow's last: %s missed there (no detailed "
-          "route, no DRC count)" % " and ".join(misses), file=sys.stderr)
+    print("flow: stopped after the global route, whose repair is the flow's last: hold missed there (no detailed "
+          "route, no DRC count)", file=sys.stderr)
     print("setup_slack_ns = %.4f" % (setup * ps))
     print("hold_slack_ns = %.4f" % (hold * ps))
     return True
@@ -238,7 +234,7 @@ def main():
                 return 1
             if stop:
                 print("cpu_s = %.1f" % cpu_s())
-                return 1
+                return 0
             rc = make_stage(flow_home, make_vars, work, out, "finish")
         if rc != 0:
             print("flow: make finished with status %d (see %s)" % (rc, os.path.join(out, "flow.log")),

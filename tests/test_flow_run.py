@@ -136,19 +136,5 @@ class CornerSessions(unittest.TestCase):
                 run.corner_slack("worst slack max %s\n" % word, "max")
 
 
-class StopAfterGlobalRoute(unittest.TestCase):
-    """stage_misses(): after the global route, the flow's last repair, any miss stops the flow."""
-
-    def test_hold_miss(self):
-        self.assertEqual(run.stage_misses(7.8, -4.03), ["hold"])
-
-    def test_both(self):
-        self.assertEqual(run.stage_misses(-0.1, -25.0), ["setup", "hold"])
-
-    def test_met_goes_on(self):
-        self.assertEqual(run.stage_misses(64.1, 24.8), [])
-        self.assertEqual(run.stage_misses(0.0, 0.0), [])
-
-
 if __name__ == "__main__":
     unittest.main()

@@ -692,6 +692,35 @@ it (command, corner, date). Newest at the end of each block's notes.
   track pattern, a delay target for synthesis (ABC_CLOCK_PERIOD_IN_PS: fewer cells on paths short of the
   longest; design note "a path's slack before placement moves with the worst path elsewhere").
 
+### flow: the flow stops at the global route on a hold miss (flow-cpu, the fault's rerun)
+- What failed: the planted fault hold_margin_sign reran the whole flow (1,502.5 CPU-s in the CI run of 57cee57)
+  for a hold figure that is already there after the global route.
+- First try, a stop after the clock tree on a miss within the repair's margin: no stop. On the fault's copy the
+  tree's one-corner hold read +0.7 ps (setup +7.8) on the placement's estimate; the miss comes with the routes
+  (private `signoff run build/fl/f.toml --only faults`, 2026-12-22, stopped by hand in the detailed route).
+- Fix: flow/run.py makes `grt`, times 5_1_grt.odb in the two one-corner sessions (flow/corner_slack.tcl, the
+  global route's own estimate on the kit's layer RC), and stops on a hold miss there: the repair after the global
+  route is the flow's last, so that miss is one the flow has given up on. It prints that stage's setup_slack_ns
+  and hold_slack_ns and no drc_violations (flow_drc gets no value and fails), exit status 0 so that the figures
+  are read. Setup is printed, not judged there: the clean run's global route read +1.8 ps against +64.1 routed.
+- Second failure, on the way: the stop first exited 1 with its figures; signoff then reads no value, and the
+  fault was not counted as caught ("no item of spec:flow_hold went from pass to fail ... exited with 1";
+  `signoff run build/fl/f.toml --only faults`, 2026-12-22). Fix: exit status 0 on the stop, the missing
+  drc_violations failing flow_drc.
+
+| run (2026-12-22, this machine) | stops at | setup_slack_ns | hold_slack_ns | drc | CPU-s |
+|---|---|---|---|---|---|
+| clean, CI run of 57cee57 (before) | end | +0.0641 | +0.0248 | 0 | 1,623.7 |
+| clean, `SIGNOFF_DIR=build/fl/clean .venv/bin/python flow/run.py` (after) | end (grt: +1.8 / +26.2 ps) | +0.0641 | +0.0248 | 0 | 1,646.8 |
+| fault, CI run of 57cee57 (before) | end | +0.0657 | −0.0042 | 0 | 1,502.5 |
+| fault, `SIGNOFF_DIR=build/fl/fault2 .venv/bin/python flow/run.py` on a patched copy (after) | global route | +0.0016 | −0.0040 | none, exit 0 | 351.7 |
+
+- The fault's rerun: 351.7 / 1,502.5 = 0.23 of its CPU (321.7 in the first stopped run, exit 1); caught by −0.0040 ns at the global route (−0.0042 routed
+  before: the estimate within 0.2 ps; u_deser.d_sh[10]'s reset removal). The clean flow's figures are unchanged
+  to the last digit (9,131 cells, 1,145.8 µm²); its CPU +23.1 (1.4 %: two sessions of 5 s, a second make, and
+  the machine's other runs). Not done: the stop after the detailed route on violations (fill and final report,
+  about 70 CPU-s) and item 2 (a lower utilisation).
+
 ## The CPU ledger
 
 ### cpu_ledger: two decks' CPU seconds were counted one and a half times
