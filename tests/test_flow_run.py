@@ -138,3 +138,35 @@ class CornerSessions(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TestStopAtGlobalRoute(unittest.TestCase):
+    """after_grt stops the flow on a hold miss at the global route (printing that stage's figures and no DRC
+    count) and lets it go on when hold is met, whatever setup reads there."""
+
+    def run_after_grt(self, setup_ps, hold_ps):
+        import contextlib
+        import io
+        saved = run.session, run.make_value, run.lib_files
+        run.make_value = lambda *a: "rc.tcl"
+        run.lib_files = lambda *a: ["lib"]
+        run.session = lambda work, libs, kind, *a: setup_ps if kind == "max" else hold_ps
+        out, err = io.StringIO(), io.StringIO()
+        try:
+            with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+                stop = run.after_grt("flow_home", [], "work")
+        finally:
+            run.session, run.make_value, run.lib_files = saved
+        return stop, out.getvalue()
+
+    def test_hold_miss_stops_with_figures(self):
+        stop, out = self.run_after_grt(1.6, -4.0)
+        self.assertTrue(stop)
+        self.assertIn("hold_slack_ns = -0.0040", out)
+        self.assertIn("setup_slack_ns = 0.0016", out)
+        self.assertNotIn("drc_violations", out)
+
+    def test_hold_met_goes_on(self):
+        stop, out = self.run_after_grt(-5.0, 26.2)
+        self.assertFalse(stop)
+        self.assertEqual(out, "")
