@@ -1910,3 +1910,33 @@ build/hH/hH_fault.toml --only faults`, a private configuration, 118 s, 2026-12-2
   times. The earlier runs were on a machine that spent 2.45–3.0 times the reference's seconds.
 - Taken: signoff/pending loses offset-bench-cpu; the bench's cost against the reference is part of the issue
   "Wires doubled"'s ratio, where it is measured before and after on one machine.
+
+## The sign-off at half its CPU (issue "Wires doubled", part 1)
+
+### cpu_ledger: the faults' reruns counted, no cap (DR27)
+- What: bench/cpu_ledger.py held the first plan's cap of 20,000 CPU-s and counted the spec's runs only.
+- Fix: it reads the faults' reruns from signoff's run folders (faults/<fault>/run/spec/<bench>/<run>/), prints
+  the totals of benches, faults and both beside half of the CPU reference ledger (5,027.0 CPU-s at the
+  reference's speed) as a figure, with no cap in seconds, and exits 1 when a run, a fault's rerun, or a fault that
+  report.json lists records no CPU time (tests/test_cpu_ledger.py, on a made-up run folder).
+- Shown by: `.venv/bin/python bench/cpu_ledger.py` on a copy of the CI run of 57cee57 (2026-12-22): benches
+  11,150.0, faults 3,507.8, both 14,657.8 CPU-s, the same as the README's tables.
+
+### lane: 3 ps steps under gear, not taken
+- What was tried: the lane's largest step 3 ps (from 2 ps) with `method=gear`, since trapezoidal integration at
+  3 ps had stopped the ff lane. Gear passed the ff deck cut to 600 ps (13.1 CPU-s; trapezoidal at 3 and 4 ps and
+  gear at 4 ps stopped at 51–239 ps with "Timestep too small" at a channel cell's node x3, after singular-matrix
+  warnings at the slicers' nodes).
+- What failed: the whole ff lane at 3 ps under gear stopped at 927 ps ("Timestep too small", trouble at node
+  xch.xtr.xp.xc15.x3; `signoff sim build/cost_lane.toml lane --corner ff`, a private configuration with the lane
+  bench alone, 2026-12-22). At tt it ran: 585.4 CPU-s against 733.6 for the tree before it side by side (0.80
+  times; the same private configuration, 2026-12-22), errors 0 of 512 in both, but margin 53.70 against 54.50 mV
+  (even_m 55.76 / 56.77, odd_p 54.32 / 55.09, odd_m 56.49 / 57.54), agreement 3.06 against 1.56 %, energy
+  0.2954 against 0.2950 pJ/bit: gear reads the eye 0.8 mV smaller, where trapezoidal at 3 ps had read it 0.14 mV
+  smaller (note "lane: largest step 3 ps, then 2 ps").
+- Cause: not traced. The ladder's LC sections (8 ps) under a 3 ps step, with the slicers' latches switching,
+  give the step control no step it accepts at ff; gear's damping moves the tt margin beyond the brief's few
+  hundredths of a mV.
+- Kept: 2 ps, trapezoidal. Not tried for want of time: reltol alone (3 % by the tool notes), the channel's vector
+  fit with its delay in a T line (which takes the ladder, and the node named above, out of the lane).
+
