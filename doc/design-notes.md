@@ -1940,3 +1940,9 @@ build/hH/hH_fault.toml --only faults`, a private configuration, 118 s, 2026-12-2
 - Kept: 2 ps, trapezoidal. Not tried for want of time: reltol alone (3 % by the tool notes), the channel's vector
   fit with its delay in a T line (which takes the ladder, and the node named above, out of the lane).
 
+
+### lane: reltol 2e-3, not taken
+- Tried: `reltol=2e-3` on the lane deck at 2 ps (a copy of the tree, `signoff sim build/cost_lane.toml lane
+  --corner tt|ff`, private lane-only configuration, 2026-12-22). Every lane figure equal to the 2 ps run before
+  it (tt margin 54.50 mV, agreement 1.56 %, energy 0.2950; ff 49.51 mV, 1.64 %, 0.3862; 0 errors in 512), but
+  833.8 CPU-s at tt against 733.6 for the run before under another load: no cut shown, so not taken.
