@@ -1910,3 +1910,20 @@ build/hH/hH_fault.toml --only faults`, a private configuration, 118 s, 2026-12-2
   times. The earlier runs were on a machine that spent 2.45–3.0 times the reference's seconds.
 - Taken: signoff/pending loses offset-bench-cpu; the bench's cost against the reference is part of the issue
   "Wires doubled"'s ratio, where it is measured before and after on one machine.
+
+### lane: largest step 2.5 ps, not taken (issue "Wires doubled", part 1)
+- What was tried: the lane's largest step 2.5 ps (from 2 ps), trapezoidal. First the ff lane deck of the CI run of
+  57cee57 by hand, one thread, cut short: at 600 ps, 3 ps stopped at 238 ps ("Timestep too small", node
+  xch.xtr.xp.xc16.x3) where 2.5 ps, 2 ps and 3 ps under gear ran; over 1.2 ns at 2 ps, reltol=2e-3 took the same
+  877 time points as the default (22.7 against 22.2 CPU-s): reltol gives nothing while the largest step sets
+  the count.
+- Run: `signoff sim build/c2/lane.toml lane --corner tt` (a private configuration with the lane bench alone)
+  on the tree of e18e893 and on the tree with 2.5 ps, side by side, and the same at ff with 2.5 ps, 2026-12-22.
+  tt: 823.0 → 777.8 CPU-s (0.945 times; 26,709 → 22,685 time points), errors 0 of 512 in both, margin
+  54.50 → 54.08 mV (even_p 54.50 / 54.08, even_m 56.77 / 56.37, odd_p 55.09 / 55.24, odd_m 57.54 / 57.53),
+  agreement 1.56 → 2.35 %, energy 0.2950 → 0.2951 pJ/bit; the model's part (model_spice_cpu_s 127.0 / 128.1)
+  unchanged. ff ran to its end: 810.7 CPU-s, 23,245 time points, errors 0, margin 49.41 mV against 49.51 in the
+  CI run of 57cee57 (26,984 points at 2 ps), agreement 1.86 against 1.64 %.
+- Not taken: the tt margin reads 0.42 mV lower for 5.5 % of the run, beyond a few hundredths of a mV; the time
+  points fall by 15 % but the CPU by 5.5 %: the steps cut after the clocks' and the driver's breakpoints and
+  through each decision stay.
