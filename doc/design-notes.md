@@ -1940,6 +1940,7 @@ build/hH/hH_fault.toml --only faults`, a private configuration, 118 s, 2026-12-2
 - Taken: signoff/pending loses offset-bench-cpu; the bench's cost against the reference is part of the issue
   "Wires doubled"'s ratio, where it is measured before and after on one machine.
 
+<<<<<<< ours
 ## The sign-off at half its CPU (issue "Wires doubled", part 1)
 
 ### cpu_ledger: the faults' reruns counted, no cap (DR27)
@@ -1992,3 +1993,23 @@ build/hH/hH_fault.toml --only faults`, a private configuration, 118 s, 2026-12-2
 - Not taken: the tt margin reads 0.42 mV lower for 5.5 % of the run, beyond a few hundredths of a mV; the time
   points fall by 15 % but the CPU by 5.5 %: the steps cut after the clocks' and the driver's breakpoints and
   through each decision stay.
+=======
+## Wires doubled: the slicer-latch-mux at ss
+
+### hold_latch: the held bit missed its hold window at ss with wires doubled
+- What failed: spath at ss, wscale 2 (`signoff sim build/src/sp.toml spath --corner ss --at wscale=2`, a private
+  configuration with the spath bench alone, 2026-12-22): check_fails 27, of them 22 held bits 1 that were still
+  rising (q 0.47–0.51 V against 0.53) 15 ps after their latch closed, and 5 mux outputs that missed one UI;
+  clk_to_y_ps 43.77, setup_ps 9.61.
+- Cause: the hold latch's 6-fin output buffer into the held bit's 3.4 fF of h2_ser and demux4, the other mux's
+  select and the doubled wires: q reached 80 % of the rail about 25 ps after n2 switched (the mode-0 transient
+  of that run's deck, with the latch's n1 and n2 saved).
+- Fix tried: output buffer pmos 6 → 12, nmos 6 → 8, forward inverter 3 → 4 fins each. On that transient alone
+  the held-bit check (evaluated outside the bench) went from 18 misses (worst −58 mV) to 0 (worst +71 mV); pmos
+  10 alone left 2 falling bits (−15 mV); the sr_latch's pull-ups 3 → 4 made it worse (17 misses).
+- The bench's own run with this latch (`signoff sim build/src/sp.toml spath --corner ss|tt`, with the wscale 2
+  runs, 2026-12-22): at ss wscale 2 check_fails 6 (from 27), so still no delay_ps; at wscale 1 loop_delay 41.07 ps
+  at ss (39.90 before) and 29.43 at tt (28.48 before): the larger buffer loads the latch's own n2 and slows the
+  loop at wscale 1. Not taken (the issue asks no row at wscale 1 weakened); spice/hold_latch.sp stays as it was.
+  The first of three attempts on loop-wire2x of this issue.
+>>>>>>> theirs
