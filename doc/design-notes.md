@@ -1940,7 +1940,6 @@ build/hH/hH_fault.toml --only faults`, a private configuration, 118 s, 2026-12-2
 - Taken: signoff/pending loses offset-bench-cpu; the bench's cost against the reference is part of the issue
   "Wires doubled"'s ratio, where it is measured before and after on one machine.
 
-<<<<<<< ours
 ## The sign-off at half its CPU (issue "Wires doubled", part 1)
 
 ### cpu_ledger: the faults' reruns counted, no cap (DR27)
@@ -1993,7 +1992,7 @@ build/hH/hH_fault.toml --only faults`, a private configuration, 118 s, 2026-12-2
 - Not taken: the tt margin reads 0.42 mV lower for 5.5 % of the run, beyond a few hundredths of a mV; the time
   points fall by 15 % but the CPU by 5.5 %: the steps cut after the clocks' and the driver's breakpoints and
   through each decision stay.
-=======
+
 ## Wires doubled: the slicer-latch-mux at ss
 
 ### hold_latch: the held bit missed its hold window at ss with wires doubled
@@ -2012,4 +2011,3 @@ build/hH/hH_fault.toml --only faults`, a private configuration, 118 s, 2026-12-2
   at ss (39.90 before) and 29.43 at tt (28.48 before): the larger buffer loads the latch's own n2 and slows the
   loop at wscale 1. Not taken (the issue asks no row at wscale 1 weakened); spice/hold_latch.sp stays as it was.
   The first of three attempts on loop-wire2x of this issue.
->>>>>>> theirs
