@@ -55,15 +55,21 @@ signoff: venv
 test: unit signoff
 
 # The committed plots, from the run folders of the last `make test` (the sign-off run): channel loss, the tt
-# eye, the model's bathtub and training trace at tt.
+# and ss eyes, the margin by corner, the model's bathtub and training trace at tt; then the datasheet's tables.
 plots: venv
 	$(PY) doc/plots/plot_channel.py build/signoff/akitap/spec/channel/tt
 	$(PY) doc/plots/plot_eye.py build/signoff/akitap/spec/lane/tt --command "signoff run signoff/akitap.toml"
+	$(PY) doc/plots/plot_eye.py build/signoff/akitap/spec/lane/ss --command "signoff run signoff/akitap.toml" \
+	    -o doc/plots/eye_ss.png
+	$(PY) doc/plots/plot_margin.py build/signoff/akitap/spec --command "signoff run signoff/akitap.toml" \
+	    --date "$$(date -r build/signoff/akitap/spec/lane/tt/command.log +%F)"
 	$(PY) doc/plots/plot_bathtub.py build/signoff/akitap/spec/model/tt --command "signoff run signoff/akitap.toml" \
 	    --corner tt --date "$$(date -r build/signoff/akitap/spec/model/tt/bathtub.csv +%F)"
 	$(PY) doc/plots/plot_training.py build/signoff/akitap/spec/model/tt --command "signoff run signoff/akitap.toml" \
 	    --corner tt --date "$$(date -r build/signoff/akitap/spec/model/tt/trace.csv +%F)" \
 	    --adapt-words "$$(sed -n 's/^adapt_words = //p' build/signoff/akitap/spec/model/tt/command.log)"
+	$(PY) doc/figures.py build/signoff/akitap/spec doc/datasheet.md \
+	    --run "the sign-off run of $$(git rev-parse --short HEAD), $$(date -r build/signoff/akitap/spec/values.csv +%F)"
 
 # The logic's flow by hand, as the sign-off bench flow runs it (about 3,600 CPU-s, 35 minutes on two threads)
 flow: venv

@@ -1,0 +1,141 @@
+# akitap — running the benches, the CPU ledger and the repository
+
+Moved from the README (2026-12-22). The figures of a run are in doc/datasheet.md.
+
+## Make targets
+
+Both make a Python venv (`.venv`, `requirements.txt`) first. `make lane` runs the lane bench at tt at 16 Gb/s,
+and also at 20 Gb/s and with the wires doubled, because rows that the lane feeds name those settings. `make bench B=model CORNER=ss` runs one bench at one corner; `make logic` runs
+the logic bench alone (tb/run_logic.py: the RTL against a behavioural lane, against model/adapt.py and on the
+model's tt lane, about 75 s); `make flow` runs the logic's OpenROAD flow (flow/run.py: OpenROAD-flow-scripts from
+`$FLOW_HOME`, platform asap7, on rtl/files.f with flow/config.mk, flow/constraint.sdc and its Tcl hooks, in
+build/flow/orfs, never in `$FLOW_HOME`, as the sign-off bench `flow` runs it; it prints setup_slack_ns (a session
+of the slow corner on the routed, extracted logic), hold_slack_ns (the fast corner's), drc_violations, the flow's
+own two-corner figures flow_setup_ns and flow_hold_ns, cells, area_um2 and cpu_s; about 35 minutes on two
+threads; `flow/run.py FOLDER` only reads a finished run) and `make layout-plot` draws doc/plots/logic_layout.png
+from its GDS. The flow's own `make lvs` fails as installed (`can't read "::env(CDL_FILE)": no such variable`: the
+asap7 platform sets no CDL file); nothing gates on it. `.ci/run` installs the system packages (after `apt-get update`) and runs `make test`.
+
+## The last CI run
+
+Run: the CI run of commit 57cee57 (`.ci/run` with an empty HOME → `make test` → `signoff run
+signoff/akitap.toml`, clean clone, 2026-12-22): 278 unit tests passed (one expected failure, listed); the spec
+check passed, 30 of 30 items; the ten planted faults were caught (front_end_limits → compress_pct, 13.48 % at ss;
+no_skin → channel_loss, 8.78 dB; no_ctle_cs → peaking, −0.74 dB; hold_transparent → loop_delay, no delay printed;
+h2_live_in_cal → logic_failures, 5; cal_live_unchecked → logic_failures, 1; latency_floors_gone →
+logic_failures, 2; trim_bit_dead → trim_step, 29.6–43.5 mV; attenuator_swapped → margin_offset at ss_rlow, 20.7
+mV; hold_margin_sign → flow_hold, −0.0042 ns); verdict SIGNOFF PASS; 2,756 s of wall (spec 1,752 s, faults 924
+s). The commits after it change only documents.
+The lane's codes come from rx_logic trained on the model's lane at each deck, with the lane's latency between a
+code and its effect (DR26), loss of signal by amplitude (DR25) and the codes frozen at their means at the end of
+each adapt step: CTLE, h1, dLev, h2 14 / 0 / 28 / −10 at tt, 10 / 1 / 25 / −7 at ss, 14 / 2 / 20 / −5 at
+ss_rlow, 15 / 0 / 24 / −5 at ff (model/train.py's: 14 / 0 / 29 / −10, 10 / 1 / 26 / −8, 14 / 2 / 20 / −5,
+15 / 0 / 24 / −6), path code and trims 0, READY after 22,047 words. Against the CI run of f0bf614 the margin moved
+from 54.00 to 54.50 mV at tt, 43.67 to 46.25 mV at ss, 36.11 to 36.45 mV at ss_rlow and 48.25 to 49.51 mV at ff,
+and row margin_offset at ss_rlow from 28.15 to 26.87 mV (the codes frozen at the mean of the step's last 1,024
+words; doc/design-notes.md, "The three parts of DR25, DR26 and DR28 together"). The lane runs on the five
+threshold DACs at the codes that rx_logic adapts plus the threshold offsets that its calibration finds (DR18;
+the trims and the path code at 0, which rx_logic's calibration gives at every deck with nominal devices), each
+speculative slicer's margin read at its own threshold: the margin of nominal slicers; a trimmed part's is the
+model's row margin_offset. Row offset is the worst of 150 slicers a corner (30 draws of five); each slicer's
+trim far ends are set in every precharge, and the logic calibrates under the clock, where a trim code moves the
+trip by 1.5–3.2 % more than in the single strobes that the offset bench decides on, so a residual there may read
+up to that share of its slicer's trim shift low (bench trim, clock_gain_pct). Figures per corner, codes and phases: doc/datasheet.md.
+
+## How the lane's codes and clock phase are chosen
+
+By the model, at each corner, inside each lane run (bench/lane.py runs model/lane_model.py first in its own run
+folder: benches share no results). It measures the path's pulse responses at the 16 CTLE codes (the ac response
+of channel, rx_term, both CTLE stages and the loaded summer, times one driver bit's spectrum; checked against a
+full-swing transient pulse at the adapted code within 3 %), the h2 tap's mV a code at both signs and the delay
+from the bench clock to the slicers' sampling instant (bench/aperture.sp, DR2). From reset codes it runs the
+logic's own sign-sign LMS (model/adapt.py) on its own decisions through the logic's sequence, then the bathtub
+at the adapted codes; the sampling phase is the bathtub's centre (re-adapted from reset when the centre moved
+more than 2 ps). It also measures the threshold DAC's mV a code (a tdac loaded by its strongarm, seven codes) and
+converts every threshold code with it. At that phase `rx_logic` itself (Verilator, model/logic_lane.py) trains the
+model's lane (tb/lane_file.sv: the measured cursors at each CTLE code, the h2 tap, the threshold LSB, the trim's and
+the path DAC's measured tables) from rst_n to READY through the register port, with the far end following its
+requests. The lane then takes rx_logic's CTLE, h1, dLev and signed h2 codes and threshold offsets (the thresholds
+as codes on its five threshold DACs; a trim or path code other than 0 stops the bench, since rx_lane ties them to
+0) and places ck0 at (eye centre − aperture); it prints model/train.py's codes beside rx_logic's. Its margins are
+read at each slicer's own sampling instant, and the model's margin by superposition over the same bits, codes
+and phase gives the agreement row. The codes and phase at each corner are in doc/datasheet.md, "Lane".
+
+## CPU ledger
+
+CI prints the CPU seconds of every bench run (`bench/cpu_ledger.py`, from ngspice's own analysis times and the
+command benches' `cpu_s`, which counts their own Python too: the model's adaptation, the lane's bit recovery) and
+their total. The total is reported, not gated: CPU seconds depend on the machine, and the project's limits are
+counts. CI fails only when a run records no CPU time. The ledger still leaves the planted faults' reruns out and
+holds the first plan's cap of 20,000 CPU-s (DR27, `signoff/pending`); the plan's budget is now half of the CPU
+reference run (a run of `.ci/run` on 11c854c: 7,392.1 CPU-s of benches and 2,661.9 of fault reruns), which is
+the issue "Wires doubled"'s work.
+
+CPU seconds of each bench run in the CI run of 57cee57 (`bench/cpu_ledger.py`, as CI printed them, 8 cores);
+the faults' reruns read by the same script from their copies' folders after the run:
+
+| bench | tt | ss | ss_rlow | ff | ss, wires ×2 | tt, 20 Gb/s | all runs |
+|---|---|---|---|---|---|---|---|
+| channel | 0.7 |  |  |  |  |  | 0.7 |
+| ctle | 84.2 | 87.2 | 73.8 | 69.9 |  |  | 315.0 |
+| spath | 127.9 | 135.7 | 143.3 | 146.6 | 149.5 |  | 703.0 |
+| model | 179.7 | 144.1 | 159.0 | 159.7 | 121.8 |  | 764.3 |
+| lane | 966.7 | 882.1 | 882.5 | 969.5 | 721.9 | 707.1 | 5,129.8 |
+| threshold | 35.2 | 32.9 | 32.6 | 31.5 |  |  | 132.2 |
+| trim | 128.6 | 133.6 | 137.5 | 131.9 |  |  | 531.6 |
+| offset | 438.0 | 436.0 | 476.0 | 510.0 |  |  | 1,860.0 |
+| logic | 89.7 (no corner) |  |  |  |  |  | 89.7 |
+| flow | 1,623.7 (no corner) |  |  |  |  |  | 1,623.7 |
+| all benches | | | | | | | 11,150.0 |
+
+| fault | bench it reruns | CPU-s |
+|---|---|---|
+| attenuator_swapped | model | 465.2 |
+| cal_live_unchecked | logic | 69.9 |
+| front_end_limits | ctle | 264.0 |
+| h2_live_in_cal | logic | 68.7 |
+| hold_margin_sign | flow | 1,502.5 |
+| hold_transparent | spath | 465.3 |
+| latency_floors_gone | logic | 68.8 |
+| no_ctle_cs | ctle (ss, ss_rlow) | 130.2 |
+| no_skin | channel | 0.4 |
+| trim_bit_dead | model | 472.8 |
+| all faults | | 3,507.8 |
+
+Benches and faults together: 14,657.8 CPU-s. On the benches that did not change since the reference (ctle,
+threshold, channel) this machine spent 1.38 to 1.45 times the reference's seconds, so the run is about 10,400
+CPU-s at the reference's speed, against the half of 5,027 that the plan now asks (`signoff/pending`, DR27).
+What the issue "Offsets and loss of signal as the lane runs" added: the trim bench, 128.6–137.5 CPU-s a corner
+(531.6 in all; about 95 a corner at the reference's speed by the ratio above, within the 150 that the issue
+set); three logic cases (lane_latency, los_dead_line, los_small_cursor: the logic bench took 89.7 CPU-s for 20
+cases, 48.9 for 17 in the reference, so about 65 at its speed: 16 more) and the fault latency_floors_gone, 68.8
+CPU-s (the logic bench rerun). The offset bench's slicers carry ten more transistors each (the trim's far ends):
+1,860.0 CPU-s against the reference's 1,197.0, 1.55 times, where the unchanged benches took 1.38–1.45 times. The
+spath bench times each corner at trims ±31 as well as 0 and its setup searches were cut (138.5 → 9.9 CPU-s at
+tt, the same machine, 2026-12-22), so it holds 703.0 against the reference's 718.2. The flow bench is over the
+900 CPU-s of its issue (`signoff/pending`, flow-cpu); its CPU follows the router's passes. The lane's largest
+step is 2 ps (doc/design-notes.md).
+
+## Repository
+
+`spice/` leaf blocks, one subcircuit a file, and the parents `rx_slice.sp`, `rx_lane.sp` ·
+`bench/` sign-off decks (`channel.sp`, `ctle.sp`, `spath.sp`), the lane and model scripts (`lane.py`,
+`model.py`, with `lane_sim.py`, `lane_recover.py`, `prbs.py`; `aperture.sp`, which both run; `gen_spath.py`, the
+generator of `spath.sp`), the threshold DAC's bench (`threshold.py`), the mismatch bench (`offset.py`, driving
+ngspice's shared library through `ngshared.py`), behavioural stand-ins (`bench/behav/`, development only: their figures print as `behav_*`) ·
+`bench/unit/` the blocks' unit decks, run through a private configuration while working, never by sign-off ·
+`rtl/` the logic, one module a file (`rx_logic.sv` the top; `files.f` the compile order) · `tb/` the logic
+bench (`run_logic.py`, a behavioural lane `lane_model.sv`, the cases `tb_cases.svh`; the model's lane
+`lane_file.sv` reading `lanes/tt.lane`, generated by the model bench; the lane's latency that both lanes take,
+`lane_latency.sv`; the reset test in Icarus `tb_reset.sv`)
+and the wrapper that holds
+the offset bench's calibration rules bit-exact with `rtl/offset_cal.sv` (`offset_oracle.sv`, in Icarus) · `model/` the model:
+pulse responses from the transistor blocks (`measure.py`, `pulse.py`), the peak-distortion eye and voltage
+budget (`eye.py`), statistical BER and bathtub (`ber.py`), adaptation on its own decisions (`train.py`, with the
+logic's core `adapt.py`), the corner's run (`lane_model.py`), the model's lane as a file and rx_logic's run on
+it (`logic_lane.py`); a synthetic lane for the logic's tests and
+vectors (`synth_lane.py`, `vectors.py`) ·
+`flow/` the logic's OpenROAD flow (`run.py`, `config.mk`, `constraint.sdc`, the flow's Tcl hooks `post_synth.tcl`, `post_cts.tcl`, `global_route.tcl`, `final_report.tcl`, the one-corner sessions `corner_slack.tcl`, `plot_layout.py`) ·
+`signoff/` configuration, locked limits copy, pending · `tests/` own tests and planted-fault patches ·
+`doc/` datasheet, interfaces, the logic (`logic.md`) and its registers (`registers.md`), design notes,
+review tables, plots and their generators (`doc/plots/plot_*.py`).
