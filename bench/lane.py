@@ -21,7 +21,7 @@ environment. In the run folder ($SIGNOFF_DIR) it:
  4. recovers the bits of the demultiplexed words at the ck2g rising edges of each divider, stamps each with
     its sampling clock edge (bench/lane_recover.py: demux4's word timing), and interleaves even and odd;
  5. counts bits and errors over the check window, each bit against the driver's bit that its sampling edge
-    took (bench/prbs.py, check_against_sent: the codes come trained from the model, the window starts once the
+    took (model/prbs.py, check_against_sent: the codes come trained from the model, the window starts once the
     lane runs); a bit read near vdd/2 counts as an error;
  6. measures the sampling margin at each of the four speculative slicers over the bits whose decision it
     made (the mux took it: the +h1 slicer after a 1): the least distance between the summer's differential
@@ -53,9 +53,8 @@ sys.path.insert(0, ROOT)                                                        
 
 import lane_recover as lr  # noqa: E402
 import lane_sim as ls  # noqa: E402
-import prbs  # noqa: E402
 from model import adapt as ad  # noqa: E402  (the codes' ranges)
-from model import lane_model, logic_lane  # noqa: E402
+from model import lane_model, logic_lane, prbs  # noqa: E402
 from model import train as train_mod  # noqa: E402
 
 # --- The lane's operating point: rx_logic's codes on the model's lane ---------------------------------

@@ -41,11 +41,10 @@ import os
 import re
 import resource
 import subprocess
-import sys
 
 import numpy as np
 
-from model import pulse
+from model import logic_build, pulse
 from model import train as train_mod
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -161,14 +160,6 @@ def train_on(path, seed=1):
 
 # --- rx_logic on a lane file ----------------------------------------------------------------------------------
 
-def _run_logic_module():
-    tb = os.path.join(ROOT, "tb")
-    if tb not in sys.path:
-        sys.path.append(tb)
-    import run_logic            # noqa: E402  (tb/run_logic.py: the logic bench's build)
-    return run_logic
-
-
 def build(out):
     """The logic bench's binary (tb/tb_logic.sv with rtl/), built once in out/obj at -O0: its path."""
     out = os.path.abspath(out)
@@ -177,7 +168,7 @@ def build(out):
         return binary
     # -O0: the build 57 CPU-s and the case 9.8, against 106 and 1.3 at the logic bench's -O1 (one case runs on
     # it; tt lane, 2026-12-21, with a lane deck running beside it)
-    return _run_logic_module().build(out, cflags="-O0")
+    return logic_build.build(out, cflags="-O0")
 
 
 CODES_RE = re.compile(r"^lane_codes: (.*)$", re.M)
@@ -198,7 +189,7 @@ def parse_codes(text):
 def run_lane_file(binary, lane_path, out, max_ck2g=CYCLE_LIMIT):
     """Run the case model_lane of the binary on a lane file, in out/: (passed, codes dict, log text)."""
     os.makedirs(out, exist_ok=True)
-    rl = _run_logic_module()
+    rl = logic_build
     cmd = [binary, "+case=" + CASE, "+verilator+seed+%d" % rl.SEED, "+verilator+rand+reset+2",
            "+lane=" + os.path.abspath(lane_path), "+max_ck2g=%d" % max_ck2g]
     log = os.path.join(out, "run.log")

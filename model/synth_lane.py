@@ -14,26 +14,14 @@ For each bit n (a(n) = ±1 the sent PRBS7 bit, d(n) the lane's decision, d±(n) 
 h3 falls with the CTLE code (more peaking, less tail), so the CTLE counter has a target.
 """
 
-import importlib.util
 import itertools
-import os
 import random
 from dataclasses import dataclass
 
 from model.adapt import Adapt
 
 
-def _load_bench_prbs():
-    """bench/prbs.py, the lane bench's PRBS7 generator and checker (bench/ is a folder of scripts, not a
-    package, so it is loaded by its path)."""
-    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench", "prbs.py")
-    spec = importlib.util.spec_from_file_location("bench_prbs", path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-bench_prbs = _load_bench_prbs()
+from model import prbs as bench_prbs    # the lane bench's PRBS7 generator and checker
 
 LSB_TH = 2.5        # mV a threshold DAC code at the slicer input (doc/logic.md, "Codes to the lane")
 LSB_H2 = 1.0        # mV a code of the h2 tap (the datasheet measures 1.02..1.14 at the corners)
@@ -54,7 +42,7 @@ class Pulse:
 
 
 def prbs7_bits(seed=0x7F):
-    """PRBS7 x^7 + x^6 + 1 forever, from the lane bench's generator (bench/prbs.py): one period of 127 bits
+    """PRBS7 x^7 + x^6 + 1 forever, from the lane bench's generator (model/prbs.py): one period of 127 bits
     from the seed, repeated."""
     return itertools.cycle(bench_prbs.prbs7(bench_prbs.PRBS7_PERIOD, seed))
 

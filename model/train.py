@@ -71,7 +71,7 @@ Gates, as the logic has them:
   seen it), so the step's first words, its restart word and its first pair (2 L + 1 words), are not counted in
   adapt_len on any line.
 - Adaptation is gated by loss of signal only, never by the PRBS7 checker's lock (doc/logic.md, "Sequencer";
-  second review, case 1). The checker (bench/prbs.py, bit-serial, like the logic's) runs on the model's own
+  second review, case 1). The checker (model/prbs.py, bit-serial, like the logic's) runs on the model's own
   decisions through each adapt step for the trace (column locked) and the figures, and gates nothing.
 
 The calibrations (the model of offset_cal, doc/logic.md "Offset calibration" and "Threshold offsets"): with the
@@ -101,7 +101,7 @@ import numpy as np
 
 from model import eye, pulse
 from model.adapt import Adapt, AdaptConfig, Codes
-from model.synth_lane import bench_prbs    # bench/prbs.py, the lane bench's PRBS7 generator and checker
+from model.synth_lane import bench_prbs    # model/prbs.py, the lane bench's PRBS7 generator and checker
 
 
 

@@ -1,4 +1,4 @@
-"""Tests of bench/prbs.py: the PRBS7 generator against properties derived independently of its code, the
+"""Tests of model/prbs.py: the PRBS7 generator against properties derived independently of its code, the
 self-seeding checker against streams that must lock cleanly, must count errors, or must never lock (DR9), and the
 lane bench's reference check against streams that must count every wrong bit: a dead lane (DR9's case: constant,
 alternating, the driver idle), a stream one bit early or late, flipped bits, levels read near mid-swing."""
@@ -8,9 +8,9 @@ import random
 import sys
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "bench"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-import prbs  # noqa: E402
+from model import prbs  # noqa: E402
 
 
 def poly_step(state):

@@ -61,7 +61,7 @@ def made_up(h, h2_lsb=2e-3):
 
 
 def sent(n, first=0):
-    """The sent PRBS7 bits first .. first+n-1 (the lane's stream, bench/prbs.py from its fixed seed)."""
+    """The sent PRBS7 bits first .. first+n-1 (the lane's stream, model/prbs.py from its fixed seed)."""
     per = T.bench_prbs.prbs7(T.bench_prbs.PRBS7_PERIOD)
     return [per[(first + i) % len(per)] for i in range(n)]
 

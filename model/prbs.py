@@ -1,4 +1,4 @@
-"""PRBS7 (x^7 + x^6 + 1) generator and checker for the lane bench.
+"""PRBS7 (x^7 + x^6 + 1) generator and checker for the lane bench and the model.
 
 Generator: a Fibonacci register whose new bit is the XOR of its 6th and 7th stages,
 

@@ -15,7 +15,7 @@ figures name their run.
 | DR6 | path offsets exceed a ±50 mV trim | the offset bench (bench/offset.py, sign-off bench `offset`): 30 seeded draws a corner (1001–1030) of bias, rx_term in cal, CTLE ×2 at the reset code, the summer with its path-offset DAC, and the five slicers with their sr_latches and threshold DACs, 8 mV σ on every transistor; prints the path's offset (path_sigma_mv), each slicer's before trim (sigma_mv), the codes each draw needs, the saturated codes (sat_count) and the trim's reach (range_mv, row trim_range ≥ 50 mV each way); `make offset-mc` runs 200 draws at one corner outside CI | shown in the CI run named in the README (`.ci/run`, clean clone, empty HOME, 2026-12-21): path σ 32.54 / 25.69 / 21.44 / 38.21 mV and before trim σ 41.20 / 36.00 / 32.49 / 46.04 mV at tt / ss / ss_rlow / ff, no path or trim code saturated, the trim's reach 108 / 127 / 162 / 97 mV each way (row trim_range met); `make offset-mc` at ss_rlow stopped after 125 of its 200 draws (pending, offset-mc) |
 | DR7 | CML headroom counted at balance; fixed tails lose gain at R−20 % | constant-swing bias (spice/bias.sp: tails = 0.30 V / R·rscale); bench `ctle` prints `tail_vds_min_mv` from a full-swing transient with long runs on the pads, gated by the project's own row `tail_headroom` ≥ 80 mV at every corner; the lane runs at ss_rlow (rows `prbs16`, `margin`) | shown: least tail Vds 206 mV tt, 198 ss, 162 ss_rlow, 220 ff (`signoff sim signoff/akitap.toml ctle --corner C`, 2026-12-19); lane margin at ss_rlow in the README's table |
 | DR8 | the logic's reset stops its own clock | div4 reset only by the power-on rstb, synchronised on its clock; the odd div4 takes the even ck2g as its rstb (loads the even count). Unit deck bench/unit/dig_div4.sp: rstb released at 8 offsets across 125 ps, even/odd skew −63.564 ps at every offset, 0 period errors (tt, 2026-12-19); two dividers that each synchronise rstb gave −62.5 ps or +62.5 ps by offset. The logic has no port to the lane's dividers; its word clock divider is reset by rst_n alone. Logic bench cases power_reset (wclk is ck2g/4 from two ck2g periods after rst_n on, and keeps running through CTRL.run 1→0→1 and a SAFE state) and timeouts (wclk runs in SAFE after each step's time-out) | shown: divider (unit deck, tt only) and logic (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13) |
-| DR9 | the PRBS7 checker can lock on a dead lane | rtl/prbs7_chk.sv: never seeds from a constant run, locks after four matching words (128 bits), counts bits and errors only while locked (saturating), re-seeds after 16 errors in a word; loss of signal (rtl/los_det.sv) freezes adaptation; bounded retries (rtl/seq.sv). Logic bench cases checker_prbs (locks on PRBS7 from any phase, 0 errors; at 1e-2 injected errors the count equals the injected count), checker_dead (all 0, all 1, 1010 never lock or count; one bad seed bit re-seeds, then locks), los_freeze, timeouts (a check with injected errors fails, retries, SAFE). The lane's own checker, bench/prbs.py (bit by bit, the same rules), has tests/test_prbs.py | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13; unit tests in CI) |
+| DR9 | the PRBS7 checker can lock on a dead lane | rtl/prbs7_chk.sv: never seeds from a constant run, locks after four matching words (128 bits), counts bits and errors only while locked (saturating), re-seeds after 16 errors in a word; loss of signal (rtl/los_det.sv) freezes adaptation; bounded retries (rtl/seq.sv). Logic bench cases checker_prbs (locks on PRBS7 from any phase, 0 errors; at 1e-2 injected errors the count equals the injected count), checker_dead (all 0, all 1, 1010 never lock or count; one bad seed bit re-seeds, then locks), los_freeze, timeouts (a check with injected errors fails, retries, SAFE). The lane's own checker, model/prbs.py (bit by bit, the same rules), has tests/test_prbs.py | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13; unit tests in CI) |
 | DR10 | the h2 tap moved inside the slicer's aperture; model and lane margins measured different things | h2_ser switches ≥ 15 ps after each edge (unit deck bench/unit/dig_h2ser.sp, both signs: first movement 16.1 ps at ff, 95 % settled 43.7 ps at ss, 2026-12-20); the h2-aperture unit deck bench/unit/h2_aperture.sp (front end at code 15, h2 at code 63 swinging from +T to −T 15 ps after the clock): the slicer's 50 % point moves by 0 ps (below its 0.03 ps step) at tt, ss and ff, 2026-12-20; a step at 0 ps flips the decision. The model's margin by superposition over the lane's own bits, codes and phase (bench/lane.py, row agreement), and separately its peak-distortion worst case (bench model, margin_mv) | shown: agreement in the CI run of fd18fa0 (`.ci/run`, clean clone, empty HOME, 2026-12-20), 0.06–2.11 % at the four corners; the model's worst case 31.52–50.52 mV below the PRBS7 margins 36.33–56.82 mV |
 | DR11 | the simulation budget left out faults and calibration | one lane run a corner feeds every lane row; the lane runs nominal devices; faults on short benches only (channel, ctle, spath); CI prints the CPU seconds of each bench run (bench/cpu_ledger.py) against the 20,000 CPU-s cap; the README states the ledger | shown by CI |
 | DR12 | the front end limits, so the DFE, the model and adaptation have nothing linear to work on | rx_term 0.55, CTLE stages with fixed Rs, a high-frequency degeneration resistor in series with a switched capacitor bank (the DC gain the same at every code), summer without its degeneration capacitor (doc/design-notes.md); row `compress_pct` (bench ctle: the largest long run, codes 0, 8, 15, every corner) with the planted fault front_end_limits (attenuator removed); the model's ac-built pulse held within 3 % of a full-swing transient at the adapted code; the lane's h1 is the model's adapted h1 | shown in the CI run of fd18fa0 (`.ci/run`, clean clone, empty HOME, 2026-12-20): compress_pct −1.09 / 1.37 / 0.18 / −1.43 % at tt / ss / ss_rlow / ff, fault caught; transient check 1.04–1.78 %; agreement 0.06–2.11 %. Open (on `signoff/pending`): at ss, code 15, the full-swing transient goes 39.7 mV past the DC range where compression stays within 10 % (ss adapts to code 10) |

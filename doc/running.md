@@ -120,7 +120,7 @@ step is 2 ps (doc/design-notes.md).
 
 `spice/` leaf blocks, one subcircuit a file, and the parents `rx_slice.sp`, `rx_lane.sp` ·
 `bench/` sign-off decks (`channel.sp`, `ctle.sp`, `spath.sp`), the lane and model scripts (`lane.py`,
-`model.py`, with `lane_sim.py`, `lane_recover.py`, `prbs.py`; `aperture.sp`, which both run; `gen_spath.py`, the
+`model.py`, with `lane_sim.py`, `lane_recover.py`; `aperture.sp`, which both run; `gen_spath.py`, the
 generator of `spath.sp`), the threshold DAC's bench (`threshold.py`), the mismatch bench (`offset.py`, driving
 ngspice's shared library through `ngshared.py`), behavioural stand-ins (`bench/behav/`, development only: their figures print as `behav_*`) ·
 `bench/unit/` the blocks' unit decks, run through a private configuration while working, never by sign-off ·
@@ -131,7 +131,7 @@ bench (`run_logic.py`, a behavioural lane `lane_model.sv`, the cases `tb_cases.s
 and the wrapper that holds
 the offset bench's calibration rules bit-exact with `rtl/offset_cal.sv` (`offset_oracle.sv`, in Icarus) · `model/` the model:
 pulse responses from the transistor blocks (`measure.py`, `pulse.py`), the peak-distortion eye and voltage
-budget (`eye.py`), statistical BER and bathtub (`ber.py`), adaptation on its own decisions (`train.py`, with the
+budget (`eye.py`), statistical BER and bathtub (`ber.py`), adaptation on its own decisions (`train.py`, with the PRBS7 generator and checker `prbs.py` and the
 logic's core `adapt.py`), the corner's run (`lane_model.py`), the model's lane as a file and rx_logic's run on
 it (`logic_lane.py`); a synthetic lane for the logic's tests and
 vectors (`synth_lane.py`, `vectors.py`) ·
