@@ -1,67 +1,8 @@
-// adapt — the sign-sign LMS core: h1, dLev, h2 and the CTLE code, and the error slicer's schedule of
-// adaptation and detector blocks, bit for bit as the logic page's "Adaptation core" (the model's adaptation
-// core follows the same text and the logic bench compares the two word by word).
-//
-// Review items kept here:
-//  - DR3: one error slicer cannot tell h1 from dLev; its threshold alternates in blocks of 2^blk_log2 words
-//    between h1 + dLev (block 0, current bit 1) and h1 - dLev (block 1, current bit 0), both after a 1, and
-//    the first blank_words words of each block are not used while the threshold settles.
-//  - DR13: h2 is a signed counter (the lane takes it as sign and magnitude).
-//  - DR5: every counter is clamped at its DAC's reach, with a sticky flag, so every threshold stays in +-127.
-//  - second review, case 1: run and freeze (loss of signal) are the only gates; checker lock is not one.
-//  - DR25: loss of signal by amplitude. Blocks of a cycle of sixteen: b = 0 and 1 hold the error slicer at
-//    +los_lvl and 1 - los_lvl codes (detector blocks, no votes; los_det counts their hits), b = 2..15 adapt.
-//    With run = 0 only detector blocks run; an adaptation block left by freeze or probe (los_det's request
-//    when the decisions stop moving) jumps to a detector pair; load, hold (a calibration) and a change of
-//    run restart the schedule at b = 0.
-//  - the codes at a step's end: in the step's last 2^avg_log2 words without loss of signal (avg, from the
-//    sequencer) the codes are summed, and the word after the step (fin) sets each counter to its rounded mean
-//    with half a code of fraction, so that a code's dither about a boundary does not decide the code kept.
-//
-// Two stages, so that each fits the word at the slow corner: at the end of a word its votes go to the held
-// votes q (each vote a balanced popcount, V = 2 #agree - #valid), and the counters take the votes held from
-// the word before. th_er is a register too: at the end of a word it takes the threshold of the next word's
-// block from the codes as they stood before that word's update.
-//
-// LATENCY (for benches that drive this module directly): the word presented in the wclk cycle that starts
-// at rising edge n (data, err, run, freeze, probe, hold, load and the configuration all taken in that cycle) is
-// processed at rising edge n+1; from edge n+1 until edge n+2 the outputs (h1, dl, h2, ctle, th_er, the clamp
-// flags, all from registers) show the model's outputs for that word: the codes after the update with the
-// votes of the word before it, and th_er from the codes after the word before it. Sample them just after
-// edge n+1. After reset the codes and flags are 0 until load; th_er is 0 until the first edge, then the
-// detector blocks' level (the schedule runs from reset, run = 0). avg and fin come with their word too.
-//
-// Per word (k = 2i+1 is error sample i's bit; the bit before data[0] is p[2], then p[1], p[0]):
-//   d(k) = data[2i+1], d(k-1) = data[2i], d(k-2) = data[2i-1] (p[2] for i = 0), d(k-3) = data[2i-2] (p[1]).
-//   b (block in the cycle, 4 bits), wi (word in the block, 8 bits), L = 2^blk_log2; a = b >= 2 (adaptation),
-//   block = b[0], blank = wi < blank_words, lvl = 1 - block
-//   valid(i) = run & ~freeze & ~probe & a & ~blank & d(k-1) = 1 & d(k) = lvl,  s(i) = err[i] ? +1 : -1
-//   V_h1 = sum s, V_dl = sum s*d+-(k), V_h2 = sum s*d+-(k-2), V_ct = sum s*d+-(k-3)   (over valid samples)
-// at the end of word n, with the V of word n-1 (0 for the load word and the first word after it):
-//   c_h1 <- clamp(c_h1 + (V_h1 << sh_tap), -127*64, 127*64+63)
-//   c_h2 <- clamp(c_h2 + (V_h2 << sh_tap), -63*64, 63*64+63)
-//   c_ct <- clamp(c_ct + (V_ct << sh_ct), 0, 15*512+511)
-//   c_dl <- clamp(c_dl + (V_dl << sh_tap), 0, (127 - |new c_h1 >>> 6|)*64+63)
-//   jump = run & a & (freeze | probe);  restart = load | hold | run != run_q
-//   (b, wi) <- (0, 0) on restart or jump; else after the block's last word (wi = L-1) wi <- 0 and
-//              b <- (b == 1) ? (run ? 2 : 0) : b + 1 (mod 16); else wi <- wi + 1
-//   run_q <- run;  p <- data[31:29]  (every word, whatever run and freeze)
-// The freeze (x = h1, dl, h2, ctle, the codes before this word's update; F = 6, or 9 for ctle; n = avg_log2):
-//   a_x <- (avg & ~load) ? (freeze ? a_x : a_x + x) : 0
-//   fin (not load): c_x <- (((a_x + (2^n >> 1)) >>> n) << F) + 2^(F-1), in place of the update; flags held
-//   The sequencer sums at most 2^n words (n <= 10), so every sum and mean fits its width and range.
-// Codes: h1 = c_h1 >>> 6, dl = c_dl >>> 6, h2 = c_h2 >>> 6, ctle = c_ct >>> 9 (floor shifts).
-//   th_er <- the NEXT word's block's threshold (b and wi as just updated): cut127(h1 + dl) (b >= 2, even),
-//            cut127(h1 - dl) (b >= 2, odd), with h1, dl the codes before this update; los_lvl (b = 0);
-//            1 - los_lvl (b = 1). A load restarts the schedule, so it takes los_lvl.
-// Literal reading (contract): the update and its clamps are applied at every word that is not a load,
-// run or not; with no valid sample every vote is 0, so a counter only moves if it lies outside its clamp
-// (possible only just after a load of reset codes outside the dLev reach), and then the clamp sets its flag.
-// load (a word of its own: its votes and those of the word before are dropped) sets each counter to its
-// reset code shifted up by its fraction bits, the held votes to 0, restarts the schedule (th_er los_lvl),
-// and clears the four clamp flags; p and run_q are updated on that word as on every other.
-// To los_det, of this word: dcnt (a detector word that counts: b < 2, not blank), dneg (its level is the
-// lower one: b = 1), dstart (b = 0, wi = 0: a pair's counts start), dend (b = 1, wi = L-1: the verdict), jump.
+// adapt — the sign-sign LMS core: h1, dLev, h2 and the CTLE code, and the error slicer's schedule.
+// Each word's error samples vote on every code through up/down counters clamped at their DACs' reach; the
+// error slicer alternates between adaptation blocks (h1 + dLev, h1 - dLev) and loss-of-signal detector blocks.
+// Two stages: a word's votes are held and act at the end of the next word; at a step's end each code is set to
+// its mean over the step's last words. Equations, schedule and latency: doc/logic.md, "Adaptation core".
 module adapt (
   input  logic              clk,          // wclk
   input  logic              rst_n,
