@@ -10,10 +10,11 @@ import unittest
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "bench"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 import lane_recover as lr  # noqa: E402
 import lane_sim as ls  # noqa: E402
-import prbs  # noqa: E402
+from model import prbs  # noqa: E402
 
 UI = 62.5e-12
 T = 2 * UI
