@@ -2494,3 +2494,24 @@ doc/plots/logic_layout.png: `$PYTHON_EXE flow/plot_layout.py` on that run's 6_fi
 LAYOUT_GDS=...`), 2026-12-21. Open: the bench's CPU is about four times its 900 CPU-s (doc/design-notes.md, "flow:
 900 CPU-s is out of reach on ASAP7"); `make lvs` of the flow fails as installed (asap7 sets no CDL_FILE) and
 nothing gates on it.
+## Wires doubled: the slicer-latch-mux at ss (loop-wire2x, open)
+
+### sr_latch: the selected bit rises too slowly into the mux and the hold latch at ss with wires doubled
+- What failed: spath at ss, wscale 2 (tree of e18e893): check_fails 27 of 181, no delay_ps; clk_to_y 43.77 ps, setup
+  9.61 ps (`signoff sim build/p/sp.toml spath --corner ss --at wscale=2`, a private configuration with the spath
+  bench alone, 2026-12-22). Every failure is a rising held bit (q between 0.47 and 0.51 V against 0.532 V, 80 % of
+  the rail, at the start of its hold) or a rising mux output late.
+- Cause (waveforms of the same deck, k = 2, even phase on sel = 0): the -h1 strongarm's outn falls through
+  mid-swing about 16 ps after cke; the sr_latch's q (dme) then takes about 30 ps to reach mid-swing, pulled up by
+  its 3-fin pmos (gate on the slowly falling outn, against the 1-fin keeper nmos until qb falls) through the mux's
+  pass gate into the hold latch's 4+4-fin input gate and n1; the held bit crosses 80 % about 2 ps after its hold
+  window opens. Falling bits, pulled down by nmos, pass.
+- Attempt 1: the four keepers rvt in place of slvt (weaker, so the set and reset fight less): check_fails 31,
+  clk_to_y 43.54 ps, setup 9.88 ps. No help.
+- Attempt 2: as 1, with the set and reset pull-ups (Nqu, Nbu) 4 fins in place of 3: check_fails 16, clk_to_y
+  42.08 ps, setup 9.76 ps. Better, not met; not taken into spice/ (wscale 1 not rerun, and the larger pull-ups load
+  the strongarm's outputs and the latch's memory, pending latch-memory).
+- Next: buffer the sr_latch's output (an inverter from qb) so the latch's q carries only its own node, or a
+  stronger set pull-up with the balance pmos resized; both timed at wscale 1 and 2.
+- Shown by: `signoff sim build/p/vN.toml spath --corner ss --at wscale=2` with copies of spice/ under build/p/vN
+  (2026-12-22).
