@@ -63,13 +63,15 @@ and phase gives the agreement row. The codes and phase at each corner are in doc
 
 ## CPU ledger
 
-CI prints the CPU seconds of every bench run (`bench/cpu_ledger.py`, from ngspice's own analysis times and the
-command benches' `cpu_s`, which counts their own Python too: the model's adaptation, the lane's bit recovery) and
-their total. The total is reported, not gated: CPU seconds depend on the machine, and the project's limits are
-counts. CI fails only when a run records no CPU time. The ledger still leaves the planted faults' reruns out and
-holds the first plan's cap of 20,000 CPU-s (DR27, `signoff/pending`); the plan's budget is now half of the CPU
-reference run (a run of `.ci/run` on 11c854c: 7,392.1 CPU-s of benches and 2,661.9 of fault reruns), which is
-the issue "Wires doubled"'s work.
+CI prints the CPU seconds of every bench run and of every planted fault's rerun (`bench/cpu_ledger.py`, from
+ngspice's own analysis times and the command benches' `cpu_s`, which counts their own Python too: the model's
+adaptation, the lane's bit recovery; the faults' from signoff's folders of their reruns) and the totals of
+benches, faults and both, beside half of the CPU reference run (a run of `.ci/run` on 11c854c: 7,392.1 CPU-s of
+benches and 2,661.9 of fault reruns). The totals are reported, not gated: CPU seconds depend on the machine, so the
+budget is judged by ratios of runs on one machine. CI fails when a run or a fault's rerun records no CPU time. The
+sign-off is not at half the reference yet (`signoff/pending`, cpu-half): the flow's fault now stops at the global
+route (351.7 against 1,502.5 CPU-s, flow/run.py on a patched copy, 2026-12-22); the lane's step cuts tried moved
+its margin and were not taken.
 
 CPU seconds of each bench run in the CI run of 57cee57 (`bench/cpu_ledger.py`, as CI printed them, 8 cores);
 the faults' reruns read by the same script from their copies' folders after the run:
