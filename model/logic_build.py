@@ -1,5 +1,6 @@
 """The logic bench's Verilator build and the RTL's compile order, for tb/run_logic.py and model/logic_lane.py."""
 import os
+import re
 import shutil
 import subprocess
 
@@ -56,3 +57,25 @@ def build(out, cflags="-O1"):
             tail = f.read()[-3000:]
         raise BenchError("the Verilator build failed (%s):\n%s" % (log, tail))
     return binary
+
+
+def judge(name, text, rc):
+    """PASS only for a clean exit with one RESULT PASS line that counted at least one check."""
+    fails = [l[len("FAIL: "):].strip() for l in text.splitlines() if l.startswith("FAIL: ")]
+    results = re.findall(r"^RESULT (PASS|FAIL) checks=(\d+)", text, re.M)
+    if rc is None:
+        return False, "hung: no end after %d s of wall (backstop)" % WALL_BACKSTOP_S
+    if not results:
+        why = "no result line (exit status %d)" % rc
+        return False, why + ("; " + fails[0] if fails else "")
+    verdict, nchk = results[-1]
+    if rc != 0:
+        return False, "exit status %d" % rc
+    if verdict == "PASS" and int(nchk) > 0 and not fails:
+        return True, ""
+    if not fails:
+        fails = ["asserted nothing" if int(nchk) == 0 else "failed without a reason"]
+    why = "; ".join(fails[:3])
+    if len(fails) > 3:
+        why += "; and %d more" % (len(fails) - 3)
+    return False, why

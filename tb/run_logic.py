@@ -54,7 +54,7 @@ LANE_FILE = os.path.join(ROOT, "tb", "lanes", "tt.lane")   # the model's lane at
 
 
 sys.path.insert(0, ROOT)
-from model.logic_build import SEED, WALL_BACKSTOP_S, BenchError, build, rtl_files  # noqa: E402,F401
+from model.logic_build import SEED, WALL_BACKSTOP_S, BenchError, build, judge, rtl_files  # noqa: E402,F401
 
 
 def vectors(out):
@@ -95,28 +95,6 @@ def run_case(binary, out, name, veclist):
     with open(log, errors="replace") as f:
         text = f.read()
     return judge(name, text, rc)
-
-
-def judge(name, text, rc):
-    """PASS only for a clean exit with one RESULT PASS line that counted at least one check."""
-    fails = [l[len("FAIL: "):].strip() for l in text.splitlines() if l.startswith("FAIL: ")]
-    results = re.findall(r"^RESULT (PASS|FAIL) checks=(\d+)", text, re.M)
-    if rc is None:
-        return False, "hung: no end after %d s of wall (backstop)" % WALL_BACKSTOP_S
-    if not results:
-        why = "no result line (exit status %d)" % rc
-        return False, why + ("; " + fails[0] if fails else "")
-    verdict, nchk = results[-1]
-    if rc != 0:
-        return False, "exit status %d" % rc
-    if verdict == "PASS" and int(nchk) > 0 and not fails:
-        return True, ""
-    if not fails:
-        fails = ["asserted nothing" if int(nchk) == 0 else "failed without a reason"]
-    why = "; ".join(fails[:3])
-    if len(fails) > 3:
-        why += "; and %d more" % (len(fails) - 3)
-    return False, why
 
 
 def main():
