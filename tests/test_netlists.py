@@ -143,6 +143,48 @@ def read(name):
         return f.read()
 
 
+def head_ports(text):
+    """The ports of a file's .subckt line."""
+    return [c for c, _ in logical_lines(text) if c.lower().startswith(".subckt")][0].split()[2:]
+
+
+def instances(text):
+    """{instance name: (subcircuit, [nets])} of a parent's text."""
+    return {f[0].lower(): (f[-1], f[1:-1]) for f in (c.split() for c, _ in logical_lines(text) if c and c[0] in "Xx")}
+
+
+# the lane's code ports (rtl/rx_logic.sv's tr_* and po): each strongarm's trim t0..t5, through rx_slice where it
+# sits there, and the summer's path code o0..o6, each to the rx_lane port of its own slicer and bit
+CODE_PINS = [(("xeven", "xsap"), "strongarm", "t", "tr_ep"), (("xeven", "xsam"), "strongarm", "t", "tr_em"),
+             (("xodd", "xsap"), "strongarm", "t", "tr_op"), (("xodd", "xsam"), "strongarm", "t", "tr_om"),
+             (("xserr",), "strongarm", "t", "tr_er"), (("xsum",), "summer", "o", "po")]
+
+
+def lane_net(path, leaf, pin, texts):
+    """The rx_lane net on pin of the leaf instance at path (rx_lane's instance, then rx_slice's), or None where a
+    parent does not pass it on."""
+    ports, net = head_ports(read(leaf)), pin
+    for parent, inst in reversed(list(zip(["rx_lane", "rx_slice"], path))):
+        _, nets = instances(texts[parent]).get(inst, (None, []))
+        if net not in ports or len(nets) != len(ports):
+            return None
+        net = nets[ports.index(net)]
+        ports = head_ports(texts[parent])
+    return net
+
+
+def code_pin_faults(lane_text, slice_text):
+    """Each trim and path pin inside rx_lane whose net is not rx_lane's port of that slicer and bit."""
+    texts = {"rx_lane": lane_text, "rx_slice": slice_text}
+    bad = []
+    for path, leaf, pin, port in CODE_PINS:
+        for k in range(6 if pin == "t" else 7):
+            net, want = lane_net(path, leaf, "%s%d" % (pin, k), texts), "%s%d" % (port, k)
+            if net != want or want not in head_ports(lane_text):
+                bad.append("%s %s%d reaches %s, not rx_lane's port %s" % (".".join(path), pin, k, net, want))
+    return bad
+
+
 class NetlistRules(unittest.TestCase):
     def test_leaf_blocks_keep_the_rules(self):
         for name in LEAVES:
@@ -159,6 +201,9 @@ class NetlistRules(unittest.TestCase):
         for name in PARENTS:
             with self.subTest(parent=name):
                 self.assertEqual(check_instances(name, read(name), ports), [])
+
+    def test_every_trim_and_the_path_code_reach_the_lanes_ports(self):
+        self.assertEqual(code_pin_faults(read("rx_lane"), read("rx_slice")), [])
 
     # planted cases: each bad copy must be caught
     def test_resistor_without_rscale_fails(self):
