@@ -6,15 +6,17 @@ environment. In the run folder ($SIGNOFF_DIR) it:
     (bench/channel_trace.sp), the far-end driver (PRBS7 x^7+x^6+1 from PRBS7_SEED, 900 mVppd: each leg
     +-450 mV behind 50 ohm, 20 ps linear edges, AC-coupled by ideal 100 nF), the bench clocks ck0..ck270
     (ideal 0..vdd squares at gbps/2 GHz, 10 ps edges), rstb, vcm (0.55 V), the bias reference at iref, and the
-    code ties (CTLE, h2 and the five threshold DACs' codes, each bit at vdd or 0). Only the driver, channel,
+    code ties (CTLE, h2, the five threshold DACs' codes, the five trims and the path code, each bit at vdd or
+    0). Only the driver, channel,
     clocks and references are ideal;
  2. runs the model at its corner first (model/lane_model.py, in the same run folder: benches share no results):
     pulse responses, h2 tap and aperture from the same cells, adaptation from reset codes, eye centre; then
     rx_logic itself (Verilator, the logic bench's binary built in logic/) trains the model's lane at that eye
     centre from rst_n to READY (model/logic_lane.py, case model_lane); the lane takes rx_logic's codes (CTLE,
-    h1, dLev, signed h2, the threshold offsets; its trims and path code must be 0: rx_lane ties them) and
-    places ck0's rising edge at (the model's eye centre - the measured delay from the bench clock to the
-    slicer's sampling instant, bench/aperture.sp); model/train.py's codes are printed beside rx_logic's;
+    h1, dLev, signed h2, the threshold offsets on the threshold ports, each slicer's trim on its trim port, the
+    path code on the path port) and places ck0's rising edge at (the model's eye centre - the measured delay
+    from the bench clock to the slicer's sampling instant, bench/aperture.sp); model/train.py's codes are
+    printed beside rx_logic's;
  3. runs ngspice once on the lane, from an operating point with the lane's storage nodes at the reset state
     (RESET_STATE): J_TRAIN bits while the dividers start and the channel fills, then N_CHECK checked bits,
     then the deserialiser's latency;
@@ -64,8 +66,9 @@ from model import train as train_mod  # noqa: E402
 # responses, the h2 tap and the aperture on the same cells at the same corner, in this run folder (benches
 # share no results). The thresholds are the lane's own threshold DACs (spice/tdac.sp) at the logic's codes
 # (doc/logic.md, "Codes to the lane", the first block): th_ep = th_op = +h1, th_em = th_om = -h1, th_er =
-# h1 + dLev cut to +-127; the margins are read against code * th_lsb, the model's own measurement of the
-# tdac's mV a code at this corner (model/measure.py).
+# h1 + dLev cut to +-127; the margins are read against code * th_lsb plus the strongarm's trip at its trim code,
+# the model's own measurements of the tdac's mV a code and of the trim's table at this corner (model/measure.py).
+# Each slicer's trim and the path code go to rx_lane's trim and path ports as rx_logic sends them.
 
 
 # --- Run length ---------------------------------------------------------------------------------------
@@ -85,6 +88,7 @@ PRBS7_SEED = prbs.PRBS7_SEED
 
 TH_CODES = ["th_ep", "th_em", "th_op", "th_om", "th_er"]     # the lane's threshold code ports, 8 bits each
 TH_MAX = ad.H1_MAX                                           # the codes' reach: -128 is never driven
+TRIMS = ["ep", "em", "op", "om", "er"]                       # the lane's trim ports tr_<s>, 6 bits each, this order
 # the board trace: the 16-cell channel of every row, or a longer one (bench/channel_trace.sp: the design
 # review's long-reach cases, DR22, DR24), by its cells a leg
 TRACE_CELLS = 16
@@ -112,8 +116,12 @@ OP_ONLY_STOP = 1e-12    # an op_only deck's transient: its operating point and a
 T_MAX_STEP = 2e-12      # the transient's largest step (doc/design-notes.md, "lane: largest step 3 ps, then 2 ps")
 SLICERS = ["even_p", "even_m", "odd_p", "odd_m"]     # the speculative slicers: phase, +h1 (p) or -h1 (m)
 SLICER_CODES = {"even_p": "th_ep", "even_m": "th_em", "odd_p": "th_op", "odd_m": "th_om"}   # their codes
+# The supply net: not "vdd", the corner's parameter. ngspice 45 writes a node of an instance line that stands past
+# the line's 100th node as {name} where a .param has that name, and rx_lane's supply is its 113th port: named vdd,
+# every block in the lane lost its supply (doc/design-notes.md, "rx_lane: a supply past the 100th node").
+SUPPLY = "vsup"
 # every source of the lane deck but the far-end driver: (source, its + node; the - node is ground)
-SOURCES = ([("vdd", "vdd"), ("vck0", "ck0"), ("vck90", "ck90"), ("vck180", "ck180"), ("vck270", "ck270"),
+SOURCES = ([("vdd", SUPPLY), ("vck0", "ck0"), ("vck90", "ck90"), ("vck180", "ck180"), ("vck270", "ck270"),
             ("vrstb", "rstb"), ("vvcm", "vcm"), ("viref", "irefs")])
 
 
@@ -143,18 +151,25 @@ def operating_point(res):
             and ad.DL_MIN <= c.dl <= ad.DL_MAX):
         raise ls.BenchError("the codes are outside their ranges: %r" % (c,))
     cs = res.cal
-    if cs.po != 0 or any(cs.trim(s) != 0 for s in ("er", "ep", "em", "op", "om")):
-        # not applied: rx_lane has no trim or path-offset ports (each strongarm's trim bits and the summer's
-        # o0..o6 are tied to vss inside spice/rx_lane.sp), so the lane could not take these codes
-        raise ls.BenchError("the calibration asks for path code %d and trims %s on the lane's nominal devices; "
-                            "rx_lane ties its trims and path code to 0 inside spice/rx_lane.sp (no ports), so the "
-                            "lane cannot apply them" % (cs.po, [cs.trim(s) for s in ("er", "ep", "em", "op", "om")]))
+    trims = {s: cs.trim(s) for s in TRIMS}
+    if not -63 <= cs.po <= 63 or any(not -31 <= v <= 31 for v in trims.values()):
+        raise ls.BenchError("the path code %d or a trim %s is outside its range" % (cs.po, trims))
     th = res.lane_threshold_codes()          # the adapted codes plus each slicer's threshold offset, as driven
-    # each slicer's threshold as it decides: its code on the DAC plus the strongarm's own offset at trim 0
-    own = res.measured.trim_v[0] if res.measured.trim_v is not None else 0.0
+    # each slicer's threshold as it decides: its code on the DAC plus the strongarm's trip at its trim code
+    tv = res.measured.trim_v
+    if tv is None and any(trims.values()):
+        raise ls.BenchError("trims %s without the model's trim table to read their thresholds" % trims)
+    own = {s: tv[trims[s]] if tv is not None else 0.0 for s in TRIMS}
     return dict(ctle_code=c.ctle, h2_code=c.h2, h1_mv=c.h1 * lsb * 1e3, dlev_mv=c.dl * lsb * 1e3,
-                eye_ps=res.tau * 1e12, th_codes=th, th_mv={k: (v * lsb + own) * 1e3 for k, v in th.items()},
-                own_mv=own * 1e3)
+                eye_ps=res.tau * 1e12, th_codes=th, trims=trims, po=cs.po,
+                th_mv={k: (v * lsb + own[k[3:]]) * 1e3 for k, v in th.items()},
+                own_mv={s: v * 1e3 for s, v in own.items()})
+
+
+def sm_nets(code, bits):
+    """A signed code's bits in sign and magnitude, bit 0 first, the sign last (trims: 5 + 1, path: 6 + 1)."""
+    mag = abs(code)
+    return [SUPPLY if (mag >> i) & 1 else "0" for i in range(bits)] + [SUPPLY if code < 0 else "0"]
 
 
 def reset_state_ic():
@@ -180,10 +195,12 @@ def lane_deck(corner, cells, op, ap, seq_symbols, trace_cells=TRACE_CELLS, op_on
     # the thresholds the slicers meet, code * th_lsb: +h1 (p), -h1 (m), and the error slicer's (x)
     thr = {slicer: op["th_mv"][code] * 1e-3 for slicer, code in SLICER_CODES.items()}
     mag = abs(op["h2_code"])                  # h2: sign and magnitude (doc/logic.md, "Codes to the lane")
-    code_nets = (["vdd" if (op["ctle_code"] >> i) & 1 else "0" for i in range(4)] +
-                 ["vdd" if (mag >> i) & 1 else "0" for i in range(6)] + ["vdd" if op["h2_code"] < 0 else "0"])
+    code_nets = ([SUPPLY if (op["ctle_code"] >> i) & 1 else "0" for i in range(4)] +
+                 [SUPPLY if (mag >> i) & 1 else "0" for i in range(6)] + [SUPPLY if op["h2_code"] < 0 else "0"])
     # the threshold codes: two's complement, b0 first (doc/logic.md, "Codes to the lane")
-    th_nets = ["vdd" if ((op["th_codes"][name] % 256) >> i) & 1 else "0" for name in TH_CODES for i in range(8)]
+    th_nets = [SUPPLY if ((op["th_codes"][name] % 256) >> i) & 1 else "0" for name in TH_CODES for i in range(8)]
+    # the trims and the path code: sign and magnitude, bit 0 first (doc/logic.md, "Codes to the lane")
+    th_nets += [n for s in TRIMS for n in sm_nets(op["trims"][s], 5)] + sm_nets(op["po"], 6)
     d = ["akitap lane: PRBS7 through the channel, %s Gb/s" % corner.gbps,
          '.include "%s"' % corner.header, cells.rstrip("\n"),
          '.include "%s"' % os.path.join(ls.ROOT, "spice", "rx_slice.sp"),
@@ -193,7 +210,7 @@ def lane_deck(corner, cells, op, ap, seq_symbols, trace_cells=TRACE_CELLS, op_on
          ls.driver_lines(seq_symbols, T_DRIVER, ui, "chp", "chn").rstrip("\n"),
          "Xch chp chn padp padn %s" % CHANNELS[trace_cells],
          "* supply and references",
-         "Vdd vdd 0 {vdd}",
+         "Vdd %s 0 {vdd}" % SUPPLY,
          "Vvcm vcm 0 %g" % VCM,
          "Viref irefs 0 %g" % VREF,
          "Riref irefs iref 1k      $ the bias reference drives only gates: 1 kohm keeps its branch well posed",
@@ -204,9 +221,11 @@ def lane_deck(corner, cells, op, ap, seq_symbols, trace_cells=TRACE_CELLS, op_on
         td = r0 + frac * tck - CLOCK_EDGE / 2
         d.append("V%s %s 0 PULSE(0 {vdd} %.3fp %.3fp %.3fp %.3fp %.3fp)" % (
             name, name, td * 1e12, CLOCK_EDGE * 1e12, CLOCK_EDGE * 1e12, (tck / 2 - CLOCK_EDGE) * 1e12, tck * 1e12))
-    d.append("* threshold codes %s: %s" % (" ".join(TH_CODES), " ".join("%d" % op["th_codes"][n] for n in TH_CODES)))
+    d.append("* threshold codes %s: %s; trims %s: %s; path code %d" % (
+        " ".join(TH_CODES), " ".join("%d" % op["th_codes"][n] for n in TH_CODES), " ".join(TRIMS),
+        " ".join("%d" % op["trims"][s] for s in TRIMS), op["po"]))
     d.append("Xlane padp padn vcm 0 iref ck0 ck90 ck180 ck270 rstb %s %s de0 de1 de2 de3 do0 do1 do2 do3 "
-             "er0 er1 er2 er3 ck2ge ck2go vdd 0 rx_lane" % (" ".join(code_nets), " ".join(th_nets)))
+             "er0 er1 er2 er3 ck2ge ck2go %s 0 rx_lane" % (" ".join(code_nets), " ".join(th_nets), SUPPLY))
     nodes = (["de%d" % i for i in range(4)] + ["do%d" % i for i in range(4)] + ["er%d" % i for i in range(4)] +
              ["ck2ge", "ck2go", "xlane.sp", "xlane.sn", "xlane.cke", "xlane.cko", "xlane.thpp_e", "xlane.thnp_e"] +
              [n for _, n in SOURCES])
@@ -296,9 +315,11 @@ def main():
           "%.1f mV, eye %.1f ps; ck0 at %.2f ps; %.2f ns simulated (%d UI)" % (
               op["ctle_code"], op["h2_code"], op["h1_mv"], op["dlev_mv"], op["eye_ps"], r0 * 1e12, tstop * 1e9,
               round(tstop / ui)))
-    print("lane: threshold codes %s with the threshold offsets (%.4f mV a code, the model's measurement; the "
-          "strongarm's own offset at trim 0 %+.2f mV)" % (", ".join("%s %d" % (n, op["th_codes"][n]) for n in TH_CODES),
-                                                        res.measured.th_lsb * 1e3, op["own_mv"]))
+    print("lane: threshold codes %s with the threshold offsets (%.4f mV a code, the model's measurement); trims %s, "
+          "path code %+d; the strongarm's trip at each trim code %s mV (the model's trim table)" % (
+              ", ".join("%s %d" % (n, op["th_codes"][n]) for n in TH_CODES), res.measured.th_lsb * 1e3,
+              ", ".join("%s %+d" % (s, op["trims"][s]) for s in TRIMS), op["po"],
+              ", ".join("%s %+.2f" % (s, op["own_mv"][s]) for s in TRIMS)))
     data, log = ls.run_tran(corner.dir, "lane", deck, "the lane run")
     check_start(log)
     print("lane: summer output common mode %.4f V; the even +h1 threshold pair's %.4f V (operating point)"

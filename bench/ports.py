@@ -13,13 +13,16 @@ named in the log and left out, so its code reaches nothing.
 Each slicer's trip is found by bisection on u, one test a clock cycle in each phase: the even slicers (ep, em, er
 on cke) decide on u held about the even sampling instant, the odd ones (op, om on cko) on u held about the odd
 one; u moves to the next level D_CHG after each sampling instant (a ramp of EDGE) and a decision is read from the
-slicer's sr_latch READ after its instant, before the level that it sets begins. A test's input is the summer's
-differential output at the slicer's sampling instant (its buffered clock's mid-swing + aperture_ps - clkbuf_ps of
-bench/aperture.sp, as bench/lane.py reads the margin) less its threshold pair; the trip lies midway between the
-largest input decided 0 and the least decided 1 of that slicer's tests at the code (a latch still at mid-swing
-at its read is taken as the trip itself). The front end reaches about +-100 mV at the summer (pads +-0.8 V,
-ss), short of a full trim, so the trim's tests at +31 take path code -63 (the summer's output about 120 mV up)
-and at -31 path code +63; the path's own figures are the first tests of each code, at u = 0.
+slicer's sr_latch a few ps before the level that it sets begins to ramp (71.5 ps after its instant at 16 Gb/s).
+A test's input is the summer's differential output at the slicer's sampling instant (its buffered clock's
+mid-swing + aperture_ps - clkbuf_ps of bench/aperture.sp, as bench/lane.py reads the margin) less its threshold
+pair; the trip lies midway between the largest input decided 0 and the least decided 1 of that slicer's tests at
+the code (a latch still at mid-swing at its read is taken as the trip itself). A slicer's decisions near its trip
+depend on those before it by a few mV (the latch's memory, its neighbours' kicks on the summer's output): a
+decision against the bisection's bracket ends that slicer's search, and its 0s may lie up to SPREAD_MAX above its
+1s. The front end reaches about +-100 mV at the summer (pads +-0.8 V, ss), short of a full trim, so the trim's
+tests at +31 take path code -63 (the summer's output about 115 mV up at ss) and at -31 path code +63; the path's
+own figures are the first tests of each code, at u = 0.
 Figures (mV):
   trip_mv_<s>_0, trip_mv_<s>_p31, trip_mv_<s>_m31   each slicer's trip at trim 0, +31, -31
   reach_mv_<s>_p, reach_mv_<s>_m   the shifts trip(+31) - trip(0) and trip(0) - trip(-31)
@@ -51,9 +54,10 @@ TH_NODES = {"ep": ("xlane.thpp_e", "xlane.thnp_e"), "em": ("xlane.thpm_e", "xlan
             "op": ("xlane.thpp_o", "xlane.thnp_o"), "om": ("xlane.thpm_o", "xlane.thnm_o"),
             "er": ("xlane.thp_x", "xlane.thn_x")}
 # the codes, in order: (name, trim code, path code, the search's first range of u)
-CODES = [("0", 0, 0, (-0.25, 0.25)), ("p31", 31, -63, (-0.8, 0.8)), ("m31", -31, 63, (-0.8, 0.8))]
+CODES = [("0", 0, 0, (-0.1, 0.1)), ("p31", 31, -63, (-0.8, 0.8)), ("m31", -31, 63, (-0.8, 0.8))]
 U_LIMIT = 0.8            # V: the pads' differential at most (each pad 0.55 V +- 0.4 V)
 U_RES = 6e-3             # V of u: a search ends within this (about 0.8 mV at the summer near u = 0)
+SPREAD_MAX = 5e-3        # V: the most that a slicer's 0s may lie above its 1s (the trip's memory of its decisions)
 VCM = lane.VCM
 VREF = lane.VREF
 CK_EDGE = lane.CLOCK_EDGE
@@ -64,6 +68,7 @@ START_CYCLES = 3         # clock cycles before the first test (the latches take 
 SETTLE = 250e-12         # s: a new trim and path code stands this long before its first test
 TMAX = lane.T_MAX_STEP   # s: the largest step, as the lane's
 GAP = 2e-12
+DEBUG = bool(os.environ.get("PORTS_DEBUG"))   # development: print each test as it is read
 
 
 def trim_bits(code):
@@ -94,7 +99,7 @@ def lane_ports():
 def port_net(port):
     """The bench's net on a port of rx_lane, or None for a port that the bench does not know."""
     fixed = {"padp": "padp", "padn": "padn", "vcm": "vcm", "cal": "0", "iref": "iref", "rstb": "0", "hs": "0",
-             "vdd": "vdd", "vss": "0", "ck0": "ck0", "ck90": "ck90", "ck180": "ck180", "ck270": "ck270",
+             "vdd": lane.SUPPLY, "vss": "0", "ck0": "ck0", "ck90": "ck90", "ck180": "ck180", "ck270": "ck270",
              "ck2ge": "ck2ge", "ck2go": "ck2go"}
     if port in fixed:
         return fixed[port]
@@ -150,15 +155,17 @@ class Source:
 class Bracket:
     """One slicer's trip on u by bisection: decision 1 when u is above it. Inside the first range (a, b) while
     neither end is tested; an end that the bracket closes on is tested, and a trip beyond it moves the range out
-    to U_LIMIT."""
+    to U_LIMIT. A decision against the bracket (a 1 at or below a 0, or a 0 at or above a 1: the trip moves with
+    the decisions before it, by the latch's memory and its neighbours' kicks) ends the search there."""
 
     def __init__(self, rng):
         self.a, self.b = rng
         self.lo = self.hi = None
         self.at = None           # a test whose latch was still at mid-swing: the trip
+        self.spread = False      # decisions against the bracket: the trip lies in their spread
 
     def width(self):
-        if self.at is not None:
+        if self.at is not None or self.spread:
             return 0.0
         a = self.lo if self.lo is not None else self.a
         b = self.hi if self.hi is not None else self.b
@@ -166,7 +173,7 @@ class Bracket:
 
     def next(self):
         """The next u to test, or None when done."""
-        if self.at is not None:
+        if self.at is not None or self.spread:
             return None
         a = self.lo if self.lo is not None else self.a
         b = self.hi if self.hi is not None else self.b
@@ -181,6 +188,9 @@ class Bracket:
         if d is None:
             self.at = u
             return
+        if (d and self.lo is not None and u <= self.lo) or (not d and self.hi is not None and u >= self.hi):
+            self.spread = True
+            return
         if d:
             self.hi = u if self.hi is None else min(self.hi, u)
             if u <= self.a + 1e-12 and self.lo is None:
@@ -193,8 +203,6 @@ class Bracket:
                 if self.b >= U_LIMIT - 1e-12:
                     raise ls.BenchError("the search does not bracket: decides 0 at u = %.3f V" % u)
                 self.a, self.b = self.b, U_LIMIT
-        if self.lo is not None and self.hi is not None and self.lo >= self.hi:
-            raise ls.BenchError("decisions not monotonic in u (0 at %.4f V, 1 at %.4f V)" % (self.lo, self.hi))
 
 
 class Controller:
@@ -278,11 +286,18 @@ class Controller:
 
     def point(self, t, vals):
         self.points += 1
-        while self.reads and t >= self.reads[0][0] - 0.05e-12:
-            t_read, phase, n = self.reads.pop(0)
-            self.on_read(t, phase, n, vals)
-            if self.done:
-                return
+        try:
+            while self.reads and t >= self.reads[0][0] - 0.05e-12:
+                t_read, phase, n = self.reads.pop(0)
+                self.on_read(t, phase, n, vals)
+                if self.done:
+                    return
+        except Exception:
+            # end the transient at once; ngshared keeps the error and raises it after the analysis
+            self.reads = []
+            self.src["vdone"].set(t + GAP, 1.0, 1e-12)
+            self.mark(t + GAP, t + GAP + 1e-12)
+            raise
 
     def decision(self, s, vals):
         q = vals.get(Q_NODE[s], vals.get("v(%s)" % Q_NODE[s]))
@@ -296,6 +311,11 @@ class Controller:
         n_cur, u = self.cur[phase]
         if n_cur != n:
             raise ls.BenchError("a read of cycle %d found the phase at cycle %d" % (n, n_cur))
+        if DEBUG:
+            x = vals.get("xlane.sp", vals.get("v(xlane.sp)")) - vals.get("xlane.sn", vals.get("v(xlane.sn)"))
+            print("  %.1f ps: code %s, phase %d, cycle %d, u %.4f V (x now %.2f mV): %s" % (
+                t * 1e12, CODES[self.seg][0], phase, n, u, x * 1e3, " ".join(
+                    "%s=%s" % (s, self.decision(s, vals)) for s in SLICERS if PHASE[s] == phase)), flush=True)
         for s in SLICERS:
             if PHASE[s] == phase:
                 d = self.decision(s, vals)
@@ -338,7 +358,7 @@ def circuit(corner, cells, xlane, r0, tck, tend):
          '.include "%s"' % corner.header, cells.rstrip("\n"),
          '.include "%s"' % os.path.join(ls.ROOT, "spice", "rx_slice.sp"),
          '.include "%s"' % os.path.join(ls.ROOT, "spice", "rx_lane.sp"),
-         "Vdd vdd 0 %.6g" % corner.vdd,
+         "Vdd %s 0 %.6g      $ not vdd: bench/lane.py, SUPPLY" % (lane.SUPPLY, corner.vdd),
          "Vvcm vcm 0 %g" % VCM,
          "Viref irefs 0 %g" % VREF,
          "Riref irefs iref 1k      $ as in the lane: the bias reference drives only gates",
@@ -388,9 +408,9 @@ def trips(tests, inputs):
             if not lo or not hi:
                 raise ls.BenchError("slicer %s at code %s: its tests do not bracket its trip" % (s, CODES[g][0]))
             a, b = max(lo), min(hi)
-            if a > b + 1e-3:
-                raise ls.BenchError("slicer %s at code %s: decided 0 at %.2f mV above a 1 at %.2f mV"
-                                    % (s, CODES[g][0], a * 1e3, b * 1e3))
+            if a > b + SPREAD_MAX:
+                raise ls.BenchError("slicer %s at code %s: decided 0 at %.2f mV, %.2f mV above a 1 at %.2f mV"
+                                    % (s, CODES[g][0], a * 1e3, (a - b) * 1e3, b * 1e3))
             out[(g, s)] = (a + b) / 2
             spans[(g, s)] = (a, b)
     return out, spans

@@ -193,13 +193,23 @@ def threshold(r):
     return table(list(CORNERS), rows)
 
 
+PORTS_CORNERS = ("ss", "ff")      # the corners of bench ports (row trim_reach_lane)
+
+
 def offset(r):
     def g(b, k, fmt="%g"):
         return [r.get(b, c, k, fmt) for c in CORNERS]
+
+    def ports(k, fmt):
+        return [r.get("ports", c, k, fmt) if c in PORTS_CORNERS else "not run" for c in CORNERS]
     rows = [
         ("worst \\|residual\\| after trim, 150 slicers (mV; row offset)", g("offset", "trimmed_mv", "%.2f")),
         ("worst threshold error against the error slicer (mV)", g("offset", "threshold_error_mv", "%.3f")),
         ("the trim's reach, nominal, least way (mV)", g("offset", "range_mv", "%d")),
+        ("the trim's reach through rx_lane's trim ports, least of ten (mV; bench ports)", ports("reach_mv", "%.1f")),
+        ("the path code −63 / +63 through rx_lane's path port, at the summer (mV; bench ports)",
+         ["%s / %s" % (r.get("ports", c, "path_mv_m63", "%.1f"), r.get("ports", c, "path_mv_p63", "%.1f"))
+          if c in PORTS_CORNERS else "not run" for c in CORNERS]),
         ("σ before trim, path and slicer, of 150 (mV)", g("offset", "sigma_mv", "%.2f")),
         ("σ of the residual after trim (mV)", g("offset", "residual_sigma_mv", "%.2f")),
         ("saturated codes", g("offset", "sat_count", "%d")),

@@ -28,11 +28,13 @@ tau is the sampling instant at the summer's output after the driver's bit bounda
 bench clock at tau - aperture (DR2).
 
 Result.summer_output gives the model's differential summer output at tau for chosen driver bits, by
-superposition (model/pulse.py) of the adapted code's pulse plus the h2 tap on the lane's own decisions:
+superposition (model/pulse.py) of the adapted code's pulse plus the h2 tap on the lane's own decisions, on the
+path DAC's output at the calibrated path code:
 
-    y(k) = sum_{j >= 0} a_j p_c(tau + (k - j) UI) - v LSB(sign v) d+-(k - 2),   a_j = 2 sent_j - 1
+    y(k) = P(po) + sum_{j >= 0} a_j p_c(tau + (k - j) UI) - v LSB(sign v) d+-(k - 2),   a_j = 2 sent_j - 1
 
-(bits before bit 0 are idle, which is the pulse's own reference).
+(bits before bit 0 are idle, which is the pulse's own reference; P is 0 where the path DAC's table is not
+measured).
 """
 
 from dataclasses import dataclass, field
@@ -71,16 +73,17 @@ class Result:
     def summer_output(self, sent, decided, index):
         """y(k) (V) for each driver bit index k in index: superposition of the adapted code's pulse over the sent
         bits (0/1 from driver bit 0) and the h2 tap on decided[k - 2] (the lane's decision, 0/1, by driver
-        index). A missing decision is an error."""
+        index), on the path DAC's output at the calibrated path code. A missing decision is an error."""
         m = self.measured
         c = self.codes.ctle
         t2 = eye.h2_tap(m, self.codes.h2)
+        p0 = m.po_v[self.cal.po] if m.po_v is not None and self.train is not None else 0.0
         a = 2.0 * np.asarray(sent, dtype=float) - 1.0
         j = np.arange(len(a))
         out = []
         for k in index:
             k = int(k)
-            y = float(np.dot(a, m.p(c, self.tau + (k - j) * m.ui)))
+            y = p0 + float(np.dot(a, m.p(c, self.tau + (k - j) * m.ui)))
             if t2 != 0.0:
                 if k - 2 < 0:
                     raise ValueError("bit %d has no decision two bits back" % k)

@@ -86,13 +86,14 @@ def cells_text():
     return "".join('.include "%s"\n' % os.path.join(ROOT, "spice", c + ".sp") for c in ls.LANE_CELLS)
 
 
-def model_result(ctle, h1, dl, h2, lsb=2.4e-3, cal=train.CalState(), trim0=None):
+def model_result(ctle, h1, dl, h2, lsb=2.4e-3, cal=train.CalState(), trim0=None, trim_v=None):
     """What bench/lane.py reads of the model's result, at given codes: a calibration (by default every code 0,
-    as for the lane's nominal devices), the threshold codes as the logic drives them, and the strongarm's own
-    offset at trim 0 (trim0, V; None: not measured)."""
+    as for the lane's nominal devices), the threshold codes as the logic drives them, and the trim's table
+    (trim_v, {code: V}), or the strongarm's own offset at trim 0 alone (trim0, V; neither: not measured)."""
     th = {"th_" + k: v for k, v in train.threshold_codes(h1, train.cut(h1 + dl), cal).items()}
+    tv = trim_v if trim_v is not None else (None if trim0 is None else {0: trim0})
     return types.SimpleNamespace(codes=types.SimpleNamespace(ctle=ctle, h1=h1, dl=dl, h2=h2), cal=cal,
-                                 measured=types.SimpleNamespace(th_lsb=lsb, trim_v=None if trim0 is None else {0: trim0}),
+                                 measured=types.SimpleNamespace(th_lsb=lsb, trim_v=tv),
                                  tau=330e-12, lane_threshold_codes=lambda: th)
 
 

@@ -96,7 +96,7 @@ class ClockTimes(unittest.TestCase):
         corner = types.SimpleNamespace(ui=1e-9 / gbps, gbps=gbps, header="header.spice")
         th = dict(th_ep=0, th_em=0, th_op=0, th_om=0, th_er=28)
         op = dict(ctle_code=14, h2_code=-11, h1_mv=0.0, dlev_mv=70.0, eye_ps=eye_ps, th_codes=th,
-                  th_mv={k: v * 2.5 for k, v in th.items()})
+                  th_mv={k: v * 2.5 for k, v in th.items()}, trims={s: 0 for s in lane.TRIMS}, po=0)
         deck = lane.lane_deck(corner, "", op, 10.7467e-12, [1, -1] * 400)[0]
         clocks = {}
         for line in deck.splitlines():
@@ -128,7 +128,9 @@ class ClockTimes(unittest.TestCase):
 class ThresholdCodes(unittest.TestCase):
     """bench/lane.py drives the five threshold DACs with the logic's codes (doc/logic.md, "Codes to the lane"):
     +h1 on both phases' +h1 slicers, -h1 on the -h1 slicers, h1 + dLev cut to +-127 on the error slicer, each as
-    eight bits of two's complement, b0 first, in rx_lane's port order th_ep, th_em, th_op, th_om, th_er."""
+    eight bits of two's complement, b0 first, in rx_lane's port order th_ep, th_em, th_op, th_om, th_er; then each
+    slicer's trim (six bits, sign and magnitude, the sign last) in the order tr_ep, tr_em, tr_op, tr_om, tr_er, and
+    the path code (seven bits, the sign last)."""
 
     def setUp(self):
         import types
@@ -141,21 +143,36 @@ class ThresholdCodes(unittest.TestCase):
         from test_lane_op import model_result   # noqa: E402  (the model's result as the lane reads it)
         return self.lane.operating_point(model_result(9, h1, dl, -5, lsb, **kw))
 
-    def lane_bits(self, op):
+    def words(self, op):
         corner = self.types.SimpleNamespace(ui=62.5e-12, gbps=16.0, header="header.spice")
         deck, _, _, _, thr = self.lane.lane_deck(corner, "", op, 10e-12, [1, -1] * 400)
         xl = [l for l in deck.splitlines() if l.startswith("Xlane ")]
         self.assertEqual(len(xl), 1)
-        w = xl[0].split()
+        return xl[0].split(), thr
+
+    def lane_bits(self, op):
+        w, thr = self.words(op)
         # Xlane padp padn vcm 0 iref ck0 ck90 ck180 ck270 rstb c0..c3 h0..h5 hs | 40 threshold bits | ...
         bits = w[1 + 10 + 11:1 + 10 + 11 + 40]
         out = {}
         for n, name in enumerate(self.lane.TH_CODES):
             b = bits[8 * n:8 * n + 8]
-            self.assertTrue(all(x in ("vdd", "0") for x in b), b)
-            u = sum(1 << i for i, x in enumerate(b) if x == "vdd")
+            self.assertTrue(all(x in (self.lane.SUPPLY, "0") for x in b), b)
+            u = sum(1 << i for i, x in enumerate(b) if x == self.lane.SUPPLY)
             out[name] = u - 256 if u >= 128 else u
         return out, thr
+
+    def code_bits(self, op):
+        """The trims and the path code as the Xlane line sends them: {slicer: code}, path code."""
+        w, _ = self.words(op)
+        bits = w[1 + 10 + 11 + 40:1 + 10 + 11 + 40 + 37]
+        self.assertTrue(all(x in (self.lane.SUPPLY, "0") for x in bits), bits)
+
+        def sm(b):
+            mag = sum(1 << i for i, x in enumerate(b[:-1]) if x == self.lane.SUPPLY)
+            return -mag if b[-1] == self.lane.SUPPLY else mag
+        trims = {s: sm(bits[6 * n:6 * n + 6]) for n, s in enumerate(["ep", "em", "op", "om", "er"])}
+        return trims, sm(bits[30:37])
 
     def test_codes_and_signs(self):
         op = self.op_of(3, 28)
@@ -178,13 +195,29 @@ class ThresholdCodes(unittest.TestCase):
         self.assertAlmostEqual(thr["even_m"], -3 * 2.4e-3 + 0.5e-3)
         self.assertAlmostEqual(thr["odd_m"], -6 * 2.4e-3 + 0.5e-3)
 
-    def test_a_path_code_or_trim_is_refused(self):
-        # rx_lane ties the path code and the trims to 0: a calibration that needs others cannot be run
+    def test_trims_and_the_path_code_go_to_the_lanes_ports(self):
+        # rx_lane's trim and path ports (spice/rx_lane.sp) take the calibration's codes; each speculative slicer's
+        # threshold is read at its code x LSB plus the strongarm's trip at its trim code (the model's table)
         from model import train
-        for cal in (train.CalState(po=2), train.CalState(trims=(("er", 0), ("ep", 1), ("em", 0), ("op", 0),
-                                                                  ("om", 0)))):
-            with self.assertRaises(self.lane.ls.BenchError):
-                self.op_of(3, 28, cal=cal)
+        cal = train.CalState(po=-37, trims=(("er", 5), ("ep", -31), ("em", 0), ("op", 31), ("om", -1)))
+        table = {c: c * 3.3e-3 + 0.5e-3 for c in range(-31, 32)}
+        op = self.op_of(3, 28, cal=cal, trim_v=table)
+        trims, po = self.code_bits(op)
+        self.assertEqual(trims, dict(er=5, ep=-31, em=0, op=31, om=-1))
+        self.assertEqual(po, -37)
+        _, thr = self.lane_bits(op)
+        self.assertAlmostEqual(thr["even_p"], 3 * 2.4e-3 + table[-31])
+        self.assertAlmostEqual(thr["even_m"], -3 * 2.4e-3 + table[0])
+        self.assertAlmostEqual(thr["odd_p"], 3 * 2.4e-3 + table[31])
+        self.assertAlmostEqual(thr["odd_m"], -3 * 2.4e-3 + table[-1])
+        self.assertEqual(self.code_bits(self.op_of(3, 28)), ({s: 0 for s in ("ep", "em", "op", "om", "er")}, 0))
+
+    def test_a_trim_without_its_table_or_out_of_range_is_refused(self):
+        from model import train
+        with self.assertRaises(self.lane.ls.BenchError):
+            self.op_of(3, 28, cal=train.CalState(trims=(("er", 0), ("ep", 1), ("em", 0), ("op", 0), ("om", 0))))
+        with self.assertRaises(self.lane.ls.BenchError):
+            self.op_of(3, 28, cal=train.CalState(po=64), trim0=0.0)
 
     def test_negative_h1_and_the_reach(self):
         got, _ = self.lane_bits(self.op_of(-2, 25))

@@ -6,8 +6,8 @@ word for word. The committed tt lane (tb/lanes/tt.lane) says that it is generate
 its expect lines are train.py's codes on it (same registers, seed 1), exactly: the logic bench's case model_lane
 holds rx_logic's codes within their tolerance of these lines, so this test and that case together hold rx_logic
 and train.py on the same lane. The Verilator build (about 80 CPU-s) belongs to the logic bench, which has it; the
-rx_logic side is there, not here. Last, bench/lane.py's operating point at rx_logic's codes, and its refusal, with the
-reason, of a trim or path code that rx_lane cannot take.
+rx_logic side is there, not here. Last, bench/lane.py's operating point at rx_logic's codes, its trims and its path
+code included.
 """
 
 import os
@@ -119,11 +119,14 @@ class LaneBenchTest(unittest.TestCase):
         self.assertAlmostEqual(op["h1_mv"], 2 * TH_LSB_TT * 1e3)
         self.assertEqual(self.res.codes.ctle, 9)          # the model's own result is left as it was
 
-    def test_a_trim_or_path_code_from_rx_logic_is_refused_with_the_reason(self):
-        for k in ("po", "tr_ep"):
-            lc = dict(self.lc, **{k: 1})
-            with self.assertRaisesRegex(self.lane.ls.BenchError, "rx_lane ties its trims and path code"):
-                self.lane.operating_point(self.lane.logic_result(self.res, lc))
+    def test_rx_logics_trims_and_path_code_go_to_the_lane(self):
+        lc = dict(self.lc, po=-3, tr_ep=2, tr_er=-1)
+        op = self.lane.operating_point(self.lane.logic_result(self.res, lc))
+        self.assertEqual(op["po"], -3)
+        self.assertEqual(op["trims"], dict(ep=2, em=0, op=0, om=0, er=-1))
+        _, trim = tt_tables()
+        self.assertAlmostEqual(op["th_mv"]["th_ep"], (1 * TH_LSB_TT + trim[2]) * 1e3)
+        self.assertAlmostEqual(op["th_mv"]["th_em"], (-2 * TH_LSB_TT + trim[0]) * 1e3)
 
 
 class TtLaneTest(unittest.TestCase):

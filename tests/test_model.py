@@ -204,6 +204,14 @@ class Superposition(unittest.TestCase):
             direct = sum((2 * sent[j] - 1) * h.get(k - j, 0.0) for j in range(len(sent)))
             direct -= t2 * (2 * decided[k - 2] - 1)
             self.assertAlmostEqual(y[i], direct, places=12)
+        # on the path DAC's output at the calibrated path code
+        import dataclasses
+        from model import train
+        m2 = dataclasses.replace(m, po_v={c: -c * 2.3e-3 for c in range(-63, 64)})
+        tr = train.TrainResult(codes=res.codes, adapt_words=1, trace=[], steps={}, final_mean={},
+                               cal=train.CalState(po=-5))
+        y2 = dataclasses.replace(res, measured=m2, train=tr).summer_output(sent, decided, index)
+        np.testing.assert_allclose(y2 - y, 5 * 2.3e-3, atol=1e-12)
 
 
 class LaneModelOnSynthetic(unittest.TestCase):

@@ -206,6 +206,22 @@ class NetlistRules(unittest.TestCase):
         self.assertEqual(code_pin_faults(read("rx_lane"), read("rx_slice")), [])
 
     # planted cases: each bad copy must be caught
+    def test_a_trim_bit_tied_inside_the_lane_fails(self):
+        text = read("rx_lane")
+        bad = re.sub(r"(\nXserr (?:\S+ ){7})tr_er3 ", r"\1vss ", text, count=1)
+        self.assertNotEqual(bad, text)
+        self.assertIn("xserr t3 reaches vss, not rx_lane's port tr_er3", code_pin_faults(bad, read("rx_slice")))
+
+    def test_two_slices_trims_swapped_fail(self):
+        text = read("rx_slice")
+        line = [l for l in text.splitlines() if l.startswith(".subckt")][0]
+        ports = line.split()
+        i, j = ports.index("tp0"), ports.index("tm0")
+        ports[i], ports[j] = ports[j], ports[i]
+        bad = text.replace(line, " ".join(ports))
+        faults = code_pin_faults(read("rx_lane"), bad)
+        self.assertIn("xeven.xsap t0 reaches tr_em0, not rx_lane's port tr_ep0", faults)
+
     def test_resistor_without_rscale_fails(self):
         text = read("rx_term")
         bad = re.sub(r"\{([0-9.]+)\*rscale\}", r"\1", text, count=1)

@@ -63,6 +63,7 @@ five). Every figure at every corner, with its run: doc/datasheet.md.
 | `threshold_settle` (own, DR15) full-scale step to half an LSB | ≤ 2,000 ps | 1,171 (ss); 920 tt, 796 ss_rlow, 669 ff | schematic | met |
 | `threshold_kick` (own) the clock's kick, averaged | ≤ 0.25 LSB | 0.0024 (ss); 0.0011 ff, 0.0007 ss_rlow, 0.0004 tt | schematic | met |
 | `trim_memory_mv` (own, DR28) a trip's shift between 16 cycles of 0s and of 1s, one trim code, clocked | ≤ 0.5 mV | 0.033 (ss_rlow); 0.025 ss, 0.011 ff, 0.008 tt | schematic | met |
+| `trim_reach_lane` (own) trim reach each way through rx_lane's trim ports | ≥ 50 mV | 112.23 (ff); 139.60 ss | schematic | met |
 
 ## Set-up
 

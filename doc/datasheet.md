@@ -42,10 +42,12 @@ README's results table; the tables below give every row at every corner with the
 Each lane run first runs the model at its corner and takes its eye centre; `rx_logic` itself (Verilator) then
 trains the model's lane from reset to READY at that phase, and the transistor lane runs PRBS7 through the channel
 on rx_logic's codes, with the threshold offsets that its calibration finds and ck0 at (eye centre − aperture).
-The path-offset code and the trims are 0 (nominal devices, as the calibration finds them). Errors are counted on
-the demultiplexed outputs over 512 bits after training.
+rx_logic's five trims and its path code go to rx_lane's trim and path ports; on the lane's nominal devices its
+calibration finds them 0 at every deck. Errors are counted on the demultiplexed outputs over 512 bits after
+training.
 
-**The lane's margin is the margin of nominal slicers** (no mismatch, trims 0). A trimmed part's margin is the
+**The lane's margin is the margin of nominal slicers** (no mismatch, trims at the codes that rx_logic finds: 0).
+A trimmed part's margin is the
 model's row margin_offset: the model's peak-distortion margin with 5 mV left on the worse side of each
 speculative threshold after calibration (row ≥ 25 mV; the row "margin_offset" below).
 

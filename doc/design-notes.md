@@ -2515,3 +2515,51 @@ nothing gates on it.
   stronger set pull-up with the balance pmos resized; both timed at wscale 1 and 2.
 - Shown by: `signoff sim build/p/vN.toml spath --corner ss --at wscale=2` with copies of spice/ under build/p/vN
   (2026-12-22).
+
+## The lane's code ports (issue "The lane ties every slicer's offset trim and the path-offset DAC to code 0")
+
+### rx_lane: the trims and the path code were tied inside the lane
+- What failed: spice/rx_slice.sp tied t0..t5 of both strongarms, spice/rx_lane.sp those of the error strongarm
+  and the summer's o0..o6 to vss, and neither had a port for them: rx_logic's tr_ep, tr_em, tr_op, tr_om, tr_er
+  and po reached nothing, so on a chip built from rx_lane the trim's reach was 0 mV against the specification's
+  ±50 mV.
+- Cause: the lane bench ran nominal devices with the trims and the path code at 0, and the offset bench drives
+  the strongarms and the summer that it instantiates itself: no bench sent a code through rx_lane's ports.
+- Shown by: bench ports (bench/ports.py, row trim_reach_lane ≥ 50 mV at ss and ff) on the netlists of 5007ebc:
+  reach_mv −0.509 mV at ss, −0.62 mV at ff (every trip within 0.6 mV of code 0's; `signoff sim
+  build/ports/ports.toml ports --corner C`, a private configuration with the bench and the row, 2026-12-23);
+  tests/test_netlists.py's check listed the 37 pins (30 trim bits, 7 path bits) as reaching vss.
+- Fix: rx_slice takes tp0..tp5 and tm0..tm5, rx_lane tr_ep0..5, tr_em0..5, tr_op0..5, tr_om0..5, tr_er0..5 and
+  po0..6 after th_er7; bench/lane.py drives them from rx_logic's codes and reads each speculative slicer's
+  threshold at its code plus the strongarm's trip at its trim code (the model's trim table); the model's
+  superposition adds the path DAC's output at the calibrated code. After: reach_mv 139.60 mV at ss, 112.23 mV at
+  ff; path codes −63 / +63 move the summer's output by +115.2 / −114.5 mV at ss, +129.3 / −128.6 mV at ff (the same
+  command, 2026-12-23). The lane at tt on rx_logic's codes (all trims and the path code 0) gave the figures of the
+  CI run of 57cee57: 0 errors in 512 bits, margin 54.50 mV, energy 0.2950 pJ/bit, agree_pct 1.56; at 20 Gb/s 0
+  errors, 32.76 mV; with the wires doubled 0 errors, 52.47 mV (`signoff sim build/lanecfg/lane.toml lane --corner
+  tt`, 2026-12-23).
+- Seen, not traced: through the lane the trim reaches 10 to 13 % further than row trim_range's nominal slicer
+  (127 at ss, 99 mV at ff): that slicer decides single strobes at the summer's balanced common mode, where here it
+  runs under the clock and the summer's output common mode at its ±31 trips lies 16 mV below balance (0.460 against
+  0.476 V, ss). At ff the odd slicers reach 121.8 mV against the even ones' 112.3 (at ss 139.7 against 140.9); cko
+  drives one strongarm fewer than cke.
+
+### rx_lane: its supply past the 100th node of the instance line
+- What failed: with the 37 ports, rx_lane has 114; in the ports bench every block of the lane sat unpowered (the
+  summer's outputs at 2.7 µV, the supply's current 1.3 nA) and the search found no trip within ±0.8 V.
+- Cause: ngspice 45 writes a node that stands past an instance line's 100th node as {name} where a .param has
+  that name; rx_lane's vdd is its 113th port and every header sets .param vdd, so the blocks' supply became a net
+  of its own. A scratch subcircuit shows the limit: with 98 ports before vdd and vss its resistor draws 1 mA, with
+  99 none; a supply net named vsup draws 1 mA at 110 (ngspice 45 in batch, 2026-12-23).
+- Fix: the lane decks name the supply net vsup (bench/lane.py, SUPPLY; bench/ports.py takes it);
+  tests/test_ports.py holds both instance lines to no parameter past their 100th node, with the old name planted.
+
+### ports: a slicer's decisions near its trip moved with the decisions before it
+- What failed: the first mended run at ss stopped: "decisions not monotonic in u (0 at 0.2437 V, 1 at 0.2250 V)"
+  at trim +31, the even +h1 slicer.
+- Cause: its 1 at 0.2250 V followed 1s, its 0 at 0.2437 V a 0; within about 2 mV of its trip a slicer's decision
+  follows its latch's state and its neighbours' kicks on the summer's output (pending latch-memory: 1.06 mV at ss
+  on the strongarm with its sr_latch alone).
+- Fix: a decision against the bisection's bracket ends that slicer's search, and its trip is the middle of its
+  0s and 1s by the summer's output at their sampling instants, which may overlap by up to 5 mV (SPREAD_MAX). The
+  same run then gave the figures above (the brackets 0.1 to 0.9 mV wide, none overlapping).

@@ -67,13 +67,17 @@ The contract between the leaf blocks of the lane, as built. Ports follow the pla
   F − 0.5, 1.5, 2.5, 3.5 T (T one retime period) in q3, q2, q1, q0: q3 sampled at F − 2.5 UI, q0 at F − 8.5 UI.
 
 ## Parents (instantiation only)
-- rx_slice `inp inn thpp thnp thpm thnm clk sel q vdd vss`: one phase's look-ahead slice — strongarm
-  (+h1, on thpp/thnp) and strongarm (−h1, on thpm/thnm), an sr_latch each, sel_mux (dp from +h1),
-  hold_latch on clk; q is the held bit. Trims tied to code 0 (vss).
-- rx_lane: rx_term, ctle_stage ×2, summer (path-offset code tied to 0), two rx_slice (even on cke, odd on
-  cko, each one's sel the other's q), the error strongarm (even, on cke) with its sr_latch, tdac ×5 (code
-  ports th_ep0..7, th_em0..7, th_op0..7, th_om0..7, th_er0..7, bit 0 first), h2_ser, demux4 ×3 (even data
-  and error on ckre, odd data on ckro), div4 ×2, clk_buf ×4, bias.
+- rx_slice `inp inn thpp thnp thpm thnm tp0..tp5 tm0..tm5 clk sel q vdd vss`: one phase's look-ahead slice —
+  strongarm (+h1, on thpp/thnp, trim tp5..tp0) and strongarm (−h1, on thpm/thnm, trim tm5..tm0), an sr_latch
+  each, sel_mux (dp from +h1), hold_latch on clk; q is the held bit.
+- rx_lane: rx_term, ctle_stage ×2, summer (path-offset code on po6..po0), two rx_slice (even on cke, odd on
+  cko, each one's sel the other's q), the error strongarm (even, on cke) with its sr_latch, tdac ×5, h2_ser,
+  demux4 ×3 (even data and error on ckre, odd data on ckro), div4 ×2, clk_buf ×4, bias. Its code ports, bit 0
+  first: th_ep0..7, th_em0..7, th_op0..7, th_om0..7, th_er0..7 (the five threshold DACs), tr_ep0..5,
+  tr_em0..5, tr_op0..5, tr_om0..5, tr_er0..5 (each strongarm's trim: even +h1, even −h1, odd +h1, odd −h1,
+  the error slicer), po0..6 (the summer's path-offset DAC). The benches name its supply net vsup, not vdd:
+  ngspice 45 rewrites a node past an instance line's 100th that a parameter names, and vdd is rx_lane's
+  113th port.
 
 ## The logic (rtl/rx_logic.sv)
 What the logic does, bit for bit, is in doc/logic.md; its registers in doc/registers.md. Its ports against the
@@ -87,7 +91,7 @@ the logic's core, model/adapt.py, and the ports below that name a block not buil
 - `th_ep`, `th_em`, `th_op`, `th_om`, `th_er` → b7..b0 of the five threshold DACs (rx_lane's th_ep0..7 …),
   two's complement codes; outside a calibration each is the adapted code plus that slicer's threshold offset
   (DR18; doc/logic.md, "Threshold offsets"), so the lane needs no port of its own for the offsets.
-- `tr_ep`, `tr_em`, `tr_op`, `tr_om`, `tr_er` → t5..t0 of each strongarm (the lane ties them to code 0).
-- `po` → o6..o0, the summer's path-offset DAC (DR14; the lane ties it to code 0: nominal devices).
+- `tr_ep`, `tr_em`, `tr_op`, `tr_om`, `tr_er` → rx_lane's tr_ep5..0 … tr_er5..0, t5..t0 of each strongarm.
+- `po` → rx_lane's po6..po0, o6..o0 of the summer's path-offset DAC (DR14).
 - `cal` → rx_term's cal (the lane ties it to vss).
 - `req_idle`, `req_prbs`, `ready`, `failed`, `los`, `locked` → the user, as ports and STATUS bits.

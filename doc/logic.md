@@ -613,8 +613,8 @@ cal_offsets takes that file's trim table (the tt resistor trim: 0.88 mV at code 
 
 The lane bench (bench/lane.py) takes its codes from rx_logic on the model's lane at its corner, through the same
 case, built at -O0 in its run folder (68.0 CPU-s, the build included, at tt); model/train.py's codes are printed
-beside them. The lane takes the threshold offsets; a trim or path code other than 0 stops the bench with the
-reason, since rx_lane ties them to 0 inside (nominal devices calibrate to 0 at tt). On the lane files of the
+beside them. The lane takes the threshold offsets on its threshold ports, the trims and the path code on its
+trim and path ports (nominal devices calibrate to 0 at tt). On the lane files of the
 lane bench's other decks (ss, ss_rlow, ff, tt at 20 Gb/s, ss with the wires doubled: the model bench on a private
 configuration, `signoff sim build/hI/hI_mc.toml model --corner C`, 2026-12-21) the case passed too with the
 one-stage core, every trim and the path code 0, READY after 22,009 words (not run again with the two-stage core:

@@ -54,3 +54,9 @@ figures name their run.
 | DR26 | the calibration's wait register accepts waits shorter than the lane's latency, and the behavioural lanes have none | the lane's latency derived once (doc/logic.md, "The lane's latency": half a word to the DAC, flow/constraint.sdc; the threshold DAC's 1,171 ps at ss, row threshold_settle; a word's bits sampled 53.5 to 22.5 UI before its edge, where the review took 20.5: 34.74 UI in all), so the lane meets a code settled from the third word after its edge; rtl/regs.sv holds cal_wait and blank_words at 3 or more (blank_words resets to 3); the lanes tb/lane_model.sv and tb/lane_file.sv (tb/lane_latency.sv) and model/train.py decide each bit with the codes of its own sampling instant less the latency (tests/test_train.py holds the three and the floors together). Logic bench case lane_latency: cal_wait 1, cal_avg 1, blank_words 0 written, held at 3, 1, 3; READY on the default lane, residuals −1.80 … 2.00 mV (bound 6.2), threshold errors within one code on their sides, dLev's mean 73.62 against h0's 73.40 codes; without the floors residuals of 14 to 42 mV and dLev 75.15 (23 checks fail); planted fault latency_floors_gone. The model's adaptation on the lane with its latency: 4,677 / 1,387 / 5,247 / 3,332 words at tt / ss / ss_rlow / ff (6,239 / 1,254 / 3,389 / 3,349 before) | shown: `LOGIC_JOBS=2 signoff sim signoff/akitap.toml logic` (18 cases, 0 failures), the floors out on copies and `signoff run build/lat/lat_faults.toml --only faults` (3 of 3), the model bench `signoff sim signoff/akitap.toml model --corner C` at the four corners, 2026-12-22 (doc/design-notes.md, "lane latency: the waits below it" and "model: adaptation on the lane with its latency"). The CI run of 57cee57 (2026-12-22): case lane_latency passed (residuals −1.80…3.60 mV, dLev's mean 73.00 against h0's 73.40 codes, the codes frozen at their means); latency_floors_gone caught by logic_failures (2); row adaptation 5,184 / 1,130 / 2,853 / 2,391 words at tt / ss / ss_rlow / ff |
 | DR27 | the CPU ledger compares with a cap that the plan no longer has, and leaves the faults out | bench/cpu_ledger.py counts the faults' reruns from signoff's records (faults/<fault>/run/spec/), prints the totals of benches, faults and both beside half of the CPU reference ledger (5,027.0 CPU-s) as a figure, no cap in seconds; fails when a run or a listed fault records no CPU time (tests/test_cpu_ledger.py) | on the CI run of 57cee57: benches 11,150.0, faults 3,507.8, both 14,657.8 CPU-s; the half itself is not reached (signoff/pending, cpu-half) |
 | DR28 | the offset bench decides every trim in single strobes, where the lane calibrates under its continuous clock; the resistor trim's off far ends kept charge from cycle to cycle | spice/strongarm.sp sets every trim far end to vdd in each precharge (a clocked one-fin pmos each, Nq<k><side>). Bench `trim` (bench/trim.py): one nominal strongarm clocked through clk_buf at gbps/2 at the summer's output common mode, at codes 0, ±1, ±3, ±7, ±15, ±31 (every bit stepped on each side), its trip after 16 cycles of 0s and after 16 of 1s (own row trim_memory_mv ≤ 0.5 mV, every corner), its clocked shift against its single-strobe shift (clock_gain_pct), the trim's gain at ±71 mV (the error slicer's thresholds) and the sr_latch's own share (latch_memory_mv); tests/test_trim.py. The model's trim table (row trim_step) is measured under the clock; bench `spath` times the loop at trims ±31 as well as 0; the offset bench rerun on the new trim | shown (`signoff sim signoff/akitap.toml trim --corner C`, 2026-12-22): trim_memory_mv 0.008 / 0.025 / 0.033 / 0.011 mV at tt / ss / ss_rlow / ff (5.593 mV at ss on the strongarm before); clocked shifts 1.5–3.2 % above single strobes; trim_step 5.701 / 6.723 / 9.253 / 4.936 mV, loop_delay 28.48 / 39.90 / 40.21 / 21.48 ps, offset 6.25 / 6.25 / 8.25 / 3.75 mV, trim_range 110 / 127 / 163 / 99 mV, threshold_error 3.20 / 3.47 / 3.47 / 3.84 mV (private `signoff sim` runs of the model, spath and offset benches, 2026-12-22); the lane at tt: 0 errors, margin 53.51 mV, energy 0.2949 pJ/bit. Open: the sr_latch's own memory, 1.04–2.07 mV (`signoff/pending`, latch-memory). The CI run of 57cee57 (2026-12-22) gave the same trim_memory_mv, trim_step, loop_delay, offset, trim_range and threshold_error figures; the lane at tt: 0 errors, margin 54.50 mV, energy 0.2950 pJ/bit |
+
+## Found in the lane as built
+
+| id | finding | test or run that shows it | status |
+|---|---|---|---|
+| ports | rx_lane tied every trim and the path code inside, so the logic's codes reached nothing | bench ports sends codes through rx_lane's ports: row trim_reach_lane, 139.6 mV at ss, 112.2 mV at ff; tests/test_netlists.py | shown |

@@ -34,8 +34,8 @@ ss_rlow, 15 / 0 / 24 / −5 at ff (model/train.py's: 14 / 0 / 29 / −10, 10 / 1
 from 54.00 to 54.50 mV at tt, 43.67 to 46.25 mV at ss, 36.11 to 36.45 mV at ss_rlow and 48.25 to 49.51 mV at ff,
 and row margin_offset at ss_rlow from 28.15 to 26.87 mV (the codes frozen at the mean of the step's last 1,024
 words; doc/design-notes.md, "The three parts of DR25, DR26 and DR28 together"). The lane runs on the five
-threshold DACs at the codes that rx_logic adapts plus the threshold offsets that its calibration finds (DR18;
-the trims and the path code at 0, which rx_logic's calibration gives at every deck with nominal devices), each
+threshold DACs at the codes that rx_logic adapts plus the threshold offsets that its calibration finds (DR18),
+its trims and path code on rx_lane's trim and path ports (0 at every deck with nominal devices), each
 speculative slicer's margin read at its own threshold: the margin of nominal slicers; a trimmed part's is the
 model's row margin_offset. Row offset is the worst of 150 slicers a corner (30 draws of five); each slicer's
 trim far ends are set in every precharge, and the logic calibrates under the clock, where a trim code moves the
@@ -56,9 +56,10 @@ converts every threshold code with it. At that phase `rx_logic` itself (Verilato
 model's lane (tb/lane_file.sv: the measured cursors at each CTLE code, the h2 tap, the threshold LSB, the trim's and
 the path DAC's measured tables) from rst_n to READY through the register port, with the far end following its
 requests. The lane then takes rx_logic's CTLE, h1, dLev and signed h2 codes and threshold offsets (the thresholds
-as codes on its five threshold DACs; a trim or path code other than 0 stops the bench, since rx_lane ties them to
-0) and places ck0 at (eye centre − aperture); it prints model/train.py's codes beside rx_logic's. Its margins are
-read at each slicer's own sampling instant, and the model's margin by superposition over the same bits, codes
+as codes on its five threshold DACs), its five trims and its path code (on rx_lane's trim and path ports), and
+places ck0 at (eye centre − aperture); it prints model/train.py's codes beside rx_logic's. Its margins are read
+at each slicer's own sampling instant, against its threshold code plus the strongarm's trip at its trim code
+(the model's trim table), and the model's margin by superposition over the same bits, codes
 and phase gives the agreement row. The codes and phase at each corner are in doc/datasheet.md, "Lane".
 
 ## CPU ledger
