@@ -140,7 +140,8 @@ def front(r):
                                                                       r.get("ctle", c, "gain_8g_db", "%.2f"))
                                                          for c in CORNERS]),
         ("compression of the largest long run, worst code (%)", g("compress_pct", "%.2f")),
-        ("least tail Vds, full-swing transient (mV)", g("tail_vds_min_mv", "%.1f")),
+        ("least tail Vds, full-swing transient (mV; bench headroom)",
+         [r.get("headroom", c, "tail_vds_min_mv", "%.1f") for c in CORNERS]),
         ("long run at the summer / where compression reaches 10 %, code 15 (mV)",
          ["%s / %s" % (r.get("ctle", c, "summer_long_run_c15_mv", "%.1f"),
                        r.get("ctle", c, "summer_lin_range_c15_mv", "%.1f")) for c in CORNERS]),

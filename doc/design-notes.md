@@ -738,6 +738,20 @@ it (command, corner, date). Newest at the end of each block's notes.
   by side at tt (same commands, same time) spath took 883 against 899 CPU-s (two decks, tt and wires ×2) and
   ctle 92.1 against 93.0: a saving of 1 to 2 %, with every figure equal.
 
+### ctle: the faults on peaking and compression reran two full-swing transients
+- What failed: the planted faults no_ctle_cs (row peaking, at ss and ss_rlow) and front_end_limits (row
+  compress_pct, every corner) reran the whole ctle deck, whose two 2.75 ns transients at 0.8 ps (the row
+  tail_headroom's) took 60.3 of its 76.3 CPU-s at ss, where the ac took 0.6 and the DC sweeps and the tap's
+  operating points about 15: 130.2 and 264.0 CPU-s in the CI run of 57cee57. The ports bench (issue "The lane ties
+  every slicer's offset trim and the path-offset DAC to code 0") adds about 90 CPU-s a run at ss and ff.
+- Fix: the circuit moves to bench/front_end.sp; bench ctle keeps the ac, the DC transfer and the h2 tap, and a new
+  bench headroom (bench/headroom.sp) the two transients and row tail_headroom. The figure peak_in_range_c15_mv,
+  which took the DC range of one and the transient's peak of the other, is no longer printed: its two parts are
+  (summer_lin_range_c15_mv, bench ctle; summer_out_peak_c15_mv, bench headroom).
+- Shown by: `signoff sim signoff/akitap.toml ctle --corner ss` before (76.3 CPU-s), and ctle and headroom after
+  (12.0 and 47.3 CPU-s; every one of the 25 figures that both print equal to the last digit), 2026-12-23. So a
+  fault on ctle reruns about 12 CPU-s a corner in place of 76.
+
 ## The linear front end, the signed h2 tap and the model
 
 ### ctle_stage, summer: slvt input pairs went into triode on a long run

@@ -13,7 +13,7 @@ figures name their run.
 | DR4 | a common path offset goes into h1 and doubles on the −h1 slicers | the sequencer runs cal → adapt → cal at the adapted CTLE code → adapt → check → ready (rtl/seq.sv); logic bench case sequence_dr4: the states visited are exactly IDLE, REQ_IDLE1, CAL1, REQ_PRBS1, ADAPT1, REQ_IDLE2, CAL2, REQ_PRBS2, ADAPT2, CHECK, READY, and the CTLE code during CAL2 is the adapted one. The model (model/train.py, dr4): 10 mV at the summer appears after the first calibration; adapt 1 folds it into h1, the second calibration (the logic's SAR on the five trims) removes it, adapt 2 restores h1 | shown: logic part in the logic bench; the model in the CI run of fd18fa0 (`.ci/run`, clean clone, empty HOME, 2026-12-20) (bench model): the −h1 peak-distortion margin 28.93 → 49.48 mV at tt (49.88 without the offset), 10.90 → 30.50 mV at ss_rlow (30.90), 20.92 → 40.52 at ss, 21.24 → 40.84 at ff |
 | DR5 | the threshold DAC cannot reach the error threshold plus trim | trim moved into each strongarm (own 6-bit sign-magnitude; its devices doubled for the reach at SS, −40 °C: bench/unit/sa_trim.sp +126.0/−124.6 mV at tt, +69.7/−69.1 mV at SS 0.665 V −40 °C, 2026-12-20); the threshold DAC spice/tdac.sp (8-bit two's complement, a binary resistor DAC driven at CMOS levels, 0.73·vdd common mode), ×5 in the lane; bench `threshold` (every code −127…127 at every corner: mV a code, INL, the clipping code, static power, common mode against the summer's, settling and the clock's kick; rows threshold_lsb, threshold_clip, threshold_power, threshold_settle, threshold_kick); the model measures the DAC's mV a code at its corner and prints th_lsb_mv, th_max_code against th_reach_code 127; the logic clamps every threshold code within ±127 with flags (logic bench case adapt_bitexact) | shown in private runs of bench threshold (`signoff sim` on a configuration holding that bench, 2026-12-20): 2.437 / 2.314 / 2.310 / 2.560 mV a code at tt / ss / ss_rlow / ff, INL ≤ 0.0072 LSB, no code clipped (clip_code 128), the reach 294 mV at ss_rlow; sign-off figures in the CI run named in the README |
 | DR6 | path offsets exceed a ±50 mV trim | the offset bench (bench/offset.py, sign-off bench `offset`): 30 seeded draws a corner (1001–1030) of bias, rx_term in cal, CTLE ×2 at the reset code, the summer with its path-offset DAC, and the five slicers with their sr_latches and threshold DACs, 8 mV σ on every transistor; prints the path's offset (path_sigma_mv), each slicer's before trim (sigma_mv), the codes each draw needs, the saturated codes (sat_count) and the trim's reach (range_mv, row trim_range ≥ 50 mV each way); `make offset-mc` runs 200 draws at one corner outside CI | shown in the CI run named in the README (`.ci/run`, clean clone, empty HOME, 2026-12-21): path σ 32.54 / 25.69 / 21.44 / 38.21 mV and before trim σ 41.20 / 36.00 / 32.49 / 46.04 mV at tt / ss / ss_rlow / ff, no path or trim code saturated, the trim's reach 108 / 127 / 162 / 97 mV each way (row trim_range met); `make offset-mc` at ss_rlow stopped after 125 of its 200 draws (pending, offset-mc) |
-| DR7 | CML headroom counted at balance; fixed tails lose gain at R−20 % | constant-swing bias (spice/bias.sp: tails = 0.30 V / R·rscale); bench `ctle` prints `tail_vds_min_mv` from a full-swing transient with long runs on the pads, gated by the project's own row `tail_headroom` ≥ 80 mV at every corner; the lane runs at ss_rlow (rows `prbs16`, `margin`) | shown: least tail Vds 206 mV tt, 198 ss, 162 ss_rlow, 220 ff (`signoff sim signoff/akitap.toml ctle --corner C`, 2026-12-19); lane margin at ss_rlow in the README's table |
+| DR7 | CML headroom counted at balance; fixed tails lose gain at R−20 % | constant-swing bias (spice/bias.sp: tails = 0.30 V / R·rscale); bench `headroom` prints `tail_vds_min_mv` from a full-swing transient with long runs on the pads, gated by the project's own row `tail_headroom` ≥ 80 mV at every corner; the lane runs at ss_rlow (rows `prbs16`, `margin`) | shown: least tail Vds 206 mV tt, 198 ss, 162 ss_rlow, 220 ff (`signoff sim signoff/akitap.toml ctle --corner C`, 2026-12-19); lane margin at ss_rlow in the README's table |
 | DR8 | the logic's reset stops its own clock | div4 reset only by the power-on rstb, synchronised on its clock; the odd div4 takes the even ck2g as its rstb (loads the even count). Unit deck bench/unit/dig_div4.sp: rstb released at 8 offsets across 125 ps, even/odd skew −63.564 ps at every offset, 0 period errors (tt, 2026-12-19); two dividers that each synchronise rstb gave −62.5 ps or +62.5 ps by offset. The logic has no port to the lane's dividers; its word clock divider is reset by rst_n alone. Logic bench cases power_reset (wclk is ck2g/4 from two ck2g periods after rst_n on, and keeps running through CTRL.run 1→0→1 and a SAFE state) and timeouts (wclk runs in SAFE after each step's time-out) | shown: divider (unit deck, tt only) and logic (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13) |
 | DR9 | the PRBS7 checker can lock on a dead lane | rtl/prbs7_chk.sv: never seeds from a constant run, locks after four matching words (128 bits), counts bits and errors only while locked (saturating), re-seeds after 16 errors in a word; loss of signal (rtl/los_det.sv) freezes adaptation; bounded retries (rtl/seq.sv). Logic bench cases checker_prbs (locks on PRBS7 from any phase, 0 errors; at 1e-2 injected errors the count equals the injected count), checker_dead (all 0, all 1, 1010 never lock or count; one bad seed bit re-seeds, then locks), los_freeze, timeouts (a check with injected errors fails, retries, SAFE). The lane's own checker, model/prbs.py (bit by bit, the same rules), has tests/test_prbs.py | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13; unit tests in CI) |
 | DR10 | the h2 tap moved inside the slicer's aperture; model and lane margins measured different things | h2_ser switches ≥ 15 ps after each edge (unit deck bench/unit/dig_h2ser.sp, both signs: first movement 16.1 ps at ff, 95 % settled 43.7 ps at ss, 2026-12-20); the h2-aperture unit deck bench/unit/h2_aperture.sp (front end at code 15, h2 at code 63 swinging from +T to −T 15 ps after the clock): the slicer's 50 % point moves by 0 ps (below its 0.03 ps step) at tt, ss and ff, 2026-12-20; a step at 0 ps flips the decision. The model's margin by superposition over the lane's own bits, codes and phase (bench/lane.py, row agreement), and separately its peak-distortion worst case (bench model, margin_mv) | shown: agreement in the CI run of fd18fa0 (`.ci/run`, clean clone, empty HOME, 2026-12-20), 0.06–2.11 % at the four corners; the model's worst case 31.52–50.52 mV below the PRBS7 margins 36.33–56.82 mV |
@@ -42,7 +42,7 @@ figures name their run.
 | case | finding | test or run that shows it | status |
 |---|---|---|---|
 | 1 | adaptation gated on checker lock can deadlock | adaptation is gated on loss of signal only (rtl/adapt.sv, rtl/seq.sv); the check step requires lock after adaptation. Logic bench case closed_eye: a lane whose h1 cursor closes the eye at the reset codes reaches READY; case los_freeze: codes do not move while the far end is idle, and adaptation resumes after | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13) |
-| 2 | first CTLE stage's tail headroom at the signal's peak | the ctle bench's full-swing transient, row `tail_headroom` | shown (README's table) |
+| 2 | first CTLE stage's tail headroom at the signal's peak | the headroom bench's full-swing transient, row `tail_headroom` | shown (README's table) |
 | 3 | the second calibration needs an idle far end that nothing requests | status and port bits req_idle and req_prbs, the sequencer waits for the user's acknowledgement (CTRL.ack) before each cal and each adapt. Logic bench case obey_requests: a far end that obeys only the requests; READY, locked, 0 errors, no calibration cycle with data and no adapt or check cycle without | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13) |
 | 4 | the second calibration runs with the adapted h2 tap on | the h2 output is forced to code 0 while cal = 1 and the adapted code restored after (rtl/rx_logic.sv). Logic bench case cal_h2_live (h2 −20 codes before the first cal, the adapted h2 of at least 15 codes before the second): h2_mag = 0 in every calibration cycle, residuals within bound. Planted fault `h2_live_in_cal` (the forcing removed) fails it: residuals up to 18.4 mV in the first calibration | shown (`signoff sim signoff/akitap.toml logic --corner tt`, 2026-12-20: failures 0, cases 13; the fault through `signoff run build/dev/logic.toml --only faults`, a private configuration, 2026-12-20: caught by spec:logic_failures) |
 

@@ -122,7 +122,8 @@ step is 2 ps (doc/design-notes.md).
 ## Repository
 
 `spice/` leaf blocks, one subcircuit a file, and the parents `rx_slice.sp`, `rx_lane.sp` ·
-`bench/` sign-off decks (`channel.sp`, `ctle.sp`, `spath.sp`), the lane and model scripts (`lane.py`,
+`bench/` sign-off decks (`channel.sp`, `ctle.sp` and `headroom.sp` on the front end of `front_end.sp`, `spath.sp`), the lane's code
+ports (`ports.py`), the lane and model scripts (`lane.py`,
 `model.py`, with `lane_sim.py`, `lane_recover.py`; `aperture.sp`, which both run; `gen_spath.py`, the
 generator of `spath.sp`), the threshold DAC's bench (`threshold.py`), the mismatch bench (`offset.py`, driving
 ngspice's shared library through `ngshared.py`), behavioural stand-ins (`bench/behav/`, development only: their figures print as `behav_*`) ·
