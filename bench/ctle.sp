@@ -3,7 +3,8 @@ ctle: both CTLE stages in cascade, loaded by the summer as in the lane; ac peaki
 * loaded as in the lane: stage 2 drives the summer, the summer drives five StrongARMs):
 *   peaking_db = |H(8 GHz)| over |H(DC)| in dB, gain_dc_db, gain_8g_db.
 * Figures (DC transfer, the row compress_pct, DR12): the far-end driver's long run, x = +-1 (+-450 mV a leg open
-* circuit behind 50 ohm: 900 mVppd; the trace's small DC resistance neglected, the conservative side) into
+* circuit behind 50 ohm: 900 mVppd into a matched 100 ohm load; the trace's small DC resistance neglected, the
+* conservative side) into
 * rx_term at the corner's rscale, swept from -2.4 to 2.4 at codes 15, 8 and 0, the h2 tap at code 0; y the
 * summer's differential output (loaded by the five StrongARMs):
 *   compress_cNN_pct = 1 - (y(x) - y(0))/(g_small*x) at x = +1 and -1, the worse, g_small the slope at 0

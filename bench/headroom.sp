@@ -1,7 +1,8 @@
 headroom: the front end at full swing; the least drain voltage of every CML tail in a transient with long runs on the pads
 * Figures (tran; the headroom rule of the plan's "Voltage budget": every CML tail keeps Vds >= 80 mV at the
-* signal's peak): the far-end driver (900 mVppd: +-450 mV a leg behind 50 ohm, 20 ps edges) into rx_term
-* through a stand-in for the trace that keeps its full DC level (one pole at 1.28 GHz: 16 dB at 8 GHz, so
+* signal's peak): the far-end driver (900 mVppd into a matched 100 ohm load: +-450 mV a leg open circuit
+* behind 50 ohm, 20 ps edges) into rx_term through a stand-in for the trace that keeps its full DC level (one
+* pole at 1.28 GHz: 16 dB at 8 GHz, so
 * the edges are as slow as the trace makes them and the CTLE's overshoot is the lane's), with 150 fF pads;
 * long runs of 10 bits put +-225 mV a side on the pads at 50 ohm (+-245 mV at R+20 %), more than the
 * trace's +-218 mV and the review's +-200 mV. Run at the corner being run, at code 15 and again at code 0

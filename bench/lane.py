@@ -3,8 +3,9 @@
 A command bench (signoff/akitap.toml, bench "lane"), run once a corner from the project root with signoff's
 environment. In the run folder ($SIGNOFF_DIR) it:
  1. writes the lane deck: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, spice/rx_slice.sp, spice/rx_lane.sp, the channel
-    (bench/channel_trace.sp), the far-end driver (PRBS7 x^7+x^6+1 from PRBS7_SEED, 900 mVppd: each leg
-    +-450 mV behind 50 ohm, 20 ps linear edges, AC-coupled by ideal 100 nF), the bench clocks ck0..ck270
+    (bench/channel_trace.sp), the far-end driver (PRBS7 x^7+x^6+1 from PRBS7_SEED, 900 mVppd into a matched
+    100 ohm load: each leg +-450 mV open circuit behind 50 ohm, 20 ps linear edges, AC-coupled by ideal 100 nF),
+    the bench clocks ck0..ck270
     (ideal 0..vdd squares at gbps/2 GHz, 10 ps edges), rstb, vcm (0.55 V), the bias reference at iref, and the
     code ties (CTLE, h2, the five threshold DACs' codes, the five trims and the path code, each bit at vdd or
     0). Only the driver, channel,

@@ -1,5 +1,6 @@
 fe_lin: front-end large-signal DC transfer, pads to summer output, codes 15, 8 and 0 (unit deck)
-* The far-end driver's long run: +-450 mV a leg open circuit (900 mVppd) behind 50 ohm, into rx_term.
+* The far-end driver's long run: +-450 mV a leg open circuit behind 50 ohm (900 mVppd into a matched 100 ohm
+* load), into rx_term.
 * Prints, for each code, each stage's small-signal DC gain (gain_stage1 from rx_term's output), its
 * differential output (mV) at the full long run and the compression from the pads to that output,
 * 1 - y(x_large)/(g_small*x_large) in % (cumulative: stage 2's includes stage 1's), g_small the slope at 0;

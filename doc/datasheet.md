@@ -27,7 +27,7 @@ was tried) is in doc/design-notes.md; the review items (DR…) in doc/review.md.
 | data rate | 16 Gb/s NRZ (20 Gb/s stretch row at tt) |
 | supply, temperature | 0.7 V ±5 %; −40…125 °C |
 | corners | tt (TT, 0.70 V, 25 °C); ss (SS, 0.665 V, 125 °C, R +20 %, C +10 %); ss_rlow (as ss, R −20 %); ff (FF, 0.735 V, −40 °C, R −20 %, C −10 %); "wires ×2": every node's 0.15 fF doubled |
-| channel | board trace, RLGC ladder with skin and dielectric loss, 150 fF pad and ESD each end; far-end driver 900 mVppd, 20 ps edges, 50 Ω |
+| channel | board trace, RLGC ladder with skin and dielectric loss, 150 fF pad and ESD each end; far-end driver 900 mVppd into a matched 100 Ω load (each leg ±450 mV open circuit behind 50 Ω), 20 ps edges |
 | clocks | 8 GHz quadrature (ck0, ck90, ck180, ck270) from the bench; words at 500 MHz |
 | mismatch | 8 mV σ threshold offset a transistor (offset bench only; the lane runs nominal devices) |
 
