@@ -36,7 +36,8 @@ Vdat dat 0 PWL(
 Rch dat datf 1k
 Cch datf 0 124f
 * Far-end driver: 0.55 V CM, +-0.45 V a leg open-circuit behind 50 ohm a leg (900 mVppd into a matched
-* 100 ohm load). Vdc (0 V in the ac and tran) is the DC transfer's long run, in the same units as the data (+-1 = the driver's full swing).
+* 100 ohm load). Vdc (0 V in the ac and tran) is the DC transfer's long run, in the same units as the data
+* (+-1 = the driver's full swing).
 Vdc ddc 0 0
 Bsp srcp 0 V = 0.55 + 0.45*(v(datf) + v(ddc))
 Bsn srcn 0 V = 0.55 - 0.45*(v(datf) + v(ddc))

@@ -3,9 +3,9 @@
 *        common-mode reference, 0.55 V; decoupled here), cal (high: shunt outp-outn for offset cal).
 * Each leg is 50 ohm to the centre tap, split 22.5 + 27.5 ohm: the CTLE sees 0.55 of the pad voltage.
 * The flat attenuator sets the front end's level (DR12). The far-end driver's long run (900 mVppd into a
-* matched 100 ohm load: each leg +-450 mV open circuit behind 50 ohm) puts 450 mV differential on the pads at tt (491 mV at R+20 %, ss), so stage 1
-* sees at most 270 mV at DC, which the CTLE's low DC gain (spice/ctle_stage.sp) keeps inside every later
-* stage's range. What limits the level now is the single-bit pulse at the CTLE's HF gain: the front end
+* matched 100 ohm load: each leg +-450 mV open circuit behind 50 ohm) puts 450 mV differential on the
+* pads at tt (491 mV at R+20 %, ss), so stage 1 sees at most 270 mV at DC, which the CTLE's low DC gain
+* (spice/ctle_stage.sp) keeps inside every later stage's range. What limits the level now is the single-bit pulse at the CTLE's HF gain: the front end
 * must reproduce it within 3 % of its peak at full swing (the model's transient check), and its peak at
 * the summer follows the termination (R+20 % puts 1.22 times the pad voltage of R-20 %) and gm, so it is
 * highest at ss and lowest at ss_rlow, where the main cursor sets the margin. At 0.55 the pulse's peak at
