@@ -162,6 +162,15 @@ class NgShared:
         self.lib.ngSpice_Circ(arr)
         self.check("loading the circuit")
 
+    def transient(self, source, point, step, bound, tmax):
+        """A transient of the loaded circuit, its sources, points and steps from the controller's callbacks, to
+        bound or until v(done) rises past 0.5 (the circuit's end mark)."""
+        self.source = source
+        self.point, self.step = point, step
+        self.command("stop when v(done) > 0.5")
+        self.command("tran 1p %.6g 0 %.6g" % (bound, tmax))
+        self.point = self.step = None
+
     def vector(self, name):
         """The real values of a vector of the current plot."""
         p = self.lib.ngGet_Vec_Info(name.encode())

@@ -855,11 +855,7 @@ def run_transient(ng, make, vdd, name, bound):
             else:
                 drv.nodeset_file = os.path.join(os.path.dirname(os.path.abspath(ng.log.name)), "op_nodeset.txt")
         ng.load(text)
-        ng.source = lambda n, t: drv.src[n](t)
-        ng.point, ng.step = drv.point, drv.step
-        ng.command("stop when v(done) > 0.5")
-        ng.command("tran 1p %.6g 0 %.6g" % (bound, TMAX))
-        ng.point = ng.step = None
+        ng.transient(lambda n, t: drv.src[n](t), drv.point, drv.step, bound, TMAX)
         try:
             ng.check(name)
         except ngshared.NgError as e:

@@ -352,7 +352,7 @@ class Controller:
         return min(delta, TMAX)
 
 
-def circuit(corner, cells, xlane, r0, tck, tend):
+def circuit(corner, cells, xlane, r0, tck):
     """The lane's transient: rx_lane, the ideal clocks, the pads from u, the codes from the controller."""
     d = ["akitap ports bench: rx_lane's trim and path ports, %s" % corner.name,
          '.include "%s"' % corner.header, cells.rstrip("\n"),
@@ -432,12 +432,8 @@ def main():
     bound = 200 * tck
     ng = ngshared.NgShared(ngshared.osdi_path(), os.path.join(corner.dir, "ngspice.log"))
     ctl = Controller(ng, corner.vdd, r0, tck, ap)
-    ng.load(circuit(corner, cells, xlane, r0, tck, bound))
-    ng.source = lambda n, t: ctl.src[n](t)
-    ng.point, ng.step = ctl.point, ctl.step
-    ng.command("stop when v(done) > 0.5")
-    ng.command("tran 1p %.6g 0 %.6g" % (bound, TMAX))
-    ng.point = ng.step = None
+    ng.load(circuit(corner, cells, xlane, r0, tck))
+    ng.transient(lambda n, t: ctl.src[n](t), ctl.point, ctl.step, bound, TMAX)
     try:
         ng.check("the ports bench's transient")
     except ngshared.NgError as e:
