@@ -170,10 +170,11 @@ Figures of the CI run of 57cee57, 2026-12-22 (doc/figures.py).
 `plots/channel_loss.png` (schematic): the trace's loss and its pulse, transient against the IFFT of S21;
 `doc/plots/plot_channel.py` on the channel folder of the CI run of 57cee57 (tt, 2026-12-22).
 
-## Front end (sign-off bench `ctle`; schematic)
+## Front end (sign-off benches `ctle` and `headroom`; schematic)
 
 rx_term passes 0.55 of the pad voltage. Each CTLE stage has a fixed 750 Ω source resistance and a 240 Ω
 resistor in series with its capacitor bank (7.5 fF a code step); the summer has no degeneration capacitor.
+Bench ctle runs the ac response, the DC transfer and the h2 tap; bench headroom the two full-swing transients.
 Rows: peaking ≥ 11 dB at code 15 at ss and ss_rlow; own rows: least tail Vds ≥ 80 mV, compression of the
 largest long run ≤ 10 % (negative is expansion).
 
@@ -239,7 +240,7 @@ Figures of the CI run of 57cee57, 2026-12-22 (doc/figures.py).
 The power row is at tt; at ss_rlow and ff a DAC draws more than 20 µW (five of them 0.127 mW of the lane's 6.2 mW
 at ff).
 
-## Offset and trim (sign-off benches `offset` and `trim`; schematic)
+## Offset and trim (sign-off benches `offset`, `trim` and `ports`; schematic)
 
 The offset bench runs the logic's own calibration (rtl/offset_cal.sv, held bit-exact with the bench by
 tests/test_offset_cal.py: the path-offset DAC, then each slicer's trim, then each slicer's threshold offset) on
@@ -248,8 +249,11 @@ threshold DACs, 8 mV σ a device. **Row offset is the worst |residual| after tri
 draws of five)**, at threshold code 0; threshold_error is the worst residual of the speculative thresholds
 against the error slicer after the whole calibration; trim_range the nominal trim's reach each way. The trim
 bench clocks one strongarm at 8 GHz and compares its trip after 16 cycles of 0s and of 1s at trim codes 0, ±1,
-±3, ±7, ±15, ±31 (row trim_memory_mv ≤ 0.5 mV). Rows: offset ≤ 12 mV; trim_range ≥ 50 mV; own rows
-threshold_error ≤ 5 mV, trim_memory_mv ≤ 0.5 mV.
+±3, ±7, ±15, ±31 (row trim_memory_mv ≤ 0.5 mV). The ports bench sends the trims and the path code through
+rx_lane's own ports and instance lines at ss and ff: the whole lane under its clock, each slicer's trip at trims 0,
++31 and −31 by bisection on the pads, the ±31 trips read with the path code at ∓63 to bring them within the front
+end's reach (row trim_reach_lane ≥ 50 mV, the least of the ten shifts). Rows: offset ≤ 12 mV; trim_range
+≥ 50 mV; own rows threshold_error ≤ 5 mV, trim_memory_mv ≤ 0.5 mV, trim_reach_lane ≥ 50 mV.
 
 <!-- figures offset -->
 Figures of the CI run of 57cee57, 2026-12-22 (doc/figures.py).
