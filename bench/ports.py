@@ -42,7 +42,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))                     # bench/: the lane's scripts
 
-import lane  # noqa: E402  (the reset state of the lane's storage nodes)
+import lane  # noqa: E402  (the lane deck's reset state, supply net and references)
 import lane_sim as ls  # noqa: E402
 import ngshared  # noqa: E402
 

@@ -20,8 +20,8 @@ the bathtub and the adaptation. It is a pre-layout design: no analog block is dr
 
 ## Results
 
-The rows of the specification as `signoff run signoff/akitap.toml` judged them in the CI run of 57cee57 (`.ci/run`
-on a clean clone with an empty HOME → `make test`, 2026-12-22: SIGNOFF PASS, 30 of 30 spec items, 10 of 10
+The rows of the specification as `signoff run signoff/akitap.toml` judged them in the CI run of bfff999 (`.ci/run`
+on a clean clone with an empty HOME → `make test`, 2026-12-23: SIGNOFF PASS, 31 of 31 spec items, 10 of 10
 planted faults caught). "From" says whether a figure is the schematic's (the transistor netlists in ngspice, no
 block extracted), the model's, the logic bench's or the flow's. The lane's margin is that of nominal slicers; a
 trimmed part's is the model's row margin_offset. Row offset is the worst of 150 slicers a corner (30 draws of
@@ -33,7 +33,7 @@ five). Every figure at every corner, with its run: doc/datasheet.md.
 | `prbs16` PRBS7 errors, 16 Gb/s | ≤ 0 | 0 at tt, ss, ss_rlow, ff | schematic | met |
 | `bits16` bits checked after training | ≥ 508 | 512 at every corner | schematic | met |
 | `margin` sampling margin, worst slicer | ≥ 25 mV | 36.45 (ss_rlow); 46.25 ss, 49.51 ff, 54.50 tt | schematic | met |
-| `agreement` model against transistors | ≤ 20 % | 1.64 (ff); 1.56 tt, 1.41 ss, 0.76 ss_rlow | model and schematic | met |
+| `agreement` model against transistors | ≤ 20 % | 1.64 (ff); 1.56 tt, 1.42 ss, 0.77 ss_rlow | model and schematic | met |
 | `energy` analog energy per bit | ≤ 0.8 pJ/bit | 0.2950 (tt) | schematic | met |
 | `peaking` CTLE peaking, code 15 | ≥ 11 dB | 11.51 (ss_rlow); 12.85 ss | schematic | met |
 | `loop_delay` h1 loop, held, 25 mV, trims 0 and ±31 | ≤ 62.5 ps | 40.21 (ss_rlow); 39.90 ss, 28.48 tt, 21.48 ff | schematic | met |

@@ -33,8 +33,8 @@ was tried) is in doc/design-notes.md; the review items (DR…) in doc/review.md.
 
 ## Results against the specification
 
-The sign-off's table of the CI run of 57cee57 (`.ci/run` on a clean clone → `make test` → `signoff run
-signoff/akitap.toml`, 2026-12-22; SIGNOFF PASS, 30 of 30 spec items, 10 of 10 planted faults caught) is the
+The sign-off's table of the CI run of bfff999 (`.ci/run` on a clean clone → `make test` → `signoff run
+signoff/akitap.toml`, 2026-12-23; SIGNOFF PASS, 31 of 31 spec items, 10 of 10 planted faults caught) is the
 README's results table; the tables below give every row at every corner with the figures beside it.
 
 ## Lane (sign-off bench `lane`; schematic, with the model's figures marked)
@@ -52,7 +52,7 @@ model's row margin_offset: the model's peak-distortion margin with 5 mV left on 
 speculative threshold after calibration (row ≥ 25 mV; the row "margin_offset" below).
 
 <!-- figures lane -->
-Figures of the CI run of 57cee57, 2026-12-22 (doc/figures.py).
+Figures of the CI run of bfff999, 2026-12-23 (doc/figures.py).
 
 | | tt | ss | ss_rlow | ff | tt, 20 Gb/s | ss, wires ×2 |
 |---|---|---|---|---|---|---|
@@ -62,12 +62,12 @@ Figures of the CI run of 57cee57, 2026-12-22 (doc/figures.py).
 | PRBS7 errors / bits checked (schematic) | 0 / 512 | 0 / 512 | 0 / 512 | 0 / 512 | 0 / 512 | 0 / 512 |
 | sampling margin, worst speculative slicer (mV; schematic, nominal slicers) | 54.50 | 46.25 | 36.45 | 49.51 | 32.76 | 42.99 |
 | even +h1, even −h1, odd +h1, odd −h1 (mV; schematic) | 54.50, 56.77, 55.09, 57.54 | 46.43, 46.78, 46.25, 46.33 | 36.45, 36.84, 37.01, 37.50 | 49.91, 49.51, 50.42, 49.70 | 32.76, 34.55, 33.32, 35.39 | 43.90, 44.68, 42.99, 45.59 |
-| model's margin over the same bits, codes and phase (mV) | 55.35 | 46.90 | 36.73 | 50.33 | 33.49 | 45.81 |
-| agreement (%) | 1.56 | 1.41 | 0.76 | 1.64 | 2.25 | 6.58 |
+| model's margin over the same bits, codes and phase (mV) | 55.35 | 46.91 | 36.73 | 50.33 | 33.49 | 45.82 |
+| agreement (%) | 1.56 | 1.42 | 0.77 | 1.64 | 2.25 | 6.59 |
 | model: peak-distortion margin, DFE on / off (mV) | 48.39 / 37.45 | 41.22 / 32.04 | 30.60 / 26.18 | 42.31 / 35.96 | 24.30 / 16.31 | 38.02 / 30.96 |
 | model: margin_offset, 5 mV off each threshold (mV) | 44.40 | 36.59 | 26.87 | 37.76 | 20.31 | 34.15 |
 | energy (pJ/bit; schematic) | 0.2950 | 0.2374 | 0.3273 | 0.3862 | 0.2403 | 0.2427 |
-| CPU of the run, model and rx_logic included (CPU-s) | 966.7 | 882.1 | 882.5 | 969.5 | 707.1 | 721.9 |
+| CPU of the run, model and rx_logic included (CPU-s) | 815.9 | 772.8 | 784.8 | 833.2 | 725.6 | 764.1 |
 <!-- end figures -->
 
 Rows: PRBS7 error-free (≤ 0 errors, ≥ 508 bits) at every corner and at 20 Gb/s at tt (stretch); sampling margin
@@ -156,7 +156,7 @@ every cell, 150 fF pad and ESD capacitance each end. Rows: loss 16.0–16.5 dB a
 pulse within 5 % of the inverse FFT of its S21.
 
 <!-- figures channel -->
-Figures of the CI run of 57cee57, 2026-12-22 (doc/figures.py).
+Figures of the CI run of bfff999, 2026-12-23 (doc/figures.py).
 
 | | tt |
 |---|---|
@@ -179,14 +179,14 @@ Rows: peaking ≥ 11 dB at code 15 at ss and ss_rlow; own rows: least tail Vds �
 largest long run ≤ 10 % (negative is expansion).
 
 <!-- figures front -->
-Figures of the CI run of 57cee57, 2026-12-22 (doc/figures.py).
+Figures of the CI run of bfff999, 2026-12-23 (doc/figures.py).
 
 | | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
 | CTLE peaking, code 15 (dB) | 13.39 | 12.85 | 11.51 | 12.86 |
 | cascade gain at DC / at 8 GHz, code 15 (dB) | −12.27 / 1.12 | −12.66 / 0.19 | −12.49 / −0.98 | −11.98 / 0.88 |
 | compression of the largest long run, worst code (%) | −1.09 | 1.38 | 0.18 | −1.43 |
-| least tail Vds, full-swing transient (mV) | 123.2 | 142.1 | 129.5 | 117.8 |
+| least tail Vds, full-swing transient (mV; bench headroom) | 123.2 | 142.1 | 129.5 | 117.8 |
 | long run at the summer / where compression reaches 10 %, code 15 (mV) | 75.9 / 140.5 | 69.9 / 104.1 | 56.9 / 103.6 | 74.4 / 157.8 |
 | h2 tap, mV a code; at code 63 (mV) | 1.271; 78.3 | 1.249; 75.1 | 1.216; 71.7 | 1.289; 80.3 |
 <!-- end figures -->
@@ -201,7 +201,7 @@ hold latch, with a 25 mV input, both select values, at trims 0 and ±31. Row ≤
 doubled at ss a stretch row.
 
 <!-- figures spath -->
-Figures of the CI run of 57cee57, 2026-12-22 (doc/figures.py).
+Figures of the CI run of bfff999, 2026-12-23 (doc/figures.py).
 
 | | tt | ss | ss_rlow | ff | ss, wires ×2 |
 |---|---|---|---|---|---|
@@ -223,7 +223,7 @@ is a ratio of resistors times vdd. One DAC loaded by its strongarm, clocked, eve
 clock's kick ≤ 0.25 LSB.
 
 <!-- figures threshold -->
-Figures of the CI run of 57cee57, 2026-12-22 (doc/figures.py).
+Figures of the CI run of bfff999, 2026-12-23 (doc/figures.py).
 
 | | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
@@ -234,7 +234,7 @@ Figures of the CI run of 57cee57, 2026-12-22 (doc/figures.py).
 | static power at code 0 / full scale (µW) | 18.59 / 13.04 | 15.79 / 11.60 | 22.70 / 16.44 | 25.44 / 17.79 |
 | full-scale step to half an LSB (ps) | 920 | 1171 | 796 | 669 |
 | the clock's kick, averaged / at a rising edge (LSB) | 0.0004 / 0.73 | 0.0024 / 0.55 | 0.0007 / 0.50 | 0.0011 / 1.00 |
-| CPU-s | 35.2 | 32.9 | 32.6 | 31.5 |
+| CPU-s | 35.0 | 33.5 | 33.4 | 34.3 |
 <!-- end figures -->
 
 The power row is at tt; at ss_rlow and ff a DAC draws more than 20 µW (five of them 0.127 mW of the lane's 6.2 mW
@@ -256,17 +256,19 @@ end's reach (row trim_reach_lane ≥ 50 mV, the least of the ten shifts). Rows: 
 ≥ 50 mV; own rows threshold_error ≤ 5 mV, trim_memory_mv ≤ 0.5 mV, trim_reach_lane ≥ 50 mV.
 
 <!-- figures offset -->
-Figures of the CI run of 57cee57, 2026-12-22 (doc/figures.py).
+Figures of the CI run of bfff999, 2026-12-23 (doc/figures.py).
 
 | | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
 | worst \|residual\| after trim, 150 slicers (mV; row offset) | 6.25 | 6.25 | 8.25 | 3.75 |
 | worst threshold error against the error slicer (mV) | 3.200 | 3.465 | 3.465 | 3.840 |
 | the trim's reach, nominal, least way (mV) | 110 | 127 | 163 | 99 |
+| the trim's reach through rx_lane's trim ports, least of ten (mV; bench ports) | not run | 139.6 | not run | 112.2 |
+| the path code −63 / +63 through rx_lane's path port, at the summer (mV; bench ports) | not run | 115.2 / −114.5 | not run | 129.3 / −128.6 |
 | σ before trim, path and slicer, of 150 (mV) | 40.16 | 35.02 | 31.49 | 44.80 |
 | σ of the residual after trim (mV) | 2.21 | 2.43 | 3.42 | 1.88 |
 | saturated codes | 0 | 0 | 0 | 0 |
-| CPU of the bench (CPU-s) | 438 | 436 | 476 | 510 |
+| CPU of the bench (CPU-s) | 413 | 427 | 430 | 434 |
 | trim under the clock: trips after 0s and 1s, worst code (mV; bench trim) | 0.008 | 0.025 | 0.033 | 0.011 |
 | clocked shift against single strobes (%; bench trim) | 1.68–2.89 | 1.71–3.23 | 1.55–2.69 | 1.48–2.56 |
 <!-- end figures -->
@@ -293,7 +295,7 @@ peak-distortion eye, the statistical BER with 1 ps rms random jitter and the bat
 ≥ 0.20 UI at 1e-12; adaptation ≤ 20,000 words; own rows margin_offset ≥ 25 mV and trim_step ≤ 15.9 mV.
 
 <!-- figures model -->
-Figures of the CI run of 57cee57, 2026-12-22 (doc/figures.py).
+Figures of the CI run of bfff999, 2026-12-23 (doc/figures.py).
 
 | | tt | ss | ss_rlow | ff | ss, wires ×2 |
 |---|---|---|---|---|---|
@@ -307,7 +309,7 @@ Figures of the CI run of 57cee57, 2026-12-22 (doc/figures.py).
 | transient pulse against the ac-built one (%) | 1.46 | 1.75 | 1.08 | 0.98 | 1.58 |
 | trim under the clock: largest step (mV); mV a code | 5.701; 3.618 | 6.723; 4.212 | 9.253; 5.419 | 4.936; 3.291 | 11.701; 3.972 |
 | threshold DAC (mV a code); aperture (ps) | 2.4374; 11.09 | 2.3135; 14.75 | 2.3104; 14.90 | 2.5595; 8.62 | 2.3135; 16.82 |
-| CPU of the bench (CPU-s) | 179.7 | 144.1 | 159.0 | 159.7 | 121.8 |
+| CPU of the bench (CPU-s) | 124.2 | 119.4 | 135.3 | 129.0 | 110.5 |
 <!-- end figures -->
 
 Voltage budget at tt (per side at the slicer input, from the model's log of that run): h0 70.45 mV; h1 −3.63 mV
@@ -332,15 +334,15 @@ sessions of the routed, extracted logic at the slow and the fast corner. Rows: l
 setup slack ≥ 0 (slow), hold slack ≥ 0 (fast), DRC violations ≤ 0.
 
 <!-- figures logic -->
-Figures of the CI run of 57cee57, 2026-12-22 (doc/figures.py).
+Figures of the CI run of bfff999, 2026-12-23 (doc/figures.py).
 
 | | no corner |
 |---|---|
-| logic bench: cases, failures; CPU-s | 20, 0; 89.7 |
+| logic bench: cases, failures; CPU-s | 20, 0; 72.4 |
 | flow: setup slack, slow; hold slack, fast (ns) | +0.0641; +0.0248 |
 | flow: DRC violations; cells; area (µm²) | 0; 9131; 1145.8 |
 | flow: its own two-corner setup / hold (ns; not rows) | −0.0092 / −0.1287 |
-| flow: CPU-s | 1623.7 |
+| flow: CPU-s | 1758.4 |
 <!-- end figures -->
 
 The flow bench's CPU is over its 900 CPU-s (`signoff/pending`, flow-cpu). The flow's own `make lvs` fails as

@@ -18,14 +18,14 @@ asap7 platform sets no CDL file); nothing gates on it. `.ci/run` installs the sy
 
 ## The last CI run
 
-Run: the CI run of commit 57cee57 (`.ci/run` with an empty HOME → `make test` → `signoff run
-signoff/akitap.toml`, clean clone, 2026-12-22): 278 unit tests passed (one expected failure, listed); the spec
-check passed, 30 of 30 items; the ten planted faults were caught (front_end_limits → compress_pct, 13.48 % at ss;
+Run: the CI run of commit bfff999 (`.ci/run` with an empty HOME → `make test` → `signoff run
+signoff/akitap.toml`, clean clone, 2026-12-23): 302 unit tests passed (one expected failure, listed); the spec
+check passed, 31 of 31 items; the ten planted faults were caught (front_end_limits → compress_pct, 13.48 % at ss;
 no_skin → channel_loss, 8.78 dB; no_ctle_cs → peaking, −0.74 dB; hold_transparent → loop_delay, no delay printed;
 h2_live_in_cal → logic_failures, 5; cal_live_unchecked → logic_failures, 1; latency_floors_gone →
 logic_failures, 2; trim_bit_dead → trim_step, 29.6–43.5 mV; attenuator_swapped → margin_offset at ss_rlow, 20.7
-mV; hold_margin_sign → flow_hold, −0.0042 ns); verdict SIGNOFF PASS; 2,756 s of wall (spec 1,752 s, faults 924
-s). The commits after it change only documents.
+mV; hold_margin_sign → flow_hold, −0.004 ns, its flow stopped at the global route); verdict SIGNOFF PASS; 2,419 s
+of wall (spec 1,765 s, faults 589 s). The commits after it change only documents and comments.
 The lane's codes come from rx_logic trained on the model's lane at each deck, with the lane's latency between a
 code and its effect (DR26), loss of signal by amplitude (DR25) and the codes frozen at their means at the end of
 each adapt step: CTLE, h1, dLev, h2 14 / 0 / 28 / −10 at tt, 10 / 1 / 25 / −7 at ss, 14 / 2 / 20 / −5 at
@@ -70,54 +70,53 @@ adaptation, the lane's bit recovery; the faults' from signoff's folders of their
 benches, faults and both, beside half of the CPU reference run (a run of `.ci/run` on 11c854c: 7,392.1 CPU-s of
 benches and 2,661.9 of fault reruns). The totals are reported, not gated: CPU seconds depend on the machine, so the
 budget is judged by ratios of runs on one machine. CI fails when a run or a fault's rerun records no CPU time. The
-sign-off is not at half the reference yet (`signoff/pending`, cpu-half): the flow's fault now stops at the global
-route (351.7 against 1,502.5 CPU-s, flow/run.py on a patched copy, 2026-12-22); the lane's step cuts tried moved
-its margin and were not taken.
+sign-off is not at half the reference yet (`signoff/pending`, cpu-half); the lane's step cuts tried moved its
+margin and were not taken.
 
-CPU seconds of each bench run in the CI run of 57cee57 (`bench/cpu_ledger.py`, as CI printed them, 8 cores);
-the faults' reruns read by the same script from their copies' folders after the run:
+CPU seconds of each bench run in the CI run of bfff999 (`bench/cpu_ledger.py`, as CI printed them, 8 cores),
+the faults' reruns read by the same script from their copies' folders:
 
 | bench | tt | ss | ss_rlow | ff | ss, wires ×2 | tt, 20 Gb/s | all runs |
 |---|---|---|---|---|---|---|---|
-| channel | 0.7 |  |  |  |  |  | 0.7 |
-| ctle | 84.2 | 87.2 | 73.8 | 69.9 |  |  | 315.0 |
-| spath | 127.9 | 135.7 | 143.3 | 146.6 | 149.5 |  | 703.0 |
-| model | 179.7 | 144.1 | 159.0 | 159.7 | 121.8 |  | 764.3 |
-| lane | 966.7 | 882.1 | 882.5 | 969.5 | 721.9 | 707.1 | 5,129.8 |
-| threshold | 35.2 | 32.9 | 32.6 | 31.5 |  |  | 132.2 |
-| trim | 128.6 | 133.6 | 137.5 | 131.9 |  |  | 531.6 |
-| offset | 438.0 | 436.0 | 476.0 | 510.0 |  |  | 1,860.0 |
-| logic | 89.7 (no corner) |  |  |  |  |  | 89.7 |
-| flow | 1,623.7 (no corner) |  |  |  |  |  | 1,623.7 |
-| all benches | | | | | | | 11,150.0 |
+| channel | 0.5 |  |  |  |  |  | 0.5 |
+| ctle | 17.2 | 12.8 | 12.4 | 17.8 |  |  | 60.2 |
+| headroom | 51.9 | 60.0 | 58.0 | 52.1 |  |  | 222.0 |
+| spath | 134.2 | 126.0 | 137.9 | 129.4 | 133.2 |  | 660.6 |
+| model | 124.2 | 119.4 | 135.3 | 129.0 | 110.5 |  | 618.4 |
+| lane | 815.9 | 772.8 | 784.8 | 833.2 | 764.1 | 725.6 | 4,696.4 |
+| threshold | 35.0 | 33.5 | 33.4 | 34.3 |  |  | 136.2 |
+| trim | 139.7 | 139.2 | 139.0 | 131.0 |  |  | 548.9 |
+| offset | 413.0 | 427.0 | 430.0 | 434.0 |  |  | 1,704.0 |
+| ports |  | 95.1 |  | 89.7 |  |  | 184.8 |
+| logic | 72.4 (no corner) |  |  |  |  |  | 72.4 |
+| flow | 1,758.4 (no corner) |  |  |  |  |  | 1,758.4 |
+| all benches | | | | | | | 10,662.9 |
 
 | fault | bench it reruns | CPU-s |
 |---|---|---|
-| attenuator_swapped | model | 465.2 |
-| cal_live_unchecked | logic | 69.9 |
-| front_end_limits | ctle | 264.0 |
-| h2_live_in_cal | logic | 68.7 |
-| hold_margin_sign | flow | 1,502.5 |
-| hold_transparent | spath | 465.3 |
-| latency_floors_gone | logic | 68.8 |
-| no_ctle_cs | ctle (ss, ss_rlow) | 130.2 |
-| no_skin | channel | 0.4 |
-| trim_bit_dead | model | 472.8 |
-| all faults | | 3,507.8 |
+| attenuator_swapped | model | 538.7 |
+| cal_live_unchecked | logic | 82.0 |
+| front_end_limits | ctle | 76.5 |
+| h2_live_in_cal | logic | 82.0 |
+| hold_margin_sign | flow (to the global route) | 415.1 |
+| hold_transparent | spath | 578.1 |
+| latency_floors_gone | logic | 81.0 |
+| no_ctle_cs | ctle (ss, ss_rlow) | 42.6 |
+| no_skin | channel | 0.3 |
+| trim_bit_dead | model | 568.8 |
+| all faults | | 2,465.0 |
 
-Benches and faults together: 14,657.8 CPU-s. On the benches that did not change since the reference (ctle,
-threshold, channel) this machine spent 1.38 to 1.45 times the reference's seconds, so the run is about 10,400
-CPU-s at the reference's speed, against the half of 5,027 that the plan now asks (`signoff/pending`, DR27).
-What the issue "Offsets and loss of signal as the lane runs" added: the trim bench, 128.6–137.5 CPU-s a corner
-(531.6 in all; about 95 a corner at the reference's speed by the ratio above, within the 150 that the issue
-set); three logic cases (lane_latency, los_dead_line, los_small_cursor: the logic bench took 89.7 CPU-s for 20
-cases, 48.9 for 17 in the reference, so about 65 at its speed: 16 more) and the fault latency_floors_gone, 68.8
-CPU-s (the logic bench rerun). The offset bench's slicers carry ten more transistors each (the trim's far ends):
-1,860.0 CPU-s against the reference's 1,197.0, 1.55 times, where the unchanged benches took 1.38–1.45 times. The
-spath bench times each corner at trims ±31 as well as 0 and its setup searches were cut (138.5 → 9.9 CPU-s at
-tt, the same machine, 2026-12-22), so it holds 703.0 against the reference's 718.2. The flow bench is over the
-900 CPU-s of its issue (`signoff/pending`, flow-cpu); its CPU follows the router's passes. The lane's largest
-step is 2 ps (doc/design-notes.md).
+Benches and faults together: 13,127.9 CPU-s, against 14,657.8 in the CI run of 57cee57 on the same kind of
+machine. The lane, threshold and channel benches, unchanged since the reference, took 1.31 times its seconds in
+this run (1.38 to 1.45 in the run of 57cee57: the machine's speed varies from run to run), so the run is about
+10,000 CPU-s at the reference's speed, against the half of 5,027 that the plan asks (`signoff/pending`,
+cpu-half). What changed since the run of 57cee57: the flow's fault stops at the global route (415.1 against
+1,502.5 CPU-s); the ports bench (issue "The lane ties every slicer's offset trim and the path-offset DAC to code
+0") adds 184.8 CPU-s at ss and ff, and the ctle deck's two transients moved to bench headroom, so the faults
+front_end_limits and no_ctle_cs rerun only the ac and DC sweeps (76.5 and 42.6 against 264.0 and 130.2 CPU-s;
+ctle and headroom together 282.2 against ctle's 315.0). The flow bench is over the 900 CPU-s of its issue
+(`signoff/pending`, flow-cpu); its CPU follows the router's passes. The lane's largest step is 2 ps
+(doc/design-notes.md).
 
 ## Repository
 
