@@ -4,7 +4,8 @@ resistor with {rscale}, every capacitor with {cscale}; every node, ports include
 0.15 fF * {wscale} * {cscale} to vss; transistors as single N instances with nfin, no multiplier; a
 comment beside each transistor (on its line, or a comment line heading the run of element lines it
 stands in; a blank line ends a run). The
-parents only instantiate.
+parents only instantiate, and every strongarm's trim t0..t5 and the summer's path code o0..o6 inside rx_lane reach
+rx_lane's port of that slicer and bit (tr_ep0..5 ... tr_er0..5, po0..6), through rx_slice where the strongarm sits.
 
 Each rule has a planted case that must fail it (a bad copy of a good block, made in memory).
 """
