@@ -168,9 +168,8 @@ def operating_point(res):
 
 
 def sm_nets(code, bits):
-    """A signed code's bits in sign and magnitude, bit 0 first, the sign last (trims: 5 + 1, path: 6 + 1)."""
-    mag = abs(code)
-    return [SUPPLY if (mag >> i) & 1 else "0" for i in range(bits)] + [SUPPLY if code < 0 else "0"]
+    """A signed code's nets in sign and magnitude, bit 0 first, the sign last (trims: 5 + 1, path and h2: 6 + 1)."""
+    return [SUPPLY if b else "0" for b in ls.sm_bits(code, bits)]
 
 
 def reset_state_ic():
@@ -195,9 +194,8 @@ def lane_deck(corner, cells, op, ap, seq_symbols, trace_cells=TRACE_CELLS, op_on
     tstop = first_edge + (j_last + LATENCY_UI) * ui + 100e-12
     # the thresholds the slicers meet, code * th_lsb: +h1 (p), -h1 (m), and the error slicer's (x)
     thr = {slicer: op["th_mv"][code] * 1e-3 for slicer, code in SLICER_CODES.items()}
-    mag = abs(op["h2_code"])                  # h2: sign and magnitude (doc/logic.md, "Codes to the lane")
-    code_nets = ([SUPPLY if (op["ctle_code"] >> i) & 1 else "0" for i in range(4)] +
-                 [SUPPLY if (mag >> i) & 1 else "0" for i in range(6)] + [SUPPLY if op["h2_code"] < 0 else "0"])
+    # CTLE code binary; h2 sign and magnitude (doc/logic.md, "Codes to the lane")
+    code_nets = [SUPPLY if (op["ctle_code"] >> i) & 1 else "0" for i in range(4)] + sm_nets(op["h2_code"], 6)
     # the threshold codes: two's complement, b0 first (doc/logic.md, "Codes to the lane")
     th_nets = [SUPPLY if ((op["th_codes"][name] % 256) >> i) & 1 else "0" for name in TH_CODES for i in range(8)]
     # the trims and the path code: sign and magnitude, bit 0 first (doc/logic.md, "Codes to the lane")

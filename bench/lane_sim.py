@@ -96,6 +96,15 @@ def cell_includes(corner, need):
     return "\n".join(lines) + "\n", used_behav
 
 
+def sm_bits(code, mag_bits):
+    """A signed code's bits in sign and magnitude, bit 0 first and the sign last (the trims: 5 + 1 bits, the path
+    code and the h2 code: 6 + 1); a magnitude beyond mag_bits is an error."""
+    mag = abs(code)
+    if mag >= 1 << mag_bits:
+        raise BenchError("code %d is beyond %d bits of magnitude" % (code, mag_bits))
+    return [(mag >> i) & 1 for i in range(mag_bits)] + [1 if code < 0 else 0]
+
+
 def run_main(main, name, errors=()):
     """Run a command bench's main(); a BenchError or RecoveryError (or one of `errors`) prints
     "<name>: FAILED: <reason>" and exits 1, so signoff sees a bench that could not make its figures."""

@@ -6,6 +6,7 @@ value from `source(name, t)`; after each accepted time point `point(t, values)` 
 so that a slicer's codes follow its own decisions inside one transient (bench/offset.py).
 """
 
+import bisect
 import ctypes
 import ctypes.util
 import os
@@ -72,6 +73,35 @@ def osdi_path():
     if not os.path.isfile(p):
         raise NgError("OSDI model missing: %s" % p)
     return p
+
+
+class Source:
+    """A piecewise-linear external source (`dc 0 external`) whose future the controller appends to: set() adds a
+    ramp of `edge` from t to v (False when v is already its value)."""
+
+    __slots__ = ("t", "v")
+
+    def __init__(self, v0):
+        self.t, self.v = [0.0], [float(v0)]
+
+    def set(self, t, v, edge):
+        if v == self.v[-1]:
+            return False
+        if t < self.t[-1]:
+            raise NgError("a source change at %.6g s before its last (%.6g s)" % (t, self.t[-1]))
+        self.t += [t, t + edge]
+        self.v += [self.v[-1], float(v)]
+        return True
+
+    def __call__(self, t):
+        ts = self.t
+        if t >= ts[-1]:
+            return self.v[-1]
+        k = bisect.bisect_right(ts, t) - 1
+        if k < 0:
+            return self.v[0]
+        t0, t1 = ts[k], ts[k + 1]
+        return self.v[k] + (self.v[k + 1] - self.v[k]) * (t - t0) / (t1 - t0) if t1 > t0 else self.v[k + 1]
 
 
 class NgShared:

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """offset: 30 mismatch draws, each slicer calibrated by the logic's own rules on its transistors' decisions in one transient, the path as a DC source."""
 
-import bisect
 import collections
 import os
 import re
@@ -467,34 +466,6 @@ def change_kind(name):
     return "thr" if name.startswith("vb") else "code"
 
 
-class Source:
-    """A piecewise-linear external source (the strobes, the end mark) whose future the controller appends to."""
-
-    __slots__ = ("t", "v")
-
-    def __init__(self, v0):
-        self.t, self.v = [0.0], [float(v0)]
-
-    def set(self, t, v, edge):
-        if v == self.v[-1]:
-            return False
-        if t < self.t[-1]:
-            raise ls.BenchError("a source change at %.6g s before its last (%.6g s)" % (t, self.t[-1]))
-        self.t += [t, t + edge]
-        self.v += [self.v[-1], float(v)]
-        return True
-
-    def __call__(self, t):
-        ts = self.t
-        if t >= ts[-1]:
-            return self.v[-1]
-        k = bisect.bisect_right(ts, t) - 1
-        if k < 0:
-            return self.v[0]
-        t0, t1 = ts[k], ts[k + 1]
-        return self.v[k] + (self.v[k + 1] - self.v[k]) * (t - t0) / (t1 - t0) if t1 > t0 else self.v[k + 1]
-
-
 class Test:
     """One test of a controller program: set `changes` ({source: value}), wait, then strobe and read the slicers
     (or, with strobe False, read the saved nodes)."""
@@ -513,7 +484,7 @@ class Driver:
         self.ng, self.dc, self.vdd, self.prog = ng, dict(dc), vdd, program
         self.expand = expand or dict     # the logical sources' values -> the circuit's sources
         self.phys = self.expand(self.dc)
-        self.src = {"vck": Source(0.0), "vdone": Source(0.0)}
+        self.src = {"vck": ngshared.Source(0.0), "vdone": ngshared.Source(0.0)}
         self.pending = []         # (time, {source: value}) to alter when the transient reaches the time
         self.scale = scale        # every step limit times this (0.5 when a run is tried again)
         self.events = []          # (start, end, largest step): strobe and change windows, in time order

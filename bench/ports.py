@@ -71,20 +71,6 @@ GAP = 2e-12
 DEBUG = bool(os.environ.get("PORTS_DEBUG"))   # development: print each test as it is read
 
 
-def trim_bits(code):
-    """t0..t5 of a signed trim code: sign and magnitude, [5] the sign (spice/strongarm.sp)."""
-    if abs(code) > 31:
-        raise ls.BenchError("trim code %d out of range" % code)
-    return [(abs(code) >> i) & 1 for i in range(5)] + [1 if code < 0 else 0]
-
-
-def path_bits(code):
-    """o0..o6 of a signed path code: sign and magnitude, [6] the sign (spice/summer.sp)."""
-    if abs(code) > 63:
-        raise ls.BenchError("path code %d out of range" % code)
-    return [(abs(code) >> i) & 1 for i in range(6)] + [1 if code < 0 else 0]
-
-
 def lane_ports():
     """rx_lane's ports, in order, from its .subckt line (continuations joined)."""
     path = os.path.join(ls.ROOT, "spice", "rx_lane.sp")
@@ -126,30 +112,6 @@ def instance_line(ports):
         nets.append(n)
     wanted = ["tr_%s%d" % (s, k) for s in SLICERS for k in range(6)] + ["po%d" % k for k in range(7)]
     return "Xlane %s rx_lane" % " ".join(nets), [p for p in wanted if p not in ports]
-
-
-class Source:
-    """A piecewise-linear external source whose future the controller appends to."""
-
-    def __init__(self, v0):
-        self.t, self.v = [0.0], [float(v0)]
-
-    def set(self, t, v, edge):
-        if v == self.v[-1]:
-            return
-        if t < self.t[-1]:
-            raise ls.BenchError("a source change at %.6g s before its last (%.6g s)" % (t, self.t[-1]))
-        self.t += [t, t + edge]
-        self.v += [self.v[-1], float(v)]
-
-    def __call__(self, t):
-        k = bisect.bisect_right(self.t, t) - 1
-        if k < 0:
-            return self.v[0]
-        if k + 1 >= len(self.t):
-            return self.v[-1]
-        t0, t1 = self.t[k], self.t[k + 1]
-        return self.v[k] + (self.v[k + 1] - self.v[k]) * (t - t0) / (t1 - t0) if t1 > t0 else self.v[k + 1]
 
 
 class Bracket:
@@ -208,15 +170,13 @@ class Bracket:
 class Controller:
     """The tests of the transient: the levels of u in each phase, the codes, the reads; ngspice's callbacks."""
 
-    def __init__(self, ng, vdd, r0, tck, ap):
-        self.ng, self.vdd, self.r0, self.tck, self.ap = ng, vdd, r0, tck, ap
+    def __init__(self, vdd, r0, tck, ap):
+        self.vdd, self.r0, self.tck, self.ap = vdd, r0, tck, ap
         self.read_after = tck / 2 + D_CHG - READ_MARGIN
         if self.read_after < 50e-12:
             raise ls.BenchError("a half cycle of %.1f ps leaves a decision %.1f ps to its read"
                                 % (tck / 2 * 1e12, self.read_after * 1e12))
-        self.src = {"vu": Source(0.0), "vdone": Source(0.0)}
-        self.src.update({"vt%d" % k: Source(0.0) for k in range(6)})
-        self.src.update({"vo%d" % k: Source(0.0) for k in range(7)})
+        self.src = {"vdone": ngshared.Source(0.0)}   # vu, vt0..vt5 and vo0..vo6 from the first code
         self.marks = []            # times the steps land on (ramps' ends, reads)
         self.reads = []            # (time, phase, cycle)
         self.tests = []            # (code index, slicer, phase, cycle, u, decision or None)
@@ -244,14 +204,14 @@ class Controller:
         """Code g's trim and path code from t_change (None: from the start), its first tests in cycle n0."""
         self.seg = g
         name, trim, path, rng = CODES[g]
-        for k, b in enumerate(trim_bits(trim)):
+        for k, b in enumerate(ls.sm_bits(trim, 5)):
             if t_change is None:
-                self.src["vt%d" % k] = Source(b * self.vdd)
+                self.src["vt%d" % k] = ngshared.Source(b * self.vdd)
             else:
                 self.src["vt%d" % k].set(t_change, b * self.vdd, EDGE)
-        for k, b in enumerate(path_bits(path)):
+        for k, b in enumerate(ls.sm_bits(path, 6)):
             if t_change is None:
-                self.src["vo%d" % k] = Source(b * self.vdd)
+                self.src["vo%d" % k] = ngshared.Source(b * self.vdd)
             else:
                 self.src["vo%d" % k].set(t_change, b * self.vdd, EDGE)
         if t_change is not None:
@@ -264,7 +224,7 @@ class Controller:
         if t_change is not None:
             self.set_u(t_change, u0)
         else:
-            self.src["vu"] = Source(u0)
+            self.src["vu"] = ngshared.Source(u0)
         for ph in (0, 1):
             self.at_level(ph, n0, u0)
 
@@ -280,8 +240,7 @@ class Controller:
         self.cur[phase] = (n, u)
         self.levels += 1
         t_read = self.sample(phase, n) + self.read_after
-        self.reads.append((t_read, phase, n))
-        self.reads.sort()
+        bisect.insort(self.reads, (t_read, phase, n))
         self.mark(t_read)
 
     def point(self, t, vals):
@@ -431,7 +390,7 @@ def main():
     r0 = 50e-12
     bound = 200 * tck
     ng = ngshared.NgShared(ngshared.osdi_path(), os.path.join(corner.dir, "ngspice.log"))
-    ctl = Controller(ng, corner.vdd, r0, tck, ap)
+    ctl = Controller(corner.vdd, r0, tck, ap)
     ng.load(circuit(corner, cells, xlane, r0, tck))
     ng.transient(lambda n, t: ctl.src[n](t), ctl.point, ctl.step, bound, TMAX)
     try:

@@ -102,10 +102,7 @@ def name(code):
 
 def trim_bits(code):
     """t0..t5 of a signed trim code: sign and magnitude, t5 the sign (spice/strongarm.sp)."""
-    mag = abs(code)
-    if mag > 31:
-        raise ls.BenchError("trim code %d out of range" % code)
-    return [(mag >> i) & 1 for i in range(5)] + [1 if code < 0 else 0]
+    return ls.sm_bits(code, 5)
 
 
 # ---- the tests of a round ---------------------------------------------------------------------------------

@@ -1,4 +1,5 @@
-"""bench/ports.py's pieces that need no simulation: rx_lane's instance line built by port name, the codes' bits,
+"""bench/ports.py's pieces that need no simulation: rx_lane's instance line built by port name, the codes' bits
+(bench/lane_sim.py's sm_bits),
 the bisection on the pads and the trip from a slicer's tests; and the lane decks' instance lines, which may name no
 parameter past their 100th node (ngspice 45 writes such a node as {name}: the lane lost its supply)."""
 
@@ -64,12 +65,12 @@ class InstanceLine(unittest.TestCase):
 class Bits(unittest.TestCase):
 
     def test_sign_and_magnitude(self):
-        self.assertEqual(ports.trim_bits(31), [1, 1, 1, 1, 1, 0])
-        self.assertEqual(ports.trim_bits(-31), [1, 1, 1, 1, 1, 1])
-        self.assertEqual(ports.trim_bits(-6), [0, 1, 1, 0, 0, 1])
-        self.assertEqual(ports.path_bits(-63), [1] * 7)
-        self.assertEqual(ports.path_bits(5), [1, 0, 1, 0, 0, 0, 0])
-        for bad in (lambda: ports.trim_bits(32), lambda: ports.path_bits(-64)):
+        self.assertEqual(ls.sm_bits(31, 5), [1, 1, 1, 1, 1, 0])
+        self.assertEqual(ls.sm_bits(-31, 5), [1, 1, 1, 1, 1, 1])
+        self.assertEqual(ls.sm_bits(-6, 5), [0, 1, 1, 0, 0, 1])
+        self.assertEqual(ls.sm_bits(-63, 6), [1] * 7)
+        self.assertEqual(ls.sm_bits(5, 6), [1, 0, 1, 0, 0, 0, 0])
+        for bad in (lambda: ls.sm_bits(32, 5), lambda: ls.sm_bits(-64, 6)):
             with self.assertRaises(ls.BenchError):
                 bad()
 
