@@ -1,5 +1,7 @@
-"""The lane's code ports: each slicer's trip at trims 0, +31 and -31 sent on rx_lane's own trim ports, and the
-summer's output at path codes +-63 on its path port, through rx_lane's instance lines.
+"""The lane's code ports: the trims and the path code sent through rx_lane's own ports.
+
+Each slicer's trip at trims 0, +31 and -31 sent on rx_lane's trim ports, and the summer's output at path codes
++-63 on its path port, through rx_lane's instance lines.
 
 A command bench (signoff/akitap.toml, bench "ports"), run once a corner from the project root with signoff's
 environment. One transient of the whole lane (spice/rx_lane.sp with spice/rx_slice.sp, every leaf as

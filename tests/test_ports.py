@@ -1,5 +1,6 @@
-"""bench/ports.py's pieces that need no simulation: rx_lane's instance line built by port name, the codes' bits
-(bench/lane_sim.py's sm_bits),
+"""bench/ports.py's pieces that need no simulation.
+
+rx_lane's instance line built by port name, the codes' bits (bench/lane_sim.py's sm_bits),
 the bisection on the pads and the trip from a slicer's tests; and the lane decks' instance lines, which may name no
 parameter past their 100th node (ngspice 45 writes such a node as {name}: the lane lost its supply)."""
 

@@ -59,4 +59,4 @@ figures name their run.
 
 | id | finding | test or run that shows it | status |
 |---|---|---|---|
-| ports | rx_lane tied every trim and the path code inside, so the logic's codes reached nothing | bench ports sends codes through rx_lane's ports: row trim_reach_lane, 139.6 mV at ss, 112.2 mV at ff; tests/test_netlists.py | shown |
+| ports | rx_lane tied every trim and the path code inside, so the logic's codes reached nothing | bench ports: row trim_reach_lane, 139.6 mV at ss, 112.2 mV at ff (the CI run of bfff999, 2026-12-23); tests/test_netlists.py | shown |
