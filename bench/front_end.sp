@@ -1,6 +1,7 @@
 * front_end: the front end's circuit for the benches ctle and headroom.
-* Included by bench/ctle.sp and bench/headroom.sp; not a deck. rx_term, both CTLE stages and the summer with its five StrongARM loads, as
-* in the lane, from the far-end driver through a stand-in for the trace (one pole at 1.28 GHz) with 150 fF pads.
+* Included by bench/ctle.sp and bench/headroom.sp; not a deck. rx_term, both CTLE stages and the summer with
+* its five StrongARM loads, as in the lane, from the far-end driver through a stand-in for the trace (one pole
+* at 1.28 GHz) with 150 fF pads.
 * Sources the decks set: Vcode, Vcode3 (the CTLE code), Vh0..Vh5 and Vhs (the h2 code and the tap's held
 * side), Vdat (the transient's data), Vdc (the DC transfer's long run).
 
